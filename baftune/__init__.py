@@ -1,0 +1,1 @@
+"""Bench support for the Baftune PLL: running decks and measuring their waveforms."""

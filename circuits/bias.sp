@@ -1,0 +1,3 @@
+.subckt bias vdd vss
+R1 vdd vss 1k
+.ends

@@ -1,0 +1,3 @@
+.subckt dco_cell vdd vss
+R1 vdd vss 1k
+.ends

@@ -1,0 +1,3 @@
+.subckt div45 vdd vss
+R1 vdd vss 1k
+.ends

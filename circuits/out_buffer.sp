@@ -1,0 +1,3 @@
+.subckt out_buffer vdd vss
+R1 vdd vss 1k
+.ends

@@ -1,0 +1,3 @@
+.subckt tdc vdd vss
+R1 vdd vss 1k
+.ends
