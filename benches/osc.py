@@ -1,5 +1,199 @@
-from baftune import spice
-c = spice.environment()
-print(open(c["netlist"]).read()[:200])
-print("f_low_ghz = 0.5")
-print(c)
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from baftune import osc, spice
+from baftune.edges import MeasurementError
+
+COARSE_MEASURED = [int(round(code)) for code in np.linspace(0, 127, 16)]
+FINE_ENDS = [256, 0, 511]
+FINE_GRID = [0, 64, 128, 192, 256, 320, 384, 448, 511]
+
+START = 3e-9
+SETTLE = 1.5e-9
+EDGE = 50e-12
+SOURCE_OHMS = 1000
+
+
+def bits(code, width):
+    return [(code >> k) & 1 for k in range(width - 1, -1, -1)]
+
+
+def coarse_sources(vdd, code):
+    lines = []
+    for name, level in zip([f"c{k}" for k in range(6, -1, -1)], bits(code, 7)):
+        lines += [f"V{name} drive_{name} 0 {level * vdd}", f"R{name} drive_{name} {name} {SOURCE_OHMS}"]
+    return lines
+
+
+def window_for(coarse):
+    """Measuring time at one fine code, about four periods of the slowest corner's band."""
+    return 10e-9 if coarse < 40 else 7e-9 if coarse < 80 else 4e-9
+
+
+def fine_sources(vdd, codes, window):
+    """PWL drivers holding each fine code for one segment; returns the lines and the measuring windows."""
+    segment = SETTLE + window
+    lines, windows = [], []
+    for k, name in zip(range(8, -1, -1), [f"f{k}" for k in range(8, -1, -1)]):
+        points = []
+        for index, code in enumerate(codes):
+            level = ((code >> k) & 1) * vdd
+            begin = START + index * segment if index else 0
+            points += [f"{begin + (EDGE if index else 0):.4e} {level}"]
+            points += [f"{START + (index + 1) * segment:.4e} {level}"]
+        lines += [f"V{name} drive_{name} 0 pwl({' '.join(points)})", f"R{name} drive_{name} {name} {SOURCE_OHMS}"]
+    for index in range(len(codes)):
+        begin = START + index * segment + SETTLE
+        windows.append((begin, begin + window))
+    return lines, windows, START + len(codes) * segment
+
+
+# DECKS
+
+def coarse_deck(corner):
+    lines = ["* osc: coarse DAC output at every code", spice.preamble(corner),
+             f"Vsupply vdd 0 {corner['vdd']}"]
+    lines += coarse_sources(corner["vdd"], 0)
+    lines += ["Xcoarse vdd 0 c6 c5 c4 c3 c2 c1 c0 vc coarse_dac", ".control"]
+    for code in range(128):
+        for name, level in zip([f"c{k}" for k in range(6, -1, -1)], bits(code, 7)):
+            lines.append(f"alter V{name} dc={level * corner['vdd']}")
+        lines += ["op", f'echo "coarse_point {code} $&v(vc)"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def oscillator_deck(corner, coarse, fine_codes, wave_file):
+    vdd = corner["vdd"]
+    fine_lines, windows, stop = fine_sources(vdd, fine_codes, window_for(coarse))
+    lines = [f"* osc: oscillator at coarse code {coarse}", spice.preamble(corner, stdcells=True, extra=["dco_core.sp"]),
+             f"Vcore vdd_core 0 {vdd}", f"Vsupply vdd 0 {vdd}"]
+    lines += coarse_sources(vdd, coarse) + fine_lines
+    lines += [
+        "",
+        "* BLOCKS",
+        "Xbias vdd 0 ibias bias",
+        "Xfine vdd 0 ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 vt fine_dac",
+        "Xcoarse vdd 0 c6 c5 c4 c3 c2 c1 c0 vc coarse_dac",
+        "Xdco vdd_core 0 vc vt ckv ckvb dco_core",
+        "",
+        "* LOADS",
+        "Xdivider vdd 0 ckv ck2 ck2b div2",
+        "Cdivider ck2 0 5f",
+        "Xoutput vdd 0 ckv ckout out_buffer",
+        "Xserializer serial ckout vdd 0 sg13g2_buf_16",
+        "Cserializer ckout 0 150f",
+        "Xtdc tdc_line ckv vdd 0 sg13g2_inv_2",
+        "Ctdc ckv 0 20f",
+        "Cwire ckv 0 15f",
+        "Cwireb ckvb 0 15f",
+        "Cvc vc 0 20f",
+        "Cvt vt 0 10f",
+        "",
+        "",
+        "* START",
+        "* The ring is released from one of its own running states, because from the",
+        "* symmetric operating point it would start only on numerical noise.",
+        ".ic v(xdco.r1p)=0.6 v(xdco.r1n)=0.6 v(xdco.r2p)=1.0 v(xdco.r2n)=0.1 v(xdco.r3p)=1.0 v(xdco.r3n)=0.1",
+        f".tran 5p {stop:.4e} 0 8p",
+        ".control",
+        "set wr_singlescale",
+        "run",
+        f"wrdata {wave_file} v(ckv) i(Vcore) v(vc) v(vt)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines), windows
+
+
+# MEASUREMENT
+
+def measure_coarse(corner, folder):
+    log = spice.run(coarse_deck(corner), folder, "coarse_sweep", minutes=5)
+    points = {}
+    for line in log.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[0] == "coarse_point":
+            points[int(parts[1])] = float(parts[2])
+    if sorted(points) != list(range(128)):
+        raise MeasurementError(f"coarse sweep gave {len(points)} of 128 codes")
+    return np.array([points[code] for code in range(128)])
+
+
+def measure_band(corner, folder, coarse, fine_codes, name):
+    wave_file = f"{name}.txt"
+    deck, windows = oscillator_deck(corner, coarse, fine_codes, wave_file)
+    spice.run(deck, folder, name, minutes=10)
+    data = spice.read_wrdata(Path(folder) / wave_file, ["ckv", "current", "vc", "vt"])
+    frequencies = osc.segment_frequencies(data["time"], data["ckv"], windows, corner["vdd"] / 2)
+    powers = [-corner["vdd"] * osc.window_mean(data["time"], data["current"], *window) for window in windows]
+    vc = [osc.window_mean(data["time"], data["vc"], *window) for window in windows]
+    vt = [osc.window_mean(data["time"], data["vt"], *window) for window in windows]
+    return dict(zip(fine_codes, frequencies)), dict(zip(fine_codes, powers)), float(np.mean(vc)), dict(zip(fine_codes, vt))
+
+
+def main():
+    begun = time.process_time()
+    corner = spice.environment()
+    folder = Path(corner["dir"]) / "osc"
+    log = open(Path(corner["dir"]) / "osc.log", "w")
+
+    def note(text):
+        log.write(text + "\n")
+        log.flush()
+
+    note(f"corner {corner['corner']}, {corner['vdd']} V, {corner['temp']} C, schematic with estimated wire loads")
+    all_vc = measure_coarse(corner, folder)
+    note("code  vc_V (coarse DAC alone, DC)")
+    for code, value in enumerate(all_vc):
+        note(f"{code:4d}  {value:.4f}")
+
+    # MEASURED BANDS
+    fast, slow, middle, vc_measured = [], [], [], []
+    note("coarse  vc_V  f_fine0_GHz  f_fine256_GHz  f_fine511_GHz  vt_fine0_V  vt_fine511_V  power_mW (measured)")
+    for coarse in COARSE_MEASURED:
+        frequency, power, vc, vt = measure_band(corner, folder, coarse, FINE_ENDS, f"band_{coarse}")
+        fast.append(frequency[0])
+        middle.append(frequency[256])
+        slow.append(frequency[511])
+        vc_measured.append(all_vc[coarse])
+        note(f"{coarse:6d}  {vc:.4f}  {frequency[0] / 1e9:.4f}  {frequency[256] / 1e9:.4f}  {frequency[511] / 1e9:.4f}"
+             f"  {vt[0]:.4f}  {vt[511]:.4f}  {power[256] * 1e3:.3f}")
+
+    # BAND TABLE
+    table_fast, table_slow = osc.band_table(vc_measured, fast, slow, all_vc)
+    figures = osc.band_figures(table_fast, table_slow)
+    note("code  f_fine0_GHz  f_fine511_GHz  fine_range_pct (interpolated on the measured f(vc) curves)")
+    for code in range(128):
+        centre = 0.5 * (table_fast[code] + table_slow[code])
+        note(f"{code:4d}  {table_fast[code] / 1e9:.4f}  {table_slow[code] / 1e9:.4f}"
+             f"  {100 * (table_fast[code] - table_slow[code]) / centre:.2f}")
+    note(f"least overlap at band {figures['overlap_band']}, largest step to range at band {figures['step_band']}")
+
+    # FINE GAIN NEAR 1 GHZ
+    nearest = min(COARSE_MEASURED, key=lambda code: abs(middle[COARSE_MEASURED.index(code)] - 1e9))
+    frequency, power, vc, vt = measure_band(corner, folder, nearest, FINE_GRID, "fine_grid")
+    note(f"fine grid at coarse {nearest} (measured): code f_GHz vt_V")
+    for code in FINE_GRID:
+        note(f"{code:4d}  {frequency[code] / 1e9:.6f}  {vt[code]:.4f}")
+    lsb = osc.fine_lsb(FINE_GRID, [frequency[code] for code in FINE_GRID])
+    note("fine_lsb_khz is the largest mean step per code over the 64-code segments of that grid")
+    note(f"cpu seconds {time.process_time() - begun:.1f} (python only, ngspice runs as child processes)")
+
+    print(f"f_low_ghz = {min(slow) / 1e9:.4f}")
+    print(f"f_high_ghz = {max(fast) / 1e9:.4f}")
+    print(f"overlap_pct = {figures['overlap_pct']:.1f}")
+    print(f"step_to_range = {figures['step_to_range']:.3f}")
+    print(f"fine_lsb_khz = {lsb / 1e3:.1f}")
+    print(f"power_mw = {power[256] * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasurementError, OSError, ValueError) as error:
+        print(f"osc bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,98 @@
+"""Closed-loop figures: cycle counts, correction sign, supply power, per-cycle phase error and the lock decision."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from baftune import edges
+
+LOG_FIELDS = ("cycle", "time_ns", "count", "up", "dn", "fine", "coarse", "lock", "error")
+LOG_LINE = re.compile(r"^\s*\d+\s+[-+0-9.eE]+(\s+-?\d+){7}\s*$")
+
+
+class LoopError(ValueError):
+    pass
+
+
+def read_cycle_log(path):
+    """Columns of the bench shell's cycle log, one row a ckr edge."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"no cycle log {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise LoopError(f"{path} is empty")
+    for line in lines:
+        if not LOG_LINE.match(line):
+            raise LoopError(f"{path}: unreadable line {line!r}")
+    data = np.array([line.split() for line in lines], float)
+    columns = {name: data[:, index] for index, name in enumerate(LOG_FIELDS)}
+    if np.any(np.diff(columns["cycle"]) != 1):
+        raise LoopError(f"{path}: cycles are missing or out of order")
+    return columns
+
+
+def count_error(ckv_edges, fdiv_edges, ratio):
+    """Largest |oscillator cycles between consecutive fdiv rising edges - ratio|."""
+    counts = edges.counts_between(ckv_edges, fdiv_edges)
+    if counts.size < 1:
+        raise LoopError("no whole divider cycle")
+    return int(np.max(np.abs(counts - ratio))), counts
+
+
+def phase_errors(fref_edges, fdiv_edges, zero=0.0):
+    """fref minus fdiv at each reference edge that has an fdiv edge within half a period, less the TDC's
+    zero. Positive means fdiv early (oscillator ahead), as in the logic's phase error."""
+    times, late = edges.phase_errors(fref_edges, fdiv_edges)
+    return times, -late - zero
+
+
+def correction_sign(start_error, fine_codes):
+    """1 if the fine code moved against the starting phase error, else 0. A positive error (fdiv early)
+    must raise the fine code: its first move and its net move both count."""
+    fine = np.asarray(fine_codes, float)
+    if fine.size < 2 or not np.all(np.isfinite(fine)):
+        raise LoopError("fewer than two fine codes")
+    if start_error == 0:
+        raise LoopError("a zero starting error gives no sign to check")
+    steps = np.diff(fine)
+    moved = steps[steps != 0]
+    if moved.size == 0:
+        return 0
+    wanted = np.sign(start_error)
+    return int(np.sign(moved[0]) == wanted and np.sign(fine[-1] - fine[0]) == wanted)
+
+
+def supply_power(time, current, vdd, start, stop):
+    """Mean power drawn from a supply source between start and stop, in W. ngspice gives a source's
+    current into its positive terminal, so a supply that delivers power shows a negative current."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.shape != current.shape or time.size < 2 or not np.all(np.isfinite(current)):
+        raise LoopError("time and current must be equal finite arrays")
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise LoopError(f"window {start} to {stop} is not inside the run {time[0]} to {time[-1]}")
+    grid = np.linspace(start, stop, 20001)
+    power = -vdd * np.interp(grid, time, current)
+    mean = float(np.trapezoid(power, grid) / (stop - start))
+    if mean <= 0:
+        raise LoopError(f"the supply delivers no power ({mean} W): current sign or node is wrong")
+    return mean
+
+
+def settled(errors, lock_flags, period, threshold=0.04, last=10):
+    """(locked, lock_cycle): locked is 1 when the lock flag, once set, holds to the end and |error| stays
+    below threshold periods over the last cycles; lock_cycle is the first cycle with the flag set, or -1."""
+    errors, flags = np.asarray(errors, float), np.asarray(lock_flags, float)
+    if errors.size < last or flags.size < 1:
+        raise LoopError(f"{errors.size} phase errors and {flags.size} lock flags, at least {last} errors needed")
+    if not np.all(np.isfinite(errors)) or not np.all(np.isin(flags, (0, 1))):
+        raise LoopError("phase errors must be finite and lock flags 0 or 1")
+    if period <= 0:
+        raise LoopError("period must be positive")
+    if not np.any(flags == 1):
+        return 0, -1
+    lock_cycle = int(np.argmax(flags == 1))
+    held = bool(np.all(flags[lock_cycle:] == 1))
+    quiet = bool(np.all(np.abs(errors[-last:]) < threshold * period))
+    return int(held and quiet), lock_cycle

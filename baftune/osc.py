@@ -1,0 +1,90 @@
+"""Oscillator band table: segment frequencies, interpolation on f(vc), overlap, step to range and fine LSB."""
+
+import numpy as np
+
+from baftune.edges import MeasurementError, crossings
+
+
+def segment_frequencies(time, wave, windows, level, least_edges=3):
+    """Mean frequency of wave in each (start, stop) window, from its rising crossings of level."""
+    edges = crossings(time, wave, level)
+    found = []
+    for start, stop in windows:
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < least_edges:
+            raise MeasurementError(f"{inside.size} rising edges from {start:.3e} to {stop:.3e} s: too few to time")
+        found.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(found)
+
+
+def window_mean(time, value, start, stop):
+    """Time-weighted mean of value between start and stop."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2 or not np.all(np.isfinite(value[inside])):
+        raise MeasurementError(f"no usable samples from {start:.3e} to {stop:.3e} s")
+    return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def _checked(*arrays):
+    try:
+        arrays = [np.asarray(array, float) for array in arrays]
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"band table holds a value that is not a number: {error}") from None
+    size = arrays[0].size
+    for array in arrays:
+        if array.ndim != 1 or array.size != size:
+            raise MeasurementError("band table columns must be flat and of equal length")
+        if not np.all(np.isfinite(array)):
+            raise MeasurementError("band table holds a value that is not finite")
+    if size < 2:
+        raise MeasurementError("a band table needs two bands or more")
+    return arrays
+
+
+def band_table(measured_vc, measured_fast, measured_slow, all_vc):
+    """Fine-code ends of every band, interpolated on the measured f(vc) curves.
+
+    measured_fast is the frequency at fine code 0 and measured_slow at fine code 511, both at measured_vc.
+    Returns (fast, slow) at each entry of all_vc. A code whose vc lies outside the measured span raises,
+    because the curve would be extrapolated there."""
+    vc, fast, slow = _checked(measured_vc, measured_fast, measured_slow)
+    all_vc = _checked(all_vc)[0]
+    order = np.argsort(vc)
+    vc, fast, slow = vc[order], fast[order], slow[order]
+    if np.any(np.diff(vc) <= 0):
+        raise MeasurementError("two measured codes have the same vc")
+    margin = 1e-6 * (vc[-1] - vc[0])
+    if all_vc.min() < vc[0] - margin or all_vc.max() > vc[-1] + margin:
+        raise MeasurementError("a code's vc lies outside the measured span")
+    return np.interp(all_vc, vc, fast), np.interp(all_vc, vc, slow)
+
+
+def band_figures(fast, slow):
+    """Least overlap (percent of the centre step) and largest step to fine range of bands ordered by code.
+
+    Band k+1 must lie above band k. The step from band k to k+1 is held against the smaller fine range of
+    the two bands."""
+    fast, slow = _checked(fast, slow)
+    fine_range = fast - slow
+    if np.any(fine_range <= 0):
+        raise MeasurementError(f"fine code 0 is not faster than fine code 511 at band {int(np.argmin(fine_range))}")
+    centre = 0.5 * (fast + slow)
+    step = np.diff(centre)
+    if np.any(step <= 0):
+        raise MeasurementError(f"band centres do not rise with the code at band {int(np.argmin(step))}")
+    overlap = fast[:-1] - slow[1:]
+    overlap_pct = 100 * overlap / step
+    step_to_range = step / np.minimum(fine_range[:-1], fine_range[1:])
+    return {"overlap_pct": float(overlap_pct.min()), "overlap_band": int(np.argmin(overlap_pct)),
+            "step_to_range": float(step_to_range.max()), "step_band": int(np.argmax(step_to_range))}
+
+
+def fine_lsb(codes, frequencies):
+    """Largest frequency change for one fine LSB between neighbouring measured fine codes."""
+    codes, frequencies = _checked(codes, frequencies)
+    order = np.argsort(codes)
+    codes, frequencies = codes[order], frequencies[order]
+    if np.any(np.diff(codes) <= 0):
+        raise MeasurementError("a fine code is repeated")
+    return float(np.max(np.abs(np.diff(frequencies)) / np.diff(codes)))

@@ -1,0 +1,274 @@
+"""Short transistor runs that the closed-loop benches take their codes and their behavioural fits from."""
+
+import string
+from pathlib import Path
+
+import numpy as np
+
+from baftune import edges, spice
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+TARGET_HZ = 1.00e9
+RATIO = 20
+SEGMENT_NS = 10.0
+SETTLE_NS = 3.0
+START_NS = 8.0
+STEP_PS = 20
+
+
+def template(name, **fields):
+    return string.Template((HERE / name).read_text()).substitute(root=ROOT, **fields)
+
+
+def bits(code, width):
+    return [(code >> k) & 1 for k in range(width - 1, -1, -1)]
+
+
+def code_sources(prefix, width, codes, segment_ns, start_ns, vdd, edge_ps=50, resistance="1k"):
+    """One PWL source a bit behind a resistor, each segment holding one code."""
+    lines = []
+    for position, bit in enumerate(range(width - 1, -1, -1)):
+        levels = [bits(code, width)[position] * vdd for code in codes]
+        points = [f"0 {levels[0]}"]
+        for index in range(1, len(codes)):
+            edge = start_ns + index * segment_ns
+            points += [f"{edge}n {levels[index - 1]}", f"{edge + edge_ps / 1000}n {levels[index]}"]
+        node = f"{prefix}{bit}"
+        lines.append(f"v{node} {node}_drive 0 pwl({' '.join(points)})")
+        lines.append(f"r{node} {node}_drive {node} {resistance}")
+        lines.append(f"c{node} {node} vss 3f")
+    return "\n".join(lines)
+
+
+def oscillator_sweep(corner, folder, name, segments):
+    """Frequency, vt and vc for each (coarse, fine) segment of one transient of the oscillator and its loads,
+    and the ckv-to-fdiv and ckv-to-ck4 delays with the fdiv edge time in the last segment."""
+    vdd = corner["vdd"]
+    stop = START_NS + len(segments) * SEGMENT_NS
+    codes = "\n".join([
+        code_sources("c", 7, [c for c, _ in segments], SEGMENT_NS, START_NS, vdd),
+        code_sources("f", 9, [f for _, f in segments], SEGMENT_NS, START_NS, vdd),
+    ])
+    waves = f"{name}.dat"
+    deck = template("oscillator.sp", preamble=spice.preamble(corner, stdcells=True), codes=codes, waves=waves,
+                    tran=f".tran 1p {stop}n 0 {STEP_PS}p")
+    log = spice.run(deck, folder, name)
+    data = spice.read_wrdata(Path(folder) / waves, ["ckv", "fdiv", "ck4", "vt", "vc", "idd"])
+    time, half = data["time"], vdd / 2
+    rising = edges.crossings(time, data["ckv"], half)
+    found = []
+    for index, (coarse, fine) in enumerate(segments):
+        begin = (START_NS + index * SEGMENT_NS + SETTLE_NS) * 1e-9
+        end = (START_NS + (index + 1) * SEGMENT_NS) * 1e-9
+        inside = rising[(rising >= begin) & (rising <= end)]
+        if inside.size < 4:
+            raise edges.MeasurementError(f"{name}: only {inside.size} ckv edges at coarse {coarse} fine {fine}")
+        window = (time >= begin) & (time <= end)
+        found.append({"coarse": coarse, "fine": fine, "f": (inside.size - 1) / (inside[-1] - inside[0]),
+                      "vt": float(np.mean(data["vt"][window])), "vc": float(np.mean(data["vc"][window]))})
+    begin = (START_NS + (len(segments) - 1) * SEGMENT_NS + SETTLE_NS) * 1e-9
+    fdiv = edges.crossings(time, data["fdiv"], half)
+    ck4 = edges.crossings(time, data["ck4"], half)
+    delays = {"fdiv": _delay(rising, fdiv[fdiv > begin]), "ck4": _delay(rising, ck4[ck4 > begin])}
+    delays["fdiv_rise"] = _edge_time(time, data["fdiv"], vdd, begin)
+    return found, delays, log
+
+
+def _delay(clock, output):
+    """Time from the last clock rising edge before each output edge, averaged."""
+    if output.size < 1:
+        raise edges.MeasurementError("no divider output edge in the last segment")
+    index = np.searchsorted(clock, output) - 1
+    if np.any(index < 0):
+        raise edges.MeasurementError("a divider edge comes before any ckv edge")
+    return float(np.mean(output - clock[index]))
+
+
+def _edge_time(time, value, vdd, begin):
+    """20 to 80 % rise time of the first rising edge after begin."""
+    low = edges.crossings(time, value, 0.2 * vdd)
+    high = edges.crossings(time, value, 0.8 * vdd)
+    low = low[low > begin]
+    if low.size < 1:
+        raise edges.MeasurementError("no fdiv rising edge to time")
+    high = high[high > low[0]]
+    if high.size < 1:
+        raise edges.MeasurementError("fdiv never reaches 80 % of the supply")
+    return float(high[0] - low[0])
+
+
+def interpolate_code(points, target, key):
+    """Code at which the measured frequency crosses target, by linear interpolation between the segments."""
+    codes = np.array([p[key] for p in points], float)
+    freqs = np.array([p["f"] for p in points], float)
+    order = np.argsort(freqs)
+    codes, freqs = codes[order], freqs[order]
+    if not freqs[0] <= target <= freqs[-1]:
+        raise edges.MeasurementError(f"{target / 1e9:.3f} GHz lies outside {freqs[0] / 1e9:.3f} to "
+                                     f"{freqs[-1] / 1e9:.3f} GHz over {key} codes {codes.min():.0f} to {codes.max():.0f}")
+    return float(np.interp(target, freqs, codes))
+
+
+def find_codes(corner, folder, report):
+    """Coarse band and fine code for 1.00 GHz, the frequency-against-vt fit around them, and the divider delays."""
+    coarse_grid = [0, 21, 42, 64, 85, 106, 127]
+    sweep, _, _ = oscillator_sweep(corner, folder, "coarse_sweep", [(c, 256) for c in coarse_grid])
+    for point in sweep:
+        report(f"coarse {point['coarse']:3d} fine 256: {point['f'] / 1e9:.4f} GHz, vc {point['vc']:.3f} V")
+    coarse = int(round(interpolate_code(sweep, TARGET_HZ, "coarse")))
+
+    fine_grid = [0, 128, 192, 256, 320, 384, 511]
+    segments = [(coarse, f) for f in fine_grid] + [(min(coarse + 1, 127), 256), (max(coarse - 1, 0), 256)]
+    band, _, _ = oscillator_sweep(corner, folder, "band_sweep", segments)
+    for point in band:
+        report(f"coarse {point['coarse']:3d} fine {point['fine']:3d}: {point['f'] / 1e9:.4f} GHz, "
+               f"vt {point['vt']:.4f} V, vc {point['vc']:.4f} V")
+    fine_points = band[:len(fine_grid)]
+    try:
+        fine = int(round(interpolate_code(fine_points, TARGET_HZ, "fine")))
+    except edges.MeasurementError:
+        # the band misses 1.00 GHz over its fine range: step one band toward it and sweep again
+        coarse += 1 if fine_points[0]["f"] < TARGET_HZ else -1
+        report(f"band misses {TARGET_HZ / 1e9:.2f} GHz, moved to coarse {coarse}")
+        segments = [(coarse, f) for f in fine_grid] + [(min(coarse + 1, 127), 256), (max(coarse - 1, 0), 256)]
+        band, _, _ = oscillator_sweep(corner, folder, "band_sweep_2", segments)
+        fine_points = band[:len(fine_grid)]
+        fine = int(round(interpolate_code(fine_points, TARGET_HZ, "fine")))
+
+    local = [fine + step for step in (-48, -16, 16, 48, 0)]
+    local = [min(max(code, 0), 511) for code in local]
+    near, delays, _ = oscillator_sweep(corner, folder, "fine_sweep", [(coarse, f) for f in local])
+    for point in near:
+        report(f"coarse {point['coarse']:3d} fine {point['fine']:3d}: {point['f'] / 1e9:.5f} GHz, vt {point['vt']:.4f} V")
+    report(f"divider delays from ckv: ck4 {delays['ck4'] * 1e12:.1f} ps, fdiv {delays['fdiv'] * 1e12:.1f} ps, "
+           f"fdiv rise {delays['fdiv_rise'] * 1e12:.1f} ps")
+
+    steps = [p for p in band[len(fine_grid):]]
+    centre = next(p for p in fine_points if p["fine"] == 256)
+    vc_gain = []
+    for p in steps:
+        if abs(p["vc"] - centre["vc"]) > 1e-4:
+            vc_gain.append((p["f"] - centre["f"]) / (p["vc"] - centre["vc"]))
+    fit = sorted({round(p["vt"], 6): p["f"] for p in fine_points + near}.items())
+    return {"coarse": coarse, "fine": fine, "fit": fit, "vc": near[-1]["vc"], "f_preset": near[-1]["f"],
+            "vc_gain": float(np.mean(vc_gain)) if vc_gain else 0.0, "delays": delays, "points": fine_points + near}
+
+
+TDC_PERIOD_NS = 10.0
+TDC_OFFSETS_NS = (-0.45, -0.25, -0.12, -0.03, 0.06, 0.17, 0.33)
+
+
+def clock_points(rises_ns, high_ns, vdd, edge_ps=60):
+    points = ["0 0"]
+    for rise in rises_ns:
+        points += [f"{rise:.4f}n 0", f"{rise + edge_ps / 1000:.4f}n {vdd}",
+                   f"{rise + high_ns:.4f}n {vdd}", f"{rise + high_ns + edge_ps / 1000:.4f}n 0"]
+    return " ".join(points)
+
+
+def tdc_line(corner, folder, report):
+    """Tap delay, the fdiv-to-fref time at the TDC's zero and the ckr delay, from a sweep of the time between
+    the two clocks at the TDC's pins. The zero is where the fitted code reads 32."""
+    vdd = corner["vdd"]
+    fdiv_rises = [4.0 + TDC_PERIOD_NS * k for k in range(len(TDC_OFFSETS_NS))]
+    fref_rises = [t + d for t, d in zip(fdiv_rises, TDC_OFFSETS_NS)]
+    names = [f"q{k}" for k in range(63, -1, -1)]
+    waves = "tdc_line.dat"
+    stop = fdiv_rises[-1] + TDC_PERIOD_NS - 2.0
+    deck = template("tdc_line.sp", preamble=spice.preamble(corner, stdcells=True), waves=waves,
+                    fref_points=clock_points(fref_rises, TDC_PERIOD_NS / 2, vdd),
+                    fdiv_points=clock_points(fdiv_rises, TDC_PERIOD_NS / 2, vdd),
+                    q=" ".join(names), qv=" ".join(f"v({n})" for n in names),
+                    loads="\n".join(f"C{n} {n} vss 5f" for n in names + ["up", "dn", "ckr"]),
+                    tran=f".tran 1p {stop}n 0 {STEP_PS}p")
+    spice.run(deck, folder, "tdc_line")
+    data = spice.read_wrdata(Path(folder) / waves, ["fref", "fdiv", "ckr", "up", "dn"] + names)
+    time, half = data["time"], vdd / 2
+    fref = edges.crossings(time, data["fref"], half)
+    fdiv = edges.crossings(time, data["fdiv"], half)
+    ckr = edges.crossings(time, data["ckr"], half)
+    if fref.size != len(fref_rises) or fdiv.size != len(fdiv_rises) or ckr.size < len(fref_rises):
+        raise edges.MeasurementError(f"tdc_line: {fref.size} fref, {fdiv.size} fdiv and {ckr.size} ckr edges, "
+                                     f"wanted {len(fref_rises)} of each")
+    gaps, counts = [], []
+    for k in range(len(fref_rises)):
+        sample = ckr[np.searchsorted(ckr, fref[k])] + 0.5e-9
+        row = [np.interp(sample, time, data[n]) > half for n in names]
+        count = int(sum(row))
+        gaps.append(fref[k] - fdiv[k])
+        counts.append(count)
+        report(f"fref - fdiv {gaps[-1] * 1e12:7.1f} ps: count {count}, up {int(np.interp(sample, time, data['up']) > half)}, "
+               f"dn {int(np.interp(sample, time, data['dn']) > half)}")
+    gaps, counts = np.array(gaps), np.array(counts)
+    inside = (counts > 0) & (counts < 64)
+    if inside.sum() < 3:
+        raise edges.MeasurementError(f"only {inside.sum()} codes inside the line")
+    slope, intercept = np.polyfit(gaps[inside], counts[inside], 1)
+    if slope <= 0:
+        raise edges.MeasurementError(f"the code falls as fdiv comes earlier (slope {slope:.3g} per s)")
+    tap = 1.0 / slope
+    zero = (32 - intercept) / slope
+    ckr_delay = float(np.mean(ckr[np.searchsorted(ckr, fref)] - fref))
+    report(f"tap {tap * 1e12:.2f} ps, zero at fref - fdiv = {zero * 1e12:.1f} ps, ckr delay {ckr_delay * 1e9:.2f} ns")
+    return {"tap": tap, "zero": zero, "ckr_delay": ckr_delay}
+
+
+def fref_path(corner, folder):
+    """Delay from the bench's fref source to the TDC's fref pin, through the resistor and kit buffer."""
+    waves = "paths.dat"
+    deck = template("paths.sp", preamble=spice.preamble(corner, stdcells=True), waves=waves)
+    spice.run(deck, folder, "paths")
+    data = spice.read_wrdata(Path(folder) / waves, ["source", "fref"])
+    half = corner["vdd"] / 2
+    source = edges.crossings(data["time"], data["source"], half)
+    fref = edges.crossings(data["time"], data["fref"], half)
+    if source.size != 1 or fref.size != 1:
+        raise edges.MeasurementError("paths: one rising edge expected on each node")
+    return float(fref[0] - source[0])
+
+
+def fref_source(first, count, period, vdd, edge=60e-12):
+    """PWL source of count rising edges at fixed period from first, with half-period pulses."""
+    return "vfref fref_drive 0 pwl(" + clock_points([(first + k * period) * 1e9 for k in range(count)],
+                                                    period / 2 * 1e9, vdd, edge * 1e12) + ")"
+
+
+def compile_shell(folder, **parameters):
+    """The bench shell and the logic as an Icarus image for d_cosim."""
+    import subprocess
+    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    if not any(p.endswith("baftune_logic.sv") for p in sources):
+        sources = [str(HERE / "standin_logic.sv")]
+    command = ["iverilog", "-g2012", "-o", "shell.vvp", "-s", "loop_shell"]
+    command += [f"-Ploop_shell.{name}={value}" for name, value in parameters.items()]
+    command += [str(HERE / "loop_shell.sv")] + sources
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    errors = [line for line in (done.stdout + done.stderr).splitlines() if "error" in line.lower()]
+    if done.returncode or errors:
+        raise spice.SimulationError(f"iverilog failed: {'; '.join(errors[:3]) or done.returncode}")
+    return Path(folder) / "shell.vvp"
+
+
+def loop_gains(fine_gain_hz):
+    """kp_shift and ki_shift for a 1.5 MHz bandwidth with a damping of 1.2 at the measured fine gain.
+    The PI loop has 2 zeta wn = Kp Kf and wn^2 = Ki Kf fref, and its -3 dB point is 2.81 wn at zeta 1.2."""
+    natural = 2 * np.pi * 1.5e6 / 2.81
+    kp = 2 * 1.2 * natural / fine_gain_hz
+    ki = natural ** 2 / (fine_gain_hz * 50e6)
+    kp_shift = int(np.clip(round(np.log2(kp)), 0, 15))
+    ki_shift = int(np.clip(round(np.log2(ki)), 0, 15))
+    return kp_shift, ki_shift
+
+
+def fine_gain(points, fine):
+    """Frequency step of one fine LSB near the preset, from the segments around it (Hz, positive)."""
+    near = sorted((p["fine"], p["f"]) for p in points if abs(p["fine"] - fine) <= 64)
+    codes = np.array([c for c, _ in near], float)
+    freqs = np.array([f for _, f in near], float)
+    if np.unique(codes).size < 2:
+        raise edges.MeasurementError("fewer than two fine codes near the preset")
+    slope = np.polyfit(codes, freqs, 1)[0]
+    if slope >= 0:
+        raise edges.MeasurementError(f"the frequency rises with the fine code ({slope:.3g} Hz per LSB)")
+    return -slope

@@ -1,0 +1,146 @@
+"""Settling run of the closed loop at the corner that signoff gives."""
+
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "loop"))
+
+import characterise  # noqa: E402
+from baftune import edges, loop, spice  # noqa: E402
+
+CYCLES = 70
+STEP_PS = -150.0          # fref - fdiv against the TDC's zero, so fdiv starts late
+MAX_STEP_PS = 50
+SETUP_CYCLES = 40
+ANCHOR_NS = 50
+PERIOD_NS = 20.0
+Q = [f"q{k}" for k in range(63, -1, -1)]
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def code_resistors(names):
+    lines = []
+    for name in names:
+        lines += [f"r{name} {name}_drive {name} 1k", f"c{name} {name} vss 15f"]
+    return "\n".join(lines)
+
+
+def main():
+    corner = spice.environment()
+    folder = Path(corner["dir"])
+    folder.mkdir(parents=True, exist_ok=True)
+    log = open(folder / "settle.log", "w")
+
+    def report(text):
+        log.write(text + "\n")
+        log.flush()
+
+    report(f"corner {corner['corner']}, vdd {corner['vdd']} V, {corner['temp']} C")
+    started = time.time()
+
+    # CHARACTERISATION
+    codes = characterise.find_codes(corner, folder, report)
+    tdc = characterise.tdc_line(corner, folder, report)
+    fref_delay = characterise.fref_path(corner, folder)
+    kf = characterise.fine_gain(codes["points"], codes["fine"])
+    report(f"characterisation CPU {cpu_seconds():.0f} s")
+
+    figures = settling_run(corner, folder, codes, tdc, fref_delay, kf, report)
+    report(f"total CPU {cpu_seconds():.0f} s, wall {time.time() - started:.0f} s")
+
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    print(f"tap_ps = {tdc['tap'] * 1e12:.2f}")
+    print(f"fine_gain_khz = {kf / 1e3:.2f}")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.1f}")
+
+
+def settling_run(corner, folder, codes, tdc, fref_delay, kf, report):
+    """The closed loop from the preset codes with a phase step; figures by name."""
+    folder = Path(folder)
+    vdd = corner["vdd"]
+    period = 1.0 / characterise.TARGET_HZ
+    kp_shift, ki_shift = characterise.loop_gains(kf)
+    taps16 = int(round(16 * period / tdc["tap"]))
+    vt, f = zip(*codes["fit"])
+    vt_gain = np.polyfit(vt, f, 1)[0]
+    fdiv_ramp = codes["delays"]["fdiv_rise"] / 0.6
+    report(f"preset coarse {codes['coarse']} fine {codes['fine']} at {codes['f_preset'] / 1e9:.5f} GHz, "
+           f"fine gain {kf / 1e3:.1f} kHz per LSB, kp_shift {kp_shift}, ki_shift {ki_shift}, "
+           f"taps per period {taps16 / 16:.2f}, fref path {fref_delay * 1e12:.1f} ps")
+    characterise.compile_shell(folder, COARSE=codes["coarse"], FINE=codes["fine"], TAPS=taps16,
+                               GAINS=(ki_shift << 4) | kp_shift, RATIO20=1, CONFIG_CYCLES=SETUP_CYCLES,
+                               LOG_CYCLES=CYCLES + 2)
+    delays = codes["delays"]
+    code_names = [f"c{k}" for k in range(6, -1, -1)] + [f"f{k}" for k in range(8, -1, -1)] + ["mode"]
+    fields = dict(
+        preamble=spice.preamble(corner, stdcells=True), q=" ".join(Q), q_d=" ".join(f"{n}_d" for n in Q),
+        code_resistors=code_resistors(code_names), setup_pulses=SETUP_CYCLES + 4, vt_load="20f", vc_load="60f",
+        vc_weight=f"{codes['vc_gain'] / vt_gain:.6g}", vc_preset=f"{codes['vc']:.6f}",
+        vt_points=" ".join(f"{v:.6f}" for v in vt), f_points=" ".join(f"{x:.6e}" for x in f),
+        ck4_delay=f"{max(delays['ck4'], 1e-12) * 1e12:.1f}p",
+        fdiv_delay=f"{max(delays['fdiv'] - delays['ck4'], 1e-12) * 1e12:.1f}p", fdiv_ramp=f"{fdiv_ramp * 1e12:.1f}p")
+
+    # FIRST PASS
+    # Up to the first reference edge the run depends on nothing that the TDC does, so a pass without the
+    # TDC gives the divider edges that the reference is placed against.
+    ties = "\n".join(f"r{n} {n} vss 1k" for n in Q + ["up", "dn", "ckr"])
+    deck = characterise.template("settle.sp", waves="first.dat", tdc="vfref fref 0 0\n" + ties,
+                                 tran=f".tran 1p {ANCHOR_NS + 25}n 0 {MAX_STEP_PS}p", **fields)
+    spice.run(deck, folder, "settle_first")
+    first = spice.read_wrdata(folder / "first.dat", ["fref", "fdiv", "vt", "vc", "ckr"])
+    fdiv = edges.crossings(first["time"], first["fdiv"], vdd / 2)
+    anchor = fdiv[fdiv > ANCHOR_NS * 1e-9]
+    if anchor.size < 1:
+        raise edges.MeasurementError(f"no fdiv edge after {ANCHOR_NS} ns in the first pass")
+    start = anchor[0] + tdc["zero"] + STEP_PS * 1e-12 - fref_delay - 30e-12
+    report(f"first pass: fdiv edge at {anchor[0] * 1e9:.4f} ns, first fref source edge at {start * 1e9:.4f} ns")
+
+    # SETTLING RUN
+    before = cpu_seconds()
+    tdc_block = "\n".join([
+        characterise.fref_source(start, CYCLES + 1, PERIOD_NS * 1e-9, vdd),
+        "rfref fref_drive fref_in 500",
+        "Xfref_buffer fref fref_in vdd vss sg13g2_buf_4",
+        "rckv ckv vss 1k",
+        f"Xtdc vdd vss fref fdiv ckv mode {' '.join(Q)} up dn ckr tdc",
+        "\n".join(f"C{n} {n} vss 5f" for n in Q + ["up", "dn", "ckr"])])
+    stop_ns = start * 1e9 + CYCLES * PERIOD_NS + 6
+    deck = characterise.template("settle.sp", waves="settle.dat", tdc=tdc_block,
+                                 tran=f".tran 1p {stop_ns:.3f}n 0 {MAX_STEP_PS}p", **fields)
+    spice.run(deck, folder, "settle", minutes=40)
+    report(f"settling run CPU {cpu_seconds() - before:.0f} s")
+
+    # MEASUREMENT
+    cycles = loop.read_cycle_log(folder / "loop_cycles.log")
+    data = spice.read_wrdata(folder / "settle.dat", ["fref", "fdiv", "vt", "vc", "ckr"])
+    fref = edges.crossings(data["time"], data["fref"], vdd / 2)
+    fdiv = edges.crossings(data["time"], data["fdiv"], vdd / 2)
+    times, errors = loop.phase_errors(fref, fdiv, tdc["zero"])
+    if times.size < CYCLES or cycles["cycle"].size < CYCLES:
+        raise edges.MeasurementError(f"{times.size} paired reference edges and {cycles['cycle'].size} logged "
+                                     f"cycles, wanted {CYCLES}")
+    errors, flags = errors[:CYCLES], cycles["lock"][:CYCLES]
+    report("cycle  fref (ns)  error (ps)  count  fine  lock")
+    for k in range(CYCLES):
+        report(f"{k:5d} {times[k] * 1e9:10.3f} {errors[k] * 1e12:10.1f} {cycles['count'][k]:6.0f} "
+               f"{cycles['fine'][k]:5.0f} {flags[k]:5.0f}")
+    locked, lock_cycle = loop.settled(errors, flags, period)
+    return {"locked": locked, "final_error_ps": round(errors[-1] * 1e12, 2), "lock_cycle": lock_cycle,
+            "start_error_ps": round(errors[0] * 1e12, 2)}
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, edges.MeasurementError, loop.LoopError, OSError, StopIteration) as failure:
+        print(f"settle: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,58 @@
+// Lock detector on the normalised phase error.
+`timescale 1ns/1ps
+
+module baftune_lock_detector (
+  input  logic               ckr,
+  input  logic               rst_n,
+  input  logic               enable,
+  input  logic signed [18:0] phase_error,     // 2^-16 period
+  input  logic               saturated,
+  input  logic [7:0]         lock_threshold,  // 1/256 period
+  input  logic [7:0]         loss_threshold,  // 1/256 period
+  output logic               lock
+);
+
+  localparam logic [4:0] LOCK_CYCLES     = 5'd16;
+  localparam logic [2:0] LOSS_CYCLES     = 3'd4;
+  localparam logic [1:0] SATURATE_CYCLES = 2'd2;
+
+  // ERROR MAGNITUDE
+  logic [18:0] magnitude;
+  logic        within_lock;
+  logic        beyond_loss;
+
+  assign magnitude   = phase_error[18] ? 19'(-phase_error) : 19'(phase_error);
+  assign within_lock = magnitude < {3'd0, lock_threshold, 8'd0};
+  assign beyond_loss = magnitude > {3'd0, loss_threshold, 8'd0};
+
+  // RUN LENGTHS
+  logic [4:0] within_run, within_next;
+  logic [2:0] beyond_run, beyond_next;
+  logic [1:0] saturate_run, saturate_next;
+
+  assign within_next   = !within_lock ? 5'd0 : (within_run == LOCK_CYCLES) ? within_run : within_run + 5'd1;
+  assign beyond_next   = !beyond_loss ? 3'd0 : (beyond_run == LOSS_CYCLES) ? beyond_run : beyond_run + 3'd1;
+  assign saturate_next = !saturated ? 2'd0 : (saturate_run == SATURATE_CYCLES) ? saturate_run : saturate_run + 2'd1;
+
+  always_ff @(posedge ckr or negedge rst_n)
+    if (!rst_n) begin
+      within_run   <= '0;
+      beyond_run   <= '0;
+      saturate_run <= '0;
+      lock         <= 1'b0;
+    end else if (!enable) begin
+      within_run   <= '0;
+      beyond_run   <= '0;
+      saturate_run <= '0;
+      lock         <= 1'b0;
+    end else begin
+      within_run   <= within_next;
+      beyond_run   <= beyond_next;
+      saturate_run <= saturate_next;
+      if (!lock && within_next == LOCK_CYCLES)
+        lock <= 1'b1;
+      else if (lock && (beyond_next == LOSS_CYCLES || saturate_next == SATURATE_CYCLES))
+        lock <= 1'b0;
+    end
+
+endmodule

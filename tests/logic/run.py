@@ -1,0 +1,39 @@
+import sys
+from pathlib import Path
+
+from cocotb_tools.runner import get_runner
+
+ROOT = Path(__file__).resolve().parents[2]
+TOPLEVEL = "baftune_logic"
+
+
+def run(build_dir, testcase=None):
+    """Build the logic with Icarus, run the cocotb tests and return the results file."""
+    build_dir = Path(build_dir).resolve()
+    build_dir.mkdir(parents=True, exist_ok=True)
+    runner = get_runner("icarus")
+    runner.build(
+        sources=sorted((ROOT / "rtl").glob("*.sv")),
+        hdl_toplevel=TOPLEVEL,
+        build_dir=build_dir,
+        build_args=["-g2012"],
+        timescale=("1ns", "1ps"),
+        always=True,
+        log_file=build_dir / "build.log",
+    )
+    return runner.test(
+        test_module="logic_tests",
+        hdl_toplevel=TOPLEVEL,
+        build_dir=build_dir,
+        test_dir=Path(__file__).resolve().parent,
+        testcase=testcase,
+        seed=1,
+        results_xml=str(build_dir / "results.xml"),
+        extra_env={"LOGIC_RESET_REPORT": str(build_dir / "reset.json")},
+        log_file=build_dir / "test.log",
+    )
+
+
+if __name__ == "__main__":
+    build = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "logic"
+    print(run(build, sys.argv[2:] or None))

@@ -1,0 +1,103 @@
+import importlib.util
+import json
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+SPEC = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+RESULTS = """<?xml version="1.0" encoding="UTF-8"?>
+<testsuites name="results">
+  <testsuite name="all" package="all">
+    <testcase name="alpha" classname="logic_tests" file="logic_tests.py" lineno="1" time="0.1" sim_time_ns="10" />
+    <testcase name="beta" classname="logic_tests" file="logic_tests.py" lineno="2" time="0.1" sim_time_ns="10">
+      <failure message="assert 1 == 2" />
+    </testcase>
+    <testcase name="gamma" classname="logic_tests" file="logic_tests.py" lineno="3" time="0.1" sim_time_ns="10">
+      <error message="crash" />
+    </testcase>
+  </testsuite>
+</testsuites>
+"""
+
+
+# FAILURE COUNT
+def test_failures_and_errors_count(tmp_path):
+    results = tmp_path / "results.xml"
+    results.write_text(RESULTS)
+    assert bench.count_failures(results, ["alpha", "beta", "gamma"]) == 2
+    assert bench.count_failures(results, ["gamma", "beta", "alpha"]) == 2
+
+
+def test_passing_results_count_zero(tmp_path):
+    results = tmp_path / "results.xml"
+    results.write_text(RESULTS.replace('<failure message="assert 1 == 2" />', "").replace('<error message="crash" />', ""))
+    assert bench.count_failures(results, ["alpha", "beta", "gamma"]) == 0
+
+
+def test_test_that_never_reported_fails(tmp_path):
+    results = tmp_path / "results.xml"
+    results.write_text(RESULTS)
+    assert bench.count_failures(results, ["alpha", "beta", "gamma", "delta"]) == 3
+
+
+def test_missing_results_fail(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.count_failures(tmp_path / "results.xml", ["alpha"])
+
+
+def test_garbled_results_fail(tmp_path):
+    results = tmp_path / "results.xml"
+    results.write_text(RESULTS[: len(RESULTS) // 2])
+    with pytest.raises(bench.BenchError):
+        bench.count_failures(results, ["alpha"])
+    results.write_text("<testsuites></testsuites>")
+    with pytest.raises(bench.BenchError):
+        bench.count_failures(results, ["alpha"])
+
+
+# RESET REPORT
+def test_reset_report_is_read(tmp_path):
+    report = tmp_path / "reset.json"
+    report.write_text(json.dumps({"reset_unknowns": 3, "outputs": ["fine", "lock", "sel5"]}))
+    assert bench.read_reset_unknowns(report) == 3
+    report.write_text(json.dumps({"reset_unknowns": 0, "outputs": []}))
+    assert bench.read_reset_unknowns(report) == 0
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"outputs": []}', '{"reset_unknowns": "none"}', '{"reset_unknowns": -1}',
+                                  '{"reset_unknowns": true}', "[]"])
+def test_garbled_reset_report_fails(tmp_path, text):
+    report = tmp_path / "reset.json"
+    report.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.read_reset_unknowns(report)
+
+
+def test_missing_reset_report_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_reset_unknowns(tmp_path / "reset.json")
+
+
+# DECLARED TESTS
+def test_declared_tests_found(tmp_path):
+    module = tmp_path / "module.py"
+    module.write_text("import cocotb\n\n@cocotb.test()\nasync def first(dut):\n    pass\n\n"
+                      "@cocotb.test\nasync def second(dut):\n    pass\n\nasync def helper(dut):\n    pass\n")
+    assert bench.declared_tests(module) == ["first", "second"]
+
+
+def test_module_without_tests_fails(tmp_path):
+    module = tmp_path / "module.py"
+    module.write_text("async def helper(dut):\n    pass\n")
+    with pytest.raises(bench.BenchError):
+        bench.declared_tests(module)
+
+
+def test_project_suite_is_declared():
+    names = bench.declared_tests(ROOT / "tests" / "logic" / "logic_tests.py")
+    assert "reset_defines_every_output" == names[0]
+    assert len(names) >= 13

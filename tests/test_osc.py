@@ -1,0 +1,132 @@
+import numpy as np
+import pytest
+
+from baftune import osc
+from baftune.edges import MeasurementError
+
+
+def linear_bands(count=8, bottom=0.5e9, step=10e6, fine_range=40e6):
+    centre = bottom + step * np.arange(count)
+    return centre + fine_range / 2, centre - fine_range / 2
+
+
+# SEGMENT FREQUENCIES
+
+def test_segment_frequencies_known_tones():
+    time = np.linspace(0, 20e-9, 200001)
+    frequency = np.where(time < 10e-9, 1.0e9, 1.25e9)
+    phase = 2 * np.pi * np.cumsum(frequency) * (time[1] - time[0])
+    wave = 0.6 + 0.6 * np.sin(phase)
+    found = osc.segment_frequencies(time, wave, [(1e-9, 9e-9), (11e-9, 19e-9)], 0.6)
+    assert found == pytest.approx([1.0e9, 1.25e9], rel=2e-3)
+
+
+def test_segment_frequencies_too_few_edges_fail():
+    time = np.linspace(0, 10e-9, 10001)
+    wave = 0.6 + 0.6 * np.sin(2 * np.pi * 0.2e9 * time)
+    with pytest.raises(MeasurementError):
+        osc.segment_frequencies(time, wave, [(0, 5e-9)], 0.6)
+
+
+def test_window_mean_weights_by_time():
+    time = np.array([0, 1, 3, 4.0])
+    value = np.array([0, 0, 2, 2.0])
+    assert osc.window_mean(time, value, 0, 4) == pytest.approx(1.0)
+
+
+# BAND FIGURES
+
+def test_band_figures_known_answer():
+    fast, slow = linear_bands()
+    figures = osc.band_figures(fast, slow)
+    assert figures["overlap_pct"] == pytest.approx(300.0)
+    assert figures["step_to_range"] == pytest.approx(0.25)
+
+
+def test_band_figures_swapped_fine_ends_fail():
+    fast, slow = linear_bands()
+    with pytest.raises(MeasurementError):
+        osc.band_figures(slow, fast)
+
+
+def test_band_figures_worst_step_in_both_orders():
+    centre = np.array([1.00e9, 1.01e9, 1.03e9])
+    fast, slow = centre + 20e6, centre - 20e6
+    first = osc.band_figures(fast, slow)
+    centre = np.array([1.00e9, 1.02e9, 1.03e9])
+    second = osc.band_figures(centre + 20e6, centre - 20e6)
+    for figures in (first, second):
+        assert figures["overlap_pct"] == pytest.approx(100.0)
+        assert figures["step_to_range"] == pytest.approx(0.5)
+    assert first["step_band"] == 1 and second["step_band"] == 0
+
+
+def test_band_figures_smaller_fine_range_in_both_orders():
+    centre = np.array([1.00e9, 1.01e9])
+    for ranges in ([40e6, 20e6], [20e6, 40e6]):
+        ranges = np.array(ranges)
+        figures = osc.band_figures(centre + ranges / 2, centre - ranges / 2)
+        assert figures["step_to_range"] == pytest.approx(0.5)
+        assert figures["overlap_pct"] == pytest.approx(200.0)
+
+
+def test_band_figures_falling_bands_fail():
+    fast, slow = linear_bands()
+    with pytest.raises(MeasurementError):
+        osc.band_figures(fast[::-1], slow[::-1])
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "text", "empty"])
+def test_band_figures_garbled_table_fails(garble):
+    fast, slow = linear_bands()
+    fast = list(fast)
+    if garble == "nan":
+        fast[3] = float("nan")
+    elif garble == "short":
+        fast = fast[:-1]
+    elif garble == "text":
+        fast[2] = "1.0 GHz"
+    else:
+        fast, slow = [], []
+    with pytest.raises(MeasurementError):
+        osc.band_figures(fast, slow)
+
+
+# INTERPOLATION
+
+def test_band_table_interpolates_between_measured_codes():
+    measured_vc = np.array([0.9, 0.5, 0.1])
+    fast = 2.0e9 - 1.5e9 * measured_vc
+    slow = 0.95 * fast
+    all_vc = np.linspace(0.9, 0.1, 5)
+    table_fast, table_slow = osc.band_table(measured_vc, fast, slow, all_vc)
+    assert table_fast == pytest.approx(2.0e9 - 1.5e9 * all_vc)
+    assert table_slow == pytest.approx(0.95 * (2.0e9 - 1.5e9 * all_vc))
+
+
+def test_band_table_refuses_extrapolation():
+    with pytest.raises(MeasurementError):
+        osc.band_table([0.8, 0.2], [1e9, 2e9], [0.95e9, 1.9e9], [0.9, 0.5])
+
+
+def test_band_table_repeated_vc_fails():
+    with pytest.raises(MeasurementError):
+        osc.band_table([0.5, 0.5, 0.2], [1e9, 1.1e9, 2e9], [0.9e9, 1e9, 1.9e9], [0.3])
+
+
+# FINE LSB
+
+def test_fine_lsb_largest_step_in_both_orders():
+    codes = [0, 256, 511]
+    frequencies = [1.030e9, 1.000e9, 0.985e9]
+    expected = 30e6 / 256
+    assert osc.fine_lsb(codes, frequencies) == pytest.approx(expected)
+    assert osc.fine_lsb(codes[::-1], frequencies[::-1]) == pytest.approx(expected)
+    assert osc.fine_lsb(codes, [0.985e9, 1.000e9, 1.030e9]) == pytest.approx(30e6 / 255)
+
+
+def test_fine_lsb_missing_input_fails():
+    with pytest.raises(MeasurementError):
+        osc.fine_lsb([0], [1e9])
+    with pytest.raises(MeasurementError):
+        osc.fine_lsb([0, 0], [1e9, 1.01e9])
