@@ -96,3 +96,56 @@ def settled(errors, lock_flags, period, threshold=0.04, last=10):
     held = bool(np.all(flags[lock_cycle:] == 1))
     quiet = bool(np.all(np.abs(errors[-last:]) < threshold * period))
     return int(held and quiet), lock_cycle
+
+
+KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "rsil", "cap_cmim")
+
+
+def subcircuits(text):
+    """{name: instance lines} of every .subckt in a SPICE text, continuation lines joined."""
+    lines, found, current = [], {}, None
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            found[current] = []
+        elif keyword.startswith(".ends"):
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            found[current].append(words)
+    return found
+
+
+def device_count(text, top):
+    """Kit devices (transistors, designed resistors and capacitors) under top, each instance counted once.
+    Plain C and R lines are wire loads and are left out. An unknown subcircuit raises."""
+    cells = subcircuits(text)
+    if top.lower() not in cells:
+        raise LoopError(f"no subcircuit {top}")
+    memo = {}
+
+    def count(name):
+        if name in memo:
+            return memo[name]
+        total = 0
+        for words in cells[name]:
+            if words[0][0].lower() != "x":
+                continue
+            model = next((w.lower() for w in reversed(words[1:]) if "=" not in w), None)
+            if model in KIT_DEVICES:
+                total += 1
+            elif model in cells:
+                total += count(model)
+            else:
+                raise LoopError(f"{name}: instance {words[0]} of unknown subcircuit {model}")
+        memo[name] = total
+        return total
+
+    return count(top.lower())

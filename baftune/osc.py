@@ -63,21 +63,22 @@ def band_table(measured_vc, measured_fast, measured_slow, all_vc):
 def band_figures(fast, slow):
     """Least overlap (percent of the centre step) and largest step to fine range of bands ordered by code.
 
-    Band k+1 must lie above band k. The step from band k to k+1 is held against the smaller fine range of
-    the two bands."""
+    The step from band k to k+1 is held against the smaller fine range of the two bands. A pair whose
+    centre does not rise overlaps wholly and is counted in falling_steps rather than in the figures."""
     fast, slow = _checked(fast, slow)
     fine_range = fast - slow
     if np.any(fine_range <= 0):
         raise MeasurementError(f"fine code 0 is not faster than fine code 511 at band {int(np.argmin(fine_range))}")
     centre = 0.5 * (fast + slow)
     step = np.diff(centre)
-    if np.any(step <= 0):
-        raise MeasurementError(f"band centres do not rise with the code at band {int(np.argmin(step))}")
-    overlap = fast[:-1] - slow[1:]
-    overlap_pct = 100 * overlap / step
-    step_to_range = step / np.minimum(fine_range[:-1], fine_range[1:])
+    rising = step > 0
+    if not np.any(rising):
+        raise MeasurementError("no band centre rises with the code")
+    overlap_pct = np.where(rising, 100 * (fast[:-1] - slow[1:]) / np.where(rising, step, 1), np.inf)
+    step_to_range = np.where(rising, step, 0) / np.minimum(fine_range[:-1], fine_range[1:])
     return {"overlap_pct": float(overlap_pct.min()), "overlap_band": int(np.argmin(overlap_pct)),
-            "step_to_range": float(step_to_range.max()), "step_band": int(np.argmax(step_to_range))}
+            "step_to_range": float(step_to_range.max()), "step_band": int(np.argmax(step_to_range)),
+            "falling_steps": int(np.count_nonzero(~rising))}
 
 
 def fine_lsb(codes, frequencies):

@@ -33,6 +33,11 @@ def window_for(coarse):
     return 10e-9 if coarse < 40 else 7e-9 if coarse < 80 else 4e-9
 
 
+def step_for(coarse):
+    """Largest time step, about fifty a period in the fastest corner's band."""
+    return 20e-12 if coarse < 40 else 12e-12 if coarse < 80 else 8e-12
+
+
 def fine_sources(vdd, codes, window):
     """PWL drivers holding each fine code for one segment; returns the lines and the measuring windows."""
     segment = SETTLE + window
@@ -54,15 +59,20 @@ def fine_sources(vdd, codes, window):
 # DECKS
 
 def coarse_deck(corner):
-    lines = ["* osc: coarse DAC output at every code", spice.preamble(corner),
-             f"Vsupply vdd 0 {corner['vdd']}"]
-    lines += coarse_sources(corner["vdd"], 0)
-    lines += ["Xcoarse vdd 0 c6 c5 c4 c3 c2 c1 c0 vc coarse_dac", ".control"]
-    for code in range(128):
-        for name, level in zip([f"c{k}" for k in range(6, -1, -1)], bits(code, 7)):
-            lines.append(f"alter V{name} dc={level * corner['vdd']}")
-        lines += ["op", f'echo "coarse_point {code} $&v(vc)"']
-    lines += [".endc", ".end"]
+    vdd = corner["vdd"]
+    lines = ["* osc: coarse DAC output at every code", spice.preamble(corner), f"Vsupply vdd 0 {vdd}", "Vcode code 0 0"]
+    for k in range(7):
+        weight = 2 ** k
+        lines += [f"Bc{k} drive_c{k} 0 v={vdd}*(floor(v(code)/{weight}+0.001)-2*floor(v(code)/{2 * weight}+0.001))",
+                  f"Rc{k} drive_c{k} c{k} {SOURCE_OHMS}"]
+    lines += ["Xcoarse vdd 0 c6 c5 c4 c3 c2 c1 c0 vc coarse_dac",
+              ".dc Vcode 0 127 1",
+              ".control",
+              "run",
+              "set wr_singlescale",
+              "wrdata coarse_sweep.txt v(vc)",
+              ".endc",
+              ".end"]
     return "\n".join(lines)
 
 
@@ -98,7 +108,7 @@ def oscillator_deck(corner, coarse, fine_codes, wave_file):
         "* The ring is released from one of its own running states, because from the",
         "* symmetric operating point it would start only on numerical noise.",
         ".ic v(xdco.r1p)=0.6 v(xdco.r1n)=0.6 v(xdco.r2p)=1.0 v(xdco.r2n)=0.1 v(xdco.r3p)=1.0 v(xdco.r3n)=0.1",
-        f".tran 5p {stop:.4e} 0 8p",
+        f".tran 5p {stop:.4e} 0 {step_for(coarse):.1e}",
         ".control",
         "set wr_singlescale",
         "run",
@@ -112,15 +122,11 @@ def oscillator_deck(corner, coarse, fine_codes, wave_file):
 # MEASUREMENT
 
 def measure_coarse(corner, folder):
-    log = spice.run(coarse_deck(corner), folder, "coarse_sweep", minutes=5)
-    points = {}
-    for line in log.splitlines():
-        parts = line.split()
-        if len(parts) == 3 and parts[0] == "coarse_point":
-            points[int(parts[1])] = float(parts[2])
-    if sorted(points) != list(range(128)):
-        raise MeasurementError(f"coarse sweep gave {len(points)} of 128 codes")
-    return np.array([points[code] for code in range(128)])
+    spice.run(coarse_deck(corner), folder, "coarse_sweep", minutes=5)
+    data = spice.read_wrdata(Path(folder) / "coarse_sweep.txt", ["vc"])
+    if not np.allclose(data["time"], np.arange(128)):
+        raise MeasurementError(f"coarse sweep gave {data['time'].size} points, wanted codes 0 to 127")
+    return data["vc"]
 
 
 def measure_band(corner, folder, coarse, fine_codes, name):
@@ -171,7 +177,8 @@ def main():
         centre = 0.5 * (table_fast[code] + table_slow[code])
         note(f"{code:4d}  {table_fast[code] / 1e9:.4f}  {table_slow[code] / 1e9:.4f}"
              f"  {100 * (table_fast[code] - table_slow[code]) / centre:.2f}")
-    note(f"least overlap at band {figures['overlap_band']}, largest step to range at band {figures['step_band']}")
+    note(f"least overlap at band {figures['overlap_band']}, largest step to range at band {figures['step_band']},"
+         f" {figures['falling_steps']} adjacent pairs whose centre does not rise (left out of both figures)")
 
     # FINE GAIN NEAR 1 GHZ
     nearest = min(COARSE_MEASURED, key=lambda code: abs(middle[COARSE_MEASURED.index(code)] - 1e9))
@@ -189,6 +196,7 @@ def main():
     print(f"step_to_range = {figures['step_to_range']:.3f}")
     print(f"fine_lsb_khz = {lsb / 1e3:.1f}")
     print(f"power_mw = {power[256] * 1e3:.3f}")
+    print(f"falling_steps = {figures['falling_steps']}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Settling run of the closed loop at the corner that signoff gives."""
 
-import resource
 import sys
 import time
 from pathlib import Path
@@ -12,25 +11,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent / "loop"))
 import characterise  # noqa: E402
 from baftune import edges, loop, spice  # noqa: E402
 
+Q = characterise.Q
+
 CYCLES = 70
 STEP_PS = -150.0          # fref - fdiv against the TDC's zero, so fdiv starts late
-MAX_STEP_PS = 50
+MAX_STEP_PS = 200
 SETUP_CYCLES = 40
 ANCHOR_NS = 50
 PERIOD_NS = 20.0
-Q = [f"q{k}" for k in range(63, -1, -1)]
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def code_resistors(names):
-    lines = []
-    for name in names:
-        lines += [f"r{name} {name}_drive {name} 1k", f"c{name} {name} vss 15f"]
-    return "\n".join(lines)
 
 
 def main():
@@ -51,16 +39,16 @@ def main():
     tdc = characterise.tdc_line(corner, folder, report)
     fref_delay = characterise.fref_path(corner, folder)
     kf = characterise.fine_gain(codes["points"], codes["fine"])
-    report(f"characterisation CPU {cpu_seconds():.0f} s")
+    report(f"characterisation CPU {characterise.cpu_seconds():.0f} s")
 
     figures = settling_run(corner, folder, codes, tdc, fref_delay, kf, report)
-    report(f"total CPU {cpu_seconds():.0f} s, wall {time.time() - started:.0f} s")
+    report(f"total CPU {characterise.cpu_seconds():.0f} s, wall {time.time() - started:.0f} s")
 
     for name, value in figures.items():
         print(f"{name} = {value}")
     print(f"tap_ps = {tdc['tap'] * 1e12:.2f}")
     print(f"fine_gain_khz = {kf / 1e3:.2f}")
-    print(f"cpu_minutes = {cpu_seconds() / 60:.1f}")
+    print(f"cpu_minutes = {characterise.cpu_seconds() / 60:.1f}")
 
 
 def settling_run(corner, folder, codes, tdc, fref_delay, kf, report):
@@ -80,14 +68,13 @@ def settling_run(corner, folder, codes, tdc, fref_delay, kf, report):
                                GAINS=(ki_shift << 4) | kp_shift, RATIO20=1, CONFIG_CYCLES=SETUP_CYCLES,
                                LOG_CYCLES=CYCLES + 2)
     delays = codes["delays"]
-    code_names = [f"c{k}" for k in range(6, -1, -1)] + [f"f{k}" for k in range(8, -1, -1)] + ["mode"]
+    code_names = characterise.CODE_NAMES + ["mode"]
     fields = dict(
         preamble=spice.preamble(corner, stdcells=True), q=" ".join(Q), q_d=" ".join(f"{n}_d" for n in Q),
-        code_resistors=code_resistors(code_names), setup_pulses=SETUP_CYCLES + 4, vt_load="20f", vc_load="60f",
+        code_resistors=characterise.code_resistors(code_names), setup_pulses=SETUP_CYCLES + 4,
         vc_weight=f"{codes['vc_gain'] / vt_gain:.6g}", vc_preset=f"{codes['vc']:.6f}",
-        vt_points=" ".join(f"{v:.6f}" for v in vt), f_points=" ".join(f"{x:.6e}" for x in f),
-        ck4_delay=f"{max(delays['ck4'], 1e-12) * 1e12:.1f}p",
-        fdiv_delay=f"{max(delays['fdiv'] - delays['ck4'], 1e-12) * 1e12:.1f}p", fdiv_ramp=f"{fdiv_ramp * 1e12:.1f}p")
+        vt_points=" ".join(f"{v:.6f}" for v in vt), f_points=" ".join(f"{x / characterise.RATIO:.6e}" for x in f),
+        fdiv_delay=f"{max(delays['fdiv'], 1e-12) * 1e12:.1f}p", fdiv_ramp=f"{fdiv_ramp * 1e12:.1f}p")
 
     # FIRST PASS
     # Up to the first reference edge the run depends on nothing that the TDC does, so a pass without the
@@ -105,7 +92,7 @@ def settling_run(corner, folder, codes, tdc, fref_delay, kf, report):
     report(f"first pass: fdiv edge at {anchor[0] * 1e9:.4f} ns, first fref source edge at {start * 1e9:.4f} ns")
 
     # SETTLING RUN
-    before = cpu_seconds()
+    before = characterise.cpu_seconds()
     tdc_block = "\n".join([
         characterise.fref_source(start, CYCLES + 1, PERIOD_NS * 1e-9, vdd),
         "rfref fref_drive fref_in 500",
@@ -117,7 +104,7 @@ def settling_run(corner, folder, codes, tdc, fref_delay, kf, report):
     deck = characterise.template("settle.sp", waves="settle.dat", tdc=tdc_block,
                                  tran=f".tran 1p {stop_ns:.3f}n 0 {MAX_STEP_PS}p", **fields)
     spice.run(deck, folder, "settle", minutes=40)
-    report(f"settling run CPU {cpu_seconds() - before:.0f} s")
+    report(f"settling run CPU {characterise.cpu_seconds() - before:.0f} s")
 
     # MEASUREMENT
     cycles = loop.read_cycle_log(folder / "loop_cycles.log")

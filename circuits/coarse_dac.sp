@@ -13,10 +13,6 @@ XMp a off b vdd sg13_lv_pmos w={wp} l=0.13u ng=4
 XMn a on b vss sg13_lv_nmos w={wn} l=0.13u ng=4
 .ends
 
-.subckt coarse_dac_ppass vdd vss a b off wp=20u
-XMp a off b vdd sg13_lv_pmos w={wp} l=0.13u ng=4
-.ends
-
 * LOGIC LIBRARY
 
 .subckt coarse_dac_inv vdd vss y a wn=1u wp=2u
@@ -71,16 +67,6 @@ Xlower vdd vss lower tail select coarse_dac_npass wn={wn}
 Cselect select vss 4.5f   $ wire load, 30 um
 .ends
 
-* High ladder, above about 0.8 V, where a PMOS alone is strong
-.subckt coarse_dac_segment_high vdd vss upper lower head tail high low wp=40u
-Xselect vdd vss select high low coarse_dac_nor2
-Xinvert vdd vss deselect select coarse_dac_inv wn=2u wp=4u
-Xupper vdd vss upper head deselect coarse_dac_ppass wp={wp}
-Xlower vdd vss lower tail deselect coarse_dac_ppass wp={wp}
-Cselect select vss 4.5f   $ wire load, 30 um
-Cdeselect deselect vss 4.5f   $ wire load, 30 um
-.ends
-
 * Fine tap: selected when all three literals are high
 .subckt coarse_dac_tap vdd vss tap out a b c wn=40u wp=40u
 Xdecode vdd vss deselect a b c coarse_dac_nand3
@@ -93,27 +79,27 @@ Cdeselect deselect vss 3f   $ wire load, 20 um
 .subckt coarse_dac vdd vss c6 c5 c4 c3 c2 c1 c0 vc
 
 * LADDER
-* rppd is about 257 ohm/sq plus 70 ohm um of heads. Segments are 101 ohm for a 50.4 mV step at
-* 500 uA, which keeps the ladder's own source resistance near 600 ohm at mid-supply. The end
-* resistors set the span (code 0 at 0.90 V, code 127 at 0.10 V at 1.2 V).
-XRtop vdd n0 vss rppd w=4u l=9.07u b=0
-XRs0 n0 n1 vss rppd w=4u l=1.3u b=0
-XRs1 n1 n2 vss rppd w=4u l=1.3u b=0
-XRs2 n2 n3 vss rppd w=4u l=1.3u b=0
-XRs3 n3 n4 vss rppd w=4u l=1.3u b=0
-XRs4 n4 n5 vss rppd w=4u l=1.3u b=0
-XRs5 n5 n6 vss rppd w=4u l=1.3u b=0
-XRs6 n6 n7 vss rppd w=4u l=1.3u b=0
-XRs7 n7 n8 vss rppd w=4u l=1.3u b=0
-XRs8 n8 n9 vss rppd w=4u l=1.3u b=0
-XRs9 n9 n10 vss rppd w=4u l=1.3u b=0
-XRs10 n10 n11 vss rppd w=4u l=1.3u b=0
-XRs11 n11 n12 vss rppd w=4u l=1.3u b=0
-XRs12 n12 n13 vss rppd w=4u l=1.3u b=0
-XRs13 n13 n14 vss rppd w=4u l=1.3u b=0
-XRs14 n14 n15 vss rppd w=4u l=1.3u b=0
-XRs15 n15 n16 vss rppd w=4u l=1.3u b=0
-XRbottom n16 vss vss rppd w=4u l=2.64u b=0
+* rppd is about 257 ohm/sq plus 70 ohm um of heads. Segments are 82 ohm for a 41 mV step at 500 uA,
+* which keeps the ladder's own source resistance near 600 ohm at mid-supply. The end resistors set
+* the span (code 0 at 0.75 V, code 127 at 0.10 V at 1.2 V).
+XRtop vdd n0 vss rppd w=4u l=13.64u b=0
+XRs0 n0 n1 vss rppd w=4u l=1.0u b=0
+XRs1 n1 n2 vss rppd w=4u l=1.0u b=0
+XRs2 n2 n3 vss rppd w=4u l=1.0u b=0
+XRs3 n3 n4 vss rppd w=4u l=1.0u b=0
+XRs4 n4 n5 vss rppd w=4u l=1.0u b=0
+XRs5 n5 n6 vss rppd w=4u l=1.0u b=0
+XRs6 n6 n7 vss rppd w=4u l=1.0u b=0
+XRs7 n7 n8 vss rppd w=4u l=1.0u b=0
+XRs8 n8 n9 vss rppd w=4u l=1.0u b=0
+XRs9 n9 n10 vss rppd w=4u l=1.0u b=0
+XRs10 n10 n11 vss rppd w=4u l=1.0u b=0
+XRs11 n11 n12 vss rppd w=4u l=1.0u b=0
+XRs12 n12 n13 vss rppd w=4u l=1.0u b=0
+XRs13 n13 n14 vss rppd w=4u l=1.0u b=0
+XRs14 n14 n15 vss rppd w=4u l=1.0u b=0
+XRs15 n15 n16 vss rppd w=4u l=1.0u b=0
+XRbottom n16 vss vss rppd w=4u l=2.75u b=0
 
 * FINE STRING
 * Seven units of 400 ohm between taps and none below the last. The two segment switches and the
@@ -147,20 +133,22 @@ Xl2 vdd vss l2 c4 c3n coarse_dac_nand2
 Xl3 vdd vss l3 c4 c3 coarse_dac_nand2
 
 * SEGMENT SELECT
-Xs0 vdd vss n0 n1 t0 t7 h0 l0 coarse_dac_segment_high wp=18u
-Xs1 vdd vss n1 n2 t0 t7 h0 l1 coarse_dac_segment_high wp=24u
-Xs2 vdd vss n2 n3 t0 t7 h0 l2 coarse_dac_segment wn=6u wp=30u
-Xs3 vdd vss n3 n4 t0 t7 h0 l3 coarse_dac_segment wn=12u wp=30u
-Xs4 vdd vss n4 n5 t0 t7 h1 l0 coarse_dac_segment wn=24u wp=30u
-Xs5 vdd vss n5 n6 t0 t7 h1 l1 coarse_dac_segment wn=30u wp=24u
-Xs6 vdd vss n6 n7 t0 t7 h1 l2 coarse_dac_segment wn=30u wp=18u
-Xs7 vdd vss n7 n8 t0 t7 h1 l3 coarse_dac_segment wn=24u wp=12u
-Xs8 vdd vss n8 n9 t0 t7 h2 l0 coarse_dac_segment wn=18u wp=6u
-Xs9 vdd vss n9 n10 t0 t7 h2 l1 coarse_dac_segment wn=14u wp=2u
-Xs10 vdd vss n10 n11 t0 t7 h2 l2 coarse_dac_segment_low wn=12u
-Xs11 vdd vss n11 n12 t0 t7 h2 l3 coarse_dac_segment_low wn=10u
-Xs12 vdd vss n12 n13 t0 t7 h3 l0 coarse_dac_segment_low wn=7u
-Xs13 vdd vss n13 n14 t0 t7 h3 l1 coarse_dac_segment_low wn=6u
+* Transmission gates down to 0.39 V, because the top node is now at 0.75 V, where a PMOS alone is
+* too weak at ss. NMOS alone from segment 9 down.
+Xs0 vdd vss n0 n1 t0 t7 h0 l0 coarse_dac_segment wn=12u wp=30u
+Xs1 vdd vss n1 n2 t0 t7 h0 l1 coarse_dac_segment wn=24u wp=30u
+Xs2 vdd vss n2 n3 t0 t7 h0 l2 coarse_dac_segment wn=28u wp=28u
+Xs3 vdd vss n3 n4 t0 t7 h0 l3 coarse_dac_segment wn=30u wp=24u
+Xs4 vdd vss n4 n5 t0 t7 h1 l0 coarse_dac_segment wn=30u wp=18u
+Xs5 vdd vss n5 n6 t0 t7 h1 l1 coarse_dac_segment wn=24u wp=12u
+Xs6 vdd vss n6 n7 t0 t7 h1 l2 coarse_dac_segment wn=18u wp=6u
+Xs7 vdd vss n7 n8 t0 t7 h1 l3 coarse_dac_segment wn=16u wp=4u
+Xs8 vdd vss n8 n9 t0 t7 h2 l0 coarse_dac_segment wn=14u wp=2u
+Xs9 vdd vss n9 n10 t0 t7 h2 l1 coarse_dac_segment_low wn=12u
+Xs10 vdd vss n10 n11 t0 t7 h2 l2 coarse_dac_segment_low wn=10u
+Xs11 vdd vss n11 n12 t0 t7 h2 l3 coarse_dac_segment_low wn=7u
+Xs12 vdd vss n12 n13 t0 t7 h3 l0 coarse_dac_segment_low wn=6u
+Xs13 vdd vss n13 n14 t0 t7 h3 l1 coarse_dac_segment_low wn=5u
 Xs14 vdd vss n14 n15 t0 t7 h3 l2 coarse_dac_segment_low wn=5u
 Xs15 vdd vss n15 n16 t0 t7 h3 l3 coarse_dac_segment_low wn=5u
 

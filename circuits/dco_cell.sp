@@ -18,9 +18,9 @@ XP3 outn vss vdd vdd sg13_lv_pmos w=0.3u l=1u        ; weak, keeps the ring runn
 XP4 outp vss vdd vdd sg13_lv_pmos w=0.3u l=1u
 
 * FINE LATCH
-XN3 outn outp tail vss sg13_lv_nmos w=0.8u l=0.26u   ; sets the fine range with the tail current
-XN4 outp outn tail vss sg13_lv_nmos w=0.8u l=0.26u
-XN5 tail vt vss vss sg13_lv_nmos w=4u l=1u           ; same as the fine DAC diode, long for flicker
+XN3 outn outp tail vss sg13_lv_nmos w=1u l=0.26u     ; sets the fine range with the tail current
+XN4 outp outn tail vss sg13_lv_nmos w=1u l=0.26u
+XN5 tail vt vss vss sg13_lv_nmos w=8u l=1u           ; same as the fine DAC diode, long for flicker
 Ctail tail vss 1.5f                                  ; wire load, 10 um
 
 .ends dco_cell

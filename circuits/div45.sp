@@ -48,10 +48,10 @@ XC8 c ck nc3 vss sg13_lv_nmos w=0.8u l=0.13u ng=1        $ series pair
 XC9 nc3 jc vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1      $ same width as XC8
 
 * OUTPUT BUFFER
-XF1 an a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1        $ light load on the dynamic node a
-XF2 an a vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1       $ half the PMOS
-XF3 fdiv an vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1       $ fast rise into an inv_4 and 30 fF of wire
-XF4 fdiv an vss vss sg13_lv_nmos w=3u l=0.13u ng=1       $ half the PMOS
+XF1 an a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1          $ fanout of four into the output stage
+XF2 an a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1        $ half the PMOS
+XF3 fdiv an vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4      $ 30 ps rise into an inv_4 and 30 fF of wire
+XF4 fdiv an vss vss sg13_lv_nmos w=6u l=0.13u ng=2       $ half the PMOS
 
 * WIRE LOAD
 Cck ck vss 1.5f      $ 10 um clock spine

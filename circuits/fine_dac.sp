@@ -3,7 +3,7 @@
 .subckt fine_dac vdd vss ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 vt
 
 * REFERENCE
-XR ibias ibias vdd vdd sg13_lv_pmos w=0.5u l=2u m=100  ; one unit carries ibias/100, about 0.13 uA
+XR ibias ibias vdd vdd sg13_lv_pmos w=0.5u l=2u m=50   ; one unit carries ibias/50, about 0.25 uA
 
 * FIXED CURRENT
 * The fixed current equals full scale, so the tail current spans two to one. The
@@ -12,7 +12,7 @@ XR ibias ibias vdd vdd sg13_lv_pmos w=0.5u l=2u m=100  ; one unit carries ibias/
 XF vt ibias vdd vdd sg13_lv_pmos w=0.5u l=2u m=512
 
 * OUTPUT DIODE
-XD vt vt vss vss sg13_lv_nmos w=4u l=1u               ; one to one with each latch tail
+XD vt vt vss vss sg13_lv_nmos w=8u l=1u               ; one to one with each latch tail
 Cvt vt vss 7.5f                                       ; wire load, 50 um
 Cibias ibias vss 7.5f                                 ; wire load, 50 um
 

@@ -41,6 +41,7 @@ def test_band_figures_known_answer():
     figures = osc.band_figures(fast, slow)
     assert figures["overlap_pct"] == pytest.approx(300.0)
     assert figures["step_to_range"] == pytest.approx(0.25)
+    assert figures["falling_steps"] == 0
 
 
 def test_band_figures_swapped_fine_ends_fail():
@@ -70,10 +71,19 @@ def test_band_figures_smaller_fine_range_in_both_orders():
         assert figures["overlap_pct"] == pytest.approx(200.0)
 
 
-def test_band_figures_falling_bands_fail():
+def test_band_figures_all_falling_bands_fail():
     fast, slow = linear_bands()
     with pytest.raises(MeasurementError):
         osc.band_figures(fast[::-1], slow[::-1])
+
+
+def test_band_figures_flat_pair_counted_not_judged():
+    fast, slow = linear_bands()
+    fast[1], slow[1] = fast[0], slow[0]
+    figures = osc.band_figures(fast, slow)
+    assert figures["falling_steps"] == 1
+    assert figures["overlap_pct"] == pytest.approx(100 * (40e6 - 20e6) / 20e6)
+    assert figures["step_to_range"] == pytest.approx(0.5)
 
 
 @pytest.mark.parametrize("garble", ["nan", "short", "text", "empty"])

@@ -55,7 +55,7 @@ Cvt vt 0 10f
 .tran 5p 40n 0 8p
 
 * MEASUREMENTS
-.meas tran start_ns when v(ckv)={vdd/2} rise=2
+.meas tran start_time when v(ckv)={vdd/2} rise=2
 .meas tran a256 when v(ckv)={vdd/2} rise=1 td=12n
 .meas tran b256 when v(ckv)={vdd/2} rise=6 td=12n
 .meas tran a0 when v(ckv)={vdd/2} rise=1 td=22n
@@ -68,4 +68,5 @@ Cvt vt 0 10f
 .meas tran f_fine511_ghz param='5/(b511-a511)/1e9'
 .meas tran fine_range_pct param='100*(f_fine0_ghz-f_fine511_ghz)/f_fine256_ghz'
 .meas tran power_mw param='-core_current*vdd*1e3'
+.meas tran start_ns param='start_time*1e9'
 .end

@@ -53,7 +53,7 @@ foreach run $runs
   let fnow = frequencies[k]
   let nnow = ratios[k]
   let selnow = nnow gt 18
-  let tmax = 0.02/fnow
+  let tmax = 0.005/fnow
   let tstop = 8*nnow/fnow
   alterparam fck = $&fnow
   alterparam select = $&selnow
@@ -89,7 +89,8 @@ foreach run $runs
   echo "delay_{$run}_ps = $&delay"
 
   * FDIV RISE TIME
-  meas tran rise_$run trig v(fdiv) val=lower rise=5 targ v(fdiv) val=upper rise=5 >> measures.log
+  let middle = (edge4_$run + edge5_$run)/2
+  meas tran rise_$run trig v(fdiv) val=lower rise=1 td=middle targ v(fdiv) val=upper rise=1 td=middle >> measures.log
   let rise = rise_$run*1e12
   echo "rise_{$run}_ps = $&rise"
 

@@ -272,3 +272,22 @@ def fine_gain(points, fine):
     if slope >= 0:
         raise edges.MeasurementError(f"the frequency rises with the fine code ({slope:.3g} Hz per LSB)")
     return -slope
+
+
+Q = [f"q{k}" for k in range(63, -1, -1)]
+CODE_NAMES = [f"c{k}" for k in range(6, -1, -1)] + [f"f{k}" for k in range(8, -1, -1)]
+
+
+def code_resistors(names):
+    """The logic's outputs reach the analog inputs through 1 kohm and 100 um of wire."""
+    lines = []
+    for name in names:
+        lines += [f"r{name} {name}_drive {name} 1k", f"c{name} {name} vss 15f"]
+    return "\n".join(lines)
+
+
+def cpu_seconds():
+    """CPU time of the simulations run so far by this bench."""
+    import resource
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

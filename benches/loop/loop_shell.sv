@@ -14,7 +14,8 @@ module loop_shell #(
     input  logic        setup_clock,
     input  logic        ckr,
     input  logic        ck4,
-    input  logic [63:0] tdc_q,
+    input  logic [31:0] tdc_q_high,            // q63 ... q32
+    input  logic [31:0] tdc_q_low,             // q31 ... q0
     input  logic        tdc_up,
     input  logic        tdc_dn,
     output logic [6:0]  coarse,
@@ -25,7 +26,9 @@ module loop_shell #(
 );
 
     // No statement here waits on a delay. d_cosim cannot step Icarus back when ngspice rejects a time step,
-    // so every event must come from the analog side.
+    // so every event must come from the analog side. The TDC code arrives as two 32-bit ports because the
+    // Icarus shim sets only the first 32 bits of a wider port.
+    wire [63:0] tdc_q = {tdc_q_high, tdc_q_low};
 
     localparam logic [15:0] CTRL_HOLD = 16'h0004 | (RATIO20 ? 16'h0002 : 16'h0000);
     localparam logic [15:0] CTRL_RUN = 16'h0001 | (RATIO20 ? 16'h0002 : 16'h0000);

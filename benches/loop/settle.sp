@@ -31,22 +31,23 @@ Xbias vdd vss ibias bias
 Xfine vdd vss ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 vt fine_dac
 Xcoarse vdd vss c6 c5 c4 c3 c2 c1 c0 vc coarse_dac
 Cibias ibias vss 4.5f
-* the gates of the three latch tails and six loads, which the behavioural oscillator does not present
-Cvt vt vss $vt_load
-Cvc vc vss $vc_load
+* The behavioural oscillator presents no gates, so the core's are added: three latch tails of 8 um by 1 um
+* on vt and six loads of 8 um by 0.4 um on vc, at about 6.5 fF/um2 in saturation, plus the core's wire.
+Cvt vt vss 170f
+Cvc vc vss 140f
 
 * OSCILLATOR AND DIVIDER, BEHAVIOURAL
+* One d_osc runs at the oscillator's frequency over 20, so that no 1 GHz event holds the time step down.
 bcontrol control 0 v = v(vt) + $vc_weight * (v(vc) - $vc_preset)
-aoscillator control ckv_d oscillator
-.model oscillator d_osc cntl_array=[$vt_points] freq_array=[$f_points] duty_cycle=0.5 init_phase=0
-+ rise_delay=1p fall_delay=1p
-afirst ckv_d ck4_d ck4_divider
-.model ck4_divider d_fdiv div_factor=4 high_cycles=2 i_count=0 rise_delay=$ck4_delay fall_delay=$ck4_delay
-asecond ck4_d fdiv_d fdiv_divider
-.model fdiv_divider d_fdiv div_factor=5 high_cycles=2 i_count=0 rise_delay=$fdiv_delay fall_delay=$fdiv_delay
+aoscillator control fdiv_d oscillator
+.model oscillator d_osc cntl_array=[$vt_points] freq_array=[$f_points] duty_cycle=0.4 init_phase=0
++ rise_delay=$fdiv_delay fall_delay=$fdiv_delay
 afdiv_out [fdiv_d] [fdiv_drive] divider_out
 rfdiv fdiv_drive fdiv 100
 Cfdiv fdiv vss 12f
+* ck4 feeds only the band-search counter, which this logic does not have yet
+vck4 ck4 0 0
+ack4 [ck4] [ck4_d] clock_in
 
 * REFERENCE AND TDC
 $tdc

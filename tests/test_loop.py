@@ -1,0 +1,195 @@
+import numpy as np
+import pytest
+
+from baftune import edges, loop
+
+
+def ckv_and_fdiv(ratio_counts, period=1e-9, offset=0.3e-9):
+    """Oscillator edges every period, divider edges after the given numbers of them."""
+    total = sum(ratio_counts) + 5
+    ckv = np.arange(total) * period
+    fdiv = [offset]
+    for count in ratio_counts:
+        fdiv.append(fdiv[-1] + count * period)
+    return ckv, np.array(fdiv)
+
+
+# COUNT ERROR
+def test_count_error_zero_at_the_ratio():
+    ckv, fdiv = ckv_and_fdiv([20] * 10)
+    error, counts = loop.count_error(ckv, fdiv, 20)
+    assert error == 0
+    assert list(counts) == [20] * 10
+
+
+def test_count_error_catches_a_halved_ratio():
+    ckv, fdiv = ckv_and_fdiv([10] * 4)
+    assert loop.count_error(ckv, fdiv, 20)[0] == 10
+
+
+@pytest.mark.parametrize("counts", [[20, 21, 20, 18], [18, 20, 21, 20]])
+def test_count_error_picks_the_worst_in_either_order(counts):
+    ckv, fdiv = ckv_and_fdiv(counts)
+    assert loop.count_error(ckv, fdiv, 20)[0] == 2
+
+
+def test_count_error_needs_two_divider_edges():
+    with pytest.raises(edges.MeasurementError):
+        loop.count_error(np.arange(40) * 1e-9, np.array([0.3e-9]), 20)
+
+
+# PHASE ERROR
+def test_phase_error_positive_when_fdiv_early():
+    fref = np.arange(5) * 20e-9 + 5e-9
+    times, errors = loop.phase_errors(fref, fref - 100e-12)
+    assert times.size == 5
+    assert np.allclose(errors, 100e-12)
+
+
+def test_phase_error_subtracts_the_tdc_zero():
+    fref = np.arange(5) * 20e-9 + 5e-9
+    _, errors = loop.phase_errors(fref, fref + 50e-12, zero=-30e-12)
+    assert np.allclose(errors, -20e-12)
+
+
+# CORRECTION SIGN
+def test_sign_early_fdiv_must_raise_the_fine_code():
+    assert loop.correction_sign(100e-12, [256, 256, 262, 263, 263]) == 1
+    assert loop.correction_sign(100e-12, [256, 256, 250, 249, 249]) == 0
+
+
+def test_sign_late_fdiv_must_lower_the_fine_code():
+    assert loop.correction_sign(-100e-12, [256, 250, 249]) == 1
+    assert loop.correction_sign(-100e-12, [256, 262, 263]) == 0
+
+
+def test_sign_needs_first_and_net_move_to_agree():
+    assert loop.correction_sign(100e-12, [256, 250, 270]) == 0
+    assert loop.correction_sign(100e-12, [256, 262, 250]) == 0
+
+
+def test_sign_without_a_move_fails():
+    assert loop.correction_sign(100e-12, [256, 256, 256]) == 0
+
+
+@pytest.mark.parametrize("codes", [[256], [256, float("nan")]])
+def test_sign_rejects_missing_codes(codes):
+    with pytest.raises(loop.LoopError):
+        loop.correction_sign(100e-12, codes)
+
+
+def test_sign_rejects_a_zero_start():
+    with pytest.raises(loop.LoopError):
+        loop.correction_sign(0.0, [256, 260])
+
+
+# POWER
+def test_power_of_a_constant_supply_current():
+    time = np.linspace(0, 100e-9, 101)
+    current = np.full_like(time, -10e-3)
+    assert loop.supply_power(time, current, 1.2, 20e-9, 80e-9) == pytest.approx(12e-3)
+
+
+def test_power_averages_over_the_window_only():
+    time = np.linspace(0, 100e-9, 1001)
+    current = np.where(time < 50e-9, -20e-3, -10e-3)
+    assert loop.supply_power(time, current, 1.0, 60e-9, 100e-9) == pytest.approx(10e-3)
+    assert loop.supply_power(time, current, 1.0, 0, 40e-9) == pytest.approx(20e-3)
+
+
+def test_power_rejects_a_reversed_current():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(loop.LoopError):
+        loop.supply_power(time, np.full_like(time, 10e-3), 1.2, 0, 100e-9)
+
+
+def test_power_rejects_a_window_outside_the_run():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(loop.LoopError):
+        loop.supply_power(time, np.full_like(time, -1e-3), 1.2, 50e-9, 150e-9)
+
+
+# LOCK DECISION
+def test_settled_when_locked_and_quiet():
+    errors = np.r_[np.linspace(150e-12, 10e-12, 20), np.full(15, 5e-12)]
+    flags = np.r_[np.zeros(18), np.ones(17)]
+    assert loop.settled(errors, flags, 1e-9) == (1, 18)
+
+
+def test_not_settled_when_an_error_in_the_last_cycles_is_large():
+    errors = np.full(30, 5e-12)
+    errors[-3] = 45e-12
+    assert loop.settled(errors, np.ones(30), 1e-9)[0] == 0
+
+
+def test_error_threshold_is_in_periods():
+    errors = np.full(30, 30e-12)
+    assert loop.settled(errors, np.ones(30), 1e-9)[0] == 1
+    assert loop.settled(errors, np.ones(30), 0.5e-9)[0] == 0
+
+
+def test_not_settled_when_lock_drops_before_the_end():
+    flags = np.r_[np.zeros(5), np.ones(10), np.zeros(2), np.ones(13)]
+    assert loop.settled(np.zeros(30), flags, 1e-9) == (0, 5)
+
+
+def test_not_settled_without_lock():
+    assert loop.settled(np.zeros(30), np.zeros(30), 1e-9) == (0, -1)
+
+
+def test_settled_rejects_too_few_or_garbled_cycles():
+    with pytest.raises(loop.LoopError):
+        loop.settled(np.zeros(5), np.ones(5), 1e-9)
+    with pytest.raises(loop.LoopError):
+        loop.settled(np.zeros(20), np.full(20, 2), 1e-9)
+
+
+# CYCLE LOG
+def test_cycle_log_reads_columns(tmp_path):
+    path = tmp_path / "loop_cycles.log"
+    path.write_text("0 84.599 38 0 1 256 64 0 0\n1 104.599 38 0 1 265 64 0 614\n")
+    columns = loop.read_cycle_log(path)
+    assert list(columns["fine"]) == [256, 265]
+    assert list(columns["error"]) == [0, 614]
+
+
+@pytest.mark.parametrize("text", ["", "0 84.599 38 0 1 x 64 0 0\n", "0 84.5 38 0 1 256 64 0 0\n2 124.5 38 0 1 256 64 0 0\n"])
+def test_cycle_log_rejects_garbled_text(tmp_path, text):
+    path = tmp_path / "loop_cycles.log"
+    path.write_text(text)
+    with pytest.raises(loop.LoopError):
+        loop.read_cycle_log(path)
+
+
+def test_cycle_log_must_exist(tmp_path):
+    with pytest.raises(loop.LoopError):
+        loop.read_cycle_log(tmp_path / "missing.log")
+
+
+# DEVICE COUNT
+NETLIST = """
+.subckt pair a b vdd vss
+XM1 a b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM2 a b vdd vdd sg13_lv_pmos w=2u
++ l=0.13u ng=2
+C1 a vss 2f
+.ends
+.subckt top a b vdd vss
+X1 a n vdd vss pair
+X2 n b vdd vss pair
+XR1 a b vss rppd w=0.5u l=5u b=0
+R9 a b 1k
+.ends
+"""
+
+
+def test_device_count_follows_the_hierarchy():
+    assert loop.device_count(NETLIST, "top") == 5
+    assert loop.device_count(NETLIST, "pair") == 2
+
+
+def test_device_count_rejects_an_unknown_cell():
+    with pytest.raises(loop.LoopError):
+        loop.device_count(NETLIST.replace("X2 n b vdd vss pair", "X2 n b vdd vss missing"), "top")
+    with pytest.raises(loop.LoopError):
+        loop.device_count(NETLIST, "nothing")
