@@ -2,13 +2,13 @@
 * Junction areas are left at 0 so that the kit model computes them from w (pre_layout=1).
 
 * INPUT LATCH
-XM1 n1 x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ series pair, charges a within a quarter period at 2 GHz
+XM1 n1 x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ series pair, toggles up to 4 GHz at ss
 XM2 a ck n1 vdd sg13_lv_pmos w=1u l=0.13u ng=1        $ same width as XM1
 XM3 a x vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      $ single device, half the series pair
 
 * PRECHARGE STAGE
 XM4 b ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1     $ precharges only a few fF, kept small for the ckv load
-XM5 b a n2 vss sg13_lv_nmos w=1u l=0.13u ng=1         $ evaluate pair, discharges b before x must switch
+XM5 b a n2 vss sg13_lv_nmos w=1u l=0.13u ng=1         $ evaluate pair, twice XM3 because it stacks two devices
 XM6 n2 ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1      $ same width as XM5
 
 * OUTPUT LATCH

@@ -5,7 +5,7 @@
 * The gate sets the next a to NOR(b, c AND sel5). The count is 000, 100, 110, 011, 001 in (a, b, c)
 * with sel5 high and runs through a and b alone with sel5 low. Each of the eight states joins the
 * count within two clocks, so the divider needs no reset.
-XA1 pa1 b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1       $ three PMOS in series, wide enough for 500 MHz
+XA1 pa1 b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1       $ three PMOS in series, counts up to 1 GHz at ss
 XA2 pa2 c pa1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1       $ same width as XA1
 XA3 pa2 sel5 pa1 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1    $ same width as XA1
 XA4 ia ck pa2 vdd sg13_lv_pmos w=1.5u l=0.13u ng=1       $ same width as XA1
@@ -15,7 +15,7 @@ XA7 na1 sel5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ same width as XA6
 
 * FLIP-FLOP A, LATCHES
 XA8 ja ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1       $ precharges only a few fF
-XA9 ja ia na2 vss sg13_lv_nmos w=1u l=0.13u ng=1         $ evaluate pair, discharges ja early in the cycle
+XA9 ja ia na2 vss sg13_lv_nmos w=1u l=0.13u ng=1         $ evaluate pair, twice XA5 because it stacks two devices
 XA10 na2 ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1       $ same width as XA9
 XA11 a ja vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1       $ drives flip-flop bn and the output buffer
 XA12 a ck na3 vss sg13_lv_nmos w=0.8u l=0.13u ng=1       $ series pair
@@ -50,7 +50,7 @@ XC9 nc3 jc vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1      $ same width as XC8
 * OUTPUT BUFFER
 XF1 an a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1          $ fanout of four into the output stage
 XF2 an a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1        $ half the PMOS
-XF3 fdiv an vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4      $ 30 ps rise into an inv_4 and 30 fF of wire
+XF3 fdiv an vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4      $ 35 ps rise at tt into an inv_4 and 30 fF of wire
 XF4 fdiv an vss vss sg13_lv_nmos w=6u l=0.13u ng=2       $ half the PMOS
 
 * WIRE LOAD

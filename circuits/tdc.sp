@@ -82,29 +82,11 @@ Cpulse_s pulse_s vss 0.3f                                    $ wire load, 2 um
 Cvhold vhold vss 48f                                         $ wire load, 320 um along the column
 
 * PHASE DETECTOR
-Xup qa fref vdd reset_b vdd vss sg13g2_dfrbpq_1
-Xdn qb qb_n fdiv vdd reset_b vdd vss sg13g2_dfrbp_1
-Xreset reset_n qa qb vdd vss sg13g2_nand2_1
-Xreset_delay0 reset_d reset_n vdd vss sg13g2_inv_1
-Xreset_delay1 reset_b reset_d vdd vss sg13g2_inv_1
-Cqa qa vss 1.5f                                             $ wire load, 10 um
-Creset_n reset_n vss 0.75f                                  $ wire load, 5 um
-Creset_d reset_d vss 0.75f                                  $ wire load, 5 um
-Creset_b reset_b vss 3f                                     $ wire load, 20 um
-
-* SIGN LATCH
-XMs_tail sign_s fref vss vss sg13_lv_nmos w=1u l=0.13u ng=1    $ own tail, clocked by fref itself
-XMs_in_p sign_dp qb sign_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMs_in_n sign_dn qb_n sign_s vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMs_x_p up dn sign_dp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMs_x_n dn up sign_dn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMs_y_p up dn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMs_y_n dn up vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMs_r_p up fref vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMs_r_n dn fref vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-Cqb qb vss 1.5f                                             $ wire load, 10 um
-Cqb_n qb_n vss 1.5f                                         $ wire load, 10 um
-Csign_s sign_s vss 0.3f                                     $ wire load, 2 um
+* The fdiv flip-flop is cleared from the sampling edge until fref falls, so it reports an fdiv edge
+* that came while fref was low. The fref flip-flop keeps that report for a whole cycle.
+Xfdiv_seen fdiv_seen fdiv vdd clock_a vdd vss sg13g2_dfrbpq_1
+Xsign dn up fref fdiv_seen vdd vdd vss sg13g2_dfrbp_1
+Cfdiv_seen fdiv_seen vss 1.5f                               $ wire load, 10 um
 
 * RETIMED CLOCK
 XRckr sclk ckr_rc vss rppd w=0.5u l=50u b=0                 $ with the capacitor, ckr at least 3 ns after fref at ff

@@ -1,8 +1,9 @@
-Divider block bench: division ratio, ckv to fdiv delay and power
+Divider block testbench
 .include circuits/divider.sp
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Top frequency by corner, read from the supply: 1.6 GHz at ss, 1.8 GHz at tt and 2.0 GHz at ff.
+* The top frequency follows the supply (1.6 GHz at ss, 1.8 GHz at tt, 2.0 GHz at ff), because a deck
+* is not told the name of its corner.
 .param fck=1g select=1
 .param ftop={vdd < 1.17 ? 1.6g : (vdd > 1.23 ? 2.0g : 1.8g)}
 .csparam supply={vdd}

@@ -41,38 +41,41 @@ def code_sources(prefix, width, codes, segment_ns, start_ns, vdd, edge_ps=50, re
     return "\n".join(lines)
 
 
-def oscillator_sweep(corner, folder, name, segments):
-    """Frequency, vt and vc for each (coarse, fine) segment of one transient of the oscillator and its loads,
-    and the ckv-to-fdiv and ckv-to-ck4 delays with the fdiv edge time in the last segment."""
+def oscillator_sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS, tail_ns=0.0):
+    """Frequency, vt and vc for each (coarse, fine) segment of one transient of the oscillator and its loads.
+    With a tail the last code is held on, and the ckv-to-fdiv and ckv-to-ck4 delays and the fdiv edge time
+    are measured there."""
     vdd = corner["vdd"]
-    stop = START_NS + len(segments) * SEGMENT_NS
+    stop = START_NS + len(segments) * segment_ns + tail_ns
     codes = "\n".join([
-        code_sources("c", 7, [c for c, _ in segments], SEGMENT_NS, START_NS, vdd),
-        code_sources("f", 9, [f for _, f in segments], SEGMENT_NS, START_NS, vdd),
+        code_sources("c", 7, [c for c, _ in segments], segment_ns, START_NS, vdd),
+        code_sources("f", 9, [f for _, f in segments], segment_ns, START_NS, vdd),
     ])
     waves = f"{name}.dat"
     deck = template("oscillator.sp", preamble=spice.preamble(corner, stdcells=True), codes=codes, waves=waves,
                     tran=f".tran 1p {stop}n 0 {STEP_PS}p")
-    log = spice.run(deck, folder, name)
+    spice.run(deck, folder, name)
     data = spice.read_wrdata(Path(folder) / waves, ["ckv", "fdiv", "ck4", "vt", "vc", "idd"])
     time, half = data["time"], vdd / 2
     rising = edges.crossings(time, data["ckv"], half)
     found = []
     for index, (coarse, fine) in enumerate(segments):
-        begin = (START_NS + index * SEGMENT_NS + SETTLE_NS) * 1e-9
-        end = (START_NS + (index + 1) * SEGMENT_NS) * 1e-9
+        begin = (START_NS + index * segment_ns + SETTLE_NS) * 1e-9
+        end = (START_NS + (index + 1) * segment_ns) * 1e-9
         inside = rising[(rising >= begin) & (rising <= end)]
-        if inside.size < 4:
+        if inside.size < 2:
             raise edges.MeasurementError(f"{name}: only {inside.size} ckv edges at coarse {coarse} fine {fine}")
         window = (time >= begin) & (time <= end)
         found.append({"coarse": coarse, "fine": fine, "f": (inside.size - 1) / (inside[-1] - inside[0]),
                       "vt": float(np.mean(data["vt"][window])), "vc": float(np.mean(data["vc"][window]))})
-    begin = (START_NS + (len(segments) - 1) * SEGMENT_NS + SETTLE_NS) * 1e-9
+    if tail_ns <= 0:
+        return found, None
+    begin = (START_NS + len(segments) * segment_ns) * 1e-9
     fdiv = edges.crossings(time, data["fdiv"], half)
     ck4 = edges.crossings(time, data["ck4"], half)
-    delays = {"fdiv": _delay(rising, fdiv[fdiv > begin]), "ck4": _delay(rising, ck4[ck4 > begin])}
-    delays["fdiv_rise"] = _edge_time(time, data["fdiv"], vdd, begin)
-    return found, delays, log
+    delays = {"fdiv": _delay(rising, fdiv[fdiv > begin]), "ck4": _delay(rising, ck4[ck4 > begin]),
+              "fdiv_rise": _edge_time(time, data["fdiv"], vdd, begin)}
+    return found, delays
 
 
 def _delay(clock, output):
@@ -111,52 +114,42 @@ def interpolate_code(points, target, key):
 
 
 def find_codes(corner, folder, report):
-    """Coarse band and fine code for 1.00 GHz, the frequency-against-vt fit around them, and the divider delays."""
-    coarse_grid = [0, 21, 42, 64, 85, 106, 127]
-    sweep, _, _ = oscillator_sweep(corner, folder, "coarse_sweep", [(c, 256) for c in coarse_grid])
+    """Coarse band and fine code for 1.00 GHz, the frequency against vt over that band, and the divider delays."""
+    coarse_grid = [0, 32, 64, 96, 127]
+    sweep, _ = oscillator_sweep(corner, folder, "coarse_sweep", [(c, 256) for c in coarse_grid], segment_ns=8.0)
     for point in sweep:
         report(f"coarse {point['coarse']:3d} fine 256: {point['f'] / 1e9:.4f} GHz, vc {point['vc']:.3f} V")
     coarse = int(round(interpolate_code(sweep, TARGET_HZ, "coarse")))
+    freqs = np.array([p["f"] for p in sweep])
+    vcs = np.array([p["vc"] for p in sweep])
+    nearest = int(np.argmin(np.abs(freqs - TARGET_HZ)))
+    other = nearest + 1 if nearest + 1 < len(sweep) else nearest - 1
+    vc_gain = float((freqs[other] - freqs[nearest]) / (vcs[other] - vcs[nearest]))
 
-    fine_grid = [0, 128, 192, 256, 320, 384, 511]
-    segments = [(coarse, f) for f in fine_grid] + [(min(coarse + 1, 127), 256), (max(coarse - 1, 0), 256)]
-    band, _, _ = oscillator_sweep(corner, folder, "band_sweep", segments)
-    for point in band:
-        report(f"coarse {point['coarse']:3d} fine {point['fine']:3d}: {point['f'] / 1e9:.4f} GHz, "
-               f"vt {point['vt']:.4f} V, vc {point['vc']:.4f} V")
-    fine_points = band[:len(fine_grid)]
-    try:
-        fine = int(round(interpolate_code(fine_points, TARGET_HZ, "fine")))
-    except edges.MeasurementError:
-        # the band misses 1.00 GHz over its fine range: step one band toward it and sweep again
-        coarse += 1 if fine_points[0]["f"] < TARGET_HZ else -1
-        report(f"band misses {TARGET_HZ / 1e9:.2f} GHz, moved to coarse {coarse}")
-        segments = [(coarse, f) for f in fine_grid] + [(min(coarse + 1, 127), 256), (max(coarse - 1, 0), 256)]
-        band, _, _ = oscillator_sweep(corner, folder, "band_sweep_2", segments)
-        fine_points = band[:len(fine_grid)]
-        fine = int(round(interpolate_code(fine_points, TARGET_HZ, "fine")))
-
-    local = [fine + step for step in (-48, -16, 16, 48, 0)]
-    local = [min(max(code, 0), 511) for code in local]
-    near, delays, _ = oscillator_sweep(corner, folder, "fine_sweep", [(coarse, f) for f in local])
-    for point in near:
-        report(f"coarse {point['coarse']:3d} fine {point['fine']:3d}: {point['f'] / 1e9:.5f} GHz, vt {point['vt']:.4f} V")
+    fine_grid = [0, 96, 192, 288, 384, 511]
+    for attempt in range(3):
+        band, delays = oscillator_sweep(corner, folder, f"band_sweep_{attempt}", [(coarse, f) for f in fine_grid],
+                                        tail_ns=25.0)
+        for point in band:
+            report(f"coarse {point['coarse']:3d} fine {point['fine']:3d}: {point['f'] / 1e9:.5f} GHz, "
+                   f"vt {point['vt']:.4f} V, vc {point['vc']:.4f} V")
+        try:
+            fine = int(round(interpolate_code(band, TARGET_HZ, "fine")))
+            break
+        except edges.MeasurementError:
+            # the band misses 1.00 GHz over its fine range, so step one band toward it
+            coarse += 1 if band[0]["f"] < TARGET_HZ else -1
+            report(f"band misses {TARGET_HZ / 1e9:.2f} GHz, moved to coarse {coarse}")
+    else:
+        raise edges.MeasurementError("no band reaches 1.00 GHz within three tries")
     report(f"divider delays from ckv: ck4 {delays['ck4'] * 1e12:.1f} ps, fdiv {delays['fdiv'] * 1e12:.1f} ps, "
            f"fdiv rise {delays['fdiv_rise'] * 1e12:.1f} ps")
 
-    steps = [p for p in band[len(fine_grid):]]
-    centre = next(p for p in fine_points if p["fine"] == 256)
-    vc_gain = []
-    for p in steps:
-        if abs(p["vc"] - centre["vc"]) > 1e-4:
-            vc_gain.append((p["f"] - centre["f"]) / (p["vc"] - centre["vc"]))
-    fit = sorted({round(p["vt"], 6): p["f"] for p in fine_points + near}.items())
-    return {"coarse": coarse, "fine": fine, "fit": fit, "vc": near[-1]["vc"], "f_preset": near[-1]["f"],
-            "vc_gain": float(np.mean(vc_gain)) if vc_gain else 0.0, "delays": delays, "points": fine_points + near}
-
-
-TDC_PERIOD_NS = 10.0
-TDC_OFFSETS_NS = (-0.45, -0.25, -0.12, -0.03, 0.06, 0.17, 0.33)
+    fit = sorted((p["vt"], p["f"]) for p in band)
+    vt_preset = float(np.interp(fine, [p["fine"] for p in band], [p["vt"] for p in band]))
+    f_preset = float(np.interp(vt_preset, [v for v, _ in fit], [f for _, f in fit]))
+    return {"coarse": coarse, "fine": fine, "fit": fit, "vc": band[-1]["vc"], "f_preset": f_preset,
+            "vc_gain": vc_gain, "delays": delays, "points": band}
 
 
 def clock_points(rises_ns, high_ns, vdd, edge_ps=60):
@@ -263,7 +256,7 @@ def loop_gains(fine_gain_hz):
 
 def fine_gain(points, fine):
     """Frequency step of one fine LSB near the preset, from the segments around it (Hz, positive)."""
-    near = sorted((p["fine"], p["f"]) for p in points if abs(p["fine"] - fine) <= 64)
+    near = sorted((p["fine"], p["f"]) for p in points if abs(p["fine"] - fine) <= 100)
     codes = np.array([c for c, _ in near], float)
     freqs = np.array([f for _, f in near], float)
     if np.unique(codes).size < 2:
