@@ -1,5 +1,5 @@
+import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -8,13 +8,20 @@ from baftune import osc, spice
 from baftune.edges import MeasurementError
 
 COARSE_MEASURED = [int(round(code)) for code in np.linspace(0, 127, 16)]
-FINE_ENDS = [256, 0, 511]
-FINE_GRID = [0, 64, 128, 192, 256, 320, 384, 448, 511]
+FINE_ENDS = [0, 511]
+FINE_GRID = [0, 128, 256, 384, 511]
+WARM_UP = 256
 
-START = 3e-9
+START = 2e-9
 SETTLE = 1.5e-9
 EDGE = 50e-12
 SOURCE_OHMS = 1000
+
+FIRST_WINDOW = 10e-9
+FIRST_STEP = 20e-12
+PERIODS = 4
+STEPS_PER_PERIOD = 50
+MARGIN = 1.15
 
 
 def bits(code, width):
@@ -28,14 +35,12 @@ def coarse_sources(vdd, code):
     return lines
 
 
-def window_for(coarse):
-    """Measuring time at one fine code, about four periods of the slowest corner's band."""
-    return 10e-9 if coarse < 40 else 7e-9 if coarse < 80 else 4e-9
+def timing_after(fast, slow):
+    """Window and largest step for the next band up, from the last band's fine ends.
 
-
-def step_for(coarse):
-    """Largest time step, about fifty a period in the fastest corner's band."""
-    return 20e-12 if coarse < 40 else 12e-12 if coarse < 80 else 8e-12
+    The next band is taken as up to MARGIN times faster at fine code 0 and no slower at fine code 511,
+    which holds for bands that rise with the code."""
+    return PERIODS / slow, 1 / (STEPS_PER_PERIOD * MARGIN * fast)
 
 
 def fine_sources(vdd, codes, window):
@@ -76,9 +81,9 @@ def coarse_deck(corner):
     return "\n".join(lines)
 
 
-def oscillator_deck(corner, coarse, fine_codes, wave_file):
+def oscillator_deck(corner, coarse, fine_codes, wave_file, window, step):
     vdd = corner["vdd"]
-    fine_lines, windows, stop = fine_sources(vdd, fine_codes, window_for(coarse))
+    fine_lines, windows, stop = fine_sources(vdd, fine_codes, window)
     lines = [f"* osc: oscillator at coarse code {coarse}", spice.preamble(corner, stdcells=True, extra=["dco_core.sp"]),
              f"Vcore vdd_core 0 {vdd}", f"Vsupply vdd 0 {vdd}"]
     lines += coarse_sources(vdd, coarse) + fine_lines
@@ -108,7 +113,7 @@ def oscillator_deck(corner, coarse, fine_codes, wave_file):
         "* The ring is released from one of its own running states, because from the",
         "* symmetric operating point it would start only on numerical noise.",
         ".ic v(xdco.r1p)=0.6 v(xdco.r1n)=0.6 v(xdco.r2p)=1.0 v(xdco.r2n)=0.1 v(xdco.r3p)=1.0 v(xdco.r3n)=0.1",
-        f".tran 5p {stop:.4e} 0 {step_for(coarse):.1e}",
+        f".tran 5p {stop:.4e} 0 {step:.2e}",
         ".control",
         "set wr_singlescale",
         "run",
@@ -129,11 +134,14 @@ def measure_coarse(corner, folder):
     return data["vc"]
 
 
-def measure_band(corner, folder, coarse, fine_codes, name):
+# The first segment after the release is left out, because the AC-coupled buffers
+# are still settling from the .ic state and bias its frequency by about 2 %.
+def measure_band(corner, folder, coarse, fine_codes, name, window, step):
     wave_file = f"{name}.txt"
-    deck, windows = oscillator_deck(corner, coarse, fine_codes, wave_file)
+    deck, windows = oscillator_deck(corner, coarse, [WARM_UP] + fine_codes, wave_file, window, step)
     spice.run(deck, folder, name, minutes=10)
     data = spice.read_wrdata(Path(folder) / wave_file, ["ckv", "current", "vc", "vt"])
+    windows = windows[1:]
     frequencies = osc.segment_frequencies(data["time"], data["ckv"], windows, corner["vdd"] / 2)
     powers = [-corner["vdd"] * osc.window_mean(data["time"], data["current"], *window) for window in windows]
     vc = [osc.window_mean(data["time"], data["vc"], *window) for window in windows]
@@ -142,7 +150,6 @@ def measure_band(corner, folder, coarse, fine_codes, name):
 
 
 def main():
-    begun = time.process_time()
     corner = spice.environment()
     folder = Path(corner["dir"]) / "osc"
     log = open(Path(corner["dir"]) / "osc.log", "w")
@@ -159,15 +166,17 @@ def main():
 
     # MEASURED BANDS
     fast, slow, middle, vc_measured = [], [], [], []
-    note("coarse  vc_V  f_fine0_GHz  f_fine256_GHz  f_fine511_GHz  vt_fine0_V  vt_fine511_V  power_mW (measured)")
+    note("coarse  vc_V  f_fine0_GHz  f_fine511_GHz  vt_fine0_V  vt_fine511_V  power_fine0_mW (measured)")
+    window, step = FIRST_WINDOW, FIRST_STEP
     for coarse in COARSE_MEASURED:
-        frequency, power, vc, vt = measure_band(corner, folder, coarse, FINE_ENDS, f"band_{coarse}")
+        frequency, power, vc, vt = measure_band(corner, folder, coarse, FINE_ENDS, f"band_{coarse}", window, step)
+        window, step = timing_after(frequency[0], frequency[511])
         fast.append(frequency[0])
-        middle.append(frequency[256])
+        middle.append(0.5 * (frequency[0] + frequency[511]))
         slow.append(frequency[511])
         vc_measured.append(all_vc[coarse])
-        note(f"{coarse:6d}  {vc:.4f}  {frequency[0] / 1e9:.4f}  {frequency[256] / 1e9:.4f}  {frequency[511] / 1e9:.4f}"
-             f"  {vt[0]:.4f}  {vt[511]:.4f}  {power[256] * 1e3:.3f}")
+        note(f"{coarse:6d}  {vc:.4f}  {frequency[0] / 1e9:.4f}  {frequency[511] / 1e9:.4f}"
+             f"  {vt[0]:.4f}  {vt[511]:.4f}  {power[0] * 1e3:.3f}")
 
     # BAND TABLE
     table_fast, table_slow = osc.band_table(vc_measured, fast, slow, all_vc)
@@ -181,14 +190,19 @@ def main():
          f" {figures['falling_steps']} adjacent pairs whose centre does not rise (left out of both figures)")
 
     # FINE GAIN NEAR 1 GHZ
-    nearest = min(COARSE_MEASURED, key=lambda code: abs(middle[COARSE_MEASURED.index(code)] - 1e9))
-    frequency, power, vc, vt = measure_band(corner, folder, nearest, FINE_GRID, "fine_grid")
+    index = int(np.argmin(np.abs(np.array(middle) - 1e9)))
+    nearest = COARSE_MEASURED[index]
+    window, step = timing_after(fast[index] / MARGIN, slow[index])
+    frequency, power, vc, vt = measure_band(corner, folder, nearest, FINE_GRID, "fine_grid", window, step)
     note(f"fine grid at coarse {nearest} (measured): code f_GHz vt_V")
     for code in FINE_GRID:
         note(f"{code:4d}  {frequency[code] / 1e9:.6f}  {vt[code]:.4f}")
     lsb = osc.fine_lsb(FINE_GRID, [frequency[code] for code in FINE_GRID])
-    note("fine_lsb_khz is the largest mean step per code over the 64-code segments of that grid")
-    note(f"cpu seconds {time.process_time() - begun:.1f} (python only, ngspice runs as child processes)")
+    note("fine_lsb_khz is the largest mean step per code over the 128-code segments of that grid")
+    steps = np.abs(np.diff([frequency[code] for code in FINE_GRID]))
+    note(f"fine gain spread over that grid {steps.max() / steps.min():.2f} (largest to smallest 128-code step)")
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    note(f"cpu seconds {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f} (bench and ngspice)")
 
     print(f"f_low_ghz = {min(slow) / 1e9:.4f}")
     print(f"f_high_ghz = {max(fast) / 1e9:.4f}")

@@ -68,7 +68,10 @@ Cselect select vss 4.5f   $ wire load, 30 um
 .ends
 
 * Fine tap: selected when all three literals are high
-.subckt coarse_dac_tap vdd vss tap out a b c wn=40u wp=40u
+* The pass gate is 26 um. Its junctions and those of the segment switches are the charge that the
+* string carries from one segment to the next, and that charge sets the settling across a segment
+* boundary. At 22 um the output resistance at ss comes within 0.1 kohm of its 2 kohm limit.
+.subckt coarse_dac_tap vdd vss tap out a b c wn=26u wp=26u
 Xdecode vdd vss deselect a b c coarse_dac_nand3
 Xinvert vdd vss select deselect coarse_dac_inv wn=2u wp=4u
 Xpass vdd vss tap out select deselect coarse_dac_pass wn={wn} wp={wp}
@@ -102,16 +105,16 @@ XRs15 n15 n16 vss rppd w=4u l=1.0u b=0
 XRbottom n16 vss vss rppd w=4u l=2.75u b=0
 
 * FINE STRING
-* Seven units of 400 ohm between taps and none below the last. The two segment switches and the
-* shunted segment stand in for the eighth unit, so the step across a segment boundary comes close
-* to the steps inside it. Add a tail resistor here if the switches are made wider.
-XRf0 t0 t1 vss rppd w=2u l=2.84u b=0
-XRf1 t1 t2 vss rppd w=2u l=2.84u b=0
-XRf2 t2 t3 vss rppd w=2u l=2.84u b=0
-XRf3 t3 t4 vss rppd w=2u l=2.84u b=0
-XRf4 t4 t5 vss rppd w=2u l=2.84u b=0
-XRf5 t5 t6 vss rppd w=2u l=2.84u b=0
-XRf6 t6 t7 vss rppd w=2u l=2.84u b=0
+* Seven units of 320 ohm between taps and none below the last. The two segment switches and the
+* shunted segment stand in for the eighth unit, so the step across a segment boundary is up to 1.75
+* times the mean step at ss. Longer units even the steps out but raise the output resistance.
+XRf0 t0 t1 vss rppd w=2u l=2.22u b=0
+XRf1 t1 t2 vss rppd w=2u l=2.22u b=0
+XRf2 t2 t3 vss rppd w=2u l=2.22u b=0
+XRf3 t3 t4 vss rppd w=2u l=2.22u b=0
+XRf4 t4 t5 vss rppd w=2u l=2.22u b=0
+XRf5 t5 t6 vss rppd w=2u l=2.22u b=0
+XRf6 t6 t7 vss rppd w=2u l=2.22u b=0
 
 * CODE INVERTERS
 Xi6 vdd vss c6n c6 coarse_dac_inv
@@ -133,11 +136,12 @@ Xl2 vdd vss l2 c4 c3n coarse_dac_nand2
 Xl3 vdd vss l3 c4 c3 coarse_dac_nand2
 
 * SEGMENT SELECT
-* Transmission gates down to 0.39 V, because the top node is now at 0.75 V, where a PMOS alone is
-* too weak at ss. NMOS alone from segment 9 down.
-Xs0 vdd vss n0 n1 t0 t7 h0 l0 coarse_dac_segment wn=12u wp=30u
-Xs1 vdd vss n1 n2 t0 t7 h0 l1 coarse_dac_segment wn=24u wp=30u
-Xs2 vdd vss n2 n3 t0 t7 h0 l2 coarse_dac_segment wn=28u wp=28u
+* Transmission gates run from the top node (0.75 V) down to 0.39 V, because a PMOS alone is too weak
+* below about 0.8 V at ss. NMOS alone serves from segment 9 down. Widths follow the node voltage and
+* set the step at each segment boundary.
+Xs0 vdd vss n0 n1 t0 t7 h0 l0 coarse_dac_segment wn=16u wp=40u
+Xs1 vdd vss n1 n2 t0 t7 h0 l1 coarse_dac_segment wn=24u wp=40u
+Xs2 vdd vss n2 n3 t0 t7 h0 l2 coarse_dac_segment wn=28u wp=34u
 Xs3 vdd vss n3 n4 t0 t7 h0 l3 coarse_dac_segment wn=30u wp=24u
 Xs4 vdd vss n4 n5 t0 t7 h1 l0 coarse_dac_segment wn=30u wp=18u
 Xs5 vdd vss n5 n6 t0 t7 h1 l1 coarse_dac_segment wn=24u wp=12u
@@ -146,11 +150,11 @@ Xs7 vdd vss n7 n8 t0 t7 h1 l3 coarse_dac_segment wn=16u wp=4u
 Xs8 vdd vss n8 n9 t0 t7 h2 l0 coarse_dac_segment wn=14u wp=2u
 Xs9 vdd vss n9 n10 t0 t7 h2 l1 coarse_dac_segment_low wn=12u
 Xs10 vdd vss n10 n11 t0 t7 h2 l2 coarse_dac_segment_low wn=10u
-Xs11 vdd vss n11 n12 t0 t7 h2 l3 coarse_dac_segment_low wn=7u
-Xs12 vdd vss n12 n13 t0 t7 h3 l0 coarse_dac_segment_low wn=6u
-Xs13 vdd vss n13 n14 t0 t7 h3 l1 coarse_dac_segment_low wn=5u
-Xs14 vdd vss n14 n15 t0 t7 h3 l2 coarse_dac_segment_low wn=5u
-Xs15 vdd vss n15 n16 t0 t7 h3 l3 coarse_dac_segment_low wn=5u
+Xs11 vdd vss n11 n12 t0 t7 h2 l3 coarse_dac_segment_low wn=9u
+Xs12 vdd vss n12 n13 t0 t7 h3 l0 coarse_dac_segment_low wn=8u
+Xs13 vdd vss n13 n14 t0 t7 h3 l1 coarse_dac_segment_low wn=8u
+Xs14 vdd vss n14 n15 t0 t7 h3 l2 coarse_dac_segment_low wn=8u
+Xs15 vdd vss n15 n16 t0 t7 h3 l3 coarse_dac_segment_low wn=8u
 
 * TAP SELECT
 Xf0 vdd vss t0 vc c2n c1n c0n coarse_dac_tap

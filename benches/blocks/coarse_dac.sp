@@ -7,7 +7,7 @@ Vss vss 0 0
 * CODE SOURCE
 * Vcode carries the code as a voltage, 0 to 127, swept at DC and stepped in the transient. Each bit
 * is decoded from it and reaches the DAC through a kit buffer, as from the logic's flip-flops.
-Vcode code 0 dc 63 pwl(0 63 2n 63 2.001n 64 12n 64 12.001n 65 22n 65 22.001n 0 32n 0 32.001n 127 42n 127)
+Vcode code 0 dc 63 pwl(0 63 2n 63 2.001n 64 12n 64 12.001n 65 22n 65 22.001n 0 32n 0 32.001n 127 42n 127 42.001n 15 52n 15 52.001n 16 62n 16 62.001n 111 72n 111 72.001n 112 82n 112)
 Bb6 b6 0 v = {vdd}*(floor((v(code)+0.5)/64) - 2*floor((v(code)+0.5)/128))
 Bb5 b5 0 v = {vdd}*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
 Bb4 b4 0 v = {vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
@@ -46,6 +46,10 @@ Iprobe vss vc dc 0
 
 .control
 set noaskquit
+
+* The default reltol leaves DC sweep points up to 0.3 mV apart depending on the sweep direction,
+* which is more than the 1 % settling band. Tighten it for the sweeps only.
+option reltol=1e-6
 
 * TRANSFER
 dc Vcode 0 127 1
@@ -91,9 +95,14 @@ let v64 = vout[64]
 let v65 = vout[65]
 let v0 = vout[0]
 let v127 = vout[127]
+let v15 = vout[15]
+let v16 = vout[16]
+let v111 = vout[111]
+let v112 = vout[112]
 
 * STEPS
-tran 5p 42n
+option reltol=1e-3
+tran 5p 82n
 let window = (time gt 2n) * (time lt 12n)
 let band = 0.01*abs(dc1.v63 - dc1.v64)
 let late = window * (abs(v(vc) - dc1.v64) gt band)
@@ -110,6 +119,14 @@ let window = (time gt 32n) * (time lt 42n)
 let band = 0.01*abs(dc1.v0 - dc1.v127)
 let late = window * (abs(v(vc) - dc1.v127) gt band)
 let settle_full_down_ns = (vecmax(late*time) - 32n)*1e9
+let window = (time gt 52n) * (time lt 62n)
+let band = 0.01*abs(dc1.v15 - dc1.v16)
+let late = window * (abs(v(vc) - dc1.v16) gt band)
+let settle_lsb_boundary_high_ns = (vecmax(late*time) - 52n)*1e9
+let window = (time gt 72n) * (time lt 82n)
+let band = 0.01*abs(dc1.v111 - dc1.v112)
+let late = window * (abs(v(vc) - dc1.v112) gt band)
+let settle_lsb_boundary_low_ns = (vecmax(late*time) - 72n)*1e9
 
 * GLITCH AT THE SEGMENT BOUNDARY
 * Excursion of vc beyond the span between codes 63 and 64, while it moves between them.
@@ -120,6 +137,8 @@ echo "settle_lsb_boundary_ns = $&settle_lsb_boundary_ns"
 echo "settle_lsb_ns = $&settle_lsb_ns"
 echo "settle_full_up_ns = $&settle_full_up_ns"
 echo "settle_full_down_ns = $&settle_full_down_ns"
+echo "settle_lsb_boundary_high_ns = $&settle_lsb_boundary_high_ns"
+echo "settle_lsb_boundary_low_ns = $&settle_lsb_boundary_low_ns"
 let glitch_above_mv = 1000*above
 let glitch_below_mv = 1000*below
 echo "glitch_above_mv = $&glitch_above_mv"

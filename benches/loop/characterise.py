@@ -152,6 +152,11 @@ def find_codes(corner, folder, report):
             "vc_gain": vc_gain, "delays": delays, "points": band}
 
 
+TDC_PERIOD_NS = 20.0
+TDC_OFFSETS_NS = (-0.4, -0.21, -0.07, 0.05, 0.18, 0.35)
+TDC_STEP_PS = 100
+
+
 def clock_points(rises_ns, high_ns, vdd, edge_ps=60):
     points = ["0 0"]
     for rise in rises_ns:
@@ -168,13 +173,13 @@ def tdc_line(corner, folder, report):
     fref_rises = [t + d for t, d in zip(fdiv_rises, TDC_OFFSETS_NS)]
     names = [f"q{k}" for k in range(63, -1, -1)]
     waves = "tdc_line.dat"
-    stop = fdiv_rises[-1] + TDC_PERIOD_NS - 2.0
+    stop = fdiv_rises[-1] + TDC_PERIOD_NS - 1.0
     deck = template("tdc_line.sp", preamble=spice.preamble(corner, stdcells=True), waves=waves,
                     fref_points=clock_points(fref_rises, TDC_PERIOD_NS / 2, vdd),
                     fdiv_points=clock_points(fdiv_rises, TDC_PERIOD_NS / 2, vdd),
                     q=" ".join(names), qv=" ".join(f"v({n})" for n in names),
                     loads="\n".join(f"C{n} {n} vss 5f" for n in names + ["up", "dn", "ckr"]),
-                    tran=f".tran 1p {stop}n 0 {STEP_PS}p")
+                    tran=f".tran 1p {stop}n 0 {TDC_STEP_PS}p")
     spice.run(deck, folder, "tdc_line")
     data = spice.read_wrdata(Path(folder) / waves, ["fref", "fdiv", "ckr", "up", "dn"] + names)
     time, half = data["time"], vdd / 2
