@@ -105,7 +105,7 @@ def subcircuits(text):
     """{name: instance lines} of every .subckt in a SPICE text, continuation lines joined."""
     lines, found, current = [], {}, None
     for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
+        line = re.split(r"\s[$;]", raw)[0].rstrip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif line.strip() and not line.lstrip().startswith("*"):
@@ -149,3 +149,62 @@ def device_count(text, top):
         return total
 
     return count(top.lower())
+
+
+def code_for(points, target, key):
+    """Code at which the measured frequency crosses target, by linear interpolation between measured codes.
+    points are dicts with the code under key and the frequency under "f"."""
+    if len(points) < 2:
+        raise LoopError("fewer than two measured codes")
+    codes = np.array([p[key] for p in points], float)
+    freqs = np.array([p["f"] for p in points], float)
+    if not np.all(np.isfinite(freqs)):
+        raise LoopError("a measured frequency is not finite")
+    order = np.argsort(freqs)
+    codes, freqs = codes[order], freqs[order]
+    if not freqs[0] <= target <= freqs[-1]:
+        raise LoopError(f"{target / 1e9:.4f} GHz lies outside {freqs[0] / 1e9:.4f} to {freqs[-1] / 1e9:.4f} GHz "
+                        f"over {key} codes {codes.min():.0f} to {codes.max():.0f}")
+    return float(np.interp(target, freqs, codes))
+
+
+def fine_gain(points, fine):
+    """Frequency step of one fine LSB near fine, from the two measured codes nearest to it (Hz, positive).
+    The frequency must fall as the fine code rises."""
+    near = sorted(sorted((abs(p["fine"] - fine), p["fine"], p["f"]) for p in points)[:2])
+    codes = np.array([c for _, c, _ in near], float)
+    freqs = np.array([f for _, _, f in near], float)
+    if codes.size < 2 or codes[0] == codes[1]:
+        raise LoopError("fewer than two fine codes near the preset")
+    slope = (freqs[1] - freqs[0]) / (codes[1] - codes[0])
+    if slope >= 0:
+        raise LoopError(f"the frequency rises with the fine code ({slope:.3g} Hz per LSB)")
+    return -slope
+
+
+def loop_gains(fine_gain_hz, bandwidth=1.5e6, damping=1.2, reference=50e6):
+    """kp_shift and ki_shift of the PI filter for the bandwidth and damping at a fine gain in Hz per LSB.
+    With the phase in periods, 2 zeta wn = Kp Kf and wn^2 = Ki Kf fref, and the -3 dB point of the
+    closed loop lies at wn (2 zeta^2 + 1 + ((2 zeta^2 + 1)^2 + 1)^0.5)^0.5."""
+    if fine_gain_hz <= 0:
+        raise LoopError("the fine gain must be positive")
+    spread = 2 * damping ** 2 + 1
+    natural = 2 * np.pi * bandwidth / np.sqrt(spread + np.sqrt(spread ** 2 + 1))
+    kp = 2 * damping * natural / fine_gain_hz
+    ki = natural ** 2 / (fine_gain_hz * reference)
+    return int(np.clip(round(np.log2(kp)), 0, 10)), int(np.clip(round(np.log2(ki)), 0, 10))
+
+
+def tdc_fit(gaps, counts):
+    """(tap, zero) from TDC codes against fref - fdiv: the tap delay from the slope over codes inside the
+    line, and the time at which the fitted code reads 32."""
+    gaps, counts = np.asarray(gaps, float), np.asarray(counts, float)
+    if gaps.shape != counts.shape:
+        raise LoopError("gaps and counts differ in length")
+    inside = (counts > 0) & (counts < 64)
+    if inside.sum() < 3:
+        raise LoopError(f"only {inside.sum()} codes inside the line")
+    slope, intercept = np.polyfit(gaps[inside], counts[inside], 1)
+    if slope <= 0:
+        raise LoopError(f"the code falls as fdiv comes earlier (slope {slope:.3g} per s)")
+    return 1.0 / slope, (32 - intercept) / slope

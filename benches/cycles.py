@@ -17,7 +17,7 @@ CYCLES = 10
 START_PS = 100.0          # fref - fdiv against the TDC's zero, so fdiv starts early
 MAX_STEP_PS = 20          # 50 steps an oscillator period
 SETUP_CYCLES = 40
-ANCHOR_NS = 50
+ANCHOR_NS = 30
 PERIOD_NS = 20.0
 DEVICE_LIMIT = 1600
 
@@ -39,7 +39,7 @@ def main():
     codes = characterise.find_codes(corner, folder, report)
     tdc = characterise.tdc_line(corner, folder, report)
     fref_delay = characterise.fref_path(corner, folder)
-    kf = characterise.fine_gain(codes["points"], codes["fine"])
+    kf = loop.fine_gain(codes["points"], codes["fine"])
     report(f"characterisation CPU {characterise.cpu_seconds():.0f} s")
 
     # DEVICE COUNT
@@ -65,7 +65,7 @@ def ten_cycles(corner, folder, codes, tdc, fref_delay, kf, report):
     folder = Path(folder)
     vdd = corner["vdd"]
     period = 1.0 / characterise.TARGET_HZ
-    kp_shift, ki_shift = characterise.loop_gains(kf)
+    kp_shift, ki_shift = loop.loop_gains(kf)
     taps16 = int(round(16 * period / tdc["tap"]))
     report(f"preset coarse {codes['coarse']} fine {codes['fine']} at {codes['f_preset'] / 1e9:.5f} GHz, "
            f"fine gain {kf / 1e3:.1f} kHz per LSB, kp_shift {kp_shift}, ki_shift {ki_shift}, "
@@ -97,15 +97,15 @@ def ten_cycles(corner, folder, codes, tdc, fref_delay, kf, report):
     # TEN CYCLES
     before = characterise.cpu_seconds()
     stop_ns = start * 1e9 + CYCLES * PERIOD_NS + 5
-    deck = characterise.template("cycles.sp", waves="cycles.dat",
+    deck = characterise.template("cycles.sp", waves="ten_cycles.dat",
                                  fref_source=characterise.fref_source(start, CYCLES + 1, PERIOD_NS * 1e-9, vdd),
                                  tran=f".tran 1p {stop_ns:.3f}n 0 {MAX_STEP_PS}p", **fields)
-    spice.run(deck, folder, "cycles", minutes=40)
+    spice.run(deck, folder, "ten_cycles", minutes=40)
     report(f"ten-cycle run CPU {characterise.cpu_seconds() - before:.0f} s")
 
     # MEASUREMENT
     cycles = loop.read_cycle_log(folder / "loop_cycles.log")
-    data = spice.read_wrdata(folder / "cycles.dat", names)
+    data = spice.read_wrdata(folder / "ten_cycles.dat", names)
     time_axis = data["time"]
     fref = edges.crossings(time_axis, data["fref"], vdd / 2)
     fdiv = edges.crossings(time_axis, data["fdiv"], vdd / 2)

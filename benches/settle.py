@@ -13,11 +13,11 @@ from baftune import edges, loop, spice  # noqa: E402
 
 Q = characterise.Q
 
-CYCLES = 70
+CYCLES = 50
 STEP_PS = -150.0          # fref - fdiv against the TDC's zero, so fdiv starts late
 MAX_STEP_PS = 200
 SETUP_CYCLES = 40
-ANCHOR_NS = 50
+ANCHOR_NS = 30
 PERIOD_NS = 20.0
 
 
@@ -38,7 +38,7 @@ def main():
     codes = characterise.find_codes(corner, folder, report)
     tdc = characterise.tdc_line(corner, folder, report)
     fref_delay = characterise.fref_path(corner, folder)
-    kf = characterise.fine_gain(codes["points"], codes["fine"])
+    kf = loop.fine_gain(codes["points"], codes["fine"])
     report(f"characterisation CPU {characterise.cpu_seconds():.0f} s")
 
     figures = settling_run(corner, folder, codes, tdc, fref_delay, kf, report)
@@ -56,7 +56,7 @@ def settling_run(corner, folder, codes, tdc, fref_delay, kf, report):
     folder = Path(folder)
     vdd = corner["vdd"]
     period = 1.0 / characterise.TARGET_HZ
-    kp_shift, ki_shift = characterise.loop_gains(kf)
+    kp_shift, ki_shift = loop.loop_gains(kf)
     taps16 = int(round(16 * period / tdc["tap"]))
     vt, f = zip(*codes["fit"])
     vt_gain = np.polyfit(vt, f, 1)[0]
@@ -101,14 +101,14 @@ def settling_run(corner, folder, codes, tdc, fref_delay, kf, report):
         f"Xtdc vdd vss fref fdiv ckv mode {' '.join(Q)} up dn ckr tdc",
         "\n".join(f"C{n} {n} vss 5f" for n in Q + ["up", "dn", "ckr"])])
     stop_ns = start * 1e9 + CYCLES * PERIOD_NS + 6
-    deck = characterise.template("settle.sp", waves="settle.dat", tdc=tdc_block,
+    deck = characterise.template("settle.sp", waves="settling.dat", tdc=tdc_block,
                                  tran=f".tran 1p {stop_ns:.3f}n 0 {MAX_STEP_PS}p", **fields)
-    spice.run(deck, folder, "settle", minutes=40)
+    spice.run(deck, folder, "settling", minutes=40)
     report(f"settling run CPU {characterise.cpu_seconds() - before:.0f} s")
 
     # MEASUREMENT
     cycles = loop.read_cycle_log(folder / "loop_cycles.log")
-    data = spice.read_wrdata(folder / "settle.dat", ["fref", "fdiv", "vt", "vc", "ckr"])
+    data = spice.read_wrdata(folder / "settling.dat", ["fref", "fdiv", "vt", "vc", "ckr"])
     fref = edges.crossings(data["time"], data["fref"], vdd / 2)
     fdiv = edges.crossings(data["time"], data["fdiv"], vdd / 2)
     times, errors = loop.phase_errors(fref, fdiv, tdc["zero"])

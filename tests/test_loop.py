@@ -193,3 +193,80 @@ def test_device_count_rejects_an_unknown_cell():
         loop.device_count(NETLIST.replace("X2 n b vdd vss pair", "X2 n b vdd vss missing"), "top")
     with pytest.raises(loop.LoopError):
         loop.device_count(NETLIST, "nothing")
+
+
+# CODES FROM A SWEEP
+BAND = [{"fine": 0, "f": 1.03e9}, {"fine": 128, "f": 1.02e9}, {"fine": 256, "f": 1.01e9},
+        {"fine": 384, "f": 1.00e9}, {"fine": 511, "f": 0.99e9}]
+
+
+def test_code_for_interpolates_a_falling_curve():
+    assert loop.code_for(BAND, 1.005e9, "fine") == pytest.approx(320)
+
+
+def test_code_for_interpolates_a_rising_curve():
+    sweep = [{"coarse": 32, "f": 0.6e9}, {"coarse": 64, "f": 1.0e9}, {"coarse": 96, "f": 1.4e9}]
+    assert loop.code_for(sweep, 1.2e9, "coarse") == pytest.approx(80)
+    assert loop.code_for(sweep[::-1], 1.2e9, "coarse") == pytest.approx(80)
+
+
+def test_code_for_rejects_a_target_outside_the_sweep():
+    with pytest.raises(loop.LoopError):
+        loop.code_for(BAND, 1.05e9, "fine")
+    with pytest.raises(loop.LoopError):
+        loop.code_for(BAND[:1], 1.03e9, "fine")
+
+
+def test_fine_gain_from_the_nearest_codes():
+    assert loop.fine_gain(BAND, 300) == pytest.approx(1e7 / 128)
+    assert loop.fine_gain(BAND[::-1], 500) == pytest.approx(1e7 / 127)
+
+
+def test_fine_gain_rejects_a_rising_curve():
+    rising = [{"fine": p["fine"], "f": 2e9 - p["f"]} for p in BAND]
+    with pytest.raises(loop.LoopError):
+        loop.fine_gain(rising, 256)
+
+
+# LOOP GAINS
+def test_loop_gains_at_100_khz_a_code():
+    # wn = 2 pi 1.5 MHz / 2.81 = 3.35e6, Kp = 2.4 wn / 1e5 = 80 (2^6), Ki = wn^2 / (1e5 * 50e6) = 2.2 (2^1)
+    assert loop.loop_gains(100e3) == (6, 1)
+
+
+def test_loop_gains_follow_the_fine_gain():
+    kp_low, ki_low = loop.loop_gains(50e3)
+    kp_high, ki_high = loop.loop_gains(200e3)
+    assert (kp_low - kp_high, ki_low - ki_high) == (2, 2)
+
+
+def test_loop_gains_reject_a_zero_gain():
+    with pytest.raises(loop.LoopError):
+        loop.loop_gains(0.0)
+
+
+# TDC FIT
+def test_tdc_fit_tap_and_zero():
+    gaps = np.arange(-7, 8) * 47e-12
+    counts = np.floor(32 + (gaps - 20e-12) / 25e-12 + 0.5)
+    tap, zero = loop.tdc_fit(gaps, counts)
+    assert tap == pytest.approx(25e-12, rel=0.05)
+    assert zero == pytest.approx(20e-12, abs=5e-12)
+
+
+def test_tdc_fit_ignores_saturated_codes():
+    gaps = np.array([-2000, -100, 0, 100, 2000]) * 1e-12
+    counts = np.array([0, 28, 32, 36, 64])
+    tap, zero = loop.tdc_fit(gaps, counts)
+    assert tap == pytest.approx(25e-12)
+    assert zero == pytest.approx(0, abs=1e-15)
+
+
+def test_tdc_fit_rejects_a_reversed_line():
+    with pytest.raises(loop.LoopError):
+        loop.tdc_fit([-100e-12, 0, 100e-12], [36, 32, 28])
+
+
+def test_tdc_fit_needs_codes_inside_the_line():
+    with pytest.raises(loop.LoopError):
+        loop.tdc_fit([-1e-9, 0, 1e-9], [0, 32, 64])

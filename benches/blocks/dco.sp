@@ -57,15 +57,16 @@ Cvt vt 0 10f
 * MEASUREMENTS
 .meas tran start_time when v(ckv)={vdd/2} rise=2
 .meas tran a256 when v(ckv)={vdd/2} rise=1 td=12n
-.meas tran b256 when v(ckv)={vdd/2} rise=6 td=12n
+.meas tran b256 when v(ckv)={vdd/2} rise=5 td=12n
 .meas tran a0 when v(ckv)={vdd/2} rise=1 td=22n
-.meas tran b0 when v(ckv)={vdd/2} rise=6 td=22n
+.meas tran b0 when v(ckv)={vdd/2} rise=5 td=22n
 .meas tran a511 when v(ckv)={vdd/2} rise=1 td=32n
-.meas tran b511 when v(ckv)={vdd/2} rise=6 td=32n
+.meas tran b511 when v(ckv)={vdd/2} rise=5 td=32n
 .meas tran core_current avg i(Vcore) from=12n to=20n
-.meas tran f_fine256_ghz param='5/(b256-a256)/1e9'
-.meas tran f_fine0_ghz param='5/(b0-a0)/1e9'
-.meas tran f_fine511_ghz param='5/(b511-a511)/1e9'
+.meas tran vt_end_v find v(vt) at=40n
+.meas tran f_fine256_ghz param='4/(b256-a256)/1e9'
+.meas tran f_fine0_ghz param='4/(b0-a0)/1e9'
+.meas tran f_fine511_ghz param='4/(b511-a511)/1e9'
 .meas tran fine_range_pct param='100*(f_fine0_ghz-f_fine511_ghz)/f_fine256_ghz'
 .meas tran power_mw param='-core_current*vdd*1e3'
 .meas tran start_ns param='start_time*1e9'

@@ -1,11 +1,13 @@
 """Short transistor runs that the closed-loop benches take their codes and their behavioural fits from."""
 
+import resource
 import string
+import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from baftune import edges, spice
+from baftune import edges, loop, spice
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
@@ -101,25 +103,13 @@ def _edge_time(time, value, vdd, begin):
     return float(high[0] - low[0])
 
 
-def interpolate_code(points, target, key):
-    """Code at which the measured frequency crosses target, by linear interpolation between the segments."""
-    codes = np.array([p[key] for p in points], float)
-    freqs = np.array([p["f"] for p in points], float)
-    order = np.argsort(freqs)
-    codes, freqs = codes[order], freqs[order]
-    if not freqs[0] <= target <= freqs[-1]:
-        raise edges.MeasurementError(f"{target / 1e9:.3f} GHz lies outside {freqs[0] / 1e9:.3f} to "
-                                     f"{freqs[-1] / 1e9:.3f} GHz over {key} codes {codes.min():.0f} to {codes.max():.0f}")
-    return float(np.interp(target, freqs, codes))
-
-
 def find_codes(corner, folder, report):
     """Coarse band and fine code for 1.00 GHz, the frequency against vt over that band, and the divider delays."""
     coarse_grid = [0, 32, 64, 96, 127]
     sweep, _ = oscillator_sweep(corner, folder, "coarse_sweep", [(c, 256) for c in coarse_grid], segment_ns=8.0)
     for point in sweep:
         report(f"coarse {point['coarse']:3d} fine 256: {point['f'] / 1e9:.4f} GHz, vc {point['vc']:.3f} V")
-    coarse = int(round(interpolate_code(sweep, TARGET_HZ, "coarse")))
+    coarse = int(round(loop.code_for(sweep, TARGET_HZ, "coarse")))
     freqs = np.array([p["f"] for p in sweep])
     vcs = np.array([p["vc"] for p in sweep])
     nearest = int(np.argmin(np.abs(freqs - TARGET_HZ)))
@@ -127,21 +117,28 @@ def find_codes(corner, folder, report):
     vc_gain = float((freqs[other] - freqs[nearest]) / (vcs[other] - vcs[nearest]))
 
     fine_grid = [0, 96, 192, 288, 384, 511]
-    for attempt in range(3):
+    centred = False
+    for attempt in range(4):
         band, delays = oscillator_sweep(corner, folder, f"band_sweep_{attempt}", [(coarse, f) for f in fine_grid],
                                         tail_ns=25.0)
         for point in band:
             report(f"coarse {point['coarse']:3d} fine {point['fine']:3d}: {point['f'] / 1e9:.5f} GHz, "
                    f"vt {point['vt']:.4f} V, vc {point['vc']:.4f} V")
         try:
-            fine = int(round(interpolate_code(band, TARGET_HZ, "fine")))
-            break
-        except edges.MeasurementError:
+            fine = int(round(loop.code_for(band, TARGET_HZ, "fine")))
+        except loop.LoopError:
             # the band misses 1.00 GHz over its fine range, so step one band toward it
             coarse += 1 if band[0]["f"] < TARGET_HZ else -1
             report(f"band misses {TARGET_HZ / 1e9:.2f} GHz, moved to coarse {coarse}")
+            continue
+        # one band step toward mid-scale when the preset sits in the outer quarter of the fine range
+        if centred or 128 <= fine <= 384:
+            break
+        centred = True
+        coarse += 1 if fine > 384 else -1
+        report(f"fine code {fine} is far from mid-scale, moved to coarse {coarse}")
     else:
-        raise edges.MeasurementError("no band reaches 1.00 GHz within three tries")
+        raise edges.MeasurementError("no band reaches 1.00 GHz within four sweeps")
     report(f"divider delays from ckv: ck4 {delays['ck4'] * 1e12:.1f} ps, fdiv {delays['fdiv'] * 1e12:.1f} ps, "
            f"fdiv rise {delays['fdiv_rise'] * 1e12:.1f} ps")
 
@@ -198,15 +195,7 @@ def tdc_line(corner, folder, report):
         counts.append(count)
         report(f"fref - fdiv {gaps[-1] * 1e12:7.1f} ps: count {count}, up {int(np.interp(sample, time, data['up']) > half)}, "
                f"dn {int(np.interp(sample, time, data['dn']) > half)}")
-    gaps, counts = np.array(gaps), np.array(counts)
-    inside = (counts > 0) & (counts < 64)
-    if inside.sum() < 3:
-        raise edges.MeasurementError(f"only {inside.sum()} codes inside the line")
-    slope, intercept = np.polyfit(gaps[inside], counts[inside], 1)
-    if slope <= 0:
-        raise edges.MeasurementError(f"the code falls as fdiv comes earlier (slope {slope:.3g} per s)")
-    tap = 1.0 / slope
-    zero = (32 - intercept) / slope
+    tap, zero = loop.tdc_fit(gaps, counts)
     ckr_delay = float(np.mean(ckr[np.searchsorted(ckr, fref)] - fref))
     report(f"tap {tap * 1e12:.2f} ps, zero at fref - fdiv = {zero * 1e12:.1f} ps, ckr delay {ckr_delay * 1e9:.2f} ns")
     return {"tap": tap, "zero": zero, "ckr_delay": ckr_delay}
@@ -234,10 +223,9 @@ def fref_source(first, count, period, vdd, edge=60e-12):
 
 def compile_shell(folder, **parameters):
     """The bench shell and the logic as an Icarus image for d_cosim."""
-    import subprocess
     sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
-    if not any(p.endswith("baftune_logic.sv") for p in sources):
-        sources = [str(HERE / "standin_logic.sv")]
+    if not sources:
+        raise spice.SimulationError("no logic in rtl/")
     command = ["iverilog", "-g2012", "-o", "shell.vvp", "-s", "loop_shell"]
     command += [f"-Ploop_shell.{name}={value}" for name, value in parameters.items()]
     command += [str(HERE / "loop_shell.sv")] + sources
@@ -246,30 +234,6 @@ def compile_shell(folder, **parameters):
     if done.returncode or errors:
         raise spice.SimulationError(f"iverilog failed: {'; '.join(errors[:3]) or done.returncode}")
     return Path(folder) / "shell.vvp"
-
-
-def loop_gains(fine_gain_hz):
-    """kp_shift and ki_shift for a 1.5 MHz bandwidth with a damping of 1.2 at the measured fine gain.
-    The PI loop has 2 zeta wn = Kp Kf and wn^2 = Ki Kf fref, and its -3 dB point is 2.81 wn at zeta 1.2."""
-    natural = 2 * np.pi * 1.5e6 / 2.81
-    kp = 2 * 1.2 * natural / fine_gain_hz
-    ki = natural ** 2 / (fine_gain_hz * 50e6)
-    kp_shift = int(np.clip(round(np.log2(kp)), 0, 15))
-    ki_shift = int(np.clip(round(np.log2(ki)), 0, 15))
-    return kp_shift, ki_shift
-
-
-def fine_gain(points, fine):
-    """Frequency step of one fine LSB near the preset, from the segments around it (Hz, positive)."""
-    near = sorted((p["fine"], p["f"]) for p in points if abs(p["fine"] - fine) <= 100)
-    codes = np.array([c for c, _ in near], float)
-    freqs = np.array([f for _, f in near], float)
-    if np.unique(codes).size < 2:
-        raise edges.MeasurementError("fewer than two fine codes near the preset")
-    slope = np.polyfit(codes, freqs, 1)[0]
-    if slope >= 0:
-        raise edges.MeasurementError(f"the frequency rises with the fine code ({slope:.3g} Hz per LSB)")
-    return -slope
 
 
 Q = [f"q{k}" for k in range(63, -1, -1)]
@@ -286,6 +250,5 @@ def code_resistors(names):
 
 def cpu_seconds():
     """CPU time of the simulations run so far by this bench."""
-    import resource
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
