@@ -7,8 +7,8 @@ import numpy as np
 
 from baftune import edges
 
-LOG_FIELDS = ("cycle", "time_ns", "count", "up", "dn", "fine", "coarse", "lock", "error")
-LOG_LINE = re.compile(r"^\s*\d+\s+[-+0-9.eE]+(\s+-?\d+){7}\s*$")
+LOG_FIELDS = ("cycle", "time_ns", "count", "up", "dn", "fine", "coarse", "lock")
+LOG_LINE = re.compile(r"^\s*\d+\s+[-+0-9.eE]+(\s+-?\d+){6}\s*$")
 
 
 class LoopError(ValueError):

@@ -71,7 +71,7 @@ def ten_cycles(corner, folder, codes, tdc, fref_delay, kf, report):
            f"fine gain {kf / 1e3:.1f} kHz per LSB, kp_shift {kp_shift}, ki_shift {ki_shift}, "
            f"taps per period {taps16 / 16:.2f}, fref path {fref_delay * 1e12:.1f} ps")
     characterise.compile_shell(folder, COARSE=codes["coarse"], FINE=codes["fine"], TAPS=taps16,
-                               GAINS=(ki_shift << 4) | kp_shift, RATIO20=1, CONFIG_CYCLES=SETUP_CYCLES,
+                               GAINS=(ki_shift << 4) | kp_shift, RATIO20=1, SETUP_CYCLES=SETUP_CYCLES,
                                LOG_CYCLES=CYCLES + 2)
     fields = dict(
         preamble=spice.preamble(corner, stdcells=True), q=" ".join(Q), q_d=" ".join(f"{n}_d" for n in Q),

@@ -6,7 +6,7 @@
 
 * LINE INPUT
 Xline_mux line_in fdiv ckv mode vdd vss sg13g2_mux2_1
-Xref_buffer ref_in fref vdd vss sg13g2_buf_1          $ two stages, like the path through the mux
+Xref_buffer ref_in fref vdd vss sg13g2_buf_2          $ two stages like the mux, one size up to centre the zero
 Cline_in line_in vss 0.75f                            $ wire load, 5 um
 Cref_in ref_in vss 0.75f                              $ wire load, 5 um
 
@@ -83,14 +83,19 @@ Cvhold vhold vss 48f                                         $ wire load, 320 um
 
 * PHASE DETECTOR
 * The fdiv flip-flop is cleared from the sampling edge until fref falls, so it reports an fdiv edge
-* that came while fref was low. The fref flip-flop keeps that report for a whole cycle.
+* that came while fref was low. The sign flip-flop keeps that report for a whole cycle. It is clocked
+* from replica tap r5 rather than fref, which covers the other flip-flop's clock-to-output time and
+* brings the change of sign close to code 32.
 Xfdiv_seen fdiv_seen fdiv vdd clock_a vdd vss sg13g2_dfrbpq_1
-Xsign dn up fref fdiv_seen vdd vdd vss sg13g2_dfrbp_1
+Xsign dn up r5 fdiv_seen vdd vdd vss sg13g2_dfrbp_1
 Cfdiv_seen fdiv_seen vss 1.5f                               $ wire load, 10 um
 
 * RETIMED CLOCK
-XRckr sclk ckr_rc vss rppd w=0.5u l=50u b=0                 $ with the capacitor, ckr at least 3 ns after fref at ff
-XCckr ckr_rc vss cap_cmim w=15u l=15u
+* The filter capacitor is emptied while clock_a is high, so every ckr edge starts from 0 V whatever
+* the duty cycle of fref or the length of the previous cycle.
+XRckr sclk ckr_rc vss rppd w=0.5u l=50u b=0                 $ with the capacitor, ckr 3.9 ns after fref at ff
+XCckr ckr_rc vss cap_cmim w=12u l=12u
+XMckr_reset ckr_rc clock_a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ empties 220 fF in well under 1 ns
 Xckr0 ckr_b ckr_rc vdd vss sg13g2_inv_1
 Xckr1 ckr ckr_b vdd vss sg13g2_inv_2
 Cckr_rc ckr_rc vss 0.75f                                    $ wire load, 5 um
@@ -125,7 +130,7 @@ Codd odd vss 1.2f                                          $ wire load, 8 um
 * The input pair charges q and qn during the tail pulse, and the cross-coupled pair, fed from vhold
 * once the pulse ends, brings the outputs to the rails and holds them while fref is high.
 .subckt tdc_sense vdd vss inp inn clock_a tail_b vhold q
-XMtail tail tail_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1    $ four times an input, so the pair sets the current
+XMtail tail tail_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1    $ wider than an input, so the input pair sets the current
 XMin_p q inp tail vdd sg13_lv_pmos w=0.45u l=0.13u ng=1      $ light load on the tap
 XMin_n qn inn tail vdd sg13_lv_pmos w=0.45u l=0.13u ng=1
 XMx_p q qn vhold vdd sg13_lv_pmos w=0.6u l=0.13u ng=1

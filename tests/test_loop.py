@@ -147,13 +147,15 @@ def test_settled_rejects_too_few_or_garbled_cycles():
 # CYCLE LOG
 def test_cycle_log_reads_columns(tmp_path):
     path = tmp_path / "loop_cycles.log"
-    path.write_text("0 84.599 38 0 1 256 64 0 0\n1 104.599 38 0 1 265 64 0 614\n")
+    path.write_text("0 84.599 38 0 1 256 64 0\n1 104.599 37 0 1 265 64 1\n")
     columns = loop.read_cycle_log(path)
     assert list(columns["fine"]) == [256, 265]
-    assert list(columns["error"]) == [0, 614]
+    assert list(columns["count"]) == [38, 37]
+    assert list(columns["lock"]) == [0, 1]
 
 
-@pytest.mark.parametrize("text", ["", "0 84.599 38 0 1 x 64 0 0\n", "0 84.5 38 0 1 256 64 0 0\n2 124.5 38 0 1 256 64 0 0\n"])
+@pytest.mark.parametrize("text", ["", "0 84.599 38 0 1 x 64 0\n", "0 84.5 38 0 1 256 64\n",
+                                  "0 84.5 38 0 1 256 64 0\n2 124.5 38 0 1 256 64 0\n"])
 def test_cycle_log_rejects_garbled_text(tmp_path, text):
     path = tmp_path / "loop_cycles.log"
     path.write_text(text)

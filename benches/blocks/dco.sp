@@ -1,4 +1,4 @@
-* DCO block bench: power-up, fine codes 0, 256 and 511 near 1 GHz, power
+* DCO block bench: power-up and bias settling, fine codes 0, 256 and 511 near 1 GHz, power
 .include circuits/dco_core.sp
 
 * SUPPLIES
@@ -14,16 +14,16 @@ Vvc vc_drive 0 0.49
 Rvc vc_drive vc 2k
 
 * FINE CODE
-* 256 from 0 to 20 ns, 0 from 20 to 30 ns, 511 from 30 to 40 ns.
-Vf8 f8_drive 0 pwl(0 {vdd} 20n {vdd} 20.05n 0 30n 0 30.05n {vdd})
-Vf7 f7_drive 0 pwl(0 0 30n 0 30.05n {vdd})
-Vf6 f6_drive 0 pwl(0 0 30n 0 30.05n {vdd})
-Vf5 f5_drive 0 pwl(0 0 30n 0 30.05n {vdd})
-Vf4 f4_drive 0 pwl(0 0 30n 0 30.05n {vdd})
-Vf3 f3_drive 0 pwl(0 0 30n 0 30.05n {vdd})
-Vf2 f2_drive 0 pwl(0 0 30n 0 30.05n {vdd})
-Vf1 f1_drive 0 pwl(0 0 30n 0 30.05n {vdd})
-Vf0 f0_drive 0 pwl(0 0 30n 0 30.05n {vdd})
+* 256 from 0 to 70 ns, 0 from 70 to 85 ns, 511 from 85 to 100 ns.
+Vf8 f8_drive 0 pwl(0 {vdd} 70n {vdd} 70.05n 0 85n 0 85.05n {vdd})
+Vf7 f7_drive 0 pwl(0 0 85n 0 85.05n {vdd})
+Vf6 f6_drive 0 pwl(0 0 85n 0 85.05n {vdd})
+Vf5 f5_drive 0 pwl(0 0 85n 0 85.05n {vdd})
+Vf4 f4_drive 0 pwl(0 0 85n 0 85.05n {vdd})
+Vf3 f3_drive 0 pwl(0 0 85n 0 85.05n {vdd})
+Vf2 f2_drive 0 pwl(0 0 85n 0 85.05n {vdd})
+Vf1 f1_drive 0 pwl(0 0 85n 0 85.05n {vdd})
+Vf0 f0_drive 0 pwl(0 0 85n 0 85.05n {vdd})
 Rf8 f8_drive f8 1k
 Rf7 f7_drive f7 1k
 Rf6 f6_drive f6 1k
@@ -52,22 +52,43 @@ Cwireb ckvb 0 15f
 Cvc vc 0 20f
 Cvt vt 0 10f
 
-.tran 5p 40n 0 8p
+* START FROM ZERO CURRENT
+* A second bias and fine DAC on a steady supply begin with the bias loop off
+* and the start-up node low. Three tail devices at 0.1 V stand in for the ring.
+Vsteady vdd_steady 0 {vdd}
+Xbias_zero vdd_steady 0 ibias_zero bias
+Xfine_zero vdd_steady 0 ibias_zero f8 f7 f6 f5 f4 f3 f2 f1 f0 vt_zero fine_dac
+XT1 tail_zero vt_zero 0 0 sg13_lv_nmos w=8u l=1u
+XT2 tail_zero vt_zero 0 0 sg13_lv_nmos w=8u l=1u
+XT3 tail_zero vt_zero 0 0 sg13_lv_nmos w=8u l=1u
+Vtail tail_zero 0 0.1
+Cvt_zero vt_zero 0 25f
+.ic v(xbias_zero.ngate)=0 v(xbias_zero.pgate)={vdd} v(xbias_zero.start)=0 v(ibias_zero)={vdd} v(vt_zero)=0
+
+.tran 5p 100n 0 8p
 
 * MEASUREMENTS
 .meas tran start_time when v(ckv)={vdd/2} rise=2
-.meas tran a256 when v(ckv)={vdd/2} rise=1 td=12n
-.meas tran b256 when v(ckv)={vdd/2} rise=5 td=12n
-.meas tran a0 when v(ckv)={vdd/2} rise=1 td=22n
-.meas tran b0 when v(ckv)={vdd/2} rise=5 td=22n
-.meas tran a511 when v(ckv)={vdd/2} rise=1 td=32n
-.meas tran b511 when v(ckv)={vdd/2} rise=5 td=32n
-.meas tran core_current avg i(Vcore) from=12n to=20n
-.meas tran vt_end_v find v(vt) at=40n
+* vt is averaged over 5 ns windows, because the ring puts a ripple of some
+* 5 mV on it through the tail devices.
+.meas tran vt_early avg v(vt) from=50n to=55n
+.meas tran vt_final avg v(vt) from=65n to=70n
+.meas tran zero_time when v(vt_zero)=0.3 rise=1
+.meas tran zero_final avg v(vt_zero) from=65n to=70n
+.meas tran a256 when v(ckv)={vdd/2} rise=1 td=62n
+.meas tran b256 when v(ckv)={vdd/2} rise=5 td=62n
+.meas tran a0 when v(ckv)={vdd/2} rise=1 td=75n
+.meas tran b0 when v(ckv)={vdd/2} rise=5 td=75n
+.meas tran a511 when v(ckv)={vdd/2} rise=1 td=90n
+.meas tran b511 when v(ckv)={vdd/2} rise=5 td=90n
+.meas tran core_current avg i(Vcore) from=62n to=70n
 .meas tran f_fine256_ghz param='4/(b256-a256)/1e9'
 .meas tran f_fine0_ghz param='4/(b0-a0)/1e9'
 .meas tran f_fine511_ghz param='4/(b511-a511)/1e9'
 .meas tran fine_range_pct param='100*(f_fine0_ghz-f_fine511_ghz)/f_fine256_ghz'
 .meas tran power_mw param='-core_current*vdd*1e3'
 .meas tran start_ns param='start_time*1e9'
+.meas tran vt_settle_pct param='100*abs(vt_early-vt_final)/vt_final'
+.meas tran zero_start_ns param='zero_time*1e9'
+.meas tran zero_vt_ratio param='zero_final/vt_final'
 .end

@@ -119,8 +119,8 @@ meas tran ckr_late when v(ckr)=half rise=4
 meas tran ones_early find ones at=ckr_early
 meas tran ones_zero find ones at=ckr_zero
 meas tran ones_late find ones at=ckr_late
-meas tran dn_early find v(dn) at=ckr_early
-meas tran up_late find v(up) at=ckr_late
+meas tran dn_level find v(dn) at=ckr_early
+meas tran up_level find v(up) at=ckr_late
 meas tran ckr_delay trig v(fref) val=half rise=3 targ v(ckr) val=half rise=3
 meas tran supply_current avg i(vdd) from=25n to=85n
 
@@ -129,16 +129,16 @@ let code_zero = floor(ones_zero + 0.5)
 let code_late = floor(ones_late + 0.5)
 let tap_ps = 1e12 * span / (code_early - code_late)
 let ckr_delay_ns = 1e9 * ckr_delay
-let dn_early_set = dn_early > half
-let up_late_set = up_late > half
+let dn_early = dn_level gt half
+let up_late = up_level gt half
 let power_uw = -1e6 * supply * supply_current
 echo "code_early = $&code_early"
 echo "code_zero = $&code_zero"
 echo "code_late = $&code_late"
 echo "tap_ps = $&tap_ps"
 echo "ckr_delay_ns = $&ckr_delay_ns"
-echo "dn_early = $&dn_early_set"
-echo "up_late = $&up_late_set"
+echo "dn_early = $&dn_early"
+echo "up_late = $&up_late"
 echo "power_uw = $&power_uw"
 .endc
 .end

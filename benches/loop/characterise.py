@@ -1,5 +1,6 @@
 """Short transistor runs that the closed-loop benches take their codes and their behavioural fits from."""
 
+import re
 import resource
 import string
 import subprocess
@@ -103,6 +104,22 @@ def _edge_time(time, value, vdd, begin):
     return float(high[0] - low[0])
 
 
+def fine_dac_dc(corner, folder, codes):
+    """vt at each fine code at DC, from the bias and fine DAC alone."""
+    vdd = corner["vdd"]
+    sources = "\n".join(f"vf{k} f{k} 0 0" for k in range(8, -1, -1))
+    steps = []
+    for code in codes:
+        steps += [f"alter vf{k} = {((code >> k) & 1) * vdd}" for k in range(8, -1, -1)]
+        steps += ["op", "let dac_vt = v(vt)", f"echo dac_vt {code} $&dac_vt"]
+    deck = template("fine_dac_dc.sp", preamble=spice.preamble(corner), bits=sources, steps="\n".join(steps))
+    log = spice.run(deck, folder, "fine_dac_dc")
+    found = {int(code): float(value) for code, value in re.findall(r"(?m)^dac_vt (\d+) ([-+0-9.eE]+)", log)}
+    if sorted(found) != sorted(codes):
+        raise edges.MeasurementError(f"fine_dac_dc: vt read for codes {sorted(found)}, wanted {sorted(codes)}")
+    return [found[code] for code in codes]
+
+
 def find_codes(corner, folder, report):
     """Coarse band and fine code for 1.00 GHz, the frequency against vt over that band, and the divider delays."""
     coarse_grid = [0, 32, 64, 96, 127]
@@ -131,22 +148,31 @@ def find_codes(corner, folder, report):
             coarse += 1 if band[0]["f"] < TARGET_HZ else -1
             report(f"band misses {TARGET_HZ / 1e9:.2f} GHz, moved to coarse {coarse}")
             continue
-        # one band step toward mid-scale when the preset sits in the outer quarter of the fine range
-        if centred or 128 <= fine <= 384:
+        # A preset in the outer eighth of the fine range moves one band toward mid-scale. A high code means
+        # that the band runs fast at mid-scale, so the band below is tried.
+        if centred or 64 <= fine <= 448:
             break
         centred = True
-        coarse += 1 if fine > 384 else -1
+        coarse += -1 if fine > 448 else 1
         report(f"fine code {fine} is far from mid-scale, moved to coarse {coarse}")
     else:
         raise edges.MeasurementError("no band reaches 1.00 GHz within four sweeps")
     report(f"divider delays from ckv: ck4 {delays['ck4'] * 1e12:.1f} ps, fdiv {delays['fdiv'] * 1e12:.1f} ps, "
            f"fdiv rise {delays['fdiv_rise'] * 1e12:.1f} ps")
 
+    # The fine DAC settles over microseconds, far longer than a segment, so the preset comes from the
+    # frequency against vt of the sweep and vt against code at DC.
     fit = sorted((p["vt"], p["f"]) for p in band)
-    vt_preset = float(np.interp(fine, [p["fine"] for p in band], [p["vt"] for p in band]))
-    f_preset = float(np.interp(vt_preset, [v for v, _ in fit], [f for _, f in fit]))
+    dc_codes = list(range(0, 512, 32)) + [511]
+    dc_vt = fine_dac_dc(corner, folder, dc_codes)
+    dc_f = np.interp(dc_vt, [v for v, _ in fit], [f for _, f in fit])
+    points = [{"fine": code, "vt": vt, "f": float(f)} for code, vt, f in zip(dc_codes, dc_vt, dc_f)]
+    fine = int(round(loop.code_for(points, TARGET_HZ, "fine")))
+    report(f"fine code {fine} for {TARGET_HZ / 1e9:.2f} GHz with vt at DC "
+           f"{np.interp(fine, dc_codes, dc_vt):.4f} V")
+    f_preset = float(np.interp(np.interp(fine, dc_codes, dc_vt), [v for v, _ in fit], [f for _, f in fit]))
     return {"coarse": coarse, "fine": fine, "fit": fit, "vc": band[-1]["vc"], "f_preset": f_preset,
-            "vc_gain": vc_gain, "delays": delays, "points": band}
+            "vc_gain": vc_gain, "delays": delays, "points": points}
 
 
 TDC_PERIOD_NS = 20.0

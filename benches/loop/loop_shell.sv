@@ -1,4 +1,4 @@
-// Closed-loop bench shell around baftune_logic: register presets, then the loop on ckr, with a cycle log.
+// Bench shell that presets the logic's registers and then closes the loop on ckr.
 `timescale 1ns/1ps
 
 module loop_shell #(
@@ -7,7 +7,7 @@ module loop_shell #(
     parameter int TAPS = 640,                 // 1/16 tap
     parameter int GAINS = 16'h0006,
     parameter int RATIO20 = 1,
-    parameter int CONFIG_CYCLES = 40,         // setup clock cycles before the logic moves to ckr
+    parameter int SETUP_CYCLES = 40,         // setup clock cycles before the logic moves to ckr
     parameter int LOG_CYCLES = 200
 ) (
     input  logic        rst_n,
@@ -34,17 +34,25 @@ module loop_shell #(
     localparam logic [15:0] CTRL_RUN = 16'h0001 | (RATIO20 ? 16'h0002 : 16'h0000);
 
     logic        on_ckr = 0;
+    logic        released = 0;
+    logic [6:0]  logic_coarse;
+    logic [8:0]  logic_fine;
     logic        reg_we = 0;
     logic [4:0]  reg_addr = 0;
     logic [15:0] reg_wdata = 0;
-    logic [15:0] reg_rdata;
+    logic [15:0] reg_rdata;                   // unread, the cycle log takes the codes from the outputs
     wire         logic_clock = on_ckr ? ckr : setup_clock;
 
     baftune_logic logic_core (
         .ckr(logic_clock), .rst_n(rst_n), .ck4(ck4), .tdc_q(tdc_q), .tdc_up(tdc_up), .tdc_dn(tdc_dn),
         .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-        .coarse(coarse), .fine(fine), .tdc_mode(tdc_mode), .sel5(sel5), .lock(lock)
+        .coarse(logic_coarse), .fine(logic_fine), .tdc_mode(tdc_mode), .sel5(sel5), .lock(lock)
     );
+
+    // The DACs see the preset codes from time zero, so the operating point already holds the settled bias
+    // and DAC outputs. The logic takes over once its own codes are the presets.
+    assign coarse = released ? logic_coarse : 7'(COARSE);
+    assign fine = released ? logic_fine : 9'(FINE);
 
     // PRESET WRITES
     // Writes change on the falling edge, so they are stable at the logic's rising edge.
@@ -61,9 +69,10 @@ module loop_shell #(
             default: reg_we = 0;
         endcase
         step = step + 1;
+        if (step == 12) released = 1;
 
         // the first ckr edge writes run, so the hold ends with the first reference edge
-        if (step == CONFIG_CYCLES) begin
+        if (step == SETUP_CYCLES) begin
             on_ckr = 1;
             reg_we = 1;
             reg_addr = 5'd0;
@@ -87,10 +96,9 @@ module loop_shell #(
 
     always @(negedge ckr) if (on_ckr) begin
         reg_we = 0;
-        reg_addr = 5'd11;
         if (cycle < LOG_CYCLES) begin
-            $fdisplay(log_file, "%0d %.3f %0d %0d %0d %0d %0d %0d %0d", cycle, $realtime, ones, up_sample, dn_sample,
-                      fine, coarse, lock, $signed(reg_rdata));
+            $fdisplay(log_file, "%0d %.3f %0d %0d %0d %0d %0d %0d", cycle, $realtime, ones, up_sample, dn_sample,
+                      fine, coarse, lock);
             $fflush(log_file);
         end
         cycle = cycle + 1;
