@@ -17,7 +17,7 @@ CYCLES = 10
 START_PS = 100.0          # fref - fdiv against the TDC's zero, so fdiv starts early
 MAX_STEP_PS = 20          # 50 steps an oscillator period
 SETUP_CYCLES = 40
-ANCHOR_NS = 30
+ANCHOR_NS = 20
 PERIOD_NS = 20.0
 DEVICE_LIMIT = 1600
 
@@ -80,12 +80,17 @@ def ten_cycles(corner, folder, codes, tdc, fref_delay, kf, report):
     names = ["fref", "fdiv", "ckv", "vt", "ckr", "idd"]
 
     # FIRST PASS
-    # Up to the first reference edge nothing in the run depends on fref, so the same deck with fref held low
-    # gives the divider edges that the reference is placed against.
-    deck = characterise.template("cycles.sp", waves="first.dat", fref_source="vfref fref_drive 0 0",
-                                 tran=f".tran 1p {ANCHOR_NS + 22}n 0 {MAX_STEP_PS}p", **fields)
+    # Up to the first reference edge nothing depends on fref or on the TDC, so the oscillator, DACs and
+    # divider alone, started from the same state with the TDC's inputs as loads, give the divider edges
+    # that the reference is placed against.
+    vt_first = characterise.tuning_state(corner, folder, codes["coarse"], codes["fine"], "")
+    deck = characterise.template(
+        "oscillator.sp", preamble=spice.preamble(corner, stdcells=True), waves="first.dat", initial=vt_first,
+        codes="\n".join([characterise.code_sources("c", 7, [codes["coarse"]], 1, 0, vdd),
+                         characterise.code_sources("f", 9, [codes["fine"]], 1, 0, vdd)]),
+        tran=f".tran 1p {ANCHOR_NS + 22}n 0 {MAX_STEP_PS}p uic")
     spice.run(deck, folder, "cycles_first")
-    first = spice.read_wrdata(folder / "first.dat", names)
+    first = spice.read_wrdata(folder / "first.dat", ["ckv", "fdiv", "ck4", "vt", "vc", "idd"])
     fdiv = edges.crossings(first["time"], first["fdiv"], vdd / 2)
     anchor = fdiv[fdiv > ANCHOR_NS * 1e-9]
     if anchor.size < 1:
@@ -93,13 +98,14 @@ def ten_cycles(corner, folder, codes, tdc, fref_delay, kf, report):
     start = anchor[0] + tdc["zero"] + START_PS * 1e-12 - fref_delay - 30e-12
     report(f"first pass: fdiv edge at {anchor[0] * 1e9:.4f} ns, first fref source edge at {start * 1e9:.4f} ns, "
            f"CPU so far {characterise.cpu_seconds():.0f} s")
+    fields["initial"] = characterise.tuning_state(corner, folder, codes["coarse"], codes["fine"], "xtop.")
 
     # TEN CYCLES
     before = characterise.cpu_seconds()
     stop_ns = start * 1e9 + CYCLES * PERIOD_NS + 5
     deck = characterise.template("cycles.sp", waves="ten_cycles.dat",
                                  fref_source=characterise.fref_source(start, CYCLES + 1, PERIOD_NS * 1e-9, vdd),
-                                 tran=f".tran 1p {stop_ns:.3f}n 0 {MAX_STEP_PS}p", **fields)
+                                 tran=f".tran 1p {stop_ns:.3f}n 0 {MAX_STEP_PS}p uic", **fields)
     spice.run(deck, folder, "ten_cycles", minutes=40)
     report(f"ten-cycle run CPU {characterise.cpu_seconds() - before:.0f} s")
 

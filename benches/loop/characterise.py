@@ -56,7 +56,7 @@ def oscillator_sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS, tail
     ])
     waves = f"{name}.dat"
     deck = template("oscillator.sp", preamble=spice.preamble(corner, stdcells=True), codes=codes, waves=waves,
-                    tran=f".tran 1p {stop}n 0 {STEP_PS}p")
+                    initial="", tran=f".tran 1p {stop}n 0 {STEP_PS}p")
     spice.run(deck, folder, name)
     data = spice.read_wrdata(Path(folder) / waves, ["ckv", "fdiv", "ck4", "vt", "vc", "idd"])
     time, half = data["time"], vdd / 2
@@ -118,6 +118,23 @@ def fine_dac_dc(corner, folder, codes):
     if sorted(found) != sorted(codes):
         raise edges.MeasurementError(f"fine_dac_dc: vt read for codes {sorted(found)}, wanted {sorted(codes)}")
     return [found[code] for code in codes]
+
+
+def tuning_state(corner, folder, coarse, fine, prefix):
+    """.ic lines that start the bias and both DACs at their operating point for the preset codes, with
+    the ring given a push. The whole top has no operating point that ngspice can find, so decks that hold it
+    start from these values with uic, and the slow tuning nodes need not settle during the run."""
+    vdd = corner["vdd"]
+    sources = [f"vc{k} c{k} 0 {((coarse >> k) & 1) * vdd}" for k in range(6, -1, -1)]
+    sources += [f"vf{k} f{k} 0 {((fine >> k) & 1) * vdd}" for k in range(8, -1, -1)]
+    deck = template("tuning_op.sp", preamble=spice.preamble(corner), bits="\n".join(sources))
+    log = spice.run(deck, folder, "tuning_op")
+    found = dict(re.findall(r"(?m)^(x(?:bias|fine|coarse)\.[\w.#]+|ibias|vt|vc) = ([-+0-9.eE]+)$", log))
+    if not {"ibias", "vt", "vc"} <= set(found):
+        raise edges.MeasurementError("tuning_op: no operating point for ibias, vt and vc")
+    lines = [f".ic v({prefix}{name})={value}" for name, value in found.items() if "#" not in name]
+    lines += [f".ic v({prefix}xcore.r1p)={0.65 * vdd:.3f} v({prefix}xcore.r1n)={0.15 * vdd:.3f}"]
+    return "\n".join(lines)
 
 
 def find_codes(corner, folder, report):

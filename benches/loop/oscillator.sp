@@ -34,6 +34,7 @@ Cfdiv fdiv vss 12f
 
 * CODES
 $codes
+$initial
 
 $tran
 .control
