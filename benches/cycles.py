@@ -83,9 +83,9 @@ def ten_cycles(corner, folder, codes, tdc, fref_delay, kf, report):
     # Up to the first reference edge nothing depends on fref or on the TDC, so the oscillator, DACs and
     # divider alone, started from the same state with the TDC's inputs as loads, give the divider edges
     # that the reference is placed against.
-    vt_first = characterise.tuning_state(corner, folder, codes["coarse"], codes["fine"], "")
+    first_state = characterise.tuning_state(corner, folder, codes["coarse"], codes["fine"], "")
     deck = characterise.template(
-        "oscillator.sp", preamble=spice.preamble(corner, stdcells=True), waves="first.dat", initial=vt_first,
+        "oscillator.sp", preamble=spice.preamble(corner, stdcells=True), waves="first.dat", initial=first_state,
         codes="\n".join([characterise.code_sources("c", 7, [codes["coarse"]], 1, 0, vdd),
                          characterise.code_sources("f", 9, [codes["fine"]], 1, 0, vdd)]),
         tran=f".tran 1p {ANCHOR_NS + 22}n 0 {MAX_STEP_PS}p uic")

@@ -18,6 +18,11 @@ SEGMENT_NS = 10.0
 SETTLE_NS = 3.0
 START_NS = 8.0
 STEP_PS = 20
+TDC_PERIOD_NS = 20.0
+TDC_OFFSETS_NS = (-0.4, -0.21, -0.07, 0.05, 0.18, 0.35)   # fref - fdiv of each sample
+TDC_STEP_PS = 100
+Q = [f"q{k}" for k in range(63, -1, -1)]
+CODE_NAMES = [f"c{k}" for k in range(6, -1, -1)] + [f"f{k}" for k in range(8, -1, -1)]
 
 
 def template(name, **fields):
@@ -192,11 +197,6 @@ def find_codes(corner, folder, report):
             "vc_gain": vc_gain, "delays": delays, "points": points}
 
 
-TDC_PERIOD_NS = 20.0
-TDC_OFFSETS_NS = (-0.4, -0.21, -0.07, 0.05, 0.18, 0.35)
-TDC_STEP_PS = 100
-
-
 def clock_points(rises_ns, high_ns, vdd, edge_ps=60):
     points = ["0 0"]
     for rise in rises_ns:
@@ -211,7 +211,7 @@ def tdc_line(corner, folder, report):
     vdd = corner["vdd"]
     fdiv_rises = [4.0 + TDC_PERIOD_NS * k for k in range(len(TDC_OFFSETS_NS))]
     fref_rises = [t + d for t, d in zip(fdiv_rises, TDC_OFFSETS_NS)]
-    names = [f"q{k}" for k in range(63, -1, -1)]
+    names = Q
     waves = "tdc_line.dat"
     stop = fdiv_rises[-1] + TDC_PERIOD_NS - 1.0
     deck = template("tdc_line.sp", preamble=spice.preamble(corner, stdcells=True), waves=waves,
@@ -236,8 +236,8 @@ def tdc_line(corner, folder, report):
         count = int(sum(row))
         gaps.append(fref[k] - fdiv[k])
         counts.append(count)
-        report(f"fref - fdiv {gaps[-1] * 1e12:7.1f} ps: count {count}, up {int(np.interp(sample, time, data['up']) > half)}, "
-               f"dn {int(np.interp(sample, time, data['dn']) > half)}")
+        up, dn = (int(np.interp(sample, time, data[n]) > half) for n in ("up", "dn"))
+        report(f"fref - fdiv {gaps[-1] * 1e12:7.1f} ps: count {count}, up {up}, dn {dn}")
     tap, zero = loop.tdc_fit(gaps, counts)
     ckr_delay = float(np.mean(ckr[np.searchsorted(ckr, fref)] - fref))
     report(f"tap {tap * 1e12:.2f} ps, zero at fref - fdiv = {zero * 1e12:.1f} ps, ckr delay {ckr_delay * 1e9:.2f} ns")
@@ -277,10 +277,6 @@ def compile_shell(folder, **parameters):
     if done.returncode or errors:
         raise spice.SimulationError(f"iverilog failed: {'; '.join(errors[:3]) or done.returncode}")
     return Path(folder) / "shell.vvp"
-
-
-Q = [f"q{k}" for k in range(63, -1, -1)]
-CODE_NAMES = [f"c{k}" for k in range(6, -1, -1)] + [f"f{k}" for k in range(8, -1, -1)]
 
 
 def code_resistors(names):
