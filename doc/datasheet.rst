@@ -42,21 +42,44 @@ lock      out        lock flag
 Measured figures
 ----------------
 
-RESULTS_TABLE
+The rows of the specification, with their runs, are in the README. The block figures below come from the same
+schematic runs (estimated wire loads, no layout).
+
+================================================  ==========  ==========  ==========  ====================
+Figure                                            tt          ss          ff          Bench
+================================================  ==========  ==========  ==========  ====================
+Fine step near 1.00 GHz (kHz), worst of -40/125   135         127         140         osc
+Band step over fine range, worst                  0.53        0.71        0.53        osc
+DCO and buffers power at the 1 GHz band (mW)      1.33        1.22        1.60        osc
+TDC tap delay (ps)                                25.1        34.1        18.8        tdc
+TDC line span (ns)                                1.61        2.18        1.20        tdc
+ckr after fref (ns)                               5.48        6.93        4.33        tdc
+TDC power (uW)                                    431         374         513         tdc
+Divider delay, ckv to fdiv at 1 GHz (ps)          617         870         448         block_divider
+Divider power at 1 GHz (mW)                       0.093       0.083       0.105       block_divider
+vc at coarse code 0 / 127 (V)                     0.75/0.10   0.70/0.10   0.80/0.10   block_coarse_dac
+Coarse DAC output resistance, worst (ohm)         1472        1758        1227        block_coarse_dac
+Coarse DAC power (mW)                             0.60        0.49        0.72        block_coarse_dac
+Output buffer duty cycle at 1 GHz (%)             50.2        49.8        49.9        block_out_buffer
+Output buffer power (mW)                          0.45        0.39        0.50        block_out_buffer
+================================================  ==========  ==========  ==========  ====================
+
+The osc figures at tt are the worst of the two temperature ends. The analog top holds 1368 devices, counted by the
+cycles bench. The TDC holds 878 of them.
 
 Blocks
 ------
 
-==============  =========================================================  =======
-Block           Contents                                                   Devices
-==============  =========================================================  =======
-dco_cell        multiloop delay cell with latch-tail fine tuning           DEVICES_dco_cell
-dco_core        three cells, AC-coupled ring-to-CMOS buffers               DEVICES_dco_core
-fine_dac        9-bit binary current DAC over a fixed current, vt diode    DEVICES_fine_dac
-coarse_dac      two-level rppd string, 128 levels, monotonic by design     DEVICES_coarse_dac
-bias            beta multiplier on rppd with start-up                      DEVICES_bias
-div2            TSPC divide-by-2                                           DEVICES_div2
-div45           TSPC divide-by-4/5                                         DEVICES_div45
-tdc             64-tap line, sense amplifiers, replica, PFD, ckr           DEVICES_tdc
-out_buffer      two-inverter CMOS buffer                                   DEVICES_out_buffer
-==============  =========================================================  =======
+==============  =========================================================
+Block           Contents
+==============  =========================================================
+dco_cell        multiloop delay cell with latch-tail fine tuning
+dco_core        three cells, AC-coupled ring-to-CMOS buffers
+fine_dac        9-bit binary current DAC over a fixed current, vt diode
+coarse_dac      two-level rppd string, 128 levels, monotonic by design
+bias            beta multiplier on rppd with start-up
+div2            TSPC divide-by-2
+div45           TSPC divide-by-4/5
+tdc             64-tap line, sense amplifiers, replica, sign flops, ckr
+out_buffer      two-inverter CMOS buffer
+==============  =========================================================

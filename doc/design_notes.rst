@@ -1,5 +1,901 @@
 Design notes
 ============
 
-Each failure met while designing is kept here with its cause and its fix, block by block. Figures name the run
-that made them and say whether they come from the schematic, the model or an extracted layout.
+We keep here, block by block, how each block works, the figures of its benches and every failure met while
+designing it, with its cause and its fix. Every figure names the run that made it. All of them come from the
+schematic with estimated wire loads, because no block is drawn yet.
+
+Oscillator
+----------
+
+Design
+~~~~~~
+
+The DCO is a three-stage multiloop ring after Liu et al., "A Low-Noise Multi-GHz CMOS Multiloop
+Ring Oscillator With Coarse and Fine Frequency Tuning", Sections II and III. Each cell has an NMOS
+primary pair, a PMOS secondary pair fed from the cell two stages back, PMOS loads on vc, weak
+triode PMOS shunts and a small cross-coupled NMOS latch whose tail is mirrored from vt.
+
+- Ring devices use L = 0.4 um, longer than twice the minimum, because the ring had speed to spare.
+- The loads (8 um) dominate the secondary pair (0.5 um) and the shunts (0.3/1 um), because pull-up
+  that vc does not control narrows the coarse range.
+- Each ring node is AC coupled (cap_cmim, about 40 fF) into a self-biased inverter. The ring's
+  common mode moves from about 0.35 V in the lowest band to 0.7 V in the highest, and a plain
+  inverter on the ring gave no output at the top bands.
+- The fine DAC puts a fixed current equal to its full scale (not a quarter) under the binary
+  cells, so the tail spans 2:1 (about 130 to 260 uA per cell at tt). The latch is 1/0.26 um and
+  each tail 8/1 um, matched to the DAC's output diode.
+- bias is a beta multiplier on rppd with a start-up leg. It sinks about 13 uA (tt) out of the
+  fine DAC's PMOS diode through ibias.
+
+vc span needed
+~~~~~~~~~~~~~~
+
+The coarse DAC's top end is wasted. With the current cell the frequency is flat from vc = 0.9 V
+down to about 0.75 V (at -40 C the centres of bands 0 to 17 lie within 0.3 MHz and fall slightly).
+We need vc from about 0.75 V at code 0 to about 0.10 V at code 127. The ring stops oscillating at
+vc = 0 V at tt (the loads overpower the primary pair), so the bottom must stay at or above 0.1 V.
+
+Failures, cause and fix
+~~~~~~~~~~~~~~~~~~~~~~~
+
+- Plain inverters as ring-to-CMOS buffers gave a ckv of 0.17 V peak at vc = 0.1 V. Cause: the
+  ring's common mode (0.73 V there) sat above the inverter threshold. Fix: AC coupling into
+  self-biased inverters, which also pulls the duty cycle towards half.
+- The ring sat at its symmetric operating point for 7 ns in simulation before numerical noise
+  started it. Fix in the benches: release the ring from one of its running states with .ic.
+  The block bench dco.sp still ramps the supply with no .ic, as a start-up check.
+- With a fixed tail current of a quarter of full scale (25 to 127 uA) the fine gain fell 4:1 from
+  code 0 to code 511 (band 64, 27 C: 42 MHz over the lower half, 10.5 MHz over the upper). Cause:
+  the tail device is in triode (the ring's low level is 0.05 V) and the latch's pull saturates,
+  so frequency goes nearer the log of the tail current. Fix: fixed current equal to full scale.
+- At 125 C (tt) the fine law was not monotonic in the upper bands with a 0.8 um latch on a 4/1 um
+  tail at 65 to 130 uA (osc bench, run 2, band 110: 1.5313, 1.5381 and 1.4985 GHz at fine codes
+  0, 256 and 511). Cause: at low tail current the latch speeds the falling edge more than it
+  delays the transition. Fix: tail and diode 8/1 um, current 130 to 260 uA, latch 1 um. In scratch
+  runs (ring without buffers, vt from a current into a diode stand-in) the law was then monotonic
+  at -40 and 125 C at vc = 0.5 and 0.75 V, with a fine range of 3.5 to 5.2 % and a gain spread
+  near 1.7 between the two halves of the code.
+- Open: with the fix above the osc bench (run 3, tt, 125 C) still shows a strongly uneven fine law
+  in the upper bands. At band 85 the frequency moves 2.7 MHz over fine codes 0 to 256 and 23 MHz
+  over 256 to 511, a gain spread near 8 against the 2x target. The law is monotonic there. At
+  -40 C the same band moves 25 and 29 MHz, so the hot corner is the problem. A fine mechanism that
+  keeps the tail device out of deep triode is needed (for example a raised low level of the ring).
+- A 1.2 um latch held the ring at vc = 0.75 V, 125 C and 260 uA of tail (no edge in 40 ns), so
+  the latch stays at 1 um. The weak-load end is where the latch can hold the ring.
+
+Figures
+~~~~~~~
+
+Osc bench, run 3 (`signoff sim signoff/baftune.toml osc --corner tt`), schematic with estimated
+wire loads, real coarse DAC, fine DAC and bias. The bench ran about 8 minutes of CPU for each
+temperature, over its 5 minute budget.
+
+======  ==========  ===========  ===========  =============  ============  ========  =============
+Temp    f_low_ghz   f_high_ghz   overlap_pct  step_to_range  fine_lsb_khz  power_mw  falling_steps
+======  ==========  ===========  ===========  =============  ============  ========  =============
+-40 C   0.4768      2.3483       117.1        0.463          211.6         1.204     17
+125 C   0.3911      1.6254       51.6         0.663          193.4         1.273     0
+======  ==========  ===========  ===========  =============  ============  ========  =============
+
+The ss and ff corners and the block bench benches/blocks/dco.sp have not been run yet.
+
+Second pass
+~~~~~~~~~~~
+
+The osc bench now sizes each band's window and largest step from the band below it (four periods
+of the slowest fine end, 50 steps a period of the fastest with 15 % margin). The fine grid near
+1 GHz is five codes (0, 128, 256, 384 and 511) instead of nine. The coarse DAC in these runs
+already spans 0.74 V (code 0) to 0.10 V (code 127) at tt.
+
+- The first measuring segment after the ring's release from .ic read about 2 % fast (tt, 125 C,
+  band 68: fine code 0 gave 0.9994 GHz as the first segment and 0.9809 GHz after code 256).
+  Cause: the AC-coupled buffer inputs start from the .ic levels and settle over a few ns, which
+  drifts the edge timing. Fix: every deck now begins with a warm-up segment at fine code 256 that
+  is left out. This artifact put code 256 too fast in run 3, so most of the gain spread near 8 at
+  125 C came from the bench, not the cell. With the warm-up the spread over 128-code steps near
+  1 GHz is 2.2 to 3.7 (table below), still above the 2x target.
+- After a fine code change vt settles within about 1.5 ns to a few mV, then creeps for tens of ns.
+  Cause: the steering switches kick the fine DAC's source nodes, which couple into ibias (about
+  10 pF of mirror gate on 13 uA). The settle window stays at 1.5 ns.
+- The fine DAC's current sources run short of headroom. At vt = 0.79 V (code 511, 125 C) the
+  source node sits near vt plus a PMOS switch's Vsg, close to vdd, so the top sources leave
+  saturation. A wider tail and diode (lower vt) would ease both this and the latch tail's triode
+  problem. Not tried yet.
+- Block bench from a supply ramp: the ring starts at tt, ss and ff (first edges at 3.3, 4.6 and
+  2.6 ns), but the bias and fine DAC have not settled by 40 ns (vt 0.12 to 0.14 V where 0.52 to
+  0.79 V is expected), so the bench's fine figures (fine_range_pct -0.1 to -0.4 %) mean nothing
+  yet. Cause: the bias start-up pull-up (0.15/20 um) is weak and the fine DAC mirror node carries
+  about 10 pF on 13 uA, which gives settling of some hundreds of ns. Open: a stronger start-up
+  and a larger reference share in the fine DAC. The ss run of the block bench also failed to time
+  six edges in 8 ns at 0.67 GHz, so it now times four.
+
+Second pass figures
+~~~~~~~~~~~~~~~~~~~
+
+Osc bench, schematic with estimated wire loads. The ss and ff rows are
+`signoff sim signoff/baftune.toml osc --corner ss` and `--corner ff` with the faster bench. The tt
+row at 125 C is a hand run of the same bench with six periods a window instead of four, through
+the signoff environment of run 3. tt at -40 C was not rerun.
+
+=======  ==========  ===========  ===========  =============  ============  ========  =======  ===========
+Run      f_low_ghz   f_high_ghz   overlap_pct  step_to_range  fine_lsb_khz  power_mw  falling  CPU (s)
+=======  ==========  ===========  ===========  =============  ============  ========  =======  ===========
+tt 125   0.4130      1.6197       83.8         0.546          77.4          1.338     0        346
+ss -40   0.3479      1.9814       43.3         0.710          132.1         1.091     8        282
+ss 125   0.3010      1.4290       39.5         0.723          103.4         1.218     0        250
+ff -40   0.6402      2.8148       177          0.362          146.9         1.523     0        308
+ff 125   0.5536      1.8857       90.7         0.526          72.7          1.598     0        274
+=======  ==========  ===========  ===========  =============  ============  ========  =======  ===========
+
+Fine gain spread (largest to smallest 128-code step) in the band nearest 1 GHz is 2.54 (tt 125),
+2.45 (ss -40), 3.67 (ss 125), 2.20 and 2.30 (ff). At ss and -40 C bands 0 to 17 are flat
+(vc 0.71 to 0.62 V hardly tunes the loads there), which gives the 8 falling pairs.
+
+- The three rows range_low, range_high and band_overlap pass on the schematic at ss and ff at both
+  temperatures. After extraction at 0.45 of schematic speed the ss 125 C top band (1.43 GHz) would
+  fall to about 0.64 GHz, short of 1.00 GHz, so more top-end speed is still needed.
+- step_to_range is above 0.4 everywhere but ff at -40 C. More fine range is needed, and the
+  latch-tail fine mechanism with a raised ring low level was not tried in this pass.
+
+Third pass
+~~~~~~~~~~
+
+This pass speeds up the bias and fine DAC after power-up. The ring and the fine law are unchanged.
+
+- From a supply ramp, vt took 290 to 400 ns to come within 1 % of its final value (scratch runs
+  of bias and fine DAC alone, tt, ss and ff). Cause: the start-up pull-up (0.15/20 um) took some
+  tens of ns to lift its node, and the fine DAC's 0.5/2 um current sources put about 10 pF on
+  ibias, which 13 uA had to slew and settle. Fix: start-up pull-up 0.15/4 um and kick device
+  1/0.5 um in bias, fine DAC units 0.25/1 um at the same current density (a quarter of the gate
+  area), 200 reference units instead of 50 and four times the bias output current (40 to 55 uA
+  over the corners, about 0.05 mW more from vdd). vt now comes within 1 % in 49, 38 and 45 ns at
+  tt, ss and ff.
+- The first version of the larger bias output used one 4/2 um device, which carried 4.56 times
+  XN1 (14 % over four times) and raised every tail current by 4 to 11 %. In the osc bench at ss,
+  -40 C this cut overlap_pct to 29.0, below its 30 % bar. Fix: four copies of XN1 (w=1u l=2u
+  m=4). The tail current of a stand-in tail at 0.1 V now matches the second pass within 0.3 % at
+  every fine code, corner and temperature end.
+- Once started, the start-up node sits at 7 to 15 mV, so the kick device is off and does not
+  shift the bias current.
+
+The block bench benches/blocks/dco.sp now runs 100 ns. The fine code stays at 256 for the first
+70 ns, and the bench prints vt_settle_pct, the change in vt between the 50 to 55 ns and 65 to 70 ns
+averages (the ring puts a ripple of about 5 mV on vt). A second bias and fine DAC on a steady
+supply start from the zero-current state (.ic holds ngate low, pgate and ibias at vdd and the
+start-up node low during the operating point), and the bench prints the time its vt takes to
+reach 0.3 V and the ratio of its vt to the main vt at 70 ns.
+
+Block bench, schematic (hand runs with headers built as signoff builds them, run folder run_osc3/blk;
+`signoff sim signoff/baftune.toml block_dco --corner tt` gave the same tt figures):
+
+=======  ========  =============  =============  =============  ===========  ========  ========
+Corner   start_ns  vt_settle_pct  zero_start_ns  zero_vt_ratio  f_fine256    fine      power_mw
+                                                                (GHz)        range %
+=======  ========  =============  =============  =============  ===========  ========  ========
+tt 27    3.19      0.55           11.4           1.000          0.8024       4.11      1.039
+ss 125   4.39      0.09           18.1           1.001          0.5109       3.11      0.587
+ff -40   2.48      0.41           7.5            1.000          1.3222       4.33      1.923
+=======  ========  =============  =============  =============  ===========  ========  ========
+
+Scratch runs of bias and fine DAC alone over 1 us put the rest of the creep after 70 ns below
+0.2 %, so vt is within 1 % of final well inside 0.2 us at every corner.
+
+Third pass figures
+~~~~~~~~~~~~~~~~~~
+
+Osc bench, schematic with estimated wire loads, run by hand with the signoff headers and the new
+bias and fine DAC (run folder run_osc3, env_w_*). Every row passes.
+
+=======  ==========  ===========  ===========  =============  ============  ========  =======  ===========
+Run      f_low_ghz   f_high_ghz   overlap_pct  step_to_range  fine_lsb_khz  power_mw  falling  CPU (s)
+=======  ==========  ===========  ===========  =============  ============  ========  =======  ===========
+tt -40   0.4764      2.3447       125.2        0.447          135.3         1.286     0        279
+tt 125   0.4130      1.6267       89.2         0.531          80.8          1.333     0        232
+ss -40   0.3480      1.9462       43.6         0.709          127.4         1.090     8        230
+ss 125   0.3011      1.3920       42.3         0.709          100.1         1.218     0        207
+ff -40   0.6400      2.8139       173.4        0.367          140.4         1.524     0        272
+ff 125   0.5535      1.8855       89.6         0.530          69.9          1.598     0        249
+=======  ==========  ===========  ===========  =============  ============  ========  =======  ===========
+
+- At ss every measured band but the top one matches the second pass within 0.1 %. The top band's
+  fine code 0 now reads 1.3920 GHz (125 C) and 1.9462 GHz (-40 C) against 1.4290 and 1.9814 GHz
+  before, while its fine code 511 and its vt are unchanged. The second pass gave band 127 a fine
+  range of 7.5 % (125 C) against 3.3 % for band 119, which points at the old figure, but we did
+  not find the cause in the bench. A scratch run of the ring released from its DC state gives the
+  same frequencies with the old and the new bias and fine DAC (ss, 125 C, vc = 0.095 V, a 60 fF
+  stand-in load: 1.357 and 1.320 GHz at fine codes 0 and 511), so the change is in the bench's
+  reading, not in the circuit. The ss 125 C top band at 0.45 of schematic speed is now about
+  0.63 GHz.
+- The fine range was not raised in this pass. A DC check with one tail at 0.1 V shows why the
+  2:1 span of the fine DAC gives so little: the tail current spans only 1.46:1 (tt, 125 C) to
+  1.65:1 (tt, -40 C). A tail in triode follows the gate overdrive rather than its square, and
+  the DAC's sources lose headroom at 125 C; we did not separate the two. A raised ring low level,
+  or a tail kept in saturation, remains the way to more fine range. step_to_range is still above
+  0.4 in every run but ff at -40 C (0.367 to 0.709).
+
+Coarse DAC and output buffer
+----------------------------
+
+Coarse DAC
+~~~~~~~~~~
+
+The coarse DAC is a two-level resistor string. A ladder of 16 equal rppd segments (101 ohm, 50.4 mV
+each at 1.2 V) sits between two end resistors that set the span. The upper four code bits pick one
+segment, and a fine string of seven 400 ohm units is switched across it. The lower three bits pick
+one of the eight fine taps onto vc. Code 0 is the top node of the ladder (0.90 V) and code 127 is one
+step above its bottom node (0.10 V), so vc falls as the code rises.
+
+The DAC is monotonic by construction. Inside a segment the taps lie on one string. Across a segment
+boundary, the last tap of segment s sits above the boundary node by the drop on the tail switch, the
+first tap of segment s+1 sits below it by the drop on the head switch, and shunting the segment above
+a node raises that node against the case where the segment below is shunted. Every term has the
+same sign for any switch or resistor value, so no mismatch can reverse a step.
+
+- The fine string has no resistor below its last tap. The two segment switches and the loading of
+  the shunted segment take the place of the eighth unit. The boundary step matches the inner steps
+  when the fine unit equals the segment plus the two switch resistances.
+- Segment switches are sized by the voltage of their ladder nodes. PMOS alone is used above about
+  0.8 V, NMOS alone below about 0.4 V, and transmission gates in between, where body effect leaves
+  both devices weak.
+- The segment decoder is two 2-to-4 NAND predecoders and one NOR2 per segment. The tap decoder is one
+  NAND3 per tap. Every switch has minimum length, because switches carry little DC current and twice
+  the length would double the width (and the junction capacitance) for the same resistance.
+- The ladder current is 500 uA at tt. The output resistance at a mid-supply code cannot be lower than
+  the ladder's own source resistance, which is 0.3 V divided by the ladder current. At the 0.3 mW aim
+  (250 uA) that alone is 1.2 kohm, and the fine string and the tap switch add 0.5 to 0.9 kohm more.
+
+The device count is 283 (258 transistors and 25 rppd resistors).
+
+Ports
+^^^^^
+
+==========  =========  ==========================================
+Port        Direction  Function
+==========  =========  ==========================================
+vdd, vss    supply     1.2 V supply
+c6 ... c0   input      coarse code, CMOS levels, c6 is the MSB
+vc          output     gate voltage of the DCO's PMOS loads
+==========  =========  ==========================================
+
+Results
+^^^^^^^
+
+From ``signoff sim signoff/baftune.toml block_coarse_dac --corner CORNER`` on the schematic with
+estimated wire loads, 60 fF on vc, and code bits driven by kit buffers behind 1 kohm. Settling is
+measured to 1 % of the step from the instant the code source changes.
+
+==============================  ======  ======  ======  ======
+Figure                          tt      ss      ff      limit
+==============================  ======  ======  ======  ======
+vc at code 0 (V)                0.897   0.846   0.948
+vc at code 64 (V)               0.493   0.466   0.521
+vc at code 127 (V)              0.096   0.092   0.100
+Smallest step (mV)              5.87    5.38    5.27    > 0
+Largest step (mV)               8.79    10.26   7.04
+DNL, least and most (LSB)       -0.07   -0.09   -0.21
+                                +0.39   +0.73   +0.05
+Output resistance, code 64      785     926     677
+Output resistance, worst (ohm)  1534    1990    1304    2000
+Settling, 1 LSB at 63/64 (ns)   7.46    8.55    6.62    5
+Settling, 1 LSB at 64/65 (ns)   4.43    5.23    3.84    5
+Settling, 65 to 0 (ns)          5.21    6.44    4.28    5
+Settling, 0 to 127 (ns)         2.88    3.69    2.36    5
+Glitch at 63/64, peak (mV)      35      29      42
+Supply current, worst (uA)      496     431     570
+Power, worst (mW)               0.60    0.49    0.72    0.3 (aim)
+==============================  ======  ======  ======  ======
+
+Output buffer
+~~~~~~~~~~~~~
+
+The output buffer is two inverters. The input stage (1 um NMOS, 2.2 um PMOS) keeps the load on the
+ring's CMOS buffer near 4 fF. The output stage is about six times larger and drives one sg13g2_buf_16
+input and 150 fF of wire with edges near 60 ps. The PMOS to NMOS ratio of both stages centres the
+duty cycle.
+
+From ``signoff sim signoff/baftune.toml block_out_buffer --corner CORNER`` on the schematic, with a
+1.00 GHz input of 40 ps edges behind 300 ohm:
+
+=====================  ======  ======  ======  ==========
+Figure                 tt      ss      ff      limit
+=====================  ======  ======  ======  ==========
+Duty cycle (%)         50.16   49.78   49.92   45 to 55
+Delay, mean (ps)       148     204     110
+Power (mW)             0.45    0.39    0.50    2
+=====================  ======  ======  ======  ==========
+
+Design failures
+~~~~~~~~~~~~~~~
+
+- **Slow settling with wide switches.** The first cut ran the ladder at 400 uA with segment switches
+  near 100 ohm and 80 um tap switches. A 1 LSB step across a segment boundary took 10 ns at tt.
+  An AC probe at code 64 showed 1.3 pF on vc and the ladder, almost all of it switch junctions, for a
+  time constant of 1 ns. We raised the ladder current to 500 uA, cut the segment switches to 0.6 of
+  their width and the tap switches to half, and lengthened the fine units to 400 ohm to keep the
+  boundary step. This brought the boundary step to 6.6 to 8.6 ns, still over the 5 ns limit.
+- **Narrower tap switches break the resistance limit.** Tap switches of 24 um settle faster (6.2 ns
+  at tt) but give 1.85 kohm at tt, which goes past 2 kohm at ss. We kept 40 um.
+- **Boundary glitch.** When a segment boundary is crossed, the NMOS and PMOS of the transmission
+  gates switch one inverter delay apart, and the single-device switches at the ends of the ladder do
+  not cancel their charge at all. The ladder moves by 20 to 40 mV in common mode and then recovers
+  through its 600 ohm source resistance. This, not the step itself, sets the settling time.
+- **Comparison in ngspice control code.** In a ``.control`` block, ``>`` redirects output to a file,
+  so ``time > 2n`` wrote a file named ``2n)`` and left the vector empty. The bench uses ``gt`` and
+  ``lt``.
+
+Open items
+~~~~~~~~~~
+
+- Settling of a 1 LSB step across a segment boundary is 6.6 to 8.6 ns against 5 ns, and the
+  full-scale rise is 5.2 and 6.4 ns at tt and ss. The likely fix is to drive both gates of each
+  transmission gate from matched complementary outputs, use transmission gates at the ladder ends
+  as well, and make the decoder break before make, so the common-mode charge on the ladder cancels.
+- The worst output resistance at ss is 1.99 kohm, with no margin.
+- The boundary DNL reaches +0.73 LSB at ss, because the mid-supply switches lose more than the
+  resistors gain at the hot slow corner. The band step there will be up to 1.7 times its neighbours.
+- Power is 0.49 to 0.72 mW against the 0.3 mW aim, for the resistance limit given above.
+- The span is still 0.10 to 0.90 V. It moves with the two end resistors once the oscillator's needed
+  span is known, and uneven taps are made by changing the length of single segments.
+- Junction areas are computed by the kit model from w (pre_layout=1), and the wire loads are
+  estimates. Nothing here is from an extracted layout.
+
+Coarse DAC, retuned span
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The oscillator's frequency is flat above vc = 0.75 V and the ring stops at vc = 0, so the span now
+runs from 0.75 V at code 0 to 0.10 V at code 127 (1.2 V, tt). The structure is unchanged: 16 ladder
+segments, a fine string of seven units switched across one of them, and one of eight taps onto vc.
+The device count is still 283 (258 transistors and 25 rppd resistors).
+
+- The ladder still runs at 500 uA. Segments are now 82 ohm (41 mV each), the top resistor is 894 ohm
+  and the bottom one 194 ohm. The span moves with these two resistors alone.
+- Transmission gates serve segments 0 to 8 (0.75 V down to 0.39 V) and NMOS alone serves segments 9
+  to 15. There is no PMOS-only switch left, since every node is now below 0.8 V. The widths were
+  first carried over from the old sizes at the same node voltage.
+- The fine units are 320 ohm (were 400) and the tap gates 26 um (were 40 um). The shorter units buy
+  back the output resistance that the narrower tap gates cost, and the narrower gates cut the charge
+  that limits settling across a segment boundary (below).
+- Segments 0 to 2 have wider PMOS devices (40, 40 and 34 um) and segments 11 to 15 wider NMOS devices
+  (8 to 9 um). Without them the step at the top boundaries at ss was almost twice the mean step.
+
+Settling across a segment boundary
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+When the code crosses a segment boundary, the fine string moves by one segment (41 mV) and takes its
+junction capacitance with it. The charge comes from the ladder. About 0.6 ns after the code changes,
+every ladder node sits 13 to 25 mV high, and this common-mode error decays with a time constant of
+about 1.05 ns at tt (the ladder's 550 ohm at mid-scale into roughly 1.5 pF of switch junctions). The
+1 % band of one step is only 50 uV, so the decay takes about six time constants.
+
+- Adding 100 fF to each of the eight string nodes raised the charge by about 26 fC (estimated
+  from the amplitude and time constant of the decay), close to the 33 fC expected from 0.8 pF moved
+  by 41 mV, and lengthened the time constant to 1.6 ns. The string's own
+  junctions (about 0.7 pF, half of them on the segment switches) are therefore the source.
+- Driving each transmission gate's NMOS through an always-on pass gate, so that both gates switch
+  together, gave 6.25 ns against 6.14 ns at codes 63/64 (tt). The switch turning off and the one
+  turning on cancel most of their gate charge anyway, and the timing only shapes the first 0.5 ns.
+  We left the gate drive as it was. Break-before-make decode was not tried, because the string still
+  has to move by one segment.
+- Narrower tap gates and shorter fine units brought the 63/64 step from 7.1 to 6.1 ns at tt.
+- A ladder current of 650 uA (every ladder resistor 1.3 times wider) gave 5.04 ns at codes 63/64
+  at tt, at 0.78 mW. We did not adopt it without a decision on power.
+
+Bench changes
+^^^^^^^^^^^^^
+
+- The DC sweeps now run with reltol = 1e-6 and the transient with the default. At the default, code
+  16 came out 0.27 mV apart between an upward and a downward sweep, which is five times the 1 %
+  band. The transient settled to the other solution, so the 15/16 step looked as if it never
+  settled. The first cut's DNL and settling figures were made before this change.
+- Two more one-step boundary transitions are measured, 15/16 near the top of the span and 111/112
+  near the bottom. The 15/16 step is the slowest.
+
+Results
+^^^^^^^
+
+From ``signoff sim signoff/baftune.toml block_coarse_dac --corner CORNER`` on the schematic with
+estimated wire loads, 60 fF on vc, and code bits driven by kit buffers behind 1 kohm. Settling is to
+1 % of the step, counted from the instant the code source changes. The mean step at tt is 5.12 mV.
+
+==================================  ======  ======  ======  ======
+Figure                              tt      ss      ff      limit
+==================================  ======  ======  ======  ======
+vc at code 0 (V)                    0.749   0.702   0.797
+vc at code 64 (V)                   0.422   0.396   0.447
+vc at code 127 (V)                  0.099   0.095   0.103
+Smallest step (mV)                  4.70    4.30    4.68    > 0
+Largest step (mV)                   7.16    8.34    5.66
+DNL, least (LSB)                    -0.08   -0.10   -0.14
+DNL, most (LSB)                     +0.40   +0.75   +0.04
+Output resistance, code 64 (ohm)    744     872     650
+Output resistance, worst (ohm)      1472    1758    1227    2000
+Settling, 1 LSB at 15/16 (ns)       7.56    8.70    6.72    5
+Settling, 1 LSB at 63/64 (ns)       6.14    7.03    5.45    5
+Settling, 1 LSB at 111/112 (ns)     3.54    4.16    3.09    5
+Settling, 1 LSB at 64/65 (ns)       1.84    1.35    1.86    5
+Settling, 65 to 0 (ns)              5.31    6.41    4.48    5
+Settling, 0 to 127 (ns)             2.24    2.80    1.86    5
+Glitch at 63/64, above (mV)         22      19      25
+Glitch at 63/64, below (mV)         37      31      43
+Supply current, worst (uA)          498     432     572
+Power, worst (mW)                   0.60    0.49    0.72    0.3 (aim)
+==================================  ======  ======  ======  ======
+
+Open items
+^^^^^^^^^^
+
+- Settling across a segment boundary is 5.5 to 8.7 ns against 5 ns, and the full-scale rise is 5.3
+  and 6.4 ns at tt and ss. The limit is the string's charge into the ladder's source resistance.
+  More ladder current is the only change found that reaches 5 ns (at 63/64, tt), and it costs power.
+- The span scales with the supply and the resistor corner. Code 0 gives 0.70 V at ss and 0.80 V at
+  ff, and code 127 stays near 0.10 V at every corner.
+- The step at a segment boundary is up to 1.75 times the mean step at ss (DNL +0.75 LSB).
+- Power is 0.49 to 0.72 mW against the 0.3 mW aim, for the output resistance limit.
+- Junction areas are computed by the kit model from w (pre_layout=1), and the wire loads are
+  estimates. Nothing here is from an extracted layout.
+
+Divider
+-------
+
+Design
+~~~~~~
+
+The divider turns ckv into ck4 (200 or 250 MHz) and fdiv (50 MHz) with two TSPC divide-by-2 stages
+and one TSPC divide-by-4/5 stage. Every flip-flop is the nine-transistor true single-phase clock
+flip-flop: an input latch that is transparent while the clock is low, a precharged stage that
+evaluates on the rising edge, and an output latch. At the rising edge the output takes the value of
+the input latch's node, so a flip-flop whose input latch is an inverting gate stores that gate's
+output, and a plain one stores the inverse of D.
+
+``div2`` feeds its own output latch node back to D and buffers it twice, so ``q`` and ``qb`` are
+static CMOS. The ``q`` inverter is sized for ck4, which carries one kit flip-flop clock, the clock
+of ``div45`` and about 45 fF of wire. Both ``div2`` instances are the same cell, so the first one is
+oversized for its light load.
+
+``div45`` holds three flip-flops, ``a``, ``bn`` and ``c``. The input latch of ``a`` is the complex
+gate NOR(b, c AND sel5), ``bn`` stores the inverse of ``a`` and ``c`` the inverse of ``bn``. A static inverter makes
+``b`` from ``bn``. fdiv is ``a`` through a two-inverter buffer, and its rising edge is the timing
+edge.
+
+.. list-table:: Count of div45, (a, b, c) before each rising edge of ck4
+   :header-rows: 1
+
+   * - sel5
+     - Cycle
+     - Ratio
+     - fdiv high
+   * - 1
+     - 000, 100, 110, 011, 001
+     - 5
+     - 2 of 5 cycles
+   * - 0
+     - 00, 10, 11, 01 in (a, b), c follows b
+     - 4
+     - 2 of 4 cycles
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+     - Devices
+   * - div2
+     - vdd vss ck q qb
+     - 13
+   * - div45
+     - vdd vss ck sel5 fdiv
+     - 37
+   * - divider
+     - vdd vss ckv sel5 ck4 fdiv
+     - 63 (two div2 and one div45)
+
+Start-up
+~~~~~~~~
+
+There is no reset. The dynamic nodes of every flip-flop are rewritten within one clock cycle, so the
+state of ``div45`` after one cycle is the three output latch bits alone.
+
+- With sel5 high, the states outside the count are 010, 101 and 111. They go to 001, 010 and 011, so
+  every state joins the count within two clocks.
+- With sel5 low, ``c`` does not enter the gate, and all four states of (a, b) are in the count.
+- ``div2`` holds a single bit and toggles from either value.
+
+We checked this by simulation at ss and ff. ``div45`` alone, clocked at 250 MHz, was started with
+``uic`` from each of the eight states, with the output latches, the precharged nodes and the output
+buffer forced to match, and with both values of sel5. With sel5 high, every state held until the
+first edge and then moved exactly as listed above. With sel5 low, ``c`` drifted high before the first
+edge from the states 000 and 100, which does not matter because ``c`` is unused in that mode, and all
+four states of (a, b) were tried. Every run gave fdiv periods of exactly 5 or 4 clocks once it had
+joined the count.
+
+Results
+~~~~~~~
+
+The block testbench drives ckv from a pulse source through 200 ohm and a kit inv_4, loads ck4 with
+an sg13g2_dfrbp_1 clock input and 40 fF, and loads fdiv with an sg13g2_inv_4 input and 30 fF. The
+supplies ramp up from zero in 2 ns, so every run also starts the divider from an unknown state. The
+ratio is taken over four fdiv periods after three have passed, and the spread is the difference
+between the longest and the shortest of them, in ckv periods. The delay runs from the ckv edge that
+launched an fdiv rising edge to that edge, both at half supply. Power is that of the divider supply
+alone. The top frequency is 1.6 GHz at ss, 1.8 GHz at tt and 2.0 GHz at ff.
+
+.. list-table:: Schematic, ``signoff sim signoff/baftune.toml block_divider`` at each corner
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - tt
+     - ff
+   * - Ratio at 1.0 GHz, sel5 = 1
+     - 20
+     - 20
+     - 20
+   * - Ratio at 0.8 GHz, sel5 = 0
+     - 16
+     - 16
+     - 16
+   * - Ratio at the top frequency, sel5 = 1
+     - 20
+     - 20
+     - 20
+   * - Ratio at 0.5 GHz, sel5 = 0
+     - 16
+     - 16
+     - 16
+   * - Delay ckv to fdiv at 1.0 GHz (ps)
+     - 870
+     - 617
+     - 448
+   * - fdiv rise time, 20 to 80 % (ps)
+     - 48
+     - 35
+     - 26
+   * - Power at 1.0 GHz (mW)
+     - 0.083
+     - 0.093
+     - 0.105
+
+Frequency limits
+~~~~~~~~~~~~~~~~
+
+We swept the whole divider, with the same drive and loads as the testbench and sel5 high, and
+checked the ratio at ck2, ck4 and fdiv. These are schematic figures, and the drawn divider will be
+slower.
+
+.. list-table:: Divider input frequency, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Divides correctly up to
+     - First failure seen
+   * - ss
+     - 4.4 GHz
+     - 4.8 GHz
+   * - tt
+     - 5.2 GHz
+     - not reached
+   * - ff
+     - 7.0 GHz
+     - not reached
+
+At the low end, the divider at ss divided correctly at 50, 100 and 200 MHz, so leakage from the
+dynamic nodes leaves a wide margin below the 0.5 GHz band edge. The sweep's ckv comes from a kit
+inv_4, so the upper limits include that drive, and we did not separate its share. The clock input
+of ``div2`` takes 5.0 fF at tt, from the charge that ``div2`` alone draws on a rising clock edge.
+
+Planted fault
+~~~~~~~~~~~~~
+
+The patch ``tests/faults/div45_mode_inverted.patch`` puts an inverter on sel5 inside ``div45``. We
+ran the block testbench at tt by hand on a patched copy of the cell, and it printed a ratio of 16
+for the sel5 = 1 cases and 20 for the sel5 = 0 cases, with every other figure close to normal.
+
+Simulation
+~~~~~~~~~~
+
+A deck with the divider can fail to find an operating point. With the clock standing still, nodes
+of the TSPC stages float, and ngspice gives up after gmin and source stepping. Ramp the supplies up
+from zero, or start the transient with ``uic``.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+- The first block testbench ran its N = 16 case with sel5 high and printed a ratio of 20. In the
+  ngspice control language, ``let selnow = nnow > 18`` redirects the output of ``let`` to a file
+  named 18, so the mode never changed. The comparison is now written with ``gt``.
+- The second case of the testbench failed with "Transient op failed, timestep too small", because
+  of the floating TSPC nodes. The supplies now ramp from zero, which also makes each case a start
+  from an unknown state.
+- The fdiv rise time was 57 ps at tt with a 6 um output PMOS, against a TDC step of 15 to 40 ps.
+  The output stage is now 12 um and 6 um, and the rise time is 35 ps at tt.
+- The first start-up check forced only the three output latches and left the precharged nodes at
+  zero, so the output latches were overwritten before the first edge and only three start states
+  were really tried. The precharged nodes and the output buffer are now forced as well.
+
+TDC
+---
+
+Design
+~~~~~~
+
+The TDC is a line of 64 inverter taps with one sense amplifier across each pair of adjacent taps.
+fdiv enters through a kit mux (sg13g2_mux2_1, ckv on its other input in period mode) and fref
+enters through a kit buffer into a replica line of 24 taps. The replica drives a three-stage clock
+that resets the sense amplifiers while fref is low and starts all of them together on its rising
+edge. The replica's taps are the line's inverters with a PMOS gate load equal to the two sense
+inputs that every line tap carries, so replica and line track over corners.
+
+Even taps fall and odd taps rise with the edge of fdiv. Each sense amplifier takes the even tap of
+its pair on the input whose side drives q, so q rises once the two taps have crossed and the
+polarity of the line needs no other correction. The decision is made at the crossing of two taps,
+which puts every threshold halfway between tap delays.
+
+The sense amplifier is a PMOS-input latch. Its outputs are held low while fref is low. A tail pulse
+(0.8 ns at tt) lets the input pair charge q and qn, and a shared switched supply (vhold) then feeds the
+cross-coupled pair, which brings both outputs to the rails and holds them until fref falls. The
+inputs are disconnected after the pulse, so a tap that moves on after sampling cannot disturb the
+result.
+
+The sign beyond the line comes from two kit flip-flops. One (sg13g2_dfrbpq_1) is set by fdiv and
+cleared from the sampling edge until fref falls, so it reports an fdiv edge that came while fref was
+low. The other (sg13g2_dfrbp_1) samples that report on the rising edge of replica tap r5 and gives dn
+on Q and up on Q_N for the whole cycle. The five taps cover the first flip-flop's clock-to-output
+time, so the sign changes close to code 32. Its range is half a reference period either side of
+zero.
+
+ckr is the sampling clock through an RC filter (rppd and cap_cmim) and two kit inverters. An NMOS
+empties the capacitor while fref is low, so the delay of ckr does not depend on the previous cycle.
+
+Ports
+~~~~~
+
+=========== ====== ====================================================================
+Port        Dir    Function
+=========== ====== ====================================================================
+vdd, vss    supply 1.2 V
+fref        in     reference, 50 MHz, high for at least 8 ns
+fdiv        in     divider output, the line input in phase mode
+ckv         in     oscillator, the line input in period mode
+mode        in     0 phase mode, 1 period mode
+q63 ... q0  out    thermometer code, q0 the first tap, valid while fref is high
+up, dn      out    sign, valid for a whole reference cycle
+ckr         out    fref delayed past the sense amplifiers' resolution
+=========== ====== ====================================================================
+
+Outputs are meant for kit flip-flop inputs placed next to the TDC. The benches load each with 8 fF
+(5 fF input and 20 um of wire).
+
+Results
+~~~~~~~
+
+Figures are from the schematic with estimated wire loads, from ``signoff sim signoff/baftune.toml
+tdc --corner C --samples 0`` (divider and TDC from a 1.00 GHz ckv, sel5 = 1). The tap delay is the
+slope of code against the fdiv offset over five cycles from -150 to +150 ps, and the zero is where
+the fitted line crosses 32.5.
+
+==================================== ======= ======= =======
+Figure                               tt      ss      ff
+==================================== ======= ======= =======
+tap delay (ps)                       25.1    34.1    18.8
+line span, 64 taps (ns)              1.61    2.18    1.20
+zero, fdiv minus fref (ps)           +8.5    +9.9    +11.0
+ckr after fref (ns)                  5.48    6.93    4.33
+TDC supply power (uW)                431     374     513
+sign beyond the line                 right   right   right
+bubbles                              0       0       0
+bench run time (min)                 4.4     5.3     5.4
+==================================== ======= ======= =======
+
+- The tt and ff rows were run with the sign flip-flop on replica tap r9 and with the bench's earlier
+  28 ns start, and the ss row with r5 and the final bench. The codes do not depend on that tap.
+- With five points the zero and the tap delay carry a fit error of about a third of a tap. A
+  seven-point run at tt gave +6.8 ps and 25.1 ps, and two runs at ss with r5 gave +4.1 and +9.9 ps
+  and 37.5 and 34.1 ps.
+- The tap delay inside the sampling window is shorter than the average along the whole line, because
+  the sense inputs load the taps more once their tails open. Taps 8 to 40 in the scratch deck average
+  27.0, 37.2 and 20.2 ps at tt, ss and ff.
+- Three mismatch samples at ss (``--samples 3 -j 1``, the first three of the row's ten) put the zero
+  at +23.6, +1.7 and +9.8 ps, against +9.9 ps without mismatch. The worst, 23.6 ps, is the static
+  phase error of these samples. The other seven samples were not run for lack of time.
+- At ss the sign changes between codes 34 and 32 (fdiv 55 ps early and 20 ps late).
+- The TDC has 878 devices (transistors of its own and of the kit cells, one rppd and one cap_cmim).
+
+Open items
+~~~~~~~~~~
+
+- fref must stay high for at least 8 ns, because the sense amplifiers are reset about a replica delay
+  after fref falls and q must hold until 2 ns after ckr (ckr comes 6.9 ns after fref at ss).
+- The sign has a range of half a reference period. A tri-state PFD would also hold the sign of a
+  frequency error over several cycles, which did not fit in the device budget.
+- Period mode (mode = 1) has not been simulated yet.
+- One sample takes 5.3 min at ss, above the 4 min planned. Half of it is the 45 ns quiet start, run
+  twice.
+
+Design failures
+~~~~~~~~~~~~~~~
+
+- A line of small inverters (0.42/0.84 um) with two NMOS sense inputs on each tap gave 45 ps taps
+  at tt, because an unloaded inverter chain of this kit is already at 27 ps a stage. We use
+  2/4 um inverters in two fingers and 0.45 um sense inputs, which gives 27 ps at tt and 37 ps at ss.
+- NMOS-input sense amplifiers across adjacent taps resolve the crossings of a rising tap with the
+  next falling one (near 0.8 V) but not the opposite crossings (near 0.4 V), so the code moved in
+  steps of two. Comparing each tap with vdd/2 instead left the reference side of an NMOS pair too
+  weak, and taps ahead of the edge flipped before the latch resolved. The PMOS-input latch with the
+  even tap on the q side resolves both kinds of crossing.
+- With NMOS-input latches, q had to fall for every tap not yet reached, while those taps were about
+  to reverse. The 8 fF on q made the latch lose that race for one to four taps ahead of the edge,
+  which gave bubbles and outputs near mid-rail. With PMOS inputs q only rises for taps the edge has
+  passed, and those taps hold still.
+- A latch supplied through its own input pair stalled at mid-rail (q31 at 0.29 V for 5 ns at tt)
+  whenever its two taps crossed during the decision, because the side that had started to rise lost
+  its supply. The tail pulse and the shared vhold supply fix this.
+- The sign was first held by a clocked NMOS latch on the fdiv flip-flop's Q and Q_N, clocked by fref.
+  When fdiv came one clock-to-output time before fref, the latch decided late, its inputs then
+  reversed with the flip-flop's reset, and up stayed at 0.47 V until ckr (ff, fdiv 43 ps early). A kit
+  flip-flop now samples the report and resolves such a case by itself.
+- ckr came 2.96 ns after fref at ff with a 40 um rppd and a 10 by 10 um capacitor. A 15 by 15 um
+  capacitor fixed that but gave a time constant near 9 ns, which the 10 ns low half of fref could not
+  empty. ckr then came 5.3 ns after fref in steady state and 9.5 ns after a long low time at ss, and
+  the sense amplifiers were reset 2 ns after that ckr edge. An NMOS now empties the capacitor while
+  clock_a is high, and the capacitor is 12 by 12 um.
+- The bench first placed fref from the divider phase seen in the first 28 ns of a separate run. In the
+  first mismatch sample at ss the divider settled later and into another phase (7 ckv cycles away),
+  and the sweep missed the line. fref is now held low for the first 45 ns in both runs, so the divider
+  has settled before the decks differ.
+- A 100 ps step limit in the bench moved the codes at the ends of the sweep by two against a 20 ps
+  step, so the bench keeps 20 ps.
+
+Logic
+-----
+
+Failures met while writing the logic and its tests, each with its cause and its fix.
+
+- The lock detector did not parse in Verilator or Icarus. A signal was named ``inside``, which is a SystemVerilog
+  keyword. We renamed the run-length signals (``within_lock``, ``beyond_loss``).
+- Icarus printed "constant selects in always_* processes are not fully supported" for the clamps written as
+  ``always_comb`` blocks with part selects. We wrote the clamps as continuous assignments, which Icarus handles
+  without the warning.
+- ``verilator --lint-only -Wall`` flagged unused bits of the rounded product, the quotient and the integral. We
+  sized each signal to what is read and passed only the read-back slice of the integral out of the filter.
+- The first trial synthesis missed timing. With the slow Liberty (1.08 V, 125 C), Yosys and ABC gave a worst
+  path of 19.95 ns at 20 ns (-0.18 ns slack, no wire load). The path ran through the popcount, the 7 by 17 bit
+  multiply with its rounding, the gain shifters, the integral add and clamp, and a second add and clamp for the
+  fine code. We now register the reciprocal times each gain a cycle ahead, so the sample path holds one
+  multiply-add per register, and we take the fine sum from the unclamped integral (the code lands on the same rail
+  either way). The internal units went from 2^-12 to 2^-16 and the reciprocal from 2^24 / taps to 2^20 / taps to
+  narrow the adders. The same trial then left 2.8 to 3.7 ns of slack after OpenROAD fanout repair without
+  placement, depending on small RTL changes that ABC maps differently (2.9 ns for the delivered version). The area
+  grew from about 34,000 to 53,000 um^2 because the integral and the fine code each have their own multiplier.
+- A cocotb write helper sometimes missed its clock edge. It waited for the next falling edge, and after a few
+  1 ns register reads the rising edge had already passed, so no edge fell inside the write. The helper now waits
+  for a rising edge and then the falling edge.
+- The reset test first ran last in the regression, so the registers were already defined by earlier tests. A
+  planted synchronous-only reset of the fine code passed it. The reset test is now the first test, which starts
+  from power-up with every register unknown, and it catches that fault.
+- The reset test raised an exception while converting an unknown value to an integer, before it wrote its report,
+  so the bench stopped with no count. The test now gathers the unknown outputs without converting them and writes
+  its report before any other assertion.
+
+Closed loop
+-----------
+
+We closed the loop first on behavioural blocks (the oscillator as an XSPICE ``d_osc``, the divider as two
+``d_fdiv`` stages and the TDC as a small Verilog model) with the logic in ``d_cosim`` under Icarus. Each
+failure below is given with its cause and its fix.
+
+- **Lock flag never set in the first behavioural run.** The stand-in logic synchronised its reset, and at
+  time zero the bridged reset input came up already low, so Icarus saw no falling edge and the lock counters
+  stayed unknown. Fix: the bench's reset source starts high, falls at 0.2 ns and rises at 1.1 ns, so every
+  asynchronous reset in the logic sees a real edge. The behavioural loop then locked at cycle 29 from a
+  150 ps step (scratch run ``step1``, behavioural blocks, real RTL).
+- **Unknown fine code after the first update.** With the reset fixed in Icarus alone the logic ran, but in
+  ngspice the first update gave ``x``. The shell's registers were written too early for the divider that
+  turns taps per period into a reciprocal (one bit a cycle), and the reset edge was missing as above.
+  Fix: the presets are written on 40 setup clock cycles before the logic moves to ckr.
+- **"time reversal in Icarus Shim VPI" with the transistor TDC.** The first shell generated fref inside
+  Verilog with delays. Icarus then ran ahead to its own next event, ngspice rejected a time step and went
+  back, and d_cosim cannot roll Icarus back. Fix: no statement in the shell waits on a delay. fref comes
+  from a PWL source placed against the divider edges of a first pass of the same deck without the TDC, and
+  the presets are written on a setup clock from a pulse source.
+- **Garbled TDC code in the logic.** In ngspice the logic read ``9c04XX50`` in the upper half of ``tdc_q``
+  while the lower half was right. The Icarus shim of d_cosim sets only the first 32 bits of a wider port.
+  Fix: the bench shell takes the code as two 32-bit ports and joins them before the logic.
+- **Settling run too slow, step held at 10 ps.** The first settling deck ran the behavioural oscillator at
+  1 GHz with two ``d_fdiv`` stages. Every oscillator edge is an event that the analog solver must stop at,
+  and after each stop ngspice restarts with a small step, so 12 cycles took 10 minutes. Fix: one ``d_osc``
+  runs at the oscillator's frequency over 20 and drives fdiv directly, with the divider's delay as its edge
+  delay. ck4 feeds nothing in this logic and is tied low in the settling run.
+- **Settling run still at 47 ms a time point.** With the 1 GHz events gone, the run sat at its 50 ps maximum
+  step between the TDC's busy windows. The maximum step was raised to 200 ps, which still gives 100 steps
+  a reference cycle, because nothing in that deck runs faster than fdiv.
+- **Analog top missing the TDC's cell name.** The continuation line of ``Xtdc`` in ``circuits/baftune.sp``
+  ended with the port ``ckr`` and no subcircuit. The device counter of the cycles bench stopped on it
+  ("instance Xtdc of unknown subcircuit ckr") before any simulation. Fix: the line ends with ``tdc``.
+- **Device counter tripped on inline comments.** Some cells use ``;`` for inline comments, and the counter
+  read the last word of such a comment as the cell name. Fix: the counter drops text after a blank
+  followed by ``$`` or ``;``, as ngspice does.
+- **Oscillator sweep found too few edges.** At coarse code 0 the oscillator runs at 0.44 GHz, and a 5 ns
+  measuring window held only two rising edges. Fix: two edges (one period) are enough for the coarse
+  search, and the band sweep that sets the preset uses 7 ns windows near 1 GHz.
+- **TDC sweep lost its ckr edges.** The TDC's ckr comes about 5.8 ns after fref (scratch run ``tdc2``), and
+  with a 10 ns test period the ckr of one sample fell into the next. Fix: the tap sweep runs at the real
+  20 ns reference period.
+- **Bench log overwritten by ngspice.** The settling deck was named ``settle``, so its ngspice log replaced
+  the bench's own ``settle.log``. Fix: the decks are named ``settling`` and ``ten_cycles``.
+- **Band moved the wrong way.** To bring a preset of 408 toward mid-scale the search stepped to the next
+  band up, which runs faster and misses 1.00 GHz, and then came back (settle run at tt, 03:36). A high fine
+  code means the band is fast at mid-scale. Fix: a preset above 448 tries the band below, one under 64 the
+  band above, and anything between is kept, since this logic has no drift tracker and the settling run
+  moves the fine code by tens of codes at most.
+- **Fine gain from one point.** The gain near a preset of 408 was taken from grid codes within 100 of it,
+  and only 384 qualified. Fix: the two grid codes nearest to the preset are used.
+- **Loop stuck four taps late, lock never set.** In the first settling run at tt the count sat at 28 for
+  20 cycles while the fine code fell by half an LSB a cycle (settle run at tt, 03:36). The DACs received
+  the reset codes at time zero and the presets a few nanoseconds later, and the fine DAC's vt then crept
+  for microseconds, so the oscillator drifted and the type-2 loop followed the ramp with a fixed error.
+  The band sweep had the same fault, because its 10 ns segments end before vt settles. Fix: the bench
+  shell drives the preset codes from time zero, so the operating point holds the settled bias and DACs,
+  and the preset comes from frequency against vt in the sweep combined with vt against code at DC.
+  The next run held the count at 32 and 33 from cycle 6 (settle run at tt, 03:58).
+- **No operating point for the whole analog top.** The first ten-cycle run stopped at time zero after
+  gmin and source stepping failed (cycles run at tt, 04:27), and a second try with a 1 Gohm shunt on every
+  node failed the same way. Fix: the transistor decks of the cycles bench start with ``uic``. The bias and
+  both DACs take the operating point that a deck of those three blocks alone finds at the preset codes,
+  and the ring gets a push on one node so that it starts. The first pass, which places fref, is now the
+  oscillator, DACs and divider alone with the TDC's inputs as loads, started from the same state.
+
+Results at tt
+~~~~~~~~~~~~~
+
+Both runs are on the schematic with estimated wire loads, run by ``signoff sim`` at tt.
+
+=====================  ==========================================  =====================================
+Figure                 Value                                       Run
+=====================  ==========================================  =====================================
+settle.locked          1 (lock from cycle 21 of 50)                settle at tt, 03:58, 28.2 CPU minutes
+settle.final_error_ps  -7.8 (start -148.7)                         same
+cycles.count_error     0 (20 oscillator cycles in all ten)         cycles at tt, 04:49, 21.5 CPU minutes
+cycles.sign_ok         1 (fine code 390 to 421, start +148.5 ps)   same
+cycles.power_mw        3.10                                        same
+device count           1368 in the analog top                      same
+=====================  ==========================================  =====================================
+
+- In the settling run the count holds at 32 or 33 from cycle 6, and the error then stays within 13 ps
+  while the loop dithers between the two codes (tap 28.5 ps, 35.1 taps a period).
+- The ten-cycle run started 48 ps later than the planned +100 ps, because its first pass has the TDC's
+  inputs as loads rather than the TDC itself. Its oscillator also ran 1 % fast for the first cycles,
+  since the ``uic`` start of the ring pulls vt down and the fine DAC's mirror gate recovers over tens of
+  nanoseconds. The error grew to +403 ps at cycle 2 and the loop brought it back to +70 ps by cycle 9.
+  Count and sign do not depend on this, but the run is not the steady lock that the bench intends.
+
+Open items
+~~~~~~~~~~
+
+- The cycles bench should also start the oscillator core from an operating point of its own, so that vt
+  is not disturbed when the ring starts. This was not run.
+- The row model_agreement needs the model's phase-step response, which does not exist yet, so the settle
+  bench prints no ``agreement_pct``.
+- Only tt has been run. The settling run takes 28 CPU minutes at tt for 50 cycles.
+
+Corners
+^^^^^^^
+
+We ran both benches at ss and ff once with the files above (schematic, estimated wire loads).
+
+- ff: the settling run locked at cycle 24 from -150.4 ps and ended at +5.6 ps (29.3 CPU minutes).
+- ss: the settling run did not lock within its 50 cycles. The error grew from -150 ps to -212 ps over the first
+  11 cycles, because the oscillator started about 0.27 MHz below 1.00 GHz while the preset was meant to give
+  exactly that, and the integral gain chosen for a 46.7 kHz fine step (ki_shift 2) corrects such an offset
+  slowly. It then fell steadily to -79 ps at cycle 49 (27.0 CPU minutes). The row stays open until the start
+  offset is found and the gears of the sequencer give the acquisition its own gain.
+- The ten-cycle run gave a count error of 0 and the right sign at ss (2.84 mW). ss and ff used the same preset
+  codes as the settling runs at those corners.
+- Note that the TDC's sign flops change sides about 250 ps early of the code-32 zero at tt, while the decoder in
+  the logic trusts the sign over the count beyond 8 taps from the centre. A count of 41 or 42 with up set then
+  reads as a late saturation and kicks the fine code the wrong way. The settling runs stayed within 5 taps of
+  the centre and never met this, but the ten-cycle run's excursion to +403 ps passes through it.
+
