@@ -898,4 +898,9 @@ We ran both benches at ss and ff once with the files above (schematic, estimated
   the logic trusts the sign over the count beyond 8 taps from the centre. A count of 41 or 42 with up set then
   reads as a late saturation and kicks the fine code the wrong way. The settling runs stayed within 5 taps of
   the centre and never met this, but the ten-cycle run's excursion to +403 ps passes through it.
+- At ff the ten-cycle run gave a count error of 0 and the right sign (3.42 mW, 26.6 CPU minutes), but it started
+  2.09 ns from lock, not 150 ps. The first pass, which has loads in place of the TDC, put the first fdiv edge about
+  2 ns away from where the full deck puts it, so the fref placed against it missed. The sign then comes from a
+  saturated TDC. The first pass must run the same deck as the ten cycles to place fref correctly.
+- The static phase error at ss over the ten mismatch samples of the tdc bench is 1.4 to 35.9 ps (schematic).
 

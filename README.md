@@ -30,11 +30,11 @@ exist yet, so its rows have no figure.
 | Lowest band, fine code slowest (GHz), at -40 / 125 C | at most 0.80 | 0.476 / 0.413 | 0.348 / 0.301 | 0.640 / 0.554 | osc |
 | Highest band, fine code fastest (GHz), at -40 / 125 C | at least 1.00 | 2.345 / 1.627 | 1.946 / 1.392 | 2.814 / 1.886 | osc |
 | Least band overlap (% of a band step), at -40 / 125 C | at least 30 | 125 / 89 | 43.6 / 42.3 | 173 / 89.6 | osc |
-| Static phase error (ps) | at most 90 at ss with mismatch | 8.5 | STATIC_SS | 11.0 | tdc |
+| Static phase error (ps) | at most 90 at ss with mismatch | 8.5 | 35.9 | 11.0 | tdc |
 | Settling run locks and settles (behavioural oscillator and dividers) | 1 | 1 (lock at cycle 21) | 0 (-79 ps after 50 cycles) | 1 (lock at cycle 24) | settle |
-| Ten cycles on transistors: count error | 0 | 0 | 0 | CYCLES_FF_COUNT | cycles |
-| Ten cycles on transistors: correction sign | 1 | 1 | 1 | CYCLES_FF_SIGN | cycles |
-| Power of the analog blocks at 1.00 GHz (mW) | at most 30 at tt | 3.10 | 2.84 | CYCLES_FF_POWER | cycles |
+| Ten cycles on transistors: count error | 0 | 0 | 0 | 0 | cycles |
+| Ten cycles on transistors: correction sign | 1 | 1 | 1 | 1 | cycles |
+| Power of the analog blocks at 1.00 GHz (mW) | at most 30 at tt | 3.10 | 2.84 | 3.42 | cycles |
 | Logic outputs unknown after reset | 0 | 0 | | | logic |
 
 The static phase error at tt and ff is the nominal sample. At ss it is the worst of ten fixed-seed mismatch
