@@ -42,8 +42,10 @@ lock      out        lock flag
 Measured figures
 ----------------
 
-The rows of the specification, with their runs, are in the README. The block figures below come from the same
-schematic runs (estimated wire loads, no layout).
+The rows of the specification, with their runs, are in the README. The block figures below come from the schematic
+with estimated wire loads. The osc figures are from the same run of ``make check`` as the README's table. The
+others are from ``signoff sim signoff/baftune.toml BENCH --corner C`` runs of the bench named in the last column
+(the tdc bench with ``--samples 0``, the nominal sample).
 
 ================================================  ==========  ==========  ==========  ====================
 Figure                                            tt          ss          ff          Bench
@@ -64,7 +66,7 @@ Output buffer duty cycle at 1 GHz (%)             50.2        49.8        49.9  
 Output buffer power (mW)                          0.45        0.39        0.50        block_out_buffer
 ================================================  ==========  ==========  ==========  ====================
 
-The osc figures at tt are the worst of the two temperature ends. The analog top holds 1368 devices, counted by the
+The osc figures are the worst of the two temperature ends. The analog top holds 1368 devices, counted by the
 cycles bench. The TDC holds 878 of them.
 
 Blocks
@@ -83,3 +85,10 @@ div45           TSPC divide-by-4/5
 tdc             64-tap line, sense amplifiers, replica, sign flops, ckr
 out_buffer      two-inverter CMOS buffer
 ==============  =========================================================
+
+Plots
+-----
+
+``tuning_curves.png`` shows the simulated bands at every corner and temperature end, and ``lock_tt.png`` the
+settling run at tt (phase error and fine code for each reference cycle). Both are drawn by
+``scripts/plot_results.py`` from the logs of the ``make check`` run.

@@ -615,6 +615,10 @@ Design failures
 - The first start-up check forced only the three output latches and left the precharged nodes at
   zero, so the output latches were overwritten before the first edge and only three start states
   were really tried. The precharged nodes and the output buffer are now forced as well.
+- The divider rows of our own first bounded the ratio to exactly 20 and 16. The bench measures it as the mean fdiv
+  period over the ckv period, and the whole sign-off run read 16.0001 at ss, so the row failed on a correct
+  divider. The rows now allow 0.05 % of measurement, which still catches a miscount of one cycle (the planted
+  mode fault reads 16 and 20 where 20 and 16 are wanted).
 
 TDC
 ---

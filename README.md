@@ -21,8 +21,8 @@ latch in each cell, which gives a low fine gain.
 ## Results
 
 Every figure below comes from the schematic with estimated wire loads, at the corners of the limits file (tt:
-1.20 V, 27 C; ss: 1.14 V, 125 C, wcs passives; ff: 1.26 V, -40 C, bcs passives). Each names its bench, run as
-`signoff sim signoff/baftune.toml BENCH --corner C`. Nothing is drawn or extracted yet, and the loop model does not
+1.20 V, 27 C; ss: 1.14 V, 125 C, wcs passives; ff: 1.26 V, -40 C, bcs passives). They come from one run of
+`make check` on a fresh clone (`signoff run signoff/baftune.toml`, 46 minutes), and each names its bench. Nothing is drawn or extracted yet, and the loop model does not
 exist yet, so its rows have no figure.
 
 | Row | Limit | tt | ss | ff | Bench |
@@ -30,18 +30,24 @@ exist yet, so its rows have no figure.
 | Lowest band, fine code slowest (GHz), at -40 / 125 C | at most 0.80 | 0.476 / 0.413 | 0.348 / 0.301 | 0.640 / 0.554 | osc |
 | Highest band, fine code fastest (GHz), at -40 / 125 C | at least 1.00 | 2.345 / 1.627 | 1.946 / 1.392 | 2.814 / 1.886 | osc |
 | Least band overlap (% of a band step), at -40 / 125 C | at least 30 | 125 / 89 | 43.6 / 42.3 | 173 / 89.6 | osc |
-| Static phase error (ps) | at most 90 at ss with mismatch | 8.5 | 35.9 | 11.0 | tdc |
-| Settling run locks and settles (behavioural oscillator and dividers) | 1 | 1 (lock at cycle 21) | 0 (-79 ps after 50 cycles) | 1 (lock at cycle 24) | settle |
-| Ten cycles on transistors: count error | 0 | 0 | 0 | 0 | cycles |
+| Static phase error (ps) | at most 90 at ss with mismatch | | 35.9 | | tdc |
+| Settling run locks and settles (behavioural oscillator and dividers) | 1 | 1 (lock at cycle 23) | 0 (-79 ps after 50 cycles) | 1 (lock at cycle 24) | settle |
+| Ten cycles on transistors: count error (ff starts 2.09 ns from lock, see the open items) | 0 | 0 | 0 | 0 | cycles |
 | Ten cycles on transistors: correction sign | 1 | 1 | 1 | 1 | cycles |
 | Power of the analog blocks at 1.00 GHz (mW) | at most 30 at tt | 3.10 | 2.84 | 3.42 | cycles |
 | Logic outputs unknown after reset | 0 | 0 | | | logic |
 
-The static phase error at tt and ff is the nominal sample. At ss it is the worst of ten fixed-seed mismatch
-samples. The settling run at ss converges but has not met the lock condition within its 50 cycles, so that row is
+The static phase error is the worst of ten fixed-seed mismatch samples at ss, where the row is set (1.4 to 35.9 ps).
+The settling run at ss converges but has not met the lock condition within its 50 cycles, so that row is
 open. The rows for lock time, jitter, peaking, the temperature ramp, the reference spur and the model's agreement
 wait for the loop model, and the flow rows wait for the logic's place and route. Every open item, with its reason,
 is in `signoff/pending`, which CI prints.
+
+![Bands at every corner and temperature end](doc/tuning_curves.png)
+
+![Settling run at tt](doc/lock_tt.png)
+
+Both plots are drawn by `scripts/plot_results.py` from the logs of that run.
 
 ## Layout of the repository
 
