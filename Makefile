@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/baftune.toml
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build rtl test signoff check loop-tt crossings clean
+.PHONY: all build rtl test signoff check loop-tt clean
 
 all: build
 

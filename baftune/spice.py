@@ -68,14 +68,6 @@ def run(deck, folder, name, minutes=30):
     return log
 
 
-def measures(log):
-    """{name: value} of the '.meas' results in a log."""
-    found = {}
-    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", log):
-        found[name.lower()] = float(value)
-    return found
-
-
 def read_wrdata(path, names):
     """Columns of a 'wrdata' file written with wr_singlescale: time, then one column for each name."""
     path = Path(path)
