@@ -1,0 +1,219 @@
+import math
+
+import control
+import numpy as np
+from scipy.optimize import brentq
+
+REFERENCE_HZ = 50e6
+RATIOS = (16, 20)
+TEMPERATURES = (-40.0, 125.0)
+SEGMENTS = ((64, 160), (160, 256), (256, 352), (352, 448))
+BANDWIDTH_WINDOW = (1.2e6, 1.8e6)
+LOCK_CYCLES = 4000        # reset to lock is about 650 cycles, so a start that takes longer has failed
+SLOPE_SPAN = 8            # fine codes either side of a point for its local gain
+HALF_POWER_DB = 10 * math.log10(0.5)
+
+
+class FigureError(ValueError):
+    pass
+
+
+# LOOP TRANSFER
+
+def open_loop(kp, ki, g, ckr_fraction=0.0, reference_hz=REFERENCE_HZ):
+    """Open loop in taps on the reference grid. A sample at fref edge k sets the code at ckr edge k+1, which
+    lies ckr_fraction of a period after fref edge k+1, so that cycle runs partly on the older code."""
+    for name, value in (("kp", kp), ("ki", ki), ("g", g)):
+        if not np.isfinite(value) or value < 0:
+            raise FigureError(f"{name} = {value} is not a finite gain of zero or more")
+    if kp + ki <= 0 or g <= 0:
+        raise FigureError("the loop has no gain")
+    if not 0 <= ckr_fraction < 1:
+        raise FigureError(f"ckr_fraction {ckr_fraction} lies outside 0 to 1")
+    a = ckr_fraction
+    numerator = g * np.polymul([kp + ki, -kp], [1 - a, a])
+    denominator = np.polymul([1, 0, 0], [1, -2, 1])
+    return control.tf(numerator, denominator, 1 / reference_hz)
+
+
+def jitter_transfer(kp, ki, g, ckr_fraction=0.0, reference_hz=REFERENCE_HZ):
+    return control.feedback(open_loop(kp, ki, g, ckr_fraction, reference_hz), 1)
+
+
+def response(transfer, frequency):
+    """Complex response of a sampled transfer function at frequencies in Hz."""
+    z = np.exp(2j * np.pi * np.asarray(frequency, float) * transfer.dt)
+    return transfer(z)
+
+
+def stable(transfer):
+    return bool(np.all(np.abs(transfer.poles()) < 1 - 1e-9))
+
+
+def bandwidth_and_peaking(transfer):
+    """(-3 dB bandwidth in Hz, peaking in dB) of a closed loop that passes DC."""
+    if not stable(transfer):
+        raise FigureError(f"the closed loop is unstable (largest pole {np.abs(transfer.poles()).max():.4f})")
+    nyquist = 0.5 / transfer.dt
+    grid = np.logspace(math.log10(nyquist) - 5, math.log10(nyquist), 4001)
+    grid[-1] = nyquist * (1 - 1e-9)
+    level = 20 * np.log10(np.abs(response(transfer, grid)))
+    if abs(level[0]) > 0.01:
+        raise FigureError(f"the closed loop reads {level[0]:.3f} dB near DC, not unity")
+    below = np.flatnonzero(level < HALF_POWER_DB)
+    if below.size == 0:
+        raise FigureError("the closed loop never falls to half power below Nyquist")
+    first = below[0]
+
+    def excess(f):
+        return 20 * math.log10(abs(response(transfer, f))) - HALF_POWER_DB
+
+    bandwidth = brentq(excess, grid[first - 1], grid[first], xtol=1.0)
+    fine = np.linspace(grid[0], grid[first], 4001)
+    peaking = max(0.0, float(np.max(20 * np.log10(np.abs(response(transfer, fine))))))
+    return float(bandwidth), peaking
+
+
+# WORST OF
+
+def bandwidth_distance(bandwidth, window=BANDWIDTH_WINDOW):
+    """Distance outside the window in Hz, negative while inside."""
+    low, high = window
+    return max(low - bandwidth, bandwidth - high)
+
+
+def worst_bandwidth(bandwidths, window=BANDWIDTH_WINDOW):
+    values = [float(b) for b in bandwidths]
+    if not values or not all(np.isfinite(values)):
+        raise FigureError(f"no usable bandwidths in {bandwidths!r}")
+    return max(values, key=lambda b: bandwidth_distance(b, window))
+
+
+def worst_peaking(peakings):
+    values = [float(p) for p in peakings]
+    if not values or not all(np.isfinite(values)):
+        raise FigureError(f"no usable peaking figures in {peakings!r}")
+    return max(values)
+
+
+# PLANT GAIN
+
+def tap_seconds(tables, temperature):
+    tap = getattr(tables, "tap_s", None)
+    if callable(tap):
+        tap = tap(temperature)
+    if tap is None or not np.isfinite(tap) or tap <= 0:
+        raise FigureError(f"the tables give no usable TDC tap ({tap!r})")
+    return float(tap)
+
+
+def frequency(tables, coarse, fine, temperature):
+    f = np.asarray(tables.frequency(coarse, fine, temperature), float)
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise FigureError(f"no usable frequency at coarse {coarse}, fine {fine}, {temperature} C")
+    return f
+
+
+def local_gain(tables, coarse, fine, temperature, reference_hz=REFERENCE_HZ):
+    """Phase walk of the TDC in taps per fine code per reference cycle, from the band table's slope."""
+    low = max(0, fine - SLOPE_SPAN)
+    high = min(511, fine + SLOPE_SPAN)
+    f_low, f_mid, f_high = frequency(tables, coarse, np.array([low, fine, high]), temperature)
+    slope = (f_low - f_high) / (high - low)
+    if slope <= 0:
+        raise FigureError(f"the frequency does not fall with the fine code near {fine} "
+                          f"(coarse {coarse}, {temperature} C)")
+    return float(slope / f_mid / reference_hz / tap_seconds(tables, temperature))
+
+
+def segment_points(segment):
+    low, high = segment
+    return np.linspace(low + SLOPE_SPAN, high - SLOPE_SPAN, 5).round().astype(int)
+
+
+# CLOSED-LOOP START
+
+def default_logic(ratio20):
+    from model.logic import Logic
+    return Logic(ratio20=ratio20)
+
+
+def default_plant(tables, ratio, temperature, seed):
+    from model.plant import Plant
+    return Plant(tables, ratio, temperature, 0.0, seed)
+
+
+def step(logic, plant):
+    """One ckr edge: the plant runs a reference cycle on the codes now applied and the logic takes its result."""
+    result = plant.cycle(logic.coarse, logic.fine, logic.tdc_mode)
+    logic.step(result["q"], result["up"], result["dn"], result["ck4_edges"])
+    return result
+
+
+def lock_from_reset(tables, ratio, temperature, make_logic=None, make_plant=None, seed=1):
+    """A logic and plant that have run from reset to lock at one temperature, and the cycles it took."""
+    logic = (make_logic or default_logic)(ratio == 20)
+    plant = (make_plant or default_plant)(tables, ratio, temperature, seed)
+    for cycle in range(LOCK_CYCLES):
+        step(logic, plant)
+        if any(logic.flags.values()):
+            raise FigureError(f"N = {ratio} at {temperature} C: the logic parked with flags "
+                              f"{[k for k, v in logic.flags.items() if v]}")
+        if logic.lock:
+            return logic, plant, cycle + 1
+    raise FigureError(f"N = {ratio} at {temperature} C: no lock within {LOCK_CYCLES} cycles")
+
+
+def ckr_fraction(tables, reference_hz=REFERENCE_HZ):
+    delay = getattr(tables, "ckr_delay_s", 0.0)
+    fraction = float(delay) * reference_hz
+    if not 0 <= fraction < 1:
+        raise FigureError(f"ckr delay {delay!r} is not within one reference period")
+    return fraction
+
+
+# OPERATING POINTS
+
+def operating_points(tables, logic, temperature, reference_hz=REFERENCE_HZ):
+    """Loop figures at points across every segment of the tracking window, on the band the logic holds and
+    with the gains that it realises there."""
+    gains = logic.gains()
+    if len(gains) != len(SEGMENTS):
+        raise FigureError(f"the logic gives {len(gains)} segment gains, not {len(SEGMENTS)}")
+    fraction = ckr_fraction(tables, reference_hz)
+    points = []
+    for index, (segment, (kp, ki)) in enumerate(zip(SEGMENTS, gains)):
+        for code in segment_points(segment):
+            g = local_gain(tables, logic.coarse, int(code), temperature, reference_hz)
+            transfer = jitter_transfer(kp, ki, g, fraction, reference_hz)
+            bandwidth, peaking = bandwidth_and_peaking(transfer)
+            points.append(dict(segment=index, fine=int(code), temperature=temperature, coarse=logic.coarse,
+                               kp=kp, ki=ki, g=g, bandwidth=bandwidth, peaking=peaking))
+    return points
+
+
+def figures(tables, make_logic=None, make_plant=None, log=print):
+    """bandwidth_mhz and peaking_db over both ratios, both temperature ends and every segment (model)."""
+    result = {}
+    all_bandwidths, all_peaking = [], []
+    for ratio in RATIOS:
+        bandwidths, peakings = [], []
+        for temperature in TEMPERATURES:
+            logic, _, cycles = lock_from_reset(tables, ratio, temperature, make_logic, make_plant)
+            log(f"N = {ratio}, {temperature:g} C: lock after {cycles} cycles on coarse {logic.coarse}, "
+                f"fine {logic.fine}")
+            for point in operating_points(tables, logic, temperature):
+                log(f"  segment {point['segment']} fine {point['fine']:3d}: kp {point['kp']:.4g} "
+                    f"ki {point['ki']:.4g} g {point['g']:.5f} -> {point['bandwidth'] / 1e6:.3f} MHz, "
+                    f"{point['peaking']:.2f} dB")
+                bandwidths.append(point["bandwidth"])
+                peakings.append(point["peaking"])
+        result[f"bandwidth_mhz_n{ratio}"] = worst_bandwidth(bandwidths) / 1e6
+        result[f"bandwidth_mhz_n{ratio}_min"] = min(bandwidths) / 1e6
+        result[f"bandwidth_mhz_n{ratio}_max"] = max(bandwidths) / 1e6
+        result[f"peaking_db_n{ratio}"] = worst_peaking(peakings)
+        all_bandwidths += bandwidths
+        all_peaking += peakings
+    result["bandwidth_mhz"] = worst_bandwidth(all_bandwidths) / 1e6
+    result["peaking_db"] = worst_peaking(all_peaking)
+    return result
