@@ -192,22 +192,32 @@ def operating_points(tables, logic, temperature, reference_hz=REFERENCE_HZ):
     return points
 
 
-def figures(tables, make_logic=None, make_plant=None, log=print):
-    """bandwidth_mhz and peaking_db over both ratios, both temperature ends and every segment (model)."""
-    result = {}
-    all_bandwidths, all_peaking = [], []
+def all_operating_points(tables, make_logic=None, make_plant=None, log=print):
+    """{ratio: operating points} after a start from reset at each temperature end."""
+    points = {}
     for ratio in RATIOS:
-        bandwidths, peakings = [], []
+        points[ratio] = []
         for temperature in TEMPERATURES:
             logic, _, cycles = lock_from_reset(tables, ratio, temperature, make_logic, make_plant)
             log(f"N = {ratio}, {temperature:g} C: lock after {cycles} cycles on coarse {logic.coarse}, "
                 f"fine {logic.fine}")
             for point in operating_points(tables, logic, temperature):
-                log(f"  segment {point['segment']} fine {point['fine']:3d}: kp {point['kp']:.4g} "
-                    f"ki {point['ki']:.4g} g {point['g']:.5f} -> {point['bandwidth'] / 1e6:.3f} MHz, "
+                log(f"  segment {point['segment']} fine {point['fine']:3d}: kp {point['kp']:.6g} "
+                    f"ki {point['ki']:.6g} g {point['g']:.6g} -> {point['bandwidth'] / 1e6:.3f} MHz, "
                     f"{point['peaking']:.2f} dB")
-                bandwidths.append(point["bandwidth"])
-                peakings.append(point["peaking"])
+                points[ratio].append(point)
+    return points
+
+
+def figures(tables, make_logic=None, make_plant=None, points=None, log=print):
+    """bandwidth_mhz and peaking_db over both ratios, both temperature ends and every segment (model)."""
+    if points is None:
+        points = all_operating_points(tables, make_logic, make_plant, log)
+    result = {}
+    all_bandwidths, all_peaking = [], []
+    for ratio in RATIOS:
+        bandwidths = [point["bandwidth"] for point in points[ratio]]
+        peakings = [point["peaking"] for point in points[ratio]]
         result[f"bandwidth_mhz_n{ratio}"] = worst_bandwidth(bandwidths) / 1e6
         result[f"bandwidth_mhz_n{ratio}_min"] = min(bandwidths) / 1e6
         result[f"bandwidth_mhz_n{ratio}_max"] = max(bandwidths) / 1e6
