@@ -1,0 +1,218 @@
+import numpy as np
+import pytest
+
+from model.plant import PERIOD, Plant, PlantError, Tables, TablesError
+
+TAP = 26e-12
+
+
+def exact(**knobs):
+    """Band 64 at fine 256 sits exactly on 1.00 GHz at 27 C."""
+    return Tables.synthetic(target_offset=0.0, **knobs)
+
+
+def run(plant, codes, cycles, mode=0):
+    return [plant.cycle(*codes, mode) for _ in range(cycles)]
+
+
+# TDC CODE
+@pytest.mark.parametrize("phase_ps", [-700, -310, -90, 0, 55, 240, 610])
+def test_count_is_32_plus_phase_over_tap(phase_ps):
+    plant = Plant(exact(), 20, phase_s=phase_ps * 1e-12)
+    sample = plant.cycle(64, 256, 0)
+    assert sample["q"].sum() == round(32 + phase_ps * 1e-12 / TAP)
+    assert sample["error_s"] == pytest.approx(phase_ps * 1e-12, abs=1e-15)
+
+
+def test_code_is_a_thermometer_with_q0_first():
+    q = Plant(exact(), 20, phase_s=200e-12).cycle(64, 256, 0)["q"]
+    ones = int(q.sum())
+    assert list(q) == [1] * ones + [0] * (64 - ones)
+    word = Plant(exact(), 20, phase_s=200e-12).cycle(64, 256, 0)["q_word"]
+    assert word == (1 << ones) - 1
+
+
+@pytest.mark.parametrize("phase_s, ones, up, dn", [(2e-9, 64, 0, 1), (-2e-9, 0, 1, 0)])
+def test_saturates_beyond_the_line(phase_s, ones, up, dn):
+    sample = Plant(exact(), 20, phase_s=phase_s).cycle(64, 256, 0)
+    assert (sample["q"].sum(), sample["up"], sample["dn"]) == (ones, up, dn)
+
+
+@pytest.mark.parametrize("phase_ps, up, dn", [(100, 0, 1), (-100, 1, 0), (5000, 0, 1), (-5000, 1, 0)])
+def test_pfd_sign(phase_ps, up, dn):
+    sample = Plant(exact(), 20, phase_s=phase_ps * 1e-12).cycle(64, 256, 0)
+    assert (sample["up"], sample["dn"]) == (up, dn)
+
+
+def test_sign_offset_moves_the_change_of_sides():
+    tables = Tables(**{**vars_of(exact()), "sign_taps": 4.0})
+    early = Plant(tables, 20, phase_s=2 * TAP).cycle(64, 256, 0)
+    assert early["q"].sum() == 34 and (early["up"], early["dn"]) == (1, 0)
+    assert Plant(tables, 20, phase_s=6 * TAP).cycle(64, 256, 0)["dn"] == 1
+
+
+def test_falling_edge_in_the_line_at_ratio_20():
+    # fdiv is high for 8 ns of 20, so a loop 8 ns early has its falling edge at the TDC's zero
+    sample = Plant(exact(), 20, phase_s=8e-9 + 5 * TAP).cycle(64, 256, 0)
+    q = sample["q"]
+    assert q[0] == 0 and q[63] == 1
+    assert q.sum() == 64 - 37
+    assert sample["dn"] == 1
+
+
+def test_falling_edge_at_ratio_16_comes_half_a_period_early():
+    tables = exact(target_hz=0.8e9)
+    q = Plant(tables, 16, phase_s=10e-9 + 3 * TAP).cycle(64, 256, 0)["q"]
+    assert q[0] == 0 and q[63] == 1
+
+
+# PERIOD MODE
+def test_period_mode_shows_ckv_half_periods():
+    q = Plant(exact(), 20, phase_s=0.3e-9).cycle(64, 256, 1)["q"]
+    runs = np.diff(np.flatnonzero(np.diff(q.astype(int)) != 0))
+    assert runs.size >= 2
+    assert np.all(np.abs(runs - 0.5e-9 / TAP) <= 1)
+
+
+def test_period_mode_duty_cycle():
+    tables = Tables(**{**vars_of(exact()), "ckv_duty": 0.3})
+    q = Plant(tables, 20, phase_s=0.3e-9).cycle(64, 256, 1)["q"].astype(int)
+    edges = np.flatnonzero(np.diff(q) != 0)
+    lengths = {int(q[edges[k] + 1]): edges[k + 1] - edges[k] for k in range(edges.size - 1)}
+    assert abs(lengths[1] - 0.3e-9 / TAP) <= 1 and abs(lengths[0] - 0.7e-9 / TAP) <= 1
+
+
+# PHASE WALK
+@pytest.mark.parametrize("step", [24, -24])
+def test_fine_step_walks_by_the_fine_gain(step):
+    tables = exact()
+    plant = Plant(tables, 20)
+    run(plant, (64, 256), 3)
+    before = plant.phase_error_s
+    errors = [s["error_s"] for s in run(plant, (64, 256 + step), 6)]
+    frequency = tables.frequency(64, 256 + step, 27)
+    walk = PERIOD - 20 / frequency
+    assert np.diff(errors) == pytest.approx([walk] * 5, rel=1e-6)
+    # more fine code, slower, so fdiv comes later
+    assert np.sign(walk) == -np.sign(step)
+    # the first period runs on the old code until ckr and then settles
+    tau = 0.3e-9
+    first = walk * (PERIOD - tables.ckr_delay_s - tau) / PERIOD
+    assert errors[0] - before == pytest.approx(first, rel=0.005)
+
+
+def test_walk_in_taps_matches_fine_gain():
+    tables = exact()
+    plant = Plant(tables, 20)
+    run(plant, (64, 256), 2)
+    counts = [int(s["q"].sum()) for s in run(plant, (64, 264), 5)]
+    taps = 8 * tables.fine_gain(64, 260, 27, 20)
+    assert counts[-1] - counts[1] == pytest.approx(-3 * taps, abs=1.0)
+
+
+def test_coarse_step_settles_with_the_coarse_waveform():
+    tables = exact()
+    ideal, settling = Plant(tables, 20), Plant(tables, 20)
+    run(ideal, (64, 256), 1)
+    run(settling, (64, 256), 1)
+    settling.cycle(65, 256, 0)
+    # a fresh plant on code 65 from the same edge shows no lag
+    step = tables.frequency(65, 256, 27) - 1e9
+    lag_s = step * 1.6e-9 / tables.frequency(65, 256, 27)
+    ideal_error = ideal.phase_error_s + (PERIOD - tables.ckr_delay_s) * step / tables.frequency(65, 256, 27)
+    assert ideal_error - settling.phase_error_s == pytest.approx(lag_s, rel=0.02)
+
+
+def test_ck4_edges_count_the_oscillator_over_four():
+    for ratio, target in ((20, 1.0e9), (16, 0.8e9)):
+        plant = Plant(exact(target_hz=target), ratio, phase_s=0.37e-9)
+        edges = [s["ck4_edges"] for s in run(plant, (64, 256), 32)]
+        assert sum(edges) == 32 * ratio // 4
+
+
+def test_jump_and_scale():
+    plant = Plant(exact(), 20)
+    run(plant, (64, 256), 2)
+    plant.jump(1e-9)
+    assert plant.cycle(64, 256, 0)["error_s"] == pytest.approx(1e-9, rel=1e-6)
+    plant.scale = 1.001
+    errors = [s["error_s"] for s in run(plant, (64, 256), 3)]
+    assert errors[2] - errors[1] == pytest.approx(PERIOD - 20 / 1.001e9, rel=1e-6)
+
+
+# TEMPERATURE
+def test_temperature_interpolates_and_moves_per_cycle():
+    tables = exact()
+    middle = tables.frequency(64, 256, 76)
+    assert middle == pytest.approx(0.5 * (tables.frequency(64, 256, 27) + tables.frequency(64, 256, 125)))
+    plant = Plant(tables, 20)
+    run(plant, (64, 256), 2)
+    plant.temperature = 28.0
+    errors = [s["error_s"] for s in run(plant, (64, 256), 3)]
+    assert errors[2] - errors[1] == pytest.approx(PERIOD - 20 / tables.frequency(64, 256, 28), rel=1e-6)
+    with pytest.raises(PlantError):
+        plant.temperature = 130.0
+
+
+# SYNTHETIC KNOBS
+def test_synthetic_knobs():
+    tables = Tables.synthetic(step_share=0.71, gain_ratio=1.7, shift=1.2, target_offset=0.0)
+    band = tables.frequency(64, np.arange(512), 27)
+    fine_range = (band[0] - band[-1]) / band[256]
+    step = tables.frequency(65, 256, 27) / band[256] - 1
+    assert step / fine_range == pytest.approx(0.71, rel=0.02)
+    assert band[256] == pytest.approx(1.2e9)
+    gains = [tables.fine_gain(64, code, 27, 20) for code in (64, 448)]
+    assert gains[0] / gains[1] == pytest.approx(1.7, rel=0.03)
+    assert Tables.synthetic(tap_s=19e-12).tap_s == 19e-12
+
+
+# GARBLED TABLES
+def vars_of(tables):
+    return dict(corner=tables.corner, temperatures=tables.temperatures, frequency=tables.band, tap_s=tables.tap_s,
+                ckr_delay_s=tables.ckr_delay_s, fine_settling=tables.fine_settling,
+                coarse_settling=tables.coarse_settling)
+
+
+@pytest.mark.parametrize("change", [
+    lambda v: v.update(frequency=v["frequency"][:, :100]),
+    lambda v: v["frequency"].__setitem__((1, 3, 7), np.nan),
+    lambda v: v.update(frequency=v["frequency"][:, :, ::-1]),
+    lambda v: v.update(temperatures=[27.0, -40.0, 125.0]),
+    lambda v: v.update(tap_s=0.0),
+    lambda v: v.update(ckr_delay_s=0.5e-9),
+    lambda v: v.update(fine_settling=(v["fine_settling"][0], 0.5 * v["fine_settling"][1])),
+    lambda v: v.update(coarse_settling=(v["coarse_settling"][0][::-1], v["coarse_settling"][1])),
+])
+def test_garbled_tables_fail(change):
+    values = vars_of(exact())
+    values["frequency"] = values["frequency"].copy()
+    change(values)
+    with pytest.raises(TablesError):
+        Tables(**values)
+
+
+def test_tables_file_round_trip_and_failures(tmp_path):
+    tables = exact()
+    tables.save(tmp_path / "tables.npz")
+    again = Tables.load(tmp_path / "tables.npz")
+    assert np.array_equal(again.band, tables.band) and again.tap_s == tables.tap_s
+    with pytest.raises(TablesError):
+        Tables.load(tmp_path / "missing.npz")
+    (tmp_path / "garbled.npz").write_bytes(b"not a table")
+    with pytest.raises(TablesError):
+        Tables.load(tmp_path / "garbled.npz")
+    data = dict(np.load(tmp_path / "tables.npz"))
+    del data["frequency"]
+    np.savez(tmp_path / "short.npz", **data)
+    with pytest.raises(TablesError):
+        Tables.load(tmp_path / "short.npz")
+
+
+def test_bad_plant_arguments():
+    with pytest.raises(PlantError):
+        Plant(exact(), 18)
+    with pytest.raises(PlantError):
+        Plant(exact(), 20).cycle(128, 0, 0)
+    with pytest.raises(PlantError):
+        Plant(exact(), 20, temperature=-55.0)
