@@ -4,15 +4,19 @@
 module baftune_lock_detector (
   input  logic               ckr,
   input  logic               rst_n,
-  input  logic               enable,
+  input  logic               enable,          // loop closed, either gear
+  input  logic               track,           // lock is only set in the track gear
   input  logic signed [18:0] phase_error,     // 2^-16 period
-  input  logic               saturated,
+  input  logic               saturated,       // TDC saturated or fine at a rail with no band left
   input  logic [7:0]         lock_threshold,  // 1/256 period
   input  logic [7:0]         loss_threshold,  // 1/256 period
+  output logic               settled,         // error within the lock threshold for SETTLE_CYCLES
+  output logic               fault,           // error beyond the loss threshold or saturated too long
   output logic               lock
 );
 
   localparam logic [4:0] LOCK_CYCLES     = 5'd16;
+  localparam logic [4:0] SETTLE_CYCLES   = 5'd8;
   localparam logic [2:0] LOSS_CYCLES     = 3'd4;
   localparam logic [1:0] SATURATE_CYCLES = 2'd2;
 
@@ -22,7 +26,7 @@ module baftune_lock_detector (
   logic        beyond_loss;
 
   assign magnitude   = phase_error[18] ? 19'(-phase_error) : 19'(phase_error);
-  assign within_lock = magnitude < {3'd0, lock_threshold, 8'd0};
+  assign within_lock = !saturated && magnitude < {3'd0, lock_threshold, 8'd0};
   assign beyond_loss = magnitude > {3'd0, loss_threshold, 8'd0};
 
   // RUN LENGTHS
@@ -33,6 +37,9 @@ module baftune_lock_detector (
   assign within_next   = !within_lock ? 5'd0 : (within_run == LOCK_CYCLES) ? within_run : within_run + 5'd1;
   assign beyond_next   = !beyond_loss ? 3'd0 : (beyond_run == LOSS_CYCLES) ? beyond_run : beyond_run + 3'd1;
   assign saturate_next = !saturated ? 2'd0 : (saturate_run == SATURATE_CYCLES) ? saturate_run : saturate_run + 2'd1;
+
+  assign settled = enable && within_next >= SETTLE_CYCLES;
+  assign fault   = enable && (beyond_next == LOSS_CYCLES || saturate_next == SATURATE_CYCLES);
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
@@ -49,9 +56,9 @@ module baftune_lock_detector (
       within_run   <= within_next;
       beyond_run   <= beyond_next;
       saturate_run <= saturate_next;
-      if (!lock && within_next == LOCK_CYCLES)
+      if (!lock && track && within_next == LOCK_CYCLES)
         lock <= 1'b1;
-      else if (lock && (beyond_next == LOSS_CYCLES || saturate_next == SATURATE_CYCLES))
+      else if (lock && fault)
         lock <= 1'b0;
     end
 

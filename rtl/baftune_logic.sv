@@ -53,49 +53,75 @@ module baftune_logic (
   // REGISTERS
   logic        run;
   logic        ratio20;
-  logic        hold;
+  logic        preset_start;
+  logic        tracker;
+  logic        track_start;
   logic [6:0]  coarse_preset;
   logic [8:0]  fine_preset;
   logic [11:0] taps_per_period;
-  logic [3:0]  kp_shift;
-  logic [3:0]  ki_shift;
+  logic [15:0] fine_gain [4];
+  logic [15:0] step_up;
+  logic [15:0] step_down;
+  logic [12:0] track_proportional;
+  logic [12:0] track_integral;
+  logic [12:0] acquire_proportional;
+  logic [12:0] acquire_integral;
   logic [7:0]  lock_threshold;
   logic [7:0]  loss_threshold;
 
   logic [3:0]         state;
+  logic               track;
+  logic [4:0]         flags;
   logic               saturated_status;
   logic signed [15:0] phase_error_status;
   logic [6:0]         count_status;
-  logic [15:0]        integral;
+  logic [24:0]        integral;
   logic               at_rail;
+  logic [9:0]         band_count;
+
+  logic               result_enable;
+  logic [4:0]         result_address;
+  logic [15:0]        result_data;
 
   baftune_registers registers (
-    .ckr             (ckr),
-    .rst_n           (rst_n_sync),
-    .write_enable    (reg_we),
-    .address         (reg_addr),
-    .write_data      (reg_wdata),
-    .read_data       (reg_rdata),
-    .run             (run),
-    .ratio20         (ratio20),
-    .hold            (hold),
-    .tdc_mode        (tdc_mode),
-    .coarse_preset   (coarse_preset),
-    .fine_preset     (fine_preset),
-    .taps_per_period (taps_per_period),
-    .kp_shift        (kp_shift),
-    .ki_shift        (ki_shift),
-    .lock_threshold  (lock_threshold),
-    .loss_threshold  (loss_threshold),
-    .lock            (lock),
-    .saturated       (saturated_status),
-    .at_rail         (at_rail),
-    .state           (state),
-    .coarse          (coarse),
-    .fine            (fine),
-    .phase_error     (phase_error_status),
-    .integral        (integral),
-    .tdc_count       (count_status)
+    .ckr                  (ckr),
+    .rst_n                (rst_n_sync),
+    .write_enable         (reg_we),
+    .address              (reg_addr),
+    .write_data           (reg_wdata),
+    .read_data            (reg_rdata),
+    .result_enable        (result_enable),
+    .result_address       (result_address),
+    .result_data          (result_data),
+    .run                  (run),
+    .ratio20              (ratio20),
+    .preset_start         (preset_start),
+    .tracker              (tracker),
+    .track_start          (track_start),
+    .coarse_preset        (coarse_preset),
+    .fine_preset          (fine_preset),
+    .taps_per_period      (taps_per_period),
+    .fine_gain            (fine_gain),
+    .step_up              (step_up),
+    .step_down            (step_down),
+    .track_proportional   (track_proportional),
+    .track_integral       (track_integral),
+    .acquire_proportional (acquire_proportional),
+    .acquire_integral     (acquire_integral),
+    .lock_threshold       (lock_threshold),
+    .loss_threshold       (loss_threshold),
+    .lock                 (lock),
+    .saturated            (saturated_status),
+    .at_rail              (at_rail),
+    .track                (track),
+    .state                (state),
+    .flags                (flags),
+    .coarse               (coarse),
+    .fine                 (fine),
+    .phase_error          (phase_error_status),
+    .integral             (integral[24:9]),
+    .tdc_count            (count_status),
+    .band_count           (band_count)
   );
 
   assign sel5 = ratio20;
@@ -104,7 +130,7 @@ module baftune_logic (
   logic [6:0]         count;
   logic signed [6:0]  tap_error;
   logic               saturated;
-  logic [12:0]        reciprocal;
+  logic [12:0]        period_reciprocal;
   logic signed [18:0] phase_error;
 
   baftune_tdc_decoder decoder (
@@ -116,64 +142,118 @@ module baftune_logic (
     .saturated (saturated)
   );
 
-  baftune_reciprocal period_reciprocal (
-    .ckr             (ckr),
-    .rst_n           (rst_n_sync),
-    .taps_per_period (taps_per_period),
-    .reciprocal      (reciprocal)
+  baftune_reciprocal #(
+    .DIVISOR_BITS  (12),
+    .QUOTIENT_BITS (13),
+    .DIVIDEND_LOG2 (20),
+    .DIVISOR_MIN   (256),
+    .DIVISOR_RESET (640)
+  ) period_inverse (
+    .ckr        (ckr),
+    .rst_n      (rst_n_sync),
+    .value      (taps_per_period),
+    .reciprocal (period_reciprocal)
   );
 
   baftune_phase_normaliser normaliser (
     .tap_error   (tap_error),
-    .reciprocal  (reciprocal),
+    .reciprocal  (period_reciprocal),
     .phase_error (phase_error)
   );
 
+  // CODES PER TAP OF EACH SEGMENT
+  logic [14:0] code_per_tap [4];
+
+  for (genvar s = 0; s < 4; s++) begin : gain_inverse
+    baftune_reciprocal #(
+      .DIVISOR_BITS  (16),
+      .QUOTIENT_BITS (15),
+      .DIVIDEND_LOG2 (24),
+      .DIVISOR_MIN   (1024),
+      .DIVISOR_RESET (5120)
+    ) inverse (
+      .ckr        (ckr),
+      .rst_n      (rst_n_sync),
+      .value      (fine_gain[s]),
+      .reciprocal (code_per_tap[s])
+    );
+  end
+
   // SEQUENCE
-  logic preset;
-  logic start;
-  logic update;
+  logic       load;
+  logic [8:0] load_code;
+  logic       start;
+  logic       update;
+  logic       move;
+  logic signed [16:0] move_by;
+  logic       settled;
+  logic       fault;
+  logic       rail_end;
+  logic [1:0] segment;
 
   baftune_sequencer sequencer (
     .ckr           (ckr),
     .rst_n         (rst_n_sync),
     .run           (run),
-    .hold          (hold),
-    .tdc_mode      (tdc_mode),
+    .preset_start  (preset_start),
+    .track_start   (track_start),
     .coarse_preset (coarse_preset),
+    .fine_preset   (fine_preset),
+    .settled       (settled),
+    .fault         (fault),
     .state         (state),
-    .preset        (preset),
+    .track         (track),
+    .load          (load),
+    .load_code     (load_code),
     .start         (start),
     .update        (update),
     .coarse        (coarse)
   );
 
+  assign move          = 1'b0;
+  assign move_by       = '0;
+  assign flags         = '0;
+  assign band_count    = '0;
+  assign tdc_mode      = 1'b0;
+  assign result_enable  = 1'b0;
+  assign result_address = '0;
+  assign result_data    = '0;
+
   // LOOP FILTER
   baftune_loop_filter loop_filter (
-    .ckr             (ckr),
-    .rst_n           (rst_n_sync),
-    .tap_error       (tap_error),
-    .reciprocal      (reciprocal),
-    .kp_shift        (kp_shift),
-    .ki_shift        (ki_shift),
-    .fine_preset     (fine_preset),
-    .preset          (preset),
-    .start           (start),
-    .update          (update),
-    .fine            (fine),
-    .integral_status (integral),
-    .at_rail         (at_rail)
+    .ckr           (ckr),
+    .rst_n         (rst_n_sync),
+    .tap_error     (tap_error),
+    .code_per_tap  (code_per_tap),
+    .proportional  (track ? track_proportional : acquire_proportional),
+    .integral_word (track ? track_integral : acquire_integral),
+    .load          (load),
+    .load_code     (load_code),
+    .start         (start),
+    .update        (update),
+    .move          (move),
+    .move_by       (move_by),
+    .fine          (fine),
+    .integral      (integral),
+    .segment       (segment)
   );
 
   // LOCK
+  // A fine code at a rail with no band left counts as a saturated sample.
+  assign at_rail  = (fine == 9'd0) || (fine == 9'd511);
+  assign rail_end = (fine == 9'd0 && coarse == 7'd127) || (fine == 9'd511 && coarse == 7'd0);
+
   baftune_lock_detector lock_detector (
     .ckr            (ckr),
     .rst_n          (rst_n_sync),
     .enable         (update),
+    .track          (track),
     .phase_error    (phase_error),
-    .saturated      (saturated),
+    .saturated      (saturated || rail_end),
     .lock_threshold (lock_threshold),
     .loss_threshold (loss_threshold),
+    .settled        (settled),
+    .fault          (fault),
     .lock           (lock)
   );
 

@@ -1,41 +1,47 @@
-// Reciprocal of taps per period for the phase normaliser.
+// Serial reciprocal of a register value, a power of two over the divisor.
 `timescale 1ns/1ps
 
-module baftune_reciprocal (
-  input  logic        ckr,
-  input  logic        rst_n,
-  input  logic [11:0] taps_per_period,  // 1/16 tap
-  output logic [12:0] reciprocal        // 2^20 / taps_per_period
+module baftune_reciprocal #(
+  parameter int DIVISOR_BITS  = 12,
+  parameter int QUOTIENT_BITS = 13,
+  parameter int DIVIDEND_LOG2 = 20,
+  parameter int DIVISOR_MIN   = 256,  // keeps the quotient within QUOTIENT_BITS
+  parameter int DIVISOR_RESET = 640
+) (
+  input  logic                     ckr,
+  input  logic                     rst_n,
+  input  logic [DIVISOR_BITS-1:0]  value,
+  output logic [QUOTIENT_BITS-1:0] reciprocal  // 2^DIVIDEND_LOG2 / max(value, DIVISOR_MIN)
 );
 
-  localparam logic [11:0] DIVISOR_MIN    = 12'd256;   // 16 taps keeps the quotient in 13 bits
-  localparam logic [11:0] DIVISOR_RESET  = 12'd640;
-  localparam logic [12:0] QUOTIENT_RESET = 13'd1638;  // 2^20 / 640
-  localparam logic [4:0]  DIVIDEND_MSB   = 5'd20;
+  localparam logic [DIVISOR_BITS-1:0]  MIN            = DIVISOR_BITS'(DIVISOR_MIN);
+  localparam logic [DIVISOR_BITS-1:0]  RESET          = DIVISOR_BITS'(DIVISOR_RESET);
+  localparam logic [QUOTIENT_BITS-1:0] QUOTIENT_RESET = QUOTIENT_BITS'((64'd1 << DIVIDEND_LOG2) / DIVISOR_RESET);
+  localparam logic [4:0]               DIVIDEND_MSB   = 5'(DIVIDEND_LOG2);
 
-  logic [11:0] divisor_target;
-  logic [11:0] divisor;
-  logic [11:0] remainder;
-  logic [11:0] quotient;
-  logic [4:0]  bit_index;
-  logic        busy;
+  logic [DIVISOR_BITS-1:0]  divisor_target;
+  logic [DIVISOR_BITS-1:0]  divisor;
+  logic [DIVISOR_BITS-1:0]  remainder;
+  logic [QUOTIENT_BITS-2:0] quotient;
+  logic [4:0]               bit_index;
+  logic                     busy;
 
-  assign divisor_target = (taps_per_period < DIVISOR_MIN) ? DIVISOR_MIN : taps_per_period;
+  assign divisor_target = (value < MIN) ? MIN : value;
 
   // RESTORING DIVISION STEP
   // The dividend is a power of two, so only its top bit is ever shifted in.
-  logic [12:0] trial;
-  logic [12:0] difference;
-  logic        quotient_bit;
+  logic [DIVISOR_BITS:0] trial;
+  logic [DIVISOR_BITS:0] difference;
+  logic                  quotient_bit;
 
   assign trial        = {remainder, bit_index == DIVIDEND_MSB};
   assign difference   = trial - {1'b0, divisor};
-  assign quotient_bit = !difference[12];
+  assign quotient_bit = !difference[DIVISOR_BITS];
 
-  // One quotient bit a cycle, 21 cycles after a new divisor
+  // One quotient bit a cycle, DIVIDEND_LOG2 + 2 cycles after a new divisor
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
-      divisor    <= DIVISOR_RESET;
+      divisor    <= RESET;
       remainder  <= '0;
       quotient   <= '0;
       bit_index  <= '0;
@@ -49,8 +55,8 @@ module baftune_reciprocal (
         busy      <= 1'b1;
       end
     end else begin
-      remainder <= quotient_bit ? difference[11:0] : trial[11:0];
-      quotient  <= {quotient[10:0], quotient_bit};
+      remainder <= quotient_bit ? difference[DIVISOR_BITS-1:0] : trial[DIVISOR_BITS-1:0];
+      quotient  <= {quotient[QUOTIENT_BITS-3:0], quotient_bit};
       bit_index <= bit_index - 5'd1;
       if (bit_index == 5'd0) begin
         busy       <= 1'b0;

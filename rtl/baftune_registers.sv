@@ -9,16 +9,27 @@ module baftune_registers (
   input  logic [15:0]        write_data,
   output logic [15:0]        read_data,
 
+  // RESULTS OF THE CALIBRATIONS AND TRACKER
+  input  logic               result_enable,
+  input  logic [4:0]         result_address,   // 3 to 9 only
+  input  logic [15:0]        result_data,
+
   // CONTROL
   output logic               run,
   output logic               ratio20,
-  output logic               hold,
-  output logic               tdc_mode,
+  output logic               preset_start,
+  output logic               tracker,
+  output logic               track_start,
   output logic [6:0]         coarse_preset,
   output logic [8:0]         fine_preset,
   output logic [11:0]        taps_per_period,  // 1/16 tap
-  output logic [3:0]         kp_shift,
-  output logic [3:0]         ki_shift,
+  output logic [15:0]        fine_gain [4],    // 2^-16 tap per code per cycle
+  output logic [15:0]        step_up,          // 1/16 code
+  output logic [15:0]        step_down,        // 1/16 code
+  output logic [12:0]        track_proportional,
+  output logic [12:0]        track_integral,
+  output logic [12:0]        acquire_proportional,
+  output logic [12:0]        acquire_integral,
   output logic [7:0]         lock_threshold,   // 1/256 period
   output logic [7:0]         loss_threshold,   // 1/256 period
 
@@ -26,50 +37,99 @@ module baftune_registers (
   input  logic               lock,
   input  logic               saturated,
   input  logic               at_rail,
+  input  logic               track,
   input  logic [3:0]         state,
+  input  logic [4:0]         flags,
   input  logic [6:0]         coarse,
   input  logic [8:0]         fine,
   input  logic signed [15:0] phase_error,      // 1/256 period
-  input  logic [15:0]        integral,         // 1/128 LSB
-  input  logic [6:0]         tdc_count
+  input  logic [15:0]        integral,         // 1/128 code
+  input  logic [6:0]         tdc_count,
+  input  logic [9:0]         band_count
 );
 
   // ADDRESS MAP
-  localparam logic [4:0] ADDR_CTRL            = 5'd0;
-  localparam logic [4:0] ADDR_COARSE_PRESET   = 5'd1;
-  localparam logic [4:0] ADDR_FINE_PRESET     = 5'd2;
-  localparam logic [4:0] ADDR_TAPS_PER_PERIOD = 5'd3;
-  localparam logic [4:0] ADDR_GAINS           = 5'd4;
-  localparam logic [4:0] ADDR_LOCK_THRESHOLDS = 5'd5;
-  localparam logic [4:0] ADDR_STATUS          = 5'd8;
-  localparam logic [4:0] ADDR_COARSE          = 5'd9;
-  localparam logic [4:0] ADDR_FINE            = 5'd10;
-  localparam logic [4:0] ADDR_PHASE_ERROR     = 5'd11;
-  localparam logic [4:0] ADDR_INTEGRAL        = 5'd12;
-  localparam logic [4:0] ADDR_TDC_COUNT       = 5'd13;
+  localparam logic [4:0] ADDR_CTRL                 = 5'd0;
+  localparam logic [4:0] ADDR_COARSE_PRESET        = 5'd1;
+  localparam logic [4:0] ADDR_FINE_PRESET          = 5'd2;
+  localparam logic [4:0] ADDR_TAPS_PER_PERIOD      = 5'd3;
+  localparam logic [4:0] ADDR_FINE_GAIN0           = 5'd4;
+  localparam logic [4:0] ADDR_FINE_GAIN1           = 5'd5;
+  localparam logic [4:0] ADDR_FINE_GAIN2           = 5'd6;
+  localparam logic [4:0] ADDR_FINE_GAIN3           = 5'd7;
+  localparam logic [4:0] ADDR_STEP_UP              = 5'd8;
+  localparam logic [4:0] ADDR_STEP_DOWN            = 5'd9;
+  localparam logic [4:0] ADDR_TRACK_PROPORTIONAL   = 5'd10;
+  localparam logic [4:0] ADDR_TRACK_INTEGRAL       = 5'd11;
+  localparam logic [4:0] ADDR_ACQUIRE_PROPORTIONAL = 5'd12;
+  localparam logic [4:0] ADDR_ACQUIRE_INTEGRAL     = 5'd13;
+  localparam logic [4:0] ADDR_LOCK_THRESHOLDS      = 5'd14;
+  localparam logic [4:0] ADDR_STATUS               = 5'd16;
+  localparam logic [4:0] ADDR_FLAGS                = 5'd17;
+  localparam logic [4:0] ADDR_COARSE               = 5'd18;
+  localparam logic [4:0] ADDR_FINE                 = 5'd19;
+  localparam logic [4:0] ADDR_PHASE_ERROR          = 5'd20;
+  localparam logic [4:0] ADDR_INTEGRAL             = 5'd21;
+  localparam logic [4:0] ADDR_TDC_COUNT            = 5'd22;
+  localparam logic [4:0] ADDR_BAND_COUNT           = 5'd23;
 
-  // WRITES
+  // Reset gains come from model/gains.py
+  localparam logic [12:0] TRACK_PROPORTIONAL_RESET   = 13'h0A83;
+  localparam logic [12:0] TRACK_INTEGRAL_RESET       = 13'h10AC;
+  localparam logic [12:0] ACQUIRE_PROPORTIONAL_RESET = 13'h0AD4;
+  localparam logic [12:0] ACQUIRE_INTEGRAL_RESET     = 13'h0FE1;
+  localparam logic [15:0] FINE_GAIN_RESET            = 16'd5120;
+  localparam logic [15:0] STEP_RESET                 = 16'd3200;
+
+  // HOST AND RESULT WRITES
+  // A host write wins over a result written on the same edge.
+  logic        writing;
+  logic [4:0]  writing_address;
+  logic [15:0] writing_data;
+
+  assign writing         = write_enable || result_enable;
+  assign writing_address = write_enable ? address : result_address;
+  assign writing_data    = write_enable ? write_data : result_data;
+
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
-      run             <= 1'b0;
-      ratio20         <= 1'b1;
-      hold            <= 1'b1;
-      tdc_mode        <= 1'b0;
-      coarse_preset   <= 7'd64;
-      fine_preset     <= 9'd256;
-      taps_per_period <= 12'd640;
-      kp_shift        <= 4'd6;
-      ki_shift        <= 4'd0;
-      lock_threshold  <= 8'd10;
-      loss_threshold  <= 8'd38;
-    end else if (write_enable) begin
-      case (address)
-        ADDR_CTRL:            {tdc_mode, hold, ratio20, run} <= write_data[3:0];
-        ADDR_COARSE_PRESET:   coarse_preset <= write_data[6:0];
-        ADDR_FINE_PRESET:     fine_preset <= write_data[8:0];
-        ADDR_TAPS_PER_PERIOD: taps_per_period <= write_data[11:0];
-        ADDR_GAINS:           {ki_shift, kp_shift} <= write_data[7:0];
-        ADDR_LOCK_THRESHOLDS: {loss_threshold, lock_threshold} <= write_data;
+      run                  <= 1'b0;
+      ratio20              <= 1'b1;
+      preset_start         <= 1'b0;
+      tracker              <= 1'b1;
+      track_start          <= 1'b0;
+      coarse_preset        <= 7'd64;
+      fine_preset          <= 9'd256;
+      taps_per_period      <= 12'd640;
+      fine_gain[0]         <= FINE_GAIN_RESET;
+      fine_gain[1]         <= FINE_GAIN_RESET;
+      fine_gain[2]         <= FINE_GAIN_RESET;
+      fine_gain[3]         <= FINE_GAIN_RESET;
+      step_up              <= STEP_RESET;
+      step_down            <= STEP_RESET;
+      track_proportional   <= TRACK_PROPORTIONAL_RESET;
+      track_integral       <= TRACK_INTEGRAL_RESET;
+      acquire_proportional <= ACQUIRE_PROPORTIONAL_RESET;
+      acquire_integral     <= ACQUIRE_INTEGRAL_RESET;
+      lock_threshold       <= 8'd10;
+      loss_threshold       <= 8'd38;
+    end else if (writing) begin
+      case (writing_address)
+        ADDR_CTRL:                 {track_start, tracker, preset_start, ratio20, run} <= writing_data[4:0];
+        ADDR_COARSE_PRESET:        coarse_preset <= writing_data[6:0];
+        ADDR_FINE_PRESET:          fine_preset <= writing_data[8:0];
+        ADDR_TAPS_PER_PERIOD:      taps_per_period <= writing_data[11:0];
+        ADDR_FINE_GAIN0:           fine_gain[0] <= writing_data;
+        ADDR_FINE_GAIN1:           fine_gain[1] <= writing_data;
+        ADDR_FINE_GAIN2:           fine_gain[2] <= writing_data;
+        ADDR_FINE_GAIN3:           fine_gain[3] <= writing_data;
+        ADDR_STEP_UP:              step_up <= writing_data;
+        ADDR_STEP_DOWN:            step_down <= writing_data;
+        ADDR_TRACK_PROPORTIONAL:   track_proportional <= writing_data[12:0];
+        ADDR_TRACK_INTEGRAL:       track_integral <= writing_data[12:0];
+        ADDR_ACQUIRE_PROPORTIONAL: acquire_proportional <= writing_data[12:0];
+        ADDR_ACQUIRE_INTEGRAL:     acquire_integral <= writing_data[12:0];
+        ADDR_LOCK_THRESHOLDS:      {loss_threshold, lock_threshold} <= writing_data;
         default: ;
       endcase
     end
@@ -77,19 +137,30 @@ module baftune_registers (
   // READS
   always_comb
     case (address)
-      ADDR_CTRL:            read_data = {12'd0, tdc_mode, hold, ratio20, run};
-      ADDR_COARSE_PRESET:   read_data = {9'd0, coarse_preset};
-      ADDR_FINE_PRESET:     read_data = {7'd0, fine_preset};
-      ADDR_TAPS_PER_PERIOD: read_data = {4'd0, taps_per_period};
-      ADDR_GAINS:           read_data = {8'd0, ki_shift, kp_shift};
-      ADDR_LOCK_THRESHOLDS: read_data = {loss_threshold, lock_threshold};
-      ADDR_STATUS:          read_data = {8'd0, state, 1'b0, at_rail, saturated, lock};
-      ADDR_COARSE:          read_data = {9'd0, coarse};
-      ADDR_FINE:            read_data = {7'd0, fine};
-      ADDR_PHASE_ERROR:     read_data = phase_error;
-      ADDR_INTEGRAL:        read_data = integral;
-      ADDR_TDC_COUNT:       read_data = {9'd0, tdc_count};
-      default:              read_data = 16'd0;
+      ADDR_CTRL:                 read_data = {11'd0, track_start, tracker, preset_start, ratio20, run};
+      ADDR_COARSE_PRESET:        read_data = {9'd0, coarse_preset};
+      ADDR_FINE_PRESET:          read_data = {7'd0, fine_preset};
+      ADDR_TAPS_PER_PERIOD:      read_data = {4'd0, taps_per_period};
+      ADDR_FINE_GAIN0:           read_data = fine_gain[0];
+      ADDR_FINE_GAIN1:           read_data = fine_gain[1];
+      ADDR_FINE_GAIN2:           read_data = fine_gain[2];
+      ADDR_FINE_GAIN3:           read_data = fine_gain[3];
+      ADDR_STEP_UP:              read_data = step_up;
+      ADDR_STEP_DOWN:            read_data = step_down;
+      ADDR_TRACK_PROPORTIONAL:   read_data = {3'd0, track_proportional};
+      ADDR_TRACK_INTEGRAL:       read_data = {3'd0, track_integral};
+      ADDR_ACQUIRE_PROPORTIONAL: read_data = {3'd0, acquire_proportional};
+      ADDR_ACQUIRE_INTEGRAL:     read_data = {3'd0, acquire_integral};
+      ADDR_LOCK_THRESHOLDS:      read_data = {loss_threshold, lock_threshold};
+      ADDR_STATUS:               read_data = {8'd0, state, track, at_rail, saturated, lock};
+      ADDR_FLAGS:                read_data = {11'd0, flags};
+      ADDR_COARSE:               read_data = {9'd0, coarse};
+      ADDR_FINE:                 read_data = {7'd0, fine};
+      ADDR_PHASE_ERROR:          read_data = phase_error;
+      ADDR_INTEGRAL:             read_data = integral;
+      ADDR_TDC_COUNT:            read_data = {9'd0, tdc_count};
+      ADDR_BAND_COUNT:           read_data = {6'd0, band_count};
+      default:                   read_data = 16'd0;
     endcase
 
 endmodule

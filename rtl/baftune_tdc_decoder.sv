@@ -1,4 +1,4 @@
-// TDC thermometer decoder with saturation beyond the line.
+// TDC thermometer decoder that counts only a rising edge of fdiv in the line.
 `timescale 1ns/1ps
 
 module baftune_tdc_decoder (
@@ -10,9 +10,7 @@ module baftune_tdc_decoder (
   output logic              saturated
 );
 
-  // Taps either side of the centre where the count is trusted over the PFD
   localparam logic [6:0] CENTRE = 7'd32;
-  localparam logic [6:0] WINDOW = 7'd8;
 
   // POPCOUNT TREE
   logic [1:0] sum2  [32];
@@ -30,19 +28,20 @@ module baftune_tdc_decoder (
     count = {1'b0, sum32[0]} + {1'b0, sum32[1]};
   end
 
-  // BEYOND THE LINE
-  // Outside the central window the PFD sign wins over the count. A count on
-  // the wrong side means the edge has left the line (or its other edge has
-  // entered it), so the error goes to the line end the PFD points at.
-  logic early_beyond, late_beyond;
+  // EDGE CLASS
+  // Only a rising edge of fdiv (first tap high, last tap low) is counted. A falling edge
+  // or no edge saturates by the PFD sign. With both or neither PFD flag set, the last
+  // tap decides: high means fdiv rose before the whole line, so it is early.
+  logic rising;
+  logic early;
 
-  assign early_beyond = dn && !up && (count == 7'd64 || count < CENTRE - WINDOW);
-  assign late_beyond  = up && !dn && (count == 7'd0  || count > CENTRE + WINDOW);
-  assign saturated    = early_beyond || late_beyond;
+  assign rising    = q[0] && !q[63];
+  assign early     = (dn && !up) || (up == dn && q[63]);
+  assign saturated = !rising;
 
   always_comb
-    if (early_beyond)     tap_error = 7'sd32;
-    else if (late_beyond) tap_error = -7'sd32;
-    else                  tap_error = signed'(count - CENTRE);
+    if (rising)     tap_error = signed'(count - CENTRE);
+    else if (early) tap_error = 7'sd32;
+    else            tap_error = -7'sd32;
 
 endmodule

@@ -5,7 +5,15 @@ module loop_shell #(
     parameter int COARSE = 64,
     parameter int FINE = 256,
     parameter int TAPS = 640,                 // 1/16 tap
-    parameter int GAINS = 16'h0006,
+    parameter int FINE_GAIN = 5120,           // 2^-16 tap per code per cycle, every segment
+    parameter int FINE_GAIN0 = -1,            // segment gains, -1 takes FINE_GAIN
+    parameter int FINE_GAIN1 = -1,
+    parameter int FINE_GAIN2 = -1,
+    parameter int FINE_GAIN3 = -1,
+    parameter int STEP_UP = 3200,             // 1/16 code
+    parameter int STEP_DOWN = 3200,           // 1/16 code
+    parameter int TRACKER = 1,
+    parameter int START_TRACK = 0,            // 1 starts in the track gear, else in the acquire gear
     parameter int RATIO20 = 1,
     parameter int SETUP_CYCLES = 40,         // setup clock cycles before the logic moves to ckr
     parameter int LOG_CYCLES = 200
@@ -30,8 +38,13 @@ module loop_shell #(
     // Icarus shim sets only the first 32 bits of a wider port.
     wire [63:0] tdc_q = {tdc_q_high, tdc_q_low};
 
-    localparam logic [15:0] CTRL_HOLD = 16'h0004 | (RATIO20 ? 16'h0002 : 16'h0000);
-    localparam logic [15:0] CTRL_RUN = 16'h0001 | (RATIO20 ? 16'h0002 : 16'h0000);
+    localparam logic [15:0] CTRL_PRESET = 16'h0004 | (RATIO20 ? 16'h0002 : 16'h0000) | (TRACKER ? 16'h0008 : 16'h0000)
+                                          | (START_TRACK ? 16'h0010 : 16'h0000);
+    localparam logic [15:0] CTRL_RUN = CTRL_PRESET | 16'h0001;
+    localparam int GAIN0 = FINE_GAIN0 < 0 ? FINE_GAIN : FINE_GAIN0;
+    localparam int GAIN1 = FINE_GAIN1 < 0 ? FINE_GAIN : FINE_GAIN1;
+    localparam int GAIN2 = FINE_GAIN2 < 0 ? FINE_GAIN : FINE_GAIN2;
+    localparam int GAIN3 = FINE_GAIN3 < 0 ? FINE_GAIN : FINE_GAIN3;
 
     logic        on_ckr = 0;
     logic        released = 0;
@@ -55,23 +68,32 @@ module loop_shell #(
     assign fine = released ? logic_fine : 9'(FINE);
 
     // PRESET WRITES
-    // Writes change on the falling edge, so they are stable at the logic's rising edge.
+    // Writes change on the falling edge, so they are stable at the logic's rising edge. The fine gains go
+    // first because each takes 26 cycles to reach the filter as codes per tap.
     int step = 0;
+
+    initial if (SETUP_CYCLES < 36) $fatal(1, "loop_shell: SETUP_CYCLES %0d leaves the gain reciprocals unfinished",
+                                         SETUP_CYCLES);
 
     always @(negedge setup_clock) if (rst_n === 1'b1 && !on_ckr) begin
         reg_we = 1;
         case (step)
-            4: begin reg_addr = 5'd1; reg_wdata = 16'(COARSE); end
-            5: begin reg_addr = 5'd2; reg_wdata = 16'(FINE); end
-            6: begin reg_addr = 5'd3; reg_wdata = 16'(TAPS); end
-            7: begin reg_addr = 5'd4; reg_wdata = 16'(GAINS); end
-            8: begin reg_addr = 5'd0; reg_wdata = CTRL_HOLD; end
+            4: begin reg_addr = 5'd4; reg_wdata = 16'(GAIN0); end
+            5: begin reg_addr = 5'd5; reg_wdata = 16'(GAIN1); end
+            6: begin reg_addr = 5'd6; reg_wdata = 16'(GAIN2); end
+            7: begin reg_addr = 5'd7; reg_wdata = 16'(GAIN3); end
+            8: begin reg_addr = 5'd3; reg_wdata = 16'(TAPS); end
+            9: begin reg_addr = 5'd1; reg_wdata = 16'(COARSE); end
+            10: begin reg_addr = 5'd2; reg_wdata = 16'(FINE); end
+            11: begin reg_addr = 5'd8; reg_wdata = 16'(STEP_UP); end
+            12: begin reg_addr = 5'd9; reg_wdata = 16'(STEP_DOWN); end
+            13: begin reg_addr = 5'd0; reg_wdata = CTRL_PRESET; end
             default: reg_we = 0;
         endcase
         step = step + 1;
-        if (step == 12) released = 1;
+        if (step == 16) released = 1;
 
-        // the first ckr edge writes run, so the hold ends with the first reference edge
+        // the first ckr edge writes run, so the loop starts with the first reference edge
         if (step == SETUP_CYCLES) begin
             on_ckr = 1;
             reg_we = 1;

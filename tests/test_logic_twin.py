@@ -1,0 +1,266 @@
+import random
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from model import gains, logic
+from model.logic import Logic
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# The testbench applies one vector before each ckr edge, records the outputs 1 ns after
+# that edge and puts the vector's ck4 edges inside the following cycle.
+TESTBENCH = r"""
+`timescale 1ns/1ps
+module twin_tb;
+  logic        ckr = 0, rst_n = 0, ck4 = 0;
+  logic [63:0] tdc_q = {32'd0, 32'hFFFF_FFFF};
+  logic        tdc_up = 0, tdc_dn = 0, reg_we = 0;
+  logic [4:0]  reg_addr = 0;
+  logic [15:0] reg_wdata = 0;
+  wire  [15:0] reg_rdata;
+  wire  [6:0]  coarse;
+  wire  [8:0]  fine;
+  wire         tdc_mode, sel5, lock;
+
+  baftune_logic dut (.*);
+
+  integer vectors, outputs, k, found, pending, pulses;
+  logic [63:0] q;
+  integer up, dn, count, we, address, data;
+  logic active = 0;
+
+  always #10 ckr = !ckr;
+
+  always @(posedge ckr) if (active) begin
+    pending = count;
+    #1;
+    $fdisplay(outputs, "%0d %0d %0d %0d %0d %0d %0d", k, coarse, fine, lock, tdc_mode, dut.state, reg_rdata);
+    for (pulses = 0; pulses < pending; pulses = pulses + 1) begin
+      ck4 = 1; #(8.5 / pending);
+      ck4 = 0; #(8.5 / pending);
+    end
+  end
+
+  initial begin
+    vectors = $fopen("vectors.txt", "r");
+    outputs = $fopen("outputs.txt", "w");
+    repeat (3) @(posedge ckr);
+    @(negedge ckr) rst_n = 1;
+    while (dut.rst_n_sync !== 1'b1) @(negedge ckr);
+    k = 0;
+    while (!$feof(vectors)) begin
+      found = $fscanf(vectors, "%h %d %d %d %d %d %d\n", q, up, dn, count, we, address, data);
+      if (found == 7) begin
+        tdc_q = q; tdc_up = up[0]; tdc_dn = dn[0];
+        reg_we = we[0]; reg_addr = address[4:0]; reg_wdata = data[15:0];
+        active = 1;
+        @(negedge ckr);
+        k = k + 1;
+      end
+    end
+    active = 0;
+    @(posedge ckr);
+    #2;
+    $fclose(outputs);
+    $finish;
+  end
+endmodule
+"""
+
+
+def thermometer(count):
+    return (1 << count) - 1
+
+
+def falling(count):
+    return ((1 << 64) - 1) ^ thermometer(count)
+
+
+def bubble(q, rng):
+    return q ^ (1 << rng.randrange(64))
+
+
+class Plant:
+    """Phase in taps of a crude oscillator whose frequency falls with the fine code."""
+
+    def __init__(self, rng, fine_gain, centre, phase):
+        self.rng = rng
+        self.fine_gain = fine_gain
+        self.centre = centre
+        self.phase = phase
+
+    def sample(self, fine):
+        self.phase += self.fine_gain * (self.centre - fine) + self.rng.gauss(0, 0.3)
+        taps = int(round(32 + self.phase))
+        if 0 < taps < 64:
+            q = thermometer(taps)
+        elif self.phase > 0:
+            q = (1 << 64) - 1 if self.rng.random() < 0.5 else falling(self.rng.randrange(1, 63))
+        else:
+            q = 0
+        if self.rng.random() < 0.05:
+            q = bubble(q, self.rng)
+        return q, int(self.phase < 0), int(self.phase > 0)
+
+
+def scenario(seed, cycles=600):
+    """Vectors of one closed-loop run with presets, restarts and register traffic."""
+    rng = random.Random(seed)
+    twin = Logic()
+    vectors = []
+    writes = [
+        (logic.COARSE_PRESET, rng.randrange(128)),
+        (logic.FINE_PRESET, rng.randrange(100, 412)),
+        (logic.TAPS_PER_PERIOD, rng.randrange(400, 900)),
+        (logic.FINE_GAIN0, rng.randrange(2500, 9000)),
+        (logic.FINE_GAIN0 + 1, rng.randrange(2500, 9000)),
+        (logic.FINE_GAIN0 + 2, rng.randrange(2500, 9000)),
+        (logic.FINE_GAIN0 + 3, rng.randrange(2500, 9000)),
+        (logic.STEP_UP, rng.randrange(1600, 6400)),
+        (logic.STEP_DOWN, rng.randrange(1600, 6400)),
+    ]
+    idle = [(thermometer(32), 0, 0)] * (30 + len(writes))
+    plant = Plant(rng, rng.uniform(0.04, 0.12), rng.uniform(150, 360), rng.uniform(-25, 25))
+    control = logic.PRESET_START | logic.RUN | rng.choice([0, logic.RATIO20]) | rng.choice([0, logic.TRACK_START])
+    for k in range(cycles):
+        we, address, data = 0, rng.choice([logic.STATUS, logic.FINE, logic.INTEGRAL, logic.PHASE_ERROR,
+                                            logic.TDC_COUNT, logic.CTRL, logic.FINE_GAIN0]), 0
+        if k < len(writes):
+            we, (address, data) = 1, writes[k]
+        elif k == 30 + len(writes):
+            we, address, data = 1, logic.CTRL, control
+        elif k > 40 + len(writes) and rng.random() < 0.004:
+            we, address, data = 1, logic.CTRL, control & ~logic.RUN
+        elif rng.random() < 0.01:
+            we, address, data = 1, logic.CTRL, control
+        elif rng.random() < 0.003:
+            we, address, data = 1, logic.FINE_GAIN0 + rng.randrange(4), rng.randrange(2500, 9000)
+        if k < len(idle):
+            q, up, dn = idle[k]
+        elif rng.random() < 0.02:
+            q, up, dn = rng.getrandbits(64), rng.randrange(2), rng.randrange(2)
+        else:
+            q, up, dn = plant.sample(twin.fine)
+        count = rng.randrange(3, 7)
+        vectors.append((q, up, dn, count, we, address, data))
+        if we:
+            twin.write(address, data)
+        twin.step(q, up, dn, count)
+    return vectors
+
+
+def expected(vectors):
+    twin = Logic()
+    rows = []
+    for k, (q, up, dn, count, we, address, data) in enumerate(vectors):
+        if we:
+            twin.write(address, data)
+        rows.append((k, twin.coarse, twin.fine, int(twin.lock), twin.tdc_mode, twin.state, twin.read(address)))
+        twin.step(q, up, dn, count)
+    return rows
+
+
+def simulate(vectors, folder):
+    sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
+    (folder / "twin_tb.sv").write_text(TESTBENCH)
+    (folder / "vectors.txt").write_text("".join(f"{q:016x} {up} {dn} {count} {we} {address} {data}\n"
+                                                for q, up, dn, count, we, address, data in vectors))
+    subprocess.run(["iverilog", "-g2012", "-o", "twin.vvp", "-s", "twin_tb", "twin_tb.sv"] + sources,
+                   cwd=folder, check=True, capture_output=True)
+    subprocess.run(["vvp", "-n", "twin.vvp"], cwd=folder, check=True, capture_output=True, timeout=300)
+    rows = []
+    for line in (folder / "outputs.txt").read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 7 or "x" in line or "z" in line:
+            raise AssertionError(f"unreadable RTL output: {line!r}")
+        rows.append(tuple(int(x) for x in fields))
+    return rows
+
+
+@pytest.fixture(scope="module")
+def icarus():
+    if not (shutil.which("iverilog") and shutil.which("vvp")):
+        pytest.fail("Icarus is not installed")
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3, 4])
+def test_rtl_matches_twin_every_cycle(icarus, tmp_path, seed):
+    vectors = scenario(seed)
+    want = expected(vectors)
+    got = simulate(vectors, tmp_path)
+    assert len(got) == len(want)
+    names = ("cycle", "coarse", "fine", "lock", "tdc_mode", "state", "read")
+    for row, reference in zip(got, want):
+        if row != reference:
+            differences = {n: (a, b) for n, a, b in zip(names, row, reference) if a != b}
+            raise AssertionError(f"cycle {row[0]}: RTL, twin differ {differences}")
+    states = {row[5] for row in want}
+    assert {logic.ACQUIRE, logic.TRACK} <= states, "scenario never reached both gears"
+    assert any(row[3] for row in want), "scenario never locked"
+
+
+def test_decoder_counts_only_a_rising_edge():
+    assert logic.decode(thermometer(40), 0, 0) == (40, 8, False)
+    assert logic.decode(thermometer(20), 1, 0) == (20, -12, False)
+    assert logic.decode(falling(10), 1, 0) == (54, -32, True)
+    assert logic.decode(falling(10), 0, 1) == (54, 32, True)
+    assert logic.decode(falling(10), 0, 0)[1:] == (32, True)
+    assert logic.decode(0, 0, 0)[1:] == (-32, True)
+    assert logic.decode((1 << 64) - 1, 1, 1)[1:] == (32, True)
+
+
+def test_reciprocal_timing():
+    inverse = logic.Reciprocal(24, 1024, 5120)
+    assert inverse.value == 3276
+    for _ in range(25):
+        inverse.edge(4096)
+        assert inverse.value == 3276
+    inverse.edge(4096)
+    assert inverse.value == 4096
+    inverse.edge(100)
+    for _ in range(26):
+        inverse.edge(100)
+    assert inverse.value == 16384
+
+
+def reset_word(name):
+    text = (ROOT / "rtl" / "baftune_registers.sv").read_text()
+    match = re.search(rf"localparam logic \[12:0\] {name}_RESET\s*=\s*13'h([0-9A-Fa-f]+);", text)
+    assert match, f"no reset value for {name}"
+    return int(match.group(1), 16)
+
+
+def test_rtl_gains_are_the_generated_ones():
+    words = gains.gear_words()
+    for name, word in words.items():
+        assert reset_word(name.upper()) == word, name
+    assert logic.RESET[logic.TRACK_PROPORTIONAL] == words["track_proportional"]
+    assert logic.RESET[logic.TRACK_INTEGRAL] == words["track_integral"]
+    assert logic.RESET[logic.ACQUIRE_PROPORTIONAL] == words["acquire_proportional"]
+    assert logic.RESET[logic.ACQUIRE_INTEGRAL] == words["acquire_integral"]
+
+
+@pytest.mark.parametrize("gear, bandwidth", [("track", 1.5e6), ("acquire", 3.0e6)])
+def test_realised_gains_meet_the_loop_design(gear, bandwidth):
+    words = gains.gear_words()
+    kp = gains.realised(words[f"{gear}_proportional"])
+    ki = gains.realised(words[f"{gear}_integral"])
+    result = gains.figures(kp, ki)
+    assert abs(result["bandwidth"] / bandwidth - 1) < 0.03
+    assert result["damping"] >= 1.2
+    assert result["peaking"] < 1.2
+    assert result["radius"] < 1
+    low = gains.figures(0.95 * kp, 0.95 * ki)
+    assert abs(low["bandwidth"] / bandwidth - 1) < 0.1 and low["damping"] >= 1.2
+
+
+def test_loop_figures_known_answer():
+    # A loop with 1.43 damping and 0.128 normalised gain is the reset loop of the first cut at 100 kHz a code
+    result = gains.figures(100e3 * 20e-9 * 64, 100e3 * 20e-9 * 1)
+    assert abs(result["bandwidth"] - 1.45e6) < 0.03e6
+    assert abs(result["peaking"] - 0.78) < 0.03
+    assert gains.realised(0x0A83) == 131 / 1024
