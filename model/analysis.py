@@ -9,7 +9,6 @@ RATIOS = (16, 20)
 TEMPERATURES = (-40.0, 125.0)
 SEGMENTS = ((64, 160), (160, 256), (256, 352), (352, 448))
 BANDWIDTH_WINDOW = (1.2e6, 1.8e6)
-LOCK_CYCLES = 4000        # reset to lock is about 650 cycles, so a start that takes longer has failed
 SLOPE_SPAN = 8            # fine codes either side of a point for its local gain
 HALF_POWER_DB = 10 * math.log10(0.5)
 
@@ -126,6 +125,12 @@ def local_gain(tables, coarse, fine, temperature, reference_hz=REFERENCE_HZ):
     return float(slope / f_mid / reference_hz / tap_seconds(tables, temperature))
 
 
+def segment_of(fine):
+    for index, (low, high) in enumerate(SEGMENTS):
+        if fine < high or index == len(SEGMENTS) - 1:
+            return index
+
+
 def segment_points(segment):
     low, high = segment
     return np.linspace(low + SLOPE_SPAN, high - SLOPE_SPAN, 5).round().astype(int)
@@ -133,35 +138,44 @@ def segment_points(segment):
 
 # CLOSED-LOOP START
 
-def default_logic(ratio20):
-    from model.logic import Logic
-    return Logic(ratio20=ratio20)
+def default_start(tables, ratio, temperature):
+    try:
+        from model.run import locked
+    except ImportError as error:
+        raise FigureError(f"no way to start the loop: {error}") from None
+    return locked(tables, ratio, temperature)
 
 
-def default_plant(tables, ratio, temperature, seed):
-    from model.plant import Plant
-    return Plant(tables, ratio, temperature, 0.0, seed)
+class Loop:
+    """The logic and plant stepped one ckr edge at a time. The logic registers the TDC sample on the ckr edge
+    after fref and its codes on the next one, so the plant runs each period on the codes that the logic held
+    before its latest step."""
+
+    def __init__(self, logic, plant):
+        self.logic, self.plant = logic, plant
+        self.held = (logic.coarse, logic.fine, logic.tdc_mode)
+
+    def step(self):
+        result = self.plant.cycle(*self.held)
+        logic = self.logic
+        self.held = (logic.coarse, logic.fine, logic.tdc_mode)
+        logic.step(result["q_word"], result["up"], result["dn"], result["ck4_edges"])
+        return result
 
 
-def step(logic, plant):
-    """One ckr edge: the plant runs a reference cycle on the codes now applied and the logic takes its result."""
-    result = plant.cycle(logic.coarse, logic.fine, logic.tdc_mode)
-    logic.step(result["q"], result["up"], result["dn"], result["ck4_edges"])
-    return result
-
-
-def lock_from_reset(tables, ratio, temperature, make_logic=None, make_plant=None, seed=1):
-    """A logic and plant that have run from reset to lock at one temperature, and the cycles it took."""
-    logic = (make_logic or default_logic)(ratio == 20)
-    plant = (make_plant or default_plant)(tables, ratio, temperature, seed)
-    for cycle in range(LOCK_CYCLES):
-        step(logic, plant)
-        if any(logic.flags.values()):
-            raise FigureError(f"N = {ratio} at {temperature} C: the logic parked with flags "
-                              f"{[k for k, v in logic.flags.items() if v]}")
-        if logic.lock:
-            return logic, plant, cycle + 1
-    raise FigureError(f"N = {ratio} at {temperature} C: no lock within {LOCK_CYCLES} cycles")
+def started(tables, ratio, temperature, start=None):
+    """A loop in lock at one temperature, checked."""
+    loop = (start or default_start)(tables, ratio, temperature)
+    if not isinstance(loop, Loop):
+        loop = Loop(*loop)
+    logic, plant = loop.logic, loop.plant
+    raised = [name for name, value in logic.flags.items() if value]
+    if raised:
+        raise FigureError(f"N = {ratio} at {temperature:g} C: the logic parked with flags {raised}")
+    if not logic.lock:
+        raise FigureError(f"N = {ratio} at {temperature:g} C: the loop is not in lock after its start")
+    plant.temperature = temperature
+    return loop
 
 
 def ckr_fraction(tables, reference_hz=REFERENCE_HZ):
@@ -192,15 +206,14 @@ def operating_points(tables, logic, temperature, reference_hz=REFERENCE_HZ):
     return points
 
 
-def all_operating_points(tables, make_logic=None, make_plant=None, log=print):
-    """{ratio: operating points} after a start from reset at each temperature end."""
+def all_operating_points(tables, start=None, log=print):
+    """{ratio: operating points} of a loop started at each temperature end."""
     points = {}
     for ratio in RATIOS:
         points[ratio] = []
         for temperature in TEMPERATURES:
-            logic, _, cycles = lock_from_reset(tables, ratio, temperature, make_logic, make_plant)
-            log(f"N = {ratio}, {temperature:g} C: lock after {cycles} cycles on coarse {logic.coarse}, "
-                f"fine {logic.fine}")
+            logic = started(tables, ratio, temperature, start).logic
+            log(f"N = {ratio}, {temperature:g} C: in lock on coarse {logic.coarse}, fine {logic.fine}")
             for point in operating_points(tables, logic, temperature):
                 log(f"  segment {point['segment']} fine {point['fine']:3d}: kp {point['kp']:.6g} "
                     f"ki {point['ki']:.6g} g {point['g']:.6g} -> {point['bandwidth'] / 1e6:.3f} MHz, "
@@ -209,10 +222,10 @@ def all_operating_points(tables, make_logic=None, make_plant=None, log=print):
     return points
 
 
-def figures(tables, make_logic=None, make_plant=None, points=None, log=print):
+def figures(tables, start=None, points=None, log=print):
     """bandwidth_mhz and peaking_db over both ratios, both temperature ends and every segment (model)."""
     if points is None:
-        points = all_operating_points(tables, make_logic, make_plant, log)
+        points = all_operating_points(tables, start, log)
     result = {}
     all_bandwidths, all_peaking = [], []
     for ratio in RATIOS:

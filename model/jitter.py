@@ -204,12 +204,12 @@ def worst_jitter(results):
     return results[int(np.argmax(totals))]
 
 
-def figures(tables, make_logic=None, make_plant=None, noise=None, points=None, log=print):
+def figures(tables, noise=None, start=None, points=None, log=print):
     """jitter_ps (estimate), worst of both ratios and every operating point, with each source's share."""
     if noise is None:
         raise FigureError("no phase-noise results for the jitter estimate")
     if points is None:
-        points = analysis.all_operating_points(tables, make_logic, make_plant, log)
+        points = analysis.all_operating_points(tables, start, log)
     fraction = analysis.ckr_fraction(tables)
     result, everything = {}, []
     for ratio in analysis.RATIOS:

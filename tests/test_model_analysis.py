@@ -27,27 +27,24 @@ class LinearTables:
 
 
 class FixedLogic:
-    """Locks at once on band 64 and realises the same normalised gains in every segment."""
+    """In lock on band 64, with the same gains in every segment."""
 
-    def __init__(self, ratio20, gains):
+    def __init__(self, gains, lock=True, flags=None):
         self.coarse, self.fine, self.tdc_mode = 64, 256, 0
-        self.lock = False
-        self.flags = {"no_band": False}
+        self.lock = lock
+        self.flags = flags or {"band": False}
         self._gains = gains
-
-    def step(self, q, up, dn, ck4_count):
-        self.lock = True
 
     def gains(self):
         return self._gains
 
 
 class IdlePlant:
-    def __init__(self, tables, ratio, temperature, seed):
-        pass
+    temperature = 27.0
 
-    def cycle(self, coarse, fine, tdc_mode):
-        return dict(q=(1 << 32) - 1, up=0, dn=0, ck4_edges=0)
+
+def starter(gains, **state):
+    return lambda tables, ratio, temperature: (FixedLogic(gains, **state), IdlePlant())
 
 
 def tap_gain(tables):
@@ -125,13 +122,13 @@ def test_figures_follow_the_fine_gain_across_the_window():
     tables = LinearTables(100e3, 100e3)
     g = tap_gain(tables)
     gains = [(0.128 / g, 0.002 / g)] * 4
-    result = analysis.figures(tables, lambda ratio20: FixedLogic(ratio20, gains), IdlePlant, log=lambda _: None)
+    result = analysis.figures(tables, starter(gains), log=lambda _: None)
     assert result["bandwidth_mhz_n20_min"] < 1.453 < result["bandwidth_mhz_n20_max"]
     assert result["bandwidth_mhz"] == pytest.approx(1.453, rel=0.03)
     assert result["peaking_db"] == pytest.approx(0.777, abs=0.02)
 
     falling = LinearTables(130e3, 70e3)
-    result = analysis.figures(falling, lambda ratio20: FixedLogic(ratio20, gains), IdlePlant, log=lambda _: None)
+    result = analysis.figures(falling, starter(gains), log=lambda _: None)
     assert result["bandwidth_mhz_n20_max"] > 1.6 and result["bandwidth_mhz_n20_min"] < 1.3
     assert result["bandwidth_mhz"] in (result["bandwidth_mhz_n20_min"], result["bandwidth_mhz_n20_max"])
 
@@ -171,16 +168,42 @@ def test_wrong_fine_sign_or_missing_tap_fails():
 
 def test_wrong_number_of_segments_fails():
     tables = LinearTables()
-    logic = FixedLogic(True, [(50, 1)] * 3)
+    logic = FixedLogic([(50, 1)] * 3)
     with pytest.raises(analysis.FigureError, match="segment"):
         analysis.operating_points(tables, logic, 27.0)
 
 
-def test_parked_logic_fails():
-    class ParkedLogic(FixedLogic):
-        def step(self, q, up, dn, ck4_count):
-            self.flags["no_band"] = True
+def test_parked_or_unlocked_logic_fails():
+    parked = starter([(50, 1)] * 4, flags={"band": True})
+    with pytest.raises(analysis.FigureError, match="band"):
+        analysis.figures(LinearTables(), parked, log=lambda _: None)
+    unlocked = starter([(50, 1)] * 4, lock=False)
+    with pytest.raises(analysis.FigureError, match="not in lock"):
+        analysis.figures(LinearTables(), unlocked, log=lambda _: None)
 
-    with pytest.raises(analysis.FigureError, match="no_band"):
-        analysis.figures(LinearTables(), lambda ratio20: ParkedLogic(ratio20, [(50, 1)] * 4), IdlePlant,
-                         log=lambda _: None)
+
+# TWIN LOOP
+
+def test_twin_loop_follows_the_transfer_function_after_a_phase_step():
+    from model import logic as twin
+    from model.plant import PERIOD, Plant, Tables
+
+    tables = Tables.synthetic()
+    logic = twin.Logic(ratio20=True)
+    logic.write(twin.CTRL, twin.RUN | twin.RATIO20 | twin.TRACKER)
+    loop = analysis.Loop(logic, Plant(tables, 20, 27.0))
+    for _ in range(3000):
+        loop.step()
+    assert logic.lock
+    before = np.mean([loop.step()["error_s"] for _ in range(50)])
+
+    # Stay below the loss threshold so that the loop keeps its tracking gear.
+    jump = 120e-12
+    loop.plant.jump(jump)
+    errors = np.array([loop.step()["error_s"] for _ in range(60)]) - before
+    kp, ki = logic.gains()[analysis.segment_of(logic.fine)]
+    g = tables.fine_gain(logic.coarse, logic.fine, 27.0, 20)
+    transfer = control.feedback(1, analysis.open_loop(kp, ki, g, tables.ckr_delay_s / PERIOD))
+    _, expected = control.step_response(transfer, T=np.arange(60) * PERIOD)
+    assert abs(errors[1] - errors[0]) < 0.25 * tables.tap_s
+    assert np.max(np.abs(errors - jump * np.ravel(expected))) < 0.5 * tables.tap_s
