@@ -1,0 +1,111 @@
+from pathlib import Path
+
+import numpy as np
+
+from model import analysis
+from model.analysis import FigureError
+
+RAMP_CYCLES = 500_000          # 10 ms of reference cycles
+COLD, HOT = -40.0, 125.0
+TRACE_EVERY = 50
+
+
+def profile(start, stop, cycles=RAMP_CYCLES):
+    return np.linspace(start, stop, cycles + 1)[1:]
+
+
+class Record:
+    """Lock drops, peak phase error and handover kicks over one drive of the loop."""
+
+    def __init__(self, name):
+        self.name = name
+        self.cycles = 0
+        self.drops = 0
+        self.peak_s = 0.0
+        self.kicks_hz = []
+        self.hops = {1: 0, -1: 0}
+        self.trace = []
+
+    def figures(self):
+        largest = max((abs(k) for k in self.kicks_hz), default=0.0)
+        return dict(drops=self.drops, peak_ps=self.peak_s * 1e12, kick_mhz=largest / 1e6,
+                    handovers=len(self.kicks_hz), hops_up=self.hops[1], hops_down=self.hops[-1])
+
+
+def drive(loop, temperatures, record, trace_every=TRACE_EVERY):
+    """Run the locked loop while the plant follows the temperature list, one value a reference cycle."""
+    logic, plant = loop.logic, loop.plant
+    if not logic.lock:
+        raise FigureError(f"{record.name}: the loop is not in lock at the start")
+    locked = True
+    applied, frequency = None, None
+    for index, temperature in enumerate(temperatures):
+        plant.temperature = temperature
+        coarse = loop.held[0]
+        result = loop.step()
+        error = result["error_s"]
+        if not np.isfinite(error):
+            raise FigureError(f"{record.name}: the plant gives no phase error at cycle {index}")
+        record.peak_s = max(record.peak_s, abs(error))
+
+        # handover kick in the first period on the new band
+        if applied is not None and coarse != applied:
+            record.hops[1 if coarse > applied else -1] += 1
+            record.kicks_hz.append(result["frequency_hz"] - frequency)
+        applied, frequency = coarse, result["frequency_hz"]
+
+        if locked and not logic.lock:
+            record.drops += 1
+        locked = bool(logic.lock)
+        if index % trace_every == 0:
+            record.trace.append((record.cycles, temperature, error, logic.coarse, logic.fine, int(logic.lock)))
+        record.cycles += 1
+    return record
+
+
+def ramps(tables, ratio, start=None, cycles=RAMP_CYCLES, log=print):
+    """Heating from cold, cooling from hot, and the heated loop cooled back (reversing)."""
+    records = []
+    loop = analysis.started(tables, ratio, COLD, start)
+    records.append(drive(loop, profile(COLD, HOT, cycles), Record(f"N = {ratio} heating")))
+    records.append(drive(loop, profile(HOT, COLD, cycles), Record(f"N = {ratio} reversing")))
+    loop = analysis.started(tables, ratio, HOT, start)
+    records.append(drive(loop, profile(HOT, COLD, cycles), Record(f"N = {ratio} cooling")))
+    for record in records:
+        found = record.figures()
+        log(f"{record.name}: {found['drops']} drops, peak {found['peak_ps']:.1f} ps, {found['handovers']} handovers "
+            f"({found['hops_up']} up, {found['hops_down']} down), largest kick {found['kick_mhz']:.3f} MHz")
+    return records
+
+
+def summary(records):
+    """ramp_drops summed, ramp_phase_ps and ramp_kick_mhz worst, over every record."""
+    if not records:
+        raise FigureError("no ramp was run")
+    found = [record.figures() for record in records]
+    return dict(ramp_drops=sum(f["drops"] for f in found),
+                ramp_phase_ps=max(f["peak_ps"] for f in found),
+                ramp_kick_mhz=max(f["kick_mhz"] for f in found))
+
+
+def figures(tables, start=None, cycles=RAMP_CYCLES, folder=None, log=print):
+    """ramp_drops, ramp_phase_ps and ramp_kick_mhz over both ratios and the three ramps (model, noiseless)."""
+    result, everything = {}, []
+    for ratio in analysis.RATIOS:
+        records = ramps(tables, ratio, start, cycles, log)
+        for record in records:
+            kind = record.name.split()[-1]
+            found = record.figures()
+            result[f"ramp_phase_ps_n{ratio}_{kind}"] = found["peak_ps"]
+            result[f"ramp_kick_mhz_n{ratio}_{kind}"] = found["kick_mhz"]
+        everything += records
+        if folder is not None:
+            save(folder, ratio, records)
+    result.update(summary(everything))
+    return result
+
+
+def save(folder, ratio, records):
+    """Traces for the datasheet plot: cycle, temperature, phase error, coarse, fine, lock."""
+    arrays = {record.name.split()[-1]: np.array(record.trace, float) for record in records}
+    np.savez_compressed(Path(folder) / f"ramp_n{ratio}.npz", **arrays)
