@@ -68,6 +68,29 @@ LOSS_CYCLES = 4
 SATURATE_CYCLES = 2
 
 
+PRESET_NAMES = {
+    "coarse_preset": COARSE_PRESET, "fine_preset": FINE_PRESET, "taps_per_period": TAPS_PER_PERIOD,
+    "step_up": STEP_UP, "step_down": STEP_DOWN, "track_proportional": TRACK_PROPORTIONAL,
+    "track_integral": TRACK_INTEGRAL, "acquire_proportional": ACQUIRE_PROPORTIONAL,
+    "acquire_integral": ACQUIRE_INTEGRAL,
+}
+
+
+def preset_writes(presets, ratio20=True, track_start=False, tracker=True):
+    """Register writes of a preset start, the run write last; the step after it makes the first update.
+
+    presets holds raw register values by name, fine_gain as a list of four. Names left out keep their value.
+    The gain reciprocals need 26 steps after the fine-gain writes, so those are written first."""
+    writes = [(FINE_GAIN0 + s, value) for s, value in enumerate(presets.get("fine_gain", []))]
+    writes += [(address, presets[name]) for name, address in PRESET_NAMES.items() if name in presets]
+    control = PRESET_START | (RATIO20 if ratio20 else 0) | (TRACKER if tracker else 0) | \
+        (TRACK_START if track_start else 0)
+    writes.append((CTRL, control))
+    writes += [(CTRL, control)] * (30 - len(writes))
+    writes.append((CTRL, control | RUN))
+    return writes
+
+
 # DATAPATH PIECES
 def decode(q, up, dn):
     """(count, tap_error, saturated): only a rising edge of fdiv in the line is counted."""

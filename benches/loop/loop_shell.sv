@@ -119,8 +119,8 @@ module loop_shell #(
     always @(negedge ckr) if (on_ckr) begin
         reg_we = 0;
         if (cycle < LOG_CYCLES) begin
-            $fdisplay(log_file, "%0d %.3f %0d %0d %0d %0d %0d %0d", cycle, $realtime, ones, up_sample, dn_sample,
-                      fine, coarse, lock);
+            $fdisplay(log_file, "%0d %.3f %0d %0d %0d %0d %0d %0d %0d", cycle, $realtime, ones, up_sample, dn_sample,
+                      fine, coarse, lock, logic_core.state);
             $fflush(log_file);
         end
         cycle = cycle + 1;
