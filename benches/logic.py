@@ -3,12 +3,14 @@ import json
 import os
 import subprocess
 import sys
+import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTS = ROOT / "tests" / "logic"
-RUN_LIMIT_SECONDS = 900  # the whole suite takes seconds, so this only catches a hung simulator
+MODULES = ("logic_tests", "loop_tests")
+RUN_LIMIT_SECONDS = 600  # the suite takes a few minutes, so this only catches a hung simulator
 
 
 class BenchError(RuntimeError):
@@ -17,7 +19,10 @@ class BenchError(RuntimeError):
 
 def declared_tests(module):
     """Names of the cocotb tests in a test module."""
-    tree = ast.parse(Path(module).read_text())
+    try:
+        tree = ast.parse(Path(module).read_text())
+    except (OSError, SyntaxError) as error:
+        raise BenchError(f"cannot read the tests in {module}: {error}") from error
     names = []
     for node in tree.body:
         if isinstance(node, ast.AsyncFunctionDef):
@@ -30,8 +35,8 @@ def declared_tests(module):
     return names
 
 
-def count_failures(results, expected):
-    """Failed test cases in a JUnit results file; an expected test that never reported counts as failed."""
+def failed_cases(results, expected):
+    """Failed cases of a JUnit results file as (name, cause); an expected case that never reported fails."""
     path = Path(results)
     if not path.is_file():
         raise BenchError(f"no results file: {path}")
@@ -42,36 +47,56 @@ def count_failures(results, expected):
     cases = root.findall(".//testcase")
     if not cases:
         raise BenchError(f"results file {path} holds no test cases")
-    outcome = {}
+    causes = {}
     for case in cases:
         name = case.get("name")
         if not name:
             raise BenchError(f"test case without a name in {path}")
-        failed = case.find("failure") is not None or case.find("error") is not None
-        outcome[name] = outcome.get(name, False) or failed
-    missing = [name for name in expected if name not in outcome]
-    return sum(outcome.values()) + len(missing)
+        causes.setdefault(name, None)
+        for kind in ("failure", "error"):
+            problem = case.find(kind)
+            if problem is not None and causes[name] is None:
+                message = (problem.get("message") or problem.text or kind).strip()
+                causes[name] = message.splitlines()[0] if message else kind
+    failed = [(name, cause) for name, cause in causes.items() if cause is not None]
+    failed += [(name, "never reported") for name in expected if name not in causes]
+    return failed
 
 
-def read_reset_unknowns(report):
+def count_failures(results, expected):
+    return len(failed_cases(results, expected))
+
+
+def read_reset_outputs(report):
+    """Outputs that a reset test found unknown."""
     path = Path(report)
     if not path.is_file():
         raise BenchError(f"the reset test left no report: {path}")
     try:
-        value = json.loads(path.read_text())["reset_unknowns"]
+        data = json.loads(path.read_text())
+        value, outputs = data["reset_unknowns"], data["outputs"]
     except (ValueError, KeyError, TypeError) as error:
         raise BenchError(f"unreadable reset report {path}: {error}") from error
     if not isinstance(value, int) or isinstance(value, bool) or value < 0:
         raise BenchError(f"reset report {path} gives {value!r}")
-    return value
+    if not isinstance(outputs, list) or not all(isinstance(name, str) for name in outputs) \
+            or len(set(outputs)) != value:
+        raise BenchError(f"reset report {path} lists {outputs!r} for {value} unknown outputs")
+    return set(outputs)
+
+
+def read_reset_unknowns(report):
+    return len(read_reset_outputs(report))
 
 
 def main():
+    start = time.monotonic()
     build = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build") / "logic"
     build.mkdir(parents=True, exist_ok=True)
     results = build / "results.xml"
     report = build / "reset.json"
-    for stale in (results, report):
+    state_report = build / "state_reset.json"
+    for stale in (results, report, state_report):
         stale.unlink(missing_ok=True)
 
     # Build and run in a child so the simulator's output stays out of the figures
@@ -84,10 +109,21 @@ def main():
         except subprocess.TimeoutExpired as error:
             raise BenchError(f"the logic tests hung, see {build / 'runner.log'}") from error
 
-    failures = count_failures(results, declared_tests(TESTS / "logic_tests.py"))
-    unknowns = read_reset_unknowns(report)
-    print(f"unit_failures = {failures}")
-    print(f"reset_unknowns = {unknowns}")
+    expected = [name for module in MODULES for name in declared_tests(TESTS / f"{module}.py")]
+    failed = failed_cases(results, expected)
+    unknown = read_reset_outputs(report)
+
+    # A state test that never ran is already a failed case, so only its findings count here
+    if state_report.is_file():
+        unknown |= read_reset_outputs(state_report)
+
+    print(f"failures = {len(failed)}")
+    print(f"reset_unknowns = {len(unknown)}")
+    print(f"cases = {len(expected)}")
+    print(f"misses = {len(failed)}")
+    for name, cause in failed:
+        print(f"miss {name}: {cause}")
+    print(f"logic bench took {time.monotonic() - start:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

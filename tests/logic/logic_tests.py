@@ -7,188 +7,35 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.types import LogicArray
 
-# REGISTER ADDRESSES
+from closed_loop import ClosedLoop, thermometer, unknown_outputs
+
+# REGISTER MAP
 CTRL = 0
 COARSE_PRESET = 1
 FINE_PRESET = 2
 TAPS_PER_PERIOD = 3
-GAINS = 4
-LOCK_THRESHOLDS = 5
-STATUS = 8
-COARSE = 9
-FINE = 10
-PHASE_ERROR = 11
-INTEGRAL = 12
-TDC_COUNT = 13
+LOCK_THRESHOLDS = 14
+STATUS = 16
+FINE = 19
+PHASE_ERROR = 20
+INTEGRAL = 21
+TDC_COUNT = 22
 
-RUN = 0x1
-RATIO20 = 0x2
-HOLD = 0x4
-TDC_MODE = 0x8
+RUN = 0x01
+RATIO20 = 0x02
+PRESET_START = 0x04
+TRACK_START = 0x10
 
-OUTPUTS = ("reg_rdata", "coarse", "fine", "tdc_mode", "sel5", "lock")
+ALL_ONES = (1 << 64) - 1
 
 
-# REFERENCE ARITHMETIC
-def reciprocal(taps_per_period):
-    return (1 << 20) // max(taps_per_period, 256)
-
-
-def phase_error(tap_error, taps_per_period=640):
-    return tap_error * reciprocal(taps_per_period)
-
-
-def readback(error):
-    return (error + 128) >> 8
-
-
-def thermometer(count):
-    return (1 << count) - 1
-
-
-def decode(q, up, dn):
-    count = bin(q).count("1")
-    if dn and not up and (count == 64 or count < 24):
-        return 32, True
-    if up and not dn and (count == 0 or count > 40):
-        return -32, True
-    return count - 32, False
-
-
-class FilterReference:
-    """Fine code and integral (in 2^-16 LSB) as the loop filter computes them."""
-
-    def __init__(self, fine_preset=256, kp_shift=6, ki_shift=0, taps_per_period=640):
-        step = reciprocal(taps_per_period)
-        self.integral = fine_preset << 16
-        self.integral_gain = step << min(ki_shift, 10)
-        self.total_gain = self.integral_gain + (step << min(kp_shift, 10))
-
-    def step(self, tap_error):
-        total = self.integral + tap_error * self.total_gain + (1 << 15)
-        self.integral = min(max(self.integral + tap_error * self.integral_gain, 0), (1 << 25) - 1)
-        return min(max(total >> 16, 0), 511)
-
-
-class LockReference:
-    """Lock flag from the run lengths of good, bad and saturated samples."""
-
-    def __init__(self, lock_threshold=10, loss_threshold=38):
-        self.lock_threshold = lock_threshold
-        self.loss_threshold = loss_threshold
-        self.good = 0
-        self.bad = 0
-        self.saturated = 0
-        self.lock = False
-
-    def step(self, error, saturated):
-        self.good = self.good + 1 if abs(error) < 256 * self.lock_threshold else 0
-        self.bad = self.bad + 1 if abs(error) > 256 * self.loss_threshold else 0
-        self.saturated = self.saturated + 1 if saturated else 0
-        if not self.lock and self.good >= 16:
-            self.lock = True
-        elif self.lock and (self.bad >= 4 or self.saturated >= 2):
-            self.lock = False
-        return self.lock
-
-
-# BENCH HELPERS
-def resolved(signal):
-    return signal.value.is_resolvable
-
-
-async def start(dut):
-    dut.rst_n.value = 0
-    dut.ck4.value = 0
-    dut.tdc_q.value = thermometer(32)
-    dut.tdc_up.value = 0
-    dut.tdc_dn.value = 0
-    dut.reg_we.value = 0
-    dut.reg_addr.value = 0
-    dut.reg_wdata.value = 0
-    cocotb.start_soon(Clock(dut.ckr, 20, unit="ns").start(start_high=False))
-    for _ in range(3):
-        await RisingEdge(dut.ckr)
-    await FallingEdge(dut.ckr)
-    dut.rst_n.value = 1
-    for _ in range(3):
-        await RisingEdge(dut.ckr)
-    await FallingEdge(dut.ckr)
-
-
-async def write(dut, address, data):
-    dut.reg_we.value = 1
-    dut.reg_addr.value = address
-    dut.reg_wdata.value = data
-    await RisingEdge(dut.ckr)
-    await FallingEdge(dut.ckr)
-    dut.reg_we.value = 0
-
-
-async def read(dut, address, signed=False):
-    dut.reg_addr.value = address
-    await Timer(1, unit="ns")
-    value = dut.reg_rdata.value
-    return value.to_signed() if signed else value.to_unsigned()
-
-
-def apply(dut, q, up=0, dn=0):
-    dut.tdc_q.value = q
-    dut.tdc_up.value = up
-    dut.tdc_dn.value = dn
-
-
-async def sample(dut, count, up=0, dn=0):
-    """Clock in one TDC sample and return half a cycle later."""
-    apply(dut, thermometer(count), up, dn)
-    await FallingEdge(dut.ckr)
-
-
-class Loop:
-    """Runs the filter from the presets, one TDC sample an edge, and checks every code
-    against the reference one edge after its sample."""
-
-    def __init__(self, dut, fine_preset=256, kp_shift=6, ki_shift=0, taps_per_period=640):
-        self.dut = dut
-        self.fine_preset = fine_preset
-        self.kp_shift = kp_shift
-        self.ki_shift = ki_shift
-        self.taps_per_period = taps_per_period
-        self.filter = FilterReference(fine_preset, kp_shift, ki_shift, taps_per_period)
-        self.detector = LockReference()
-        self.pending = (0, False)
-        self.fine = fine_preset
-        self.lock = False
-
-    async def begin(self, coarse_preset=64):
-        await write(self.dut, FINE_PRESET, self.fine_preset)
-        await write(self.dut, COARSE_PRESET, coarse_preset)
-        await write(self.dut, GAINS, (self.ki_shift << 4) | self.kp_shift)
-        apply(self.dut, thermometer(32))
-        await write(self.dut, CTRL, RATIO20 | RUN)
-
-    async def feed(self, count=None, up=0, dn=0, q=None):
-        q = thermometer(count) if q is None else q
-        apply(self.dut, q, up, dn)
-        await RisingEdge(self.dut.ckr)
-        await Timer(1, unit="ns")
-        tap_error, saturated = self.pending
-        self.fine = self.filter.step(tap_error)
-        self.lock = self.detector.step(phase_error(tap_error, self.taps_per_period), saturated)
-        self.pending = decode(q, up, dn)
-        fine = int(self.dut.fine.value)
-        lock = int(self.dut.lock.value)
-        assert fine == self.fine, f"fine {fine}, reference {self.fine}"
-        assert lock == self.lock, f"lock {lock}, reference {int(self.lock)}"
-        await FallingEdge(self.dut.ckr)
+def falling(count):
+    """fdiv's falling edge in the line: the first taps low, the last high."""
+    return ALL_ONES ^ thermometer(count)
 
 
 # RESET
 # Runs first, so the design starts from power-up with every register unknown
-def unknown_outputs(dut):
-    return {name for name in OUTPUTS if not resolved(getattr(dut, name))}
-
-
 @cocotb.test()
 async def reset_defines_every_output(dut):
     unknown = set()
@@ -216,16 +63,27 @@ async def reset_defines_every_output(dut):
     for _ in range(4):
         await FallingEdge(dut.ckr)
         unknown |= unknown_outputs(dut)
+
+    # Every address once the TDC sample is defined
+    dut.tdc_q.value = thermometer(32)
+    dut.tdc_up.value = 0
+    dut.tdc_dn.value = 0
+    for _ in range(2):
+        await FallingEdge(dut.ckr)
     for address in range(32):
-        if address in (PHASE_ERROR, TDC_COUNT):
-            continue
         dut.reg_addr.value = address
         await Timer(1, unit="ns")
         unknown |= unknown_outputs(dut)
 
     # Asserted again while the loop runs
-    apply(dut, thermometer(40), 0, 1)
-    await write(dut, CTRL, RATIO20 | RUN)
+    dut.tdc_q.value = thermometer(40)
+    dut.tdc_dn.value = 1
+    dut.reg_we.value = 1
+    dut.reg_addr.value = CTRL
+    dut.reg_wdata.value = RATIO20 | RUN
+    await RisingEdge(dut.ckr)
+    await FallingEdge(dut.ckr)
+    dut.reg_we.value = 0
     for _ in range(20):
         await FallingEdge(dut.ckr)
     moved = dut.fine.value
@@ -243,370 +101,250 @@ async def reset_defines_every_output(dut):
         "reset did not act before the next clock edge"
 
 
+# SCRIPTED TDC
+class Script:
+    """Stands in for the plant: hands out queued TDC samples, then repeats the last."""
+
+    def __init__(self, sample=(thermometer(32), 0, 0), ck4_edges=5):
+        self.queue = []
+        self.last = sample
+        self.ck4_edges = ck4_edges
+        self.ratio = 20
+        self.frequency_hz = 1e9
+
+    def feed(self, q, up=0, dn=0, cycles=1):
+        self.queue += [(q, up, dn)] * cycles
+
+    def cycle(self, coarse, fine, tdc_mode):
+        if self.queue:
+            self.last = self.queue.pop(0)
+        q, up, dn = self.last
+        return dict(q_word=q, up=up, dn=dn, ck4_edges=self.ck4_edges, error_s=0.0)
+
+
+async def scripted(dut, control=RUN | RATIO20 | PRESET_START | TRACK_START, writes=()):
+    """Reset, presets written, then the loop started with the twin in lockstep."""
+    from model.logic import Logic
+    script = Script()
+    loop = ClosedLoop(dut, script, Logic())
+    await loop.reset()
+    for address, value in writes:
+        loop.write(address, value)
+    await loop.run(len(writes) + 2)
+    loop.write(CTRL, control)
+    await loop.run(2)
+    return loop, script
+
+
+async def settle(loop, script, cycles=3):
+    """Steps until the queued samples have been evaluated."""
+    await loop.run(len(script.queue) + cycles)
+
+
 # DECODER
-async def decoded(dut, q, up=0, dn=0):
-    apply(dut, q, up, dn)
-    await FallingEdge(dut.ckr)
-    await FallingEdge(dut.ckr)
-    return await read(dut, TDC_COUNT), await read(dut, PHASE_ERROR, signed=True)
+@cocotb.test()
+async def decoder_counts_rising_edge_only(dut):
+    loop, script = await scripted(dut)
+    cases = [
+        # q, up, dn, count, phase error in 1/256 period, saturated
+        (thermometer(40) & ~(1 << 37) | (1 << 41), 0, 1, 40, 51, 0),
+        (thermometer(20) & ~(1 << 18) | (1 << 22), 1, 0, 20, -77, 0),
+        (thermometer(63), 0, 1, 63, 198, 0),
+        (thermometer(1), 1, 0, 1, -198, 0),
+        (falling(30), 0, 1, 34, 205, 1),
+        (falling(30), 1, 0, 34, -205, 1),
+        (ALL_ONES, 0, 0, 64, 205, 1),
+        (0, 0, 0, 0, -205, 1),
+        (ALL_ONES, 1, 1, 64, 205, 1),
+    ]
+    for q, up, dn, count, error, saturated in cases:
+        script.feed(q, up, dn, cycles=4)
+        await loop.run(4)
+        read = (await loop.peek(TDC_COUNT), await loop.peek(PHASE_ERROR), (await loop.peek(STATUS)) >> 1 & 1)
+        error_read = read[1] - (1 << 16) if read[1] >> 15 else read[1]
+        assert (read[0], error_read, read[2]) == (count, error, saturated), \
+            f"q {q:#018x} up {up} dn {dn}: count, error, saturated {read[0], error_read, read[2]}"
+        script.feed(thermometer(32), cycles=20)
+        await settle(loop, script)
 
 
 @cocotb.test()
-async def decoder_counts_through_bubbles(dut):
-    await start(dut)
-    cases = [
-        (thermometer(40) & ~(1 << 37) | (1 << 41), 40),
-        (thermometer(32) & ~(1 << 30) | (1 << 33), 32),
-        (thermometer(20) & ~(1 << 18) & ~(1 << 19) | (1 << 21) | (1 << 22), 20),
-        (thermometer(63), 63),
-        (thermometer(1) | (1 << 3), 2),
-    ]
-    for q, expected in cases:
-        count, error = await decoded(dut, q)
-        assert count == expected, f"count {count}, expected {expected}"
-        assert error == readback(phase_error(expected - 32)), f"phase error {error} at count {expected}"
-    assert readback(phase_error(8)) == 51
-
-
-@cocotb.test()
-async def decoder_saturates_beyond_line(dut):
-    await start(dut)
-    loop = Loop(dut)
-    await loop.begin()
-    full = readback(phase_error(32))
-    assert full == 205
-    cases = [
-        # count, up, dn, phase error, saturated
-        (64, 0, 1, full, 1),
-        (0, 1, 0, -full, 1),
-        (10, 0, 1, full, 1),
-        (50, 1, 0, -full, 1),
-        (64, 0, 0, full, 0),
-        (0, 0, 0, -full, 0),
-        (26, 0, 1, readback(phase_error(-6)), 0),
-        (38, 1, 0, readback(phase_error(6)), 0),
-    ]
-    for count, up, dn, expected, saturated in cases:
-        await loop.feed(count, up, dn)
-        await loop.feed(32)
-        error = await read(dut, PHASE_ERROR, signed=True)
-        status = await read(dut, STATUS)
-        assert error == expected, f"count {count} up {up} dn {dn}: phase error {error}, expected {expected}"
-        assert (status >> 1) & 1 == saturated, f"count {count} up {up} dn {dn}: saturated flag {(status >> 1) & 1}"
+async def decoder_reads_r9_falling_edge_as_early(dut):
+    """At N = 20 a loop 8.5 ns early has fdiv's falling edge in the line with dn set."""
+    loop, script = await scripted(dut)
+    start = loop.history[-1].fine
+    script.feed(falling(24), 0, 1, cycles=6)
+    await loop.run(7)
+    assert loop.history[-1].fine > start, f"fine {loop.history[-1].fine} did not rise from {start}"
 
 
 # LOOP FILTER
 @cocotb.test()
 async def filter_sign_follows_count(dut):
-    await start(dut)
-    loop = Loop(dut)
-    await loop.begin()
-    await loop.feed(36)
-    await loop.feed(32)
-    assert loop.fine == 262, f"fine {loop.fine} after count 36"
-
-    await write(dut, CTRL, RATIO20 | HOLD)
-    loop = Loop(dut)
-    await loop.begin()
-    await loop.feed(28)
-    await loop.feed(32)
-    assert loop.fine == 250, f"fine {loop.fine} after count 28"
+    loop, script = await scripted(dut)
+    start = loop.history[-1].fine
+    script.feed(thermometer(36))
+    await settle(loop, script)
+    early = loop.history[-1].fine
+    assert early > start, f"fine {early} after count 36, from {start}"
+    script.feed(thermometer(24))
+    await settle(loop, script)
+    late = loop.history[-1].fine
+    assert late < early, f"fine {late} after count 24, from {early}"
 
 
 @cocotb.test()
 async def filter_latency_is_one_cycle(dut):
-    await start(dut)
-    loop = Loop(dut)
-    await loop.begin()
-    for _ in range(4):
-        await loop.feed(32)
-    assert int(dut.fine.value) == 256
+    loop, script = await scripted(dut)
+    await loop.run(4)
+    before = loop.history[-1].fine
 
-    # Sample on edge n, new code on edge n + 1 and not before
-    apply(dut, thermometer(40))
-    await RisingEdge(dut.ckr)
-    await Timer(1, unit="ns")
-    apply(dut, thermometer(32))
-    assert int(dut.fine.value) == 256, "fine code moved on the sampling edge"
-    await RisingEdge(dut.ckr)
-    await Timer(1, unit="ns")
-    assert int(dut.fine.value) == 269, f"fine {int(dut.fine.value)} one edge after the sample"
-    await RisingEdge(dut.ckr)
-    await Timer(1, unit="ns")
-    assert int(dut.fine.value) == 256, f"fine {int(dut.fine.value)} two edges after the sample"
+    # Sampled on edge n, new code on edge n + 1 and not before
+    script.feed(thermometer(40))
+    codes = [(await loop.step()).fine for _ in range(3)]
+    assert codes[0] == before, f"fine moved to {codes[0]} before the sample was taken"
+    assert codes[1] == before, f"fine moved to {codes[1]} on the sampling edge"
+    assert codes[2] > before, f"fine {codes[2]} one edge after the sample"
 
 
 @cocotb.test()
 async def filter_saturates_at_rails(dut):
-    await start(dut)
-    loop = Loop(dut, ki_shift=6)
-    await loop.begin()
-    for _ in range(20):
-        await loop.feed(64, dn=1)
-    assert loop.fine == 511
-    assert (await read(dut, STATUS)) & 0x4, "rail flag not set at 511"
+    loop, script = await scripted(dut)
+    script.feed(ALL_ONES, 0, 1, cycles=400)
+    await settle(loop, script)
+    assert loop.history[-1].fine == 511
+    assert (await loop.peek(STATUS)) & 0x4, "rail bit not set at 511"
 
     # A small opposite error must leave the rail at once
-    await loop.feed(31)
-    await loop.feed(32)
-    assert 500 < loop.fine < 511, f"fine {loop.fine} one cycle after the error turned"
+    script.feed(thermometer(31))
+    script.feed(thermometer(32))
+    await settle(loop, script, cycles=1)
+    assert loop.history[-1].fine < 511, "fine stayed at 511 one cycle after the error turned"
 
-    for _ in range(20):
-        await loop.feed(0, up=1)
-    assert loop.fine == 0
-    assert (await read(dut, STATUS)) & 0x4, "rail flag not set at 0"
-    await loop.feed(33)
-    await loop.feed(32)
-    assert 0 < loop.fine < 11, f"fine {loop.fine} one cycle after the error turned"
-
-
-@cocotb.test()
-async def gain_shifts_stop_at_10(dut):
-    await start(dut)
-    loop = Loop(dut, fine_preset=200, kp_shift=15, ki_shift=12)
-    await loop.begin()
-    for count in (33, 32, 31, 31, 32):
-        await loop.feed(count)
-    assert loop.fine == 149, f"fine {loop.fine}, gains not limited to 2^10"
+    script.feed(0, 1, 0, cycles=800)
+    await settle(loop, script)
+    assert loop.history[-1].fine == 0
+    script.feed(thermometer(33))
+    script.feed(thermometer(32))
+    await settle(loop, script, cycles=1)
+    assert loop.history[-1].fine > 0, "fine stayed at 0 one cycle after the error turned"
 
 
 @cocotb.test()
 async def integral_accumulates_small_error(dut):
-    await start(dut)
-    loop = Loop(dut, kp_shift=0, ki_shift=0)
-    await loop.begin()
-    for _ in range(200):
-        await loop.feed(33)
-    assert loop.fine == 261, f"fine {loop.fine} after 199 cycles of one tap"
-    assert await read(dut, INTEGRAL) == loop.filter.integral >> 9
+    loop, script = await scripted(dut)
+    start = loop.history[-1].fine
+    integral = await loop.peek(INTEGRAL)
+    script.feed(thermometer(33), cycles=200)
+    await settle(loop, script, cycles=0)
+    codes = [record.fine for record in loop.history[-200:]]
+    assert codes == sorted(codes) and codes[-1] > start + 1, f"fine {codes[0]} to {codes[-1]} over one tap"
+    assert await loop.peek(INTEGRAL) > integral
 
 
 @cocotb.test()
 async def taps_per_period_rescales_error(dut):
-    await start(dut)
-    await write(dut, TAPS_PER_PERIOD, 800)
-    for _ in range(30):
-        await sample(dut, 37)
-    error = await read(dut, PHASE_ERROR, signed=True)
-    assert error == readback(phase_error(5, 800)) == 26, f"phase error {error} at 50 taps a period"
+    loop, script = await scripted(dut, writes=[(TAPS_PER_PERIOD, 800)])
+    await loop.run(30)
+    script.feed(thermometer(37), cycles=3)
+    await loop.run(3)
+    error = await loop.peek(PHASE_ERROR)
+    assert error == 26, f"phase error {error} at 50 taps a period"
 
-    # Below 16 taps the divisor is clamped
-    await write(dut, TAPS_PER_PERIOD, 100)
-    for _ in range(30):
-        await sample(dut, 36)
-    error = await read(dut, PHASE_ERROR, signed=True)
-    assert error == readback(phase_error(4, 256)) == 64, f"phase error {error} with the clamped divisor"
+
+# SEQUENCE
+@cocotb.test()
+async def idle_codes_follow_presets(dut):
+    loop, script = await scripted(dut, control=RATIO20, writes=[(COARSE_PRESET, 90), (FINE_PRESET, 300)])
+    assert (loop.history[-1].coarse, loop.history[-1].fine) == (90, 300), "idle codes do not follow the presets"
+    script.feed(thermometer(40), cycles=5)
+    await settle(loop, script)
+    assert loop.history[-1].fine == 300 and loop.history[-1].state == 0
 
 
 @cocotb.test()
-async def hold_and_idle_codes(dut):
-    await start(dut)
-    await write(dut, COARSE_PRESET, 90)
-    await write(dut, FINE_PRESET, 300)
-    await FallingEdge(dut.ckr)
-    assert int(dut.coarse.value) == 90 and int(dut.fine.value) == 300, "held codes do not follow the presets"
-
-    await write(dut, CTRL, RATIO20 | RUN)
-    for _ in range(5):
-        await sample(dut, 40)
-    moved = int(dut.fine.value)
-    assert moved > 300
-    assert (await read(dut, STATUS)) >> 4 == 7
-
-    await write(dut, CTRL, RATIO20)
-    for _ in range(5):
-        await sample(dut, 20)
-    assert int(dut.fine.value) == moved, "idle loop moved the fine code"
-    assert (await read(dut, STATUS)) >> 4 == 1
-
-    # Period mode stops the filter even with run set
-    await write(dut, CTRL, RATIO20 | RUN | TDC_MODE)
-    for _ in range(5):
-        await sample(dut, 20)
-    assert int(dut.fine.value) == moved, "the filter ran on period-mode samples"
-    assert (await read(dut, STATUS)) >> 4 == 1
-
-    await write(dut, CTRL, RATIO20 | HOLD)
-    await FallingEdge(dut.ckr)
-    assert int(dut.fine.value) == 300, "hold did not restore the fine preset"
-    assert (await read(dut, STATUS)) >> 4 == 0
-
-
-# CLOSED LOOP
-class Oscillator:
-    """Phase of fdiv against fref in oscillator periods, positive when fdiv is early."""
-
-    FINE_GAIN = 100e3  # Hz per LSB
-    REFERENCE_PERIOD = 20e-9
-
-    def __init__(self, taps, fine_zero, phase):
-        self.taps = taps
-        self.fine_zero = fine_zero
-        self.phase = phase
-
-    def sample(self):
-        count = min(max(32 + round(self.phase * self.taps), 0), 64)
-        return count, int(self.phase < 0), int(self.phase > 0)
-
-    def advance(self, fine):
-        # More fine code lowers the frequency
-        self.phase += self.FINE_GAIN * (self.fine_zero - fine) * self.REFERENCE_PERIOD
-
-
-async def close_loop(dut, ratio20, taps, fine_zero, phase, cycles):
-    taps_per_period = 16 * taps
-    await write(dut, CTRL, HOLD | (RATIO20 if ratio20 else 0))
-    await write(dut, TAPS_PER_PERIOD, taps_per_period)
-    for _ in range(30):
-        await FallingEdge(dut.ckr)
-    assert int(dut.sel5.value) == ratio20
-
-    loop = Loop(dut, taps_per_period=taps_per_period)
-    oscillator = Oscillator(taps, fine_zero, phase)
-    await write(dut, FINE_PRESET, 256)
-    await write(dut, GAINS, 0x06)
-    count, up, dn = oscillator.sample()
-    apply(dut, thermometer(count), up, dn)
-    loop.pending = decode(thermometer(count), up, dn)
-    await write(dut, CTRL, RUN | (RATIO20 if ratio20 else 0))
-    oscillator.advance(256)
-
-    lock_cycle = None
-    for cycle in range(cycles):
-        count, up, dn = oscillator.sample()
-        await loop.feed(count, up, dn)
-        oscillator.advance(loop.fine)
-        if loop.lock and lock_cycle is None:
-            lock_cycle = cycle
-        assert lock_cycle is None or loop.lock, f"lock dropped at cycle {cycle}"
-    return lock_cycle, oscillator
-
-
-@cocotb.test()
-async def loop_settles_after_phase_step(dut):
-    await start(dut)
-    for ratio20, taps in ((1, 40), (0, 50)):
-        lock_cycle, oscillator = await close_loop(dut, ratio20, taps, 258, 0.15, 70)
-        assert lock_cycle is not None and lock_cycle < 40, f"ratio20 {ratio20}: lock at cycle {lock_cycle}"
-        assert abs(oscillator.phase) < 0.04, f"ratio20 {ratio20}: phase {oscillator.phase:.3f} at the end"
-        assert abs(int(dut.fine.value) - 258) <= 1
-
-
-@cocotb.test()
-async def loop_pulls_in_frequency_offset(dut):
-    await start(dut)
-    for fine_zero, phase in ((300, 0.0), (230, -0.3)):
-        lock_cycle, oscillator = await close_loop(dut, 1, 40, fine_zero, phase, 400)
-        assert lock_cycle is not None and lock_cycle < 260, f"fine {fine_zero}: lock at cycle {lock_cycle}"
-        assert abs(oscillator.phase) < 0.04, f"fine {fine_zero}: phase {oscillator.phase:.3f} at the end"
-        assert abs(int(dut.fine.value) - fine_zero) <= 1
+async def acquire_hands_over_to_track(dut):
+    loop, script = await scripted(dut, control=RUN | RATIO20 | PRESET_START)
+    assert loop.history[-1].state == 4, f"state {loop.history[-1].state} after a preset start"
+    script.feed(thermometer(32), cycles=40)
+    await settle(loop, script)
+    states = [record.state for record in loop.history]
+    assert 7 in states, "acquire never handed over to track"
+    assert loop.history[-1].lock
 
 
 # LOCK DETECTOR
 @cocotb.test()
 async def lock_sets_after_16_cycles(dut):
-    await start(dut)
-    loop = Loop(dut)
-    await loop.begin()
-    for _ in range(14):
-        await loop.feed(32)
-    await loop.feed(34)
-    assert loop.detector.good == 15 and not loop.lock
-    await loop.feed(33)
-    assert loop.detector.good == 0 and not loop.lock
+    loop, script = await scripted(dut)
 
-    # One tap is within the threshold
-    for _ in range(15):
-        await loop.feed(32)
-    assert loop.detector.good == 15 and not loop.lock
-    await loop.feed(32)
-    assert loop.detector.good == 16 and loop.lock
-    assert (await read(dut, STATUS)) & 1
+    # A sample fed now is latched two edges on and evaluated on the third
+    fed = loop.cycle
+    script.feed(thermometer(32), cycles=10)
+    script.feed(thermometer(34))
+    script.feed(thermometer(32), cycles=30)
+    await settle(loop, script)
+    locks = [record.cycle for record in loop.history if record.lock]
+    assert locks, "no lock after 30 good samples"
+    assert locks[0] == fed + 13 + 16, f"lock set at cycle {locks[0]}, 16 good samples after cycle {fed + 13}"
 
 
 @cocotb.test()
 async def lock_drops_after_4_cycles(dut):
-    await start(dut)
-    loop = Loop(dut)
-    await loop.begin()
-    for _ in range(17):
-        await loop.feed(32)
-    assert loop.lock
+    loop, script = await scripted(dut)
+    script.feed(thermometer(32), cycles=20)
+    await settle(loop, script)
+    assert loop.history[-1].lock
 
-    # 3 bad cycles, a good one, then 4 bad ones (7 taps is 0.175 of a period)
-    for count in (39, 25, 39, 32, 25, 39, 25):
-        await loop.feed(count)
-    await loop.feed(39)
-    assert loop.detector.bad == 3 and loop.lock
-    await loop.feed(32)
-    assert loop.detector.bad == 4 and not loop.lock
-
-    # Between the two thresholds lock is kept
-    for _ in range(17):
-        await loop.feed(32)
-    assert loop.lock
-    for _ in range(10):
-        await loop.feed(37)
-    assert loop.lock
+    # 7 taps is 0.175 of a period, beyond the loss threshold
+    for count in (39, 25, 39, 32):
+        script.feed(thermometer(count))
+    await settle(loop, script)
+    assert loop.history[-1].lock, "lock dropped after 3 bad samples"
+    for count in (25, 39, 25, 39):
+        script.feed(thermometer(count))
+    await settle(loop, script, cycles=2)
+    assert not loop.history[-1].lock, "lock held after 4 bad samples"
 
 
 @cocotb.test()
 async def lock_drops_on_saturation(dut):
-    await start(dut)
-    loop = Loop(dut)
-    await loop.begin()
-    for _ in range(17):
-        await loop.feed(32)
-    assert loop.lock
-    await loop.feed(64, dn=1)
-    await loop.feed(32)
-    await loop.feed(0, up=1)
-    assert loop.detector.saturated == 0 and loop.lock
-    await loop.feed(0, up=1)
-    await loop.feed(32)
-    assert loop.detector.saturated == 2 and not loop.lock
+    loop, script = await scripted(dut)
+    script.feed(thermometer(32), cycles=20)
+    await settle(loop, script)
+    assert loop.history[-1].lock
+    script.feed(ALL_ONES, 0, 1)
+    script.feed(thermometer(32))
+    await settle(loop, script)
+    assert loop.history[-1].lock, "lock dropped after one saturated sample"
+    script.feed(0, 1, 0, cycles=2)
+    await settle(loop, script, cycles=2)
+    assert not loop.history[-1].lock, "lock held after two saturated samples"
 
 
 # REGISTERS
 @cocotb.test()
 async def registers_read_back(dut):
-    await start(dut)
-    resets = {
-        CTRL: RATIO20 | HOLD,
-        COARSE_PRESET: 64,
-        FINE_PRESET: 256,
-        TAPS_PER_PERIOD: 640,
-        GAINS: 0x06,
-        LOCK_THRESHOLDS: (38 << 8) | 10,
-        STATUS: 0,
-        COARSE: 64,
-        FINE: 256,
-        PHASE_ERROR: 0,
-        TDC_COUNT: 32,
-    }
-    for address, value in resets.items():
-        assert await read(dut, address) == value, f"register {address} resets to {await read(dut, address)}"
-    assert int(dut.sel5.value) == 1 and int(dut.tdc_mode.value) == 0
+    from model import logic
+    loop, script = await scripted(dut, control=RATIO20)
+    for address, value in logic.RESET.items():
+        if address != CTRL:
+            assert await loop.peek(address) == value, f"register {address} resets to {await loop.peek(address)}"
+    assert await loop.peek(TAPS_PER_PERIOD) == 640 and await loop.peek(LOCK_THRESHOLDS) == 0x260A
 
-    writes = {
-        CTRL: (0xFFFF, 0x000F),
-        COARSE_PRESET: (0xFF35, 0x35),
-        FINE_PRESET: (0xFEA5, 0xA5),
-        TAPS_PER_PERIOD: (0xF4D2, 0x4D2),
-        GAINS: (0xFF93, 0x93),
-        LOCK_THRESHOLDS: (0x5A0C, 0x5A0C),
-    }
-    for address, (data, expected) in writes.items():
-        await write(dut, address, data)
-        value = await read(dut, address)
-        assert value == expected, f"register {address} reads {value:#x}, expected {expected:#x}"
-    assert int(dut.tdc_mode.value) == 1 and int(dut.sel5.value) == 1
+    writes = [(address, (0xFFFF ^ (0x5A5A << address % 3)) & 0xFFFF) for address in logic.RESET if address != CTRL]
+    for address, value in writes:
+        loop.write(address, value)
+        await loop.step()
+        width = logic.WIDTHS.get(address, 16)
+        read = await loop.peek(address)
+        assert read == value & ((1 << width) - 1), f"register {address} reads {read:#x} after {value:#x}"
 
-    await write(dut, CTRL, 0)
-    await FallingEdge(dut.ckr)
-    assert int(dut.tdc_mode.value) == 0 and int(dut.sel5.value) == 0
-    for address in (STATUS, COARSE, FINE, PHASE_ERROR):
-        before = await read(dut, address)
-        await write(dut, address, 0x1234)
-        assert await read(dut, address) == before, f"read-only register {address} was written"
-    assert await read(dut, 31) == 0
+    for address in range(32):
+        if address in logic.RESET:
+            continue
+        before = await loop.peek(address)
+        loop.write(address, 0x1234)
+        await loop.step()
+        assert await loop.peek(address) == before, f"read-only register {address} was written"
+    assert await loop.peek(31) == 0

@@ -5,6 +5,7 @@ from cocotb_tools.runner import get_runner
 
 ROOT = Path(__file__).resolve().parents[2]
 TOPLEVEL = "baftune_logic"
+MODULES = ("logic_tests", "loop_tests")  # the power-up reset test must stay the first of all
 
 
 def run(build_dir, testcase=None):
@@ -22,14 +23,15 @@ def run(build_dir, testcase=None):
         log_file=build_dir / "build.log",
     )
     return runner.test(
-        test_module="logic_tests",
+        test_module=list(MODULES),
         hdl_toplevel=TOPLEVEL,
         build_dir=build_dir,
         test_dir=Path(__file__).resolve().parent,
         testcase=testcase,
         seed=1,
         results_xml=str(build_dir / "results.xml"),
-        extra_env={"LOGIC_RESET_REPORT": str(build_dir / "reset.json")},
+        extra_env={"LOGIC_RESET_REPORT": str(build_dir / "reset.json"),
+                   "LOGIC_STATE_RESET_REPORT": str(build_dir / "state_reset.json")},
         log_file=build_dir / "test.log",
     )
 

@@ -38,6 +38,19 @@ def test_passing_results_count_zero(tmp_path):
     assert bench.count_failures(results, ["alpha", "beta", "gamma"]) == 0
 
 
+def test_failed_cases_give_names_and_causes(tmp_path):
+    results = tmp_path / "results.xml"
+    results.write_text(RESULTS)
+    assert bench.failed_cases(results, ["alpha", "beta", "gamma", "delta"]) == [
+        ("beta", "assert 1 == 2"), ("gamma", "crash"), ("delta", "never reported")]
+
+
+def test_case_reported_twice_fails_once(tmp_path):
+    results = tmp_path / "results.xml"
+    results.write_text(RESULTS.replace('name="alpha"', 'name="beta"'))
+    assert bench.failed_cases(results, ["beta", "gamma"]) == [("beta", "assert 1 == 2"), ("gamma", "crash")]
+
+
 def test_test_that_never_reported_fails(tmp_path):
     results = tmp_path / "results.xml"
     results.write_text(RESULTS)
@@ -64,12 +77,16 @@ def test_reset_report_is_read(tmp_path):
     report = tmp_path / "reset.json"
     report.write_text(json.dumps({"reset_unknowns": 3, "outputs": ["fine", "lock", "sel5"]}))
     assert bench.read_reset_unknowns(report) == 3
-    report.write_text(json.dumps({"reset_unknowns": 0, "outputs": []}))
+    assert bench.read_reset_outputs(report) == {"fine", "lock", "sel5"}
+    report.write_text(json.dumps({"reset_unknowns": 0, "outputs": [], "states": [0, 4, 7]}))
     assert bench.read_reset_unknowns(report) == 0
 
 
-@pytest.mark.parametrize("text", ["", "{", '{"outputs": []}', '{"reset_unknowns": "none"}', '{"reset_unknowns": -1}',
-                                  '{"reset_unknowns": true}', "[]"])
+@pytest.mark.parametrize("text", ["", "{", '{"outputs": []}', '{"reset_unknowns": "none", "outputs": []}',
+                                  '{"reset_unknowns": -1, "outputs": []}', '{"reset_unknowns": true, "outputs": []}',
+                                  "[]", '{"reset_unknowns": 0}', '{"reset_unknowns": 1, "outputs": []}',
+                                  '{"reset_unknowns": 0, "outputs": ["fine"]}', '{"reset_unknowns": 1, "outputs": [3]}',
+                                  '{"reset_unknowns": 2, "outputs": ["fine", "fine"]}'])
 def test_garbled_reset_report_fails(tmp_path, text):
     report = tmp_path / "reset.json"
     report.write_text(text)
@@ -97,7 +114,20 @@ def test_module_without_tests_fails(tmp_path):
         bench.declared_tests(module)
 
 
-def test_project_suite_is_declared():
-    names = bench.declared_tests(ROOT / "tests" / "logic" / "logic_tests.py")
-    assert "reset_defines_every_output" == names[0]
-    assert len(names) >= 13
+def test_unreadable_module_fails(tmp_path):
+    module = tmp_path / "module.py"
+    module.write_text("async def broken(:\n")
+    with pytest.raises(bench.BenchError):
+        bench.declared_tests(module)
+    with pytest.raises(bench.BenchError):
+        bench.declared_tests(tmp_path / "absent.py")
+
+
+def test_project_suites_are_declared():
+    names = [name for module in bench.MODULES for name in bench.declared_tests(ROOT / "tests" / "logic" / f"{module}.py")]
+    assert names[0] == "reset_defines_every_output"
+    assert len(names) == len(set(names)) >= 30
+    for case in ("lock_from_reset_n20", "lock_from_reset_n16", "start_9ns_early_n20", "band_step_071_of_fine_range",
+                 "near_integer_ratio_19ps_n16", "fine_gain_falling_1_7_times", "no_band_reaches_target_fast",
+                 "too_few_valid_snapshots", "loss_of_lock_phase_jump_n20", "reset_in_every_state"):
+        assert case in names

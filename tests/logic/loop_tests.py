@@ -1,0 +1,435 @@
+import json
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import Timer
+
+from closed_loop import (ClosedLoop, PERIOD_PS, READ_DELAY_PS, REFERENCE_PERIOD, load_models, loop_response,
+                         sequencer_states, unknown_outputs)
+
+# REGISTER MAP
+CTRL = 0
+RUN = 0x1
+RATIO20 = 0x2
+
+LOCK_LIMIT = 1000        # 20 us from reset
+FAIL_LIMIT = 2500
+PARK_CYCLES = 256
+LOCK_ERROR = 0.04        # of an oscillator period
+LOSS_ERROR = 0.15
+SEGMENTS = ((64, 160), (160, 256), (256, 352), (352, 448))
+
+
+# SCENARIOS
+def synthetic(ratio=20, **knobs):
+    _, _, Tables = load_models()
+    knobs.setdefault("target_hz", 50e6 * ratio)
+    return Tables.synthetic(**knobs)
+
+
+async def begin(dut, tables, ratio, temperature=27.0, phase_s=0.0, seed=1):
+    """Reset, then start the sequence with the plant in the loop."""
+    Logic, Plant, _ = load_models()
+    plant = Plant(tables, ratio, temperature=temperature, phase_s=phase_s, seed=seed)
+    twin = Logic(ratio20=ratio == 20)
+    loop = ClosedLoop(dut, plant, twin)
+    await loop.reset()
+    loop.write(CTRL, RUN | (RATIO20 if ratio == 20 else 0))
+    return loop
+
+
+def trace(loop):
+    """States entered with their cycles, and the last codes, for a failure message."""
+    names = {code: name for name, code in sequencer_states().items()}
+    entered = []
+    for before, after in zip([None] + loop.history[:-1], loop.history):
+        if before is None or after.state != before.state:
+            entered.append(f"{names.get(after.state, after.state)}@{after.cycle}")
+    last = loop.history[-1] if loop.history else None
+    codes = f"coarse {last.coarse} fine {last.fine} error {last.error_s * 1e12:.0f} ps" if last else "no cycle"
+    return f"{' '.join(entered[-12:])}; {codes}; flags {flags_set(loop)}"
+
+
+def flags_set(loop):
+    return sorted(name for name, value in dict(loop.twin.flags).items() if value)
+
+
+def state_code(fragment):
+    matches = [code for name, code in sequencer_states().items() if fragment in name]
+    assert matches, f"the sequencer declares no state named like {fragment}"
+    return matches[0]
+
+
+def period_s(loop):
+    return 1 / loop.plant.frequency_hz if loop.plant.frequency_hz else 1 / (50e6 * loop.plant.ratio)
+
+
+async def lock_and_hold(loop, limit=LOCK_LIMIT, hold=64, what="lock"):
+    start = loop.cycle
+    locked = await loop.run(limit, until=lambda record: record.lock)
+    assert locked is not None, f"{what}: no lock within {limit} cycles ({trace(loop)})"
+    for _ in range(hold):
+        record = await loop.step()
+        assert record.lock, f"{what}: lock dropped at cycle {record.cycle} ({trace(loop)})"
+    error = max(abs(record.error_s) for record in loop.history[-16:])
+    assert error < LOCK_ERROR * period_s(loop), \
+        f"{what}: phase error {error * 1e12:.1f} ps in lock ({trace(loop)})"
+    assert not flags_set(loop), f"{what}: flags {flags_set(loop)} set in lock"
+    return locked - start
+
+
+def fine_share(loop):
+    return loop.history[-1].fine / 511
+
+
+# LOCK FROM RESET
+async def lock_from_reset(dut, ratio, **knobs):
+    loop = await begin(dut, synthetic(ratio, **knobs), ratio)
+    cycles = await lock_and_hold(loop)
+    dut._log.info("locked after %d cycles at coarse %d fine %d", cycles, loop.history[-1].coarse,
+                  loop.history[-1].fine)
+    return loop
+
+
+@cocotb.test()
+async def lock_from_reset_n20(dut):
+    await lock_from_reset(dut, 20)
+
+
+@cocotb.test()
+async def lock_from_reset_n16(dut):
+    await lock_from_reset(dut, 16)
+
+
+@cocotb.test()
+async def bands_20_percent_fast_n20(dut):
+    await lock_from_reset(dut, 20, shift=1.2)
+
+
+@cocotb.test()
+async def bands_20_percent_slow_n20(dut):
+    await lock_from_reset(dut, 20, shift=0.8)
+
+
+@cocotb.test()
+async def bands_20_percent_fast_n16(dut):
+    await lock_from_reset(dut, 16, shift=1.2)
+
+
+@cocotb.test()
+async def bands_20_percent_slow_n16(dut):
+    await lock_from_reset(dut, 16, shift=0.8)
+
+
+# FINE CODE NEAR EITHER END AND A HANDOVER
+def predict_fine(ratio, target_offset, cycles=LOCK_LIMIT + 64):
+    """Fine code at which the twin alone locks, to place a case before the RTL runs it."""
+    Logic, Plant, _ = load_models()
+    plant = Plant(synthetic(ratio, target_offset=target_offset), ratio, seed=1)
+    twin = Logic(ratio20=ratio == 20)
+    latched = plant.cycle(twin.coarse, twin.fine, twin.tdc_mode)
+    twin.write(CTRL, RUN | (RATIO20 if ratio == 20 else 0))
+    locked = 0
+    for _ in range(cycles):
+        result = plant.cycle(twin.coarse, twin.fine, twin.tdc_mode)
+        twin.step(int(latched["q_word"]), int(latched["up"]), int(latched["dn"]), int(result["ck4_edges"]))
+        latched = result
+        locked = locked + 1 if twin.lock else 0
+        if locked > 32:
+            return twin.fine
+    return None
+
+
+def offset_for(ratio, share):
+    best = None
+    for offset in [index / 20 for index in range(-19, 20)]:
+        fine = predict_fine(ratio, offset)
+        if fine is not None and (best is None or abs(fine / 511 - share) < abs(best[1] / 511 - share)):
+            best = offset, fine
+    assert best is not None, "the twin locks at no band-table offset"
+    return best[0]
+
+
+async def handover(dut, share, heating):
+    ratio = 20
+    loop = await begin(dut, synthetic(ratio, target_offset=offset_for(ratio, share)), ratio)
+    await lock_and_hold(loop, what=f"lock near {share:.0%}")
+    assert abs(fine_share(loop) - share) < 0.1, f"locked at fine {loop.history[-1].fine}, not near {share:.0%}"
+
+    # About 20 codes a degree, so 0.002 C a cycle walks 0.04 codes a cycle
+    coarse = loop.history[-1].coarse
+    rate = 0.002 if heating else -0.002
+    handed = None
+    worst = 0.0
+    for _ in range(4000):
+        loop.plant.temperature = loop.plant.temperature + rate
+        record = await loop.step()
+        assert record.lock, f"lock dropped at cycle {record.cycle} during the ramp ({trace(loop)})"
+        worst = max(worst, abs(record.error_s))
+        if record.coarse != coarse:
+            handed = record
+            break
+    assert handed is not None, f"no handover while the temperature moved ({trace(loop)})"
+    assert handed.coarse == coarse + (1 if heating else -1), \
+        f"coarse went from {coarse} to {handed.coarse} (heating {heating})"
+    for _ in range(128):
+        loop.plant.temperature = loop.plant.temperature + rate
+        record = await loop.step()
+        assert record.lock, f"lock dropped at cycle {record.cycle} after the handover ({trace(loop)})"
+        assert record.coarse == handed.coarse, f"coarse hopped back at cycle {record.cycle}"
+        worst = max(worst, abs(record.error_s))
+    assert 0.3 < fine_share(loop) < 0.7, f"fine {loop.history[-1].fine} after the handover, not near mid-scale"
+    assert worst < LOSS_ERROR * period_s(loop), f"phase error reached {worst * 1e12:.0f} ps over the handover"
+
+
+@cocotb.test()
+async def fine_near_20_percent_and_handover(dut):
+    await handover(dut, 0.2, heating=True)
+
+
+@cocotb.test()
+async def fine_near_80_percent_and_handover(dut):
+    await handover(dut, 0.8, heating=False)
+
+
+# REVIEW CASES
+@cocotb.test()
+async def start_9ns_early_n20(dut):
+    """R9: a loop closing with fdiv 9 ns early sees its falling edge in the line."""
+    loop = await begin(dut, synthetic(20), 20)
+    acquire = state_code("acquire")
+    entered = await loop.run(LOCK_LIMIT, until=lambda record: record.state == acquire)
+    assert entered is not None, f"the acquire gear was never entered ({trace(loop)})"
+    loop.plant.jump(9e-9 - loop.error_s)
+    await lock_and_hold(loop, what="start 9 ns early")
+    near = [record for record in loop.history[entered:] if 7.5e-9 < abs(record.error_s) < 9.5e-9]
+    assert len(near) < 64, f"{len(near)} cycles spent 7.5 to 9.5 ns off ({trace(loop)})"
+
+
+def true_steps(tables, coarse, fine, temperature=27.0):
+    """Band steps up and down in fine codes at a point, from the tables."""
+    codes = range(512)
+    target = tables.frequency(coarse, fine, temperature)
+    steps = []
+    for neighbour in (coarse + 1, coarse - 1):
+        band = [tables.frequency(neighbour, code, temperature) for code in codes]
+        slope = (band[448] - band[64]) / 384
+        # Extrapolate linearly where the step leaves the fine range
+        if band[0] < target:
+            position = (target - band[0]) / slope
+        elif band[-1] > target:
+            position = 511 + (target - band[-1]) / slope
+        else:
+            position = next(code for code in codes if band[code] <= target)
+            position -= (target - band[position]) / (band[position] - band[position - 1])
+        steps.append(abs(position - fine))
+    return steps
+
+
+@cocotb.test()
+async def band_step_071_of_fine_range(dut):
+    """R10: each direction's band step within 2 % with no room in the fine range."""
+    tables = synthetic(20, step_share=0.71)
+    loop = await begin(dut, tables, 20)
+    await lock_and_hold(loop)
+    up, down = loop.twin.step_estimates()
+    record = loop.history[-1]
+    true_up, true_down = true_steps(tables, record.coarse, record.fine)
+    assert abs(up / true_up - 1) < 0.02, f"step up {up:.1f} codes against {true_up:.1f}"
+    assert abs(down / true_down - 1) < 0.02, f"step down {down:.1f} codes against {true_down:.1f}"
+
+
+async def near_integer(dut, ratio):
+    tables = synthetic(ratio, target_offset=0.0, tap_s=19e-12)
+    loop = await begin(dut, tables, ratio)
+    await lock_and_hold(loop)
+
+
+@cocotb.test()
+async def near_integer_ratio_19ps_n20(dut):
+    """R12: period mode with ckv close to N times fref and the fast corner's tap."""
+    await near_integer(dut, 20)
+
+
+@cocotb.test()
+async def near_integer_ratio_19ps_n16(dut):
+    """R4 and R12: the 0.80 GHz period is longer than the line at 19 ps a tap."""
+    await near_integer(dut, 16)
+
+
+def segment_gains(tables, coarse, ratio, temperature=27.0):
+    """Mean fine gain of each segment in taps a code a cycle."""
+    gains = []
+    for low, high in SEGMENTS:
+        f_low, f_high = (tables.frequency(coarse, code, temperature) for code in (low, high))
+        middle = tables.frequency(coarse, (low + high) // 2, temperature)
+        gains.append(ratio * (f_low - f_high) / (high - low) / middle**2 / tables.tap_s)
+    return gains
+
+
+@cocotb.test()
+async def fine_gain_falling_1_7_times(dut):
+    """R11: each segment's gain within 5 % and its bandwidth 1.5 MHz within 10 %."""
+    tables = synthetic(20, gain_ratio=1.7)
+    loop = await begin(dut, tables, 20)
+    await lock_and_hold(loop)
+    coarse = loop.history[-1].coarse
+    truth = segment_gains(tables, coarse, 20)
+    measured = loop.twin.fine_gains()
+    misses = []
+    for index, (gain, true) in enumerate(zip(measured, truth)):
+        if abs(gain / true - 1) > 0.05:
+            misses.append(f"segment {index} gain {gain:.4f} against {true:.4f}")
+    delay = tables.ckr_delay_s / REFERENCE_PERIOD
+    for index, ((kp, ki), true) in enumerate(zip(loop.twin.gains(), truth)):
+        bandwidth, peaking = loop_response(true, kp, ki, delay)
+        if not 1.35e6 < bandwidth < 1.65e6 or peaking > 1.5:
+            misses.append(f"segment {index} {bandwidth / 1e6:.2f} MHz {peaking:.2f} dB")
+    assert not misses, "; ".join(misses)
+
+
+# CALIBRATION FAILURES
+async def calibration_fails(dut, tables, ratio, flag):
+    loop = await begin(dut, tables, ratio)
+    flagged = await loop.run(FAIL_LIMIT, until=lambda record: loop.twin.flags.get(flag))
+    assert flagged is not None, f"flag {flag} not set within {FAIL_LIMIT} cycles ({trace(loop)})"
+    parked = loop.history[-1]
+    await loop.run(PARK_CYCLES)
+    moved = [record.cycle for record in loop.history[flagged:] if (record.coarse, record.fine) !=
+             (parked.coarse, parked.fine)]
+    assert not moved, f"codes moved at cycle {moved[0]} after the {flag} flag"
+    assert not any(record.lock for record in loop.history), f"lock set during a failed calibration ({trace(loop)})"
+    assert flags_set(loop) == [flag], f"flags {flags_set(loop)}, expected {flag} alone"
+
+
+@cocotb.test()
+async def no_band_reaches_target_fast(dut):
+    """Every band is too fast for the target."""
+    await calibration_fails(dut, synthetic(20, shift=4.0), 20, "band")
+
+
+@cocotb.test()
+async def no_band_reaches_target_slow(dut):
+    """Every band is too slow for the target."""
+    await calibration_fails(dut, synthetic(20, shift=0.25), 20, "band")
+
+
+@cocotb.test()
+async def too_few_valid_snapshots(dut):
+    """At 6 ps a tap the line never holds a whole high or low interval of ckv."""
+    await calibration_fails(dut, synthetic(20, tap_s=6e-12), 20, "period")
+
+
+@cocotb.test()
+async def fine_gain_above_twice_default(dut):
+    await calibration_fails(dut, synthetic(20, fine_range=0.14), 20, "fine_gain")
+
+
+@cocotb.test()
+async def fine_gain_below_half_default(dut):
+    await calibration_fails(dut, synthetic(20, fine_range=0.018), 20, "fine_gain")
+
+
+@cocotb.test()
+async def band_step_above_twice_default(dut):
+    await calibration_fails(dut, synthetic(20, step_share=0.95), 20, "step")
+
+
+@cocotb.test()
+async def band_step_below_half_default(dut):
+    await calibration_fails(dut, synthetic(20, step_share=0.15), 20, "step")
+
+
+# LOSS OF LOCK
+async def lose_and_relock(dut, ratio, disturb):
+    loop = await begin(dut, synthetic(ratio), ratio)
+    await lock_and_hold(loop)
+    disturb(loop.plant)
+    lost = await loop.run(16, until=lambda record: not record.lock)
+    assert lost is not None, f"lock held for 16 cycles after the disturbance ({trace(loop)})"
+    await lock_and_hold(loop, what="relock")
+
+
+@cocotb.test()
+async def loss_of_lock_phase_jump_n20(dut):
+    await lose_and_relock(dut, 20, lambda plant: plant.jump(5e-9))
+
+
+@cocotb.test()
+async def loss_of_lock_frequency_jump_n16(dut):
+    def disturb(plant):
+        plant.scale = 1.02
+    await lose_and_relock(dut, 16, disturb)
+
+
+# RESET IN EVERY STATE
+def scenarios():
+    return {
+        "lock": (20, {}, None),
+        "relock": (20, {}, 5e-9),
+        "band": (20, {"shift": 4.0}, None),
+    }
+
+
+async def reset_mid_cycle(loop):
+    """Asserts reset between edges; returns the outputs found unknown and the codes while it is held."""
+    dut = loop.dut
+    await Timer(PERIOD_PS // 4 - READ_DELAY_PS, unit="ps")
+    dut.rst_n.value = 0
+    await Timer(1000, unit="ps")
+    unknown = unknown_outputs(dut)
+    held = None if unknown else (loop.codes(), int(dut.lock.value))
+    for _ in range(2):
+        await loop.clock(loop.ck4_edges)
+        unknown |= unknown_outputs(dut)
+    dut.rst_n.value = 1
+    for _ in range(4):
+        await loop.clock(loop.ck4_edges)
+        unknown |= unknown_outputs(dut)
+    return unknown, held
+
+
+@cocotb.test()
+async def reset_in_every_state(dut):
+    unknown = set()
+    reached = {}
+    try:
+        states = sequencer_states()
+
+        # First entry of each state in each scenario, from the twin alone
+        for name, (ratio, knobs, jump) in scenarios().items():
+            loop = await begin(dut, synthetic(ratio, **knobs), ratio)
+            loop.checked = True
+            jumped = False
+            for _ in range(FAIL_LIMIT):
+                record = await loop.step()
+                reached.setdefault(record.state, (name, record.cycle))
+                if jump and record.lock and not jumped:
+                    loop.plant.jump(jump)
+                    jumped = True
+
+        # One reset in each state, one edge after entering it
+        expected = {}
+        for state, (name, cycle) in sorted(reached.items()):
+            ratio, knobs, jump = scenarios()[name]
+            loop = await begin(dut, synthetic(ratio, **knobs), ratio)
+            expected.setdefault("codes", loop.codes())
+            jumped = False
+            while loop.cycle < cycle + 1:
+                record = await loop.step()
+                if jump and record.lock and not jumped:
+                    loop.plant.jump(jump)
+                    jumped = True
+            found, held = await reset_mid_cycle(loop)
+            unknown |= found
+            assert not found, f"unknown {sorted(found)} after a reset in state {state}"
+            assert held == (expected["codes"], 0), \
+                f"codes and lock {held} in reset from state {state}, expected {(expected['codes'], 0)}"
+        missing = sorted(name for name, code in states.items() if code not in reached)
+        assert not missing, f"states never reached: {missing}"
+    finally:
+        report = os.environ.get("LOGIC_STATE_RESET_REPORT")
+        if report:
+            Path(report).write_text(json.dumps({"reset_unknowns": len(unknown), "outputs": sorted(unknown),
+                                                "states": sorted(reached)}))
