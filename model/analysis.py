@@ -1,4 +1,6 @@
+import json
 import math
+from pathlib import Path
 
 import control
 import numpy as np
@@ -201,8 +203,8 @@ def operating_points(tables, logic, temperature, reference_hz=REFERENCE_HZ):
             g = local_gain(tables, logic.coarse, int(code), temperature, reference_hz)
             transfer = jitter_transfer(kp, ki, g, fraction, reference_hz)
             bandwidth, peaking = bandwidth_and_peaking(transfer)
-            points.append(dict(segment=index, fine=int(code), temperature=temperature, coarse=logic.coarse,
-                               kp=kp, ki=ki, g=g, bandwidth=bandwidth, peaking=peaking))
+            points.append(dict(segment=index, fine=int(code), temperature=temperature, coarse=int(logic.coarse),
+                               kp=kp, ki=ki, g=g, fraction=fraction, bandwidth=bandwidth, peaking=peaking))
     return points
 
 
@@ -240,3 +242,25 @@ def figures(tables, start=None, points=None, log=print):
     result["bandwidth_mhz"] = worst_bandwidth(all_bandwidths) / 1e6
     result["peaking_db"] = worst_peaking(all_peaking)
     return result
+
+
+def save_points(folder, points):
+    """The operating points as JSON, for the datasheet's jitter-transfer plot."""
+    text = json.dumps({str(ratio): found for ratio, found in points.items()}, indent=1)
+    (Path(folder) / "operating_points.json").write_text(text)
+
+
+def load_points(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"no operating points at {path}")
+    try:
+        points = {int(ratio): found for ratio, found in json.loads(path.read_text()).items()}
+        for found in points.values():
+            for point in found:
+                [float(point[key]) for key in ("kp", "ki", "g", "fraction", "bandwidth", "peaking")]
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise FigureError(f"{path}: unreadable operating points ({error})") from None
+    if not points or not all(points.values()):
+        raise FigureError(f"{path} holds no operating points")
+    return points

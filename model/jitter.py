@@ -1,4 +1,5 @@
 import math
+import re
 
 import numba
 import numpy as np
@@ -154,10 +155,12 @@ def sources(noise):
     dco = noise_field(noise, "dco")
     if not isinstance(dco, dict) or not dco:
         raise FigureError("the phase-noise results give no oscillator source")
+    # A total beside its groups would count every source twice.
+    groups = {name: value for name, value in dco.items() if name != "total"} or dco
     densities = {}
-    for name, l_dbc_hz in dco.items():
+    for name, l_dbc_hz in groups.items():
         check_density(offset_hz, l_dbc_hz, f"dco {name}")
-        densities[f"dco_{name}"] = ssb_to_phase(l_dbc_hz)
+        densities["dco_" + re.sub(r"\W+", "_", name.strip()).lower()] = ssb_to_phase(l_dbc_hz)
     for node in ("vt", "vc"):
         densities[node] = tuning_to_phase(offset_hz, noise_field(noise, f"{node}_psd"),
                                           abs(float(noise_field(noise, f"{node}_gain_hz_per_v"))))

@@ -32,12 +32,13 @@ class Record:
                     handovers=len(self.kicks_hz), hops_up=self.hops[1], hops_down=self.hops[-1])
 
 
-def drive(loop, temperatures, record, trace_every=TRACE_EVERY):
-    """Run the locked loop while the plant follows the temperature list, one value a reference cycle."""
+def drive(loop, temperatures, record, trace_every=TRACE_EVERY, fresh=True):
+    """Run the loop while the plant follows the temperature list, one value a reference cycle. A fresh start
+    must be in lock, while a continued one carries on from wherever the previous drive left it."""
     logic, plant = loop.logic, loop.plant
-    if not logic.lock:
+    if fresh and not logic.lock:
         raise FigureError(f"{record.name}: the loop is not in lock at the start")
-    locked = True
+    locked = bool(logic.lock)
     applied, frequency = None, None
     for index, temperature in enumerate(temperatures):
         plant.temperature = temperature
@@ -68,7 +69,8 @@ def ramps(tables, ratio, start=None, cycles=RAMP_CYCLES, log=print):
     records = []
     loop = analysis.started(tables, ratio, COLD, start)
     records.append(drive(loop, profile(COLD, HOT, cycles), Record(f"N = {ratio} heating")))
-    records.append(drive(loop, profile(HOT, COLD, cycles), Record(f"N = {ratio} reversing")))
+    records.append(drive(loop, profile(HOT, COLD, cycles), Record(f"N = {ratio} reversing"),
+                         fresh=False))
     loop = analysis.started(tables, ratio, HOT, start)
     records.append(drive(loop, profile(HOT, COLD, cycles), Record(f"N = {ratio} cooling")))
     for record in records:

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -52,31 +53,46 @@ def record_edges(loop, cycles, ratio):
 
 
 def locked_spur(loop, ratio, settle=SETTLE_CYCLES, cycles=RECORD_CYCLES):
+    """(line in dBc, edge phase) of a locked loop after it has settled."""
     for _ in range(settle):
         loop.step()
     if not loop.logic.lock:
         raise FigureError(f"N = {ratio}: lock dropped before the spur record")
     coarse = loop.logic.coarse
-    level = line_dbc(record_edges(loop, cycles, ratio), ratio)
+    phase = record_edges(loop, cycles, ratio)
     if not loop.logic.lock or loop.logic.coarse != coarse:
         raise FigureError(f"N = {ratio}: the loop left lock or changed band during the spur record")
-    return level
+    return line_dbc(phase, ratio), phase
+
+
+def sidebands(phase_rad, samples_per_cycle, reference_hz=analysis.REFERENCE_HZ):
+    """(offset in Hz, sideband level in dBc) of the edge phase on the FFT grid, scaled as line_dbc."""
+    phase_rad = np.asarray(phase_rad, float)
+    index = np.arange(phase_rad.size)
+    residue = phase_rad - np.polyval(np.polyfit(index, phase_rad, 1), index)
+    window = np.hanning(phase_rad.size)
+    amplitude = np.abs(np.fft.rfft(window * residue)) / np.sum(window)
+    offset = np.fft.rfftfreq(phase_rad.size, 1 / (samples_per_cycle * reference_hz))
+    return offset, 20 * np.log10(np.maximum(amplitude, 10 ** (FLOOR_DBC / 20)))
 
 
 # FIGURES
 
-def figures(tables, start=None, log=print):
+def figures(tables, start=None, folder=None, log=print):
     """spur_dbc, the 50 MHz line of a noiseless locked loop, worst of both ratios and temperature ends (model)."""
     result, levels = {}, []
     for ratio in analysis.RATIOS:
-        found = []
+        found, phases = [], {}
         for temperature in analysis.TEMPERATURES:
             loop = analysis.started(tables, ratio, temperature, start)
-            level = locked_spur(loop, ratio)
+            level, phase = locked_spur(loop, ratio)
             log(f"N = {ratio}, {temperature:g} C: reference spur {level:.1f} dBc on coarse {loop.logic.coarse}")
             found.append(level)
+            phases[f"phase_{temperature:g}C".replace("-", "minus")] = phase
         result[f"spur_dbc_n{ratio}"] = max(found)
         levels += found
+        if folder is not None:
+            np.savez_compressed(Path(folder) / f"spur_n{ratio}.npz", **phases)
     result["spur_dbc"] = max(levels)
     return result
 
@@ -101,7 +117,7 @@ def handover_figures(tables, start=None, log=print):
         temperature = temperatures[handover]
         record = ramp.drive(loop, np.full(HOLD_CYCLES, temperature), ramp.Record(f"N = {ratio} hold"))
         hops = record.hops[1] + record.hops[-1]
-        level = locked_spur(loop, ratio, settle=0)
+        level, _ = locked_spur(loop, ratio, settle=0)
         log(f"N = {ratio}: first handover at {temperature:.2f} C, {hops} hops in the next {HOLD_CYCLES} cycles, "
             f"spur {level:.1f} dBc, {record.drops} lock drops")
         result[f"handover_hops_n{ratio}"] = hops + record.drops

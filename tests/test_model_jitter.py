@@ -114,3 +114,10 @@ def test_missing_ratio_fails():
 
     with pytest.raises(analysis.FigureError, match="N = 16"):
         jitter.figures(Tables(), noise={20: noise()}, points=points, log=lambda _: None)
+
+
+def test_a_total_beside_its_groups_is_not_counted_twice():
+    grouped = noise()
+    grouped["dco"] = {"primary pair": white_fm(-103.0), "latch and tail": white_fm(-103.0), "total": white_fm(-100.0)}
+    _, densities = jitter.sources(grouped)
+    assert set(densities) == {"dco_primary_pair", "dco_latch_and_tail", "vt", "vc"}
