@@ -89,7 +89,8 @@ class Record:
     sel5: int
     status: int
     flags: int
-    error_s: float
+    error_s: float      # plant error at the sample latched on this edge
+    frequency_hz: float  # ckv over the period that ended on this edge
 
 
 class ClosedLoop:
@@ -106,6 +107,7 @@ class ClosedLoop:
         self.sample = (thermometer(32), 0, 0)
         self.latched = self.sample
         self.error_s = 0.0
+        self.frequency_hz = 0.0
         self.writes = []
         self.history = []
         self.checked = True
@@ -183,7 +185,7 @@ class ClosedLoop:
             dut.reg_wdata.value = write[1]
         edges = self.ck4_edges
         sample = self.sample
-        error_s = self.error_s
+        error_s, frequency_hz = self.error_s, self.frequency_hz
         await self.clock(edges)
         dut.reg_we.value = 0
 
@@ -193,7 +195,7 @@ class ClosedLoop:
             self.twin.write(*write)
         self.latched = sample
         self.cycle += 1
-        record = await self.read(error_s)
+        record = await self.read(error_s, frequency_hz)
         self.history.append(record)
         if self.checked:
             self.check(record)
@@ -206,6 +208,7 @@ class ClosedLoop:
         self.sample = (int(result["q_word"]), int(result["up"]), int(result["dn"]))
         self.ck4_edges = int(result["ck4_edges"])
         self.error_s = float(result["error_s"])
+        self.frequency_hz = float(result.get("frequency_hz", 0.0))
         self.apply(*self.sample)
 
     def apply(self, q, up, dn):
@@ -218,7 +221,7 @@ class ClosedLoop:
         return int(dut.coarse.value), int(dut.fine.value), int(dut.tdc_mode.value)
 
     # BIT-EXACT CHECK
-    async def read(self, error_s):
+    async def read(self, error_s, frequency_hz):
         dut = self.dut
         unknown = unknown_outputs(dut)
         if unknown:
@@ -226,7 +229,8 @@ class ClosedLoop:
         status = await self.peek(self.status)
         flags = await self.peek(self.flags)
         return Record(self.cycle, (status >> 4) & 0xF, int(dut.coarse.value), int(dut.fine.value),
-                      int(dut.tdc_mode.value), int(dut.lock.value), int(dut.sel5.value), status, flags, error_s)
+                      int(dut.tdc_mode.value), int(dut.lock.value), int(dut.sel5.value), status, flags, error_s,
+                      frequency_hz)
 
     def check(self, record):
         twin = self.twin

@@ -241,9 +241,17 @@ async def band_step_071_of_fine_range(dut):
 
 
 async def near_integer(dut, ratio):
-    tables = synthetic(ratio, target_offset=0.0, tap_s=19e-12)
-    loop = await begin(dut, tables, ratio)
+    import model.logic as twin
+    tap_s = 19e-12
+    loop = await begin(dut, synthetic(ratio, target_offset=0.0, tap_s=tap_s), ratio)
     await lock_and_hold(loop)
+    target = 50e6 * ratio
+    measuring = [after.frequency_hz for before, after in zip(loop.history, loop.history[1:]) if before.tdc_mode]
+    assert measuring, f"period mode never used ({trace(loop)})"
+    closest = min(abs(frequency / target - 1) for frequency in measuring)
+    assert closest >= 0.003, f"ckv came within {closest:.2%} of N times fref in period mode"
+    taps = await loop.peek(twin.TAPS_PER_PERIOD) / 16
+    assert abs(taps * tap_s * target - 1) < 0.03, f"{taps:.2f} taps a period against {1 / (tap_s * target):.2f}"
 
 
 @cocotb.test()
