@@ -100,9 +100,10 @@ def worst_peaking(peakings):
 # PLANT GAIN
 
 def tap_seconds(tables, temperature):
-    tap = getattr(tables, "tap_s", None)
-    if callable(tap):
-        tap = tap(temperature)
+    if hasattr(tables, "tap_at"):
+        tap = tables.tap_at(temperature)
+    else:
+        tap = getattr(tables, "tap_s", None)
     if tap is None or not np.isfinite(tap) or tap <= 0:
         raise FigureError(f"the tables give no usable TDC tap ({tap!r})")
     return float(tap)

@@ -169,7 +169,7 @@ def sources(noise):
 
 # FIGURES
 
-def point_jitter(point, tap_s, noise, seed=7, cycles=RUN_CYCLES, fraction=0.0, log=print):
+def point_jitter(point, tap_s, noise, seed=7, cycles=RUN_CYCLES, fraction=0.0, walk_s=None, log=print):
     """Each source's share (s) at one operating point, and their root sum of squares."""
     carrier_hz = float(noise_field(noise, "carrier_hz"))
     offset_hz, densities = sources(noise)
@@ -181,8 +181,9 @@ def point_jitter(point, tap_s, noise, seed=7, cycles=RUN_CYCLES, fraction=0.0, l
 
     # Quantisation shares come from the difference of three runs on the same oscillator noise, because with
     # a noiseless reference the loop wanders across a whole tap and the error is not white.
-    total = sum(densities.values())
-    walk = oscillator_walk(offset_hz, total, carrier_hz, cycles, seed) / tap_s
+    if walk_s is None:
+        walk_s = oscillator_walk(offset_hz, sum(densities.values()), carrier_hz, cycles, seed)
+    walk = walk_s / tap_s
     rng = np.random.default_rng(seed + 1)
     offset, residue = rng.uniform(-0.5, 0.5), rng.uniform(0, 1)
     walk = walk + point["g"] * residue
@@ -219,11 +220,14 @@ def figures(tables, noise=None, start=None, points=None, log=print):
         if ratio not in noise:
             raise FigureError(f"no phase-noise results for N = {ratio}")
         chosen = centre_points(points[ratio])
+        offset_hz, densities = sources(noise[ratio])
+        carrier_hz = float(noise_field(noise[ratio], "carrier_hz"))
+        walk_s = oscillator_walk(offset_hz, sum(densities.values()), carrier_hz, RUN_CYCLES, seed=7)
         found = []
         for point in chosen:
             log(f"N = {ratio}, {point['temperature']:g} C, segment {point['segment']}, fine {point['fine']}")
             tap = analysis.tap_seconds(tables, point["temperature"])
-            found.append(point_jitter(point, tap, noise[ratio], fraction=fraction, log=log))
+            found.append(point_jitter(point, tap, noise[ratio], fraction=fraction, walk_s=walk_s, log=log))
         total, shares = worst_jitter(found)
         result[f"jitter_ps_n{ratio}"] = total * 1e12
         everything.append((total, shares))

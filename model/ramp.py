@@ -69,6 +69,10 @@ def ramps(tables, ratio, start=None, cycles=RAMP_CYCLES, log=print):
     records = []
     loop = analysis.started(tables, ratio, COLD, start)
     records.append(drive(loop, profile(COLD, HOT, cycles), Record(f"N = {ratio} heating")))
+    if loop.logic.lock:
+        bandwidths = [p["bandwidth"] for p in analysis.operating_points(tables, loop.logic, HOT)]
+        log(f"N = {ratio} after heating: bandwidth {min(bandwidths) / 1e6:.3f} to {max(bandwidths) / 1e6:.3f} MHz "
+            f"with the gains that the handovers left")
     records.append(drive(loop, profile(HOT, COLD, cycles), Record(f"N = {ratio} reversing"),
                          fresh=False))
     loop = analysis.started(tables, ratio, HOT, start)
