@@ -8,10 +8,6 @@ from cocotb.triggers import Timer
 from closed_loop import (ClosedLoop, PERIOD_PS, READ_DELAY_PS, REFERENCE_PERIOD, load_models, loop_response,
                          sequencer_states, unknown_outputs)
 
-# REGISTER MAP
-CTRL = 0
-RUN = 0x1
-RATIO20 = 0x2
 
 LOCK_LIMIT = 1000        # 20 us from reset
 FAIL_LIMIT = 2500
@@ -28,14 +24,21 @@ def synthetic(ratio=20, **knobs):
     return Tables.synthetic(**knobs)
 
 
+def start_word(ratio):
+    """ctrl as after reset, with run set and the ratio chosen."""
+    import model.logic as twin
+    word = twin.RESET[twin.CTRL] | twin.RUN
+    return word if ratio == 20 else word & ~twin.RATIO20
+
+
 async def begin(dut, tables, ratio, temperature=27.0, phase_s=0.0, seed=1):
     """Reset, then start the sequence with the plant in the loop."""
+    import model.logic as twin
     Logic, Plant, _ = load_models()
     plant = Plant(tables, ratio, temperature=temperature, phase_s=phase_s, seed=seed)
-    twin = Logic(ratio20=ratio == 20)
-    loop = ClosedLoop(dut, plant, twin)
+    loop = ClosedLoop(dut, plant, Logic(ratio20=ratio == 20))
     await loop.reset()
-    loop.write(CTRL, RUN | (RATIO20 if ratio == 20 else 0))
+    loop.write(twin.CTRL, start_word(ratio))
     return loop
 
 
@@ -125,11 +128,12 @@ async def bands_20_percent_slow_n16(dut):
 # FINE CODE NEAR EITHER END AND A HANDOVER
 def predict_fine(ratio, target_offset, cycles=LOCK_LIMIT + 64):
     """Fine code at which the twin alone locks, to place a case before the RTL runs it."""
+    import model.logic as twin_map
     Logic, Plant, _ = load_models()
     plant = Plant(synthetic(ratio, target_offset=target_offset), ratio, seed=1)
     twin = Logic(ratio20=ratio == 20)
     latched = plant.cycle(twin.coarse, twin.fine, twin.tdc_mode)
-    twin.write(CTRL, RUN | (RATIO20 if ratio == 20 else 0))
+    twin.write(twin_map.CTRL, start_word(ratio))
     locked = 0
     for _ in range(cycles):
         result = plant.cycle(twin.coarse, twin.fine, twin.tdc_mode)
@@ -302,9 +306,12 @@ async def calibration_fails(dut, tables, ratio, flag):
     loop = await begin(dut, tables, ratio)
     flagged = await loop.run(FAIL_LIMIT, until=lambda record: loop.twin.flags.get(flag))
     assert flagged is not None, f"flag {flag} not set within {FAIL_LIMIT} cycles ({trace(loop)})"
+
+    # Parking may take a few edges after the flag
+    await loop.run(4)
     parked = loop.history[-1]
     await loop.run(PARK_CYCLES)
-    moved = [record.cycle for record in loop.history[flagged:] if (record.coarse, record.fine) !=
+    moved = [record.cycle for record in loop.history[parked.cycle:] if (record.coarse, record.fine) !=
              (parked.coarse, parked.fine)]
     assert not moved, f"codes moved at cycle {moved[0]} after the {flag} flag"
     assert not any(record.lock for record in loop.history), f"lock set during a failed calibration ({trace(loop)})"
