@@ -47,7 +47,8 @@ class Tables:
     frequency holds ckv in Hz for every coarse and fine code at each of the temperatures."""
 
     def __init__(self, corner, temperatures, frequency, tap_s, ckr_delay_s, fine_settling, coarse_settling,
-                 span_taps=TAPS, zero_s=0.0, sign_taps=0.0, ckv_duty=0.5, ckr_disturbance=None, source=None):
+                 span_taps=TAPS, zero_s=0.0, sign_taps=0.0, ckv_duty=0.5, ckr_disturbance=None, taps=None,
+                 source=None):
         self.corner = str(corner)
         self.temperatures = np.asarray(temperatures, float)
         self.band = np.asarray(frequency, float)
@@ -58,6 +59,7 @@ class Tables:
         self.sign_taps = float(sign_taps)
         self.ckv_duty = float(ckv_duty)
         self.source = source or {}
+        self.taps = np.full(self.temperatures.shape, self.tap_s) if taps is None else np.asarray(taps, float)
 
         count = self.temperatures.size
         if self.temperatures.ndim != 1 or count < 1 or np.any(np.diff(self.temperatures) <= 0):
@@ -68,11 +70,13 @@ class Tables:
             raise TablesError("frequency holds a value that is not finite and positive")
         if np.any(self.band[:, :, 0] <= self.band[:, :, -1]):
             raise TablesError("a band does not fall from fine code 0 to 511")
-        if not 5e-12 <= self.tap_s <= 100e-12:
-            raise TablesError(f"tap {self.tap_s * 1e12:.1f} ps is not a TDC tap")
+        if self.taps.shape != self.temperatures.shape:
+            raise TablesError("taps must hold one tap for each temperature")
+        if not np.all((self.taps >= 5e-12) & (self.taps <= 100e-12)) or not 5e-12 <= self.tap_s <= 100e-12:
+            raise TablesError(f"tap {self.tap_s * 1e12:.1f} ps or a tap over temperature is not a TDC tap")
         if self.span_taps != TAPS:
             raise TablesError(f"the line has {self.span_taps} taps, the logic reads {TAPS}")
-        if not TAPS / 2 * self.tap_s < self.ckr_delay_s < PERIOD / 2:
+        if not TAPS / 2 * self.taps.max() < self.ckr_delay_s < PERIOD / 2:
             raise TablesError(f"ckr delay {self.ckr_delay_s * 1e9:.2f} ns does not clear half the line")
         if not 0.2 < self.ckv_duty < 0.8 or not np.isfinite(self.zero_s + self.sign_taps):
             raise TablesError("ckv duty, zero or sign offset out of range")
@@ -105,6 +109,12 @@ class Tables:
             value = (1 - weight) * value + weight * self.band[low + 1][coarse, fine]
         return value
 
+    def tap_at(self, temperature):
+        low, weight = self._temperature_index(temperature)
+        if not weight:
+            return float(self.taps[low])
+        return float((1 - weight) * self.taps[low] + weight * self.taps[low + 1])
+
     def _temperature_index(self, temperature):
         temperatures = self.temperatures
         if not temperatures[0] - 1e-9 <= temperature <= temperatures[-1] + 1e-9:
@@ -119,13 +129,13 @@ class Tables:
         """Local fine gain g in taps a code a reference cycle, from the slope over fine +- span."""
         low, high = max(fine - span, 0), min(fine + span, FINE_CODES - 1)
         f_low, f_high, f_mid = (self.frequency(coarse, code, temperature) for code in (low, high, fine))
-        return ratio * (f_low - f_high) / (high - low) / f_mid ** 2 / self.tap_s
+        return ratio * (f_low - f_high) / (high - low) / f_mid ** 2 / self.tap_at(temperature)
 
     def shifted(self, factor):
         """The same corner with every frequency times factor."""
         return Tables(self.corner, self.temperatures, self.band * factor, self.tap_s, self.ckr_delay_s,
                       self.fine_settling, self.coarse_settling, self.span_taps, self.zero_s, self.sign_taps,
-                      self.ckv_duty, self.ckr_disturbance, self.source)
+                      self.ckv_duty, self.ckr_disturbance, self.taps, self.source)
 
     # FILES
     def save(self, path):
@@ -135,7 +145,7 @@ class Tables:
                             fine_time=self.fine_settling[0], fine_fraction=self.fine_settling[1],
                             coarse_time=self.coarse_settling[0], coarse_fraction=self.coarse_settling[1],
                             disturbance_time=self.ckr_disturbance[0], disturbance=self.ckr_disturbance[1],
-                            source=json.dumps(self.source))
+                            taps=self.taps, source=json.dumps(self.source))
 
     @classmethod
     def load(cls, path):
@@ -148,7 +158,7 @@ class Tables:
             return cls(str(data["corner"]), data["temperatures"], data["frequency"], tap, ckr,
                        (data["fine_time"], data["fine_fraction"]), (data["coarse_time"], data["coarse_fraction"]),
                        int(span), zero, sign, duty, (data["disturbance_time"], data["disturbance"]),
-                       json.loads(str(data["source"])))
+                       data["taps"], json.loads(str(data["source"])))
         except (KeyError, ValueError, OSError) as error:
             if isinstance(error, TablesError):
                 raise
@@ -238,18 +248,12 @@ class Plant:
         self.tables = tables
         self.ratio = int(ratio)
         self.temperature = temperature
+        self.fref_offset = PERIOD - tables.ckr_delay_s
         self.scale = 1.0
         self.jitter_s = float(jitter_s)
         self.random = np.random.default_rng(seed)
         self.start_s = float(phase_s)
 
-        delay = tables.ckr_delay_s
-        self.fref_offset = PERIOD - delay
-        self.samples = self.fref_offset - tables.zero_s + (TAPS / 2 - 0.5 - np.arange(TAPS)) * tables.tap_s
-        self.window_start = self.fref_offset - PERIOD / 2
-        self.sign_offset = self.fref_offset - tables.zero_s - tables.sign_taps * tables.tap_s
-        self.points = np.concatenate([self.samples, [self.window_start, self.sign_offset,
-                                                     self.fref_offset - tables.zero_s, PERIOD]])
         coarse_time, coarse_fraction = tables.coarse_settling
         fine_time, fine_fraction = tables.fine_settling
         self._coarse = (coarse_time, _waveform("coarse", tables.coarse_settling)[2])
@@ -275,6 +279,14 @@ class Plant:
     def temperature(self, value):
         self._index = self.tables._temperature_index(float(value))
         self._temperature = float(value)
+        tables = self.tables
+        tap = tables.tap_at(self._temperature)
+        if tap != getattr(self, "tap_s", None):
+            self.tap_s = tap
+            fref = PERIOD - tables.ckr_delay_s
+            samples = fref - tables.zero_s + (TAPS / 2 - 0.5 - np.arange(TAPS)) * tap
+            marks = [fref - PERIOD / 2, fref - tables.zero_s - tables.sign_taps * tap, fref - tables.zero_s, PERIOD]
+            self.points = np.concatenate([samples, marks])
 
     def _settled(self, coarse, fine):
         low, weight = self._index

@@ -1,0 +1,267 @@
+"""Transistor runs at one corner that give the loop model its tables."""
+
+import re
+import string
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from baftune import spice
+from baftune.edges import MeasurementError
+from model.plant import COARSE_CODES, FINE_CODES, Tables
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+sys.path.insert(0, str(ROOT / "benches" / "loop"))
+import characterise as loop_runs  # noqa: E402
+
+TEMPERATURES = (-40.0, 27.0, 125.0)
+TARGETS = {16: 0.8e9, 20: 1.0e9}
+ANCHORS = (0, 32, 64, 96, 127)
+FINE_SCAN = (0, 128, 256, 384, 511)
+REGION_POINTS = 4
+REGION_MARGIN = 3          # bands beyond the walk of the target over temperature
+SEGMENT_NS = 8.0
+
+SETTLE_STEP_NS = 10.0
+SETTLE_WINDOW_NS = 30.0
+FINE_STEP = (224, 288)     # crosses the 256 carry, 64 codes so that the step stands well above the ring's ripple
+
+
+def template(name, **fields):
+    return string.Template((DECKS / name).read_text()).substitute(**fields)
+
+
+def at_temperature(corner, temperature, folder):
+    """A copy of the corner whose header sets another temperature."""
+    header = Path(corner["header"]).read_text()
+    if not re.search(r"(?m)^\.temp\b", header):
+        raise MeasurementError("the corner's header sets no temperature")
+    text = re.sub(r"(?m)^\.temp\b.*$", f".temp {temperature:g}", header)
+    path = Path(folder) / f"header_{temperature:g}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return corner | {"header": str(path), "temp": float(temperature)}
+
+
+# COARSE DAC AT DC
+def coarse_vc(corner, folder, name):
+    """vc of every coarse code at DC, from the coarse DAC alone."""
+    deck = template("coarse_dc.sp", preamble=spice.preamble(corner), waves=f"{name}.dat")
+    spice.run(deck, folder, name, minutes=5)
+    data = spice.read_wrdata(Path(folder) / f"{name}.dat", ["vc"])
+    if not np.allclose(data["time"], np.arange(COARSE_CODES)):
+        raise MeasurementError(f"{name}: {data['time'].size} points, wanted codes 0 to 127")
+    return data["vc"]
+
+
+# OSCILLATOR GRID
+def sweep(corner, folder, name, segments):
+    found, _ = loop_runs.oscillator_sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS)
+    return [{key: float(value) for key, value in point.items()} for point in found]
+
+
+def band_for(anchors, vc, target):
+    """Coarse code whose vc gives target at fine code 256, from the anchors' frequency against vc."""
+    points = sorted((p["vc"], np.log(p["f"])) for p in anchors)
+    curve = PchipInterpolator([v for v, _ in points], [f for _, f in points], extrapolate=True)
+    estimate = np.exp(curve(vc))
+    return int(np.argmin(np.abs(estimate - target)))
+
+
+def regions(bands):
+    """Coarse codes to measure around each target, covering its walk over temperature."""
+    spans = sorted((min(codes) - REGION_MARGIN, max(codes) + REGION_MARGIN) for codes in bands.values())
+    merged = []
+    for low, high in spans:
+        if merged and low <= merged[-1][1] + REGION_MARGIN:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], high))
+        else:
+            merged.append((low, high))
+    result = []
+    for low, high in merged:
+        low, high = max(low, 0), min(high, COARSE_CODES - 1)
+        count = REGION_POINTS + (2 if high - low > 24 else 0)
+        result.append(sorted({int(round(c)) for c in np.linspace(low, high, count)}))
+    return result
+
+
+def band_grid(points, vc, vt):
+    """ckv for every coarse and fine code at one temperature.
+
+    The frequency at fine code 256 is interpolated on vc through every measured band, and each band's fine
+    law (frequency against vt) is interpolated on vc between the bands scanned over the fine range."""
+    middle = sorted({(p["vc"], p["f"]) for p in points if p["fine"] == 256})
+    if len(middle) < 3:
+        raise MeasurementError("fewer than three bands measured at fine code 256")
+    vcs = np.array([v for v, _ in middle])
+    if np.any(np.diff(vcs) <= 0):
+        raise MeasurementError("two measured bands share one vc")
+    log_middle = np.log([f for _, f in middle])
+    coarse_curve = PchipInterpolator(vcs, log_middle, extrapolate=False)
+    low_slope = (log_middle[1] - log_middle[0]) / (vcs[1] - vcs[0])
+    high_slope = (log_middle[-1] - log_middle[-2]) / (vcs[-1] - vcs[-2])
+
+    def coarse_law(value):
+        inside = coarse_curve(value)
+        below = log_middle[0] + low_slope * (value - vcs[0])
+        above = log_middle[-1] + high_slope * (value - vcs[-1])
+        return np.where(value < vcs[0], below, np.where(value > vcs[-1], above, inside))
+
+    laws = []
+    for coarse in sorted({p["coarse"] for p in points}):
+        scan = sorted((p["vt"], p["f"], p["fine"]) for p in points if p["coarse"] == coarse)
+        if {fine for _, _, fine in scan} < set(FINE_SCAN):
+            continue
+        reference = next(np.log(f) for _, f, fine in scan if fine == 256)
+        vts = np.array([v for v, _, _ in scan])
+        if np.any(np.diff(vts) <= 0):
+            raise MeasurementError(f"vt does not rise with the fine code at coarse {coarse}")
+        shape = np.log([f for _, f, _ in scan]) - reference
+        if np.any(np.diff(shape) >= 0):
+            raise MeasurementError(f"the frequency does not fall with the fine code at coarse {coarse}")
+        laws.append((float(np.mean([p["vc"] for p in points if p["coarse"] == coarse])), vts, shape))
+    if not laws:
+        raise MeasurementError("no band was scanned over the fine range")
+    laws.sort(key=lambda law: law[0])
+
+    def fine_law(vt_values, vc_value):
+        shapes = [np.interp(vt_values, vts, shape, left=np.nan, right=np.nan) for _, vts, shape in laws]
+        # linear beyond the scanned vt, from the end slopes of each law
+        for index, (_, vts, shape) in enumerate(laws):
+            below, above = vt_values < vts[0], vt_values > vts[-1]
+            shapes[index][below] = shape[0] + (vt_values[below] - vts[0]) * (shape[1] - shape[0]) / (vts[1] - vts[0])
+            shapes[index][above] = shape[-1] + (vt_values[above] - vts[-1]) * (shape[-1] - shape[-2]) / (vts[-1] - vts[-2])
+        if len(laws) == 1:
+            return shapes[0]
+        centres = [centre for centre, _, _ in laws]
+        weights = np.array([np.interp(vc_value, centres, np.eye(len(laws))[k]) for k in range(len(laws))])
+        return weights @ np.array(shapes)
+
+    grid = np.empty((COARSE_CODES, FINE_CODES))
+    for coarse in range(COARSE_CODES):
+        grid[coarse] = np.exp(coarse_law(vc[coarse]) + fine_law(np.asarray(vt, float), vc[coarse]))
+    return grid
+
+
+# DAC SETTLING
+def settling(corner, folder, boundary, report):
+    """Normalised vc and vt step responses, the coarse one across the segment boundary below boundary."""
+    vdd = corner["vdd"]
+    coarse_edge, fine_edge = SETTLE_STEP_NS, SETTLE_STEP_NS + SETTLE_WINDOW_NS + 5
+    stop = fine_edge + SETTLE_WINDOW_NS + 3
+    codes = "\n".join([
+        loop_runs.code_sources("c", 7, [boundary - 1, boundary], coarse_edge, 0.0, vdd),
+        loop_runs.code_sources("f", 9, [FINE_STEP[0], FINE_STEP[1]], fine_edge, 0.0, vdd)])
+    deck = template("settling.sp", preamble=spice.preamble(corner, stdcells=True), root=ROOT, codes=codes,
+                    tran=f".tran 1p {stop}n 0 20p", waves="settling.dat")
+    spice.run(deck, folder, "settling", minutes=10)
+    data = spice.read_wrdata(Path(folder) / "settling.dat", ["vc", "vt", "ckv"])
+    result = {}
+    for name, node, edge in (("coarse", "vc", coarse_edge), ("fine", "vt", fine_edge)):
+        time, fraction = normalised_step(data["time"], data[node], edge * 1e-9, SETTLE_WINDOW_NS * 1e-9)
+        result[name] = (time, fraction)
+        ends = np.flatnonzero(np.abs(fraction - 1) > 0.01)
+        report(f"{name} DAC ({node}) settles to 1 % in {time[ends[-1]] * 1e9 if ends.size else 0:.2f} ns, "
+               f"largest excursion {fraction.min():.3f} to {fraction.max():.3f}")
+    return result
+
+
+def normalised_step(time, value, edge, window, average=1.0e-9):
+    """Step response from edge. The ring's ripple is averaged out over a centred window from one window
+    after the edge, and the first window is kept raw so that nothing of the step leaks before the edge."""
+    grid = np.arange(edge - 3e-9, edge + window + 1e-12, 10e-12)
+    if grid[0] - average < time[0] or grid[-1] + average > time[-1]:
+        raise MeasurementError("the step window leaves the run")
+    fine = np.arange(grid[0] - average / 2, grid[-1] + average / 2, 2e-12)
+    width = int(round(average / 2e-12))
+    smooth = np.convolve(np.interp(fine, time, value), np.ones(width) / width, "valid")
+    smooth = np.interp(grid, fine[width // 2: width // 2 + smooth.size], smooth)
+    raw = np.interp(grid, time, value)
+    before = np.mean(smooth[grid < edge - average])
+    after = np.mean(smooth[grid > grid[-1] - 3e-9])
+    if abs(after - before) < 1e-4:
+        raise MeasurementError("the code step moves its DAC output by less than 0.1 mV")
+    keep = grid >= edge
+    blended = np.where(grid < edge + average, raw, smooth)
+    fraction = (blended[keep] - before) / (after - before)
+    fraction[0] = 0.0
+    return grid[keep] - edge, fraction
+
+
+# TDC
+def tdc(corner, folder, report):
+    """Tap, zero, ckr delay and where the sign flops change sides, in taps from code 32."""
+    signs = []
+
+    def listen(text):
+        found = re.search(r"count (\d+), up (\d), dn (\d)", text)
+        if found:
+            signs.append(tuple(int(x) for x in found.groups()))
+        report(text)
+
+    line = loop_runs.tdc_line(corner, folder, listen)
+    inside = sorted((count, dn) for count, up, dn in signs if 0 < count < 64)
+    early = [count for count, dn in inside if dn]
+    late = [count for count, dn in inside if not dn]
+    if early and late and max(late) < min(early):
+        sign_taps = 0.5 * (max(late) + min(early)) - 32
+    else:
+        sign_taps = 0.0
+        report("the sweep does not bracket the change of sign cleanly, so it is taken at code 32")
+    return line | {"sign_taps": sign_taps}
+
+
+# ALL TOGETHER
+def tables(corner, folder, report):
+    """Tables for the model at the corner, every figure of them logged."""
+    folder = Path(folder)
+    temperatures = {t: at_temperature(corner, t, folder) for t in TEMPERATURES}
+
+    # DC TABLES
+    vc, vt = {}, {}
+    for t, at in temperatures.items():
+        vc[t] = coarse_vc(at, folder, f"coarse_dc_{t:g}")
+        vt[t] = np.array(loop_runs.fine_dac_dc(at, folder / f"fine_dc_{t:g}", list(range(FINE_CODES))))
+        report(f"{t:g} C: vc {vc[t][0]:.4f} to {vc[t][-1]:.4f} V, vt {vt[t][0]:.4f} to {vt[t][-1]:.4f} V")
+
+    # WHERE THE TARGETS LIE
+    anchors, bands = {}, {ratio: [] for ratio in TARGETS}
+    for t in (TEMPERATURES[0], TEMPERATURES[-1]):
+        anchors[t] = sweep(temperatures[t], folder, f"anchors_{t:g}", [(c, 256) for c in ANCHORS])
+        for ratio, target in TARGETS.items():
+            bands[ratio].append(band_for(anchors[t], vc[t], target))
+    report("target bands at -40 / 125 C: " + ", ".join(f"N = {r}: {b[0]} / {b[1]}" for r, b in bands.items()))
+    chosen = regions(bands)
+
+    # BAND GRID
+    grids, measured = [], {}
+    for t, at in temperatures.items():
+        segments = [] if t in anchors else [(c, 256) for c in ANCHORS]
+        for codes in chosen:
+            segments += [(c, 256) for c in codes]
+            for end in (codes[0], codes[-1]):
+                segments += [(end, f) for f in FINE_SCAN if f != 256]
+        segments = list(dict.fromkeys(segments))
+        points = sweep(at, folder, f"bands_{t:g}", segments) + anchors.get(t, [])
+        measured[t] = points
+        for p in points:
+            report(f"{t:g} C coarse {p['coarse']:3.0f} fine {p['fine']:3.0f}: {p['f'] / 1e9:.5f} GHz, "
+                   f"vc {p['vc']:.4f} V, vt {p['vt']:.4f} V")
+        grids.append(band_grid(points, vc[t], vt[t]))
+
+    # SETTLING AND TDC
+    own = corner["temp"]
+    nearest = min(TEMPERATURES, key=lambda t: abs(t - own))
+    centre = int(np.argmin(np.abs(grids[TEMPERATURES.index(nearest)][:, 256] - TARGETS[20])))
+    boundary = int(np.clip(8 * round(centre / 8), 8, 120))
+    steps = settling(corner, folder, boundary, report)
+    line = tdc(corner, folder, report)
+
+    source = {"regions": chosen, "boundary": boundary, "measured": {f"{t:g}": p for t, p in measured.items()},
+              "vc": {f"{t:g}": list(map(float, v)) for t, v in vc.items()}}
+    return Tables(corner["corner"], TEMPERATURES, np.array(grids), line["tap"], line["ckr_delay"],
+                  steps["fine"], steps["coarse"], zero_s=line["zero"], sign_taps=line["sign_taps"], source=source)
+
