@@ -52,7 +52,7 @@ def record_edges(loop, cycles, ratio):
     return 2 * math.pi * (phase - np.arange(phase.size))
 
 
-def locked_spur(loop, ratio, settle=SETTLE_CYCLES, cycles=RECORD_CYCLES):
+def locked_spur(loop, ratio, settle=SETTLE_CYCLES, cycles=RECORD_CYCLES, same_band=True):
     """(line in dBc, edge phase) of a locked loop after it has settled."""
     for _ in range(settle):
         loop.step()
@@ -60,7 +60,7 @@ def locked_spur(loop, ratio, settle=SETTLE_CYCLES, cycles=RECORD_CYCLES):
         raise FigureError(f"N = {ratio}: lock dropped before the spur record")
     coarse = loop.logic.coarse
     phase = record_edges(loop, cycles, ratio)
-    if not loop.logic.lock or loop.logic.coarse != coarse:
+    if not loop.logic.lock or (same_band and loop.logic.coarse != coarse):
         raise FigureError(f"N = {ratio}: the loop left lock or changed band during the spur record")
     return line_dbc(phase, ratio), phase
 
@@ -109,7 +109,7 @@ def handover_figures(tables, start=None, log=print):
         for index, temperature in enumerate(temperatures):
             loop.plant.temperature = temperature
             loop.step()
-            if loop.logic.coarse != coarse:
+            if loop.held[0] != coarse:
                 handover = index
                 break
         if handover is None:
@@ -117,7 +117,7 @@ def handover_figures(tables, start=None, log=print):
         temperature = temperatures[handover]
         record = ramp.drive(loop, np.full(HOLD_CYCLES, temperature), ramp.Record(f"N = {ratio} hold"))
         hops = record.hops[1] + record.hops[-1]
-        level, _ = locked_spur(loop, ratio, settle=0)
+        level, _ = locked_spur(loop, ratio, settle=0, same_band=False)
         log(f"N = {ratio}: first handover at {temperature:.2f} C, {hops} hops in the next {HOLD_CYCLES} cycles, "
             f"spur {level:.1f} dBc, {record.drops} lock drops")
         result[f"handover_hops_n{ratio}"] = hops + record.drops

@@ -105,3 +105,39 @@ def test_plant_without_phase_fails():
     loop = analysis.Loop(HeldLogic(64, 256), Blind())
     with pytest.raises(analysis.FigureError, match="phase"):
         spur.record_edges(loop, 4, 20)
+
+
+# HANDOVER HOLD
+
+class Tracker(HeldLogic):
+    """Hands over one band up on its first step, then holds or, when toggling, hops back and forth."""
+
+    def __init__(self, coarse, fine, toggling):
+        super().__init__(coarse, fine)
+        self.toggling = toggling
+        self.steps = 0
+
+    def step(self, q, up, dn, ck4_count):
+        self.steps += 1
+        if self.steps == 1:
+            self.coarse += 1
+        elif self.toggling and self.steps > 50:
+            self.coarse += 1 if self.steps % 2 else -1
+
+
+@pytest.mark.parametrize("toggling", [False, True])
+def test_handover_hold_counts_the_hops_back(monkeypatch, toggling):
+    monkeypatch.setattr(spur, "HOLD_CYCLES", 150)
+    monkeypatch.setattr(spur, "RECORD_CYCLES", 32)
+    tables = Tables.synthetic()
+
+    def start(tables, ratio, temperature):
+        held = held_loop(tables, ratio, temperature)
+        logic = Tracker(held.logic.coarse, held.logic.fine, toggling)
+        return analysis.Loop(logic, held.plant)
+
+    result = spur.handover_figures(tables, start, log=lambda _: None)
+    if toggling:
+        assert result["handover_hops"] >= 98
+    else:
+        assert result["handover_hops"] == 0
