@@ -98,8 +98,8 @@ def figures(tables, start=None, folder=None, log=print):
 
 
 def handover_figures(tables, start=None, log=print):
-    """Coarse hops while the temperature holds just after the first handover of a heating ramp, and the
-    spur there. A tracker that toggles the coarse code would hop again and show a line."""
+    """Band changes and lock drops while the temperature holds just after the first handover of a heating
+    ramp, and the spur there. A tracker that toggles the coarse code would hop again and show a line."""
     result = {}
     for ratio in analysis.RATIOS:
         loop = analysis.started(tables, ratio, ramp.COLD, start)
@@ -120,7 +120,9 @@ def handover_figures(tables, start=None, log=print):
         level, _ = locked_spur(loop, ratio, settle=0, same_band=False)
         log(f"N = {ratio}: first handover at {temperature:.2f} C, {hops} hops in the next {HOLD_CYCLES} cycles, "
             f"spur {level:.1f} dBc, {record.drops} lock drops")
-        result[f"handover_hops_n{ratio}"] = hops + record.drops
+        result[f"handover_hops_n{ratio}"] = hops
+        result[f"handover_drops_n{ratio}"] = record.drops
         result[f"handover_spur_dbc_n{ratio}"] = level
-    result["handover_hops"] = max(result[f"handover_hops_n{ratio}"] for ratio in analysis.RATIOS)
+    for name in ("handover_hops", "handover_drops"):
+        result[name] = max(result[f"{name}_n{ratio}"] for ratio in analysis.RATIOS)
     return result
