@@ -110,35 +110,35 @@ def band_grid(points, vc, vt):
         above = log_middle[-1] + high_slope * (value - vcs[-1])
         return np.where(value < vcs[0], below, np.where(value > vcs[-1], above, inside))
 
+    vt_middle = float(np.mean([p["vt"] for p in points if p["fine"] == 256]))
     laws = []
     for coarse in sorted({p["coarse"] for p in points}):
-        scan = sorted((p["vt"], p["f"], p["fine"]) for p in points if p["coarse"] == coarse)
-        if {fine for _, _, fine in scan} < set(FINE_SCAN):
+        scan = sorted((p["vt"], p["f"]) for p in points if p["coarse"] == coarse)
+        if len(scan) < 3:
             continue
-        reference = next(np.log(f) for _, f, fine in scan if fine == 256)
-        vts = np.array([v for v, _, _ in scan])
+        vts = np.array([v for v, _ in scan])
         if np.any(np.diff(vts) <= 0):
             raise MeasurementError(f"vt does not rise with the fine code at coarse {coarse}")
-        shape = np.log([f for _, f, _ in scan]) - reference
+        shape = np.log([f for _, f in scan])
         if np.any(np.diff(shape) >= 0):
             raise MeasurementError(f"the frequency does not fall with the fine code at coarse {coarse}")
+        shape -= np.interp(vt_middle, vts, shape)
         laws.append((float(np.mean([p["vc"] for p in points if p["coarse"] == coarse])), vts, shape))
     if not laws:
-        raise MeasurementError("no band was scanned over the fine range")
+        raise MeasurementError("no band was measured at three fine codes or more")
     laws.sort(key=lambda law: law[0])
 
+    def one_law(vt_values, vts, shape):
+        inside = PchipInterpolator(vts, shape, extrapolate=False)(np.clip(vt_values, vts[0], vts[-1]))
+        below = shape[0] + (vt_values - vts[0]) * (shape[1] - shape[0]) / (vts[1] - vts[0])
+        above = shape[-1] + (vt_values - vts[-1]) * (shape[-1] - shape[-2]) / (vts[-1] - vts[-2])
+        return np.where(vt_values < vts[0], below, np.where(vt_values > vts[-1], above, inside))
+
     def fine_law(vt_values, vc_value):
-        shapes = [np.interp(vt_values, vts, shape, left=np.nan, right=np.nan) for _, vts, shape in laws]
-        # linear beyond the scanned vt, from the end slopes of each law
-        for index, (_, vts, shape) in enumerate(laws):
-            below, above = vt_values < vts[0], vt_values > vts[-1]
-            shapes[index][below] = shape[0] + (vt_values[below] - vts[0]) * (shape[1] - shape[0]) / (vts[1] - vts[0])
-            shapes[index][above] = shape[-1] + (vt_values[above] - vts[-1]) * (shape[-1] - shape[-2]) / (vts[-1] - vts[-2])
-        if len(laws) == 1:
-            return shapes[0]
+        shapes = np.array([one_law(vt_values, vts, shape) for _, vts, shape in laws])
         centres = [centre for centre, _, _ in laws]
-        weights = np.array([np.interp(vc_value, centres, np.eye(len(laws))[k]) for k in range(len(laws))])
-        return weights @ np.array(shapes)
+        weights = np.array([np.interp(vc_value, centres, row) for row in np.eye(len(laws))])
+        return weights @ shapes
 
     grid = np.empty((COARSE_CODES, FINE_CODES))
     for coarse in range(COARSE_CODES):

@@ -216,3 +216,89 @@ def test_bad_plant_arguments():
         Plant(exact(), 20).cycle(128, 0, 0)
     with pytest.raises(PlantError):
         Plant(exact(), 20, temperature=-55.0)
+
+
+# TABLES FROM MEASURED POINTS
+def known_band(vc, vt):
+    return 1e9 * np.exp(-2.0 * (vc - 0.42) - 3.0 * (vt - 0.597) - 8 * (vt - 0.597) ** 2 * (1 + 0.5 * (vc - 0.42)))
+
+
+def measured_points(vc, vt, bands=(0, 32, 60, 64, 68, 72, 96, 127), scanned=(60, 72)):
+    points = [dict(coarse=c, fine=256, vc=vc[c], vt=vt[256], f=known_band(vc[c], vt[256])) for c in bands]
+    points += [dict(coarse=c, fine=x, vc=vc[c], vt=vt[x], f=known_band(vc[c], vt[x]))
+               for c in scanned for x in (0, 128, 384, 511)]
+    return points
+
+
+def test_band_grid_reproduces_a_known_law():
+    from model.characterise import band_grid
+    vc, vt = np.linspace(0.75, 0.10, 128), np.linspace(0.53, 0.65, 512)
+    grid = band_grid(measured_points(vc, vt), vc, vt)
+    error = np.abs(grid / known_band(vc[:, None], vt[None, :]) - 1)
+    assert error[58:75].max() < 1e-3 and error.max() < 0.01
+
+
+def test_band_grid_sees_an_uneven_ladder():
+    from model.characterise import band_grid
+    vc, vt = np.linspace(0.75, 0.10, 128), np.linspace(0.53, 0.65, 512)
+    uneven = vc.copy()
+    uneven[64:72] = np.linspace(vc[64], vc[64] - 8 * (vc[64] - vc[65]) * 8, 8)
+    grid = band_grid(measured_points(uneven, vt), uneven, vt)
+    steps = np.diff(grid[:, 256])
+    assert steps[64:70].min() > 5 * np.median(steps)
+
+
+@pytest.mark.parametrize("change", ["fine_rises", "two_bands", "no_scan", "same_vc"])
+def test_band_grid_rejects_garbled_points(change):
+    from model.characterise import band_grid
+    from baftune.edges import MeasurementError
+    vc, vt = np.linspace(0.75, 0.10, 128), np.linspace(0.53, 0.65, 512)
+    points = measured_points(vc, vt)
+    if change == "fine_rises":
+        points = [p | {"f": p["f"] * (1 + 0.2 * (p["fine"] == 511))} for p in points]
+    elif change == "two_bands":
+        points = [p for p in points if p["fine"] != 256 or p["coarse"] in (60, 72)]
+    elif change == "no_scan":
+        points = [p for p in points if p["fine"] == 256]
+    else:
+        points = [p | {"vc": 0.4} if p["fine"] == 256 else p for p in points]
+    with pytest.raises(MeasurementError):
+        band_grid(points, vc, vt)
+
+
+def test_normalised_step_keeps_the_lag_of_a_rippled_step():
+    from model.characterise import normalised_step
+    time = np.arange(0, 60e-9, 5e-12)
+    tau, edge = 1.5e-9, 20e-9
+    clean = 0.4 + 0.005 * np.where(time > edge, 1 - np.exp(-(time - edge) / tau), 0)
+    rippled = clean + 0.002 * np.sin(2 * np.pi * 1e9 * time)
+    offsets, fraction = normalised_step(time, rippled, edge, 30e-9)
+    assert fraction[0] == 0 and abs(fraction[-1] - 1) < 0.02
+    lag = np.sum((1 - fraction[1:]) * np.diff(offsets))
+    assert lag == pytest.approx(tau, rel=0.05)
+    falling = 0.8 - (clean - 0.4)
+    assert np.sum((1 - normalised_step(time, falling, edge, 30e-9)[1][1:]) * np.diff(offsets)) == pytest.approx(
+        tau, rel=0.05)
+
+
+def test_header_at_another_temperature(tmp_path):
+    from model.characterise import at_temperature
+    from baftune.edges import MeasurementError
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models mos_tt\n.temp 27\n.param vdd=1.2\n")
+    corner = at_temperature({"header": str(header), "temp": 27.0}, -40, tmp_path / "run")
+    text = open(corner["header"]).read()
+    assert ".temp -40" in text and ".temp 27" not in text and corner["temp"] == -40
+    header.write_text(".lib models mos_tt\n")
+    with pytest.raises(MeasurementError):
+        at_temperature({"header": str(header), "temp": 27.0}, -40, tmp_path / "run")
+
+
+def test_tap_over_temperature_moves_the_code():
+    values = vars_of(exact())
+    tables = Tables(**values, taps=[20e-12, 26e-12, 32e-12])
+    assert tables.tap_at(76) == pytest.approx(29e-12)
+    plant = Plant(tables, 20, temperature=125.0, phase_s=320e-12)
+    assert plant.cycle(64, 256, 0)["q"].sum() == 42
+    with pytest.raises(TablesError):
+        Tables(**values, taps=[20e-12, 26e-12])

@@ -128,3 +128,10 @@ def test_starts_are_seeded_and_spread():
     assert len({round(s["phase_s"], 12) for s in first}) == 8
     assert all(-40 <= s["temperature"] <= 125 and abs(s["scale"] - 1) <= run.BAND_SPREAD for s in first)
     assert run.starts(16) != first
+
+
+@pytest.mark.parametrize("knobs", [dict(step_share=1.7), dict(step_share=0.1), dict(fine_range=0.01),
+                                   dict(fine_range=0.12)])
+def test_estimate_flags_a_step_or_gain_beyond_twice_its_default(knobs):
+    with pytest.raises(CalibrationError, match="default"):
+        calibrate.estimate(exact(**knobs), 20, 27.0)

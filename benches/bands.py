@@ -1,0 +1,94 @@
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from baftune import spice
+from baftune.edges import MeasurementError
+from model import calibrate, characterise, run
+from model.calibrate import CalibrationError
+from model.plant import PERIOD, Tables
+
+RATIO = 20
+STARTS = 8
+CYCLES = int(run.LOCK_LIMIT_S / PERIOD)
+REGION = 6                 # bands either side of the target band
+IDEAL_STEP = (np.array([0.0, 1e-12]), np.array([0.0, 1.0]))
+
+
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
+
+
+def measure(corner, folder, report):
+    """Tables at the corner's own temperature: every band from the coarse DAC at DC and the oscillator
+    around the target. Both DACs are taken as settled at once, which the lock time hardly feels."""
+    vc = characterise.coarse_vc(corner, folder, "coarse_dc")
+    vt = np.array(characterise.loop_runs.fine_dac_dc(corner, folder, list(range(512))))
+    anchors = characterise.sweep(corner, folder, "anchors", [(c, 256) for c in characterise.ANCHORS])
+    band = characterise.band_for(anchors, vc, run.TARGETS[RATIO])
+    codes = sorted({int(c) for c in np.clip(np.linspace(band - REGION, band + REGION, 4).round(), 0, 127)})
+    segments = [(c, 256) for c in codes] + [(band, f) for f in characterise.FINE_SCAN if f != 256]
+    points = anchors + characterise.sweep(corner, folder, "region", segments)
+    for p in points:
+        report(f"coarse {p['coarse']:3.0f} fine {p['fine']:3.0f}: {p['f'] / 1e9:.5f} GHz, vc {p['vc']:.4f} V, "
+               f"vt {p['vt']:.4f} V")
+    steps = np.diff(vc)
+    report(f"vc {vc[0]:.4f} to {vc[-1]:.4f} V, step {-steps.max() * 1e3:.2f} to {-steps.min() * 1e3:.2f} mV")
+    line = characterise.tdc(corner, folder, report)
+    grid = characterise.band_grid(points, vc, vt)
+    return Tables(corner["corner"], [corner["temp"]], grid[None], line["tap"], line["ckr_delay"], IDEAL_STEP,
+                  IDEAL_STEP, zero_s=line["zero"], sign_taps=line["sign_taps"])
+
+
+def lock_misses(tables, temperature, report):
+    """Seeded starts at the corner's temperature that do not lock within the lock limit, and the worst time."""
+    times = []
+    for start in run.starts(RATIO, STARTS):
+        if calibrate.has_calibration():
+            loop = run.from_reset(tables, RATIO, temperature, start["phase_s"], start["seed"], start["scale"])
+        else:
+            shifted = tables.shifted(start["scale"])
+            try:
+                presets = calibrate.estimate(shifted, RATIO, temperature)
+            except CalibrationError as error:
+                report(f"start {start['seed']}: calibration fails, {error}")
+                times.append(None)
+                continue
+            loop = run.from_presets(shifted, RATIO, presets, temperature, start["phase_s"], start["seed"])
+        found = run.lock_cycles(loop, CYCLES)
+        times.append(None if found is None else found * PERIOD)
+        report(f"start {start['seed']}: band offset {100 * (start['scale'] - 1):+.2f} %, phase "
+               f"{start['phase_s'] * 1e9:+.2f} ns -> "
+               + ("no lock" if found is None else f"lock after {found * PERIOD * 1e6:.2f} us")
+               + f" on coarse {loop.logic.coarse}, fine {loop.logic.fine}")
+    return times
+
+
+def main():
+    corner = spice.environment()
+    folder = Path(corner["dir"])
+    folder.mkdir(parents=True, exist_ok=True)
+    log = open(folder / "bands.log", "w")
+
+    def report(text):
+        log.write(text + "\n")
+        log.flush()
+
+    how = "from reset" if calibrate.has_calibration() else "from the presets that the tables give"
+    report(f"corner {corner['corner']}, {corner['temp']} C, N = {RATIO}, model starts {how}")
+    tables = measure(corner, folder, report)
+    times = lock_misses(tables, corner["temp"], report)
+    print(f"lock_misses = {sum(time is None for time in times)}")
+    print(f"lock_us = {max(CYCLES * PERIOD if t is None else t for t in times) * 1e6:.3f}")
+    print(f"cpu_minutes = {cpu_seconds() / 60:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasurementError, OSError) as error:
+        print(f"bands bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
