@@ -36,11 +36,43 @@ TRACK_START = 0x10
 
 # STATE CODES
 IDLE = 0
+START = 1
+BAND = 2
+PERIOD = 3
 ACQUIRE = 4
+GAIN = 5
+STEP = 6
 TRACK = 7
+PARK = 8
 
-STATE_NAMES = {IDLE: "idle", ACQUIRE: "acquire", TRACK: "track"}
+STATE_NAMES = {IDLE: "idle", START: "start", BAND: "band", PERIOD: "period", ACQUIRE: "acquire", GAIN: "gain",
+               STEP: "step", TRACK: "track", PARK: "park"}
 FLAG_NAMES = ("band", "period", "fine_gain", "step", "rail")
+
+# SEQUENCER TIMING AND LIMITS
+START_CYCLES = 10
+WINDOW_CLOSE = 31
+WINDOW_READ = 32
+BAND_TOLERANCE = 2
+SNAPSHOT_FIRST = 2
+SNAPSHOT_LAST = 257
+INTERVALS = 16
+LENGTH_MIN = 4
+RELOCK_CYCLES = 255
+ACQUIRE_CYCLES = 255
+JUMP_CODES = 16
+WALK_CYCLES = 8
+JUMP_PAIRS = 5
+NULL_CYCLES = 8
+HOP_CYCLES = 24
+HOP_GROUPS = 4
+GAIN_LOW, GAIN_HIGH = 2560, 10240
+STEP_LOW, STEP_HIGH = 1600, 6400
+HANDOVER_HIGH = 461
+HANDOVER_LOW = 51
+RESIDUAL_CYCLES = 64
+MID_SCALE = 256
+MASK64 = (1 << 64) - 1
 
 # RESET VALUES
 RESET = {
@@ -151,6 +183,55 @@ class Reciprocal:
             self.index -= 1
 
 
+def lowest(bits):
+    return (bits & -bits).bit_length() - 1
+
+
+def intervals(q):
+    """First whole high and low runs of a period-mode snapshot: (high_valid, high, low_valid, low) in taps."""
+    rise = q & ~((q << 1) | 1) & MASK64
+    fall = ~q & (q << 1) & MASK64
+    result = []
+    for first_edges, end_edges in ((rise, fall), (fall, rise)):
+        if not first_edges:
+            result += [False, 0]
+            continue
+        first = lowest(first_edges)
+        ends = end_edges >> (first + 1)
+        if not ends:
+            result += [False, 0]
+            continue
+        length = lowest(ends) + 1
+        result += [length >= LENGTH_MIN, length]
+    return tuple(result)
+
+
+def taps_per_period(snapshots):
+    """(taps per period in 1/16 tap, valid) from period-mode snapshots (q, up, dn) as the RTL forms it.
+
+    The first whole high and low interval of each snapshot are summed until 16 of each are in, so the sum is
+    16 times the mean period. valid is False if 256 snapshots do not give 16 of each."""
+    high_sum = high_count = low_sum = low_count = 0
+    for q, _up, _dn in list(snapshots)[:SNAPSHOT_LAST - SNAPSHOT_FIRST + 1]:
+        if not isinstance(q, int):
+            q = sum(int(bit) << k for k, bit in enumerate(q))
+        high_valid, high, low_valid, low = intervals(q)
+        if high_valid and high_count < INTERVALS:
+            high_sum, high_count = high_sum + high, high_count + 1
+        if low_valid and low_count < INTERVALS:
+            low_sum, low_count = low_sum + low, low_count + 1
+        if high_count == INTERVALS and low_count == INTERVALS:
+            return high_sum + low_sum, True
+    return high_sum + low_sum, False
+
+
+def step_codes(walk, per_tap):
+    """Band step in 1/16 code from the walk of 16 one-cycle hops and the codes per tap (2^-8)."""
+    if walk < 0:
+        return 0
+    return min((walk * per_tap) >> 8, 0xFFFF)
+
+
 class Logic:
     def __init__(self, ratio20=True):
         self.registers = dict(RESET)
@@ -159,8 +240,7 @@ class Logic:
         self.period_inverse = Reciprocal(20, 256, 640)
         self.gain_inverse = [Reciprocal(24, 1024, 5120) for _ in range(4)]
 
-        self.state = IDLE
-        self.coarse = 64
+        # filter and lock detector
         self.fine = 256
         self.integral = 256 << 16
         self.proportional_gain = 0
@@ -172,10 +252,29 @@ class Logic:
         self.saturated_status = False
         self.phase_error_status = 0
         self.count_status = 32
-        self.band_count = 0
-        self.flag_bits = 0
+
+        # sequencer
+        self.state = IDLE
+        self.timer = 0
+        self.index = 0
+        self.measuring = False
+        self.tail = False
+        self.gain_done = False
+        self.step_done = False
+        self.coarse = 64
+        self.coarse_base = 0
+        self.hold_code = MID_SCALE
+        self.high_sum = self.high_count = self.low_sum = self.low_count = 0
+        self.up_total = 0
+        self.down_total = 0
+        self.last_phase = 0
+        self.hop_up = False
+        self.moved = 0
+        self.walk_shift = 0
         self.tdc_mode = 0
         self.counting = False
+        self.flag_bits = 0
+        self.band_count = 0
 
         # The first edge after reset evaluates the reset sample (zero error).
         self._edge((1 << 32) - 1, 0, 0, 0)
@@ -252,22 +351,28 @@ class Logic:
     def _edge(self, q, up, dn, ck4_count):
         registers = self.registers
         run = self._control(RUN)
+        preset_start = self._control(PRESET_START)
+        track_start = self._control(TRACK_START)
+        tracker = self._control(TRACKER)
+        step_up, step_down = registers[STEP_UP], registers[STEP_DOWN]
         lock_threshold = registers[LOCK_THRESHOLDS] & 0xFF
         loss_threshold = registers[LOCK_THRESHOLDS] >> 8
+        state, timer, index, coarse = self.state, self.timer, self.index, self.coarse
+
+        # band counter, read only while stopped
+        if self.counting:
+            self.band_count = (self.band_count + ck4_count) & 0x3FF
+        band_count = self.band_count
 
         # decode and normalise
         count, tap_error, saturated = decode(q, up, dn)
         phase_error = tap_error * self.period_inverse.value
-
-        # sequence
-        idle = self.state == IDLE
-        start = idle and run
-        update = run and (start or self.state in (ACQUIRE, TRACK))
-        load = idle and not run
-        load_code = registers[FINE_PRESET]
+        per_tap = self.gain_inverse[segment(self.fine)].value
+        integral16 = self.integral >> 12
+        integral_code = min((self.integral >> 16) + ((self.integral >> 15) & 1), 511)
 
         # lock detector
-        rail_end = (self.fine == 0 and self.coarse == 127) or (self.fine == 511 and self.coarse == 0)
+        rail_end = (self.fine == 0 and coarse == 127) or (self.fine == 511 and coarse == 0)
         bad_sample = saturated or rail_end
         magnitude = abs(phase_error)
         within = not bad_sample and magnitude < lock_threshold << 8
@@ -275,43 +380,292 @@ class Logic:
         within_next = 0 if not within else min(self.within_run + 1, LOCK_CYCLES)
         beyond_next = 0 if not beyond else min(self.beyond_run + 1, LOSS_CYCLES)
         saturate_next = 0 if not bad_sample else min(self.saturate_run + 1, SATURATE_CYCLES)
-        settled = update and within_next >= SETTLE_CYCLES
-        fault = update and (beyond_next == LOSS_CYCLES or saturate_next == SATURATE_CYCLES)
+        settled = within_next >= SETTLE_CYCLES
+        fault = beyond_next == LOSS_CYCLES or saturate_next == SATURATE_CYCLES
+
+        # derived sequencer values
+        target = 160 if self.ratio20 else 128
+        walk = WALK_CYCLES << self.walk_shift
+        up_first = not index & 1 or index == 0
+        stepping_up = up_first == (not self.measuring or timer < walk - 1)
+        jump_from = self.hold_code if self.measuring else integral_code
+        jump_sum = jump_from + JUMP_CODES if stepping_up else jump_from - JUMP_CODES
+        jump_code = (511 if stepping_up else 0) if not 0 <= jump_sum < 512 else jump_sum
+        if index & 1:
+            dither_code = 0 if integral_code == 0 else integral_code - 2
+        else:
+            dither_code = 511 if integral_code >= 510 else integral_code + 2
+
+        high_valid, high_length, low_valid, low_length = intervals(q) if state == PERIOD else (False, 0, False, 0)
+        high_take = high_valid and self.high_count < INTERVALS
+        low_take = low_valid and self.low_count < INTERVALS
+        high_sum_next = self.high_sum + (high_length if high_take else 0)
+        low_sum_next = self.low_sum + (low_length if low_take else 0)
+        high_count_next = self.high_count + high_take
+        low_count_next = self.low_count + low_take
+        intervals_done = high_count_next == INTERVALS and low_count_next == INTERVALS
+        taps_result = high_sum_next + low_sum_next
+
+        keep = band_count <= target
+        band_next = coarse if keep else self.coarse_base
+        band_fail = (coarse == 127 and band_count + BAND_TOLERANCE < target) or \
+            (coarse == 0 and band_count > target + BAND_TOLERANCE)
+        band_near = band_count + BAND_TOLERANCE > target and band_count < target + BAND_TOLERANCE
+        if band_count >= target:
+            detune_code = 64 if band_near else 128
+        else:
+            detune_code = 448 if band_near else 384
+
+        gain_wide = ((self.up_total & 0xFFF) << (6 - self.walk_shift)) & 0x3FFFF
+        gain_measured = gain_wide & 0xFFFF
+        gain_fail = self.up_total < 0 or not GAIN_LOW <= gain_wide <= GAIN_HIGH
+        pair_walk = wrap(self.down_total + tap_error - self.last_phase, 12)
+        if not up_first:
+            pair_walk = wrap(-pair_walk, 12)
+
+        step_up_measured = step_codes(self.up_total, per_tap)
+        step_down_measured = step_codes(self.down_total, per_tap)
+        step_fail = not (STEP_LOW <= step_up_measured <= STEP_HIGH and STEP_LOW <= step_down_measured <= STEP_HIGH)
+
+        integral_top = self.integral >> 16
+        handover_down = integral_top >= HANDOVER_HIGH and coarse != 0
+        handover_up = integral_top <= HANDOVER_LOW and coarse != 127
+        handover = tracker and timer == 0 and not fault and (handover_down or handover_up)
+        move_by = step_up if handover_up else -step_down
+        residual = wrap(integral16 - self.moved, 18)
+        half = residual >> 1
+        correction = half if self.hop_up else -half
+        clamped_up = clamp(step_up + correction, 0, 0xFFFF)
+        clamped_down = clamp(step_down + correction, 0, 0xFFFF)
+
+        # control decode
+        idle = state == IDLE
+        track = self.track
+        load = open_loop = start = update = move = False
+        load_code = open_code = self.hold_code
+        taps_enable = gains_enable = steps_enable = False
+        step_up_result, step_down_result = step_up_measured, step_down_measured
+        if state == IDLE:
+            if run and preset_start:
+                start = update = True
+                load_code = registers[FINE_PRESET]
+            else:
+                load = True
+                load_code = self.hold_code if run else registers[FINE_PRESET]
+        elif state in (START, BAND, PARK):
+            load = True
+        elif state == PERIOD:
+            load = True
+            taps_enable = run and not self.tail and timer >= SNAPSHOT_FIRST and intervals_done
+        elif state == ACQUIRE:
+            update = run
+        elif state == GAIN:
+            if self.measuring:
+                open_loop = True
+                open_code = jump_code if timer < 2 * walk - 1 else self.hold_code
+            elif settled and index != JUMP_PAIRS:
+                open_loop, open_code = True, jump_code
+            else:
+                update = run
+                gains_enable = run and settled and not gain_fail
+        elif state == STEP:
+            if self.measuring:
+                open_loop = True
+            elif settled and index != HOP_GROUPS:
+                open_loop, open_code = True, dither_code
+            else:
+                update = run
+                steps_enable = run and settled and not step_fail
+        elif state == TRACK:
+            if run and handover:
+                move = True
+            else:
+                update = run
+                if timer == 1 and not fault:
+                    steps_enable = run
+                    step_up_result, step_down_result = clamped_up, clamped_down
 
         # filter
         base = load_code << 16 if start else self.integral
-        integral_sum = base + tap_error * self.integral_gain
-        fine_sum = integral_sum + tap_error * self.proportional_gain + (1 << 15)
+        if move:
+            integral_sum = base + (move_by << 12)
+            fine_sum = integral_sum + (1 << 15)
+        else:
+            integral_sum = base + tap_error * self.integral_gain
+            fine_sum = integral_sum + tap_error * self.proportional_gain + (1 << 15)
         integral_next = clamp(integral_sum, 0, INTEGRAL_MAX)
         fine_next = 0 if fine_sum < 0 else 511 if fine_sum >> 25 else (fine_sum >> 16) & 511
 
         proportional_word, integral_word = self._gear_words()
-        per_tap = self.gain_inverse[segment(self.fine)].value
         proportional_gain = scaled(per_tap, proportional_word)
         integral_gain = scaled(per_tap, integral_word)
 
-        # registered updates
+        # sequencer registers
+        flags = self.flag_bits
+        measuring, tail, hold_code = self.measuring, self.tail, self.hold_code
+        counting, tdc_mode = self.counting, self.tdc_mode
         if not run:
-            state = IDLE
-        elif self.state == IDLE:
-            state = TRACK if self._control(PRESET_START) and self._control(TRACK_START) else ACQUIRE
-        elif self.state == ACQUIRE:
-            state = TRACK if settled else ACQUIRE
-        elif self.state == TRACK:
-            state = ACQUIRE if fault else TRACK
+            state, timer, measuring, tail, hold_code, tdc_mode, counting = IDLE, 0, False, False, MID_SCALE, 0, False
+            if idle:
+                coarse, flags = registers[COARSE_PRESET], 0
         else:
-            state = IDLE
+            if rail_end and (update or move):
+                flags |= 1 << 4
+            if state == IDLE:
+                timer = 0
+                if preset_start:
+                    coarse = registers[COARSE_PRESET]
+                    state = TRACK if track_start else ACQUIRE
+                else:
+                    coarse = 64
+                    self.gain_done = self.step_done = False
+                    state = START
+            elif state == START:
+                if timer == START_CYCLES - 1:
+                    state, coarse, self.coarse_base, counting, timer, index = BAND, 64, 0, True, 0, 0
+                else:
+                    timer += 1
+            elif state == BAND:
+                timer += 1
+                if self.timer == WINDOW_CLOSE:
+                    counting = False
+                if self.timer == WINDOW_READ:
+                    if index != 7:
+                        self.coarse_base = band_next
+                        coarse = band_next if index == 6 else band_next | (32 >> index)
+                        counting, timer, index = True, 0, index + 1
+                    elif band_fail:
+                        flags |= 1 << 0
+                        state = PARK
+                    else:
+                        state, hold_code, tdc_mode, timer, tail = PERIOD, detune_code, 1, 0, False
+                        self.high_sum = self.high_count = self.low_sum = self.low_count = 0
+            elif state == PERIOD:
+                if tail:
+                    timer += 1
+                    if self.timer == 1:
+                        state, timer = ACQUIRE, 0
+                else:
+                    timer += 1
+                    if self.timer >= SNAPSHOT_FIRST:
+                        self.high_sum, self.high_count = high_sum_next, high_count_next
+                        self.low_sum, self.low_count = low_sum_next, low_count_next
+                        if intervals_done:
+                            tail, timer, tdc_mode, hold_code = True, 0, 0, MID_SCALE
+                        elif self.timer == SNAPSHOT_LAST:
+                            flags |= 1 << 1
+                            state, tdc_mode, hold_code = PARK, 0, MID_SCALE
+            elif state == ACQUIRE:
+                if settled:
+                    timer, index, measuring, self.up_total, self.down_total = 0, 0, False, 0, 0
+                    self.walk_shift = 0
+                    if preset_start or (self.gain_done and self.step_done):
+                        state = TRACK
+                    elif not self.gain_done:
+                        state = GAIN
+                    else:
+                        state = STEP
+                elif not preset_start and timer == ACQUIRE_CYCLES:
+                    state, timer = START, 0
+                else:
+                    timer = (timer + 1) & 0x1FF
+            elif state == GAIN:
+                if measuring:
+                    timer += 1
+                    if self.timer in (0, walk, 2 * walk) and saturated:
+                        flags |= 1 << 2
+                        state, measuring, hold_code = PARK, False, MID_SCALE
+                    elif self.timer == 0:
+                        self.last_phase = tap_error
+                    elif self.timer == walk:
+                        self.down_total = wrap(self.last_phase - tap_error, 12)
+                        self.last_phase = tap_error
+                    elif self.timer == 2 * walk:
+                        if index == 0:
+                            self.walk_shift = 2 if pair_walk < 8 else 1 if pair_walk < 16 else 0
+                        else:
+                            self.up_total = wrap(self.up_total + pair_walk, 12)
+                        measuring, timer, index = False, 0, index + 1
+                elif settled:
+                    timer = 0
+                    if index != JUMP_PAIRS:
+                        measuring, hold_code = True, integral_code
+                    elif gain_fail:
+                        flags |= 1 << 2
+                        state, hold_code = PARK, MID_SCALE
+                    else:
+                        self.gain_done = True
+                        state, index, self.up_total, self.down_total = STEP, 0, 0, 0
+                elif timer == RELOCK_CYCLES:
+                    state, timer = START, 0
+                else:
+                    timer += 1
+            elif state == STEP:
+                if measuring:
+                    timer += 1
+                    t = self.timer
+                    if t & 1:
+                        coarse = self.coarse_base
+                    elif t == 0 or t >= NULL_CYCLES:
+                        previous, self.last_phase = self.last_phase, tap_error
+                        if t == NULL_CYCLES:
+                            self.up_total = wrap(self.up_total - tap_error + previous, 12)
+                            self.down_total = wrap(self.down_total + tap_error - previous, 12)
+                        elif t > NULL_CYCLES:
+                            if t & 2:
+                                self.up_total = wrap(self.up_total + tap_error - previous, 12)
+                            else:
+                                self.down_total = wrap(self.down_total + previous - tap_error, 12)
+                        if NULL_CYCLES <= t < HOP_CYCLES - 1:
+                            coarse = (self.coarse_base + (-1 if t & 2 else 1)) & 0x7F
+                        if saturated:
+                            flags |= 1 << 3
+                            state, measuring, hold_code, coarse = PARK, False, MID_SCALE, self.coarse_base
+                        elif t == HOP_CYCLES:
+                            measuring, timer, index = False, 0, index + 1
+                elif settled:
+                    timer = 0
+                    if index != HOP_GROUPS:
+                        if coarse in (0, 127):
+                            flags |= 1 << 3
+                            state, hold_code = PARK, MID_SCALE
+                        else:
+                            measuring, hold_code, self.coarse_base = True, dither_code, coarse
+                    elif step_fail:
+                        flags |= 1 << 3
+                        state, hold_code = PARK, MID_SCALE
+                    else:
+                        self.step_done = True
+                        state = TRACK
+                elif timer == RELOCK_CYCLES:
+                    state, timer = START, 0
+                else:
+                    timer += 1
+            elif state == TRACK:
+                if fault:
+                    state, timer = ACQUIRE, 0
+                elif handover:
+                    coarse = coarse + 1 if handover_up else coarse - 1
+                    self.hop_up = handover_up
+                    self.moved = wrap(integral16 + move_by, 18)
+                    timer = RESIDUAL_CYCLES
+                elif timer != 0:
+                    timer -= 1
+            elif state != PARK:
+                state = IDLE
 
-        if load or start:
-            self.coarse = registers[COARSE_PRESET]
+        # filter registers
         if load:
             self.fine, self.integral = load_code, load_code << 16
-        elif update:
+        elif open_loop:
+            self.fine = open_code
+        elif update or move:
             self.fine, self.integral = fine_next, integral_next
 
-        if update:
+        # lock detector registers
+        if update or move:
             self.within_run, self.beyond_run, self.saturate_run = within_next, beyond_next, saturate_next
-            if not self.lock and self.track and within_next == LOCK_CYCLES:
+            if not self.lock and track and within_next == LOCK_CYCLES:
                 self.lock = True
             elif self.lock and fault:
                 self.lock = False
@@ -324,7 +678,20 @@ class Logic:
         for s, inverse in enumerate(self.gain_inverse):
             inverse.edge(registers[FINE_GAIN0 + s])
 
-        self.saturated_status = saturated and update
+        # measured values
+        if taps_enable:
+            registers[TAPS_PER_PERIOD] = taps_result
+        if gains_enable:
+            for s in range(4):
+                registers[FINE_GAIN0 + s] = gain_measured
+        if steps_enable:
+            registers[STEP_UP], registers[STEP_DOWN] = step_up_result, step_down_result
+
+        self.saturated_status = saturated and (update or move)
         self.phase_error_status = wrap((phase_error + 128) >> 8, 16)
         self.count_status = count
-        self.state = state
+        if counting and not self.counting:
+            self.band_count = 0
+        self.state, self.timer, self.index, self.coarse = state, timer, index, coarse
+        self.measuring, self.tail, self.hold_code = measuring, tail, hold_code
+        self.counting, self.tdc_mode, self.flag_bits = counting, tdc_mode, flags

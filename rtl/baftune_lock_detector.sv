@@ -38,8 +38,10 @@ module baftune_lock_detector (
   assign beyond_next   = !beyond_loss ? 3'd0 : (beyond_run == LOSS_CYCLES) ? beyond_run : beyond_run + 3'd1;
   assign saturate_next = !saturated ? 2'd0 : (saturate_run == SATURATE_CYCLES) ? saturate_run : saturate_run + 2'd1;
 
-  assign settled = enable && within_next >= SETTLE_CYCLES;
-  assign fault   = enable && (beyond_next == LOSS_CYCLES || saturate_next == SATURATE_CYCLES);
+  // Both are taken only while the loop runs. They do not depend on enable, because the
+  // sequencer opens the loop on a settled sample.
+  assign settled = within_next >= SETTLE_CYCLES;
+  assign fault   = beyond_next == LOSS_CYCLES || saturate_next == SATURATE_CYCLES;
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin

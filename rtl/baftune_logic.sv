@@ -44,12 +44,6 @@ module baftune_logic (
       dn_sample <= tdc_dn;
     end
 
-  // ck4 stays unused until the band-search counter is added, so its lint warning is waived
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic ck4_unused;
-  assign ck4_unused = ck4;
-  /* verilator lint_on UNUSEDSIGNAL */
-
   // REGISTERS
   logic        run;
   logic        ratio20;
@@ -79,9 +73,13 @@ module baftune_logic (
   logic               at_rail;
   logic [9:0]         band_count;
 
-  logic               result_enable;
-  logic [4:0]         result_address;
-  logic [15:0]        result_data;
+  logic               taps_enable;
+  logic [11:0]        taps_result;
+  logic               gains_enable;
+  logic [15:0]        gains_result;
+  logic               steps_enable;
+  logic [15:0]        step_up_result;
+  logic [15:0]        step_down_result;
 
   baftune_registers registers (
     .ckr                  (ckr),
@@ -90,9 +88,13 @@ module baftune_logic (
     .address              (reg_addr),
     .write_data           (reg_wdata),
     .read_data            (reg_rdata),
-    .result_enable        (result_enable),
-    .result_address       (result_address),
-    .result_data          (result_data),
+    .taps_enable          (taps_enable),
+    .taps_result          (taps_result),
+    .gains_enable         (gains_enable),
+    .gains_result         (gains_result),
+    .steps_enable         (steps_enable),
+    .step_up_result       (step_up_result),
+    .step_down_result     (step_down_result),
     .run                  (run),
     .ratio20              (ratio20),
     .preset_start         (preset_start),
@@ -179,45 +181,90 @@ module baftune_logic (
     );
   end
 
-  // SEQUENCE
-  logic       load;
-  logic [8:0] load_code;
-  logic       start;
-  logic       update;
-  logic       move;
-  logic signed [16:0] move_by;
-  logic       settled;
-  logic       fault;
-  logic       rail_end;
-  logic [1:0] segment;
+  // PERIOD-MODE INTERVALS
+  logic       high_valid;
+  logic [6:0] high_length;
+  logic       low_valid;
+  logic [6:0] low_length;
 
-  baftune_sequencer sequencer (
-    .ckr           (ckr),
-    .rst_n         (rst_n_sync),
-    .run           (run),
-    .preset_start  (preset_start),
-    .track_start   (track_start),
-    .coarse_preset (coarse_preset),
-    .fine_preset   (fine_preset),
-    .settled       (settled),
-    .fault         (fault),
-    .state         (state),
-    .track         (track),
-    .load          (load),
-    .load_code     (load_code),
-    .start         (start),
-    .update        (update),
-    .coarse        (coarse)
+  baftune_period_analyser period_analyser (
+    .q           (q_sample),
+    .high_valid  (high_valid),
+    .high_length (high_length),
+    .low_valid   (low_valid),
+    .low_length  (low_length)
   );
 
-  assign move          = 1'b0;
-  assign move_by       = '0;
-  assign flags         = '0;
-  assign band_count    = '0;
-  assign tdc_mode      = 1'b0;
-  assign result_enable  = 1'b0;
-  assign result_address = '0;
-  assign result_data    = '0;
+  // BAND-SEARCH COUNTER
+  logic counting;
+
+  baftune_band_counter band_counter (
+    .ck4      (ck4),
+    .rst_n    (rst_n_sync),
+    .counting (counting),
+    .count    (band_count)
+  );
+
+  // SEQUENCE
+  logic               load;
+  logic [8:0]         load_code;
+  logic               open_loop;
+  logic [8:0]         open_code;
+  logic               start;
+  logic               update;
+  logic               move;
+  logic signed [16:0] move_by;
+  logic               settled;
+  logic               fault;
+  logic               rail_end;
+  logic [1:0]         segment;
+
+  baftune_sequencer sequencer (
+    .ckr              (ckr),
+    .rst_n            (rst_n_sync),
+    .run              (run),
+    .ratio20          (ratio20),
+    .preset_start     (preset_start),
+    .track_start      (track_start),
+    .tracker          (tracker),
+    .coarse_preset    (coarse_preset),
+    .fine_preset      (fine_preset),
+    .step_up          (step_up),
+    .step_down        (step_down),
+    .settled          (settled),
+    .fault            (fault),
+    .rail_end         (rail_end),
+    .tap_error        (tap_error),
+    .saturated        (saturated),
+    .high_valid       (high_valid),
+    .high_length      (high_length),
+    .low_valid        (low_valid),
+    .low_length       (low_length),
+    .band_count       (band_count),
+    .integral         (integral[24:12]),
+    .code_per_tap     (code_per_tap[segment]),
+    .state            (state),
+    .track            (track),
+    .load             (load),
+    .load_code        (load_code),
+    .open_loop            (open_loop),
+    .open_code       (open_code),
+    .start            (start),
+    .update           (update),
+    .move             (move),
+    .move_by          (move_by),
+    .coarse           (coarse),
+    .tdc_mode         (tdc_mode),
+    .counting         (counting),
+    .flags            (flags),
+    .taps_enable      (taps_enable),
+    .taps_result      (taps_result),
+    .gains_enable     (gains_enable),
+    .gains_result     (gains_result),
+    .steps_enable     (steps_enable),
+    .step_up_result   (step_up_result),
+    .step_down_result (step_down_result)
+  );
 
   // LOOP FILTER
   baftune_loop_filter loop_filter (
@@ -229,6 +276,8 @@ module baftune_logic (
     .integral_word (track ? track_integral : acquire_integral),
     .load          (load),
     .load_code     (load_code),
+    .open_loop         (open_loop),
+    .open_code    (open_code),
     .start         (start),
     .update        (update),
     .move          (move),
@@ -246,7 +295,7 @@ module baftune_logic (
   baftune_lock_detector lock_detector (
     .ckr            (ckr),
     .rst_n          (rst_n_sync),
-    .enable         (update),
+    .enable         (update || move),
     .track          (track),
     .phase_error    (phase_error),
     .saturated      (saturated || rail_end),
@@ -264,7 +313,7 @@ module baftune_logic (
       phase_error_status <= '0;
       count_status       <= 7'd32;
     end else begin
-      saturated_status   <= saturated && update;
+      saturated_status   <= saturated && (update || move);
       phase_error_status <= 16'((phase_error + 19'sd128) >>> 8);
       count_status       <= count;
     end

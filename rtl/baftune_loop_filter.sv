@@ -10,6 +10,8 @@ module baftune_loop_filter (
   input  logic [12:0]        integral_word,     // [7:0] mantissa, [12:8] shift
   input  logic               load,              // fine code and integral take load_code
   input  logic [8:0]         load_code,
+  input  logic               open_loop,         // fine code takes open_code, integral kept
+  input  logic [8:0]         open_code,
   input  logic               start,             // first update, integral taken from load_code
   input  logic               update,
   input  logic               move,              // integral moved by move_by, proportional term dropped
@@ -85,6 +87,8 @@ module baftune_loop_filter (
     end else if (load) begin
       fine     <= load_code;
       integral <= {load_code, 16'd0};
+    end else if (open_loop) begin
+      fine     <= open_code;
     end else if (update || move) begin
       fine     <= fine_next;
       integral <= integral_next;

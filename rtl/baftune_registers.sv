@@ -10,9 +10,13 @@ module baftune_registers (
   output logic [15:0]        read_data,
 
   // RESULTS OF THE CALIBRATIONS AND TRACKER
-  input  logic               result_enable,
-  input  logic [4:0]         result_address,   // 3 to 9 only
-  input  logic [15:0]        result_data,
+  input  logic               taps_enable,
+  input  logic [11:0]        taps_result,
+  input  logic               gains_enable,     // all four segments
+  input  logic [15:0]        gains_result,
+  input  logic               steps_enable,
+  input  logic [15:0]        step_up_result,
+  input  logic [15:0]        step_down_result,
 
   // CONTROL
   output logic               run,
@@ -83,13 +87,15 @@ module baftune_registers (
 
   // HOST AND RESULT WRITES
   // A host write wins over a result written on the same edge.
-  logic        writing;
-  logic [4:0]  writing_address;
-  logic [15:0] writing_data;
+  logic host_taps, host_step_up, host_step_down;
+  logic [3:0] host_gain;
 
-  assign writing         = write_enable || result_enable;
-  assign writing_address = write_enable ? address : result_address;
-  assign writing_data    = write_enable ? write_data : result_data;
+  assign host_taps      = write_enable && address == ADDR_TAPS_PER_PERIOD;
+  assign host_step_up   = write_enable && address == ADDR_STEP_UP;
+  assign host_step_down = write_enable && address == ADDR_STEP_DOWN;
+  for (genvar s = 0; s < 4; s++) begin : host_gain_decode
+    assign host_gain[s] = write_enable && address == ADDR_FINE_GAIN0 + 5'(s);
+  end
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
@@ -100,39 +106,47 @@ module baftune_registers (
       track_start          <= 1'b0;
       coarse_preset        <= 7'd64;
       fine_preset          <= 9'd256;
-      taps_per_period      <= 12'd640;
-      fine_gain[0]         <= FINE_GAIN_RESET;
-      fine_gain[1]         <= FINE_GAIN_RESET;
-      fine_gain[2]         <= FINE_GAIN_RESET;
-      fine_gain[3]         <= FINE_GAIN_RESET;
-      step_up              <= STEP_RESET;
-      step_down            <= STEP_RESET;
       track_proportional   <= TRACK_PROPORTIONAL_RESET;
       track_integral       <= TRACK_INTEGRAL_RESET;
       acquire_proportional <= ACQUIRE_PROPORTIONAL_RESET;
       acquire_integral     <= ACQUIRE_INTEGRAL_RESET;
       lock_threshold       <= 8'd10;
       loss_threshold       <= 8'd38;
-    end else if (writing) begin
-      case (writing_address)
-        ADDR_CTRL:                 {track_start, tracker, preset_start, ratio20, run} <= writing_data[4:0];
-        ADDR_COARSE_PRESET:        coarse_preset <= writing_data[6:0];
-        ADDR_FINE_PRESET:          fine_preset <= writing_data[8:0];
-        ADDR_TAPS_PER_PERIOD:      taps_per_period <= writing_data[11:0];
-        ADDR_FINE_GAIN0:           fine_gain[0] <= writing_data;
-        ADDR_FINE_GAIN1:           fine_gain[1] <= writing_data;
-        ADDR_FINE_GAIN2:           fine_gain[2] <= writing_data;
-        ADDR_FINE_GAIN3:           fine_gain[3] <= writing_data;
-        ADDR_STEP_UP:              step_up <= writing_data;
-        ADDR_STEP_DOWN:            step_down <= writing_data;
-        ADDR_TRACK_PROPORTIONAL:   track_proportional <= writing_data[12:0];
-        ADDR_TRACK_INTEGRAL:       track_integral <= writing_data[12:0];
-        ADDR_ACQUIRE_PROPORTIONAL: acquire_proportional <= writing_data[12:0];
-        ADDR_ACQUIRE_INTEGRAL:     acquire_integral <= writing_data[12:0];
-        ADDR_LOCK_THRESHOLDS:      {loss_threshold, lock_threshold} <= writing_data;
+    end else if (write_enable) begin
+      case (address)
+        ADDR_CTRL:                 {track_start, tracker, preset_start, ratio20, run} <= write_data[4:0];
+        ADDR_COARSE_PRESET:        coarse_preset <= write_data[6:0];
+        ADDR_FINE_PRESET:          fine_preset <= write_data[8:0];
+        ADDR_TRACK_PROPORTIONAL:   track_proportional <= write_data[12:0];
+        ADDR_TRACK_INTEGRAL:       track_integral <= write_data[12:0];
+        ADDR_ACQUIRE_PROPORTIONAL: acquire_proportional <= write_data[12:0];
+        ADDR_ACQUIRE_INTEGRAL:     acquire_integral <= write_data[12:0];
+        ADDR_LOCK_THRESHOLDS:      {loss_threshold, lock_threshold} <= write_data;
         default: ;
       endcase
     end
+
+  // MEASURED VALUES
+  always_ff @(posedge ckr or negedge rst_n)
+    if (!rst_n) begin
+      taps_per_period <= 12'd640;
+      step_up         <= STEP_RESET;
+      step_down       <= STEP_RESET;
+    end else begin
+      if (host_taps)           taps_per_period <= write_data[11:0];
+      else if (taps_enable)    taps_per_period <= taps_result;
+      if (host_step_up)        step_up <= write_data;
+      else if (steps_enable)   step_up <= step_up_result;
+      if (host_step_down)      step_down <= write_data;
+      else if (steps_enable)   step_down <= step_down_result;
+    end
+
+  for (genvar s = 0; s < 4; s++) begin : gain_register
+    always_ff @(posedge ckr or negedge rst_n)
+      if (!rst_n)              fine_gain[s] <= FINE_GAIN_RESET;
+      else if (host_gain[s])   fine_gain[s] <= write_data;
+      else if (gains_enable)   fine_gain[s] <= gains_result;
+  end
 
   // READS
   always_comb

@@ -1,58 +1,586 @@
-// Loop sequencer with its gears and the coarse code register.
+// Start-up sequencer with the band search, calibrations, gears and drift tracker.
 `timescale 1ns/1ps
 
 module baftune_sequencer (
-  input  logic       ckr,
-  input  logic       rst_n,
-  input  logic       run,
-  input  logic       preset_start,
-  input  logic       track_start,
-  input  logic [6:0] coarse_preset,
-  input  logic [8:0] fine_preset,
-  input  logic       settled,
-  input  logic       fault,
-  output logic [3:0] state,
-  output logic       track,       // track gear, else acquire gear
-  output logic       load,        // fine code and integral take load_code
-  output logic [8:0] load_code,
-  output logic       start,       // first filter update of a run
-  output logic       update,      // filter updates the fine code
-  output logic [6:0] coarse
+  input  logic               ckr,
+  input  logic               rst_n,
+  input  logic               run,
+  input  logic               ratio20,
+  input  logic               preset_start,
+  input  logic               track_start,
+  input  logic               tracker,
+  input  logic [6:0]         coarse_preset,
+  input  logic [8:0]         fine_preset,
+  input  logic [15:0]        step_up,            // 1/16 code
+  input  logic [15:0]        step_down,          // 1/16 code
+  input  logic               settled,
+  input  logic               fault,
+  input  logic               rail_end,
+  input  logic signed [6:0]  tap_error,
+  input  logic               saturated,
+  input  logic               high_valid,
+  input  logic [6:0]         high_length,
+  input  logic               low_valid,
+  input  logic [6:0]         low_length,
+  input  logic [9:0]         band_count,
+  input  logic [12:0]        integral,           // 1/16 code
+  input  logic [14:0]        code_per_tap,       // segment of the fine code, 2^-8 code per tap
+  output logic [3:0]         state,
+  output logic               track,              // track gear, else acquire gear
+  output logic               load,               // fine code and integral take load_code
+  output logic [8:0]         load_code,
+  output logic               open_loop,          // fine code takes open_code, integral kept
+  output logic [8:0]         open_code,
+  output logic               start,              // first update of a preset start
+  output logic               update,             // filter updates the fine code
+  output logic               move,               // integral moved by move_by
+  output logic signed [16:0] move_by,            // 1/16 code
+  output logic [6:0]         coarse,
+  output logic               tdc_mode,
+  output logic               counting,           // band-search window open in the coming cycle
+  output logic [4:0]         flags,              // band, period, fine gain, step, rail
+  output logic               taps_enable,
+  output logic [11:0]        taps_result,
+  output logic               gains_enable,
+  output logic [15:0]        gains_result,
+  output logic               steps_enable,
+  output logic [15:0]        step_up_result,
+  output logic [15:0]        step_down_result
 );
 
   // STATE CODES
   localparam logic [3:0] STATE_IDLE    = 4'd0;
+  localparam logic [3:0] STATE_START   = 4'd1;
+  localparam logic [3:0] STATE_BAND    = 4'd2;
+  localparam logic [3:0] STATE_PERIOD  = 4'd3;
   localparam logic [3:0] STATE_ACQUIRE = 4'd4;
+  localparam logic [3:0] STATE_GAIN    = 4'd5;
+  localparam logic [3:0] STATE_STEP    = 4'd6;
   localparam logic [3:0] STATE_TRACK   = 4'd7;
+  localparam logic [3:0] STATE_PARK    = 4'd8;
+
+  // FLAG BITS
+  localparam int FLAG_BAND   = 0;
+  localparam int FLAG_PERIOD = 1;
+  localparam int FLAG_GAIN   = 2;
+  localparam int FLAG_STEP   = 3;
+  localparam int FLAG_RAIL   = 4;
+
+  // TIMING AND LIMITS
+  localparam logic [8:0]  START_CYCLES    = 9'd10;
+  localparam logic [8:0]  WINDOW_CLOSE    = 9'd31;   // window of 32 cycles, read one cycle later
+  localparam logic [8:0]  WINDOW_READ     = 9'd32;
+  localparam logic [9:0]  BAND_TOLERANCE  = 10'd2;
+  localparam logic [8:0]  SNAPSHOT_FIRST  = 9'd2;    // mode change settles over two samples
+  localparam logic [8:0]  SNAPSHOT_LAST   = 9'd257;  // 256 snapshots
+  localparam logic [4:0]  INTERVALS       = 5'd16;   // of each level
+  localparam logic [8:0]  RELOCK_CYCLES   = 9'd255;
+  localparam logic [8:0]  ACQUIRE_CYCLES  = 9'd255;
+  localparam logic [8:0]  JUMP_CODES      = 9'd16;
+  localparam logic [8:0]  WALK_CYCLES     = 9'd8;    // each way, doubled once or twice after the probe
+  localparam logic [3:0]  JUMP_PAIRS      = 4'd5;    // a probe and four measured pairs
+  localparam logic [8:0]  NULL_CYCLES     = 9'd8;    // walk without hops
+  localparam logic [8:0]  HOP_CYCLES      = 9'd24;   // null walk, then four hops each way
+  localparam logic [3:0]  HOP_GROUPS      = 4'd4;
+  localparam logic [15:0] GAIN_LOW        = 16'd2560;   // half and twice the default
+  localparam logic [15:0] GAIN_HIGH       = 16'd10240;
+  localparam logic [15:0] STEP_LOW        = 16'd1600;
+  localparam logic [15:0] STEP_HIGH       = 16'd6400;
+  localparam logic [8:0]  HANDOVER_HIGH   = 9'd461;  // 90 % of the fine range
+  localparam logic [8:0]  HANDOVER_LOW    = 9'd51;   // 10 %
+  localparam logic [8:0]  RESIDUAL_CYCLES = 9'd64;
+  localparam logic [8:0]  MID_SCALE       = 9'd256;
+
+  // REGISTERS
+  logic [8:0]         timer;
+  logic [3:0]         index;
+  logic               measuring;      // calibration walk under way, loop open
+  logic               tail;           // period calibration done, line back in phase mode
+  logic               gain_done;
+  logic               step_done;
+  logic [6:0]         coarse_base;    // band-search result so far, or the coarse code hopped from
+  logic [8:0]         hold_code;
+  logic [10:0]        high_sum;
+  logic [4:0]         high_count;
+  logic [10:0]        low_sum;
+  logic [4:0]         low_count;
+  logic signed [11:0] up_total;       // taps, also the fine-gain walk
+  logic signed [11:0] down_total;     // taps
+  logic signed [6:0]  last_phase;
+  logic               hop_up;
+  logic signed [17:0] moved;          // integral after a handover, 1/16 code
+  logic [1:0]         walk_shift;     // fine-gain walk of 8, 16 or 32 cycles
+
+  // DERIVED VALUES
+  logic [9:0]  target;
+  logic [9:0]  rounded;
+  logic [8:0]  integral_code;
+  logic [8:0]  jump_code;
+  logic        stepping_up;
+  logic [8:0]  walk;
+  logic        up_first;
+
+  assign target        = ratio20 ? 10'd160 : 10'd128;
+  assign rounded       = {1'b0, integral[12:4]} + {9'd0, integral[3]};
+  assign integral_code = rounded[9] ? 9'd511 : rounded[8:0];
+  assign walk          = WALK_CYCLES << walk_shift;
+  assign up_first      = !index[0] || index == 4'd0;
+  assign stepping_up   = up_first == (!measuring || timer < walk - 9'd1);
+
+  // Jump code of the fine-gain walk from the code the loop has settled on
+  logic [9:0] jump_from;
+  logic [9:0] jump_sum;
+
+  assign jump_from = measuring ? {1'b0, hold_code} : {1'b0, integral_code};
+  assign jump_sum  = stepping_up ? jump_from + {1'b0, JUMP_CODES} : jump_from - {1'b0, JUMP_CODES};
+  assign jump_code = jump_sum[9] ? (stepping_up ? 9'd511 : 9'd0) : jump_sum[8:0];
+
+  // PERIOD INTERVALS
+  logic        high_take, low_take;
+  logic [10:0] high_sum_next, low_sum_next;
+  logic [4:0]  high_count_next, low_count_next;
+  logic        intervals_done;
+
+  assign high_take       = high_valid && high_count < INTERVALS;
+  assign low_take        = low_valid && low_count < INTERVALS;
+  assign high_sum_next   = high_sum + (high_take ? {4'd0, high_length} : 11'd0);
+  assign low_sum_next    = low_sum + (low_take ? {4'd0, low_length} : 11'd0);
+  assign high_count_next = high_count + {4'd0, high_take};
+  assign low_count_next  = low_count + {4'd0, low_take};
+  assign intervals_done  = high_count_next == INTERVALS && low_count_next == INTERVALS;
+  assign taps_result     = {1'b0, high_sum_next} + {1'b0, low_sum_next};
+
+  // BAND DECISION
+  logic       keep;
+  logic [6:0] band_next;
+  logic       band_fail;
+  logic       band_near;
+  logic [8:0] detune_code;
+
+  assign keep        = band_count <= target;
+  assign band_next   = keep ? coarse : coarse_base;
+  assign band_fail   = (coarse == 7'd127 && band_count + BAND_TOLERANCE < target) ||
+                       (coarse == 7'd0 && band_count > target + BAND_TOLERANCE);
+  assign band_near   = band_count + BAND_TOLERANCE > target && band_count < target + BAND_TOLERANCE;
+
+  // A fast band is detuned upwards (lower fine code) and a slow one downwards, further when the
+  // count sits within the tolerance of the target, so ckv stays clear of N times fref.
+  always_comb
+    if (band_count >= target) detune_code = band_near ? 9'd64 : 9'd128;
+    else                      detune_code = band_near ? 9'd448 : 9'd384;
+
+  // The step groups hold the fine code two codes off the settled one, alternately
+  // up and down, so the phase drifts through the taps and the reads do not all
+  // round the same way. The null walk takes the drift off.
+  logic [8:0] dither_code;
+
+  assign dither_code = index[0] ? (integral_code == 9'd0 ? 9'd0 : integral_code - 9'd2) :
+                                  (integral_code >= 9'd510 ? 9'd511 : integral_code + 9'd2);
+
+  // FINE GAIN RESULT
+  logic signed [11:0] pair_walk;
+
+  logic signed [11:0] pair_sum;
+
+  assign pair_sum  = down_total + 12'(tap_error) - 12'(last_phase);
+  assign pair_walk = up_first ? pair_sum : -pair_sum;
+
+  // Four pairs walk 128 x walk cycles x the gain, so the gain in 2^-16 is the total
+  // times 512 over the walk cycles.
+  logic [17:0] gain_measured;
+  logic        gain_fail;
+
+  assign gain_measured = {6'd0, up_total} << (3'd6 - {1'b0, walk_shift});
+  assign gains_result  = gain_measured[15:0];
+  assign gain_fail     = up_total < 0 || gain_measured < 18'(GAIN_LOW) || gain_measured > 18'(GAIN_HIGH);
+
+  // STEP RESULTS
+  function automatic logic [15:0] step_codes(input logic signed [11:0] total, input logic [14:0] per_tap);
+    logic [18:0] codes;
+    if (total < 0) return 16'd0;
+    codes = 19'((27'(total) * 27'(per_tap)) >> 8);
+    return (codes > 19'd65535) ? 16'hFFFF : codes[15:0];
+  endfunction
+
+  logic [15:0] step_up_measured, step_down_measured;
+  logic        step_fail;
+
+  assign step_up_measured   = step_codes(up_total, code_per_tap);
+  assign step_down_measured = step_codes(down_total, code_per_tap);
+  assign step_fail          = step_up_measured < STEP_LOW || step_up_measured > STEP_HIGH ||
+                              step_down_measured < STEP_LOW || step_down_measured > STEP_HIGH;
+
+  // TRACKER
+  logic        handover_down, handover_up, handover;
+  logic signed [17:0] residual;
+  logic signed [17:0] correction;
+  logic signed [17:0] corrected_up, corrected_down;
+
+  assign handover_down = integral[12:4] >= HANDOVER_HIGH && coarse != 7'd0;
+  assign handover_up   = integral[12:4] <= HANDOVER_LOW && coarse != 7'd127;
+  assign handover      = tracker && timer == 9'd0 && !fault && (handover_down || handover_up);
+  assign move_by       = handover_up ? signed'({1'b0, step_up}) : -signed'({1'b0, step_down});
+
+  // Each residual corrects both directions by half, which keeps their difference
+  assign residual       = signed'({5'd0, integral}) - moved;
+  assign correction     = hop_up ? (residual >>> 1) : -(residual >>> 1);
+  assign corrected_up   = signed'({2'b00, step_up}) + correction;
+  assign corrected_down = signed'({2'b00, step_down}) + correction;
+
+  logic [15:0] clamped_up, clamped_down;
+
+  assign clamped_up   = corrected_up < 0 ? 16'd0 : corrected_up > 18'sd65535 ? 16'hFFFF : corrected_up[15:0];
+  assign clamped_down = corrected_down < 0 ? 16'd0 : corrected_down > 18'sd65535 ? 16'hFFFF : corrected_down[15:0];
 
   // CONTROL DECODE
-  // run acts on the edge after it is written, and the first update already
-  // uses the sample taken on the write edge.
+  // run acts on the edge after it is written, and the first update of a preset
+  // start already uses the sample taken on the write edge.
   logic idle;
 
-  assign idle      = state == STATE_IDLE;
-  assign start     = idle && run;
-  assign update    = run && (start || state == STATE_ACQUIRE || state == STATE_TRACK);
-  assign load      = idle && !run;
-  assign load_code = fine_preset;
-  assign track     = state == STATE_TRACK || (idle && preset_start && track_start);
+  assign idle  = state == STATE_IDLE;
+  assign track = state == STATE_TRACK || (idle && preset_start && track_start);
 
+  always_comb begin
+    load         = 1'b0;
+    load_code    = hold_code;
+    open_loop    = 1'b0;
+    open_code    = hold_code;
+    start        = 1'b0;
+    update       = 1'b0;
+    move         = 1'b0;
+    taps_enable  = 1'b0;
+    gains_enable = 1'b0;
+    steps_enable = 1'b0;
+    step_up_result   = step_up_measured;
+    step_down_result = step_down_measured;
+    case (state)
+      STATE_IDLE:
+        if (run && preset_start) begin
+          start     = 1'b1;
+          update    = 1'b1;
+          load_code = fine_preset;
+        end else begin
+          load      = 1'b1;
+          load_code = run ? hold_code : fine_preset;
+        end
+      STATE_START, STATE_BAND, STATE_PARK:
+        load = 1'b1;
+      STATE_PERIOD: begin
+        load        = 1'b1;
+        taps_enable = run && !tail && timer >= SNAPSHOT_FIRST && intervals_done;
+      end
+      STATE_ACQUIRE:
+        update = run;
+      STATE_GAIN:
+        if (measuring) begin
+          open_loop = 1'b1;
+          open_code = (timer < 2 * walk - 9'd1) ? jump_code : hold_code;
+        end else if (settled && index != JUMP_PAIRS) begin
+          open_loop = 1'b1;
+          open_code = jump_code;
+        end else begin
+          update       = run;
+          gains_enable = run && settled && !gain_fail;
+        end
+      STATE_STEP:
+        if (measuring) begin
+          open_loop = 1'b1;
+        end else if (settled && index != HOP_GROUPS) begin
+          open_loop = 1'b1;
+          open_code = dither_code;
+        end else begin
+          update       = run;
+          steps_enable = run && settled && !step_fail;
+        end
+      STATE_TRACK:
+        if (run && handover) begin
+          move = 1'b1;
+        end else begin
+          update = run;
+          if (timer == 9'd1 && !fault) begin
+            steps_enable     = run;
+            step_up_result   = clamped_up;
+            step_down_result = clamped_down;
+          end
+        end
+      default: ;
+    endcase
+  end
+
+  // SEQUENCE
   always_ff @(posedge ckr or negedge rst_n)
-    if (!rst_n)
-      state <= STATE_IDLE;
-    else if (!run)
-      state <= STATE_IDLE;
-    else
+    if (!rst_n) begin
+      state       <= STATE_IDLE;
+      timer       <= '0;
+      index       <= '0;
+      measuring   <= 1'b0;
+      tail        <= 1'b0;
+      gain_done   <= 1'b0;
+      step_done   <= 1'b0;
+      coarse      <= 7'd64;
+      coarse_base <= '0;
+      hold_code   <= MID_SCALE;
+      high_sum    <= '0;
+      high_count  <= '0;
+      low_sum     <= '0;
+      low_count   <= '0;
+      up_total    <= '0;
+      down_total  <= '0;
+      last_phase  <= '0;
+      hop_up      <= 1'b0;
+      moved       <= '0;
+      walk_shift  <= '0;
+      tdc_mode    <= 1'b0;
+      counting    <= 1'b0;
+      flags       <= '0;
+    end else if (!run) begin
+      state     <= STATE_IDLE;
+      timer     <= '0;
+      measuring <= 1'b0;
+      tail      <= 1'b0;
+      hold_code <= MID_SCALE;
+      tdc_mode  <= 1'b0;
+      counting  <= 1'b0;
+      if (idle) begin
+        coarse <= coarse_preset;
+        flags  <= '0;
+      end
+    end else begin
+      if (rail_end && (update || move))
+        flags[FLAG_RAIL] <= 1'b1;
+
       case (state)
-        STATE_IDLE:    state <= (preset_start && track_start) ? STATE_TRACK : STATE_ACQUIRE;
-        STATE_ACQUIRE: if (settled) state <= STATE_TRACK;
-        STATE_TRACK:   if (fault) state <= STATE_ACQUIRE;
-        default:       state <= STATE_IDLE;
-      endcase
+        // RUN WRITTEN
+        STATE_IDLE:
+          if (preset_start) begin
+            coarse <= coarse_preset;
+            state  <= track_start ? STATE_TRACK : STATE_ACQUIRE;
+            timer  <= '0;
+          end else begin
+            coarse    <= 7'd64;
+            gain_done <= 1'b0;
+            step_done <= 1'b0;
+            timer     <= '0;
+            state     <= STATE_START;
+          end
 
-  // COARSE CODE
-  always_ff @(posedge ckr or negedge rst_n)
-    if (!rst_n)                coarse <= 7'd64;
-    else if (load || start)    coarse <= coarse_preset;
+        // BIAS AND OSCILLATOR SETTLE
+        STATE_START:
+          if (timer == START_CYCLES - 9'd1) begin
+            state       <= STATE_BAND;
+            coarse      <= 7'd64;
+            coarse_base <= '0;
+            counting    <= 1'b1;
+            timer       <= '0;
+            index       <= '0;
+          end else begin
+            timer <= timer + 9'd1;
+          end
+
+        // BAND SEARCH
+        STATE_BAND: begin
+          timer <= timer + 9'd1;
+          if (timer == WINDOW_CLOSE)
+            counting <= 1'b0;
+          if (timer == WINDOW_READ) begin
+            if (index != 4'd7) begin
+              coarse_base <= band_next;
+              coarse      <= (index == 4'd6) ? band_next : band_next | (7'd32 >> index);
+              counting    <= 1'b1;
+              timer       <= '0;
+              index       <= index + 4'd1;
+            end else if (band_fail) begin
+              flags[FLAG_BAND] <= 1'b1;
+              state            <= STATE_PARK;
+            end else begin
+              state      <= STATE_PERIOD;
+              hold_code  <= detune_code;
+              tdc_mode   <= 1'b1;
+              timer      <= '0;
+              tail       <= 1'b0;
+              high_sum   <= '0;
+              high_count <= '0;
+              low_sum    <= '0;
+              low_count  <= '0;
+            end
+          end
+        end
+
+        // PERIOD CALIBRATION
+        STATE_PERIOD:
+          if (tail) begin
+            timer <= timer + 9'd1;
+            if (timer == 9'd1) begin
+              state <= STATE_ACQUIRE;
+              timer <= '0;
+            end
+          end else begin
+            timer <= timer + 9'd1;
+            if (timer >= SNAPSHOT_FIRST) begin
+              high_sum   <= high_sum_next;
+              high_count <= high_count_next;
+              low_sum    <= low_sum_next;
+              low_count  <= low_count_next;
+              if (intervals_done) begin
+                tail      <= 1'b1;
+                timer     <= '0;
+                tdc_mode  <= 1'b0;
+                hold_code <= MID_SCALE;
+              end else if (timer == SNAPSHOT_LAST) begin
+                flags[FLAG_PERIOD] <= 1'b1;
+                state              <= STATE_PARK;
+                tdc_mode           <= 1'b0;
+                hold_code          <= MID_SCALE;
+              end
+            end
+          end
+
+        // ACQUIRE GEAR
+        STATE_ACQUIRE:
+          if (settled) begin
+            timer      <= '0;
+            index      <= '0;
+            measuring  <= 1'b0;
+            up_total   <= '0;
+            down_total <= '0;
+            walk_shift <= '0;
+            if (preset_start || (gain_done && step_done)) state <= STATE_TRACK;
+            else if (!gain_done)                          state <= STATE_GAIN;
+            else                                          state <= STATE_STEP;
+          end else if (!preset_start && timer == ACQUIRE_CYCLES) begin
+            state <= STATE_START;
+            timer <= '0;
+          end else begin
+            timer <= timer + 9'd1;
+          end
+
+        // FINE-GAIN CALIBRATION
+        // A pair of jumps each way from the same code cancels the frequency error
+        // that the relock leaves. The pairs alternate which way they jump first,
+        // which cancels a steady drift of that error as well.
+        STATE_GAIN:
+          if (measuring) begin
+            timer <= timer + 9'd1;
+            if ((timer == 9'd0 || timer == walk || timer == 2 * walk) && saturated) begin
+              flags[FLAG_GAIN] <= 1'b1;
+              state            <= STATE_PARK;
+              measuring        <= 1'b0;
+              hold_code        <= MID_SCALE;
+            end else if (timer == 9'd0) begin
+              last_phase <= tap_error;
+            end else if (timer == walk) begin
+              down_total <= 12'(last_phase) - 12'(tap_error);
+              last_phase <= tap_error;
+            end else if (timer == 2 * walk) begin
+              if (index == 4'd0)
+                walk_shift <= (pair_walk < 12'sd8) ? 2'd2 : (pair_walk < 12'sd16) ? 2'd1 : 2'd0;
+              else
+                up_total <= up_total + pair_walk;
+              measuring <= 1'b0;
+              timer     <= '0;
+              index     <= index + 4'd1;
+            end
+          end else if (settled) begin
+            timer <= '0;
+            if (index != JUMP_PAIRS) begin
+              measuring <= 1'b1;
+              hold_code <= integral_code;
+            end else if (gain_fail) begin
+              flags[FLAG_GAIN] <= 1'b1;
+              state            <= STATE_PARK;
+              hold_code        <= MID_SCALE;
+            end else begin
+              gain_done  <= 1'b1;
+              state      <= STATE_STEP;
+              index      <= '0;
+              up_total   <= '0;
+              down_total <= '0;
+            end
+          end else if (timer == RELOCK_CYCLES) begin
+            state <= STATE_START;
+            timer <= '0;
+          end else begin
+            timer <= timer + 9'd1;
+          end
+
+        // STEP CALIBRATION
+        // Each read spans a hop and a cycle at the base band, two cycles of the
+        // frequency error left by the relock. The null walk before the hops
+        // measures that error over eight cycles and is taken off both totals.
+        STATE_STEP:
+          if (measuring) begin
+            timer <= timer + 9'd1;
+            if (timer[0]) begin
+              coarse <= coarse_base;
+            end else if (timer == 9'd0 || timer >= NULL_CYCLES) begin
+              last_phase <= tap_error;
+              if (timer == NULL_CYCLES) begin
+                up_total   <= up_total - 12'(tap_error) + 12'(last_phase);
+                down_total <= down_total + 12'(tap_error) - 12'(last_phase);
+              end else if (timer > NULL_CYCLES) begin
+                if (timer[1]) up_total   <= up_total + 12'(tap_error) - 12'(last_phase);
+                else          down_total <= down_total + 12'(last_phase) - 12'(tap_error);
+              end
+              if (timer >= NULL_CYCLES && timer < HOP_CYCLES - 9'd1)
+                coarse <= timer[1] ? coarse_base - 7'd1 : coarse_base + 7'd1;
+              if (saturated) begin
+                flags[FLAG_STEP] <= 1'b1;
+                state            <= STATE_PARK;
+                measuring        <= 1'b0;
+                hold_code        <= MID_SCALE;
+                coarse           <= coarse_base;
+              end else if (timer == HOP_CYCLES) begin
+                measuring <= 1'b0;
+                timer     <= '0;
+                index     <= index + 4'd1;
+              end
+            end
+          end else if (settled) begin
+            timer <= '0;
+            if (index != HOP_GROUPS) begin
+              if (coarse == 7'd0 || coarse == 7'd127) begin
+                flags[FLAG_STEP] <= 1'b1;
+                state            <= STATE_PARK;
+                hold_code        <= MID_SCALE;
+              end else begin
+                measuring   <= 1'b1;
+                hold_code   <= dither_code;
+                coarse_base <= coarse;
+              end
+            end else if (step_fail) begin
+              flags[FLAG_STEP] <= 1'b1;
+              state            <= STATE_PARK;
+              hold_code        <= MID_SCALE;
+            end else begin
+              step_done <= 1'b1;
+              state     <= STATE_TRACK;
+            end
+          end else if (timer == RELOCK_CYCLES) begin
+            state <= STATE_START;
+            timer <= '0;
+          end else begin
+            timer <= timer + 9'd1;
+          end
+
+        // TRACK GEAR AND DRIFT TRACKER
+        STATE_TRACK:
+          if (fault) begin
+            state <= STATE_ACQUIRE;
+            timer <= '0;
+          end else if (handover) begin
+            coarse <= handover_up ? coarse + 7'd1 : coarse - 7'd1;
+            hop_up <= handover_up;
+            moved  <= signed'({5'd0, integral}) + 18'(move_by);
+            timer  <= RESIDUAL_CYCLES;
+          end else if (timer != 9'd0) begin
+            timer <= timer - 9'd1;
+          end
+
+        STATE_PARK: ;
+
+        default:
+          state <= STATE_IDLE;
+      endcase
+    end
 
 endmodule

@@ -153,13 +153,88 @@ def scenario(seed, cycles=600):
     return vectors
 
 
+class Oscillator:
+    """Divider and TDC edges of a DCO with linear band and fine laws, for the full start-up."""
+
+    def __init__(self, rng, ratio20=True, band_centre=70.0, tap=20e-12, drift=0.0):
+        self.rng = rng
+        self.ratio = 20 if ratio20 else 16
+        self.target = 50e6 * self.ratio
+        self.band_centre = band_centre
+        self.band_share = 0.012
+        self.fine_share = 0.03 / 512
+        self.tap = tap
+        self.drift = drift
+        self.offset = 0.0
+        self.phase = rng.uniform(-10, 10) * tap        # fdiv ahead of the TDC zero, s
+        self.ckv_phase = rng.random()
+        self.ck4_phase = rng.random()
+
+    def frequency(self, coarse, fine):
+        share = self.band_share * (coarse - self.band_centre) - self.fine_share * (fine - 256) + self.offset
+        return self.target * (1 + share)
+
+    def cycle(self, coarse, fine, mode):
+        self.offset += self.drift
+        f = self.frequency(coarse, fine)
+        period = self.ratio / f
+        self.phase = (self.phase + 20e-9 - period + period / 2) % period - period / 2
+        self.ckv_phase = (self.ckv_phase + 20e-9 * f) % 1.0
+        before = self.ck4_phase
+        self.ck4_phase += 20e-9 * f / 4
+        edges = int(self.ck4_phase) - int(before)
+        self.ck4_phase %= 1.0
+        if mode:
+            levels = [((self.ckv_phase - k * self.tap * f) % 1.0) < 0.5 for k in range(64)]
+        else:
+            since_rise = (32 * self.tap + self.phase) % period
+            levels = [((since_rise - k * self.tap) % period) < 0.4 * period for k in range(64)]
+        q = sum(int(level) << k for k, level in enumerate(levels))
+        transitions = [k for k in range(1, 64) if levels[k] != levels[k - 1]]
+        if transitions and self.rng.random() < 0.02:
+            q ^= 1 << min(62, max(1, self.rng.choice(transitions) + self.rng.choice([-1, 0])))
+        return q, int(self.phase < 0), int(self.phase >= 0), edges
+
+
+def full_start(seed, cycles, ratio20=True, **plant):
+    """Vectors of a start from reset through the calibrations into tracking."""
+    rng = random.Random(seed)
+    twin = Logic()
+    oscillator = Oscillator(rng, ratio20, **plant)
+    control = logic.RUN | logic.TRACKER | (logic.RATIO20 if ratio20 else 0)
+    vectors = []
+    held = [(twin.coarse, twin.fine, twin.tdc_mode)] * 2
+    for k in range(cycles):
+        we, address, data = 0, rng.choice(READS), 0
+        if k == 2:
+            we, address, data = 1, logic.CTRL, control
+        q, up, dn, edges = oscillator.cycle(*held[0])
+        vectors.append((q, up, dn, edges, we, address, data))
+        if we:
+            twin.write(address, data)
+        twin.step(q, up, dn, edges)
+        held = [held[1], (twin.coarse, twin.fine, twin.tdc_mode)]
+    return vectors
+
+
+READS = [logic.STATUS, logic.FLAGS, logic.FINE, logic.INTEGRAL, logic.PHASE_ERROR, logic.TDC_COUNT,
+         logic.TAPS_PER_PERIOD, logic.FINE_GAIN0, logic.STEP_UP, logic.STEP_DOWN, logic.BAND_COUNT]
+
+
 def expected(vectors):
+    """Twin rows in the testbench's order. The band count reads as None while a window is open or has just
+    opened or closed, because the RTL counter then lags the twin's sum by up to three ck4 edges."""
     twin = Logic()
     rows = []
+    counted = False
     for k, (q, up, dn, count, we, address, data) in enumerate(vectors):
         if we:
             twin.write(address, data)
-        rows.append((k, twin.coarse, twin.fine, int(twin.lock), twin.tdc_mode, twin.state, twin.read(address)))
+        read = twin.read(address)
+        if address == logic.BAND_COUNT and (twin.counting or counted):
+            read = None
+        rows.append((k, twin.coarse, twin.fine, int(twin.lock), twin.tdc_mode, twin.state, read))
+        counted = twin.counting
         twin.step(q, up, dn, count)
     return rows
 
@@ -192,15 +267,21 @@ def test_rtl_matches_twin_every_cycle(icarus, tmp_path, seed):
     vectors = scenario(seed)
     want = expected(vectors)
     got = simulate(vectors, tmp_path)
-    assert len(got) == len(want)
-    names = ("cycle", "coarse", "fine", "lock", "tdc_mode", "state", "read")
-    for row, reference in zip(got, want):
-        if row != reference:
-            differences = {n: (a, b) for n, a, b in zip(names, row, reference) if a != b}
-            raise AssertionError(f"cycle {row[0]}: RTL, twin differ {differences}")
+    compare(got, want)
     states = {row[5] for row in want}
     assert {logic.ACQUIRE, logic.TRACK} <= states, "scenario never reached both gears"
     assert any(row[3] for row in want), "scenario never locked"
+
+
+def compare(got, want):
+    names = ("cycle", "coarse", "fine", "lock", "tdc_mode", "state", "read")
+    assert len(got) == len(want)
+    for row, reference in zip(got, want):
+        if reference[6] is None:
+            row, reference = row[:6], reference[:6]
+        if row != reference:
+            differences = {n: (a, b) for n, a, b in zip(names, row, reference) if a != b}
+            raise AssertionError(f"cycle {row[0]}: RTL, twin differ {differences}")
 
 
 def test_decoder_counts_only_a_rising_edge():
@@ -264,3 +345,73 @@ def test_loop_figures_known_answer():
     assert abs(result["bandwidth"] - 1.45e6) < 0.03e6
     assert abs(result["peaking"] - 0.78) < 0.03
     assert gains.realised(0x0A83) == 131 / 1024
+
+
+FULL_STARTS = {
+    "heating_n20": dict(seed=11, cycles=6000, band_centre=70.3, drift=4e-6),
+    "cooling_n20": dict(seed=12, cycles=6000, band_centre=70.6, drift=-4e-6),
+    "n16": dict(seed=5, cycles=2000, ratio20=False, band_centre=40.7),
+    "no_band": dict(seed=6, cycles=800, band_centre=140.0),
+    "gain_too_low": dict(seed=7, cycles=1500, band_centre=60.5, tap=35e-12),
+    "no_whole_interval": dict(seed=8, cycles=900, band_centre=60.5, tap=6e-12),
+}
+OUTCOMES = {"no_band": "band", "gain_too_low": "fine_gain", "no_whole_interval": "period"}
+
+
+@pytest.mark.parametrize("name", FULL_STARTS)
+def test_full_start_matches_twin(icarus, tmp_path, name):
+    vectors = full_start(**FULL_STARTS[name])
+    want = expected(vectors)
+    compare(simulate(vectors, tmp_path), want)
+    final = want[-1]
+    if name in OUTCOMES:
+        assert final[5] == logic.PARK and final[3] == 0
+        twin = Logic()
+        for q, up, dn, count, we, address, data in vectors:
+            if we:
+                twin.write(address, data)
+            twin.step(q, up, dn, count)
+        assert [flag for flag, value in twin.flags.items() if value] == [OUTCOMES[name]]
+    else:
+        assert final[5] == logic.TRACK and final[3] == 1
+
+
+def calibrated(seed, ratio20, tap):
+    rng = random.Random(seed)
+    twin = Logic()
+    oscillator = Oscillator(rng, ratio20, band_centre=70 + rng.random(), drift=rng.uniform(-3e-6, 3e-6), tap=tap)
+    held = [(twin.coarse, twin.fine, twin.tdc_mode)] * 2
+    twin.write(logic.CTRL, logic.RUN | logic.TRACKER | (logic.RATIO20 if ratio20 else 0))
+    for _ in range(4000):
+        q, up, dn, edges = oscillator.cycle(*held[0])
+        twin.step(q, up, dn, edges)
+        held = [held[1], (twin.coarse, twin.fine, twin.tdc_mode)]
+        if twin.state in (logic.TRACK, logic.PARK):
+            break
+    return twin, oscillator
+
+
+@pytest.mark.parametrize("seed", range(6))
+@pytest.mark.parametrize("ratio20", [True, False])
+def test_calibration_results(seed, ratio20):
+    twin, oscillator = calibrated(seed, ratio20, tap=(18e-12, 21e-12, 24e-12)[seed % 3])
+    assert twin.state == logic.TRACK
+    period = 1 / oscillator.target
+    assert abs(twin.registers[logic.TAPS_PER_PERIOD] / 16 * oscillator.tap / period - 1) < 0.03
+    gain = oscillator.fine_share * 20e-9 / oscillator.tap
+    assert all(abs(value / gain - 1) < 0.05 for value in twin.fine_gains())
+    step = oscillator.band_share / oscillator.fine_share
+    assert all(abs(value / step - 1) < 0.07 for value in twin.step_estimates())
+
+
+def test_intervals_and_taps_per_period():
+    # ckv high for taps 5 to 24 and 45 to 63, low from 25 to 44: one whole high of 20, one whole low of 20
+    q = sum(1 << k for k in list(range(5, 25)) + list(range(45, 64)))
+    assert logic.intervals(q) == (True, 20, True, 20)
+    assert logic.intervals(q ^ (1 << 10))[:2] == (True, 5)
+    assert logic.intervals(thermometer(30)) == (False, 0, False, 0)
+    assert logic.intervals(thermometer(40) ^ thermometer(38))[0] is False  # two taps: a bubble, not a half period
+    assert logic.taps_per_period([(q, 0, 0)] * 16) == (640, True)
+    assert logic.taps_per_period([(q, 0, 0)] * 15) == (600, False)
+    low_only = falling(50) ^ thermometer(10)
+    assert logic.taps_per_period([(low_only, 0, 0)] * 300)[1] is False
