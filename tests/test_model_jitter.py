@@ -121,3 +121,37 @@ def test_a_total_beside_its_groups_is_not_counted_twice():
     grouped["dco"] = {"primary pair": white_fm(-103.0), "latch and tail": white_fm(-103.0), "total": white_fm(-100.0)}
     _, densities = jitter.sources(grouped)
     assert set(densities) == {"dco_primary_pair", "dco_latch_and_tail", "vt", "vc"}
+
+
+# TWIN LOOP
+
+def test_quantised_run_agrees_with_the_twin_and_plant():
+    from model import logic as twin
+    from model.plant import PERIOD, Plant, Tables
+
+    tables = Tables.synthetic(tap_s=40e-12)
+    logic = twin.Logic(ratio20=True)
+    logic.write(twin.CTRL, twin.RUN | twin.RATIO20 | twin.TRACKER)
+    loop = analysis.Loop(logic, Plant(tables, 20, 27.0))
+    for _ in range(3000):
+        loop.step()
+    assert logic.lock
+
+    cycles = 1 << 17
+    density = jitter.ssb_to_phase(white_fm(-95.0))
+    walk = jitter.oscillator_walk(OFFSETS, density, CARRIER, cycles, seed=3)
+    errors = np.empty(cycles)
+    for k in range(cycles):
+        result = loop.plant.cycle(*loop.held, noise_s=walk[k])
+        loop.held = (logic.coarse, logic.fine, logic.tdc_mode)
+        logic.step(result["q_word"], result["up"], result["dn"], result["ck4_edges"])
+        errors[k] = result["error_s"]
+    assert logic.lock
+    measured = jitter.band_jitter(errors)
+
+    kp, ki = logic.gains()[analysis.segment_of(logic.fine)]
+    g = tables.fine_gain(logic.coarse, logic.fine, 27.0, 20)
+    run = jitter.loop_run(walk / tables.tap_s, kp, ki, g, tables.ckr_delay_s / PERIOD, 0.0, True, True)
+    linear = jitter.loop_run(walk / tables.tap_s, kp, ki, g, tables.ckr_delay_s / PERIOD, 0.0, False, False)
+    assert jitter.band_jitter(run * tables.tap_s) == pytest.approx(measured, rel=0.15)
+    assert measured > 1.5 * jitter.band_jitter(linear * tables.tap_s)
