@@ -47,13 +47,15 @@ PARK = 8
 
 STATE_NAMES = {IDLE: "idle", START: "start", BAND: "band", PERIOD: "period", ACQUIRE: "acquire", GAIN: "gain",
                STEP: "step", TRACK: "track", PARK: "park"}
-FLAG_NAMES = ("band", "period", "fine_gain", "step", "rail")
+FLAG_NAMES = ("band", "period", "fine_gain", "step", "rail", "acquire")
 
 # SEQUENCER TIMING AND LIMITS
 START_CYCLES = 10
 WINDOW_CLOSE = 31
 WINDOW_READ = 32
 BAND_TOLERANCE = 2
+BAND_LAST = 8
+ATTEMPTS = 3
 SNAPSHOT_FIRST = 2
 SNAPSHOT_LAST = 257
 INTERVALS = 16
@@ -63,8 +65,9 @@ ACQUIRE_CYCLES = 255
 JUMP_CODES = 16
 WALK_CYCLES = 8
 JUMP_PAIRS = 5
-NULL_CYCLES = 8
-HOP_CYCLES = 24
+NULL_START = 2
+NULL_END = 10
+HOP_CYCLES = 28
 HOP_GROUPS = 4
 GAIN_LOW, GAIN_HIGH = 2560, 10240
 STEP_LOW, STEP_HIGH = 1600, 6400
@@ -271,6 +274,9 @@ class Logic:
         self.hop_up = False
         self.moved = 0
         self.walk_shift = 0
+        self.found_count = 0
+        self.attempts = 0
+        self.first_up = False
         self.tdc_mode = 0
         self.counting = False
         self.flag_bits = 0
@@ -341,6 +347,13 @@ class Logic:
             return self.registers[TRACK_PROPORTIONAL], self.registers[TRACK_INTEGRAL]
         return self.registers[ACQUIRE_PROPORTIONAL], self.registers[ACQUIRE_INTEGRAL]
 
+    def _restart(self, state, hold_code, flags):
+        """A start again after a time-out, or a park after the last attempt."""
+        if self.attempts == ATTEMPTS - 1:
+            return PARK, MID_SCALE, flags | 1 << 5
+        self.attempts += 1
+        return START, hold_code, flags
+
     # ONE CKR EDGE
     def step(self, q, up, dn, ck4_count=0):
         if not isinstance(q, int):
@@ -395,6 +408,11 @@ class Logic:
             dither_code = 0 if integral_code == 0 else integral_code - 2
         else:
             dither_code = 511 if integral_code >= 510 else integral_code + 2
+        step_up_register = registers[STEP_UP]
+        half_step = 511 if step_up_register >> 14 else (step_up_register >> 5) & 0x1FF
+        position_sum = dither_code - half_step if dither_code >= 256 else dither_code + half_step
+        position_code = (0 if dither_code >= 256 else 511) if not 0 <= position_sum < 512 else position_sum
+        hop_rising = bool(timer & 2) == self.first_up
 
         high_valid, high_length, low_valid, low_length = intervals(q) if state == PERIOD else (False, 0, False, 0)
         high_take = high_valid and self.high_count < INTERVALS
@@ -410,8 +428,10 @@ class Logic:
         band_next = coarse if keep else self.coarse_base
         band_fail = (coarse == 127 and band_count + BAND_TOLERANCE < target) or \
             (coarse == 0 and band_count > target + BAND_TOLERANCE)
-        band_near = band_count + BAND_TOLERANCE > target and band_count < target + BAND_TOLERANCE
-        if band_count >= target:
+        upper_nearer = band_count + self.found_count < 2 * target
+        chosen_count = self.found_count if index == BAND_LAST and not upper_nearer else band_count
+        band_near = chosen_count + BAND_TOLERANCE > target and chosen_count < target + BAND_TOLERANCE
+        if chosen_count >= target:
             detune_code = 64 if band_near else 128
         else:
             detune_code = 448 if band_near else 384
@@ -462,7 +482,7 @@ class Logic:
         elif state == GAIN:
             if self.measuring:
                 open_loop = True
-                open_code = jump_code if timer < 2 * walk - 1 else self.hold_code
+                open_code = self.hold_code if timer == walk - 1 or timer >= 2 * walk else jump_code
             elif settled and index != JUMP_PAIRS:
                 open_loop, open_code = True, jump_code
             else:
@@ -472,7 +492,7 @@ class Logic:
             if self.measuring:
                 open_loop = True
             elif settled and index != HOP_GROUPS:
-                open_loop, open_code = True, dither_code
+                open_loop, open_code = True, position_code
             else:
                 update = run
                 steps_enable = run and settled and not step_fail
@@ -519,6 +539,7 @@ class Logic:
                 else:
                     coarse = 64
                     self.gain_done = self.step_done = False
+                    self.attempts = 0
                     state = START
             elif state == START:
                 if timer == START_CYCLES - 1:
@@ -530,14 +551,19 @@ class Logic:
                 if self.timer == WINDOW_CLOSE:
                     counting = False
                 if self.timer == WINDOW_READ:
-                    if index != 7:
+                    if index < 7:
                         self.coarse_base = band_next
                         coarse = band_next if index == 6 else band_next | (32 >> index)
                         counting, timer, index = True, 0, index + 1
-                    elif band_fail:
+                    elif index == 7 and band_fail:
                         flags |= 1 << 0
                         state = PARK
+                    elif index == 7 and coarse != 127:
+                        self.found_count = band_count
+                        coarse, counting, timer, index = coarse + 1, True, 0, BAND_LAST
                     else:
+                        if index == BAND_LAST and not upper_nearer:
+                            coarse -= 1
                         state, hold_code, tdc_mode, timer, tail = PERIOD, detune_code, 1, 0, False
                         self.high_sum = self.high_count = self.low_sum = self.low_count = 0
             elif state == PERIOD:
@@ -560,27 +586,28 @@ class Logic:
                     timer, index, measuring, self.up_total, self.down_total = 0, 0, False, 0, 0
                     self.walk_shift = 0
                     if preset_start or (self.gain_done and self.step_done):
-                        state = TRACK
+                        state, self.attempts = TRACK, 0
                     elif not self.gain_done:
                         state = GAIN
                     else:
                         state = STEP
                 elif not preset_start and timer == ACQUIRE_CYCLES:
-                    state, timer = START, 0
+                    timer = 0
+                    state, hold_code, flags = self._restart(state, hold_code, flags)
                 else:
                     timer = (timer + 1) & 0x1FF
             elif state == GAIN:
                 if measuring:
                     timer += 1
-                    if self.timer in (0, walk, 2 * walk) and saturated:
+                    if self.timer in (0, walk + 1, 2 * walk + 2) and saturated:
                         flags |= 1 << 2
                         state, measuring, hold_code = PARK, False, MID_SCALE
                     elif self.timer == 0:
                         self.last_phase = tap_error
-                    elif self.timer == walk:
+                    elif self.timer == walk + 1:
                         self.down_total = wrap(self.last_phase - tap_error, 12)
                         self.last_phase = tap_error
-                    elif self.timer == 2 * walk:
+                    elif self.timer == 2 * walk + 2:
                         if index == 0:
                             self.walk_shift = 2 if pair_walk < 8 else 1 if pair_walk < 16 else 0
                         else:
@@ -597,7 +624,8 @@ class Logic:
                         self.gain_done = True
                         state, index, self.up_total, self.down_total = STEP, 0, 0, 0
                 elif timer == RELOCK_CYCLES:
-                    state, timer = START, 0
+                    timer = 0
+                    state, hold_code, flags = self._restart(state, hold_code, flags)
                 else:
                     timer += 1
             elif state == STEP:
@@ -605,19 +633,19 @@ class Logic:
                     timer += 1
                     t = self.timer
                     if t & 1:
+                        if NULL_END < t < HOP_CYCLES - 2:
+                            coarse = (self.coarse_base + (1 if hop_rising else -1)) & 0x7F
+                    elif t == NULL_START or t >= NULL_END:
                         coarse = self.coarse_base
-                    elif t == 0 or t >= NULL_CYCLES:
                         previous, self.last_phase = self.last_phase, tap_error
-                        if t == NULL_CYCLES:
+                        if t == NULL_END:
                             self.up_total = wrap(self.up_total - tap_error + previous, 12)
                             self.down_total = wrap(self.down_total + tap_error - previous, 12)
-                        elif t > NULL_CYCLES:
-                            if t & 2:
+                        elif t > NULL_END + 2:
+                            if hop_rising:
                                 self.up_total = wrap(self.up_total + tap_error - previous, 12)
                             else:
                                 self.down_total = wrap(self.down_total + previous - tap_error, 12)
-                        if NULL_CYCLES <= t < HOP_CYCLES - 1:
-                            coarse = (self.coarse_base + (-1 if t & 2 else 1)) & 0x7F
                         if saturated:
                             flags |= 1 << 3
                             state, measuring, hold_code, coarse = PARK, False, MID_SCALE, self.coarse_base
@@ -631,14 +659,16 @@ class Logic:
                             state, hold_code = PARK, MID_SCALE
                         else:
                             measuring, hold_code, self.coarse_base = True, dither_code, coarse
+                            self.first_up = dither_code < 256
                     elif step_fail:
                         flags |= 1 << 3
                         state, hold_code = PARK, MID_SCALE
                     else:
                         self.step_done = True
-                        state = TRACK
+                        state, self.attempts = TRACK, 0
                 elif timer == RELOCK_CYCLES:
-                    state, timer = START, 0
+                    timer = 0
+                    state, hold_code, flags = self._restart(state, hold_code, flags)
                 else:
                     timer += 1
             elif state == TRACK:

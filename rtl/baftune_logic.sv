@@ -65,7 +65,7 @@ module baftune_logic (
 
   logic [3:0]         state;
   logic               track;
-  logic [4:0]         flags;
+  logic [5:0]         flags;
   logic               saturated_status;
   logic signed [15:0] phase_error_status;
   logic [6:0]         count_status;

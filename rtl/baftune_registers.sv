@@ -43,7 +43,7 @@ module baftune_registers (
   input  logic               at_rail,
   input  logic               track,
   input  logic [3:0]         state,
-  input  logic [4:0]         flags,
+  input  logic [5:0]         flags,
   input  logic [6:0]         coarse,
   input  logic [8:0]         fine,
   input  logic signed [15:0] phase_error,      // 1/256 period
@@ -167,7 +167,7 @@ module baftune_registers (
       ADDR_ACQUIRE_INTEGRAL:     read_data = {3'd0, acquire_integral};
       ADDR_LOCK_THRESHOLDS:      read_data = {loss_threshold, lock_threshold};
       ADDR_STATUS:               read_data = {8'd0, state, track, at_rail, saturated, lock};
-      ADDR_FLAGS:                read_data = {11'd0, flags};
+      ADDR_FLAGS:                read_data = {10'd0, flags};
       ADDR_COARSE:               read_data = {9'd0, coarse};
       ADDR_FINE:                 read_data = {7'd0, fine};
       ADDR_PHASE_ERROR:          read_data = phase_error;

@@ -38,7 +38,7 @@ module baftune_sequencer (
   output logic [6:0]         coarse,
   output logic               tdc_mode,
   output logic               counting,           // band-search window open in the coming cycle
-  output logic [4:0]         flags,              // band, period, fine gain, step, rail
+  output logic [5:0]         flags,              // band, period, fine gain, step, rail, acquire
   output logic               taps_enable,
   output logic [11:0]        taps_result,
   output logic               gains_enable,
@@ -64,13 +64,16 @@ module baftune_sequencer (
   localparam int FLAG_PERIOD = 1;
   localparam int FLAG_GAIN   = 2;
   localparam int FLAG_STEP   = 3;
-  localparam int FLAG_RAIL   = 4;
+  localparam int FLAG_RAIL    = 4;
+  localparam int FLAG_ACQUIRE = 5;
 
   // TIMING AND LIMITS
   localparam logic [8:0]  START_CYCLES    = 9'd10;
   localparam logic [8:0]  WINDOW_CLOSE    = 9'd31;   // window of 32 cycles, read one cycle later
   localparam logic [8:0]  WINDOW_READ     = 9'd32;
   localparam logic [9:0]  BAND_TOLERANCE  = 10'd2;
+  localparam logic [3:0]  BAND_LAST       = 4'd8;    // seven decisions, the band found and the one above
+  localparam logic [1:0]  ATTEMPTS        = 2'd3;
   localparam logic [8:0]  SNAPSHOT_FIRST  = 9'd2;    // mode change settles over two samples
   localparam logic [8:0]  SNAPSHOT_LAST   = 9'd257;  // 256 snapshots
   localparam logic [4:0]  INTERVALS       = 5'd16;   // of each level
@@ -79,8 +82,9 @@ module baftune_sequencer (
   localparam logic [8:0]  JUMP_CODES      = 9'd16;
   localparam logic [8:0]  WALK_CYCLES     = 9'd8;    // each way, doubled once or twice after the probe
   localparam logic [3:0]  JUMP_PAIRS      = 4'd5;    // a probe and four measured pairs
-  localparam logic [8:0]  NULL_CYCLES     = 9'd8;    // walk without hops
-  localparam logic [8:0]  HOP_CYCLES      = 9'd24;   // null walk, then four hops each way
+  localparam logic [8:0]  NULL_START      = 9'd2;    // walk without hops, after the positioning cycle
+  localparam logic [8:0]  NULL_END        = 9'd10;
+  localparam logic [8:0]  HOP_CYCLES      = 9'd28;   // four hops each way after the null walk
   localparam logic [3:0]  HOP_GROUPS      = 4'd4;
   localparam logic [15:0] GAIN_LOW        = 16'd2560;   // half and twice the default
   localparam logic [15:0] GAIN_HIGH       = 16'd10240;
@@ -109,6 +113,9 @@ module baftune_sequencer (
   logic signed [6:0]  last_phase;
   logic               hop_up;
   logic signed [17:0] moved;          // integral after a handover, 1/16 code
+  logic [9:0]         found_count;    // count of the band found, while the band above is counted
+  logic [1:0]         attempts;       // starts since the last lock
+  logic               first_up;       // step group hops up first
   logic [1:0]         walk_shift;     // fine-gain walk of 8, 16 or 32 cycles
 
   // DERIVED VALUES
@@ -151,23 +158,30 @@ module baftune_sequencer (
   assign taps_result     = {1'b0, high_sum_next} + {1'b0, low_sum_next};
 
   // BAND DECISION
+  // The search ends on the highest band at or below the target. The band above is
+  // counted as well and taken when it is nearer, so the fine code never needs more
+  // than half a band step from mid-scale.
   logic       keep;
   logic [6:0] band_next;
   logic       band_fail;
+  logic       upper_nearer;
+  logic [9:0] chosen_count;
   logic       band_near;
   logic [8:0] detune_code;
 
-  assign keep        = band_count <= target;
-  assign band_next   = keep ? coarse : coarse_base;
-  assign band_fail   = (coarse == 7'd127 && band_count + BAND_TOLERANCE < target) ||
-                       (coarse == 7'd0 && band_count > target + BAND_TOLERANCE);
-  assign band_near   = band_count + BAND_TOLERANCE > target && band_count < target + BAND_TOLERANCE;
+  assign keep         = band_count <= target;
+  assign band_next    = keep ? coarse : coarse_base;
+  assign band_fail    = (coarse == 7'd127 && band_count + BAND_TOLERANCE < target) ||
+                        (coarse == 7'd0 && band_count > target + BAND_TOLERANCE);
+  assign upper_nearer = {1'b0, band_count} + {1'b0, found_count} < {target, 1'b0};
+  assign chosen_count = (index == BAND_LAST && !upper_nearer) ? found_count : band_count;
+  assign band_near    = chosen_count + BAND_TOLERANCE > target && chosen_count < target + BAND_TOLERANCE;
 
   // A fast band is detuned upwards (lower fine code) and a slow one downwards, further when the
   // count sits within the tolerance of the target, so ckv stays clear of N times fref.
   always_comb
-    if (band_count >= target) detune_code = band_near ? 9'd64 : 9'd128;
-    else                      detune_code = band_near ? 9'd448 : 9'd384;
+    if (chosen_count >= target) detune_code = band_near ? 9'd64 : 9'd128;
+    else                        detune_code = band_near ? 9'd448 : 9'd384;
 
   // The step groups hold the fine code two codes off the settled one, alternately
   // up and down, so the phase drifts through the taps and the reads do not all
@@ -176,6 +190,17 @@ module baftune_sequencer (
 
   assign dither_code = index[0] ? (integral_code == 9'd0 ? 9'd0 : integral_code - 9'd2) :
                                   (integral_code >= 9'd510 ? 9'd511 : integral_code + 9'd2);
+
+  // Half a band step towards the side with room, and the first hop the other way
+  logic [9:0] half_step;
+  logic [9:0] position_sum;
+  logic [8:0] position_code;
+  logic       hop_rising;
+
+  assign half_step     = (step_up[15:14] != 2'd0) ? 10'd511 : {1'b0, step_up[13:5]};
+  assign position_sum  = dither_code[8] ? {1'b0, dither_code} - half_step : {1'b0, dither_code} + half_step;
+  assign position_code = position_sum[9] ? (dither_code[8] ? 9'd0 : 9'd511) : position_sum[8:0];
+  assign hop_rising    = timer[1] == first_up;
 
   // FINE GAIN RESULT
   logic signed [11:0] pair_walk;
@@ -274,7 +299,7 @@ module baftune_sequencer (
       STATE_GAIN:
         if (measuring) begin
           open_loop = 1'b1;
-          open_code = (timer < 2 * walk - 9'd1) ? jump_code : hold_code;
+          open_code = (timer == walk - 9'd1 || timer >= 2 * walk) ? hold_code : jump_code;
         end else if (settled && index != JUMP_PAIRS) begin
           open_loop = 1'b1;
           open_code = jump_code;
@@ -287,7 +312,7 @@ module baftune_sequencer (
           open_loop = 1'b1;
         end else if (settled && index != HOP_GROUPS) begin
           open_loop = 1'b1;
-          open_code = dither_code;
+          open_code = position_code;
         end else begin
           update       = run;
           steps_enable = run && settled && !step_fail;
@@ -329,6 +354,9 @@ module baftune_sequencer (
       last_phase  <= '0;
       hop_up      <= 1'b0;
       moved       <= '0;
+      found_count <= '0;
+      attempts    <= '0;
+      first_up    <= 1'b0;
       walk_shift  <= '0;
       tdc_mode    <= 1'b0;
       counting    <= 1'b0;
@@ -360,6 +388,7 @@ module baftune_sequencer (
             coarse    <= 7'd64;
             gain_done <= 1'b0;
             step_done <= 1'b0;
+            attempts  <= '0;
             timer     <= '0;
             state     <= STATE_START;
           end
@@ -383,16 +412,24 @@ module baftune_sequencer (
           if (timer == WINDOW_CLOSE)
             counting <= 1'b0;
           if (timer == WINDOW_READ) begin
-            if (index != 4'd7) begin
+            if (index < 4'd7) begin
               coarse_base <= band_next;
               coarse      <= (index == 4'd6) ? band_next : band_next | (7'd32 >> index);
               counting    <= 1'b1;
               timer       <= '0;
               index       <= index + 4'd1;
-            end else if (band_fail) begin
+            end else if (index == 4'd7 && band_fail) begin
               flags[FLAG_BAND] <= 1'b1;
               state            <= STATE_PARK;
+            end else if (index == 4'd7 && coarse != 7'd127) begin
+              found_count <= band_count;
+              coarse      <= coarse + 7'd1;
+              counting    <= 1'b1;
+              timer       <= '0;
+              index       <= BAND_LAST;
             end else begin
+              if (index == BAND_LAST && !upper_nearer)
+                coarse <= coarse - 7'd1;
               state      <= STATE_PERIOD;
               hold_code  <= detune_code;
               tdc_mode   <= 1'b1;
@@ -444,12 +481,22 @@ module baftune_sequencer (
             up_total   <= '0;
             down_total <= '0;
             walk_shift <= '0;
-            if (preset_start || (gain_done && step_done)) state <= STATE_TRACK;
-            else if (!gain_done)                          state <= STATE_GAIN;
-            else                                          state <= STATE_STEP;
+            if (preset_start || (gain_done && step_done)) begin
+              state    <= STATE_TRACK;
+              attempts <= '0;
+            end
+            else if (!gain_done) state <= STATE_GAIN;
+            else                 state <= STATE_STEP;
           end else if (!preset_start && timer == ACQUIRE_CYCLES) begin
-            state <= STATE_START;
             timer <= '0;
+            if (attempts == ATTEMPTS - 2'd1) begin
+              flags[FLAG_ACQUIRE] <= 1'b1;
+              state               <= STATE_PARK;
+              hold_code           <= MID_SCALE;
+            end else begin
+              attempts <= attempts + 2'd1;
+              state    <= STATE_START;
+            end
           end else begin
             timer <= timer + 9'd1;
           end
@@ -457,21 +504,22 @@ module baftune_sequencer (
         // FINE-GAIN CALIBRATION
         // A pair of jumps each way from the same code cancels the frequency error
         // that the relock leaves. The pairs alternate which way they jump first,
-        // which cancels a steady drift of that error as well.
+        // which cancels a steady drift of that error as well. A cycle at the held
+        // code follows each jump, so a read never splits a jump at the ckr delay.
         STATE_GAIN:
           if (measuring) begin
             timer <= timer + 9'd1;
-            if ((timer == 9'd0 || timer == walk || timer == 2 * walk) && saturated) begin
+            if ((timer == 9'd0 || timer == walk + 9'd1 || timer == 2 * walk + 9'd2) && saturated) begin
               flags[FLAG_GAIN] <= 1'b1;
               state            <= STATE_PARK;
               measuring        <= 1'b0;
               hold_code        <= MID_SCALE;
             end else if (timer == 9'd0) begin
               last_phase <= tap_error;
-            end else if (timer == walk) begin
+            end else if (timer == walk + 9'd1) begin
               down_total <= 12'(last_phase) - 12'(tap_error);
               last_phase <= tap_error;
-            end else if (timer == 2 * walk) begin
+            end else if (timer == 2 * walk + 9'd2) begin
               if (index == 4'd0)
                 walk_shift <= (pair_walk < 12'sd8) ? 2'd2 : (pair_walk < 12'sd16) ? 2'd1 : 2'd0;
               else
@@ -497,32 +545,44 @@ module baftune_sequencer (
               down_total <= '0;
             end
           end else if (timer == RELOCK_CYCLES) begin
-            state <= STATE_START;
             timer <= '0;
+            if (attempts == ATTEMPTS - 2'd1) begin
+              flags[FLAG_ACQUIRE] <= 1'b1;
+              state               <= STATE_PARK;
+              hold_code           <= MID_SCALE;
+            end else begin
+              attempts <= attempts + 2'd1;
+              state    <= STATE_START;
+            end
           end else begin
             timer <= timer + 9'd1;
           end
 
         // STEP CALIBRATION
-        // Each read spans a hop and a cycle at the base band, two cycles of the
-        // frequency error left by the relock. The null walk before the hops
-        // measures that error over eight cycles and is taken off both totals.
+        // The group starts with one cycle at half a band step off the held code,
+        // so the hops that follow swing the phase either side of the line centre.
+        // A hop is set on the edge after a read and undone on the next. It shows
+        // whole in the read two reads later, however late ckr is, because that
+        // sample is taken a full cycle after the hop ends. Each read spans two
+        // cycles of the frequency error left by the relock. The null walk before
+        // the hops measures that error over eight cycles and is taken off both
+        // totals.
         STATE_STEP:
           if (measuring) begin
             timer <= timer + 9'd1;
             if (timer[0]) begin
-              coarse <= coarse_base;
-            end else if (timer == 9'd0 || timer >= NULL_CYCLES) begin
+              if (timer > NULL_END && timer < HOP_CYCLES - 9'd2)
+                coarse <= hop_rising ? coarse_base + 7'd1 : coarse_base - 7'd1;
+            end else if (timer == NULL_START || timer >= NULL_END) begin
+              coarse     <= coarse_base;
               last_phase <= tap_error;
-              if (timer == NULL_CYCLES) begin
+              if (timer == NULL_END) begin
                 up_total   <= up_total - 12'(tap_error) + 12'(last_phase);
                 down_total <= down_total + 12'(tap_error) - 12'(last_phase);
-              end else if (timer > NULL_CYCLES) begin
-                if (timer[1]) up_total   <= up_total + 12'(tap_error) - 12'(last_phase);
-                else          down_total <= down_total + 12'(last_phase) - 12'(tap_error);
+              end else if (timer > NULL_END + 9'd2) begin
+                if (hop_rising) up_total   <= up_total + 12'(tap_error) - 12'(last_phase);
+                else            down_total <= down_total + 12'(last_phase) - 12'(tap_error);
               end
-              if (timer >= NULL_CYCLES && timer < HOP_CYCLES - 9'd1)
-                coarse <= timer[1] ? coarse_base - 7'd1 : coarse_base + 7'd1;
               if (saturated) begin
                 flags[FLAG_STEP] <= 1'b1;
                 state            <= STATE_PARK;
@@ -546,6 +606,7 @@ module baftune_sequencer (
                 measuring   <= 1'b1;
                 hold_code   <= dither_code;
                 coarse_base <= coarse;
+                first_up    <= !dither_code[8];
               end
             end else if (step_fail) begin
               flags[FLAG_STEP] <= 1'b1;
@@ -553,11 +614,19 @@ module baftune_sequencer (
               hold_code        <= MID_SCALE;
             end else begin
               step_done <= 1'b1;
+              attempts  <= '0;
               state     <= STATE_TRACK;
             end
           end else if (timer == RELOCK_CYCLES) begin
-            state <= STATE_START;
             timer <= '0;
+            if (attempts == ATTEMPTS - 2'd1) begin
+              flags[FLAG_ACQUIRE] <= 1'b1;
+              state               <= STATE_PARK;
+              hold_code           <= MID_SCALE;
+            end else begin
+              attempts <= attempts + 2'd1;
+              state    <= STATE_START;
+            end
           end else begin
             timer <= timer + 9'd1;
           end

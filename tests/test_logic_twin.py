@@ -376,10 +376,16 @@ def test_full_start_matches_twin(icarus, tmp_path, name):
         assert final[5] == logic.TRACK and final[3] == 1
 
 
+# The specification's ramp, -40 to 125 C in 10 ms, moves the free-running frequency by about 30 %,
+# which is 6e-7 a reference cycle.
+RAMP_DRIFT = 6e-7
+
+
 def calibrated(seed, ratio20, tap):
     rng = random.Random(seed)
     twin = Logic()
-    oscillator = Oscillator(rng, ratio20, band_centre=70 + rng.random(), drift=rng.uniform(-3e-6, 3e-6), tap=tap)
+    oscillator = Oscillator(rng, ratio20, band_centre=70 + rng.random(), drift=rng.uniform(-1, 1) * RAMP_DRIFT,
+                            tap=tap)
     held = [(twin.coarse, twin.fine, twin.tdc_mode)] * 2
     twin.write(logic.CTRL, logic.RUN | logic.TRACKER | (logic.RATIO20 if ratio20 else 0))
     for _ in range(4000):
