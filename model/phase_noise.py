@@ -1,0 +1,500 @@
+"""DCO phase noise from the impulse sensitivity function and .noise, and the noise of the tuning inputs."""
+
+import json
+import re
+import resource
+import string
+from pathlib import Path
+
+import numpy as np
+
+from baftune import edges, loop, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "phase_noise"
+
+# RING
+RING = ("r1p", "r1n", "r2p", "r2n", "r3p", "r3n")
+CELL_NODES = {"x1": ("r1p", "r1n"), "x2": ("r2p", "r2n"), "x3": ("r3p", "r3n")}   # outp, outn
+GROUP_OF = {"xn1": "primary pair", "xn2": "primary pair", "xp1": "loads", "xp2": "loads",
+            "xp3": "shunts", "xp4": "shunts", "xp5": "secondary pair", "xp6": "secondary pair",
+            "xn3": "latch and tail", "xn4": "latch and tail", "xn5": "latch and tail"}
+GROUPS = ("primary pair", "loads", "latch and tail", "shunts", "secondary pair", "buffers")
+MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+# KICKS
+KICKS = 20
+KICK_CHARGE = 0.5e-15           # C, some 2 % of the charge swing of a ring node
+KICK_WIDTH = 10e-12
+SPACING = 5                     # cycles from one kick to the next
+SETTLE = 2                      # cycles left out after a kick
+LINEARITY_KICKS = 8
+START_NS = 15.0
+STEP_PS = 10
+
+# HELD POINTS AND NOISE
+PHASES = 20
+LOW_HZ = 1e4
+HIGH_HZ = 1e9
+TUNING_STEP = 5e-3              # V on vt and vc for the gains
+TUNING_CYCLES = 12
+TUNING_CODES = 16               # fine codes each side for the LSB step
+OFFSETS = np.logspace(3, 8, 101)
+
+
+# SPICE TEXT
+
+def _template(name, **fields):
+    return string.Template((DECKS / name).read_text()).substitute(root=ROOT, **fields)
+
+
+def probe_core(folder):
+    """dco_core with its six ring nodes as extra ports, written beside the decks."""
+    text = (ROOT / "circuits" / "dco_core.sp").read_text()
+    head = re.compile(r"(?im)^\.subckt\s+dco_core\s+vdd\s+vss\s+vc\s+vt\s+ckv\s+ckvb\s*$")
+    tail = re.compile(r"(?im)^\.ends\s+dco_core\s*$")
+    if len(head.findall(text)) != 1 or len(tail.findall(text)) != 1:
+        raise spice.SimulationError("circuits/dco_core.sp: the dco_core ports changed, so the ring cannot be probed")
+    text = head.sub(".subckt dco_core_probe vdd vss vc vt ckv ckvb " + " ".join(RING), text)
+    text = tail.sub(".ends dco_core_probe", text)
+    path = Path(folder) / "dco_core_probe.sp"
+    path.write_text(text)
+    return path
+
+
+def code_lines(coarse, fine, vdd):
+    lines = [f"vc{k} c{k} 0 {((coarse >> k) & 1) * vdd}" for k in range(6, -1, -1)]
+    lines += [f"vf{k} f{k} 0 {((fine >> k) & 1) * vdd}" for k in range(8, -1, -1)]
+    return "\n".join(lines)
+
+
+def ring_devices(netlist_text):
+    """{instance path under the core: (kit model, group)} for every transistor of dco_core."""
+    cells = loop.subcircuits(netlist_text + "\n" + (ROOT / "circuits" / "dco_core.sp").read_text())
+    found = {}
+
+    def walk(cell, path, group):
+        for words in cells[cell]:
+            name = words[0].lower()
+            if not name.startswith("x"):
+                continue
+            model = next((w.lower() for w in words[1:] if "=" not in w and w.lower() in cells or w.lower() in MOSFETS),
+                         None)
+            if model in MOSFETS:
+                found[f"{path}.{name}"] = (model, group or GROUP_OF.get(name, "buffers"))
+            elif model in cells:
+                walk(model, f"{path}.{name}", "buffers" if cell == "dco_core" and model != "dco_cell" else group)
+
+    if "dco_core" not in cells or "dco_cell" not in cells:
+        raise spice.SimulationError("dco_core or dco_cell is missing from the netlist")
+    walk("dco_core", "xcore", None)
+    if sum(group == "primary pair" for _, group in found.values()) != 6:
+        raise spice.SimulationError("dco_core: six primary-pair devices expected in three cells")
+    return found
+
+
+def noise_vector(path, model):
+    return f"onoise_n.{path}.n{model}"
+
+
+def device_signs(path):
+    """Sign of a device's noise current at each ring node. A device reaches a second ring node only through
+    the latch tail, so the sign there follows the side of the device that the tail is on."""
+    parts = path.split(".")
+    signs = -np.ones(len(RING))
+    if len(parts) == 3 and parts[1] in CELL_NODES:
+        outp, outn = (RING.index(node) for node in CELL_NODES[parts[1]])
+        if parts[2] == "xn3":
+            signs[outp] = 1.0
+        elif parts[2] == "xn4":
+            signs[outn] = 1.0
+    return signs
+
+
+def read_raw(path, names):
+    """Vectors of an ASCII raw file from ngspice's write; missing, short or garbled files raise."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"no raw file {path}")
+    text = path.read_text()
+    try:
+        header, values = text.split("Values:", 1)
+        variables = int(re.search(r"No\. Variables:\s*(\d+)", header).group(1))
+        points = int(re.search(r"No\. Points:\s*(\d+)", header).group(1))
+        listed = re.findall(r"(?m)^\s*(\d+)\s+(\S+)\s+\S+", re.split(r"(?m)^Variables:", header)[1])
+        tokens = np.array(values.split(), dtype=float)
+    except (AttributeError, IndexError, ValueError) as error:
+        raise spice.SimulationError(f"{path}: not a readable raw file ({error})") from None
+    if len(listed) != variables or tokens.size != points * (variables + 1) or points < 1:
+        raise spice.SimulationError(f"{path}: {tokens.size} numbers for {points} points of {variables} vectors")
+    table = tokens.reshape(points, variables + 1)[:, 1:]
+    if not np.all(np.isfinite(table)):
+        raise spice.SimulationError(f"{path}: a value is not finite")
+    data = {}
+    for index, name in listed:
+        data.setdefault(name.lower(), table[:, int(index)])
+    missing = [name for name in names if name.lower() not in data]
+    if missing:
+        raise spice.SimulationError(f"{path}: no vector {', '.join(missing[:3])}")
+    return data
+
+
+# ISF FROM KICKS
+
+def kick_schedule(period, count=KICKS):
+    """Start of each kick: SPACING cycles apart plus a step of one count-th of a period, so that successive
+    kicks walk once across the cycle."""
+    return np.array([START_NS * 1e-9 + j * (SPACING + 1 / count) * period for j in range(count)])
+
+
+def kick_source(node, starts, charge):
+    peak = 2 * charge / KICK_WIDTH
+    points = ["0 0"]
+    for start in starts:
+        points += [f"{start * 1e9:.6f}n 0", f"{(start + KICK_WIDTH / 2) * 1e9:.6f}n {peak:.6g}",
+                   f"{(start + KICK_WIDTH) * 1e9:.6f}n 0"]
+    return f"ikick 0 {node} pwl({' '.join(points)})"
+
+
+def kick_response(edge_times, kick_times, settle=SETTLE, window=SPACING):
+    """Phase of each kick within the cycle of the reference edges (rad, 0 at a reference rising edge) and the
+    phase shift that it leaves (rad, positive when the later edges come early). Each kick is judged by one
+    line with a common period through the edges before it and after it, leaving out settle cycles after it."""
+    edge_times = np.sort(np.asarray(edge_times, float))
+    kicks = np.asarray(kick_times, float)
+    if edge_times.size < 8 or kicks.size < 1:
+        raise edges.MeasurementError(f"{edge_times.size} reference edges for {kicks.size} kicks")
+    period = float(np.median(np.diff(edge_times)))
+    ends = np.minimum(np.append(kicks[1:], np.inf), kicks + (window + settle) * period)
+    phases, shifts, periods = [], [], []
+    for index, kick in enumerate(kicks):
+        first = kick - window * period
+        if index:
+            first = max(first, kicks[index - 1] + settle * period)
+        before = edge_times[(edge_times > first) & (edge_times < kick)]
+        after = edge_times[(edge_times > kick + settle * period) & (edge_times < ends[index])]
+        if before.size < 3 or after.size < 3:
+            raise edges.MeasurementError(f"kick {index}: {before.size} edges before it and {after.size} after it")
+        times = np.concatenate([before, after])
+        cycles = np.round((times - before[0]) / period)
+        shifted = np.concatenate([np.zeros(before.size), np.ones(after.size)])
+        matrix = np.column_stack([np.ones(times.size), cycles, shifted])
+        (origin, local, delay), *_ = np.linalg.lstsq(matrix, times, rcond=None)
+        phases.append(2 * np.pi * (((kick - origin) / local) % 1.0))
+        shifts.append(-2 * np.pi * delay / local)
+        periods.append(local)
+    return np.array(phases), np.array(shifts), float(np.median(periods))
+
+
+def periodic_interp(theta, phases, values):
+    order = np.argsort(phases)
+    phases, values = np.asarray(phases)[order], np.asarray(values)[order]
+    phases = np.concatenate([phases[-1:] - 2 * np.pi, phases, phases[:1] + 2 * np.pi])
+    values = np.concatenate([values[-1:], values, values[:1]])
+    return np.interp(np.mod(theta, 2 * np.pi), phases, values)
+
+
+def segment_frequency(edge_times, begin, end):
+    inside = edge_times[(edge_times >= begin) & (edge_times <= end)]
+    if inside.size < 4:
+        raise edges.MeasurementError(f"{inside.size} edges between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
+    slope = np.polyfit(np.arange(inside.size), inside, 1)[0]
+    return 1.0 / slope
+
+
+# COMBINATION
+
+def combine(isf, white, flicker, signs):
+    """Phase-noise coefficients of one device: L = white / f^2 + flicker / f^3 (SSB, linear).
+    isf: rad/C at each ring node and held phase, shape (nodes, phases). white: A^2/Hz one-sided short-circuit
+    current density at each node and phase. flicker: A^2, the 1/f density times frequency. signs: (nodes,).
+    White noise is cyclostationary, so its effective ISF is squared before the mean over the cycle. Flicker
+    reaches the phase only through the mean of the effective ISF, which keeps its sign."""
+    isf = np.asarray(isf, float)
+    signs = np.asarray(signs, float)[:, None]
+    white_isf = np.sum(signs * isf * np.sqrt(np.asarray(white, float)), axis=0)
+    flicker_isf = np.sum(signs * isf * np.sqrt(np.asarray(flicker, float)), axis=0)
+    scale = 2 * (2 * np.pi) ** 2
+    return float(np.mean(white_isf ** 2) / scale), float(np.mean(flicker_isf) ** 2 / scale)
+
+
+def level(white, flicker, offset_hz):
+    offset_hz = np.asarray(offset_hz, float)
+    return white / offset_hz ** 2 + flicker / offset_hz ** 3
+
+
+def to_dbc(value):
+    return 10 * np.log10(value)
+
+
+def dco_noise(result, offset_hz, group=None):
+    """L(f) in dBc/Hz of the free-running DCO, from the coefficients of dco_phase_noise, for one source group
+    or (group None) all of them."""
+    names = GROUPS if group is None else (group,)
+    white = sum(result["groups"][name]["white"] for name in names)
+    flicker = sum(result["groups"][name]["flicker"] for name in names)
+    return to_dbc(level(white, flicker, offset_hz))
+
+
+def flicker_corner(result):
+    total = result["groups"]
+    return sum(g["flicker"] for g in total.values()) / sum(g["white"] for g in total.values())
+
+
+# SIMULATION
+
+def _cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def operating_point(corner, folder, coarse, fine):
+    """Bias and DACs at the codes: vt and vc with their output resistances, vt at the fine codes either side,
+    and the level that the ring buffers rest at."""
+    vdd = corner["vdd"]
+    steps = ["op", "print v(vt) v(vc) v(xtrip.x)", "tf v(vt) vdd", "print all", "tf v(vc) vdd", "print all"]
+    for code in (fine - TUNING_CODES, fine + TUNING_CODES):
+        steps += [f"alter vf{k} = {((code >> k) & 1) * vdd}" for k in range(8, -1, -1)]
+        steps += ["op", "let side_vt = v(vt)", f"echo side_vt {code} $&side_vt"]
+    deck = _template("tuning.sp", preamble=spice.preamble(corner), core=probe_core(folder),
+                     codes=code_lines(coarse, fine, vdd), steps="\n".join(steps))
+    log = spice.run(deck, folder, "tuning")
+    found = {name: float(value) for name, value in
+             re.findall(r"(?m)^(v\((?:vt|vc|xtrip\.x)\)|output_impedance_at_v\(v[tc]\)) = ([-+0-9.eE]+)$", log)}
+    sides = {int(code): float(value) for code, value in re.findall(r"(?m)^side_vt (-?\d+) ([-+0-9.eE]+)", log)}
+    wanted = {"v(vt)", "v(vc)", "v(xtrip.x)", "output_impedance_at_v(vt)", "output_impedance_at_v(vc)"}
+    if not wanted <= set(found) or len(sides) != 2:
+        raise edges.MeasurementError("tuning: no operating point for vt, vc and the buffer level")
+    state = {"vt": found["v(vt)"], "vc": found["v(vc)"], "trip": found["v(xtrip.x)"],
+             "vt_resistance": found["output_impedance_at_v(vt)"], "vc_resistance": found["output_impedance_at_v(vc)"],
+             "vt_per_code": (sides[fine + TUNING_CODES] - sides[fine - TUNING_CODES]) / (2 * TUNING_CODES)}
+    lines = [f".ic v(vt)={state['vt']:.6f} v(vc)={state['vc']:.6f}",
+             f".ic v(r1p)={0.65 * vdd:.3f} v(r1n)={0.15 * vdd:.3f}"]
+    for node in RING:
+        number = node[1:]
+        lines.append(f".ic v(xcore.xa{number}.x)={state['trip']:.6f} v(xcore.s{number})={state['trip']:.6f}")
+    state["initial"] = "\n".join(lines)
+    return state
+
+
+def _isf_run(corner, folder, name, node, starts, charge, period, state, core, tuning=False):
+    stop = starts[-1] + (SPACING + 1) * period
+    sources = {"vt": f"dc {state['vt']:.6f}", "vc": f"dc {state['vc']:.6f}"}
+    segments = []
+    if tuning:
+        begin = stop
+        for label in ("vt+", "vt-", "vc+", "vc-"):
+            segments.append((label, begin, begin + TUNING_CYCLES * period))
+            begin += TUNING_CYCLES * period
+        stop = begin
+        for prefix in ("vt", "vc"):
+            level = state[prefix]
+            points = [f"0 {level:.6f}"]
+            for label, low, _ in segments:
+                value = level + (TUNING_STEP * (1 if label[-1] == "+" else -1) if label.startswith(prefix) else 0.0)
+                points += [f"{low * 1e9:.4f}n {points[-1].split()[1]}", f"{low * 1e9 + 0.001:.4f}n {value:.6f}"]
+            sources[prefix] = f"pwl({' '.join(points)})"
+    waves = f"{name}.dat"
+    deck = _template("isf.sp", preamble=spice.preamble(corner, stdcells=True), core=core,
+                     vt_source=sources["vt"], vc_source=sources["vc"], vt_resistance=f"{state['vt_resistance']:.4g}",
+                     vc_resistance=f"{state['vc_resistance']:.4g}", kicks=kick_source(node, starts, charge),
+                     initial=state["initial"], waves=waves, tran=f".tran 1p {stop * 1e9:.3f}n 0 {STEP_PS}p uic")
+    spice.run(deck, folder, name)
+    return spice.read_wrdata(Path(folder) / waves, list(RING) + ["vt", "vc", "buffer"]), segments
+
+
+def _reference_edges(data, period_guess):
+    """Rising mid-level crossings of r1p after the warm-up, with the level taken from the cycles before the
+    first kick."""
+    time = data["time"]
+    quiet = (time > START_NS * 1e-9 - 3 * period_guess) & (time < START_NS * 1e-9)
+    if np.count_nonzero(quiet) < 10:
+        raise edges.MeasurementError("no samples in the cycles before the first kick")
+    middle = 0.5 * (data["r1p"][quiet].max() + data["r1p"][quiet].min())
+    found = edges.crossings(time, data["r1p"], middle)
+    return found[found > 2e-9], middle
+
+
+def dco_phase_noise(corner, folder, coarse, fine, frequency_hz=1.0e9, report=print):
+    """ISF of the six half-stage outputs from kicked transients, device noise at held points of the cycle,
+    and their combination by source group. Also written to folder/phase_noise.json."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cpu = _cpu()
+    state = operating_point(corner, folder, coarse, fine)
+    core = probe_core(folder)
+    period = 1.0 / frequency_hz
+    starts = kick_schedule(period)
+    centres = starts + KICK_WIDTH / 2
+
+    # ISF TRANSIENTS
+    isf, gains = {}, {}
+    for index, node in enumerate(RING):
+        data, segments = _isf_run(corner, folder, f"isf_{node}", node, starts, KICK_CHARGE, period, state, core,
+                                  tuning=index == 0)
+        reference, middle = _reference_edges(data, period)
+        phases, shifts, measured = kick_response(reference, centres)
+        isf[node] = (phases, shifts / KICK_CHARGE)
+        report(f"isf {node}: period {measured * 1e12:.2f} ps, shift {shifts.min() * 1e3:+.3f} to "
+               f"{shifts.max() * 1e3:+.3f} mrad for {KICK_CHARGE * 1e15:.2f} fC")
+        if index == 0:
+            period, held_data, held_middle = measured, data, middle
+            frequency = {label: segment_frequency(reference, low + 3 * measured, high)
+                         for label, low, high in segments}
+            gains["vt"] = (frequency["vt+"] - frequency["vt-"]) / (2 * TUNING_STEP)
+            gains["vc"] = (frequency["vc+"] - frequency["vc-"]) / (2 * TUNING_STEP)
+            report(f"tuning gains: vt {gains['vt'] / 1e6:.1f} MHz/V, vc {gains['vc'] / 1e6:.1f} MHz/V")
+
+    # LINEARITY
+    data, _ = _isf_run(corner, folder, "isf_half", RING[0], starts[:LINEARITY_KICKS], KICK_CHARGE / 2, period,
+                       state, core)
+    reference, _ = _reference_edges(data, period)
+    half_phases, half_shifts, _ = kick_response(reference, centres[:LINEARITY_KICKS])
+    full = periodic_interp(half_phases, *isf[RING[0]]) * KICK_CHARGE
+    linearity = float(np.sum(half_shifts * full) / np.sum(full * full) / 0.5)
+    report(f"half kicks give {linearity:.3f} of half the full kick's shift")
+    if not 0.5 < linearity < 1.5:
+        raise edges.MeasurementError(f"kicks not linear: half a kick gives {linearity:.2f} of half the shift")
+
+    # HELD POINTS
+    reference, _ = _reference_edges(held_data, period)
+    quiet = reference[reference < starts[0] - 0.1 * period]
+    if quiet.size < 2:
+        raise edges.MeasurementError("no whole cycle before the first kick to hold the ring at")
+    theta = 2 * np.pi * np.arange(PHASES) / PHASES
+    times = quiet[-2] + (quiet[-1] - quiet[-2]) * theta / (2 * np.pi)
+    held = {node: np.interp(times, held_data["time"], held_data[node]) for node in RING}
+    weights = np.array([periodic_interp(theta, *isf[node]) for node in RING])
+
+    # DEVICE NOISE
+    netlist = Path(corner["netlist"]).read_text()
+    devices = ring_devices(netlist)
+    vectors = {path: noise_vector(path, model) for path, (model, _) in devices.items()}
+    densities = _held_noise(corner, folder, coarse, fine, core, held, vectors)
+
+    groups = {name: {"white": 0.0, "flicker": 0.0} for name in GROUPS}
+    for path, (_, group) in devices.items():
+        white, flicker = combine(weights, densities[path]["white"], densities[path]["flicker"],
+                                 device_signs(path))
+        groups[group]["white"] += white
+        groups[group]["flicker"] += flicker
+
+    result = {
+        "corner": corner.get("corner", ""), "coarse": int(coarse), "fine": int(fine),
+        "carrier_hz": 1.0 / period, "vt": state["vt"], "vc": state["vc"], "vt_per_code": state["vt_per_code"],
+        "vt_gain_hz_per_v": gains["vt"], "vc_gain_hz_per_v": gains["vc"],
+        "kick_charge_c": KICK_CHARGE, "linearity": linearity, "reference_level": held_middle,
+        "isf": {node: {"phase": isf[node][0].tolist(), "rad_per_c": isf[node][1].tolist()} for node in RING},
+        "held_phase": theta.tolist(), "held": {node: held[node].tolist() for node in RING},
+        "groups": groups,
+    }
+    result["flicker_corner_hz"] = flicker_corner(result)
+    for node in RING:
+        values = weights[RING.index(node)]
+        report(f"isf {node}: mean over rms {np.mean(values) / np.sqrt(np.mean(values ** 2)):+.3f}")
+    for name in GROUPS:
+        report(f"{name:15s}: L(1 MHz) {dco_noise(result, 1e6, name):7.1f} dBc/Hz, flicker corner "
+               f"{groups[name]['flicker'] / max(groups[name]['white'], 1e-300) / 1e3:9.1f} kHz")
+    result["cpu_s"] = _cpu() - cpu
+    (folder / "phase_noise.json").write_text(json.dumps(result, indent=1))
+    return result
+
+
+def _held_noise(corner, folder, coarse, fine, core, held, vectors):
+    """Short-circuit noise current of every ring device into each held ring node at each held phase, split
+    into white and 1/f parts from the densities at LOW_HZ and HIGH_HZ."""
+    vdd = corner["vdd"]
+    hold = []
+    for index, node in enumerate(RING):
+        hold += [f"vhold{index} {node} 0 dc {held[node][0]:.6f}", f"hhold{index} hold{index} 0 vhold{index} 1"]
+    names = " ".join(vectors.values())
+    steps = []
+    for phase in range(PHASES):
+        steps += [f"alter vhold{index} = {held[node][phase]:.6f}" for index, node in enumerate(RING)]
+        for index in range(len(RING)):
+            steps += [f"noise v(hold{index}) vnoise dec 1 {LOW_HZ:g} {HIGH_HZ:g} 1", "setplot noise1",
+                      f"write held_{phase}_{index}.raw onoise_spectrum {names}", "destroy all"]
+    deck = _template("noise.sp", preamble=spice.preamble(corner), core=core, hold="\n".join(hold),
+                     codes=code_lines(coarse, fine, vdd), steps="\n".join(steps))
+    spice.run(deck, folder, "held_noise")
+    shape = (len(RING), PHASES)
+    found = {path: {"white": np.zeros(shape), "flicker": np.zeros(shape)} for path in vectors}
+    for phase in range(PHASES):
+        for index in range(len(RING)):
+            data = read_raw(Path(folder) / f"held_{phase}_{index}.raw", ["frequency", "onoise_spectrum"]
+                            + list(vectors.values()))
+            frequency = data["frequency"]
+            low, high = int(np.argmin(np.abs(frequency - LOW_HZ))), int(np.argmin(np.abs(frequency - HIGH_HZ)))
+            total = np.zeros(frequency.size)
+            for path, name in vectors.items():
+                density = data[name.lower()] ** 2
+                total += density
+                flicker = max(density[low] - density[high], 0.0) / (1 / frequency[low] - 1 / frequency[high])
+                found[path]["flicker"][index, phase] = flicker
+                found[path]["white"][index, phase] = max(density[high] - flicker / frequency[high], 0.0)
+            if np.any(total > data["onoise_spectrum"] ** 2 * 1.001):
+                raise spice.SimulationError(f"held noise {phase} {index}: devices add up to more than the total")
+    return found
+
+
+def tuning_noise(corner, folder, coarse, fine, dco=None, report=print):
+    """Voltage noise of vt and vc at the codes, from the bias and DACs with the ring held, with the tuning
+    gains and the fine LSB step. The gains come from the DCO run when it is given, else from a run here."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cpu = _cpu()
+    if dco is None:
+        dco = dco_phase_noise(corner, folder, coarse, fine, report=report)
+    vdd = corner["vdd"]
+    core = probe_core(folder)
+    hold = []
+    for index, node in enumerate(RING):
+        hold += [f"vhold{index} {node} 0 dc {dco['held'][node][0]:.6f}", f"hhold{index} hold{index} 0 vhold{index} 1"]
+    steps = []
+    for node in ("vt", "vc"):
+        steps += [f"noise v({node}) vnoise dec 10 1e3 1e8", "setplot noise1",
+                  f"write {node}_noise.raw onoise_spectrum", "destroy all"]
+    deck = _template("noise.sp", preamble=spice.preamble(corner), core=core, hold="\n".join(hold),
+                     codes=code_lines(coarse, fine, vdd), steps="\n".join(steps))
+    spice.run(deck, folder, "tuning_noise")
+    spectra = {}
+    for node in ("vt", "vc"):
+        data = read_raw(folder / f"{node}_noise.raw", ["frequency", "onoise_spectrum"])
+        spectra[node] = (data["frequency"], data["onoise_spectrum"] ** 2)
+    step_hz = abs(dco["vt_gain_hz_per_v"] * dco["vt_per_code"])
+    result = {
+        "corner": corner.get("corner", ""), "coarse": int(coarse), "fine": int(fine),
+        "carrier_hz": dco["carrier_hz"],
+        "frequency_hz": spectra["vt"][0].tolist(),
+        "vt_psd": spectra["vt"][1].tolist(), "vc_psd": spectra["vc"][1].tolist(),
+        "vt_gain_hz_per_v": dco["vt_gain_hz_per_v"], "vc_gain_hz_per_v": dco["vc_gain_hz_per_v"],
+        "fine_step_hz": step_hz,
+    }
+    for node in ("vt", "vc"):
+        density = np.sqrt(np.interp(1e6, *spectra[node]))
+        report(f"{node} noise at 1 MHz {density * 1e9:.2f} nV/rtHz, at 10 kHz "
+               f"{np.sqrt(np.interp(1e4, *spectra[node])) * 1e9:.2f} nV/rtHz")
+    report(f"fine LSB {step_hz / 1e3:.1f} kHz")
+    result["cpu_s"] = _cpu() - cpu
+    (folder / "tuning_noise.json").write_text(json.dumps(result, indent=1))
+    return result
+
+
+def tuning_level(tune, node, offset_hz):
+    """SSB phase noise (linear) that the node's voltage noise gives the free-running DCO through its gain."""
+    offset_hz = np.asarray(offset_hz, float)
+    density = np.exp(np.interp(np.log(offset_hz), np.log(tune["frequency_hz"]), np.log(tune[f"{node}_psd"])))
+    return tune[f"{node}_gain_hz_per_v"] ** 2 * density / offset_hz ** 2 / 2
+
+
+def estimate(dco, tune, offset_hz=None):
+    """The densities that the jitter integration reads for one divide ratio, on one offset grid."""
+    offset_hz = OFFSETS if offset_hz is None else np.asarray(offset_hz, float)
+    by_group = {name: dco_noise(dco, offset_hz, name) for name in GROUPS}
+    by_group["total"] = dco_noise(dco, offset_hz)
+    psd = {node: np.exp(np.interp(np.log(offset_hz), np.log(tune["frequency_hz"]), np.log(tune[f"{node}_psd"])))
+           for node in ("vt", "vc")}
+    return {"carrier_hz": dco["carrier_hz"], "offset_hz": offset_hz, "dco": by_group,
+            "vt_psd": psd["vt"], "vc_psd": psd["vc"],
+            "vt_gain_hz_per_v": abs(tune["vt_gain_hz_per_v"]), "vc_gain_hz_per_v": abs(tune["vc_gain_hz_per_v"]),
+            "fine_step_hz": tune["fine_step_hz"], "flicker_corner_hz": flicker_corner(dco)}
