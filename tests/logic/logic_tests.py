@@ -75,12 +75,12 @@ async def reset_defines_every_output(dut):
         await Timer(1, unit="ns")
         unknown |= unknown_outputs(dut)
 
-    # Asserted again while the loop runs
+    # Asserted again while the loop runs from its presets
     dut.tdc_q.value = thermometer(40)
     dut.tdc_dn.value = 1
     dut.reg_we.value = 1
     dut.reg_addr.value = CTRL
-    dut.reg_wdata.value = RATIO20 | RUN
+    dut.reg_wdata.value = RATIO20 | RUN | PRESET_START | TRACK_START
     await RisingEdge(dut.ckr)
     await FallingEdge(dut.ckr)
     dut.reg_we.value = 0

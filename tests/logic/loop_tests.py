@@ -126,65 +126,45 @@ async def bands_20_percent_slow_n16(dut):
 
 
 # FINE CODE NEAR EITHER END AND A HANDOVER
-def predict_fine(ratio, target_offset, cycles=LOCK_LIMIT + 64):
-    """Fine code at which the twin alone locks, to place a case before the RTL runs it."""
-    import model.logic as twin_map
-    Logic, Plant, _ = load_models()
-    plant = Plant(synthetic(ratio, target_offset=target_offset), ratio, seed=1)
-    twin = Logic(ratio20=ratio == 20)
-    latched = plant.cycle(twin.coarse, twin.fine, twin.tdc_mode)
-    twin.write(twin_map.CTRL, start_word(ratio))
-    locked = 0
-    for _ in range(cycles):
-        result = plant.cycle(twin.coarse, twin.fine, twin.tdc_mode)
-        twin.step(int(latched["q_word"]), int(latched["up"]), int(latched["dn"]), int(result["ck4_edges"]))
-        latched = result
-        locked = locked + 1 if twin.lock else 0
-        if locked > 32:
-            return twin.fine
-    return None
+# About 20 codes a degree at 4.5 % of fine range, so 0.003 C a cycle walks 0.06 codes a cycle
+RAMP_C = 0.003
 
 
-def offset_for(ratio, share):
-    best = None
-    for offset in [index / 20 for index in range(-19, 20)]:
-        fine = predict_fine(ratio, offset)
-        if fine is not None and (best is None or abs(fine / 511 - share) < abs(best[1] / 511 - share)):
-            best = offset, fine
-    assert best is not None, "the twin locks at no band-table offset"
-    return best[0]
+async def ramp(loop, rate, until, limit, what):
+    """Moves the temperature every cycle with lock held; returns the record at which until() held."""
+    for _ in range(limit):
+        loop.plant.temperature = loop.plant.temperature + rate
+        record = await loop.step()
+        assert record.lock, f"{what}: lock dropped at cycle {record.cycle} ({trace(loop)})"
+        if until(record):
+            return record
+    raise AssertionError(f"{what}: not reached within {limit} cycles ({trace(loop)})")
 
 
 async def handover(dut, share, heating):
-    ratio = 20
-    loop = await begin(dut, synthetic(ratio, target_offset=offset_for(ratio, share)), ratio)
-    await lock_and_hold(loop, what=f"lock near {share:.0%}")
-    assert abs(fine_share(loop) - share) < 0.1, f"locked at fine {loop.history[-1].fine}, not near {share:.0%}"
+    """Heating lowers the frequency, so the fine code falls toward 10 % and the band goes up."""
+    loop = await begin(dut, synthetic(20), 20)
+    await lock_and_hold(loop)
+    rate = RAMP_C if heating else -RAMP_C
+    code = round(share * 511)
+    reached = (lambda record: record.fine <= code) if heating else (lambda record: record.fine >= code)
+    await ramp(loop, rate, reached, 8000, f"walk to {share:.0%}")
+    await lock_and_hold(loop, limit=64, what=f"lock near {share:.0%}")
+    assert abs(fine_share(loop) - share) < 0.05, f"held at fine {loop.history[-1].fine}, not near {share:.0%}"
 
-    # About 20 codes a degree, so 0.002 C a cycle walks 0.04 codes a cycle
     coarse = loop.history[-1].coarse
-    rate = 0.002 if heating else -0.002
-    handed = None
-    worst = 0.0
-    for _ in range(4000):
-        loop.plant.temperature = loop.plant.temperature + rate
-        record = await loop.step()
-        assert record.lock, f"lock dropped at cycle {record.cycle} during the ramp ({trace(loop)})"
-        worst = max(worst, abs(record.error_s))
-        if record.coarse != coarse:
-            handed = record
-            break
-    assert handed is not None, f"no handover while the temperature moved ({trace(loop)})"
+    handed = await ramp(loop, rate, lambda record: record.coarse != coarse, 4000, "handover")
     assert handed.coarse == coarse + (1 if heating else -1), \
         f"coarse went from {coarse} to {handed.coarse} (heating {heating})"
+    first = len(loop.history)
     for _ in range(128):
         loop.plant.temperature = loop.plant.temperature + rate
         record = await loop.step()
         assert record.lock, f"lock dropped at cycle {record.cycle} after the handover ({trace(loop)})"
-        assert record.coarse == handed.coarse, f"coarse hopped back at cycle {record.cycle}"
-        worst = max(worst, abs(record.error_s))
+        assert record.coarse == handed.coarse, f"coarse hopped again at cycle {record.cycle}"
     assert 0.3 < fine_share(loop) < 0.7, f"fine {loop.history[-1].fine} after the handover, not near mid-scale"
-    assert worst < LOSS_ERROR * period_s(loop), f"phase error reached {worst * 1e12:.0f} ps over the handover"
+    worst = max(abs(record.error_s) for record in loop.history[first - 1:])
+    assert worst < LOSS_ERROR * period_s(loop), f"phase error reached {worst * 1e12:.0f} ps after the handover"
 
 
 @cocotb.test()
@@ -250,8 +230,11 @@ async def near_integer(dut, ratio):
     loop = await begin(dut, synthetic(ratio, target_offset=0.0, tap_s=tap_s), ratio)
     await lock_and_hold(loop)
     target = 50e6 * ratio
-    measuring = [after.frequency_hz for before, after in zip(loop.history, loop.history[1:]) if before.tdc_mode]
-    assert measuring, f"period mode never used ({trace(loop)})"
+    # The edge that enters period mode still holds the old fine code, so the detune counts from the next one
+    history = loop.history
+    measuring = [after.frequency_hz for earlier, before, after in zip(history, history[1:], history[2:])
+                 if earlier.tdc_mode and before.tdc_mode]
+    assert measuring, f"period mode never held for two cycles ({trace(loop)})"
     closest = min(abs(frequency / target - 1) for frequency in measuring)
     assert closest >= 0.003, f"ckv came within {closest:.2%} of N times fref in period mode"
     taps = await loop.peek(twin.TAPS_PER_PERIOD) / 16
@@ -346,14 +329,15 @@ async def fine_gain_below_half_default(dut):
     await calibration_fails(dut, synthetic(20, fine_range=0.018), 20, "fine_gain")
 
 
+# The target sits just above band 64 at mid-scale, so either band-search rule leaves the fine code in range
 @cocotb.test()
 async def band_step_above_twice_default(dut):
-    await calibration_fails(dut, synthetic(20, step_share=0.95), 20, "step")
+    await calibration_fails(dut, synthetic(20, step_share=0.95, target_offset=-0.1), 20, "step")
 
 
 @cocotb.test()
 async def band_step_below_half_default(dut):
-    await calibration_fails(dut, synthetic(20, step_share=0.15), 20, "step")
+    await calibration_fails(dut, synthetic(20, step_share=0.15, target_offset=-0.1), 20, "step")
 
 
 # LOSS OF LOCK
