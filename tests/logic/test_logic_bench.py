@@ -131,3 +131,49 @@ def test_project_suites_are_declared():
                  "near_integer_ratio_19ps_n16", "fine_gain_falling_1_7_times", "no_band_reaches_target_fast",
                  "too_few_valid_snapshots", "loss_of_lock_phase_jump_n20", "reset_in_every_state"):
         assert case in names
+
+
+# FIGURES
+def fake_runner(tmp_path, monkeypatch, results=RESULTS, reset=None, state=None):
+    """Stands in for the simulator: writes the files that run.py would leave."""
+    def run(command, **options):
+        build = Path(command[-1])
+        if results is not None:
+            (build / "results.xml").write_text(results)
+        if reset is not None:
+            (build / "reset.json").write_text(json.dumps(reset))
+        if state is not None:
+            (build / "state_reset.json").write_text(json.dumps(state))
+    monkeypatch.setattr(bench.subprocess, "run", run)
+    monkeypatch.setattr(bench, "MODULES", ("suite",))
+    monkeypatch.setattr(bench, "TESTS", tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "out"))
+    (tmp_path / "suite.py").write_text("".join(f"@cocotb.test()\nasync def {name}(dut):\n    pass\n"
+                                               for name in ("alpha", "beta", "gamma", "delta")))
+
+
+def test_figures_and_listed_misses_printed(tmp_path, monkeypatch, capsys):
+    fake_runner(tmp_path, monkeypatch, reset={"reset_unknowns": 1, "outputs": ["fine"]},
+                state={"reset_unknowns": 2, "outputs": ["fine", "lock"], "states": [0, 4]})
+    bench.main()
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:4] == ["failures = 3", "reset_unknowns = 2", "cases = 4", "misses = 3"]
+    assert lines[4:] == ["miss beta: assert 1 == 2", "miss gamma: crash", "miss delta: never reported"]
+
+
+def test_state_report_may_be_missing(tmp_path, monkeypatch, capsys):
+    fake_runner(tmp_path, monkeypatch, reset={"reset_unknowns": 0, "outputs": []})
+    bench.main()
+    assert "reset_unknowns = 0" in capsys.readouterr().out
+
+
+def test_missing_power_up_report_fails(tmp_path, monkeypatch):
+    fake_runner(tmp_path, monkeypatch, state={"reset_unknowns": 0, "outputs": [], "states": []})
+    with pytest.raises(bench.BenchError):
+        bench.main()
+
+
+def test_missing_results_stop_the_bench(tmp_path, monkeypatch):
+    fake_runner(tmp_path, monkeypatch, results=None, reset={"reset_unknowns": 0, "outputs": []})
+    with pytest.raises(bench.BenchError):
+        bench.main()
