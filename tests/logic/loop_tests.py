@@ -8,7 +8,7 @@ from cocotb.triggers import Timer
 from closed_loop import (ClosedLoop, PERIOD_PS, READ_DELAY_PS, REFERENCE_PERIOD, load_models, loop_response,
                          sequencer_states, unknown_outputs)
 
-
+# LIMITS
 LOCK_LIMIT = 1000        # 20 us from reset
 FAIL_LIMIT = 2500
 PARK_CYCLES = 256
