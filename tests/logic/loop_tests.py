@@ -31,11 +31,11 @@ def start_word(ratio):
     return word if ratio == 20 else word & ~twin.RATIO20
 
 
-async def begin(dut, tables, ratio, temperature=27.0, phase_s=0.0, seed=1):
+async def begin(dut, tables, ratio, temperature=27.0, phase_s=0.0, seed=1, jitter_s=0.0):
     """Reset, then start the sequence with the plant in the loop."""
     import model.logic as twin
     Logic, Plant, _ = load_models()
-    plant = Plant(tables, ratio, temperature=temperature, phase_s=phase_s, seed=seed)
+    plant = Plant(tables, ratio, temperature=temperature, phase_s=phase_s, seed=seed, jitter_s=jitter_s)
     loop = ClosedLoop(dut, plant, Logic(ratio20=ratio == 20))
     await loop.reset()
     loop.write(twin.CTRL, start_word(ratio))
@@ -285,8 +285,8 @@ async def fine_gain_falling_1_7_times(dut):
 
 
 # CALIBRATION FAILURES
-async def calibration_fails(dut, tables, ratio, flag):
-    loop = await begin(dut, tables, ratio)
+async def calibration_fails(dut, tables, ratio, flag, jitter_s=0.0):
+    loop = await begin(dut, tables, ratio, jitter_s=jitter_s)
     flagged = await loop.run(FAIL_LIMIT, until=lambda record: loop.twin.flags.get(flag))
     assert flagged is not None, f"flag {flag} not set within {FAIL_LIMIT} cycles ({trace(loop)})"
 
@@ -338,6 +338,12 @@ async def band_step_above_twice_default(dut):
 @cocotb.test()
 async def band_step_below_half_default(dut):
     await calibration_fails(dut, synthetic(20, step_share=0.15, target_offset=-0.1), 20, "step")
+
+
+@cocotb.test()
+async def acquire_never_settles(dut):
+    """80 ps of random phase walk a cycle keeps the error beyond the lock threshold."""
+    await calibration_fails(dut, synthetic(20), 20, "acquire", jitter_s=80e-12)
 
 
 # LOSS OF LOCK
