@@ -1,26 +1,28 @@
 Logic and registers
 ===================
 
-The logic in ``rtl/`` runs on ckr, the reference delayed in the TDC. On every rising edge of ckr it samples the
-TDC thermometer ``tdc_q`` with ``tdc_up`` and ``tdc_dn``. The decoder, the normaliser and the loop filter settle
-within that cycle, and the new fine and coarse codes are registered on the next edge, so the codes follow a sample
-by exactly one reference cycle. The lock detector sees the same error on the same edge.
+The logic in ``rtl/`` runs on ckr, the reference delayed in the TDC. On every rising edge of ckr it latches the
+TDC word ``tdc_q`` with ``tdc_up`` and ``tdc_dn``, and the codes it computes from that sample are registered on
+the next edge, so a sample taken at reference edge *k* moves the DAC codes on ckr edge *k* + 1. A sequencer
+starts the loop from reset by itself: it finds the band, measures the TDC's taps per period, locks in the acquire
+gear, measures the fine gain and both band steps with the loop open, and then tracks. The only other clock is
+ck4, which drives the band-search counter.
 
-This version holds the decoder, the PI filter, the lock detector and the register block. The sequencer has three
-states so far, and the band search, gain calibration and drift tracker will join it. The ck4 port is in place for
-the band-search counter and is not used yet.
+``model/logic.py`` is a bit-exact copy of the RTL for the loop model and the logic bench.
 
 ==========================  ====================================================================
 Module                      Contents
 ==========================  ====================================================================
 baftune_logic               Top level, TDC sample flops, status flops
 baftune_reset_sync          Two-flop reset synchroniser
-baftune_tdc_decoder         Popcount of ``tdc_q`` and saturation beyond the line
-baftune_reciprocal          Serial divider giving 2^20 / taps_per_period
-baftune_phase_normaliser    Tap error times the reciprocal, in 2^-16 of a period
-baftune_loop_filter         Gain products, integral, fine code register
+baftune_tdc_decoder         Popcount and the rising-edge rule
+baftune_reciprocal          Serial divider for a power of two over a register value
+baftune_phase_normaliser    Tap error times the period reciprocal, in 2^-16 of a period
+baftune_loop_filter         Segment gains, integral, fine code register
 baftune_lock_detector       Run-length counters and the lock flag
-baftune_sequencer           Control state and the coarse code register
+baftune_sequencer           States, band search, calibrations, drift tracker, coarse code
+baftune_band_counter        ck4 counter behind a two-flop synchroniser
+baftune_period_analyser     First whole high and low interval of a period-mode snapshot
 baftune_registers           Register file and read multiplexer
 ==========================  ====================================================================
 
@@ -51,150 +53,235 @@ Register map
 ------------
 
 Every register is 16 bits wide. Unused bits read as zero, writes to read-only addresses are ignored, and
-unmapped addresses read as zero.
+unmapped addresses read as zero. Registers 3 to 9 are also written by the calibrations and the tracker, so
+reading them gives the values in use. A host write wins over a result on the same edge.
 
-=======  ================  ======  ===========  ===================================================
-Address  Name              Access  Reset        Fields
-=======  ================  ======  ===========  ===================================================
-0        ctrl              rw      0x0006       [0] run, [1] ratio20, [2] hold, [3] tdc_mode
-1        coarse_preset     rw      64           [6:0] coarse code while held and at the start of a run
-2        fine_preset       rw      256          [8:0] fine code while held, loads the integral at a start
-3        taps_per_period   rw      640          [11:0] taps per oscillator period in 1/16 tap
-4        gains             rw      0x0006       [3:0] kp_shift, [7:4] ki_shift, each used up to 10
-5        lock_thresholds   rw      0x260A       [7:0] lock threshold, [15:8] loss threshold, 1/256 period
-8        status            r       0x0000       [0] lock, [1] saturated, [2] fine at a rail, [7:4] state
-9        coarse            r       64           [6:0] coarse code
-10       fine              r       256          [8:0] fine code
-11       phase_error       r       0            [15:0] last phase error, signed, 1/256 period
-12       integral          r       0x8000       [15:0] integral, 1/128 LSB (256 LSB reads 0x8000)
-13       tdc_count         r       32           [6:0] ones in the last TDC sample
-=======  ================  ======  ===========  ===================================================
+=======  ====================  ======  ========  =====================================================
+Address  Name                  Access  Reset     Fields and unit
+=======  ====================  ======  ========  =====================================================
+0        ctrl                  rw      0x000A    [0] run, [1] ratio20, [2] preset_start, [3] tracker,
+                                                 [4] track_start
+1        coarse_preset         rw      64        [6:0] coarse code of a preset start
+2        fine_preset           rw      256       [8:0] fine code of a preset start
+3        taps_per_period       rw      640       [11:0] TDC taps per oscillator period, 1/16 tap
+4 to 7   fine_gain0 to 3       rw      5120      Local fine gain of segments 0 to 3, 2^-16 tap per
+                                                 code per reference cycle (5120 is 0.078)
+8        step_up               rw      3200      Band step for a coarse step up, 1/16 fine code
+9        step_down             rw      3200      Band step for a coarse step down, 1/16 fine code
+10       track_proportional    rw      0x0A83    [7:0] mantissa, [12:8] shift of the normalised gain
+11       track_integral        rw      0x10AC    as above
+12       acquire_proportional  rw      0x0AD4    as above
+13       acquire_integral      rw      0x0FE1    as above
+14       lock_thresholds       rw      0x260A    [7:0] lock, [15:8] loss, 1/256 period
+16       status                r       0         [0] lock, [1] saturated, [2] fine at a rail,
+                                                 [3] track gear, [7:4] state
+17       flags                 r       0         [0] band, [1] period, [2] fine_gain, [3] step,
+                                                 [4] rail, [5] acquire
+18       coarse                r       64        [6:0] coarse code
+19       fine                  r       256       [8:0] fine code
+20       phase_error           r       0         Last phase error, signed, 1/256 period
+21       integral              r       0x8000    Integral, 1/128 code (256 codes read 0x8000)
+22       tdc_count             r       32        [6:0] ones in the last TDC sample
+23       band_count            r       0         [9:0] last band-search count, valid while stopped
+=======  ====================  ======  ========  =====================================================
 
-The ctrl bits act as follows.
+The fine code segments are 0 to 159, 160 to 255, 256 to 351 and 352 to 511, which puts four equal segments
+over the tracking window of codes 64 to 448.
 
-- With hold set, both codes follow their presets one edge after a write, the integral is loaded with the fine
-  preset, and the filter and lock detector are idle. This is the reset state.
-- With run set and hold clear, the filter updates the fine code every cycle. The first update after a start takes
-  the integral from ``fine_preset`` and loads ``coarse_preset`` into the coarse code. It already uses the sample
-  taken on the edge that wrote ctrl.
-- With run and hold both clear, the codes stay where they are.
-- ratio20 drives ``sel5`` and tdc_mode drives ``tdc_mode`` directly. Neither should change while locked.
-- With tdc_mode set the filter and lock detector stop as if run were clear, because period-mode samples carry no
-  phase error.
+Control and states
+------------------
 
-The state field reads 0 in hold, 1 with the loop idle and 7 while tracking. Codes 2 to 6 are left for the start,
-band search, gain calibration, acquisition and step calibration. The saturated flag is that of the last sample
-evaluated while the loop runs.
+With run clear the logic is idle (state 0). Both codes follow their presets, the integral holds fine_preset, and
+the lock detector and flags are cleared. Setting run starts the sequencer on the next edge, and clearing it
+returns to idle from any state.
+
+=====  =========  ==============================================================================
+State  Name       What happens
+=====  =========  ==============================================================================
+0      idle       Codes follow the presets
+1      start      Fine code at 256 and coarse at 64 for 10 cycles while bias and DCO settle
+2      band       Band search on the ck4 count, fine code at 256
+3      period     Taps per period in period mode at a detuned fine code
+4      acquire    Loop closed with the acquire gains
+5      gain       Fine-gain calibration, loop open during the jumps
+6      step       Step calibration, loop open during the hops
+7      track      Loop closed with the track gains, drift tracker, lock
+8      park       Failure. Fine code 256, coarse held, loop open, until run is cleared
+=====  =========  ==============================================================================
+
+A start with preset_start set skips states 1 to 3, 5 and 6. The edge after the run write loads coarse_preset,
+takes fine_preset into the integral and already updates the fine code from the sample latched on the write edge.
+The loop then runs in the acquire gear (or in the track gear with track_start set) from the values in registers 3
+to 9. The bench shell ``benches/loop/loop_shell.sv`` makes such a start from its parameters.
+
+A start with preset_start clear runs the whole sequence: start, band, period, acquire, gain, acquire, step,
+track. With the loop model's synthetic tables (``model.run.from_reset``, both ratios, model) about 720 to 830
+cycles, 14 to 17 us, pass from the run write to lock.
 
 Loop arithmetic
 ---------------
 
-The model copies these steps bit for bit. All divisions are floor divisions.
+The model copies these steps bit for bit. Shifts of signed values are arithmetic, so they round down.
 
-1. The count *c* is the number of ones in ``tdc_q``, so a single bubble moves it by at most one tap.
-2. The tap error *t* is *c* - 32. Outside the window 24 to 40 the PFD sign wins over the count. With ``tdc_dn``
-   alone and *c* = 64 or *c* < 24, *t* = +32 and the sample is saturated. With ``tdc_up`` alone and *c* = 0 or
-   *c* > 40, *t* = -32 and the sample is saturated. A count on the wrong side of the window means the edge has
-   left the line.
-3. The reciprocal is *R* = 2^20 / max(taps_per_period, 256), computed serially over 21 cycles. The reset value is
-   1638.
-4. The phase error is *e* = *t* × *R* in 2^-16 of a period. It feeds the lock detector and the phase_error
-   register, which reads (*e* + 128) / 256.
-5. The gain products are *Gi* = *R* × 2^ki and *G* = *Gi* + *R* × 2^kp, with each shift limited to 10. They are
-   registered, so the filter works with the values of the previous cycle.
-6. The fine code is (*I* + *t* × *G* + 2^15) / 2^16, clamped to 0 … 511, where *I* is the integral in 2^-16 LSB
-   before this sample.
-7. The integral then becomes *I* + *t* × *Gi*, clamped to 0 … 2^25 - 1.
+1. The count *c* is the number of ones in ``tdc_q``.
+2. A sample counts only when it holds a rising edge of fdiv, that is ``tdc_q[0]`` = 1 and ``tdc_q[63]`` = 0.
+   The tap error is then *t* = *c* - 32. Any other sample is saturated. It reads *t* = +32 with ``tdc_dn`` alone
+   and -32 with ``tdc_up`` alone. With both or neither, ``tdc_q[63]`` decides (1 gives +32).
+3. The period reciprocal is *R* = 2^20 / max(taps_per_period, 256), computed serially, and the phase error is
+   *e* = *t* × *R* in 2^-16 of a period.
+4. Each segment has its codes per tap *r* = 2^24 / max(fine_gain, 1024) in 2^-8 code per tap, computed serially.
+5. A gain word with mantissa *m* and shift *s* gives (*r* × *m* × 2^8) >> *s* in 2^-16 code per tap, limited
+   to 2^24 - 1. The proportional gain *Gp* and the integral gain *Gi* are formed this way from the segment of
+   the present fine code and the gear in use, and are registered, so a change of segment or gear acts one edge
+   late.
+6. The fine code is (*I* + *t* × (*Gi* + *Gp*) + 2^15) >> 16, limited to 0 to 511, where *I* is the integral in
+   2^-16 code before this sample. The integral becomes *I* + *t* × *Gi*, limited to 0 to 2^25 - 1.
 
-After a write to taps_per_period the new reciprocal reaches the lock detector 22 cycles later and the filter
-24 cycles later. Until then the previous values are used.
+A count above 32 (fdiv early, oscillator fast) gives a positive error, which raises the fine code and lowers the
+frequency. The fine sum takes the integral before its limit, so a limited integral and the proportional term,
+which then has the same sign, end on the same rail.
 
-The count above 32 (fdiv early, oscillator fast) gives a positive error, and a positive error raises the fine code,
-which lowers the frequency. Step 6 takes the integral before its clamp. When the integral clamps, the proportional
-term has the same sign, so the code ends on the same rail either way, and it comes off the rail one cycle after
-the error changes sign.
-
-The whole sample path, from the TDC flops through the popcount and one multiply-add to the fine code, settles
-within one ckr cycle. The gain products of step 5 keep the shifts and a second adder out of that path. A trial
-mapping with Yosys and ABC to the slow Liberty (1.08 V, 125 C), followed by OpenROAD fanout repair with no
-placement and no wire load, left 2.9 ns of setup slack at 20 ns. The flow's placed figures replace this estimate.
+The reciprocal of a fine gain reaches the filter 26 edges after a write and that of taps_per_period 22 edges
+after one. Until then the previous values are used, so a preset start must write the gains at least 27 edges
+before the run write.
 
 Loop gains
 ----------
 
-The proportional gain is *Kp* = 2^kp_shift fine LSB per period of phase error. The integral gain is
-*Ki* = 2^ki_shift fine LSB per period, added every reference cycle. With a fine gain *Kf* and the reference period
-*T* = 20 ns, one fine LSB held for one cycle moves the phase by *Kf* × *T* periods, which is 0.002 of a period at
-100 kHz per LSB.
+The filter turns the tap error into fine codes through the segment's fine gain *g* before the gains act, so the
+loop gains are the normalised *kp* × *g* and *ki* × *g*, the same at every corner and code when *g* is right.
+They are designed on the sampled loop with its one cycle of latency,
+*L*\ (z) = (*Kp* + *Ki* / (1 - z\ :sup:`-1`)) z\ :sup:`-2` / (1 - z\ :sup:`-1`), by ``model/gains.py``, which
+prints the register words. Its test holds the reset words to its output.
 
-In the continuous approximation the natural frequency is ωn = √(*Kf* × *Ki* / *T*) and the damping is
-ζ = *Kf* × *Kp* / (2 ωn). The reset gains are kp_shift = 6 and ki_shift = 0 (*Kp* = 64, *Ki* = 1). At 100 kHz per
-LSB this gives ωn = 2.24 × 10^6 rad/s (356 kHz) and ζ = 6.4 × 10^6 / 4.47 × 10^6 = 1.43. Doubling *Ki* would drop
-ζ to 1.01, below the 1.2 we need.
+=======  =================  ===========  ===============  ============  ==========  =======
+Gear     kp × g             ki × g       -3 dB (MHz)      Peak (dB)     Damping     Words
+=======  =================  ===========  ===============  ============  ==========  =======
+Track    131 / 1024         172 / 2^16   1.50             0.99          1.25        0x0A83, 0x10AC
+Acquire  212 / 1024         225 / 2^15   3.00             1.08          1.25        0x0AD4, 0x0FE1
+=======  =================  ===========  ===============  ============  ==========  =======
 
-The sampled loop, with the filter above, the one-cycle latency and the oscillator as an integrator, has the open
-loop gain *L*\ (z) = *Kf* *T* (*Kp* + *Ki* / (1 - z\ :sup:`-1`)) z\ :sup:`-2` / (1 - z\ :sup:`-1`). Its closed-loop
-response gives these figures. The loop-gain tests in ``tests/logic`` compute them the same way and hold the reset
-gains to them.
+A fine gain estimated 5% high leaves the track gear at 1.41 MHz with a damping above 1.2.
 
-=============  ====  ====  =====  ==============  ============
-Kf (kHz/LSB)   Kp    Ki    ζ      -3 dB (MHz)     Peak (dB)
-=============  ====  ====  =====  ==============  ============
-50             64    1     1.01   0.70            1.31
-100            64    1     1.43   1.45            0.78
-200            64    1     2.02   4.01            0.47
-100            64    2     1.01   1.60            1.41
-100            128   4     1.43   4.18            0.90
-=============  ====  ====  =====  ==============  ============
+The acquire gear runs until 8 consecutive samples lie within the lock threshold, and the track gear follows by
+itself. After a preset start, or once the calibrations are done, that is the end of acquisition. During the full
+sequence the acquire gear also relocks the loop between the calibration measurements.
 
-The bandwidth depends strongly on *Kf* because nothing in this version measures it. Doubling *Kp* and quadrupling
-*Ki* keeps ζ but almost triples the bandwidth, because the two cycles of delay add peaking near crossover. An
-acquisition gear at twice the tracking bandwidth therefore needs a finer gain step than a shift.
+Band search
+-----------
+
+The ck4 counter counts the edges of a window of 32 reference cycles. The window flag passes two flops on ck4
+both to start and to stop the count, so the count holds exactly the ck4 edges of the window. The logic reads it
+one cycle after the window closes and restarts the next window on the same edge. The target is 8 × *N* (160 or
+128 counts).
+
+The search is binary over the 7 coarse bits from 64 down, keeping a bit when its count is at or below the
+target, with the fine code at 256. It then counts the band found and the band above it and takes the one nearer
+the target, so the fine code needs at most half a band step from mid-scale. The search takes 9 windows of
+33 cycles (about 6 us). The band flag is set when the band found is 127 with a count more than 2 below the target,
+or 0 with a count more than 2 above it.
+
+Period calibration
+------------------
+
+The line runs in period mode (``tdc_mode`` = 1) at a detuned fine code, so the sampling phase walks across the
+ckv period from one snapshot to the next. A band whose count is at or above the target is detuned upwards in
+frequency (fine code 128, or 64 when the count is within 1 of the target), and a slower band downwards (384, or
+448). This keeps ckv at least 0.3% from *N* times fref with a fine range of 3% or more.
+
+After two cycles for the mode change, every snapshot gives its first whole high interval and its first whole
+low interval, each bounded by the opposite level on both sides and at least 4 taps long. The first 16 of each are
+summed, and the sum is taps_per_period in 1/16 tap. The period flag is set when 256 snapshots do not give 16 of
+each. The result is the period at the detuned code, which differs from the lock period by the detune (up to about
+2%). Two more cycles in phase mode follow before the loop closes.
+
+Fine-gain calibration
+---------------------
+
+With the loop settled, the fine code jumps by 16 codes each way from the rounded integral, *W* cycles each, with
+one cycle at the held code after each jump. The pair's walk, from the reads before, between and after the jumps,
+is 2 × 16 × *W* × *g* taps. A relocked loop leaves a small frequency error, which cancels within the pair, and
+the pairs alternate which way they jump first, which cancels a steady drift of that error.
+
+A first pair with *W* = 8 chooses *W* for four more pairs: 32 cycles if it walked under 8 taps, 16 if under 16,
+else 8. The four pairs give *g* = total walk × 512 / *W* in 2^-16 units, which is written to all four segments.
+The fine_gain flag is set when a read saturates or *g* lies outside 2560 to 10240 (half to twice the reset
+value).
+
+Step calibration
+----------------
+
+The loop is settled, then opened with the fine code held two codes off the integral, alternately up and down
+from group to group, so that the reads do not all round alike. A group begins with one cycle at half a band step
+(step_up / 32 codes) towards the side of mid-scale, then an 8-cycle walk at the held code measures the remaining
+frequency error. Eight hops follow, alternately up and down and starting towards the line centre, each one cycle
+long with a cycle at the base band after it. A hop is read from the samples before and two cycles after it, so
+the ckr delay and the DAC settling do not split it. Four groups give 16 hops each way. Each total, corrected by
+the null walk, gives the step as total × *r* / 256 in 1/16 code with the codes per tap *r* of the present
+segment. No room in the fine range is needed.
+
+The step flag is set when a read saturates, the coarse code has no band on one side, or either step lies outside
+1600 to 6400 (100 to 400 codes).
+
+Tracking and drift
+------------------
+
+In the track gear, with the tracker bit set, the integral is watched. When its code reaches 461 (90% of the fine
+range) and a lower band exists, the coarse code steps down and the integral moves down by step_down on the same
+edge. At 51 (10%) the coarse code steps up and the integral moves up by step_up. The sample of that edge moves
+no code otherwise. 64 cycles later the integral's change since the move is the residual of the estimate. Half
+of it is added to both step estimates (subtracted after a step down), which keeps their difference, and no
+handover is made in between.
 
 Lock detector
 -------------
 
-A sample is good when \|*e*\| < 256 × lock threshold and bad when \|*e*\| > 256 × loss threshold. Lock sets on the
-edge that evaluates the 16th consecutive good sample. While locked it clears on the 4th consecutive bad sample or
-the 2nd consecutive saturated sample. Samples between the two thresholds neither set nor clear lock. The counters
-and the flag are cleared whenever the loop is not running. The reset thresholds, 10 and 38, are 0.039 and 0.148
-of a period, so one tap at 40 taps per period is good and seven taps are bad.
+A sample is good when \|*e*\| < 256 × lock threshold and it is not saturated, and bad when
+\|*e*\| > 256 × loss threshold. A sample counts as saturated also when the fine code sits at a rail with no band
+left on that side. Lock sets in the track gear on the 16th consecutive good sample (the last 8 or more of the
+acquire gear count) and clears on the 4th consecutive bad sample or the 2nd consecutive saturated one. A loss in
+the track gear returns to the acquire gear with the codes kept. The counters and the flag are cleared whenever
+the loop is open. The reset thresholds, 10 and 38, are 0.039 and 0.148 of a period.
+
+In the full sequence the acquire gear gives up after 255 cycles without settling, and a relock during a
+calibration after 255 cycles. The sequence then starts again from state 1. The third such time-out since the last
+lock parks the loop with the acquire flag.
+
+Failure flags
+-------------
+
+==========  ======================================================================
+Flag        Set when
+==========  ======================================================================
+band        No band reaches the target within 2 counts
+period      256 snapshots give fewer than 16 whole high and 16 whole low intervals
+fine_gain   A read saturates, or the gain lies outside 0.5 to 2 times 5120
+step        A read saturates, no band on one side, or a step outside 0.5 to 2 times 3200
+rail        The fine code sat at a rail with no band left while the loop ran
+acquire     Three time-outs of the acquire gear or a relock since the last lock
+==========  ======================================================================
+
+Every flag except rail parks the loop. Flags stay set until run is cleared.
 
 Reset
 -----
 
-``rst_n`` clears every flop at once and is released through two flops on ckr. Every output is defined while
-reset is asserted, even with no ckr edge and with the TDC inputs unknown.
+``rst_n`` clears every flop at once, in both clock domains, and is released through two flops on ckr. Every output
+is defined while reset is asserted, even with no ckr edge and with the TDC inputs unknown.
+
+Timing
+------
+
+The sample path, from the TDC flops through the popcount and one multiply-add to the fine code, settles within
+one ckr cycle, because the gain products are registered a cycle ahead. The synthesis of ``make build`` (Yosys)
+maps the logic to about 14,500 generic cells. Timing on the Liberty models is checked in the flow.
 
 Verification
 ------------
 
-The logic bench builds the RTL with Icarus and runs the cocotb tests in ``tests/logic``. Every test drives the
-top level through its ports and compares each fine code and lock flag with a Python copy of the arithmetic above.
-The reset test runs first, so it starts from power-up with every register unknown. The two closed-loop tests add a
-behavioural oscillator with 100 kHz per LSB and a TDC of 40 or 50 taps per period.
-
-=====================================  ===================================================================
-Test                                   What must hold
-=====================================  ===================================================================
-reset_defines_every_output             No output unknown in reset, after release, or after a reset mid-run
-decoder_counts_through_bubbles         Count through bubbles, phase error read back
-decoder_saturates_beyond_line          ±32 taps and the saturated flag from up and dn, both ways
-filter_sign_follows_count              Count 36 raises the fine code to 262, count 28 lowers it to 250
-filter_latency_is_one_cycle            Code unchanged on the sampling edge, new on the next
-filter_saturates_at_rails              Stops at 511 and 0 and leaves either rail one cycle after a turn
-gain_shifts_stop_at_10                 Shifts above 10 act as 10
-integral_accumulates_small_error       One tap for 199 cycles moves the code from 256 to 261
-taps_per_period_rescales_error         Error rescaled at 50 taps, divisor clamped at 16 taps
-hold_and_idle_codes                    Hold restores the presets, idle and period mode freeze the codes
-loop_settles_after_phase_step          0.15 period step locks within 40 cycles at both ratios
-loop_pulls_in_frequency_offset         44 and 26 LSB offsets lock within 260 cycles
-lock_sets_after_16_cycles              Not after 15 good samples, set after 16
-lock_drops_after_4_cycles              Kept after 3 bad samples, cleared after 4, kept between thresholds
-lock_drops_on_saturation               Kept after 1 saturated sample, cleared after 2
-registers_read_back                    Reset values, write and read back, read-only addresses
-=====================================  ===================================================================
-
-The bench prints ``failures`` (failed test cases, where a test that never reported counts as failed) and
-``reset_unknowns`` (outputs found unknown in the reset test). It exits with an error when Icarus or cocotb cannot
-run or either count cannot be read.
+``tests/test_logic_twin.py`` runs the RTL in Icarus in lockstep with the twin on vector files and compares the
+codes, lock, state and a register read every cycle. Its scenarios cover preset starts with random register
+traffic and restarts, full starts at both ratios with heating and cooling drift and handovers, and the band,
+period and fine-gain failures. It also holds the calibrations of a simple oscillator model to 3% (taps per
+period), 5% (fine gain) and 7% (steps), and the reset gains to the figures above. The logic bench in
+``tests/logic`` drives the RTL with cocotb around the loop model's plant.
