@@ -370,7 +370,14 @@ def dco_phase_noise(corner, folder, coarse, fine, frequency_hz=1.0e9, report=pri
     netlist = Path(corner["netlist"]).read_text()
     devices = ring_devices(netlist)
     vectors = {path: noise_vector(path, model) for path, (model, _) in devices.items()}
-    densities = _held_noise(corner, folder, coarse, fine, core, held, vectors)
+    densities, drive = _held_noise(corner, folder, coarse, fine, core, held, vectors)
+
+    # The current that a slow step of vt adds at each node, weighted by the ISF, must give the tuning gain
+    # that the transient measured. This checks the scale and sign of the ISF.
+    isf_gain = float(np.mean(np.sum(weights * drive, axis=0)) / (2 * np.pi))
+    report(f"vt gain from the ISF {isf_gain / 1e6:.1f} MHz/V against {gains['vt'] / 1e6:.1f} MHz/V by transient")
+    if not 0.5 < isf_gain / gains["vt"] < 2:
+        raise edges.MeasurementError(f"the ISF gives a vt gain {isf_gain / gains['vt']:.2f} times the measured one")
 
     groups = {name: {"white": 0.0, "flicker": 0.0} for name in GROUPS}
     for path, (_, group) in devices.items():
@@ -382,7 +389,7 @@ def dco_phase_noise(corner, folder, coarse, fine, frequency_hz=1.0e9, report=pri
     result = {
         "corner": corner.get("corner", ""), "coarse": int(coarse), "fine": int(fine),
         "carrier_hz": 1.0 / period, "vt": state["vt"], "vc": state["vc"], "vt_per_code": state["vt_per_code"],
-        "vt_gain_hz_per_v": gains["vt"], "vc_gain_hz_per_v": gains["vc"],
+        "vt_gain_hz_per_v": gains["vt"], "vc_gain_hz_per_v": gains["vc"], "vt_gain_from_isf": isf_gain,
         "kick_charge_c": KICK_CHARGE, "linearity": linearity, "reference_level": held_middle,
         "isf": {node: {"phase": isf[node][0].tolist(), "rad_per_c": isf[node][1].tolist()} for node in RING},
         "held_phase": theta.tolist(), "held": {node: held[node].tolist() for node in RING},
@@ -414,10 +421,19 @@ def _held_noise(corner, folder, coarse, fine, core, held, vectors):
         for index in range(len(RING)):
             steps += [f"noise v(hold{index}) vnoise dec 1 {LOW_HZ:g} {HIGH_HZ:g} 1", "setplot noise1",
                       f"write held_{phase}_{index}.raw onoise_spectrum {names}", "destroy all"]
+        steps.append(f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}")
+        for index in range(len(RING)):
+            steps += [f"let drive = real(i(vhold{index}))", f"echo drive {phase} {index} $&drive"]
+        steps.append("destroy all")
     deck = _template("noise.sp", preamble=spice.preamble(corner), core=core, hold="\n".join(hold),
                      codes=code_lines(coarse, fine, vdd), steps="\n".join(steps))
-    spice.run(deck, folder, "held_noise")
+    log = spice.run(deck, folder, "held_noise")
     shape = (len(RING), PHASES)
+    drive = np.full(shape, np.nan)
+    for phase, index, value in re.findall(r"(?m)^drive (\d+) (\d+) ([-+0-9.eE]+)$", log):
+        drive[int(index), int(phase)] = float(value)
+    if not np.all(np.isfinite(drive)):
+        raise spice.SimulationError("held noise: the AC drive of vt was not read at every node and phase")
     found = {path: {"white": np.zeros(shape), "flicker": np.zeros(shape)} for path in vectors}
     for phase in range(PHASES):
         for index in range(len(RING)):
@@ -434,7 +450,7 @@ def _held_noise(corner, folder, coarse, fine, core, held, vectors):
                 found[path]["white"][index, phase] = max(density[high] - flicker / frequency[high], 0.0)
             if np.any(total > data["onoise_spectrum"] ** 2 * 1.001):
                 raise spice.SimulationError(f"held noise {phase} {index}: devices add up to more than the total")
-    return found
+    return found, drive
 
 
 def tuning_noise(corner, folder, coarse, fine, dco=None, report=print):

@@ -169,3 +169,24 @@ def test_tuning_level_follows_the_gain_and_offset():
     tune = {"frequency_hz": [1e3, 1e8], "vt_psd": [1e-16, 1e-16], "vt_gain_hz_per_v": 2e8}
     level = pn.tuning_level(tune, "vt", [1e6])
     assert level[0] == pytest.approx((2e8) ** 2 * 1e-16 / 1e12 / 2)
+
+
+def fake_corner(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text((pn.ROOT / "circuits" / "dco_cell.sp").read_text())
+    return {"header": str(header), "netlist": str(netlist), "vdd": 1.2, "temp": 27.0}
+
+
+def test_operating_point_fails_when_ngspice_prints_no_levels(tmp_path, monkeypatch):
+    monkeypatch.setattr(pn.spice, "run", lambda deck, folder, name, minutes=30: "v(vt) = 0.6\nv(vc) = 0.4\n")
+    with pytest.raises(edges.MeasurementError):
+        pn.operating_point(fake_corner(tmp_path), tmp_path, 65, 390)
+
+
+def test_held_noise_fails_without_the_ac_drive_lines(tmp_path, monkeypatch):
+    monkeypatch.setattr(pn.spice, "run", lambda deck, folder, name, minutes=30: "drive 0 0 1e-5\n")
+    held = {node: np.full(pn.PHASES, 0.6) for node in pn.RING}
+    vectors = {"xcore.x1.xn1": pn.noise_vector("xcore.x1.xn1", "sg13_lv_nmos")}
+    with pytest.raises(spice.SimulationError):
+        pn._held_noise(fake_corner(tmp_path), tmp_path, 65, 390, pn.probe_core(tmp_path), held, vectors)
