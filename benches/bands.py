@@ -29,8 +29,8 @@ def measure(corner, folder, report):
     vt = np.array(characterise.loop_runs.fine_dac_dc(corner, folder, list(range(512))))
     anchors = characterise.sweep(corner, folder, "anchors", [(c, 256) for c in characterise.ANCHORS])
     band = characterise.band_for(anchors, vc, run.TARGETS[RATIO])
-    codes = sorted({int(c) for c in np.clip(np.linspace(band - REGION, band + REGION, 4).round(), 0, 127)})
-    segments = [(c, 256) for c in codes] + [(band, f) for f in characterise.FINE_SCAN if f != 256]
+    codes = sorted({int(c) for c in np.clip(np.linspace(band - REGION, band + REGION, 4).round(), 0, 127)} | {band})
+    segments = [(c, f) for c in codes for f in (characterise.FINE_SCAN if c == band else (256,))]
     points = anchors + characterise.sweep(corner, folder, "region", segments)
     for p in points:
         report(f"coarse {p['coarse']:3.0f} fine {p['fine']:3.0f}: {p['f'] / 1e9:.5f} GHz, vc {p['vc']:.4f} V, "
@@ -44,20 +44,18 @@ def measure(corner, folder, report):
 
 
 def lock_misses(tables, temperature, report):
-    """Seeded starts at the corner's temperature that do not lock within the lock limit, and the worst time."""
+    """Seeded starts at the corner's temperature whose bands fail the calibration's limits or that do not lock
+    from its presets within the lock limit, and the worst time from the preset start."""
     times = []
     for start in run.starts(RATIO, STARTS):
-        if calibrate.has_calibration():
-            loop = run.from_reset(tables, RATIO, temperature, start["phase_s"], start["seed"], start["scale"])
-        else:
-            shifted = tables.shifted(start["scale"])
-            try:
-                presets = calibrate.estimate(shifted, RATIO, temperature)
-            except CalibrationError as error:
-                report(f"start {start['seed']}: calibration fails, {error}")
-                times.append(None)
-                continue
-            loop = run.from_presets(shifted, RATIO, presets, temperature, start["phase_s"], start["seed"])
+        shifted = tables.shifted(start["scale"])
+        try:
+            presets = calibrate.estimate(shifted, RATIO, temperature)
+        except CalibrationError as error:
+            report(f"start {start['seed']}: calibration fails, {error}")
+            times.append(None)
+            continue
+        loop = run.from_presets(shifted, RATIO, presets, temperature, start["phase_s"], start["seed"])
         found = run.lock_cycles(loop, CYCLES)
         times.append(None if found is None else found * PERIOD)
         report(f"start {start['seed']}: band offset {100 * (start['scale'] - 1):+.2f} %, phase "
@@ -77,12 +75,12 @@ def main():
         log.write(text + "\n")
         log.flush()
 
-    how = "from reset" if calibrate.has_calibration() else "from the presets that the tables give"
-    report(f"corner {corner['corner']}, {corner['temp']} C, N = {RATIO}, model starts {how}")
+    report(f"corner {corner['corner']}, {corner['temp']} C, N = {RATIO}, model calibrated on the tables and started "
+           "from its presets")
     tables = measure(corner, folder, report)
     times = lock_misses(tables, corner["temp"], report)
     print(f"lock_misses = {sum(time is None for time in times)}")
-    print(f"lock_us = {max(CYCLES * PERIOD if t is None else t for t in times) * 1e6:.3f}")
+    print(f"preset_lock_us = {max(CYCLES * PERIOD if t is None else t for t in times) * 1e6:.3f}")
     print(f"cpu_minutes = {cpu_seconds() / 60:.1f}")
 
 

@@ -59,8 +59,18 @@ def coarse_vc(corner, folder, name):
 
 # OSCILLATOR GRID
 def sweep(corner, folder, name, segments):
-    found, _ = loop_runs.oscillator_sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS)
-    return [{key: float(value) for key, value in point.items()} for point in found]
+    """Frequency, vt and vc of each (coarse, fine) segment.
+
+    A segment that changes the coarse code is run twice and only the second one kept, because a band hop takes
+    longer than the sweep's 3 ns to settle and the first segment after the release reads about 2 % off."""
+    played, kept = [], []
+    for index, segment in enumerate(segments):
+        if index == 0 or segment[0] != segments[index - 1][0]:
+            played.append(segment)
+        kept.append(len(played))
+        played.append(segment)
+    found, _ = loop_runs.oscillator_sweep(corner, folder, name, played, segment_ns=SEGMENT_NS)
+    return [{key: float(value) for key, value in found[index].items()} for index in kept]
 
 
 def band_for(anchors, vc, target):
@@ -91,14 +101,25 @@ def regions(bands):
 def band_grid(points, vc, vt):
     """ckv for every coarse and fine code at one temperature.
 
+    Bands are placed at their DC vc, so that the ring's own pull on vc, which the model does not carry
+    separately, stays inside the measured frequency.
     The frequency at fine code 256 is interpolated on vc through every measured band, and each band's fine
     law (frequency against vt) is interpolated on vc between the bands scanned over the fine range."""
-    middle = sorted({(p["vc"], p["f"]) for p in points if p["fine"] == 256})
+    vc = np.asarray(vc, float)
+    points = [p | {"vc": float(vc[int(p["coarse"])])} for p in points]
+    repeats = {}
+    for p in points:
+        if p["fine"] == 256:
+            repeats.setdefault(p["coarse"], []).append(p["f"])
+    for coarse, found in repeats.items():
+        if max(found) / min(found) - 1 > 2e-3:
+            raise MeasurementError(f"two runs of band {coarse:.0f} differ by {100 * (max(found) / min(found) - 1):.2f} %")
+    middle = sorted((float(vc[int(coarse)]), float(np.mean(found))) for coarse, found in repeats.items())
     if len(middle) < 3:
         raise MeasurementError("fewer than three bands measured at fine code 256")
     vcs = np.array([v for v, _ in middle])
     if np.any(np.diff(vcs) <= 0):
-        raise MeasurementError("two measured bands share one vc")
+        raise MeasurementError("the coarse DAC gives two measured bands one vc")
     log_middle = np.log([f for _, f in middle])
     coarse_curve = PchipInterpolator(vcs, log_middle, extrapolate=False)
     low_slope = (log_middle[1] - log_middle[0]) / (vcs[1] - vcs[0])
@@ -241,9 +262,9 @@ def tables(corner, folder, report):
     for t, at in temperatures.items():
         segments = [] if t in anchors else [(c, 256) for c in ANCHORS]
         for codes in chosen:
-            segments += [(c, 256) for c in codes]
-            for end in (codes[0], codes[-1]):
-                segments += [(end, f) for f in FINE_SCAN if f != 256]
+            for coarse in codes:
+                scanned = coarse in (codes[0], codes[-1])
+                segments += [(coarse, f) for f in (FINE_SCAN if scanned else (256,))]
         segments = list(dict.fromkeys(segments))
         points = sweep(at, folder, f"bands_{t:g}", segments) + anchors.get(t, [])
         measured[t] = points

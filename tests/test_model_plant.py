@@ -248,7 +248,7 @@ def test_band_grid_sees_an_uneven_ladder():
     assert steps[64:70].min() > 5 * np.median(steps)
 
 
-@pytest.mark.parametrize("change", ["fine_rises", "two_bands", "no_scan", "same_vc"])
+@pytest.mark.parametrize("change", ["fine_rises", "two_bands", "no_scan", "same_band"])
 def test_band_grid_rejects_garbled_points(change):
     from model.characterise import band_grid
     from baftune.edges import MeasurementError
@@ -261,7 +261,7 @@ def test_band_grid_rejects_garbled_points(change):
     elif change == "no_scan":
         points = [p for p in points if p["fine"] == 256]
     else:
-        points = [p | {"vc": 0.4} if p["fine"] == 256 else p for p in points]
+        points.append(points[3] | {"f": points[3]["f"] * 1.01})
     with pytest.raises(MeasurementError):
         band_grid(points, vc, vt)
 
