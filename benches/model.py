@@ -39,6 +39,7 @@ def main():
             found = work()
         except MODEL_ERRORS as error:
             report(f"{name}: no figures, {error}")
+            print(f"model bench, {name}: {error}", file=sys.stderr)
             missing.append(name)
             return None
         report(f"{name}: {cpu_seconds() - start:.0f} s CPU")
@@ -79,6 +80,7 @@ def main():
             figures.update(part("jitter", lambda: jitter.figures(tables, noise, points=points, log=report)) or {})
     figures.update(part("ramps", lambda: ramp.figures(tables, folder=folder, log=report)) or {})
     figures.update(part("spur", lambda: spur.figures(tables, folder=folder, log=report)) or {})
+    figures.update(part("handover", lambda: spur.handover_figures(tables, log=report)) or {})
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -59,13 +59,13 @@ def estimate(tables, ratio, temperature=None):
     up = (walk(grid[coarse, fine]) - walk(grid[coarse + 1, fine])) / gain
     down = (walk(grid[coarse - 1, fine]) - walk(grid[coarse, fine])) / gain
 
-    # the logic's failure flags: a fine gain or band step beyond 0.5 to 2 times its default
-    defaults = {"fine gain": (gains, twin.RESET[twin.FINE_GAIN0] / 65536),
-                "band step": ([up, down], twin.RESET[twin.STEP_UP] / 16)}
-    for name, (values, default) in defaults.items():
-        if not all(0.5 * default <= value <= 2 * default for value in values):
-            raise CalibrationError(f"{name} {', '.join(f'{v:.4g}' for v in values)} lies beyond 0.5 to 2 times "
-                                   f"its default {default:.4g}")
+    # the logic's failure flags: a fine gain or band step outside the limits of its registers
+    limits = {"fine gain": ([g * 65536 for g in gains], twin.GAIN_LOW, twin.GAIN_HIGH),
+              "band step": ([16 * up, 16 * down], twin.STEP_LOW, twin.STEP_HIGH)}
+    for name, (values, low, high) in limits.items():
+        if not all(low <= value <= high for value in values):
+            raise CalibrationError(f"{name} {', '.join(f'{v:.0f}' for v in values)} lies outside the logic's "
+                                   f"limits {low} to {high}")
 
     presets = dict(coarse_preset=coarse, fine_preset=fine, taps_per_period=int(round(16 / target / tap)),
                    fine_gain=[int(round(g * 65536)) for g in gains], step_up=int(round(16 * up)),

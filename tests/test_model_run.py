@@ -132,6 +132,6 @@ def test_starts_are_seeded_and_spread():
 
 @pytest.mark.parametrize("knobs", [dict(step_share=1.7), dict(step_share=0.1), dict(fine_range=0.01),
                                    dict(fine_range=0.12)])
-def test_estimate_flags_a_step_or_gain_beyond_twice_its_default(knobs):
-    with pytest.raises(CalibrationError, match="default"):
+def test_estimate_flags_a_step_or_gain_beyond_the_logic_limits(knobs):
+    with pytest.raises(CalibrationError, match="limits"):
         calibrate.estimate(exact(**knobs), 20, 27.0)
