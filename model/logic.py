@@ -63,6 +63,7 @@ LENGTH_MIN = 4
 RELOCK_CYCLES = 255
 ACQUIRE_CYCLES = 255
 JUMP_CODES = 16
+CENTRE_OFFSETS = (2, 0, 1, 3)       # fine-gain pair centres above the settled code, by pair
 WALK_CYCLES = 8
 JUMP_PAIRS = 5
 NULL_START = 2
@@ -401,7 +402,8 @@ class Logic:
         walk = WALK_CYCLES << self.walk_shift
         up_first = not index & 1 or index == 0
         stepping_up = up_first == (not self.measuring or timer < walk - 1)
-        jump_from = self.hold_code if self.measuring else integral_code
+        centre = min(integral_code + CENTRE_OFFSETS[index & 3], 511)
+        jump_from = self.hold_code if self.measuring else centre
         jump_sum = jump_from + JUMP_CODES if stepping_up else jump_from - JUMP_CODES
         jump_code = (511 if stepping_up else 0) if not 0 <= jump_sum < 512 else jump_sum
         if index & 1:
@@ -616,7 +618,7 @@ class Logic:
                 elif settled:
                     timer = 0
                     if index != JUMP_PAIRS:
-                        measuring, hold_code = True, integral_code
+                        measuring, hold_code = True, centre
                     elif gain_fail:
                         flags |= 1 << 2
                         state, hold_code = PARK, MID_SCALE

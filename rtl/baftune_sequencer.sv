@@ -134,11 +134,20 @@ module baftune_sequencer (
   assign up_first      = !index[0] || index == 4'd0;
   assign stepping_up   = up_first == (!measuring || timer < walk - 9'd1);
 
-  // Jump code of the fine-gain walk from the code the loop has settled on
+  // Jump code of the fine-gain walk from the code the loop has settled on. The
+  // pairs are centred 0 to 3 codes above it, so their reads do not all round
+  // alike; the pair cancels the offset itself.
+  logic [1:0] centre_offset;
+  logic [9:0] centre_sum;
+  logic [8:0] centre;
   logic [9:0] jump_from;
   logic [9:0] jump_sum;
 
-  assign jump_from = measuring ? {1'b0, hold_code} : {1'b0, integral_code};
+  assign centre_offset = {index[1] ~^ index[0], index[1]};  // 2, 0, 1, 3 by pair
+
+  assign centre_sum = {1'b0, integral_code} + {8'd0, centre_offset};
+  assign centre     = centre_sum[9] ? 9'd511 : centre_sum[8:0];
+  assign jump_from  = measuring ? {1'b0, hold_code} : {1'b0, centre};
   assign jump_sum  = stepping_up ? jump_from + {1'b0, JUMP_CODES} : jump_from - {1'b0, JUMP_CODES};
   assign jump_code = jump_sum[9] ? (stepping_up ? 9'd511 : 9'd0) : jump_sum[8:0];
 
@@ -532,7 +541,7 @@ module baftune_sequencer (
             timer <= '0;
             if (index != JUMP_PAIRS) begin
               measuring <= 1'b1;
-              hold_code <= integral_code;
+              hold_code <= centre;
             end else if (gain_fail) begin
               flags[FLAG_GAIN] <= 1'b1;
               state            <= STATE_PARK;

@@ -348,8 +348,8 @@ def test_loop_figures_known_answer():
 
 
 FULL_STARTS = {
-    "heating_n20": dict(seed=11, cycles=6000, band_centre=70.3, drift=4e-6),
-    "cooling_n20": dict(seed=12, cycles=6000, band_centre=70.6, drift=-4e-6),
+    "heating_n20": dict(seed=11, cycles=8000, band_centre=70.3, drift=2.5e-6),
+    "cooling_n20": dict(seed=12, cycles=8000, band_centre=70.6, drift=-2.5e-6),
     "n16": dict(seed=5, cycles=2000, ratio20=False, band_centre=40.7),
     "no_band": dict(seed=6, cycles=800, band_centre=140.0),
     "gain_too_low": dict(seed=7, cycles=1500, band_centre=60.5, tap=35e-12),
@@ -374,6 +374,8 @@ def test_full_start_matches_twin(icarus, tmp_path, name):
         assert [flag for flag, value in twin.flags.items() if value] == [OUTCOMES[name]]
     else:
         assert final[5] == logic.TRACK and final[3] == 1
+        if FULL_STARTS[name].get("drift"):
+            assert len({row[1] for row in want if row[5] == logic.TRACK}) > 1, "no handover in the drift"
 
 
 # The specification's ramp, -40 to 125 C in 10 ms, moves the free-running frequency by about 30 %,
