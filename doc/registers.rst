@@ -198,8 +198,9 @@ each. The result is the period at the detuned code, which differs from the lock 
 Fine-gain calibration
 ---------------------
 
-With the loop settled, the fine code jumps by 16 codes each way from the rounded integral, *W* cycles each, with
-one cycle at the held code after each jump. The pair's walk, from the reads before, between and after the jumps,
+With the loop settled, the fine code jumps by 16 codes each way from a centre 0 to 3 codes above the rounded
+integral (2, 0, 1, 3 for successive pairs, so that the reads do not all round alike), *W* cycles each, with one
+cycle at the centre after each jump. The pair's walk, from the reads before, between and after the jumps,
 is 2 × 16 × *W* × *g* taps. A relocked loop leaves a small frequency error, which cancels within the pair, and
 the pairs alternate which way they jump first, which cancels a steady drift of that error.
 

@@ -69,7 +69,9 @@ module baftune_logic (
   logic               saturated_status;
   logic signed [15:0] phase_error_status;
   logic [6:0]         count_status;
-  logic [24:0]        integral;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [24:0]        integral;  // 2^-16 code, the low bits only feed the filter
+  /* verilator lint_on UNUSEDSIGNAL */
   logic               at_rail;
   logic [9:0]         band_count;
 
