@@ -148,6 +148,8 @@ def kick_schedule(period, count=KICKS):
 
 
 def kick_source(node, starts, charge):
+    if charge == 0:
+        return f"ikick 0 {node} dc 0"
     peak = 2 * charge / KICK_WIDTH
     points = ["0 0"]
     for start in starts:
@@ -156,34 +158,41 @@ def kick_source(node, starts, charge):
     return f"ikick 0 {node} pwl({' '.join(points)})"
 
 
-def kick_response(edge_times, kick_times, settle=SETTLE, window=SPACING):
-    """Phase of each kick within the cycle of the reference edges (rad, 0 at a reference rising edge) and the
-    phase shift that it leaves (rad, positive when the later edges come early). Each kick is judged by one
-    line with a common period through the edges before it and after it, leaving out settle cycles after it."""
+def kick_response(edge_times, reference_times, kick_times, settle=SETTLE, window=SPACING):
+    """Phase of each kick within the cycle (rad, 0 at a rising edge of the kicked run) and the phase shift that
+    it leaves (rad, positive when the later edges come early). The kicked run's edges are taken against the
+    same edges of a run without kicks, so that the slow drift of the period after the ring's release, which
+    at ss moved a fitted line by some 3 ps, cancels. Each shift is the step in that difference from the
+    cycles before the kick to those after it, leaving out settle cycles after it."""
     edge_times = np.sort(np.asarray(edge_times, float))
+    reference_times = np.sort(np.asarray(reference_times, float))
     kicks = np.asarray(kick_times, float)
-    if edge_times.size < 8 or kicks.size < 1:
-        raise edges.MeasurementError(f"{edge_times.size} reference edges for {kicks.size} kicks")
-    period = float(np.median(np.diff(edge_times)))
-    ends = np.minimum(np.append(kicks[1:], np.inf), kicks + (window + settle) * period)
-    phases, shifts, periods = [], [], []
+    count = min(edge_times.size, reference_times.size)
+    if count < 8 or kicks.size < 1:
+        raise edges.MeasurementError(f"{count} edges in both runs for {kicks.size} kicks")
+    edge_times, reference_times = edge_times[:count], reference_times[:count]
+    period = float(np.median(np.diff(reference_times)))
+    if np.max(np.abs(edge_times - reference_times)) > period / 4:
+        raise edges.MeasurementError("the kicked run's edges do not pair with the reference run's")
+    difference = edge_times - reference_times
+    phases, shifts = [], []
     for index, kick in enumerate(kicks):
         first = kick - window * period
         if index:
             first = max(first, kicks[index - 1] + settle * period)
-        before = edge_times[(edge_times > first) & (edge_times < kick)]
-        after = edge_times[(edge_times > kick + settle * period) & (edge_times < ends[index])]
-        if before.size < 3 or after.size < 3:
-            raise edges.MeasurementError(f"kick {index}: {before.size} edges before it and {after.size} after it")
-        times = np.concatenate([before, after])
-        cycles = np.round((times - before[0]) / period)
-        shifted = np.concatenate([np.zeros(before.size), np.ones(after.size)])
-        matrix = np.column_stack([np.ones(times.size), cycles, shifted])
-        (origin, local, delay), *_ = np.linalg.lstsq(matrix, times, rcond=None)
-        phases.append(2 * np.pi * (((kick - origin) / local) % 1.0))
-        shifts.append(-2 * np.pi * delay / local)
-        periods.append(local)
-    return np.array(phases), np.array(shifts), float(np.median(periods))
+        last = kick + (settle + window) * period
+        if index + 1 < kicks.size:
+            last = min(last, kicks[index + 1])
+        before = (edge_times > first) & (edge_times < kick)
+        after = (edge_times > kick + settle * period) & (edge_times < last)
+        if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+            raise edges.MeasurementError(f"kick {index}: {np.count_nonzero(before)} edges before it and "
+                                         f"{np.count_nonzero(after)} after it")
+        span = np.flatnonzero(before | after)
+        local = (reference_times[span[-1]] - reference_times[span[0]]) / (span[-1] - span[0])
+        phases.append(2 * np.pi * (((kick - edge_times[before][-1]) / local) % 1.0))
+        shifts.append(-2 * np.pi * (np.mean(difference[after]) - np.mean(difference[before])) / local)
+    return np.array(phases), np.array(shifts), period
 
 
 def periodic_interp(theta, phases, values):
@@ -303,14 +312,15 @@ def _isf_run(corner, folder, name, node, starts, charge, period, state, core, tu
     return spice.read_wrdata(Path(folder) / waves, list(RING) + ["vt", "vc", "buffer"]), segments
 
 
-def _reference_edges(data, period_guess):
-    """Rising mid-level crossings of r1p after the warm-up, with the level taken from the cycles before the
-    first kick."""
+def _reference_edges(data, period_guess, middle=None):
+    """Rising crossings of r1p after the warm-up, at the level given or else at the middle of the cycles
+    before the first kick."""
     time = data["time"]
-    quiet = (time > START_NS * 1e-9 - 3 * period_guess) & (time < START_NS * 1e-9)
-    if np.count_nonzero(quiet) < 10:
-        raise edges.MeasurementError("no samples in the cycles before the first kick")
-    middle = 0.5 * (data["r1p"][quiet].max() + data["r1p"][quiet].min())
+    if middle is None:
+        quiet = (time > START_NS * 1e-9 - 3 * period_guess) & (time < START_NS * 1e-9)
+        if np.count_nonzero(quiet) < 10:
+            raise edges.MeasurementError("no samples in the cycles before the first kick")
+        middle = 0.5 * (data["r1p"][quiet].max() + data["r1p"][quiet].min())
     found = edges.crossings(time, data["r1p"], middle)
     return found[found > 2e-9], middle
 
@@ -327,43 +337,41 @@ def dco_phase_noise(corner, folder, coarse, fine, frequency_hz=1.0e9, report=pri
     starts = kick_schedule(period)
     centres = starts + KICK_WIDTH / 2
 
+    # REFERENCE RUN
+    # The run without kicks sets the edges that every kicked run is measured against, gives the ring's state
+    # at the held points and ends with the steps of vt and vc for the tuning gains.
+    data, segments = _isf_run(corner, folder, "isf_none", RING[0], starts, 0.0, period, state, core, tuning=True)
+    base, middle = _reference_edges(data, period)
+    period = float(np.median(np.diff(base[(base > starts[0]) & (base < segments[0][1])])))
+    frequency = {label: segment_frequency(base, low + 3 * period, high) for label, low, high in segments}
+    gains = {node: (frequency[f"{node}+"] - frequency[f"{node}-"]) / (2 * TUNING_STEP) for node in ("vt", "vc")}
+    report(f"period {period * 1e12:.2f} ps, tuning gains: vt {gains['vt'] / 1e6:.1f} MHz/V, "
+           f"vc {gains['vc'] / 1e6:.1f} MHz/V")
+    quiet = base[base < segments[0][1]]
+    theta = 2 * np.pi * np.arange(PHASES) / PHASES
+    times = quiet[-2] + (quiet[-1] - quiet[-2]) * theta / (2 * np.pi)
+    held = {node: np.interp(times, data["time"], data[node]) for node in RING}
+
     # ISF TRANSIENTS
-    isf, gains = {}, {}
-    for index, node in enumerate(RING):
-        data, segments = _isf_run(corner, folder, f"isf_{node}", node, starts, KICK_CHARGE, period, state, core,
-                                  tuning=index == 0)
-        reference, middle = _reference_edges(data, period)
-        phases, shifts, measured = kick_response(reference, centres)
+    isf = {}
+    for node in RING:
+        data, _ = _isf_run(corner, folder, f"isf_{node}", node, starts, KICK_CHARGE, period, state, core)
+        found, _ = _reference_edges(data, period, middle)
+        phases, shifts, _ = kick_response(found, base, centres)
         isf[node] = (phases, shifts / KICK_CHARGE)
-        report(f"isf {node}: period {measured * 1e12:.2f} ps, shift {shifts.min() * 1e3:+.3f} to "
-               f"{shifts.max() * 1e3:+.3f} mrad for {KICK_CHARGE * 1e15:.2f} fC")
-        if index == 0:
-            period, held_data, held_middle = measured, data, middle
-            frequency = {label: segment_frequency(reference, low + 3 * measured, high)
-                         for label, low, high in segments}
-            gains["vt"] = (frequency["vt+"] - frequency["vt-"]) / (2 * TUNING_STEP)
-            gains["vc"] = (frequency["vc+"] - frequency["vc-"]) / (2 * TUNING_STEP)
-            report(f"tuning gains: vt {gains['vt'] / 1e6:.1f} MHz/V, vc {gains['vc'] / 1e6:.1f} MHz/V")
+        report(f"isf {node}: shift {shifts.min() * 1e3:+.3f} to {shifts.max() * 1e3:+.3f} mrad "
+               f"for {KICK_CHARGE * 1e15:.2f} fC")
 
     # LINEARITY
     data, _ = _isf_run(corner, folder, "isf_half", RING[0], starts[:LINEARITY_KICKS], KICK_CHARGE / 2, period,
                        state, core)
-    reference, _ = _reference_edges(data, period)
-    half_phases, half_shifts, _ = kick_response(reference, centres[:LINEARITY_KICKS])
+    found, _ = _reference_edges(data, period, middle)
+    half_phases, half_shifts, _ = kick_response(found, base, centres[:LINEARITY_KICKS])
     full = periodic_interp(half_phases, *isf[RING[0]]) * KICK_CHARGE
     linearity = float(np.sum(half_shifts * full) / np.sum(full * full) / 0.5)
     report(f"half kicks give {linearity:.3f} of half the full kick's shift")
     if not 0.5 < linearity < 1.5:
         raise edges.MeasurementError(f"kicks not linear: half a kick gives {linearity:.2f} of half the shift")
-
-    # HELD POINTS
-    reference, _ = _reference_edges(held_data, period)
-    quiet = reference[reference < starts[0] - 0.1 * period]
-    if quiet.size < 2:
-        raise edges.MeasurementError("no whole cycle before the first kick to hold the ring at")
-    theta = 2 * np.pi * np.arange(PHASES) / PHASES
-    times = quiet[-2] + (quiet[-1] - quiet[-2]) * theta / (2 * np.pi)
-    held = {node: np.interp(times, held_data["time"], held_data[node]) for node in RING}
     weights = np.array([periodic_interp(theta, *isf[node]) for node in RING])
 
     # DEVICE NOISE
@@ -390,7 +398,7 @@ def dco_phase_noise(corner, folder, coarse, fine, frequency_hz=1.0e9, report=pri
         "corner": corner.get("corner", ""), "coarse": int(coarse), "fine": int(fine),
         "carrier_hz": 1.0 / period, "vt": state["vt"], "vc": state["vc"], "vt_per_code": state["vt_per_code"],
         "vt_gain_hz_per_v": gains["vt"], "vc_gain_hz_per_v": gains["vc"], "vt_gain_from_isf": isf_gain,
-        "kick_charge_c": KICK_CHARGE, "linearity": linearity, "reference_level": held_middle,
+        "kick_charge_c": KICK_CHARGE, "linearity": linearity, "reference_level": middle,
         "isf": {node: {"phase": isf[node][0].tolist(), "rad_per_c": isf[node][1].tolist()} for node in RING},
         "held_phase": theta.tolist(), "held": {node: held[node].tolist() for node in RING},
         "groups": groups,

@@ -7,34 +7,35 @@ from model import phase_noise as pn
 PERIOD = 1.0e-9
 
 
-def kicked_edges(shift_of_phase, settle_error=0.0):
-    """Rising edges of an ideal oscillator that takes a phase step at each kick of the usual schedule. The
-    first cycle after each kick carries an extra error that the extraction must leave out."""
+def kicked_edges(shift_of_phase, settle_error=0.0, drift=0.0):
+    """Rising edges of an ideal oscillator that takes a phase step at each kick of the usual schedule, and the
+    same oscillator without kicks. The first cycle after each kick carries an extra error that the extraction
+    must leave out, and both runs share a slow drift of the period."""
     starts = pn.kick_schedule(PERIOD)
     centres = starts + pn.KICK_WIDTH / 2
+    reference = np.arange(0, centres[-1] + 12 * PERIOD, PERIOD)
+    reference = reference + drift * (reference / PERIOD) ** 2
     # each step moves the later edges, so the next kick lands at a phase shifted by the steps before it
     phases, shifts, total = [], [], 0.0
     for centre in centres:
         phases.append(2 * np.pi * ((centre / PERIOD + total / (2 * np.pi)) % 1.0))
         shifts.append(shift_of_phase(phases[-1]))
         total += shifts[-1]
-    phases, shifts = np.array(phases), np.array(shifts)
-    times = np.arange(0, centres[-1] + 12 * PERIOD, PERIOD)
-    moved = times.copy()
+    moved = reference.copy()
     for centre, shift in zip(centres, shifts):
-        later = times > centre
+        later = reference > centre
         moved[later] -= shift / (2 * np.pi) * PERIOD
-        first = np.flatnonzero(later)[0]
-        moved[first] += settle_error
-    return moved, centres, phases, shifts
+        moved[np.flatnonzero(later)[0]] += settle_error
+    return moved, reference, centres, np.array(phases), np.array(shifts)
+
+
+def shape(theta):
+    return 0.01 * np.sin(theta) + 0.003
 
 
 def test_kick_response_gives_back_the_phase_and_sign_of_each_step():
-    def shape(theta):
-        return 0.01 * np.sin(theta) + 0.003
-
-    found_edges, centres, phases, shifts = kicked_edges(shape, settle_error=30e-12)
-    found_phases, found_shifts, period = pn.kick_response(found_edges, centres)
+    found_edges, reference, centres, phases, shifts = kicked_edges(shape, settle_error=30e-12)
+    found_phases, found_shifts, period = pn.kick_response(found_edges, reference, centres)
     assert period == pytest.approx(PERIOD, rel=1e-6)
     assert np.allclose(found_phases, phases, atol=1e-6)
     assert np.allclose(found_shifts, shifts, atol=1e-7)
@@ -42,19 +43,29 @@ def test_kick_response_gives_back_the_phase_and_sign_of_each_step():
     assert found_shifts[np.argmax(shifts)] > 0.012
 
 
+def test_a_drift_common_to_both_runs_leaves_the_shifts():
+    found_edges, reference, centres, _, shifts = kicked_edges(shape, drift=0.01e-12)
+    _, found_shifts, _ = pn.kick_response(found_edges, reference, centres)
+    assert np.allclose(found_shifts, shifts, rtol=0.01, atol=2e-5)
+
+
 def test_kick_response_places_a_kick_a_quarter_period_after_an_edge():
-    times = np.arange(40) * PERIOD
+    reference = np.arange(40) * PERIOD
+    times = reference.copy()
     times[times > 20.25 * PERIOD] += 2e-12
-    phases, shifts, _ = pn.kick_response(times, [20.25 * PERIOD])
+    phases, shifts, _ = pn.kick_response(times, reference, [20.25 * PERIOD])
     assert phases[0] == pytest.approx(np.pi / 2, abs=1e-9)
     assert shifts[0] == pytest.approx(-2 * np.pi * 2e-3, rel=1e-6)
 
 
-def test_kick_response_fails_without_enough_edges():
+def test_kick_response_fails_without_enough_edges_or_pairs():
+    reference = np.arange(40) * PERIOD
     with pytest.raises(edges.MeasurementError):
-        pn.kick_response(np.arange(6) * PERIOD, [2.5 * PERIOD])
+        pn.kick_response(reference[:6], reference[:6], [2.5 * PERIOD])
     with pytest.raises(edges.MeasurementError):
-        pn.kick_response(np.arange(40) * PERIOD, [38.5 * PERIOD])
+        pn.kick_response(reference, reference, [38.5 * PERIOD])
+    with pytest.raises(edges.MeasurementError):
+        pn.kick_response(reference[1:], reference[:-1], [20.5 * PERIOD])
 
 
 def hajimiri_white(gamma_rms, charge_max, density, offset):
