@@ -24,6 +24,7 @@ FINE_SCAN = (0, 128, 256, 384, 511)
 REGION_POINTS = 4
 REGION_MARGIN = 3          # bands beyond the walk of the target over temperature
 SEGMENT_NS = 8.0
+LONG_HOP = 8               # bands
 
 SETTLE_STEP_NS = 10.0
 SETTLE_WINDOW_NS = 30.0
@@ -61,11 +62,12 @@ def coarse_vc(corner, folder, name):
 def sweep(corner, folder, name, segments):
     """Frequency, vt and vc of each (coarse, fine) segment.
 
-    A segment that changes the coarse code is run twice and only the second one kept, because a band hop takes
-    longer than the sweep's 3 ns to settle and the first segment after the release reads about 2 % off."""
+    A segment after a long coarse hop is run twice and only the second one kept, because such a hop takes
+    longer than the sweep's 3 ns to settle (a 32-band hop read 0.3 % slow at tt, an 8-band hop 0.05 %), and
+    the first segment after the release reads about 2 % off."""
     played, kept = [], []
     for index, segment in enumerate(segments):
-        if index == 0 or segment[0] != segments[index - 1][0]:
+        if index == 0 or abs(segment[0] - segments[index - 1][0]) > LONG_HOP:
             played.append(segment)
         kept.append(len(played))
         played.append(segment)
@@ -83,16 +85,10 @@ def band_for(anchors, vc, target):
 
 def regions(bands):
     """Coarse codes to measure around each target, covering its walk over temperature."""
-    spans = sorted((min(codes) - REGION_MARGIN, max(codes) + REGION_MARGIN) for codes in bands.values())
-    merged = []
-    for low, high in spans:
-        if merged and low <= merged[-1][1] + REGION_MARGIN:
-            merged[-1] = (merged[-1][0], max(merged[-1][1], high))
-        else:
-            merged.append((low, high))
     result = []
-    for low, high in merged:
-        low, high = max(low, 0), min(high, COARSE_CODES - 1)
+    for codes in bands.values():
+        low = max(min(codes) - REGION_MARGIN, 0)
+        high = min(max(codes) + REGION_MARGIN, COARSE_CODES - 1)
         count = REGION_POINTS + (2 if high - low > 24 else 0)
         result.append(sorted({int(round(c)) for c in np.linspace(low, high, count)}))
     return result
@@ -262,9 +258,8 @@ def tables(corner, folder, report):
     for t, at in temperatures.items():
         segments = [] if t in anchors else [(c, 256) for c in ANCHORS]
         for codes in chosen:
-            for coarse in codes:
-                scanned = coarse in (codes[0], codes[-1])
-                segments += [(coarse, f) for f in (FINE_SCAN if scanned else (256,))]
+            centre = codes[len(codes) // 2]
+            segments += [(coarse, f) for coarse in codes for f in (FINE_SCAN if coarse == centre else (256,))]
         segments = list(dict.fromkeys(segments))
         points = sweep(at, folder, f"bands_{t:g}", segments) + anchors.get(t, [])
         measured[t] = points

@@ -302,3 +302,25 @@ def test_tap_over_temperature_moves_the_code():
     assert plant.cycle(64, 256, 0)["q"].sum() == 42
     with pytest.raises(TablesError):
         Tables(**values, taps=[20e-12, 26e-12])
+
+
+def test_sweep_repeats_a_long_hop_and_keeps_the_second(monkeypatch):
+    from model import characterise
+    played = []
+
+    def fake(corner, folder, name, segments, segment_ns):
+        played.extend(segments)
+        return [{"coarse": c, "fine": f, "f": 1e9 + index, "vt": 0.6, "vc": 0.4}
+                for index, (c, f) in enumerate(segments)], None
+
+    monkeypatch.setattr(characterise.loop_runs, "oscillator_sweep", fake)
+    found = characterise.sweep({}, ".", "test", [(0, 256), (64, 256), (66, 256), (66, 0), (20, 256)])
+    assert played == [(0, 256), (0, 256), (64, 256), (64, 256), (66, 256), (66, 0), (20, 256), (20, 256)]
+    assert [p["f"] - 1e9 for p in found] == [1, 3, 4, 5, 7]
+
+
+def test_regions_cover_each_target_walk():
+    from model.characterise import regions
+    found = regions({16: [47, 53], 20: [59, 71]})
+    assert found == [[44, 48, 52, 56], [56, 62, 68, 74]]
+    assert regions({16: [2, 1], 20: [120, 126]}) == [[0, 2, 3, 5], [117, 120, 124, 127]]
