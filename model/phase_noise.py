@@ -515,10 +515,10 @@ def estimate(dco, tune, offset_hz=None):
     """The densities that the jitter integration reads for one divide ratio, on one offset grid."""
     offset_hz = OFFSETS if offset_hz is None else np.asarray(offset_hz, float)
     by_group = {name: dco_noise(dco, offset_hz, name) for name in GROUPS}
-    by_group["total"] = dco_noise(dco, offset_hz)
     psd = {node: np.exp(np.interp(np.log(offset_hz), np.log(tune["frequency_hz"]), np.log(tune[f"{node}_psd"])))
            for node in ("vt", "vc")}
     return {"carrier_hz": dco["carrier_hz"], "offset_hz": offset_hz, "dco": by_group,
+            "dco_total": dco_noise(dco, offset_hz),
             "vt_psd": psd["vt"], "vc_psd": psd["vc"],
             "vt_gain_hz_per_v": abs(tune["vt_gain_hz_per_v"]), "vc_gain_hz_per_v": abs(tune["vc_gain_hz_per_v"]),
             "fine_step_hz": tune["fine_step_hz"], "flicker_corner_hz": flicker_corner(dco)}

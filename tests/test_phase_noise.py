@@ -201,3 +201,17 @@ def test_held_noise_fails_without_the_ac_drive_lines(tmp_path, monkeypatch):
     vectors = {"xcore.x1.xn1": pn.noise_vector("xcore.x1.xn1", "sg13_lv_nmos")}
     with pytest.raises(spice.SimulationError):
         pn._held_noise(fake_corner(tmp_path), tmp_path, 65, 390, pn.probe_core(tmp_path), held, vectors)
+
+
+def test_estimate_gives_the_groups_and_their_sum_on_one_grid():
+    dco = {"carrier_hz": 1e9, "groups": {name: {"white": 1e2 * (index + 1), "flicker": 1e8 * index}
+                                         for index, name in enumerate(pn.GROUPS)}}
+    tune = {"frequency_hz": [1e3, 1e8], "vt_psd": [1e-14, 1e-16], "vc_psd": [1e-17, 1e-17],
+            "vt_gain_hz_per_v": -2.6e8, "vc_gain_hz_per_v": -2.9e9, "fine_step_hz": 55e3}
+    noise = pn.estimate(dco, tune)
+    assert sorted(noise["dco"]) == sorted(pn.GROUPS)
+    linear = sum(10 ** (level / 10) for level in noise["dco"].values())
+    assert np.allclose(10 * np.log10(linear), noise["dco_total"])
+    assert noise["vt_gain_hz_per_v"] == 2.6e8
+    assert noise["vt_psd"][np.argmin(np.abs(noise["offset_hz"] - 1e5))] == pytest.approx(1e-15, rel=1e-6)
+    assert noise["flicker_corner_hz"] == pytest.approx(1e8 * 15 / (1e2 * 21))
