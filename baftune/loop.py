@@ -7,8 +7,9 @@ import numpy as np
 
 from baftune import edges
 
-LOG_FIELDS = ("cycle", "time_ns", "count", "up", "dn", "fine", "coarse", "lock")
-LOG_LINE = re.compile(r"^\s*\d+\s+[-+0-9.eE]+(\s+-?\d+){6}\s*$")
+LOG_FIELDS = ("cycle", "time_ns", "count", "up", "dn", "fine", "coarse", "lock", "state")
+LOG_LINE = re.compile(r"^\s*\d+\s+[-+0-9.eE]+(\s+-?\d+){7}\s*$")
+ACQUIRE, TRACK = 4, 7     # sequencer states in the log
 
 
 class LoopError(ValueError):
@@ -208,3 +209,96 @@ def tdc_fit(gaps, counts):
     if slope <= 0:
         raise LoopError(f"the code falls as fdiv comes earlier (slope {slope:.3g} per s)")
     return 1.0 / slope, (32 - intercept) / slope
+
+
+def read_raw_point(path, index=-1):
+    """{vector name: value} at one time point of an ngspice ASCII raw file (the last by default)."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"no raw file {path}")
+    text = path.read_text()
+    header, _, values = text.partition("\nValues:\n")
+    variables = re.search(r"(?m)^No\. Variables:\s*(\d+)$", header)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)$", header)
+    if not values or not variables or not points or "\nVariables:\n" not in header:
+        raise LoopError(f"{path} is not an ASCII raw file")
+    count, length = int(variables.group(1)), int(points.group(1))
+    names = []
+    for line in header.split("\nVariables:\n", 1)[1].splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0].isdigit():
+            names.append(words[1])
+    numbers = values.split()
+    if len(names) != count or length < 1 or len(numbers) != length * (count + 1):
+        raise LoopError(f"{path}: {len(names)} names and {len(numbers)} numbers for {count} vectors and "
+                        f"{length} points")
+    try:
+        table = np.array(numbers, float).reshape(length, count + 1)[:, 1:]
+    except ValueError:
+        raise LoopError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(table[index])):
+        raise LoopError(f"{path}: a value at point {index} is not finite")
+    return dict(zip(names, table[index]))
+
+
+def initial_conditions(point, keep=None, replace=None):
+    """.ic lines for every node voltage of point (from read_raw_point), except device-internal nodes named
+    with '#', nodes that keep(name) rejects, and nodes given again in replace {name: value}."""
+    replace = replace or {}
+    values = {}
+    for name, value in point.items():
+        found = re.fullmatch(r"v\(([^()#]+)\)", name)
+        if found and (keep is None or keep(found.group(1))):
+            values[found.group(1)] = value
+    values.update(replace)
+    if not values:
+        raise LoopError("no node voltage to start from")
+    return "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted(values.items()))
+
+
+def held_lock(errors, counts, period, loss=0.15):
+    """1 when every cycle's phase error stays below the loss threshold (periods) and the TDC count stays
+    inside the line (1 to 63), else 0."""
+    errors, counts = np.asarray(errors, float), np.asarray(counts, float)
+    if errors.size < 1 or errors.shape != counts.shape:
+        raise LoopError(f"{errors.size} phase errors and {counts.size} counts")
+    if not np.all(np.isfinite(errors)) or not np.all(np.isin(counts, np.arange(65))):
+        raise LoopError("phase errors must be finite and counts 0 to 64")
+    if period <= 0:
+        raise LoopError("period must be positive")
+    inside = np.all((counts > 0) & (counts < 64))
+    return int(bool(inside and np.all(np.abs(errors) < loss * period)))
+
+
+def agreement_pct(measured, modelled):
+    """RMS difference of two phase-step responses over the RMS of the measured one, in percent."""
+    measured, modelled = np.asarray(measured, float), np.asarray(modelled, float)
+    if measured.size < 2 or measured.shape != modelled.shape:
+        raise LoopError(f"responses of {measured.size} and {modelled.size} cycles")
+    if not np.all(np.isfinite(measured)) or not np.all(np.isfinite(modelled)):
+        raise LoopError("a response holds a value that is not finite")
+    scale = np.sqrt(np.mean(measured ** 2))
+    if scale == 0:
+        raise LoopError("the measured response is zero")
+    return float(100 * np.sqrt(np.mean((measured - modelled) ** 2)) / scale)
+
+
+SEGMENTS = ((64, 160), (160, 256), (256, 352), (352, 448))
+
+
+def segment_gains(points, tap, ratio):
+    """Local fine gain of each segment of the tracking window in taps a code a reference cycle (the phase walk
+    of fdiv for one fine code), from the frequency slope over the measured codes inside the segment."""
+    if tap <= 0 or ratio <= 0:
+        raise LoopError("tap and ratio must be positive")
+    gains = []
+    for low, high in SEGMENTS:
+        inside = [(p["fine"], p["f"]) for p in points if low <= p["fine"] <= high]
+        codes, freqs = (np.array(column, float) for column in zip(*inside)) if inside else (np.array([]),) * 2
+        if np.unique(codes).size < 2 or not np.all(np.isfinite(freqs)):
+            raise LoopError(f"fewer than two measured codes in fine codes {low} to {high}")
+        slope = np.polyfit(codes, freqs, 1)[0]
+        if slope >= 0:
+            raise LoopError(f"the frequency does not fall over fine codes {low} to {high}")
+        gains.append(float(ratio * -slope / np.mean(freqs) ** 2 / tap))
+    return gains

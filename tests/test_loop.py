@@ -147,15 +147,17 @@ def test_settled_rejects_too_few_or_garbled_cycles():
 # CYCLE LOG
 def test_cycle_log_reads_columns(tmp_path):
     path = tmp_path / "loop_cycles.log"
-    path.write_text("0 84.599 38 0 1 256 64 0\n1 104.599 37 0 1 265 64 1\n")
+    path.write_text("0 84.599 38 0 1 256 64 0 4\n1 104.599 37 0 1 265 64 1 7\n")
     columns = loop.read_cycle_log(path)
     assert list(columns["fine"]) == [256, 265]
     assert list(columns["count"]) == [38, 37]
     assert list(columns["lock"]) == [0, 1]
+    assert list(columns["state"]) == [4, 7]
 
 
-@pytest.mark.parametrize("text", ["", "0 84.599 38 0 1 x 64 0\n", "0 84.5 38 0 1 256 64\n",
-                                  "0 84.5 38 0 1 256 64 0\n2 124.5 38 0 1 256 64 0\n"])
+@pytest.mark.parametrize("text", ["", "0 84.599 38 0 1 x 64 0 4\n", "0 84.5 38 0 1 256 64 0\n",
+                                  "0 84.5 38 0 1 256 64 0 4 1\n",
+                                  "0 84.5 38 0 1 256 64 0 4\n2 124.5 38 0 1 256 64 0 4\n"])
 def test_cycle_log_rejects_garbled_text(tmp_path, text):
     path = tmp_path / "loop_cycles.log"
     path.write_text(text)
@@ -272,3 +274,163 @@ def test_tdc_fit_rejects_a_reversed_line():
 def test_tdc_fit_needs_codes_inside_the_line():
     with pytest.raises(loop.LoopError):
         loop.tdc_fit([-1e-9, 0, 1e-9], [0, 32, 64])
+
+
+# RAW FILE POINT
+RAW = """Title: snapshot
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(a)\tvoltage
+\t2\tv(xtop.xcore.r1p)\tvoltage
+\t3\ti(vdd)\tcurrent
+Values:
+ 0\t1.0e-09
+\t0.5
+\t0.25
+\t-1.0e-03
+
+ 1\t2.0e-09
+\t0.75
+\t1.125
+\t-2.0e-03
+"""
+
+
+def test_raw_point_reads_the_last_point(tmp_path):
+    path = tmp_path / "warm.raw"
+    path.write_text(RAW)
+    point = loop.read_raw_point(path)
+    assert point["time"] == pytest.approx(2e-9)
+    assert point["v(a)"] == pytest.approx(0.75)
+    assert point["v(xtop.xcore.r1p)"] == pytest.approx(1.125)
+    assert loop.read_raw_point(path, 0)["v(a)"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("damage", [("No. Points: 2", "No. Points: 3"), ("\t0.75\n", "\tnan\n"),
+                                    ("\t0.75\n", "\tabc\n"), ("Values:\n", "Binary:\n")])
+def test_raw_point_rejects_a_damaged_file(tmp_path, damage):
+    path = tmp_path / "warm.raw"
+    path.write_text(RAW.replace(*damage))
+    with pytest.raises(loop.LoopError):
+        loop.read_raw_point(path)
+
+
+def test_raw_point_needs_the_file(tmp_path):
+    with pytest.raises(loop.LoopError):
+        loop.read_raw_point(tmp_path / "none.raw")
+
+
+# INITIAL CONDITIONS
+def test_initial_conditions_take_node_voltages_only():
+    point = {"time": 2e-9, "v(a)": 0.75, "v(x.m1#dint)": 0.3, "i(vdd)": -2e-3, "v(xtop.vt)": 0.51}
+    lines = loop.initial_conditions(point).splitlines()
+    assert lines == [".ic v(a)=0.75", ".ic v(xtop.vt)=0.51"]
+
+
+def test_initial_conditions_replace_and_filter():
+    point = {"v(a)": 0.75, "v(xtop.xfine.n1)": 0.2, "v(xtop.vt)": 0.47}
+    lines = loop.initial_conditions(point, keep=lambda name: not name.startswith("xtop.xfine."),
+                                    replace={"xtop.vt": 0.52, "xtop.xfine.n1": 0.31}).splitlines()
+    assert lines == [".ic v(a)=0.75", ".ic v(xtop.vt)=0.52", ".ic v(xtop.xfine.n1)=0.31"]
+
+
+def test_initial_conditions_need_a_node():
+    with pytest.raises(loop.LoopError):
+        loop.initial_conditions({"time": 1e-9, "i(vdd)": 1e-3})
+
+
+# HELD LOCK
+def test_held_lock_inside_the_loss_threshold():
+    assert loop.held_lock([30e-12, -20e-12, 140e-12], [33, 32, 37], 1e-9) == 1
+
+
+@pytest.mark.parametrize("errors", [[30e-12, 160e-12, 10e-12], [160e-12, 30e-12, 10e-12],
+                                    [10e-12, 30e-12, -160e-12]])
+def test_held_lock_fails_past_the_loss_threshold_anywhere(errors):
+    assert loop.held_lock(errors, [33, 32, 32], 1e-9) == 0
+
+
+@pytest.mark.parametrize("counts", [[64, 32, 32], [32, 32, 0]])
+def test_held_lock_fails_when_the_tdc_saturates(counts):
+    assert loop.held_lock([10e-12, 10e-12, 10e-12], counts, 1e-9) == 0
+
+
+def test_held_lock_threshold_is_in_periods():
+    assert loop.held_lock([100e-12], [35], 1e-9) == 1
+    assert loop.held_lock([100e-12], [35], 0.5e-9) == 0
+
+
+@pytest.mark.parametrize("errors, counts", [([], []), ([1e-12, 2e-12], [32]), ([float("nan")], [32]),
+                                            ([1e-12], [65]), ([1e-12], [32.5])])
+def test_held_lock_rejects_garbled_input(errors, counts):
+    with pytest.raises(loop.LoopError):
+        loop.held_lock(errors, counts, 1e-9)
+
+
+# MODEL AGREEMENT
+def test_agreement_of_identical_responses_is_zero():
+    response = 150e-12 * np.exp(-np.arange(40) / 8)
+    assert loop.agreement_pct(response, response) == 0
+
+
+def test_agreement_known_answer():
+    measured = np.array([1.0, -1.0, 1.0, -1.0])
+    assert loop.agreement_pct(measured, 0.9 * measured) == pytest.approx(10.0)
+    assert loop.agreement_pct(measured, 0.5 * measured) == pytest.approx(50.0)
+
+
+def test_agreement_scales_by_the_measured_response():
+    measured = np.array([2.0, 2.0])
+    assert loop.agreement_pct(measured, np.array([1.0, 1.0])) == pytest.approx(50.0)
+    assert loop.agreement_pct(np.array([1.0, 1.0]), measured) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("measured, modelled", [([1.0, 2.0], [1.0]), ([1.0], [1.0]), ([0.0, 0.0], [1.0, 1.0]),
+                                                ([1.0, float("nan")], [1.0, 1.0])])
+def test_agreement_rejects_garbled_input(measured, modelled):
+    with pytest.raises(loop.LoopError):
+        loop.agreement_pct(measured, modelled)
+
+
+# SEGMENT FINE GAINS
+def fine_law(slopes):
+    """DC points every 32 codes of a band whose slope (Hz a code) changes at each segment boundary."""
+    points, f = [], 1.0e9
+    for code in range(0, 512, 32):
+        points.append({"fine": code, "f": f})
+        f -= 32 * slopes[min(max(code - 64, 0) // 96, 3)]
+    return points
+
+
+def test_segment_gains_known_answer():
+    points = fine_law([50e3] * 4)
+    middle = {p["fine"]: p["f"] for p in points}
+    gains = loop.segment_gains(points, 25e-12, 20)
+    assert gains[0] == pytest.approx(20 * 50e3 / 25e-12 / ((middle[96] + middle[128]) / 2) ** 2)
+    assert gains == pytest.approx([0.04] * 4, rel=0.05)
+
+
+def test_segment_gains_follow_each_segment():
+    gains = loop.segment_gains(fine_law([100e3, 75e3, 50e3, 25e3]), 25e-12, 20)
+    assert gains == pytest.approx([0.08, 0.06, 0.04, 0.02], rel=0.08)
+    assert gains[0] / gains[3] == pytest.approx(4, rel=0.1)
+
+
+def test_segment_gains_scale_with_ratio_and_tap():
+    points = fine_law([50e3] * 4)
+    assert loop.segment_gains(points, 25e-12, 16)[0] == pytest.approx(0.8 * loop.segment_gains(points, 25e-12, 20)[0])
+    assert loop.segment_gains(points, 50e-12, 20)[0] == pytest.approx(0.5 * loop.segment_gains(points, 25e-12, 20)[0])
+
+
+def test_segment_gains_reject_a_rising_law_or_missing_codes():
+    rising = [{"fine": p["fine"], "f": 2e9 - p["f"]} for p in fine_law([50e3] * 4)]
+    with pytest.raises(loop.LoopError):
+        loop.segment_gains(rising, 25e-12, 20)
+    sparse = [p for p in fine_law([50e3] * 4) if not 64 <= p["fine"] <= 160 or p["fine"] == 96]
+    with pytest.raises(loop.LoopError):
+        loop.segment_gains(sparse, 25e-12, 20)

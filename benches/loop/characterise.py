@@ -21,6 +21,7 @@ STEP_PS = 20
 TDC_PERIOD_NS = 20.0
 TDC_OFFSETS_NS = (-0.4, -0.21, -0.07, 0.05, 0.18, 0.35)   # fref - fdiv of each sample
 TDC_STEP_PS = 100
+FINE_GRID = (0, 96, 192, 256, 288, 384, 511)
 Q = [f"q{k}" for k in range(63, -1, -1)]
 CODE_NAMES = [f"c{k}" for k in range(6, -1, -1)] + [f"f{k}" for k in range(8, -1, -1)]
 
@@ -125,10 +126,9 @@ def fine_dac_dc(corner, folder, codes):
     return [found[code] for code in codes]
 
 
-def tuning_state(corner, folder, coarse, fine, prefix):
-    """.ic lines that start the bias and both DACs at their operating point for the preset codes, with
-    the ring given a push. The whole top has no operating point that ngspice can find, so decks that hold it
-    start from these values with uic, and the slow tuning nodes need not settle during the run."""
+def tuning_point(corner, folder, coarse, fine):
+    """{node: volts} of the bias and both DACs at their operating point for the given codes, named as in a
+    deck that holds the three blocks as xbias, xfine and xcoarse."""
     vdd = corner["vdd"]
     sources = [f"vc{k} c{k} 0 {((coarse >> k) & 1) * vdd}" for k in range(6, -1, -1)]
     sources += [f"vf{k} f{k} 0 {((fine >> k) & 1) * vdd}" for k in range(8, -1, -1)]
@@ -137,9 +137,16 @@ def tuning_state(corner, folder, coarse, fine, prefix):
     found = dict(re.findall(r"(?m)^(x(?:bias|fine|coarse)\.[\w.#]+|ibias|vt|vc) = ([-+0-9.eE]+)$", log))
     if not {"ibias", "vt", "vc"} <= set(found):
         raise edges.MeasurementError("tuning_op: no operating point for ibias, vt and vc")
-    lines = [f".ic v({prefix}{name})={value}" for name, value in found.items() if "#" not in name]
-    lines += [f".ic v({prefix}xcore.r1p)={0.65 * vdd:.3f} v({prefix}xcore.r1n)={0.15 * vdd:.3f}"]
-    return "\n".join(lines)
+    return {name: float(value) for name, value in found.items() if "#" not in name}
+
+
+def band_sweep(corner, folder, coarse, name, report):
+    """One band over the fine grid, with the divider delays at its last code."""
+    band, delays = oscillator_sweep(corner, folder, name, [(coarse, f) for f in FINE_GRID], tail_ns=25.0)
+    for point in band:
+        report(f"coarse {point['coarse']:3d} fine {point['fine']:3d}: {point['f'] / 1e9:.5f} GHz, "
+               f"vt {point['vt']:.4f} V, vc {point['vc']:.4f} V")
+    return band, delays
 
 
 def find_codes(corner, folder, report):
@@ -154,15 +161,11 @@ def find_codes(corner, folder, report):
     nearest = int(np.argmin(np.abs(freqs - TARGET_HZ)))
     other = nearest + 1 if nearest + 1 < len(sweep) else nearest - 1
     vc_gain = float((freqs[other] - freqs[nearest]) / (vcs[other] - vcs[nearest]))
+    band_hz = float(abs(freqs[other] - freqs[nearest]) / abs(coarse_grid[other] - coarse_grid[nearest]))
 
-    fine_grid = [0, 96, 192, 288, 384, 511]
     centred = False
     for attempt in range(4):
-        band, delays = oscillator_sweep(corner, folder, f"band_sweep_{attempt}", [(coarse, f) for f in fine_grid],
-                                        tail_ns=25.0)
-        for point in band:
-            report(f"coarse {point['coarse']:3d} fine {point['fine']:3d}: {point['f'] / 1e9:.5f} GHz, "
-                   f"vt {point['vt']:.4f} V, vc {point['vc']:.4f} V")
+        band, delays = band_sweep(corner, folder, coarse, f"band_sweep_{attempt}", report)
         try:
             fine = int(round(loop.code_for(band, TARGET_HZ, "fine")))
         except loop.LoopError:
@@ -185,16 +188,21 @@ def find_codes(corner, folder, report):
     # The fine DAC settles over microseconds, far longer than a segment, so the preset comes from the
     # frequency against vt of the sweep and vt against code at DC.
     fit = sorted((p["vt"], p["f"]) for p in band)
-    dc_codes = list(range(0, 512, 32)) + [511]
+    # Every code is measured, because the binary DAC's carries are not monotonic at every corner (9 mV the
+    # wrong way at 255 to 256 at ss and 125 C), and a coarser grid would hide them from the preset and the model.
+    dc_codes = list(range(512))
     dc_vt = fine_dac_dc(corner, folder, dc_codes)
     dc_f = np.interp(dc_vt, [v for v, _ in fit], [f for _, f in fit])
     points = [{"fine": code, "vt": vt, "f": float(f)} for code, vt, f in zip(dc_codes, dc_vt, dc_f)]
-    fine = int(round(loop.code_for(points, TARGET_HZ, "fine")))
+    if not dc_f.min() <= TARGET_HZ <= dc_f.max():
+        raise edges.MeasurementError(f"the band misses {TARGET_HZ / 1e9:.2f} GHz with vt at DC")
+    fine = int(np.argmin(np.abs(dc_f - TARGET_HZ)))
     report(f"fine code {fine} for {TARGET_HZ / 1e9:.2f} GHz with vt at DC "
            f"{np.interp(fine, dc_codes, dc_vt):.4f} V")
     f_preset = float(np.interp(np.interp(fine, dc_codes, dc_vt), [v for v, _ in fit], [f for _, f in fit]))
     return {"coarse": coarse, "fine": fine, "fit": fit, "vc": band[-1]["vc"], "f_preset": f_preset,
-            "vc_gain": vc_gain, "delays": delays, "points": points}
+            "vc_gain": vc_gain, "band_hz": band_hz, "delays": delays, "points": points, "sweep": sweep,
+            "band": band}
 
 
 def clock_points(rises_ns, high_ns, vdd, edge_ps=60):
@@ -291,3 +299,52 @@ def cpu_seconds():
     """CPU time of the simulations run so far by this bench."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+# SHARED START OF THE CLOSED-LOOP BENCHES
+def open_bench(name):
+    """The corner, its run folder and a function that appends a line to the bench's log."""
+    corner = spice.environment()
+    folder = Path(corner["dir"])
+    folder.mkdir(parents=True, exist_ok=True)
+    log = open(folder / f"{name}.log", "w")
+
+    def report(text):
+        log.write(text + "\n")
+        log.flush()
+
+    report(f"corner {corner['corner']}, vdd {corner['vdd']} V, {corner['temp']} C")
+    return corner, folder, report
+
+
+def characterise_loop(corner, folder, report):
+    """Codes for 1.00 GHz, the TDC line, the reference path and the fine gain at the preset."""
+    codes = find_codes(corner, folder, report)
+    tdc = tdc_line(corner, folder, report)
+    fref_delay = fref_path(corner, folder)
+    fine_hz = loop.fine_gain([p for p in codes["points"] if p["fine"] % 32 == 0 or p["fine"] == 511], codes["fine"])
+    report(f"characterisation CPU {cpu_seconds():.0f} s")
+    return {"codes": codes, "tdc": tdc, "fref_delay": fref_delay, "fine_hz": fine_hz}
+
+
+def bench_presets(found, report):
+    """Shell parameters of a preset start from the bench's own characterisation: codes, taps per period
+    (1/16 tap), the fine gain of each segment (2^-16 tap a code a cycle) and both band-step estimates
+    (1/16 code)."""
+    codes, tdc, fine_hz = found["codes"], found["tdc"], found["fine_hz"]
+    gains = loop.segment_gains(codes["points"], tdc["tap"], RATIO)
+    step16 = int(round(16 * codes["band_hz"] / fine_hz))
+    presets = {"COARSE": codes["coarse"], "FINE": codes["fine"], "TAPS": int(round(16 / TARGET_HZ / tdc["tap"])),
+               "STEP_UP": step16, "STEP_DOWN": step16}
+    presets.update({f"FINE_GAIN{k}": int(round(65536 * g)) for k, g in enumerate(gains)})
+    report(f"preset coarse {codes['coarse']} fine {codes['fine']} at {codes['f_preset'] / 1e9:.5f} GHz, "
+           f"fine step {fine_hz / 1e3:.1f} kHz, fine gains {' '.join(f'{g:.4f}' for g in gains)} taps a code "
+           f"a cycle, taps per period {presets['TAPS'] / 16:.2f}, band step {step16 / 16:.0f} codes, "
+           f"fref path {found['fref_delay'] * 1e12:.1f} ps")
+    return presets
+
+
+def reference_start(anchor, tdc, fref_delay, error):
+    """Time of the first fref source edge that puts fref at the TDC's pin error after the TDC's zero
+    against the fdiv edge at anchor. The source's 60 ps ramp crosses mid-supply 30 ps after its start."""
+    return anchor + tdc["zero"] + error - fref_delay - 30e-12

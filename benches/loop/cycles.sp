@@ -50,6 +50,7 @@ $tran
 .control
 set wr_singlescale
 run
+$save
 wrdata $waves v(fref) v(xtop.fdiv) v(xtop.ckv) v(xtop.vt) v(ckr) i(vdd_top)
 .endc
 .end
