@@ -41,7 +41,7 @@ def main():
     axes.axvline(corner, color="grey", linewidth=0.5)
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_ylim(-170, -40)
+    axes.set_ylim(-170, -30)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="upper right")
     axes.set_title(f"Free-running DCO at {dco['carrier_hz'] / 1e9:.3f} GHz, estimate from the schematic", fontsize=9)
