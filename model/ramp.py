@@ -102,6 +102,7 @@ def figures(tables, start=None, cycles=RAMP_CYCLES, folder=None, log=print):
         for record in records:
             kind = record.name.split()[-1]
             found = record.figures()
+            result[f"ramp_drops_n{ratio}_{kind}"] = found["drops"]
             result[f"ramp_phase_ps_n{ratio}_{kind}"] = found["peak_ps"]
             result[f"ramp_kick_mhz_n{ratio}_{kind}"] = found["kick_mhz"]
         everything += records
