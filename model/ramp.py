@@ -69,7 +69,7 @@ def ramps(tables, ratio, start=None, cycles=RAMP_CYCLES, log=print):
     records = []
     loop = analysis.started(tables, ratio, COLD, start)
     records.append(drive(loop, profile(COLD, HOT, cycles), Record(f"N = {ratio} heating")))
-    if loop.logic.lock:
+    if loop.logic.lock and tables is not None:
         bandwidths = [p["bandwidth"] for p in analysis.operating_points(tables, loop.logic, HOT)]
         log(f"N = {ratio} after heating: bandwidth {min(bandwidths) / 1e6:.3f} to {max(bandwidths) / 1e6:.3f} MHz "
             f"with the gains that the handovers left")

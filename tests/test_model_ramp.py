@@ -94,3 +94,34 @@ def test_unlocked_start_or_missing_error_fails():
         run([1, 1], [64, 64], [0.0, float("nan")])
     with pytest.raises(analysis.FigureError):
         ramp.summary([])
+
+
+class SteadyLogic(ScriptedLogic):
+    def __init__(self):
+        super().__init__([1], [64])
+
+    def step(self, q, up, dn, ck4_count):
+        pass
+
+
+class SteadyPlant(ScriptedPlant):
+    def __init__(self):
+        super().__init__([])
+
+    def cycle(self, coarse, fine, tdc_mode):
+        self.temperatures.append(self.temperature)
+        return dict(q_word=0, up=0, dn=0, ck4_edges=0, error_s=1e-12 * (self.temperature + 40),
+                    frequency_hz=1e9)
+
+
+def test_figures_cover_both_ratios_and_three_ramps(tmp_path):
+    start = lambda tables, ratio, temperature: analysis.Loop(SteadyLogic(), SteadyPlant())
+    result = ramp.figures(None, start, cycles=200, folder=tmp_path, log=lambda _: None)
+    for ratio in (16, 20):
+        for kind in ("heating", "cooling", "reversing"):
+            assert result[f"ramp_drops_n{ratio}_{kind}"] == 0
+        traces = np.load(tmp_path / f"ramp_n{ratio}.npz")
+        assert sorted(traces.files) == ["cooling", "heating", "reversing"]
+        assert traces["heating"][-1, 1] > traces["heating"][0, 1]
+    assert result["ramp_phase_ps"] == pytest.approx(165.0)
+    assert result["ramp_drops"] == 0 and result["ramp_kick_mhz"] == 0.0
