@@ -27,7 +27,8 @@ def measure(corner, folder, report):
     around the target. Both DACs are taken as settled at once, which the lock time hardly feels."""
     vc = characterise.coarse_vc(corner, folder, "coarse_dc")
     vt = np.array(characterise.loop_runs.fine_dac_dc(corner, folder, list(range(512))))
-    anchors = characterise.sweep(corner, folder, "anchors", [(c, 256) for c in characterise.ANCHORS])
+    anchors = characterise.sweep(corner, folder, "anchors", [(c, 256) for c in characterise.ANCHORS],
+                                 characterise.ANCHOR_NS)
     band = characterise.band_for(anchors, vc, run.TARGETS[RATIO])
     codes = sorted({int(c) for c in np.clip(np.linspace(band - REGION, band + REGION, 4).round(), 0, 127)} | {band})
     segments = [(c, f) for c in codes for f in (characterise.FINE_SCAN if c == band else (256,))]

@@ -19,7 +19,8 @@ import characterise as loop_runs  # noqa: E402
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 TARGETS = {16: 0.8e9, 20: 1.0e9}
-ANCHORS = (0, 32, 64, 96, 127)
+ANCHORS = (16, 40, 64, 96, 127)
+ANCHOR_NS = 12.0           # the slow bands near 0.3 GHz at ss and 125 C need the longer window
 FINE_SCAN = (0, 128, 256, 384, 511)
 REGION_POINTS = 4
 REGION_MARGIN = 3          # bands beyond the walk of the target over temperature
@@ -59,7 +60,7 @@ def coarse_vc(corner, folder, name):
 
 
 # OSCILLATOR GRID
-def sweep(corner, folder, name, segments):
+def sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS):
     """Frequency, vt and vc of each (coarse, fine) segment.
 
     A segment after a long coarse hop is run twice and only the second one kept, because such a hop takes
@@ -71,13 +72,13 @@ def sweep(corner, folder, name, segments):
             played.append(segment)
         kept.append(len(played))
         played.append(segment)
-    found, _ = loop_runs.oscillator_sweep(corner, folder, name, played, segment_ns=SEGMENT_NS)
+    found, _ = loop_runs.oscillator_sweep(corner, folder, name, played, segment_ns=segment_ns)
     return [{key: float(value) for key, value in found[index].items()} for index in kept]
 
 
 def band_for(anchors, vc, target):
     """Coarse code whose vc gives target at fine code 256, from the anchors' frequency against vc."""
-    points = sorted((p["vc"], np.log(p["f"])) for p in anchors)
+    points = sorted((float(vc[int(p["coarse"])]), np.log(p["f"])) for p in anchors)
     curve = PchipInterpolator([v for v, _ in points], [f for _, f in points], extrapolate=True)
     estimate = np.exp(curve(vc))
     return int(np.argmin(np.abs(estimate - target)))
@@ -247,7 +248,7 @@ def tables(corner, folder, report):
     # WHERE THE TARGETS LIE
     anchors, bands = {}, {ratio: [] for ratio in TARGETS}
     for t in (TEMPERATURES[0], TEMPERATURES[-1]):
-        anchors[t] = sweep(temperatures[t], folder, f"anchors_{t:g}", [(c, 256) for c in ANCHORS])
+        anchors[t] = sweep(temperatures[t], folder, f"anchors_{t:g}", [(c, 256) for c in ANCHORS], ANCHOR_NS)
         for ratio, target in TARGETS.items():
             bands[ratio].append(band_for(anchors[t], vc[t], target))
     report("target bands at -40 / 125 C: " + ", ".join(f"N = {r}: {b[0]} / {b[1]}" for r, b in bands.items()))
@@ -256,12 +257,14 @@ def tables(corner, folder, report):
     # BAND GRID
     grids, measured = [], {}
     for t, at in temperatures.items():
-        segments = [] if t in anchors else [(c, 256) for c in ANCHORS]
+        segments = []
         for codes in chosen:
             centre = codes[len(codes) // 2]
             segments += [(coarse, f) for coarse in codes for f in (FINE_SCAN if coarse == centre else (256,))]
         segments = list(dict.fromkeys(segments))
-        points = sweep(at, folder, f"bands_{t:g}", segments) + anchors.get(t, [])
+        if t not in anchors:
+            anchors[t] = sweep(at, folder, f"anchors_{t:g}", [(c, 256) for c in ANCHORS], ANCHOR_NS)
+        points = sweep(at, folder, f"bands_{t:g}", segments) + anchors[t]
         measured[t] = points
         for p in points:
             report(f"{t:g} C coarse {p['coarse']:3.0f} fine {p['fine']:3.0f}: {p['f'] / 1e9:.5f} GHz, "
