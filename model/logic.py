@@ -70,7 +70,6 @@ NULL_START = 2
 NULL_END = 10
 HOP_CYCLES = 28
 HOP_GROUPS = 4
-GAIN_LOW, GAIN_HIGH = 2560, 10240
 STEP_LOW, STEP_HIGH = 1600, 6400
 HANDOVER_HIGH = 461
 HANDOVER_LOW = 51
@@ -100,6 +99,7 @@ INTEGRAL_MAX = (1 << 25) - 1
 GAIN_MAX = (1 << 24) - 1
 LOCK_CYCLES = 16
 SETTLE_CYCLES = 8
+STEADY_CYCLES = 4
 LOSS_CYCLES = 4
 SATURATE_CYCLES = 2
 
@@ -278,6 +278,8 @@ class Logic:
         self.found_count = 0
         self.attempts = 0
         self.first_up = False
+        self.rail_run = 0
+        self.first_half = 0
         self.tdc_mode = 0
         self.counting = False
         self.flag_bits = 0
@@ -389,12 +391,13 @@ class Logic:
         rail_end = (self.fine == 0 and coarse == 127) or (self.fine == 511 and coarse == 0)
         bad_sample = saturated or rail_end
         magnitude = abs(phase_error)
-        within = not bad_sample and magnitude < lock_threshold << 8
+        within = not bad_sample and (magnitude < lock_threshold << 8 or abs(tap_error) <= 1)
         beyond = magnitude > loss_threshold << 8
         within_next = 0 if not within else min(self.within_run + 1, LOCK_CYCLES)
         beyond_next = 0 if not beyond else min(self.beyond_run + 1, LOSS_CYCLES)
         saturate_next = 0 if not bad_sample else min(self.saturate_run + 1, SATURATE_CYCLES)
         settled = within_next >= SETTLE_CYCLES
+        steady = within_next >= STEADY_CYCLES
         fault = beyond_next == LOSS_CYCLES or saturate_next == SATURATE_CYCLES
 
         # derived sequencer values
@@ -411,7 +414,11 @@ class Logic:
         else:
             dither_code = 511 if integral_code >= 510 else integral_code + 2
         step_up_register = registers[STEP_UP]
-        half_step = 511 if step_up_register >> 14 else (step_up_register >> 5) & 0x1FF
+        first_measured = min((max(self.up_total, 0) * per_tap) >> 11, 511)
+        if index == 0:
+            half_step = 511 if step_up_register >> 14 else (step_up_register >> 5) & 0x1FF
+        else:
+            half_step = first_measured if index == 1 else self.first_half
         position_sum = dither_code - half_step if dither_code >= 256 else dither_code + half_step
         position_code = (0 if dither_code >= 256 else 511) if not 0 <= position_sum < 512 else position_sum
         hop_rising = bool(timer & 2) == self.first_up
@@ -438,9 +445,14 @@ class Logic:
         else:
             detune_code = 448 if band_near else 384
 
-        gain_wide = ((self.up_total & 0xFFF) << (6 - self.walk_shift)) & 0x3FFFF
+        gain_wide = ((self.up_total & 0xFFF) << (6 if self.walk_shift == 0 else 5)) & 0x3FFFF
+        pairs_last = 3 if self.walk_shift == 2 else JUMP_PAIRS
+        rail_hop = (state == ACQUIRE and run and not preset_start and not settled and self.rail_run == 15 and
+                    ((self.fine == 0 and coarse != 127) or (self.fine == 511 and coarse != 0)))
         gain_measured = gain_wide & 0xFFFF
-        gain_fail = self.up_total < 0 or not GAIN_LOW <= gain_wide <= GAIN_HIGH
+        taps = registers[TAPS_PER_PERIOD]
+        gain_low, gain_high = ((taps * 13) >> 2, taps * 13) if self.ratio20 else ((taps * 21) >> 3, (taps * 21) >> 1)
+        gain_fail = self.up_total < 0 or not gain_low <= gain_wide <= gain_high
         pair_walk = wrap(self.down_total + tap_error - self.last_phase, 12)
         if not up_first:
             pair_walk = wrap(-pair_walk, 12)
@@ -480,16 +492,19 @@ class Logic:
             load = True
             taps_enable = run and not self.tail and timer >= SNAPSHOT_FIRST and intervals_done
         elif state == ACQUIRE:
-            update = run
+            if rail_hop:
+                load, load_code = True, MID_SCALE
+            else:
+                update = run
         elif state == GAIN:
             if self.measuring:
                 open_loop = True
                 open_code = self.hold_code if timer == walk - 1 or timer >= 2 * walk else jump_code
-            elif settled and index != JUMP_PAIRS:
+            elif steady and index != pairs_last:
                 open_loop, open_code = True, jump_code
             else:
                 update = run
-                gains_enable = run and settled and not gain_fail
+                gains_enable = run and steady and not gain_fail
         elif state == STEP:
             if self.measuring:
                 open_loop = True
@@ -527,12 +542,17 @@ class Logic:
         measuring, tail, hold_code = self.measuring, self.tail, self.hold_code
         counting, tdc_mode = self.counting, self.tdc_mode
         if not run:
+            self.rail_run = 0
             state, timer, measuring, tail, hold_code, tdc_mode, counting = IDLE, 0, False, False, MID_SCALE, 0, False
             if idle:
                 coarse, flags = registers[COARSE_PRESET], 0
         else:
             if rail_end and (update or move):
                 flags |= 1 << 4
+            if state == ACQUIRE and not rail_hop and self.fine in (0, 511):
+                self.rail_run = min(self.rail_run + 1, 15)
+            else:
+                self.rail_run = 0
             if state == IDLE:
                 timer = 0
                 if preset_start:
@@ -560,7 +580,7 @@ class Logic:
                     elif index == 7 and band_fail:
                         flags |= 1 << 0
                         state = PARK
-                    elif index == 7 and coarse != 127:
+                    elif index == 7 and coarse != 127 and band_count + 1 < target:
                         self.found_count = band_count
                         coarse, counting, timer, index = coarse + 1, True, 0, BAND_LAST
                     else:
@@ -593,6 +613,9 @@ class Logic:
                         state = GAIN
                     else:
                         state = STEP
+                elif rail_hop:
+                    coarse = coarse - 1 if self.fine == 511 else coarse + 1
+                    timer = 0
                 elif not preset_start and timer == ACQUIRE_CYCLES:
                     timer = 0
                     state, hold_code, flags = self._restart(state, hold_code, flags)
@@ -615,9 +638,9 @@ class Logic:
                         else:
                             self.up_total = wrap(self.up_total + pair_walk, 12)
                         measuring, timer, index = False, 0, index + 1
-                elif settled:
+                elif steady:
                     timer = 0
-                    if index != JUMP_PAIRS:
+                    if index != pairs_last:
                         measuring, hold_code = True, centre
                     elif gain_fail:
                         flags |= 1 << 2
@@ -662,6 +685,8 @@ class Logic:
                         else:
                             measuring, hold_code, self.coarse_base = True, dither_code, coarse
                             self.first_up = dither_code < 256
+                            if index == 1:
+                                self.first_half = first_measured
                     elif step_fail:
                         flags |= 1 << 3
                         state, hold_code = PARK, MID_SCALE

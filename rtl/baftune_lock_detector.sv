@@ -7,16 +7,19 @@ module baftune_lock_detector (
   input  logic               enable,          // loop closed, either gear
   input  logic               track,           // lock is only set in the track gear
   input  logic signed [18:0] phase_error,     // 2^-16 period
+  input  logic signed [6:0]  tap_error,
   input  logic               saturated,       // TDC saturated or fine at a rail with no band left
   input  logic [7:0]         lock_threshold,  // 1/256 period
   input  logic [7:0]         loss_threshold,  // 1/256 period
   output logic               settled,         // error within the lock threshold for SETTLE_CYCLES
+  output logic               steady,          // the same for STEADY_CYCLES
   output logic               fault,           // error beyond the loss threshold or saturated too long
   output logic               lock
 );
 
   localparam logic [4:0] LOCK_CYCLES     = 5'd16;
   localparam logic [4:0] SETTLE_CYCLES   = 5'd8;
+  localparam logic [4:0] STEADY_CYCLES   = 5'd4;
   localparam logic [2:0] LOSS_CYCLES     = 3'd4;
   localparam logic [1:0] SATURATE_CYCLES = 2'd2;
 
@@ -26,7 +29,10 @@ module baftune_lock_detector (
   logic        beyond_loss;
 
   assign magnitude   = phase_error[18] ? 19'(-phase_error) : 19'(phase_error);
-  assign within_lock = !saturated && magnitude < {3'd0, lock_threshold, 8'd0};
+  // A sample within one tap is good as well, because at the slow corner one tap
+  // is longer than the lock threshold and a settled loop dithers by a tap.
+  assign within_lock = !saturated && (magnitude < {3'd0, lock_threshold, 8'd0} ||
+                                      tap_error == 7'sd0 || tap_error == 7'sd1 || tap_error == -7'sd1);
   assign beyond_loss = magnitude > {3'd0, loss_threshold, 8'd0};
 
   // RUN LENGTHS
@@ -41,6 +47,7 @@ module baftune_lock_detector (
   // Both are taken only while the loop runs. They do not depend on enable, because the
   // sequencer opens the loop on a settled sample.
   assign settled = within_next >= SETTLE_CYCLES;
+  assign steady  = within_next >= STEADY_CYCLES;
   assign fault   = beyond_next == LOSS_CYCLES || saturate_next == SATURATE_CYCLES;
 
   always_ff @(posedge ckr or negedge rst_n)

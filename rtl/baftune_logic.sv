@@ -217,6 +217,7 @@ module baftune_logic (
   logic               move;
   logic signed [16:0] move_by;
   logic               settled;
+  logic               steady;
   logic               fault;
   logic               rail_end;
   logic [1:0]         segment;
@@ -234,6 +235,7 @@ module baftune_logic (
     .step_up          (step_up),
     .step_down        (step_down),
     .settled          (settled),
+    .steady           (steady),
     .fault            (fault),
     .rail_end         (rail_end),
     .tap_error        (tap_error),
@@ -243,6 +245,8 @@ module baftune_logic (
     .low_valid        (low_valid),
     .low_length       (low_length),
     .band_count       (band_count),
+    .fine             (fine),
+    .taps_per_period  (taps_per_period),
     .integral         (integral[24:12]),
     .code_per_tap     (code_per_tap[segment]),
     .state            (state),
@@ -300,10 +304,12 @@ module baftune_logic (
     .enable         (update || move),
     .track          (track),
     .phase_error    (phase_error),
+    .tap_error      (tap_error),
     .saturated      (saturated || rail_end),
     .lock_threshold (lock_threshold),
     .loss_threshold (loss_threshold),
     .settled        (settled),
+    .steady         (steady),
     .fault          (fault),
     .lock           (lock)
   );

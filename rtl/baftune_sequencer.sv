@@ -14,6 +14,7 @@ module baftune_sequencer (
   input  logic [15:0]        step_up,            // 1/16 code
   input  logic [15:0]        step_down,          // 1/16 code
   input  logic               settled,
+  input  logic               steady,             // near the lock threshold long enough for a relock
   input  logic               fault,
   input  logic               rail_end,
   input  logic signed [6:0]  tap_error,
@@ -23,6 +24,8 @@ module baftune_sequencer (
   input  logic               low_valid,
   input  logic [6:0]         low_length,
   input  logic [9:0]         band_count,
+  input  logic [8:0]         fine,
+  input  logic [11:0]        taps_per_period,    // 1/16 tap
   input  logic [12:0]        integral,           // 1/16 code
   input  logic [14:0]        code_per_tap,       // segment of the fine code, 2^-8 code per tap
   output logic [3:0]         state,
@@ -81,13 +84,11 @@ module baftune_sequencer (
   localparam logic [8:0]  ACQUIRE_CYCLES  = 9'd255;
   localparam logic [8:0]  JUMP_CODES      = 9'd16;
   localparam logic [8:0]  WALK_CYCLES     = 9'd8;    // each way, doubled once or twice after the probe
-  localparam logic [3:0]  JUMP_PAIRS      = 4'd5;    // a probe and four measured pairs
+  localparam logic [3:0]  JUMP_PAIRS      = 4'd5;    // a probe and four measured pairs, two at 32 cycles
   localparam logic [8:0]  NULL_START      = 9'd2;    // walk without hops, after the positioning cycle
   localparam logic [8:0]  NULL_END        = 9'd10;
   localparam logic [8:0]  HOP_CYCLES      = 9'd28;   // four hops each way after the null walk
   localparam logic [3:0]  HOP_GROUPS      = 4'd4;
-  localparam logic [15:0] GAIN_LOW        = 16'd2560;   // half and twice the default
-  localparam logic [15:0] GAIN_HIGH       = 16'd10240;
   localparam logic [15:0] STEP_LOW        = 16'd1600;
   localparam logic [15:0] STEP_HIGH       = 16'd6400;
   localparam logic [8:0]  HANDOVER_HIGH   = 9'd461;  // 90 % of the fine range
@@ -116,6 +117,7 @@ module baftune_sequencer (
   logic [9:0]         found_count;    // count of the band found, while the band above is counted
   logic [1:0]         attempts;       // starts since the last lock
   logic               first_up;       // step group hops up first
+  logic [3:0]         rail_run;       // acquire cycles with the fine code at a rail
   logic [1:0]         walk_shift;     // fine-gain walk of 8, 16 or 32 cycles
 
   // DERIVED VALUES
@@ -206,12 +208,40 @@ module baftune_sequencer (
   logic [8:0] position_code;
   logic       hop_rising;
 
-  assign half_step     = (step_up[15:14] != 2'd0) ? 10'd511 : {1'b0, step_up[13:5]};
+  // The first group takes half the step_up register, the later ones half the step
+  // that the first group's four up hops measured.
+  logic [15:0] first_codes;
+  logic [9:0]  first_measured;
+  logic [9:0]  first_half;
+
+  assign first_codes    = (up_total < 0) ? 16'd0 : 16'((27'(up_total) * 27'(code_per_tap)) >> 11);
+  assign first_measured = (first_codes > 16'd511) ? 10'd511 : first_codes[9:0];
+  assign half_step      = (index == 4'd0) ? ((step_up[15:14] != 2'd0) ? 10'd511 : {1'b0, step_up[13:5]}) :
+                          (index == 4'd1) ? first_measured : first_half;
   assign position_sum  = dither_code[8] ? {1'b0, dither_code} - half_step : {1'b0, dither_code} + half_step;
   assign position_code = position_sum[9] ? (dither_code[8] ? 9'd0 : 9'd511) : position_sum[8:0];
   assign hop_rising    = timer[1] == first_up;
 
+  // A walk of 32 cycles needs two measured pairs only, which then walk as far as four of 16
+  logic [3:0] pairs_last;
+
+  assign pairs_last = (walk_shift == 2'd2) ? 4'd3 : JUMP_PAIRS;
+
+  // A band that leaves the fine code at a rail through 16 cycles of acquisition
+  // is left for the next one, with the fine code back at mid-scale.
+  logic rail_hop;
+
+  assign rail_hop = state == STATE_ACQUIRE && run && !preset_start && !settled && rail_run == 4'd15 &&
+                    ((fine == 9'd0 && coarse != 7'd127) || (fine == 9'd511 && coarse != 7'd0));
+
   // FINE GAIN RESULT
+  // The default gain is 8e-5 of the frequency a code, which is 6.5 (N = 20) or
+  // 5.25 (N = 16) times taps_per_period in 2^-16 tap a code a cycle, so the
+  // window of half to twice the default follows the tap at every corner.
+  logic [17:0] gain_low, gain_high;
+
+  assign gain_low  = ratio20 ? 18'(({6'd0, taps_per_period} * 18'd13) >> 2) : 18'(({6'd0, taps_per_period} * 18'd21) >> 3);
+  assign gain_high = ratio20 ? {6'd0, taps_per_period} * 18'd13 : 18'(({6'd0, taps_per_period} * 18'd21) >> 1);
   logic signed [11:0] pair_walk;
 
   logic signed [11:0] pair_sum;
@@ -224,9 +254,9 @@ module baftune_sequencer (
   logic [17:0] gain_measured;
   logic        gain_fail;
 
-  assign gain_measured = {6'd0, up_total} << (3'd6 - {1'b0, walk_shift});
+  assign gain_measured = {6'd0, up_total} << (walk_shift == 2'd0 ? 3'd6 : 3'd5);
   assign gains_result  = gain_measured[15:0];
-  assign gain_fail     = up_total < 0 || gain_measured < 18'(GAIN_LOW) || gain_measured > 18'(GAIN_HIGH);
+  assign gain_fail     = up_total < 0 || gain_measured < gain_low || gain_measured > gain_high;
 
   // STEP RESULTS
   function automatic logic [15:0] step_codes(input logic signed [11:0] total, input logic [14:0] per_tap);
@@ -304,17 +334,22 @@ module baftune_sequencer (
         taps_enable = run && !tail && timer >= SNAPSHOT_FIRST && intervals_done;
       end
       STATE_ACQUIRE:
-        update = run;
+        if (rail_hop) begin
+          load      = 1'b1;
+          load_code = MID_SCALE;
+        end else begin
+          update = run;
+        end
       STATE_GAIN:
         if (measuring) begin
           open_loop = 1'b1;
           open_code = (timer == walk - 9'd1 || timer >= 2 * walk) ? hold_code : jump_code;
-        end else if (settled && index != JUMP_PAIRS) begin
+        end else if (steady && index != pairs_last) begin
           open_loop = 1'b1;
           open_code = jump_code;
         end else begin
           update       = run;
-          gains_enable = run && settled && !gain_fail;
+          gains_enable = run && steady && !gain_fail;
         end
       STATE_STEP:
         if (measuring) begin
@@ -366,11 +401,14 @@ module baftune_sequencer (
       found_count <= '0;
       attempts    <= '0;
       first_up    <= 1'b0;
+      rail_run    <= '0;
+      first_half  <= '0;
       walk_shift  <= '0;
       tdc_mode    <= 1'b0;
       counting    <= 1'b0;
       flags       <= '0;
     end else if (!run) begin
+      rail_run  <= '0;
       state     <= STATE_IDLE;
       timer     <= '0;
       measuring <= 1'b0;
@@ -385,6 +423,8 @@ module baftune_sequencer (
     end else begin
       if (rail_end && (update || move))
         flags[FLAG_RAIL] <= 1'b1;
+      rail_run <= (state == STATE_ACQUIRE && !rail_hop && (fine == 9'd0 || fine == 9'd511)) ?
+                  rail_run + {3'd0, rail_run != 4'd15} : 4'd0;
 
       case (state)
         // RUN WRITTEN
@@ -430,7 +470,7 @@ module baftune_sequencer (
             end else if (index == 4'd7 && band_fail) begin
               flags[FLAG_BAND] <= 1'b1;
               state            <= STATE_PARK;
-            end else if (index == 4'd7 && coarse != 7'd127) begin
+            end else if (index == 4'd7 && coarse != 7'd127 && band_count + 10'd1 < target) begin
               found_count <= band_count;
               coarse      <= coarse + 7'd1;
               counting    <= 1'b1;
@@ -496,6 +536,9 @@ module baftune_sequencer (
             end
             else if (!gain_done) state <= STATE_GAIN;
             else                 state <= STATE_STEP;
+          end else if (rail_hop) begin
+            coarse <= fine[8] ? coarse - 7'd1 : coarse + 7'd1;
+            timer  <= '0;
           end else if (!preset_start && timer == ACQUIRE_CYCLES) begin
             timer <= '0;
             if (attempts == ATTEMPTS - 2'd1) begin
@@ -537,9 +580,9 @@ module baftune_sequencer (
               timer     <= '0;
               index     <= index + 4'd1;
             end
-          end else if (settled) begin
+          end else if (steady) begin
             timer <= '0;
-            if (index != JUMP_PAIRS) begin
+            if (index != pairs_last) begin
               measuring <= 1'b1;
               hold_code <= centre;
             end else if (gain_fail) begin
@@ -616,6 +659,8 @@ module baftune_sequencer (
                 hold_code   <= dither_code;
                 coarse_base <= coarse;
                 first_up    <= !dither_code[8];
+                if (index == 4'd1)
+                  first_half <= first_measured;
               end
             end else if (step_fail) begin
               flags[FLAG_STEP] <= 1'b1;
