@@ -115,8 +115,9 @@ The loop then runs in the acquire gear (or in the track gear with track_start se
 to 9. The bench shell ``benches/loop/loop_shell.sv`` makes such a start from its parameters.
 
 A start with preset_start clear runs the whole sequence: start, band, period, acquire, gain, acquire, step,
-track. With the loop model's synthetic tables (``model.run.from_reset``, both ratios, model) about 720 to 830
-cycles, 14 to 17 us, pass from the run write to lock.
+track. With the loop model's synthetic tables (``model.run.lock_figures``, both ratios, 8 seeded starts, model) the
+longest time from the run write to lock is 15.5 us, and 17.3 us with a fine gain falling 1.7 times across the
+window.
 
 Loop arithmetic
 ---------------
@@ -177,8 +178,8 @@ one cycle after the window closes and restarts the next window on the same edge.
 
 The search is binary over the 7 coarse bits from 64 down, keeping a bit when its count is at or below the
 target, with the fine code at 256. It then counts the band found and the band above it and takes the one nearer
-the target, so the fine code needs at most half a band step from mid-scale. The search takes 9 windows of
-33 cycles (about 6 us). The band flag is set when the band found is 127 with a count more than 2 below the target,
+the target, so the fine code needs at most half a band step from mid-scale. That last count is skipped when the
+band found lies within 1 count of the target. The search takes 8 or 9 windows of 33 cycles (about 6 us). The band flag is set when the band found is 127 with a count more than 2 below the target,
 or 0 with a count more than 2 above it.
 
 Period calibration
@@ -204,18 +205,23 @@ cycle at the centre after each jump. The pair's walk, from the reads before, bet
 is 2 × 16 × *W* × *g* taps. A relocked loop leaves a small frequency error, which cancels within the pair, and
 the pairs alternate which way they jump first, which cancels a steady drift of that error.
 
-A first pair with *W* = 8 chooses *W* for four more pairs: 32 cycles if it walked under 8 taps, 16 if under 16,
-else 8. The four pairs give *g* = total walk × 512 / *W* in 2^-16 units, which is written to all four segments.
-The fine_gain flag is set when a read saturates or *g* lies outside 2560 to 10240 (half to twice the reset
-value).
+A first pair with *W* = 8 chooses *W* for the pairs that follow: 32 cycles if it walked under 8 taps, 16 if under
+16, else 8. Four pairs follow at 8 or 16 cycles and two at 32, so the total walk is 128 × 16 × *g* taps at 16 and
+32 cycles (*g* = total × 32 in 2^-16 units) and half that at 8 (*g* = total × 64). The result is written to all four
+segments. The relocks between pairs need 4 good samples, because the pair cancels what the relock leaves.
+
+The default fine gain is 8e-5 of the frequency per code (a fine range of 4.1%). In the units of the registers it
+is 6.5 times taps_per_period at N = 20 and 5.25 times at N = 16, so the window follows the tap of the corner. The
+fine_gain flag is set when a read saturates or the gain lies outside half to twice the default, that is
+3.25 to 13 times taps_per_period at N = 20 and 2.625 to 10.5 times at N = 16.
 
 Step calibration
 ----------------
 
 The loop is settled, then opened with the fine code held two codes off the integral, alternately up and down
 from group to group, so that the reads do not all round alike. A group begins with one cycle at half a band step
-(step_up / 32 codes) towards the side of mid-scale, then an 8-cycle walk at the held code measures the remaining
-frequency error. Eight hops follow, alternately up and down and starting towards the line centre, each one cycle
+towards the side of mid-scale, then an 8-cycle walk at the held code measures the remaining frequency error. The
+first group takes the half step from step_up, the later ones from the first group's four up hops. Eight hops follow, alternately up and down and starting towards the line centre, each one cycle
 long with a cycle at the base band after it. A hop is read from the samples before and two cycles after it, so
 the ckr delay and the DAC settling do not split it. Four groups give 16 hops each way. Each total, corrected by
 the null walk, gives the step as total × *r* / 256 in 1/16 code with the codes per tap *r* of the present
@@ -237,15 +243,17 @@ handover is made in between.
 Lock detector
 -------------
 
-A sample is good when \|*e*\| < 256 × lock threshold and it is not saturated, and bad when
-\|*e*\| > 256 × loss threshold. A sample counts as saturated also when the fine code sits at a rail with no band
+A sample is good when it is not saturated and either \|*e*\| < 256 × lock threshold or its tap error is -1, 0
+or +1. The second rule is needed because a tap at the slow corner (41 ps) is longer than the threshold at
+1.00 GHz, and a settled loop dithers by a tap. A sample is bad when \|*e*\| > 256 × loss threshold. A sample counts as saturated also when the fine code sits at a rail with no band
 left on that side. Lock sets in the track gear on the 16th consecutive good sample (the last 8 or more of the
 acquire gear count) and clears on the 4th consecutive bad sample or the 2nd consecutive saturated one. A loss in
 the track gear returns to the acquire gear with the codes kept. The counters and the flag are cleared whenever
 the loop is open. The reset thresholds, 10 and 38, are 0.039 and 0.148 of a period.
 
-In the full sequence the acquire gear gives up after 255 cycles without settling, and a relock during a
-calibration after 255 cycles. The sequence then starts again from state 1. The third such time-out since the last
+In the full sequence the acquire gear moves to the next band when the fine code has sat at a rail for 16 cycles
+(coarse up from code 0, down from 511, fine code back to 256). It gives up after 255 cycles without settling, and
+a relock during a calibration after 255 cycles. The sequence then starts again from state 1. The third such time-out since the last
 lock parks the loop with the acquire flag.
 
 Failure flags
@@ -256,7 +264,7 @@ Flag        Set when
 ==========  ======================================================================
 band        No band reaches the target within 2 counts
 period      256 snapshots give fewer than 16 whole high and 16 whole low intervals
-fine_gain   A read saturates, or the gain lies outside 0.5 to 2 times 5120
+fine_gain   A read saturates, or the gain lies outside 0.5 to 2 times its default
 step        A read saturates, no band on one side, or a step outside 0.5 to 2 times 3200
 rail        The fine code sat at a rail with no band left while the loop ran
 acquire     Three time-outs of the acquire gear or a relock since the last lock
