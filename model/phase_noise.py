@@ -38,7 +38,7 @@ LOW_HZ = 1e4
 HIGH_HZ = 1e9
 TUNING_STEP = 5e-3              # V on vt and vc for the gains
 TUNING_CYCLES = 12
-TUNING_CODES = 16               # fine codes each side for the LSB step
+STEP_CODES = (-32, -24, -16, -8, 0, 8, 16, 24, 32)   # fine codes about the preset for the LSB step
 OFFSETS = np.logspace(3, 8, 101)
 
 
@@ -262,7 +262,8 @@ def operating_point(corner, folder, coarse, fine):
     and the level that the ring buffers rest at."""
     vdd = corner["vdd"]
     steps = ["op", "print v(vt) v(vc) v(xtrip.x)", "tf v(vt) vdd", "print all", "tf v(vc) vdd", "print all"]
-    for code in (fine - TUNING_CODES, fine + TUNING_CODES):
+    codes = sorted({min(max(fine + offset, 0), 511) for offset in STEP_CODES})
+    for code in codes:
         steps += [f"alter vf{k} = {((code >> k) & 1) * vdd}" for k in range(8, -1, -1)]
         steps += ["op", "let side_vt = v(vt)", f"echo side_vt {code} $&side_vt"]
     deck = _template("tuning.sp", preamble=spice.preamble(corner), core=probe_core(folder),
@@ -272,11 +273,11 @@ def operating_point(corner, folder, coarse, fine):
              re.findall(r"(?m)^(v\((?:vt|vc|xtrip\.x)\)|output_impedance_at_v\(v[tc]\)) = ([-+0-9.eE]+)$", log)}
     sides = {int(code): float(value) for code, value in re.findall(r"(?m)^side_vt (-?\d+) ([-+0-9.eE]+)", log)}
     wanted = {"v(vt)", "v(vc)", "v(xtrip.x)", "output_impedance_at_v(vt)", "output_impedance_at_v(vc)"}
-    if not wanted <= set(found) or len(sides) != 2:
+    if not wanted <= set(found) or sorted(sides) != codes:
         raise edges.MeasurementError("tuning: no operating point for vt, vc and the buffer level")
     state = {"vt": found["v(vt)"], "vc": found["v(vc)"], "trip": found["v(xtrip.x)"],
              "vt_resistance": found["output_impedance_at_v(vt)"], "vc_resistance": found["output_impedance_at_v(vc)"],
-             "vt_per_code": (sides[fine + TUNING_CODES] - sides[fine - TUNING_CODES]) / (2 * TUNING_CODES)}
+             "vt_per_code": _median_slope(codes, [sides[code] for code in codes])}
     lines = [f".ic v(vt)={state['vt']:.6f} v(vc)={state['vc']:.6f}",
              f".ic v(r1p)={0.65 * vdd:.3f} v(r1n)={0.15 * vdd:.3f}"]
     for node in RING:
@@ -284,6 +285,12 @@ def operating_point(corner, folder, coarse, fine):
         lines.append(f".ic v(xcore.xa{number}.x)={state['trip']:.6f} v(xcore.s{number})={state['trip']:.6f}")
     state["initial"] = "\n".join(lines)
     return state
+
+
+def _median_slope(codes, values):
+    """Median of the slopes between neighbouring codes, so that one large step at a major carry (the fine DAC
+    falls 9 mV from code 255 to 256 at ss) does not set the LSB."""
+    return float(np.median(np.diff(values) / np.diff(codes)))
 
 
 def _isf_run(corner, folder, name, node, starts, charge, period, state, core, tuning=False):

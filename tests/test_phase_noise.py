@@ -215,3 +215,9 @@ def test_estimate_gives_the_groups_and_their_sum_on_one_grid():
     assert noise["vt_gain_hz_per_v"] == 2.6e8
     assert noise["vt_psd"][np.argmin(np.abs(noise["offset_hz"] - 1e5))] == pytest.approx(1e-15, rel=1e-6)
     assert noise["flicker_corner_hz"] == pytest.approx(1e8 * 15 / (1e2 * 21))
+
+
+def test_lsb_step_ignores_one_jump_at_a_carry():
+    codes = [224, 232, 240, 248, 256, 264, 272, 280, 288]
+    values = [0.3e-3 * code - (9e-3 if code >= 256 else 0.0) for code in codes]
+    assert pn._median_slope(codes, values) == pytest.approx(0.3e-3)
