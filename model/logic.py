@@ -229,6 +229,13 @@ def taps_per_period(snapshots):
     return high_sum + low_sum, False
 
 
+def fine_gain_window(taps_per_period, ratio20=True):
+    """(low, high) limits of the fine-gain register for a taps_per_period register value (both 1/16 tap based)."""
+    if ratio20:
+        return (taps_per_period * 13) >> 2, taps_per_period * 13
+    return (taps_per_period * 21) >> 3, (taps_per_period * 21) >> 1
+
+
 def step_codes(walk, per_tap):
     """Band step in 1/16 code from the walk of 16 one-cycle hops and the codes per tap (2^-8)."""
     if walk < 0:
@@ -450,8 +457,7 @@ class Logic:
         rail_hop = (state == ACQUIRE and run and not preset_start and not settled and self.rail_run == 15 and
                     ((self.fine == 0 and coarse != 127) or (self.fine == 511 and coarse != 0)))
         gain_measured = gain_wide & 0xFFFF
-        taps = registers[TAPS_PER_PERIOD]
-        gain_low, gain_high = ((taps * 13) >> 2, taps * 13) if self.ratio20 else ((taps * 21) >> 3, (taps * 21) >> 1)
+        gain_low, gain_high = fine_gain_window(registers[TAPS_PER_PERIOD], self.ratio20)
         gain_fail = self.up_total < 0 or not gain_low <= gain_wide <= gain_high
         pair_walk = wrap(self.down_total + tap_error - self.last_phase, 12)
         if not up_first:
