@@ -417,7 +417,7 @@ class Logic:
         jump_sum = jump_from + JUMP_CODES if stepping_up else jump_from - JUMP_CODES
         jump_code = (511 if stepping_up else 0) if not 0 <= jump_sum < 512 else jump_sum
         if index & 1:
-            dither_code = 0 if integral_code == 0 else integral_code - 2
+            dither_code = 0 if integral_code < 2 else integral_code - 2
         else:
             dither_code = 511 if integral_code >= 510 else integral_code + 2
         step_up_register = registers[STEP_UP]

@@ -63,10 +63,10 @@ module baftune_sequencer (
   localparam logic [3:0] STATE_PARK    = 4'd8;
 
   // FLAG BITS
-  localparam int FLAG_BAND   = 0;
-  localparam int FLAG_PERIOD = 1;
-  localparam int FLAG_GAIN   = 2;
-  localparam int FLAG_STEP   = 3;
+  localparam int FLAG_BAND    = 0;
+  localparam int FLAG_PERIOD  = 1;
+  localparam int FLAG_GAIN    = 2;
+  localparam int FLAG_STEP    = 3;
   localparam int FLAG_RAIL    = 4;
   localparam int FLAG_ACQUIRE = 5;
 
@@ -169,9 +169,9 @@ module baftune_sequencer (
   assign taps_result     = {1'b0, high_sum_next} + {1'b0, low_sum_next};
 
   // BAND DECISION
-  // The search ends on the highest band at or below the target. The band above is
-  // counted as well and taken when it is nearer, so the fine code never needs more
-  // than half a band step from mid-scale.
+  // The search ends on the highest band at or below the target. Unless its count is
+  // within one of the target, the band above is counted as well and taken when it
+  // is nearer, so the fine code never needs more than half a band step.
   logic       keep;
   logic [6:0] band_next;
   logic       band_fail;
@@ -199,7 +199,7 @@ module baftune_sequencer (
   // round the same way. The null walk takes the drift off.
   logic [8:0] dither_code;
 
-  assign dither_code = index[0] ? (integral_code == 9'd0 ? 9'd0 : integral_code - 9'd2) :
+  assign dither_code = index[0] ? (integral_code < 9'd2 ? 9'd0 : integral_code - 9'd2) :
                                   (integral_code >= 9'd510 ? 9'd511 : integral_code + 9'd2);
 
   // Half a band step towards the side with room, and the first hop the other way
@@ -242,15 +242,16 @@ module baftune_sequencer (
 
   assign gain_low  = ratio20 ? 18'(({6'd0, taps_per_period} * 18'd13) >> 2) : 18'(({6'd0, taps_per_period} * 18'd21) >> 3);
   assign gain_high = ratio20 ? {6'd0, taps_per_period} * 18'd13 : 18'(({6'd0, taps_per_period} * 18'd21) >> 1);
-  logic signed [11:0] pair_walk;
 
+  // Walk of a pair, counted positive, from the reads before, between and after
   logic signed [11:0] pair_sum;
+  logic signed [11:0] pair_walk;
 
   assign pair_sum  = down_total + 12'(tap_error) - 12'(last_phase);
   assign pair_walk = up_first ? pair_sum : -pair_sum;
 
-  // Four pairs walk 128 x walk cycles x the gain, so the gain in 2^-16 is the total
-  // times 512 over the walk cycles.
+  // The measured pairs walk 2048 times the gain at 16 and 32 cycles and 1024 times
+  // at 8, so the gain in 2^-16 is the total times 32 or 64.
   logic [17:0] gain_measured;
   logic        gain_fail;
 
