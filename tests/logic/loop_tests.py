@@ -192,36 +192,41 @@ async def start_9ns_early_n20(dut):
 
 
 def true_steps(tables, coarse, fine, temperature=27.0):
-    """Band steps up and down in fine codes at a point, from the tables."""
-    codes = range(512)
-    target = tables.frequency(coarse, fine, temperature)
-    steps = []
-    for neighbour in (coarse + 1, coarse - 1):
-        band = [tables.frequency(neighbour, code, temperature) for code in codes]
-        slope = (band[448] - band[64]) / 384
-        # Extrapolate linearly where the step leaves the fine range
-        if band[0] < target:
-            position = (target - band[0]) / slope
-        elif band[-1] > target:
-            position = 511 + (target - band[-1]) / slope
-        else:
-            position = next(code for code in codes if band[code] <= target)
-            position -= (target - band[position]) / (band[position] - band[position - 1])
-        steps.append(abs(position - fine))
-    return steps
+    """Band steps up and down in fine codes as the calibration defines them: the frequency between the bands at
+    the held fine code over the local fine slope there."""
+    def frequency(band, code):
+        return tables.frequency(band, code, temperature)
+    slope = (frequency(coarse, fine - 8) - frequency(coarse, fine + 8)) / 16
+    up = (frequency(coarse + 1, fine) - frequency(coarse, fine)) / slope
+    down = (frequency(coarse, fine) - frequency(coarse - 1, fine)) / slope
+    return up, down
+
+
+async def band_step_within_2_percent(dut, target_offset):
+    """R10: each direction's band step within 2 % with no room in the fine range."""
+    tables = synthetic(20, step_share=0.71, target_offset=target_offset)
+    loop = await begin(dut, tables, 20)
+    await lock_and_hold(loop)
+    step = state_code("step")
+    held = [record.fine for record in loop.history if record.state == step]
+    assert held, f"the step calibration never ran ({trace(loop)})"
+    fine = max(set(held), key=held.count)
+    up, down = loop.twin.step_estimates()
+    true_up, true_down = true_steps(tables, loop.history[-1].coarse, fine)
+    assert abs(up / true_up - 1) < 0.02 and abs(down / true_down - 1) < 0.02, \
+        f"steps {up:.1f} up, {down:.1f} down against {true_up:.1f}, {true_down:.1f} at fine {fine}"
 
 
 @cocotb.test()
 async def band_step_071_of_fine_range(dut):
-    """R10: each direction's band step within 2 % with no room in the fine range."""
-    tables = synthetic(20, step_share=0.71)
-    loop = await begin(dut, tables, 20)
-    await lock_and_hold(loop)
-    up, down = loop.twin.step_estimates()
-    record = loop.history[-1]
-    true_up, true_down = true_steps(tables, record.coarse, record.fine)
-    assert abs(up / true_up - 1) < 0.02, f"step up {up:.1f} codes against {true_up:.1f}"
-    assert abs(down / true_down - 1) < 0.02, f"step down {down:.1f} codes against {true_down:.1f}"
+    """Lock lands above mid-scale (about fine 365)."""
+    await band_step_within_2_percent(dut, 0.3)
+
+
+@cocotb.test()
+async def band_step_071_fine_below_mid(dut):
+    """Lock lands below mid-scale (about fine 147)."""
+    await band_step_within_2_percent(dut, -0.3)
 
 
 async def near_integer(dut, ratio):
