@@ -59,15 +59,16 @@ def estimate(tables, ratio, temperature=None):
     up = (walk(grid[coarse, fine]) - walk(grid[coarse + 1, fine])) / gain
     down = (walk(grid[coarse - 1, fine]) - walk(grid[coarse, fine])) / gain
 
-    # the logic's failure flags: a fine gain or band step outside the limits of its registers
-    limits = {"fine gain": ([g * 65536 for g in gains], twin.GAIN_LOW, twin.GAIN_HIGH),
+    # the logic's failure flags: the fine gain where the code sits, or a band step, beyond the logic's limits
+    taps = int(round(16 / target / tap))
+    limits = {"fine gain": ([65536 * gain], *twin.fine_gain_window(taps, ratio == 20)),
               "band step": ([16 * up, 16 * down], twin.STEP_LOW, twin.STEP_HIGH)}
     for name, (values, low, high) in limits.items():
         if not all(low <= value <= high for value in values):
             raise CalibrationError(f"{name} {', '.join(f'{v:.0f}' for v in values)} lies outside the logic's "
                                    f"limits {low} to {high}")
 
-    presets = dict(coarse_preset=coarse, fine_preset=fine, taps_per_period=int(round(16 / target / tap)),
+    presets = dict(coarse_preset=coarse, fine_preset=fine, taps_per_period=taps,
                    fine_gain=[int(round(g * 65536)) for g in gains], step_up=int(round(16 * up)),
                    step_down=int(round(16 * down)))
     presets.update({name: twin.RESET[address] for name, address in GAIN_NAMES.items()})
