@@ -100,6 +100,7 @@ GAIN_MAX = (1 << 24) - 1
 LOCK_CYCLES = 16
 SETTLE_CYCLES = 8
 STEADY_CYCLES = 4
+RAIL_CYCLES = 16
 LOSS_CYCLES = 4
 SATURATE_CYCLES = 2
 
@@ -234,6 +235,11 @@ def fine_gain_window(taps_per_period, ratio20=True):
     if ratio20:
         return (taps_per_period * 13) >> 2, taps_per_period * 13
     return (taps_per_period * 21) >> 3, (taps_per_period * 21) >> 1
+
+
+def default_fine_gain(taps_per_period, ratio20=True):
+    """Fine-gain register of 8e-5 of the frequency per code for a taps_per_period register value."""
+    return ((taps_per_period * 13) >> 1 if ratio20 else (taps_per_period * 21) >> 2) & 0xFFFF
 
 
 def step_codes(walk, per_tap):
@@ -454,7 +460,7 @@ class Logic:
 
         gain_wide = ((self.up_total & 0xFFF) << (6 if self.walk_shift == 0 else 5)) & 0x3FFFF
         pairs_last = 3 if self.walk_shift == 2 else JUMP_PAIRS
-        rail_hop = (state == ACQUIRE and run and not preset_start and not settled and self.rail_run == 15 and
+        rail_hop = (state == ACQUIRE and run and not preset_start and not settled and self.rail_run == RAIL_CYCLES - 1 and
                     ((self.fine == 0 and coarse != 127) or (self.fine == 511 and coarse != 0)))
         gain_measured = gain_wide & 0xFFFF
         gain_low, gain_high = fine_gain_window(registers[TAPS_PER_PERIOD], self.ratio20)
@@ -497,6 +503,8 @@ class Logic:
         elif state == PERIOD:
             load = True
             taps_enable = run and not self.tail and timer >= SNAPSHOT_FIRST and intervals_done
+            gains_enable = taps_enable
+            gain_measured = default_fine_gain(taps_result, self.ratio20)
         elif state == ACQUIRE:
             if rail_hop:
                 load, load_code = True, MID_SCALE
@@ -556,7 +564,7 @@ class Logic:
             if rail_end and (update or move):
                 flags |= 1 << 4
             if state == ACQUIRE and not rail_hop and self.fine in (0, 511):
-                self.rail_run = min(self.rail_run + 1, 15)
+                self.rail_run = min(self.rail_run + 1, RAIL_CYCLES - 1)
             else:
                 self.rail_run = 0
             if state == IDLE:
@@ -669,7 +677,10 @@ class Logic:
                     elif t == NULL_START or t >= NULL_END:
                         coarse = self.coarse_base
                         previous, self.last_phase = self.last_phase, tap_error
-                        if t == NULL_END:
+                        null_walk = tap_error - previous
+                        if t == NULL_END and abs(null_walk) >= 4:
+                            hold_code = clamp(hold_code + ((null_walk * per_tap + 1024) >> 11), 0, 511)
+                        elif t == NULL_END:
                             self.up_total = wrap(self.up_total - tap_error + previous, 12)
                             self.down_total = wrap(self.down_total + tap_error - previous, 12)
                         elif t > NULL_END + 2:

@@ -222,6 +222,23 @@ module baftune_sequencer (
   assign position_code = position_sum[9] ? (dither_code[8] ? 9'd0 : 9'd511) : position_sum[8:0];
   assign hop_rising    = timer[1] == first_up;
 
+  // A null walk of 4 taps or more (at a high fine gain) would carry the hops out of
+  // the line, so the held code is corrected by the walk over the gain instead of
+  // taking the walk off the totals.
+  logic signed [7:0]  null_walk;
+  logic               null_large;
+  logic signed [27:0] null_product;
+  logic signed [10:0] null_shift;
+  logic signed [10:0] null_sum;
+  logic [8:0]         null_code;
+
+  assign null_walk    = 8'(tap_error) - 8'(last_phase);
+  assign null_large   = null_walk >= 8'sd4 || null_walk <= -8'sd4;
+  assign null_product = 28'(null_walk) * signed'({13'd0, code_per_tap}) + 28'sd1024;
+  assign null_shift   = 11'(null_product >>> 11);
+  assign null_sum     = signed'({2'b00, hold_code}) + null_shift;
+  assign null_code    = (null_sum < 0) ? 9'd0 : (null_sum > 11'sd511) ? 9'd511 : null_sum[8:0];
+
   // A walk of 32 cycles needs two measured pairs only, which then walk as far as four of 16
   logic [3:0] pairs_last;
 
@@ -239,9 +256,17 @@ module baftune_sequencer (
   // 5.25 (N = 16) times taps_per_period in 2^-16 tap a code a cycle, so the
   // window of half to twice the default follows the tap at every corner.
   logic [17:0] gain_low, gain_high;
+  logic [15:0] gain_default;
 
   assign gain_low  = ratio20 ? 18'(({6'd0, taps_per_period} * 18'd13) >> 2) : 18'(({6'd0, taps_per_period} * 18'd21) >> 3);
   assign gain_high = ratio20 ? {6'd0, taps_per_period} * 18'd13 : 18'(({6'd0, taps_per_period} * 18'd21) >> 1);
+
+  // The period calibration also sets every segment to the default gain for its
+  // measured taps, so the acquire gear starts near its design bandwidth.
+  logic [17:0] taps_wide;
+
+  assign taps_wide    = {6'd0, taps_result};
+  assign gain_default = ratio20 ? 16'((taps_wide * 18'd13) >> 1) : 16'((taps_wide * 18'd21) >> 2);
 
   // Walk of a pair, counted positive, from the reads before, between and after
   logic signed [11:0] pair_sum;
@@ -256,7 +281,7 @@ module baftune_sequencer (
   logic        gain_fail;
 
   assign gain_measured = {6'd0, up_total} << (walk_shift == 2'd0 ? 3'd6 : 3'd5);
-  assign gains_result  = gain_measured[15:0];
+  assign gains_result  = (state == STATE_PERIOD) ? gain_default : gain_measured[15:0];
   assign gain_fail     = up_total < 0 || gain_measured < gain_low || gain_measured > gain_high;
 
   // STEP RESULTS
@@ -332,7 +357,8 @@ module baftune_sequencer (
         load = 1'b1;
       STATE_PERIOD: begin
         load        = 1'b1;
-        taps_enable = run && !tail && timer >= SNAPSHOT_FIRST && intervals_done;
+        taps_enable  = run && !tail && timer >= SNAPSHOT_FIRST && intervals_done;
+        gains_enable = taps_enable;
       end
       STATE_ACQUIRE:
         if (rail_hop) begin
@@ -629,7 +655,9 @@ module baftune_sequencer (
             end else if (timer == NULL_START || timer >= NULL_END) begin
               coarse     <= coarse_base;
               last_phase <= tap_error;
-              if (timer == NULL_END) begin
+              if (timer == NULL_END && null_large) begin
+                hold_code <= null_code;
+              end else if (timer == NULL_END) begin
                 up_total   <= up_total - 12'(tap_error) + 12'(last_phase);
                 down_total <= down_total + 12'(tap_error) - 12'(last_phase);
               end else if (timer > NULL_END + 9'd2) begin
