@@ -116,8 +116,8 @@ to 9. The bench shell ``benches/loop/loop_shell.sv`` makes such a start from its
 
 A start with preset_start clear runs the whole sequence: start, band, period, acquire, gain, acquire, step,
 track. With the loop model's synthetic tables (``model.run.lock_figures``, both ratios, 8 seeded starts, model) the
-longest time from the run write to lock is 15.5 us, and 17.3 us with a fine gain falling 1.7 times across the
-window.
+longest time from the run write to lock is 15.6 us, and under 18 us with a fine gain falling 1.7 times across the
+window, a band step of 0.71 of the fine range, or the taps and fine ranges of the slow and fast corners.
 
 Loop arithmetic
 ---------------
@@ -192,8 +192,9 @@ frequency (fine code 128, or 64 when the count is within 1 of the target), and a
 
 After two cycles for the mode change, every snapshot gives its first whole high interval and its first whole
 low interval, each bounded by the opposite level on both sides and at least 4 taps long. The first 16 of each are
-summed, and the sum is taps_per_period in 1/16 tap. The period flag is set when 256 snapshots do not give 16 of
-each. The result is the period at the detuned code, which differs from the lock period by the detune (up to about
+summed, and the sum is taps_per_period in 1/16 tap. On the same edge every segment's fine gain is set to the
+default for that period (see below), so the acquire gear starts near its design bandwidth at every corner. The
+period flag is set when 256 snapshots do not give 16 of each. The result is the period at the detuned code, which differs from the lock period by the detune (up to about
 2%). Two more cycles in phase mode follow before the loop closes.
 
 Fine-gain calibration
@@ -208,7 +209,8 @@ the pairs alternate which way they jump first, which cancels a steady drift of t
 A first pair with *W* = 8 chooses *W* for the pairs that follow: 32 cycles if it walked under 8 taps, 16 if under
 16, else 8. Four pairs follow at 8 or 16 cycles and two at 32, so the total walk is 128 × 16 × *g* taps at 16 and
 32 cycles (*g* = total × 32 in 2^-16 units) and half that at 8 (*g* = total × 64). The result is written to all four
-segments. The relocks between pairs need 4 good samples, because the pair cancels what the relock leaves.
+segments, so the segments differ only where a host writes its own values. The relocks between pairs need 4 good
+samples, because the pair cancels what the relock leaves.
 
 The default fine gain is 8e-5 of the frequency per code (a fine range of 4.1%). In the units of the registers it
 is 6.5 times taps_per_period at N = 20 and 5.25 times at N = 16, so the window follows the tap of the corner. The
@@ -221,11 +223,13 @@ Step calibration
 The loop is settled, then opened with the fine code held two codes off the integral, alternately up and down
 from group to group, so that the reads do not all round alike. A group begins with one cycle at half a band step
 towards the side of mid-scale, then an 8-cycle walk at the held code measures the remaining frequency error. The
-first group takes the half step from step_up, the later ones from the first group's four up hops. Eight hops follow, alternately up and down and starting towards the line centre, each one cycle
+first group takes the half step from step_up, the later ones from the first group's four up hops. When the null
+walk reaches 4 taps or more, as it can at a high fine gain, the held code is corrected by the walk over the
+gain instead, so the hops stay within the line. Eight hops follow, alternately up and down and starting towards the line centre, each one cycle
 long with a cycle at the base band after it. A hop is read from the samples before and two cycles after it, so
 the ckr delay and the DAC settling do not split it. Four groups give 16 hops each way. Each total, corrected by
-the null walk, gives the step as total × *r* / 256 in 1/16 code with the codes per tap *r* of the present
-segment. No room in the fine range is needed.
+the null walk where it was not used to correct the held code, gives the step as total × *r* / 256 in 1/16 code
+with the codes per tap *r* of the present segment. No room in the fine range is needed.
 
 The step flag is set when a read saturates, the coarse code has no band on one side, or either step lies outside
 1600 to 6400 (100 to 400 codes).
