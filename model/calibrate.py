@@ -65,8 +65,8 @@ def estimate(tables, ratio, temperature=None):
               "band step": ([16 * up, 16 * down], twin.STEP_LOW, twin.STEP_HIGH)}
     for name, (values, low, high) in limits.items():
         if not all(low <= value <= high for value in values):
-            raise CalibrationError(f"{name} {', '.join(f'{v:.0f}' for v in values)} lies outside the logic's "
-                                   f"limits {low} to {high}")
+            raise CalibrationError(f"{name} {', '.join(f'{v:.0f}' for v in values)} at coarse {coarse}, fine {fine} "
+                                   f"lies outside the logic's limits {low} to {high}")
 
     presets = dict(coarse_preset=coarse, fine_preset=fine, taps_per_period=taps,
                    fine_gain=[int(round(g * 65536)) for g in gains], step_up=int(round(16 * up)),
