@@ -206,7 +206,8 @@ def normalised_step(time, value, edge, window, average=1.0e-9):
     blended = np.where(grid < edge + average, raw, smooth)
     fraction = (blended[keep] - before) / (after - before)
     fraction[0] = 0.0
-    return grid[keep] - edge, fraction
+    offsets = grid[keep] - edge
+    return offsets - offsets[0], fraction
 
 
 # TDC

@@ -324,3 +324,34 @@ def test_regions_cover_each_target_walk():
     found = regions({16: [47, 53], 20: [59, 71]})
     assert found == [[44, 48, 52, 56], [56, 62, 68, 74]]
     assert regions({16: [2, 1], 20: [120, 126]}) == [[0, 2, 3, 5], [117, 120, 124, 127]]
+
+
+def test_tables_from_simulations_end_to_end(monkeypatch, tmp_path):
+    from model import characterise
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    vc, vt = np.linspace(0.75, 0.10, 128), np.linspace(0.53, 0.65, 512)
+
+    def oscillator(corner, folder, name, segments, segment_ns):
+        shift = 1 - 0.002 * (corner["temp"] - 27)
+        return [{"coarse": c, "fine": f, "f": known_band(vc[c], vt[f]) * shift, "vt": vt[f], "vc": vc[c]}
+                for c, f in segments], None
+
+    def step(corner, folder, boundary, report):
+        time = np.linspace(0, 30e-9, 3001)
+        return {"fine": (time, 1 - np.exp(-time / 1e-9)), "coarse": (time, 1 - np.exp(-time / 2e-9))}
+
+    monkeypatch.setattr(characterise, "coarse_vc", lambda corner, folder, name: vc)
+    monkeypatch.setattr(characterise.loop_runs, "fine_dac_dc", lambda corner, folder, codes: list(vt[codes]))
+    monkeypatch.setattr(characterise.loop_runs, "oscillator_sweep", oscillator)
+    monkeypatch.setattr(characterise, "settling", step)
+    monkeypatch.setattr(characterise, "tdc", lambda corner, folder, report: dict(
+        tap=26e-12, zero=9e-12, ckr_delay=5.5e-9, sign_taps=-1.0))
+    lines = []
+    tables = characterise.tables({"header": str(header), "temp": 27.0, "corner": "tt"}, tmp_path, lines.append)
+    assert list(tables.temperatures) == [-40, 27, 125]
+    assert tables.frequency(65, 256, 27) == pytest.approx(known_band(vc[65], vt[256]), rel=1e-3)
+    assert tables.frequency(65, 256, 125) == pytest.approx(known_band(vc[65], vt[256]) * 0.804, rel=1e-3)
+    assert tables.zero_s == 9e-12 and tables.sign_taps == -1.0
+    tables.save(tmp_path / "tables.npz")
+    assert any("target bands" in line for line in lines)
