@@ -24,7 +24,7 @@ MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # KICKS
 KICKS = 20
-KICK_CHARGE = 0.5e-15           # C, some 2 % of the charge swing of a ring node
+KICK_CHARGE = 0.5e-15           # C
 KICK_WIDTH = 10e-12
 SPACING = 5                     # cycles from one kick to the next
 SETTLE = 2                      # cycles left out after a kick
@@ -78,8 +78,8 @@ def ring_devices(netlist_text):
             name = words[0].lower()
             if not name.startswith("x"):
                 continue
-            model = next((w.lower() for w in words[1:] if "=" not in w and w.lower() in cells or w.lower() in MOSFETS),
-                         None)
+            model = next((w.lower() for w in words[1:]
+                          if "=" not in w and (w.lower() in cells or w.lower() in MOSFETS)), None)
             if model in MOSFETS:
                 found[f"{path}.{name}"] = (model, group or GROUP_OF.get(name, "buffers"))
             elif model in cells:
@@ -246,8 +246,8 @@ def dco_noise(result, offset_hz, group=None):
 
 
 def flicker_corner(result):
-    total = result["groups"]
-    return sum(g["flicker"] for g in total.values()) / sum(g["white"] for g in total.values())
+    groups = result["groups"].values()
+    return sum(group["flicker"] for group in groups) / sum(group["white"] for group in groups)
 
 
 # SIMULATION
