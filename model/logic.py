@@ -293,6 +293,7 @@ class Logic:
         self.first_up = False
         self.rail_run = 0
         self.first_half = 0
+        self.residual_wait = 0
         self.tdc_mode = 0
         self.counting = False
         self.flag_bits = 0
@@ -476,7 +477,7 @@ class Logic:
         integral_top = self.integral >> 16
         handover_down = integral_top >= HANDOVER_HIGH and coarse != 0
         handover_up = integral_top <= HANDOVER_LOW and coarse != 127
-        handover = tracker and timer == 0 and not fault and (handover_down or handover_up)
+        handover = tracker and self.residual_wait == 0 and not fault and (handover_down or handover_up)
         move_by = step_up if handover_up else -step_down
         residual = wrap(integral16 - self.moved, 18)
         half = residual >> 1
@@ -532,7 +533,7 @@ class Logic:
                 move = True
             else:
                 update = run
-                if timer == 1 and not fault:
+                if self.residual_wait == 1 and not fault:
                     steps_enable = run
                     step_up_result, step_down_result = clamped_up, clamped_down
 
@@ -556,13 +557,19 @@ class Logic:
         measuring, tail, hold_code = self.measuring, self.tail, self.hold_code
         counting, tdc_mode = self.counting, self.tdc_mode
         if not run:
-            self.rail_run = 0
+            self.rail_run = self.residual_wait = 0
             state, timer, measuring, tail, hold_code, tdc_mode, counting = IDLE, 0, False, False, MID_SCALE, 0, False
             if idle:
                 coarse, flags = registers[COARSE_PRESET], 0
         else:
             if rail_end and (update or move):
                 flags |= 1 << 4
+            if state == TRACK and handover:
+                self.residual_wait = RESIDUAL_CYCLES
+            elif state == TRACK and not fault and self.residual_wait:
+                self.residual_wait -= 1
+            elif state not in (TRACK, ACQUIRE):
+                self.residual_wait = 0
             if state == ACQUIRE and not rail_hop and self.fine in (0, 511):
                 self.rail_run = min(self.rail_run + 1, RAIL_CYCLES - 1)
             else:
@@ -722,9 +729,6 @@ class Logic:
                     coarse = coarse + 1 if handover_up else coarse - 1
                     self.hop_up = handover_up
                     self.moved = wrap(integral16 + move_by, 18)
-                    timer = RESIDUAL_CYCLES
-                elif timer != 0:
-                    timer -= 1
             elif state != PARK:
                 state = IDLE
 

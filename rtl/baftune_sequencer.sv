@@ -93,7 +93,7 @@ module baftune_sequencer (
   localparam logic [15:0] STEP_HIGH       = 16'd6400;
   localparam logic [8:0]  HANDOVER_HIGH   = 9'd461;  // 90 % of the fine range
   localparam logic [8:0]  HANDOVER_LOW    = 9'd51;   // 10 %
-  localparam logic [8:0]  RESIDUAL_CYCLES = 9'd64;
+  localparam logic [6:0]  RESIDUAL_CYCLES = 7'd64;  // track-gear cycles from a handover to its residual
   localparam logic [8:0]  MID_SCALE       = 9'd256;
 
   // REGISTERS
@@ -119,6 +119,7 @@ module baftune_sequencer (
   logic               first_up;       // step group hops up first
   logic [3:0]         rail_run;       // acquire cycles with the fine code at a rail
   logic [1:0]         walk_shift;     // fine-gain walk of 8, 16 or 32 cycles
+  logic [6:0]         residual_wait;  // track-gear cycles left until a handover's residual is taken
 
   // DERIVED VALUES
   logic [9:0]  target;
@@ -308,7 +309,7 @@ module baftune_sequencer (
 
   assign handover_down = integral[12:4] >= HANDOVER_HIGH && coarse != 7'd0;
   assign handover_up   = integral[12:4] <= HANDOVER_LOW && coarse != 7'd127;
-  assign handover      = tracker && timer == 9'd0 && !fault && (handover_down || handover_up);
+  assign handover      = tracker && residual_wait == 7'd0 && !fault && (handover_down || handover_up);
   assign move_by       = handover_up ? signed'({1'b0, step_up}) : -signed'({1'b0, step_down});
 
   // Each residual corrects both directions by half, which keeps their difference
@@ -393,7 +394,7 @@ module baftune_sequencer (
           move = 1'b1;
         end else begin
           update = run;
-          if (timer == 9'd1 && !fault) begin
+          if (residual_wait == 7'd1 && !fault) begin
             steps_enable     = run;
             step_up_result   = clamped_up;
             step_down_result = clamped_down;
@@ -431,11 +432,13 @@ module baftune_sequencer (
       rail_run    <= '0;
       first_half  <= '0;
       walk_shift  <= '0;
+      residual_wait <= '0;
       tdc_mode    <= 1'b0;
       counting    <= 1'b0;
       flags       <= '0;
     end else if (!run) begin
-      rail_run  <= '0;
+      rail_run      <= '0;
+      residual_wait <= '0;
       state     <= STATE_IDLE;
       timer     <= '0;
       measuring <= 1'b0;
@@ -452,6 +455,15 @@ module baftune_sequencer (
         flags[FLAG_RAIL] <= 1'b1;
       rail_run <= (state == STATE_ACQUIRE && !rail_hop && (fine == 9'd0 || fine == 9'd511)) ?
                   rail_run + {3'd0, rail_run != 4'd15} : 4'd0;
+
+      // The residual wait runs in the track gear only and holds through a
+      // re-acquisition, so a handover that lost lock still corrects the steps.
+      if (state == STATE_TRACK && handover)
+        residual_wait <= RESIDUAL_CYCLES;
+      else if (state == STATE_TRACK && !fault && residual_wait != 7'd0)
+        residual_wait <= residual_wait - 7'd1;
+      else if (state != STATE_TRACK && state != STATE_ACQUIRE)
+        residual_wait <= '0;
 
       case (state)
         // RUN WRITTEN
@@ -723,9 +735,6 @@ module baftune_sequencer (
             coarse <= handover_up ? coarse + 7'd1 : coarse - 7'd1;
             hop_up <= handover_up;
             moved  <= signed'({5'd0, integral}) + 18'(move_by);
-            timer  <= RESIDUAL_CYCLES;
-          end else if (timer != 9'd0) begin
-            timer <= timer - 9'd1;
           end
 
         STATE_PARK: ;
