@@ -240,9 +240,11 @@ Tracking and drift
 In the track gear, with the tracker bit set, the integral is watched. When its code reaches 461 (90% of the fine
 range) and a lower band exists, the coarse code steps down and the integral moves down by step_down on the same
 edge. At 51 (10%) the coarse code steps up and the integral moves up by step_up. The sample of that edge moves
-no code otherwise. 64 cycles later the integral's change since the move is the residual of the estimate. Half
-of it is added to both step estimates (subtracted after a step down), which keeps their difference, and no
-handover is made in between.
+no code otherwise. After 64 more cycles in the track gear the integral's change since the move is the residual of
+the estimate. Half of it is added to both step estimates (subtracted after a step down), which keeps their
+difference, and no handover is made in between. The count holds while a handover that lost lock is re-acquired,
+so its residual still corrects the estimates. Because the difference is kept, a fine law whose gain changes
+much across the window leaves the first handover in each direction with a kick.
 
 Lock detector
 -------------
