@@ -1,4 +1,5 @@
 import json
+import math
 import os
 from pathlib import Path
 
@@ -87,9 +88,11 @@ def fine_share(loop):
 
 
 # LOCK FROM RESET
-async def lock_from_reset(dut, ratio, **knobs):
+async def lock_from_reset(dut, ratio, band=None, **knobs):
     loop = await begin(dut, synthetic(ratio, **knobs), ratio)
     cycles = await lock_and_hold(loop)
+    if band is not None:
+        assert loop.history[-1].coarse == band, f"locked in band {loop.history[-1].coarse}, not {band}"
     dut._log.info("locked after %d cycles at coarse %d fine %d", cycles, loop.history[-1].coarse,
                   loop.history[-1].fine)
     return loop
@@ -123,6 +126,18 @@ async def bands_20_percent_fast_n16(dut):
 @cocotb.test()
 async def bands_20_percent_slow_n16(dut):
     await lock_from_reset(dut, 16, shift=0.8)
+
+
+# Synthetic bands are 0.018 apart in log frequency (0.4 of a 4.5 % fine range), so these shifts put the
+# target in band 1 and band 126
+@cocotb.test()
+async def target_in_band_1(dut):
+    await lock_from_reset(dut, 20, band=1, shift=math.exp(63 * 0.018))
+
+
+@cocotb.test()
+async def target_in_band_126(dut):
+    await lock_from_reset(dut, 20, band=126, shift=math.exp(-62 * 0.018))
 
 
 # FINE CODE NEAR EITHER END AND A HANDOVER
