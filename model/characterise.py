@@ -60,15 +60,15 @@ def coarse_vc(corner, folder, name):
 
 
 # OSCILLATOR GRID
-def sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS):
+def sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS, settle_hops=True):
     """Frequency, vt and vc of each (coarse, fine) segment.
 
     A segment after a long coarse hop is run twice and only the second one kept, because such a hop takes
     longer than the sweep's 3 ns to settle (a 32-band hop read 0.3 % slow at tt, an 8-band hop 0.05 %), and
-    the first segment after the release reads about 2 % off."""
+    the first segment after the release reads about 2 % off. Anchors far from the target may skip the repeat."""
     played, kept = [], []
     for index, segment in enumerate(segments):
-        if index == 0 or abs(segment[0] - segments[index - 1][0]) > LONG_HOP:
+        if index == 0 or settle_hops and abs(segment[0] - segments[index - 1][0]) > LONG_HOP:
             played.append(segment)
         kept.append(len(played))
         played.append(segment)
@@ -249,7 +249,8 @@ def tables(corner, folder, report):
     # WHERE THE TARGETS LIE
     anchors, bands = {}, {ratio: [] for ratio in TARGETS}
     for t in (TEMPERATURES[0], TEMPERATURES[-1]):
-        anchors[t] = sweep(temperatures[t], folder, f"anchors_{t:g}", [(c, 256) for c in ANCHORS], ANCHOR_NS)
+        anchors[t] = sweep(temperatures[t], folder, f"anchors_{t:g}", [(c, 256) for c in ANCHORS], ANCHOR_NS,
+                           settle_hops=False)
         for ratio, target in TARGETS.items():
             bands[ratio].append(band_for(anchors[t], vc[t], target))
     report("target bands at -40 / 125 C: " + ", ".join(f"N = {r}: {b[0]} / {b[1]}" for r, b in bands.items()))
@@ -264,8 +265,10 @@ def tables(corner, folder, report):
             segments += [(coarse, f) for coarse in codes for f in (FINE_SCAN if coarse == centre else (256,))]
         segments = list(dict.fromkeys(segments))
         if t not in anchors:
-            anchors[t] = sweep(at, folder, f"anchors_{t:g}", [(c, 256) for c in ANCHORS], ANCHOR_NS)
-        points = sweep(at, folder, f"bands_{t:g}", segments) + anchors[t]
+            anchors[t] = sweep(at, folder, f"anchors_{t:g}", [(c, 256) for c in ANCHORS], ANCHOR_NS, settle_hops=False)
+        # anchors read after long hops, so inside a region the region's own bands stand
+        outside = [p for p in anchors[t] if not any(codes[0] <= p["coarse"] <= codes[-1] for codes in chosen)]
+        points = sweep(at, folder, f"bands_{t:g}", segments) + outside
         measured[t] = points
         for p in points:
             report(f"{t:g} C coarse {p['coarse']:3.0f} fine {p['fine']:3.0f}: {p['f'] / 1e9:.5f} GHz, "
@@ -278,10 +281,14 @@ def tables(corner, folder, report):
     centre = int(np.argmin(np.abs(grids[TEMPERATURES.index(nearest)][:, 256] - TARGETS[20])))
     boundary = int(np.clip(8 * round(centre / 8), 8, 120))
     steps = settling(corner, folder, boundary, report)
-    line = tdc(corner, folder, report)
+    lines = {t: tdc(at, folder / f"tdc_{t:g}", report) for t, at in temperatures.items()}
+    line = lines[nearest]
+    taps = [lines[t]["tap"] for t in TEMPERATURES]
+    report("TDC tap at " + ", ".join(f"{t:g} C {tap * 1e12:.2f} ps" for t, tap in zip(TEMPERATURES, taps)))
 
     source = {"regions": chosen, "boundary": boundary, "measured": {f"{t:g}": p for t, p in measured.items()},
               "vc": {f"{t:g}": list(map(float, v)) for t, v in vc.items()}}
     return Tables(corner["corner"], TEMPERATURES, np.array(grids), line["tap"], line["ckr_delay"],
-                  steps["fine"], steps["coarse"], zero_s=line["zero"], sign_taps=line["sign_taps"], source=source)
+                  steps["fine"], steps["coarse"], zero_s=line["zero"], sign_taps=line["sign_taps"], taps=taps,
+                  source=source)
 
