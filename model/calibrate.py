@@ -1,5 +1,3 @@
-"""Presets that the logic's own calibration leaves at a corner, and the loop's response from them."""
-
 import numpy as np
 
 from model import logic as twin

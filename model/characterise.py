@@ -1,5 +1,3 @@
-"""Transistor runs at one corner that give the loop model its tables."""
-
 import re
 import string
 import sys

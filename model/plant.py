@@ -1,5 +1,3 @@
-"""Oscillator, DACs, divider and TDC of the loop, one reference period a step."""
-
 import json
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Closed loop of the plant and the logic twin, from reset or from preset registers."""
-
 import numpy as np
 
 from model import logic as twin
