@@ -195,6 +195,7 @@ def point_jitter(point, tap_s, noise, seed=7, cycles=RUN_CYCLES, fraction=0.0, w
     log(f"  time-domain runs {runs[0] * 1e12:.2f} / {runs[1] * 1e12:.2f} / {runs[2] * 1e12:.2f} ps "
         f"(linear / quantised TDC / and fine DAC), loop-shaped sources {analytic * 1e12:.2f} ps")
     total_s = math.sqrt(sum(value ** 2 for value in shares.values()))
+    log(f"  estimate {total_s * 1e12:.2f} ps: " + ", ".join(f"{name} {value * 1e12:.2f}" for name, value in shares.items()))
     return total_s, shares
 
 
