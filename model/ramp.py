@@ -40,6 +40,7 @@ def drive(loop, temperatures, record, trace_every=TRACE_EVERY, fresh=True):
         raise FigureError(f"{record.name}: the loop is not in lock at the start")
     locked = bool(logic.lock)
     applied, frequency = None, None
+    extreme = 0.0
     for index, temperature in enumerate(temperatures):
         plant.temperature = temperature
         coarse = loop.held[0]
@@ -58,8 +59,12 @@ def drive(loop, temperatures, record, trace_every=TRACE_EVERY, fresh=True):
         if locked and not logic.lock:
             record.drops += 1
         locked = bool(logic.lock)
-        if index % trace_every == 0:
-            record.trace.append((record.cycles, temperature, error, logic.coarse, logic.fine, int(logic.lock)))
+        # Each trace row keeps the largest error of its window, so the plot shows every peak.
+        if abs(error) >= abs(extreme):
+            extreme = error
+        if index % trace_every == trace_every - 1:
+            record.trace.append((record.cycles, temperature, extreme, logic.coarse, logic.fine, int(logic.lock)))
+            extreme = 0.0
         record.cycles += 1
     return record
 

@@ -33,7 +33,7 @@ def main():
     axes.set_ylim(-30, 4)
     axes.set_xlabel("offset from the carrier (Hz)")
     axes.set_ylabel("|H| (dB)")
-    axes.set_title(f"Jitter transfer from the reference (model, {arguments.run})", fontsize=9)
+    axes.set_title(f"Jitter transfer from the reference\n(model, {arguments.run})", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6, loc="lower left")
     figure.tight_layout()

@@ -32,7 +32,7 @@ def main():
         axes.grid(True, linewidth=0.3)
         axes.legend(fontsize=7, loc="lower right")
     panels[-1].set_xlabel("temperature (C), 165 C in 10 ms")
-    panels[0].set_title(f"Phase error over the temperature ramps (model, noiseless, {arguments.run})", fontsize=9)
+    panels[0].set_title(f"Phase error over the temperature ramps\n(model, noiseless, {arguments.run})", fontsize=8)
     figure.tight_layout()
     figure.savefig(arguments.out, metadata={"Software": "scripts/plot_ramp.py"})
     print(f"scripts/plot_ramp.py wrote {arguments.out}")

@@ -33,7 +33,7 @@ def main():
     axes.set_ylim(-200, 0)
     axes.set_xlabel("offset from the carrier (MHz)")
     axes.set_ylabel("sideband (dBc)")
-    axes.set_title(f"Edge-phase sidebands in lock (model, noiseless, {arguments.run})", fontsize=9)
+    axes.set_title(f"Edge-phase sidebands in lock\n(model, noiseless, {arguments.run})", fontsize=8)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=6, loc="upper right")
     figure.tight_layout()

@@ -125,3 +125,9 @@ def test_figures_cover_both_ratios_and_three_ramps(tmp_path):
         assert traces["heating"][-1, 1] > traces["heating"][0, 1]
     assert result["ramp_phase_ps"] == pytest.approx(165.0)
     assert result["ramp_drops"] == 0 and result["ramp_kick_mhz"] == 0.0
+
+
+def test_trace_keeps_the_largest_error_of_each_window():
+    loop = analysis.Loop(ScriptedLogic([1] * 4, [64] * 4), ScriptedPlant([0.0, 5e-12, -9e-12, 1e-12]))
+    record = ramp.drive(loop, [27.0] * 4, ramp.Record("test"), trace_every=2)
+    assert [row[2] for row in record.trace] == [5e-12, -9e-12]
