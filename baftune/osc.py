@@ -1,4 +1,4 @@
-"""Oscillator band table: segment frequencies, interpolation on f(vc), overlap, step to range and fine LSB."""
+"""Oscillator band table: segment frequencies, interpolation on f(vc), overlap, step to range and fine law."""
 
 import numpy as np
 
@@ -89,3 +89,29 @@ def fine_lsb(codes, frequencies):
     if np.any(np.diff(codes) <= 0):
         raise MeasurementError("a fine code is repeated")
     return float(np.max(np.abs(np.diff(frequencies)) / np.diff(codes)))
+
+
+def local_fine_gains(codes, frequencies, low=64, high=448, least=5):
+    """Fine gain (hertz a code, positive as the frequency falls) between neighbouring measured codes from low to high.
+
+    Codes low and high must both be measured, with at least least codes from low to high in all."""
+    codes, frequencies = _checked(codes, frequencies)
+    order = np.argsort(codes)
+    codes, frequencies = codes[order], frequencies[order]
+    if np.any(np.diff(codes) <= 0):
+        raise MeasurementError("a fine code is repeated")
+    inside = (codes >= low) & (codes <= high)
+    codes, frequencies = codes[inside], frequencies[inside]
+    if codes.size < least or codes[0] != low or codes[-1] != high:
+        raise MeasurementError(f"the fine law needs codes {low} and {high} and {least} codes in all between them")
+    gains = -np.diff(frequencies) / np.diff(codes)
+    if np.any(gains <= 0):
+        where = int(codes[np.argmin(gains)])
+        raise MeasurementError(f"the frequency does not fall with the fine code above code {where}")
+    return codes[:-1], gains
+
+
+def fine_spread(codes, frequencies, low=64, high=448, least=5):
+    """Largest over smallest local fine gain from fine code low to high."""
+    gains = local_fine_gains(codes, frequencies, low, high, least)[1]
+    return float(gains.max() / gains.min())

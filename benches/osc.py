@@ -9,11 +9,13 @@ from baftune.edges import MeasurementError
 
 COARSE_MEASURED = [int(round(code)) for code in np.linspace(0, 127, 16)]
 FINE_ENDS = [0, 511]
-FINE_GRID = [0, 128, 256, 384, 511]
+FINE_GRID = [0, 64, 128, 192, 256, 320, 384, 448, 511]
+LAW_WINDOW = (64, 448)
 WARM_UP = 256
 
 START = 2e-9
 SETTLE = 1.5e-9
+LAW_SETTLE = 6e-9
 EDGE = 50e-12
 SOURCE_OHMS = 1000
 
@@ -43,9 +45,9 @@ def timing_after(fast, slow):
     return PERIODS / slow, 1 / (STEPS_PER_PERIOD * MARGIN * fast)
 
 
-def fine_sources(vdd, codes, window):
+def fine_sources(vdd, codes, window, settle=SETTLE):
     """PWL drivers holding each fine code for one segment; returns the lines and the measuring windows."""
-    segment = SETTLE + window
+    segment = settle + window
     lines, windows = [], []
     for k, name in zip(range(8, -1, -1), [f"f{k}" for k in range(8, -1, -1)]):
         points = []
@@ -56,7 +58,7 @@ def fine_sources(vdd, codes, window):
             points += [f"{START + (index + 1) * segment:.4e} {level}"]
         lines += [f"V{name} drive_{name} 0 pwl({' '.join(points)})", f"R{name} drive_{name} {name} {SOURCE_OHMS}"]
     for index in range(len(codes)):
-        begin = START + index * segment + SETTLE
+        begin = START + index * segment + settle
         windows.append((begin, begin + window))
     return lines, windows, START + len(codes) * segment
 
@@ -81,9 +83,9 @@ def coarse_deck(corner):
     return "\n".join(lines)
 
 
-def oscillator_deck(corner, coarse, fine_codes, wave_file, window, step):
+def oscillator_deck(corner, coarse, fine_codes, wave_file, window, step, settle=SETTLE):
     vdd = corner["vdd"]
-    fine_lines, windows, stop = fine_sources(vdd, fine_codes, window)
+    fine_lines, windows, stop = fine_sources(vdd, fine_codes, window, settle)
     lines = [f"* osc: oscillator at coarse code {coarse}", spice.preamble(corner, stdcells=True, extra=["dco_core.sp"]),
              f"Vcore vdd_core 0 {vdd}", f"Vsupply vdd 0 {vdd}"]
     lines += coarse_sources(vdd, coarse) + fine_lines
@@ -136,9 +138,9 @@ def measure_coarse(corner, folder):
 
 # The first segment after the release is left out, because the AC-coupled buffers
 # are still settling from the .ic state and bias its frequency by about 2 %.
-def measure_band(corner, folder, coarse, fine_codes, name, window, step):
+def measure_band(corner, folder, coarse, fine_codes, name, window, step, warm_up=WARM_UP, settle=SETTLE):
     wave_file = f"{name}.txt"
-    deck, windows = oscillator_deck(corner, coarse, [WARM_UP] + fine_codes, wave_file, window, step)
+    deck, windows = oscillator_deck(corner, coarse, [warm_up] + fine_codes, wave_file, window, step, settle)
     spice.run(deck, folder, name, minutes=10)
     data = spice.read_wrdata(Path(folder) / wave_file, ["ckv", "current", "vc", "vt"])
     windows = windows[1:]
@@ -193,14 +195,20 @@ def main():
     index = int(np.argmin(np.abs(np.array(middle) - 1e9)))
     nearest = COARSE_MEASURED[index]
     window, step = timing_after(fast[index] / MARGIN, slow[index])
-    frequency, power, vc, vt = measure_band(corner, folder, nearest, FINE_GRID, "fine_grid", window, step)
+    # vt creeps for some ns after a code step, and a 1.5 ns wait misreads a 64-code step by 10 % or more,
+    # so the grid starts settled at its first code and waits 6 ns before each window.
+    frequency, power, vc, vt = measure_band(corner, folder, nearest, FINE_GRID, "fine_grid", window, step,
+                                            warm_up=FINE_GRID[0], settle=LAW_SETTLE)
     note(f"fine grid at coarse {nearest} (measured): code f_GHz vt_V")
     for code in FINE_GRID:
         note(f"{code:4d}  {frequency[code] / 1e9:.6f}  {vt[code]:.4f}")
     lsb = osc.fine_lsb(FINE_GRID, [frequency[code] for code in FINE_GRID])
-    note("fine_lsb_khz is the largest mean step per code over the 128-code segments of that grid")
-    steps = np.abs(np.diff([frequency[code] for code in FINE_GRID]))
-    note(f"fine gain spread over that grid {steps.max() / steps.min():.2f} (largest to smallest 128-code step)")
+    note("fine_lsb_khz is the largest mean step per code between neighbouring codes of that grid")
+    starts, gains = osc.local_fine_gains(FINE_GRID, [frequency[code] for code in FINE_GRID], *LAW_WINDOW)
+    spread = osc.fine_spread(FINE_GRID, [frequency[code] for code in FINE_GRID], *LAW_WINDOW)
+    note("from_code  local_gain_khz_per_code")
+    for code, gain in zip(starts, gains):
+        note(f"{int(code):9d}  {gain / 1e3:.1f}")
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     note(f"cpu seconds {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f} (bench and ngspice)")
 
@@ -209,6 +217,7 @@ def main():
     print(f"overlap_pct = {figures['overlap_pct']:.1f}")
     print(f"step_to_range = {figures['step_to_range']:.3f}")
     print(f"fine_lsb_khz = {lsb / 1e3:.1f}")
+    print(f"fine_spread = {spread:.3f}")
     print(f"power_mw = {power[256] * 1e3:.3f}")
     print(f"falling_steps = {figures['falling_steps']}")
 

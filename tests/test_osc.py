@@ -140,3 +140,74 @@ def test_fine_lsb_missing_input_fails():
         osc.fine_lsb([0], [1e9])
     with pytest.raises(MeasurementError):
         osc.fine_lsb([0, 0], [1e9, 1.01e9])
+
+
+# FINE LAW
+
+GRID = [0, 64, 128, 192, 256, 320, 384, 448, 511]
+
+
+def quadratic_law(codes, gain=100e3, curve=100.0):
+    codes = np.asarray(codes, float)
+    return 1.05e9 - gain * codes - curve * codes ** 2
+
+
+def test_fine_spread_known_answer():
+    # Between codes a and b the law falls by gain + curve * (a + b) a code.
+    frequencies = quadratic_law(GRID)
+    expected = (100e3 + 100 * (384 + 448)) / (100e3 + 100 * (64 + 128))
+    assert osc.fine_spread(GRID, frequencies) == pytest.approx(expected, rel=1e-9)
+    codes, gains = osc.local_fine_gains(GRID, frequencies)
+    assert list(codes) == [64, 128, 192, 256, 320, 384]
+    assert gains[0] == pytest.approx(100e3 + 100 * 192)
+
+
+def test_fine_spread_worst_in_both_orders():
+    falling = quadratic_law(GRID, curve=100.0)
+    rising = quadratic_law(GRID, gain=200e3, curve=-100.0)
+    first = osc.fine_spread(GRID, falling)
+    second = osc.fine_spread(GRID, rising)
+    assert first == pytest.approx((100e3 + 83200) / (100e3 + 19200))
+    assert second == pytest.approx((200e3 - 19200) / (200e3 - 83200))
+    assert osc.fine_spread(GRID[::-1], falling[::-1]) == pytest.approx(first)
+    shuffle = [4, 0, 8, 2, 6, 1, 7, 3, 5]
+    assert osc.fine_spread(np.array(GRID)[shuffle], rising[shuffle]) == pytest.approx(second)
+
+
+def test_fine_spread_ignores_codes_outside_window():
+    frequencies = quadratic_law(GRID, curve=0.0)
+    frequencies[0] += 50e6
+    frequencies[-1] -= 50e6
+    assert osc.fine_spread(GRID, frequencies) == pytest.approx(1.0)
+
+
+def test_fine_spread_rising_law_fails():
+    frequencies = quadratic_law(GRID, curve=0.0)
+    with pytest.raises(MeasurementError):
+        osc.fine_spread(GRID, frequencies[::-1])
+    frequencies[5] = frequencies[4] + 1e3
+    with pytest.raises(MeasurementError):
+        osc.fine_spread(GRID, frequencies)
+
+
+@pytest.mark.parametrize("garble", ["nan", "text", "no_low", "no_high", "too_few", "repeated", "short", "empty"])
+def test_fine_spread_garbled_input_fails(garble):
+    codes, frequencies = list(GRID), list(quadratic_law(GRID))
+    if garble == "nan":
+        frequencies[3] = float("nan")
+    elif garble == "text":
+        frequencies[4] = "0.99 GHz"
+    elif garble == "no_low":
+        del codes[1], frequencies[1]
+    elif garble == "no_high":
+        del codes[7], frequencies[7]
+    elif garble == "too_few":
+        codes, frequencies = [64, 256, 448], list(quadratic_law([64, 256, 448]))
+    elif garble == "repeated":
+        codes[4] = 192
+    elif garble == "short":
+        frequencies = frequencies[:-1]
+    else:
+        codes, frequencies = [], []
+    with pytest.raises(MeasurementError):
+        osc.fine_spread(codes, frequencies)
