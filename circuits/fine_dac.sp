@@ -23,24 +23,24 @@ Cibias ibias vss 7.5f                                 ; wire load, 50 um
 * Each cell steers its current either into vt or to ground, so the source
 * stays in saturation and a code change does not recharge it.
 XS8 source8 ibias vdd vdd sg13_lv_pmos w=0.25u l=1u m=256
-XA8 vt inverse8 source8 vdd sg13_lv_pmos w=1u l=0.13u
-XB8 vss f8 source8 vdd sg13_lv_pmos w=1u l=0.13u
+XA8 vt inverse8 source8 vdd sg13_lv_pmos w=8u l=0.13u    ; a 1 um switch needs 0.2 V at 64 uA, which starved the source at 125 C
+XB8 vss f8 source8 vdd sg13_lv_pmos w=8u l=0.13u
 XIP8 inverse8 f8 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XIN8 inverse8 f8 vss vss sg13_lv_nmos w=0.3u l=0.13u
 Csource8 source8 vss 1f
 Cinverse8 inverse8 vss 1f
 
 XS7 source7 ibias vdd vdd sg13_lv_pmos w=0.25u l=1u m=128
-XA7 vt inverse7 source7 vdd sg13_lv_pmos w=1u l=0.13u
-XB7 vss f7 source7 vdd sg13_lv_pmos w=1u l=0.13u
+XA7 vt inverse7 source7 vdd sg13_lv_pmos w=4u l=0.13u    ; switch width follows the cell current down to 1 um
+XB7 vss f7 source7 vdd sg13_lv_pmos w=4u l=0.13u
 XIP7 inverse7 f7 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XIN7 inverse7 f7 vss vss sg13_lv_nmos w=0.3u l=0.13u
 Csource7 source7 vss 1f
 Cinverse7 inverse7 vss 1f
 
 XS6 source6 ibias vdd vdd sg13_lv_pmos w=0.25u l=1u m=64
-XA6 vt inverse6 source6 vdd sg13_lv_pmos w=1u l=0.13u
-XB6 vss f6 source6 vdd sg13_lv_pmos w=1u l=0.13u
+XA6 vt inverse6 source6 vdd sg13_lv_pmos w=2u l=0.13u
+XB6 vss f6 source6 vdd sg13_lv_pmos w=2u l=0.13u
 XIP6 inverse6 f6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XIN6 inverse6 f6 vss vss sg13_lv_nmos w=0.3u l=0.13u
 Csource6 source6 vss 1f
