@@ -13,13 +13,14 @@ FINE_GRID = [0, 64, 128, 192, 256, 320, 384, 448, 511]
 LAW_WINDOW = (64, 448)
 WARM_UP = 256
 
-START = 2e-9
+# The ring takes up to 10 ns to leave its .ic state in the top bands at ss, so the first code change waits that long.
+START = 10e-9
 SETTLE = 1.5e-9
 LAW_SETTLE = 6e-9
 EDGE = 50e-12
 SOURCE_OHMS = 1000
 
-FIRST_WINDOW = 10e-9
+FIRST_WINDOW = 15e-9                                 # four periods of the bottom band at ss, 125 C
 FIRST_STEP = 20e-12
 PERIODS = 4
 STEPS_PER_PERIOD = 50

@@ -18,9 +18,12 @@ XP3 outn vss vdd vdd sg13_lv_pmos w=0.3u l=1u        ; weak, keeps the ring runn
 XP4 outp vss vdd vdd sg13_lv_pmos w=0.3u l=1u
 
 * FINE LATCH
-XN3 outn outp tail vss sg13_lv_nmos w=1u l=0.26u     ; sets the fine range with the tail current
-XN4 outp outn tail vss sg13_lv_nmos w=1u l=0.26u
-XN5 tail vt vss vss sg13_lv_nmos w=8u l=1u           ; same as the fine DAC diode, long for flicker
+* The tail sits in triode, because the ring's low level is about 50 mV. A weak
+* tail under a wide latch keeps the latch's pull set by the tail rather than
+* by the latch's own gm, which is what flattens the fine law at 125 C.
+XN3 outn outp tail vss sg13_lv_nmos w=1.5u l=0.26u   ; 1 um left the law compressed at 125 C, 2 um slows the top band
+XN4 outp outn tail vss sg13_lv_nmos w=1.5u l=0.26u
+XN5 tail vt vss vss sg13_lv_nmos w=3u l=1u           ; 0.3 of the DAC diode, long for flicker
 Ctail tail vss 1.5f                                  ; wire load, 10 um
 
 .ends dco_cell

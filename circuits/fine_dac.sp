@@ -9,13 +9,12 @@
 XR ibias ibias vdd vdd sg13_lv_pmos w=0.25u l=1u m=200  ; one unit carries ibias/200, 0.2 to 0.28 uA
 
 * FIXED CURRENT
-* The fixed current equals full scale, so the tail current spans two to one. The
-* latch's pull on the frequency goes nearer the log of its tail current than the
-* square root, and a quarter of full scale left the fine gain spread near 3x.
-XF vt ibias vdd vdd sg13_lv_pmos w=0.25u l=1u m=512
+* The fixed current is 1.25 times full scale. Less steepens the law at the low
+* codes past a 200 kHz LSB at ss and 125 C, more costs fine range at -40 C.
+XF vt ibias vdd vdd sg13_lv_pmos w=0.25u l=1u m=640
 
 * OUTPUT DIODE
-XD vt vt vss vss sg13_lv_nmos w=8u l=1u               ; one to one with each latch tail
+XD vt vt vss vss sg13_lv_nmos w=10u l=1u              ; wide, so vt leaves the top cells their headroom
 Cvt vt vss 7.5f                                       ; wire load, 50 um
 Cibias ibias vss 7.5f                                 ; wire load, 50 um
 

@@ -58,9 +58,9 @@ Cvt vt 0 10f
 Vsteady vdd_steady 0 {vdd}
 Xbias_zero vdd_steady 0 ibias_zero bias
 Xfine_zero vdd_steady 0 ibias_zero f8 f7 f6 f5 f4 f3 f2 f1 f0 vt_zero fine_dac
-XT1 tail_zero vt_zero 0 0 sg13_lv_nmos w=8u l=1u
-XT2 tail_zero vt_zero 0 0 sg13_lv_nmos w=8u l=1u
-XT3 tail_zero vt_zero 0 0 sg13_lv_nmos w=8u l=1u
+XT1 tail_zero vt_zero 0 0 sg13_lv_nmos w=3u l=1u
+XT2 tail_zero vt_zero 0 0 sg13_lv_nmos w=3u l=1u
+XT3 tail_zero vt_zero 0 0 sg13_lv_nmos w=3u l=1u
 Vtail tail_zero 0 0.1
 Cvt_zero vt_zero 0 25f
 .ic v(xbias_zero.ngate)=0 v(xbias_zero.pgate)={vdd} v(xbias_zero.start)=0 v(ibias_zero)={vdd} v(vt_zero)=0
