@@ -9,13 +9,12 @@
 XR ibias ibias vdd vdd sg13_lv_pmos w=0.25u l=1u m=200  ; one unit carries ibias/200, 0.2 to 0.28 uA
 
 * FIXED CURRENT
-* The fixed current equals full scale, so the tail current spans two to one. The
-* latch's pull on the frequency goes nearer the log of its tail current than the
-* square root, and a quarter of full scale left the fine gain spread near 3x.
-XF vt ibias vdd vdd sg13_lv_pmos w=0.25u l=1u m=512
+* The fixed current is 1.25 times full scale. Less steepens the law at the low
+* codes past a 200 kHz LSB at ss and 125 C, more costs fine range at -40 C.
+XF vt ibias vdd vdd sg13_lv_pmos w=0.25u l=1u m=640
 
 * OUTPUT DIODE
-XD vt vt vss vss sg13_lv_nmos w=8u l=1u               ; one to one with each latch tail
+XD vt vt vss vss sg13_lv_nmos w=10u l=1u              ; wide, so vt leaves the top cells their headroom
 Cvt vt vss 7.5f                                       ; wire load, 50 um
 Cibias ibias vss 7.5f                                 ; wire load, 50 um
 
@@ -23,24 +22,24 @@ Cibias ibias vss 7.5f                                 ; wire load, 50 um
 * Each cell steers its current either into vt or to ground, so the source
 * stays in saturation and a code change does not recharge it.
 XS8 source8 ibias vdd vdd sg13_lv_pmos w=0.25u l=1u m=256
-XA8 vt inverse8 source8 vdd sg13_lv_pmos w=1u l=0.13u
-XB8 vss f8 source8 vdd sg13_lv_pmos w=1u l=0.13u
+XA8 vt inverse8 source8 vdd sg13_lv_pmos w=8u l=0.13u    ; a 1 um switch needs 0.2 V at 64 uA, which starved the source at 125 C
+XB8 vss f8 source8 vdd sg13_lv_pmos w=8u l=0.13u
 XIP8 inverse8 f8 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XIN8 inverse8 f8 vss vss sg13_lv_nmos w=0.3u l=0.13u
 Csource8 source8 vss 1f
 Cinverse8 inverse8 vss 1f
 
 XS7 source7 ibias vdd vdd sg13_lv_pmos w=0.25u l=1u m=128
-XA7 vt inverse7 source7 vdd sg13_lv_pmos w=1u l=0.13u
-XB7 vss f7 source7 vdd sg13_lv_pmos w=1u l=0.13u
+XA7 vt inverse7 source7 vdd sg13_lv_pmos w=4u l=0.13u    ; switch width follows the cell current down to 1 um
+XB7 vss f7 source7 vdd sg13_lv_pmos w=4u l=0.13u
 XIP7 inverse7 f7 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XIN7 inverse7 f7 vss vss sg13_lv_nmos w=0.3u l=0.13u
 Csource7 source7 vss 1f
 Cinverse7 inverse7 vss 1f
 
 XS6 source6 ibias vdd vdd sg13_lv_pmos w=0.25u l=1u m=64
-XA6 vt inverse6 source6 vdd sg13_lv_pmos w=1u l=0.13u
-XB6 vss f6 source6 vdd sg13_lv_pmos w=1u l=0.13u
+XA6 vt inverse6 source6 vdd sg13_lv_pmos w=2u l=0.13u
+XB6 vss f6 source6 vdd sg13_lv_pmos w=2u l=0.13u
 XIP6 inverse6 f6 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XIN6 inverse6 f6 vss vss sg13_lv_nmos w=0.3u l=0.13u
 Csource6 source6 vss 1f
