@@ -169,31 +169,21 @@ def code_for(points, target, key):
     return float(np.interp(target, freqs, codes))
 
 
-def fine_gain(points, fine):
-    """Frequency step of one fine LSB near fine, from the two measured codes nearest to it (Hz, positive).
-    The frequency must fall as the fine code rises."""
-    near = sorted(sorted((abs(p["fine"] - fine), p["fine"], p["f"]) for p in points)[:2])
+def fine_gain(points, fine, span=None):
+    """Frequency step of one fine LSB near fine (Hz, positive), from the two measured codes nearest to it, or
+    fitted over every measured code within span of it. The frequency must fall as the fine code rises."""
+    if span is None:
+        near = sorted(sorted((abs(p["fine"] - fine), p["fine"], p["f"]) for p in points)[:2])
+    else:
+        near = sorted((abs(p["fine"] - fine), p["fine"], p["f"]) for p in points if abs(p["fine"] - fine) <= span)
     codes = np.array([c for _, c, _ in near], float)
     freqs = np.array([f for _, _, f in near], float)
-    if codes.size < 2 or codes[0] == codes[1]:
+    if np.unique(codes).size < 2:
         raise LoopError("fewer than two fine codes near the preset")
-    slope = (freqs[1] - freqs[0]) / (codes[1] - codes[0])
+    slope = np.polyfit(codes, freqs, 1)[0]
     if slope >= 0:
         raise LoopError(f"the frequency rises with the fine code ({slope:.3g} Hz per LSB)")
     return -slope
-
-
-def loop_gains(fine_gain_hz, bandwidth=1.5e6, damping=1.2, reference=50e6):
-    """kp_shift and ki_shift of the PI filter for the bandwidth and damping at a fine gain in Hz per LSB.
-    With the phase in periods, 2 zeta wn = Kp Kf and wn^2 = Ki Kf fref, and the -3 dB point of the
-    closed loop lies at wn (2 zeta^2 + 1 + ((2 zeta^2 + 1)^2 + 1)^0.5)^0.5."""
-    if fine_gain_hz <= 0:
-        raise LoopError("the fine gain must be positive")
-    spread = 2 * damping ** 2 + 1
-    natural = 2 * np.pi * bandwidth / np.sqrt(spread + np.sqrt(spread ** 2 + 1))
-    kp = 2 * damping * natural / fine_gain_hz
-    ki = natural ** 2 / (fine_gain_hz * reference)
-    return int(np.clip(round(np.log2(kp)), 0, 10)), int(np.clip(round(np.log2(ki)), 0, 10))
 
 
 def tdc_fit(gaps, counts):

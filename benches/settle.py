@@ -13,7 +13,7 @@ from baftune import edges, loop, spice  # noqa: E402
 
 Q = characterise.Q
 
-CYCLES = 50
+CYCLES = 45
 STEP_PS = -150.0          # fref - fdiv against the TDC's zero, so fdiv starts late
 MAX_STEP_PS = 200
 SETUP_CYCLES = 40
@@ -22,57 +22,43 @@ PERIOD_NS = 20.0
 
 
 def main():
-    corner = spice.environment()
-    folder = Path(corner["dir"])
-    folder.mkdir(parents=True, exist_ok=True)
-    log = open(folder / "settle.log", "w")
-
-    def report(text):
-        log.write(text + "\n")
-        log.flush()
-
-    report(f"corner {corner['corner']}, vdd {corner['vdd']} V, {corner['temp']} C")
+    corner, folder, report = characterise.open_bench("settle")
     started = time.time()
 
-    # CHARACTERISATION
-    codes = characterise.find_codes(corner, folder, report)
-    tdc = characterise.tdc_line(corner, folder, report)
-    fref_delay = characterise.fref_path(corner, folder)
-    kf = loop.fine_gain(codes["points"], codes["fine"])
-    report(f"characterisation CPU {characterise.cpu_seconds():.0f} s")
-
-    figures = settling_run(corner, folder, codes, tdc, fref_delay, kf, report)
+    found = characterise.characterise_loop(corner, folder, report)
+    figures = settling_run(corner, folder, found, report)
     report(f"total CPU {characterise.cpu_seconds():.0f} s, wall {time.time() - started:.0f} s")
 
     for name, value in figures.items():
         print(f"{name} = {value}")
-    print(f"tap_ps = {tdc['tap'] * 1e12:.2f}")
-    print(f"fine_gain_khz = {kf / 1e3:.2f}")
+    print(f"tap_ps = {found['tdc']['tap'] * 1e12:.2f}")
+    print(f"fine_gain_khz = {found['fine_hz'] / 1e3:.2f}")
     print(f"cpu_minutes = {characterise.cpu_seconds() / 60:.1f}")
 
 
-def settling_run(corner, folder, codes, tdc, fref_delay, kf, report):
+def settling_run(corner, folder, found, report):
     """The closed loop from the preset codes with a phase step; figures by name."""
     folder = Path(folder)
     vdd = corner["vdd"]
     period = 1.0 / characterise.TARGET_HZ
-    kp_shift, ki_shift = loop.loop_gains(kf)
-    taps16 = int(round(16 * period / tdc["tap"]))
-    vt, f = zip(*codes["fit"])
+    codes, tdc, fref_delay = found["codes"], found["tdc"], found["fref_delay"]
+    presets = characterise.bench_presets(found, report)
+    coarse, fine = presets["COARSE"], presets["FINE"]
+    band, delays, vc_gain = codes["band"], codes["delays"], codes["vc_gain"]
+    vt, f = zip(*sorted((p["vt"], p["f"]) for p in band))
     vt_gain = np.polyfit(vt, f, 1)[0]
-    fdiv_ramp = codes["delays"]["fdiv_rise"] / 0.6
-    report(f"preset coarse {codes['coarse']} fine {codes['fine']} at {codes['f_preset'] / 1e9:.5f} GHz, "
-           f"fine gain {kf / 1e3:.1f} kHz per LSB, kp_shift {kp_shift}, ki_shift {ki_shift}, "
-           f"taps per period {taps16 / 16:.2f}, fref path {fref_delay * 1e12:.1f} ps")
-    characterise.compile_shell(folder, COARSE=codes["coarse"], FINE=codes["fine"], TAPS=taps16,
-                               GAINS=(ki_shift << 4) | kp_shift, RATIO20=1, SETUP_CYCLES=SETUP_CYCLES,
+    fdiv_ramp = delays["fdiv_rise"] / 0.6
+
+    tuning = characterise.tuning_point(corner, folder, coarse, fine)
+    report(f"operating point: vt {tuning['vt']:.5f} V, vc {tuning['vc']:.5f} V, "
+           f"oscillator {np.interp(tuning['vt'], vt, f) / 1e9:.6f} GHz, {CYCLES} cycles")
+    characterise.compile_shell(folder, **presets, RATIO20=1, START_TRACK=0, SETUP_CYCLES=SETUP_CYCLES,
                                LOG_CYCLES=CYCLES + 2)
-    delays = codes["delays"]
     code_names = characterise.CODE_NAMES + ["mode"]
     fields = dict(
         preamble=spice.preamble(corner, stdcells=True), q=" ".join(Q), q_d=" ".join(f"{n}_d" for n in Q),
         code_resistors=characterise.code_resistors(code_names), setup_pulses=SETUP_CYCLES + 4,
-        vc_weight=f"{codes['vc_gain'] / vt_gain:.6g}", vc_preset=f"{codes['vc']:.6f}",
+        vc_weight=f"{vc_gain / vt_gain:.6g}", vc_preset=f"{tuning['vc']:.6f}",
         vt_points=" ".join(f"{v:.6f}" for v in vt), f_points=" ".join(f"{x / characterise.RATIO:.6e}" for x in f),
         fdiv_delay=f"{max(delays['fdiv'], 1e-12) * 1e12:.1f}p", fdiv_ramp=f"{fdiv_ramp * 1e12:.1f}p")
 
@@ -88,7 +74,7 @@ def settling_run(corner, folder, codes, tdc, fref_delay, kf, report):
     anchor = fdiv[fdiv > ANCHOR_NS * 1e-9]
     if anchor.size < 1:
         raise edges.MeasurementError(f"no fdiv edge after {ANCHOR_NS} ns in the first pass")
-    start = anchor[0] + tdc["zero"] + STEP_PS * 1e-12 - fref_delay - 30e-12
+    start = characterise.reference_start(anchor[0], tdc, fref_delay, STEP_PS * 1e-12)
     report(f"first pass: fdiv edge at {anchor[0] * 1e9:.4f} ns, first fref source edge at {start * 1e9:.4f} ns")
 
     # SETTLING RUN
@@ -115,19 +101,23 @@ def settling_run(corner, folder, codes, tdc, fref_delay, kf, report):
     if times.size < CYCLES or cycles["cycle"].size < CYCLES:
         raise edges.MeasurementError(f"{times.size} paired reference edges and {cycles['cycle'].size} logged "
                                      f"cycles, wanted {CYCLES}")
+    if times.size != fref.size:
+        raise edges.MeasurementError(f"only {times.size} of {fref.size} reference edges have an fdiv edge within "
+                                     f"half a period")
     errors, flags = errors[:CYCLES], cycles["lock"][:CYCLES]
-    report("cycle  fref (ns)  error (ps)  count  fine  lock")
+    report("cycle  fref (ns)  error (ps)  count  fine  lock  state  vt (V)")
     for k in range(CYCLES):
-        report(f"{k:5d} {times[k] * 1e9:10.3f} {errors[k] * 1e12:10.1f} {cycles['count'][k]:6.0f} "
-               f"{cycles['fine'][k]:5.0f} {flags[k]:5.0f}")
+        report(f"{k:5d} {times[k] * 1e9:10.3f} {errors[k] * 1e12:10.1f} "
+               f"{cycles['count'][k]:6.0f} {cycles['fine'][k]:5.0f} {flags[k]:5.0f} {cycles['state'][k]:6.0f}  "
+               f"{np.interp(times[k], data['time'], data['vt']):.5f}")
     locked, lock_cycle = loop.settled(errors, flags, period)
     return {"locked": locked, "final_error_ps": round(errors[-1] * 1e12, 2), "lock_cycle": lock_cycle,
-            "start_error_ps": round(errors[0] * 1e12, 2)}
+            "start_error_ps": round(errors[0] * 1e12, 2), "cycles": CYCLES}
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, edges.MeasurementError, loop.LoopError, OSError, StopIteration) as failure:
+    except (spice.SimulationError, edges.MeasurementError, loop.LoopError, OSError) as failure:
         print(f"settle: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -226,27 +226,22 @@ def test_fine_gain_from_the_nearest_codes():
     assert loop.fine_gain(BAND[::-1], 500) == pytest.approx(1e7 / 127)
 
 
+def test_fine_gain_over_a_span_rides_over_one_carry():
+    law = [{"fine": code, "f": 1.0e9 - 50e3 * code + (300e3 if code >= 256 else 0.0)} for code in range(512)]
+    assert loop.fine_gain(law, 240) == pytest.approx(50e3)
+    assert loop.fine_gain(law, 256, span=48) == pytest.approx(50e3, rel=0.3)
+    assert loop.fine_gain(law, 200, span=48) == pytest.approx(50e3)
+
+
+def test_fine_gain_over_a_span_needs_two_codes():
+    with pytest.raises(loop.LoopError):
+        loop.fine_gain(BAND, 300, span=10)
+
+
 def test_fine_gain_rejects_a_rising_curve():
     rising = [{"fine": p["fine"], "f": 2e9 - p["f"]} for p in BAND]
     with pytest.raises(loop.LoopError):
         loop.fine_gain(rising, 256)
-
-
-# LOOP GAINS
-def test_loop_gains_at_100_khz_a_code():
-    # wn = 2 pi 1.5 MHz / 2.81 = 3.35e6, Kp = 2.4 wn / 1e5 = 80 (2^6), Ki = wn^2 / (1e5 * 50e6) = 2.2 (2^1)
-    assert loop.loop_gains(100e3) == (6, 1)
-
-
-def test_loop_gains_follow_the_fine_gain():
-    kp_low, ki_low = loop.loop_gains(50e3)
-    kp_high, ki_high = loop.loop_gains(200e3)
-    assert (kp_low - kp_high, ki_low - ki_high) == (2, 2)
-
-
-def test_loop_gains_reject_a_zero_gain():
-    with pytest.raises(loop.LoopError):
-        loop.loop_gains(0.0)
 
 
 # TDC FIT

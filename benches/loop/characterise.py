@@ -19,7 +19,8 @@ SETTLE_NS = 3.0
 START_NS = 8.0
 STEP_PS = 20
 TDC_PERIOD_NS = 20.0
-TDC_OFFSETS_NS = (-0.4, -0.21, -0.07, 0.05, 0.18, 0.35)   # fref - fdiv of each sample
+# fref - fdiv of each sample, 72 ps apart, which no tap divides, so the fitted slope averages the quantisation
+TDC_OFFSETS_NS = (-0.41, -0.338, -0.266, -0.194, -0.122, -0.05, 0.022, 0.094, 0.166, 0.238, 0.31, 0.382)
 TDC_STEP_PS = 100
 FINE_GRID = (0, 96, 192, 256, 288, 384, 511)
 Q = [f"q{k}" for k in range(63, -1, -1)]
@@ -322,7 +323,7 @@ def characterise_loop(corner, folder, report):
     codes = find_codes(corner, folder, report)
     tdc = tdc_line(corner, folder, report)
     fref_delay = fref_path(corner, folder)
-    fine_hz = loop.fine_gain([p for p in codes["points"] if p["fine"] % 32 == 0 or p["fine"] == 511], codes["fine"])
+    fine_hz = loop.fine_gain(codes["points"], codes["fine"], span=48)
     report(f"characterisation CPU {cpu_seconds():.0f} s")
     return {"codes": codes, "tdc": tdc, "fref_delay": fref_delay, "fine_hz": fine_hz}
 
