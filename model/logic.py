@@ -233,13 +233,13 @@ def taps_per_period(snapshots):
 def fine_gain_window(taps_per_period, ratio20=True):
     """(low, high) limits of the fine-gain register for a taps_per_period register value (both 1/16 tap based)."""
     if ratio20:
-        return (taps_per_period * 13) >> 2, taps_per_period * 13
-    return (taps_per_period * 21) >> 3, (taps_per_period * 21) >> 1
+        return (taps_per_period * 33) >> 3, (taps_per_period * 33) >> 1
+    return (taps_per_period * 13) >> 2, taps_per_period * 13
 
 
 def default_fine_gain(taps_per_period, ratio20=True):
-    """Fine-gain register of 8e-5 of the frequency per code for a taps_per_period register value."""
-    return ((taps_per_period * 13) >> 1 if ratio20 else (taps_per_period * 21) >> 2) & 0xFFFF
+    """Fine-gain register of 1e-4 of the frequency per code for a taps_per_period register value."""
+    return ((taps_per_period * 33) >> 2 if ratio20 else (taps_per_period * 13) >> 1) & 0xFFFF
 
 
 def step_codes(walk, per_tap):

@@ -253,21 +253,21 @@ module baftune_sequencer (
                     ((fine == 9'd0 && coarse != 7'd127) || (fine == 9'd511 && coarse != 7'd0));
 
   // FINE GAIN RESULT
-  // The default gain is 8e-5 of the frequency a code, which is 6.5 (N = 20) or
-  // 5.25 (N = 16) times taps_per_period in 2^-16 tap a code a cycle, so the
+  // The default gain is 1e-4 of the frequency a code, which is 8.25 (N = 20) or
+  // 6.5 (N = 16) times taps_per_period in 2^-16 tap a code a cycle, so the
   // window of half to twice the default follows the tap at every corner.
   logic [17:0] gain_low, gain_high;
   logic [15:0] gain_default;
 
-  assign gain_low  = ratio20 ? 18'(({6'd0, taps_per_period} * 18'd13) >> 2) : 18'(({6'd0, taps_per_period} * 18'd21) >> 3);
-  assign gain_high = ratio20 ? {6'd0, taps_per_period} * 18'd13 : 18'(({6'd0, taps_per_period} * 18'd21) >> 1);
+  assign gain_low  = ratio20 ? 18'(({6'd0, taps_per_period} * 18'd33) >> 3) : 18'(({6'd0, taps_per_period} * 18'd13) >> 2);
+  assign gain_high = ratio20 ? 18'(({6'd0, taps_per_period} * 18'd33) >> 1) : {6'd0, taps_per_period} * 18'd13;
 
   // The period calibration also sets every segment to the default gain for its
   // measured taps, so the acquire gear starts near its design bandwidth.
   logic [17:0] taps_wide;
 
   assign taps_wide    = {6'd0, taps_result};
-  assign gain_default = ratio20 ? 16'((taps_wide * 18'd13) >> 1) : 16'((taps_wide * 18'd21) >> 2);
+  assign gain_default = ratio20 ? 16'((taps_wide * 18'd33) >> 2) : 16'((taps_wide * 18'd13) >> 1);
 
   // Walk of a pair, counted positive, from the reads before, between and after
   logic signed [11:0] pair_sum;
