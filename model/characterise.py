@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from baftune import spice
+from baftune import edges, spice
 from baftune.edges import MeasurementError
 from model.plant import COARSE_CODES, FINE_CODES, Tables
 
@@ -70,8 +70,51 @@ def sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS, settle_hops=Tru
             played.append(segment)
         kept.append(len(played))
         played.append(segment)
-    found, _ = loop_runs.oscillator_sweep(corner, folder, name, played, segment_ns=segment_ns)
+    found = oscillator(corner, folder, name, played, segment_ns)
     return [{key: float(value) for key, value in found[index].items()} for index in kept]
+
+
+def tuning_start(corner, folder, coarse, fine):
+    """.ic lines for the bias and both DACs at their operating point for the first codes, with the ring pushed.
+    The deck with the divider has no operating point at some corners (ss at -40 C), so it starts from these."""
+    vdd = corner["vdd"]
+    sources = [f"vc{k} c{k} 0 {((coarse >> k) & 1) * vdd}" for k in range(6, -1, -1)]
+    sources += [f"vf{k} f{k} 0 {((fine >> k) & 1) * vdd}" for k in range(8, -1, -1)]
+    deck = loop_runs.template("tuning_op.sp", preamble=spice.preamble(corner), bits="\n".join(sources))
+    log = spice.run(deck, folder, "tuning_op")
+    found = dict(re.findall(r"(?m)^(x(?:bias|fine|coarse)\.[\w.]+|ibias|vt|vc) = ([-+0-9.eE]+)$", log))
+    if not {"ibias", "vt", "vc"} <= set(found):
+        raise MeasurementError("tuning_op: no operating point for ibias, vt and vc")
+    lines = [f".ic v({node})={value}" for node, value in found.items()]
+    lines.append(f".ic v(xcore.r1p)={0.65 * vdd:.3f} v(xcore.r1n)={0.15 * vdd:.3f}")
+    return "\n".join(lines)
+
+
+def oscillator(corner, folder, name, segments, segment_ns):
+    """Frequency and the mean vt and vc over the last part of each segment of one transient."""
+    vdd = corner["vdd"]
+    start = loop_runs.START_NS
+    stop = start + len(segments) * segment_ns
+    codes = "\n".join([loop_runs.code_sources("c", 7, [c for c, _ in segments], segment_ns, start, vdd),
+                       loop_runs.code_sources("f", 9, [f for _, f in segments], segment_ns, start, vdd)])
+    initial = tuning_start(corner, Path(folder) / f"{name}_op", *segments[0])
+    deck = loop_runs.template("oscillator.sp", preamble=spice.preamble(corner, stdcells=True), codes=codes,
+                              waves=f"{name}.dat", initial=initial, tran=f".tran 1p {stop}n 0 20p uic")
+    spice.run(deck, folder, name)
+    data = spice.read_wrdata(Path(folder) / f"{name}.dat", ["ckv", "fdiv", "ck4", "vt", "vc", "idd"])
+    time = data["time"]
+    rising = edges.crossings(time, data["ckv"], vdd / 2)
+    found = []
+    for index, (coarse, fine) in enumerate(segments):
+        begin = (start + index * segment_ns + loop_runs.SETTLE_NS) * 1e-9
+        end = (start + (index + 1) * segment_ns) * 1e-9
+        inside = rising[(rising >= begin) & (rising <= end)]
+        if inside.size < 3:
+            raise MeasurementError(f"{name}: only {inside.size} ckv edges at coarse {coarse} fine {fine}")
+        window = (time >= begin) & (time <= end)
+        found.append({"coarse": coarse, "fine": fine, "f": (inside.size - 1) / (inside[-1] - inside[0]),
+                      "vt": float(np.mean(data["vt"][window])), "vc": float(np.mean(data["vc"][window]))})
+    return found
 
 
 def band_for(anchors, vc, target):

@@ -311,9 +311,9 @@ def test_sweep_repeats_a_long_hop_and_keeps_the_second(monkeypatch):
     def fake(corner, folder, name, segments, segment_ns):
         played.extend(segments)
         return [{"coarse": c, "fine": f, "f": 1e9 + index, "vt": 0.6, "vc": 0.4}
-                for index, (c, f) in enumerate(segments)], None
+                for index, (c, f) in enumerate(segments)]
 
-    monkeypatch.setattr(characterise.loop_runs, "oscillator_sweep", fake)
+    monkeypatch.setattr(characterise, "oscillator", fake)
     found = characterise.sweep({}, ".", "test", [(0, 256), (64, 256), (66, 256), (66, 0), (20, 256)])
     assert played == [(0, 256), (0, 256), (64, 256), (64, 256), (66, 256), (66, 0), (20, 256), (20, 256)]
     assert [p["f"] - 1e9 for p in found] == [1, 3, 4, 5, 7]
@@ -335,7 +335,7 @@ def test_tables_from_simulations_end_to_end(monkeypatch, tmp_path):
     def oscillator(corner, folder, name, segments, segment_ns):
         shift = 1 - 0.002 * (corner["temp"] - 27)
         return [{"coarse": c, "fine": f, "f": known_band(vc[c], vt[f]) * shift, "vt": vt[f], "vc": vc[c]}
-                for c, f in segments], None
+                for c, f in segments]
 
     def step(corner, folder, boundary, report):
         time = np.linspace(0, 30e-9, 3001)
@@ -343,7 +343,7 @@ def test_tables_from_simulations_end_to_end(monkeypatch, tmp_path):
 
     monkeypatch.setattr(characterise, "coarse_vc", lambda corner, folder, name: vc)
     monkeypatch.setattr(characterise.loop_runs, "fine_dac_dc", lambda corner, folder, codes: list(vt[codes]))
-    monkeypatch.setattr(characterise.loop_runs, "oscillator_sweep", oscillator)
+    monkeypatch.setattr(characterise, "oscillator", oscillator)
     monkeypatch.setattr(characterise, "settling", step)
     monkeypatch.setattr(characterise, "tdc", lambda corner, folder, report: dict(
         tap=26e-12, zero=9e-12, ckr_delay=5.5e-9, sign_taps=-1.0))
