@@ -136,6 +136,14 @@ def regions(bands):
     return result
 
 
+def one_law(vt_values, vts, shape):
+    """A fine law at vt_values: monotone cubic inside the measured vt, straight beyond it."""
+    inside = PchipInterpolator(vts, shape, extrapolate=False)(np.clip(vt_values, vts[0], vts[-1]))
+    below = shape[0] + (vt_values - vts[0]) * (shape[1] - shape[0]) / (vts[1] - vts[0])
+    above = shape[-1] + (vt_values - vts[-1]) * (shape[-1] - shape[-2]) / (vts[-1] - vts[-2])
+    return np.where(vt_values < vts[0], below, np.where(vt_values > vts[-1], above, inside))
+
+
 def band_grid(points, vc, vt):
     """ckv for every coarse and fine code at one temperature.
 
@@ -145,20 +153,53 @@ def band_grid(points, vc, vt):
     law (frequency against vt) is interpolated on vc between the bands scanned over the fine range."""
     vc = np.asarray(vc, float)
     points = [p | {"vc": float(vc[int(p["coarse"])])} for p in points]
+
+    # FINE LAWS
+    # Each law is log f against vt, taken as zero at the DC vt of fine code 256.
+    reference = float(vt[256])
+    laws = []
+    for coarse in sorted({p["coarse"] for p in points}):
+        by_code = {}
+        for p in points:
+            if p["coarse"] == coarse:
+                by_code.setdefault(p["fine"], []).append((p["vt"], np.log(p["f"])))
+        if len(by_code) < 3:
+            continue
+        scan = sorted(tuple(np.mean(found, axis=0)) for found in by_code.values())
+        vts = np.array([v for v, _ in scan])
+        if np.any(np.diff(vts) <= 0):
+            raise MeasurementError(f"vt does not rise with the fine code at coarse {coarse}")
+        shape = np.array([f for _, f in scan])
+        if np.any(np.diff(shape) >= 0):
+            raise MeasurementError(f"the frequency does not fall with the fine code at coarse {coarse}")
+        laws.append((float(vc[int(coarse)]), vts, shape - one_law(np.array([reference]), vts, shape)[0]))
+    if not laws:
+        raise MeasurementError("no band was measured at three fine codes or more")
+    laws.sort(key=lambda law: law[0])
+
+    def fine_law(vt_values, vc_value):
+        shapes = np.array([one_law(vt_values, vts, shape) for _, vts, shape in laws])
+        centres = [centre for centre, _, _ in laws]
+        weights = np.array([np.interp(vc_value, centres, row) for row in np.eye(len(laws))])
+        return weights @ shapes
+
+    # COARSE LAW
+    # A band read at fine code 256 while vt still settles is brought to the reference vt along its fine law.
     repeats = {}
     for p in points:
         if p["fine"] == 256:
-            repeats.setdefault(p["coarse"], []).append(p["f"])
+            level = np.log(p["f"]) - fine_law(np.array([p["vt"]]), p["vc"])[0]
+            repeats.setdefault(p["coarse"], []).append(level)
     for coarse, found in repeats.items():
-        if max(found) / min(found) - 1 > 2e-3:
-            raise MeasurementError(f"two runs of band {coarse:.0f} differ by {100 * (max(found) / min(found) - 1):.2f} %")
+        if np.ptp(found) > 2e-3:
+            raise MeasurementError(f"two runs of band {coarse:.0f} differ by {100 * np.ptp(found):.2f} %")
     middle = sorted((float(vc[int(coarse)]), float(np.mean(found))) for coarse, found in repeats.items())
     if len(middle) < 3:
         raise MeasurementError("fewer than three bands measured at fine code 256")
     vcs = np.array([v for v, _ in middle])
     if np.any(np.diff(vcs) <= 0):
         raise MeasurementError("the coarse DAC gives two measured bands one vc")
-    log_middle = np.log([f for _, f in middle])
+    log_middle = np.array([f for _, f in middle])
     coarse_curve = PchipInterpolator(vcs, log_middle, extrapolate=False)
     low_slope = (log_middle[1] - log_middle[0]) / (vcs[1] - vcs[0])
     high_slope = (log_middle[-1] - log_middle[-2]) / (vcs[-1] - vcs[-2])
@@ -168,36 +209,6 @@ def band_grid(points, vc, vt):
         below = log_middle[0] + low_slope * (value - vcs[0])
         above = log_middle[-1] + high_slope * (value - vcs[-1])
         return np.where(value < vcs[0], below, np.where(value > vcs[-1], above, inside))
-
-    vt_middle = float(np.mean([p["vt"] for p in points if p["fine"] == 256]))
-    laws = []
-    for coarse in sorted({p["coarse"] for p in points}):
-        scan = sorted((p["vt"], p["f"]) for p in points if p["coarse"] == coarse)
-        if len(scan) < 3:
-            continue
-        vts = np.array([v for v, _ in scan])
-        if np.any(np.diff(vts) <= 0):
-            raise MeasurementError(f"vt does not rise with the fine code at coarse {coarse}")
-        shape = np.log([f for _, f in scan])
-        if np.any(np.diff(shape) >= 0):
-            raise MeasurementError(f"the frequency does not fall with the fine code at coarse {coarse}")
-        shape -= np.interp(vt_middle, vts, shape)
-        laws.append((float(np.mean([p["vc"] for p in points if p["coarse"] == coarse])), vts, shape))
-    if not laws:
-        raise MeasurementError("no band was measured at three fine codes or more")
-    laws.sort(key=lambda law: law[0])
-
-    def one_law(vt_values, vts, shape):
-        inside = PchipInterpolator(vts, shape, extrapolate=False)(np.clip(vt_values, vts[0], vts[-1]))
-        below = shape[0] + (vt_values - vts[0]) * (shape[1] - shape[0]) / (vts[1] - vts[0])
-        above = shape[-1] + (vt_values - vts[-1]) * (shape[-1] - shape[-2]) / (vts[-1] - vts[-2])
-        return np.where(vt_values < vts[0], below, np.where(vt_values > vts[-1], above, inside))
-
-    def fine_law(vt_values, vc_value):
-        shapes = np.array([one_law(vt_values, vts, shape) for _, vts, shape in laws])
-        centres = [centre for centre, _, _ in laws]
-        weights = np.array([np.interp(vc_value, centres, row) for row in np.eye(len(laws))])
-        return weights @ shapes
 
     grid = np.empty((COARSE_CODES, FINE_CODES))
     for coarse in range(COARSE_CODES):

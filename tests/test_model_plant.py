@@ -355,3 +355,15 @@ def test_tables_from_simulations_end_to_end(monkeypatch, tmp_path):
     assert tables.zero_s == 9e-12 and tables.sign_taps == -1.0
     tables.save(tmp_path / "tables.npz")
     assert any("target bands" in line for line in lines)
+
+
+def test_band_grid_brings_a_band_read_off_its_vt_back_along_the_fine_law():
+    from model.characterise import band_grid
+    vc, vt = np.linspace(0.75, 0.10, 128), np.linspace(0.53, 0.65, 512)
+    points = measured_points(vc, vt)
+    drifted = [p | {"vt": p["vt"] - 0.02, "f": known_band(p["vc"], p["vt"] - 0.02)} if p["fine"] == 256 and
+               p["coarse"] in (62, 64, 68) else p for p in points]
+    grid = band_grid(drifted, vc, vt)
+    error = np.abs(grid / known_band(vc[:, None], vt[None, :]) - 1)
+    assert error[58:75].max() < 1e-3
+    assert np.abs(band_grid(points, vc, vt)[64, 256] / grid[64, 256] - 1) < 1e-3
