@@ -44,9 +44,10 @@ GAIN = 5
 STEP = 6
 TRACK = 7
 PARK = 8
+SURVEY = 9
 
 STATE_NAMES = {IDLE: "idle", START: "start", BAND: "band", PERIOD: "period", ACQUIRE: "acquire", GAIN: "gain",
-               STEP: "step", TRACK: "track", PARK: "park"}
+               STEP: "step", TRACK: "track", PARK: "park", SURVEY: "survey"}
 FLAG_NAMES = ("band", "period", "fine_gain", "step", "rail", "acquire")
 
 # SEQUENCER TIMING AND LIMITS
@@ -73,6 +74,8 @@ HOP_GROUPS = 4
 STEP_LOW, STEP_HIGH = 1600, 6400
 HANDOVER_HIGH = 461
 HANDOVER_LOW = 51
+SURVEY_HIGH = 479
+SURVEY_LOW = 32
 RESIDUAL_CYCLES = 64
 MID_SCALE = 256
 MASK64 = (1 << 64) - 1
@@ -294,6 +297,11 @@ class Logic:
         self.rail_run = 0
         self.first_half = 0
         self.residual_wait = 0
+        self.surveying = False
+        self.survey_step = 0
+        self.surveyed_up = self.surveyed_down = False
+        self.main_segment = self.survey_segment = 0
+        self.survey_failed = False
         self.tdc_mode = 0
         self.counting = False
         self.flag_bits = 0
@@ -412,6 +420,7 @@ class Logic:
         saturate_next = 0 if not bad_sample else min(self.saturate_run + 1, SATURATE_CYCLES)
         settled = within_next >= SETTLE_CYCLES
         steady = within_next >= STEADY_CYCLES
+        relocked = settled if self.surveying else steady
         fault = beyond_next == LOSS_CYCLES or saturate_next == SATURATE_CYCLES
 
         # derived sequencer values
@@ -459,8 +468,14 @@ class Logic:
         else:
             detune_code = 448 if band_near else 384
 
-        gain_wide = ((self.up_total & 0xFFF) << (6 if self.walk_shift == 0 else 5)) & 0x3FFFF
-        pairs_last = 3 if self.walk_shift == 2 else JUMP_PAIRS
+        if self.walk_shift == 2:
+            gain_shift = 5
+        elif self.walk_shift == 1:
+            gain_shift = 6 if self.surveying else 5
+        else:
+            gain_shift = 7 if self.surveying else 6
+        gain_wide = ((self.up_total & 0xFFF) << gain_shift) & 0x3FFFF
+        pairs_last = 3 if self.walk_shift == 2 or self.surveying else JUMP_PAIRS
         rail_hop = (state == ACQUIRE and run and not preset_start and not settled and self.rail_run == RAIL_CYCLES - 1 and
                     ((self.fine == 0 and coarse != 127) or (self.fine == 511 and coarse != 0)))
         gain_measured = gain_wide & 0xFFFF
@@ -479,6 +494,36 @@ class Logic:
         handover_up = integral_top <= HANDOVER_LOW and coarse != 127
         handover = tracker and self.residual_wait == 0 and not fault and (handover_down or handover_up)
         move_by = step_up if handover_up else -step_down
+
+        # survey of a neighbouring band
+        survey_above = integral_code + ((step_up >> 4) & 0x3FF)
+        survey_below = integral_code - ((step_down >> 4) & 0x3FF)
+        above_segment, below_segment = segment(survey_above), segment(max(survey_below, 0))
+        survey_up_ok = (coarse != 127 and step_up >> 14 == 0 and survey_above <= SURVEY_HIGH and
+                        above_segment > self.main_segment)
+        survey_down_ok = (coarse != 0 and step_down >> 14 == 0 and survey_below >= SURVEY_LOW and
+                          below_segment < self.main_segment)
+        survey_up = survey_up_ok and (not survey_down_ok or
+                                      above_segment - self.main_segment > self.main_segment - below_segment)
+        survey_down = survey_down_ok and not survey_up
+        if self.survey_step == 0:
+            survey_move = step_up if survey_up else -step_down
+            survey_moving = survey_up or survey_down
+        else:
+            survey_move = -step_up if self.surveyed_up else step_down
+            survey_moving = self.surveyed_up or self.surveyed_down
+        survey_moving = survey_moving and state == SURVEY
+        table = [registers[FINE_GAIN0 + s] for s in range(4)]
+        distance = self.survey_segment - self.main_segment
+        scale = {1: 32, 2: 16}.get(abs(distance), 11)
+        change = table[self.survey_segment] - table[self.main_segment]
+        table_values = []
+        for s in range(4):
+            product = (change * (s - self.main_segment) * scale) >> 5
+            value = table[self.main_segment] + (-product if distance < 0 else product)
+            table_values.append(table[s] if s == self.survey_segment else clamp(value, 0, 0xFFFF))
+        if state == SURVEY:
+            move_by = wrap(survey_move, 17)
         residual = wrap(integral16 - self.moved, 18)
         half = residual >> 1
         correction = half if self.hop_up else -half
@@ -490,7 +535,7 @@ class Logic:
         track = self.track
         load = open_loop = start = update = move = False
         load_code = open_code = self.hold_code
-        taps_enable = gains_enable = steps_enable = False
+        taps_enable = gains_enable = segment_enable = table_enable = steps_enable = False
         step_up_result, step_down_result = step_up_measured, step_down_measured
         if state == IDLE:
             if run and preset_start:
@@ -515,11 +560,16 @@ class Logic:
             if self.measuring:
                 open_loop = True
                 open_code = self.hold_code if timer == walk - 1 or timer >= 2 * walk else jump_code
-            elif steady and index != pairs_last:
+            elif relocked and index != pairs_last:
                 open_loop, open_code = True, jump_code
             else:
                 update = run
-                gains_enable = run and steady and not gain_fail
+                gains_enable = run and relocked and not gain_fail and not self.surveying
+                segment_enable = run and relocked and not gain_fail and self.surveying
+        elif state == SURVEY:
+            move = run and survey_moving
+            table_enable = (run and self.survey_step == 2 and (self.surveyed_up or self.surveyed_down) and
+                            not self.survey_failed)
         elif state == STEP:
             if self.measuring:
                 open_loop = True
@@ -645,7 +695,10 @@ class Logic:
             elif state == GAIN:
                 if measuring:
                     timer += 1
-                    if self.timer in (0, walk + 1, 2 * walk + 2) and saturated:
+                    if self.timer in (0, walk + 1, 2 * walk + 2) and saturated and self.surveying:
+                        self.survey_failed, self.surveying = True, False
+                        state, measuring, timer = SURVEY, False, 0
+                    elif self.timer in (0, walk + 1, 2 * walk + 2) and saturated:
                         flags |= 1 << 2
                         state, measuring, hold_code = PARK, False, MID_SCALE
                     elif self.timer == 0:
@@ -659,14 +712,18 @@ class Logic:
                         else:
                             self.up_total = wrap(self.up_total + pair_walk, 12)
                         measuring, timer, index = False, 0, index + 1
-                elif steady:
+                elif relocked:
                     timer = 0
                     if index != pairs_last:
                         measuring, hold_code = True, centre
                     elif gain_fail:
                         flags |= 1 << 2
                         state, hold_code = PARK, MID_SCALE
+                    elif self.surveying:
+                        self.surveying, state = False, SURVEY
+                        self.survey_segment = segment(self.fine)
                     else:
+                        self.main_segment = segment(self.fine)
                         self.gain_done = True
                         state, index, self.up_total, self.down_total = STEP, 0, 0, 0
                 elif timer == RELOCK_CYCLES:
@@ -716,7 +773,8 @@ class Logic:
                         state, hold_code = PARK, MID_SCALE
                     else:
                         self.step_done = True
-                        state, self.attempts = TRACK, 0
+                        state, self.survey_step = SURVEY, 0
+                        self.surveyed_up = self.surveyed_down = self.survey_failed = False
                 elif timer == RELOCK_CYCLES:
                     timer = 0
                     state, hold_code, flags = self._restart(state, hold_code, flags)
@@ -729,6 +787,19 @@ class Logic:
                     coarse = coarse + 1 if handover_up else coarse - 1
                     self.hop_up = handover_up
                     self.moved = wrap(integral16 + move_by, 18)
+            elif state == SURVEY:
+                if self.survey_step == 2 or not survey_moving:
+                    if self.surveyed_up:
+                        coarse -= 1
+                    elif self.surveyed_down:
+                        coarse += 1
+                    state, self.attempts = TRACK, 0
+                else:
+                    self.survey_step = 2
+                    coarse = (coarse + (1 if survey_up else -1)) & 0x7F
+                    self.surveyed_up, self.surveyed_down = survey_up, survey_down
+                    self.surveying, state, index, timer, measuring = True, GAIN, 0, 0, False
+                    self.up_total = self.down_total = 0
             elif state != PARK:
                 state = IDLE
 
@@ -762,6 +833,11 @@ class Logic:
         if gains_enable:
             for s in range(4):
                 registers[FINE_GAIN0 + s] = gain_measured
+        if segment_enable:
+            registers[FINE_GAIN0 + segment(self.fine)] = gain_measured
+        if table_enable:
+            for s in range(4):
+                registers[FINE_GAIN0 + s] = table_values[s]
         if steps_enable:
             registers[STEP_UP], registers[STEP_DOWN] = step_up_result, step_down_result
 

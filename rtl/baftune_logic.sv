@@ -78,6 +78,10 @@ module baftune_logic (
   logic               taps_enable;
   logic [11:0]        taps_result;
   logic               gains_enable;
+  logic               segment_enable;
+  logic               table_enable;
+  logic [15:0]        table_values [4];
+  logic [1:0]         segment;          // of the fine code
   logic [15:0]        gains_result;
   logic               steps_enable;
   logic [15:0]        step_up_result;
@@ -93,6 +97,10 @@ module baftune_logic (
     .taps_enable          (taps_enable),
     .taps_result          (taps_result),
     .gains_enable         (gains_enable),
+    .segment_enable       (segment_enable),
+    .segment_index        (segment),
+    .table_enable         (table_enable),
+    .table_values         (table_values),
     .gains_result         (gains_result),
     .steps_enable         (steps_enable),
     .step_up_result       (step_up_result),
@@ -220,7 +228,6 @@ module baftune_logic (
   logic               steady;
   logic               fault;
   logic               rail_end;
-  logic [1:0]         segment;
 
   baftune_sequencer sequencer (
     .ckr              (ckr),
@@ -249,6 +256,8 @@ module baftune_logic (
     .taps_per_period  (taps_per_period),
     .integral         (integral[24:12]),
     .code_per_tap     (code_per_tap[segment]),
+    .segment          (segment),
+    .gain_table       (fine_gain),
     .state            (state),
     .track            (track),
     .load             (load),
@@ -266,6 +275,9 @@ module baftune_logic (
     .taps_enable      (taps_enable),
     .taps_result      (taps_result),
     .gains_enable     (gains_enable),
+    .segment_enable   (segment_enable),
+    .table_enable     (table_enable),
+    .table_values     (table_values),
     .gains_result     (gains_result),
     .steps_enable     (steps_enable),
     .step_up_result   (step_up_result),

@@ -28,6 +28,8 @@ module baftune_sequencer (
   input  logic [11:0]        taps_per_period,    // 1/16 tap
   input  logic [12:0]        integral,           // 1/16 code
   input  logic [14:0]        code_per_tap,       // segment of the fine code, 2^-8 code per tap
+  input  logic [1:0]         segment,            // of the fine code
+  input  logic [15:0]        gain_table [4],     // fine_gain0 to 3
   output logic [3:0]         state,
   output logic               track,              // track gear, else acquire gear
   output logic               load,               // fine code and integral take load_code
@@ -44,7 +46,10 @@ module baftune_sequencer (
   output logic [5:0]         flags,              // band, period, fine gain, step, rail, acquire
   output logic               taps_enable,
   output logic [11:0]        taps_result,
-  output logic               gains_enable,
+  output logic               gains_enable,       // all four segments
+  output logic               segment_enable,     // the segment of the fine code only
+  output logic               table_enable,       // every segment from table_values
+  output logic [15:0]        table_values [4],
   output logic [15:0]        gains_result,
   output logic               steps_enable,
   output logic [15:0]        step_up_result,
@@ -61,6 +66,7 @@ module baftune_sequencer (
   localparam logic [3:0] STATE_STEP    = 4'd6;
   localparam logic [3:0] STATE_TRACK   = 4'd7;
   localparam logic [3:0] STATE_PARK    = 4'd8;
+  localparam logic [3:0] STATE_SURVEY  = 4'd9;
 
   // FLAG BITS
   localparam int FLAG_BAND    = 0;
@@ -95,6 +101,8 @@ module baftune_sequencer (
   localparam logic [8:0]  HANDOVER_LOW    = 9'd51;   // 10 %
   localparam logic [6:0]  RESIDUAL_CYCLES = 7'd64;  // track-gear cycles from a handover to its residual
   localparam logic [8:0]  MID_SCALE       = 9'd256;
+  localparam logic [9:0]  SURVEY_HIGH     = 10'd479;  // highest lock code a survey band may need
+  localparam logic [9:0]  SURVEY_LOW      = 10'd32;
 
   // REGISTERS
   logic [8:0]         timer;
@@ -120,6 +128,13 @@ module baftune_sequencer (
   logic [3:0]         rail_run;       // acquire cycles with the fine code at a rail
   logic [1:0]         walk_shift;     // fine-gain walk of 8, 16 or 32 cycles
   logic [6:0]         residual_wait;  // track-gear cycles left until a handover's residual is taken
+  logic               surveying;      // fine-gain pairs in a neighbouring band
+  logic [1:0]         survey_step;    // band above, band below, back to the band found
+  logic               surveyed_up;
+  logic               surveyed_down;
+  logic [1:0]         main_segment;   // where the fine-gain calibration measured
+  logic [1:0]         survey_segment; // where the survey measured
+  logic               survey_failed;  // a survey read saturated, the table stays as it is
 
   // DERIVED VALUES
   logic [9:0]  target;
@@ -243,7 +258,7 @@ module baftune_sequencer (
   // A walk of 32 cycles needs two measured pairs only, which then walk as far as four of 16
   logic [3:0] pairs_last;
 
-  assign pairs_last = (walk_shift == 2'd2) ? 4'd3 : JUMP_PAIRS;
+  assign pairs_last = (walk_shift == 2'd2 || surveying) ? 4'd3 : JUMP_PAIRS;
 
   // A band that leaves the fine code at a rail through 16 cycles of acquisition
   // is left for the next one, with the fine code back at mid-scale.
@@ -251,6 +266,75 @@ module baftune_sequencer (
 
   assign rail_hop = state == STATE_ACQUIRE && run && !preset_start && !settled && rail_run == 4'd15 &&
                     ((fine == 9'd0 && coarse != 7'd127) || (fine == 9'd511 && coarse != 7'd0));
+
+  // A survey relocks after a band move, so it waits for the full settling
+  logic relocked;
+
+  assign relocked = surveying ? settled : steady;
+
+  // SURVEY OF A NEIGHBOURING BAND
+  // After the step calibration the lock point is moved one band up or down, as a
+  // handover moves it, towards the side whose lock code falls furthest from the
+  // segment already measured. The fine-gain pairs measure that segment, and the
+  // gains of the other segments follow from the two measured ones on a straight
+  // line. Nothing is surveyed when neither side has a band and a lock code in
+  // range.
+  function automatic logic [1:0] segment_of(input logic [10:0] code);
+    if (code < 11'd160)      return 2'd0;
+    else if (code < 11'd256) return 2'd1;
+    else if (code < 11'd352) return 2'd2;
+    else                     return 2'd3;
+  endfunction
+
+  logic [10:0]        survey_above, survey_below;
+  logic [1:0]         above_segment, below_segment;
+  logic [1:0]         above_distance, below_distance;
+  logic               survey_up_ok, survey_down_ok;
+  logic               survey_up, survey_down;
+  logic signed [16:0] survey_move;
+  logic               survey_moving;
+
+  assign survey_above   = {2'b00, integral_code} + {1'b0, step_up[13:4]};
+  assign survey_below   = {2'b00, integral_code} - {1'b0, step_down[13:4]};
+  assign above_segment  = segment_of(survey_above);
+  assign below_segment  = segment_of(survey_below);
+  assign above_distance = above_segment - main_segment;
+  assign below_distance = main_segment - below_segment;
+  assign survey_up_ok   = coarse != 7'd127 && step_up[15:14] == 2'd0 && survey_above <= {1'b0, SURVEY_HIGH} &&
+                          above_segment > main_segment;
+  assign survey_down_ok = coarse != 7'd0 && step_down[15:14] == 2'd0 && !survey_below[10] &&
+                          survey_below >= {1'b0, SURVEY_LOW} && below_segment < main_segment;
+  assign survey_up      = survey_up_ok && (!survey_down_ok || above_distance > below_distance);
+  assign survey_down    = survey_down_ok && !survey_up;
+
+  assign survey_move   = (survey_step == 2'd0) ? (survey_up ? signed'({1'b0, step_up}) : -signed'({1'b0, step_down})) :
+                         (surveyed_up ? -signed'({1'b0, step_up}) : signed'({1'b0, step_down}));
+  assign survey_moving = state == STATE_SURVEY &&
+                         (survey_step == 2'd0 ? (survey_up || survey_down) : (surveyed_up || surveyed_down));
+
+  // Gain table on the line through the two measured segments. A distance of three
+  // segments divides by 32 / 11, which is 3 % off and only ever scales a slope.
+  logic signed [2:0]  survey_distance;
+  logic [5:0]         slope_scale;
+  logic signed [16:0] gain_change;
+
+  assign survey_distance = signed'({1'b0, survey_segment}) - signed'({1'b0, main_segment});
+  assign slope_scale     = (survey_distance == 3'sd1 || survey_distance == -3'sd1) ? 6'd32 :
+                           (survey_distance == 3'sd2 || survey_distance == -3'sd2) ? 6'd16 : 6'd11;
+  assign gain_change     = signed'({1'b0, gain_table[survey_segment]}) - signed'({1'b0, gain_table[main_segment]});
+
+  for (genvar s = 0; s < 4; s++) begin : table_line
+    logic signed [2:0]  offset;
+    logic signed [27:0] product;
+    logic signed [27:0] value;
+
+    assign offset  = signed'(3'(s)) - signed'({1'b0, main_segment});
+    assign product = 28'(gain_change) * 28'(offset) * signed'({22'd0, slope_scale});
+    assign value   = signed'({12'd0, gain_table[main_segment]}) +
+                     ((survey_distance < 0) ? -(product >>> 5) : (product >>> 5));
+    assign table_values[s] = (2'(s) == survey_segment) ? gain_table[s] :
+                             (value < 0) ? 16'd0 : (value > 28'sd65535) ? 16'hFFFF : value[15:0];
+  end
 
   // FINE GAIN RESULT
   // The default gain is 1e-4 of the frequency a code, which is 8.25 (N = 20) or
@@ -281,7 +365,10 @@ module baftune_sequencer (
   logic [17:0] gain_measured;
   logic        gain_fail;
 
-  assign gain_measured = {6'd0, up_total} << (walk_shift == 2'd0 ? 3'd6 : 3'd5);
+  // A survey measures two pairs at every walk length, which halves the walk at 8 and 16 cycles
+  assign gain_measured = {6'd0, up_total} << ((walk_shift == 2'd2) ? 3'd5 :
+                                              (walk_shift == 2'd1) ? (surveying ? 3'd6 : 3'd5) :
+                                                                     (surveying ? 3'd7 : 3'd6));
   assign gains_result  = (state == STATE_PERIOD) ? gain_default : gain_measured[15:0];
   assign gain_fail     = up_total < 0 || gain_measured < gain_low || gain_measured > gain_high;
 
@@ -310,7 +397,8 @@ module baftune_sequencer (
   assign handover_down = integral[12:4] >= HANDOVER_HIGH && coarse != 7'd0;
   assign handover_up   = integral[12:4] <= HANDOVER_LOW && coarse != 7'd127;
   assign handover      = tracker && residual_wait == 7'd0 && !fault && (handover_down || handover_up);
-  assign move_by       = handover_up ? signed'({1'b0, step_up}) : -signed'({1'b0, step_down});
+  assign move_by       = (state == STATE_SURVEY) ? survey_move :
+                         handover_up ? signed'({1'b0, step_up}) : -signed'({1'b0, step_down});
 
   // Each residual corrects both directions by half, which keeps their difference
   assign residual       = signed'({5'd0, integral}) - moved;
@@ -341,6 +429,8 @@ module baftune_sequencer (
     move         = 1'b0;
     taps_enable  = 1'b0;
     gains_enable = 1'b0;
+    segment_enable = 1'b0;
+    table_enable   = 1'b0;
     steps_enable = 1'b0;
     step_up_result   = step_up_measured;
     step_down_result = step_down_measured;
@@ -372,12 +462,13 @@ module baftune_sequencer (
         if (measuring) begin
           open_loop = 1'b1;
           open_code = (timer == walk - 9'd1 || timer >= 2 * walk) ? hold_code : jump_code;
-        end else if (steady && index != pairs_last) begin
+        end else if (relocked && index != pairs_last) begin
           open_loop = 1'b1;
           open_code = jump_code;
         end else begin
-          update       = run;
-          gains_enable = run && steady && !gain_fail;
+          update         = run;
+          gains_enable   = run && relocked && !gain_fail && !surveying;
+          segment_enable = run && relocked && !gain_fail && surveying;
         end
       STATE_STEP:
         if (measuring) begin
@@ -400,6 +491,10 @@ module baftune_sequencer (
             step_down_result = clamped_down;
           end
         end
+      STATE_SURVEY: begin
+        move         = run && survey_moving;
+        table_enable = run && survey_step == 2'd2 && (surveyed_up || surveyed_down) && !survey_failed;
+      end
       default: ;
     endcase
   end
@@ -433,6 +528,13 @@ module baftune_sequencer (
       first_half  <= '0;
       walk_shift  <= '0;
       residual_wait <= '0;
+      surveying     <= 1'b0;
+      survey_step   <= '0;
+      surveyed_up   <= 1'b0;
+      surveyed_down <= 1'b0;
+      main_segment  <= '0;
+      survey_segment <= '0;
+      survey_failed  <= 1'b0;
       tdc_mode    <= 1'b0;
       counting    <= 1'b0;
       flags       <= '0;
@@ -600,7 +702,13 @@ module baftune_sequencer (
         STATE_GAIN:
           if (measuring) begin
             timer <= timer + 9'd1;
-            if ((timer == 9'd0 || timer == walk + 9'd1 || timer == 2 * walk + 9'd2) && saturated) begin
+            if ((timer == 9'd0 || timer == walk + 9'd1 || timer == 2 * walk + 9'd2) && saturated && surveying) begin
+              survey_failed <= 1'b1;
+              surveying     <= 1'b0;
+              measuring     <= 1'b0;
+              timer         <= '0;
+              state         <= STATE_SURVEY;
+            end else if ((timer == 9'd0 || timer == walk + 9'd1 || timer == 2 * walk + 9'd2) && saturated) begin
               flags[FLAG_GAIN] <= 1'b1;
               state            <= STATE_PARK;
               measuring        <= 1'b0;
@@ -619,7 +727,7 @@ module baftune_sequencer (
               timer     <= '0;
               index     <= index + 4'd1;
             end
-          end else if (steady) begin
+          end else if (relocked) begin
             timer <= '0;
             if (index != pairs_last) begin
               measuring <= 1'b1;
@@ -628,7 +736,12 @@ module baftune_sequencer (
               flags[FLAG_GAIN] <= 1'b1;
               state            <= STATE_PARK;
               hold_code        <= MID_SCALE;
+            end else if (surveying) begin
+              surveying      <= 1'b0;
+              survey_segment <= segment;
+              state          <= STATE_SURVEY;
             end else begin
+              main_segment <= segment;
               gain_done  <= 1'b1;
               state      <= STATE_STEP;
               index      <= '0;
@@ -708,9 +821,12 @@ module baftune_sequencer (
               state            <= STATE_PARK;
               hold_code        <= MID_SCALE;
             end else begin
-              step_done <= 1'b1;
-              attempts  <= '0;
-              state     <= STATE_TRACK;
+              step_done     <= 1'b1;
+              state         <= STATE_SURVEY;
+              survey_step   <= '0;
+              surveyed_up   <= 1'b0;
+              surveyed_down <= 1'b0;
+              survey_failed <= 1'b0;
             end
           end else if (timer == RELOCK_CYCLES) begin
             timer <= '0;
@@ -735,6 +851,27 @@ module baftune_sequencer (
             coarse <= handover_up ? coarse + 7'd1 : coarse - 7'd1;
             hop_up <= handover_up;
             moved  <= signed'({5'd0, integral}) + 18'(move_by);
+          end
+
+        // SURVEY
+        STATE_SURVEY:
+          if (survey_step == 2'd2 || !survey_moving) begin
+            if (surveyed_up)        coarse <= coarse - 7'd1;
+            else if (surveyed_down) coarse <= coarse + 7'd1;
+            attempts <= '0;
+            state    <= STATE_TRACK;
+          end else begin
+            survey_step   <= 2'd2;
+            coarse        <= survey_up ? coarse + 7'd1 : coarse - 7'd1;
+            surveyed_up   <= survey_up;
+            surveyed_down <= survey_down;
+            surveying     <= 1'b1;
+            state         <= STATE_GAIN;
+            index         <= 4'd0;
+            timer         <= '0;
+            measuring     <= 1'b0;
+            up_total      <= '0;
+            down_total    <= '0;
           end
 
         STATE_PARK: ;

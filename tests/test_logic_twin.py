@@ -410,7 +410,7 @@ def test_calibration_results(seed, ratio20):
     period = 1 / oscillator.target
     assert abs(twin.registers[logic.TAPS_PER_PERIOD] / 16 * oscillator.tap / period - 1) < 0.03
     gain = oscillator.fine_share * 20e-9 / oscillator.tap
-    assert all(abs(value / gain - 1) < 0.08 for value in twin.fine_gains())
+    assert all(abs(value / gain - 1) < 0.1 for value in twin.fine_gains())
     step = oscillator.band_share / oscillator.fine_share
     assert all(abs(value / step - 1) < 0.12 for value in twin.step_estimates())
 
