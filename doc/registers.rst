@@ -107,15 +107,16 @@ State  Name       What happens
 6      step       Step calibration, loop open during the hops
 7      track      Loop closed with the track gains, drift tracker, lock
 8      park       Failure. Fine code 256, coarse held, loop open, until run is cleared
+9      survey     Band move for the survey of a second segment, and back
 =====  =========  ==============================================================================
 
-A start with preset_start set skips states 1 to 3, 5 and 6. The edge after the run write loads coarse_preset,
+A start with preset_start set skips states 1 to 3, 5, 6 and 9. The edge after the run write loads coarse_preset,
 takes fine_preset into the integral and already updates the fine code from the sample latched on the write edge.
 The loop then runs in the acquire gear (or in the track gear with track_start set) from the values in registers 3
 to 9. The bench shell ``benches/loop/loop_shell.sv`` makes such a start from its parameters.
 
-A start with preset_start clear runs the whole sequence: start, band, period, acquire, gain, acquire, step,
-track. With the loop model's synthetic tables (``model.run.lock_figures``, both ratios, 8 seeded starts, model) the
+A start with preset_start clear runs the whole sequence: start, band, period, acquire, gain, step, survey (with
+a second gain measurement), track. With the loop model's synthetic tables (``model.run.lock_figures``, both ratios, 8 seeded starts, model) the
 longest time from the run write to lock is 15.6 us, and under 18 us with a fine gain falling 1.7 times across the
 window, a band step of 0.71 of the fine range, or the taps and fine ranges of the slow and fast corners.
 
@@ -209,8 +210,16 @@ the pairs alternate which way they jump first, which cancels a steady drift of t
 A first pair with *W* = 8 chooses *W* for the pairs that follow: 32 cycles if it walked under 8 taps, 16 if under
 16, else 8. Four pairs follow at 8 or 16 cycles and two at 32, so the total walk is 128 × 16 × *g* taps at 16 and
 32 cycles (*g* = total × 32 in 2^-16 units) and half that at 8 (*g* = total × 64). The result is written to all four
-segments, so the segments differ only where a host writes its own values. The relocks between pairs need 4 good
-samples, because the pair cancels what the relock leaves.
+segments. The relocks between pairs need 4 good samples, because the pair cancels what the relock leaves.
+
+After the step calibration the survey moves the lock point one band up or down, as a handover does, towards the
+side whose lock code falls in the segment furthest from the one measured, provided that band exists and its lock
+code lies within 32 to 479. After a relock of 8 good samples a probe pair and two pairs measure that segment's
+gain. The other segments are then set on the straight line through the two measured segments (a distance of
+three segments scales the slope by 11/32 for 1/3), and the lock point moves back. A survey read that saturates
+leaves the single gain in all segments, and nothing is surveyed when neither side qualifies. With two measured
+points the table follows a fine law whose gain changes by up to about 1.5 times across the window, and the
+extrapolated segments carry up to about twice the error of a measured one.
 
 The default fine gain is 8e-5 of the frequency per code (a fine range of 4.1%). In the units of the registers it
 is 6.5 times taps_per_period at N = 20 and 5.25 times at N = 16, so the window follows the tap of the corner. The
