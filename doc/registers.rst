@@ -221,10 +221,10 @@ leaves the single gain in all segments, and nothing is surveyed when neither sid
 points the table follows a fine law whose gain changes by up to about 1.5 times across the window, and the
 extrapolated segments carry up to about twice the error of a measured one.
 
-The default fine gain is 8e-5 of the frequency per code (a fine range of 4.1%). In the units of the registers it
-is 6.5 times taps_per_period at N = 20 and 5.25 times at N = 16, so the window follows the tap of the corner. The
-fine_gain flag is set when a read saturates or the gain lies outside half to twice the default, that is
-3.25 to 13 times taps_per_period at N = 20 and 2.625 to 10.5 times at N = 16.
+The default fine gain is 1e-4 of the frequency per code (100 kHz a code at 1.00 GHz). In the units of the
+registers it is 8.25 times taps_per_period at N = 20 and 6.5 times at N = 16, so the window follows the tap of the
+corner. The fine_gain flag is set when a read saturates or the gain lies outside half to twice the default, that
+is 4.125 to 16.5 times taps_per_period at N = 20 and 3.25 to 13 times at N = 16.
 
 Step calibration
 ----------------
