@@ -6,15 +6,26 @@ from pathlib import Path
 
 import numpy as np
 
+# The project's root goes first, so that the model package wins over the model bench beside this script.
 sys.path.insert(0, str(Path(__file__).resolve().parent / "loop"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import characterise  # noqa: E402
 from baftune import edges, loop, spice  # noqa: E402
+from model import calibrate  # noqa: E402
+from model import characterise as model_runs  # noqa: E402
+from model import logic as twin  # noqa: E402
+from model import run as model_loop  # noqa: E402
+from model.plant import FINE_CODES, Tables, TablesError  # noqa: E402
 
 Q = characterise.Q
 
-CYCLES = 45
+MAX_CYCLES = 70
+HELD_CYCLES = 10          # lock held at the end of the run
+SPARE_CYCLES = 6          # beyond the model's lock cycle
 STEP_PS = -150.0          # fref - fdiv against the TDC's zero, so fdiv starts late
+SHELL_NAMES = {"coarse_preset": "COARSE", "fine_preset": "FINE", "taps_per_period": "TAPS", "step_up": "STEP_UP",
+               "step_down": "STEP_DOWN"}
 MAX_STEP_PS = 200
 SETUP_CYCLES = 40
 ANCHOR_NS = 30
@@ -26,7 +37,8 @@ def main():
     started = time.time()
 
     found = characterise.characterise_loop(corner, folder, report)
-    figures = settling_run(corner, folder, found, report)
+    tables, presets = model_presets(corner, folder, found, report)
+    figures = settling_run(corner, folder, found, tables, presets, report)
     report(f"total CPU {characterise.cpu_seconds():.0f} s, wall {time.time() - started:.0f} s")
 
     for name, value in figures.items():
@@ -36,24 +48,70 @@ def main():
     print(f"cpu_minutes = {characterise.cpu_seconds() / 60:.1f}")
 
 
-def settling_run(corner, folder, found, report):
-    """The closed loop from the preset codes with a phase step; figures by name."""
+def model_presets(corner, folder, found, report):
+    """The loop model's tables from this bench's own runs at the corner (one temperature), and the presets
+    that the model's calibration leaves on them."""
+    codes, tdc = found["codes"], found["tdc"]
+    band = codes["band"][0]["coarse"]
+    points = [p for p in codes["sweep"] if p["coarse"] != band] + codes["band"]
+    vc = model_runs.coarse_vc(corner, folder, "coarse_dc")
+    vt = np.interp(np.arange(FINE_CODES), [p["fine"] for p in codes["points"]], [p["vt"] for p in codes["points"]])
+    try:
+        grid = model_runs.band_grid(points, vc, vt)
+        boundary = int(np.clip(8 * round(codes["coarse"] / 8), 8, 120))
+        steps = model_runs.settling(corner, folder, boundary, report)
+        # the step's time axis can start a rounding error after 0, which Tables refuses
+        steps = {name: (time - time[0], fraction) for name, (time, fraction) in steps.items()}
+        tables = Tables(corner["corner"], [corner["temp"]], grid[None], tdc["tap"], tdc["ckr_delay"],
+                        steps["fine"], steps["coarse"], zero_s=tdc["zero"])
+        presets = calibrate.calibrate(tables, characterise.RATIO, source="tables")
+    except (TablesError, calibrate.CalibrationError) as failure:
+        raise loop.LoopError(f"model calibration: {failure}") from None
+    report("model presets (" + presets["source"] + "): " + ", ".join(
+        f"{name} {presets[name]}" for name in ("coarse_preset", "fine_preset", "taps_per_period", "fine_gain",
+                                                "step_up", "step_down")))
+    unwritten = [name for name, address in calibrate.GAIN_NAMES.items() if presets[name] != twin.RESET[address]]
+    if unwritten:
+        raise loop.LoopError(f"the bench shell writes no gain words, but the model's {', '.join(unwritten)} "
+                             f"differ from their reset values")
+    return tables, presets
+
+
+def run_length(tables, presets, step, report):
+    """Cycles of the settling run: the model's lock cycle from the same start, then the held cycles."""
+    trace = model_loop.trace(model_loop.from_presets(tables, characterise.RATIO, presets, tables.temperatures[0],
+                                                     phase_s=step), MAX_CYCLES)
+    locked = np.flatnonzero(trace["lock"] == 1)
+    if locked.size == 0:
+        report(f"the model sets no lock within {MAX_CYCLES} cycles, so the run takes all of them")
+        return MAX_CYCLES
+    report(f"the model sets lock at cycle {locked[0]}")
+    return int(min(MAX_CYCLES, locked[0] + HELD_CYCLES + SPARE_CYCLES))
+
+
+def settling_run(corner, folder, found, tables, presets, report):
+    """The closed loop from the model's presets with a phase step; figures by name."""
     folder = Path(folder)
     vdd = corner["vdd"]
     period = 1.0 / characterise.TARGET_HZ
     codes, tdc, fref_delay = found["codes"], found["tdc"], found["fref_delay"]
-    presets = characterise.bench_presets(found, report)
-    coarse, fine = presets["COARSE"], presets["FINE"]
+    coarse, fine = presets["coarse_preset"], presets["fine_preset"]
     band, delays, vc_gain = codes["band"], codes["delays"], codes["vc_gain"]
+    if coarse != band[0]["coarse"]:
+        report(f"the model's band {coarse} is not the bench's {band[0]['coarse']}, so it is swept for the fit")
+        band, delays = characterise.band_sweep(corner, folder, coarse, "band_model", report)
     vt, f = zip(*sorted((p["vt"], p["f"]) for p in band))
     vt_gain = np.polyfit(vt, f, 1)[0]
     fdiv_ramp = delays["fdiv_rise"] / 0.6
+    cycles_run = run_length(tables, presets, STEP_PS * 1e-12, report)
 
     tuning = characterise.tuning_point(corner, folder, coarse, fine)
     report(f"operating point: vt {tuning['vt']:.5f} V, vc {tuning['vc']:.5f} V, "
-           f"oscillator {np.interp(tuning['vt'], vt, f) / 1e9:.6f} GHz, {CYCLES} cycles")
-    characterise.compile_shell(folder, **presets, RATIO20=1, START_TRACK=0, SETUP_CYCLES=SETUP_CYCLES,
-                               LOG_CYCLES=CYCLES + 2)
+           f"oscillator {np.interp(tuning['vt'], vt, f) / 1e9:.6f} GHz, {cycles_run} cycles")
+    shell = {SHELL_NAMES[name]: presets[name] for name in SHELL_NAMES}
+    shell.update({f"FINE_GAIN{k}": gain for k, gain in enumerate(presets["fine_gain"])})
+    characterise.compile_shell(folder, **shell, RATIO20=1, START_TRACK=0, SETUP_CYCLES=SETUP_CYCLES,
+                               LOG_CYCLES=cycles_run + 2)
     code_names = characterise.CODE_NAMES + ["mode"]
     fields = dict(
         preamble=spice.preamble(corner, stdcells=True), q=" ".join(Q), q_d=" ".join(f"{n}_d" for n in Q),
@@ -80,13 +138,13 @@ def settling_run(corner, folder, found, report):
     # SETTLING RUN
     before = characterise.cpu_seconds()
     tdc_block = "\n".join([
-        characterise.fref_source(start, CYCLES + 1, PERIOD_NS * 1e-9, vdd),
+        characterise.fref_source(start, cycles_run + 1, PERIOD_NS * 1e-9, vdd),
         "rfref fref_drive fref_in 500",
         "Xfref_buffer fref fref_in vdd vss sg13g2_buf_4",
         "rckv ckv vss 1k",
         f"Xtdc vdd vss fref fdiv ckv mode {' '.join(Q)} up dn ckr tdc",
         "\n".join(f"C{n} {n} vss 5f" for n in Q + ["up", "dn", "ckr"])])
-    stop_ns = start * 1e9 + CYCLES * PERIOD_NS + 6
+    stop_ns = start * 1e9 + cycles_run * PERIOD_NS + 6
     deck = characterise.template("settle.sp", waves="settling.dat", tdc=tdc_block,
                                  tran=f".tran 1p {stop_ns:.3f}n 0 {MAX_STEP_PS}p", **fields)
     spice.run(deck, folder, "settling", minutes=40)
@@ -98,21 +156,23 @@ def settling_run(corner, folder, found, report):
     fref = edges.crossings(data["time"], data["fref"], vdd / 2)
     fdiv = edges.crossings(data["time"], data["fdiv"], vdd / 2)
     times, errors = loop.phase_errors(fref, fdiv, tdc["zero"])
-    if times.size < CYCLES or cycles["cycle"].size < CYCLES:
+    if times.size < cycles_run or cycles["cycle"].size < cycles_run:
         raise edges.MeasurementError(f"{times.size} paired reference edges and {cycles['cycle'].size} logged "
-                                     f"cycles, wanted {CYCLES}")
+                                     f"cycles, wanted {cycles_run}")
     if times.size != fref.size:
         raise edges.MeasurementError(f"only {times.size} of {fref.size} reference edges have an fdiv edge within "
                                      f"half a period")
-    errors, flags = errors[:CYCLES], cycles["lock"][:CYCLES]
-    report("cycle  fref (ns)  error (ps)  count  fine  lock  state  vt (V)")
-    for k in range(CYCLES):
-        report(f"{k:5d} {times[k] * 1e9:10.3f} {errors[k] * 1e12:10.1f} "
+    errors, flags = errors[:cycles_run], cycles["lock"][:cycles_run]
+    modelled = calibrate.step_response(tables, presets, errors[0], cycles_run)
+    report("cycle  fref (ns)  error (ps)  model (ps)  count  fine  lock  state  vt (V)")
+    for k in range(cycles_run):
+        report(f"{k:5d} {times[k] * 1e9:10.3f} {errors[k] * 1e12:10.1f} {modelled[k] * 1e12:11.1f} "
                f"{cycles['count'][k]:6.0f} {cycles['fine'][k]:5.0f} {flags[k]:5.0f} {cycles['state'][k]:6.0f}  "
                f"{np.interp(times[k], data['time'], data['vt']):.5f}")
     locked, lock_cycle = loop.settled(errors, flags, period)
     return {"locked": locked, "final_error_ps": round(errors[-1] * 1e12, 2), "lock_cycle": lock_cycle,
-            "start_error_ps": round(errors[0] * 1e12, 2), "cycles": CYCLES}
+            "start_error_ps": round(errors[0] * 1e12, 2), "cycles": cycles_run,
+            "agreement_pct": round(loop.agreement_pct(errors, modelled), 2)}
 
 
 if __name__ == "__main__":

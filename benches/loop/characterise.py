@@ -153,7 +153,8 @@ def band_sweep(corner, folder, coarse, name, report):
 def find_codes(corner, folder, report):
     """Coarse band and fine code for 1.00 GHz, the frequency against vt over that band, and the divider delays."""
     coarse_grid = [0, 32, 64, 96, 127]
-    sweep, _ = oscillator_sweep(corner, folder, "coarse_sweep", [(c, 256) for c in coarse_grid], segment_ns=8.0)
+    # 12 ns segments keep two ckv edges in the window of the slowest band (0.3 GHz at ss and 125 C)
+    sweep, _ = oscillator_sweep(corner, folder, "coarse_sweep", [(c, 256) for c in coarse_grid], segment_ns=12.0)
     for point in sweep:
         report(f"coarse {point['coarse']:3d} fine 256: {point['f'] / 1e9:.4f} GHz, vc {point['vc']:.3f} V")
     coarse = int(round(loop.code_for(sweep, TARGET_HZ, "coarse")))
