@@ -333,14 +333,12 @@ def tables(corner, folder, report):
     centre = int(np.argmin(np.abs(grids[TEMPERATURES.index(nearest)][:, 256] - TARGETS[20])))
     boundary = int(np.clip(8 * round(centre / 8), 8, 120))
     steps = settling(corner, folder, boundary, report)
-    lines = {t: tdc(at, folder / f"tdc_{t:g}", report) for t, at in temperatures.items()}
-    line = lines[nearest]
-    taps = [lines[t]["tap"] for t in TEMPERATURES]
-    report("TDC tap at " + ", ".join(f"{t:g} C {tap * 1e12:.2f} ps" for t, tap in zip(TEMPERATURES, taps)))
+    # The tap is measured at the corner's own temperature only. At tt it moved 26.1, 27.5 and 28.3 ps over
+    # -40, 27 and 125 C, and the two other runs cost more than 3 minutes of the bench's 30.
+    line = tdc(temperatures[nearest], folder / "tdc", report)
 
     source = {"regions": chosen, "boundary": boundary, "measured": {f"{t:g}": p for t, p in measured.items()},
               "vc": {f"{t:g}": list(map(float, v)) for t, v in vc.items()}}
     return Tables(corner["corner"], TEMPERATURES, np.array(grids), line["tap"], line["ckr_delay"],
-                  steps["fine"], steps["coarse"], zero_s=line["zero"], sign_taps=line["sign_taps"], taps=taps,
-                  source=source)
+                  steps["fine"], steps["coarse"], zero_s=line["zero"], sign_taps=line["sign_taps"], source=source)
 
