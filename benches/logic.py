@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TESTS = ROOT / "tests" / "logic"
 MODULES = ("logic_tests", "loop_tests")
+UNIT_MODULE = "logic_tests"  # register, decoder, filter and lock unit tests
 RUN_LIMIT_SECONDS = 600  # the suite takes a few minutes, so this only catches a hung simulator
 
 
@@ -67,6 +68,12 @@ def count_failures(results, expected):
     return len(failed_cases(results, expected))
 
 
+def failures_among(failed, names):
+    """How many of the failed cases belong to names."""
+    names = set(names)
+    return sum(1 for name, _ in failed if name in names)
+
+
 def read_reset_outputs(report):
     """Outputs that a reset test found unknown."""
     path = Path(report)
@@ -109,7 +116,8 @@ def main():
         except subprocess.TimeoutExpired as error:
             raise BenchError(f"the logic tests hung, see {build / 'runner.log'}") from error
 
-    expected = [name for module in MODULES for name in declared_tests(TESTS / f"{module}.py")]
+    declared = {module: declared_tests(TESTS / f"{module}.py") for module in MODULES}
+    expected = [name for module in MODULES for name in declared[module]]
     failed = failed_cases(results, expected)
     unknown = read_reset_outputs(report)
 
@@ -118,6 +126,7 @@ def main():
         unknown |= read_reset_outputs(state_report)
 
     print(f"failures = {len(failed)}")
+    print(f"unit_failures = {failures_among(failed, declared[UNIT_MODULE])}")
     print(f"reset_unknowns = {len(unknown)}")
     print(f"cases = {len(expected)}")
     print(f"misses = {len(failed)}")

@@ -241,7 +241,8 @@ the null walk where it was not used to correct the held code, gives the step as 
 with the codes per tap *r* of the present segment. No room in the fine range is needed.
 
 The step flag is set when a read saturates, the coarse code has no band on one side, or either step lies outside
-1600 to 6400 (100 to 400 codes).
+1200 to 6400 (75 to 400 codes). The low end lies under the 93 codes that the repaired fine law
+gives at ff and -40 C, and the high end over the 0.71 of the fine range that the first cut showed at ss.
 
 Tracking and drift
 ------------------
@@ -280,7 +281,7 @@ Flag        Set when
 band        No band reaches the target within 2 counts
 period      256 snapshots give fewer than 16 whole high and 16 whole low intervals
 fine_gain   A read saturates, or the gain lies outside 0.5 to 2 times its default
-step        A read saturates, no band on one side, or a step outside 0.5 to 2 times 3200
+step        A read saturates, no band on one side, or a step outside 75 to 400 codes
 rail        The fine code sat at a rail with no band left while the loop ran
 acquire     Three time-outs of the acquire gear or a relock since the last lock
 ==========  ======================================================================

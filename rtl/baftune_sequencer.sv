@@ -95,7 +95,7 @@ module baftune_sequencer (
   localparam logic [8:0]  NULL_END        = 9'd10;
   localparam logic [8:0]  HOP_CYCLES      = 9'd28;   // four hops each way after the null walk
   localparam logic [3:0]  HOP_GROUPS      = 4'd4;
-  localparam logic [15:0] STEP_LOW        = 16'd1600;
+  localparam logic [15:0] STEP_LOW        = 16'd1200;   // 75 codes, below the 93 of ff at -40 C
   localparam logic [15:0] STEP_HIGH       = 16'd6400;
   localparam logic [8:0]  HANDOVER_HIGH   = 9'd461;  // 90 % of the fine range
   localparam logic [8:0]  HANDOVER_LOW    = 9'd51;   // 10 %

@@ -356,8 +356,8 @@ async def band_step_above_twice_default(dut):
 
 
 @cocotb.test()
-async def band_step_below_half_default(dut):
-    await calibration_fails(dut, synthetic(20, step_share=0.15, target_offset=-0.1), 20, "step")
+async def band_step_below_low_limit(dut):
+    await calibration_fails(dut, synthetic(20, step_share=0.12, target_offset=-0.1), 20, "step")
 
 
 @cocotb.test()

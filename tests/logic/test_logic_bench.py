@@ -146,6 +146,7 @@ def fake_runner(tmp_path, monkeypatch, results=RESULTS, reset=None, state=None):
             (build / "state_reset.json").write_text(json.dumps(state))
     monkeypatch.setattr(bench.subprocess, "run", run)
     monkeypatch.setattr(bench, "MODULES", ("suite",))
+    monkeypatch.setattr(bench, "UNIT_MODULE", "suite")
     monkeypatch.setattr(bench, "TESTS", tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "out"))
     (tmp_path / "suite.py").write_text("".join(f"@cocotb.test()\nasync def {name}(dut):\n    pass\n"
@@ -157,8 +158,15 @@ def test_figures_and_listed_misses_printed(tmp_path, monkeypatch, capsys):
                 state={"reset_unknowns": 2, "outputs": ["fine", "lock"], "states": [0, 4]})
     bench.main()
     lines = capsys.readouterr().out.splitlines()
-    assert lines[:4] == ["failures = 3", "reset_unknowns = 2", "cases = 4", "misses = 3"]
-    assert lines[4:] == ["miss beta: assert 1 == 2", "miss gamma: crash", "miss delta: never reported"]
+    assert lines[:5] == ["failures = 3", "unit_failures = 3", "reset_unknowns = 2", "cases = 4", "misses = 3"]
+    assert lines[5:] == ["miss beta: assert 1 == 2", "miss gamma: crash", "miss delta: never reported"]
+
+
+def test_unit_failures_counted_apart():
+    failed = [("alpha", "x"), ("beta", "y"), ("gamma", "z")]
+    assert bench.failures_among(failed, ["beta", "delta"]) == 1
+    assert bench.failures_among(failed, ["gamma", "alpha", "beta"]) == 3
+    assert bench.failures_among([], ["alpha"]) == 0
 
 
 def test_state_report_may_be_missing(tmp_path, monkeypatch, capsys):
