@@ -9,9 +9,10 @@ over 128 bands, and a 9-bit current DAC sets the tail current of the cross-coupl
 a fine step near 100 kHz at 1 GHz. A 64-tap delay-line TDC compares the divided clock with the reference, and a PI
 filter in the logic closes the loop one reference cycle after each sample.
 
-This is a first release at schematic level. No block is drawn yet, the loop model is not built, and the start-up
-sequencer, band search and calibrations are not in the logic yet. The open items are listed in the sign-off
-configuration's pending list.
+This release is at schematic level. The logic starts the loop by itself from reset: band search, period
+calibration, acquisition, fine-gain and step calibrations, tracking with the drift tracker, and lock (see the
+register map). No block is drawn yet. Several rows of the specification are still missed in the loop model, as
+the README's table shows, and the open items are listed in the sign-off configuration's pending list.
 
 Operating conditions
 --------------------
@@ -50,13 +51,13 @@ others are from ``signoff sim signoff/baftune.toml BENCH --corner C`` runs of th
 ================================================  ==========  ==========  ==========  ====================
 Figure                                            tt          ss          ff          Bench
 ================================================  ==========  ==========  ==========  ====================
-Fine step near 1.00 GHz (kHz), worst of -40/125   135         127         140         osc
-Band step over fine range, worst                  0.53        0.71        0.53        osc
+Fine step near 1.00 GHz (kHz), worst of -40/125   140.7       119.5       172.8       osc
+Band step over fine range, worst                  0.354       0.473       0.338       osc
 DCO and buffers power at the 1 GHz band (mW)      1.33        1.22        1.60        osc
-TDC tap delay (ps)                                25.1        34.1        18.8        tdc
-TDC line span (ns)                                1.61        2.18        1.20        tdc
-ckr after fref (ns)                               5.48        6.93        4.33        tdc
-TDC power (uW)                                    431         374         513         tdc
+TDC tap delay (ps)                                26.9        37.0        19.9        tdc
+TDC line span (ns)                                1.72        2.37        1.28        tdc
+ckr after fref (ns)                               5.48        6.89        4.33        tdc
+TDC power (uW)                                    446         388         531         tdc
 Divider delay, ckv to fdiv at 1 GHz (ps)          617         870         448         block_divider
 Divider power at 1 GHz (mW)                       0.093       0.083       0.105       block_divider
 vc at coarse code 0 / 127 (V)                     0.75/0.10   0.70/0.10   0.80/0.10   block_coarse_dac
@@ -66,7 +67,8 @@ Output buffer duty cycle at 1 GHz (%)             50.2        49.8        49.9  
 Output buffer power (mW)                          0.45        0.39        0.50        block_out_buffer
 ================================================  ==========  ==========  ==========  ====================
 
-The osc figures are the worst of the two temperature ends. The analog top holds 1368 devices, counted by the
+The osc and tdc figures are from ``signoff sim`` runs on the repaired fine law, the osc figures the worst of
+the two temperature ends. The analog top holds 1368 devices, counted by the
 cycles bench. The TDC holds 878 of them.
 
 Blocks
@@ -89,6 +91,16 @@ out_buffer      two-inverter CMOS buffer
 Plots
 -----
 
-``tuning_curves.png`` shows the simulated bands at every corner and temperature end, and ``lock_tt.png`` the
-settling run at tt (phase error and fine code for each reference cycle). Both are drawn by
-``scripts/plot_results.py`` from the logs of the ``make check`` run.
+``tuning_curves.png`` shows the simulated bands of the first cut at every corner and temperature end, and
+``lock_tt.png`` the first cut's settling run at tt. Both are drawn by ``scripts/plot_results.py`` from the logs
+of that ``make check`` run and are not yet redrawn for the repaired fine law.
+
+``phase_noise.png`` gives the free-running DCO's phase noise by source at tt (estimate from the schematic, ISF
+and .noise), with the open-loop vt and vc noise. It is drawn by ``scripts/plot_phase_noise.py`` from the run
+named on it.
+
+``jitter_transfer.png``, ``ramp_phase.png`` and ``spur.png`` are model figures at tt on tables measured at that
+corner: the jitter transfer in every fine-code segment at both temperature ends, the phase error over the
+temperature ramps, and the sidebands of the per-edge phase. They are drawn by ``scripts/plot_jitter_transfer.py``,
+``scripts/plot_ramp.py`` and ``scripts/plot_spur.py`` from the run named on each, which came before the last
+changes of the logic's calibration, so the README's model figures supersede them.

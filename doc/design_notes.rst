@@ -908,3 +908,190 @@ We ran both benches at ss and ff once with the files above (schematic, estimated
   saturated TDC. The first pass must run the same deck as the ten cycles to place fref correctly.
 - The static phase error at ss over the ten mismatch samples of the tdc bench is 1.4 to 35.9 ps (schematic).
 
+
+Loop logic, model and corners
+=============================
+
+Every figure in this part comes from the schematic with estimated wire loads, or from the loop model where it
+says so. Runs named "osc at ss" and the like are ``signoff sim signoff/baftune.toml BENCH --corner CORNER`` on
+the committed benches. Jitter and phase-noise figures are estimates.
+
+Fine law (D4)
+-------------
+
+The first cut's latch tail sat in triode, so the tail current spanned only 1.5:1 for the DAC's 2:1 and the law
+compressed when hot. A wider latch over a weaker tail works, because the latch's pull then follows the tail
+conductance rather than the latch gm.
+
+- Latch 1.5/0.26 um over a 3/1 um tail, DAC diode 10/1 um, fixed current 640 units (1.25 times full scale).
+- Steering switches of bits 8, 7 and 6 at 8, 4 and 2 um. With every switch at 1/0.13 um the MSB source left
+  saturation at ss and 125 C and vt fell 9.35 mV from code 255 to 256, about 28 LSB the wrong way. This carry
+  was also the main cause of D8.
+- The osc bench waits 10 ns before its first code change and opens 15 ns on the bottom band. With the weaker
+  tail the ring took 8 to 10 ns to start from the bench's .ic state in the top bands at ss (3 ns from a supply
+  ramp), and the 2 ns start read code 0 of every band 0.1 to 0.9 % high.
+- The fine grid waits 6 ns after each code step. With 1.5 ns it misread a 64-code step by 10 % or more because
+  vt creeps for some ns after the switches kick the sources.
+
+Attempts that failed, all scratch runs at the band nearest 1 GHz:
+
+- A resistor in the diode or between diode and vt cut the fine range from 2.67 to 1.90 % and widened the spread
+  to 4.9 (tt, 125 C).
+- A wide diode near threshold was flat when hot (spread 1.19) but rose with the code at -40 C.
+- A 2 um latch slowed the top bands, and with a 4/1 tail the ring lost its edges at ss and -40 C.
+- Fixed currents of 768 and 1024 units gave spreads of 1.9 to 2.2 at ss and 125 C.
+
+Osc bench on the adopted circuit:
+
+=======  ===========  =============  ============  =========  ==========  ===========  =======
+Run      fine_spread  step_to_range  fine_lsb_khz  f_low_ghz  f_high_ghz  overlap_pct  CPU min
+=======  ===========  =============  ============  =========  ==========  ===========  =======
+tt -40   1.265        0.354          140.7         0.486      2.459       183.0        7.0
+tt 125   1.446        0.348          104.5         0.404      1.694       188.5        6.7
+ss -40   1.223        0.473          119.5         0.352      2.007       111.3        6.4
+ss 125   1.481        0.429          112.8         0.289      1.423       134.0        5.6
+ff -40   1.307        0.291          172.8         0.661      2.948       243.9        6.9
+ff 125   1.441        0.338          110.4         0.544      1.960       196.3        5.7
+=======  ===========  =============  ============  =========  ==========  ===========  =======
+
+The spread is within 2 and the band step within 0.5 of the fine range everywhere. The law is not flat within
++-15 % when hot (1.44 to 1.48), and the 0.4 step budget is missed at ss. The first cut on the same bench gave
+spreads of 1.74 to 2.44 and steps of 0.37 to 0.71. From a supply ramp the ring's first edge comes at 2.74 ns
+(tt), 3.74 ns (ss) and 2.19 ns (ff), and the latch does not hold the ring at the bottom band with fine code 511.
+
+TDC
+---
+
+The decoder counts only a rising fdiv edge in the line (q[0] = 1, q[63] = 0). A falling edge or none saturates
+by the PFD sign. The tdc bench now sweeps fdiv across the zero at five irregular points, so the zero lies within
+half a tap for any tap from 18 to 40 ps, and takes the tap from the line's own crossings.
+
+- A uniform 24 ps sweep step read the zero up to a whole tap off at tt, because the step was almost the tap.
+- After a quiet start with fref low, the PFD's fdiv flip-flop carried its history into the first cycle. fref is
+  now held high during the quiet start.
+- Period-mode snapshots read 1.5 to 1.8 ns after fref fell gave all zeros at ss, because the sense amplifiers
+  reset from a replica delay. Every fref low time is now at least 2.4 ns and snapshots are read 3.0 to 4.8 ns
+  after their edge.
+
+=========================================  ============  ============  ============
+tdc bench                                  tt            ss            ff
+=========================================  ============  ============  ============
+Tap (ps)                                   26.91         36.95         19.92
+Span (ns), share of the 1.25 ns period     1.722, 1.38   2.365, 1.89   1.275, 1.02
+Sign change (taps from code 32)            +0.42         +1.06         +0.72
+Period-mode taps per period (error %)      37.81 (+1.7)  27.13 (+0.2)  51.0 (+1.6)
+Least ckr delay after fref (ns)            5.48          6.89          4.33
+=========================================  ============  ============  ============
+
+Ten mismatch samples at ss put the zero between -19.7 and +53.7 ps and the sign change within 2.3 taps of code
+32. The first cut's note that the sign changes about 250 ps early of the zero is not borne out.
+
+Logic
+-----
+
+The register map, the states and the calibrations are in the register document. Failures met:
+
+- Single fine-gain jumps with a relock between them read 10 to 17 % high, because the relock leaves a few codes
+  of frequency error in the integral with the sign of the last jump. The jumps now come in pairs, up and down
+  from one held code.
+- The step calibration read 38 % low on the model's plant, because a hop set on the read edge split its 3 ns of
+  ckr delay into the next hop. Hops are now set the edge after a read and read two reads later.
+- Hops of a 0.71 band step swung the phase out of the line. One positioning cycle at half a band step now comes
+  before each group.
+- With no restart limit, band search, acquire and time-out could repeat forever without a flag. The third
+  time-out since the last lock now parks with the acquire flag.
+- One ss tap (up to 41.3 ps in the first cut) is longer than 0.04 of a period, so no sample was good and the
+  loop never locked at ss. A sample within one tap now also counts as good.
+- A fine-gain window of 0.5 to 2 times a fixed default parked healthy parts at ss and ff. The default is now
+  1e-4 of the frequency a code scaled by the measured taps per period.
+- The band-step window of 100 to 400 codes parked 5 of 8 starts at ff and -40 C after the fine-law repair, where
+  the step near 1 GHz is 93 to 97 codes (bands at ff). The low limit is now 75 codes, and the bands bench at ff
+  then gives 0 misses.
+- The tracker's residual wait was reset by the fault that a bad handover causes, so its estimates never moved.
+  The wait now counts track-gear cycles only.
+
+Not met: the segment table is a line through two measured segments, which saturates at a 1.7 times spread
+(logic bench case fine_gain_falling_1_7_times), handover residuals do not refine the segment gains, and the
+step estimates of a 0.71 band step are 3.5 to 3.8 % off against 2 %.
+
+Loop model
+----------
+
+The model steps once a reference cycle. Its plant holds every coarse and fine code at -40, 27 and 125 C from
+sparse ngspice sweeps at the corner, the DACs' measured settling, the TDC's tap, zero and sign change, and the
+ckr delay. The logic is a bit-exact twin of the RTL.
+
+- The stepping first shared by the model and the logic bench applied the twin's codes one cycle early. A phase
+  step on the twin matched a latency of 0.16 cycle instead of 1.16, and the bandwidth differed by about 15 %.
+  The plant now runs the codes that the twin held before its latest step.
+- Running benches/model.py as a script hid the model package behind it. The model, bands and tdc benches run
+  as modules.
+- A centred smoothing window leaked 27 % of a DAC step before the code edge. The first nanosecond is now raw.
+- After a hop of 32 bands vc had not settled 3 ns into the segment, and a band read 0.5 % low. The model's sweeps
+  repeat a segment after a long hop and place every band at its DC vc.
+- The model's sweeps at ss and -40 C had no operating point with the divider in the deck. They now start from
+  the bias and DAC operating point with the ring pushed.
+
+The model at tt (model bench, schematic tables) gives lock in 18.0 to 21.2 us for 14 of 16 seeded starts, with
+two parked on the fine-gain flag near 120 C, bandwidth 1.31 to 2.17 MHz, peaking 1.13 dB, 27 lock drops and
+739 ps over the ramps with kicks up to 5.1 MHz, and a spur of -171 dBc with no ckr disturbance modelled. The
+ramps fail at the coarse ladder's segment boundaries, where every eighth band step is 22 to 36 fine codes larger
+than its neighbours, so the tracker's two step estimates cannot follow. The coarse ladder must be mended there.
+
+Phase noise
+-----------
+
+We follow Liu et al., "A Low-Noise Multi-GHz CMOS Multiloop Ring Oscillator With Coarse and Fine Frequency
+Tuning", Section III-B. One kick-free transient and one transient per half-stage output with 20 kicks of
+0.5 fC give the ISF. The ring is held at 20 points of its cycle for .noise, which splits each device's noise
+into white and 1/f parts. A half-charge run checks linearity (0.998 to 1.011).
+
+- The real DACs started by uic kicked vt to 0.77 V and the period drifted 5 %, because the kit's internal gate
+  nodes start at 0 V. The kicked runs now drive vt and vc from the DAC operating point behind the DACs' output
+  resistance, and run six times faster.
+- At ss the buffers' AC-coupled inputs creep for tens of ns, which read as phase steps. Every kicked run is now
+  read against the kick-free run.
+
+Estimates at 1.00 GHz on the repaired fine law (L in dBc/Hz):
+
+======  ==========  =======  ========  =========  ===============  ============
+Corner  Codes       100 kHz  1 MHz     10 MHz     1/f^3 corner     Kvt (MHz/V)
+======  ==========  =======  ========  =========  ===============  ============
+tt      62 / 220    -62.9    -91.4     -115.6     2.2 MHz          -549
+ss      94 / 344    -63.7    -91.7     -115.1     1.5 MHz          -266
+ff      34 / 241    -61.6    -90.4     -115.1     2.8 MHz          -946
+======  ==========  =======  ========  =========  ===============  ============
+
+The loads dominate the white noise. The ISF's mean is 0.30 to 0.35 of its rms because the rising edge is slower
+than the falling one, so the 1/f^3 corner lies above the loop bandwidth. The repaired fine law roughly doubled
+Kvt, so the noise of vt (fine DAC and bias) now exceeds the DCO's own, and it is the largest share of the
+integrated jitter (13.3 of 18.3 ps at tt in the model bench). Lowering the vt noise or its gain comes first.
+
+Closed loop on transistors
+--------------------------
+
+- Ten-cycle run (D7): under uic every node without an .ic, and the transistor models' internal nodes, start at
+  0 V. Their first picoseconds draw amperes through the fine DAC's mirrors and kick ibias, which pulled vt down
+  by 0.12 V at tt. The run now starts every node from a warm-up of the whole top, with the bias and DAC nodes
+  from their own operating point, without uic. The first pass is the same deck with fref held low, so the
+  reference is placed with the TDC in place.
+- Settling run at ss (D8): the start state was sound. The cause was the fine DAC's carry above, with the preset
+  just above it, so the first correction went the wrong way. The bench now reads the DC law at every code.
+- The coarse sweep lost its slowest band on the repaired circuit. Its segments are now 12 ns.
+- Inside the closed-loop decks the TDC reads about 1.2 taps more than its stand-alone sweep at the same
+  fref - fdiv. Driving fdiv as the deck does explains about 15 ps of it. This offset leaves the ss settling run
+  at -43 ps and the model's agreement poor, and it is open.
+
+=================  ==================================================================  =======
+Run                Figures                                                             CPU min
+=================  ==================================================================  =======
+cycles at tt       count 0, sign 1, start +30.0 ps, worst 47.2 ps, 3.11 mW             22.1
+cycles at ss       count 0, sign 1, start +29.7 ps, worst 43.1 ps, 2.88 mW             18.9
+cycles at ff       count 0, sign 1, start +29.9 ps, worst 89.1 ps, 3.42 mW             27.6
+settle at tt       locked, lock at cycle 21, final -21.3 ps, agreement 65.9 %          21.0
+settle at ss       flag from cycle 21, final -43.4 ps, unsettled, agreement 89.9 %     18.7
+settle at ff       locked, lock at cycle 23, final +2.9 ps, agreement 15.3 %           21.3
+=================  ==================================================================  =======
+
+At ff the ten-cycle run starts 0.8 MHz fast, so its error climbs from +30 to +89 ps while the track gear
+catches up. It stays well inside the loss threshold.

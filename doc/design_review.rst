@@ -25,28 +25,28 @@ First review
      - 7 coarse bits, band step at most 0.4 of the fine range, handover at 90 % and 10 % landing near mid-scale,
        step calibration hopping toward the side with room.
      - The osc bench prints step_to_range at every corner and both temperature ends. Logic bench cases at 20 %
-       and 80 % fine code and the model's ramp and spur rows come with the drift tracker and the model.
+       and 80 % fine code with a handover each, and the model's ramp and spur rows.
    * - R2
      - Counting fdiv for 4 reference cycles in the band search ties in most starts and ends 4 to 10 bands off,
        outside the fine reach.
      - blocks lock time
      - Count ck4 for 32 reference cycles at every decision, 0.6 to 0.8 % resolution.
-     - The band search and its logic bench cases (both ratios, band table shifted by 20 % each way) and the
-       model's lock-time row. Not built yet.
+     - The logic bench cases at both ratios with the band table shifted by 20 % each way and targets next to
+       either end of the coarse range, and the model's lock-time row.
    * - R3
      - Acquisition at four times the tracking bandwidth has 34 degrees of margin with one cycle of latency and
        goes unstable at 1.4 to 1.8 times the nominal fine gain.
      - blocks lock at high fine gain
      - Acquire at twice the tracking bandwidth, and a fixed latch tail current that keeps the fine gain within
        2 times across the code.
-     - The model at the lowest and highest fine gain of each corner (not built yet). The fixed tail current is
-       in the fine DAC, and the osc bench reports the fine gain.
+     - The model's bandwidth and peaking rows in every fine-code segment at both temperature ends, and the osc
+       bench's fine_spread.
    * - R4
      - Period-mode calibration at ff and 0.80 GHz sees too few whole intervals when ckv sits at almost exactly
        N times fref, so a healthy loop is flagged and parked.
      - blocks lock on some ff units
      - Detune the fine code during calibration so the sampling phase walks.
-     - The gain calibration's logic bench case with a near-integer ratio (not built yet).
+     - The logic bench cases near_integer_ratio_19ps_n20 and near_integer_ratio_19ps_n16.
    * - R5
      - A settling run from a 300 ps step is still 19 to 31 ps off after 60 cycles, and 1,500 transistor devices
        at a 20 ps step over 1.2 us cost 90 minutes.
@@ -65,7 +65,7 @@ First review
      - A damping of 1.1 gives 1.22 dB of peaking with one cycle of latency.
      - risks peaking
      - Damping at least 1.2 at the lowest fine gain.
-     - The model's peaking row at every corner (not built yet). The reset gains are computed for damping 1.2.
+     - The model's peaking row at every corner. The gains are designed for damping 1.25 on the sampled loop.
    * - R8
      - Lock and loss thresholds were unstated, and a loss threshold under about 160 ps drops lock on the settle
        bench's own phase step.
@@ -93,31 +93,148 @@ These cases were found by reading the revised plan. Each is kept with the part i
      - hides a spur
      - The spur figure must come from the phase at every oscillator edge within the reference cycle, with
        DAC and ckr disturbance waveforms from transistor benches, read at the 50 MHz line.
-     - The model's spur row (not built yet; listed).
+     - The model's spur row. The ckr disturbance waveform is not measured yet (listed as ckr_disturbance).
    * - S2
      - One band-step estimate cannot serve handovers at both ends of the fine range, because the latch's fine
        gain follows the square root of its current. A chip trained while heating then hands over at 90 % while
        cooling, 0.33 % off in frequency, and loses lock.
      - drops lock on a reversing ramp
      - Keep a step estimate for each hop direction, and ramp both ways in the model.
-     - The drift tracker and the model's ramp rows (not built yet; listed).
+     - The drift tracker's two estimates and the model's heating, cooling and reversing ramps.
    * - S3
      - With a noiseless reference and little DCO noise, the loop wanders across a whole 40 ps tap at a few hundred
        kHz instead of seeing white quantisation, which may reach 11.5 ps rms on its own.
      - risks the jitter row
      - Take the TDC term from a time-domain model run with the quantised TDC and the DCO noise, and shorten the
        slow-corner tap or add dither until the total meets the limit.
-     - The model's jitter row (not built yet; listed). The tdc bench prints the tap delay at every corner.
+     - The model's jitter row, whose TDC share comes from the quantised time-domain runs. The tdc bench prints
+       the tap delay at every corner.
    * - S4
      - A band that ends 0.65 % high can cancel the calibration's fine offset, so the sampling phase stops
        walking and every snapshot is invalid.
      - parks a good chip
      - Sweep the fine code symmetrically about mid-scale during the snapshots, and require valid high and low
        intervals.
-     - The gain calibration and its logic bench case (not built yet; listed).
+     - The period calibration's detune and the logic bench's near-integer cases, which require whole high and
+       low intervals.
    * - S5
      - Extra load legs switched by the top coarse bit leave a residue of about 2 % at the code 63 to 64 boundary
        over corners, which the tracker's ordinary offset cannot cover.
      - drops lock on drift
      - No switched legs: the bands span the range with vc alone.
      - The osc bench, which simulates codes 0 and 127 and reports the least band overlap at every corner.
+
+Review after the first closed loop
+----------------------------------
+
+The first closed loop was read as landed, with its netlists, the settling and ten-cycle logs at tt, the design
+notes and the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The top band at ss and 125 C is 1.39 GHz on the schematic with wire loads. An extracted core at 0.72 of
+       that speed no longer reaches 1.00 GHz.
+     - blocks range_high once drawn
+     - Extract the core first when it is drawn, take the loop's gain from the extracted benches, and mend the
+       cell if the extracted top band falls short.
+     - The drawn core's own configuration and its row core_range_high come with the layout. Open, and listed as layout.
+   * - D2
+     - The decoder trusted the PFD's sign over the count beyond 8 taps from the centre, so a count between the
+       sign change and the window edge read as saturation on the wrong side.
+     - risks false correction on larger steps
+     - Superseded by R9. The tdc bench prints where the sign flops change sides, in taps from code 32.
+     - The tdc bench prints tdc.sign_change_taps at every corner, held within 16 taps by the row tdc_sign_change (+0.4 to +1.1 taps). The decoder's unit tests in the logic bench.
+   * - D3
+     - The fine step near 1 GHz spreads from 53 to 140 kHz a code over corners and temperature while the
+       calibration measured only taps per period, so the bandwidth spread about 3 times, and shift-only gains
+       added up to 1.4 times more.
+     - breaks the bandwidth and peaking rows
+     - The calibration measures the local fine gain in taps per code for each of four code segments, and the
+       gains carry a mantissa.
+     - The model's bandwidth row in every segment at both temperature ends (open), the logic bench case fine_gain_falling_1_7_times (a listed miss), and the gain words against their generator in the twin's lockstep tests.
+   * - D4
+     - The latch tail sits in triode, so the local fine gain spreads 2.2 to 3.7 times across the code and a band
+       step is up to 0.71 of the fine range.
+     - risks the ramp and peaking rows
+     - Keep the tail in saturation or shape the DAC's law, or show with the model at the measured spread that
+       the loop does not need it.
+     - The osc bench prints fine_spread and step_to_range at every corner and temperature end (1.22 to 1.48 and 0.29 to 0.47 after the repair), and the model's ramp and peaking rows.
+   * - D5
+     - The coarse DAC settles across a segment boundary in 5.5 to 8.7 ns while the fine DAC settles in 1.5 ns,
+       so each handover leaves a phase kick that a model without settling does not see.
+     - risks ramp_phase and the spur
+     - The model carries both DACs' measured settling waveforms.
+     - The model's tables carry both DACs' settling waveforms from the model bench at the corner, with the plant's tests, and the model's ramp and spur rows.
+   * - D6
+     - The settling run chose its loop gains from the fine gain that the bench measured, which the logic cannot
+       do.
+     - the settle rows do not test the product
+     - The presets are what the model's calibration gives at the same corner.
+     - The settle bench takes its presets from the model's calibration estimate on its own tables. The logic's own calibration run from reset is not used there yet (listed as settle_presets).
+   * - D7
+     - The ten-cycle run started its tuning nodes from uic, so vt sagged and the error grew past the loss
+       threshold at tt, and at ff the reference was placed 2.09 ns from the feedback edge.
+     - the lock rows on transistors are weak
+     - Start from the tuning's operating point, place the reference from a first pass that includes the TDC,
+       and print the starting error.
+     - The rows cycles_start (within 40 ps) and cycles_held_lock at every corner.
+   * - D8
+     - The settling run at ss ended at -79 ps after 50 cycles, cut from 70 to hold 30 minutes.
+     - blocks lock_settle
+     - Start in the acquire gear with the calibrated gains, up to 70 cycles.
+     - lock_settle at ss, still open: the flag sets at cycle 21 and holds, but the run ends at -43.4 ps (listed, with the in-deck TDC offset as tdc_zero_in_loop).
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - A decoder that counts any edge in the line holds a loop about 8 ns early at N = 20, where fdiv's falling
+       edge lies in the line and reads late.
+     - blocks lock on some starts
+     - Count only a rising edge. A falling edge or none saturates by the PFD's sign.
+     - The logic bench case start_9ns_early_n20, the decoder's unit tests, the tdc bench's cycle with fdiv's falling edge at the zero, and the model's lock-time row.
+   * - R10
+     - A step calibration that hops and relocks needs fine codes beyond the rails when the band step is 0.71 of
+       the fine range, clips, and passes its range check with a step 30 % short.
+     - blocks the ramp rows
+     - Measure each direction's step with the loop open, fine held and coarse hopped, from the TDC's phase walk
+       against the fine gain's walk.
+     - The logic bench cases band_step_071_of_fine_range and band_step_071_fine_below_mid (listed misses at 3.5 to 3.8 %), and the model's ramp rows.
+   * - R11
+     - The bandwidth window of 1.2 to 1.8 MHz allows 1.4 times of loop-gain error while the local fine gain
+       spreads 2 to 3.7 times across the code, and the continuous gain formula realises 2.07 MHz for a 1.5 MHz
+       target.
+     - breaks the bandwidth row
+     - Gains follow the local fine gain of the segment in use, and are designed on the discrete loop with its
+       latency.
+     - The model's bandwidth row in every segment at both temperature ends, and the logic bench case fine_gain_falling_1_7_times (a listed miss).
+   * - R12
+     - A two-code period-mode fine-gain calibration is 13 to 23 % rms off, and a band error larger than the
+       calibration's detune stalls the sampling phase in about 1.5 % of starts at ff and 0.80 GHz.
+     - breaks bandwidth, risks lock time
+     - Fine gain from the open-loop phase walk, and a detune chosen from the last band-search count so both
+       sides stay 0.3 % from an integer ratio.
+     - The logic bench cases near_integer_ratio_19ps_n20 and near_integer_ratio_19ps_n16, the tdc row tdc_period at every corner, and the model's lock-time row.
+   * - R13
+     - The handover step drifts 1.4 times over the ramp, and refining each direction by an eighth of its own
+       residual lags, giving kicks of 2 to 6 MHz and lost lock.
+     - blocks ramp_phase and ramp_lock
+     - Every handover corrects both directions' estimates, keeping their difference, with a gain of a half.
+     - The logic bench cases fine_near_20_percent_and_handover and fine_near_80_percent_and_handover, and the model's ramp rows heating, cooling and reversing with the largest kick printed (open).
