@@ -18,7 +18,7 @@ import characterise as loop_runs  # noqa: E402
 TEMPERATURES = (-40.0, 27.0, 125.0)
 TARGETS = {16: 0.8e9, 20: 1.0e9}
 ANCHORS = (16, 40, 64, 96, 127)
-ANCHOR_NS = 12.0           # the slow bands near 0.3 GHz at ss and 125 C need the longer window
+ANCHOR_NS = 15.0           # three whole periods down to 0.25 GHz, below the bottom band at ss and 125 C
 FINE_SCAN = (0, 128, 256, 384, 511)
 REGION_POINTS = 4
 REGION_MARGIN = 3          # bands beyond the walk of the target over temperature
