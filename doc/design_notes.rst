@@ -1007,6 +1007,8 @@ The register map, the states and the calibrations are in the register document. 
 - The band-step window of 100 to 400 codes parked 5 of 8 starts at ff and -40 C after the fine-law repair, where
   the step near 1 GHz is 93 to 97 codes (bands at ff). The low limit is now 75 codes, and the bands bench at ff
   then gives 0 misses.
+  The model bench at ff still parks two of eight starts at N = 16, where the step is 62 codes at -40 C. Fixed
+  limits in codes cannot serve both ratios over the corners, so the limits must follow the measured fine gain.
 - The tracker's residual wait was reset by the fault that a bad handover causes, so its estimates never moved.
   The wait now counts track-gear cycles only.
 
@@ -1029,6 +1031,9 @@ ckr delay. The logic is a bit-exact twin of the RTL.
 - A centred smoothing window leaked 27 % of a DAC step before the code edge. The first nanosecond is now raw.
 - After a hop of 32 bands vc had not settled 3 ns into the segment, and a band read 0.5 % low. The model's sweeps
   repeat a segment after a long hop and place every band at its DC vc.
+- With the planted ladder fault, the anchor band at coarse 16 ran below 0.3 GHz at ss and its 9 ns window held
+  only two edges, so the bands bench stopped instead of reporting the misses. The anchor segments are now 15 ns,
+  three whole periods down to 0.25 GHz.
 - The model's sweeps at ss and -40 C had no operating point with the divider in the deck. They now start from
   the bias and DAC operating point with the ring pushed.
 
@@ -1092,6 +1097,10 @@ settle at tt       locked, lock at cycle 21, final -21.3 ps, agreement 65.9 %   
 settle at ss       flag from cycle 21, final -43.4 ps, unsettled, agreement 89.9 %     18.7
 settle at ff       locked, lock at cycle 23, final +2.9 ps, agreement 15.3 %           21.3
 =================  ==================================================================  =======
+
+The table gives the runs made while designing. In the fresh-clone run of ``make check`` on the final code the
+settling run at ss locks at cycle 21 and ends at -12.6 ps (agreement 55.9 %), and at ff it locks at cycle 22 and
+ends at +9.1 ps (agreement 7.95 %).
 
 At ff the ten-cycle run starts 0.8 MHz fast, so its error climbs from +30 to +89 ps while the track gear
 catches up. It stays well inside the loss threshold.

@@ -190,7 +190,7 @@ notes and the pending list.
      - The settling run at ss ended at -79 ps after 50 cycles, cut from 70 to hold 30 minutes.
      - blocks lock_settle
      - Start in the acquire gear with the calibrated gains, up to 70 cycles.
-     - lock_settle at ss, still open: the flag sets at cycle 21 and holds, but the run ends at -43.4 ps (listed, with the in-deck TDC offset as tdc_zero_in_loop).
+     - lock_settle at every corner. The fresh-clone run of make check locks at cycle 21 at ss and ends at -12.6 ps.
 
 Review of the revised plan
 --------------------------

@@ -20,34 +20,48 @@ latch in each cell, which gives a low fine gain.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, at the corners of the limits file (tt:
-1.20 V, 27 C; ss: 1.14 V, 125 C, wcs passives; ff: 1.26 V, -40 C, bcs passives). They come from one run of
-`make check` on a fresh clone (`signoff run signoff/baftune.toml`, 46 minutes), and each names its bench. Nothing is drawn or extracted yet, and the loop model does not
-exist yet, so its rows have no figure.
+Every figure below comes from one run of `make check` on a fresh clone (`signoff run signoff/baftune.toml`, 52
+minutes on 8 cores), at the corners of the limits file (tt: 1.20 V, 27 C; ss: 1.14 V, 125 C, wcs passives; ff:
+1.26 V, -40 C, bcs passives). Transistor figures are from the schematic with estimated wire loads, since nothing is
+drawn yet. Model figures come from the loop model on block tables that the model bench measures at the same
+corner, and jitter is an estimate from the ISF and .noise.
 
-| Row | Limit | tt | ss | ff | Bench |
+| Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest band, fine code slowest (GHz), at -40 / 125 C | at most 0.80 | 0.476 / 0.413 | 0.348 / 0.301 | 0.640 / 0.554 | osc |
-| Highest band, fine code fastest (GHz), at -40 / 125 C | at least 1.00 | 2.345 / 1.627 | 1.946 / 1.392 | 2.814 / 1.886 | osc |
-| Least band overlap (% of a band step), at -40 / 125 C | at least 30 | 125 / 89 | 43.6 / 42.3 | 173 / 89.6 | osc |
-| Static phase error (ps) | at most 90 at ss with mismatch | | 35.9 | | tdc |
-| Settling run locks and settles (behavioural oscillator and dividers) | 1 | 1 (lock at cycle 23) | 0 (-79 ps after 50 cycles) | 1 (lock at cycle 24) | settle |
-| Ten cycles on transistors: count error (ff starts 2.09 ns from lock, see the open items) | 0 | 0 | 0 | 0 | cycles |
-| Ten cycles on transistors: correction sign | 1 | 1 | 1 | 1 | cycles |
-| Power of the analog blocks at 1.00 GHz (mW) | at most 30 at tt | 3.10 | 2.84 | 3.42 | cycles |
-| Logic outputs unknown after reset | 0 | 0 | | | logic |
+| Lowest band, fine slowest (GHz), -40 / 125 C | at most 0.80 | 0.486 / 0.404 | 0.352 / 0.289 | 0.661 / 0.544 | osc, schematic |
+| Highest band, fine fastest (GHz), -40 / 125 C | at least 1.00 | 2.459 / 1.694 | 2.007 / 1.423 | 2.948 / 1.960 | osc, schematic |
+| Least band overlap (%), -40 / 125 C | at least 30 | 183 / 189 | 111 / 134 | 244 / 196 | osc, schematic |
+| Static phase error (ps), ss with mismatch | at most 90 | | 53.7 | | tdc, schematic |
+| Settling run locks and settles | 1 | 1 (cycle 21) | 1 (cycle 21) | 1 (cycle 22) | settle, behavioural oscillator and dividers |
+| Ten cycles on transistors: count error / sign | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | cycles, schematic |
+| Ten cycles: starting error (ps) | within 40 | +30.0 | +29.7 | +29.9 | cycles, schematic |
+| Power at 1.00 GHz (mW) | at most 30 at tt | 3.11 | 2.88 | 3.42 | cycles, schematic |
+| Lock time (us) | at most 20 | 19.6 | 20.14 | 40 (parks) | model |
+| Bandwidth, worst (MHz) | 1.2 to 1.8 | 2.11 | 1.12 | none | model |
+| Peaking (dB) | at most 1.5 | 1.14 | 1.27 | none | model |
+| Ramp: lock drops / peak error (ps) | 0 / 200 | 27 / 721 | 37 / 1254 | none | model |
+| Reference spur (dBc) | at most -35 | -186.6 | -174.3 | none | model |
+| Integrated jitter (ps) | at most 13 | 18.6 | 14.5 | none | model, estimate |
+| Model against the settling run (%) | at most 20 | 65.9 | 55.9 | 7.95 | settle and model |
+| Logic bench failures / unknowns after reset | 0 / 0 | 3 / 0 | | | logic |
 
-The static phase error is the worst of ten fixed-seed mismatch samples at ss, where the row is set (1.4 to 35.9 ps).
-The settling run at ss converges but has not met the lock condition within its 50 cycles, so that row is
-open. The rows for lock time, jitter, peaking, the temperature ramp, the reference spur and the model's agreement
-wait for the loop model, and the flow rows wait for the logic's place and route. Every open item, with its reason,
-is in `signoff/pending`, which CI prints.
+At ff the calibration at N = 16 parks two of its eight seeded starts with the step flag at -40 C, because the band
+step there (62 codes) falls under the logic's fixed 75-code limit, so the model prints no loop figures at ff.
+The temperature ramps lose lock at the coarse ladder's segment boundaries, where every eighth band step is larger
+than the tracker's estimates, and the jitter is dominated by the noise of vt. The model agreement is held off by
+an offset of about 1.2 taps that the TDC shows inside the closed-loop decks and not in its own bench. The flow rows
+wait for the logic's place and route. Every open item, with its reason, is in `signoff/pending`, which CI prints.
 
-![Bands at every corner and temperature end](doc/tuning_curves.png)
+After this run the model's anchor sweep went from 12 to 15 ns a segment, because the planted ladder fault left a
+band slower than the 12 ns window at ss and the bands bench stopped there. The bands bench was rerun at every
+corner with it (0 misses clean, 8 misses at tt with the fault), and the model bench was not rerun.
 
-![Settling run at tt](doc/lock_tt.png)
+![Bands of the first cut at every corner and temperature end](doc/tuning_curves.png)
 
-Both plots are drawn by `scripts/plot_results.py` from the logs of that run.
+![Phase noise of the DCO by source at tt, estimate](doc/phase_noise.png)
+
+The tuning curves are the first cut's, drawn by `scripts/plot_results.py`, and the phase-noise plot is drawn by
+`scripts/plot_phase_noise.py` from the run named on it.
 
 ## Layout of the repository
 
@@ -55,8 +69,9 @@ Both plots are drawn by `scripts/plot_results.py` from the logs of that run.
 |---|---|
 | circuits/ | One hand-written SPICE subcircuit a block |
 | rtl/ | The logic in SystemVerilog, one module a file |
-| benches/ | Sign-off benches (osc, tdc, settle, cycles, logic) and block benches in benches/blocks/ |
+| benches/ | Sign-off benches (osc, tdc, settle, cycles, model, bands, logic) and block benches in benches/blocks/ |
 | baftune/ | Bench support in Python: running decks and the measurements |
+| model/ | The loop model: plant, logic twin, calibration, figures and phase noise |
 | tests/ | Tests of the measurements and the logic (tests/logic/ runs cocotb on Icarus) |
 | signoff/ | The sign-off configuration, the locked limits and the list of open items |
 | doc/ | Design notes, the design review, the register map and the datasheet |
