@@ -78,13 +78,7 @@ def tuning_start(corner, folder, coarse, fine):
     """.ic lines for the bias and both DACs at their operating point for the first codes, with the ring pushed.
     The deck with the divider has no operating point at some corners (ss at -40 C), so it starts from these."""
     vdd = corner["vdd"]
-    sources = [f"vc{k} c{k} 0 {((coarse >> k) & 1) * vdd}" for k in range(6, -1, -1)]
-    sources += [f"vf{k} f{k} 0 {((fine >> k) & 1) * vdd}" for k in range(8, -1, -1)]
-    deck = loop_runs.template("tuning_op.sp", preamble=spice.preamble(corner), bits="\n".join(sources))
-    log = spice.run(deck, folder, "tuning_op")
-    found = dict(re.findall(r"(?m)^(x(?:bias|fine|coarse)\.[\w.]+|ibias|vt|vc) = ([-+0-9.eE]+)$", log))
-    if not {"ibias", "vt", "vc"} <= set(found):
-        raise MeasurementError("tuning_op: no operating point for ibias, vt and vc")
+    found = loop_runs.tuning_point(corner, folder, coarse, fine)
     lines = [f".ic v({node})={value}" for node, value in found.items()]
     lines.append(f".ic v(xcore.r1p)={0.65 * vdd:.3f} v(xcore.r1n)={0.15 * vdd:.3f}")
     return "\n".join(lines)
