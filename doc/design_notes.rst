@@ -1007,8 +1007,11 @@ The register map, the states and the calibrations are in the register document. 
 - The band-step window of 100 to 400 codes parked 5 of 8 starts at ff and -40 C after the fine-law repair, where
   the step near 1 GHz is 93 to 97 codes (bands at ff). The low limit is now 75 codes, and the bands bench at ff
   then gives 0 misses.
-  The model bench at ff still parks two of eight starts at N = 16, where the step is 62 codes at -40 C. Fixed
-  limits in codes cannot serve both ratios over the corners, so the limits must follow the measured fine gain.
+  The model bench at ff still parked two of eight starts at N = 16, where the step is 62 codes at -40 C. Fixed
+  limits in codes cannot serve both ratios over the corners, because the fine gain in codes spreads 0.8 to
+  1.7e-4 of the frequency. The window is now half to twice a default step of 1.7 % of the frequency (170 codes
+  at the default gain), judged as the step times the segment's measured gain. The model bench at ff then locks
+  all 16 starts (15.9 to 20.7 us) and prints every loop figure.
 - The tracker's residual wait was reset by the fault that a bad handover causes, so its estimates never moved.
   The wait now counts track-gear cycles only.
 

@@ -66,8 +66,8 @@ Address  Name                  Access  Reset     Fields and unit
 3        taps_per_period       rw      640       [11:0] TDC taps per oscillator period, 1/16 tap
 4 to 7   fine_gain0 to 3       rw      5120      Local fine gain of segments 0 to 3, 2^-16 tap per
                                                  code per reference cycle (5120 is 0.078)
-8        step_up               rw      3200      Band step for a coarse step up, 1/16 fine code
-9        step_down             rw      3200      Band step for a coarse step down, 1/16 fine code
+8        step_up               rw      2720      Band step for a coarse step up, 1/16 fine code
+9        step_down             rw      2720      Band step for a coarse step down, 1/16 fine code
 10       track_proportional    rw      0x0A83    [7:0] mantissa, [12:8] shift of the normalised gain
 11       track_integral        rw      0x10AC    as above
 12       acquire_proportional  rw      0x0AD4    as above
@@ -241,8 +241,14 @@ the null walk where it was not used to correct the held code, gives the step as 
 with the codes per tap *r* of the present segment. No room in the fine range is needed.
 
 The step flag is set when a read saturates, the coarse code has no band on one side, or either step lies outside
-1200 to 6400 (75 to 400 codes). The low end lies under the 93 codes that the repaired fine law
-gives at ff and -40 C, and the high end over the 0.71 of the fine range that the first cut showed at ss.
+0.5 to 2 times its default as a share of the frequency. The default is the reset value of step_up and step_down,
+170 codes at the default fine gain of 1e-4 of the frequency a code, so 1.7 % of the frequency. The check is
+step × fine_gain of the present segment within 1360 to 5440 times the default fine gain for the taps_per_period
+register (0.85 to 3.4 % of the frequency). In codes the window then follows the measured fine gain: at ff and
+-40 C, where the gain near 0.8 GHz is 1.6e-4 of the frequency a code, a step of 56 codes (0.9 %) passes. The
+bands of the schematic near 0.8 and 1.0 GHz step by 0.9 to 2.4 % at every corner and temperature end
+(model bench tables of the schematic at tt, ss and ff), and the 0.71 of a 4.5 % fine range that the first cut
+showed at ss is 3.2 %.
 
 Tracking and drift
 ------------------
@@ -281,7 +287,7 @@ Flag        Set when
 band        No band reaches the target within 2 counts
 period      256 snapshots give fewer than 16 whole high and 16 whole low intervals
 fine_gain   A read saturates, or the gain lies outside 0.5 to 2 times its default
-step        A read saturates, no band on one side, or a step outside 75 to 400 codes
+step        A read saturates, no band on one side, or a step outside 0.85 to 3.4 % of f
 rail        The fine code sat at a rail with no band left while the loop ran
 acquire     Three time-outs of the acquire gear or a relock since the last lock
 ==========  ======================================================================

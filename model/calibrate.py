@@ -59,12 +59,15 @@ def estimate(tables, ratio, temperature=None):
 
     # the logic's failure flags: the fine gain where the code sits, or a band step, beyond the logic's limits
     taps = int(round(16 / target / tap))
-    limits = {"fine gain": ([65536 * gain], *twin.fine_gain_window(taps, ratio == 20)),
-              "band step": ([16 * up, 16 * down], twin.STEP_LOW, twin.STEP_HIGH)}
-    for name, (values, low, high) in limits.items():
-        if not all(low <= value <= high for value in values):
-            raise CalibrationError(f"{name} {', '.join(f'{v:.0f}' for v in values)} at coarse {coarse}, fine {fine} "
-                                   f"lies outside the logic's limits {low} to {high}")
+    low, high = twin.fine_gain_window(taps, ratio == 20)
+    if not low <= 65536 * gain <= high:
+        raise CalibrationError(f"fine gain {65536 * gain:.0f} at coarse {coarse}, fine {fine} lies outside the "
+                               f"logic's limits {low} to {high}")
+    for step in (up, down):
+        if not twin.step_share_within(16 * step, 65536 * gain, taps, ratio == 20):
+            raise CalibrationError(f"band step {up:.1f} up, {down:.1f} down codes at coarse {coarse}, fine {fine} "
+                                   f"lies outside the logic's limits of 0.85 to 3.4 % of the frequency at a fine "
+                                   f"gain of {1e4 * gain / (ratio * taps / 16):.2f}e-4 of the frequency a code")
 
     presets = dict(coarse_preset=coarse, fine_preset=fine, taps_per_period=taps,
                    fine_gain=[int(round(g * 65536)) for g in gains], step_up=int(round(16 * up)),

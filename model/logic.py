@@ -71,7 +71,7 @@ NULL_START = 2
 NULL_END = 10
 HOP_CYCLES = 28
 HOP_GROUPS = 4
-STEP_LOW, STEP_HIGH = 1200, 6400
+STEP_LOW, STEP_HIGH = 1360, 5440  # 85 and 340 codes at the default fine gain: 0.85 and 3.4 % of f
 HANDOVER_HIGH = 461
 HANDOVER_LOW = 51
 SURVEY_HIGH = 479
@@ -87,8 +87,8 @@ RESET = {
     FINE_PRESET: 256,
     TAPS_PER_PERIOD: 640,
     FINE_GAIN0: 5120, FINE_GAIN0 + 1: 5120, FINE_GAIN0 + 2: 5120, FINE_GAIN0 + 3: 5120,
-    STEP_UP: 3200,
-    STEP_DOWN: 3200,
+    STEP_UP: 2720,
+    STEP_DOWN: 2720,
     TRACK_PROPORTIONAL: 0x0A83,
     TRACK_INTEGRAL: 0x10AC,
     ACQUIRE_PROPORTIONAL: 0x0AD4,
@@ -243,6 +243,13 @@ def fine_gain_window(taps_per_period, ratio20=True):
 def default_fine_gain(taps_per_period, ratio20=True):
     """Fine-gain register of 1e-4 of the frequency per code for a taps_per_period register value."""
     return ((taps_per_period * 33) >> 2 if ratio20 else (taps_per_period * 13) >> 1) & 0xFFFF
+
+
+def step_share_within(step, gain, taps_per_period, ratio20=True):
+    """A band step (1/16 code) times the segment's fine-gain register lies within STEP_LOW to STEP_HIGH times the
+    default gain: the step as a share of the frequency within 0.85 to 3.4 %, whatever the fine gain."""
+    default = default_fine_gain(taps_per_period, ratio20)
+    return default * STEP_LOW <= step * gain <= default * STEP_HIGH
 
 
 def step_codes(walk, per_tap):
@@ -487,7 +494,9 @@ class Logic:
 
         step_up_measured = step_codes(self.up_total, per_tap)
         step_down_measured = step_codes(self.down_total, per_tap)
-        step_fail = not (STEP_LOW <= step_up_measured <= STEP_HIGH and STEP_LOW <= step_down_measured <= STEP_HIGH)
+        step_fail = not all(step_share_within(measured, registers[FINE_GAIN0 + segment(self.fine)],
+                                              registers[TAPS_PER_PERIOD], self.ratio20)
+                            for measured in (step_up_measured, step_down_measured))
 
         integral_top = self.integral >> 16
         handover_down = integral_top >= HANDOVER_HIGH and coarse != 0

@@ -87,7 +87,7 @@ module baftune_registers (
   localparam logic [12:0] ACQUIRE_PROPORTIONAL_RESET = 13'h0AD4;
   localparam logic [12:0] ACQUIRE_INTEGRAL_RESET     = 13'h0FE1;
   localparam logic [15:0] FINE_GAIN_RESET            = 16'd5120;
-  localparam logic [15:0] STEP_RESET                 = 16'd3200;
+  localparam logic [15:0] STEP_RESET                 = 16'd2720;  // 170 codes, the band-step window's default
 
   // HOST AND RESULT WRITES
   // A host write wins over a result written on the same edge.

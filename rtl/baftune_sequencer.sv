@@ -95,8 +95,8 @@ module baftune_sequencer (
   localparam logic [8:0]  NULL_END        = 9'd10;
   localparam logic [8:0]  HOP_CYCLES      = 9'd28;   // four hops each way after the null walk
   localparam logic [3:0]  HOP_GROUPS      = 4'd4;
-  localparam logic [15:0] STEP_LOW        = 16'd1200;   // 75 codes, below the 93 of ff at -40 C
-  localparam logic [15:0] STEP_HIGH       = 16'd6400;
+  localparam logic [12:0] STEP_LOW        = 13'd1360;   // 85 codes at the default fine gain, 0.85 % of f
+  localparam logic [12:0] STEP_HIGH       = 13'd5440;   // 340 codes, 3.4 % of f
   localparam logic [8:0]  HANDOVER_HIGH   = 9'd461;  // 90 % of the fine range
   localparam logic [8:0]  HANDOVER_LOW    = 9'd51;   // 10 %
   localparam logic [6:0]  RESIDUAL_CYCLES = 7'd64;  // track-gear cycles from a handover to its residual
@@ -346,6 +346,12 @@ module baftune_sequencer (
   assign gain_low  = ratio20 ? 18'(({6'd0, taps_per_period} * 18'd33) >> 3) : 18'(({6'd0, taps_per_period} * 18'd13) >> 2);
   assign gain_high = ratio20 ? 18'(({6'd0, taps_per_period} * 18'd33) >> 1) : {6'd0, taps_per_period} * 18'd13;
 
+  // The default gain for the taps_per_period register as it stands, for the band-step window
+  logic [17:0] gain_now_default;
+
+  assign gain_now_default = ratio20 ? 18'(({6'd0, taps_per_period} * 18'd33) >> 2) :
+                                      18'(({6'd0, taps_per_period} * 18'd13) >> 1);
+
   // The period calibration also sets every segment to the default gain for its
   // measured taps, so the acquire gear starts near its design bandwidth.
   logic [17:0] taps_wide;
@@ -385,8 +391,22 @@ module baftune_sequencer (
 
   assign step_up_measured   = step_codes(up_total, code_per_tap);
   assign step_down_measured = step_codes(down_total, code_per_tap);
-  assign step_fail          = step_up_measured < STEP_LOW || step_up_measured > STEP_HIGH ||
-                              step_down_measured < STEP_LOW || step_down_measured > STEP_HIGH;
+  // The band step is judged as a share of the frequency, so that the fine gain's spread over
+  // corners and temperature (0.8 to 1.7e-4 of f a code on the schematic) does not carry it out
+  // of its window: the step in codes times the segment's measured gain lies within half and
+  // twice a default of 170 codes at the default gain, which is 1.7 % of f (the schematic's
+  // steps near 0.8 and 1.0 GHz are 0.9 to 2.4 % of f at every corner and temperature end).
+  logic [15:0] segment_gain;
+  logic [31:0] step_up_share, step_down_share;   // 1/16 code times 2^-16 tap a code a cycle
+  logic [31:0] share_low, share_high;
+
+  assign segment_gain    = gain_table[segment];
+  assign step_up_share   = 32'(step_up_measured) * 32'(segment_gain);
+  assign step_down_share = 32'(step_down_measured) * 32'(segment_gain);
+  assign share_low       = 32'(gain_now_default) * 32'(STEP_LOW);
+  assign share_high      = 32'(gain_now_default) * 32'(STEP_HIGH);
+  assign step_fail       = step_up_share < share_low || step_up_share > share_high ||
+                           step_down_share < share_low || step_down_share > share_high;
 
   // TRACKER
   logic        handover_down, handover_up, handover;

@@ -1,0 +1,91 @@
+Attempts on rows not met
+========================
+
+Each row of the specification that is not met yet is listed with the attempts made on it, in order, each with
+its run and its result. A row stays printed as unmet in the pending list, with its best figure, until it is met.
+Figures say whether they come from the model (an estimate where the specification calls it one) or from the
+schematic with estimated wire loads. "Model bench" means ``signoff sim signoff/baftune.toml model`` at the corner
+named; its tables come from the schematic at that corner.
+
+Lock time (lock_us, 20 us)
+--------------------------
+
+1. Band search, period, fine-gain and step calibrations in sequence, fine-gain window of 0.5 to 2 times a fixed
+   default. Model bench at tt: 14 of 16 seeded starts locked in 18.0 to 21.2 us; two parked on the fine-gain flag
+   near 120 C, where the gain fell under the fixed window.
+2. Fine-gain window re-centred on 1e-4 of the frequency a code, scaled by the measured taps per period; band-step
+   window lowered from 100 to 75 codes. Fresh-clone run of ``make check``: 19.6 us at tt, 20.14 us at ss, and at ff
+   two of eight N = 16 starts parked on the step flag at -40 C, where the band step near 0.8 GHz is 56 to 62
+   codes.
+3. Band-step window as a share of the frequency (0.85 to 3.4 %, half and twice a default of 1.7 %), so that in
+   codes it follows the measured fine gain. The model's calibration estimate on that run's ff tables now passes at
+   every temperature end for both ratios (steps 61 to 160 codes). Model bench at ff rerun on this logic: see the
+   design notes; the fresh-clone run's figures are in the README.
+
+Bandwidth (bandwidth_mhz, 1.2 to 1.8 MHz)
+-----------------------------------------
+
+1. One fine gain, measured at the lock code and copied to all four segments. Logic bench case at a 1.7 times gain
+   spread: 0.91 to 2.62 MHz (model).
+2. A survey after the step calibration moves the lock point one band, measures that segment and sets the table on
+   a line through both measured segments. Model bench at tt on the repaired fine law: 1.28 to 2.15 MHz at N = 16,
+   1.33 to 1.82 MHz at N = 20; after a heating ramp the refined segment gains leave 0.72 to 1.05 MHz.
+3. Fine law repaired (D4) so that the local gain spreads 1.22 to 1.48 instead of 2.2 to 3.7 times. Fresh-clone
+   run: worst 2.11 MHz at tt and 1.12 MHz at ss (model). The high end sits in the segments that the two-point
+   line extrapolates to; the low end follows the ramp's refinement.
+
+Jitter (jitter_ps, 13 ps, estimate)
+-----------------------------------
+
+1. First-cut fine law, tt tables: 14.4 ps at N = 16 and 12.2 ps at N = 20 (model estimate); the flicker of the
+   ring's loads and secondary pair dominate, with the 1/f^3 corner near 2 MHz above the loop bandwidth.
+2. Repaired fine law (D4): 15.6 to 15.7 ps at tt; the repair doubled the vt tuning gain (-549 MHz/V at tt), so the
+   vt noise of the fine DAC and bias became the largest share (10.2 to 11.3 ps).
+3. Fresh-clone run: 18.6 ps at tt and 14.5 ps at ss (model estimate), vt still the largest share.
+
+No attempt yet on the vt noise itself (a filter on vt or a lower-noise bias); that is the next one.
+
+Peaking (peaking_db) and spur (spur_dbc)
+----------------------------------------
+
+Both are met wherever the model prints them (1.14 and 1.27 dB, -186.6 and -174.3 dBc at tt and ss in the
+fresh-clone run). At ff the model printed none, because the N = 16 calibration parked on the step flag at
+-40 C; attempt 3 on the lock time is the attempt on both rows at ff.
+
+Ramp lock (ramp_drops, 0) and ramp phase (ramp_phase_ps, 200 ps)
+-----------------------------------------------------------------
+
+1. Tracker with one step estimate per direction, each refined by its own handovers by an eighth. Synthetic
+   tables: 17 handovers a ramp, every one dropping lock (kicks 1.4 to 2.6 MHz), estimates 119 / 106 codes against
+   205 / 180.
+2. Every handover's residual corrects both directions' estimates with a gain of a half, keeping their
+   difference (R13); the residual wait counts track-gear cycles only. Model bench at tt on the first tables: 20
+   drops, 687 ps, kicks up to 4.1 MHz.
+3. Repaired fine law (D4). Fresh-clone run: 27 drops and 721 ps at tt, 37 drops and 1254 ps at ss, kicks up to
+   5.1 and 8.2 MHz (model). The kicks come from the coarse ladder's segment boundaries, where every eighth band
+   step is 22 to 36 fine codes larger than its neighbours; two step estimates cannot follow that pattern.
+
+The next attempt is on the coarse DAC (the boundary step of its two-level ladder), or in the tracker, which knows
+from the coarse code when a handover crosses a ladder boundary.
+
+Model agreement (settle.agreement_pct)
+---------------------------------------
+
+1. Settling run against the model's step response from the same presets at tt: 65.9 %.
+2. Settling run presets from the model's calibration on the bench's own tables (D6) and the fine DAC's DC law read
+   at every code (D8). Fresh-clone run: 65.9 % at tt, 55.9 % at ss, 7.95 % at ff.
+3. The closed-loop decks' TDC reads about 1.2 taps more than its stand-alone sweep. Driving fdiv as the deck
+   does explains about 15 ps of it; the rest is open, and it moves the transistor loop's rest point away from
+   the model's.
+
+Logic bench (logic.failures, 0)
+-------------------------------
+
+1. Step calibration with single hops from the lock phase: parked at a band step of 0.71 of the fine range.
+   Positioning cycle at half a band step and first hop toward the centre: the case calibrates.
+2. Null walk before the hops, fine held two codes off alternately, reads two cycles after each hop: steps within
+   about 2 % rms on a simple plant, 3.5 to 3.8 % off on the loop model's plant in both band_step_071 cases
+   (R10).
+3. Survey of a second segment with a line through both (R11): fine_gain_falling_1_7_times still misses, since
+   one survey read saturates at a 1.7 times spread and the table stays a single gain. Logic bench at tt after
+   the band-step window change: the same three misses, 38 of 41 cases pass.
