@@ -77,3 +77,130 @@ def read_wrdata(path, names):
     if data.shape[1] != len(names) + 1 or data.shape[0] < 2:
         raise SimulationError(f"{path}: {data.shape[1]} columns and {data.shape[0]} rows, wanted {len(names) + 1} columns")
     return {"time": data[:, 0]} | {name: data[:, index + 1] for index, name in enumerate(names)}
+
+
+# DRAWN OSCILLATOR
+# The dco block is hierarchical on the schematic and flat once extracted, where a node n of instance x1
+# is named x1_n. Benches name its inner nodes as on the schematic (xdac.vt, xcore.r1p) and ask here.
+DCO_CORE_MODEL = "dco_core"
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", raw)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuit(text, name):
+    """(ports, body lines as word lists) of one .subckt in a SPICE text; a missing or repeated one raises."""
+    found, current = [], None
+    for line in _logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            current = ([w.lower() for w in words[2:] if "=" not in w], [])
+            found.append(current)
+        elif keyword.startswith(".ends"):
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            current[1].append(words)
+    if len(found) != 1:
+        raise SimulationError(f"{len(found)} definitions of subcircuit {name}, wanted one")
+    return found[0]
+
+
+def _model(words):
+    return next((w.lower() for w in reversed(words[1:]) if "=" not in w), "")
+
+
+def dco_view(netlist):
+    """'schematic' when the dco holds its core as an instance, 'extracted' when it is flat."""
+    _, body = subcircuit(Path(netlist).read_text(), "dco")
+    return "schematic" if any(_model(words) == DCO_CORE_MODEL for words in body) else "extracted"
+
+
+def dco_nets(netlist):
+    """Every net named inside the dco subcircuit, lower case."""
+    ports, body = subcircuit(Path(netlist).read_text(), "dco")
+    return set(ports).union(*(_nets(words) for words in body))
+
+
+def _has_node(netlist, text, path):
+    """Deck name of a node below dco (relative to the instance), or None where the netlist lacks it."""
+    if dco_view(netlist) == "schematic":
+        cell, *parts = ["dco"] + path.split(".")
+        for part in parts[:-1]:
+            _, body = subcircuit(text, cell)
+            words = next((w for w in body if w[0].lower() == part), None)
+            if words is None:
+                return None
+            cell = _model(words)
+        ports, body = subcircuit(text, cell)
+        inner = {net for words in body for net in _nets(words)} - set(ports)
+        return path if parts[-1] in inner else None
+    flat = path.replace(".", "_")
+    return flat if flat in dco_nets(netlist) else None
+
+
+def dco_node(netlist, *paths, instance="xdco"):
+    """Deck name of a node inside a dco instance, from its schematic path below dco (vt, xcore.r1p). A net
+    takes the name of the highest level that it reaches, and the first of several paths that the netlist
+    holds is taken; where it holds none, this raises."""
+    text = Path(netlist).read_text()
+    for path in paths:
+        name = _has_node(netlist, text, path.lower())
+        if name is not None:
+            return f"{instance}.{name}" if instance else name
+    raise SimulationError(f"the {dco_view(netlist)} dco has no node {' or '.join(paths)}")
+
+
+def dco_vt(netlist, instance="xdco"):
+    """vt, a net of dco on the schematic, which an extraction may name after the DAC or the core."""
+    return dco_node(netlist, "vt", "xdac.vt", "xcore.vt", instance=instance)
+
+
+def dco_dac_prefix(netlist, instance="xdco"):
+    """Start of every node name of the fine DAC inside the dco instance."""
+    inner = "xdac." if dco_view(netlist) == "schematic" else "xdac_"
+    return f"{instance}.{inner}" if instance else inner
+
+
+def _nets(words):
+    """Nets of an element line: the words after its name, less its model and parameters."""
+    positional = [w.lower() for w in words[1:] if "=" not in w]
+    kind = words[0][0].lower()
+    if kind == "x":
+        return positional[:-1]
+    return positional[:4] if kind == "m" else positional[:2]
+
+
+def fine_dac(netlist, folder):
+    """(lines to include, subcircuit name) of the fine DAC alone, with ports vdd vss ibias f8 .. f0 vt.
+    The schematic has it as fine_dac. From the extracted dco every element whose nets all lie outside the
+    core and its outputs is kept, so the DAC keeps its own wiring."""
+    text = Path(netlist).read_text()
+    if dco_view(netlist) == "schematic":
+        subcircuit(text, "fine_dac")
+        return "", "fine_dac"
+    ports, body = subcircuit(text, "dco")
+    vt = dco_vt(netlist, instance="")
+    expected = ["vdd", "vss", "vc", "ibias"] + [f"f{k}" for k in range(8, -1, -1)] + ["ckv", "ckvb"]
+    if ports != expected:
+        raise SimulationError(f"the extracted dco has ports {' '.join(ports)}, wanted {' '.join(expected)}")
+    core = {"vc", "ckv", "ckvb"}
+    kept = []
+    for words in body:
+        nets = _nets(words)
+        if not any(net in core or net.startswith("xcore_") for net in nets):
+            kept.append(" ".join(words))
+    if not any(vt in _nets(line.split()) for line in kept):
+        raise SimulationError(f"no element of the extracted dco drives {vt}")
+    path = Path(folder) / "dco_fine_dac.spice"
+    path.write_text("\n".join([f".subckt dco_fine_dac {' '.join(expected[:2] + expected[3:13])} {vt}"] + kept +
+                              [".ends dco_fine_dac", ""]))
+    return f'.include "{path}"', "dco_fine_dac"

@@ -21,7 +21,7 @@ WARM_NS = 12
 ANCHOR_NS = 12            # the logic has left its setup clock by then
 PERIOD_NS = 20.0
 DEVICE_LIMIT = 1600
-TUNING = ("xbias.", "xfine.", "xcoarse.")
+TUNING = ("xbias.", "xcoarse.")
 
 
 def main():
@@ -32,7 +32,7 @@ def main():
 
     # DEVICE COUNT
     text = "\n".join(Path(name).read_text() for name in [corner["netlist"], spice.STDCELLS] +
-                     [spice.CIRCUITS / f"{cell}.sp" for cell in ("dco_core", "divider", "baftune")])
+                     [spice.CIRCUITS / f"{cell}.sp" for cell in ("divider", "baftune")])
     devices = loop.device_count(text, "baftune")
     report(f"analog top: {devices} devices")
 
@@ -53,13 +53,16 @@ def running_state(corner, folder, presets, fields, report):
     short warm-up, the bias and DACs from their own operating point."""
     tuning = characterise.tuning_point(corner, folder, presets["COARSE"], presets["FINE"])
     vdd = corner["vdd"]
+    vt = characterise.vt_node(corner)
+    dropped = tuple(f"xtop.{prefix}" for prefix in TUNING + (spice.dco_dac_prefix(corner["netlist"]), vt))
+    ring = {node: spice.dco_node(corner["netlist"], f"xcore.{node}") for node in ("r1p", "r1n")}
 
     # Under uic every device's internal nodes start at 0 V, and their first picoseconds pull ibias and vt
     # away for tens of ns (vt 0.51 V against 0.63 V at tt after 12 ns), so the warm-up's tuning nodes are
     # dropped. The later decks hold every node and run without uic, which lets ngspice find the operating
     # point that the whole top otherwise lacks.
     warm_start = "\n".join([f".ic v(xtop.{name})={value}" for name, value in tuning.items()] +
-                           [f".ic v(xtop.xcore.r1p)={0.65 * vdd:.3f} v(xtop.xcore.r1n)={0.15 * vdd:.3f}"])
+                           [f".ic v(xtop.{ring['r1p']})={0.65 * vdd:.3f} v(xtop.{ring['r1n']})={0.15 * vdd:.3f}"])
     deck = characterise.template("cycles.sp", waves="warm.dat", initial=warm_start, fref_source="vfref fref_drive 0 0",
                                  save="set filetype=ascii\nwrite warm.raw",
                                  tran=f".tran 1p {WARM_NS}n {WARM_NS - 0.1}n {MAX_STEP_PS}p uic", **fields)
@@ -67,8 +70,8 @@ def running_state(corner, folder, presets, fields, report):
     point = loop.read_raw_point(Path(folder) / "warm.raw")
     replace = {f"xtop.{name}": value for name, value in tuning.items()}
     lines = loop.initial_conditions(point, replace=replace,
-                                    keep=lambda name: not name.startswith(tuple(f"xtop.{t}" for t in TUNING)))
-    report(f"warm-up to {WARM_NS} ns: vt {point['v(xtop.vt)']:.4f} V against {tuning['vt']:.4f} V at the "
+                                    keep=lambda name: not name.startswith(dropped))
+    report(f"warm-up to {WARM_NS} ns: vt {point[f'v(xtop.{vt})']:.4f} V against {tuning[vt]:.4f} V at the "
            f"operating point, ibias {point['v(xtop.ibias)']:.4f} V against {tuning['ibias']:.4f} V, "
            f"{lines.count(chr(10)) + 1} nodes, CPU so far {characterise.cpu_seconds():.0f} s")
     return lines
@@ -86,7 +89,8 @@ def ten_cycles(corner, folder, found, report):
     fields = dict(
         preamble=spice.preamble(corner, stdcells=True), q=" ".join(Q), q_d=" ".join(f"{n}_d" for n in Q),
         code_resistors=characterise.code_resistors(characterise.CODE_NAMES + ["mode", "sel5"]),
-        setup_pulses=SETUP_CYCLES + 4, loads="\n".join(f"C{n} {n} vss 5f" for n in Q + ["up", "dn", "ckr"]))
+        setup_pulses=SETUP_CYCLES + 4, loads="\n".join(f"C{n} {n} vss 5f" for n in Q + ["up", "dn", "ckr"]),
+        vt=f"xtop.{characterise.vt_node(corner)}")
     names = ["fref", "fdiv", "ckv", "vt", "ckr", "idd"]
     fields["initial"] = running_state(corner, folder, presets, fields, report)
 

@@ -12,6 +12,7 @@ FINE_ENDS = [0, 511]
 FINE_GRID = [0, 64, 128, 192, 256, 320, 384, 448, 511]
 LAW_WINDOW = (64, 448)
 WARM_UP = 256
+RING = ("r1p", "r1n", "r2p", "r2n", "r3p", "r3n")
 
 # The ring takes up to 10 ns to leave its .ic state in the top bands at ss, so the first code change waits that long.
 START = 10e-9
@@ -87,16 +88,18 @@ def coarse_deck(corner):
 def oscillator_deck(corner, coarse, fine_codes, wave_file, window, step, settle=SETTLE):
     vdd = corner["vdd"]
     fine_lines, windows, stop = fine_sources(vdd, fine_codes, window, settle)
-    lines = [f"* osc: oscillator at coarse code {coarse}", spice.preamble(corner, stdcells=True, extra=["dco_core.sp"]),
+    netlist = corner["netlist"]
+    ring = " ".join(f"v({spice.dco_node(netlist, 'xcore.' + node)})={level}"
+                    for node, level in zip(RING, (0.6, 0.6, 1.0, 0.1, 1.0, 0.1)))
+    lines = [f"* osc: oscillator at coarse code {coarse}", spice.preamble(corner, stdcells=True),
              f"Vcore vdd_core 0 {vdd}", f"Vsupply vdd 0 {vdd}"]
     lines += coarse_sources(vdd, coarse) + fine_lines
     lines += [
         "",
         "* BLOCKS",
         "Xbias vdd 0 ibias bias",
-        "Xfine vdd 0 ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 vt fine_dac",
         "Xcoarse vdd 0 c6 c5 c4 c3 c2 c1 c0 vc coarse_dac",
-        "Xdco vdd_core 0 vc vt ckv ckvb dco_core",
+        "Xdco vdd_core 0 vc ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 ckv ckvb dco",
         "",
         "* LOADS",
         "Xdivider vdd 0 ckv ck2 ck2b div2",
@@ -109,18 +112,17 @@ def oscillator_deck(corner, coarse, fine_codes, wave_file, window, step, settle=
         "Cwire ckv 0 15f",
         "Cwireb ckvb 0 15f",
         "Cvc vc 0 20f",
-        "Cvt vt 0 10f",
         "",
         "",
         "* START",
         "* The ring is released from one of its own running states, because from the",
         "* symmetric operating point it would start only on numerical noise.",
-        ".ic v(xdco.r1p)=0.6 v(xdco.r1n)=0.6 v(xdco.r2p)=1.0 v(xdco.r2n)=0.1 v(xdco.r3p)=1.0 v(xdco.r3n)=0.1",
+        f".ic {ring}",
         f".tran 5p {stop:.4e} 0 {step:.2e}",
         ".control",
         "set wr_singlescale",
         "run",
-        f"wrdata {wave_file} v(ckv) i(Vcore) v(vc) v(vt)",
+        f"wrdata {wave_file} v(ckv) i(Vcore) v(vc) v({spice.dco_vt(netlist)})",
         ".endc",
         ".end",
     ]
@@ -161,7 +163,8 @@ def main():
         log.write(text + "\n")
         log.flush()
 
-    note(f"corner {corner['corner']}, {corner['vdd']} V, {corner['temp']} C, schematic with estimated wire loads")
+    note(f"corner {corner['corner']}, {corner['vdd']} V, {corner['temp']} C, dco {spice.dco_view(corner['netlist'])}, "
+         "power of the dco with its fine DAC")
     all_vc = measure_coarse(corner, folder)
     note("code  vc_V (coarse DAC alone, DC)")
     for code, value in enumerate(all_vc):

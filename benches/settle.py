@@ -106,8 +106,10 @@ def settling_run(corner, folder, found, tables, presets, report):
     cycles_run = run_length(tables, presets, STEP_PS * 1e-12, report)
 
     tuning = characterise.tuning_point(corner, folder, coarse, fine)
-    report(f"operating point: vt {tuning['vt']:.5f} V, vc {tuning['vc']:.5f} V, "
-           f"oscillator {np.interp(tuning['vt'], vt, f) / 1e9:.6f} GHz, {cycles_run} cycles")
+    vt_preset = tuning[characterise.vt_node(corner)]
+    report(f"operating point: vt {vt_preset:.5f} V, vc {tuning['vc']:.5f} V, "
+           f"oscillator {np.interp(vt_preset, vt, f) / 1e9:.6f} GHz, {cycles_run} cycles")
+    dac_include, dac = spice.fine_dac(corner["netlist"], folder)
     shell = {SHELL_NAMES[name]: presets[name] for name in SHELL_NAMES}
     shell.update({f"FINE_GAIN{k}": gain for k, gain in enumerate(presets["fine_gain"])})
     characterise.compile_shell(folder, **shell, RATIO20=1, START_TRACK=0, SETUP_CYCLES=SETUP_CYCLES,
@@ -118,7 +120,8 @@ def settling_run(corner, folder, found, tables, presets, report):
         code_resistors=characterise.code_resistors(code_names), setup_pulses=SETUP_CYCLES + 4,
         vc_weight=f"{vc_gain / vt_gain:.6g}", vc_preset=f"{tuning['vc']:.6f}",
         vt_points=" ".join(f"{v:.6f}" for v in vt), f_points=" ".join(f"{x / characterise.RATIO:.6e}" for x in f),
-        fdiv_delay=f"{max(delays['fdiv'], 1e-12) * 1e12:.1f}p", fdiv_ramp=f"{fdiv_ramp * 1e12:.1f}p")
+        fdiv_delay=f"{max(delays['fdiv'], 1e-12) * 1e12:.1f}p", fdiv_ramp=f"{fdiv_ramp * 1e12:.1f}p",
+        dac_include=dac_include, dac=dac)
 
     # FIRST PASS
     # Up to the first reference edge the run depends on nothing that the TDC does, so a pass without the

@@ -5,9 +5,8 @@
 
 * OSCILLATOR AND TUNING
 Xbias vdd vss ibias bias
-Xfine vdd vss ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 vt fine_dac
 Xcoarse vdd vss c6 c5 c4 c3 c2 c1 c0 vc coarse_dac
-Xcore vdd vss vc vt ckv ckvb dco_core
+Xdco vdd vss vc ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 ckv ckvb dco
 
 * DIVIDER, TDC AND OUTPUT
 Xdivider vdd vss ckv sel5 ck4 fdiv divider
@@ -19,7 +18,6 @@ Xout vdd vss ckv ckout out_buffer
 
 * WIRE LOAD
 Cibias ibias vss 4.5f      $ 30 um from bias to the fine DAC
-Cvt vt vss 9f              $ 60 um, fine DAC to the three latch tails
 Cvc vc vss 9f              $ 60 um, coarse DAC to the six load gates
 Cckv ckv vss 15f           $ 100 um, core to divider, output buffer and TDC
 Cckvb ckvb vss 15f         $ unused output, loaded like ckv so that the two buffer outputs stay balanced

@@ -80,7 +80,8 @@ def tuning_start(corner, folder, coarse, fine):
     vdd = corner["vdd"]
     found = loop_runs.tuning_point(corner, folder, coarse, fine)
     lines = [f".ic v({node})={value}" for node, value in found.items()]
-    lines.append(f".ic v(xcore.r1p)={0.65 * vdd:.3f} v(xcore.r1n)={0.15 * vdd:.3f}")
+    ring = [spice.dco_node(corner["netlist"], f"xcore.{node}") for node in ("r1p", "r1n")]
+    lines.append(f".ic v({ring[0]})={0.65 * vdd:.3f} v({ring[1]})={0.15 * vdd:.3f}")
     return "\n".join(lines)
 
 
@@ -93,7 +94,8 @@ def oscillator(corner, folder, name, segments, segment_ns):
                        loop_runs.code_sources("f", 9, [f for _, f in segments], segment_ns, start, vdd)])
     initial = tuning_start(corner, Path(folder) / f"{name}_op", *segments[0])
     deck = loop_runs.template("oscillator.sp", preamble=spice.preamble(corner, stdcells=True), codes=codes,
-                              waves=f"{name}.dat", initial=initial, tran=f".tran 1p {stop}n 0 20p uic")
+                              waves=f"{name}.dat", vt=loop_runs.vt_node(corner), initial=initial,
+                              tran=f".tran 1p {stop}n 0 20p uic")
     spice.run(deck, folder, name)
     data = spice.read_wrdata(Path(folder) / f"{name}.dat", ["ckv", "fdiv", "ck4", "vt", "vc", "idd"])
     time = data["time"]
@@ -219,8 +221,11 @@ def settling(corner, folder, boundary, report):
     codes = "\n".join([
         loop_runs.code_sources("c", 7, [boundary - 1, boundary], coarse_edge, 0.0, vdd),
         loop_runs.code_sources("f", 9, [FINE_STEP[0], FINE_STEP[1]], fine_edge, 0.0, vdd)])
+    levels = dict(zip(("r1p", "r1n", "r2p", "r2n", "r3p", "r3n"), (0.6, 0.6, 1.0, 0.1, 1.0, 0.1)))
+    ring = ".ic " + " ".join(f"v({spice.dco_node(corner['netlist'], 'xcore.' + node)})={level}"
+                             for node, level in levels.items())
     deck = template("settling.sp", preamble=spice.preamble(corner, stdcells=True), root=ROOT, codes=codes,
-                    tran=f".tran 1p {stop}n 0 20p", waves="settling.dat")
+                    ring=ring, vt=loop_runs.vt_node(corner), tran=f".tran 1p {stop}n 0 20p", waves="settling.dat")
     spice.run(deck, folder, "settling", minutes=10)
     data = spice.read_wrdata(Path(folder) / "settling.dat", ["vc", "vt", "ckv"])
     result = {}

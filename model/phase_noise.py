@@ -48,17 +48,34 @@ def _template(name, **fields):
     return string.Template((DECKS / name).read_text()).substitute(root=ROOT, **fields)
 
 
-def probe_core(folder):
-    """dco_core with its six ring nodes as extra ports, written beside the decks."""
-    text = (ROOT / "circuits" / "dco_core.sp").read_text()
-    head = re.compile(r"(?im)^\.subckt\s+dco_core\s+vdd\s+vss\s+vc\s+vt\s+ckv\s+ckvb\s*$")
-    tail = re.compile(r"(?im)^\.ends\s+dco_core\s*$")
-    if len(head.findall(text)) != 1 or len(tail.findall(text)) != 1:
-        raise spice.SimulationError("circuits/dco_core.sp: the dco_core ports changed, so the ring cannot be probed")
-    text = head.sub(".subckt dco_core_probe vdd vss vc vt ckv ckvb " + " ".join(RING), text)
-    text = tail.sub(".ends dco_core_probe", text)
-    path = Path(folder) / "dco_core_probe.sp"
-    path.write_text(text)
+def _subckt_text(name, ports, body):
+    return "\n".join([f".subckt {name} {' '.join(ports)}"] + [" ".join(words) for words in body] + [f".ends {name}", ""])
+
+
+def probe_dco(netlist, folder):
+    """The dco of the netlist as dco_probe, with its six ring nodes and vt as ports after its own, written
+    beside the decks. On the schematic the core inside it is rewritten the same way."""
+    text = Path(netlist).read_text()
+    ports, body = spice.subcircuit(text, "dco")
+    vt = spice.dco_vt(netlist, instance="")
+    parts = []
+    if spice.dco_view(netlist) == "schematic":
+        core_ports, core_body = spice.subcircuit(text, "dco_core")
+        inner = [spice.dco_node(netlist, f"xcore.{node}", instance="").split(".", 1)[1] for node in RING]
+        parts.append(_subckt_text("dco_core_probe", core_ports + inner, core_body))
+        cores = [index for index, words in enumerate(body) if spice._model(words) == "dco_core"]
+        if len(cores) != 1 or set(RING) & spice.dco_nets(netlist):
+            raise spice.SimulationError("the dco schematic must hold one dco_core and no net named as a ring node")
+        words = body[cores[0]]
+        model = max(index for index, word in enumerate(words) if "=" not in word)
+        body = list(body)
+        body[cores[0]] = words[:model] + list(RING) + ["dco_core_probe"] + words[model + 1:]
+        ring = list(RING)
+    else:
+        ring = [spice.dco_node(netlist, f"xcore.{node}", instance="") for node in RING]
+    parts.append(_subckt_text("dco_probe", ports + ring + [vt], body))
+    path = Path(folder) / "dco_probe.sp"
+    path.write_text("\n".join(parts))
     return path
 
 
@@ -69,9 +86,26 @@ def code_lines(coarse, fine, vdd):
 
 
 def ring_devices(netlist_text):
-    """{instance path under the core: (kit model, group)} for every transistor of dco_core."""
-    cells = loop.subcircuits(netlist_text + "\n" + (ROOT / "circuits" / "dco_core.sp").read_text())
+    """{instance path: (kit model, group, sign at each ring node)} for every transistor of the ring, its
+    buffers and its drivers inside the dco instance xdco. The fine DAC is left out, because its noise reaches
+    the ring through vt. The schematic is walked down its hierarchy; the flat extracted dco is sorted by the
+    nets that each device touches."""
+    cells = loop.subcircuits(netlist_text)
+    if "dco" not in cells:
+        raise spice.SimulationError("dco is missing from the netlist")
+    if any(spice._model(words) == "dco_core" for words in cells["dco"]):
+        found = _walk_schematic(cells)
+    else:
+        found = _sort_extracted(cells["dco"])
+    if sum(group == "primary pair" for _, group, _ in found.values()) < 6:
+        raise spice.SimulationError("dco: six primary-pair devices expected in three cells")
+    return found
+
+
+def _walk_schematic(cells):
     found = {}
+    if "dco_core" not in cells or "dco_cell" not in cells:
+        raise spice.SimulationError("dco_core or dco_cell is missing from the netlist")
 
     def walk(cell, path, group):
         for words in cells[cell]:
@@ -81,15 +115,57 @@ def ring_devices(netlist_text):
             model = next((w.lower() for w in words[1:]
                           if "=" not in w and (w.lower() in cells or w.lower() in MOSFETS)), None)
             if model in MOSFETS:
-                found[f"{path}.{name}"] = (model, group or GROUP_OF.get(name, "buffers"))
+                found[f"{path}.{name}"] = (model, group or GROUP_OF.get(name, "buffers"),
+                                           tuple(device_signs(f"{path}.{name}")))
             elif model in cells:
                 walk(model, f"{path}.{name}", "buffers" if cell == "dco_core" and model != "dco_cell" else group)
 
-    if "dco_core" not in cells or "dco_cell" not in cells:
-        raise spice.SimulationError("dco_core or dco_cell is missing from the netlist")
-    walk("dco_core", "xcore", None)
-    if sum(group == "primary pair" for _, group in found.values()) != 6:
-        raise spice.SimulationError("dco_core: six primary-pair devices expected in three cells")
+    core = next(words[0].lower() for words in cells["dco"] if spice._model(words) == "dco_core")
+    walk("dco_core", f"xdco.{core}", None)
+    return found
+
+
+def _sort_extracted(body):
+    """Groups of the flat dco's transistors from their drain, gate and source nets. A latch device reaches the
+    ring node on its gate through the tail, so its sign there is positive."""
+    ring = {f"xcore_{node}": index for index, node in enumerate(RING)}
+    devices = []
+    for words in body:
+        model = spice._model(words)
+        if words[0][0].lower() == "x" and model in MOSFETS:
+            drain, gate, source, _ = spice._nets(words)[:4]
+            devices.append((words[0].lower(), model, drain, gate, source))
+    vt = next((net for net in ("vt", "xdac_vt", "xcore_vt") if any(gate == net for *_, gate, _ in devices)), None)
+    tails = {source for _, model, drain, gate, source in devices
+             if model == "sg13_lv_nmos" and gate in ring and source != "vss" and (drain in ring)}
+    found, drains = {}, set()
+    for name, model, drain, gate, source in devices:
+        signs = -np.ones(len(RING))
+        touched = {drain, source} & set(ring)
+        if touched:
+            node = next(iter(touched))
+            if model == "sg13_lv_nmos" and source == "vss" and gate in ring:
+                group = "primary pair"
+                drains.add(drain)
+            elif model == "sg13_lv_nmos" and gate in ring and source in tails:
+                group = "latch and tail"
+                signs[ring[gate]] = 1.0
+            elif model == "sg13_lv_pmos" and gate == "vc":
+                group = "loads"
+            elif model == "sg13_lv_pmos" and gate == "vss":
+                group = "shunts"
+            elif model == "sg13_lv_pmos" and gate in ring:
+                group = "secondary pair"
+            else:
+                raise spice.SimulationError(f"extracted dco: {name} on ring node {node} fits no group")
+            found[f"xdco.{name}"] = (model, group, tuple(signs))
+        elif gate == vt and (drain in tails or source in tails):
+            found[f"xdco.{name}"] = (model, "latch and tail", tuple(signs))
+        elif not any(net.startswith("xdac_") or net in ("ibias", vt) or re.fullmatch(r"f\d", net)
+                     for net in (drain, gate, source)):
+            found[f"xdco.{name}"] = (model, "buffers", tuple(signs))
+    if drains != set(ring):
+        raise spice.SimulationError(f"extracted dco: primary pairs drive {len(drains)} of the six ring nodes")
     return found
 
 
@@ -98,15 +174,16 @@ def noise_vector(path, model):
 
 
 def device_signs(path):
-    """Sign of a device's noise current at each ring node. A device reaches a second ring node only through
-    the latch tail, so the sign there follows the side of the device that the tail is on."""
+    """Sign of a device's noise current at each ring node, from its schematic path (xdco.xcore.x2.xn3). A
+    device reaches a second ring node only through the latch tail, so the sign there follows the side of the
+    device that the tail is on."""
     parts = path.split(".")
     signs = -np.ones(len(RING))
-    if len(parts) == 3 and parts[1] in CELL_NODES:
-        outp, outn = (RING.index(node) for node in CELL_NODES[parts[1]])
-        if parts[2] == "xn3":
+    if len(parts) >= 3 and parts[-3] == "xcore" and parts[-2] in CELL_NODES:
+        outp, outn = (RING.index(node) for node in CELL_NODES[parts[-2]])
+        if parts[-1] == "xn3":
             signs[outp] = 1.0
-        elif parts[2] == "xn4":
+        elif parts[-1] == "xn4":
             signs[outn] = 1.0
     return signs
 
@@ -258,32 +335,44 @@ def _cpu():
 
 
 def operating_point(corner, folder, coarse, fine):
-    """Bias and DACs at the codes: vt and vc with their output resistances, vt at the fine codes either side,
-    and the level that the ring buffers rest at."""
+    """Bias, DACs and the ring at balance at the codes: ibias, vt and vc with the output resistances of vt
+    and vc, the fine DAC's nodes, vt at the fine codes either side, and the level that the ring buffers
+    rest at."""
     vdd = corner["vdd"]
-    steps = ["op", "print v(vt) v(vc) v(xtrip.x)", "tf v(vt) vdd", "print all", "tf v(vc) vdd", "print all"]
+    netlist = corner["netlist"]
+    buffer = spice.dco_node(netlist, "xcore.xa1p.x")
+    steps = ["op", f"print v(vt) v(vc) v(ibias) v({buffer})", "print all", "tf v(vt) vdd", "print all",
+             "tf v(vc) vdd", "print all"]
     codes = sorted({min(max(fine + offset, 0), 511) for offset in STEP_CODES})
     for code in codes:
         steps += [f"alter vf{k} = {((code >> k) & 1) * vdd}" for k in range(8, -1, -1)]
         steps += ["op", "let side_vt = v(vt)", f"echo side_vt {code} $&side_vt"]
-    deck = _template("tuning.sp", preamble=spice.preamble(corner), core=probe_core(folder),
+    deck = _template("tuning.sp", preamble=spice.preamble(corner), core=probe_dco(netlist, folder),
                      codes=code_lines(coarse, fine, vdd), steps="\n".join(steps))
     log = spice.run(deck, folder, "tuning")
     found = {name: float(value) for name, value in
-             re.findall(r"(?m)^(v\((?:vt|vc|xtrip\.x)\)|output_impedance_at_v\(v[tc]\)) = ([-+0-9.eE]+)$", log)}
+             re.findall(r"(?m)^(v\([\w.]+\)|output_impedance_at_v\(v[tc]\)) = ([-+0-9.eE]+)$", log)}
     sides = {int(code): float(value) for code, value in re.findall(r"(?m)^side_vt (-?\d+) ([-+0-9.eE]+)", log)}
-    wanted = {"v(vt)", "v(vc)", "v(xtrip.x)", "output_impedance_at_v(vt)", "output_impedance_at_v(vc)"}
+    wanted = {"v(vt)", "v(vc)", "v(ibias)", f"v({buffer})", "output_impedance_at_v(vt)", "output_impedance_at_v(vc)"}
     if not wanted <= set(found) or sorted(sides) != codes:
-        raise edges.MeasurementError("tuning: no operating point for vt, vc and the buffer level")
-    state = {"vt": found["v(vt)"], "vc": found["v(vc)"], "trip": found["v(xtrip.x)"],
+        raise edges.MeasurementError("tuning: no operating point for vt, vc, ibias and the buffer level")
+    dac = spice.dco_dac_prefix(netlist)
+    nodes = {name: float(value) for name, value in re.findall(r"(?m)^([\w.]+) = ([-+0-9.eE]+)$", log)
+             if name.startswith(dac)}
+    if not nodes:
+        raise edges.MeasurementError(f"tuning: no node of the fine DAC ({dac}) in the operating point")
+    state = {"vt": found["v(vt)"], "vc": found["v(vc)"], "ibias": found["v(ibias)"], "trip": found[f"v({buffer})"],
              "vt_resistance": found["output_impedance_at_v(vt)"], "vc_resistance": found["output_impedance_at_v(vc)"],
-             "vt_per_code": _median_slope(codes, [sides[code] for code in codes])}
+             "vt_per_code": _median_slope(codes, [sides[code] for code in codes]), "fine": fine}
     lines = [f".ic v(vt)={state['vt']:.6f} v(vc)={state['vc']:.6f}",
              f".ic v(r1p)={0.65 * vdd:.3f} v(r1n)={0.15 * vdd:.3f}"]
+    lines += [f".ic v({name})={value:.6f}" for name, value in sorted(nodes.items())]
     for node in RING:
         number = node[1:]
-        lines.append(f".ic v(xcore.xa{number}.x)={state['trip']:.6f} v(xcore.s{number})={state['trip']:.6f}")
+        inner = [spice.dco_node(netlist, f"xcore.xa{number}.x"), spice.dco_node(netlist, f"xcore.s{number}")]
+        lines.append(f".ic v({inner[0]})={state['trip']:.6f} v({inner[1]})={state['trip']:.6f}")
     state["initial"] = "\n".join(lines)
+    state["buffer"] = buffer
     return state
 
 
@@ -304,17 +393,20 @@ def _isf_run(corner, folder, name, node, starts, charge, period, state, core, tu
             begin += TUNING_CYCLES * period
         stop = begin
         for prefix in ("vt", "vc"):
-            level = state[prefix]
+            level, step = state[prefix], TUNING_STEP * (2 if prefix == "vt" else 1)
             points = [f"0 {level:.6f}"]
             for label, low, _ in segments:
-                value = level + (TUNING_STEP * (1 if label[-1] == "+" else -1) if label.startswith(prefix) else 0.0)
+                value = level + (step * (1 if label[-1] == "+" else -1) if label.startswith(prefix) else 0.0)
                 points += [f"{low * 1e9:.4f}n {points[-1].split()[1]}", f"{low * 1e9 + 0.001:.4f}n {value:.6f}"]
             sources[prefix] = f"pwl({' '.join(points)})"
     waves = f"{name}.dat"
     deck = _template("isf.sp", preamble=spice.preamble(corner, stdcells=True), core=core,
                      vt_source=sources["vt"], vc_source=sources["vc"], vt_resistance=f"{state['vt_resistance']:.4g}",
                      vc_resistance=f"{state['vc_resistance']:.4g}", kicks=kick_source(node, starts, charge),
-                     initial=state["initial"], waves=waves, tran=f".tran 1p {stop * 1e9:.3f}n 0 {STEP_PS}p uic")
+                     initial=state["initial"], waves=waves, ibias=f"{state['ibias']:.6f}", buffer=state["buffer"],
+                     codes="\n".join(line for line in code_lines(0, state["fine"], corner["vdd"]).splitlines()
+                                     if line.startswith("vf")),
+                     tran=f".tran 1p {stop * 1e9:.3f}n 0 {STEP_PS}p uic")
     spice.run(deck, folder, name)
     return spice.read_wrdata(Path(folder) / waves, list(RING) + ["vt", "vc", "buffer"]), segments
 
@@ -339,7 +431,7 @@ def dco_phase_noise(corner, folder, coarse, fine, frequency_hz=1.0e9, report=pri
     folder.mkdir(parents=True, exist_ok=True)
     cpu = _cpu()
     state = operating_point(corner, folder, coarse, fine)
-    core = probe_core(folder)
+    core = probe_dco(corner["netlist"], folder)
     period = 1.0 / frequency_hz
     starts = kick_schedule(period)
     centres = starts + KICK_WIDTH / 2
@@ -351,7 +443,14 @@ def dco_phase_noise(corner, folder, coarse, fine, frequency_hz=1.0e9, report=pri
     base, middle = _reference_edges(data, period)
     period = float(np.median(np.diff(base[(base > starts[0]) & (base < segments[0][1])])))
     frequency = {label: segment_frequency(base, low + 3 * period, high) for label, low, high in segments}
-    gains = {node: (frequency[f"{node}+"] - frequency[f"{node}-"]) / (2 * TUNING_STEP) for node in ("vt", "vc")}
+    # vt is shared with the DAC, so each gain is taken against the step that the node itself made.
+    levels = {label: float(np.mean(data[label[:2]][(data["time"] >= low + 3 * period) & (data["time"] <= high)]))
+              for label, low, high in segments}
+    steps = {node: levels[f"{node}+"] - levels[f"{node}-"] for node in ("vt", "vc")}
+    if min(steps.values()) < TUNING_STEP:
+        raise edges.MeasurementError(f"tuning steps of {steps['vt'] * 1e3:.2f} mV on vt and {steps['vc'] * 1e3:.2f} "
+                                     f"mV on vc, wanted {2 * TUNING_STEP * 1e3:.0f} mV")
+    gains = {node: (frequency[f"{node}+"] - frequency[f"{node}-"]) / steps[node] for node in ("vt", "vc")}
     report(f"period {period * 1e12:.2f} ps, tuning gains: vt {gains['vt'] / 1e6:.1f} MHz/V, "
            f"vc {gains['vc'] / 1e6:.1f} MHz/V")
     quiet = base[base < segments[0][1]]
@@ -384,7 +483,7 @@ def dco_phase_noise(corner, folder, coarse, fine, frequency_hz=1.0e9, report=pri
     # DEVICE NOISE
     netlist = Path(corner["netlist"]).read_text()
     devices = ring_devices(netlist)
-    vectors = {path: noise_vector(path, model) for path, (model, _) in devices.items()}
+    vectors = {path: noise_vector(path, model) for path, (model, _, _) in devices.items()}
     densities, drive = _held_noise(corner, folder, coarse, fine, core, held, vectors)
 
     # The current that a slow step of vt adds at each node, weighted by the ISF, must give the tuning gain
@@ -395,9 +494,8 @@ def dco_phase_noise(corner, folder, coarse, fine, frequency_hz=1.0e9, report=pri
         raise edges.MeasurementError(f"the ISF gives a vt gain {isf_gain / gains['vt']:.2f} times the measured one")
 
     groups = {name: {"white": 0.0, "flicker": 0.0} for name in GROUPS}
-    for path, (_, group) in devices.items():
-        white, flicker = combine(weights, densities[path]["white"], densities[path]["flicker"],
-                                 device_signs(path))
+    for path, (_, group, signs) in devices.items():
+        white, flicker = combine(weights, densities[path]["white"], densities[path]["flicker"], signs)
         groups[group]["white"] += white
         groups[group]["flicker"] += flicker
 
@@ -438,7 +536,7 @@ def _held_noise(corner, folder, coarse, fine, core, held, vectors):
                       f"write held_{phase}_{index}.raw onoise_spectrum {names}", "destroy all"]
         steps.append(f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}")
         for index in range(len(RING)):
-            steps += [f"let drive = real(i(vhold{index}))", f"echo drive {phase} {index} $&drive"]
+            steps += [f"let drive = real(i(vhold{index}) / v(vt))", f"echo drive {phase} {index} $&drive"]
         steps.append("destroy all")
     deck = _template("noise.sp", preamble=spice.preamble(corner), core=core, hold="\n".join(hold),
                      codes=code_lines(coarse, fine, vdd), steps="\n".join(steps))
@@ -477,7 +575,7 @@ def tuning_noise(corner, folder, coarse, fine, dco=None, report=print):
     if dco is None:
         dco = dco_phase_noise(corner, folder, coarse, fine, report=report)
     vdd = corner["vdd"]
-    core = probe_core(folder)
+    core = probe_dco(corner["netlist"], folder)
     hold = []
     for index, node in enumerate(RING):
         hold += [f"vhold{index} {node} 0 dc {dco['held'][node][0]:.6f}", f"hhold{index} hold{index} 0 vhold{index} 1"]

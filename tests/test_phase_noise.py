@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from baftune import edges, spice
+from flat_dco import flat_dco
 from model import phase_noise as pn
 
 PERIOD = 1.0e-9
@@ -166,14 +167,28 @@ def test_read_raw_fails_on_a_missing_file_or_vector(tmp_path):
 
 
 def test_ring_devices_sort_every_transistor_into_its_group():
-    netlist = (pn.ROOT / "circuits" / "dco_cell.sp").read_text()
+    netlist = (pn.ROOT / "circuits" / "dco.sp").read_text()
     devices = pn.ring_devices(netlist)
-    groups = [group for _, group in devices.values()]
+    groups = [group for _, group, _ in devices.values()]
     assert groups.count("primary pair") == 6
     assert groups.count("latch and tail") == 9
     assert groups.count("buffers") == 44
-    assert devices["xcore.x3.xp4"] == ("sg13_lv_pmos", "shunts")
-    assert pn.noise_vector("xcore.x3.xp4", "sg13_lv_pmos") == "onoise_n.xcore.x3.xp4.nsg13_lv_pmos"
+    assert not any(".xdac." in path for path in devices)
+    assert devices["xdco.xcore.x3.xp4"][:2] == ("sg13_lv_pmos", "shunts")
+    assert pn.noise_vector("xdco.xcore.x3.xp4", "sg13_lv_pmos") == "onoise_n.xdco.xcore.x3.xp4.nsg13_lv_pmos"
+
+
+def test_the_flat_dco_sorts_like_the_schematic():
+    schematic = pn.ring_devices((pn.ROOT / "circuits" / "dco.sp").read_text())
+    flat = pn.ring_devices(flat_dco())
+    assert len(flat) == len(schematic) == 77
+    for path, (model, group, signs) in schematic.items():
+        assert flat["xdco." + path[len("xdco."):].replace(".", "_")] == (model, group, signs)
+
+
+def test_a_flat_dco_with_a_ring_node_unnamed_fails():
+    with pytest.raises(spice.SimulationError):
+        pn.ring_devices(flat_dco().replace("xcore_r2n", "net7"))
 
 
 def test_tuning_level_follows_the_gain_and_offset():
@@ -185,7 +200,7 @@ def test_tuning_level_follows_the_gain_and_offset():
 def fake_corner(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* header\n")
-    netlist.write_text((pn.ROOT / "circuits" / "dco_cell.sp").read_text())
+    netlist.write_text((pn.ROOT / "circuits" / "dco.sp").read_text())
     return {"header": str(header), "netlist": str(netlist), "vdd": 1.2, "temp": 27.0}
 
 
@@ -200,7 +215,7 @@ def test_held_noise_fails_without_the_ac_drive_lines(tmp_path, monkeypatch):
     held = {node: np.full(pn.PHASES, 0.6) for node in pn.RING}
     vectors = {"xcore.x1.xn1": pn.noise_vector("xcore.x1.xn1", "sg13_lv_nmos")}
     with pytest.raises(spice.SimulationError):
-        pn._held_noise(fake_corner(tmp_path), tmp_path, 65, 390, pn.probe_core(tmp_path), held, vectors)
+        pn._held_noise(fake_corner(tmp_path), tmp_path, 65, 390, pn.probe_dco(fake_corner(tmp_path)["netlist"], tmp_path), held, vectors)
 
 
 def test_estimate_gives_the_groups_and_their_sum_on_one_grid():

@@ -1,5 +1,4 @@
 * DCO block bench: power-up and bias settling, fine codes 0, 256 and 511 near 1 GHz, power
-.include circuits/dco_core.sp
 
 * SUPPLIES
 * Both supplies ramp from zero, so the bias start-up and the ring start-up are
@@ -36,8 +35,7 @@ Rf0 f0_drive f0 1k
 
 * BLOCKS
 Xbias vdd 0 ibias bias
-Xfine vdd 0 ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 vt fine_dac
-Xdco vdd_core 0 vc vt ckv ckvb dco_core
+Xdco vdd_core 0 vc ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 ckv ckvb dco
 
 * LOADS
 Xdivider vdd 0 ckv ck2 ck2b div2
@@ -50,20 +48,15 @@ Ctdc ckv 0 20f
 Cwire ckv 0 15f
 Cwireb ckvb 0 15f
 Cvc vc 0 20f
-Cvt vt 0 10f
 
 * START FROM ZERO CURRENT
-* A second bias and fine DAC on a steady supply begin with the bias loop off
-* and the start-up node low. Three tail devices at 0.1 V stand in for the ring.
+* A second bias and dco on a steady supply begin with the bias loop off and the
+* start-up node low.
 Vsteady vdd_steady 0 {vdd}
 Xbias_zero vdd_steady 0 ibias_zero bias
-Xfine_zero vdd_steady 0 ibias_zero f8 f7 f6 f5 f4 f3 f2 f1 f0 vt_zero fine_dac
-XT1 tail_zero vt_zero 0 0 sg13_lv_nmos w=3u l=1u
-XT2 tail_zero vt_zero 0 0 sg13_lv_nmos w=3u l=1u
-XT3 tail_zero vt_zero 0 0 sg13_lv_nmos w=3u l=1u
-Vtail tail_zero 0 0.1
-Cvt_zero vt_zero 0 25f
-.ic v(xbias_zero.ngate)=0 v(xbias_zero.pgate)={vdd} v(xbias_zero.start)=0 v(ibias_zero)={vdd} v(vt_zero)=0
+Xdco_zero vdd_steady 0 vc ibias_zero f8 f7 f6 f5 f4 f3 f2 f1 f0 ckv_zero ckvb_zero dco
+.ic v(xbias_zero.ngate)=0 v(xbias_zero.pgate)={vdd} v(xbias_zero.start)=0 v(ibias_zero)={vdd}
+.ic v(xdco_zero.vt)=0
 
 .tran 5p 100n 0 8p
 
@@ -71,10 +64,10 @@ Cvt_zero vt_zero 0 25f
 .meas tran start_time when v(ckv)={vdd/2} rise=2
 * vt is averaged over 5 ns windows, because the ring puts a ripple of some
 * 5 mV on it through the tail devices.
-.meas tran vt_early avg v(vt) from=50n to=55n
-.meas tran vt_final avg v(vt) from=65n to=70n
-.meas tran zero_time when v(vt_zero)=0.3 rise=1
-.meas tran zero_final avg v(vt_zero) from=65n to=70n
+.meas tran vt_early avg v(xdco.vt) from=50n to=55n
+.meas tran vt_final avg v(xdco.vt) from=65n to=70n
+.meas tran zero_time when v(xdco_zero.vt)=0.3 rise=1
+.meas tran zero_final avg v(xdco_zero.vt) from=65n to=70n
 .meas tran a256 when v(ckv)={vdd/2} rise=1 td=62n
 .meas tran b256 when v(ckv)={vdd/2} rise=5 td=62n
 .meas tran a0 when v(ckv)={vdd/2} rise=1 td=75n

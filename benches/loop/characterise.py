@@ -31,6 +31,11 @@ def template(name, **fields):
     return string.Template((HERE / name).read_text()).substitute(root=ROOT, **fields)
 
 
+def vt_node(corner, instance="xdco"):
+    """vt inside the dco instance, named for the netlist that signoff gives."""
+    return spice.dco_vt(corner["netlist"], instance)
+
+
 def bits(code, width):
     return [(code >> k) & 1 for k in range(width - 1, -1, -1)]
 
@@ -63,7 +68,7 @@ def oscillator_sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS, tail
     ])
     waves = f"{name}.dat"
     deck = template("oscillator.sp", preamble=spice.preamble(corner, stdcells=True), codes=codes, waves=waves,
-                    initial="", tran=f".tran 1p {stop}n 0 {STEP_PS}p")
+                    vt=vt_node(corner), initial="", tran=f".tran 1p {stop}n 0 {STEP_PS}p")
     spice.run(deck, folder, name)
     data = spice.read_wrdata(Path(folder) / waves, ["ckv", "fdiv", "ck4", "vt", "vc", "idd"])
     time, half = data["time"], vdd / 2
@@ -112,13 +117,13 @@ def _edge_time(time, value, vdd, begin):
 
 
 def fine_dac_dc(corner, folder, codes):
-    """vt at each fine code at DC, from the bias and fine DAC alone."""
+    """vt at each fine code at DC, from the bias and the dco with vc at mid-supply."""
     vdd = corner["vdd"]
     sources = "\n".join(f"vf{k} f{k} 0 0" for k in range(8, -1, -1))
     steps = []
     for code in codes:
         steps += [f"alter vf{k} = {((code >> k) & 1) * vdd}" for k in range(8, -1, -1)]
-        steps += ["op", "let dac_vt = v(vt)", f"echo dac_vt {code} $&dac_vt"]
+        steps += ["op", f"let dac_vt = v({vt_node(corner)})", f"echo dac_vt {code} $&dac_vt"]
     deck = template("fine_dac_dc.sp", preamble=spice.preamble(corner), bits=sources, steps="\n".join(steps))
     log = spice.run(deck, folder, "fine_dac_dc")
     found = {int(code): float(value) for code, value in re.findall(r"(?m)^dac_vt (\d+) ([-+0-9.eE]+)", log)}
@@ -129,16 +134,19 @@ def fine_dac_dc(corner, folder, codes):
 
 def tuning_point(corner, folder, coarse, fine):
     """{node: volts} of the bias and both DACs at their operating point for the given codes, named as in a
-    deck that holds the three blocks as xbias, xfine and xcoarse."""
+    deck that holds the bias, the coarse DAC and the dco as xbias, xcoarse and xdco. The ring's own nodes
+    are left out, because at DC it sits at its unstable balance."""
     vdd = corner["vdd"]
     sources = [f"vc{k} c{k} 0 {((coarse >> k) & 1) * vdd}" for k in range(6, -1, -1)]
     sources += [f"vf{k} f{k} 0 {((fine >> k) & 1) * vdd}" for k in range(8, -1, -1)]
     deck = template("tuning_op.sp", preamble=spice.preamble(corner), bits="\n".join(sources))
     log = spice.run(deck, folder, "tuning_op")
-    found = dict(re.findall(r"(?m)^(x(?:bias|fine|coarse)\.[\w.#]+|ibias|vt|vc) = ([-+0-9.eE]+)$", log))
-    if not {"ibias", "vt", "vc"} <= set(found):
+    found = dict(re.findall(r"(?m)^(x(?:bias|coarse|dco)\.[\w.#]+|ibias|vc) = ([-+0-9.eE]+)$", log))
+    if not {"ibias", vt_node(corner), "vc"} <= set(found):
         raise edges.MeasurementError("tuning_op: no operating point for ibias, vt and vc")
-    return {name: float(value) for name, value in found.items() if "#" not in name}
+    dac, vt = spice.dco_dac_prefix(corner["netlist"]), vt_node(corner)
+    return {name: float(value) for name, value in found.items()
+            if "#" not in name and (name.startswith(dac) or name == vt or not name.startswith("xdco."))}
 
 
 def band_sweep(corner, folder, coarse, name, report):

@@ -1,6 +1,5 @@
 ten reference cycles on transistors: the analog top with the logic in d_cosim
 $preamble
-.include "$root/circuits/dco_core.sp"
 .include "$root/circuits/divider.sp"
 .include "$root/circuits/baftune.sp"
 
@@ -51,6 +50,6 @@ $tran
 set wr_singlescale
 run
 $save
-wrdata $waves v(fref) v(xtop.fdiv) v(xtop.ckv) v(xtop.vt) v(ckr) i(vdd_top)
+wrdata $waves v(fref) v(xtop.fdiv) v(xtop.ckv) v($vt) v(ckr) i(vdd_top)
 .endc
 .end

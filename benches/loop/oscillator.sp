@@ -1,6 +1,5 @@
 oscillator and divider at stepped codes
 $preamble
-.include "$root/circuits/dco_core.sp"
 .include "$root/circuits/divider.sp"
 
 * SUPPLIES
@@ -9,11 +8,9 @@ vss vss 0 0
 
 * OSCILLATOR AND TUNING
 Xbias vdd vss ibias bias
-Xfine vdd vss ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 vt fine_dac
 Xcoarse vdd vss c6 c5 c4 c3 c2 c1 c0 vc coarse_dac
-Xcore vdd vss vc vt ckv ckvb dco_core
+Xdco vdd vss vc ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 ckv ckvb dco
 Cibias ibias vss 4.5f
-Cvt vt vss 9f
 Cvc vc vss 9f
 Cckv ckv vss 15f
 Cckvb ckvb vss 15f
@@ -40,6 +37,6 @@ $tran
 .control
 set wr_singlescale
 run
-wrdata $waves v(ckv) v(fdiv) v(ck4) v(vt) v(vc) i(vdd)
+wrdata $waves v(ckv) v(fdiv) v(ck4) v($vt) v(vc) i(vdd)
 .endc
 .end

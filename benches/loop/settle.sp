@@ -28,7 +28,8 @@ $code_resistors
 
 * TUNING, TRANSISTORS
 Xbias vdd vss ibias bias
-Xfine vdd vss ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 vt fine_dac
+$dac_include
+Xfine vdd vss ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 vt $dac
 Xcoarse vdd vss c6 c5 c4 c3 c2 c1 c0 vc coarse_dac
 Cibias ibias vss 4.5f
 * The behavioural oscillator presents no gates, so the core's are added: three latch tails of 8 um by 1 um

@@ -4,8 +4,8 @@ $preamble
 vdd vdd 0 {vdd}
 vss vss 0 0
 Xbias vdd vss ibias bias
-Xfine vdd vss ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 vt fine_dac
 Xcoarse vdd vss c6 c5 c4 c3 c2 c1 c0 vc coarse_dac
+Xdco vdd vss vc ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 ckv ckvb dco
 $bits
 
 .control

@@ -8,16 +8,17 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * OSCILLATOR
-* The bias and both DACs are left out. From any start they settle over hundreds
-* of ns, which would drift the period across the kicks, so their operating point
-* behind their output resistance drives vt and vc. The sources also carry the
-* steps of the tuning-gain segments.
+* The bias and the coarse DAC are left out. From any start they settle over
+* hundreds of ns, which would drift the period across the kicks, so ibias is
+* held at its operating point and the fine DAC starts there. A source behind
+* the DAC's own output resistance shares vt with it, and with the one on vc it
+* carries the steps of the tuning-gain segments.
+Vibias ibias 0 dc $ibias
 Vvt vt_source 0 $vt_source
 Rvt vt_source vt $vt_resistance
 Vvc vc_source 0 $vc_source
 Rvc vc_source vc $vc_resistance
-Xcore vdd vss vc vt ckv ckvb r1p r1n r2p r2n r3p r3n dco_core_probe
-Cvt vt vss 9f
+Xdco vdd vss vc ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 ckv ckvb r1p r1n r2p r2n r3p r3n vt dco_probe
 Cvc vc vss 9f
 Cckv ckv vss 15f
 Cckvb ckvb vss 15f
@@ -34,6 +35,9 @@ Cck4 ck4 vss 6f
 Xline line_out fdiv vdd vss sg13g2_inv_4
 Cfdiv fdiv vss 12f
 
+* CODES
+$codes
+
 * KICKS
 $kicks
 
@@ -42,6 +46,6 @@ $tran
 .control
 set wr_singlescale
 run
-wrdata $waves v(r1p) v(r1n) v(r2p) v(r2n) v(r3p) v(r3n) v(vt) v(vc) v(xcore.xa1p.x)
+wrdata $waves v(r1p) v(r1n) v(r2p) v(r2n) v(r3p) v(r3n) v(vt) v(vc) v($buffer)
 .endc
 .end

@@ -9,13 +9,12 @@ vss vss 0 0
 
 * OSCILLATOR AND TUNING
 Xbias vdd vss ibias bias
-Xfine vdd vss ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 vt fine_dac
 Xcoarse vdd vss c6 c5 c4 c3 c2 c1 c0 vc coarse_dac
-* vprobe carries the AC drive of vt for the check of the ISF against the tuning gain.
-vprobe vt_core vt dc 0 ac 1
-Xcore vdd vss vc vt_core ckv ckvb r1p r1n r2p r2n r3p r3n dco_core_probe
+Xdco vdd vss vc ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 ckv ckvb r1p r1n r2p r2n r3p r3n vt dco_probe
 Cibias ibias vss 4.5f
-Cvt vt vss 9f
+* iprobe carries the AC drive of vt for the check of the ISF against the tuning
+* gain. vt is one net with the DAC, so the drive is read per volt that it gives.
+iprobe 0 vt dc 0 ac 1
 Cvc vc vss 9f
 Cckv ckv vss 15f
 Cckvb ckvb vss 15f
