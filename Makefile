@@ -1,9 +1,11 @@
 SHELL := bash
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/baftune.toml
+CONFIGS := signoff/baftune.toml signoff/dco.toml
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build rtl test signoff check loop-tt clean
+.PHONY: all build rtl layout test signoff check loop-tt clean
 
 all: build
 
@@ -20,6 +22,11 @@ build/rtl/synth.log: $(RTL)
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l $@ -p "read_slang $(RTL); synth -top baftune_logic; stat" > /dev/null
 
+# LAYOUT
+layout:
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/dco.py build/layout/dco.gds
+
 # TESTS
 test: build
 	$(PYTHON) -m pytest -q tests
@@ -27,12 +34,20 @@ test: build
 signoff: build
 	signoff run $(CONFIG)
 
-check: test
-	@start=$$(date +%s); status=0; \
-	signoff run $(CONFIG) || status=$$?; \
+check: test layout
+	@set -o pipefail; start=$$(date +%s); status=0; verdicts=(); \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config 2>&1 | tee build/$$name.signoff.log || status=1; \
+	  verdicts+=("$$name: $$(tail -n 1 build/$$name.signoff.log)"); \
+	done; \
 	echo; echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; \
-	echo; echo "BENCH TIMES"; $(PYTHON) scripts/bench_times.py || status=1; \
-	echo "signoff run took $$(( ($$(date +%s) - start) / 60 )) minutes"; \
+	echo; echo "BENCH TIMES"; \
+	for config in $(CONFIGS); do \
+	  $(PYTHON) scripts/bench_times.py build/signoff/$$(basename $$config .toml) || status=1; \
+	done; \
+	echo "signoff runs took $$(( ($$(date +%s) - start) / 60 )) minutes"; \
+	echo; echo "VERDICTS"; printf '%s\n' "$${verdicts[@]}"; \
 	exit $$status
 
 # TYPICAL-CORNER CLOSED LOOP
