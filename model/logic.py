@@ -299,6 +299,8 @@ class Logic:
         self.moved = 0
         self.walk_shift = 0
         self.found_count = 0
+        self.kept_count = 0
+        self.dropped_count = 0
         self.attempts = 0
         self.first_up = False
         self.rail_run = 0
@@ -309,6 +311,7 @@ class Logic:
         self.surveyed_up = self.surveyed_down = False
         self.main_segment = self.survey_segment = 0
         self.survey_failed = False
+        self.home_integral = 0
         self.tdc_mode = 0
         self.counting = False
         self.flag_bits = 0
@@ -465,10 +468,21 @@ class Logic:
 
         keep = band_count <= target
         band_next = coarse if keep else self.coarse_base
+        trials_known = index == 6 and band_next & 15 not in (0, 15)
+        if trials_known:
+            found_band = band_next
+            found_band_count = band_count if keep else self.kept_count
+            above_count = self.dropped_count if keep else band_count
+        else:
+            found_band = coarse - 1 if index == BAND_LAST else coarse
+            found_band_count = self.found_count if index == BAND_LAST else band_count
+            above_count = band_count
         band_fail = (coarse == 127 and band_count + BAND_TOLERANCE < target) or \
             (coarse == 0 and band_count > target + BAND_TOLERANCE)
-        upper_nearer = band_count + self.found_count < 2 * target
-        chosen_count = self.found_count if index == BAND_LAST and not upper_nearer else band_count
+        above_wanted = found_band != 127 and found_band_count + 1 < target
+        upper_nearer = above_count + found_band_count < 2 * target
+        take_above = (index == BAND_LAST or (trials_known and above_wanted)) and upper_nearer
+        chosen_count = above_count if take_above else found_band_count
         band_near = chosen_count + BAND_TOLERANCE > target and chosen_count < target + BAND_TOLERANCE
         if chosen_count >= target:
             detune_code = 64 if band_near else 128
@@ -519,7 +533,7 @@ class Logic:
             survey_move = step_up if survey_up else -step_down
             survey_moving = survey_up or survey_down
         else:
-            survey_move = -step_up if self.surveyed_up else step_down
+            survey_move = self.home_integral - integral16
             survey_moving = self.surveyed_up or self.surveyed_down
         survey_moving = survey_moving and state == SURVEY
         table = [registers[FINE_GAIN0 + s] for s in range(4)]
@@ -653,19 +667,22 @@ class Logic:
                 if self.timer == WINDOW_CLOSE:
                     counting = False
                 if self.timer == WINDOW_READ:
-                    if index < 7:
+                    if index < 7 and keep:
+                        self.kept_count = band_count
+                    elif index < 7:
+                        self.dropped_count = band_count
+                    if index < 6 or (index == 6 and not trials_known):
                         self.coarse_base = band_next
                         coarse = band_next if index == 6 else band_next | (32 >> index)
                         counting, timer, index = True, 0, index + 1
                     elif index == 7 and band_fail:
                         flags |= 1 << 0
                         state = PARK
-                    elif index == 7 and coarse != 127 and band_count + 1 < target:
+                    elif index == 7 and above_wanted:
                         self.found_count = band_count
                         coarse, counting, timer, index = coarse + 1, True, 0, BAND_LAST
                     else:
-                        if index == BAND_LAST and not upper_nearer:
-                            coarse -= 1
+                        coarse = found_band + 1 if take_above else found_band
                         state, hold_code, tdc_mode, timer, tail = PERIOD, detune_code, 1, 0, False
                         self.high_sum = self.high_count = self.low_sum = self.low_count = 0
             elif state == PERIOD:
@@ -804,7 +821,7 @@ class Logic:
                         coarse += 1
                     state, self.attempts = TRACK, 0
                 else:
-                    self.survey_step = 2
+                    self.survey_step, self.home_integral = 2, integral16
                     coarse = (coarse + (1 if survey_up else -1)) & 0x7F
                     self.surveyed_up, self.surveyed_down = survey_up, survey_down
                     self.surveying, state, index, timer, measuring = True, GAIN, 0, 0, False

@@ -123,6 +123,8 @@ module baftune_sequencer (
   logic               hop_up;
   logic signed [17:0] moved;          // integral after a handover, 1/16 code
   logic [9:0]         found_count;    // count of the band found, while the band above is counted
+  logic [9:0]         kept_count;     // count of the last band kept by the search
+  logic [9:0]         dropped_count;  // count of the last band dropped by the search
   logic [1:0]         attempts;       // starts since the last lock
   logic               first_up;       // step group hops up first
   logic [3:0]         rail_run;       // acquire cycles with the fine code at a rail
@@ -135,6 +137,7 @@ module baftune_sequencer (
   logic [1:0]         main_segment;   // where the fine-gain calibration measured
   logic [1:0]         survey_segment; // where the survey measured
   logic               survey_failed;  // a survey read saturated, the table stays as it is
+  logic [12:0]        home_integral;  // integral settled in the band found, restored after the survey
 
   // DERIVED VALUES
   logic [9:0]  target;
@@ -186,23 +189,40 @@ module baftune_sequencer (
 
   // BAND DECISION
   // The search ends on the highest band at or below the target. Unless its count is
-  // within one of the target, the band above is counted as well and taken when it
-  // is nearer, so the fine code never needs more than half a band step.
+  // within one of the target, the band above is taken when it is nearer, so the fine
+  // code never needs more than half a band step. The band found is the last one kept
+  // and the band above it the last one dropped, so both counts are usually known when
+  // the last bit is decided. A trial of the upper three bits follows a coarse move of
+  // 16 codes or more and reads up to 5 counts off while the coarse DAC settles. When
+  // either band was tried there, both are counted again after a move of one code.
   logic       keep;
   logic [6:0] band_next;
+  logic       trials_known;
+  logic [6:0] found_band;
+  logic [9:0] found_band_count;
+  logic [9:0] above_count;
   logic       band_fail;
+  logic       above_wanted;
   logic       upper_nearer;
+  logic       take_above;
   logic [9:0] chosen_count;
   logic       band_near;
   logic [8:0] detune_code;
 
-  assign keep         = band_count <= target;
-  assign band_next    = keep ? coarse : coarse_base;
-  assign band_fail    = (coarse == 7'd127 && band_count + BAND_TOLERANCE < target) ||
-                        (coarse == 7'd0 && band_count > target + BAND_TOLERANCE);
-  assign upper_nearer = {1'b0, band_count} + {1'b0, found_count} < {target, 1'b0};
-  assign chosen_count = (index == BAND_LAST && !upper_nearer) ? found_count : band_count;
-  assign band_near    = chosen_count + BAND_TOLERANCE > target && chosen_count < target + BAND_TOLERANCE;
+  assign keep             = band_count <= target;
+  assign band_next        = keep ? coarse : coarse_base;
+  assign trials_known     = index == 4'd6 && band_next[3:0] != 4'h0 && band_next[3:0] != 4'hF;
+  assign found_band       = trials_known ? band_next : (index == BAND_LAST) ? coarse - 7'd1 : coarse;
+  assign found_band_count = trials_known ? (keep ? band_count : kept_count) :
+                            (index == BAND_LAST) ? found_count : band_count;
+  assign above_count      = (trials_known && keep) ? dropped_count : band_count;
+  assign band_fail        = (coarse == 7'd127 && band_count + BAND_TOLERANCE < target) ||
+                            (coarse == 7'd0 && band_count > target + BAND_TOLERANCE);
+  assign above_wanted     = found_band != 7'd127 && found_band_count + 10'd1 < target;
+  assign upper_nearer     = {1'b0, above_count} + {1'b0, found_band_count} < {target, 1'b0};
+  assign take_above       = (index == BAND_LAST || (trials_known && above_wanted)) && upper_nearer;
+  assign chosen_count     = take_above ? above_count : found_band_count;
+  assign band_near        = chosen_count + BAND_TOLERANCE > target && chosen_count < target + BAND_TOLERANCE;
 
   // A fast band is detuned upwards (lower fine code) and a slow one downwards, further when the
   // count sits within the tolerance of the target, so ckv stays clear of N times fref.
@@ -307,8 +327,11 @@ module baftune_sequencer (
   assign survey_up      = survey_up_ok && (!survey_down_ok || above_distance > below_distance);
   assign survey_down    = survey_down_ok && !survey_up;
 
+  // The way back restores the integral that the band found had settled on. A move by the
+  // band step would miss by the change of fine gain between the two lock codes (6 % at ff),
+  // which the track gear takes about 100 cycles to pull in.
   assign survey_move   = (survey_step == 2'd0) ? (survey_up ? signed'({1'b0, step_up}) : -signed'({1'b0, step_down})) :
-                         (surveyed_up ? -signed'({1'b0, step_up}) : signed'({1'b0, step_down}));
+                         signed'({4'd0, home_integral}) - signed'({4'd0, integral});
   assign survey_moving = state == STATE_SURVEY &&
                          (survey_step == 2'd0 ? (survey_up || survey_down) : (surveyed_up || surveyed_down));
 
@@ -541,7 +564,9 @@ module baftune_sequencer (
       last_phase  <= '0;
       hop_up      <= 1'b0;
       moved       <= '0;
-      found_count <= '0;
+      found_count   <= '0;
+      kept_count    <= '0;
+      dropped_count <= '0;
       attempts    <= '0;
       first_up    <= 1'b0;
       rail_run    <= '0;
@@ -555,6 +580,7 @@ module baftune_sequencer (
       main_segment  <= '0;
       survey_segment <= '0;
       survey_failed  <= 1'b0;
+      home_integral  <= '0;
       tdc_mode    <= 1'b0;
       counting    <= 1'b0;
       flags       <= '0;
@@ -622,7 +648,9 @@ module baftune_sequencer (
           if (timer == WINDOW_CLOSE)
             counting <= 1'b0;
           if (timer == WINDOW_READ) begin
-            if (index < 4'd7) begin
+            if (index < 4'd7 && keep)  kept_count    <= band_count;
+            if (index < 4'd7 && !keep) dropped_count <= band_count;
+            if (index < 4'd6 || (index == 4'd6 && !trials_known)) begin
               coarse_base <= band_next;
               coarse      <= (index == 4'd6) ? band_next : band_next | (7'd32 >> index);
               counting    <= 1'b1;
@@ -631,15 +659,14 @@ module baftune_sequencer (
             end else if (index == 4'd7 && band_fail) begin
               flags[FLAG_BAND] <= 1'b1;
               state            <= STATE_PARK;
-            end else if (index == 4'd7 && coarse != 7'd127 && band_count + 10'd1 < target) begin
+            end else if (index == 4'd7 && above_wanted) begin
               found_count <= band_count;
               coarse      <= coarse + 7'd1;
               counting    <= 1'b1;
               timer       <= '0;
               index       <= BAND_LAST;
             end else begin
-              if (index == BAND_LAST && !upper_nearer)
-                coarse <= coarse - 7'd1;
+              coarse     <= take_above ? found_band + 7'd1 : found_band;
               state      <= STATE_PERIOD;
               hold_code  <= detune_code;
               tdc_mode   <= 1'b1;
@@ -882,6 +909,7 @@ module baftune_sequencer (
             state    <= STATE_TRACK;
           end else begin
             survey_step   <= 2'd2;
+            home_integral <= integral;
             coarse        <= survey_up ? coarse + 7'd1 : coarse - 7'd1;
             surveyed_up   <= survey_up;
             surveyed_down <= survey_down;
