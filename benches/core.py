@@ -149,7 +149,7 @@ def deck(corner, nodes, wave_file):
         ".control",
         "set wr_singlescale",
         "run",
-        f"wrdata {wave_file} v(ckv) v(vc)",
+        f"wrdata {wave_file} v(ckv) v(vc) v({nodes['r3p']}) v({nodes['r3n']})",
         ".endc",
         ".end",
     ]
@@ -183,15 +183,27 @@ def main():
             note(f"{ring}  {names[ring]}  {totals[ring] * 1e15:.3f}")
 
     spice.run(deck(corner, nodes, "core.txt"), folder, "core", minutes=8)
-    data = spice.read_wrdata(folder / "core.txt", ["ckv", "vc"])
-    frequency = osc.segment_frequencies(data["time"], data["ckv"], [WINDOW], corner["vdd"] / 2, least_edges=10)[0]
+    data = spice.read_wrdata(folder / "core.txt", ["ckv", "vc", "r3p", "r3n"])
+    inside = (data["time"] >= WINDOW[0]) & (data["time"] <= WINDOW[1])
+    swing = np.ptp(data["ckv"][inside])
     vc = osc.window_mean(data["time"], data["vc"], *WINDOW)
-    note(f"vc {vc:.4f} V from the coarse DAC at code 127, f {frequency / 1e9:.4f} GHz at fine code 0")
+    ring_frequency = osc.segment_frequencies(data["time"], data["r3p"] - data["r3n"], [WINDOW], 0.0, least_edges=5)[0]
+    note(f"vc {vc:.4f} V from the coarse DAC at code 127, ring {ring_frequency / 1e9:.4f} GHz at fine code 0,"
+         f" ckv swing {swing:.3f} V")
+
+    # A ring faster than the output chain can follow leaves ckv short of vdd/2,
+    # and then the macro has no clock, so that run gives no frequency.
+    try:
+        frequency = osc.segment_frequencies(data["time"], data["ckv"], [WINDOW], corner["vdd"] / 2, least_edges=5)[0]
+    except MeasurementError as error:
+        raise MeasurementError(f"ckv swings {swing:.3f} V with the ring at {ring_frequency / 1e9:.4f} GHz: {error}") from None
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = sum(usage.ru_utime + usage.ru_stime for usage in used)
     note(f"cpu seconds {cpu:.1f} (bench and ngspice)")
 
     print(f"f_high_ghz = {frequency / 1e9:.4f}")
+    print(f"ring_ghz = {ring_frequency / 1e9:.4f}")
+    print(f"ckv_swing_v = {swing:.3f}")
     print(f"vc_v = {vc:.4f}")
     if totals is not None:
         for ring in RING_NETS:
