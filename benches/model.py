@@ -28,8 +28,8 @@ def main():
         log.write(text + "\n")
         log.flush()
 
-    report(f"corner {corner['corner']}, vdd {corner['vdd']} V, {corner['temp']} C, schematic with estimated wire "
-           "loads; every figure below is a model figure")
+    report(f"corner {corner['corner']}, vdd {corner['vdd']} V, {corner['temp']} C, dco "
+           f"{spice.dco_view(corner['netlist'])}; every figure below is a model figure")
     figures, missing = {}, []
     began = cpu_seconds()
 

@@ -75,6 +75,7 @@ def probe_dco(netlist, folder):
         ring = [spice.dco_node(netlist, f"xcore.{node}", instance="") for node in RING]
     parts.append(_subckt_text("dco_probe", ports + ring + [vt], body))
     path = Path(folder) / "dco_probe.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(parts))
     return path
 
@@ -126,28 +127,29 @@ def _walk_schematic(cells):
 
 
 def _sort_extracted(body):
-    """Groups of the flat dco's transistors from their drain, gate and source nets. A latch device reaches the
-    ring node on its gate through the tail, so its sign there is positive."""
+    """Groups of the flat dco's transistors from the nets on their gate and channel. An extraction may swap
+    drain and source, so the channel's two ends are taken as a pair. A latch device reaches the ring node on
+    its gate through the tail, so its sign there is positive."""
     ring = {f"xcore_{node}": index for index, node in enumerate(RING)}
     devices = []
     for words in body:
         model = spice._model(words)
         if words[0][0].lower() == "x" and model in MOSFETS:
-            drain, gate, source, _ = spice._nets(words)[:4]
-            devices.append((words[0].lower(), model, drain, gate, source))
-    vt = next((net for net in ("vt", "xdac_vt", "xcore_vt") if any(gate == net for *_, gate, _ in devices)), None)
-    tails = {source for _, model, drain, gate, source in devices
-             if model == "sg13_lv_nmos" and gate in ring and source != "vss" and (drain in ring)}
+            drain, gate, source = spice._nets(words)[:3]
+            devices.append((words[0].lower(), model, gate, {drain, source}))
+    vt = next((net for net in ("vt", "xdac_vt", "xcore_vt") if any(gate == net for _, _, gate, _ in devices)), None)
+    tails = {net for _, model, gate, channel in devices
+             if model == "sg13_lv_nmos" and gate in ring and channel & set(ring)
+             for net in channel - set(ring) - {"vss"}}
     found, drains = {}, set()
-    for name, model, drain, gate, source in devices:
+    for name, model, gate, channel in devices:
         signs = -np.ones(len(RING))
-        touched = {drain, source} & set(ring)
+        touched = channel & set(ring)
         if touched:
-            node = next(iter(touched))
-            if model == "sg13_lv_nmos" and source == "vss" and gate in ring:
+            if model == "sg13_lv_nmos" and "vss" in channel and gate in ring:
                 group = "primary pair"
-                drains.add(drain)
-            elif model == "sg13_lv_nmos" and gate in ring and source in tails:
+                drains |= touched
+            elif model == "sg13_lv_nmos" and gate in ring and channel & tails:
                 group = "latch and tail"
                 signs[ring[gate]] = 1.0
             elif model == "sg13_lv_pmos" and gate == "vc":
@@ -157,12 +159,12 @@ def _sort_extracted(body):
             elif model == "sg13_lv_pmos" and gate in ring:
                 group = "secondary pair"
             else:
-                raise spice.SimulationError(f"extracted dco: {name} on ring node {node} fits no group")
+                raise spice.SimulationError(f"extracted dco: {name} on ring node {sorted(touched)[0]} fits no group")
             found[f"xdco.{name}"] = (model, group, tuple(signs))
-        elif gate == vt and (drain in tails or source in tails):
+        elif gate == vt and channel & tails:
             found[f"xdco.{name}"] = (model, "latch and tail", tuple(signs))
         elif not any(net.startswith("xdac_") or net in ("ibias", vt) or re.fullmatch(r"f\d", net)
-                     for net in (drain, gate, source)):
+                     for net in channel | {gate}):
             found[f"xdco.{name}"] = (model, "buffers", tuple(signs))
     if drains != set(ring):
         raise spice.SimulationError(f"extracted dco: primary pairs drive {len(drains)} of the six ring nodes")

@@ -186,6 +186,17 @@ def test_the_flat_dco_sorts_like_the_schematic():
         assert flat["xdco." + path[len("xdco."):].replace(".", "_")] == (model, group, signs)
 
 
+def test_the_flat_dco_sorts_alike_with_drain_and_source_swapped():
+    lines = []
+    for line in flat_dco().splitlines():
+        words = line.split()
+        if words and words[-1].startswith(("w=", "l=", "ng=")) and "sg13_lv_" in line:
+            words[1], words[3] = words[3], words[1]
+        lines.append(" ".join(words))
+    swapped = pn.ring_devices("\n".join(lines))
+    assert swapped == pn.ring_devices(flat_dco())
+
+
 def test_a_flat_dco_with_a_ring_node_unnamed_fails():
     with pytest.raises(spice.SimulationError):
         pn.ring_devices(flat_dco().replace("xcore_r2n", "net7"))

@@ -323,7 +323,8 @@ def open_bench(name):
         log.write(text + "\n")
         log.flush()
 
-    report(f"corner {corner['corner']}, vdd {corner['vdd']} V, {corner['temp']} C")
+    report(f"corner {corner['corner']}, vdd {corner['vdd']} V, {corner['temp']} C, "
+           f"dco {spice.dco_view(corner['netlist'])}")
     return corner, folder, report
 
 
