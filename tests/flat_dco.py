@@ -35,7 +35,9 @@ def flat_dco(text=None):
             if model in cells:
                 walk(model, f"{prefix}{name}_", dict(zip(ports[model], nets)))
             else:
-                lines.append(" ".join([prefix + name] + nets + ([model] if model else []) + parameters))
+                # an element keeps its own letter first, so that ngspice reads a capacitor as one
+                element = prefix + name if model else name[0] + prefix + name
+                lines.append(" ".join([element] + nets + ([model] if model else []) + parameters))
 
     walk("dco", "", {port: port for port in ports["dco"]})
     return "\n".join([f".subckt dco {' '.join(ports['dco'])}"] + lines + [".ends dco", ""])

@@ -120,10 +120,11 @@ def fine_dac_dc(corner, folder, codes):
     """vt at each fine code at DC, from the bias and the dco with vc at mid-supply."""
     vdd = corner["vdd"]
     sources = "\n".join(f"vf{k} f{k} 0 0" for k in range(8, -1, -1))
+    vt = vt_node(corner)
     steps = []
     for code in codes:
         steps += [f"alter vf{k} = {((code >> k) & 1) * vdd}" for k in range(8, -1, -1)]
-        steps += ["op", f"let dac_vt = v({vt_node(corner)})", f"echo dac_vt {code} $&dac_vt"]
+        steps += ["op", f"let dac_vt = v({vt})", f"echo dac_vt {code} $&dac_vt"]
     deck = template("fine_dac_dc.sp", preamble=spice.preamble(corner), bits=sources, steps="\n".join(steps))
     log = spice.run(deck, folder, "fine_dac_dc")
     found = {int(code): float(value) for code, value in re.findall(r"(?m)^dac_vt (\d+) ([-+0-9.eE]+)", log)}
