@@ -38,6 +38,9 @@ RAIL = 2000               # carries the drivers' peak current of some mA on Meta
 RAIL_GAP = 600            # from a row's active to its rail, clears the tap's implant
 DEVICE_GAP = 600          # from one gate contact to the next device's active
 CAP_WIRE = 400            # Metal5 risers to the coupling capacitors
+RISER_SPAN = 2200         # two riser columns in a PMOS row, 1.6 um apart
+RING_PITCH = 1200         # ring tracks, spaced to cut their coupling
+RUN_PITCH = 1200          # bottom-plate runs over the vdd rail
 
 RING = ["r1p", "r1n", "r2p", "r2n", "r3p", "r3n"]
 RAILS = ("vdd", "vss")
@@ -135,8 +138,8 @@ def output_devices():
 
 
 # ROWS
-# NMOS actives stand on y = 0 with their gates strapped above; PMOS actives hang
-# from y = top with their gates strapped below, so every terminal faces the channel.
+# Actives line up on the channel side of each row, with the gates strapped on
+# that side too, so every stub into the channel is as short as the tracks allow.
 
 class Row:
     def __init__(self, drawing, kind, edge):
@@ -146,17 +149,20 @@ class Row:
         self.x = 0
         self.terminals = []     # (net, x, y)
         self.rail_strips = []   # Metal1 boxes to stretch onto the rail
-        self.extent = [None, None]
+        self.far = edge         # active edge furthest from the channel
 
     def place(self, device):
         name, kind, drain, gate, source, width, length, fingers = device
         parameters = dict(w="%gu" % width, l="%gu" % length, ng=fingers)
-        mirror = db.Trans.R0 if self.kind == "nmos" else db.Trans.M0
         layout = self.drawing.layout
         probe = self.drawing.variant(kind, **parameters)
-        origin_left = min(s.shape().bbox().transformed(s.trans()).left
-                          for s in probe.begin_shapes_rec(layout.layer(*ACTIV)))
-        trans = db.Trans(mirror, self.x - origin_left, self.edge)
+        outline = db.Box()
+        for item in probe.begin_shapes_rec(layout.layer(*ACTIV)):
+            outline += item.shape().bbox().transformed(item.trans())
+        if self.kind == "nmos":
+            trans = db.Trans(db.Trans.R0, self.x - outline.left, self.edge - outline.top)
+        else:
+            trans = db.Trans(db.Trans.M0, self.x - outline.left, self.edge + outline.top)
         variant = self.drawing.pcell(kind, trans, **parameters)
 
         def boxes(layer):
@@ -173,12 +179,13 @@ class Row:
             active += shape
         fingers_poly = boxes(GATPOLY)
         strips = sorted(boxes(METAL1), key=lambda b: b.left)
-        self.extent[0] = min(active.bottom, self.extent[0]) if self.extent[0] is not None else active.bottom
-        self.extent[1] = max(active.top, self.extent[1]) if self.extent[1] is not None else active.top
-
-        # gate strap on the channel side, contact beside the active
         up = self.kind == "nmos"
-        gate_x = active.right + 300
+        self.far = min(self.far, active.bottom) if up else max(self.far, active.top)
+
+        # gate strap on the channel side
+        # The contact stands 0.7 um clear of the active, because a gate stub beside
+        # the drain stub at minimum space doubles the drain's wiring capacitance.
+        gate_x = active.right + 700
         if up:
             tip = max(f.top for f in fingers_poly)
             strap_low = max(active.top + 70, tip - 100)
@@ -196,15 +203,15 @@ class Row:
         # source and drain strips alternate, the rail takes the outer ones
         if drain in RAILS and source not in RAILS:
             drain, source = source, drain
-        middle = active.center().y
+        via_y = active.top - 225 if up else active.bottom + 225
         for index, strip in enumerate(strips):
             net = source if index % 2 == 0 else drain
             x = strip.center().x
             if net in RAILS:
                 self.rail_strips.append(strip)
             else:
-                self.drawing.shape(METAL1, centred(x, middle, 210, 450))
-                self.terminals.append((net, x, middle))
+                self.drawing.shape(METAL1, centred(x, via_y, 210, 450))
+                self.terminals.append((net, x, via_y))
 
         self.x = gate_x + 150 + DEVICE_GAP
         return active
@@ -214,26 +221,25 @@ class Row:
 
 
 class Core:
-    def __init__(self, layout):
+    def __init__(self, layout, tracks=None):
         self.layout = layout
         self.cell = layout.create_cell("dco_core")
         self.drawing = Drawing(layout, self.cell)
+        self.tracks = tracks or {}
 
     def build(self):
-        drawing = self.drawing
-        nmos_top = 3000          # tallest NMOS finger (N5 and N1, 3 um)
-        pmos_height = 4000       # tallest PMOS finger (P1, 8 um in two)
-        self.nmos = Row(drawing, "nmos", 0)
-        channel_bottom = nmos_top + 380 + 800
-        self.tracks = self.assign_tracks_first()
-        channel_top = channel_bottom + TRACK_PITCH * (len(self.track_order) + 1)
-        self.pmos_top = channel_top + 800 + pmos_height
-        self.pmos = Row(drawing, "pmos", self.pmos_top)
-        self.channel_bottom = channel_bottom
+        self.channel_bottom = 1000
+        channel_height = max(self.tracks.values(), default=0) + TRACK_PITCH
+        self.nmos = Row(self.drawing, "nmos", 0)
+        self.pmos = Row(self.drawing, "pmos", self.channel_bottom + channel_height + 1000)
+        self.capacitors = []
         self.risers = []
-
-        # ring cells, drawn alike side by side
         margin = 2000
+        self.left = 0
+
+        # RING CELLS
+        # Each cell leaves room in its PMOS row for the risers of the two coupling
+        # capacitors above it, so a ring node runs no further than the three cells.
         self.nmos.x = self.pmos.x = margin
         connections = [
             ("X1", "r3n", "r3p", "r2n", "r2p", "r1p", "r1n"),
@@ -241,71 +247,95 @@ class Core:
             ("X3", "r2p", "r2n", "r1p", "r1n", "r3p", "r3n"),
         ]
         for prefix, inp, inn, secp, secn, outp, outn in connections:
-            start = max(self.nmos.x, self.pmos.x)
-            self.nmos.x = self.pmos.x = start
+            self.align()
             nmos, pmos = cell_devices(prefix, inp, inn, secp, secn, outp, outn)
             for device in nmos:
                 self.nmos.place(device)
-            for device in pmos:
+            self.capacitors.append((outp, "x" + outp[1:], self.pmos.x))
+            self.pmos.skip(RISER_SPAN)
+            for device in pmos[:3]:
                 self.pmos.place(device)
+            self.capacitors.append((outn, "x" + outn[1:], self.pmos.x))
+            self.pmos.skip(RISER_SPAN)
+            for device in pmos[3:]:
+                self.pmos.place(device)
+        self.ring_span = (margin - 500, max(self.nmos.x, self.pmos.x) - DEVICE_GAP + 500)
 
-        # buffers, one per ring node, each under its own coupling capacitor
-        self.capacitors = []
+        # BUFFERS
+        # Each first stage takes its input down a free column of its own PMOS row.
+        self.drops = []
         for node in RING:
-            start = max(self.nmos.x, self.pmos.x)
-            self.nmos.x = self.pmos.x = start
+            self.align()
             nmos, pmos, coupled = buffer_devices(node)
-            # two free columns for the Metal5 risers of the capacitor
-            self.capacitors.append((node, coupled, start))
-            self.pmos.skip(2400)
+            self.drops.append((coupled, self.pmos.x + 400))
+            self.pmos.skip(1000)
             for device in nmos:
                 self.nmos.place(device)
             for device in pmos:
                 self.pmos.place(device)
 
-        # keepers and drivers
-        start = max(self.nmos.x, self.pmos.x)
-        self.nmos.x = self.pmos.x = start
+        # KEEPERS AND DRIVERS
+        self.align()
         nmos, pmos = output_devices()
         for device in nmos:
             self.nmos.place(device)
         for device in pmos:
             self.pmos.place(device)
         self.right = max(self.nmos.x, self.pmos.x) + margin
-        self.left = 0
+        self.vss_top = self.nmos.far - RAIL_GAP
+        self.vdd_bottom = self.pmos.far + RAIL_GAP
 
         self.draw_capacitors()
         self.draw_tracks()
         self.draw_rails()
         return self.cell
 
-    def assign_tracks_first(self):
-        # ring nodes in one bundle between full-length supply tracks, so each sees the same neighbours
-        self.track_order = ["vt", "vc", "vss"] + RING + ["vdd"]
-        others = ["s" + n[1:] for n in RING] + ["x" + n[1:] for n in RING] + \
-                 ["t" + n[1:] for n in RING] + ["X1tail", "X2tail", "X3tail", "ckv", "ckvb"]
-        self.track_order += others
-        return None
+    def align(self):
+        self.nmos.x = self.pmos.x = max(self.nmos.x, self.pmos.x)
 
     def draw_capacitors(self):
         drawing = self.drawing
-        cap_y = self.pmos_top + RAIL_GAP + RAIL + 1600
+        rail_top = self.vdd_bottom + RAIL
+        cap_y = rail_top + 2500 + RUN_PITCH * (len(RING) - 1)
+        drops = dict(self.drops)
+        # Bottom plates reach their buffers on Metal4 runs over the vdd rail. A run
+        # further right lies higher, so no drop crosses another run.
+        runs = [coupled for coupled, x in self.drops]
+        self.columns = []
         for node, coupled, start in self.capacitors:
-            plate_riser = start + 500
-            top_riser = start + 1660
-            cap_x = plate_riser - 5000
+            top_riser = start + 300
+            plate_riser = top_riser + 1600
+            cap_x = top_riser - 1000
             # top plate on the ring node keeps the bottom plate's substrate load off the ring
             drawing.pcell("cmim", db.Trans(cap_x, cap_y), w="5u", l="5u")
-            island_y = cap_y + 2500
+            island_y = cap_y - 600 - 210 - 310
             drawing.shape(METAL5, centred(top_riser, island_y, 620, 620))
             drawing.shape(TOPVIA1, centred(top_riser, island_y, 420, 420))
-            drawing.shape(TOPMETAL1, box(cap_x + 4000, island_y - 820, top_riser + 820, island_y + 820))
+            drawing.shape(TOPMETAL1, box(top_riser - 820, island_y - 820, top_riser + 820, cap_y + 1000))
             self.risers.append((node, top_riser, island_y))
-            self.risers.append((coupled, plate_riser, cap_y - 590))
-        self.cap_top = cap_y + 5600
+
+            run_y = rail_top + 400 + RUN_PITCH * runs.index(coupled)
+            drawing.shape(METAL5, box(plate_riser - CAP_WIRE / 2, run_y - 200, plate_riser + CAP_WIRE / 2, cap_y - 590))
+            drawing.via(VIA4, plate_riser, run_y)
+            drop = drops[coupled]
+            drawing.shape(METAL4, box(plate_riser - 200, run_y - 150, drop + 150, run_y + 150))
+            self.columns.append((coupled, drop, run_y))
 
     def track_y(self, net):
-        return self.channel_bottom + TRACK_PITCH * (self.track_order.index(net) + 1)
+        return self.channel_bottom + self.tracks.get(net, 0)
+
+    def terminals(self):
+        found = [(net, x) for net, x, y in self.nmos.terminals + self.pmos.terminals]
+        found += [(net, x) for net, x, top in self.risers]
+        found += [(net, x) for net, x in self.drops]
+        return found
+
+    def track_extent(self, net, xs):
+        if net in ("vdd", "vss"):
+            return self.left + 500, self.right - 500
+        if net in RING or net in ("vc", "vt"):
+            return self.ring_span
+        return min(xs) - 400, max(xs) + 400
 
     def draw_tracks(self):
         drawing = self.drawing
@@ -333,23 +363,22 @@ class Core:
             drawing.shape(METAL4, centred(x, ty, 300, 500))
             drawing.via(VIA3, x, ty)
             spans.setdefault(net, []).append(x)
-
-        full = ("vdd", "vss", "vc", "vt") + tuple(RING)
-        for net in self.track_order:
+        for net, x, top in self.columns:
             ty = self.track_y(net)
-            xs = spans.get(net, [])
-            if net in full:
-                left, right = self.left + 500, self.right - 500
-            else:
-                left, right = min(xs) - 400, max(xs) + 400
+            drawing.shape(METAL4, box(x - WIRE / 2, ty - VIA / 2 - VIA_END, x + WIRE / 2, top + 150))
+            drawing.via(VIA3, x, ty)
+            spans.setdefault(net, []).append(x)
+        for net, xs in spans.items():
+            left, right = self.track_extent(net, xs)
+            ty = self.track_y(net)
             drawing.shape(METAL3, box(left, ty - TRACK / 2, right, ty + TRACK / 2))
         self.spans = spans
 
     def draw_rails(self):
         drawing = self.drawing
         left, right = self.left, self.right
-        vss_top = -RAIL_GAP
-        vdd_bottom = self.pmos_top + RAIL_GAP
+        vss_top = self.vss_top
+        vdd_bottom = self.vdd_bottom
         vss_rail = box(left, vss_top - RAIL, right, vss_top)
         vdd_rail = box(left, vdd_bottom, right, vdd_bottom + RAIL)
         drawing.shape(METAL1, vss_rail)
@@ -360,9 +389,8 @@ class Core:
         drawing.pcell("ptap1", db.Trans(left + 500, vss_top - RAIL / 2 - 500), w="%gu" % tap_length, l="1u")
         # ntap1 kept 1 um wide for the buried layer rule
         drawing.pcell("ntap1", db.Trans(left + 500, vdd_bottom + RAIL / 2 - 500), w="%gu" % tap_length, l="1u")
-        pmos_bottom = self.pmos.extent[0]
-        drawing.shape(NWELL, box(left, pmos_bottom - 900, right, vdd_bottom + RAIL))
-        drawing.shape(PSD, box(left + 200, pmos_bottom - 180, right - 200, self.pmos_top + 180))
+        drawing.shape(NWELL, box(left, self.pmos.edge - 900, right, vdd_bottom + RAIL))
+        drawing.shape(PSD, box(left + 200, self.pmos.edge - 180, right - 200, self.pmos.far + 180))
 
         for strip in self.nmos.rail_strips:
             drawing.shape(METAL1, box(strip.left, vss_top - 100, strip.right, strip.bottom + 10))
@@ -391,8 +419,38 @@ class Core:
         drawing.label(METAL1, "vdd", left + 300, vdd_bottom + RAIL / 2, vdd_rail)
         for net in ("vc", "vt", "ckv", "ckvb"):
             ty = self.track_y(net)
-            x = max(self.spans[net]) + 200 if net.startswith("ck") else self.left + 700
+            x = max(self.spans[net]) + 200 if net.startswith("ck") else self.ring_span[0] + 300
             drawing.label(METAL3, net, x, ty, centred(x, ty, 400, TRACK))
+
+
+def plan_tracks(core):
+    """Track offsets in the channel, from the terminals of a first placement."""
+    columns = {}
+    for net, x in core.terminals():
+        columns.setdefault(net, []).append(x)
+    extents = {net: core.track_extent(net, xs) for net, xs in columns.items()}
+
+    # The ring nodes run in phase order between the two supply tracks, so that
+    # neighbours swing 60 degrees apart and every node sees the same spacing.
+    fixed = ["vss", "r1p", "r2p", "r3p", "r1n", "r2n", "r3n", "vdd"]
+    rows = [[extents[net]] for net in fixed]
+    offsets = {}
+    for index, net in enumerate(fixed):
+        offsets[net] = RING_PITCH * (index + 1)
+    heights = [offsets[net] for net in fixed]
+
+    for net in sorted((n for n in columns if n not in fixed), key=lambda n: extents[n][0]):
+        left, right = extents[net]
+        for index, taken in enumerate(rows):
+            if all(left > end + 1000 or right < start - 1000 for start, end in taken):
+                taken.append((left, right))
+                offsets[net] = heights[index]
+                break
+        else:
+            rows.append([(left, right)])
+            heights.append(heights[-1] + TRACK_PITCH)
+            offsets[net] = heights[-1]
+    return offsets
 
 
 def main():
@@ -401,7 +459,11 @@ def main():
         sys.exit(1)
     layout = db.Layout()
     layout.dbu = 0.001
-    core = Core(layout).build()
+    scratch = db.Layout()
+    scratch.dbu = 0.001
+    draft = Core(scratch)
+    draft.build()
+    core = Core(layout, plan_tracks(draft)).build()
     width = core.bbox().width() / 1000.0
     height = core.bbox().height() / 1000.0
     print("dco_core.width_um = %.2f" % width)
