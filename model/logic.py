@@ -71,6 +71,7 @@ NULL_START = 2
 NULL_END = 10
 HOP_CYCLES = 28
 HOP_GROUPS = 4
+HOLD_CYCLES = 4
 STEP_LOW, STEP_HIGH = 1360, 5440  # 85 and 340 codes at the default fine gain: 0.85 and 3.4 % of f
 HANDOVER_HIGH = 461
 HANDOVER_LOW = 51
@@ -430,7 +431,7 @@ class Logic:
         saturate_next = 0 if not bad_sample else min(self.saturate_run + 1, SATURATE_CYCLES)
         settled = within_next >= SETTLE_CYCLES
         steady = within_next >= STEADY_CYCLES
-        relocked = settled if self.surveying else steady
+        relocked = steady and (not self.surveying or timer >= 3)
         fault = beyond_next == LOSS_CYCLES or saturate_next == SATURATE_CYCLES
 
         # derived sequencer values
@@ -556,7 +557,7 @@ class Logic:
         # control decode
         idle = state == IDLE
         track = self.track
-        load = open_loop = start = update = move = False
+        load = open_loop = start = update = hold = move = False
         load_code = open_code = self.hold_code
         taps_enable = gains_enable = segment_enable = table_enable = steps_enable = False
         step_up_result, step_down_result = step_up_measured, step_down_measured
@@ -600,6 +601,7 @@ class Logic:
                 open_loop, open_code = True, position_code
             else:
                 update = run
+                hold = index != 0 and timer < HOLD_CYCLES
                 steps_enable = run and settled and not step_fail
         elif state == TRACK:
             if run and handover:
@@ -616,7 +618,7 @@ class Logic:
             integral_sum = base + (move_by << 12)
             fine_sum = integral_sum + (1 << 15)
         else:
-            integral_sum = base + tap_error * self.integral_gain
+            integral_sum = base if hold else base + tap_error * self.integral_gain
             fine_sum = integral_sum + tap_error * self.proportional_gain + (1 << 15)
         integral_next = clamp(integral_sum, 0, INTEGRAL_MAX)
         fine_next = 0 if fine_sum < 0 else 511 if fine_sum >> 25 else (fine_sum >> 16) & 511

@@ -222,6 +222,7 @@ module baftune_logic (
   logic [8:0]         open_code;
   logic               start;
   logic               update;
+  logic               hold;
   logic               move;
   logic signed [16:0] move_by;
   logic               settled;
@@ -266,6 +267,7 @@ module baftune_logic (
     .open_code       (open_code),
     .start            (start),
     .update           (update),
+    .hold             (hold),
     .move             (move),
     .move_by          (move_by),
     .coarse           (coarse),
@@ -298,6 +300,7 @@ module baftune_logic (
     .open_code    (open_code),
     .start         (start),
     .update        (update),
+    .hold          (hold),
     .move          (move),
     .move_by       (move_by),
     .fine          (fine),

@@ -14,6 +14,7 @@ module baftune_loop_filter (
   input  logic [8:0]         open_code,
   input  logic               start,             // first update, integral taken from load_code
   input  logic               update,
+  input  logic               hold,              // integral held, proportional path only
   input  logic               move,              // integral moved by move_by, proportional term dropped
   input  logic signed [16:0] move_by,           // 1/16 code
   output logic [8:0]         fine,
@@ -65,6 +66,7 @@ module baftune_loop_filter (
 
   assign integral_base = start ? {load_code, 16'd0} : integral;
   assign integral_sum  = move   ? signed'({7'd0, integral_base}) + (32'(move_by) <<< 12) :
+                         hold   ? signed'({7'd0, integral_base}) :
                                   signed'({7'd0, integral_base}) + 32'(tap_error) * signed'({8'd0, integral_gain});
   assign fine_sum      = move   ? integral_sum + HALF_CODE :
                                   integral_sum + 32'(tap_error) * signed'({8'd0, proportional_gain}) + HALF_CODE;

@@ -38,6 +38,7 @@ module baftune_sequencer (
   output logic [8:0]         open_code,
   output logic               start,              // first update of a preset start
   output logic               update,             // filter updates the fine code
+  output logic               hold,               // integral held, proportional path only
   output logic               move,               // integral moved by move_by
   output logic signed [16:0] move_by,            // 1/16 code
   output logic [6:0]         coarse,
@@ -95,6 +96,7 @@ module baftune_sequencer (
   localparam logic [8:0]  NULL_END        = 9'd10;
   localparam logic [8:0]  HOP_CYCLES      = 9'd28;   // four hops each way after the null walk
   localparam logic [3:0]  HOP_GROUPS      = 4'd4;
+  localparam logic [8:0]  HOLD_CYCLES     = 9'd4;    // proportional-only pull-in after a step group
   localparam logic [12:0] STEP_LOW        = 13'd1360;   // 85 codes at the default fine gain, 0.85 % of f
   localparam logic [12:0] STEP_HIGH       = 13'd5440;   // 340 codes, 3.4 % of f
   localparam logic [8:0]  HANDOVER_HIGH   = 9'd461;  // 90 % of the fine range
@@ -287,10 +289,12 @@ module baftune_sequencer (
   assign rail_hop = state == STATE_ACQUIRE && run && !preset_start && !settled && rail_run == 4'd15 &&
                     ((fine == 9'd0 && coarse != 7'd127) || (fine == 9'd511 && coarse != 7'd0));
 
-  // A survey relocks after a band move, so it waits for the full settling
+  // The lock detector's run goes on through the band move of a survey, so the survey
+  // also waits for four samples taken after the move. Without that the first pair can
+  // start on the frequency error that the move leaves and walk out of the line.
   logic relocked;
 
-  assign relocked = surveying ? settled : steady;
+  assign relocked = steady && (!surveying || timer >= 9'd3);
 
   // SURVEY OF A NEIGHBOURING BAND
   // After the step calibration the lock point is moved one band up or down, as a
@@ -469,6 +473,7 @@ module baftune_sequencer (
     open_code    = hold_code;
     start        = 1'b0;
     update       = 1'b0;
+    hold         = 1'b0;
     move         = 1'b0;
     taps_enable  = 1'b0;
     gains_enable = 1'b0;
@@ -520,7 +525,11 @@ module baftune_sequencer (
           open_loop = 1'b1;
           open_code = position_code;
         end else begin
+          // The hops leave the phase up to a period off with the frequency unchanged, so the
+          // integral is held while the proportional path pulls the phase back. The loop then
+          // settles without the slow integral tail that the phase step would otherwise cause.
           update       = run;
+          hold         = index != 4'd0 && timer < HOLD_CYCLES;
           steps_enable = run && settled && !step_fail;
         end
       STATE_TRACK:
