@@ -116,9 +116,9 @@ The loop then runs in the acquire gear (or in the track gear with track_start se
 to 9. The bench shell ``benches/loop/loop_shell.sv`` makes such a start from its parameters.
 
 A start with preset_start clear runs the whole sequence: start, band, period, acquire, gain, step, survey (with
-a second gain measurement), track. With the loop model's synthetic tables (``model.run.lock_figures``, both ratios, 8 seeded starts, model) the
-longest time from the run write to lock is 15.6 us, and under 18 us with a fine gain falling 1.7 times across the
-window, a band step of 0.71 of the fine range, or the taps and fine ranges of the slow and fast corners.
+a second gain measurement), track. On the model bench's tables of the schematic (``model.run.lock_figures``, both
+ratios, 8 seeded starts, model) the longest time from the run write to lock is 18.2 us at tt, 18.2 us at ss and
+17.3 us at ff.
 
 Loop arithmetic
 ---------------
@@ -137,7 +137,8 @@ The model copies these steps bit for bit. Shifts of signed values are arithmetic
    the present fine code and the gear in use, and are registered, so a change of segment or gear acts one edge
    late.
 6. The fine code is (*I* + *t* × (*Gi* + *Gp*) + 2^15) >> 16, limited to 0 to 511, where *I* is the integral in
-   2^-16 code before this sample. The integral becomes *I* + *t* × *Gi*, limited to 0 to 2^25 - 1.
+   2^-16 code before this sample. The integral becomes *I* + *t* × *Gi*, limited to 0 to 2^25 - 1. In the first
+   4 cycles of the relock after a step group the integral is held at *I*.
 
 A count above 32 (fdiv early, oscillator fast) gives a positive error, which raises the fine code and lowers the
 frequency. The fine sum takes the integral before its limit, so a limited integral and the proportional term,
@@ -178,10 +179,17 @@ one cycle after the window closes and restarts the next window on the same edge.
 128 counts).
 
 The search is binary over the 7 coarse bits from 64 down, keeping a bit when its count is at or below the
-target, with the fine code at 256. It then counts the band found and the band above it and takes the one nearer
-the target, so the fine code needs at most half a band step from mid-scale. That last count is skipped when the
-band found lies within 1 count of the target. The search takes 8 or 9 windows of 33 cycles (about 6 us). The band flag is set when the band found is 127 with a count more than 2 below the target,
-or 0 with a count more than 2 above it.
+target, with the fine code at 256. Of the band found and the band above it, the one nearer the target is taken,
+so the fine code needs at most half a band step from mid-scale. The band above is not considered when the band
+found lies within 1 count of the target.
+
+The band found is the last band kept and the band above it is the last band dropped, so both have been counted
+by the time the last bit is decided. Their trial counts are used when both bands were tried after a coarse move
+of 8 codes or less, which is the case unless the lower four bits of the band found are all 0 or all 1. A trial
+after a move of 16 or 32 codes reads up to 5 counts off while the coarse DAC settles, so in the other cases the
+band found is counted again, and then the band above, each after a move of one code. The search takes 7
+windows of 33 cycles (4.6 us), or 8 to 9 windows when it counts again. The band flag is set when the band found
+is 127 with a count more than 2 below the target, or 0 with a count more than 2 above it.
 
 Period calibration
 ------------------
@@ -214,12 +222,14 @@ segments. The relocks between pairs need 4 good samples, because the pair cancel
 
 After the step calibration the survey moves the lock point one band up or down, as a handover does, towards the
 side whose lock code falls in the segment furthest from the one measured, provided that band exists and its lock
-code lies within 32 to 479. After a relock of 8 good samples a probe pair and two pairs measure that segment's
-gain. The other segments are then set on the straight line through the two measured segments (a distance of
-three segments scales the slope by 11/32 for 1/3), and the lock point moves back. A survey read that saturates
-leaves the single gain in all segments, and nothing is surveyed when neither side qualifies. With two measured
-points the table follows a fine law whose gain changes by up to about 1.5 times across the window, and the
-extrapolated segments carry up to about twice the error of a measured one.
+code lies within 32 to 479. After a relock of 4 good samples, all taken after the move, a probe pair and two pairs
+measure that segment's gain. The other segments are then set on the straight line through the two measured segments
+(a distance of three segments scales the slope by 11/32 for 1/3), and the lock point moves back with the integral
+restored to the value it had settled on before the survey. A move back by the step estimate would miss by the
+change of fine gain between the two lock codes, up to 8 codes at ff. A survey read that saturates leaves the single
+gain in all segments, and nothing is surveyed when neither side qualifies. With two measured points the table
+follows a fine law whose gain changes by up to about 1.5 times across the window, and the extrapolated segments
+carry up to about twice the error of a measured one.
 
 The default fine gain is 1e-4 of the frequency per code (100 kHz a code at 1.00 GHz). In the units of the
 registers it is 8.25 times taps_per_period at N = 20 and 6.5 times at N = 16, so the window follows the tap of the
@@ -229,16 +239,19 @@ is 4.125 to 16.5 times taps_per_period at N = 20 and 3.25 to 13 times at N = 16.
 Step calibration
 ----------------
 
-The loop is settled, then opened with the fine code held two codes off the integral, alternately up and down
-from group to group, so that the reads do not all round alike. A group begins with one cycle at half a band step
-towards the side of mid-scale, then an 8-cycle walk at the held code measures the remaining frequency error. The
-first group takes the half step from step_up, the later ones from the first group's four up hops. When the null
-walk reaches 4 taps or more, as it can at a high fine gain, the held code is corrected by the walk over the
-gain instead, so the hops stay within the line. Eight hops follow, alternately up and down and starting towards the line centre, each one cycle
-long with a cycle at the base band after it. A hop is read from the samples before and two cycles after it, so
-the ckr delay and the DAC settling do not split it. Four groups give 16 hops each way. Each total, corrected by
-the null walk where it was not used to correct the held code, gives the step as total × *r* / 256 in 1/16 code
-with the codes per tap *r* of the present segment. No room in the fine range is needed.
+The loop is settled, then opened with the fine code held two codes off the integral, alternately up and down from
+group to group, so that the reads do not all round alike. A group begins with one cycle at half a band step towards
+the side of mid-scale, then an 8-cycle walk at the held code measures the remaining frequency error. The first
+group takes the half step from step_up, the later ones from the first group's four up hops. When the null walk
+reaches 4 taps or more, as it can at a high fine gain, the held code is corrected by the walk over the gain
+instead, so the hops stay within the line. Eight hops follow, alternately up and down and starting towards the line
+centre, each one cycle long with a cycle at the base band after it. A hop is read from the samples before and two
+cycles after it, so the ckr delay and the DAC settling do not split it. The group leaves the phase up to a period
+off with the frequency unchanged, so for the first 4 cycles of the relock that follows the integral is held and
+only the proportional path acts. This avoids the slow integral tail that a phase step leaves in the acquire gear.
+Four groups give 16 hops each way. Each total, corrected by the null walk where it was not used to correct the held
+code, gives the step as total × *r* / 256 in 1/16 code with the codes per tap *r* of the present segment. No room
+in the fine range is needed.
 
 The step flag is set when a read saturates, the coarse code has no band on one side, or either step lies outside
 0.5 to 2 times its default as a share of the frequency. The default is the reset value of step_up and step_down,
