@@ -44,8 +44,8 @@ XDn ckv t3n vdd vss dco_driver
 
 .subckt dco_buffer_first y a vdd vss
 XC a x cap_cmim w=5u l=5u                            ; about 40 fF, ten times the inverter input
-XP y x vdd vdd sg13_lv_pmos w=1u l=0.13u
-XN y x vss vss sg13_lv_nmos w=0.5u l=0.13u
+XP y x vdd vdd sg13_lv_pmos w=2u l=0.13u             ; 1 um left ckv short of a full swing at -40 C once extracted
+XN y x vss vss sg13_lv_nmos w=1u l=0.13u
 XPf x vss y vdd sg13_lv_pmos w=0.15u l=4u           ; feedback of some 100 kohm, a corner near 40 MHz
 XNf x vdd y vss sg13_lv_nmos w=0.15u l=4u
 .ends dco_buffer_first

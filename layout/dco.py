@@ -109,12 +109,12 @@ def cell_devices(prefix, inp, inn, secp, secn, outp, outn):
 def buffer_devices(node):
     first, coupled, second = "s" + node[1:], "x" + node[1:], "t" + node[1:]
     nmos = [
-        ("N" + first, "nmos", first, coupled, "vss", 0.5, 0.13, 1),
+        ("N" + first, "nmos", first, coupled, "vss", 1, 0.13, 1),
         ("Nf" + first, "nmos", coupled, "vdd", first, 0.15, 4, 1),
         ("N" + second, "nmos", second, first, "vss", 1, 0.13, 1),
     ]
     pmos = [
-        ("P" + first, "pmos", first, coupled, "vdd", 1, 0.13, 1),
+        ("P" + first, "pmos", first, coupled, "vdd", 2, 0.13, 1),
         ("Pf" + first, "pmos", coupled, "vss", first, 0.15, 4, 1),
         ("P" + second, "pmos", second, first, "vdd", 2, 0.13, 1),
     ]
