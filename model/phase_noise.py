@@ -129,7 +129,8 @@ def _walk_schematic(cells):
 def _sort_extracted(body):
     """Groups of the flat dco's transistors from the nets on their gate and channel. An extraction may swap
     drain and source, so the channel's two ends are taken as a pair. A latch device reaches the ring node on
-    its gate through the tail, so its sign there is positive."""
+    its gate through the tail, so its sign there is positive. Devices on no net of the core (the fine DAC and
+    its dummies) are left out."""
     ring = {f"xcore_{node}": index for index, node in enumerate(RING)}
     devices = []
     for words in body:
@@ -163,8 +164,7 @@ def _sort_extracted(body):
             found[f"xdco.{name}"] = (model, group, tuple(signs))
         elif gate == vt and channel & tails:
             found[f"xdco.{name}"] = (model, "latch and tail", tuple(signs))
-        elif not any(net.startswith("xdac_") or net in ("ibias", vt) or re.fullmatch(r"f\d", net)
-                     for net in channel | {gate}):
+        elif any(net.startswith("xcore_") or net in ("ckv", "ckvb") for net in channel | {gate}):
             found[f"xdco.{name}"] = (model, "buffers", tuple(signs))
     if drains != set(ring):
         raise spice.SimulationError(f"extracted dco: primary pairs drive {len(drains)} of the six ring nodes")
