@@ -11,8 +11,8 @@ import klayout.db as db
 import klayout.lay as lay
 
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-WIDTH = 1200                                         # pixels, keeps the PNG near 100 kB
-HIDDEN = ["Substrate", "prBoundary", "EdgeSeal", "Passiv", "TEXT"]
+WIDTH = 1000                                         # pixels, keeps the PNG near 100 kB
+HIDDEN = ["Substrate", "prBoundary", "EdgeSeal", "Passiv", "TEXT", "HeatTrans", "HeatRes"]
 
 
 def main():
@@ -32,8 +32,8 @@ def main():
     view.max_hier()
 
     # LAYERS
-    # The kit's properties mark unused layers hidden too, so every layer the
-    # layout holds is shown unless it only clutters the plot.
+    # Device names on TEXT and HeatTrans and the boundary markers are hidden,
+    # because at this scale they cover the devices.
     for layer in view.each_layer():
         layer.visible = layer.layer_index() >= 0 and not any(name in layer.name for name in HIDDEN)
 
