@@ -5,7 +5,7 @@ CONFIG := signoff/baftune.toml
 CONFIGS := signoff/baftune.toml signoff/dco.toml
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build rtl layout test signoff check loop-tt clean
+.PHONY: all build rtl gds layout test signoff check loop-tt clean
 
 all: build
 
@@ -23,9 +23,15 @@ build/rtl/synth.log: $(RTL)
 	TMPDIR=/tmp yosys -q -l $@ -p "read_slang $(RTL); synth -top baftune_logic; stat" > /dev/null
 
 # LAYOUT
-layout:
+# The layout fault builds the GDS alone, because its extraction stops at the
+# LVS mismatch that the fault is meant to leave for the lvs check.
+gds:
 	@mkdir -p build/layout
 	$(PYTHON_EXE) layout/dco.py build/layout/dco.gds
+
+layout: gds
+	signoff extract signoff/dco.toml -D reduced= dco
+	$(PYTHON) scripts/reduce_parallel.py build/extracted/dco.spice build/extracted/dco_reduced.spice
 
 # TESTS
 test: build
