@@ -194,9 +194,9 @@ module baftune_sequencer (
   // within one of the target, the band above is taken when it is nearer, so the fine
   // code never needs more than half a band step. The band found is the last one kept
   // and the band above it the last one dropped, so both counts are usually known when
-  // the last bit is decided. A trial of the upper three bits follows a coarse move of
-  // 16 codes or more and reads up to 5 counts off while the coarse DAC settles. When
-  // either band was tried there, both are counted again after a move of one code.
+  // the last bit is decided. A trial of bit 5 or 4 follows a coarse move of 32 or 16
+  // codes and reads up to 5 counts off while the coarse DAC settles. When either band
+  // was tried at bit 4 or above, both are counted again after a move of one code.
   logic       keep;
   logic [6:0] band_next;
   logic       trials_known;

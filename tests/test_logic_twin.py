@@ -426,3 +426,90 @@ def test_intervals_and_taps_per_period():
     assert logic.taps_per_period([(q, 0, 0)] * 15) == (600, False)
     low_only = falling(50) ^ thermometer(10)
     assert logic.taps_per_period([(low_only, 0, 0)] * 300)[1] is False
+
+
+# BAND SEARCH
+def band_search(counts, ratio20=True, cycles=400):
+    """Coarse code, state and number of windows when the search ends, with each window's ck4 edges
+    given on its first cycle as counts(coarse, times counted before)."""
+    twin = Logic(ratio20=ratio20)
+    twin.write(logic.CTRL, logic.RUN | (logic.RATIO20 if ratio20 else 0))
+    seen = {}
+    windows, previous = 0, False
+    for _ in range(cycles):
+        first = twin.counting and not previous
+        previous = twin.counting
+        edges = 0
+        if first:
+            windows += 1
+            edges = counts(twin.coarse, seen.get(twin.coarse, 0))
+            seen[twin.coarse] = seen.get(twin.coarse, 0) + 1
+        twin.step((1 << 32) - 1, 0, 0, edges)
+        if twin.state not in (logic.START, logic.BAND):
+            break
+    return twin.coarse, twin.state, windows
+
+
+def test_band_taken_from_the_trials():
+    # band 30 reads the target exactly, so the band above is not considered
+    assert band_search(lambda coarse, _: 100 + 2 * coarse) == (30, logic.PERIOD, 7)
+    # 29 reads 158 and 30 reads 161, which is nearer
+    assert band_search(lambda coarse, _: 71 + 3 * coarse) == (30, logic.PERIOD, 7)
+    # the same at N = 16 (target 128): 19 reads 127 and 20 reads 130, so 19 stays
+    assert band_search(lambda coarse, _: 70 + 3 * coarse, ratio20=False) == (19, logic.PERIOD, 7)
+
+
+def test_band_counted_again_after_a_large_move():
+    # Band 32 is tried right after the move from 64 and reads 159 there. Counted again it reads
+    # 157, so band 33 (161) is counted and taken. The trial alone would have kept 32.
+    def counts(coarse, before):
+        return 157 if coarse == 32 and before else 95 + 2 * coarse
+
+    assert band_search(counts) == (33, logic.PERIOD, 9)
+    assert band_search(lambda coarse, _: 95 + 2 * coarse) == (32, logic.PERIOD, 8)
+
+
+def test_no_band_still_parks():
+    coarse, state, _ = band_search(lambda coarse, _: 10 + coarse)
+    assert (coarse, state) == (127, logic.PARK)
+    coarse, state, _ = band_search(lambda coarse, _: 300 + coarse)
+    assert (coarse, state) == (0, logic.PARK)
+
+
+# SURVEY RETURN AND STEP RELOCKS
+def traced_start(seed, ratio20=True):
+    """Rows of (state, measuring, index, timer, integral before, integral after, fine after) of a full start."""
+    rng = random.Random(seed)
+    twin = Logic()
+    oscillator = Oscillator(rng, ratio20, band_centre=70 + rng.random(), tap=21e-12)
+    held = [(twin.coarse, twin.fine, twin.tdc_mode)] * 2
+    twin.write(logic.CTRL, logic.RUN | logic.TRACKER | (logic.RATIO20 if ratio20 else 0))
+    rows = []
+    for _ in range(4000):
+        before = (twin.state, twin.measuring, twin.index, twin.timer, twin.integral)
+        twin.step(*oscillator.cycle(*held[0]))
+        held = [held[1], (twin.coarse, twin.fine, twin.tdc_mode)]
+        rows.append(before + (twin.integral, twin.fine))
+        if twin.state in (logic.TRACK, logic.PARK):
+            break
+    assert twin.state == logic.TRACK
+    return rows
+
+
+@pytest.mark.parametrize("seed", range(3))
+def test_survey_returns_to_the_settled_integral(seed):
+    moves = [row for row in traced_start(seed) if row[0] == logic.SURVEY]
+    assert len(moves) == 2
+    (_, _, _, _, home, away, _), (_, _, _, _, back_from, back, _) = moves
+    assert abs(away - home) > 64 << 16
+    assert back >> 12 == home >> 12 and back != back_from
+
+
+@pytest.mark.parametrize("seed", range(3))
+def test_integral_held_after_each_step_group(seed):
+    relock = [row for row in traced_start(seed) if row[0] == logic.STEP and not row[1] and row[2] > 0]
+    held = [row for row in relock if row[3] < logic.HOLD_CYCLES]
+    assert len(held) == logic.HOLD_CYCLES * logic.HOP_GROUPS
+    assert all(row[5] == row[4] for row in held)
+    assert len({row[6] for row in held}) > 1
+    assert any(row[5] != row[4] for row in relock if row[3] == logic.HOLD_CYCLES)
