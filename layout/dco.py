@@ -449,7 +449,7 @@ UNIT_RAIL = (1335, 2335)    # ntap1, 1 um for the buried layer rule; its Metal1 
 UNIT_RAIL_METAL = (UNIT_RAIL[0] + 30, UNIT_RAIL[1] - 30)
 UNIT_RAIL_CENTRE = (UNIT_RAIL[0] + UNIT_RAIL[1]) // 2
 TRACKS = 7                  # vt, ibias, the shield, bits 8 and 7, and two of the smaller bits at most
-TRACK_TOP = 990             # top track runs over the strap, under the rail's Metal1
+TRACK_TOP = 990             # vt on Metal3 over the strap, its landings under the rail's Metal1
 BAND_PITCH = 420
 VT_GAP = 100                # room for the vt landings on Metal2 beside the next track
 BAND_GAP = 600              # between the bands of two pairs, clears their via pads
@@ -478,7 +478,7 @@ SWITCH_WIDTH = {8: 8000, 7: 4000, 6: 2000}      # one switch, nm; 1 um below bit
 BIT_STRIPS = {8: 64, 7: 32, 6: 16, 5: 8, 4: 4, 3: 2, 2: 1}
 REFERENCE_STRIPS = 50
 FIXED_STRIPS = 160
-LSB = "lsb"                 # bit 1 (two units) and bit 0 (one unit) share the centre slot
+LSB = "lsb"                 # bit 1 (two units) and bit 0 (one unit) share one slot
 
 
 def source(bit):
@@ -544,9 +544,9 @@ class DacDrawing:
 #
 # Bit 2 and the LSB pair are the exception. They sit at the right end of two low
 # rows, beside the spines and level with their own steering slices, and their
-# images hold fixed-current strips. Placed at the centre they carried 24 to 33 fF
-# of track, which their 0.25 to 1 uA must charge by about 0.45 V each time the
-# bit turns on before any of it reaches vt.
+# images hold fixed-current strips. Placed at the centre they carried 22 to 33 fF
+# of track, which their 0.25 to 1 uA must lift by up to 0.17 V each time the bit
+# turns on before all of it reaches vt.
 BIT2_ROW = 3
 LSB_ROW = 2
 
@@ -664,7 +664,7 @@ class UnitArray:
         base = pair * PAIR_PITCH
         return (base + 2 * UNIT_RAIL_CENTRE, True) if upper else (base, False)
 
-    def row_cell(self, row, columns):
+    def row_cell(self, row):
         cell = self.layout.create_cell("fine_dac_row%d" % row if row >= 0 else "fine_dac_row_bottom")
         drawing = DacDrawing(self.layout, self.drawing.library, cell)
         origin, mirrored = self.row_origin(row)
@@ -695,11 +695,16 @@ class UnitArray:
             drawing.shape(METAL1, box(contact, -435 if contact == x + 70 else 20, contact + 160, UNIT_RAIL_METAL[0] + 100))
 
     def draw_row(self, row, columns):
-        drawing, trans = self.row_cell(row, columns)
+        drawing, trans = self.row_cell(row)
         nets = row_nets(columns)
         assert len(nets) < TRACKS and nets[:2] == ["vt", "ibias"], (row, nets)
         levels = [TRACK_TOP] + [TRACK_TOP - VT_GAP - index * BAND_PITCH for index in range(1, TRACKS)]
-        track = dict(zip(nets[:2] + ["shield"] + nets[2:], levels))
+        track = dict(zip(nets[:2] + ["shield"], levels))
+        # source tracks spread over the free levels, since their load is charged by the bit current
+        free = levels[3:]
+        sources = nets[2:]
+        for rank, net in enumerate(sources):
+            track[net] = free[0] if len(sources) == 1 else free[round(rank * (len(free) - 1) / (len(sources) - 1))]
 
         # A vdd track on the source strips shields ibias from the source tracks. Without it
         # the code 256 to 255 step kicked ibias by 3.6 mV, and vt crept for 30 ns.
@@ -774,7 +779,7 @@ class UnitArray:
 
     def draw_edge_row(self, row):
         """Gate poly without active above and below the array, tied to the rail."""
-        drawing, trans = self.row_cell(row, None)
+        drawing, trans = self.row_cell(row)
         positions = [self.left_dummy + 370, self.right_dummy + 370]
         for column in range(COLUMNS):
             positions += [column * SLOT + 370 + finger * FINGER_PITCH for finger in range(4)]
