@@ -114,20 +114,20 @@ def subcircuit(text, name):
     return found[0]
 
 
-def _model(words):
+def element_model(words):
     return next((w.lower() for w in reversed(words[1:]) if "=" not in w), "")
 
 
 def dco_view(netlist):
     """'schematic' when the dco holds its core as an instance, 'extracted' when it is flat."""
     _, body = subcircuit(Path(netlist).read_text(), "dco")
-    return "schematic" if any(_model(words) == DCO_CORE_MODEL for words in body) else "extracted"
+    return "schematic" if any(element_model(words) == DCO_CORE_MODEL for words in body) else "extracted"
 
 
 def dco_nets(netlist):
     """Every net named inside the dco subcircuit, lower case."""
     ports, body = subcircuit(Path(netlist).read_text(), "dco")
-    return set(ports).union(*(_nets(words) for words in body))
+    return set(ports).union(*(element_nets(words) for words in body))
 
 
 def _has_node(netlist, text, path):
@@ -139,9 +139,9 @@ def _has_node(netlist, text, path):
             words = next((w for w in body if w[0].lower() == part), None)
             if words is None:
                 return None
-            cell = _model(words)
+            cell = element_model(words)
         ports, body = subcircuit(text, cell)
-        inner = {net for words in body for net in _nets(words)} - set(ports)
+        inner = {net for words in body for net in element_nets(words)} - set(ports)
         return path if parts[-1] in inner else None
     flat = path.replace(".", "_")
     return flat if flat in dco_nets(netlist) else None
@@ -170,7 +170,7 @@ def dco_dac_prefix(netlist, instance="xdco"):
     return f"{instance}.{inner}" if instance else inner
 
 
-def _nets(words):
+def element_nets(words):
     """Nets of an element line: the words after its name, less its model and parameters."""
     positional = [w.lower() for w in words[1:] if "=" not in w]
     kind = words[0][0].lower()
@@ -195,10 +195,10 @@ def fine_dac(netlist, folder):
     core = {"vc", "ckv", "ckvb"}
     kept = []
     for words in body:
-        nets = _nets(words)
+        nets = element_nets(words)
         if not any(net in core or net.startswith("xcore_") for net in nets):
             kept.append(" ".join(words))
-    if not any(vt in _nets(line.split()) for line in kept):
+    if not any(vt in element_nets(line.split()) for line in kept):
         raise SimulationError(f"no element of the extracted dco drives {vt}")
     path = Path(folder) / "dco_fine_dac.spice"
     path.write_text("\n".join([f".subckt dco_fine_dac {' '.join(expected[:2] + expected[3:13])} {vt}"] + kept +

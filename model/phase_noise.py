@@ -63,7 +63,7 @@ def probe_dco(netlist, folder):
         core_ports, core_body = spice.subcircuit(text, "dco_core")
         inner = [spice.dco_node(netlist, f"xcore.{node}", instance="").split(".", 1)[1] for node in RING]
         parts.append(_subckt_text("dco_core_probe", core_ports + inner, core_body))
-        cores = [index for index, words in enumerate(body) if spice._model(words) == "dco_core"]
+        cores = [index for index, words in enumerate(body) if spice.element_model(words) == "dco_core"]
         if len(cores) != 1 or set(RING) & spice.dco_nets(netlist):
             raise spice.SimulationError("the dco schematic must hold one dco_core and no net named as a ring node")
         words = body[cores[0]]
@@ -94,7 +94,7 @@ def ring_devices(netlist_text):
     cells = loop.subcircuits(netlist_text)
     if "dco" not in cells:
         raise spice.SimulationError("dco is missing from the netlist")
-    if any(spice._model(words) == "dco_core" for words in cells["dco"]):
+    if any(spice.element_model(words) == "dco_core" for words in cells["dco"]):
         found = _walk_schematic(cells)
     else:
         found = _sort_extracted(cells["dco"])
@@ -121,7 +121,7 @@ def _walk_schematic(cells):
             elif model in cells:
                 walk(model, f"{path}.{name}", "buffers" if cell == "dco_core" and model != "dco_cell" else group)
 
-    core = next(words[0].lower() for words in cells["dco"] if spice._model(words) == "dco_core")
+    core = next(words[0].lower() for words in cells["dco"] if spice.element_model(words) == "dco_core")
     walk("dco_core", f"xdco.{core}", None)
     return found
 
@@ -134,9 +134,9 @@ def _sort_extracted(body):
     ring = {f"xcore_{node}": index for index, node in enumerate(RING)}
     devices = []
     for words in body:
-        model = spice._model(words)
+        model = spice.element_model(words)
         if words[0][0].lower() == "x" and model in MOSFETS:
-            drain, gate, source = spice._nets(words)[:3]
+            drain, gate, source = spice.element_nets(words)[:3]
             devices.append((words[0].lower(), model, gate, {drain, source}))
     vt = next((net for net in ("vt", "xdac_vt", "xcore_vt") if any(gate == net for _, _, gate, _ in devices)), None)
     tails = {net for _, model, gate, channel in devices
