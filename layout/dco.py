@@ -1,6 +1,8 @@
 import os
 import sys
 
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("dco.py: PDK_ROOT is not set, so the kit's PCells cannot be found")
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path.insert(0, KIT)
 sys.path.insert(0, os.path.join(KIT, "pycell4klayout-api", "source", "python"))
