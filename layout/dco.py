@@ -234,13 +234,13 @@ class Core:
         self.labelled = labelled
 
     def build(self):
-        self.channel_bottom = 1000
+        self.channel_bottom = 1000                 # clears the NMOS gate pads
         channel_height = max(self.tracks.values(), default=0) + TRACK_PITCH
         self.nmos = Row(self.drawing, "nmos", 0)
-        self.pmos = Row(self.drawing, "pmos", self.channel_bottom + channel_height + 1000)
+        self.pmos = Row(self.drawing, "pmos", self.channel_bottom + channel_height + 1000)   # clears the PMOS gate pads
         self.capacitors = []
         self.risers = []
-        margin = 2000
+        margin = 2000                              # room for the rail-to-track straps
         self.left = 0
 
         # RING CELLS
@@ -274,7 +274,7 @@ class Core:
             self.align()
             nmos, pmos, coupled = buffer_devices(node)
             self.drops.append((coupled, self.pmos.x + 400))
-            self.pmos.skip(1000)
+            self.pmos.skip(1000)                   # one Metal4 drop beside the first stage
             for device in nmos:
                 self.nmos.place(device)
             for device in pmos:
@@ -302,19 +302,19 @@ class Core:
     def draw_capacitors(self):
         drawing = self.drawing
         rail_top = self.vdd_bottom + RAIL
-        cap_y = rail_top + 2500 + RUN_PITCH * (len(RING) - 1)
+        cap_y = rail_top + 2500 + RUN_PITCH * (len(RING) - 1)   # above the runs and the top-plate landings
         drops = dict(self.drops)
         # Bottom plates reach their buffers on Metal4 runs over the vdd rail. A run
         # further right lies higher, so no drop crosses another run.
         runs = [coupled for coupled, x in self.drops]
         self.columns = []
         for node, coupled, start in self.capacitors:
-            top_riser = start + 300
+            top_riser = start + 300                # landing 1 um in from the capacitor's left edge
             plate_riser = top_riser + 1600
             cap_x = top_riser - 1000
             # top plate on the ring node keeps the bottom plate's substrate load off the ring
             drawing.pcell("cmim", db.Trans(cap_x, cap_y), w="5u", l="5u")
-            island_y = cap_y - 600 - 210 - 310
+            island_y = cap_y - 600 - 210 - 310     # plate overhang, Metal5 space, half the island
             drawing.shape(METAL5, centred(top_riser, island_y, 620, 620))
             drawing.shape(TOPVIA1, centred(top_riser, island_y, 420, 420))
             drawing.shape(TOPMETAL1, box(top_riser - 820, island_y - 820, top_riser + 820, cap_y + 1000))
