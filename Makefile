@@ -40,11 +40,14 @@ test: build
 signoff: build
 	signoff run $(CONFIG)
 
+# The drawn block's run is verbose, because only then does its figures line
+# carry dco.wiring_fF beside the area.
 check: test layout
 	@set -o pipefail; start=$$(date +%s); status=0; verdicts=(); \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config 2>&1 | tee build/$$name.signoff.log || status=1; \
+	  verbose=$$([ $$name = dco ] && echo -v); \
+	  signoff run $$verbose $$config 2>&1 | tee build/$$name.signoff.log || status=1; \
 	  verdicts+=("$$name: $$(tail -n 1 build/$$name.signoff.log)"); \
 	done; \
 	echo; echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; \
