@@ -17,6 +17,11 @@ SOURCE_OHMS = 1000
 WINDOW = (15e-9, 25e-9)
 STEP = 4e-12                                         # 50 steps a period at 5 GHz
 
+# The output chain's coupling nodes still settle in the window, and their
+# shrinking delay reads up to 0.4 % fast at ckv (ss, 125 C). The figure is the
+# ring's own frequency, taken only where ckv runs at the same rate.
+FOLLOW = 0.02
+
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12,
             "a": 1e-18}
 VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgta])?[a-z]*$")
@@ -92,6 +97,15 @@ def ring_capacitances(text):
         if totals[ring] <= 0:
             raise MeasurementError(f"ring output {ring} ({net}) has no positive capacitance")
     return names, totals
+
+
+def top_frequency(ring, clock, tolerance=FOLLOW):
+    """The ring's frequency, once ckv is seen to run at the same rate within tolerance."""
+    if not (np.isfinite(ring) and np.isfinite(clock) and ring > 0 and clock > 0):
+        raise MeasurementError(f"frequencies must be positive: ring {ring}, ckv {clock}")
+    if abs(clock / ring - 1) > tolerance:
+        raise MeasurementError(f"ckv at {clock / 1e9:.4f} GHz does not follow the ring at {ring / 1e9:.4f} GHz")
+    return ring
 
 
 def spread_pct(values):
@@ -194,21 +208,23 @@ def main():
     # A ring faster than the output chain can follow leaves ckv short of vdd/2,
     # and then the macro has no clock, so that run gives no frequency.
     try:
-        frequency = osc.segment_frequencies(data["time"], data["ckv"], [WINDOW], corner["vdd"] / 2, least_edges=5)[0]
+        clock = osc.segment_frequencies(data["time"], data["ckv"], [WINDOW], corner["vdd"] / 2, least_edges=5)[0]
     except MeasurementError as error:
         raise MeasurementError(f"ckv swings {swing:.3f} V with the ring at {ring_frequency / 1e9:.4f} GHz: {error}") from None
+    frequency = top_frequency(ring_frequency, clock)
+    spread = spread_pct(totals.values()) if totals is not None else None
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = sum(usage.ru_utime + usage.ru_stime for usage in used)
     note(f"cpu seconds {cpu:.1f} (bench and ngspice)")
 
     print(f"f_high_ghz = {frequency / 1e9:.4f}")
-    print(f"ring_ghz = {ring_frequency / 1e9:.4f}")
+    print(f"ckv_ghz = {clock / 1e9:.4f}")
     print(f"ckv_swing_v = {swing:.3f}")
     print(f"vc_v = {vc:.4f}")
     if totals is not None:
         for ring in RING_NETS:
             print(f"cap_{ring}_ff = {totals[ring] * 1e15:.3f}")
-        print(f"cap_spread_pct = {spread_pct(totals.values()):.2f}")
+        print(f"cap_spread_pct = {spread:.2f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -96,3 +96,17 @@ def test_schematic_detected():
     schematic = ".subckt dco vdd vss vc vt\nXcore vdd vss vc vt ckv ckvb dco_core\n.ends dco\n"
     assert core.is_schematic(schematic)
     assert not core.is_schematic(EXTRACTED)
+
+
+# TOP FREQUENCY
+
+def test_top_frequency_follows_ring():
+    assert core.top_frequency(1.1722e9, 1.1765e9) == pytest.approx(1.1722e9)
+    assert core.top_frequency(2.0e9, 1.99e9) == pytest.approx(2.0e9)
+
+
+@pytest.mark.parametrize("ring, clock", [(1.0e9, 0.5e9), (1.0e9, 2.0e9), (1.0e9, 1.03e9), (1.0e9, 0.97e9),
+                                         (0.0, 1.0e9), (1.0e9, float("nan")), (-1.0e9, -1.0e9)])
+def test_top_frequency_rejects(ring, clock):
+    with pytest.raises(MeasurementError):
+        core.top_frequency(ring, clock)
