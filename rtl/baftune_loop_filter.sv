@@ -46,27 +46,30 @@ module baftune_loop_filter (
   endfunction
 
   logic [23:0] proportional_gain;  // 2^-16 code per tap
-  logic [23:0] integral_gain;      // 2^-16 code per tap
+  logic [23:0] integral_product;   // 2^-16 code per tap
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
       proportional_gain <= '0;
-      integral_gain     <= '0;
+      integral_product  <= '0;
     end else begin
       proportional_gain <= scaled(code_per_tap[segment], proportional);
-      integral_gain     <= scaled(code_per_tap[segment], integral_word);
+      integral_product  <= scaled(code_per_tap[segment], integral_word);
     end
 
   // SAMPLE PATH
+  logic [23:0]        integral_gain;
   logic [24:0]        integral_base;
   logic signed [31:0] integral_sum;
   logic signed [31:0] fine_sum;
   logic [24:0]        integral_next;
   logic [8:0]         fine_next;
 
+  // A held integral takes no share of the sample, so only the proportional path acts
+  assign integral_gain = hold ? 24'd0 : integral_product;
+
   assign integral_base = start ? {load_code, 16'd0} : integral;
   assign integral_sum  = move   ? signed'({7'd0, integral_base}) + (32'(move_by) <<< 12) :
-                         hold   ? signed'({7'd0, integral_base}) :
                                   signed'({7'd0, integral_base}) + 32'(tap_error) * signed'({8'd0, integral_gain});
   assign fine_sum      = move   ? integral_sum + HALF_CODE :
                                   integral_sum + 32'(tap_error) * signed'({8'd0, proportional_gain}) + HALF_CODE;
