@@ -22,7 +22,7 @@ Q = characterise.Q
 
 MAX_CYCLES = 70
 HELD_CYCLES = 10          # lock held at the end of the run
-SPARE_CYCLES = 6          # beyond the model's lock cycle
+SPARE_CYCLES = 20         # beyond the model's lock cycle, for the transistor loop's in-deck TDC offset
 STEP_PS = -150.0          # fref - fdiv against the TDC's zero, so fdiv starts late
 SHELL_NAMES = {"coarse_preset": "COARSE", "fine_preset": "FINE", "taps_per_period": "TAPS", "step_up": "STEP_UP",
                "step_down": "STEP_DOWN"}

@@ -19,8 +19,16 @@ Lock time (lock_us, 20 us)
    codes.
 3. Band-step window as a share of the frequency (0.85 to 3.4 %, half and twice a default of 1.7 %), so that in
    codes it follows the measured fine gain. The model's calibration estimate on that run's ff tables now passes at
-   every temperature end for both ratios (steps 61 to 160 codes). Model bench at ff rerun on this logic: see the
-   design notes; the fresh-clone run's figures are in the README.
+   every temperature end for both ratios (steps 61 to 160 codes). Model bench at ff on this logic: all 16 starts
+   lock, worst 20.74 us (N = 20), so the row was still missed there by one start.
+4. Shorter sequence, each step evaluated with the model's lock figures on the model bench tables of tt, ss and ff
+   (schematic): the survey returns by restoring the integral that it left instead of moving back by the step
+   estimate (18.70, 19.04, 19.68 us); the band search decides from its trial counts when both bands were tried
+   after a coarse move of 8 codes or less, and counts again after larger moves, whose trials read up to 5 counts
+   off while the coarse DAC settles (18.26, 19.04, 18.02 us); the integral is held for four cycles after each step
+   group and the survey relocks on four samples taken after its band move (18.22, 18.22, 17.34 us). Over 40
+   seeded starts a ratio the worst start is 19.42 us (ff, N = 20), against 21.48 us before. The logic bench keeps
+   its three listed misses and no other.
 
 Bandwidth (bandwidth_mhz, 1.2 to 1.8 MHz)
 -----------------------------------------

@@ -1107,3 +1107,89 @@ ends at +9.1 ps (agreement 7.95 %).
 
 At ff the ten-cycle run starts 0.8 MHz fast, so its error climbs from +30 to +89 ps while the track gear
 catches up. It stays well inside the loss threshold.
+
+Drawn core
+==========
+
+The drawn block is ``dco``: the ring core and the fine DAC in one cell of 24010 um2, drawn by ``layout/dco.py``
+from the kit's PCells with every wire placed by the script. The three cells sit side by side and are drawn
+alike. The six ring tracks span only the three cells, at 1.2 um pitch and in phase order (r1p r2p r3p r1n r2n
+r3n), so that neighbours are 60 degrees apart. The buffers' coupling capacitors sit over the ring cells. The fine
+DAC lies under the ring as 26 rows of 13 strips, each strip four 0.25/1 um fingers, with a tied-off dummy at both
+ends of every row. Every net's strips are placed point-symmetric about the array centre, except bit 2 and the
+bits 1 and 0, which sit beside their switches to keep their source wiring small.
+
+Figures in this part are from the extracted layout (capacitance only) unless they say schematic. The drawn
+block's sign-off run (``signoff run signoff/dco.toml``) gives DRC clean, LVS matched (131 devices, 15 ports),
+dco.wiring_fF = 2620, and the six ring outputs at 20.65 to 21.27 fF of wiring each (3.0 % spread) against the
+12 fF that the schematic estimated.
+
+Extraction ratio
+----------------
+
+Top band (coarse code 127, fine code 0, loads as in the macro) from the core bench, with the ring extracted and
+the fine DAC still schematic, against the schematic with its estimated wire loads:
+
+=============  =========  =========================  =====
+Corner, temp   Extracted  Schematic with wire loads  Ratio
+=============  =========  =========================  =====
+tt, 27 C       1.758      2.071                      0.849
+tt, -40 C      2.049      2.418                      0.847
+tt, 125 C      1.424      1.677                      0.849
+ss, -40 C      1.621      1.963                      0.826
+ss, 125 C      1.178      1.406                      0.838
+ff, -40 C      2.524      2.911                      0.867
+ff, 125 C      1.670      1.943                      0.860
+=============  =========  =========================  =====
+
+The whole extracted block gives 1.1765 GHz at ss and 125 C, above the 1.05 GHz that the cell needed before the
+fine DAC was drawn, so the cell was not resized. Against the bare schematic (no wire loads) the ratio is 0.65 to
+0.68.
+
+Extracted netlist
+-----------------
+
+Magic extracts one transistor per finger, whatever ng the PCell has, so the block extracts as 1,535 kit
+transistors, 1,442 of them in the fine DAC. ``scripts/reduce_parallel.py`` merges equal parallel transistors
+(same model, the same nets with drain and source in either order, the same sizes and junction parameters) into
+one instance with m, and keeps every capacitor. The block then holds 136 instances. The core bench gives the
+same top band on both netlists (2.0463 and 1.4222 GHz at tt, -40 and 125 C) in a fifth of the time, and
+signoff's pex accepts the reduced netlist as an extraction of the cell. ``make layout`` draws, extracts and
+reduces.
+
+Failures
+--------
+
+- The first ring layout carried 66 fF of wiring on each ring node. The ring tracks ran the whole block at minimum
+  pitch to the coupling capacitors, and the lateral coupling between Metal3 tracks 0.32 um apart dominated (20 fF
+  between r1p and r1n alone). The capacitors moved over the ring cells, so a track spans only the three cells.
+- The second cut still had 29 fF a node and a top band of 0.81 GHz at ss and 125 C. Long vertical stubs and gate
+  stubs at minimum space beside drain stubs coupled about 0.45 fF/um, and r1p and r1n were neighbours. We aligned
+  the actives on the channel side, kept gate contacts 0.7 um clear of the active and ordered the tracks by phase.
+  The result was 20.5 fF a node and 1.18 GHz.
+- ckv stopped switching at tt and ss at -40 C on the extracted core. The first buffer stage's input node carries
+  15 fF of extracted wiring, so its output swung only 0.35 V and the keeper held the second stage. The first stage
+  is now 2/1 um instead of 1/0.5 um (also in the benches' schematic), and ckv swings at least 1.03 V at every
+  corner. The loaded schematic's top band at ss and 125 C dropped by 1.5 % (1.427 to 1.406 GHz).
+- LVS reported vc with six PMOS gates missing, and DRC flagged Pin.f on Metal3. The vc and vt labels stayed at
+  the old end of the tracks after these were shortened. Every port box is now taken from its drawn track.
+- DRC pSD.b (364 markers) in the DAC array: each PCell draws its own pSD 0.18 um past its active, which leaves
+  0.12 um gaps between strips 0.48 um apart. One pSD box now covers each row.
+- DRC M1.d, M2.d and M3.d: short drain strips and lone via landings fell under the minimum area. Drain strips
+  reach 0.3 um below the active and landings are 0.29 x 0.52 um.
+- DRC M1.b (320 markers): a 1 um high ntap1 puts its Metal1 only 0.03 um inside the active, which brought the rail
+  0.15 um from the drain pads. The rail moved up 80 nm.
+- The output diode drawn as two 5 um fingers put vt 17 mV above the schematic (the model's width terms). It is one
+  10 um finger, as in the schematic, and the static law of the extracted DAC then equals the schematic's within
+  4 uV at every code at tt, ss and ff.
+- vt first carried 607 fF of wiring on Metal2 between the other tracks. It now runs on Metal3 at 262 fF.
+- A 256 to 255 step kicked ibias by 3.6 mV and vt crept for 30 ns, through 327 fF between the ibias track and the
+  source tracks. A vdd shield track now separates them (13 fF), and vt is within 0.9 mV 4 ns after the step.
+- The fine DAC settles more slowly than on the schematic (90 % of a 256 to 257 step in 5.9 ns against 3.5 ns), and
+  after power-up ibias and vt take about 1.7 times as long (vt within 1 % at 26.2 ns against 15.0 ns at tt),
+  because of the ibias and source wiring.
+- The core bench read ckv 0.4 % fast at ss and 125 C, because the AC-coupled buffers' coupling nodes settle for
+  some 20 ns and their delay shrinks through the window. The figure is the ring's own frequency, taken where ckv
+  crosses vdd/2 and runs within 2 % of it.
+- The layout fault cannot be built by ``make layout``, because with the via missing the extraction stops at the LVS
+  mismatch. The fault builds the GDS alone (``make gds``), and the lvs check fails on it.

@@ -67,8 +67,11 @@ def oscillator_sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS, tail
         code_sources("f", 9, [f for _, f in segments], segment_ns, START_NS, vdd),
     ])
     waves = f"{name}.dat"
+    # The extracted ring at ss can sit still for a whole segment, so it is pushed off balance
+    ring = [spice.dco_node(corner["netlist"], f"xcore.{node}") for node in ("r1p", "r1n")]
     deck = template("oscillator.sp", preamble=spice.preamble(corner, stdcells=True), codes=codes, waves=waves,
-                    vt=vt_node(corner), initial="", tran=f".tran 1p {stop}n 0 {STEP_PS}p")
+                    vt=vt_node(corner), initial=f".ic v({ring[0]})={0.65 * vdd:.3f} v({ring[1]})={0.15 * vdd:.3f}",
+                    tran=f".tran 1p {stop}n 0 {STEP_PS}p")
     spice.run(deck, folder, name)
     data = spice.read_wrdata(Path(folder) / waves, ["ckv", "fdiv", "ck4", "vt", "vc", "idd"])
     time, half = data["time"], vdd / 2
