@@ -74,17 +74,6 @@ def sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS, settle_hops=Tru
     return [{key: float(value) for key, value in found[index].items()} for index in kept]
 
 
-def tuning_start(corner, folder, coarse, fine):
-    """.ic lines for the bias and both DACs at their operating point for the first codes, with the ring pushed.
-    The deck with the divider has no operating point at some corners (ss at -40 C), so it starts from these."""
-    vdd = corner["vdd"]
-    found = loop_runs.tuning_point(corner, folder, coarse, fine)
-    lines = [f".ic v({node})={value}" for node, value in found.items()]
-    ring = [spice.dco_node(corner["netlist"], f"xcore.{node}") for node in ("r1p", "r1n")]
-    lines.append(f".ic v({ring[0]})={0.65 * vdd:.3f} v({ring[1]})={0.15 * vdd:.3f}")
-    return "\n".join(lines)
-
-
 def oscillator(corner, folder, name, segments, segment_ns):
     """Frequency and the mean vt and vc over the last part of each segment of one transient."""
     vdd = corner["vdd"]
@@ -92,7 +81,7 @@ def oscillator(corner, folder, name, segments, segment_ns):
     stop = start + len(segments) * segment_ns
     codes = "\n".join([loop_runs.code_sources("c", 7, [c for c, _ in segments], segment_ns, start, vdd),
                        loop_runs.code_sources("f", 9, [f for _, f in segments], segment_ns, start, vdd)])
-    initial = tuning_start(corner, Path(folder) / f"{name}_op", *segments[0])
+    initial = loop_runs.pushed_start(corner, Path(folder) / f"{name}_op", *segments[0])
     deck = loop_runs.template("oscillator.sp", preamble=spice.preamble(corner, stdcells=True), codes=codes,
                               waves=f"{name}.dat", vt=loop_runs.vt_node(corner), initial=initial,
                               tran=f".tran 1p {stop}n 0 20p uic")

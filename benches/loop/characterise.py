@@ -67,11 +67,9 @@ def oscillator_sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS, tail
         code_sources("f", 9, [f for _, f in segments], segment_ns, START_NS, vdd),
     ])
     waves = f"{name}.dat"
-    # The extracted ring at ss can sit still for a whole segment, so it is pushed off balance
-    ring = [spice.dco_node(corner["netlist"], f"xcore.{node}") for node in ("r1p", "r1n")]
+    initial = pushed_start(corner, Path(folder) / f"{name}_op", *segments[0])
     deck = template("oscillator.sp", preamble=spice.preamble(corner, stdcells=True), codes=codes, waves=waves,
-                    vt=vt_node(corner), initial=f".ic v({ring[0]})={0.65 * vdd:.3f} v({ring[1]})={0.15 * vdd:.3f}",
-                    tran=f".tran 1p {stop}n 0 {STEP_PS}p")
+                    vt=vt_node(corner), initial=initial, tran=f".tran 1p {stop}n 0 {STEP_PS}p uic")
     spice.run(deck, folder, name)
     data = spice.read_wrdata(Path(folder) / waves, ["ckv", "fdiv", "ck4", "vt", "vc", "idd"])
     time, half = data["time"], vdd / 2
@@ -151,6 +149,17 @@ def tuning_point(corner, folder, coarse, fine):
     dac, vt = spice.dco_dac_prefix(corner["netlist"]), vt_node(corner)
     return {name: float(value) for name, value in found.items()
             if "#" not in name and (name.startswith(dac) or name == vt or not name.startswith("xdco."))}
+
+
+def pushed_start(corner, folder, coarse, fine):
+    """.ic lines for the bias and both DACs at their operating point for the first codes, with the ring pushed.
+    The extracted ring at ss can sit still for a whole segment from its balance, and an operating point with the
+    ring held by .ic fails at ff, so the oscillator decks start from these lines under uic."""
+    vdd = corner["vdd"]
+    lines = [f".ic v({node})={value}" for node, value in tuning_point(corner, folder, coarse, fine).items()]
+    ring = [spice.dco_node(corner["netlist"], f"xcore.{node}") for node in ("r1p", "r1n")]
+    lines.append(f".ic v({ring[0]})={0.65 * vdd:.3f} v({ring[1]})={0.15 * vdd:.3f}")
+    return "\n".join(lines)
 
 
 def band_sweep(corner, folder, coarse, name, report):
