@@ -17,6 +17,7 @@ RATIO = 20
 SEGMENT_NS = 10.0
 SETTLE_NS = 3.0
 START_NS = 8.0
+RING_START_NS = 20.0     # the extracted ring at ss starts from its balance only after some 18 ns
 STEP_PS = 20
 TDC_PERIOD_NS = 20.0
 # fref - fdiv of each sample, 72 ps apart, which no tap divides, so the fitted slope averages the quantisation
@@ -61,23 +62,23 @@ def oscillator_sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS, tail
     With a tail the last code is held on, and the ckv-to-fdiv and ckv-to-ck4 delays and the fdiv edge time
     are measured there."""
     vdd = corner["vdd"]
-    stop = START_NS + len(segments) * segment_ns + tail_ns
+    start = START_NS + RING_START_NS
+    stop = start + len(segments) * segment_ns + tail_ns
     codes = "\n".join([
-        code_sources("c", 7, [c for c, _ in segments], segment_ns, START_NS, vdd),
-        code_sources("f", 9, [f for _, f in segments], segment_ns, START_NS, vdd),
+        code_sources("c", 7, [c for c, _ in segments], segment_ns, start, vdd),
+        code_sources("f", 9, [f for _, f in segments], segment_ns, start, vdd),
     ])
     waves = f"{name}.dat"
-    initial = pushed_start(corner, Path(folder) / f"{name}_op", *segments[0])
     deck = template("oscillator.sp", preamble=spice.preamble(corner, stdcells=True), codes=codes, waves=waves,
-                    vt=vt_node(corner), initial=initial, tran=f".tran 1p {stop}n 0 {STEP_PS}p uic")
+                    vt=vt_node(corner), initial="", tran=f".tran 1p {stop}n 0 {STEP_PS}p")
     spice.run(deck, folder, name)
     data = spice.read_wrdata(Path(folder) / waves, ["ckv", "fdiv", "ck4", "vt", "vc", "idd"])
     time, half = data["time"], vdd / 2
     rising = edges.crossings(time, data["ckv"], half)
     found = []
     for index, (coarse, fine) in enumerate(segments):
-        begin = (START_NS + index * segment_ns + SETTLE_NS) * 1e-9
-        end = (START_NS + (index + 1) * segment_ns) * 1e-9
+        begin = (start + index * segment_ns + SETTLE_NS) * 1e-9
+        end = (start + (index + 1) * segment_ns) * 1e-9
         inside = rising[(rising >= begin) & (rising <= end)]
         if inside.size < 2:
             raise edges.MeasurementError(f"{name}: only {inside.size} ckv edges at coarse {coarse} fine {fine}")
@@ -86,7 +87,7 @@ def oscillator_sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS, tail
                       "vt": float(np.mean(data["vt"][window])), "vc": float(np.mean(data["vc"][window]))})
     if tail_ns <= 0:
         return found, None
-    begin = (START_NS + len(segments) * segment_ns) * 1e-9
+    begin = (start + len(segments) * segment_ns) * 1e-9
     fdiv = edges.crossings(time, data["fdiv"], half)
     ck4 = edges.crossings(time, data["ck4"], half)
     delays = {"fdiv": _delay(rising, fdiv[fdiv > begin]), "ck4": _delay(rising, ck4[ck4 > begin]),
@@ -153,8 +154,8 @@ def tuning_point(corner, folder, coarse, fine):
 
 def pushed_start(corner, folder, coarse, fine):
     """.ic lines for the bias and both DACs at their operating point for the first codes, with the ring pushed.
-    The extracted ring at ss can sit still for a whole segment from its balance, and an operating point with the
-    ring held by .ic fails at ff, so the oscillator decks start from these lines under uic."""
+    The model's deck with the divider has no operating point at some corners (ss at -40 C), so it starts from
+    these lines under uic."""
     vdd = corner["vdd"]
     lines = [f".ic v({node})={value}" for node, value in tuning_point(corner, folder, coarse, fine).items()]
     ring = [spice.dco_node(corner["netlist"], f"xcore.{node}") for node in ("r1p", "r1n")]
