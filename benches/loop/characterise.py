@@ -17,7 +17,7 @@ RATIO = 20
 SEGMENT_NS = 10.0
 SETTLE_NS = 3.0
 START_NS = 8.0
-RING_START_NS = 20.0     # the extracted ring at ss starts from its balance only after some 18 ns
+RING_START_NS = 40.0     # the drawn fine DAC's inner nodes recover from a uic start in some 40 ns
 STEP_PS = 20
 TDC_PERIOD_NS = 20.0
 # fref - fdiv of each sample, 72 ps apart, which no tap divides, so the fitted slope averages the quantisation
@@ -69,8 +69,11 @@ def oscillator_sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS, tail
         code_sources("f", 9, [f for _, f in segments], segment_ns, start, vdd),
     ])
     waves = f"{name}.dat"
+    # The extracted ring at ss stays at its balance for tens of ns, and at ff the extracted deck has no
+    # operating point, so the sweep starts as the model's sweeps do, under uic with the ring pushed.
+    initial = pushed_start(corner, Path(folder) / f"{name}_op", *segments[0])
     deck = template("oscillator.sp", preamble=spice.preamble(corner, stdcells=True), codes=codes, waves=waves,
-                    vt=vt_node(corner), initial="", tran=f".tran 1p {stop}n 0 {STEP_PS}p")
+                    vt=vt_node(corner), initial=initial, tran=f".tran 1p {stop}n 0 {STEP_PS}p uic")
     spice.run(deck, folder, name)
     data = spice.read_wrdata(Path(folder) / waves, ["ckv", "fdiv", "ck4", "vt", "vc", "idd"])
     time, half = data["time"], vdd / 2
@@ -154,8 +157,7 @@ def tuning_point(corner, folder, coarse, fine):
 
 def pushed_start(corner, folder, coarse, fine):
     """.ic lines for the bias and both DACs at their operating point for the first codes, with the ring pushed.
-    The model's deck with the divider has no operating point at some corners (ss at -40 C), so it starts from
-    these lines under uic."""
+    The decks with the divider have no operating point at some corners, so they start from these lines under uic."""
     vdd = corner["vdd"]
     lines = [f".ic v({node})={value}" for node, value in tuning_point(corner, folder, coarse, fine).items()]
     ring = [spice.dco_node(corner["netlist"], f"xcore.{node}") for node in ("r1p", "r1n")]
