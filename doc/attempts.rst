@@ -30,6 +30,9 @@ Lock time (lock_us, 20 us)
    seeded starts a ratio the worst start is 19.42 us (ff, N = 20), against 21.48 us before. The logic bench keeps
    its three listed misses and no other.
 
+On the extracted core the fresh-clone run gave 18.36 us at tt and 19.08 us at ss, and at ff two of eight N = 16
+starts parked on the step flag again, at bands that step by up to 3.8 % of the frequency in the model's table.
+
 Bandwidth (bandwidth_mhz, 1.2 to 1.8 MHz)
 -----------------------------------------
 

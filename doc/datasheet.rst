@@ -91,9 +91,10 @@ out_buffer      two-inverter CMOS buffer
 Plots
 -----
 
-``tuning_curves.png`` shows the simulated bands of the first cut at every corner and temperature end, and
-``lock_tt.png`` the first cut's settling run at tt. Both are drawn by ``scripts/plot_results.py`` from the logs
-of that ``make check`` run and are not yet redrawn for the repaired fine law.
+``tuning_curves.png`` shows the bands of the extracted dco at every corner and temperature end, and
+``lock_tt.png`` the settling run at tt with the extracted fine DAC. Both are drawn by ``scripts/plot_results.py``
+from the logs of the ``make check`` run on a fresh clone of commit 198bf36. ``layout.png`` shows the drawn dco
+(``scripts/plot_layout.py``).
 
 ``phase_noise.png`` gives the free-running DCO's phase noise by source at tt (estimate from the schematic, ISF
 and .noise), with the open-loop vt and vc noise. It is drawn by ``scripts/plot_phase_noise.py`` from the run

@@ -1193,3 +1193,68 @@ Failures
   crosses vdd/2 and runs within 2 % of it.
 - The layout fault cannot be built by ``make layout``, because with the via missing the extraction stops at the LVS
   mismatch. The fault builds the GDS alone (``make gds``), and the lvs check fails on it.
+
+Benches on the drawn core
+-------------------------
+
+Every bench now instantiates ``dco``, and signoff/baftune.toml lists it with its layout and the reduced
+extraction, so the oscillator, closed-loop and model benches all run on the extracted block. A bench names a node
+inside dco by its schematic path (``xcore.r1p``), and ``baftune.spice.dco_node`` gives the name that the netlist
+in use holds, which fails naming the candidates when there is none.
+
+- The osc bench stopped with "no such vector xdco.xdac.vt". ngspice names a net after the highest level that it
+  reaches, and vt joins Xcore and Xdac inside dco, so the node is xdco.vt.
+- The phase-noise path sorted the extracted ring's devices in the schematic's drain and source order, but Magic
+  swaps them freely and gives an ng=2 device as two fingers. The channel's nets are now an unordered pair, and
+  the check asks for primary pairs on all six ring nodes.
+- The full Magic netlist ran the osc bench at about 75 s a band against 20 s on the schematic, which put one
+  temperature past the bench's budget. The cause was the device count (1,442 DAC unit fingers), not the node
+  count or the time step. The reduced netlist gives the same bands to four digits at about 18 s a band.
+- The ten-cycle bench at ss stopped with "only 0 ckv edges at coarse 115 fine 0". The oscillator sweep of the
+  closed-loop benches gave the ring no start, and the slower extracted ring at ss needed more than the first
+  10 ns segment to start from numerical noise. The sweep now starts r1p at 0.65 vdd and r1n at 0.15 vdd, without
+  uic, as the model's sweeps do.
+- The settling run at tt on the extracted core set lock at cycle 26, five cycles after the model, so the ten held
+  cycles only just fitted in a run sized as the model's lock cycle plus 16. The run now lasts up to 20 cycles
+  beyond the model's lock and the held cycles, within the 70-cycle limit.
+
+Runs at tt on the extracted core while the benches moved (``signoff sim`` at tt, one bench at a time):
+
+==========  ========================================================================  ==========
+Bench       Figures                                                                   CPU min
+==========  ========================================================================  ==========
+osc         f_low 0.355 / 0.300, f_high 2.043 / 1.414 GHz, overlap 182 % (-40 / 125 C)  11.6
+cycles      count 0, sign 1, start +30.2 ps, worst 48.7 ps, 3.52 mW                      24.7
+settle      lock at cycle 26, final -22.3 ps, agreement 78.1 %                           25.9
+bands       0 misses                                                                     5.9
+model       lock 18.36 us, bandwidth 2.05 MHz, peaking 1.26 dB, 26 drops, 533 ps,        34.9 wall
+            spur -173.7 dBc, jitter 16.4 ps (estimate)
+==========  ========================================================================  ==========
+
+Fresh-clone run on the drawn core
+---------------------------------
+
+``make check`` on a fresh clone of commit 198bf36 ran every bench on the extracted dco (signoff runs of 54
+minutes). The drawn block's own configuration passed whole (DRC, LVS, pex, core_range_high at every corner and
+temperature end, the ring load balance, and the missing-via fault caught by LVS). The macro's failed on these,
+each now in the pending list:
+
+- At ff the ten-cycle and settling runs stopped in their first coarse sweep ("Transient op failed"). The sweep then
+  forced the ring by .ic without uic, and the deck with the extracted block has no operating point at ff. With no
+  forced start the extracted ring at ss stays at its balance for more than 28 ns (rerun alone at ss). The sweeps
+  now start as the model's sweeps do, from the bias and DAC operating point with the ring pushed, under uic,
+  and 40 ns before the first code so that the drawn DAC's inner nodes recover.
+- At ff the model's N = 16 calibration parked two of eight starts on the step flag at -17 and -26 C, so the model
+  printed no loop figures at ff, and the bands bench missed 7 cases. The model's band table of the extracted
+  block at ff and -40 C steps by 2.9 to 3.8 % of the frequency at coarse 32 to 37 (0.55 of the fine range), over
+  the window's 3.4 %, while the osc bench's 16 sampled bands give at most 0.31 of the fine range there. Widening
+  the window to 400 codes at the top did not help on those tables: a one-cycle hop of 3.6 % walks more taps than
+  the line holds at the 20 ps tap, so the read saturates. Whether the table's steep bands are real or come from
+  the model's grid between its anchor sweeps is the first thing to check.
+- At ss the ten-cycle run started at +29.7 ps and walked to -108.9 ps over the ten cycles while the fine code fell
+  from 131 to 125, so the sign check failed, and the settling run ended at -66.2 ps without lock after 50 cycles.
+  Both ran on the schematic at ss before the block was drawn. The extracted fine DAC settles about 1.7 times
+  more slowly, and the ten-cycle run's warm-up left vt at 0.195 V against 0.658 V at 12 ns; this is the first
+  suspect.
+- The planted ladder fault is aimed at band_lock, which now misses at ff without the fault, so signoff does not
+  count it caught.

@@ -145,7 +145,10 @@ notes and the pending list.
      - blocks range_high once drawn
      - Extract the core first when it is drawn, take the loop's gain from the extracted benches, and mend the
        cell if the extracted top band falls short.
-     - The drawn core's own configuration and its row core_range_high come with the layout. Open, and listed as layout.
+     - The core bench of the drawn block's configuration (row core_range_high, the extracted core at -40 and
+       125 C at every corner: 1.17 GHz at ss and 125 C), and the osc bench on the extracted core (range_high).
+       The extraction ratio at every corner is in the design notes (0.83 to 0.87 of the schematic with wire
+       loads). The cell needed no mending.
    * - D2
      - The decoder trusted the PFD's sign over the count beyond 8 taps from the centre, so a count between the
        sign change and the window edge read as saturation on the wrong side.

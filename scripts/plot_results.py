@@ -41,8 +41,9 @@ def band_edges(osc_log):
 
 
 def settling(settle_log):
-    """(cycle, phase error in ps, fine code, lock) of every reference cycle in a settle bench log."""
-    return [(row[0], row[2], row[4], row[5]) for row in table(Path(settle_log).read_text(), "cycle  fref", 6)]
+    """(cycle, phase error in ps, fine code, lock) of every reference cycle in a settle bench log, whose table
+    holds cycle, fref, error, model, count, fine, lock, state and vt."""
+    return [(row[0], row[2], row[5], row[6]) for row in table(Path(settle_log).read_text(), "cycle  fref", 9)]
 
 
 def main():

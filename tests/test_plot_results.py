@@ -10,9 +10,9 @@ code  f_fine0_GHz
 """
 
 SETTLE = """preset
-cycle  fref (ns)  error (ps)  count  fine  lock
-    0     31.887     -150.2     29   269     0
-    1     51.887      -20.5     31   253     1
+cycle  fref (ns)  error (ps)  model (ps)  count  fine  lock  state  vt (V)
+    0     31.887     -150.2      -150.2     29   269     0      0  0.59331
+    1     51.887      -20.5       -18.0     31   253     1      7  0.59337
 total CPU 1 s
 """
 
