@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from baftune import edges
+from baftune import edges, spice
 
 LOG_FIELDS = ("cycle", "time_ns", "count", "up", "dn", "fine", "coarse", "lock", "state")
 LOG_LINE = re.compile(r"^\s*\d+\s+[-+0-9.eE]+(\s+-?\d+){7}\s*$")
@@ -104,14 +104,8 @@ KIT_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "rsil", "cap_cmi
 
 def subcircuits(text):
     """{name: instance lines} of every .subckt in a SPICE text, continuation lines joined."""
-    lines, found, current = [], {}, None
-    for raw in text.splitlines():
-        line = re.split(r"\s[$;]", raw)[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    for line in lines:
+    found, current = {}, None
+    for line in spice.logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":

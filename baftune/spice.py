@@ -85,7 +85,8 @@ def read_wrdata(path, names):
 DCO_CORE_MODEL = "dco_core"
 
 
-def _logical_lines(text):
+def logical_lines(text):
+    """SPICE lines with continuations joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
         line = re.split(r"\s[$;]", raw)[0].rstrip()
@@ -99,7 +100,7 @@ def _logical_lines(text):
 def subcircuit(text, name):
     """(ports, body lines as word lists) of one .subckt in a SPICE text; a missing or repeated one raises."""
     found, current = [], None
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
