@@ -5,6 +5,22 @@ import numpy as np
 from baftune.edges import MeasurementError, crossings
 
 
+# Loads on ckv as in the macro: divider, output buffer into the serializer, TDC line and wiring
+CKV_LOADS = [
+    "* LOADS",
+    "Xdivider vdd 0 ckv ck2 ck2b div2",
+    "Cdivider ck2 0 5f",
+    "Xoutput vdd 0 ckv ckout out_buffer",
+    "Xserializer serial ckout vdd 0 sg13g2_buf_16",
+    "Cserializer ckout 0 150f",
+    "Xtdc tdc_line ckv vdd 0 sg13g2_inv_2",
+    "Ctdc ckv 0 20f",
+    "Cwire ckv 0 15f",
+    "Cwireb ckvb 0 15f",
+    "Cvc vc 0 20f",
+]
+
+
 def segment_frequencies(time, wave, windows, level, least_edges=3):
     """Mean frequency of wave in each (start, stop) window, from its rising crossings of level."""
     edges = crossings(time, wave, level)

@@ -139,17 +139,9 @@ def deck(corner, nodes, wave_file):
         f"Xcoarse vdd 0 {coarse} vc coarse_dac",
         f"Xdco vdd 0 vc ibias {fine} ckv ckvb dco",
         "",
-        "* LOADS",
-        "Xdivider vdd 0 ckv ck2 ck2b div2",
-        "Cdivider ck2 0 5f",
-        "Xoutput vdd 0 ckv ckout out_buffer",
-        "Xserializer serial ckout vdd 0 sg13g2_buf_16",
-        "Cserializer ckout 0 150f",
-        "Xtdc tdc_line ckv vdd 0 sg13g2_inv_2",
-        "Ctdc ckv 0 20f",
-        "Cwire ckv 0 15f",
-        "Cwireb ckvb 0 15f",
-        "Cvc vc 0 20f",
+    ]
+    lines += osc.CKV_LOADS
+    lines += [
         "Cibias ibias 0 4.5f",
         "",
         "* START",

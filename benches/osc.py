@@ -101,17 +101,9 @@ def oscillator_deck(corner, coarse, fine_codes, wave_file, window, step, settle=
         "Xcoarse vdd 0 c6 c5 c4 c3 c2 c1 c0 vc coarse_dac",
         "Xdco vdd_core 0 vc ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 ckv ckvb dco",
         "",
-        "* LOADS",
-        "Xdivider vdd 0 ckv ck2 ck2b div2",
-        "Cdivider ck2 0 5f",
-        "Xoutput vdd 0 ckv ckout out_buffer",
-        "Xserializer serial ckout vdd 0 sg13g2_buf_16",
-        "Cserializer ckout 0 150f",
-        "Xtdc tdc_line ckv vdd 0 sg13g2_inv_2",
-        "Ctdc ckv 0 20f",
-        "Cwire ckv 0 15f",
-        "Cwireb ckvb 0 15f",
-        "Cvc vc 0 20f",
+    ]
+    lines += osc.CKV_LOADS
+    lines += [
         "",
         "",
         "* START",
