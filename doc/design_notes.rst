@@ -1220,16 +1220,16 @@ in use holds, which fails naming the candidates when there is none.
 
 Runs at tt on the extracted core while the benches moved (``signoff sim`` at tt, one bench at a time):
 
-==========  ========================================================================  ==========
-Bench       Figures                                                                   CPU min
-==========  ========================================================================  ==========
-osc         f_low 0.355 / 0.300, f_high 2.043 / 1.414 GHz, overlap 182 % (-40 / 125 C)  11.6
-cycles      count 0, sign 1, start +30.2 ps, worst 48.7 ps, 3.52 mW                      24.7
-settle      lock at cycle 26, final -22.3 ps, agreement 78.1 %                           25.9
-bands       0 misses                                                                     5.9
-model       lock 18.36 us, bandwidth 2.05 MHz, peaking 1.26 dB, 26 drops, 533 ps,        34.9 wall
+==========  ============================================================================  ==========
+Bench       Figures                                                                       CPU min
+==========  ============================================================================  ==========
+osc         f_low 0.355 / 0.300, f_high 2.043 / 1.414 GHz, overlap 182 % (-40 / 125 C)    11.6
+cycles      count 0, sign 1, start +30.2 ps, worst 48.7 ps, 3.52 mW                       24.7
+settle      lock at cycle 26, final -22.3 ps, agreement 78.1 %                            25.9
+bands       0 misses                                                                      5.9
+model       lock 18.36 us, bandwidth 2.05 MHz, peaking 1.26 dB, 26 drops, 533 ps,         34.9 wall
             spur -173.7 dBc, jitter 16.4 ps (estimate)
-==========  ========================================================================  ==========
+==========  ============================================================================  ==========
 
 Fresh-clone run on the drawn core
 ---------------------------------
@@ -1258,3 +1258,19 @@ each now in the pending list:
   suspect.
 - The planted ladder fault is aimed at band_lock, which now misses at ff without the fault, so signoff does not
   count it caught.
+
+After the sweep change the closed-loop benches were rerun alone at ss and ff (``signoff sim``, extracted core):
+
+==============  ======================================================================================  =======
+Run             Figures                                                                                 CPU min
+==============  ======================================================================================  =======
+cycles at ss    count 0, sign 0 (first move +4 codes, net 0), start +29.6 ps, end -25.5 ps, 3.25 mW     17.7
+cycles at ff    count 0, sign 1, start +30.0 ps, end +91.1 ps, held lock, 3.85 mW                       25.1
+settle at ss    lock at cycle 21, final -16.3 ps, agreement 77.3 %                                      24.9
+settle at ff    no lock in 51 cycles, rests at +9 to +21 ps (one tap of 19.9 ps), agreement 32.8 %      27.8
+==============  ======================================================================================  =======
+
+The sweep at ss now reads vt within 2 mV of the fine DAC's DC law at every code, where the fresh-clone run's sweep
+read it about 20 mV high. At ff the settling run rests one tap from the zero with the count between 33 and 34,
+so the lock detector never sees 16 good samples; this is the in-deck TDC offset again.
+

@@ -53,8 +53,10 @@ The drawn block is 24010 um2 with 2620 fF of wiring, and its six ring outputs ca
 (3.0 % apart). Its top band is 0.83 to 0.87 of the schematic's with estimated wire loads.
 
 At ff the ten-cycle and settling runs stopped in their coarse sweep, because the deck with the extracted block has
-no operating point there; the sweeps were changed after the run (design notes) and are not yet verified by a whole
-run. At ff the model's N = 16 calibration parks two of eight starts on the step flag, because the extracted
+no operating point there. The sweeps were changed after the run (design notes) and the closed-loop benches at ss
+and ff were rerun alone with `signoff sim`, not yet in a whole run: the ten-cycle run at ff gave count 0, sign 1,
++30.0 ps at the start and held lock (3.85 mW), at ss count 0 and sign 0 (+29.6 ps); the settling run locked at ss
+(cycle 21, -16.3 ps) and not at ff, where it rests one tap from the TDC's zero. At ff the model's N = 16 calibration parks two of eight starts on the step flag, because the extracted
 block's bands near 0.8 GHz step by up to 3.8 % of the frequency there, so the model prints no loop figures at ff
 and the bands bench misses 7 of its cases. At ss the ten-cycle run corrects too slowly for the sign check and the
 settling run does not lock. The temperature ramps lose lock at the coarse ladder's segment boundaries, and the
