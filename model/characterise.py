@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from baftune import edges, spice
+from baftune import spice
 from baftune.edges import MeasurementError
 from model.plant import COARSE_CODES, FINE_CODES, Tables
 
@@ -75,30 +75,9 @@ def sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS, settle_hops=Tru
 
 
 def oscillator(corner, folder, name, segments, segment_ns):
-    """Frequency and the mean vt and vc over the last part of each segment of one transient."""
-    vdd = corner["vdd"]
-    start = loop_runs.START_NS
-    stop = start + len(segments) * segment_ns
-    codes = "\n".join([loop_runs.code_sources("c", 7, [c for c, _ in segments], segment_ns, start, vdd),
-                       loop_runs.code_sources("f", 9, [f for _, f in segments], segment_ns, start, vdd)])
-    initial = loop_runs.pushed_start(corner, Path(folder) / f"{name}_op", *segments[0])
-    deck = loop_runs.template("oscillator.sp", preamble=spice.preamble(corner, stdcells=True), codes=codes,
-                              waves=f"{name}.dat", vt=loop_runs.vt_node(corner), initial=initial,
-                              tran=f".tran 1p {stop}n 0 20p uic")
-    spice.run(deck, folder, name)
-    data = spice.read_wrdata(Path(folder) / f"{name}.dat", ["ckv", "fdiv", "ck4", "vt", "vc", "idd"])
-    time = data["time"]
-    rising = edges.crossings(time, data["ckv"], vdd / 2)
-    found = []
-    for index, (coarse, fine) in enumerate(segments):
-        begin = (start + index * segment_ns + loop_runs.SETTLE_NS) * 1e-9
-        end = (start + (index + 1) * segment_ns) * 1e-9
-        inside = rising[(rising >= begin) & (rising <= end)]
-        if inside.size < 3:
-            raise MeasurementError(f"{name}: only {inside.size} ckv edges at coarse {coarse} fine {fine}")
-        window = (time >= begin) & (time <= end)
-        found.append({"coarse": coarse, "fine": fine, "f": (inside.size - 1) / (inside[-1] - inside[0]),
-                      "vt": float(np.mean(data["vt"][window])), "vc": float(np.mean(data["vc"][window]))})
+    """Frequency and the mean vt and vc over the last part of each segment of one transient. The first
+    segment is played twice by the sweep, so it needs no lead-in, and three edges a segment are wanted."""
+    found, _ = loop_runs.oscillator_sweep(corner, folder, name, segments, segment_ns, lead_ns=0.0, least_edges=3)
     return found
 
 

@@ -57,12 +57,13 @@ def code_sources(prefix, width, codes, segment_ns, start_ns, vdd, edge_ps=50, re
     return "\n".join(lines)
 
 
-def oscillator_sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS, tail_ns=0.0):
+def oscillator_sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS, tail_ns=0.0, lead_ns=RING_START_NS,
+                     least_edges=2):
     """Frequency, vt and vc for each (coarse, fine) segment of one transient of the oscillator and its loads.
     With a tail the last code is held on, and the ckv-to-fdiv and ckv-to-ck4 delays and the fdiv edge time
     are measured there."""
     vdd = corner["vdd"]
-    start = START_NS + RING_START_NS
+    start = START_NS + lead_ns
     stop = start + len(segments) * segment_ns + tail_ns
     codes = "\n".join([
         code_sources("c", 7, [c for c, _ in segments], segment_ns, start, vdd),
@@ -83,7 +84,7 @@ def oscillator_sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS, tail
         begin = (start + index * segment_ns + SETTLE_NS) * 1e-9
         end = (start + (index + 1) * segment_ns) * 1e-9
         inside = rising[(rising >= begin) & (rising <= end)]
-        if inside.size < 2:
+        if inside.size < least_edges:
             raise edges.MeasurementError(f"{name}: only {inside.size} ckv edges at coarse {coarse} fine {fine}")
         window = (time >= begin) & (time <= end)
         found.append({"coarse": coarse, "fine": fine, "f": (inside.size - 1) / (inside[-1] - inside[0]),
