@@ -45,50 +45,50 @@ XDn ckv t3n vdd vss dco_driver
 .subckt dco_buffer_first y a vdd vss
 XC a x cap_cmim w=5u l=5u                            ; about 40 fF, ten times the inverter input
 XP y x vdd vdd sg13_lv_pmos w=2u l=0.13u             ; 1 um left ckv short of a full swing at -40 C once extracted
-XN y x vss vss sg13_lv_nmos w=1u l=0.13u
+XN y x vss vss sg13_lv_nmos w=1u l=0.13u             ; half the PMOS, for a trip point near mid-supply
 XPf x vss y vdd sg13_lv_pmos w=0.15u l=4u           ; feedback of some 100 kohm, a corner near 40 MHz
-XNf x vdd y vss sg13_lv_nmos w=0.15u l=4u
+XNf x vdd y vss sg13_lv_nmos w=0.15u l=4u            ; the PMOS feedback's twin, so the bias sits at the trip point
 .ends dco_buffer_first
 
 .subckt dco_buffer_second y a vdd vss
 XP y a vdd vdd sg13_lv_pmos w=2u l=0.13u
-XN y a vss vss sg13_lv_nmos w=1u l=0.13u
+XN y a vss vss sg13_lv_nmos w=1u l=0.13u             ; half the PMOS, for a trip point near mid-supply
 .ends dco_buffer_second
 
 .subckt dco_keeper y a vdd vss
 XP y a vdd vdd sg13_lv_pmos w=0.4u l=0.13u          ; a fifth of the second stage, so it cannot latch the outputs
-XN y a vss vss sg13_lv_nmos w=0.2u l=0.13u
+XN y a vss vss sg13_lv_nmos w=0.2u l=0.13u           ; half the PMOS, as in the second stage
 .ends dco_keeper
 
 .subckt dco_driver y a vdd vss
 XP y a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2        ; 60 fF of divider, output buffer, TDC and wire
-XN y a vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XN y a vss vss sg13_lv_nmos w=3u l=0.13u ng=2        ; half the PMOS, for a duty cycle near 50 %
 .ends dco_driver
 
 .subckt dco_cell vdd vss inp inn secp secn outp outn vc vt
 
 * PRIMARY PAIR
 XN1 outn inp vss vss sg13_lv_nmos w=3u l=0.4u ng=2   ; must pull down against the loads at the fastest band
-XN2 outp inn vss vss sg13_lv_nmos w=3u l=0.4u ng=2
+XN2 outp inn vss vss sg13_lv_nmos w=3u l=0.4u ng=2   ; the pair's other half
 
 * SECONDARY PAIR
 XP5 outn secp vdd vdd sg13_lv_pmos w=0.5u l=0.4u     ; small, because its pull-up does not tune and narrows the coarse range
-XP6 outp secn vdd vdd sg13_lv_pmos w=0.5u l=0.4u
+XP6 outp secn vdd vdd sg13_lv_pmos w=0.5u l=0.4u     ; the pair's other half
 
 * COARSE LOADS
 XP1 outn vc vdd vdd sg13_lv_pmos w=8u l=0.4u ng=2    ; sets the top band at vc = 0.1 V
-XP2 outp vc vdd vdd sg13_lv_pmos w=8u l=0.4u ng=2
+XP2 outp vc vdd vdd sg13_lv_pmos w=8u l=0.4u ng=2    ; the pair's other half
 
 * TRIODE SHUNTS
 XP3 outn vss vdd vdd sg13_lv_pmos w=0.3u l=1u        ; weak, keeps the ring running with the loads off
-XP4 outp vss vdd vdd sg13_lv_pmos w=0.3u l=1u
+XP4 outp vss vdd vdd sg13_lv_pmos w=0.3u l=1u        ; the pair's other half
 
 * FINE LATCH
 * The tail sits in triode, because the ring's low level is about 50 mV. A weak
 * tail under a wide latch keeps the latch's pull set by the tail rather than
 * by the latch's own gm, which is what flattens the fine law at 125 C.
 XN3 outn outp tail vss sg13_lv_nmos w=1.5u l=0.26u   ; 1 um left the law compressed at 125 C, 2 um slows the top band
-XN4 outp outn tail vss sg13_lv_nmos w=1.5u l=0.26u
+XN4 outp outn tail vss sg13_lv_nmos w=1.5u l=0.26u   ; the latch's other half
 XN5 tail vt vss vss sg13_lv_nmos w=3u l=1u           ; 0.3 of the DAC diode, long for flicker
 
 .ends dco_cell
