@@ -94,3 +94,17 @@ def test_tuning_point_keeps_the_dac_and_leaves_the_ring(monkeypatch, tmp_path, f
     monkeypatch.setattr(spice, "run", lambda deck, folder, name, minutes=30: log.replace("xdco.vt", "xdco.vx"))
     with pytest.raises(Exception, match="no operating point"):
         model_runs.loop_runs.tuning_point({"netlist": str(flat), "header": "", "vdd": 1.2}, tmp_path, 64, 256)
+
+
+def test_pushed_start_holds_each_tuning_node_and_pushes_the_ring(monkeypatch, tmp_path, flat):
+    point = {"ibias": 0.61, "vc": 0.42, "xdco.vt": 0.63}
+    monkeypatch.setattr(model_runs.loop_runs, "tuning_point", lambda corner, folder, coarse, fine: point)
+    lines = model_runs.loop_runs.pushed_start({"netlist": str(flat), "header": "", "vdd": 1.2}, tmp_path, 64, 256)
+    assert ".ic v(vdd)=1.2" in lines
+    assert ".ic v(xdco.xcore_r1p)=0.780 v(xdco.xcore_r1n)=0.180" in lines
+    held = dict(re.findall(r"(?m)^sstart\d+ (\S+) (start\d+) start_hold 0 start_hold$", lines))
+    assert sorted(held) == sorted(point)
+    for node, source in held.items():
+        assert re.search(rf"(?m)^v{source} {source} 0 {point[node]}$", lines)
+    opening = re.search(r"(?m)^vstart_hold start_hold 0 pwl\(0 1 ([\d.]+)n 1 ([\d.]+)n 0\)$", lines)
+    assert float(opening[1]) == model_runs.loop_runs.HOLD_NS < float(opening[2])

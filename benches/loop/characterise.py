@@ -17,7 +17,8 @@ RATIO = 20
 SEGMENT_NS = 10.0
 SETTLE_NS = 3.0
 START_NS = 8.0
-RING_START_NS = 40.0     # the drawn fine DAC's inner nodes recover from a uic start in some 40 ns
+RING_START_NS = 5.0      # the pushed ring runs within a few ns once its tuning nodes are held
+HOLD_NS = 2.0            # tuning nodes held at their operating point while the devices' inner gate nodes charge
 STEP_PS = 20
 TDC_PERIOD_NS = 20.0
 # fref - fdiv of each sample, 72 ps apart, which no tap divides, so the fitted slope averages the quantisation
@@ -71,7 +72,7 @@ def oscillator_sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS, tail
     ])
     waves = f"{name}.dat"
     # The extracted ring at ss stays at its balance for tens of ns, and at ff the extracted deck has no
-    # operating point, so the sweep starts as the model's sweeps do, under uic with the ring pushed.
+    # operating point, so the sweep starts under uic from held tuning nodes with the ring pushed.
     initial = pushed_start(corner, Path(folder) / f"{name}_op", *segments[0])
     deck = template("oscillator.sp", preamble=spice.preamble(corner, stdcells=True), codes=codes, waves=waves,
                     vt=vt_node(corner), initial=initial, tran=f".tran 1p {stop}n 0 {STEP_PS}p uic")
@@ -157,12 +158,23 @@ def tuning_point(corner, folder, coarse, fine):
 
 
 def pushed_start(corner, folder, coarse, fine):
-    """.ic lines for the bias and both DACs at their operating point for the first codes, with the ring pushed.
-    The decks with the divider have no operating point at some corners, so they start from these lines under uic."""
+    """.ic lines for the supply, the bias and both DACs at their operating point for the first codes, with
+    the ring pushed, and switches that hold those nodes there for the first HOLD_NS.
+    The decks with the divider have no operating point at some corners, so they start from these lines
+    under uic. Under uic each kit device's inner gate node starts at 0 V and shares its charge with the
+    gate's net, which an .ic alone does not hold: at ff and -40 C the first picoseconds pulled the bias
+    gate from 0.71 to 0.05 V and vt from 0.51 to 1.12 V, and vt came back only after some 40 ns. Held
+    through low-resistance switches for HOLD_NS, the same nodes start within 1 mV of their operating point."""
     vdd = corner["vdd"]
-    lines = [f".ic v({node})={value}" for node, value in tuning_point(corner, folder, coarse, fine).items()]
+    held = tuning_point(corner, folder, coarse, fine)
+    lines = [f".ic v(vdd)={vdd}"] + [f".ic v({node})={value}" for node, value in held.items()]
     ring = [spice.dco_node(corner["netlist"], f"xcore.{node}") for node in ("r1p", "r1n")]
     lines.append(f".ic v({ring[0]})={0.65 * vdd:.3f} v({ring[1]})={0.15 * vdd:.3f}")
+    # 10 ohm against the DAC's kilo-ohm nodes; 1 Tohm once open, below any device's leakage
+    lines += [".model start_hold sw vt=0.5 vh=0.1 ron=10 roff=1e12",
+              f"vstart_hold start_hold 0 pwl(0 1 {HOLD_NS}n 1 {HOLD_NS + 0.1}n 0)"]
+    for index, (node, value) in enumerate(held.items()):
+        lines += [f"vstart{index} start{index} 0 {value}", f"sstart{index} {node} start{index} start_hold 0 start_hold"]
     return "\n".join(lines)
 
 
