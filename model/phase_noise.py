@@ -40,6 +40,8 @@ TUNING_STEP = 5e-3              # V on vt and vc for the gains
 TUNING_CYCLES = 12
 STEP_CODES = (-32, -24, -16, -8, 0, 8, 16, 24, 32)   # fine codes about the preset for the LSB step
 OFFSETS = np.logspace(3, 8, 101)
+BLOCKS = {"xbias": "bias", "xdco": "dco", "xcoarse": "coarse DAC"}
+DEVICE_TOTALS = ("nsg13_lv_nmos", "nsg13_lv_pmos", "nr1")   # a kit device's own vector, without a suffix
 
 
 # SPICE TEXT
@@ -583,15 +585,16 @@ def tuning_noise(corner, folder, coarse, fine, dco=None, report=print):
         hold += [f"vhold{index} {node} 0 dc {dco['held'][node][0]:.6f}", f"hhold{index} hold{index} 0 vhold{index} 1"]
     steps = []
     for node in ("vt", "vc"):
-        steps += [f"noise v({node}) vnoise dec 10 1e3 1e8", "setplot noise1",
-                  f"write {node}_noise.raw onoise_spectrum", "destroy all"]
+        steps += [f"noise v({node}) vnoise dec 10 1e3 1e8 1", "setplot noise1",
+                  f"write {node}_noise.raw all", "destroy all"]
     deck = _template("noise.sp", preamble=spice.preamble(corner), core=core, hold="\n".join(hold),
                      codes=code_lines(coarse, fine, vdd), steps="\n".join(steps))
     spice.run(deck, folder, "tuning_noise")
-    spectra = {}
+    spectra, blocks = {}, {}
     for node in ("vt", "vc"):
         data = read_raw(folder / f"{node}_noise.raw", ["frequency", "onoise_spectrum"])
         spectra[node] = (data["frequency"], data["onoise_spectrum"] ** 2)
+        blocks[node] = block_densities(data)
     step_hz = abs(dco["vt_gain_hz_per_v"] * dco["vt_per_code"])
     result = {
         "corner": corner.get("corner", ""), "coarse": int(coarse), "fine": int(fine),
@@ -600,15 +603,36 @@ def tuning_noise(corner, folder, coarse, fine, dco=None, report=print):
         "vt_psd": spectra["vt"][1].tolist(), "vc_psd": spectra["vc"][1].tolist(),
         "vt_gain_hz_per_v": dco["vt_gain_hz_per_v"], "vc_gain_hz_per_v": dco["vc_gain_hz_per_v"],
         "fine_step_hz": step_hz,
+        "blocks": {node: {name: value.tolist() for name, value in found.items()} for node, found in blocks.items()},
     }
     for node in ("vt", "vc"):
         density = np.sqrt(np.interp(1e6, *spectra[node]))
         report(f"{node} noise at 1 MHz {density * 1e9:.2f} nV/rtHz, at 10 kHz "
                f"{np.sqrt(np.interp(1e4, *spectra[node])) * 1e9:.2f} nV/rtHz")
+        report(f"{node} noise at 1 MHz by block: " + ", ".join(
+            f"{name} {np.sqrt(np.interp(1e6, spectra[node][0], value)) * 1e9:.2f}"
+            for name, value in blocks[node].items()) + " nV/rtHz")
     report(f"fine LSB {step_hz / 1e3:.1f} kHz")
     result["cpu_s"] = _cpu() - cpu
     (folder / "tuning_noise.json").write_text(json.dumps(result, indent=1))
     return result
+
+
+def block_densities(data):
+    """Density (V^2/Hz) of the node in a raw file from ngspice's noise with every device's vectors, by the
+    block that each device sits in. What the devices leave of the node's own density goes to other, so the
+    blocks add up to it."""
+    total = data["onoise_spectrum"] ** 2
+    found = {}
+    for name, values in data.items():
+        parts = name.split(".")
+        if len(parts) >= 3 and parts[0] == "onoise_n" and parts[-1] in DEVICE_TOTALS:
+            block = BLOCKS.get(parts[1], "other")
+            found[block] = found.get(block, 0.0) + values ** 2
+    if not found:
+        raise spice.SimulationError("tuning noise: the raw file holds no device's own noise")
+    found["other"] = found.get("other", 0.0) + np.maximum(total - sum(found.values()), 0.0)
+    return found
 
 
 def tuning_level(tune, node, offset_hz):

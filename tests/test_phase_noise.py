@@ -247,3 +247,23 @@ def test_lsb_step_ignores_one_jump_at_a_carry():
     codes = [224, 232, 240, 248, 256, 264, 272, 280, 288]
     values = [0.3e-3 * code - (9e-3 if code >= 256 else 0.0) for code in codes]
     assert pn._median_slope(codes, values) == pytest.approx(0.3e-3)
+
+
+def test_tuning_noise_is_split_by_block_without_counting_a_device_twice():
+    data = {"frequency": np.array([1e4, 1e6]), "onoise_spectrum": np.array([5e-8, 2e-8]),
+            "onoise_n.xbias.xp1.nsg13_lv_pmos": np.array([3e-8, 1e-8]),
+            "onoise_n.xbias.xp1.nsg13_lv_pmos_flicker": np.array([2.9e-8, 0.5e-8]),
+            "onoise_n.xbias.xr1.nr1": np.array([1e-8, 1e-8]),
+            "onoise_n.xdco.x6.nsg13_lv_pmos": np.array([2e-8, 1e-8]),
+            "onoise_n.xcoarse.xrtop.nr1_body": np.array([1e-8, 1e-8])}
+    found = pn.block_densities(data)
+    assert found["bias"] == pytest.approx([10e-16, 2e-16])
+    assert found["dco"] == pytest.approx([4e-16, 1e-16])
+    assert "coarse DAC" not in found
+    assert found["other"] == pytest.approx([11e-16, 1e-16])
+    assert sum(found.values()) == pytest.approx(data["onoise_spectrum"] ** 2)
+
+
+def test_tuning_noise_without_device_vectors_fails():
+    with pytest.raises(spice.SimulationError):
+        pn.block_densities({"frequency": np.array([1e4]), "onoise_spectrum": np.array([1e-8])})
