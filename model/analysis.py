@@ -12,6 +12,7 @@ TEMPERATURES = (-40.0, 125.0)
 SEGMENTS = ((64, 160), (160, 256), (256, 352), (352, 448))
 BANDWIDTH_WINDOW = (1.2e6, 1.8e6)
 SLOPE_SPAN = 8            # fine codes either side of a point for its local gain
+GAIN_SETTLE_CYCLES = 48   # the gain reciprocals follow a table write 26 to 52 edges later
 HALF_POWER_DB = 10 * math.log10(0.5)
 
 
@@ -181,6 +182,16 @@ def started(tables, ratio, temperature, start=None):
     return loop
 
 
+def settled(loop, name):
+    """The loop run on in lock until the gain reciprocals have taken the table that the survey wrote, which
+    can be after the lock flag rises."""
+    for cycle in range(GAIN_SETTLE_CYCLES):
+        loop.step()
+        if not loop.logic.lock:
+            raise FigureError(f"{name}: lock dropped {cycle + 1} cycles after it was first seen")
+    return loop
+
+
 def ckr_fraction(tables, reference_hz=REFERENCE_HZ):
     delay = getattr(tables, "ckr_delay_s", 0.0)
     fraction = float(delay) * reference_hz
@@ -215,7 +226,7 @@ def all_operating_points(tables, start=None, log=print):
     for ratio in RATIOS:
         points[ratio] = []
         for temperature in TEMPERATURES:
-            logic = started(tables, ratio, temperature, start).logic
+            logic = settled(started(tables, ratio, temperature, start), f"N = {ratio} at {temperature:g} C").logic
             log(f"N = {ratio}, {temperature:g} C: in lock on coarse {logic.coarse}, fine {logic.fine}")
             for point in operating_points(tables, logic, temperature):
                 log(f"  segment {point['segment']} fine {point['fine']:3d}: kp {point['kp']:.6g} "

@@ -78,6 +78,7 @@ HANDOVER_LOW = 51
 SURVEY_HIGH = 479
 SURVEY_LOW = 32
 RESIDUAL_CYCLES = 64
+TABLE_CENTRES = (112, 208, 304, 400)
 MID_SCALE = 256
 MASK64 = (1 << 64) - 1
 
@@ -90,8 +91,8 @@ RESET = {
     FINE_GAIN0: 5120, FINE_GAIN0 + 1: 5120, FINE_GAIN0 + 2: 5120, FINE_GAIN0 + 3: 5120,
     STEP_UP: 2720,
     STEP_DOWN: 2720,
-    TRACK_PROPORTIONAL: 0x0A83,
-    TRACK_INTEGRAL: 0x10AC,
+    TRACK_PROPORTIONAL: 0x0BF9,
+    TRACK_INTEGRAL: 0x109B,
     ACQUIRE_PROPORTIONAL: 0x0AD4,
     ACQUIRE_INTEGRAL: 0x0FE1,
     LOCK_THRESHOLDS: 0x260A,
@@ -311,6 +312,8 @@ class Logic:
         self.survey_step = 0
         self.surveyed_up = self.surveyed_down = False
         self.main_segment = self.survey_segment = 0
+        self.main_code = 0
+        self.step_inverse = Reciprocal(20, 256, 2720)
         self.survey_failed = False
         self.home_integral = 0
         self.tdc_mode = 0
@@ -527,8 +530,7 @@ class Logic:
                         above_segment > self.main_segment)
         survey_down_ok = (coarse != 0 and step_down >> 14 == 0 and survey_below >= SURVEY_LOW and
                           below_segment < self.main_segment)
-        survey_up = survey_up_ok and (not survey_down_ok or
-                                      above_segment - self.main_segment > self.main_segment - below_segment)
+        survey_up = survey_up_ok and (not survey_down_ok or integral_code < 256)
         survey_down = survey_down_ok and not survey_up
         if self.survey_step == 0:
             survey_move = step_up if survey_up else -step_down
@@ -537,15 +539,15 @@ class Logic:
             survey_move = self.home_integral - integral16
             survey_moving = self.surveyed_up or self.surveyed_down
         survey_moving = survey_moving and state == SURVEY
-        table = [registers[FINE_GAIN0 + s] for s in range(4)]
-        distance = self.survey_segment - self.main_segment
-        scale = {1: 32, 2: 16}.get(abs(distance), 11)
-        change = table[self.survey_segment] - table[self.main_segment]
+        # gain table on the line through both measurements at their codes
+        main_gain = registers[FINE_GAIN0 + self.main_segment]
+        change = registers[FINE_GAIN0 + self.survey_segment] - main_gain
         table_values = []
         for s in range(4):
-            product = (change * (s - self.main_segment) * scale) >> 5
-            value = table[self.main_segment] + (-product if distance < 0 else product)
-            table_values.append(table[s] if s == self.survey_segment else clamp(value, 0, 0xFFFF))
+            shifted = (change * (TABLE_CENTRES[s] - self.main_code) * self.step_inverse.value) >> 16
+            value = main_gain + (shifted if self.surveyed_up else -shifted)
+            table_values.append(clamp(value, main_gain >> 1, min(main_gain << 1, 0xFFFF)))
+        survey_step_value = (step_up if self.surveyed_up else step_down) & 0x3FFF
         if state == SURVEY:
             move_by = wrap(survey_move, 17)
         residual = wrap(integral16 - self.moved, 18)
@@ -752,6 +754,7 @@ class Logic:
                         self.survey_segment = segment(self.fine)
                     else:
                         self.main_segment = segment(self.fine)
+                        self.main_code = integral_code
                         self.gain_done = True
                         state, index, self.up_total, self.down_total = STEP, 0, 0, 0
                 elif timer == RELOCK_CYCLES:
@@ -854,6 +857,7 @@ class Logic:
         self.period_inverse.edge(registers[TAPS_PER_PERIOD])
         for s, inverse in enumerate(self.gain_inverse):
             inverse.edge(registers[FINE_GAIN0 + s])
+        self.step_inverse.edge(survey_step_value)
 
         # measured values
         if taps_enable:

@@ -1,3 +1,4 @@
+import copy
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,7 @@ from model.analysis import FigureError
 RAMP_CYCLES = 500_000          # 10 ms of reference cycles
 COLD, HOT = -40.0, 125.0
 TRACE_EVERY = 50
+SETTLE_CYCLES = 2000           # at the end temperature, for a loop that ends a ramp out of lock
 
 
 def profile(start, stop, cycles=RAMP_CYCLES):
@@ -25,6 +27,7 @@ class Record:
         self.kicks_hz = []
         self.hops = {1: 0, -1: 0}
         self.trace = []
+        self.points = []
 
     def figures(self):
         largest = max((abs(k) for k in self.kicks_hz), default=0.0)
@@ -69,19 +72,38 @@ def drive(loop, temperatures, record, trace_every=TRACE_EVERY, fresh=True):
     return record
 
 
+def ramped_points(tables, loop, temperature, record, log=print):
+    """Loop figures in every segment with the gains that a drive left, kept in the record. A copy of the loop
+    is held at the end temperature until it is in lock, so the drive that follows starts where this one ended."""
+    if tables is None:
+        return
+    held = copy.deepcopy(loop)
+    held.plant.temperature = temperature
+    for _ in range(SETTLE_CYCLES):
+        if held.logic.lock:
+            break
+        held.step()
+    if not held.logic.lock:
+        raise FigureError(f"{record.name}: no lock within {SETTLE_CYCLES} cycles at {temperature:g} C after the ramp")
+    record.points = analysis.operating_points(tables, held.logic, temperature)
+    bandwidths = [point["bandwidth"] for point in record.points]
+    peakings = [point["peaking"] for point in record.points]
+    log(f"{record.name}, at the end: bandwidth {min(bandwidths) / 1e6:.3f} to {max(bandwidths) / 1e6:.3f} MHz, "
+        f"peaking up to {max(peakings):.2f} dB")
+
+
 def ramps(tables, ratio, start=None, cycles=RAMP_CYCLES, log=print):
     """Heating from cold, cooling from hot, and the heated loop cooled back (reversing)."""
     records = []
     loop = analysis.started(tables, ratio, COLD, start)
     records.append(drive(loop, profile(COLD, HOT, cycles), Record(f"N = {ratio} heating")))
-    if loop.logic.lock and tables is not None:
-        bandwidths = [p["bandwidth"] for p in analysis.operating_points(tables, loop.logic, HOT)]
-        log(f"N = {ratio} after heating: bandwidth {min(bandwidths) / 1e6:.3f} to {max(bandwidths) / 1e6:.3f} MHz "
-            f"with the gains that the handovers left")
+    ramped_points(tables, loop, HOT, records[-1], log)
     records.append(drive(loop, profile(HOT, COLD, cycles), Record(f"N = {ratio} reversing"),
                          fresh=False))
+    ramped_points(tables, loop, COLD, records[-1], log)
     loop = analysis.started(tables, ratio, HOT, start)
     records.append(drive(loop, profile(HOT, COLD, cycles), Record(f"N = {ratio} cooling")))
+    ramped_points(tables, loop, COLD, records[-1], log)
     for record in records:
         found = record.figures()
         log(f"{record.name}: {found['drops']} drops, peak {found['peak_ps']:.1f} ps, {found['handovers']} handovers "
@@ -100,8 +122,13 @@ def summary(records):
 
 
 def figures(tables, start=None, cycles=RAMP_CYCLES, folder=None, log=print):
-    """ramp_drops, ramp_phase_ps and ramp_kick_mhz over both ratios and the three ramps (model, noiseless)."""
+    """ramp_drops, ramp_phase_ps and ramp_kick_mhz over both ratios and the three ramps (model, noiseless).
+
+    With tables, also bandwidth_mhz and peaking_db over the loops just started at both temperature ends and at
+    the end of every ramp, which replace the start-up figures of model.analysis."""
     result, everything = {}, []
+    if tables is not None:
+        points = analysis.all_operating_points(tables, start, log=lambda _: None)
     for ratio in analysis.RATIOS:
         records = ramps(tables, ratio, start, cycles, log)
         for record in records:
@@ -114,6 +141,16 @@ def figures(tables, start=None, cycles=RAMP_CYCLES, folder=None, log=print):
         if folder is not None:
             save(folder, ratio, records)
     result.update(summary(everything))
+
+    ramped = {ratio: [point for record in everything if record.name.startswith(f"N = {ratio} ")
+                      for point in record.points] for ratio in analysis.RATIOS}
+    if tables is not None:
+        after = analysis.figures(tables, points=ramped, log=log)
+        result.update({f"{name}_after_ramps": value for name, value in after.items()
+                       if name in ("bandwidth_mhz", "peaking_db")})
+        both = analysis.figures(tables, points={ratio: points[ratio] + ramped[ratio] for ratio in analysis.RATIOS},
+                                log=log)
+        result.update(both)
     return result
 
 

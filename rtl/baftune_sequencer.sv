@@ -137,6 +137,7 @@ module baftune_sequencer (
   logic               surveyed_up;
   logic               surveyed_down;
   logic [1:0]         main_segment;   // where the fine-gain calibration measured
+  logic [8:0]         main_code;      // fine code of that measurement
   logic [1:0]         survey_segment; // where the survey measured
   logic               survey_failed;  // a survey read saturated, the table stays as it is
   logic [12:0]        home_integral;  // integral settled in the band found, restored after the survey
@@ -298,11 +299,9 @@ module baftune_sequencer (
 
   // SURVEY OF A NEIGHBOURING BAND
   // After the step calibration the lock point is moved one band up or down, as a
-  // handover moves it, towards the side whose lock code falls furthest from the
-  // segment already measured. The fine-gain pairs measure that segment, and the
-  // gains of the other segments follow from the two measured ones on a straight
-  // line. Nothing is surveyed when neither side has a band and a lock code in
-  // range.
+  // handover moves it, up from a code in the lower half of the range and down from
+  // one in the upper half, so that the two measurements span most of the window.
+  // Nothing is surveyed when neither side has a band and a lock code in range.
   function automatic logic [1:0] segment_of(input logic [10:0] code);
     if (code < 11'd160)      return 2'd0;
     else if (code < 11'd256) return 2'd1;
@@ -312,7 +311,6 @@ module baftune_sequencer (
 
   logic [10:0]        survey_above, survey_below;
   logic [1:0]         above_segment, below_segment;
-  logic [1:0]         above_distance, below_distance;
   logic               survey_up_ok, survey_down_ok;
   logic               survey_up, survey_down;
   logic signed [16:0] survey_move;
@@ -322,13 +320,11 @@ module baftune_sequencer (
   assign survey_below   = {2'b00, integral_code} - {1'b0, step_down[13:4]};
   assign above_segment  = segment_of(survey_above);
   assign below_segment  = segment_of(survey_below);
-  assign above_distance = above_segment - main_segment;
-  assign below_distance = main_segment - below_segment;
   assign survey_up_ok   = coarse != 7'd127 && step_up[15:14] == 2'd0 && survey_above <= {1'b0, SURVEY_HIGH} &&
                           above_segment > main_segment;
   assign survey_down_ok = coarse != 7'd0 && step_down[15:14] == 2'd0 && !survey_below[10] &&
                           survey_below >= {1'b0, SURVEY_LOW} && below_segment < main_segment;
-  assign survey_up      = survey_up_ok && (!survey_down_ok || above_distance > below_distance);
+  assign survey_up      = survey_up_ok && (!survey_down_ok || !integral_code[8]);
   assign survey_down    = survey_down_ok && !survey_up;
 
   // The way back restores the integral that the band found had settled on. A move by the
@@ -339,28 +335,46 @@ module baftune_sequencer (
   assign survey_moving = state == STATE_SURVEY &&
                          (survey_step == 2'd0 ? (survey_up || survey_down) : (surveyed_up || surveyed_down));
 
-  // Gain table on the line through the two measured segments. A distance of three
-  // segments divides by 32 / 11, which is 3 % off and only ever scales a slope.
-  logic signed [2:0]  survey_distance;
-  logic [5:0]         slope_scale;
+  // GAIN TABLE
+  // Every segment takes the gain at its centre code on the line through both
+  // measurements, placed at their codes. The codes lie a band step apart, so the
+  // slope divides by the step register of the survey's direction. Its reciprocal
+  // is ready some 20 cycles after the move, well before the three survey pairs end.
+  // A line through two points at either end of a segment index would be wrong by
+  // up to 40 % where the gain bends across the window.
+  logic [13:0]        survey_step_value;
+  logic [12:0]        step_inverse;       // 2^20 / survey step in 1/16 code
   logic signed [16:0] gain_change;
+  logic [15:0]        gain_main;
+  logic [15:0]        gain_floor, gain_ceiling;
 
-  assign survey_distance = signed'({1'b0, survey_segment}) - signed'({1'b0, main_segment});
-  assign slope_scale     = (survey_distance == 3'sd1 || survey_distance == -3'sd1) ? 6'd32 :
-                           (survey_distance == 3'sd2 || survey_distance == -3'sd2) ? 6'd16 : 6'd11;
-  assign gain_change     = signed'({1'b0, gain_table[survey_segment]}) - signed'({1'b0, gain_table[main_segment]});
+  assign survey_step_value = surveyed_up ? step_up[13:0] : step_down[13:0];
+
+  baftune_reciprocal #(
+    .DIVISOR_BITS(14), .QUOTIENT_BITS(13), .DIVIDEND_LOG2(20), .DIVISOR_MIN(256), .DIVISOR_RESET(2720)
+  ) survey_inverse (
+    .ckr(ckr), .rst_n(rst_n), .value(survey_step_value), .reciprocal(step_inverse)
+  );
+
+  assign gain_main    = gain_table[main_segment];
+  assign gain_change  = signed'({1'b0, gain_table[survey_segment]}) - signed'({1'b0, gain_main});
+  assign gain_floor   = {1'b0, gain_main[15:1]};
+  assign gain_ceiling = gain_main[15] ? 16'hFFFF : {gain_main[14:0], 1'b0};
 
   for (genvar s = 0; s < 4; s++) begin : table_line
-    logic signed [2:0]  offset;
-    logic signed [27:0] product;
-    logic signed [27:0] value;
+    localparam logic [9:0] CENTRE = 10'(112 + 96 * s);
 
-    assign offset  = signed'(3'(s)) - signed'({1'b0, main_segment});
-    assign product = 28'(gain_change) * 28'(offset) * signed'({22'd0, slope_scale});
-    assign value   = signed'({12'd0, gain_table[main_segment]}) +
-                     ((survey_distance < 0) ? -(product >>> 5) : (product >>> 5));
-    assign table_values[s] = (2'(s) == survey_segment) ? gain_table[s] :
-                             (value < 0) ? 16'd0 : (value > 28'sd65535) ? 16'hFFFF : value[15:0];
+    logic signed [10:0] offset;
+    logic signed [39:0] product;
+    logic signed [23:0] shifted;
+    logic signed [23:0] value;
+
+    assign offset  = signed'({1'b0, CENTRE}) - signed'({2'b00, main_code});
+    assign product = 40'(gain_change) * 40'(offset) * signed'({27'd0, step_inverse});
+    assign shifted = 24'(product >>> 16);
+    assign value   = signed'({8'd0, gain_main}) + (surveyed_up ? shifted : -shifted);
+    assign table_values[s] = (value < signed'({8'd0, gain_floor})) ? gain_floor :
+                             (value > signed'({8'd0, gain_ceiling})) ? gain_ceiling : value[15:0];
   end
 
   // FINE GAIN RESULT
@@ -587,6 +601,7 @@ module baftune_sequencer (
       surveyed_up   <= 1'b0;
       surveyed_down <= 1'b0;
       main_segment  <= '0;
+      main_code     <= '0;
       survey_segment <= '0;
       survey_failed  <= 1'b0;
       home_integral  <= '0;
@@ -798,6 +813,7 @@ module baftune_sequencer (
               state          <= STATE_SURVEY;
             end else begin
               main_segment <= segment;
+              main_code    <= integral_code;
               gain_done  <= 1'b1;
               state      <= STATE_STEP;
               index      <= '0;

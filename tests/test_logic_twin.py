@@ -156,8 +156,10 @@ def scenario(seed, cycles=600):
 class Oscillator:
     """Divider and TDC edges of a DCO with linear band and fine laws, for the full start-up."""
 
-    def __init__(self, rng, ratio20=True, band_centre=70.0, tap=20e-12, drift=0.0, fine_range=0.03, band_share=0.012):
+    def __init__(self, rng, ratio20=True, band_centre=70.0, tap=20e-12, drift=0.0, fine_range=0.03, band_share=0.012,
+                 bend=0.0):
         self.rng = rng
+        self.bend = bend            # change of the local fine gain per code, as a share of its mid-scale value
         self.ratio = 20 if ratio20 else 16
         self.target = 50e6 * self.ratio
         self.band_centre = band_centre
@@ -171,7 +173,9 @@ class Oscillator:
         self.ck4_phase = rng.random()
 
     def frequency(self, coarse, fine):
-        share = self.band_share * (coarse - self.band_centre) - self.fine_share * (fine - 256) + self.offset
+        offset = fine - 256
+        share = self.band_share * (coarse - self.band_centre) - self.fine_share * (offset - self.bend / 2 * offset**2) \
+            + self.offset
         return self.target * (1 + share)
 
     def cycle(self, coarse, fine, mode):
@@ -325,23 +329,24 @@ def test_rtl_gains_are_the_generated_ones():
     assert logic.RESET[logic.ACQUIRE_INTEGRAL] == words["acquire_integral"]
 
 
-@pytest.mark.parametrize("gear, bandwidth", [("track", 1.5e6), ("acquire", 3.0e6)])
+@pytest.mark.parametrize("gear, bandwidth", [("track", gains.TRACK_BANDWIDTH_HZ), ("acquire", gains.ACQUIRE_BANDWIDTH_HZ)])
 def test_realised_gains_meet_the_loop_design(gear, bandwidth):
     words = gains.gear_words()
     kp = gains.realised(words[f"{gear}_proportional"])
     ki = gains.realised(words[f"{gear}_integral"])
-    result = gains.figures(kp, ki)
+    fraction = gains.GEAR_FRACTIONS[gear]
+    result = gains.figures(kp, ki, fraction)
     assert abs(result["bandwidth"] / bandwidth - 1) < 0.03
     assert result["damping"] >= 1.2
     assert result["peaking"] < 1.2
     assert result["radius"] < 1
-    low = gains.figures(0.95 * kp, 0.95 * ki)
+    low = gains.figures(0.95 * kp, 0.95 * ki, fraction)
     assert abs(low["bandwidth"] / bandwidth - 1) < 0.1 and low["damping"] >= 1.2
 
 
 def test_loop_figures_known_answer():
     # A loop with 1.43 damping and 0.128 normalised gain is the reset loop of the first cut at 100 kHz a code
-    result = gains.figures(100e3 * 20e-9 * 64, 100e3 * 20e-9 * 1)
+    result = gains.figures(100e3 * 20e-9 * 64, 100e3 * 20e-9 * 1, fraction=0.0)
     assert abs(result["bandwidth"] - 1.45e6) < 0.03e6
     assert abs(result["peaking"] - 0.78) < 0.03
     assert gains.realised(0x0A83) == 131 / 1024
@@ -354,6 +359,8 @@ FULL_STARTS = {
     "no_band": dict(seed=6, cycles=800, band_centre=140.0),
     "gain_too_low": dict(seed=7, cycles=3000, band_centre=60.5, fine_range=0.014, band_share=0.005),
     "gain_too_high": dict(seed=9, cycles=1500, band_centre=60.5, fine_range=0.12),
+    "gain_bent_n20": dict(seed=13, cycles=2000, band_centre=70.4, bend=1e-3),
+    "gain_bent_up_n16": dict(seed=14, cycles=2000, ratio20=False, band_centre=40.6, bend=-1e-3),
     "no_whole_interval": dict(seed=8, cycles=900, band_centre=60.5, tap=6e-12),
 }
 OUTCOMES = {"no_band": "band", "gain_too_low": "fine_gain", "gain_too_high": "fine_gain", "no_whole_interval": "period"}
@@ -384,11 +391,11 @@ def test_full_start_matches_twin(icarus, tmp_path, name):
 RAMP_DRIFT = 6e-7
 
 
-def calibrated(seed, ratio20, tap):
+def calibrated(seed, ratio20, tap, **plant):
     rng = random.Random(seed)
     twin = Logic()
-    oscillator = Oscillator(rng, ratio20, band_centre=70 + rng.random(), drift=rng.uniform(-1, 1) * RAMP_DRIFT,
-                            tap=tap)
+    plant = dict(band_centre=70 + rng.random()) | plant
+    oscillator = Oscillator(rng, ratio20, drift=rng.uniform(-1, 1) * RAMP_DRIFT, tap=tap, **plant)
     held = [(twin.coarse, twin.fine, twin.tdc_mode)] * 2
     twin.write(logic.CTRL, logic.RUN | logic.TRACKER | (logic.RATIO20 if ratio20 else 0))
     for _ in range(4000):
@@ -413,6 +420,21 @@ def test_calibration_results(seed, ratio20):
     assert all(abs(value / gain - 1) < 0.1 for value in twin.fine_gains())
     step = oscillator.band_share / oscillator.fine_share
     assert all(abs(value / step - 1) < 0.12 for value in twin.step_estimates())
+
+
+# The survey's line through both measurements, at their codes, gives each segment the gain at its centre.
+# The gain changes by 1.5 times across the window, so a wrong sign or scale of the slope is 15 % off or more.
+@pytest.mark.parametrize("seed", range(4))
+@pytest.mark.parametrize("bend", [1e-3, -1e-3])
+@pytest.mark.parametrize("band_centre", [70.5, 70.65])
+def test_gain_table_follows_a_bent_fine_law(seed, bend, band_centre):
+    twin, oscillator = calibrated(seed, seed % 2 == 0, tap=21e-12, bend=bend, band_centre=band_centre,
+                                  fine_range=0.04)
+    assert twin.state == logic.TRACK and (twin.surveyed_up or twin.surveyed_down) and not twin.survey_failed
+    middle = oscillator.fine_share * 20e-9 / oscillator.tap
+    for centre, value in zip(logic.TABLE_CENTRES, twin.fine_gains()):
+        true = middle * (1 - bend * (centre - 256))
+        assert abs(value / true - 1) < 0.08, f"{centre}: {value:.4f} against {true:.4f}"
 
 
 def test_intervals_and_taps_per_period():

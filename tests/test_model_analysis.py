@@ -38,9 +38,32 @@ class FixedLogic:
     def gains(self):
         return self._gains
 
+    def step(self, q, up, dn, ck4_count):
+        pass
+
+
+class SettlingLogic(FixedLogic):
+    """Takes new gains some steps after lock, as the twin's reciprocals do after a table write, and can
+    lose lock on the way."""
+
+    def __init__(self, early, late, after, drop_at=None):
+        super().__init__(early)
+        self.late, self.after, self.drop_at = late, after, drop_at
+        self.steps = 0
+
+    def step(self, q, up, dn, ck4_count):
+        self.steps += 1
+        if self.steps == self.after:
+            self._gains = self.late
+        if self.steps == self.drop_at:
+            self.lock = False
+
 
 class IdlePlant:
     temperature = 27.0
+
+    def cycle(self, coarse, fine, tdc_mode):
+        return dict(q_word=(1 << 32) - 1, up=0, dn=0, ck4_edges=0, error_s=0.0, frequency_hz=1e9)
 
 
 def starter(gains, **state):
@@ -131,6 +154,26 @@ def test_figures_follow_the_fine_gain_across_the_window():
     result = analysis.figures(falling, starter(gains), log=lambda _: None)
     assert result["bandwidth_mhz_n20_max"] > 1.6 and result["bandwidth_mhz_n20_min"] < 1.3
     assert result["bandwidth_mhz"] in (result["bandwidth_mhz_n20_min"], result["bandwidth_mhz_n20_max"])
+
+
+def test_gains_are_read_once_the_table_has_settled():
+    tables = LinearTables(100e3, 100e3)
+    g = tap_gain(tables)
+    slow, right = [(0.064 / g, 0.001 / g)] * 4, [(0.128 / g, 0.002 / g)] * 4
+    start = lambda tables, ratio, temperature: (SettlingLogic(slow, right, analysis.GAIN_SETTLE_CYCLES - 1),
+                                                IdlePlant())
+    result = analysis.figures(tables, start, log=lambda _: None)
+    assert result["bandwidth_mhz"] == pytest.approx(1.453, rel=0.03)
+    start = lambda tables, ratio, temperature: (SettlingLogic(right, slow, analysis.GAIN_SETTLE_CYCLES - 1),
+                                                IdlePlant())
+    assert analysis.figures(tables, start, log=lambda _: None)["bandwidth_mhz"] < 0.8
+
+
+def test_lock_lost_while_the_table_settles_fails():
+    gains = [(50, 1)] * 4
+    start = lambda tables, ratio, temperature: (SettlingLogic(gains, gains, 1, drop_at=5), IdlePlant())
+    with pytest.raises(analysis.FigureError, match="dropped"):
+        analysis.figures(LinearTables(), start, log=lambda _: None)
 
 
 # GARBLED INPUT

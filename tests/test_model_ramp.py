@@ -131,3 +131,62 @@ def test_trace_keeps_the_largest_error_of_each_window():
     loop = analysis.Loop(ScriptedLogic([1] * 4, [64] * 4), ScriptedPlant([0.0, 5e-12, -9e-12, 1e-12]))
     record = ramp.drive(loop, [27.0] * 4, ramp.Record("test"), trace_every=2)
     assert [row[2] for row in record.trace] == [5e-12, -9e-12]
+
+
+class WarmingTables:
+    """Bands 1 % apart, 100 kHz a code at -40 C falling to 70 kHz a code at 125 C."""
+
+    tap_s = 26e-12
+    ckr_delay_s = 0.0
+
+    def slope(self, temperature):
+        return 100e3 - 30e3 * (temperature + 40) / 165
+
+    def frequency(self, coarse, fine, temperature):
+        fine = np.asarray(fine, float)
+        return 1.0e9 * (1 + 0.01 * (coarse - 64)) - self.slope(temperature) * (fine - 256)
+
+
+class CalibratedLogic(SteadyLogic):
+    """Gains set for the fine gain of the temperature it started at, kept through the ramps."""
+
+    def __init__(self, tables, temperature):
+        super().__init__()
+        g = analysis.local_gain(tables, 64, 256, temperature)
+        self._gains = [(0.128 / g, 0.002 / g)] * 4
+
+    def gains(self):
+        return self._gains
+
+
+def test_bandwidth_covers_the_starts_and_every_ramp_end():
+    tables = WarmingTables()
+    start = lambda tables, ratio, temperature: analysis.Loop(CalibratedLogic(tables, temperature), SteadyPlant())
+    started = analysis.figures(tables, start, log=lambda _: None)
+    assert started["bandwidth_mhz"] == pytest.approx(1.453, rel=0.03)
+
+    # Heated, the loop keeps the gains of the cold fine gain and slows down; cooled, it speeds up.
+    result = ramp.figures(tables, start, cycles=50, log=lambda _: None)
+    cold, hot = (analysis.local_gain(tables, 64, 256, temperature) for temperature in (ramp.COLD, ramp.HOT))
+    heated, _ = analysis.bandwidth_and_peaking(analysis.jitter_transfer(0.128 / cold, 0.002 / cold, hot))
+    assert heated < 0.7 * 1.453e6
+    for ratio in (16, 20):
+        assert result[f"bandwidth_mhz_n{ratio}_min"] == pytest.approx(heated / 1e6, rel=0.03)
+        assert result[f"bandwidth_mhz_n{ratio}_max"] > 1.453 / 0.7
+    assert result["bandwidth_mhz"] == result["bandwidth_mhz_after_ramps"] > 2.0
+    assert result["peaking_db"] == result["peaking_db_after_ramps"] > started["peaking_db"]
+
+
+def test_loop_that_never_relocks_after_a_ramp_fails():
+    class LostLogic(SteadyLogic):
+        def step(self, q, up, dn, ck4_count):
+            self.lock = False
+
+    tables = WarmingTables()
+    start = lambda tables, ratio, temperature: analysis.Loop(SteadyLogic(), SteadyPlant())
+    loop = start(tables, 20, ramp.COLD)
+    loop.logic = LostLogic()
+    loop.logic.lock = False
+    record = ramp.Record("lost")
+    with pytest.raises(analysis.FigureError, match="no lock"):
+        ramp.ramped_points(tables, loop, ramp.HOT, record, log=lambda _: None)
