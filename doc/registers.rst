@@ -68,8 +68,8 @@ Address  Name                  Access  Reset     Fields and unit
                                                  code per reference cycle (5120 is 0.078)
 8        step_up               rw      2720      Band step for a coarse step up, 1/16 fine code
 9        step_down             rw      2720      Band step for a coarse step down, 1/16 fine code
-10       track_proportional    rw      0x0A83    [7:0] mantissa, [12:8] shift of the normalised gain
-11       track_integral        rw      0x10AC    as above
+10       track_proportional    rw      0x0BF9    [7:0] mantissa, [12:8] shift of the normalised gain
+11       track_integral        rw      0x109B    as above
 12       acquire_proportional  rw      0x0AD4    as above
 13       acquire_integral      rw      0x0FE1    as above
 14       lock_thresholds       rw      0x260A    [7:0] lock, [15:8] loss, 1/256 period
@@ -117,8 +117,8 @@ to 9. The bench shell ``benches/loop/loop_shell.sv`` makes such a start from its
 
 A start with preset_start clear runs the whole sequence: start, band, period, acquire, gain, step, survey (with
 a second gain measurement), track. On the model bench's tables of the schematic (``model.run.lock_figures``, both
-ratios, 8 seeded starts, model) the longest time from the run write to lock is 18.2 us at tt, 18.2 us at ss and
-17.3 us at ff.
+ratios, 8 seeded starts, model) the longest time from the run write to lock is 18.2 us at tt, 18.4 us at ss and
+17.8 us at ff.
 
 Loop arithmetic
 ---------------
@@ -153,18 +153,25 @@ Loop gains
 
 The filter turns the tap error into fine codes through the segment's fine gain *g* before the gains act, so the
 loop gains are the normalised *kp* × *g* and *ki* × *g*, the same at every corner and code when *g* is right.
-They are designed on the sampled loop with its one cycle of latency,
-*L*\ (z) = (*Kp* + *Ki* / (1 - z\ :sup:`-1`)) z\ :sup:`-2` / (1 - z\ :sup:`-1`), by ``model/gains.py``, which
-prints the register words. Its test holds the reset words to its output.
+They are designed on the sampled loop with its latency by ``model/gains.py``, which prints the register words.
+A code takes effect on the ckr edge, a share *a* of a period after the reference edge, so
+
+*L*\ (z) = (*Kp* + *Ki* / (1 - z\ :sup:`-1`)) ((1 - *a*) z\ :sup:`-2` + *a* z\ :sup:`-3`) / (1 - z\ :sup:`-1`).
+
+The track gear is designed with *a* = 0.27 (ckr 5.5 ns after the reference on the extracted core at tt). Without
+it the loop runs 4 to 7 % above its design at every corner. Its target is 1.47 MHz, the geometric middle of the
+1.2 to 1.8 MHz row, because an error of the fine-gain table scales the bandwidth. The acquire gear keeps its
+design with *a* = 0, on which the calibration failure cases and lock times were settled. The test of
+``model/gains.py`` holds the reset words to its output.
 
 =======  =================  ===========  ===============  ============  ==========  =======
 Gear     kp × g             ki × g       -3 dB (MHz)      Peak (dB)     Damping     Words
 =======  =================  ===========  ===============  ============  ==========  =======
-Track    131 / 1024         172 / 2^16   1.50             0.99          1.25        0x0A83, 0x10AC
+Track    249 / 2048         155 / 2^16   1.47             1.00          1.25        0x0BF9, 0x109B
 Acquire  212 / 1024         225 / 2^15   3.00             1.08          1.25        0x0AD4, 0x0FE1
 =======  =================  ===========  ===============  ============  ==========  =======
 
-A fine gain estimated 5% high leaves the track gear at 1.41 MHz with a damping above 1.2.
+A fine gain estimated 5% high leaves the track gear at 1.38 MHz with a damping above 1.2.
 
 The acquire gear runs until 8 consecutive samples lie within the lock threshold, and the track gear follows by
 itself. After a preset start, or once the calibrations are done, that is the end of acquisition. During the full
@@ -220,16 +227,28 @@ A first pair with *W* = 8 chooses *W* for the pairs that follow: 32 cycles if it
 32 cycles (*g* = total × 32 in 2^-16 units) and half that at 8 (*g* = total × 64). The result is written to all four
 segments. The relocks between pairs need 4 good samples, because the pair cancels what the relock leaves.
 
-After the step calibration the survey moves the lock point one band up or down, as a handover does, towards the
-side whose lock code falls in the segment furthest from the one measured, provided that band exists and its lock
-code lies within 32 to 479. After a relock of 4 good samples, all taken after the move, a probe pair and two pairs
-measure that segment's gain. The other segments are then set on the straight line through the two measured segments
-(a distance of three segments scales the slope by 11/32 for 1/3), and the lock point moves back with the integral
-restored to the value it had settled on before the survey. A move back by the step estimate would miss by the
-change of fine gain between the two lock codes, up to 8 codes at ff. A survey read that saturates leaves the single
-gain in all segments, and nothing is surveyed when neither side qualifies. With two measured points the table
-follows a fine law whose gain changes by up to about 1.5 times across the window, and the extrapolated segments
-carry up to about twice the error of a measured one.
+After the step calibration the survey moves the lock point one band up or down, as a handover does. It moves up
+when the settled code lies below 256 and down otherwise, so that the two measurements span most of the window,
+provided that band exists, its lock code lies within 32 to 479 and falls in another segment. After a relock of 4
+good samples, all taken after the move, a probe pair and two pairs measure the gain there. Every segment then
+takes the gain at its centre code (112, 208, 304 and 400) on the straight line through both measurements, each
+placed at its own code:
+
+*g*\ :sub:`s` = *g*\ :sub:`m` ± ((*g*\ :sub:`v` - *g*\ :sub:`m`) × (*c*\ :sub:`s` - *c*\ :sub:`m`) × *Q*) >> 16,
+
+with *g*\ :sub:`m` and *c*\ :sub:`m` the first measurement and the integral code it ended on, *g*\ :sub:`v` the
+survey's, and *Q* = 2^20 / max(step, 256) for the step register of the survey's direction (the two codes lie one
+band step apart). The sign is + after a survey up. Each value is limited to half to twice *g*\ :sub:`m`. *Q* comes
+from a third serial divider, 22 edges after the survey's move, long before its pairs end. Then the lock point
+moves back with the integral restored to the value it had settled on before the survey. A move back by the step
+estimate would miss by the change of fine gain between the two lock codes, up to 8 codes at ff. A survey read that
+saturates leaves the single gain in all segments, and nothing is surveyed when neither side qualifies.
+
+On the model bench's tables of the extracted core at tt and ss the table holds the local gain at every segment
+centre within 9 % at both temperature ends and ratios, where that gain changes by up to 1.5 times across the
+window (``model.run.locked``, model). The two-pair survey reads within 2 to 8 % (its walk is quantised to
+about 4 %), and the line cannot follow the bend of the fine law beyond the two measured codes, which sets most of
+the remaining error.
 
 The default fine gain is 1e-4 of the frequency per code (100 kHz a code at 1.00 GHz). In the units of the
 registers it is 8.25 times taps_per_period at N = 20 and 6.5 times at N = 16, so the window follows the tap of the
