@@ -1274,3 +1274,21 @@ The sweep at ss now reads vt within 2 mV of the fine DAC's DC law at every code,
 read it about 20 mV high. At ff the settling run rests one tap from the zero with the count between 33 and 34,
 so the lock detector never sees 16 good samples; this is the in-deck TDC offset again.
 
+
+Held start of the oscillator sweeps
+-----------------------------------
+
+Every oscillator sweep (the model's band tables, the bands bench, the band and coarse sweeps of the closed-loop
+benches) starts under uic from the operating point of the bias and both DACs. The kit's PSP devices carry an
+inner gate node that no .ic reaches. It starts at 0 V and shares its charge with the gate's net in the first
+picoseconds, so the .ic values did not hold. At ff and -40 C the bias gate fell from 0.71 to 0.05 V, vt rose from
+0.51 to 1.12 V within 0.5 ns, and vt came back to its operating point only after some 40 ns. The lowest bands of
+the model's table at ff were read while vt still moved, and stepped by up to 3.8 % of the frequency, where the
+bands bench's own sweep gives at most 0.31 of the fine range. That was the cause of the ff calibration parking on
+the step flag.
+
+The sweeps now hold the supply, the bias and the DAC nodes at their operating point through 10 ohm switches for
+the first 2 ns and then open them. vt starts within 1 mV of its operating point, and the ring's lead-in before
+the first code drops from 40 to 5 ns. A sweep at ss and at ff read the same frequency with a 5 ns and a 40 ns
+lead-in to within 0.03 %. The bands bench at ff (``signoff sim``, extracted core) then locked every start, with
+no miss against 7 before.
