@@ -339,9 +339,9 @@ module baftune_sequencer (
   // Every segment takes the gain at its centre code on the line through both
   // measurements, placed at their codes. The codes lie a band step apart, so the
   // slope divides by the step register of the survey's direction. Its reciprocal
-  // is ready some 20 cycles after the move, well before the three survey pairs end.
-  // A line through two points at either end of a segment index would be wrong by
-  // up to 40 % where the gain bends across the window.
+  // is ready 22 cycles after the move, well before the three survey pairs end.
+  // Placing the measurements at their segment indices instead left the far
+  // segments up to 40 % off at tt.
   logic [13:0]        survey_step_value;
   logic [12:0]        step_inverse;       // 2^20 / survey step in 1/16 code
   logic signed [16:0] gain_change;
@@ -361,16 +361,28 @@ module baftune_sequencer (
   assign gain_floor   = {1'b0, gain_main[15:1]};
   assign gain_ceiling = gain_main[15] ? 16'hFFFF : {gain_main[14:0], 1'b0};
 
-  for (genvar s = 0; s < 4; s++) begin : table_line
-    localparam logic [9:0] CENTRE = 10'(112 + 96 * s);
+  // The centres lie 96 codes apart, so one product at the first centre and sums of
+  // 96 times the slope product give all four.
+  logic signed [30:0] slope_product;
+  logic signed [10:0] first_offset;
+  logic signed [41:0] first_product;
+  logic signed [41:0] centre_step;
 
-    logic signed [10:0] offset;
-    logic signed [39:0] product;
+  assign slope_product = 31'(gain_change) * signed'({18'd0, step_inverse});
+  assign first_offset  = signed'(11'd112) - signed'({2'b00, main_code});
+  assign first_product = 42'(slope_product) * 42'(first_offset);
+  assign centre_step   = (42'(slope_product) <<< 6) + (42'(slope_product) <<< 5);
+
+  for (genvar s = 0; s < 4; s++) begin : table_line
+    logic signed [41:0] product;
     logic signed [23:0] shifted;
     logic signed [23:0] value;
 
-    assign offset  = signed'({1'b0, CENTRE}) - signed'({2'b00, main_code});
-    assign product = 40'(gain_change) * 40'(offset) * signed'({27'd0, step_inverse});
+    if (s == 0)      assign product = first_product;
+    else if (s == 1) assign product = first_product + centre_step;
+    else if (s == 2) assign product = first_product + (centre_step <<< 1);
+    else             assign product = first_product + centre_step + (centre_step <<< 1);
+
     assign shifted = 24'(product >>> 16);
     assign value   = signed'({8'd0, gain_main}) + (surveyed_up ? shifted : -shifted);
     assign table_values[s] = (value < signed'({8'd0, gain_floor})) ? gain_floor :
