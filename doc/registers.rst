@@ -68,8 +68,8 @@ Address  Name                  Access  Reset     Fields and unit
                                                  code per reference cycle (5120 is 0.078)
 8        step_up               rw      2720      Band step for a coarse step up, 1/16 fine code
 9        step_down             rw      2720      Band step for a coarse step down, 1/16 fine code
-10       track_proportional    rw      0x0BF9    [7:0] mantissa, [12:8] shift of the normalised gain
-11       track_integral        rw      0x109B    as above
+10       track_proportional    rw      0x0A83    [7:0] mantissa, [12:8] shift of the normalised gain
+11       track_integral        rw      0x10AC    as above
 12       acquire_proportional  rw      0x0AD4    as above
 13       acquire_integral      rw      0x0FE1    as above
 14       lock_thresholds       rw      0x260A    [7:0] lock, [15:8] loss, 1/256 period
@@ -153,25 +153,20 @@ Loop gains
 
 The filter turns the tap error into fine codes through the segment's fine gain *g* before the gains act, so the
 loop gains are the normalised *kp* × *g* and *ki* × *g*, the same at every corner and code when *g* is right.
-They are designed on the sampled loop with its latency by ``model/gains.py``, which prints the register words.
-A code takes effect on the ckr edge, a share *a* of a period after the reference edge, so
-
-*L*\ (z) = (*Kp* + *Ki* / (1 - z\ :sup:`-1`)) ((1 - *a*) z\ :sup:`-2` + *a* z\ :sup:`-3`) / (1 - z\ :sup:`-1`).
-
-The track gear is designed with *a* = 0.27 (ckr 5.5 ns after the reference on the extracted core at tt). Without
-it the loop runs 4 to 7 % above its design at every corner. Its target is 1.47 MHz, the geometric middle of the
-1.2 to 1.8 MHz row, because an error of the fine-gain table scales the bandwidth. The acquire gear keeps its
-design with *a* = 0, on which the calibration failure cases and lock times were settled. The test of
-``model/gains.py`` holds the reset words to its output.
+They are designed on the sampled loop with its one cycle of latency,
+*L*\ (z) = (*Kp* + *Ki* / (1 - z\ :sup:`-1`)) z\ :sup:`-2` / (1 - z\ :sup:`-1`), by ``model/gains.py``, which
+prints the register words. Its test holds the reset words to its output. The code takes effect on the ckr edge,
+4.3 to 7.0 ns after the reference on the extracted core, and that extra lag puts the loop 4 to 7 % above these
+figures (the model's bandwidth figures include it).
 
 =======  =================  ===========  ===============  ============  ==========  =======
 Gear     kp × g             ki × g       -3 dB (MHz)      Peak (dB)     Damping     Words
 =======  =================  ===========  ===============  ============  ==========  =======
-Track    249 / 2048         155 / 2^16   1.47             1.00          1.25        0x0BF9, 0x109B
+Track    131 / 1024         172 / 2^16   1.50             0.99          1.25        0x0A83, 0x10AC
 Acquire  212 / 1024         225 / 2^15   3.00             1.08          1.25        0x0AD4, 0x0FE1
 =======  =================  ===========  ===============  ============  ==========  =======
 
-A fine gain estimated 5% high leaves the track gear at 1.38 MHz with a damping above 1.2.
+A fine gain estimated 5% high leaves the track gear at 1.41 MHz with a damping above 1.2.
 
 The acquire gear runs until 8 consecutive samples lie within the lock threshold, and the track gear follows by
 itself. After a preset start, or once the calibrations are done, that is the end of acquisition. During the full
@@ -337,7 +332,7 @@ Timing
 
 The sample path, from the TDC flops through the popcount and one multiply-add to the fine code, settles within
 one ckr cycle, because the gain products are registered a cycle ahead. The synthesis of ``make build`` (Yosys)
-maps the logic to about 14,500 generic cells. Timing on the Liberty models is checked in the flow.
+maps the logic to about 26,400 generic cells. Timing on the Liberty models is checked in the flow.
 
 Verification
 ------------

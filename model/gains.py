@@ -11,39 +11,32 @@ from scipy import optimize
 REFERENCE_HZ = 50e6
 PERIOD = 1 / REFERENCE_HZ
 
-TRACK_BANDWIDTH_HZ = 1.47e6     # geometric middle of the 1.2 to 1.8 MHz row, since a gain error scales it
+TRACK_BANDWIDTH_HZ = 1.5e6
 ACQUIRE_BANDWIDTH_HZ = 3.0e6
 DAMPING = 1.25          # keeps 1.2 with a fine gain estimated 5 % high
-
-# A code takes effect on the ckr edge, which lags fref by 5.5 ns on the extracted core at tt, so
-# part of each cycle still runs on the older code. Designing without it puts the track gear 4 to 7 %
-# above its bandwidth at every corner. The acquire gear keeps its design without the lag, because
-# the calibration failure cases and lock times were settled on it and it has no bandwidth row.
-CKR_FRACTION = 0.27
-GEAR_FRACTIONS = {"track": CKR_FRACTION, "acquire": 0.0}
 
 MANTISSA_BITS = 8
 SHIFT_MAX = 31
 
 
-def open_loop(kp, ki, fraction=CKR_FRACTION):
-    """Filter, one cycle of latency to the ckr edge and the oscillator's phase as an accumulator."""
+def open_loop(kp, ki):
+    """Filter, one cycle of latency and the oscillator's phase as an accumulator."""
     z = control.tf([1, 0], [1], PERIOD)
     pi_filter = kp + ki * z / (z - 1)
-    return pi_filter * ((1 - fraction) * z + fraction) / (z * z * (z - 1))
+    return pi_filter / (z * (z - 1))
 
 
-def response(kp, ki, points=4000, fraction=CKR_FRACTION):
+def response(kp, ki, points=4000):
     """Closed-loop jitter transfer magnitude in dB on a log grid up to just below Nyquist."""
-    closed = control.feedback(open_loop(kp, ki, fraction), 1)
+    closed = control.feedback(open_loop(kp, ki), 1)
     frequency = np.logspace(4, np.log10(0.499 * REFERENCE_HZ), points)
     magnitude = np.abs(closed(np.exp(2j * np.pi * frequency * PERIOD)))
     return frequency, 20 * np.log10(magnitude), closed
 
 
-def figures(kp, ki, fraction=CKR_FRACTION):
+def figures(kp, ki):
     """-3 dB bandwidth (Hz), peaking (dB), damping and pole radius of the sampled loop."""
-    frequency, magnitude, closed = response(kp, ki, fraction=fraction)
+    frequency, magnitude, closed = response(kp, ki)
     below = np.flatnonzero(magnitude < -3)
     if below.size == 0 or below[0] == 0:
         raise ValueError("closed loop has no -3 dB point on the grid")
@@ -55,10 +48,10 @@ def figures(kp, ki, fraction=CKR_FRACTION):
                 damping=kp / (2 * np.sqrt(ki)), radius=radius)
 
 
-def design(bandwidth, damping=DAMPING, fraction=CKR_FRACTION):
+def design(bandwidth, damping=DAMPING):
     """Normalised (kp, ki) that give the bandwidth at the damping kp / (2 sqrt(ki))."""
     def miss(kp):
-        return figures(kp, (kp / (2 * damping)) ** 2, fraction)["bandwidth"] - bandwidth
+        return figures(kp, (kp / (2 * damping)) ** 2)["bandwidth"] - bandwidth
     kp = optimize.brentq(miss, 0.01, 1.0, xtol=1e-7)
     return kp, (kp / (2 * damping)) ** 2
 
@@ -87,7 +80,7 @@ def gear_words():
     """Register words of both gears: dict name -> word."""
     words = {}
     for gear, bandwidth in (("track", TRACK_BANDWIDTH_HZ), ("acquire", ACQUIRE_BANDWIDTH_HZ)):
-        kp, ki = design(bandwidth, fraction=GEAR_FRACTIONS[gear])
+        kp, ki = design(bandwidth)
         words[f"{gear}_proportional"] = register(*quantise(kp))
         words[f"{gear}_integral"] = register(*quantise(ki))
     return words
@@ -98,7 +91,7 @@ def main():
     for gear in ("track", "acquire"):
         kp = realised(words[f"{gear}_proportional"])
         ki = realised(words[f"{gear}_integral"])
-        result = figures(kp, ki, GEAR_FRACTIONS[gear])
+        result = figures(kp, ki)
         print(f"{gear}_proportional = 0x{words[f'{gear}_proportional']:04X}")
         print(f"{gear}_integral = 0x{words[f'{gear}_integral']:04X}")
         print(f"{gear}_kp = {kp:.6f}")
@@ -107,7 +100,7 @@ def main():
         print(f"{gear}_peaking_db = {result['peaking']:.3f}")
         print(f"{gear}_damping = {result['damping']:.3f}")
         for error in (0.95, 1.05):
-            spread = figures(kp * error, ki * error, GEAR_FRACTIONS[gear])
+            spread = figures(kp * error, ki * error)
             print(f"{gear}_bandwidth_mhz_gain_{error:.2f} = {spread['bandwidth'] / 1e6:.4f}")
 
 

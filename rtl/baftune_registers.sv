@@ -82,8 +82,8 @@ module baftune_registers (
   localparam logic [4:0] ADDR_BAND_COUNT           = 5'd23;
 
   // Reset gains come from model/gains.py
-  localparam logic [12:0] TRACK_PROPORTIONAL_RESET   = 13'h0BF9;
-  localparam logic [12:0] TRACK_INTEGRAL_RESET       = 13'h109B;
+  localparam logic [12:0] TRACK_PROPORTIONAL_RESET   = 13'h0A83;
+  localparam logic [12:0] TRACK_INTEGRAL_RESET       = 13'h10AC;
   localparam logic [12:0] ACQUIRE_PROPORTIONAL_RESET = 13'h0AD4;
   localparam logic [12:0] ACQUIRE_INTEGRAL_RESET     = 13'h0FE1;
   localparam logic [15:0] FINE_GAIN_RESET            = 16'd5120;

@@ -329,24 +329,23 @@ def test_rtl_gains_are_the_generated_ones():
     assert logic.RESET[logic.ACQUIRE_INTEGRAL] == words["acquire_integral"]
 
 
-@pytest.mark.parametrize("gear, bandwidth", [("track", gains.TRACK_BANDWIDTH_HZ), ("acquire", gains.ACQUIRE_BANDWIDTH_HZ)])
+@pytest.mark.parametrize("gear, bandwidth", [("track", 1.5e6), ("acquire", 3.0e6)])
 def test_realised_gains_meet_the_loop_design(gear, bandwidth):
     words = gains.gear_words()
     kp = gains.realised(words[f"{gear}_proportional"])
     ki = gains.realised(words[f"{gear}_integral"])
-    fraction = gains.GEAR_FRACTIONS[gear]
-    result = gains.figures(kp, ki, fraction)
+    result = gains.figures(kp, ki)
     assert abs(result["bandwidth"] / bandwidth - 1) < 0.03
     assert result["damping"] >= 1.2
     assert result["peaking"] < 1.2
     assert result["radius"] < 1
-    low = gains.figures(0.95 * kp, 0.95 * ki, fraction)
+    low = gains.figures(0.95 * kp, 0.95 * ki)
     assert abs(low["bandwidth"] / bandwidth - 1) < 0.1 and low["damping"] >= 1.2
 
 
 def test_loop_figures_known_answer():
     # A loop with 1.43 damping and 0.128 normalised gain is the reset loop of the first cut at 100 kHz a code
-    result = gains.figures(100e3 * 20e-9 * 64, 100e3 * 20e-9 * 1, fraction=0.0)
+    result = gains.figures(100e3 * 20e-9 * 64, 100e3 * 20e-9 * 1)
     assert abs(result["bandwidth"] - 1.45e6) < 0.03e6
     assert abs(result["peaking"] - 0.78) < 0.03
     assert gains.realised(0x0A83) == 131 / 1024
