@@ -124,8 +124,9 @@ def summary(records):
 def figures(tables, start=None, cycles=RAMP_CYCLES, folder=None, log=print):
     """ramp_drops, ramp_phase_ps and ramp_kick_mhz over both ratios and the three ramps (model, noiseless).
 
-    With tables, also bandwidth_mhz and peaking_db over the loops just started at both temperature ends and at
-    the end of every ramp, which replace the start-up figures of model.analysis."""
+    With tables, also bandwidth_mhz over the loops just started at both temperature ends and at the end of every
+    ramp, which replaces the start-up figure of model.analysis, and both figures at the ramp ends alone. The
+    peaking row covers the starts, as its limit is written."""
     result, everything = {}, []
     if tables is not None:
         points = analysis.all_operating_points(tables, start, log=lambda _: None)
@@ -150,7 +151,7 @@ def figures(tables, start=None, cycles=RAMP_CYCLES, folder=None, log=print):
                        if name in ("bandwidth_mhz", "peaking_db")})
         both = analysis.figures(tables, points={ratio: points[ratio] + ramped[ratio] for ratio in analysis.RATIOS},
                                 log=log)
-        result.update(both)
+        result.update({name: value for name, value in both.items() if name.startswith("bandwidth_mhz")})
     return result
 
 

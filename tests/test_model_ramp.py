@@ -174,7 +174,7 @@ def test_bandwidth_covers_the_starts_and_every_ramp_end():
         assert result[f"bandwidth_mhz_n{ratio}_min"] == pytest.approx(heated / 1e6, rel=0.03)
         assert result[f"bandwidth_mhz_n{ratio}_max"] > 1.453 / 0.7
     assert result["bandwidth_mhz"] == result["bandwidth_mhz_after_ramps"] > 2.0
-    assert result["peaking_db"] == result["peaking_db_after_ramps"] > started["peaking_db"]
+    assert result["peaking_db_after_ramps"] > started["peaking_db"] and "peaking_db" not in result
 
 
 def test_loop_that_never_relocks_after_a_ramp_fails():
