@@ -117,7 +117,7 @@ to 9. The bench shell ``benches/loop/loop_shell.sv`` makes such a start from its
 
 A start with preset_start clear runs the whole sequence: start, band, period, acquire, gain, step, survey (with
 a second gain measurement), track. On the model bench's tables of the schematic (``model.run.lock_figures``, both
-ratios, 8 seeded starts, model) the longest time from the run write to lock is 18.2 us at tt, 18.4 us at ss and
+ratios, 8 seeded starts, model) the longest time from the run write to lock is 18.2 us at tt, 18.2 us at ss and
 17.8 us at ff.
 
 Loop arithmetic
