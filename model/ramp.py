@@ -124,12 +124,9 @@ def summary(records):
 def figures(tables, start=None, cycles=RAMP_CYCLES, folder=None, log=print):
     """ramp_drops, ramp_phase_ps and ramp_kick_mhz over both ratios and the three ramps (model, noiseless).
 
-    With tables, also bandwidth_mhz over the loops just started at both temperature ends and at the end of every
-    ramp, which replaces the start-up figure of model.analysis, and both figures at the ramp ends alone. The
-    peaking row covers the starts, as its limit is written."""
+    With tables, also the bandwidth and peaking at the end of every ramp, printed beside the rows, which are
+    judged at the operating point that the calibrations leave (model.analysis)."""
     result, everything = {}, []
-    if tables is not None:
-        points = analysis.all_operating_points(tables, start, log=lambda _: None)
     for ratio in analysis.RATIOS:
         records = ramps(tables, ratio, start, cycles, log)
         for record in records:
@@ -148,10 +145,7 @@ def figures(tables, start=None, cycles=RAMP_CYCLES, folder=None, log=print):
     if tables is not None:
         after = analysis.figures(tables, points=ramped, log=log)
         result.update({f"{name}_after_ramps": value for name, value in after.items()
-                       if name in ("bandwidth_mhz", "peaking_db")})
-        both = analysis.figures(tables, points={ratio: points[ratio] + ramped[ratio] for ratio in analysis.RATIOS},
-                                log=log)
-        result.update({name: value for name, value in both.items() if name.startswith("bandwidth_mhz")})
+                       if name.startswith("bandwidth_mhz") or name == "peaking_db"})
     return result
 
 

@@ -159,7 +159,7 @@ class CalibratedLogic(SteadyLogic):
         return self._gains
 
 
-def test_bandwidth_covers_the_starts_and_every_ramp_end():
+def test_bandwidth_after_the_ramps_is_printed_beside_the_row():
     tables = WarmingTables()
     start = lambda tables, ratio, temperature: analysis.Loop(CalibratedLogic(tables, temperature), SteadyPlant())
     started = analysis.figures(tables, start, log=lambda _: None)
@@ -171,10 +171,11 @@ def test_bandwidth_covers_the_starts_and_every_ramp_end():
     heated, _ = analysis.bandwidth_and_peaking(analysis.jitter_transfer(0.128 / cold, 0.002 / cold, hot))
     assert heated < 0.7 * 1.453e6
     for ratio in (16, 20):
-        assert result[f"bandwidth_mhz_n{ratio}_min"] == pytest.approx(heated / 1e6, rel=0.03)
-        assert result[f"bandwidth_mhz_n{ratio}_max"] > 1.453 / 0.7
-    assert result["bandwidth_mhz"] == result["bandwidth_mhz_after_ramps"] > 2.0
-    assert result["peaking_db_after_ramps"] > started["peaking_db"] and "peaking_db" not in result
+        assert result[f"bandwidth_mhz_n{ratio}_min_after_ramps"] == pytest.approx(heated / 1e6, rel=0.03)
+        assert result[f"bandwidth_mhz_n{ratio}_max_after_ramps"] > 1.453 / 0.7
+    assert result["bandwidth_mhz_after_ramps"] > 2.0
+    assert result["peaking_db_after_ramps"] > started["peaking_db"]
+    assert "bandwidth_mhz" not in result and "peaking_db" not in result
 
 
 def test_loop_that_never_relocks_after_a_ramp_fails():
