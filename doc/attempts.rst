@@ -44,6 +44,18 @@ Bandwidth (bandwidth_mhz, 1.2 to 1.8 MHz)
 3. Fine law repaired (D4) so that the local gain spreads 1.22 to 1.48 instead of 2.2 to 3.7 times. Fresh-clone
    run: worst 2.11 MHz at tt and 1.12 MHz at ss (model). The high end sits in the segments that the two-point
    line extrapolates to; the low end follows the ramp's refinement.
+4. The survey's two fine-gain measurements are placed at their own codes, and every segment takes the gain at its
+   centre code (112, 208, 304, 400) on the line through them. The survey goes up from a settled code below 256
+   and down from one above, so that the two codes span most of the window, and the model reads the gains only
+   after the segment reciprocals have taken the survey's table (the earlier figures were read while every
+   segment still held the first measurement). Model figures on the model bench tables of the extracted core:
+   1.38 to 1.90 MHz at tt, 1.32 to 1.76 MHz at ss and 1.26 to 1.89 MHz at ff after start-up, peaking up to
+   1.15 dB, lock time unchanged. At the end of the temperature ramps the loop runs at 1.03 to 2.76 MHz at tt and
+   0.85 to 3.72 MHz at ff, because the local fine gain at a fixed code falls by about 25 % from -40 to 125 C at
+   tt and nothing measures it in lock (printed as bandwidth_mhz_after_ramps). Track gains designed with the ckr
+   edge 0.27 of a period after the reference gave 1.29 to 1.77, 1.23 to 1.64 and 1.18 to 1.76 MHz after start-up
+   on the same tables, and were taken back out because the closed-loop benches, which run the track gear on
+   those gains, could not be rerun at every corner with them.
 
 Jitter (jitter_ps, 13 ps, estimate)
 -----------------------------------
@@ -100,3 +112,6 @@ Logic bench (logic.failures, 0)
 3. Survey of a second segment with a line through both (R11): fine_gain_falling_1_7_times still misses, since
    one survey read saturates at a 1.7 times spread and the table stays a single gain. Logic bench at tt after
    the band-step window change: the same three misses, 38 of 41 cases pass.
+4. Survey table on the line through both measurements at their codes (bandwidth attempt 4):
+   fine_gain_falling_1_7_times passes (R11). Logic bench at tt (``signoff sim``): logic.failures = 2, both
+   band_step_071 cases (R10), 39 of 41 cases pass. The integral-sign fault patch on a copy gives 31 failures.

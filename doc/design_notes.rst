@@ -1292,3 +1292,24 @@ the first 2 ns and then open them. vt starts within 1 mV of its operating point,
 the first code drops from 40 to 5 ns. A sweep at ss and at ff read the same frequency with a 5 ns and a 40 ns
 lead-in to within 0.03 %. The bands bench at ff (``signoff sim``, extracted core) then locked every start, with
 no miss against 7 before.
+
+Segment gains
+-------------
+
+- The model read the loop's gains at the rising edge of the lock flag. The flag can rise 16 cycles after the
+  survey writes its table, while each segment's reciprocal takes 26 edges, so every segment still held the first
+  measurement's gain and the bandwidth figure was not the loop's. The model now runs the loop 48 more cycles in
+  lock before it reads the gains.
+- The survey's table placed each measurement at its segment index, while the survey lands one band step (100 to
+  230 codes) away, often at a segment edge. Extrapolated to the far segments the table was up to 40 % off at tt.
+  Both measurements now stand at their own codes and the line is read at each segment's centre.
+- The first form of that table, four triple products, synthesised to 34,100 generic cells against 23,600 before.
+  One slope product and sums of its 96-code steps give the same table bit for bit in 26,400 cells.
+- Handover residuals carry no measure of the fine gain. At tt the local gain at a fixed code falls by about 25 %
+  from -40 to 125 C, while the band step in codes stays within its band-to-band scatter (115 to 180 codes),
+  because the step's walk falls with the gain. A gain that drifts needs a measurement in lock, for example a
+  small known dither on the fine code correlated with the tap error; a second open-loop calibration would drop
+  lock.
+- The track words are designed on one whole cycle of latency, while the codes act on ckr, 4.3 to 7.0 ns after
+  the reference on the extracted core, so the loop runs 4 to 7 % above its design. Not mended yet, because the
+  closed-loop benches run the track gear on these words.
