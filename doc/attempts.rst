@@ -88,8 +88,20 @@ Ramp lock (ramp_drops, 0) and ramp phase (ramp_phase_ps, 200 ps)
    5.1 and 8.2 MHz (model). The kicks come from the coarse ladder's segment boundaries, where every eighth band
    step is 22 to 36 fine codes larger than its neighbours; two step estimates cannot follow that pattern.
 
-The next attempt is on the coarse DAC (the boundary step of its two-level ladder), or in the tracker, which knows
-from the coarse code when a handover crosses a ladder boundary.
+4. Coarse DAC with a sense tap (branch ``ladder``, not on main). Tap 0 of every segment is read from the ladder
+   node itself through a third switch that carries no current, so each string switch's drop falls into one step
+   instead of both drops into the boundary step, and the string's head and tail resistors (270 and 188 ohm
+   against 360 ohm units) and the string switches (about 90 ohm at the corners whose bands use each node) are
+   sized to make the boundary step equal its neighbours. DC sweep of every code on the schematic (coarse DAC
+   alone): the worst boundary step inside each corner's band fell from 9.5 to 40.6 % to 2.1 to 6.7 % of its
+   neighbours. Model bench at tt on that branch (model figures): 23 drops and 459 ps against 26 and 533 ps, kicks
+   up to 3.4 MHz, so the boundary steps are one cause of the drops but not the only one. The settling across a
+   boundary grew from 7.03 to 8.82 ns at ss (block bench) through the added junction capacitance, and the
+   change stays off main until it is rerun at every corner of every bench.
+
+The held start of the oscillator sweeps changed the model's tables: on them the model bench at tt gives 13 drops
+and 309 ps, and at ff 16 drops and 559 ps (model). The next attempt is in the tracker, which knows from the coarse
+code when a handover crosses a ladder boundary.
 
 Model agreement (settle.agreement_pct)
 ---------------------------------------
