@@ -66,7 +66,21 @@ Jitter (jitter_ps, 13 ps, estimate)
    vt noise of the fine DAC and bias became the largest share (10.2 to 11.3 ps).
 3. Fresh-clone run: 18.6 ps at tt and 14.5 ps at ss (model estimate), vt still the largest share.
 
-No attempt yet on the vt noise itself (a filter on vt or a lower-noise bias); that is the next one.
+4. Low-pass between the bias core and its output mirror (rhigh in series, cap_cmim to ground), .noise at tt on
+   the extracted core: the vt share fell from 12.3 to 7.6 ps (0.3 Mohm, 1.4 pF) and 3.6 ps (0.6 Mohm, 5.8 pF),
+   but a time constant of 0.4 to 3.4 us puts the bias far outside the 0.2 us start step, since the block has no
+   enable or fast-start path. Not adopted.
+5. Bias core as sixteen parallel units of every device at the same node voltages, output mirror unchanged
+   (0.3 to 0.5 mA more). A .noise breakdown at tt had shown the bias core setting 12.0 of the 12.3 ps vt share.
+   Model bench at tt on the extracted core: 12.4 ps (estimate), vt share 4.2 ps and vt noise 29.6 nV/rtHz at
+   1 MHz (91.1 before); at ss 13.5 ps (estimate), where the ring's loads (9.4 ps) and the TDC share (7.7 ps)
+   remain. The TDC share at ss is mostly an idle pattern of the loop at the 37 ps tap: a model run with no
+   oscillator noise still gives 8.8 ps, and the white quantisation figure (3.4 ps) is reached only with four
+   times the noise. The fine DAC DC law moved by at most 0.35 mV (1.2 mV at ff and 125 C, where the start-up
+   device's leakage now counts sixteen times less), and the osc bench at tt by at most 0.011 %. Adopted.
+
+The next attempts are in the drawn core: longer ring load devices for their flicker (the largest share), and a
+dithered or finer TDC against the idle pattern.
 
 Peaking (peaking_db) and spur (spur_dbc)
 ----------------------------------------

@@ -1313,3 +1313,18 @@ Segment gains
 - The track words are designed on one whole cycle of latency, while the codes act on ckr, 4.3 to 7.0 ns after
   the reference on the extracted core, so the loop runs 4 to 7 % above its design. Not mended yet, because the
   closed-loop benches run the track gear on these words.
+
+Bias noise
+----------
+
+- A .noise breakdown of vt at tt (extracted core, N = 16 at 125 C) put 12.0 of the 12.3 ps vt share of the
+  jitter estimate in the bias core (PMOS mirror 7.0 and 6.9 ps, NMOS diode 5.7 ps, resistor 3.0 ps), and only
+  about 2.6 ps in the fine DAC's own devices. The core is now sixteen parallel units of every device at the
+  same node voltages, so the noise current that the output mirror copies falls four times (12.4 ps at tt,
+  estimate).
+- The first breakdown counted every device twice. ngspice lists each device's total noise vector and also its
+  parts under names that begin the same way. Only the vector that ends in the kit model's own name is summed
+  now, with a test that a part is left out.
+- ngspice keeps the per-device vectors only when the noise line carries the points-per-summary field.
+- A low-pass between the core and the output mirror cut the vt share to 3.6 to 7.6 ps, but its time constant
+  of 0.4 to 3.4 us put the bias far outside the sequencer's 0.2 us start step, so it was not adopted.
