@@ -1,5 +1,6 @@
 """Ten reference cycles of the closed loop with every analog block as transistors, started in lock."""
 
+import re
 import sys
 import time
 from pathlib import Path
@@ -22,6 +23,7 @@ ANCHOR_NS = 12            # the logic has left its setup clock by then
 PERIOD_NS = 20.0
 DEVICE_LIMIT = 1600
 TUNING = ("xbias.", "xcoarse.")
+HOLD_NODES = ("start",)   # hold switches and sources of the warm-up only
 
 
 def main():
@@ -48,21 +50,35 @@ def main():
         report(f"the analog top holds {devices} devices, more than {DEVICE_LIMIT}")
 
 
+def top_start(lines):
+    """The held start's lines for a deck that holds the tuning blocks inside xtop, the supply left at the top."""
+    def inside(node):
+        return node if node == "vdd" else f"xtop.{node}"
+
+    moved = []
+    for line in lines.splitlines():
+        line = re.sub(r"v\(([^()]+)\)", lambda found: f"v({inside(found.group(1))})", line)
+        words = line.split()
+        if words and words[0].startswith("sstart"):
+            words[1] = inside(words[1])
+            line = " ".join(words)
+        moved.append(line)
+    return "\n".join(moved)
+
+
 def running_state(corner, folder, presets, fields, report):
     """.ic lines for every node of the top at its running state: the ring, divider and TDC from the end of a
     short warm-up, the bias and DACs from their own operating point."""
     tuning = characterise.tuning_point(corner, folder, presets["COARSE"], presets["FINE"])
-    vdd = corner["vdd"]
     vt = characterise.vt_node(corner)
     dropped = tuple(f"xtop.{prefix}" for prefix in TUNING + (spice.dco_dac_prefix(corner["netlist"]), vt))
-    ring = {node: spice.dco_node(corner["netlist"], f"xcore.{node}") for node in ("r1p", "r1n")}
 
-    # Under uic every device's internal nodes start at 0 V, and their first picoseconds pull ibias and vt
-    # away for tens of ns (vt 0.51 V against 0.63 V at tt after 12 ns), so the warm-up's tuning nodes are
-    # dropped. The later decks hold every node and run without uic, which lets ngspice find the operating
-    # point that the whole top otherwise lacks.
-    warm_start = "\n".join([f".ic v(xtop.{name})={value}" for name, value in tuning.items()] +
-                           [f".ic v(xtop.{ring['r1p']})={0.65 * vdd:.3f} v(xtop.{ring['r1n']})={0.15 * vdd:.3f}"])
+    # The warm-up starts under uic with the bias and DAC nodes held at their operating point for the first
+    # 2 ns, because the devices' inner gate nodes start at 0 V and pulled vt 0.46 V low for the whole 12 ns at
+    # ss. The later decks hold every node and run without uic, which lets ngspice find the operating point
+    # that the whole top otherwise lacks, and they take the tuning nodes from the operating point again.
+    held = characterise.pushed_start(corner, Path(folder) / "warm_op", presets["COARSE"], presets["FINE"])
+    warm_start = top_start(held)
     deck = characterise.template("cycles.sp", waves="warm.dat", initial=warm_start, fref_source="vfref fref_drive 0 0",
                                  save="set filetype=ascii\nwrite warm.raw",
                                  tran=f".tran 1p {WARM_NS}n {WARM_NS - 0.1}n {MAX_STEP_PS}p uic", **fields)
@@ -70,7 +86,7 @@ def running_state(corner, folder, presets, fields, report):
     point = loop.read_raw_point(Path(folder) / "warm.raw")
     replace = {f"xtop.{name}": value for name, value in tuning.items()}
     lines = loop.initial_conditions(point, replace=replace,
-                                    keep=lambda name: not name.startswith(dropped))
+                                    keep=lambda name: not name.startswith(dropped + HOLD_NODES))
     report(f"warm-up to {WARM_NS} ns: vt {point[f'v(xtop.{vt})']:.4f} V against {tuning[vt]:.4f} V at the "
            f"operating point, ibias {point['v(xtop.ibias)']:.4f} V against {tuning['ibias']:.4f} V, "
            f"{lines.count(chr(10)) + 1} nodes, CPU so far {characterise.cpu_seconds():.0f} s")
