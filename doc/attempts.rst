@@ -126,6 +126,14 @@ Model agreement (settle.agreement_pct)
 3. The closed-loop decks' TDC reads about 1.2 taps more than its stand-alone sweep. Driving fdiv as the deck
    does explains about 15 ps of it; the rest is open, and it moves the transistor loop's rest point away from
    the model's.
+4. The cause of that offset was found: the stand-alone sweep was integrated too coarsely (next part of the design
+   notes). With the sweep run at trtol=1 and dithered offsets (not on main), the settling run at ff gave
+   26.8 % against 26.0 % without it, so the zero was not what held the agreement back. The miss sits in the
+   cycles after the first code move: the transistor loop gains 48 ps in one cycle against the model's 19 ps,
+   because vt overshoots to 2.3 times its step 1 ns after the move, while the model's single fine DAC
+   waveform (224 to 288, across the carry) first swings the other way. Waveforms for the code moves that the
+   loop makes are the next attempt. With the held start and the current logic the settling runs gave 112.6 %
+   at tt, 62.7 % at ss and 26.0 % at ff.
 
 Logic bench (logic.failures, 0)
 -------------------------------

@@ -1328,3 +1328,25 @@ Bias noise
 - ngspice keeps the per-device vectors only when the noise line carries the points-per-summary field.
 - A low-pass between the core and the output mirror cut the vt share to 3.6 to 7.6 ps, but its time constant
   of 0.4 to 3.4 us put the bias far outside the sequencer's 0.2 us start step, so it was not adopted.
+
+TDC sweep and ten-cycle warm-up
+-------------------------------
+
+- The TDC read about 1.2 taps more inside the closed-loop decks than in its stand-alone sweep. Every TDC node
+  was written out in copies of the decks at ss. With nothing else switching, ngspice took 50 to 100 ps steps
+  through the line's edges in the sweep (85 time points in the 3 ns after fref, against 243 in the settling
+  deck), which stretched both inverter lines by 11 % (tap 40.7 against 36.7 ps) and the sampling path by
+  about 90 ps. The fdiv drive explained only 5 ps. With trtol=1 the sweep matches both loop decks within 1 ps,
+  for 222 s of CPU at ss against 122 s. The sweep's evenly spaced offsets (72 ps, two taps at ss once the tap
+  is right) also put every sample at the same place in its code, so they need a dither. The fix is not on
+  main yet, because it moves the tap by about 7 % in settle, cycles and the model at every corner, and with
+  the zero right the ten-cycle run's +30 ps start is only 0.86 of a tap at ss, where the sign check then
+  read 0 (fine code 119, 121, 119). The sign check at ss passes today only because the sweep reads a tap low.
+- The ten-cycle run's warm-up started under uic from .ic lines alone and ran at vt 0.19 V against 0.66 V at
+  ss, so the ring, divider and TDC states came from the wrong tuning voltages. It now uses the held start of
+  the oscillator sweeps. Rerun at tt, ss and ff: vt within 1 mV at the end of the warm-up, and every row of
+  the bench as before.
+- At tt and ff the ten-cycle run starts 0.6 MHz above 1.00 GHz (1.0006 GHz), so the phase error walks by
+  about 12 ps a cycle and ends at +45 ps (tt) and +74 ps (ff) after ten cycles, with the fine code moving the
+  right way (8 and 4 codes) and the lock held. The preset fine code comes from the band sweep, whose deck
+  loads ckv with a stand-in for the TDC, so the frequency in the whole deck differs by about 0.06 %.
