@@ -1348,5 +1348,5 @@ TDC sweep and ten-cycle warm-up
   the bench as before.
 - At tt and ff the ten-cycle run starts 0.6 MHz above 1.00 GHz (1.0006 GHz), so the phase error walks by
   about 12 ps a cycle and ends at +45 ps (tt) and +74 ps (ff) after ten cycles, with the fine code moving the
-  right way (8 and 4 codes) and the lock held. The preset fine code comes from the band sweep, whose deck
-  loads ckv with a stand-in for the TDC, so the frequency in the whole deck differs by about 0.06 %.
+  right way (8 and 4 codes) and the lock held. The cause has not been run down yet. The preset fine code comes
+  from the band sweep, whose deck loads ckv with a stand-in for the TDC, and that is the first suspect.
