@@ -162,7 +162,7 @@ notes and the pending list.
      - breaks the bandwidth and peaking rows
      - The calibration measures the local fine gain in taps per code for each of four code segments, and the
        gains carry a mantissa.
-     - The model's bandwidth row in every segment at both temperature ends (open), the logic bench case fine_gain_falling_1_7_times (a listed miss), and the gain words against their generator in the twin's lockstep tests.
+     - The model's bandwidth row in every segment at both temperature ends (open), the logic bench case fine_gain_falling_1_7_times (passes since the survey table stands on the line through both measurements), and the gain words against their generator in the twin's lockstep tests.
    * - D4
      - The latch tail sits in triode, so the local fine gain spreads 2.2 to 3.7 times across the code and a band
        step is up to 0.71 of the fine range.
@@ -227,7 +227,7 @@ Review of the revised plan
      - breaks the bandwidth row
      - Gains follow the local fine gain of the segment in use, and are designed on the discrete loop with its
        latency.
-     - The model's bandwidth row in every segment at both temperature ends, and the logic bench case fine_gain_falling_1_7_times (a listed miss).
+     - The model's bandwidth row in every segment at both temperature ends (open), and the logic bench case fine_gain_falling_1_7_times (passes since the survey table stands on the line through both measurements).
    * - R12
      - A two-code period-mode fine-gain calibration is 13 to 23 % rms off, and a band error larger than the
        calibration's detune stalls the sampling phase in about 1.5 % of starts at ff and 0.80 GHz.
