@@ -62,7 +62,7 @@ def main():
         axes.plot([e[0] for e in edges], [e[2] for e in edges], color=line.get_color(), linestyle="--")
     axes.axhline(0.8, color="grey", linewidth=0.5)
     axes.axhline(1.0, color="grey", linewidth=0.5)
-    axes.set(xlabel="coarse code", ylabel="frequency (GHz)", title="Bands, fine code 0 (solid) and 511 (dashed), schematic")
+    axes.set(xlabel="coarse code", ylabel="frequency (GHz)", title="Bands, fine code 0 (solid) and 511 (dashed), extracted dco")
     axes.legend(fontsize=7)
     figure.text(0.01, 0.01, f"osc bench logs in {run}", fontsize=6)
     figure.tight_layout()

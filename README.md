@@ -22,46 +22,49 @@ latch in each cell, which gives a low fine gain.
 
 ## Results
 
-Every figure below comes from one run of `make check` on a fresh clone of commit 198bf36 (signoff runs of 54
-minutes on 8 cores), at the corners of the limits file (tt: 1.20 V, 27 C; ss: 1.14 V, 125 C, wcs passives; ff:
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit f1c8031 (75 minutes, signoff runs
+of 72 minutes on 8 cores), at the corners of the limits file (tt: 1.20 V, 27 C; ss: 1.14 V, 125 C, wcs passives; ff:
 1.26 V, -40 C, bcs passives). The oscillator block `dco` (ring and fine DAC) is simulated from its drawn layout,
 extracted with capacitance only; every other block is the schematic with estimated wire loads. Model figures come
 from the loop model on block tables that the model bench measures at the same corner, and jitter is an estimate
-from the ISF and .noise. That run's verdict was SIGNOFF FAIL for the macro and SIGNOFF PASS for the drawn block.
+from the ISF and .noise. That run's verdict was SIGNOFF FAIL for the macro, because the planted ladder fault was
+not counted as caught (below), and SIGNOFF PASS for the drawn block. Every failed row of the macro was on the
+pending list.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | Lowest band, fine slowest (GHz), -40 / 125 C | at most 0.80 | 0.355 / 0.300 | 0.255 / 0.209 | 0.495 / 0.416 | osc, extracted dco |
-| Highest band, fine fastest (GHz), -40 / 125 C | at least 1.00 | 2.043 / 1.414 | 1.623 / 1.170 | 2.516 / 1.657 | osc, extracted dco |
+| Highest band, fine fastest (GHz), -40 / 125 C | at least 1.00 | 2.043 / 1.414 | 1.623 / 1.171 | 2.516 / 1.658 | osc, extracted dco |
 | Least band overlap (%), -40 / 125 C | at least 30 | 182 / 182 | 115 / 128 | 228 / 183 | osc, extracted dco |
-| Drawn core's top band (GHz), -40 / 125 C | at least 1.00 | 2.046 / 1.421 | 1.620 / 1.172 | 2.521 / 1.668 | core, extracted dco |
+| Drawn core's top band (GHz), -40 / 125 C | at least 1.00 | 2.046 / 1.422 | 1.620 / 1.172 | 2.521 / 1.669 | core, extracted dco |
 | Static phase error (ps), ss with mismatch | at most 90 | | 53.7 | | tdc, schematic |
-| Settling run locks and settles | 1 | 1 (cycle 28) | 0 | stopped | settle, behavioural oscillator, extracted fine DAC |
-| Ten cycles on transistors: count error / sign | 0 / 1 | 0 / 1 | 0 / 0 | stopped | cycles, extracted dco |
-| Ten cycles: starting error (ps) | within 40 | +30.2 | +29.7 | stopped | cycles, extracted dco |
-| Power at 1.00 GHz (mW) | at most 30 at tt | 3.52 | 3.25 | | cycles, extracted dco |
-| Lock time (us) | at most 20 | 18.36 | 19.08 | 40 (2 of 16 park) | model |
-| Bandwidth, worst (MHz) | 1.2 to 1.8 | 2.05 | 2.57 | none | model |
-| Peaking (dB) | at most 1.5 | 1.26 | 1.34 | none | model |
-| Ramp: lock drops / peak error (ps) | 0 / 200 | 26 / 533 | 50 / 1150 | none | model |
-| Reference spur (dBc) | at most -35 | -173.7 | -168.1 | none | model |
-| Integrated jitter (ps) | at most 13 | 16.4 | 15.5 | none | model, estimate |
-| Model against the settling run (%) | at most 20 | 84.0 | 100.4 | none | settle and model |
-| Logic bench failures / unknowns after reset | 0 / 0 | 3 / 0 | | | logic |
+| Settling run locks and settles | 1 | 1 (cycle 30) | 1 (cycle 21) | 1 (cycle 21) | settle, behavioural oscillator, extracted fine DAC |
+| Ten cycles on transistors: count error / sign | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | cycles, extracted dco |
+| Ten cycles: starting error (ps) | within 40 | +30.2 | +29.6 | +30.0 | cycles, extracted dco |
+| Power at 1.00 GHz (mW) | at most 30 at tt | 3.95 | 3.73 | 4.26 | cycles, extracted dco |
+| Lock time (us) | at most 20 | 18.06 | 19.76 | 17.86 | model |
+| Band search and calibration misses | 0 | 0 | 0 | 0 | bands, model |
+| Bandwidth after start-up, worst (MHz) | 1.2 to 1.8 | 1.84 | 2.62 | 2.07 | model |
+| Peaking (dB) | at most 1.5 | 1.20 | 1.20 | 1.07 | model |
+| Ramp: lock drops / peak error (ps) | 0 / 200 | 15 / 321 | 42 / 762 | 12 / 518 | model |
+| Reference spur (dBc) | at most -35 | -176.5 | -154.7 | -165.4 | model |
+| Integrated jitter (ps) | at most 13 | 12.4 | 13.5 | 13.8 | model, estimate |
+| Model against the settling run (%) | at most 20 | 87.2 | 65.1 | 25.8 | settle and model |
+| Logic bench failures / unknowns after reset | 0 / 0 | 2 / 0 | | | logic |
 
 The drawn block is 24010 um2 with 2620 fF of wiring, and its six ring outputs carry 20.65 to 21.27 fF each
 (3.0 % apart). Its top band is 0.83 to 0.87 of the schematic's with estimated wire loads.
 
-At ff the ten-cycle and settling runs stopped in their coarse sweep, because the deck with the extracted block has
-no operating point there. The sweeps were changed after the run (design notes) and the closed-loop benches at ss
-and ff were rerun alone with `signoff sim`, not yet in a whole run: the ten-cycle run at ff gave count 0, sign 1,
-+30.0 ps at the start and held lock (3.85 mW), at ss count 0 and sign 0 (+29.6 ps); the settling run locked at ss
-(cycle 21, -16.3 ps) and not at ff, where it rests one tap from the TDC's zero. At ff the model's N = 16 calibration parks two of eight starts on the step flag, because the extracted
-block's bands near 0.8 GHz step by up to 3.8 % of the frequency there, so the model prints no loop figures at ff
-and the bands bench misses 7 of its cases. At ss the ten-cycle run corrects too slowly for the sign check and the
-settling run does not lock. The temperature ramps lose lock at the coarse ladder's segment boundaries, and the
-jitter is dominated by the noise of vt. The flow rows wait for the logic's place and route. Every open item, with
-its reason, is in `signoff/pending`, which CI prints, and each attempt at a row is in `doc/attempts.rst`.
+The oscillator sweeps now start with the bias and DAC nodes held at their operating point for 2 ns, which mended
+the model's band tables at ff and with them the calibration, the settling run and the band search there. The
+bias core was made of sixteen parallel units, which brought the jitter estimate at tt under its limit. The
+planted ladder fault moves the band-lock row at tt (0 to 8 misses), but at ss and ff the bands bench stops on
+the faulted ladder, so signoff gets no value there and does not count the fault as caught. The bandwidth, the
+temperature ramps, the jitter at ss and ff, the model's agreement with the settling run and two logic bench cases
+are still missed, and the flow rows wait for the logic's place and route. Every open item, with its reason, is in
+`signoff/pending`, which CI prints, and each attempt at a row is in `doc/attempts.rst`. The ten-cycle run at ff
+ends at +91 ps after starting at +30 ps, because it starts 0.6 MHz above 1.00 GHz; the lock is held and the code
+moves the right way, and the cause is open.
 
 ![Bands of the extracted dco at every corner and temperature end](doc/tuning_curves.png)
 
