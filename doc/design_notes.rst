@@ -1350,3 +1350,15 @@ TDC sweep and ten-cycle warm-up
   about 12 ps a cycle and ends at +45 ps (tt) and +74 ps (ff) after ten cycles, with the fine code moving the
   right way (8 and 4 codes) and the lock held. The cause has not been run down yet. The preset fine code comes
   from the band sweep, whose deck loads ckv with a stand-in for the TDC, and that is the first suspect.
+
+Fresh-clone run of f1c8031
+--------------------------
+
+The whole CI ran once on a fresh clone of f1c8031 (75 minutes). Every row that failed was on the pending list, and
+the drawn block passed its own sign-off. The macro's verdict was still SIGNOFF FAIL, because the planted ladder
+fault was not counted as caught. With the fault the bands bench gave 8 misses at tt, where the row had none, but
+it stopped at ss and ff. At ss an anchor at coarse 16 ran below the sweep's three-edge window, and at ff two reads
+of band 64 differed by 0.53 %, against the 0.2 % that the band table's check allows, because the faulted segment
+settles slowly. signoff then has no value for the row at those corners and does not count it as moved. The
+bench's behaviour on a ladder this broken (an anchor below the window, a band that does not settle within its
+segment) is the next thing to decide; the fault stays in the pending list until then.
