@@ -33,6 +33,11 @@ Lock time (lock_us, 20 us)
 On the extracted core the fresh-clone run gave 18.36 us at tt and 19.08 us at ss, and at ff two of eight N = 16
 starts parked on the step flag again, at bands that step by up to 3.8 % of the frequency in the model's table.
 
+5. Those steep bands were not the core's. The oscillator sweeps read the lowest bands of the table at ff while vt
+   still recovered from its uic start, and now hold the bias and DAC nodes for their first 2 ns (design notes,
+   held start). Fresh-clone run of f1c8031 (model): 18.06 us at tt, 19.76 us at ss and 17.86 us at ff, no start
+   parked, so the row is met at every corner.
+
 Bandwidth (bandwidth_mhz, 1.2 to 1.8 MHz)
 -----------------------------------------
 
@@ -88,6 +93,8 @@ Peaking (peaking_db) and spur (spur_dbc)
 Both are met wherever the model prints them (1.14 and 1.27 dB, -186.6 and -174.3 dBc at tt and ss in the
 fresh-clone run). At ff the model printed none, because the N = 16 calibration parked on the step flag at
 -40 C; attempt 3 on the lock time is the attempt on both rows at ff.
+With the held start of the sweeps (lock time, attempt 5) the fresh-clone run of f1c8031 printed both at every
+corner: peaking 1.20, 1.20 and 1.07 dB, spur -176.5, -154.7 and -165.4 dBc at tt, ss and ff (model), all met.
 
 Ramp lock (ramp_drops, 0) and ramp phase (ramp_phase_ps, 200 ps)
 -----------------------------------------------------------------
