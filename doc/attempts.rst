@@ -5,7 +5,7 @@ Each row of the specification that is not met yet is listed with the attempts ma
 its run and its result. A row stays printed as unmet in the pending list, with its best figure, until it is met.
 Figures say whether they come from the model (an estimate where the specification calls it one) or from the
 schematic with estimated wire loads. "Model bench" means ``signoff sim signoff/baftune.toml model`` at the corner
-named; its tables come from the schematic at that corner.
+named; its tables come from that corner's blocks, with the extracted dco since the core was drawn.
 
 Lock time (lock_us, 20 us)
 --------------------------
