@@ -126,9 +126,10 @@ def figures(tables, start=None, cycles=RAMP_CYCLES, folder=None, log=print):
 
     With tables, also the bandwidth and peaking at the end of every ramp, printed beside the rows, which are
     judged at the operating point that the calibrations leave (model.analysis)."""
-    result, everything = {}, []
+    result, everything, ramped = {}, [], {}
     for ratio in analysis.RATIOS:
         records = ramps(tables, ratio, start, cycles, log)
+        ramped[ratio] = [point for record in records for point in record.points]
         for record in records:
             kind = record.name.split()[-1]
             found = record.figures()
@@ -140,8 +141,6 @@ def figures(tables, start=None, cycles=RAMP_CYCLES, folder=None, log=print):
             save(folder, ratio, records)
     result.update(summary(everything))
 
-    ramped = {ratio: [point for record in everything if record.name.startswith(f"N = {ratio} ")
-                      for point in record.points] for ratio in analysis.RATIOS}
     if tables is not None:
         after = analysis.figures(tables, points=ramped, log=log)
         result.update({f"{name}_after_ramps": value for name, value in after.items()
