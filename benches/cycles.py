@@ -77,7 +77,7 @@ def running_state(corner, folder, presets, fields, report):
     # 2 ns, because the devices' inner gate nodes start at 0 V and pulled vt 0.46 V low for the whole 12 ns at
     # ss. The later decks hold every node and run without uic, which lets ngspice find the operating point
     # that the whole top otherwise lacks, and they take the tuning nodes from the operating point again.
-    held = characterise.pushed_start(corner, Path(folder) / "warm_op", presets["COARSE"], presets["FINE"])
+    held = characterise.pushed_start(corner, folder, presets["COARSE"], presets["FINE"], point=tuning)
     warm_start = top_start(held)
     deck = characterise.template("cycles.sp", waves="warm.dat", initial=warm_start, fref_source="vfref fref_drive 0 0",
                                  save="set filetype=ascii\nwrite warm.raw",

@@ -108,3 +108,14 @@ def test_pushed_start_holds_each_tuning_node_and_pushes_the_ring(monkeypatch, tm
         assert re.search(rf"(?m)^v{source} {source} 0 {point[node]}$", lines)
     opening = re.search(r"(?m)^vstart_hold start_hold 0 pwl\(0 1 ([\d.]+)n 1 ([\d.]+)n 0\)$", lines)
     assert float(opening[1]) == model_runs.loop_runs.HOLD_NS < float(opening[2])
+
+
+def test_pushed_start_takes_a_given_point_without_a_second_run(monkeypatch, tmp_path, flat):
+    def run_again(*args):
+        raise AssertionError("tuning_point ran although the point was given")
+
+    monkeypatch.setattr(model_runs.loop_runs, "tuning_point", run_again)
+    lines = model_runs.loop_runs.pushed_start({"netlist": str(flat), "header": "", "vdd": 1.2}, tmp_path, 64, 256,
+                                              point={"xdco.vt": 0.63})
+    assert ".ic v(xdco.vt)=0.63" in lines
+    assert re.search(r"(?m)^sstart0 xdco\.vt start0 start_hold 0 start_hold$", lines)

@@ -157,16 +157,17 @@ def tuning_point(corner, folder, coarse, fine):
             if "#" not in name and (name.startswith(dac) or name == vt or not name.startswith("xdco."))}
 
 
-def pushed_start(corner, folder, coarse, fine):
-    """.ic lines for the supply, the bias and both DACs at their operating point for the first codes, with
-    the ring pushed, and switches that hold those nodes there for the first HOLD_NS.
+def pushed_start(corner, folder, coarse, fine, point=None):
+    """.ic lines for the supply, the bias and both DACs at their operating point for the first codes (point,
+    from tuning_point, when the caller has it already), with the ring pushed, and switches that hold those
+    nodes there for the first HOLD_NS.
     The decks with the divider have no operating point at some corners, so they start from these lines
     under uic. Under uic each kit device's inner gate node starts at 0 V and shares its charge with the
     gate's net, which an .ic alone does not hold: at ff and -40 C the first picoseconds pulled the bias
     gate from 0.71 to 0.05 V and vt from 0.51 to 1.12 V, and vt came back only after some 40 ns. Held
     through low-resistance switches for HOLD_NS, the same nodes start within 1 mV of their operating point."""
     vdd = corner["vdd"]
-    held = tuning_point(corner, folder, coarse, fine)
+    held = point if point is not None else tuning_point(corner, folder, coarse, fine)
     lines = [f".ic v(vdd)={vdd}"] + [f".ic v({node})={value}" for node, value in held.items()]
     ring = [spice.dco_node(corner["netlist"], f"xcore.{node}") for node in ("r1p", "r1n")]
     lines.append(f".ic v({ring[0]})={0.65 * vdd:.3f} v({ring[1]})={0.15 * vdd:.3f}")
