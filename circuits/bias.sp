@@ -26,9 +26,9 @@ XS3 pgate start vss vss sg13_lv_nmos w=1u l=0.5u      ; strong kick into the PMO
 XN3 ibias ngate vss vss sg13_lv_nmos w=1u l=2u m=4  ; four units of XN1, about 40 to 55 uA so the fine DAC settles fast
 
 * WIRE LOAD
-Cngate ngate vss 10f
-Cpgate pgate vss 10f
+Cngate ngate vss 10f     ; five times the single-unit net, as the sixteen units spread the core
+Cpgate pgate vss 10f     ; as ngate
 Cstart start vss 1f
-Csource source vss 5f
+Csource source vss 5f    ; as ngate, across sixteen resistor units
 
 .ends bias
