@@ -241,3 +241,84 @@ Review of the revised plan
      - blocks ramp_phase and ramp_lock
      - Every handover corrects both directions' estimates, keeping their difference, with a gain of a half.
      - The logic bench cases fine_near_20_percent_and_handover and fine_near_80_percent_and_handover, and the model's ramp rows heating, cooling and reversing with the largest kick printed (open).
+
+Review of the self-calibrating loop
+-----------------------------------
+
+The landed loop (circuits, logic, model, benches and the open items) was read once more, hunting faults between
+the parts. A transient of the fine DAC alone on the schematic at tt was run for R15, and R19 to R22 come from
+cases run on the loop model with inputs that the project's own tests do not use. Each of these is a repair still
+to be made, so every entry below is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - In the temperature ramps the handovers kick 2.9, 4.9 and 1.9 MHz at tt, ss and ff. Every eighth band
+       step is 15 to 20 % larger, because the boundary step of the two-level ladder carries the string current
+       through two switch resistances, which move with corner, node voltage and temperature.
+     - blocks ramp_lock and ramp_phase
+     - One string of 128 equal rppd units, each tap reaching vc through switches that carry no DC current, so
+       that every step is one resistor.
+     - Open: the coarse DAC block bench with the worst step against its neighbours at every corner and
+       temperature end (within 3 %), and the model's ramp rows with the largest kick under 1 MHz.
+   * - R15
+     - A one-LSB step of the fine DAC moves vt by +41 to -83 times its size before it settles, and a 314 to 327
+       move first dips to -1.73 times its step, because each cell breaks before it makes. The model scales one
+       waveform for every code move and disagrees with the settling run by 26 to 87 %.
+     - blocks model_agreement
+     - Make-before-break drivers sized to each switch, the dump into a node held at vt, unary top bits, and the
+       model carrying each bit's own transition from toggle runs at the corner.
+     - Open: a fine DAC toggle bench printing each bit's glitch area, and model_agreement at every corner.
+   * - R16
+     - The bandwidth after start-up is 2.62 MHz at ss (1.84 at tt, 2.07 at ff) and 0.85 to 4.1 MHz after the
+       ramps. The gains are designed on one cycle of latency without the ckr delay or the fine DAC's lag, the
+       gain table is a line through two measurements, and nothing measures the gain in lock.
+     - breaks the bandwidth row, risks peaking
+     - Gains designed on the plant that judges them, every segment measured at start-up, and the local gain
+       estimated in lock.
+     - Open: the bandwidth row at every corner, with the bandwidth after every ramp printed.
+   * - R17
+     - The jitter estimate is 13.5 ps at ss and 13.8 ps at ff. With a noiseless reference and an oscillator
+       walk of about 2.5 ps a cycle the loop hunts across the 37 ps tap as a tone, so the TDC share is 7.5 ps
+       against about 3.3 ps of white quantisation.
+     - breaks the jitter row at ss and ff
+     - A small dither of fref ahead of the TDC, or a sigma-delta on the fine code's fraction, or a finer tap.
+     - Open: the jitter row at every corner, with the TDC share within 1.5 times white quantisation.
+   * - R18
+     - After an acquisition time-out the period calibration writes the default gain into every segment while
+       the done flags stay set, so the loop tracks on the default gain.
+     - risks bandwidth and peaking after a restart
+     - A restart clears the done flags and calibrates again, and the default never overwrites a measured table.
+     - Open: a logic bench case with a fine gain 1.6 times the default and a forced time-out.
+   * - R19
+     - After handovers one way, the first hop the other way kicks 2.5 to 2.9 MHz, because a band step takes
+       more fine codes from the top of the range than from its bottom.
+     - blocks ramp_lock and ramp_phase
+     - The tracker holds each band step as a frequency and turns it into codes through the measured segment
+       gains along the hop's path.
+     - Open: model ramps that change direction at several temperatures, with the largest kick printed.
+   * - R20
+     - Over a larger set of seeded starts at tt one start took 20.18 us to lock, with the band search,
+       acquisition, fine-gain and step calibrations past their budgets.
+     - breaks lock_time on some parts
+     - Bring each step back within its budget (13 us in all).
+     - Open: lock_time over at least 64 starts a ratio at every corner, each step's worst cycles printed.
+   * - R21
+     - The bandwidth figure leaves out the fine DAC's lag that the plant applies, so it prints 4 to 11 % low.
+     - hides bandwidth misses
+     - Folded into R16.
+     - Open: the bandwidth row.
+   * - R22
+     - The model ran on an ss band table at -40 C that falls from 1.459 GHz at coarse 121 to 0.893 GHz at coarse
+       127, from one anchor read wrong.
+     - corrupts model rows silently
+     - A band table is monotonic in both codes, and a point against the trend is measured again and fails the
+       bench if it stays.
+     - Open: the model bench's table check, with a test on a table with one bad point.
