@@ -7,6 +7,11 @@ class MeasurementError(ValueError):
     pass
 
 
+class BandTableError(MeasurementError):
+    """A band table that contradicts itself or a band that leaves the sweep's window. The run behind it
+    was sound, so the fault lies in the circuit measured."""
+
+
 def crossings(time, value, level, rising=True):
     """Times where value crosses level in one direction, by linear interpolation."""
     time, value = np.asarray(time, float), np.asarray(value, float)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from baftune import spice
-from baftune.edges import MeasurementError
+from baftune.edges import BandTableError, MeasurementError
 from model import calibrate, characterise, run
 from model.calibrate import CalibrationError
 from model.plant import PERIOD, Tables
@@ -66,6 +66,24 @@ def lock_misses(tables, temperature, report):
     return times
 
 
+def outcomes(build, temperature, report):
+    """Lock times of the seeded starts on the tables that build gives.
+    A table that fails its own checks is a fault of the circuit measured, not of the run, so every start
+    counts as a miss and the bench still gives its figures."""
+    try:
+        tables = build()
+    except BandTableError as error:
+        report(f"band table rejected, every start counts as a miss: {error}")
+        return [None] * STARTS
+    return lock_misses(tables, temperature, report)
+
+
+def figures(times):
+    """lock_misses and the worst preset lock time in us, a miss counting as the lock limit."""
+    return {"lock_misses": sum(time is None for time in times),
+            "preset_lock_us": max(CYCLES * PERIOD if time is None else time for time in times) * 1e6}
+
+
 def main():
     corner = spice.environment()
     folder = Path(corner["dir"])
@@ -78,10 +96,10 @@ def main():
 
     report(f"corner {corner['corner']}, {corner['temp']} C, N = {RATIO}, model calibrated on the tables and started "
            "from its presets")
-    tables = measure(corner, folder, report)
-    times = lock_misses(tables, corner["temp"], report)
-    print(f"lock_misses = {sum(time is None for time in times)}")
-    print(f"preset_lock_us = {max(CYCLES * PERIOD if t is None else t for t in times) * 1e6:.3f}")
+    times = outcomes(lambda: measure(corner, folder, report), corner["temp"], report)
+    found = figures(times)
+    print(f"lock_misses = {found['lock_misses']}")
+    print(f"preset_lock_us = {found['preset_lock_us']:.3f}")
     print(f"cpu_minutes = {cpu_seconds() / 60:.1f}")
 
 

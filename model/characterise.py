@@ -7,7 +7,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from baftune import spice
-from baftune.edges import MeasurementError
+from baftune.edges import BandTableError, MeasurementError
 from model.plant import COARSE_CODES, FINE_CODES, Tables
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -84,6 +84,8 @@ def oscillator(corner, folder, name, segments, segment_ns):
 def band_for(anchors, vc, target):
     """Coarse code whose vc gives target at fine code 256, from the anchors' frequency against vc."""
     points = sorted((float(vc[int(p["coarse"])]), np.log(p["f"])) for p in anchors)
+    if np.any(np.diff([v for v, _ in points]) <= 0):
+        raise BandTableError("the coarse DAC gives two anchor bands one vc")
     curve = PchipInterpolator([v for v, _ in points], [f for _, f in points], extrapolate=True)
     estimate = np.exp(curve(vc))
     return int(np.argmin(np.abs(estimate - target)))
@@ -132,10 +134,10 @@ def band_grid(points, vc, vt):
         scan = sorted(tuple(np.mean(found, axis=0)) for found in by_code.values())
         vts = np.array([v for v, _ in scan])
         if np.any(np.diff(vts) <= 0):
-            raise MeasurementError(f"vt does not rise with the fine code at coarse {coarse}")
+            raise BandTableError(f"vt does not rise with the fine code at coarse {coarse}")
         shape = np.array([f for _, f in scan])
         if np.any(np.diff(shape) >= 0):
-            raise MeasurementError(f"the frequency does not fall with the fine code at coarse {coarse}")
+            raise BandTableError(f"the frequency does not fall with the fine code at coarse {coarse}")
         laws.append((float(vc[int(coarse)]), vts, shape - one_law(np.array([reference]), vts, shape)[0]))
     if not laws:
         raise MeasurementError("no band was measured at three fine codes or more")
@@ -156,13 +158,13 @@ def band_grid(points, vc, vt):
             repeats.setdefault(p["coarse"], []).append(level)
     for coarse, found in repeats.items():
         if np.ptp(found) > 2e-3:
-            raise MeasurementError(f"two runs of band {coarse:.0f} differ by {100 * np.ptp(found):.2f} %")
+            raise BandTableError(f"two runs of band {coarse:.0f} differ by {100 * np.ptp(found):.2f} %")
     middle = sorted((float(vc[int(coarse)]), float(np.mean(found))) for coarse, found in repeats.items())
     if len(middle) < 3:
         raise MeasurementError("fewer than three bands measured at fine code 256")
     vcs = np.array([v for v, _ in middle])
     if np.any(np.diff(vcs) <= 0):
-        raise MeasurementError("the coarse DAC gives two measured bands one vc")
+        raise BandTableError("the coarse DAC gives two measured bands one vc")
     log_middle = np.array([f for _, f in middle])
     coarse_curve = PchipInterpolator(vcs, log_middle, extrapolate=False)
     low_slope = (log_middle[1] - log_middle[0]) / (vcs[1] - vcs[0])

@@ -80,13 +80,18 @@ def oscillator_sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS, tail
     data = spice.read_wrdata(Path(folder) / waves, ["ckv", "fdiv", "ck4", "vt", "vc", "idd"])
     time, half = data["time"], vdd / 2
     rising = edges.crossings(time, data["ckv"], half)
+    windows = [((start + index * segment_ns + SETTLE_NS) * 1e-9, (start + (index + 1) * segment_ns) * 1e-9)
+               for index in range(len(segments))]
+    counts = [np.count_nonzero((rising >= begin) & (rising <= end)) for begin, end in windows]
+    # A ring that runs in no segment points at the deck as much as at the circuit, so that stays a failed
+    # run. A single band too slow for its window is a finding about the bands.
+    if max(counts) < least_edges:
+        raise edges.MeasurementError(f"{name}: ckv runs in none of the {len(segments)} segments")
     found = []
-    for index, (coarse, fine) in enumerate(segments):
-        begin = (start + index * segment_ns + SETTLE_NS) * 1e-9
-        end = (start + (index + 1) * segment_ns) * 1e-9
+    for (coarse, fine), (begin, end) in zip(segments, windows):
         inside = rising[(rising >= begin) & (rising <= end)]
         if inside.size < least_edges:
-            raise edges.MeasurementError(f"{name}: only {inside.size} ckv edges at coarse {coarse} fine {fine}")
+            raise edges.BandTableError(f"{name}: only {inside.size} ckv edges at coarse {coarse} fine {fine}")
         window = (time >= begin) & (time <= end)
         found.append({"coarse": coarse, "fine": fine, "f": (inside.size - 1) / (inside[-1] - inside[0]),
                       "vt": float(np.mean(data["vt"][window])), "vc": float(np.mean(data["vc"][window]))})
