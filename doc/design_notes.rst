@@ -1362,3 +1362,26 @@ of band 64 differed by 0.53 %, against the 0.2 % that the band table's check all
 settles slowly. signoff then has no value for the row at those corners and does not count it as moved. The
 bench's behaviour on a ladder this broken (an anchor below the window, a band that does not settle within its
 segment) is the next thing to decide; the fault stays in the pending list until then.
+
+Bands bench on a broken band table
+----------------------------------
+
+The bench stopped on the faulted ladder because the band table's own checks raised the same MeasurementError as
+a failed simulation. A table that contradicts itself says something about the circuit, not about the run, so
+these checks now raise BandTableError, a kind of MeasurementError:
+
+- a segment with too few ckv edges while the ring runs in other segments of the same sweep
+- two reads of one band more than 0.2 % apart
+- frequency not falling with the fine code, or vt not rising with it
+- two bands at one vc
+
+The bands bench alone catches it. It counts every seeded start as a miss, prints lock_misses and preset_lock_us
+(at the lock limit) and logs the reason. Every other bench still stops on it, because its rows need a real table.
+A failed simulation, a missing or garbled waveform file and a ring that runs in no segment still fail the bench.
+
+On a patched copy (``signoff sim`` of the bands bench, extracted core) the fault now gives 8 misses at tt, ss and
+ff. At ss band 16 ran at about 0.21 GHz, with two ckv edges in its 12 ns window, because the faulted unit lifts vc
+at code 16 from 0.624 to 0.749 V. At ff two reads of band 64 differed by 0.53 % (0.87799 and 0.87336 GHz),
+because the faulted segment does not settle within the sweep's 3 ns. At tt the table passed its checks and the
+calibration failed every start. The clean tree still gives 0 misses at every corner (preset lock 3.16, 2.96 and
+3.44 us).
