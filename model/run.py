@@ -60,13 +60,36 @@ def trace(loop, cycles, until_lock=False):
 
 def lock_cycles(loop, cycles=RUN_CYCLES):
     """Cycles from the start to the first lock flag, or None if the flag never comes."""
+    return lock_steps(loop, cycles)[0]
+
+
+def lock_steps(loop, cycles=RUN_CYCLES):
+    """(cycles to the first lock flag or None, {state name: cycles spent in it up to then}). A state that is
+    entered more than once, as acquire is between the calibrations, adds up."""
+    spent = {}
     for index in range(cycles):
+        name = twin.STATE_NAMES.get(loop.logic.state, str(loop.logic.state))
+        spent[name] = spent.get(name, 0) + 1
         loop.step()
         if loop.logic.lock:
-            return index + 1
+            return index + 1, spent
         if any(loop.logic.flags.values()):
-            return None
-    return None
+            return None, spent
+    return None, spent
+
+
+def worst_steps(spent_by_start):
+    """{state name: longest time in s over the starts} from lock_steps' counts, states in sequence order."""
+    order = [name for _, name in sorted(twin.STATE_NAMES.items())]
+    worst = {}
+    for spent in spent_by_start:
+        for name, count in spent.items():
+            if name not in order or count < 0:
+                raise RunError(f"state {name!r} with {count} cycles")
+            worst[name] = max(worst.get(name, 0), count)
+    if not worst:
+        raise RunError("no start to take the steps from")
+    return {name: worst[name] * PERIOD for name in order if name in worst}
 
 
 def locked(tables, ratio, temperature, seed=0):
@@ -98,12 +121,14 @@ def starts(ratio, count=STARTS):
     return found
 
 
-def lock_times(tables, ratio, count=STARTS, cycles=RUN_CYCLES, log=print):
-    """Reset-to-lock time of each seeded start in seconds, None for a start that does not lock."""
-    times = []
+def lock_times(tables, ratio, count=STARTS, cycles=RUN_CYCLES, log=print, with_steps=False):
+    """Reset-to-lock time of each seeded start in seconds, None for a start that does not lock, and with
+    with_steps each start's cycles by state as well."""
+    times, steps = [], []
     for start in starts(ratio, count):
         loop = from_reset(tables, ratio, start["temperature"], start["phase_s"], start["seed"], start["scale"])
-        found = lock_cycles(loop, cycles)
+        found, spent = lock_steps(loop, cycles)
+        steps.append(spent)
         logic = loop.logic
         flags = [name for name, value in logic.flags.items() if value]
         time = None if found is None else found * PERIOD
@@ -111,17 +136,19 @@ def lock_times(tables, ratio, count=STARTS, cycles=RUN_CYCLES, log=print):
             f"{100 * (start['scale'] - 1):+.2f} %, {start['temperature']:.1f} C -> "
             + (f"lock after {time * 1e6:.2f} us" if time is not None else
                f"no lock in {cycles * PERIOD * 1e6:.0f} us (state {logic.state}, flags {flags or 'none'})")
-            + f" on coarse {logic.coarse}, fine {logic.fine}")
+            + f" on coarse {logic.coarse}, fine {logic.fine}; steps (us) "
+            + ", ".join(f"{name} {count * PERIOD * 1e6:.2f}" for name, count in spent.items()))
         times.append(time)
-    return times
+    return (times, steps) if with_steps else times
 
 
 def lock_figures(tables, count=STARTS, cycles=RUN_CYCLES, log=print):
     """lock_us (worst start of both ratios, model), each ratio's worst and the starts that never lock.
     A start that never locks counts as the whole run."""
-    result, worst = {}, []
+    result, worst, steps = {}, [], []
     for ratio in RATIOS:
-        times = lock_times(tables, ratio, count, cycles, log)
+        times, spent = lock_times(tables, ratio, count, cycles, log, with_steps=True)
+        steps += spent
         misses = sum(time is None for time in times)
         longest = max(cycles * PERIOD if time is None else time for time in times)
         result[f"lock_us_n{ratio}"] = longest * 1e6
@@ -129,4 +156,5 @@ def lock_figures(tables, count=STARTS, cycles=RUN_CYCLES, log=print):
         worst.append(longest)
     result["lock_us"] = max(worst) * 1e6
     result["lock_misses"] = result["lock_misses_n16"] + result["lock_misses_n20"]
+    result |= {f"state_{name}_us": time * 1e6 for name, time in worst_steps(steps).items()}
     return result

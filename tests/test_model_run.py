@@ -122,6 +122,54 @@ def test_lock_figures_take_the_worst_start_and_count_misses(monkeypatch):
     assert len(made) == 12
 
 
+class Scripted:
+    """A loop whose logic walks through given (state, cycles) and locks after the last, or raises a flag."""
+
+    def __init__(self, script, fail=False):
+        self.states = [state for state, count in script for _ in range(count)]
+        self.fail = fail
+        self.logic = StandIn()
+        self.logic.state = self.states[0]
+
+    def step(self):
+        self.states.pop(0)
+        if self.states:
+            self.logic.state = self.states[0]
+        elif self.fail:
+            self.logic.flags["band"] = True
+        else:
+            self.logic.lock = True
+
+
+def test_lock_steps_count_each_state_and_add_a_repeated_one():
+    found, spent = run.lock_steps(Scripted([(1, 10), (2, 231), (4, 40), (5, 80), (4, 25), (7, 90)]))
+    assert found == 476
+    assert spent == {"start": 10, "band": 231, "acquire": 65, "gain": 80, "track": 90}
+
+
+def test_lock_steps_without_lock():
+    found, spent = run.lock_steps(Scripted([(1, 10), (2, 30)], fail=True))
+    assert found is None and spent == {"start": 10, "band": 30}
+    found, spent = run.lock_steps(Scripted([(1, 10), (2, 3000)]), cycles=100)
+    assert found is None and spent == {"start": 10, "band": 90}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_steps_take_each_state_longest_in_sequence_order(order):
+    starts = [{"track": 90, "band": 231, "start": 10}, {"band": 300, "track": 60, "acquire": 40}][::order]
+    worst = run.worst_steps(starts)
+    assert list(worst) == ["start", "band", "acquire", "track"]
+    assert worst["band"] == pytest.approx(300 * PERIOD) and worst["track"] == pytest.approx(90 * PERIOD)
+    assert worst["start"] == pytest.approx(0.2e-6)
+
+
+def test_worst_steps_reject_no_start_and_an_unknown_state():
+    with pytest.raises(run.RunError):
+        run.worst_steps([])
+    with pytest.raises(run.RunError):
+        run.worst_steps([{"warmup": 5}])
+
+
 def test_starts_are_seeded_and_spread():
     first, again = run.starts(20), run.starts(20)
     assert first == again and len(first) == 8
