@@ -74,6 +74,16 @@ def high_pass(transfer, offset_hz):
     return np.abs(1 - analysis.response(transfer, offset_hz)) ** 2
 
 
+def reference_at_output(offset_hz, reference_dbc_hz, transfer, ratio):
+    """L(f) in dBc/Hz at the oscillator of a reference whose L(f) is given, through the loop's jitter transfer:
+    the reference level raised by 20 log N and shaped by |H|."""
+    offset_hz, reference_dbc_hz = check_density(offset_hz, reference_dbc_hz, "reference noise")
+    if not (np.isfinite(ratio) and ratio >= 1):
+        raise FigureError(f"ratio {ratio!r} is not a division ratio")
+    shape = np.abs(analysis.response(transfer, offset_hz))
+    return reference_dbc_hz + 20 * np.log10(ratio) + 20 * np.log10(np.maximum(shape, 1e-30))
+
+
 # TIME-DOMAIN LOOP
 
 @numba.njit(cache=False)

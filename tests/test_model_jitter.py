@@ -82,6 +82,26 @@ def test_worst_jitter_in_either_order():
 
 # GARBLED INPUT
 
+def test_reference_noise_rises_by_the_ratio_and_falls_past_the_bandwidth():
+    transfer = analysis.jitter_transfer(POINT["kp"], POINT["ki"], POINT["g"])
+    offsets = np.array([1e3, 1e6, 20e6])
+    level = jitter.reference_at_output(offsets, np.full(3, -140.0), transfer, 20)
+    assert level[0] == pytest.approx(-140 + 26.02, abs=0.05)
+    assert level[2] < level[0] - 15
+    assert jitter.reference_at_output(offsets, np.full(3, -140.0), transfer, 16)[0] == pytest.approx(-115.92,
+                                                                                                     abs=0.05)
+
+
+def test_reference_noise_rejects_a_bad_profile_or_ratio():
+    transfer = analysis.jitter_transfer(POINT["kp"], POINT["ki"], POINT["g"])
+    with pytest.raises(analysis.FigureError):
+        jitter.reference_at_output(np.array([1e4, 1e3]), np.array([-130.0, -120.0]), transfer, 20)
+    with pytest.raises(analysis.FigureError):
+        jitter.reference_at_output(np.array([1e3, 1e4]), np.array([-120.0, np.nan]), transfer, 20)
+    with pytest.raises(analysis.FigureError):
+        jitter.reference_at_output(np.array([1e3, 1e4]), np.array([-120.0, -130.0]), transfer, 0)
+
+
 def test_density_that_misses_the_band_fails():
     short = np.geomspace(1e5, 1e9, 50)
     with pytest.raises(analysis.FigureError, match="band"):
