@@ -1,7 +1,8 @@
 """Draw the free-running DCO's phase noise by source from the numbers that a phase-noise run saved.
 
 Usage: python3 scripts/plot_phase_noise.py RUN_FOLDER RUN_NAME [OUT_PNG]
-RUN_FOLDER holds phase_noise.json and tuning_noise.json. RUN_NAME is printed on the plot.
+RUN_FOLDER holds phase_noise.json and tuning_noise.json. RUN_NAME, printed on the plot, names the run and
+whether the dco was the schematic or the extracted layout.
 """
 
 import json
@@ -44,7 +45,7 @@ def main():
     axes.set_ylim(-170, -30)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="upper right")
-    axes.set_title(f"Free-running DCO at {dco['carrier_hz'] / 1e9:.3f} GHz, estimate from the schematic", fontsize=9)
+    axes.set_title(f"Free-running DCO at {dco['carrier_hz'] / 1e9:.3f} GHz, estimate", fontsize=9)
     figure.text(0.01, 0.01, f"run {name}, coarse {dco['coarse']} fine {dco['fine']}, 1/f^3 corner "
                 f"{corner / 1e3:.0f} kHz; drawn by scripts/plot_phase_noise.py", fontsize=6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))

@@ -26,7 +26,12 @@ def test_band_edges_read_fine_ends_in_order(tmp_path):
 def test_settling_reads_error_and_fine(tmp_path):
     log = tmp_path / "settle.log"
     log.write_text(SETTLE)
-    assert settling(log) == [(0, -150.2, 269, 0), (1, -20.5, 253, 1)]
+    assert settling(log) == [(0, -150.2, 269, 0, -150.2), (1, -20.5, 253, 1, -18.0)]
+
+
+def test_settling_needs_its_log(tmp_path):
+    with pytest.raises(LogError):
+        settling(tmp_path / "settle.log")
 
 
 @pytest.mark.parametrize("text", ["", "coarse  vc_V\n  x y z\n", SETTLE])
