@@ -81,6 +81,40 @@ def supply_power(time, current, vdd, start, stop):
     return mean
 
 
+def probed_top(text, top, supply="vdd"):
+    """(SPICE text, instances) with top's supply reaching each instance through its own 0 V source,
+    vsupply_<instance>, so that ngspice reports every block's supply current. Nothing else changes."""
+    lines, inside, instances = [], False, []
+    for line in spice.logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1].lower() == top.lower()
+        elif keyword.startswith(".ends"):
+            inside = False
+        elif inside and keyword.startswith("x"):
+            model = max(index for index, word in enumerate(words) if "=" not in word)
+            nodes = words[1:model]
+            if supply in nodes:
+                instance = keyword
+                words[1:model] = [f"{supply}_{instance}" if node == supply else node for node in nodes]
+                lines.append(f"vsupply_{instance} {supply} {supply}_{instance} 0")
+                instances.append(instance)
+                line = " ".join(words)
+        lines.append(line)
+    if not instances:
+        raise LoopError(f"no instance of subcircuit {top} is on {supply}")
+    return "\n".join(lines) + "\n", instances
+
+
+def block_powers(time, currents, vdd, start, stop):
+    """{name: mean power in W} between start and stop from probe currents that flow into each block."""
+    if not currents:
+        raise LoopError("no block current")
+    return {name: supply_power(time, -np.asarray(current, float), vdd, start, stop)
+            for name, current in currents.items()}
+
+
 def settled(errors, lock_flags, period, threshold=0.04, last=10):
     """(locked, lock_cycle): locked is 1 when the lock flag, once set, holds to the end and |error| stays
     below threshold periods over the last cycles; lock_cycle is the first cycle with the flag set, or -1."""

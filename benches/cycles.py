@@ -108,6 +108,15 @@ def ten_cycles(corner, folder, found, report):
         setup_pulses=SETUP_CYCLES + 4, loads="\n".join(f"C{n} {n} vss 5f" for n in Q + ["up", "dn", "ckr"]),
         vt=f"xtop.{characterise.vt_node(corner)}")
     names = ["fref", "fdiv", "ckv", "vt", "ckr", "idd"]
+
+    # SUPPLY PROBES
+    # The top is included with a 0 V source in each block's supply, so that the ten cycles give power by
+    # block. The sources add branches to the matrix and nothing to the circuit.
+    top, instances = loop.probed_top((spice.CIRCUITS / "baftune.sp").read_text(), "baftune")
+    (folder / "baftune_probed.sp").write_text(top)
+    fields["top"] = (folder / "baftune_probed.sp").resolve()
+    fields["probes"] = " ".join(f"i(v.xtop.vsupply_{instance})" for instance in instances)
+    names += [f"i_{instance}" for instance in instances]
     fields["initial"] = running_state(corner, folder, presets, fields, report)
 
     # FIRST PASS
@@ -154,6 +163,8 @@ def ten_cycles(corner, folder, found, report):
     sign_ok = loop.correction_sign(errors[0], fine)
     held = loop.held_lock(errors[:CYCLES], cycles["count"][:CYCLES], period)
     power = loop.supply_power(time_axis, data["idd"], vdd, fref[0], fref[CYCLES - 1])
+    blocks = loop.block_powers(time_axis, {instance[1:]: data[f"i_{instance}"] for instance in instances},
+                               vdd, fref[0], fref[CYCLES - 1])
     report("cycle  fref (ns)  error (ps)  count  fine  lock  ckv cycles  vt (V)")
     for k in range(CYCLES):
         report(f"{k:5d} {times[k] * 1e9:10.3f} {errors[k] * 1e12:10.1f} {cycles['count'][k]:6.0f} "
@@ -171,7 +182,9 @@ def ten_cycles(corner, folder, found, report):
             "worst_error_ps": round(float(np.max(np.abs(errors[:CYCLES]))) * 1e12, 2),
             "fine_step": int(fine[-1] - fine[0]), "vt_change_mv": round((vt_end - vt_start) * 1e3, 3),
             "frequency_change_mhz": round((frequency_end - frequency_start) / 1e6, 4),
-            "f_start_ghz": round(frequency_start / 1e9, 5)}
+            "f_start_ghz": round(frequency_start / 1e9, 5),
+            "power_blocks_mw": round(sum(blocks.values()) * 1e3, 3)} | {
+            f"power_{name}_mw": round(value * 1e3, 3) for name, value in blocks.items()}
 
 
 if __name__ == "__main__":

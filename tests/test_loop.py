@@ -109,6 +109,53 @@ def test_power_rejects_a_window_outside_the_run():
         loop.supply_power(time, np.full_like(time, -1e-3), 1.2, 50e-9, 150e-9)
 
 
+# POWER BY BLOCK
+TOP = """.subckt top vdd vss a b
+Xone vdd vss a one
+Xtwo b vss
++ vdd two w=2
+Cwire a vss 5f
+.ends
+.subckt one vdd vss a
+R1 vdd a 1k
+.ends
+"""
+
+
+def test_probed_top_routes_each_supply_through_its_own_source():
+    text, instances = loop.probed_top(TOP, "top")
+    assert instances == ["xone", "xtwo"]
+    lines = text.splitlines()
+    assert "vsupply_xone vdd vdd_xone 0" in lines
+    assert "Xone vdd_xone vss a one" in lines
+    assert "Xtwo b vss vdd_xtwo two w=2" in lines
+    assert "Cwire a vss 5f" in lines
+    assert "R1 vdd a 1k" in lines
+
+
+def test_probed_top_needs_a_supplied_instance():
+    with pytest.raises(loop.LoopError):
+        loop.probed_top(TOP, "one")
+    with pytest.raises(loop.LoopError):
+        loop.probed_top(TOP, "missing")
+
+
+def test_block_powers_from_currents_into_each_block():
+    time = np.linspace(0, 100e-9, 1001)
+    powers = loop.block_powers(time, {"dco": np.full_like(time, 2e-3), "tdc": np.where(time < 50e-9, 1e-3, 3e-3)},
+                               1.2, 0, 100e-9)
+    assert powers["dco"] == pytest.approx(2.4e-3)
+    assert powers["tdc"] == pytest.approx(2.4e-3, rel=1e-3)
+
+
+def test_block_powers_reject_a_reversed_probe_and_no_probe():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(loop.LoopError):
+        loop.block_powers(time, {"dco": np.full_like(time, -2e-3)}, 1.2, 0, 100e-9)
+    with pytest.raises(loop.LoopError):
+        loop.block_powers(time, {}, 1.2, 0, 100e-9)
+
+
 # LOCK DECISION
 def test_settled_when_locked_and_quiet():
     errors = np.r_[np.linspace(150e-12, 10e-12, 20), np.full(15, 5e-12)]

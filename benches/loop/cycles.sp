@@ -1,7 +1,7 @@
 ten reference cycles on transistors: the analog top with the logic in d_cosim
 $preamble
 .include "$root/circuits/divider.sp"
-.include "$root/circuits/baftune.sp"
+.include "$top"
 
 * SUPPLIES
 vdd_top vdd_top 0 {vdd}
@@ -50,6 +50,6 @@ $tran
 set wr_singlescale
 run
 $save
-wrdata $waves v(fref) v(xtop.fdiv) v(xtop.ckv) v($vt) v(ckr) i(vdd_top)
+wrdata $waves v(fref) v(xtop.fdiv) v(xtop.ckv) v($vt) v(ckr) i(vdd_top) $probes
 .endc
 .end
