@@ -1,52 +1,414 @@
 Baftune datasheet
 =================
 
-Baftune is an all-digital PLL hard macro for IHP SG13G2 on sg13_lv devices. From a 50 MHz reference it gives
-1.00 GHz (N = 20) or 0.80 GHz (N = 16) for a half-rate serializer, with a 1.5 MHz loop bandwidth. The oscillator
-is a three-stage multiloop ring after "A Low-Noise Multi-GHz CMOS Multiloop Ring Oscillator With Coarse and Fine
-Frequency Tuning" (Liu et al., Section II). A 7-bit resistor-ladder DAC moves the gate voltage of the PMOS loads
-over 128 bands, and a 9-bit current DAC sets the tail current of the cross-coupled latch in each cell, which gives
-a fine step near 100 kHz at 1 GHz. A 64-tap delay-line TDC compares the divided clock with the reference, and a PI
-filter in the logic closes the loop one reference cycle after each sample.
+Baftune is an all-digital PLL hard macro for IHP SG13G2, built on sg13_lv devices at 1.2 V. It multiplies a
+50 MHz reference by 20 or 16 and clocks the half-rate serializer of a 1.6 to 2.0 Gb/s storage link at 1.00 or
+0.80 GHz, with a loop bandwidth of 1.5 MHz.
 
-This release is at schematic level. The logic starts the loop by itself from reset: band search, period
-calibration, acquisition, fine-gain and step calibrations, tracking with the drift tracker, and lock (see the
-register map). No block is drawn yet. Several rows of the specification are still missed in the loop model, as
-the README's table shows, and the open items are listed in the sign-off configuration's pending list.
+The oscillator is a three-stage differential multiloop ring after Liu et al., "A Low-Noise Multi-GHz CMOS
+Multiloop Ring Oscillator With Coarse and Fine Frequency Tuning" (Section II). Each cell has an NMOS primary pair
+driven by the stage before it and a PMOS secondary pair driven from two stages back, which starts the rising edge
+early. The PMOS loads are shunted by triode PMOS so that the ring keeps running at both ends of its range. Coarse
+tuning moves the gate voltage of the loads (vc) over 128 bands from a 7-bit rppd ladder. Fine tuning sets the tail
+current of a small cross-coupled NMOS latch in each cell from a 9-bit current DAC. The latch trims the cell's
+delay only a little, so a fine code moves the frequency by about 0.01 % (105 kHz at 1.00 GHz at tt) and a band
+step takes a quarter to a half of the fine range (Section III-A of the same paper treats both tuning paths). This
+low fine gain is the technique that sets the design apart. It keeps the frequency step of one code, and with it
+the fine DAC's quantisation noise, small.
+
+::
+
+     fref ──► tdc ───────── q[63:0], up, dn ──►┌──────────── logic (ckr) ───────────┐
+              ▲ fdiv  ▲ ckv (period mode)       │ sequencer, band search, gain cal,   │
+              │       │                ckr ────►│ PI filter, drift tracker, lock,     │
+              │       │                         │ registers          counter (ck4) ◄──┼── ck4
+     divider ◄┴───────┤                         └──┬──────────────┬───────────────────┘
+     ÷2 ÷2 ÷4/5       │                 coarse[6:0]│      fine[8:0]│
+      ▲               │                            ▼               │
+      │               │                       coarse_dac           │
+      │               │                            │ vc            ▼
+      └── ckv ◄───────┴─── dco (drawn): ring of 3 multiloop cells and the fine DAC ◄── ibias ◄── bias
+                      └──► out_buffer ──► ckout (serializer input)
+
+The ring and its fine DAC form the one drawn block, dco. A TSPC divider (two divide-by-2 stages and a
+divide-by-4/5 stage) brings ckv down to the reference rate, and a 64-tap delay-line TDC of inverters and
+sense-amplifier flops measures the time from the divided clock to the reference. The logic runs on ckr, the
+reference delayed in the TDC, and a sample taken at one reference edge moves the DAC codes on the next ckr edge.
+Its proportional and integral filter scales the tap error by the measured fine gain of the code's segment, so
+the loop keeps its bandwidth across corners and codes. Over temperature a drift tracker hands the fine integral
+over to a coarse step with a matching fine offset, which keeps the fine code in its window.
 
 Operating conditions
 --------------------
 
-========================  ==========================
-Quantity                  Range
-========================  ==========================
-Supply                    1.14 to 1.26 V
-Temperature               -40 to 125 C
-Reference                 50 MHz, CMOS levels
-Output load               one sg13g2_buf_16 input and 150 fF
-========================  ==========================
+==========================  ==========================================================================
+Quantity                    Range
+==========================  ==========================================================================
+Supply (vdd)                1.14 to 1.26 V, one supply for the analog blocks and the logic
+Temperature                 -40 to 125 C
+Reference (fref)            50 MHz, CMOS levels, from a standard-cell buffer (the benches use
+                            sg13g2_buf_4 behind 500 ohm)
+Output                      1.00 GHz (N = 20) or 0.80 GHz (N = 16)
+Output load                 one sg13g2_buf_16 input and 150 fF
+Corners of the figures      tt (1.20 V, 27 C), ss (1.14 V, 125 C, wcs passives), ff (1.26 V, -40 C,
+                            bcs passives), each oscillator row also at -40 and 125 C
+==========================  ==========================================================================
+
+Every figure below takes the reference as noiseless. The jitter transfer under Plots shows how the SoC's own
+reference noise reaches the output.
 
 Pins
 ----
 
-========  =========  ================================================================
-Pin       Direction  Function
-========  =========  ================================================================
-vdd, vss  supply     1.2 V analog and logic supply
-fref      in         reference clock
-rst_n     in         reset, asserted low
-reg_*     in, out    register port in the ckr domain (see the register map)
-ckout     out        serializer clock, 0.80 or 1.00 GHz
-lock      out        lock flag
-========  =========  ================================================================
+===============  ======  =========  ==================================================================
+Pin              Width   Direction  Function
+===============  ======  =========  ==================================================================
+vdd, vss         1       supply     1.2 V supply and ground
+fref             1       in         Reference clock, 50 MHz
+rst_n            1       in         Reset of the logic, asserted low
+reg_we           1       in         Register write strobe
+reg_addr         5       in         Register address
+reg_wdata        16      in         Register write data
+reg_rdata        16      out        Register read data, combinational from reg_addr
+ckout            1       out        Serializer clock, 1.00 or 0.80 GHz
+lock             1       out        Lock flag
+===============  ======  =========  ==================================================================
 
-Measured figures
-----------------
+The register port is sampled on ckr, which follows fref by 4.3 to 7.0 ns over the corners, so a host must meet
+setup and hold to ckr.
 
-The rows of the specification, with their runs, are in the README. The block figures below come from the schematic
-with estimated wire loads. The osc figures are from the same run of ``make check`` as the README's table. The
-others are from ``signoff sim signoff/baftune.toml BENCH --corner C`` runs of the bench named in the last column
-(the tdc bench with ``--samples 0``, the nominal sample).
+Registers
+---------
+
+The logic holds 16-bit registers at addresses 0 to 14 and 16 to 23. The full map, with every field, reset value and state, is in *Logic and
+registers*. In short:
+
+=========  ==================================================================================
+Address    Contents
+=========  ==================================================================================
+0          ctrl: run, ratio20, preset_start, tracker, track_start (reset 0x000A)
+1, 2       coarse and fine codes of a preset start
+3 to 9     calibration results: taps per period, four segment fine gains, band steps up and down
+10 to 13   track and acquire gains (mantissa and shift)
+14         lock and loss thresholds, 10/256 and 38/256 of a period after reset
+16 to 23   status, failure flags, codes, phase error, integral, TDC count, band count (read only)
+=========  ==================================================================================
+
+Registers 3 to 9 are written by the calibrations, so reading them gives the values in use.
+
+Start-up
+--------
+
+After rst_n is released every output of the logic is defined and the loop is idle, with ratio20 and tracker set.
+The host writes ctrl with run set (and ratio20 cleared for N = 16). The sequencer then runs the steps below on
+its own and sets lock when the phase error has stayed within 10/256 of a period for 16 cycles. It drops lock
+when the error exceeds 38/256 of a period for 4 cycles, when the TDC saturates for 2 cycles, or when the fine
+code sits at a rail with no band left, and then acquires again.
+
+The budget of each step is the one that the design was planned to. The model's figures are the longest time
+spent in each step over 8 seeded starts at each ratio, each start at its own temperature, phase and band-table
+offset, and a step entered more than once (acquire relocks the loop between the calibrations) counts in full.
+The longest steps do not all come from the same start, so they do not add up to the lock time.
+
+===========  ========================================================================  ======  ==========
+Step         What it does                                                              Budget  Model, tt
+                                                                                       (us)    (us)
+===========  ========================================================================  ======  ==========
+start        Codes at coarse 64 and fine 256 while bias and DCO settle                 0.2     0.20
+band         Binary search over the 7 coarse bits, counting ck4 over 32 cycles each    5.0     5.28
+period       Taps per oscillator period in period mode, at a detuned fine code         1.5     0.56
+acquire      Loop closed at twice the tracking bandwidth, and the relocks after the    1.5     2.54
+             calibrations
+gain         Fine gain of the lock segment, loop open during the code jumps            1.6     6.24
+step         Band step each way, loop open during the coarse hops                      1.0     3.54
+survey       Band move to measure a second segment's fine gain, and back               none    0.04
+track        Track gains until lock is set (budgets of track 1.5 and lock 0.3)         1.8     0.38
+Total        Run write to lock                                                         12.6    18.06
+===========  ========================================================================  ======  ==========
+
+The model's step times come from one run of the model bench at tt on commit 89449b7
+(``signoff sim signoff/baftune.toml model --corner tt``, extracted dco, 31 minutes), whose worst start locked in
+18.06 us, the figure of the fresh-clone run of f1c8031. The step times at ss and ff have not been measured. The
+fine-gain calibration (6.24 us against 1.6), the step calibration (3.54 against 1.0) and the acquire relocks
+(2.54 against 1.5) run well over their budgets, and the planned total of 12.6 us is exceeded. The lock time is
+still met at every corner, as the electrical table shows.
+
+A failed step sets a sticky flag in register 17 and parks the loop (fine code 256, coarse held, loop open) until
+run is cleared. A start with preset_start set skips the search and the calibrations and runs from the preset
+codes and the calibration registers as written.
+
+Electrical characteristics
+--------------------------
+
+The table holds every row of the specification and every row of our own. Figures come from one run of the whole
+CI on a fresh clone of commit f1c8031 unless the run column says otherwise. The oscillator block dco is simulated
+from its drawn layout, extracted with capacitance only, and every other block is the schematic with estimated
+wire loads. Model rows come from the loop model on block tables that the model bench measures at the same
+corner. Jitter is an estimate from the impulse sensitivity function and .noise (Section III-B of Liu et al.),
+because ngspice has no periodic noise analysis. The worst corner is the one nearest its limit, and the margin
+is the distance from the figure there to the limit, negative where the row is missed. Every missed row stands in
+the pending list of the sign-off configuration (``signoff/pending``), and each attempt at it is recorded in
+*Attempts on rows not met*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 12 14 12 24
+
+   * - Row
+     - Limit
+     - Worst corner
+     - Figure there
+     - Margin
+     - Run
+   * - Lowest frequency, lowest band, fine slowest (range_low)
+     - at most 0.80 GHz
+     - ff, -40 C
+     - 0.495 GHz
+     - 0.305 GHz
+     - osc, extracted dco
+   * - Highest frequency, highest band, fine fastest (range_high)
+     - at least 1.00 GHz
+     - ss, 125 C
+     - 1.171 GHz
+     - 0.171 GHz
+     - osc, extracted dco
+   * - Least overlap of adjacent bands (band_overlap)
+     - at least 30 %
+     - ss, -40 C
+     - 115 %
+     - 85 %
+     - osc, extracted dco
+   * - Drawn core's top frequency, alone (core_range_high)
+     - at least 1.00 GHz
+     - ss, 125 C
+     - 1.172 GHz
+     - 0.172 GHz
+     - core, extracted dco
+   * - Spread of the six ring outputs' capacitance (ring_load_balance)
+     - at most 10 %
+     - every corner, one extraction
+     - 3.0 %
+     - 7.0 %
+     - core, extracted dco
+   * - DRC of dco
+     - no error
+     -
+     - no error
+     -
+     - KLayout DRC of the kit
+   * - LVS of dco
+     - match
+     -
+     - match
+     -
+     - netgen
+   * - Static phase error, untrimmed, with mismatch (static_phase)
+     - at most 90 ps at ss
+     - ss
+     - 53.7 ps
+     - 36.3 ps
+     - tdc, schematic, 10 mismatch samples
+   * - Where the TDC's sign flops change sides (tdc_sign_change)
+     - within 16 taps of code 32
+     - not recorded
+     - not recorded, row met
+     -
+     - tdc, schematic
+   * - Taps per period from period mode (tdc_period)
+     - within 2 %
+     - not recorded
+     - not recorded, row met
+     -
+     - tdc, schematic
+   * - Division ratio with sel5 set (divide_ratio_20)
+     - 19.99 to 20.01
+     - not recorded
+     - not recorded, row met
+     -
+     - block_divider, schematic
+   * - Division ratio with sel5 clear (divide_ratio_16)
+     - 15.99 to 16.01
+     - not recorded
+     - not recorded, row met
+     -
+     - block_divider, schematic
+   * - Settling run locks and settles at tt (lock_tt_settle)
+     - 1
+     - tt
+     - 1, lock at cycle 30
+     -
+     - settle: behavioural oscillator and dividers, other blocks transistors, extracted fine DAC
+   * - Settling run locks and settles at every corner (lock_settle)
+     - 1
+     - tt, the latest lock
+     - 1, lock at cycle 30
+     -
+     - settle, as above
+   * - Ten cycles on transistors, count error at tt (lock_tt_count)
+     - 0
+     - tt
+     - 0
+     -
+     - cycles, transistors, extracted dco
+   * - Ten cycles, count error at every corner (lock_count)
+     - 0
+     - every corner
+     - 0
+     -
+     - cycles, as above
+   * - Ten cycles, correction sign at tt (lock_tt_sign)
+     - 1
+     - tt
+     - 1
+     -
+     - cycles, as above
+   * - Ten cycles, correction sign at every corner (lock_sign)
+     - 1
+     - every corner
+     - 1
+     -
+     - cycles, as above
+   * - Ten cycles, error at the first reference edge (cycles_start)
+     - within 40 ps
+     - tt
+     - +30.2 ps
+     - 9.8 ps
+     - cycles, as above
+   * - Ten cycles, lock held throughout (cycles_held_lock)
+     - 1
+     - every corner
+     - 1, row met
+     -
+     - cycles, as above
+   * - Power of the analog blocks at 1.00 GHz (power)
+     - at most 30 mW at tt
+     - tt
+     - 3.95 mW
+     - 26.05 mW
+     - cycles, as above
+   * - Power of the logic at 1.00 GHz
+     - within the power row
+     - tt
+     - not yet run
+     -
+     - the logic's flow run
+   * - Reset to lock, both ratios, seeded starts (lock_time)
+     - at most 20 us
+     - ss
+     - 19.76 us
+     - 0.24 us
+     - model
+   * - Band search and calibration misses (band_lock)
+     - 0
+     - every corner
+     - 0
+     -
+     - bands, model
+   * - Bandwidth after start-up, worst (bandwidth)
+     - 1.2 to 1.8 MHz
+     - ss
+     - 2.62 MHz
+     - -0.82 MHz, missed
+     - model
+   * - Jitter-transfer peaking (peaking)
+     - at most 1.5 dB
+     - tt and ss
+     - 1.20 dB
+     - 0.30 dB
+     - model
+   * - Lock drops over the temperature ramp (ramp_lock)
+     - 0
+     - ss
+     - 42
+     - missed
+     - model, noiseless
+   * - Peak phase error over the temperature ramp (ramp_phase)
+     - at most 200 ps
+     - ss
+     - 762 ps
+     - -562 ps, missed
+     - model, noiseless
+   * - Reference spur (spur)
+     - at most -35 dBc
+     - ss
+     - -154.7 dBc
+     - 119.7 dB
+     - model
+   * - Integrated jitter, 10 kHz to 25 MHz (jitter)
+     - at most 13 ps
+     - ff
+     - 13.8 ps
+     - -0.8 ps, missed
+     - model, estimate
+   * - Integrated jitter, stretch (jitter_stretch)
+     - at most 10 ps, gates nothing
+     - ff
+     - 13.8 ps
+     - -3.8 ps, missed
+     - model, estimate
+   * - Model against the settling run (model_agreement)
+     - at most 20 %
+     - tt
+     - 87.2 %
+     - -67.2 %, missed
+     - settle and model
+   * - Logic bench failures (logic_bench)
+     - 0
+     - one run
+     - 2
+     - missed
+     - logic, cocotb on Icarus
+   * - Logic unit tests (logic_units)
+     - 0
+     - one run
+     - 0, row met
+     -
+     - logic, cocotb on Icarus
+   * - Outputs unknown after reset (logic_reset)
+     - 0
+     - one run
+     - 0
+     -
+     - logic, Icarus
+   * - Routing and antenna violations (flow_route)
+     - 0
+     - one run
+     - not yet run
+     -
+     - the logic's flow run
+   * - Setup slack, slow Liberty, 5 % derate (flow_setup_slow)
+     - at least 0 ns
+     - one run
+     - not yet run
+     -
+     - the logic's flow run
+   * - Hold slack, slow Liberty, 5 % derate (flow_hold_slow)
+     - at least 0 ns
+     - one run
+     - not yet run
+     -
+     - the logic's flow run
+   * - Setup slack, fast Liberty, 5 % derate (flow_setup_fast)
+     - at least 0 ns
+     - one run
+     - not yet run
+     -
+     - the logic's flow run
+   * - Hold slack, fast Liberty, 5 % derate (flow_hold_fast)
+     - at least 0 ns
+     - one run
+     - not yet run
+     -
+     - the logic's flow run
+
+The five flow rows and the logic's power come from the logic's run through the kit's OpenROAD flow, which has not
+been run yet. Their figures will be filled in from that run.
+
+Block figures
+-------------
+
+These figures describe the blocks and bind nothing. They come from the schematic with estimated wire loads, in
+runs made before the oscillator was drawn, and are kept until the benches print them again.
 
 ================================================  ==========  ==========  ==========  ====================
 Figure                                            tt          ss          ff          Bench
@@ -67,21 +429,45 @@ Output buffer duty cycle at 1 GHz (%)             50.2        49.8        49.9  
 Output buffer power (mW)                          0.45        0.39        0.50        block_out_buffer
 ================================================  ==========  ==========  ==========  ====================
 
-The osc and tdc figures are from ``signoff sim`` runs on the repaired fine law, the osc figures the worst of
-the two temperature ends. The analog top holds 1368 devices, counted by the
-cycles bench. The TDC holds 878 of them.
+The osc and tdc figures come from ``signoff sim signoff/baftune.toml osc`` and ``tdc`` runs at each corner after
+the fine law was repaired (the tdc bench with ``--samples 0``, the nominal sample), the osc figures being the
+worst of the two temperature ends. The block_* figures come from the first sign-off run of the schematic. Since
+then the oscillator has been drawn and the bias core made of sixteen units, so the osc figures no longer hold
+for the macro. On the extracted dco the ten-cycle run at tt on commit 89449b7 gives a fine step of 105.1 kHz at
+1.00 GHz and a band step of 125 codes. The area of dco is 24010 um2, from LVS, with 2620 fF of wiring.
 
-Blocks
-------
+The analog top holds 1379 kit devices, counted by the same run, of which the TDC holds 878.
+
+Power by block
+--------------
+
+The ten-cycle run at tt on commit 89449b7 (``signoff sim signoff/baftune.toml cycles --corner tt``, every analog
+block as transistors, dco extracted, 1.00 GHz in lock) draws each block's supply through its own 0 V source. The
+blocks add up to the total of the power row.
+
+==========================  ==========
+Block                       Power (mW)
+==========================  ==========
+dco (ring and fine DAC)     2.042
+coarse_dac                  0.597
+bias                        0.461
+tdc                         0.440
+out_buffer                  0.330
+divider                     0.079
+Analog blocks               3.95
+Logic                       not yet run
+==========================  ==========
+
+The same run repeats the figures of the fresh-clone run of f1c8031 at tt: count error 0, correction sign 1, lock
+held, a start 30.2 ps from the TDC's zero and 3.95 mW. The logic's power will come from its flow run.
 
 ==============  =========================================================
 Block           Contents
 ==============  =========================================================
-dco_cell        multiloop delay cell with latch-tail fine tuning
-dco_core        three cells, AC-coupled ring-to-CMOS buffers
-fine_dac        9-bit binary current DAC over a fixed current, vt diode
-coarse_dac      two-level rppd string, 128 levels, monotonic by design
-bias            beta multiplier on rppd with start-up
+dco             drawn block: three multiloop cells with latch-tail fine tuning, AC-coupled
+                ring-to-CMOS buffers, and the 9-bit fine current DAC with its vt diode
+coarse_dac      one rppd string of 128 levels, monotonic by design
+bias            beta multiplier on rppd, sixteen parallel core units, with start-up
 div2            TSPC divide-by-2
 div45           TSPC divide-by-4/5
 tdc             64-tap line, sense amplifiers, replica, sign flops, ckr
@@ -91,17 +477,70 @@ out_buffer      two-inverter CMOS buffer
 Plots
 -----
 
-``tuning_curves.png`` shows the bands of the extracted dco at every corner and temperature end, and
-``lock_tt.png`` the settling run at tt with the extracted fine DAC. Both are drawn by ``scripts/plot_results.py``
-from the logs of the ``make check`` run on a fresh clone of commit 198bf36. ``layout.png`` shows the drawn dco
-(``scripts/plot_layout.py``).
+Every plot names its run on the figure.
 
-``phase_noise.png`` gives the free-running DCO's phase noise by source at tt (estimate from the schematic, ISF
-and .noise), with the open-loop vt and vc noise. It is drawn by ``scripts/plot_phase_noise.py`` from the run
-named on it.
+.. figure:: tuning_curves.png
 
-``jitter_transfer.png``, ``ramp_phase.png`` and ``spur.png`` are model figures at tt on tables measured at that
-corner: the jitter transfer in every fine-code segment at both temperature ends, the phase error over the
-temperature ramps, and the sidebands of the per-edge phase. They are drawn by ``scripts/plot_jitter_transfer.py``,
-``scripts/plot_ramp.py`` and ``scripts/plot_spur.py`` from the run named on each, which came before the last
-changes of the logic's calibration, so the README's model figures supersede them.
+   Bands of the extracted dco at every corner and both temperature ends, fine code 0 (solid) and 511 (dashed).
+   Osc bench logs of the fresh-clone run of f1c8031, drawn by ``scripts/plot_results.py``.
+
+.. figure:: lock_tt.png
+
+   Settling run at tt from a 150 ps phase step, against the model's step response from the same presets, and the
+   fine code. The grey line marks the first cycle with lock set (cycle 30). The run has a behavioural oscillator
+   and dividers, every other block as transistors and the extracted fine DAC. Settle bench at tt on commit
+   3440717 (26 minutes), drawn by ``scripts/plot_results.py --settle``. The model settles about 40 ps away from
+   the run, which is the 87 % disagreement of the model_agreement row.
+
+.. figure:: phase_noise.png
+
+   Phase noise of the free-running DCO at N = 20 by source group, estimate from the impulse sensitivity function
+   and .noise on the extracted dco, with the open-loop noise of vt and vc through their tuning gains. Model bench
+   at tt on commit 89449b7, drawn by ``scripts/plot_phase_noise.py``.
+
+.. figure:: jitter_transfer.png
+
+   Top: jitter transfer from the reference at the narrowest and widest operating point of each ratio over the
+   fine-code segments and both temperature ends (model). Bottom: an example profile of a 50 MHz reference, which
+   is not a measurement, and what of it reaches the output through the widest loop of each ratio. With that
+   profile the reference adds 0.27 to 0.28 ps rms from 10 kHz to 25 MHz. The SoC's own profile can be passed to
+   ``scripts/plot_jitter_transfer.py`` with ``--reference``. Model bench at tt on commit 89449b7.
+
+.. figure:: ramp_phase.png
+
+   Phase error over the temperature ramps from -40 to 125 C in 10 ms (heating, cooling and reversing) at both
+   ratios, model, noiseless. The spikes are the handovers that kick at the coarse ladder's segment boundaries
+   (15 lock drops, 321 ps at tt, a missed row). Model bench at tt on commit 89449b7, drawn by
+   ``scripts/plot_ramp.py``.
+
+.. figure:: spur.png
+
+   Sidebands of the locked loop's edge phase at both ratios and temperature ends, model, noiseless, with the
+   -35 dBc limit. Model bench at tt on commit 89449b7, drawn by ``scripts/plot_spur.py``.
+
+.. figure:: power.png
+
+   Power by block at tt and 1.00 GHz from the ten-cycle run on transistors (extracted dco) on commit 89449b7,
+   drawn by ``scripts/plot_power.py``. The logic is left out until its flow run gives its power, which the
+   script takes with ``--logic``.
+
+.. figure:: layout.png
+
+   The drawn dco, ring core above the fine DAC array, rendered from build/layout/dco.gds by
+   ``scripts/plot_layout.py``. The layout script has not changed since the plot was drawn.
+
+Open items
+----------
+
+These rows are missed, and each stands in ``signoff/pending`` with its best figure and reason:
+
+- bandwidth after start-up, and the loop's gain after the temperature ramps, which nothing measures in lock
+- lock drops and peak phase error over the temperature ramps, from the handovers at the coarse ladder's segment
+  boundaries
+- integrated jitter at ss and ff (estimate), and the stretch goal at every corner
+- the model's agreement with the settling run
+- two cases of the logic bench (a band step of 0.71 of the fine range)
+- the five flow rows, which wait for the logic's flow run (the logic's power comes from the same run)
+
+The divider ratio and TDC rows were met in the fresh-clone run of f1c8031, but their figures were not kept, so
+the table gives no figure for them.
