@@ -1,4 +1,4 @@
-import sys
+import argparse
 from pathlib import Path
 
 from cocotb_tools.runner import get_runner
@@ -8,13 +8,17 @@ TOPLEVEL = "baftune_logic"
 MODULES = ("logic_tests", "loop_tests")  # the power-up reset test must stay the first of all
 
 
-def run(build_dir, testcase=None):
-    """Build the logic with Icarus, run the cocotb tests and return the results file."""
+def run(build_dir, testcase=None, sources=None):
+    """Build the logic with Icarus, run the cocotb tests and return the results file.
+
+    sources replaces the RTL, for a gate-level netlist with its cell models."""
     build_dir = Path(build_dir).resolve()
+    if sources is None:
+        sources = sorted((ROOT / "rtl").glob("*.sv"))
     build_dir.mkdir(parents=True, exist_ok=True)
     runner = get_runner("icarus")
     runner.build(
-        sources=sorted((ROOT / "rtl").glob("*.sv")),
+        sources=[Path(source) for source in sources],
         hdl_toplevel=TOPLEVEL,
         build_dir=build_dir,
         build_args=["-g2012"],
@@ -37,5 +41,9 @@ def run(build_dir, testcase=None):
 
 
 if __name__ == "__main__":
-    build = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "logic"
-    print(run(build, sys.argv[2:] or None))
+    parser = argparse.ArgumentParser()
+    parser.add_argument("build", nargs="?", type=Path, default=ROOT / "build" / "logic")
+    parser.add_argument("testcase", nargs="*")
+    parser.add_argument("--source", action="append", type=Path, help="a source in place of the RTL, repeated")
+    arguments = parser.parse_args()
+    print(run(arguments.build, arguments.testcase or None, arguments.source))
