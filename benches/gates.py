@@ -21,7 +21,8 @@ def kit_root():
 
 
 def cell_models(kit=None):
-    """The kit's Verilog cell models; they need no defines."""
+    """The kit's Verilog cell models. They need no defines, and Icarus skips their specify blocks, whose
+    delays and timing checks are all zero."""
     folder = Path(kit or kit_root()) / "libs.ref" / "sg13g2_stdcell" / "verilog"
     models = [folder / "sg13g2_stdcell.v", folder / "sg13g2_udp.v"]
     for model in models:
