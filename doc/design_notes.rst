@@ -159,8 +159,8 @@ This pass speeds up the bias and fine DAC after power-up. The ring and the fine 
 - Once started, the start-up node sits at 7 to 15 mV, so the kick device is off and does not
   shift the bias current.
 
-The block bench benches/blocks/dco.sp now runs 100 ns. The fine code stays at 256 for the first
-70 ns, and the bench prints vt_settle_pct, the change in vt between the 50 to 55 ns and 65 to 70 ns
+The block bench benches/blocks/dco.sp now runs 120 ns. The fine code stays at 256 for the first
+80 ns, then is 0 and 511 for 20 ns each, and the bench prints vt_settle_pct, the change in vt between the 50 to 55 ns and 65 to 70 ns
 averages (the ring puts a ripple of about 5 mV on vt). A second bias and fine DAC on a steady
 supply start from the zero-current state (.ic holds ngate low, pgate and ibias at vdd and the
 start-up node low during the operating point), and the bench prints the time its vt takes to

@@ -13,16 +13,16 @@ Vvc vc_drive 0 0.49
 Rvc vc_drive vc 2k
 
 * FINE CODE
-* 256 from 0 to 70 ns, 0 from 70 to 85 ns, 511 from 85 to 100 ns.
-Vf8 f8_drive 0 pwl(0 {vdd} 70n {vdd} 70.05n 0 85n 0 85.05n {vdd})
-Vf7 f7_drive 0 pwl(0 0 85n 0 85.05n {vdd})
-Vf6 f6_drive 0 pwl(0 0 85n 0 85.05n {vdd})
-Vf5 f5_drive 0 pwl(0 0 85n 0 85.05n {vdd})
-Vf4 f4_drive 0 pwl(0 0 85n 0 85.05n {vdd})
-Vf3 f3_drive 0 pwl(0 0 85n 0 85.05n {vdd})
-Vf2 f2_drive 0 pwl(0 0 85n 0 85.05n {vdd})
-Vf1 f1_drive 0 pwl(0 0 85n 0 85.05n {vdd})
-Vf0 f0_drive 0 pwl(0 0 85n 0 85.05n {vdd})
+* 256 from 0 to 80 ns, 0 from 80 to 100 ns, 511 from 100 to 120 ns.
+Vf8 f8_drive 0 pwl(0 {vdd} 80n {vdd} 80.05n 0 100n 0 100.05n {vdd})
+Vf7 f7_drive 0 pwl(0 0 100n 0 100.05n {vdd})
+Vf6 f6_drive 0 pwl(0 0 100n 0 100.05n {vdd})
+Vf5 f5_drive 0 pwl(0 0 100n 0 100.05n {vdd})
+Vf4 f4_drive 0 pwl(0 0 100n 0 100.05n {vdd})
+Vf3 f3_drive 0 pwl(0 0 100n 0 100.05n {vdd})
+Vf2 f2_drive 0 pwl(0 0 100n 0 100.05n {vdd})
+Vf1 f1_drive 0 pwl(0 0 100n 0 100.05n {vdd})
+Vf0 f0_drive 0 pwl(0 0 100n 0 100.05n {vdd})
 Rf8 f8_drive f8 1k
 Rf7 f7_drive f7 1k
 Rf6 f6_drive f6 1k
@@ -58,7 +58,7 @@ Xdco_zero vdd_steady 0 vc ibias_zero f8 f7 f6 f5 f4 f3 f2 f1 f0 ckv_zero ckvb_ze
 .ic v(xbias_zero.ngate)=0 v(xbias_zero.pgate)={vdd} v(xbias_zero.start)=0 v(ibias_zero)={vdd}
 .ic v(xdco_zero.vt)=0
 
-.tran 5p 100n 0 8p
+.tran 5p 120n 0 8p
 
 * MEASUREMENTS
 .meas tran start_time when v(ckv)={vdd/2} rise=2
@@ -68,12 +68,15 @@ Xdco_zero vdd_steady 0 vc ibias_zero f8 f7 f6 f5 f4 f3 f2 f1 f0 ckv_zero ckvb_ze
 .meas tran vt_final avg v(xdco.vt) from=65n to=70n
 .meas tran zero_time when v(xdco_zero.vt)=0.3 rise=1
 .meas tran zero_final avg v(xdco_zero.vt) from=65n to=70n
-.meas tran a256 when v(ckv)={vdd/2} rise=1 td=62n
-.meas tran b256 when v(ckv)={vdd/2} rise=5 td=62n
-.meas tran a0 when v(ckv)={vdd/2} rise=1 td=75n
-.meas tran b0 when v(ckv)={vdd/2} rise=5 td=75n
-.meas tran a511 when v(ckv)={vdd/2} rise=1 td=90n
-.meas tran b511 when v(ckv)={vdd/2} rise=5 td=90n
+* Each code's four periods must end before the next code arrives, which at
+* ss, 1.14 V and -40 C (0.41 GHz) needs 15 ns windows. An edge outside its
+* window fails the measure instead of timing across a code change.
+.meas tran a256 when v(ckv)={vdd/2} rise=1 from=62n to=80n
+.meas tran b256 when v(ckv)={vdd/2} rise=5 from=62n to=80n
+.meas tran a0 when v(ckv)={vdd/2} rise=1 from=85n to=100n
+.meas tran b0 when v(ckv)={vdd/2} rise=5 from=85n to=100n
+.meas tran a511 when v(ckv)={vdd/2} rise=1 from=105n to=120n
+.meas tran b511 when v(ckv)={vdd/2} rise=5 from=105n to=120n
 .meas tran core_current avg i(Vcore) from=62n to=70n
 .meas tran f_fine256_ghz param='4/(b256-a256)/1e9'
 .meas tran f_fine0_ghz param='4/(b0-a0)/1e9'
