@@ -5,7 +5,7 @@ CONFIG := signoff/baftune.toml
 CONFIGS := signoff/baftune.toml signoff/dco.toml
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build rtl gds layout test signoff check loop-tt clean
+.PHONY: all build rtl gds layout test signoff check loop-tt crossings clean
 
 all: build
 
@@ -63,6 +63,15 @@ check: test layout
 loop-tt: build
 	signoff sim $(CONFIG) settle --corner tt
 	signoff sim $(CONFIG) cycles --corner tt
+
+# CROSSINGS
+# Block benches at the crossings of the specification's ranges and at the
+# sign-off corners, two runs at a time, outside CI. A crashed run stops the
+# target after it is recorded in build/crossings.
+crossings: build
+	@test -f build/extracted/dco_reduced.spice || { echo "crossings: no extracted dco, run make layout first"; exit 1; }
+	signoff validate crossings/crossings.toml
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

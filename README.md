@@ -88,6 +88,7 @@ the phase-noise plot by `scripts/plot_phase_noise.py` from the run named on it (
 | model/ | The loop model: plant, logic twin, calibration, figures and phase noise |
 | tests/ | Tests of the measurements and the logic (tests/logic/ runs cocotb on Icarus) |
 | signoff/ | The sign-off configurations (the macro, and the drawn dco alone), the locked limits and the list of open items |
+| crossings/ | The configuration of the crossing corners, which `make crossings` runs outside CI |
 | scripts/ | Plots, the bench-time table and the parallel-device reduction of the extracted dco |
 | doc/ | Design notes, the design review, the register map and the datasheet |
 
@@ -115,3 +116,8 @@ Pass the tests (the measurement and logic tests, then `signoff run` whole on sig
 signoff/dco.toml, the open items and each bench's time):
 
     make check
+
+Run every block bench at the crossings of the supply, temperature and process ranges and at the sign-off corners,
+outside CI, recording each figure and each failed run in build/crossings (results in the note "Crossings of the corners"):
+
+    make crossings
