@@ -18,7 +18,6 @@ BLOCK_BENCHES = ["block_dco", "block_coarse_dac", "block_out_buffer", "block_div
 RECORD = Path("build/crossings")
 PARALLEL = 2
 
-FIGURES = re.compile(r"^(\S+) (\S+): (.*)$")
 FIGURE = re.compile(r"^([A-Za-z_][\w.]*)=(\S+)$")
 
 # Lines of an ngspice log worth a look even when the run finished.
@@ -85,18 +84,21 @@ def run(config, corner, bench, cells):
     seconds = time.time() - start
     printed = done.stdout + done.stderr
 
-    figures = {}
+    # A row with an "at" sweep prints one line for each point, as "core tt temp=-40: ...".
+    figures, unread = {}, False
+    heading = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}(?: (\S+))?: (.*)$")
     for line in printed.splitlines():
-        match = FIGURES.match(line.strip())
-        if match and match.group(1) == bench and match.group(2) == corner:
-            for item in match.group(3).split(", "):
-                pair = FIGURE.match(item.strip())
-                if pair is None:
-                    figures = None
-                    break
-                figures[pair.group(1)] = pair.group(2)
-            break
-    else:
+        match = heading.match(line.strip())
+        if match is None:
+            continue
+        suffix = f"@{match.group(1)}" if match.group(1) else ""
+        for item in match.group(2).split(", "):
+            pair = FIGURE.match(item.strip())
+            if pair is None:
+                unread = True
+                continue
+            figures[pair.group(1) + suffix] = pair.group(2)
+    if unread:
         figures = None
 
     if done.returncode != 0:
