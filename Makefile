@@ -5,7 +5,7 @@ CONFIG := signoff/baftune.toml
 CONFIGS := signoff/baftune.toml signoff/dco.toml
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all build rtl gds layout test signoff check loop-tt clean
+.PHONY: all build rtl gds layout flow test signoff check loop-tt clean
 
 all: build
 
@@ -32,6 +32,14 @@ gds:
 layout: gds
 	signoff extract signoff/dco.toml -D reduced= dco
 	$(PYTHON) scripts/reduce_parallel.py build/extracted/dco.spice build/extracted/dco_reduced.spice
+
+# PLACE AND ROUTE
+# The kit's stock OpenROAD flow runs from build/flow, so that nothing is
+# written under $(FLOW_HOME).
+flow:
+	@mkdir -p build/flow
+	cd build/flow && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/build/flow NUM_CORES=2 finish
 
 # TESTS
 test: build

@@ -1,0 +1,192 @@
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW = ROOT / "flow"
+DESIGN = "baftune_logic"
+PLATFORM = "ihp-sg13g2"
+KIT_LIBS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PLATFORM / "libs.ref" / "sg13g2_stdcell" / "lib"
+CORNERS = {
+    "slow": KIT_LIBS / "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fast": KIT_LIBS / "sg13g2_stdcell_fast_1p32V_m40C.lib",
+    "typ": KIT_LIBS / "sg13g2_stdcell_typ_1p20V_25C.lib",
+}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def read_text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no report: {path}")
+    return path.read_text(errors="replace")
+
+
+# DETAILED ROUTING AND ANTENNAS
+def route_drc_count(path):
+    """Violations in the detailed router's DRC report; an empty report is a clean route."""
+    text = read_text(path)
+    count = 0
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped:
+            continue
+        if stripped.startswith("violation type:"):
+            count += 1
+        elif not re.match(r"(srcs:|congestion information:|bbox\s*=|comment:)", stripped):
+            raise BenchError(f"unread line in {path}: {stripped}")
+    return count
+
+
+def antenna_count(path):
+    """Net and pin violations from the check_antennas lines of the routing log."""
+    text = read_text(path)
+    nets = re.findall(r"ANT-0002\]\s+Found\s+(\d+)\s+net violations", text)
+    pins = re.findall(r"ANT-0001\]\s+Found\s+(\d+)\s+pin violations", text)
+    if not nets or not pins:
+        raise BenchError(f"no antenna check in {path}")
+    return int(nets[-1]) + int(pins[-1])
+
+
+# CORNER TIMING
+def worst_group_slack(lines, path):
+    """Worst slack over the path groups of a slack_only listing."""
+    slacks = []
+    for line in lines:
+        fields = line.split()
+        if not fields or set(line.strip()) <= set("-") or fields == ["Group", "Slack"]:
+            continue
+        if len(fields) < 2 or not re.fullmatch(NUMBER, fields[-1]):
+            raise BenchError(f"unread slack line in {path}: {line.strip()}")
+        slacks.append(float(fields[-1]))
+    if not slacks:
+        raise BenchError(f"no path group in {path}")
+    return min(slacks)
+
+
+def read_corner_report(path):
+    """Corner name, worst setup and hold slack (ns) and total power (W) of one corner's session."""
+    text = read_text(path)
+    sections = {}
+    name = None
+    corner = None
+    for line in text.splitlines():
+        match = re.fullmatch(r"corner (\w+)", line.strip())
+        if match:
+            corner = match.group(1)
+        elif line.strip() in ("setup", "hold", "power"):
+            name = line.strip()
+            if name in sections:
+                raise BenchError(f"section {name} twice in {path}")
+            sections[name] = []
+        elif name:
+            sections[name].append(line)
+    missing = [name for name in ("setup", "hold", "power") if name not in sections]
+    if corner is None or missing:
+        raise BenchError(f"{path} lacks {', '.join(missing) or 'its corner'}")
+    power = None
+    for line in sections["power"]:
+        fields = line.split()
+        if fields and fields[0] == "Total" and len(fields) >= 5:
+            if not all(re.fullmatch(NUMBER, field) for field in fields[1:5]):
+                raise BenchError(f"unread power line in {path}: {line.strip()}")
+            power = float(fields[4])
+    if power is None:
+        raise BenchError(f"no total power in {path}")
+    return {
+        "corner": corner,
+        "setup": worst_group_slack(sections["setup"], path),
+        "hold": worst_group_slack(sections["hold"], path),
+        "power": power,
+    }
+
+
+# DESIGN SIZE
+def read_design_size(path):
+    """Standard cells, their area (um2) and the core utilisation from the flow's final metrics."""
+    try:
+        metrics = json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        raise BenchError(f"unreadable metrics {path}: {error}") from error
+    keys = {
+        "cells": "finish__design__instance__count__stdcell",
+        "area": "finish__design__instance__area__stdcell",
+        "utilisation": "finish__design__instance__utilization",
+    }
+    size = {}
+    for name, key in keys.items():
+        value = metrics.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise BenchError(f"no {key} in {path}")
+        size[name] = value
+    return size
+
+
+# RUNS
+def run_flow(work):
+    work.mkdir(parents=True, exist_ok=True)
+    command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
+               f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", "NUM_CORES=2", "finish"]
+    with open(work / "flow.log", "w") as log:
+        status = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT).returncode
+    if status:
+        raise BenchError(f"the flow failed (exit {status}), see {work / 'flow.log'}")
+
+
+def run_corner(work, results, corner, liberty):
+    report = work / f"sta_{corner}.rpt"
+    environment = dict(os.environ, CORNER_NAME=corner, CORNER_LIBERTY=str(liberty),
+                       FINAL_ODB=str(results / "6_final.odb"), FINAL_SPEF=str(results / "6_final.spef"),
+                       BAFTUNE_SDC=str(FLOW / "constraints.sdc"))
+    with open(report, "w") as output:
+        status = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "corner_sta.tcl")],
+                                cwd=work, env=environment, stdout=output, stderr=subprocess.STDOUT).returncode
+    if status:
+        raise BenchError(f"OpenSTA failed at {corner} (exit {status}), see {report}")
+    found = read_corner_report(report)
+    if found["corner"] != corner:
+        raise BenchError(f"{report} is for corner {found['corner']}, not {corner}")
+    return found
+
+
+def main():
+    start = time.monotonic()
+    if "FLOW_HOME" not in os.environ:
+        raise BenchError("FLOW_HOME is not set")
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "sim" / "flow").resolve() / "orfs"
+    run_flow(work)
+    print(f"flow took {time.monotonic() - start:.0f} s", file=sys.stderr)
+
+    stem = Path(PLATFORM) / DESIGN / "base"
+    results = work / "results" / stem
+    reports = work / "reports" / stem
+    logs = work / "logs" / stem
+    violations = route_drc_count(reports / "5_route_drc.rpt") + antenna_count(logs / "5_2_route.log")
+    size = read_design_size(logs / "6_report.json")
+    timing = {corner: run_corner(work, results, corner, liberty) for corner, liberty in CORNERS.items()}
+
+    print(f"route_violations = {violations}")
+    for corner in ("slow", "fast"):
+        print(f"setup_slack_{corner}_ns = {timing[corner]['setup']:.4f}")
+        print(f"hold_slack_{corner}_ns = {timing[corner]['hold']:.4f}")
+    print(f"cells = {size['cells']}")
+    print(f"area_um2 = {size['area']:.0f}")
+    print(f"utilisation_pct = {100 * size['utilisation']:.1f}")
+    print(f"power_mw = {1e3 * timing['typ']['power']:.3f}")
+    print(f"flow bench took {time.monotonic() - start:.0f} s", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"flow bench: {error}", file=sys.stderr)
+        sys.exit(1)

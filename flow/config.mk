@@ -1,0 +1,38 @@
+FLOW_FOLDER := $(dir $(realpath $(lastword $(MAKEFILE_LIST))))
+PROJECT_ROOT := $(realpath $(FLOW_FOLDER)..)
+KIT_LIBS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+# DESIGN
+export DESIGN_NAME = baftune_logic
+export DESIGN_NICKNAME = baftune_logic
+export PLATFORM = ihp-sg13g2
+export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_FOLDER)constraints.sdc
+export BAFTUNE_SDC = $(SDC_FILE)
+
+# CORNERS
+# Synthesis maps on the slow Liberty, where setup binds.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIBS)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(KIT_LIBS)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export TYP_LIB_FILES = $(KIT_LIBS)/sg13g2_stdcell_typ_1p20V_25C.lib
+export LIB_FILES = $(SLOW_LIB_FILES)
+
+# FLOORPLAN AND PLACEMENT
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY = 0.60
+export MAKE_TRACKS = $(FLOW_FOLDER)tracks.tcl
+
+# CLOCK TREE AND REPAIR
+# Liberty's fanout limit of 8 binds the clock tree as well.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_FOLDER)post_cts.tcl
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.05
+
+# ROUTING AND FILL
+export FASTROUTE_TCL = $(FLOW_FOLDER)fastroute.tcl
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,0 +1,76 @@
+from pathlib import Path
+
+import pytest
+
+from benches import flow
+
+CASES = Path(__file__).resolve().parent / "cases" / "flow"
+
+
+# DETAILED ROUTING
+def test_route_report_counts_each_violation():
+    assert flow.route_drc_count(CASES / "route_drc_three.rpt") == 3
+
+
+def test_empty_route_report_is_clean():
+    assert flow.route_drc_count(CASES / "route_drc_clean.rpt") == 0
+
+
+def test_garbled_route_report_fails():
+    with pytest.raises(flow.BenchError):
+        flow.route_drc_count(CASES / "route_drc_garbled.rpt")
+
+
+def test_missing_route_report_fails():
+    with pytest.raises(flow.BenchError):
+        flow.route_drc_count(CASES / "absent.rpt")
+
+
+# ANTENNAS
+def test_antennas_take_the_last_check():
+    assert flow.antenna_count(CASES / "route_antennas.log") == 3
+
+
+def test_log_without_antenna_check_fails():
+    with pytest.raises(flow.BenchError):
+        flow.antenna_count(CASES / "route_no_antennas.log")
+
+
+# CORNER TIMING
+def test_slow_corner_known_answer():
+    found = flow.read_corner_report(CASES / "sta_slow.rpt")
+    assert found["corner"] == "slow"
+    assert found["setup"] == pytest.approx(-0.125)
+    assert found["hold"] == pytest.approx(0.018)
+    assert found["power"] == pytest.approx(6.002e-3)
+
+
+def test_fast_corner_known_answer():
+    found = flow.read_corner_report(CASES / "sta_fast.rpt")
+    assert found["corner"] == "fast"
+    assert found["setup"] == pytest.approx(1.05)
+    assert found["hold"] == pytest.approx(0.062)
+
+
+def test_worst_group_in_either_order():
+    lines = ["ckr   0.5000", "ck4  -0.2000"]
+    assert flow.worst_group_slack(lines, "case") == pytest.approx(-0.2)
+    assert flow.worst_group_slack(lines[::-1], "case") == pytest.approx(-0.2)
+
+
+@pytest.mark.parametrize("name", ["sta_no_hold.rpt", "sta_garbled.rpt", "sta_no_power.rpt", "absent.rpt"])
+def test_incomplete_corner_report_fails(name):
+    with pytest.raises(flow.BenchError):
+        flow.read_corner_report(CASES / name)
+
+
+# DESIGN SIZE
+def test_design_size_known_answer():
+    size = flow.read_design_size(CASES / "metrics.json")
+    assert size == {"cells": 38114, "area": pytest.approx(391870.25), "utilisation": pytest.approx(0.5348)}
+
+
+@pytest.mark.parametrize("name", ["metrics_no_area.json", "metrics_truncated.json", "absent.json"])
+def test_incomplete_metrics_fail(name):
+    with pytest.raises(flow.BenchError):
+        flow.read_design_size(CASES / name)
