@@ -373,36 +373,38 @@ the pending list of the sign-off configuration (``signoff/pending``), and each a
    * - Routing and antenna violations (flow_route)
      - 0
      - one run
-     - not yet run
+     - not routed
      -
-     - the logic's flow run
+     - make flow, first run, stopped in detailed routing
    * - Setup slack, slow Liberty, 5 % derate (flow_setup_slow)
      - at least 0 ns
      - one run
-     - not yet run
+     - -2.64 ns after global routing
      -
-     - the logic's flow run
+     - make flow, first run, stopped in detailed routing
    * - Hold slack, slow Liberty, 5 % derate (flow_hold_slow)
      - at least 0 ns
      - one run
-     - not yet run
+     - not measured alone
      -
-     - the logic's flow run
+     - make flow, first run, stopped in detailed routing
    * - Setup slack, fast Liberty, 5 % derate (flow_setup_fast)
      - at least 0 ns
      - one run
-     - not yet run
+     - not measured
      -
-     - the logic's flow run
+     - make flow, first run, stopped in detailed routing
    * - Hold slack, fast Liberty, 5 % derate (flow_hold_fast)
      - at least 0 ns
      - one run
-     - not yet run
+     - not measured alone
      -
-     - the logic's flow run
+     - make flow, first run, stopped in detailed routing
 
-The five flow rows and the logic's power come from the logic's run through the kit's OpenROAD flow, which has not
-been run yet. Their figures will be filled in from that run.
+The five flow rows and the logic's power come from the logic's run through the kit's OpenROAD flow. Its first run
+(``make flow``) missed setup at the slow Liberty by 2.64 ns after global routing, its two-corner hold stood at
++0.069 ns, and it was stopped in detailed routing with 7,337 violations left after the second pass, so no routed
+design was timed at each corner alone and no power was read. These rows are open in the pending list.
 
 Block figures
 -------------

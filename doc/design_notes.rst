@@ -1385,3 +1385,49 @@ at code 16 from 0.624 to 0.749 V. At ff two reads of band 64 differed by 0.53 % 
 because the faulted segment does not settle within the sweep's 3 ns. At tt the table passed its checks and the
 calibration failed every start. The clean tree still gives 0 misses at every corner (preset lock 3.16, 2.96 and
 3.44 us).
+
+Logic through the stock flow
+----------------------------
+
+The first run of ``make flow`` (ABC speed mapping on the slow Liberty, 50 % core utilisation, 2 cores) gave
+43,139 cells after synthesis and 39,217 after global routing (426,448 um2). Global routing closed with no overflow
+at 20 % of the Metal2 to Metal5 capacity. Setup at the slow Liberty with the 5 % derate missed by 0.56 ns after the
+repair on the built tree and by 2.64 ns after global routing, at loop_filter.fine and registers.fine_gain. The
+worst paths run from q_sample through the decoder, the phase normaliser and the loop filter to the fine code,
+about 180 cells deep, and take about 21.3 ns at 1.08 V and 125 C against the 20 ns ckr period. ABC area mapping was
+worse (-2.1 ns after the tree). The two timing repairs took 21 and 18 minutes and could not close it, and detailed
+routing still had 7,337 violations after its second pass when the run was stopped, some 70 minutes in.
+
+The cause is the logic's depth, not the floorplan. The sample-to-code path must be partly registered in the RTL
+and in its twin, which the model's one-cycle latency allows only if the register sits ahead of the ckr edge that
+moves the codes. Until a run finishes inside CI's time, the flow bench is kept out of the configuration and the
+flow rows stay in the pending list with these figures.
+
+The SDC holds two exceptions: the synchroniser's first stage, and a two-cycle path from ck4 to ckr for the band
+count, which the ckr side reads one reference cycle after the counting window closes, when the count has stood
+still for at least 9.6 ns at 200 MHz.
+
+Gate-level runs
+---------------
+
+The gates bench maps the logic with Yosys to the kit's typical Liberty and runs the reset test and one start-up
+from reset to lock at each ratio with the kit's Verilog cell models (zero delay, specify blocks skipped). On that
+netlist (23,602 cells), on the flow's synthesis netlist (34,525 cells) and on its netlist after the clock tree
+(38,905 cells) all three cases pass, and the whole logic bench of 41 cases gives the same two band_step_071 misses
+as the RTL. With the lock flop's reset cut on a scratch copy, the reset case reported lock as unknown.
+
+Crossings
+---------
+
+``make crossings`` ran every block bench at eight crossing corners and at tt, ss and ff (66 runs, all ran). No row
+of the specification fails at a crossing. The findings, each in the pending list:
+
+- The coarse DAC at ss, 1.14 V and -40 C steps 24.7 mV at codes 23 to 24 (+4.03 LSB) and its output reaches
+  3.1 kohm against 2 kohm, because the segment switches lose drive near 0.6 V. The block bench had never run at ss
+  and -40 C, though the osc and model benches use the ladder there. Wider segment switches are the repair.
+- At ss, 1.14 V and -40 C with bcs passives ckv swings only 0 to 0.72 V in the top band, against 1.03 V with wcs
+  passives. The cause is not isolated yet.
+- The sixteen-unit bias core slowed vt: it still moves 8.8 to 24.1 % between 50 and 70 ns at ss and at 125 C, and
+  is within 1 % by 77 to 85 ns, inside the 0.2 us start step.
+- The DCO block bench itself stopped at ss, 1.14 V and -40 C, where four periods at fine code 511 ran past the end
+  of the run. Each fine code is now held 20 ns and each edge measure is bounded to its code's window.

@@ -58,13 +58,19 @@ The drawn block is 24010 um2 with 2620 fF of wiring, and its six ring outputs ca
 The oscillator sweeps now start with the bias and DAC nodes held at their operating point for 2 ns, which mended
 the model's band tables at ff and with them the calibration, the settling run and the band search there. The
 bias core was made of sixteen parallel units, which brought the jitter estimate at tt under its limit. The
-planted ladder fault moves the band-lock row at tt (0 to 8 misses), but at ss and ff the bands bench stops on
-the faulted ladder, so signoff gets no value there and does not count the fault as caught. The bandwidth, the
-temperature ramps, the jitter at ss and ff, the model's agreement with the settling run and two logic bench cases
-are still missed, and the flow rows wait for the logic's place and route. Every open item, with its reason, is in
-`signoff/pending`, which CI prints, and each attempt at a row is in `doc/attempts.rst`. The ten-cycle run at ff
-ends at +91 ps after starting at +30 ps, because it starts 0.6 MHz above 1.00 GHz; the lock is held and the code
-moves the right way, and the cause is open.
+bandwidth, the temperature ramps, the jitter at ss and ff, the model's agreement with the settling run and two
+logic bench cases are still missed. Every open item, with its reason, is in `signoff/pending`, which CI prints, and
+each attempt at a row is in `doc/attempts.rst`. The ten-cycle run at ff ends at +91 ps after starting at +30 ps,
+because it starts 0.6 MHz above 1.00 GHz; the lock is held and the code moves the right way, and the cause is open.
+
+Since that run, the bands bench counts a band table that fails its own checks as a miss of every start instead of
+stopping, so the planted ladder fault gives 8 misses at tt, ss and ff (`signoff sim` on a patched copy, extracted
+dco). The logic goes through the kit's stock OpenROAD flow with `make flow`, but its first run misses setup at the
+slow Liberty corner by 2.64 ns after global routing (paths of about 180 cells from the TDC sample to the fine code
+in one ckr cycle) and was stopped in detailed routing after some 70 minutes, so the flow rows stay open and the
+flow bench is not in the configuration yet. The gates bench runs the reset test and a start-up to lock at both
+ratios on the logic mapped to the kit's cells. The crossings of the ranges are recorded in `doc/crossings.rst`,
+and the datasheet is `doc/datasheet.rst`.
 
 ![Bands of the extracted dco at every corner and temperature end](doc/tuning_curves.png)
 
@@ -83,19 +89,20 @@ the phase-noise plot by `scripts/plot_phase_noise.py` from the run named on it (
 | circuits/ | One hand-written SPICE subcircuit a block; dco.sp is the drawn block's schematic |
 | layout/ | The klayout.db script that draws dco |
 | rtl/ | The logic in SystemVerilog, one module a file |
-| benches/ | Sign-off benches (osc, tdc, settle, cycles, model, bands, logic) and block benches in benches/blocks/ |
+| benches/ | Sign-off benches (osc, tdc, settle, cycles, model, bands, logic, gates, and the flow bench that is not listed yet) and block benches in benches/blocks/ |
 | baftune/ | Bench support in Python: running decks and the measurements |
 | model/ | The loop model: plant, logic twin, calibration, figures and phase noise |
 | tests/ | Tests of the measurements and the logic (tests/logic/ runs cocotb on Icarus) |
 | signoff/ | The sign-off configurations (the macro, and the drawn dco alone), the locked limits and the list of open items |
 | crossings/ | The configuration of the crossing corners, which `make crossings` runs outside CI |
+| flow/ | The stock OpenROAD flow's configuration and constraints for the logic (`make flow`) |
 | scripts/ | Plots, the bench-time table and the parallel-device reduction of the extracted dco |
 | doc/ | Design notes, the design review, the register map and the datasheet |
 
 ## Tools
 
 The project needs these tools on the path: ngspice 45 with its XSPICE code models and the Icarus bridge for
-d_cosim, Icarus Verilog, Verilator, Yosys with read_slang, Magic and netgen, a Python with the klayout module
+d_cosim, Icarus Verilog, Verilator, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic and netgen, a Python with the klayout module
 (`$PYTHON_EXE`), and `signoff`, the sign-off command of this machine,
 which judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. The kit is ihp-sg13g2 under
@@ -121,3 +128,7 @@ Run every block bench at the crossings of the supply, temperature and process ra
 outside CI, recording each figure and each failed run in build/crossings (results in the note "Crossings of the corners"):
 
     make crossings
+
+Take the logic through the kit's stock OpenROAD flow into build/flow (60 to 80 minutes on 2 cores):
+
+    make flow
