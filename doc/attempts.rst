@@ -156,3 +156,15 @@ Logic bench (logic.failures, 0)
 4. Survey table on the line through both measurements at their codes (bandwidth attempt 4):
    fine_gain_falling_1_7_times passes (R11). Logic bench at tt (``signoff sim``): logic.failures = 2, both
    band_step_071 cases (R10), 39 of 41 cases pass. The integral-sign fault patch on a copy gives 31 failures.
+
+Setup slack at the slow Liberty (flow_setup_slow, 0 ns)
+--------------------------------------------------------
+
+1. Stock flow, ABC speed mapping on the slow Liberty, 50 % core utilisation, repair after the built tree
+   (``make flow``): -0.56 ns after that repair and -2.64 ns after global routing, at loop_filter.fine and
+   registers.fine_gain. The paths from q_sample to the fine code are about 180 cells deep.
+2. ABC area mapping in the same flow: 34,500 cells against 43,100, but -2.1 ns on the sample path already after
+   the clock tree, so worse than attempt 1.
+
+The next attempt is in the logic: a register part way along the sample-to-code path, with the twin and the
+logic bench, inside the one reference cycle that the model's latency allows.
