@@ -65,7 +65,9 @@ because it starts 0.6 MHz above 1.00 GHz; the lock is held and the code moves th
 
 Since that run, the bands bench counts a band table that fails its own checks as a miss of every start instead of
 stopping, so the planted ladder fault gives 8 misses at tt, ss and ff (`signoff sim` on a patched copy, extracted
-dco). The logic goes through the kit's stock OpenROAD flow with `make flow`, but its first run misses setup at the
+dco). The fresh-clone run of `.ci/run` on commit 5fa579d (72 minutes) counted all three faults of the macro as
+caught, ended SIGNOFF OPEN for the macro with every failed row in the pending list and SIGNOFF PASS for the drawn
+block, and repeated the figures of the table above. The logic goes through the kit's stock OpenROAD flow with `make flow`, but its first run misses setup at the
 slow Liberty corner by 2.64 ns after global routing (paths of about 180 cells from the TDC sample to the fine code
 in one ckr cycle) and was stopped in detailed routing after some 70 minutes, so the flow rows stay open and the
 flow bench is not in the configuration yet. The gates bench runs the reset test and a start-up to lock at both
