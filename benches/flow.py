@@ -6,6 +6,8 @@ import sys
 import time
 from pathlib import Path
 
+from benches.logic import BenchError
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 DESIGN = "baftune_logic"
@@ -17,10 +19,6 @@ CORNERS = {
     "typ": KIT_LIBS / "sg13g2_stdcell_typ_1p20V_25C.lib",
 }
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def read_text(path):
