@@ -6,6 +6,7 @@ import sys
 import time
 from pathlib import Path
 
+from benches.gates import gate_failures
 from benches.logic import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -179,6 +180,13 @@ def main():
     print(f"area_um2 = {size['area']:.0f}")
     print(f"utilisation_pct = {100 * size['utilisation']:.1f}")
     print(f"power_mw = {1e3 * timing['typ']['power']:.3f}")
+    sys.stdout.flush()
+
+    # The routed netlist in Icarus with the kit's cell models: the reset test and a start-up at each ratio
+    netlist = results / "6_final.v"
+    gate_start = time.monotonic()
+    gate_failures(netlist, work / "gates", sys.stdout)
+    print(f"gate-level run of {netlist.name} took {time.monotonic() - gate_start:.0f} s", file=sys.stderr)
     print(f"flow bench took {time.monotonic() - start:.0f} s", file=sys.stderr)
 
 

@@ -314,6 +314,8 @@ class Logic:
         self.main_segment = self.survey_segment = 0
         self.main_code = 0
         self.step_inverse = Reciprocal(20, 256, 2720)
+        self.first_scale = 0  # registered: the step's reciprocal times the first centre's offset
+        self.centre_scale = 0  # registered: the step's reciprocal times the 96 codes between centres
         self.survey_failed = False
         self.home_integral = 0
         self.tdc_mode = 0
@@ -410,6 +412,8 @@ class Logic:
         lock_threshold = registers[LOCK_THRESHOLDS] & 0xFF
         loss_threshold = registers[LOCK_THRESHOLDS] >> 8
         state, timer, index, coarse = self.state, self.timer, self.index, self.coarse
+        first_scale = self.step_inverse.value * (TABLE_CENTRES[0] - self.main_code)
+        centre_scale = self.step_inverse.value * (TABLE_CENTRES[1] - TABLE_CENTRES[0])
 
         # band counter, read only while stopped
         if self.counting:
@@ -544,7 +548,7 @@ class Logic:
         change = registers[FINE_GAIN0 + self.survey_segment] - main_gain
         table_values = []
         for s in range(4):
-            shifted = (change * (TABLE_CENTRES[s] - self.main_code) * self.step_inverse.value) >> 16
+            shifted = (change * self.first_scale + s * change * self.centre_scale) >> 16
             value = main_gain + (shifted if self.surveyed_up else -shifted)
             table_values.append(clamp(value, main_gain >> 1, min(main_gain << 1, 0xFFFF)))
         survey_step_value = (step_up if self.surveyed_up else step_down) & 0x3FFF
@@ -858,6 +862,7 @@ class Logic:
         for s, inverse in enumerate(self.gain_inverse):
             inverse.edge(registers[FINE_GAIN0 + s])
         self.step_inverse.edge(survey_step_value)
+        self.first_scale, self.centre_scale = first_scale, centre_scale
 
         # measured values
         if taps_enable:

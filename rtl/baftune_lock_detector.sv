@@ -6,8 +6,8 @@ module baftune_lock_detector (
   input  logic               rst_n,
   input  logic               enable,          // loop closed, either gear
   input  logic               track,           // lock is only set in the track gear
-  input  logic signed [18:0] phase_error,     // 2^-16 period
-  input  logic signed [6:0]  tap_error,
+  input  logic signed [6:0]  tap_error,       // -32 to 32
+  input  logic [12:0]        reciprocal,      // 2^20 / taps_per_period
   input  logic               saturated,       // TDC saturated or fine at a rail with no band left
   input  logic [7:0]         lock_threshold,  // 1/256 period
   input  logic [7:0]         loss_threshold,  // 1/256 period
@@ -24,11 +24,16 @@ module baftune_lock_detector (
   localparam logic [1:0] SATURATE_CYCLES = 2'd2;
 
   // ERROR MAGNITUDE
+  // The magnitude of the normalised phase error, |tap_error| times the reciprocal in
+  // 2^-16 period. It is taken from the tap error's own magnitude, which is quicker than
+  // the product's, and equals it exactly: 32 taps times 8191 stays below 2^18.
+  logic [5:0]  taps;
   logic [18:0] magnitude;
   logic        within_lock;
   logic        beyond_loss;
 
-  assign magnitude   = phase_error[18] ? 19'(-phase_error) : 19'(phase_error);
+  assign taps        = tap_error[6] ? 6'(-tap_error) : 6'(tap_error);
+  assign magnitude   = 19'(taps) * 19'(reciprocal);
   // A sample within one tap is good as well, because at the slow corner one tap
   // is longer than the lock threshold and a settled loop dithers by a tap.
   assign within_lock = !saturated && (magnitude < {3'd0, lock_threshold, 8'd0} ||

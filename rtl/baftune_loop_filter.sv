@@ -12,7 +12,8 @@ module baftune_loop_filter (
   input  logic [8:0]         load_code,
   input  logic               open_loop,         // fine code takes open_code, integral kept
   input  logic [8:0]         open_code,
-  input  logic               start,             // first update, integral taken from load_code
+  input  logic               start,             // first update, integral taken from start_code
+  input  logic [8:0]         start_code,        // the fine preset
   input  logic               update,
   input  logic               hold,              // integral held, proportional path only
   input  logic               move,              // integral moved by move_by, proportional term dropped
@@ -27,16 +28,18 @@ module baftune_loop_filter (
   localparam logic [23:0]        GAIN_MAX     = 24'hFF_FFFF;
 
   // SEGMENT OF THE FINE CODE
-  always_comb
-    if (fine < 9'd160)      segment = 2'd0;
-    else if (fine < 9'd256) segment = 2'd1;
-    else if (fine < 9'd352) segment = 2'd2;
-    else                    segment = 2'd3;
+  function automatic logic [1:0] segment_of(input logic [8:0] code);
+    if (code < 9'd160)      return 2'd0;
+    else if (code < 9'd256) return 2'd1;
+    else if (code < 9'd352) return 2'd2;
+    else                    return 2'd3;
+  endfunction
 
   // GAIN PRODUCTS
   // Each gain is the segment's codes per tap times the normalised gain. The products
   // are registered a cycle ahead, so the sample path holds a single multiply-add, and
-  // they follow a change of segment or gear one edge late.
+  // they follow a change of segment or gear one edge late. The fine code's gain, the
+  // sum of both, is registered as well, so that no sum waits on another.
   function automatic logic [23:0] scaled(input logic [14:0] per_tap, input logic [12:0] word);
     logic [22:0] product;
     logic [30:0] shifted;
@@ -45,58 +48,96 @@ module baftune_loop_filter (
     return (shifted > 31'(GAIN_MAX)) ? GAIN_MAX : shifted[23:0];
   endfunction
 
+  logic [23:0] proportional_next;
+  logic [23:0] integral_word_next;
   logic [23:0] proportional_gain;  // 2^-16 code per tap
   logic [23:0] integral_product;   // 2^-16 code per tap
+  logic [24:0] both_gains;         // 2^-16 code per tap, the two added
+
+  assign proportional_next  = scaled(code_per_tap[segment], proportional);
+  assign integral_word_next = scaled(code_per_tap[segment], integral_word);
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
       proportional_gain <= '0;
       integral_product  <= '0;
+      both_gains        <= '0;
     end else begin
-      proportional_gain <= scaled(code_per_tap[segment], proportional);
-      integral_product  <= scaled(code_per_tap[segment], integral_word);
+      proportional_gain <= proportional_next;
+      integral_product  <= integral_word_next;
+      both_gains        <= {1'b0, proportional_next} + {1'b0, integral_word_next};
     end
 
   // SAMPLE PATH
-  logic [23:0]        integral_gain;
-  logic [24:0]        integral_base;
-  logic signed [31:0] integral_sum;
-  logic signed [31:0] fine_sum;
-  logic [24:0]        integral_next;
-  logic [8:0]         fine_next;
-
-  // A held integral takes no share of the sample, so only the proportional path acts
-  assign integral_gain = hold ? 24'd0 : integral_product;
-
-  assign integral_base = start ? {load_code, 16'd0} : integral;
-  assign integral_sum  = move   ? signed'({7'd0, integral_base}) + (32'(move_by) <<< 12) :
-                                  signed'({7'd0, integral_base}) + 32'(tap_error) * signed'({8'd0, integral_gain});
-  assign fine_sum      = move   ? integral_sum + HALF_CODE :
-                                  integral_sum + 32'(tap_error) * signed'({8'd0, proportional_gain}) + HALF_CODE;
+  // The sequencer's controls come late in the cycle, after the lock detector has judged
+  // the same sample, so each outcome is summed and clamped in parallel and the controls
+  // only select among them: a move of the integral, a held integral with the
+  // proportional path alone, and a whole update. Each sum fits 32 bits, since a product
+  // reaches 2^30 at 32 taps and the integral 2^25.
+  function automatic logic [24:0] integral_clamp(input logic signed [31:0] sum);
+    if (sum < 0)            return 25'd0;
+    if (sum > INTEGRAL_MAX) return INTEGRAL_MAX[24:0];
+    return sum[24:0];
+  endfunction
 
   // The fine sum takes the unclamped integral, so a clamped integral and the
   // proportional term, which then has the same sign, land on the same rail.
-  assign integral_next = (integral_sum < 0)            ? 25'd0 :
-                         (integral_sum > INTEGRAL_MAX) ? INTEGRAL_MAX[24:0] :
-                                                         integral_sum[24:0];
+  function automatic logic [8:0] fine_clamp(input logic signed [31:0] sum);
+    if (sum < 0)              return 9'd0;
+    if (sum[31:25] != 7'd0)   return 9'd511;
+    return sum[24:16];
+  endfunction
 
-  assign fine_next = (fine_sum < 0)            ? 9'd0 :
-                     (fine_sum[31:25] != 7'd0) ? 9'd511 :
-                                                 fine_sum[24:16];
+  logic signed [31:0] base;
+  logic signed [31:0] moved_sum;
+  logic signed [31:0] integral_sum;
+  logic signed [31:0] held_fine_sum;
+  logic signed [31:0] fine_sum;
+  logic [8:0]         moved_fine, held_fine, updated_fine;
+  logic [24:0]        moved_integral, updated_integral;
+
+  // The sequencer sets start only with the fine preset as its load code, and that
+  // register comes early, while the load code waits on the lock detector.
+  assign base          = signed'({7'd0, start ? {start_code, 16'd0} : integral});
+  assign moved_sum     = base + (32'(move_by) <<< 12);
+  assign integral_sum  = base + 32'(tap_error) * signed'({8'd0, integral_product});
+  assign held_fine_sum = base + 32'(tap_error) * signed'({8'd0, proportional_gain}) + HALF_CODE;
+  assign fine_sum      = base + 32'(tap_error) * signed'({7'd0, both_gains}) + HALF_CODE;
+
+  assign moved_fine       = fine_clamp(moved_sum + HALF_CODE);
+  assign held_fine        = fine_clamp(held_fine_sum);
+  assign updated_fine     = fine_clamp(fine_sum);
+  assign moved_integral   = integral_clamp(moved_sum);
+  assign updated_integral = integral_clamp(integral_sum);
+
+  logic [8:0]  fine_next;
+  logic [24:0] integral_next;
+  logic [1:0]  segment_next;
+
+  // A held integral keeps its base, which is within the integral's range.
+  assign fine_next     = move ? moved_fine : hold ? held_fine : updated_fine;
+  assign integral_next = move ? moved_integral : hold ? base[24:0] : updated_integral;
+  assign segment_next  = move ? segment_of(moved_fine) : hold ? segment_of(held_fine) : segment_of(updated_fine);
 
   // CODE REGISTERS
+  // The segment is registered beside the fine code and always equals its segment, so
+  // that the gains and tables that it selects do not wait on a compare of the code.
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
       fine     <= 9'd256;
       integral <= {9'd256, 16'd0};
+      segment  <= segment_of(9'd256);
     end else if (load) begin
       fine     <= load_code;
       integral <= {load_code, 16'd0};
+      segment  <= segment_of(load_code);
     end else if (open_loop) begin
       fine     <= open_code;
+      segment  <= segment_of(open_code);
     end else if (update || move) begin
       fine     <= fine_next;
       integral <= integral_next;
+      segment  <= segment_next;
     end
 
 endmodule

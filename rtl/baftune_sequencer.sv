@@ -361,17 +361,29 @@ module baftune_sequencer (
   assign gain_floor   = {1'b0, gain_main[15:1]};
   assign gain_ceiling = gain_main[15] ? 16'hFFFF : {gain_main[14:0], 1'b0};
 
-  // The centres lie 96 codes apart, so one product at the first centre and sums of
-  // 96 times the slope product give all four.
-  logic signed [30:0] slope_product;
-  logic signed [10:0] first_offset;
+  // The first centre's scale, the step's reciprocal times its offset from the main
+  // measurement, and the scale of the 96 codes between centres are registered, so that
+  // the table takes two products of the gain change side by side instead of two in a
+  // row. Both factors stand still long before the table is taken: main_code is set
+  // ahead of the step calibration and step_inverse 22 cycles after the survey's move,
+  // so the registered scales equal the present ones there.
+  logic signed [23:0] first_scale;    // at most 8191 times 511, within 2^23
+  logic signed [20:0] centre_scale;   // 96 times at most 8191, within 2^20
   logic signed [41:0] first_product;
   logic signed [41:0] centre_step;
 
-  assign slope_product = 31'(gain_change) * signed'({18'd0, step_inverse});
-  assign first_offset  = signed'(11'd112) - signed'({2'b00, main_code});
-  assign first_product = 42'(slope_product) * 42'(first_offset);
-  assign centre_step   = (42'(slope_product) <<< 6) + (42'(slope_product) <<< 5);
+  always_ff @(posedge ckr or negedge rst_n)
+    if (!rst_n) begin
+      first_scale  <= '0;
+      centre_scale <= '0;
+    end else begin
+      first_scale  <= 24'(signed'({11'd0, step_inverse}) * (24'sd112 - signed'({15'd0, main_code})));
+      centre_scale <= 21'(signed'({8'd0, step_inverse}) * 21'sd96);
+    end
+
+  // gain_change times a scale is below 2^16 times 2^23
+  assign first_product = 42'(gain_change) * 42'(first_scale);
+  assign centre_step   = 42'(gain_change) * 42'(centre_scale);
 
   for (genvar s = 0; s < 4; s++) begin : table_line
     logic signed [41:0] product;
@@ -382,7 +394,6 @@ module baftune_sequencer (
     else if (s == 1) assign product = first_product + centre_step;
     else if (s == 2) assign product = first_product + (centre_step <<< 1);
     else             assign product = first_product + centre_step + (centre_step <<< 1);
-
     assign shifted = 24'(product >>> 16);
     assign value   = signed'({8'd0, gain_main}) + (surveyed_up ? shifted : -shifted);
     assign table_values[s] = (value < signed'({8'd0, gain_floor})) ? gain_floor :
