@@ -39,7 +39,7 @@ layout: gds
 flow:
 	@mkdir -p build/flow
 	cd build/flow && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
-	  WORK_HOME=$(CURDIR)/build/flow NUM_CORES=2 finish
+	  WORK_HOME=$(CURDIR)/build/flow NUM_CORES=4 finish
 
 # TESTS
 test: build

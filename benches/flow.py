@@ -133,7 +133,7 @@ def read_design_size(path):
 def run_flow(work):
     work.mkdir(parents=True, exist_ok=True)
     command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
-               f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", "NUM_CORES=2", "finish"]
+               f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", "NUM_CORES=4", "finish"]
     with open(work / "flow.log", "w") as log:
         status = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT).returncode
     if status:

@@ -1390,22 +1390,42 @@ Logic through the stock flow
 ----------------------------
 
 The first run of ``make flow`` (ABC speed mapping on the slow Liberty, 50 % core utilisation, 2 cores) gave
-43,139 cells after synthesis and 39,217 after global routing (426,448 um2). Global routing closed with no overflow
-at 20 % of the Metal2 to Metal5 capacity. Setup at the slow Liberty with the 5 % derate missed by 0.56 ns after the
-repair on the built tree and by 2.64 ns after global routing, at loop_filter.fine and registers.fine_gain. The
-worst paths run from q_sample through the decoder, the phase normaliser and the loop filter to the fine code,
-about 180 cells deep, and take about 21.3 ns at 1.08 V and 125 C against the 20 ns ckr period. ABC area mapping was
-worse (-2.1 ns after the tree). The two timing repairs took 21 and 18 minutes and could not close it, and detailed
-routing still had 7,337 violations after its second pass when the run was stopped, some 70 minutes in.
+43,139 cells after synthesis and missed setup at the slow Liberty with the 5 % derate by 0.56 ns after the repair
+on the built tree and by 2.64 ns after global routing. Detailed routing still had 7,337 violations after its second
+pass when the run was stopped, some 70 minutes in.
 
-The cause is the logic's depth, not the floorplan. The sample-to-code path must be partly registered in the RTL
-and in its twin, which the model's one-cycle latency allows only if the register sits ahead of the ckr edge that
-moves the codes. Until a run finishes inside CI's time, the flow bench is kept out of the configuration and the
-flow rows stay in the pending list with these figures.
+Cause: the logic's depth. A timing run of the logic mapped by Yosys on the slow Liberty, kept in its modules and
+with OpenROAD's fanout repair but no timing repair, showed the chain behind the fine code: q_sample, the popcount
+(about 6 ns), the phase normaliser's product (4.4 ns), the lock detector's magnitude and compares, the
+sequencer's decode of settled, steady and fault into load, update, hold and move, and then the whole loop filter
+(10 ns): the controls chose the products' gains and the base of the sums, so a 32-bit multiply-add and the clamps
+waited on them. The step calibration's check ran from the fine code's segment through three products in a row, and
+the survey's gain table through two.
 
-The SDC holds two exceptions: the synchroniser's first stage, and a two-cycle path from ck4 to ckr for the band
-count, which the ckr side reads one reference cycle after the counting window closes, when the count has stood
-still for at least 9.6 ns at 200 MHz.
+Fix, in the RTL only and the same value on every edge, so the twin and every logic case stand unchanged:
+
+- The loop filter sums each outcome side by side (a move, a held integral with the proportional term alone, and a
+  whole update, with a registered sum of both gains) and clamps each; the controls only select. The first update
+  of a preset start takes its base from the fine preset register, which the sequencer always loads there, instead
+  of the load code that waits on the lock detector.
+- The lock detector takes the magnitude as the tap error's magnitude times the reciprocal, which equals the
+  magnitude of the product exactly (32 taps times 8191 stays below 2^18) and skips a 19-bit negation.
+- The fine code's segment is a register beside the fine code, loaded with the segment of whatever the code takes.
+- The survey table's two scales (the step's reciprocal times the first centre's offset, and times 96 codes) are
+  registered. Both factors stand still for many cycles before the table is written: main_code is set ahead of the
+  step calibration and step_inverse 22 cycles after the survey's move. The twin keeps the same registers.
+
+The estimated chain to the fine code fell from 25.0 to 22.2 ns on that run before the start-code change, and the
+step and table paths left the worst list. A planted error in the twin's table (one centre too far) gave 9 logic
+misses against the usual 2, so the closed-loop cases compare the table.
+
+Mapping: with the new RTL, ABC's speed script gave 72,867 cells (681,000 um2), its area script 39,726 cells
+(432,000 um2); the flow now maps for area (ABC_AREA = 1) at 65 % core utilisation and a place density of 0.72.
+
+The band count's read keeps its two-cycle path from ck4 to ckr. A register that takes the count into the ckr domain
+first, which would make the crossing a plain one-cycle path, delays every band decision by a reference cycle: the
+logic bench then gave 25 misses against its twin until the twin follows, and nine windows of a start-up grow by
+0.18 us against a lock time of 19.76 us at ss (limit 20 us). It was left as it was.
 
 Gate-level runs
 ---------------

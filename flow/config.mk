@@ -18,6 +18,11 @@ export SLOW_LIB_FILES = $(KIT_LIBS)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(KIT_LIBS)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES = $(KIT_LIBS)/sg13g2_stdcell_typ_1p20V_25C.lib
 export LIB_FILES = $(SLOW_LIB_FILES)
+# ABC maps for area: on the same RTL the speed script gave 72,867 cells and
+# 681,000 um2, area mapping 39,726 cells and 432,000 um2, a smaller die and a
+# shorter run. The repairs after the tree and after global routing close the
+# slow corner from it.
+export ABC_AREA = 1
 
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 65
