@@ -6,6 +6,7 @@ import sys
 import time
 from pathlib import Path
 
+from benches.gates import gate_failures
 from benches.logic import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -132,7 +133,7 @@ def read_design_size(path):
 def run_flow(work):
     work.mkdir(parents=True, exist_ok=True)
     command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
-               f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", "NUM_CORES=2", "finish"]
+               f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", "NUM_CORES=4", "finish"]
     with open(work / "flow.log", "w") as log:
         status = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT).returncode
     if status:
@@ -179,6 +180,13 @@ def main():
     print(f"area_um2 = {size['area']:.0f}")
     print(f"utilisation_pct = {100 * size['utilisation']:.1f}")
     print(f"power_mw = {1e3 * timing['typ']['power']:.3f}")
+    sys.stdout.flush()
+
+    # The routed netlist in Icarus with the kit's cell models: the reset test and a start-up at each ratio
+    netlist = results / "6_final.v"
+    gate_start = time.monotonic()
+    gate_failures(netlist, work / "gates", sys.stdout)
+    print(f"gate-level run of {netlist.name} took {time.monotonic() - gate_start:.0f} s", file=sys.stderr)
     print(f"flow bench took {time.monotonic() - start:.0f} s", file=sys.stderr)
 
 
