@@ -87,6 +87,10 @@ Jitter (jitter_ps, 13 ps, estimate)
 The next attempts are in the drawn core: longer ring load devices for their flicker (the largest share), and a
 dithered or finer TDC against the idle pattern.
 
+The stretch row (jitter_stretch, 10 ps, estimate) is the same figure against a lower bar, and these five attempts
+are its attempts: its best figure is 12.4 ps at tt (13.5 at ss, 13.8 at ff), and by the shares above it stays out of
+reach until the ring's load flicker and the TDC's idle pattern come down.
+
 Peaking (peaking_db) and spur (spur_dbc)
 ----------------------------------------
 
@@ -166,5 +170,13 @@ Setup slack at the slow Liberty (flow_setup_slow, 0 ns)
 2. ABC area mapping in the same flow: 34,500 cells against 43,100, but -2.1 ns on the sample path already after
    the clock tree, so worse than attempt 1.
 
-The next attempt is in the logic: a register part way along the sample-to-code path, with the twin and the
-logic bench, inside the one reference cycle that the model's latency allows.
+3. The logic shortened with the same value on every edge, so that the twin and every logic case stand
+   unchanged (design notes, "Logic through the stock flow"): the loop filter sums each outcome of the
+   sequencer's controls side by side and the controls only select, the lock detector takes the tap error's
+   magnitude, the fine code's segment and the survey table's scales are registered, and ABC maps for area
+   (39,726 cells against 72,867 with the speed script on the same RTL). ``make flow`` on the RTL of 98e7bfb,
+   4 cores, 55 minutes: after global routing's repair +0.050 ns in the flow's two-corner session, and on the
+   routed design with each Liberty corner timed alone (flow/corner_sta.tcl, read by benches/flow.py) setup
+   +0.369 ns and hold +0.265 ns at the slow corner, setup +1.242 ns and hold +0.042 ns at the fast corner, 0
+   detailed-routing and antenna violations, 33,608 cells, 365,043 um2 at 55.1 % utilisation. Met; CI's own run
+   of the flow bench gives the figures that the README's table holds.

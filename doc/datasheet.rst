@@ -289,9 +289,9 @@ the pending list of the sign-off configuration (``signoff/pending``), and each a
    * - Power of the logic at 1.00 GHz
      - within the power row
      - tt
-     - not yet run
+     - not measured
      -
-     - the logic's flow run
+     - the flow's vectorless estimate (579 mW) is not a figure to design from
    * - Reset to lock, both ratios, seeded starts (lock_time)
      - at most 20 us
      - ss
@@ -373,38 +373,41 @@ the pending list of the sign-off configuration (``signoff/pending``), and each a
    * - Routing and antenna violations (flow_route)
      - 0
      - one run
-     - not routed
+     - 0
      -
-     - make flow, first run, stopped in detailed routing
+     - make flow on 98e7bfb, 4 cores, routed
    * - Setup slack, slow Liberty, 5 % derate (flow_setup_slow)
      - at least 0 ns
      - one run
-     - -2.64 ns after global routing
-     -
-     - make flow, first run, stopped in detailed routing
+     - +0.369 ns
+     - 0.369 ns
+     - make flow on 98e7bfb, routed, slow Liberty alone
    * - Hold slack, slow Liberty, 5 % derate (flow_hold_slow)
      - at least 0 ns
      - one run
-     - not measured alone
-     -
-     - make flow, first run, stopped in detailed routing
+     - +0.265 ns
+     - 0.265 ns
+     - make flow on 98e7bfb, routed, slow Liberty alone
    * - Setup slack, fast Liberty, 5 % derate (flow_setup_fast)
      - at least 0 ns
      - one run
-     - not measured
-     -
-     - make flow, first run, stopped in detailed routing
+     - +1.242 ns
+     - 1.242 ns
+     - make flow on 98e7bfb, routed, fast Liberty alone
    * - Hold slack, fast Liberty, 5 % derate (flow_hold_fast)
      - at least 0 ns
      - one run
-     - not measured alone
-     -
-     - make flow, first run, stopped in detailed routing
+     - +0.042 ns
+     - 0.042 ns
+     - make flow on 98e7bfb, routed, fast Liberty alone
 
-The five flow rows and the logic's power come from the logic's run through the kit's OpenROAD flow. Its first run
-(``make flow``) missed setup at the slow Liberty by 2.64 ns after global routing, its two-corner hold stood at
-+0.069 ns, and it was stopped in detailed routing with 7,337 violations left after the second pass, so no routed
-design was timed at each corner alone and no power was read. These rows are open in the pending list.
+The five flow rows come from the logic's run through the kit's stock OpenROAD flow on the RTL of 98e7bfb (ABC area
+mapping, 65 % core utilisation, 4 cores, 55 minutes): 33,608 cells in 365,043 um2, 55.1 % of the core, each Liberty
+corner timed alone on the routed design with its extracted parasitics. The routed netlist passes the reset test and
+a start-up to lock at both ratios in Icarus with the kit's cell models (gate_sim, 0 failures). The margins are the
+slacks themselves; the tightest is hold at the fast corner. The flow's power report gives 579 mW at the typical
+Liberty, a vectorless estimate at OpenSTA's default activity that no switching of the logic supports, so the logic's
+power is not stated here (pending list, flow_power_vectorless).
 
 Block figures
 -------------
@@ -457,11 +460,11 @@ tdc                         0.440
 out_buffer                  0.330
 divider                     0.079
 Analog blocks               3.95
-Logic                       not yet run
+Logic                       not measured
 ==========================  ==========
 
 The same run repeats the figures of the fresh-clone run of f1c8031 at tt: count error 0, correction sign 1, lock
-held, a start 30.2 ps from the TDC's zero and 3.95 mW. The logic's power will come from its flow run.
+held, a start 30.2 ps from the TDC's zero and 3.95 mW. The logic's power is not measured: the flow's vectorless estimate is not a figure to design from.
 
 ==============  =========================================================
 Block           Contents
@@ -523,8 +526,8 @@ Every plot names its run on the figure.
 .. figure:: power.png
 
    Power by block at tt and 1.00 GHz from the ten-cycle run on transistors (extracted dco) on commit 89449b7,
-   drawn by ``scripts/plot_power.py``. The logic is left out until its flow run gives its power, which the
-   script takes with ``--logic``.
+   drawn by ``scripts/plot_power.py``. The logic is left out: its power is not measured, and the
+   flow's vectorless estimate is not a figure to design from. The script takes a figure with ``--logic``.
 
 .. figure:: layout.png
 

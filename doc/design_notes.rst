@@ -1422,6 +1422,11 @@ misses against the usual 2, so the closed-loop cases compare the table.
 Mapping: with the new RTL, ABC's speed script gave 72,867 cells (681,000 um2), its area script 39,726 cells
 (432,000 um2); the flow now maps for area (ABC_AREA = 1) at 65 % core utilisation and a place density of 0.72.
 
+Result (``make flow`` on the RTL of 98e7bfb, 4 cores, 55 minutes, 40 of them in detailed routing): no
+detailed-routing or antenna violation; on the routed design with each Liberty corner timed alone, setup +0.369 ns
+and hold +0.265 ns at the slow corner, setup +1.242 ns and hold +0.042 ns at the fast corner; 33,608 cells,
+365,043 um2, 55.1 % of the core. The flow bench is listed in the configuration and runs on four cores.
+
 The band count's read keeps its two-cycle path from ck4 to ckr. A register that takes the count into the ckr domain
 first, which would make the crossing a plain one-cycle path, delays every band decision by a reference cycle: the
 logic bench then gave 25 misses against its twin until the twin follows, and nine windows of a start-up grow by
@@ -1430,11 +1435,13 @@ logic bench then gave 25 misses against its twin until the twin follows, and nin
 Gate-level runs
 ---------------
 
-The gates bench maps the logic with Yosys to the kit's typical Liberty and runs the reset test and one start-up
-from reset to lock at each ratio with the kit's Verilog cell models (zero delay, specify blocks skipped). On that
-netlist (23,602 cells), on the flow's synthesis netlist (34,525 cells) and on its netlist after the clock tree
-(38,905 cells) all three cases pass, and the whole logic bench of 41 cases gives the same two band_step_071 misses
-as the RTL. With the lock flop's reset cut on a scratch copy, the reset case reported lock as unknown.
+The flow bench runs the reset test and one start-up from reset to lock at each ratio on the flow's routed netlist
+(6_final.v, without its physical-only cells) with the kit's Verilog cell models (zero delay, specify blocks
+skipped), and prints gate_failures. On the routed netlist of the run above all three cases pass (21 s). Before the
+flow was routed, the gates bench (benches/gates.py, now run by hand) gave the same on the logic mapped by Yosys to
+the kit's typical Liberty (23,602 cells), on the flow's synthesis netlist (34,525 cells) and on its netlist after
+the clock tree (38,905 cells), and the whole logic bench of 41 cases gave the same two band_step_071 misses as the
+RTL. With the lock flop's reset cut on a scratch copy, the reset case reported lock as unknown.
 
 Crossings
 ---------

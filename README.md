@@ -67,11 +67,12 @@ Since that run, the bands bench counts a band table that fails its own checks as
 stopping, so the planted ladder fault gives 8 misses at tt, ss and ff (`signoff sim` on a patched copy, extracted
 dco). The fresh-clone run of `.ci/run` on commit 5fa579d (72 minutes) counted all three faults of the macro as
 caught, ended SIGNOFF OPEN for the macro with every failed row in the pending list and SIGNOFF PASS for the drawn
-block, and repeated the figures of the table above. The logic goes through the kit's stock OpenROAD flow with `make flow`, but its first run misses setup at the
-slow Liberty corner by 2.64 ns after global routing (paths of about 180 cells from the TDC sample to the fine code
-in one ckr cycle) and was stopped in detailed routing after some 70 minutes, so the flow rows stay open and the
-flow bench is not in the configuration yet. The gates bench runs the reset test and a start-up to lock at both
-ratios on the logic mapped to the kit's cells. The crossings of the ranges are recorded in `doc/crossings.rst`,
+block, and repeated the figures of the table above. The logic goes through the kit's stock OpenROAD flow (`make flow`, and the flow bench in CI). After its paths from
+the TDC sample to the codes were shortened in the RTL, with the same value on every edge so that the twin and the
+logic bench stand unchanged, a run on four cores (55 minutes, on the RTL of 98e7bfb) routed the logic with no
+violation and met setup and hold at the slow and fast Liberty corners with the 5 % derate (worst hold +0.042 ns
+at the fast corner, worst setup +0.369 ns at the slow one); the routed netlist passes the reset test and a
+start-up to lock at both ratios in Icarus. The crossings of the ranges are recorded in `doc/crossings.rst`,
 and the datasheet is `doc/datasheet.rst`.
 
 ![Bands of the extracted dco at every corner and temperature end](doc/tuning_curves.png)
@@ -91,7 +92,7 @@ the phase-noise plot by `scripts/plot_phase_noise.py` from the run named on it (
 | circuits/ | One hand-written SPICE subcircuit a block; dco.sp is the drawn block's schematic |
 | layout/ | The klayout.db script that draws dco |
 | rtl/ | The logic in SystemVerilog, one module a file |
-| benches/ | Sign-off benches (osc, tdc, settle, cycles, model, bands, logic, gates, and the flow bench that is not listed yet) and block benches in benches/blocks/ |
+| benches/ | Sign-off benches (flow, osc, tdc, settle, cycles, model, bands, logic), the gates bench for hand runs on a Yosys-mapped netlist, and block benches in benches/blocks/ |
 | baftune/ | Bench support in Python: running decks and the measurements |
 | model/ | The loop model: plant, logic twin, calibration, figures and phase noise |
 | tests/ | Tests of the measurements and the logic (tests/logic/ runs cocotb on Icarus) |
@@ -131,6 +132,6 @@ outside CI, recording each figure and each failed run in build/crossings (result
 
     make crossings
 
-Take the logic through the kit's stock OpenROAD flow into build/flow (60 to 80 minutes on 2 cores):
+Take the logic through the kit's stock OpenROAD flow into build/flow (about 55 minutes on 4 cores):
 
     make flow
