@@ -34,12 +34,12 @@ layout: gds
 	$(PYTHON) scripts/reduce_parallel.py build/extracted/dco.spice build/extracted/dco_reduced.spice
 
 # PLACE AND ROUTE
-# The kit's stock OpenROAD flow runs from build/flow, so that nothing is
-# written under $(FLOW_HOME).
+# The kit's stock OpenROAD flow runs in build/flow, so that nothing is written
+# under $(FLOW_HOME). It holds build/flow.lock while it runs and leaves a
+# digest of its inputs, so that the flow bench waits for a run under way and
+# takes a finished run of the same sources as it stands.
 flow:
-	@mkdir -p build/flow
-	cd build/flow && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
-	  WORK_HOME=$(CURDIR)/build/flow NUM_CORES=4 finish
+	PYTHONPATH=. $(PYTHON) benches/flow.py --flow-only
 
 # TESTS
 test: build

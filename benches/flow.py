@@ -1,3 +1,6 @@
+import argparse
+import fcntl
+import hashlib
 import json
 import os
 import re
@@ -130,14 +133,34 @@ def read_design_size(path):
 
 
 # RUNS
+def flow_inputs():
+    """A digest of what the flow reads from the project: the RTL, flow/ and the flow's own folder."""
+    digest = hashlib.sha256(os.environ["FLOW_HOME"].encode())
+    for path in sorted((ROOT / "rtl").glob("*.sv")) + sorted(FLOW.iterdir()):
+        if path.is_file():
+            digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()
+
+
 def run_flow(work):
+    """The stock flow into work. A run under way (CI starts one beside the other benches) holds the lock, so
+    this waits for it; a finished run of the same inputs is taken as it stands, and anything else runs again."""
     work.mkdir(parents=True, exist_ok=True)
-    command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
-               f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", "NUM_CORES=4", "finish"]
-    with open(work / "flow.log", "w") as log:
-        status = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT).returncode
-    if status:
-        raise BenchError(f"the flow failed (exit {status}), see {work / 'flow.log'}")
+    stamp = work / "inputs.sha256"
+    with open(work.parent / "flow.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        inputs = flow_inputs()
+        if stamp.is_file() and stamp.read_text().strip() == inputs:
+            return False
+        stamp.unlink(missing_ok=True)
+        command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
+                   f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", "NUM_CORES=4", "finish"]
+        with open(work / "flow.log", "w") as log:
+            status = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT).returncode
+        if status:
+            raise BenchError(f"the flow failed (exit {status}), see {work / 'flow.log'}")
+        stamp.write_text(inputs + "\n")
+        return True
 
 
 def run_corner(work, results, corner, liberty):
@@ -156,13 +179,19 @@ def run_corner(work, results, corner, liberty):
     return found
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="the logic through the kit's stock OpenROAD flow, and its figures")
+    parser.add_argument("--flow-only", action="store_true", help="run the flow into build/flow and stop")
+    options = parser.parse_args(arguments)
     start = time.monotonic()
     if "FLOW_HOME" not in os.environ:
         raise BenchError("FLOW_HOME is not set")
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "sim" / "flow").resolve() / "orfs"
-    run_flow(work)
-    print(f"flow took {time.monotonic() - start:.0f} s", file=sys.stderr)
+    work = ROOT / "build" / "flow"
+    ran = run_flow(work)
+    print(f"flow {'took' if ran else 'of these sources already finished, waited'} {time.monotonic() - start:.0f} s",
+          file=sys.stderr)
+    if options.flow_only:
+        return
 
     stem = Path(PLATFORM) / DESIGN / "base"
     results = work / "results" / stem

@@ -74,3 +74,42 @@ def test_design_size_known_answer():
 def test_incomplete_metrics_fail(name):
     with pytest.raises(flow.BenchError):
         flow.read_design_size(CASES / name)
+
+
+# FLOW RUNS
+def test_a_finished_run_of_the_same_inputs_is_taken_and_a_changed_input_runs_again(tmp_path, monkeypatch):
+    rtl, flow_folder = tmp_path / "rtl", tmp_path / "flow"
+    rtl.mkdir()
+    flow_folder.mkdir()
+    (rtl / "top.sv").write_text("module top; endmodule\n")
+    (flow_folder / "config.mk").write_text("export DESIGN_NAME = top\n")
+    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    monkeypatch.setattr(flow, "FLOW", flow_folder)
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "orfs"))
+    runs = []
+
+    def run(command, **options):
+        runs.append(command)
+        return type("Done", (), {"returncode": 0})()
+
+    monkeypatch.setattr(flow.subprocess, "run", run)
+    work = tmp_path / "build" / "flow"
+    assert flow.run_flow(work) is True
+    assert flow.run_flow(work) is False
+    assert len(runs) == 1
+    (rtl / "top.sv").write_text("module top; wire a; endmodule\n")
+    assert flow.run_flow(work) is True
+    assert len(runs) == 2
+
+
+def test_a_failed_flow_leaves_no_digest_and_fails(tmp_path, monkeypatch):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "flow").mkdir()
+    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    monkeypatch.setattr(flow, "FLOW", tmp_path / "flow")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "orfs"))
+    monkeypatch.setattr(flow.subprocess, "run", lambda command, **options: type("Done", (), {"returncode": 2})())
+    work = tmp_path / "build" / "flow"
+    with pytest.raises(flow.BenchError, match="the flow failed"):
+        flow.run_flow(work)
+    assert not (work / "inputs.sha256").exists()
