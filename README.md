@@ -51,6 +51,8 @@ pending list.
 | Integrated jitter (ps) | at most 13 | 12.4 | 13.5 | 13.8 | model, estimate |
 | Model against the settling run (%) | at most 20 | 87.2 | 65.1 | 25.8 | settle and model |
 | Logic bench failures / unknowns after reset | 0 / 0 | 2 / 0 | | | logic |
+| Logic routed: violations / gate-level failures | 0 / 0 | 0 / 0 (one run) | | | flow, make flow and Icarus |
+| Logic setup / hold slack (ns), slow and fast Liberty, 5 % derate | at least 0 | slow +0.369 / +0.265, fast +1.242 / +0.042 (one run) | | | flow, routed |
 
 The drawn block is 24010 um2 with 2620 fF of wiring, and its six ring outputs carry 20.65 to 21.27 fF each
 (3.0 % apart). Its top band is 0.83 to 0.87 of the schematic's with estimated wire loads.
