@@ -1458,3 +1458,12 @@ of the specification fails at a crossing. The findings, each in the pending list
   is within 1 % by 77 to 85 ns, inside the 0.2 us start step.
 - The DCO block bench itself stopped at ss, 1.14 V and -40 C, where four periods at fine code 511 ran past the end
   of the run. Each fine code is now held 20 ns and each edge measure is bounded to its code's window.
+
+CI with the flow beside signoff
+-------------------------------
+
+Failure: the fresh-clone run of ``.ci/run`` on f081c21 started ``make flow`` (four threads) beside ``signoff run``,
+which counts only its own jobs against the 8 cores. With 11 to 12 busy threads the model bench at ff passed
+signoff's 60-minute time-out and the settling run at tt its own 40-minute guard, so their rows gave no value and
+the run exceeded 100 minutes, while the flow bench itself met all five flow rows and gate_sim. Fix, not yet run:
+the flow must take cores that signoff counts (run before ``signoff run``, or as a bench on fewer threads).
