@@ -142,6 +142,15 @@ def flow_inputs():
     return digest.hexdigest()
 
 
+def flow_cores():
+    """Threads for the flow: FLOW_CORES, or four. CI gives it every core at the lowest priority, so that it
+    takes only what the analog benches leave idle."""
+    text = os.environ.get("FLOW_CORES", "4")
+    if not text.isdigit() or int(text) < 1:
+        raise BenchError(f"FLOW_CORES must be a whole number of threads, not {text!r}")
+    return int(text)
+
+
 def run_flow(work):
     """The stock flow into work. A run under way (CI starts one beside the other benches) holds the lock, so
     this waits for it; a finished run of the same inputs is taken as it stands, and anything else runs again."""
@@ -154,7 +163,7 @@ def run_flow(work):
             return False
         stamp.unlink(missing_ok=True)
         command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
-                   f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", "NUM_CORES=4", "finish"]
+                   f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", f"NUM_CORES={flow_cores()}", "finish"]
         with open(work / "flow.log", "w") as log:
             status = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT).returncode
         if status:

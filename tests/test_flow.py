@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from benches import flow
+from benches.logic import BenchError
 
 CASES = Path(__file__).resolve().parent / "cases" / "flow"
 
@@ -113,3 +114,17 @@ def test_a_failed_flow_leaves_no_digest_and_fails(tmp_path, monkeypatch):
     with pytest.raises(flow.BenchError, match="the flow failed"):
         flow.run_flow(work)
     assert not (work / "inputs.sha256").exists()
+
+
+def test_flow_threads_default_and_set(monkeypatch):
+    monkeypatch.delenv("FLOW_CORES", raising=False)
+    assert flow.flow_cores() == 4
+    monkeypatch.setenv("FLOW_CORES", "8")
+    assert flow.flow_cores() == 8
+
+
+@pytest.mark.parametrize("text", ["0", "", "four", "-2", "2.5"])
+def test_bad_flow_threads_fail(monkeypatch, text):
+    monkeypatch.setenv("FLOW_CORES", text)
+    with pytest.raises(BenchError):
+        flow.flow_cores()
