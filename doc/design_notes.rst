@@ -1465,5 +1465,17 @@ CI with the flow beside signoff
 Failure: the fresh-clone run of ``.ci/run`` on f081c21 started ``make flow`` (four threads) beside ``signoff run``,
 which counts only its own jobs against the 8 cores. With 11 to 12 busy threads the model bench at ff passed
 signoff's 60-minute time-out and the settling run at tt its own 40-minute guard, so their rows gave no value and
-the run exceeded 100 minutes, while the flow bench itself met all five flow rows and gate_sim. Fix, not yet run:
-the flow must take cores that signoff counts (run before ``signoff run``, or as a bench on fewer threads).
+the run exceeded 100 minutes, while the flow bench itself met all five flow rows and gate_sim. Neither other
+order fits: signoff submits its runs in the order of the limits file's rows, where the flow's rows come last, and
+the flow run alone before signoff adds about 55 minutes. Fix: CI starts the flow at once on every core under
+``nice -n 19`` (``FLOW_CORES``), so it takes only the cores that the analog runs leave idle, mostly in their
+tail after the model and closed-loop runs. The detailed router's three full passes are 160 CPU minutes of the
+flow's 185.
+
+The planted integral-sign fault
+-------------------------------
+
+Failure: the same CI run failed its faults check. The integral-sign patch was written against the loop filter's
+single sum, and the parallel sums of the timing work left it no context to apply to. Fix: the patch now changes
+the sign of the integral register's product (``integral_sum``). Run: the logic bench on a patched copy gives
+logic_units 7 and 31 failed cases of 41 at tt, against 0 and 2 on the design.
