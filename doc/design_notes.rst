@@ -1427,6 +1427,13 @@ detailed-routing or antenna violation; on the routed design with each Liberty co
 and hold +0.265 ns at the slow corner, setup +1.242 ns and hold +0.042 ns at the fast corner; 33,608 cells,
 365,043 um2, 55.1 % of the core. The flow bench is listed in the configuration and runs on four cores.
 
+Run time: the detailed router's first three passes each route every net, and at 65 % and 0.72 they took 39, 40
+and 39 CPU minutes of the flow's 185. At 45 % utilisation and a place density of 0.55 (``make flow``'s
+configuration on the RTL of 82ee184, four threads beside other work, 41 minutes) they took 21, 19 and 18, the
+whole flow about 103 CPU minutes; no routing or antenna violation; setup +0.407 ns and hold +0.247 ns at the
+slow corner, setup +1.290 ns and hold +0.049 ns at the fast corner; 33,741 cells, 366,993 um2, 38.4 % of the
+core; the routed netlist passed the three gate-level cases. The flow keeps these settings.
+
 The band count's read keeps its two-cycle path from ck4 to ckr. A register that takes the count into the ckr domain
 first, which would make the crossing a plain one-cycle path, delays every band decision by a reference cycle: the
 logic bench then gave 25 misses against its twin until the twin follows, and nine windows of a start-up grow by

@@ -25,8 +25,11 @@ export LIB_FILES = $(SLOW_LIB_FILES)
 export ABC_AREA = 1
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 65
-export PLACE_DENSITY = 0.72
+# A loose floorplan halves the detailed router's work: at 65 % and 0.72 its first
+# pass left 11,950 violations and the three full passes took 160 CPU minutes, at
+# 45 % and 0.55 they left 10,737 and took 58, with slack a little better.
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.55
 export MAKE_TRACKS = $(FLOW_FOLDER)tracks.tcl
 
 # CLOCK TREE AND REPAIR
