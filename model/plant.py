@@ -1,3 +1,4 @@
+import bisect
 import json
 from pathlib import Path
 
@@ -62,6 +63,7 @@ class Tables:
         count = self.temperatures.size
         if self.temperatures.ndim != 1 or count < 1 or np.any(np.diff(self.temperatures) <= 0):
             raise TablesError("temperatures must be a rising list")
+        self._temperature_list = [float(value) for value in self.temperatures]
         if self.band.shape != (count, COARSE_CODES, FINE_CODES):
             raise TablesError(f"frequency has shape {self.band.shape}, wanted {(count, COARSE_CODES, FINE_CODES)}")
         if not np.all(np.isfinite(self.band)) or np.any(self.band <= 0):
@@ -114,13 +116,15 @@ class Tables:
         return float((1 - weight) * self.taps[low] + weight * self.taps[low + 1])
 
     def _temperature_index(self, temperature):
-        temperatures = self.temperatures
+        # Plain floats and bisect, because the ramps call this twice a reference cycle.
+        temperatures = self._temperature_list
+        temperature = float(temperature)
         if not temperatures[0] - 1e-9 <= temperature <= temperatures[-1] + 1e-9:
             raise PlantError(f"{temperature} C lies outside the tables' {temperatures[0]} to {temperatures[-1]} C")
-        if temperatures.size == 1:
+        if len(temperatures) == 1:
             return 0, 0.0
-        low = int(np.clip(np.searchsorted(temperatures, temperature) - 1, 0, temperatures.size - 2))
-        weight = float((temperature - temperatures[low]) / (temperatures[low + 1] - temperatures[low]))
+        low = min(max(bisect.bisect_left(temperatures, temperature) - 1, 0), len(temperatures) - 2)
+        weight = (temperature - temperatures[low]) / (temperatures[low + 1] - temperatures[low])
         return low, min(max(weight, 0.0), 1.0)
 
     def fine_gain(self, coarse, fine, temperature, ratio, span=8):

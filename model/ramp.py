@@ -10,10 +10,26 @@ RAMP_CYCLES = 500_000          # 10 ms of reference cycles
 COLD, HOT = -40.0, 125.0
 TRACE_EVERY = 50
 SETTLE_CYCLES = 2000           # at the end temperature, for a loop that ends a ramp out of lock
+TURNS = (-40.0, -10.0, -40.0, 40.0, 0.0, 100.0, 60.0, 125.0)   # waypoints of the ramp that changes direction
 
 
 def profile(start, stop, cycles=RAMP_CYCLES):
     return np.linspace(start, stop, cycles + 1)[1:]
+
+
+def turning(waypoints=TURNS, cycles=RAMP_CYCLES):
+    """Temperatures through the waypoints at the rate of the whole ramp, cycles for every (HOT - COLD)."""
+    try:
+        points = np.asarray(waypoints, float)
+    except (TypeError, ValueError):
+        raise FigureError(f"ramp waypoints {waypoints!r} are not temperatures") from None
+    if points.ndim != 1 or points.size < 2 or not np.all(np.isfinite(points)):
+        raise FigureError(f"ramp waypoints {waypoints!r} are not two temperatures or more")
+    if points.min() < COLD or points.max() > HOT or np.any(np.diff(points) == 0):
+        raise FigureError(f"ramp waypoints {waypoints!r} leave {COLD:g} to {HOT:g} C or repeat a temperature")
+    legs = [profile(start, stop, max(1, round(cycles * abs(stop - start) / (HOT - COLD))))
+            for start, stop in zip(points[:-1], points[1:])]
+    return np.concatenate(legs)
 
 
 class Record:
@@ -26,13 +42,16 @@ class Record:
         self.peak_s = 0.0
         self.kicks_hz = []
         self.hops = {1: 0, -1: 0}
+        self.turns = []            # [temperature where the ramp turned, kick of the first handover after it]
         self.trace = []
         self.points = []
 
     def figures(self):
         largest = max((abs(k) for k in self.kicks_hz), default=0.0)
+        after_turns = [kick for _, kick in self.turns if kick is not None]
         return dict(drops=self.drops, peak_ps=self.peak_s * 1e12, kick_mhz=largest / 1e6,
-                    handovers=len(self.kicks_hz), hops_up=self.hops[1], hops_down=self.hops[-1])
+                    handovers=len(self.kicks_hz), hops_up=self.hops[1], hops_down=self.hops[-1],
+                    turns=len(self.turns), turn_kick_mhz=max(map(abs, after_turns), default=0.0) / 1e6)
 
 
 def drive(loop, temperatures, record, trace_every=TRACE_EVERY, fresh=True):
@@ -44,7 +63,13 @@ def drive(loop, temperatures, record, trace_every=TRACE_EVERY, fresh=True):
     locked = bool(logic.lock)
     applied, frequency = None, None
     extreme = 0.0
+    previous, rising = None, None
     for index, temperature in enumerate(temperatures):
+        if previous is not None and temperature != previous:
+            if rising is not None and (temperature > previous) != rising:
+                record.turns.append([previous, None])
+            rising = temperature > previous
+        previous = temperature
         plant.temperature = temperature
         coarse = loop.held[0]
         result = loop.step()
@@ -57,6 +82,8 @@ def drive(loop, temperatures, record, trace_every=TRACE_EVERY, fresh=True):
         if applied is not None and coarse != applied:
             record.hops[1 if coarse > applied else -1] += 1
             record.kicks_hz.append(result["frequency_hz"] - frequency)
+            if record.turns and record.turns[-1][1] is None:
+                record.turns[-1][1] = record.kicks_hz[-1]
         applied, frequency = coarse, result["frequency_hz"]
 
         if locked and not logic.lock:
@@ -93,7 +120,8 @@ def ramped_points(tables, loop, temperature, record, log=print):
 
 
 def ramps(tables, ratio, start=None, cycles=RAMP_CYCLES, log=print):
-    """Heating from cold, cooling from hot, and the heated loop cooled back (reversing)."""
+    """Heating from cold, cooling from hot, the heated loop cooled back (reversing), and a ramp from cold that
+    changes direction at every waypoint of TURNS (turning)."""
     records = []
     loop = analysis.started(tables, ratio, COLD, start)
     records.append(drive(loop, profile(COLD, HOT, cycles), Record(f"N = {ratio} heating")))
@@ -104,10 +132,16 @@ def ramps(tables, ratio, start=None, cycles=RAMP_CYCLES, log=print):
     loop = analysis.started(tables, ratio, HOT, start)
     records.append(drive(loop, profile(HOT, COLD, cycles), Record(f"N = {ratio} cooling")))
     ramped_points(tables, loop, COLD, records[-1], log)
+    loop = analysis.started(tables, ratio, TURNS[0], start)
+    records.append(drive(loop, turning(TURNS, cycles), Record(f"N = {ratio} turning")))
+    ramped_points(tables, loop, TURNS[-1], records[-1], log)
     for record in records:
         found = record.figures()
         log(f"{record.name}: {found['drops']} drops, peak {found['peak_ps']:.1f} ps, {found['handovers']} handovers "
             f"({found['hops_up']} up, {found['hops_down']} down), largest kick {found['kick_mhz']:.3f} MHz")
+        if record.turns:
+            log(f"{record.name}, first handover after each turn: " + ", ".join(
+                f"{where:g} C " + ("none" if kick is None else f"{kick / 1e6:+.3f} MHz") for where, kick in record.turns))
     return records
 
 
@@ -122,7 +156,8 @@ def summary(records):
 
 
 def figures(tables, start=None, cycles=RAMP_CYCLES, folder=None, log=print):
-    """ramp_drops, ramp_phase_ps and ramp_kick_mhz over both ratios and the three ramps (model, noiseless).
+    """ramp_drops, ramp_phase_ps and ramp_kick_mhz over both ratios and the four ramps (model, noiseless), each
+    ratio's own, and the largest kick of a first handover after a turn.
 
     With tables, also the bandwidth and peaking at the end of every ramp, printed beside the rows, which are
     judged at the operating point that the calibrations leave (model.analysis)."""
@@ -136,10 +171,13 @@ def figures(tables, start=None, cycles=RAMP_CYCLES, folder=None, log=print):
             result[f"ramp_drops_n{ratio}_{kind}"] = found["drops"]
             result[f"ramp_phase_ps_n{ratio}_{kind}"] = found["peak_ps"]
             result[f"ramp_kick_mhz_n{ratio}_{kind}"] = found["kick_mhz"]
+        result |= {f"{name}_n{ratio}": value for name, value in summary(records).items()}
+        result[f"ramp_turn_kick_mhz_n{ratio}"] = max(record.figures()["turn_kick_mhz"] for record in records)
         everything += records
         if folder is not None:
             save(folder, ratio, records)
     result.update(summary(everything))
+    result["ramp_turn_kick_mhz"] = max(result[f"ramp_turn_kick_mhz_n{ratio}"] for ratio in analysis.RATIOS)
 
     if tables is not None:
         after = analysis.figures(tables, points=ramped, log=log)

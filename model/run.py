@@ -8,7 +8,7 @@ RATIOS = (16, 20)
 TARGETS = {16: 0.8e9, 20: 1.0e9}
 LOCK_LIMIT_S = 20e-6
 RUN_CYCLES = 2000                 # twice the lock limit, so a slow start still shows its time
-STARTS = 8
+STARTS = 64                       # a ratio, so that a rare slow start shows in lock_us
 BAND_SPREAD = 0.02                # band-table offset of a start, as a share of every frequency
 TEMPERATURE_RANGE = (-40.0, 125.0)
 NEUTRAL = (1 << 32) - 1           # a TDC word at zero error
@@ -78,18 +78,23 @@ def lock_steps(loop, cycles=RUN_CYCLES):
     return None, spent
 
 
-def worst_steps(spent_by_start):
-    """{state name: longest time in s over the starts} from lock_steps' counts, states in sequence order."""
+def worst_cycles(spent_by_start):
+    """{state name: most cycles in it over the starts} from lock_steps' counts, states in sequence order."""
     order = [name for _, name in sorted(twin.STATE_NAMES.items())]
     worst = {}
     for spent in spent_by_start:
         for name, count in spent.items():
-            if name not in order or count < 0:
-                raise RunError(f"state {name!r} with {count} cycles")
-            worst[name] = max(worst.get(name, 0), count)
+            if name not in order or not isinstance(count, (int, np.integer)) or count < 0:
+                raise RunError(f"state {name!r} with {count!r} cycles")
+            worst[name] = max(worst.get(name, 0), int(count))
     if not worst:
         raise RunError("no start to take the steps from")
-    return {name: worst[name] * PERIOD for name in order if name in worst}
+    return {name: worst[name] for name in order if name in worst}
+
+
+def worst_steps(spent_by_start):
+    """{state name: longest time in s over the starts} from lock_steps' counts, states in sequence order."""
+    return {name: count * PERIOD for name, count in worst_cycles(spent_by_start).items()}
 
 
 def locked(tables, ratio, temperature, seed=0):
@@ -156,5 +161,7 @@ def lock_figures(tables, count=STARTS, cycles=RUN_CYCLES, log=print):
         worst.append(longest)
     result["lock_us"] = max(worst) * 1e6
     result["lock_misses"] = result["lock_misses_n16"] + result["lock_misses_n20"]
-    result |= {f"state_{name}_us": time * 1e6 for name, time in worst_steps(steps).items()}
+    for name, count in worst_cycles(steps).items():
+        result[f"state_{name}_us"] = count * PERIOD * 1e6
+        result[f"state_{name}_cycles"] = count
     return result

@@ -75,6 +75,40 @@ def test_profiles_run_the_ramp_in_ten_milliseconds():
     assert np.all(np.diff(ramp.profile(ramp.HOT, ramp.COLD)) < 0)
 
 
+def test_turning_ramp_keeps_the_rate_through_every_waypoint():
+    temperatures = ramp.turning((-40.0, -10.0, -40.0, 5.0), cycles=165)
+    assert temperatures.size == 30 + 30 + 45
+    assert np.abs(np.diff(temperatures)) == pytest.approx(np.ones(104))
+    assert temperatures[29] == -10.0 and temperatures[59] == -40.0 and temperatures[-1] == 5.0
+    assert ramp.turning().size == pytest.approx(500_000 * 385 / 165, abs=4)
+
+
+@pytest.mark.parametrize("waypoints", [(27.0,), (-40.0, float("nan")), (-50.0, 0.0), (0.0, 130.0), (0.0, 0.0, 9.0),
+                                       "cold"])
+def test_turning_ramp_rejects_bad_waypoints(waypoints):
+    with pytest.raises(analysis.FigureError):
+        ramp.turning(waypoints, cycles=165)
+
+
+def test_first_handover_after_each_turn_is_kept_with_its_sign():
+    temperatures = [0, 1, 2, 3, 2, 1, 0, 1, 2, 3, 2]
+    coarses = [65, 66, 66, 64, 63, 63, 64, 64, 64, 64, 64]    # the plant runs two cycles behind
+    loop = analysis.Loop(ScriptedLogic([1] * 11, coarses), ScriptedPlant([0.0] * 11))
+    record = ramp.drive(loop, temperatures, ramp.Record("test"), trace_every=1)
+    assert [where for where, _ in record.turns] == [3, 0, 3]
+    assert record.turns[0][1] == pytest.approx(-0.6e6) and record.turns[1][1] == pytest.approx(0.3e6)
+    assert record.turns[2][1] is None
+    found = record.figures()
+    assert found["turns"] == 3 and found["turn_kick_mhz"] == pytest.approx(0.6)
+    assert found["kick_mhz"] == pytest.approx(0.6) and found["handovers"] == 4
+
+
+def test_a_held_temperature_is_no_turn():
+    loop = analysis.Loop(ScriptedLogic([1] * 6, [64] * 6), ScriptedPlant([0.0] * 6))
+    record = ramp.drive(loop, [0, 1, 1, 1, 2, 3], ramp.Record("test"))
+    assert record.turns == [] and record.figures()["turn_kick_mhz"] == 0.0
+
+
 def test_summary_takes_the_worst_in_either_order():
     calm, rough = ramp.Record("calm"), ramp.Record("rough")
     calm.peak_s, rough.peak_s = 20e-12, 180e-12
@@ -114,17 +148,65 @@ class SteadyPlant(ScriptedPlant):
                     frequency_hz=1e9)
 
 
-def test_figures_cover_both_ratios_and_three_ramps(tmp_path):
+def test_figures_cover_both_ratios_and_four_ramps(tmp_path):
     start = lambda tables, ratio, temperature: analysis.Loop(SteadyLogic(), SteadyPlant())
     result = ramp.figures(None, start, cycles=200, folder=tmp_path, log=lambda _: None)
     for ratio in (16, 20):
-        for kind in ("heating", "cooling", "reversing"):
+        for kind in ("heating", "cooling", "reversing", "turning"):
             assert result[f"ramp_drops_n{ratio}_{kind}"] == 0
+        assert result[f"ramp_drops_n{ratio}"] == 0 and result[f"ramp_phase_ps_n{ratio}"] == pytest.approx(165.0)
         traces = np.load(tmp_path / f"ramp_n{ratio}.npz")
-        assert sorted(traces.files) == ["cooling", "heating", "reversing"]
+        assert sorted(traces.files) == ["cooling", "heating", "reversing", "turning"]
         assert traces["heating"][-1, 1] > traces["heating"][0, 1]
+        assert np.sum(np.diff(np.sign(np.diff(traces["turning"][:, 1]))) != 0) >= 4
     assert result["ramp_phase_ps"] == pytest.approx(165.0)
-    assert result["ramp_drops"] == 0 and result["ramp_kick_mhz"] == 0.0
+    assert result["ramp_drops"] == 0 and result["ramp_kick_mhz"] == 0.0 and result["ramp_turn_kick_mhz"] == 0.0
+
+
+class HoppingLogic(SteadyLogic):
+    """Steps the coarse code at every tenth cycle, up while heating and down while cooling."""
+
+    def __init__(self, plant):
+        super().__init__()
+        self.plant, self.cycles, self.last = plant, 0, None
+
+    def step(self, q, up, dn, ck4_count):
+        temperature = self.plant.temperature
+        if self.last is not None and self.cycles % 10 == 9:
+            self.coarse += 1 if temperature > self.last else -1
+        self.last = temperature
+        self.cycles += 1
+
+
+class KickingPlant(SteadyPlant):
+    """The first period on a band lands a set kick off the steady frequency, and the error is the ratio's own."""
+
+    def __init__(self, ratio, kicks_hz):
+        super().__init__()
+        self.ratio, self.kicks_hz, self.coarse = ratio, kicks_hz, None
+
+    def cycle(self, coarse, fine, tdc_mode):
+        hop = self.coarse is not None and coarse != self.coarse
+        self.coarse = coarse
+        kick = self.kicks_hz[1 if hop and self.temperature < getattr(self, "last", 0) else 0] if hop else 0.0
+        self.last = self.temperature
+        return dict(q_word=0, up=0, dn=0, ck4_edges=0, frequency_hz=1e9 + kick,
+                    error_s=(3e-12 if self.ratio == 16 else 1e-12) * (self.temperature + 40))
+
+
+@pytest.mark.parametrize("kicks", [(0.2e6, -1.4e6), (1.4e6, -0.2e6)])
+def test_each_ratio_and_the_turns_give_their_own_worst(kicks):
+    def start(tables, ratio, temperature):
+        plant = KickingPlant(ratio, kicks if ratio == 20 else (0.1e6, -0.1e6))
+        plant.temperature = temperature
+        return analysis.Loop(HoppingLogic(plant), plant)
+
+    result = ramp.figures(None, start, cycles=400, log=lambda _: None)
+    assert result["ramp_phase_ps_n16"] == pytest.approx(495.0) and result["ramp_phase_ps_n20"] == pytest.approx(165.0)
+    assert result["ramp_phase_ps"] == pytest.approx(495.0)
+    assert result["ramp_kick_mhz_n20"] == pytest.approx(1.4) and result["ramp_kick_mhz_n16"] == pytest.approx(0.1)
+    assert result["ramp_kick_mhz"] == pytest.approx(1.4)
+    assert result["ramp_turn_kick_mhz_n20"] == pytest.approx(1.4) and result["ramp_turn_kick_mhz"] == pytest.approx(1.4)
 
 
 def test_trace_keeps_the_largest_error_of_each_window():

@@ -116,9 +116,11 @@ def test_lock_figures_take_the_worst_start_and_count_misses(monkeypatch):
     assert found["lock_us_n16"] == pytest.approx(500 * PERIOD * 1e6)
     assert found["lock_us_n20"] == pytest.approx(1000 * PERIOD * 1e6)
     assert found["lock_misses"] == 1 and found["lock_us"] == found["lock_us_n20"]
+    assert found["state_idle_cycles"] == 1000 and found["state_idle_us"] == pytest.approx(20.0)
     limits[20] = [100, 200, 50]
     found = run.lock_figures(exact(), count=3, cycles=1000, log=lambda text: None)
     assert found["lock_us"] == pytest.approx(500 * PERIOD * 1e6) and found["lock_misses"] == 0
+    assert found["state_idle_cycles"] == 500
     assert len(made) == 12
 
 
@@ -163,17 +165,29 @@ def test_worst_steps_take_each_state_longest_in_sequence_order(order):
     assert worst["start"] == pytest.approx(0.2e-6)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_cycles_take_each_state_most_cycles(order):
+    starts = [{"band": 264, "acquire": 224, "gain": 80}, {"band": 250, "acquire": 75, "gain": 203, "step": 177}]
+    worst = run.worst_cycles(starts[::order])
+    assert worst == {"band": 264, "acquire": 224, "gain": 203, "step": 177}
+    assert list(worst) == ["band", "acquire", "gain", "step"]
+
+
 def test_worst_steps_reject_no_start_and_an_unknown_state():
     with pytest.raises(run.RunError):
         run.worst_steps([])
     with pytest.raises(run.RunError):
         run.worst_steps([{"warmup": 5}])
+    for count in (-1, 2.5, None):
+        with pytest.raises(run.RunError):
+            run.worst_cycles([{"band": count}])
 
 
 def test_starts_are_seeded_and_spread():
     first, again = run.starts(20), run.starts(20)
-    assert first == again and len(first) == 8
-    assert len({round(s["phase_s"], 12) for s in first}) == 8
+    assert first == again and len(first) == run.STARTS >= 64
+    assert len({round(s["phase_s"], 12) for s in first}) == run.STARTS
+    assert run.starts(20, 8) == first[:8]
     assert all(-40 <= s["temperature"] <= 125 and abs(s["scale"] - 1) <= run.BAND_SPREAD for s in first)
     assert run.starts(16) != first
 
