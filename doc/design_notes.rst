@@ -1467,3 +1467,58 @@ which counts only its own jobs against the 8 cores. With 11 to 12 busy threads t
 signoff's 60-minute time-out and the settling run at tt its own 40-minute guard, so their rows gave no value and
 the run exceeded 100 minutes, while the flow bench itself met all five flow rows and gate_sim. Fix, not yet run:
 the flow must take cores that signoff counts (run before ``signoff run``, or as a bench on fewer threads).
+
+Lock time over many starts, and ramps that turn
+-----------------------------------------------
+
+The lock-time figure is now the worst of 64 seeded starts a ratio (start phase, band-table offset within 2 % and
+temperature from -40 to 125 C, seed 1000 N + k, so the first eight are the earlier starts). Beside each state's
+worst time the bench prints its worst cycles (state_NAME_cycles) and lock_misses. The 128 starts take about 7 s
+of CPU, with 2 s more for numba's first compile.
+
+The ramp part adds a ramp that changes direction. It starts in lock at -40 C and runs at the rate of the
+specification's ramp (165 C in 10 ms) through -10, -40, 40, 0, 100, 60 and 125 C, so it turns after heating at
+-10, 40 and 100 C and after cooling at -40, 0 and 60 C. The drive notes every turn and the kick of the first
+handover after it. The bench prints for each ratio the drops, the peak phase error and the largest kick over all
+four ramps (ramp_drops_n16, ramp_phase_ps_n16, ramp_kick_mhz_n16 and the same for N = 20), the largest first
+kick after a turn (ramp_turn_kick_mhz), and ramp_drops and ramp_phase_ps over everything. The turning ramp is
+1.17 million cycles a ratio. To pay for it the plant's temperature look-up now works on plain floats, which
+brings a ramp cycle from 102 to 64 us and the four ramps of both ratios to 358 to 367 s of CPU a corner, against
+340 s for the three before. The figures are unchanged by the faster look-up.
+
+Figures on the band tables of the model bench run of f081c21 (old coarse ladder and old tracker), model,
+noiseless. Each step's budget in cycles comes from the plan's sequence (band search 5.0 us, acquire 1.5 us,
+fine gain 1.6 us, step 1.0 us, 13 us in all).
+
+========================================  ======  ======  ======  ======
+Figure                                    tt      ss      ff      budget
+========================================  ======  ======  ======  ======
+lock_us, worst of 128 starts              18.52   19.76   17.88   13
+lock_misses                               0       0       0       0
+band search, worst cycles                 297     297     297     250
+acquire, worst cycles                     153     136     176     75
+fine gain, worst cycles                   342     346     270     80
+step, worst cycles                        179     205     183     50
+period calibration, worst cycles          28      20      50      75
+track to lock, worst cycles               19      51      11
+ramp drops, N = 16 (turning alone)        15 (9)  35 (18) 16 (9)  0
+ramp drops, N = 20 (turning alone)        22 (13) 53 (28) 21 (16) 0
+peak phase error (ps), N = 16             455     778     518     200
+peak phase error (ps), N = 20             391     526     517     200
+largest kick (MHz), N = 16                2.97    5.38    2.87    1
+largest kick (MHz), N = 20                2.99    4.31    4.35    1
+largest first kick after a turn (MHz)     2.99    4.31    4.35    1
+========================================  ======  ======  ======  ======
+
+Failures, with their causes and the repairs that are under way on other branches:
+
+- Every step of the start-up sequence but the period calibration runs past its budget, from 1.2 times (band
+  search) to 4.3 times (fine gain), and lock_us leaves 0.24 us of the 20 us limit at ss, against 13 us planned.
+  The band search takes nine windows of 33 cycles. The fine-gain and step states include the relocks between
+  their jumps and hops. The repair is in the sequencer, and the figures here only judge it.
+- The ramps that turn reproduce the first hop the other way: 2.7 to 3.0 MHz at tt after the turns at 40, 0,
+  100 and 60 C, up to 4.3 MHz at ss and ff, where the monotonic ramps kick 1.2 to 1.9 MHz at tt. Every first
+  kick after a turn is negative (the first period on the new band runs slower than the last on the old one),
+  whichever way the hop goes. The tracker's single correction carries one direction's residuals into the other,
+  and the old ladder's boundary steps add to it. The repairs are the resistor-string coarse DAC and a tracker that
+  holds each band step as a frequency. The ramp rows must be run again on both.
