@@ -1510,15 +1510,17 @@ largest kick (MHz), N = 20                2.99    4.31    4.35    1
 largest first kick after a turn (MHz)     2.99    4.31    4.35    1
 ========================================  ======  ======  ======  ======
 
-Failures, with their causes and the repairs that are under way on other branches:
+Failures, with their causes and repairs:
 
 - Every step of the start-up sequence but the period calibration runs past its budget, from 1.2 times (band
   search) to 4.3 times (fine gain), and lock_us leaves 0.24 us of the 20 us limit at ss, against 13 us planned.
-  The band search takes nine windows of 33 cycles. The fine-gain and step states include the relocks between
-  their jumps and hops. The repair is in the sequencer, and the figures here only judge it.
-- The ramps that turn reproduce the first hop the other way: 2.7 to 3.0 MHz at tt after the turns at 40, 0,
-  100 and 60 C, up to 4.3 MHz at ss and ff, where the monotonic ramps kick 1.2 to 1.9 MHz at tt. Every first
-  kick after a turn is negative (the first period on the new band runs slower than the last on the old one),
-  whichever way the hop goes. The tracker's single correction carries one direction's residuals into the other,
-  and the old ladder's boundary steps add to it. The repairs are the resistor-string coarse DAC and a tracker that
-  holds each band step as a frequency. The ramp rows must be run again on both.
+  The band search takes up to nine windows of 33 cycles, and the fine-gain and step states include the relocks
+  between their jumps and hops. The repair belongs to the sequencer, and this bench judges it.
+- The ramps that turn show the first hop the other way kicking 2.7 to 3.0 MHz at tt and N = 20 after the turns at
+  40, 0, 100 and 60 C, and up to 4.3 MHz at ss and ff, where the monotonic ramps kick 1.2 to 2.0 MHz at tt. Every first
+  kick after a turn is negative (the first period on the new band is slower than the last on the old one),
+  whichever way the hop goes. Coarse codes raise the frequency, so the up-hops take too many fine codes and the
+  down-hops too few. This is the tracker's one correction for both directions, which carries each direction's
+  residuals into the other, with the old ladder's larger boundary steps on top. The repairs are the
+  resistor-string coarse DAC and a tracker that holds each band step as a frequency, and the ramp rows must be
+  run again on both.
