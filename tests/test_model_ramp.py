@@ -183,13 +183,15 @@ class KickingPlant(SteadyPlant):
 
     def __init__(self, ratio, kicks_hz):
         super().__init__()
-        self.ratio, self.kicks_hz, self.coarse = ratio, kicks_hz, None
+        self.ratio, self.kicks_hz = ratio, kicks_hz
+        self.coarse, self.last = None, None
 
     def cycle(self, coarse, fine, tdc_mode):
-        hop = self.coarse is not None and coarse != self.coarse
-        self.coarse = coarse
-        kick = self.kicks_hz[1 if hop and self.temperature < getattr(self, "last", 0) else 0] if hop else 0.0
-        self.last = self.temperature
+        kick = 0.0
+        if self.coarse is not None and coarse != self.coarse:
+            up, down = self.kicks_hz
+            kick = down if self.temperature < self.last else up
+        self.coarse, self.last = coarse, self.temperature
         return dict(q_word=0, up=0, dn=0, ck4_edges=0, frequency_hz=1e9 + kick,
                     error_s=(3e-12 if self.ratio == 16 else 1e-12) * (self.temperature + 40))
 
