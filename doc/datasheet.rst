@@ -513,10 +513,11 @@ Every plot names its run on the figure.
 
 .. figure:: ramp_phase.png
 
-   Phase error over the temperature ramps from -40 to 125 C in 10 ms (heating, cooling and reversing) at both
-   ratios, model, noiseless. The spikes are the handovers that kick at the coarse ladder's segment boundaries
-   (15 lock drops, 321 ps at tt, a missed row). Model bench at tt on commit 89449b7, drawn by
-   ``scripts/plot_ramp.py``.
+   Phase error over the temperature ramps at both ratios, model, noiseless. Left, the ramps from -40 to 125 C in
+   10 ms (heating, cooling and reversing). Right, a ramp at the same rate that turns at -10, 40 and 100 C after
+   heating and at -40, 0 and 60 C after cooling, against time, with its temperature dashed. The spikes are the
+   handovers, which kick at the coarse ladder's segment boundaries and at the first hop after every turn (88 lock
+   drops and 778 ps at ss, missed rows). Model bench at ss on commit bc05ffa, drawn by ``scripts/plot_ramp.py``.
 
 .. figure:: spur.png
 

@@ -1487,7 +1487,9 @@ brings a ramp cycle from 102 to 64 us and the four ramps of both ratios to 358 t
 340 s for the three before. The figures are unchanged by the faster look-up.
 
 Figures on the band tables of the model bench run of f081c21 (old coarse ladder and old tracker), model,
-noiseless. Each step's budget in cycles comes from the plan's sequence (band search 5.0 us, acquire 1.5 us,
+noiseless. The whole model bench at ss on commit bc05ffa (``signoff sim signoff/baftune.toml model --corner ss``,
+34.2 CPU minutes, 11 s for the lock time and 385 s for the ramps) measured its own tables and gave the same ss
+figures. Each step's budget in cycles comes from the plan's sequence (band search 5.0 us, acquire 1.5 us,
 fine gain 1.6 us, step 1.0 us, 13 us in all).
 
 ========================================  ======  ======  ======  ======
