@@ -106,32 +106,35 @@ when the error exceeds 38/256 of a period for 4 cycles, when the TDC saturates f
 code sits at a rail with no band left, and then acquires again.
 
 The budget of each step is the one that the design was planned to. The model's figures are the longest time
-spent in each step over 8 seeded starts at each ratio, each start at its own temperature, phase and band-table
+spent in each step over 64 seeded starts at each ratio, each start at its own temperature, phase and band-table
 offset, and a step entered more than once (acquire relocks the loop between the calibrations) counts in full.
 The longest steps do not all come from the same start, so they do not add up to the lock time.
 
-===========  ========================================================================  ======  ==========
-Step         What it does                                                              Budget  Model, tt
-                                                                                       (us)    (us)
-===========  ========================================================================  ======  ==========
-start        Codes at coarse 64 and fine 256 while bias and DCO settle                 0.2     0.20
-band         Binary search over the 7 coarse bits, counting ck4 over 32 cycles each    5.0     5.28
-period       Taps per oscillator period in period mode, at a detuned fine code         1.5     0.56
-acquire      Loop closed at twice the tracking bandwidth, and the relocks after the    1.5     2.54
-             calibrations
-gain         Fine gain of the lock segment, loop open during the code jumps            1.6     6.24
-step         Band step each way, loop open during the coarse hops                      1.0     3.54
-survey       Band move to measure a second segment's fine gain, and back               none    0.04
-track        Track gains until lock is set (budgets of track 1.5 and lock 0.3)         1.8     0.38
-Total        Run write to lock                                                         12.6    18.06
-===========  ========================================================================  ======  ==========
+===========  ===============================================================  ======  =====  =====  =====
+Step         What it does                                                     Budget  tt     ss     ff
+                                                                              (us)    (us)   (us)   (us)
+===========  ===============================================================  ======  =====  =====  =====
+start        Codes at coarse 64 and fine 256 while bias and DCO settle        0.2     0.20   0.20   0.20
+band         Binary search over the 7 coarse bits, counting ck4 over 32       5.0     5.94   5.94   5.94
+             cycles each
+period       Taps per oscillator period in period mode, at a detuned fine     1.5     0.56   0.40   1.00
+             code
+acquire      Loop closed at twice the tracking bandwidth, and the relocks     1.5     3.06   2.72   3.52
+             after the calibrations
+gain         Fine gain of the lock segment, loop open during the code jumps   1.6     6.84   6.92   5.40
+step         Band step each way, loop open during the coarse hops             1.0     3.58   4.10   3.66
+survey       Band move to measure a second segment's fine gain, and back      none    0.04   0.04   0.04
+track        Track gains until lock is set (budgets of track 1.5 and lock     1.8     0.38   1.02   0.22
+             0.3)
+Total        Run write to lock, worst start                                   12.6    18.52  19.76  17.88
+===========  ===============================================================  ======  =====  =====  =====
 
-The model's step times come from one run of the model bench at tt on commit 89449b7
-(``signoff sim signoff/baftune.toml model --corner tt``, extracted dco, 31 minutes), whose worst start locked in
-18.06 us, the figure of the fresh-clone run of f1c8031. The step times at ss and ff have not been measured. The
-fine-gain calibration (6.24 us against 1.6), the step calibration (3.54 against 1.0) and the acquire relocks
-(2.54 against 1.5) run well over their budgets, and the planned total of 12.6 us is exceeded. The lock time is
-still met at every corner, as the electrical table shows.
+The model's step times come from the lock-time part of the model bench (``model.run.lock_figures``, which prints
+each step's worst cycles as well) on the band tables of the model bench run of f081c21 at each corner, extracted
+dco. The whole model bench at ss on commit bc05ffa gave the same ss figures. The band search (up to nine windows
+of 33 cycles), the fine-gain calibration, the step calibration and the acquire relocks run well over their
+budgets, and the planned total of 12.6 us is exceeded. The lock time is still met at every corner, with 0.24 us
+to spare at ss.
 
 A failed step sets a sticky flag in register 17 and parks the loop (fine code 256, coarse held, loop open) until
 run is cleared. A start with preset_start set skips the search and the calibrations and runs from the preset
