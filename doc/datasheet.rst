@@ -319,18 +319,18 @@ the pending list of the sign-off configuration (``signoff/pending``), and each a
      - 1.20 dB
      - 0.30 dB
      - model
-   * - Lock drops over the temperature ramp (ramp_lock)
+   * - Lock drops over the temperature ramps, the turning ramp included (ramp_lock)
      - 0
      - ss
-     - 42
+     - 88
      - missed
-     - model, noiseless
-   * - Peak phase error over the temperature ramp (ramp_phase)
+     - model, noiseless, model bench at ss on commit bc05ffa
+   * - Peak phase error over the temperature ramps, the turning ramp included (ramp_phase)
      - at most 200 ps
      - ss
-     - 762 ps
-     - -562 ps, missed
-     - model, noiseless
+     - 778 ps
+     - -578 ps, missed
+     - model, noiseless, model bench at ss on commit bc05ffa
    * - Reference spur (spur)
      - at most -35 dBc
      - ss
