@@ -1,6 +1,7 @@
 """Oscillator band table: segment frequencies, interpolation on f(vc), overlap, step to range and fine law."""
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from baftune.edges import MeasurementError, crossings
 
@@ -131,3 +132,48 @@ def fine_spread(codes, frequencies, low=64, high=448, least=5):
     """Largest over smallest local fine gain from fine code low to high."""
     gains = local_fine_gains(codes, frequencies, low, high, least)[1]
     return float(gains.max() / gains.min())
+
+
+def step_deviations(values):
+    """Each step of values against the mean of its two neighbouring steps, in percent.
+
+    Step k runs from values[k] to values[k + 1], so steps 1 to len(values) - 3 are judged. The steps may
+    run either way, but every mean of two neighbours must run the way of the whole sequence."""
+    values = _checked(values)[0]
+    steps = np.diff(values)
+    if steps.size < 3:
+        raise MeasurementError("a step against its neighbours needs four values or more")
+    steps = steps * np.sign(values[-1] - values[0])
+    neighbours = 0.5 * (steps[:-2] + steps[2:])
+    if np.any(neighbours <= 0):
+        raise MeasurementError(f"the steps beside step {int(np.argmin(neighbours)) + 1} do not run one way")
+    return 100 * (steps[1:-1] / neighbours - 1)
+
+
+def worst_step(values):
+    """The largest step deviation in magnitude (percent, signed) and the step where it lies."""
+    deviations = step_deviations(values)
+    index = int(np.argmax(np.abs(deviations)))
+    return float(deviations[index]), index + 1
+
+
+def band_centres(measured_vc, measured_fast, measured_slow, all_vc):
+    """Band centre at each entry of all_vc on a cubic spline of the measured centres against vc.
+
+    The spline's second derivative is continuous, so the step from one code to the next follows the
+    code's vc step, where the straight lines of band_table would put a kink into the steps at every
+    measured code."""
+    vc, fast, slow = _checked(measured_vc, measured_fast, measured_slow)
+    all_vc = _checked(all_vc)[0]
+    order = np.argsort(vc)
+    vc, centre = vc[order], 0.5 * (fast[order] + slow[order])
+    if np.any(centre <= 0):
+        raise MeasurementError("a band centre is not a positive frequency")
+    if vc.size < 4:
+        raise MeasurementError("a spline of the bands needs four measured codes or more")
+    if np.any(np.diff(vc) <= 0):
+        raise MeasurementError("two measured codes have the same vc")
+    margin = 1e-6 * (vc[-1] - vc[0])
+    if all_vc.min() < vc[0] - margin or all_vc.max() > vc[-1] + margin:
+        raise MeasurementError("a code's vc lies outside the measured span")
+    return np.exp(CubicSpline(vc, np.log(centre))(all_vc))

@@ -187,6 +187,14 @@ def main():
     note(f"least overlap at band {figures['overlap_band']}, largest step to range at band {figures['step_band']},"
          f" {figures['falling_steps']} adjacent pairs whose centre does not rise (left out of both figures)")
 
+    # STEP UNIFORMITY
+    vc_step, vc_at = osc.worst_step(all_vc)
+    centres = osc.band_centres(vc_measured, fast, slow, all_vc)
+    band_step, band_at = osc.worst_step(centres)
+    note(f"worst vc step against its neighbours {vc_step:+.3f} % (codes {vc_at} to {vc_at + 1}, DC sweep)")
+    note(f"worst band step against its neighbours {band_step:+.3f} % (codes {band_at} to {band_at + 1}, band centres"
+         " on a cubic spline of the measured centres against each code's vc)")
+
     # FINE GAIN NEAR 1 GHZ
     index = int(np.argmin(np.abs(np.array(middle) - 1e9)))
     nearest = COARSE_MEASURED[index]
@@ -216,6 +224,8 @@ def main():
     print(f"fine_spread = {spread:.3f}")
     print(f"power_mw = {power[256] * 1e3:.3f}")
     print(f"falling_steps = {figures['falling_steps']}")
+    print(f"vc_step_pct = {abs(vc_step):.3f}")
+    print(f"band_step_pct = {abs(band_step):.3f}")
 
 
 if __name__ == "__main__":

@@ -211,3 +211,89 @@ def test_fine_spread_garbled_input_fails(garble):
         codes, frequencies = [], []
     with pytest.raises(MeasurementError):
         osc.fine_spread(codes, frequencies)
+
+
+# STEP AGAINST ITS NEIGHBOURS
+
+def test_step_deviations_known_answer():
+    values = np.concatenate([[0.0], np.cumsum([1.0, 1.0, 1.1, 1.0, 1.0])])
+    found = osc.step_deviations(values)
+    assert found == pytest.approx([100 * (1 / 1.05 - 1), 10.0, 100 * (1 / 1.05 - 1)])
+
+
+def test_step_deviations_falling_sequence_as_rising():
+    values = 0.75 - 0.005 * np.concatenate([[0.0], np.cumsum([1.0, 1.0, 1.2, 1.0, 1.0])])
+    assert osc.worst_step(values) == pytest.approx((20.0, 2))
+
+
+def test_worst_step_in_both_orders():
+    larger = np.concatenate([[0.0], np.cumsum([1.0, 1.0, 1.2, 1.0, 1.0, 0.9, 1.0, 1.0])])
+    assert osc.worst_step(larger) == pytest.approx((20.0, 2))
+    smaller = np.concatenate([[0.0], np.cumsum([1.0, 1.0, 0.9, 1.0, 1.0, 1.2, 1.0, 1.0])])
+    assert osc.worst_step(smaller) == pytest.approx((20.0, 5))
+    below = np.concatenate([[0.0], np.cumsum([1.0, 1.0, 0.7, 1.0, 1.0, 1.2, 1.0, 1.0])])
+    assert osc.worst_step(below) == pytest.approx((-30.0, 2))
+
+
+def test_ten_times_unit_reads_nine_hundred_percent():
+    steps = np.ones(127)
+    steps[79] = 10.0
+    values = 0.75 - 0.005 * np.concatenate([[0.0], np.cumsum(steps)])
+    assert osc.worst_step(values) == pytest.approx((900.0, 79))
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "text", "flat", "reversing"])
+def test_step_deviations_garbled_input_fails(garble):
+    values = list(np.linspace(0.75, 0.10, 128))
+    if garble == "nan":
+        values[40] = float("nan")
+    elif garble == "short":
+        values = values[:3]
+    elif garble == "text":
+        values[7] = "0.7 V"
+    elif garble == "flat":
+        values = [0.5] * 128
+    else:
+        values[60], values[61], values[62] = 0.9, 0.1, 0.9
+    with pytest.raises(MeasurementError):
+        osc.step_deviations(values)
+
+
+# BAND CENTRES ON A SPLINE
+
+def test_band_centres_follow_a_smooth_curve():
+    measured_vc = np.linspace(0.75, 0.10, 16)
+    centre = 2.0e9 * np.exp(-2.5 * measured_vc)
+    all_vc = np.linspace(0.75, 0.10, 128)
+    found = osc.band_centres(measured_vc, 1.02 * centre, 0.98 * centre, all_vc)
+    assert found == pytest.approx(2.0e9 * np.exp(-2.5 * all_vc), rel=1e-6)
+    assert abs(osc.worst_step(found)[0]) < 0.05
+
+
+def test_band_centres_carry_an_uneven_vc_step():
+    measured_vc = np.linspace(0.75, 0.10, 16)
+    centre = 2.0e9 - 1.5e9 * measured_vc
+    steps = np.ones(127)
+    steps[50] = 1.1
+    all_vc = 0.75 - 0.65 * np.concatenate([[0.0], np.cumsum(steps)]) / steps.sum()
+    found = osc.band_centres(measured_vc, centre + 20e6, centre - 20e6, all_vc)
+    assert osc.worst_step(found) == pytest.approx((10.0, 50), rel=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["outside", "repeated", "few", "negative"])
+def test_band_centres_garbled_input_fails(garble):
+    measured_vc = np.linspace(0.75, 0.10, 16)
+    fast = 2.0e9 - 1.5e9 * measured_vc
+    slow = 0.96 * fast
+    all_vc = np.linspace(0.75, 0.10, 128)
+    if garble == "outside":
+        all_vc[0] = 0.80
+    elif garble == "repeated":
+        measured_vc[3] = measured_vc[4]
+    elif garble == "few":
+        measured_vc, fast, slow = measured_vc[:3], fast[:3], slow[:3]
+        all_vc = np.linspace(measured_vc[0], measured_vc[-1], 10)
+    else:
+        fast[5], slow[5] = -1e9, -1.1e9
+    with pytest.raises(MeasurementError):
+        osc.band_centres(measured_vc, fast, slow, all_vc)
