@@ -77,6 +77,8 @@ def coarse_deck(corner):
     lines += ["Xcoarse vdd 0 c6 c5 c4 c3 c2 c1 c0 vc coarse_dac",
               ".dc Vcode 0 127 1",
               ".control",
+              "* The default reltol moves single codes by up to 8 % of a step, which the step figures would read.",
+              "option reltol=1e-6",
               "run",
               "set wr_singlescale",
               "wrdata coarse_sweep.txt v(vc)",
