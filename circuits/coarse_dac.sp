@@ -44,6 +44,14 @@ XMp3 deselect c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Xinvert vdd vss select deselect coarse_dac_inv wn=2u wp=4u   $ NMOS gates of sixteen leaf switches
 .ends
 
+* Column literal for the snake order, y = a xor s, from two gates steered by s and its complement
+.subckt coarse_dac_xor vdd vss y a an s sn
+XMn1 an s y vss sg13_lv_nmos w=1u l=0.13u ng=1   $ passes the complement while s is high
+XMp1 an sn y vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMn2 a sn y vss sg13_lv_nmos w=1u l=0.13u ng=1   $ passes a while s is low
+XMp2 a s y vdd sg13_lv_pmos w=2u l=0.13u ng=1
+.ends
+
 .subckt coarse_dac vdd vss c6 c5 c4 c3 c2 c1 c0 vc
 
 * STRING
@@ -189,15 +197,26 @@ Xi2 vdd vss c2n c2 coarse_dac_inv
 Xi1 vdd vss c1n c1 coarse_dac_inv
 Xi0 vdd vss c0n c0 coarse_dac_inv
 
-* COLUMN SELECT (c2 c1 c0)
-Xcol0 vdd vss col0 colb0 c2n c1n c0n coarse_dac_nand3
-Xcol1 vdd vss col1 colb1 c2n c1n c0 coarse_dac_nand3
-Xcol2 vdd vss col2 colb2 c2n c1 c0n coarse_dac_nand3
-Xcol3 vdd vss col3 colb3 c2n c1 c0 coarse_dac_nand3
-Xcol4 vdd vss col4 colb4 c2 c1n c0n coarse_dac_nand3
-Xcol5 vdd vss col5 colb5 c2 c1n c0 coarse_dac_nand3
-Xcol6 vdd vss col6 colb6 c2 c1 c0n coarse_dac_nand3
-Xcol7 vdd vss col7 colb7 c2 c1 c0 coarse_dac_nand3
+* SNAKE ORDER
+* Odd groups take their taps in reverse, so the column holds across a group boundary and a move inside
+* a group moves even and odd group lines by one step each in opposite directions. The string then carries
+* no common-mode charge on a one-code move.
+Xx2 vdd vss x2 c2 c2n c3 c3n coarse_dac_xor
+Xx2n vdd vss x2n c2n c2 c3 c3n coarse_dac_xor
+Xx1 vdd vss x1 c1 c1n c3 c3n coarse_dac_xor
+Xx1n vdd vss x1n c1n c1 c3 c3n coarse_dac_xor
+Xx0 vdd vss x0 c0 c0n c3 c3n coarse_dac_xor
+Xx0n vdd vss x0n c0n c0 c3 c3n coarse_dac_xor
+
+* COLUMN SELECT
+Xcol0 vdd vss col0 colb0 x2n x1n x0n coarse_dac_nand3
+Xcol1 vdd vss col1 colb1 x2n x1n x0 coarse_dac_nand3
+Xcol2 vdd vss col2 colb2 x2n x1 x0n coarse_dac_nand3
+Xcol3 vdd vss col3 colb3 x2n x1 x0 coarse_dac_nand3
+Xcol4 vdd vss col4 colb4 x2 x1n x0n coarse_dac_nand3
+Xcol5 vdd vss col5 colb5 x2 x1n x0 coarse_dac_nand3
+Xcol6 vdd vss col6 colb6 x2 x1 x0n coarse_dac_nand3
+Xcol7 vdd vss col7 colb7 x2 x1 x0 coarse_dac_nand3
 
 * ROW SELECT (c4 c3) AND TOP SELECT (c6 c5)
 Xrow0 vdd vss row0 rowb0 c4 c3 coarse_dac_nor2
@@ -210,7 +229,7 @@ Xtop2 vdd vss top2 topb2 c6n c5 coarse_dac_nor2
 Xtop3 vdd vss top3 topb3 c6n c5n coarse_dac_nor2
 
 * TAP SWITCHES
-* Tap 8g+j reaches group line g when column j is selected. Transmission gates serve taps 0 to 71
+* Tap 8g+i reaches group line g through column i, or 7-i in an odd group. Transmission gates serve taps 0 to 71
 * (0.75 to 0.39 V), NMOS alone the rest.
 Xleaf0 vdd vss t0 g0 col0 colb0 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf1 vdd vss t1 g0 col1 colb1 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
@@ -220,14 +239,14 @@ Xleaf4 vdd vss t4 g0 col4 colb4 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf5 vdd vss t5 g0 col5 colb5 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf6 vdd vss t6 g0 col6 colb6 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf7 vdd vss t7 g0 col7 colb7 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf8 vdd vss t8 g1 col0 colb0 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf9 vdd vss t9 g1 col1 colb1 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf10 vdd vss t10 g1 col2 colb2 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf11 vdd vss t11 g1 col3 colb3 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf12 vdd vss t12 g1 col4 colb4 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf13 vdd vss t13 g1 col5 colb5 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf14 vdd vss t14 g1 col6 colb6 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf15 vdd vss t15 g1 col7 colb7 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf8 vdd vss t8 g1 col7 colb7 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf9 vdd vss t9 g1 col6 colb6 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf10 vdd vss t10 g1 col5 colb5 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf11 vdd vss t11 g1 col4 colb4 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf12 vdd vss t12 g1 col3 colb3 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf13 vdd vss t13 g1 col2 colb2 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf14 vdd vss t14 g1 col1 colb1 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf15 vdd vss t15 g1 col0 colb0 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf16 vdd vss t16 g2 col0 colb0 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf17 vdd vss t17 g2 col1 colb1 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf18 vdd vss t18 g2 col2 colb2 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
@@ -236,14 +255,14 @@ Xleaf20 vdd vss t20 g2 col4 colb4 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf21 vdd vss t21 g2 col5 colb5 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf22 vdd vss t22 g2 col6 colb6 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf23 vdd vss t23 g2 col7 colb7 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf24 vdd vss t24 g3 col0 colb0 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf25 vdd vss t25 g3 col1 colb1 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf26 vdd vss t26 g3 col2 colb2 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf27 vdd vss t27 g3 col3 colb3 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf28 vdd vss t28 g3 col4 colb4 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf29 vdd vss t29 g3 col5 colb5 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf30 vdd vss t30 g3 col6 colb6 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf31 vdd vss t31 g3 col7 colb7 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf24 vdd vss t24 g3 col7 colb7 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf25 vdd vss t25 g3 col6 colb6 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf26 vdd vss t26 g3 col5 colb5 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf27 vdd vss t27 g3 col4 colb4 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf28 vdd vss t28 g3 col3 colb3 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf29 vdd vss t29 g3 col2 colb2 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf30 vdd vss t30 g3 col1 colb1 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf31 vdd vss t31 g3 col0 colb0 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf32 vdd vss t32 g4 col0 colb0 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf33 vdd vss t33 g4 col1 colb1 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf34 vdd vss t34 g4 col2 colb2 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
@@ -252,14 +271,14 @@ Xleaf36 vdd vss t36 g4 col4 colb4 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf37 vdd vss t37 g4 col5 colb5 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf38 vdd vss t38 g4 col6 colb6 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf39 vdd vss t39 g4 col7 colb7 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf40 vdd vss t40 g5 col0 colb0 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf41 vdd vss t41 g5 col1 colb1 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf42 vdd vss t42 g5 col2 colb2 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf43 vdd vss t43 g5 col3 colb3 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf44 vdd vss t44 g5 col4 colb4 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf45 vdd vss t45 g5 col5 colb5 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf46 vdd vss t46 g5 col6 colb6 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf47 vdd vss t47 g5 col7 colb7 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf40 vdd vss t40 g5 col7 colb7 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf41 vdd vss t41 g5 col6 colb6 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf42 vdd vss t42 g5 col5 colb5 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf43 vdd vss t43 g5 col4 colb4 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf44 vdd vss t44 g5 col3 colb3 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf45 vdd vss t45 g5 col2 colb2 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf46 vdd vss t46 g5 col1 colb1 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf47 vdd vss t47 g5 col0 colb0 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf48 vdd vss t48 g6 col0 colb0 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf49 vdd vss t49 g6 col1 colb1 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf50 vdd vss t50 g6 col2 colb2 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
@@ -268,14 +287,14 @@ Xleaf52 vdd vss t52 g6 col4 colb4 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf53 vdd vss t53 g6 col5 colb5 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf54 vdd vss t54 g6 col6 colb6 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf55 vdd vss t55 g6 col7 colb7 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf56 vdd vss t56 g7 col0 colb0 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf57 vdd vss t57 g7 col1 colb1 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf58 vdd vss t58 g7 col2 colb2 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf59 vdd vss t59 g7 col3 colb3 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf60 vdd vss t60 g7 col4 colb4 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf61 vdd vss t61 g7 col5 colb5 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf62 vdd vss t62 g7 col6 colb6 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf63 vdd vss t63 g7 col7 colb7 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf56 vdd vss t56 g7 col7 colb7 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf57 vdd vss t57 g7 col6 colb6 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf58 vdd vss t58 g7 col5 colb5 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf59 vdd vss t59 g7 col4 colb4 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf60 vdd vss t60 g7 col3 colb3 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf61 vdd vss t61 g7 col2 colb2 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf62 vdd vss t62 g7 col1 colb1 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
+Xleaf63 vdd vss t63 g7 col0 colb0 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf64 vdd vss t64 g8 col0 colb0 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf65 vdd vss t65 g8 col1 colb1 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf66 vdd vss t66 g8 col2 colb2 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
@@ -284,14 +303,14 @@ Xleaf68 vdd vss t68 g8 col4 colb4 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf69 vdd vss t69 g8 col5 colb5 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf70 vdd vss t70 g8 col6 colb6 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf71 vdd vss t71 g8 col7 colb7 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf72 vdd vss t72 g9 col0 coarse_dac_npass wn=4u ngn=1
-Xleaf73 vdd vss t73 g9 col1 coarse_dac_npass wn=4u ngn=1
-Xleaf74 vdd vss t74 g9 col2 coarse_dac_npass wn=4u ngn=1
-Xleaf75 vdd vss t75 g9 col3 coarse_dac_npass wn=4u ngn=1
-Xleaf76 vdd vss t76 g9 col4 coarse_dac_npass wn=4u ngn=1
-Xleaf77 vdd vss t77 g9 col5 coarse_dac_npass wn=4u ngn=1
-Xleaf78 vdd vss t78 g9 col6 coarse_dac_npass wn=4u ngn=1
-Xleaf79 vdd vss t79 g9 col7 coarse_dac_npass wn=4u ngn=1
+Xleaf72 vdd vss t72 g9 col7 coarse_dac_npass wn=4u ngn=1
+Xleaf73 vdd vss t73 g9 col6 coarse_dac_npass wn=4u ngn=1
+Xleaf74 vdd vss t74 g9 col5 coarse_dac_npass wn=4u ngn=1
+Xleaf75 vdd vss t75 g9 col4 coarse_dac_npass wn=4u ngn=1
+Xleaf76 vdd vss t76 g9 col3 coarse_dac_npass wn=4u ngn=1
+Xleaf77 vdd vss t77 g9 col2 coarse_dac_npass wn=4u ngn=1
+Xleaf78 vdd vss t78 g9 col1 coarse_dac_npass wn=4u ngn=1
+Xleaf79 vdd vss t79 g9 col0 coarse_dac_npass wn=4u ngn=1
 Xleaf80 vdd vss t80 g10 col0 coarse_dac_npass wn=4u ngn=1
 Xleaf81 vdd vss t81 g10 col1 coarse_dac_npass wn=4u ngn=1
 Xleaf82 vdd vss t82 g10 col2 coarse_dac_npass wn=4u ngn=1
@@ -300,14 +319,14 @@ Xleaf84 vdd vss t84 g10 col4 coarse_dac_npass wn=4u ngn=1
 Xleaf85 vdd vss t85 g10 col5 coarse_dac_npass wn=4u ngn=1
 Xleaf86 vdd vss t86 g10 col6 coarse_dac_npass wn=4u ngn=1
 Xleaf87 vdd vss t87 g10 col7 coarse_dac_npass wn=4u ngn=1
-Xleaf88 vdd vss t88 g11 col0 coarse_dac_npass wn=4u ngn=1
-Xleaf89 vdd vss t89 g11 col1 coarse_dac_npass wn=4u ngn=1
-Xleaf90 vdd vss t90 g11 col2 coarse_dac_npass wn=4u ngn=1
-Xleaf91 vdd vss t91 g11 col3 coarse_dac_npass wn=4u ngn=1
-Xleaf92 vdd vss t92 g11 col4 coarse_dac_npass wn=4u ngn=1
-Xleaf93 vdd vss t93 g11 col5 coarse_dac_npass wn=4u ngn=1
-Xleaf94 vdd vss t94 g11 col6 coarse_dac_npass wn=4u ngn=1
-Xleaf95 vdd vss t95 g11 col7 coarse_dac_npass wn=4u ngn=1
+Xleaf88 vdd vss t88 g11 col7 coarse_dac_npass wn=4u ngn=1
+Xleaf89 vdd vss t89 g11 col6 coarse_dac_npass wn=4u ngn=1
+Xleaf90 vdd vss t90 g11 col5 coarse_dac_npass wn=4u ngn=1
+Xleaf91 vdd vss t91 g11 col4 coarse_dac_npass wn=4u ngn=1
+Xleaf92 vdd vss t92 g11 col3 coarse_dac_npass wn=4u ngn=1
+Xleaf93 vdd vss t93 g11 col2 coarse_dac_npass wn=4u ngn=1
+Xleaf94 vdd vss t94 g11 col1 coarse_dac_npass wn=4u ngn=1
+Xleaf95 vdd vss t95 g11 col0 coarse_dac_npass wn=4u ngn=1
 Xleaf96 vdd vss t96 g12 col0 coarse_dac_npass wn=4u ngn=1
 Xleaf97 vdd vss t97 g12 col1 coarse_dac_npass wn=4u ngn=1
 Xleaf98 vdd vss t98 g12 col2 coarse_dac_npass wn=4u ngn=1
@@ -316,14 +335,14 @@ Xleaf100 vdd vss t100 g12 col4 coarse_dac_npass wn=4u ngn=1
 Xleaf101 vdd vss t101 g12 col5 coarse_dac_npass wn=4u ngn=1
 Xleaf102 vdd vss t102 g12 col6 coarse_dac_npass wn=4u ngn=1
 Xleaf103 vdd vss t103 g12 col7 coarse_dac_npass wn=4u ngn=1
-Xleaf104 vdd vss t104 g13 col0 coarse_dac_npass wn=4u ngn=1
-Xleaf105 vdd vss t105 g13 col1 coarse_dac_npass wn=4u ngn=1
-Xleaf106 vdd vss t106 g13 col2 coarse_dac_npass wn=4u ngn=1
-Xleaf107 vdd vss t107 g13 col3 coarse_dac_npass wn=4u ngn=1
-Xleaf108 vdd vss t108 g13 col4 coarse_dac_npass wn=4u ngn=1
-Xleaf109 vdd vss t109 g13 col5 coarse_dac_npass wn=4u ngn=1
-Xleaf110 vdd vss t110 g13 col6 coarse_dac_npass wn=4u ngn=1
-Xleaf111 vdd vss t111 g13 col7 coarse_dac_npass wn=4u ngn=1
+Xleaf104 vdd vss t104 g13 col7 coarse_dac_npass wn=4u ngn=1
+Xleaf105 vdd vss t105 g13 col6 coarse_dac_npass wn=4u ngn=1
+Xleaf106 vdd vss t106 g13 col5 coarse_dac_npass wn=4u ngn=1
+Xleaf107 vdd vss t107 g13 col4 coarse_dac_npass wn=4u ngn=1
+Xleaf108 vdd vss t108 g13 col3 coarse_dac_npass wn=4u ngn=1
+Xleaf109 vdd vss t109 g13 col2 coarse_dac_npass wn=4u ngn=1
+Xleaf110 vdd vss t110 g13 col1 coarse_dac_npass wn=4u ngn=1
+Xleaf111 vdd vss t111 g13 col0 coarse_dac_npass wn=4u ngn=1
 Xleaf112 vdd vss t112 g14 col0 coarse_dac_npass wn=4u ngn=1
 Xleaf113 vdd vss t113 g14 col1 coarse_dac_npass wn=4u ngn=1
 Xleaf114 vdd vss t114 g14 col2 coarse_dac_npass wn=4u ngn=1
@@ -332,14 +351,14 @@ Xleaf116 vdd vss t116 g14 col4 coarse_dac_npass wn=4u ngn=1
 Xleaf117 vdd vss t117 g14 col5 coarse_dac_npass wn=4u ngn=1
 Xleaf118 vdd vss t118 g14 col6 coarse_dac_npass wn=4u ngn=1
 Xleaf119 vdd vss t119 g14 col7 coarse_dac_npass wn=4u ngn=1
-Xleaf120 vdd vss t120 g15 col0 coarse_dac_npass wn=4u ngn=1
-Xleaf121 vdd vss t121 g15 col1 coarse_dac_npass wn=4u ngn=1
-Xleaf122 vdd vss t122 g15 col2 coarse_dac_npass wn=4u ngn=1
-Xleaf123 vdd vss t123 g15 col3 coarse_dac_npass wn=4u ngn=1
-Xleaf124 vdd vss t124 g15 col4 coarse_dac_npass wn=4u ngn=1
-Xleaf125 vdd vss t125 g15 col5 coarse_dac_npass wn=4u ngn=1
-Xleaf126 vdd vss t126 g15 col6 coarse_dac_npass wn=4u ngn=1
-Xleaf127 vdd vss t127 g15 col7 coarse_dac_npass wn=4u ngn=1
+Xleaf120 vdd vss t120 g15 col7 coarse_dac_npass wn=4u ngn=1
+Xleaf121 vdd vss t121 g15 col6 coarse_dac_npass wn=4u ngn=1
+Xleaf122 vdd vss t122 g15 col5 coarse_dac_npass wn=4u ngn=1
+Xleaf123 vdd vss t123 g15 col4 coarse_dac_npass wn=4u ngn=1
+Xleaf124 vdd vss t124 g15 col3 coarse_dac_npass wn=4u ngn=1
+Xleaf125 vdd vss t125 g15 col2 coarse_dac_npass wn=4u ngn=1
+Xleaf126 vdd vss t126 g15 col1 coarse_dac_npass wn=4u ngn=1
+Xleaf127 vdd vss t127 g15 col0 coarse_dac_npass wn=4u ngn=1
 
 * ROW SWITCHES
 * Group line g reaches super line g/4 when row g%4 is selected.
@@ -555,4 +574,10 @@ Cc3n c3n vss 6f
 Cc2n c2n vss 6f
 Cc1n c1n vss 6f
 Cc0n c0n vss 6f
+Cx2 x2 vss 6f   $ column literals, 40 um each
+Cx2n x2n vss 6f
+Cx1 x1 vss 6f
+Cx1n x1n vss 6f
+Cx0 x0 vss 6f
+Cx0n x0n vss 6f
 .ends
