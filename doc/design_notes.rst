@@ -435,6 +435,101 @@ Open items
 - Junction areas are computed by the kit model from w (pre_layout=1), and the wire loads are
   estimates. Nothing here is from an extracted layout.
 
+Coarse DAC as one string
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Failure: every eighth band step of the two-level ladder was 15 to 20 % larger than its neighbours. The step
+across a segment boundary is the string current through two switch resistances plus the string's loading of its
+segment, a MOS resistance that moves with corner, node voltage and temperature, so no sizing holds it. The model's
+temperature ramps dropped lock at those handovers (design review, R14).
+
+Fix: the DAC is now one string of 128 equal rppd units (20/0.53 um, about 10 ohm) between two end resistors of the
+same width (70.1 and 15.2 um), at 0.5 mA as before. Code k is tap k, code 0 at 0.75 V and code 127 at 0.10 V (tt).
+No switch carries DC current, because vc drives only gates, so every step is one unit and no boundary exists.
+
+- Selection has three levels. Column lines (c2 c1 c0) join one tap of each group of eight to its group line, row
+  lines (c4 c3) join one group line of each four to a super line, and top lines (c6 c5) join one super line to vc.
+  The output path is three switches long.
+- Odd groups take their taps in reverse (snake order). The column literals are c2..c0 exclusive-or c3, made by two
+  pass-gate muxes each. A group boundary then keeps the column, and a move inside a group moves the even and odd
+  group lines one step in opposite directions.
+- Transmission gates serve taps 0 to 71 (down to 0.38 V), groups 0 to 8 and super lines 0 to 2. NMOS alone serves
+  the rest. Leaf gates are 12/24 um, row gates 24/48 um and top gates 48/96 um, NMOS-only switches 4, 8 and 16 um.
+- The PMOS wells of the leaf and row gates sit on their group or super line, and the well of the top gate of
+  super line 0 on that line, which never lies below vc. Their junctions see at most 0.17 V forward.
+- 381 transistors and 130 rppd resistors (511 devices), against 258 and 25 before. The analog top of the
+  ten-cycle deck grows from 1379 to about 1607 devices.
+
+Results
+^^^^^^^
+
+From ``signoff sim signoff/baftune.toml osc --corner tt`` on the snake-order DAC of 0f4bf09 (schematic coarse
+DAC, extracted dco), against the last CI run. The run before the snake order (ddebabd) gave the same figures but
+the vc step (0.035 % at -40 C) and the band step (0.082 and 0.246 %), since the DC taps are the same.
+
+==========================================  ================  ================
+Figure (osc, tt; last CI run in brackets)   -40 C             125 C
+==========================================  ================  ================
+vc step against its neighbours (%)          0.003             0.25
+Band step against its neighbours (%)        0.073             0.253
+f_low (GHz)                                 0.3545 (0.3552)   0.2998 (0.2998)
+f_high (GHz)                                2.0468 (2.0434)   1.4104 (1.4139)
+Overlap (%)                                 211.4 (182.1)     197.4 (181.9)
+Step to fine range                          0.322 (0.355)     0.337 (0.356)
+fine_lsb (kHz)                              119.5 (119.5)     106.8 (107.7)
+fine_spread                                 1.259 (1.270)     1.391 (1.409)
+Power (mW)                                  1.865 (1.867)     2.398 (2.399)
+==========================================  ================  ================
+
+The bands bench at tt (1ca066d, same DC taps) gave lock_misses = 0 and a preset lock of 2.86 us (3.16 us
+before). The band step figure is
+read on a cubic spline of the 16 measured band centres against each code's vc, so it carries the vc steps through
+the measured curve and adds no measurement of its own. On the straight lines of the band table every measured code
+would put a kink into the steps, about 10 % near the bottom of the range by the slopes of the measured bands.
+
+With the planted ladder fault (the unit from code 79 to 80 at ten times its resistance) the bands bench
+rejected the table at tt, ss and ff, because the step read +867 % against its neighbours at tt, and counted all 8
+starts as misses (``bands --corner`` on patched copies of 133a6f7, and of the snake-order commit at tt).
+
+Output resistance from operating points at 15 codes (block bench deck by hand): worst 1.04 kohm at tt and 1.31 kohm at
+ss, and 0.84 kohm at ff before the top gate's well moved (which only lowers it). At ss, 1.14 V and -40 C it reaches 2.5 kohm at codes 28 to 32 (3.1 kohm before).
+
+Design failures
+^^^^^^^^^^^^^^^
+
+- **Mid-range output resistance.** With 3/6 um leaf gates the worst output resistance was 3.2 kohm at tt near
+  0.63 V, where both devices of a gate lose drive. Gates four times wider gave 1.66 kohm at ss but 5.6 kohm at
+  ss, 1.14 V and -40 C. Putting the PMOS wells on the group and super lines (and on super line 0 at the top) took
+  that crossing to 2.5 kohm.
+- **Group boundary settling.** With every group in the same order, a move from code 16 to 15 swings all 16 group
+  lines by seven steps. The charge comes from the string, which holds the error with a time constant of about
+  2.5 ns (the units and about 40 fF of gate junction on every tap), so the move had not settled to 1 % of a step
+  6 ns later, with a 104 mV glitch (tt). Decoder gates sized to turn off faster than on made the glitch 148 mV and
+  were dropped. The snake order removes the seven-step swing, but the same move still leaves a tail of about
+  2 mV that decays over some 5 ns, and it is still the slowest move at tt (over 6 ns, glitch up to 113 mV among
+  the judged moves). Charge kicked into the string by the switch gates decays only with the string's own time
+  constant, so narrower switches (with the cold-crossing resistance they cost) or a lower string resistance are
+  the next steps.
+- **DC sweep tolerance.** At ngspice's default reltol the coarse sweep of the osc bench put single codes up to 8 %
+  of a step off. The osc bench now sweeps at reltol 1e-6, as the block and bands benches already did. The sweep of
+  the new DAC takes about 2 minutes (18 s before), within the 5-minute guards.
+- The bands bench now rejects a table whose vc step lies more than 50 % off its neighbours, or whose vc does not
+  fall with the code, and counts every start as a miss. The step calibration sees only the band steps next to the
+  preset band, so a broken unit elsewhere reached no row.
+
+Open items
+^^^^^^^^^^
+
+- osc and the block bench were run at tt alone. The osc rows at ss and ff, and the block bench at every corner and
+  crossing, are still to run.
+- Settling is not within 5 ns: the move from code 16 to 15 had not settled 6 ns after the code changed (tt,
+  block bench deck by hand on 0f4bf09). The full-scale rise took 2.5 ns and the full-scale fall over 6 ns.
+- The block bench judges every group-boundary move both ways, every move inside group 3 (codes 24 to 31, where
+  the output resistance peaks) and both full-scale moves, 6 ns each. A move not settled within its hold reads
+  6 ns. Every one of the 254 one-code moves would take about 35 minutes a corner, against the bench's 20.
+- Junction areas are computed by the kit model from w (pre_layout=1), and the PMOS wells tied to group and super
+  lines add well capacitance that the schematic does not carry.
+
 Divider
 -------
 
