@@ -487,6 +487,25 @@ read on a cubic spline of the 16 measured band centres against each code's vc, s
 the measured curve and adds no measurement of its own. On the straight lines of the band table every measured code
 would put a kink into the steps, about 10 % near the bottom of the range by the slopes of the measured bands.
 
+From ``signoff sim signoff/baftune.toml block_coarse_dac --corner tt`` on 0f4bf09 (schematic, 60 fF on vc,
+code bits from kit buffers behind 1 kohm, 16 minutes of wall time beside two other runs):
+
+==================================  ======  =====
+Figure                              tt      limit
+==================================  ======  =====
+vc at code 0 (V)                    0.749
+vc at code 64 (V)                   0.422
+vc at code 127 (V)                  0.099
+Step, least and most (mV)           5.120
+Step against its neighbours (%)     0.005   3
+Output resistance, worst (ohm)      1162    2000
+Settling, worst one-code move (ns)  > 6     5
+Settling, 0 to 127 (ns)             2.52    5
+Settling, 127 to 0 (ns)             > 6     5
+Glitch, worst one-code move (mV)    113
+Power, worst (mW)                   0.59
+==================================  ======  =====
+
 With the planted ladder fault (the unit from code 79 to 80 at ten times its resistance) the bands bench
 rejected the table at tt, ss and ff, because the step read +867 % against its neighbours at tt, and counted all 8
 starts as misses (``bands --corner`` on patched copies of 133a6f7, and of the snake-order commit at tt).

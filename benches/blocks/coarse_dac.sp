@@ -128,7 +128,8 @@ echo "power_max_mw = $&power_max_mw"
 * MOVES
 * Every move across a group boundary, both ways, every move inside group 3 (codes 24 to 31), where the
 * output resistance peaks, both ways, and both full-scale moves, one every 6 ns from 4 ns. A move
-* of more than one code only sets up the next one and is not judged.
+* of more than one code only sets up the next one and is not judged, and a move still outside the
+* band at the end of its hold reads the whole hold, 6 ns.
 option reltol=1e-3
 tran 5p 382n
 compose codes values 0 7 8 7 15 16 15 23 24 23 31 32 31 39 40 39 47 48 47 55 56 55 63 64 63 71 72 71 79 80 79 87 88 87 95 96 95 103 104 103 111 112 111 119 120 119 24 25 26 27 28 29 30 31 30 29 28 27 26 25 24 0 127 0
