@@ -177,3 +177,21 @@ def band_centres(measured_vc, measured_fast, measured_slow, all_vc):
     if all_vc.min() < vc[0] - margin or all_vc.max() > vc[-1] + margin:
         raise MeasurementError("a code's vc lies outside the measured span")
     return np.exp(CubicSpline(vc, np.log(centre))(all_vc))
+
+
+def worst_rising_step(values):
+    """worst_step over the steps that rise with both their neighbours, and how many steps were left out.
+
+    Where the oscillator's frequency is flat in vc (the top of vc at ss and -40 C) the band centres need not
+    rise, and a step there has no meaningful ratio to its neighbours. Those steps are left out, as band_figures
+    leaves out the pairs that do not rise."""
+    values = _checked(values)[0]
+    steps = np.diff(values)
+    if steps.size < 3:
+        raise MeasurementError("a step against its neighbours needs four values or more")
+    judged = (steps[:-2] > 0) & (steps[1:-1] > 0) & (steps[2:] > 0)
+    if not np.any(judged):
+        raise MeasurementError("no step rises with both its neighbours")
+    deviations = np.where(judged, 100 * (steps[1:-1] / np.where(judged, 0.5 * (steps[:-2] + steps[2:]), 1) - 1), 0)
+    index = int(np.argmax(np.abs(deviations)))
+    return float(deviations[index]), index + 1, int(np.count_nonzero(~judged))

@@ -192,10 +192,11 @@ def main():
     # STEP UNIFORMITY
     vc_step, vc_at = osc.worst_step(all_vc)
     centres = osc.band_centres(vc_measured, fast, slow, all_vc)
-    band_step, band_at = osc.worst_step(centres)
+    band_step, band_at, left_out = osc.worst_rising_step(centres)
     note(f"worst vc step against its neighbours {vc_step:+.3f} % (codes {vc_at} to {vc_at + 1}, DC sweep)")
     note(f"worst band step against its neighbours {band_step:+.3f} % (codes {band_at} to {band_at + 1}, band centres"
-         " on a cubic spline of the measured centres against each code's vc)")
+         " on a cubic spline of the measured centres against each code's vc;"
+         f" {left_out} steps that do not rise with both neighbours left out)")
 
     # FINE GAIN NEAR 1 GHZ
     index = int(np.argmin(np.abs(np.array(middle) - 1e9)))

@@ -297,3 +297,34 @@ def test_band_centres_garbled_input_fails(garble):
         fast[5], slow[5] = -1e9, -1.1e9
     with pytest.raises(MeasurementError):
         osc.band_centres(measured_vc, fast, slow, all_vc)
+
+
+# RISING BAND STEPS
+
+def test_rising_step_leaves_out_a_flat_top():
+    centres = np.concatenate([[1.0, 1.0, 0.999], 1.0 + 0.01 * np.arange(1, 20)])
+    centres[12] += 0.001
+    deviation, at, left_out = osc.worst_rising_step(centres)
+    assert (at, left_out) == (11, 2)
+    assert deviation == pytest.approx(100 * (0.011 / 0.0095 - 1))
+
+
+def test_rising_step_in_both_orders():
+    steps = np.ones(12)
+    steps[3], steps[8] = 1.05, 0.9
+    assert osc.worst_rising_step(np.concatenate([[0], np.cumsum(steps)]))[:2] == pytest.approx((-10.0, 8))
+    steps[3], steps[8] = 0.9, 1.05
+    assert osc.worst_rising_step(np.concatenate([[0], np.cumsum(steps)]))[:2] == pytest.approx((-10.0, 3))
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "falling"])
+def test_rising_step_garbled_input_fails(garble):
+    values = list(np.linspace(1.0, 2.0, 20))
+    if garble == "nan":
+        values[4] = float("nan")
+    elif garble == "short":
+        values = values[:3]
+    else:
+        values = values[::-1]
+    with pytest.raises(MeasurementError):
+        osc.worst_rising_step(values)
