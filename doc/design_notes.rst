@@ -532,6 +532,14 @@ Design failures
 - **DC sweep tolerance.** At ngspice's default reltol the coarse sweep of the osc bench put single codes up to 8 %
   of a step off. The osc bench now sweeps at reltol 1e-6, as the block and bands benches already did. The sweep of
   the new DAC takes about 2 minutes (18 s before), within the 5-minute guards.
+- **Band step figure on a flat top.** ``osc --corner ss`` on 0f4bf09 stopped at -40 C, because the band centres
+  at codes 0 to 3 do not rise (the ring's frequency is flat in vc near 0.71 V there, 0.2694 GHz at code 0 and
+  0.2700 GHz at code 8), so the first step had no neighbours running one way. The range rows lost their value at
+  that point with it. The figure now leaves out every step that does not rise with both neighbours, as the
+  overlap figure leaves out pairs that do not rise, and the log gives their number. At 125 C the same run gave
+  vc step 0.313 % and band step 0.298 %, with f_low 0.2103 GHz (0.2088 in CI), f_high 1.1642 GHz (1.1705),
+  overlap 192.7 % (128.3), step to range 0.343 (0.441), fine_lsb 170.1 kHz (173.0), fine_spread 1.725 (1.553)
+  and power 2.055 mW (2.061).
 - The bands bench now rejects a table whose vc step lies more than 50 % off its neighbours, or whose vc does not
   fall with the code, and counts every start as a miss. The step calibration sees only the band steps next to the
   preset band, so a broken unit elsewhere reached no row.
