@@ -506,6 +506,12 @@ Glitch, worst one-code move (mV)    113
 Power, worst (mW)                   0.59
 ==================================  ======  =====
 
+At ss (same command) the block bench gave vc 0.696, 0.394 and 0.097 V at codes 0, 64 and 127, steps of 4.703 to
+4.724 mV, the worst step 0.31 % below its neighbours at codes 71 to 72, where the leaf gates change from
+transmission gates to NMOS alone (leakage of the off gates at 125 C), an output resistance of 1467 ohm at worst,
+settling over 6 ns at the move from 16 to 15 and at the full-scale fall, 3.18 ns at the full-scale rise, a glitch
+of 104 mV and 0.49 mW.
+
 With the planted ladder fault (the unit from code 79 to 80 at ten times its resistance) the bands bench
 rejected the table at tt, ss and ff, because the step read +867 % against its neighbours at tt, and counted all 8
 starts as misses (``bands --corner`` on patched copies of 133a6f7, and of the snake-order commit at tt).
