@@ -546,6 +546,11 @@ Design failures
   vc step 0.313 % and band step 0.298 %, with f_low 0.2103 GHz (0.2088 in CI), f_high 1.1642 GHz (1.1705),
   overlap 192.7 % (128.3), step to range 0.343 (0.441), fine_lsb 170.1 kHz (173.0), fine_spread 1.725 (1.553)
   and power 2.055 mW (2.061).
+- **Band step at the flat top.** The rerun at ss gave a band step of 9.572 % at -40 C (codes 4 to 5, three
+  steps left out) against a vc step of 0.001 %, with f_low 0.2546 GHz (0.2548 in CI), f_high 1.6247 GHz
+  (1.6234), overlap 194.8 % (114.9), step to range 0.340 (0.465), fine_lsb 108.3 kHz (105.3), fine_spread 1.236
+  (1.193) and power 1.732 mW (1.731). The steps there grow quickly from code to code because the ring's law
+  bends, not the DAC, so the coarse_band_step row is missed at that point and stays open.
 - The bands bench now rejects a table whose vc step lies more than 50 % off its neighbours, or whose vc does not
   fall with the code, and counts every start as a miss. The step calibration sees only the band steps next to the
   preset band, so a broken unit elsewhere reached no row.
