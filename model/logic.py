@@ -261,6 +261,302 @@ def step_codes(walk, per_tap):
     return min((walk * per_tap) >> 8, 0xFFFF)
 
 
+# SEQUENCER PARTS
+# Each part is a module of its own in the RTL. evaluate() forms its combinational outputs from its registers as
+# they stand; edge() then updates them on the ckr edge, so every part sees the values before the edge.
+class BandSearch:
+    """rtl/baftune_band_search.sv: successive approximation of the coarse code on the band counts."""
+
+    def __init__(self):
+        self.base = 0            # search result so far
+        self.found_count = 0     # count of the band found, while the band above is counted
+        self.kept_count = 0      # count of the last band kept
+        self.dropped_count = 0   # count of the last band dropped
+
+    def evaluate(self, target, band_count, coarse, index):
+        keep = band_count <= target
+        band_next = coarse if keep else self.base
+        trials_known = index == 6 and band_next & 15 not in (0, 15)
+        if trials_known:
+            found_band = band_next
+            found_band_count = band_count if keep else self.kept_count
+            above_count = self.dropped_count if keep else band_count
+        else:
+            found_band = coarse - 1 if index == BAND_LAST else coarse
+            found_band_count = self.found_count if index == BAND_LAST else band_count
+            above_count = band_count
+        band_fail = (coarse == 127 and band_count + BAND_TOLERANCE < target) or \
+            (coarse == 0 and band_count > target + BAND_TOLERANCE)
+        above_wanted = found_band != 127 and found_band_count + 1 < target
+        upper_nearer = above_count + found_band_count < 2 * target
+        take_above = (index == BAND_LAST or (trials_known and above_wanted)) and upper_nearer
+        chosen_count = above_count if take_above else found_band_count
+        band_near = chosen_count + BAND_TOLERANCE > target and chosen_count < target + BAND_TOLERANCE
+        if chosen_count >= target:
+            self.detune_code = 64 if band_near else 128
+        else:
+            self.detune_code = 448 if band_near else 384
+        self.again = index < 6 or (index == 6 and not trials_known)
+        self.fail = index == 7 and band_fail
+        self.above = index == 7 and above_wanted
+        if self.again:
+            self.coarse_next = band_next if index == 6 else band_next | (32 >> index)
+        elif self.above:
+            self.coarse_next = (coarse + 1) & 0x7F
+        else:
+            self.coarse_next = (found_band + 1 if take_above else found_band) & 0x7F
+        self._keep, self._band_next, self._band_count, self._index = keep, band_next, band_count, index
+
+    def edge(self, begin_search, read):
+        if begin_search:
+            self.base = 0
+        elif read:
+            if self._index < 7 and self._keep:
+                self.kept_count = self._band_count
+            elif self._index < 7:
+                self.dropped_count = self._band_count
+            if self.again:
+                self.base = self._band_next
+            elif self.above and not self.fail:
+                self.found_count = self._band_count
+
+
+class PeriodCalibration:
+    """rtl/baftune_period_calibration.sv: taps per period from the first whole runs of period-mode snapshots."""
+
+    def __init__(self):
+        self.high_sum = self.high_count = self.low_sum = self.low_count = 0
+
+    def evaluate(self, intervals_read, ratio20):
+        high_valid, high_length, low_valid, low_length = intervals_read
+        high_take = high_valid and self.high_count < INTERVALS
+        low_take = low_valid and self.low_count < INTERVALS
+        self._next = (self.high_sum + (high_length if high_take else 0), self.high_count + high_take,
+                      self.low_sum + (low_length if low_take else 0), self.low_count + low_take)
+        self.intervals_done = self._next[1] == INTERVALS and self._next[3] == INTERVALS
+        self.taps_result = self._next[0] + self._next[2]
+        self.gain_default = default_fine_gain(self.taps_result, ratio20)
+
+    def edge(self, clear, take):
+        if clear:
+            self.high_sum = self.high_count = self.low_sum = self.low_count = 0
+        elif take:
+            self.high_sum, self.high_count, self.low_sum, self.low_count = self._next
+
+
+class GainCalibration:
+    """rtl/baftune_gain_calibration.sv: pairs of open-loop jumps each way from the settled code."""
+
+    def __init__(self):
+        self.up_total = 0      # walk of the measured pairs, taps
+        self.down_total = 0    # walk of the pair's first jump, taps
+        self.last_phase = 0
+        self.walk_shift = 0    # walk of 8, 16 or 32 cycles
+
+    def evaluate(self, measuring, surveying, timer, index, hold_code, integral_code, tap_error, taps, ratio20):
+        walk = self.walk = WALK_CYCLES << self.walk_shift
+        self._up_first = up_first = not index & 1 or index == 0
+        stepping_up = up_first == (not measuring or timer < walk - 1)
+        self.centre = min(integral_code + CENTRE_OFFSETS[index & 3], 511)
+        jump_from = hold_code if measuring else self.centre
+        jump_sum = jump_from + JUMP_CODES if stepping_up else jump_from - JUMP_CODES
+        self.jump_code = (511 if stepping_up else 0) if not 0 <= jump_sum < 512 else jump_sum
+        self.pairs_last = 3 if self.walk_shift == 2 or surveying else JUMP_PAIRS
+        self.read = timer in (0, walk + 1, 2 * walk + 2)
+        pair_walk = wrap(self.down_total + tap_error - self.last_phase, 12)
+        self._pair_walk = pair_walk if up_first else wrap(-pair_walk, 12)
+        if self.walk_shift == 2:
+            gain_shift = 5
+        elif self.walk_shift == 1:
+            gain_shift = 6 if surveying else 5
+        else:
+            gain_shift = 7 if surveying else 6
+        gain_wide = ((self.up_total & 0xFFF) << gain_shift) & 0x3FFFF
+        self.gain_measured = gain_wide & 0xFFFF
+        gain_low, gain_high = fine_gain_window(taps, ratio20)
+        self.gain_fail = self.up_total < 0 or not gain_low <= gain_wide <= gain_high
+        self._timer, self._index, self._tap_error = timer, index, tap_error
+
+    def edge(self, clear, clear_totals, active, measuring, saturated):
+        timer, walk = self._timer, self.walk
+        if clear:
+            self.up_total = self.down_total = self.walk_shift = 0
+        elif clear_totals:
+            self.up_total = self.down_total = 0
+        elif active and measuring and not (self.read and saturated):
+            if timer == 0:
+                self.last_phase = self._tap_error
+            elif timer == walk + 1:
+                self.down_total = wrap(self.last_phase - self._tap_error, 12)
+                self.last_phase = self._tap_error
+            elif timer == 2 * walk + 2:
+                pair_walk = self._pair_walk
+                if self._index == 0:
+                    self.walk_shift = 2 if pair_walk < 8 else 1 if pair_walk < 16 else 0
+                else:
+                    self.up_total = wrap(self.up_total + pair_walk, 12)
+
+
+class StepCalibration:
+    """rtl/baftune_step_calibration.sv: groups of one-cycle hops to the bands either side, read in the phase."""
+
+    def __init__(self):
+        self.up_total = 0
+        self.down_total = 0
+        self.last_phase = 0
+        self.first_up = False
+        self.first_half = 0
+        self.base = 0          # band hopped from
+
+    def evaluate(self, timer, index, hold_code, integral_code, tap_error, per_tap, segment_gain, taps, step_up,
+                 ratio20):
+        if index & 1:
+            self.dither_code = 0 if integral_code < 2 else integral_code - 2
+        else:
+            self.dither_code = 511 if integral_code >= 510 else integral_code + 2
+        dither_code = self.dither_code
+        self._first_measured = min((max(self.up_total, 0) * per_tap) >> 11, 511)
+        if index == 0:
+            half_step = 511 if step_up >> 14 else (step_up >> 5) & 0x1FF
+        else:
+            half_step = self._first_measured if index == 1 else self.first_half
+        position_sum = dither_code - half_step if dither_code >= 256 else dither_code + half_step
+        self.position_code = (0 if dither_code >= 256 else 511) if not 0 <= position_sum < 512 else position_sum
+        self._hop_rising = bool(timer & 2) == self.first_up
+        self.read = not timer & 1 and (timer == NULL_START or timer >= NULL_END)
+        self.hop = bool(timer & 1) and NULL_END < timer < HOP_CYCLES - 2
+        self.hop_coarse = (self.base + (1 if self._hop_rising else -1)) & 0x7F
+        null_walk = tap_error - self.last_phase
+        self.null_large = abs(null_walk) >= 4
+        self.null_code = clamp(hold_code + ((null_walk * per_tap + 1024) >> 11), 0, 511)
+        self.step_up_measured = step_codes(self.up_total, per_tap)
+        self.step_down_measured = step_codes(self.down_total, per_tap)
+        self.step_fail = not all(step_share_within(measured, segment_gain, taps, ratio20)
+                                 for measured in (self.step_up_measured, self.step_down_measured))
+        self._timer, self._index, self._tap_error = timer, index, tap_error
+
+    def edge(self, clear, active, measuring, begin_group, coarse):
+        t, tap_error = self._timer, self._tap_error
+        if clear:
+            self.up_total = self.down_total = 0
+        elif active and measuring and self.read:
+            previous, self.last_phase = self.last_phase, tap_error
+            if t == NULL_END and not self.null_large:
+                self.up_total = wrap(self.up_total - tap_error + previous, 12)
+                self.down_total = wrap(self.down_total + tap_error - previous, 12)
+            elif t > NULL_END + 2:
+                if self._hop_rising:
+                    self.up_total = wrap(self.up_total + tap_error - previous, 12)
+                else:
+                    self.down_total = wrap(self.down_total + previous - tap_error, 12)
+        elif begin_group:
+            self.base = coarse
+            self.first_up = self.dither_code < 256
+            if self._index == 1:
+                self.first_half = self._first_measured
+
+
+class Survey:
+    """rtl/baftune_survey.sv: the fine gain measured in a neighbouring band, and the gain table on the line
+    through both measurements."""
+
+    def __init__(self):
+        self.back = False          # the surveyed band is measured, the way back is next
+        self.surveyed_up = self.surveyed_down = False
+        self.main_segment = self.survey_segment = 0
+        self.main_code = 0
+        self.survey_failed = False
+        self.home_integral = 0
+        self.step_inverse = Reciprocal(20, 256, 2720)
+        self.first_scale = 0    # registered: the step's reciprocal times the first centre's offset
+        self.centre_scale = 0   # registered: the step's reciprocal times the 96 codes between centres
+
+    def evaluate(self, active, coarse, integral_code, integral16, step_up, step_down, table):
+        survey_above = integral_code + ((step_up >> 4) & 0x3FF)
+        survey_below = integral_code - ((step_down >> 4) & 0x3FF)
+        above_segment, below_segment = segment(survey_above), segment(max(survey_below, 0))
+        survey_up_ok = (coarse != 127 and step_up >> 14 == 0 and survey_above <= SURVEY_HIGH and
+                        above_segment > self.main_segment)
+        survey_down_ok = (coarse != 0 and step_down >> 14 == 0 and survey_below >= SURVEY_LOW and
+                          below_segment < self.main_segment)
+        self.survey_up = survey_up_ok and (not survey_down_ok or integral_code < 256)
+        self._survey_down = survey_down_ok and not self.survey_up
+        if not self.back:
+            self.move_by = wrap(step_up if self.survey_up else -step_down, 17)
+            any_way = self.survey_up or self._survey_down
+        else:
+            self.move_by = wrap(self.home_integral - integral16, 17)
+            any_way = self.surveyed_up or self.surveyed_down
+        self.moving = active and any_way
+        self.leave = self.back or not any_way
+        self.table_enable = active and self.back and (self.surveyed_up or self.surveyed_down) and \
+            not self.survey_failed
+        # gain table on the line through both measurements at their codes
+        main_gain = table[self.main_segment]
+        change = table[self.survey_segment] - main_gain
+        self.table_values = []
+        for s in range(4):
+            shifted = (change * self.first_scale + s * change * self.centre_scale) >> 16
+            value = main_gain + (shifted if self.surveyed_up else -shifted)
+            self.table_values.append(clamp(value, main_gain >> 1, min(main_gain << 1, 0xFFFF)))
+        self._step_value = (step_up if self.surveyed_up else step_down) & 0x3FFF
+        self._integral16 = integral16
+
+    def edge(self, active, restart, main_done, survey_done, survey_abort, segment_now, integral_code):
+        first_scale = self.step_inverse.value * (TABLE_CENTRES[0] - self.main_code)
+        centre_scale = self.step_inverse.value * (TABLE_CENTRES[1] - TABLE_CENTRES[0])
+        if restart:
+            self.back = self.surveyed_up = self.surveyed_down = self.survey_failed = False
+        elif active and not self.leave:
+            self.back, self.home_integral = True, self._integral16
+            self.surveyed_up, self.surveyed_down = self.survey_up, self._survey_down
+        if main_done:
+            self.main_segment, self.main_code = segment_now, integral_code
+        if survey_done:
+            self.survey_segment = segment_now
+        if survey_abort:
+            self.survey_failed = True
+        self.step_inverse.edge(self._step_value)
+        self.first_scale, self.centre_scale = first_scale, centre_scale
+
+
+class Tracker:
+    """rtl/baftune_tracker.sv: hands the lock over to the next band near either end of the fine range."""
+
+    def __init__(self):
+        self.hop_up = False
+        self.moved = 0           # integral after a handover, 1/16 code
+        self.residual_wait = 0   # track-gear cycles left until a handover's residual is taken
+
+    def evaluate(self, run, tracking, tracker, fault, integral, integral16, coarse, step_up, step_down):
+        integral_top = integral >> 16
+        handover_down = integral_top >= HANDOVER_HIGH and coarse != 0
+        self.handover_up = integral_top <= HANDOVER_LOW and coarse != 127
+        self.handover = tracker and self.residual_wait == 0 and not fault and (handover_down or self.handover_up)
+        self.move_by = step_up if self.handover_up else -step_down
+        residual = wrap(integral16 - self.moved, 18)
+        half = residual >> 1
+        correction = half if self.hop_up else -half
+        self.step_up_result = clamp(step_up + correction, 0, 0xFFFF)
+        self.step_down_result = clamp(step_down + correction, 0, 0xFFFF)
+        self.steps_enable = run and tracking and not self.handover and self.residual_wait == 1 and not fault
+        self._integral16 = integral16
+
+    def edge(self, run, tracking, acquiring, fault):
+        if not run:
+            self.residual_wait = 0
+            return
+        if tracking and self.handover:
+            self.residual_wait = RESIDUAL_CYCLES
+        elif tracking and not fault and self.residual_wait:
+            self.residual_wait -= 1
+        elif not tracking and not acquiring:
+            self.residual_wait = 0
+        if tracking and not fault and self.handover:
+            self.hop_up = self.handover_up
+            self.moved = wrap(self._integral16 + self.move_by, 18)
+
+
 class Logic:
     def __init__(self, ratio20=True):
         self.registers = dict(RESET)
@@ -291,37 +587,20 @@ class Logic:
         self.gain_done = False
         self.step_done = False
         self.coarse = 64
-        self.coarse_base = 0
         self.hold_code = MID_SCALE
-        self.high_sum = self.high_count = self.low_sum = self.low_count = 0
-        self.up_total = 0
-        self.down_total = 0
-        self.last_phase = 0
-        self.hop_up = False
-        self.moved = 0
-        self.walk_shift = 0
-        self.found_count = 0
-        self.kept_count = 0
-        self.dropped_count = 0
         self.attempts = 0
-        self.first_up = False
         self.rail_run = 0
-        self.first_half = 0
-        self.residual_wait = 0
         self.surveying = False
-        self.survey_step = 0
-        self.surveyed_up = self.surveyed_down = False
-        self.main_segment = self.survey_segment = 0
-        self.main_code = 0
-        self.step_inverse = Reciprocal(20, 256, 2720)
-        self.first_scale = 0  # registered: the step's reciprocal times the first centre's offset
-        self.centre_scale = 0  # registered: the step's reciprocal times the 96 codes between centres
-        self.survey_failed = False
-        self.home_integral = 0
         self.tdc_mode = 0
         self.counting = False
         self.flag_bits = 0
         self.band_count = 0
+        self.band_search = BandSearch()
+        self.period_calibration = PeriodCalibration()
+        self.gain_calibration = GainCalibration()
+        self.step_calibration = StepCalibration()
+        self.survey = Survey()
+        self.tracker = Tracker()
 
         # The first edge after reset evaluates the reset sample (zero error).
         self._edge((1 << 32) - 1, 0, 0, 0)
@@ -368,6 +647,18 @@ class Logic:
     def flags(self):
         return {name: bool(self.flag_bits >> k & 1) for k, name in enumerate(FLAG_NAMES)}
 
+    @property
+    def surveyed_up(self):
+        return self.survey.surveyed_up
+
+    @property
+    def surveyed_down(self):
+        return self.survey.surveyed_down
+
+    @property
+    def survey_failed(self):
+        return self.survey.survey_failed
+
     # READ-ONLY HELPERS
     def gains(self):
         """Per segment (kp, ki) in fine codes per tap of the gear in use, as the hardware realises them."""
@@ -408,12 +699,13 @@ class Logic:
         preset_start = self._control(PRESET_START)
         track_start = self._control(TRACK_START)
         tracker = self._control(TRACKER)
+        ratio20 = self.ratio20
         step_up, step_down = registers[STEP_UP], registers[STEP_DOWN]
+        taps = registers[TAPS_PER_PERIOD]
+        table = [registers[FINE_GAIN0 + s] for s in range(4)]
         lock_threshold = registers[LOCK_THRESHOLDS] & 0xFF
         loss_threshold = registers[LOCK_THRESHOLDS] >> 8
         state, timer, index, coarse = self.state, self.timer, self.index, self.coarse
-        first_scale = self.step_inverse.value * (TABLE_CENTRES[0] - self.main_code)
-        centre_scale = self.step_inverse.value * (TABLE_CENTRES[1] - TABLE_CENTRES[0])
 
         # band counter, read only while stopped
         if self.counting:
@@ -423,7 +715,8 @@ class Logic:
         # decode and normalise
         count, tap_error, saturated = decode(q, up, dn)
         phase_error = tap_error * self.period_inverse.value
-        per_tap = self.gain_inverse[segment(self.fine)].value
+        fine_segment = segment(self.fine)
+        per_tap = self.gain_inverse[fine_segment].value
         integral16 = self.integral >> 12
         integral_code = min((self.integral >> 16) + ((self.integral >> 15) & 1), 511)
 
@@ -441,124 +734,31 @@ class Logic:
         relocked = steady and (not self.surveying or timer >= 3)
         fault = beyond_next == LOSS_CYCLES or saturate_next == SATURATE_CYCLES
 
-        # derived sequencer values
-        target = 160 if self.ratio20 else 128
-        walk = WALK_CYCLES << self.walk_shift
-        up_first = not index & 1 or index == 0
-        stepping_up = up_first == (not self.measuring or timer < walk - 1)
-        centre = min(integral_code + CENTRE_OFFSETS[index & 3], 511)
-        jump_from = self.hold_code if self.measuring else centre
-        jump_sum = jump_from + JUMP_CODES if stepping_up else jump_from - JUMP_CODES
-        jump_code = (511 if stepping_up else 0) if not 0 <= jump_sum < 512 else jump_sum
-        if index & 1:
-            dither_code = 0 if integral_code < 2 else integral_code - 2
-        else:
-            dither_code = 511 if integral_code >= 510 else integral_code + 2
-        step_up_register = registers[STEP_UP]
-        first_measured = min((max(self.up_total, 0) * per_tap) >> 11, 511)
-        if index == 0:
-            half_step = 511 if step_up_register >> 14 else (step_up_register >> 5) & 0x1FF
-        else:
-            half_step = first_measured if index == 1 else self.first_half
-        position_sum = dither_code - half_step if dither_code >= 256 else dither_code + half_step
-        position_code = (0 if dither_code >= 256 else 511) if not 0 <= position_sum < 512 else position_sum
-        hop_rising = bool(timer & 2) == self.first_up
+        # sequencer parts
+        band_search = self.band_search
+        band_search.evaluate(160 if ratio20 else 128, band_count, coarse, index)
+        period = self.period_calibration
+        period.evaluate(intervals(q) if state == PERIOD else (False, 0, False, 0), ratio20)
+        gain = self.gain_calibration
+        gain.evaluate(self.measuring, self.surveying, timer, index, self.hold_code, integral_code, tap_error, taps,
+                      ratio20)
+        steps = self.step_calibration
+        steps.evaluate(timer, index, self.hold_code, integral_code, tap_error, per_tap, table[fine_segment], taps,
+                       step_up, ratio20)
+        survey = self.survey
+        survey.evaluate(run and state == SURVEY, coarse, integral_code, integral16, step_up, step_down, table)
+        tracking = self.tracker
+        tracking.evaluate(run, state == TRACK, tracker, fault, self.integral, integral16, coarse, step_up, step_down)
 
-        high_valid, high_length, low_valid, low_length = intervals(q) if state == PERIOD else (False, 0, False, 0)
-        high_take = high_valid and self.high_count < INTERVALS
-        low_take = low_valid and self.low_count < INTERVALS
-        high_sum_next = self.high_sum + (high_length if high_take else 0)
-        low_sum_next = self.low_sum + (low_length if low_take else 0)
-        high_count_next = self.high_count + high_take
-        low_count_next = self.low_count + low_take
-        intervals_done = high_count_next == INTERVALS and low_count_next == INTERVALS
-        taps_result = high_sum_next + low_sum_next
-
-        keep = band_count <= target
-        band_next = coarse if keep else self.coarse_base
-        trials_known = index == 6 and band_next & 15 not in (0, 15)
-        if trials_known:
-            found_band = band_next
-            found_band_count = band_count if keep else self.kept_count
-            above_count = self.dropped_count if keep else band_count
-        else:
-            found_band = coarse - 1 if index == BAND_LAST else coarse
-            found_band_count = self.found_count if index == BAND_LAST else band_count
-            above_count = band_count
-        band_fail = (coarse == 127 and band_count + BAND_TOLERANCE < target) or \
-            (coarse == 0 and band_count > target + BAND_TOLERANCE)
-        above_wanted = found_band != 127 and found_band_count + 1 < target
-        upper_nearer = above_count + found_band_count < 2 * target
-        take_above = (index == BAND_LAST or (trials_known and above_wanted)) and upper_nearer
-        chosen_count = above_count if take_above else found_band_count
-        band_near = chosen_count + BAND_TOLERANCE > target and chosen_count < target + BAND_TOLERANCE
-        if chosen_count >= target:
-            detune_code = 64 if band_near else 128
-        else:
-            detune_code = 448 if band_near else 384
-
-        if self.walk_shift == 2:
-            gain_shift = 5
-        elif self.walk_shift == 1:
-            gain_shift = 6 if self.surveying else 5
-        else:
-            gain_shift = 7 if self.surveying else 6
-        gain_wide = ((self.up_total & 0xFFF) << gain_shift) & 0x3FFFF
-        pairs_last = 3 if self.walk_shift == 2 or self.surveying else JUMP_PAIRS
+        walk = gain.walk
         rail_hop = (state == ACQUIRE and run and not preset_start and not settled and self.rail_run == RAIL_CYCLES - 1 and
                     ((self.fine == 0 and coarse != 127) or (self.fine == 511 and coarse != 0)))
-        gain_measured = gain_wide & 0xFFFF
-        gain_low, gain_high = fine_gain_window(registers[TAPS_PER_PERIOD], self.ratio20)
-        gain_fail = self.up_total < 0 or not gain_low <= gain_wide <= gain_high
-        pair_walk = wrap(self.down_total + tap_error - self.last_phase, 12)
-        if not up_first:
-            pair_walk = wrap(-pair_walk, 12)
-
-        step_up_measured = step_codes(self.up_total, per_tap)
-        step_down_measured = step_codes(self.down_total, per_tap)
-        step_fail = not all(step_share_within(measured, registers[FINE_GAIN0 + segment(self.fine)],
-                                              registers[TAPS_PER_PERIOD], self.ratio20)
-                            for measured in (step_up_measured, step_down_measured))
-
-        integral_top = self.integral >> 16
-        handover_down = integral_top >= HANDOVER_HIGH and coarse != 0
-        handover_up = integral_top <= HANDOVER_LOW and coarse != 127
-        handover = tracker and self.residual_wait == 0 and not fault and (handover_down or handover_up)
-        move_by = step_up if handover_up else -step_down
-
-        # survey of a neighbouring band
-        survey_above = integral_code + ((step_up >> 4) & 0x3FF)
-        survey_below = integral_code - ((step_down >> 4) & 0x3FF)
-        above_segment, below_segment = segment(survey_above), segment(max(survey_below, 0))
-        survey_up_ok = (coarse != 127 and step_up >> 14 == 0 and survey_above <= SURVEY_HIGH and
-                        above_segment > self.main_segment)
-        survey_down_ok = (coarse != 0 and step_down >> 14 == 0 and survey_below >= SURVEY_LOW and
-                          below_segment < self.main_segment)
-        survey_up = survey_up_ok and (not survey_down_ok or integral_code < 256)
-        survey_down = survey_down_ok and not survey_up
-        if self.survey_step == 0:
-            survey_move = step_up if survey_up else -step_down
-            survey_moving = survey_up or survey_down
-        else:
-            survey_move = self.home_integral - integral16
-            survey_moving = self.surveyed_up or self.surveyed_down
-        survey_moving = survey_moving and state == SURVEY
-        # gain table on the line through both measurements at their codes
-        main_gain = registers[FINE_GAIN0 + self.main_segment]
-        change = registers[FINE_GAIN0 + self.survey_segment] - main_gain
-        table_values = []
-        for s in range(4):
-            shifted = (change * self.first_scale + s * change * self.centre_scale) >> 16
-            value = main_gain + (shifted if self.surveyed_up else -shifted)
-            table_values.append(clamp(value, main_gain >> 1, min(main_gain << 1, 0xFFFF)))
-        survey_step_value = (step_up if self.surveyed_up else step_down) & 0x3FFF
-        if state == SURVEY:
-            move_by = wrap(survey_move, 17)
-        residual = wrap(integral16 - self.moved, 18)
-        half = residual >> 1
-        correction = half if self.hop_up else -half
-        clamped_up = clamp(step_up + correction, 0, 0xFFFF)
-        clamped_down = clamp(step_down + correction, 0, 0xFFFF)
+        handover = tracking.handover
+        move_by = survey.move_by if state == SURVEY else tracking.move_by
+        period_take = run and state == PERIOD and not self.tail and timer >= SNAPSHOT_FIRST
+        acquired = run and state == ACQUIRE and settled
+        gain_ends = (run and state == GAIN and not self.measuring and relocked and index == gain.pairs_last and
+                     not gain.gain_fail)
 
         # control decode
         idle = state == IDLE
@@ -566,7 +766,11 @@ class Logic:
         load = open_loop = start = update = hold = move = False
         load_code = open_code = self.hold_code
         taps_enable = gains_enable = segment_enable = table_enable = steps_enable = False
-        step_up_result, step_down_result = step_up_measured, step_down_measured
+        gains_result = period.gain_default if state == PERIOD else gain.gain_measured
+        if state == TRACK:
+            step_up_result, step_down_result = tracking.step_up_result, tracking.step_down_result
+        else:
+            step_up_result, step_down_result = steps.step_up_measured, steps.step_down_measured
         if state == IDLE:
             if run and preset_start:
                 start = update = True
@@ -578,9 +782,8 @@ class Logic:
             load = True
         elif state == PERIOD:
             load = True
-            taps_enable = run and not self.tail and timer >= SNAPSHOT_FIRST and intervals_done
+            taps_enable = period_take and period.intervals_done
             gains_enable = taps_enable
-            gain_measured = default_fine_gain(taps_result, self.ratio20)
         elif state == ACQUIRE:
             if rail_hop:
                 load, load_code = True, MID_SCALE
@@ -589,34 +792,31 @@ class Logic:
         elif state == GAIN:
             if self.measuring:
                 open_loop = True
-                open_code = self.hold_code if timer == walk - 1 or timer >= 2 * walk else jump_code
-            elif relocked and index != pairs_last:
-                open_loop, open_code = True, jump_code
+                open_code = self.hold_code if timer == walk - 1 or timer >= 2 * walk else gain.jump_code
+            elif relocked and index != gain.pairs_last:
+                open_loop, open_code = True, gain.jump_code
             else:
                 update = run
-                gains_enable = run and relocked and not gain_fail and not self.surveying
-                segment_enable = run and relocked and not gain_fail and self.surveying
+                gains_enable = run and relocked and not gain.gain_fail and not self.surveying
+                segment_enable = run and relocked and not gain.gain_fail and self.surveying
         elif state == SURVEY:
-            move = run and survey_moving
-            table_enable = (run and self.survey_step == 2 and (self.surveyed_up or self.surveyed_down) and
-                            not self.survey_failed)
+            move = survey.moving
+            table_enable = survey.table_enable
         elif state == STEP:
             if self.measuring:
                 open_loop = True
             elif settled and index != HOP_GROUPS:
-                open_loop, open_code = True, position_code
+                open_loop, open_code = True, steps.position_code
             else:
                 update = run
                 hold = index != 0 and timer < HOLD_CYCLES
-                steps_enable = run and settled and not step_fail
+                steps_enable = run and settled and not steps.step_fail
         elif state == TRACK:
             if run and handover:
                 move = True
             else:
                 update = run
-                if self.residual_wait == 1 and not fault:
-                    steps_enable = run
-                    step_up_result, step_down_result = clamped_up, clamped_down
+                steps_enable = tracking.steps_enable
 
         # filter
         base = load_code << 16 if start else self.integral
@@ -633,24 +833,32 @@ class Logic:
         proportional_gain = scaled(per_tap, proportional_word)
         integral_gain = scaled(per_tap, integral_word)
 
+        # strobes of the sequencer parts, from the registers before the edge
+        measuring = self.measuring
+        surveying = self.surveying
+        band_begin = run and state == START and timer == START_CYCLES - 1
+        band_read = run and state == BAND and timer == WINDOW_READ
+        period_clear = band_read and not band_search.again and not band_search.fail and not band_search.above
+        gain_clear_totals = run and state == SURVEY and not survey.leave
+        step_begin = (run and state == STEP and not measuring and settled and index != HOP_GROUPS and
+                      coarse not in (0, 127))
+        survey_restart = run and state == STEP and not measuring and settled and index == HOP_GROUPS and \
+            not steps.step_fail
+        survey_abort = run and state == GAIN and measuring and gain.read and saturated and surveying
+
         # sequencer registers
+        state_before, measuring_before, coarse_before = state, measuring, coarse
         flags = self.flag_bits
-        measuring, tail, hold_code = self.measuring, self.tail, self.hold_code
+        tail, hold_code = self.tail, self.hold_code
         counting, tdc_mode = self.counting, self.tdc_mode
         if not run:
-            self.rail_run = self.residual_wait = 0
+            self.rail_run = 0
             state, timer, measuring, tail, hold_code, tdc_mode, counting = IDLE, 0, False, False, MID_SCALE, 0, False
             if idle:
                 coarse, flags = registers[COARSE_PRESET], 0
         else:
             if rail_end and (update or move):
                 flags |= 1 << 4
-            if state == TRACK and handover:
-                self.residual_wait = RESIDUAL_CYCLES
-            elif state == TRACK and not fault and self.residual_wait:
-                self.residual_wait -= 1
-            elif state not in (TRACK, ACQUIRE):
-                self.residual_wait = 0
             if state == ACQUIRE and not rail_hop and self.fine in (0, 511):
                 self.rail_run = min(self.rail_run + 1, RAIL_CYCLES - 1)
             else:
@@ -667,7 +875,7 @@ class Logic:
                     state = START
             elif state == START:
                 if timer == START_CYCLES - 1:
-                    state, coarse, self.coarse_base, counting, timer, index = BAND, 64, 0, True, 0, 0
+                    state, coarse, counting, timer, index = BAND, 64, True, 0, 0
                 else:
                     timer += 1
             elif state == BAND:
@@ -675,24 +883,16 @@ class Logic:
                 if self.timer == WINDOW_CLOSE:
                     counting = False
                 if self.timer == WINDOW_READ:
-                    if index < 7 and keep:
-                        self.kept_count = band_count
-                    elif index < 7:
-                        self.dropped_count = band_count
-                    if index < 6 or (index == 6 and not trials_known):
-                        self.coarse_base = band_next
-                        coarse = band_next if index == 6 else band_next | (32 >> index)
-                        counting, timer, index = True, 0, index + 1
-                    elif index == 7 and band_fail:
+                    if band_search.again:
+                        coarse, counting, timer, index = band_search.coarse_next, True, 0, index + 1
+                    elif band_search.fail:
                         flags |= 1 << 0
                         state = PARK
-                    elif index == 7 and above_wanted:
-                        self.found_count = band_count
-                        coarse, counting, timer, index = coarse + 1, True, 0, BAND_LAST
+                    elif band_search.above:
+                        coarse, counting, timer, index = band_search.coarse_next, True, 0, BAND_LAST
                     else:
-                        coarse = found_band + 1 if take_above else found_band
-                        state, hold_code, tdc_mode, timer, tail = PERIOD, detune_code, 1, 0, False
-                        self.high_sum = self.high_count = self.low_sum = self.low_count = 0
+                        coarse = band_search.coarse_next
+                        state, hold_code, tdc_mode, timer, tail = PERIOD, band_search.detune_code, 1, 0, False
             elif state == PERIOD:
                 if tail:
                     timer += 1
@@ -701,17 +901,14 @@ class Logic:
                 else:
                     timer += 1
                     if self.timer >= SNAPSHOT_FIRST:
-                        self.high_sum, self.high_count = high_sum_next, high_count_next
-                        self.low_sum, self.low_count = low_sum_next, low_count_next
-                        if intervals_done:
+                        if period.intervals_done:
                             tail, timer, tdc_mode, hold_code = True, 0, 0, MID_SCALE
                         elif self.timer == SNAPSHOT_LAST:
                             flags |= 1 << 1
                             state, tdc_mode, hold_code = PARK, 0, MID_SCALE
             elif state == ACQUIRE:
                 if settled:
-                    timer, index, measuring, self.up_total, self.down_total = 0, 0, False, 0, 0
-                    self.walk_shift = 0
+                    timer, index, measuring = 0, 0, False
                     if preset_start or (self.gain_done and self.step_done):
                         state, self.attempts = TRACK, 0
                     elif not self.gain_done:
@@ -729,38 +926,26 @@ class Logic:
             elif state == GAIN:
                 if measuring:
                     timer += 1
-                    if self.timer in (0, walk + 1, 2 * walk + 2) and saturated and self.surveying:
-                        self.survey_failed, self.surveying = True, False
+                    if gain.read and saturated and self.surveying:
+                        self.surveying = False
                         state, measuring, timer = SURVEY, False, 0
-                    elif self.timer in (0, walk + 1, 2 * walk + 2) and saturated:
+                    elif gain.read and saturated:
                         flags |= 1 << 2
                         state, measuring, hold_code = PARK, False, MID_SCALE
-                    elif self.timer == 0:
-                        self.last_phase = tap_error
-                    elif self.timer == walk + 1:
-                        self.down_total = wrap(self.last_phase - tap_error, 12)
-                        self.last_phase = tap_error
                     elif self.timer == 2 * walk + 2:
-                        if index == 0:
-                            self.walk_shift = 2 if pair_walk < 8 else 1 if pair_walk < 16 else 0
-                        else:
-                            self.up_total = wrap(self.up_total + pair_walk, 12)
                         measuring, timer, index = False, 0, index + 1
                 elif relocked:
                     timer = 0
-                    if index != pairs_last:
-                        measuring, hold_code = True, centre
-                    elif gain_fail:
+                    if index != gain.pairs_last:
+                        measuring, hold_code = True, gain.centre
+                    elif gain.gain_fail:
                         flags |= 1 << 2
                         state, hold_code = PARK, MID_SCALE
                     elif self.surveying:
                         self.surveying, state = False, SURVEY
-                        self.survey_segment = segment(self.fine)
                     else:
-                        self.main_segment = segment(self.fine)
-                        self.main_code = integral_code
                         self.gain_done = True
-                        state, index, self.up_total, self.down_total = STEP, 0, 0, 0
+                        state, index = STEP, 0
                 elif timer == RELOCK_CYCLES:
                     timer = 0
                     state, hold_code, flags = self._restart(state, hold_code, flags)
@@ -770,26 +955,15 @@ class Logic:
                 if measuring:
                     timer += 1
                     t = self.timer
-                    if t & 1:
-                        if NULL_END < t < HOP_CYCLES - 2:
-                            coarse = (self.coarse_base + (1 if hop_rising else -1)) & 0x7F
-                    elif t == NULL_START or t >= NULL_END:
-                        coarse = self.coarse_base
-                        previous, self.last_phase = self.last_phase, tap_error
-                        null_walk = tap_error - previous
-                        if t == NULL_END and abs(null_walk) >= 4:
-                            hold_code = clamp(hold_code + ((null_walk * per_tap + 1024) >> 11), 0, 511)
-                        elif t == NULL_END:
-                            self.up_total = wrap(self.up_total - tap_error + previous, 12)
-                            self.down_total = wrap(self.down_total + tap_error - previous, 12)
-                        elif t > NULL_END + 2:
-                            if hop_rising:
-                                self.up_total = wrap(self.up_total + tap_error - previous, 12)
-                            else:
-                                self.down_total = wrap(self.down_total + previous - tap_error, 12)
+                    if steps.hop:
+                        coarse = steps.hop_coarse
+                    elif steps.read:
+                        coarse = steps.base
+                        if t == NULL_END and steps.null_large:
+                            hold_code = steps.null_code
                         if saturated:
                             flags |= 1 << 3
-                            state, measuring, hold_code, coarse = PARK, False, MID_SCALE, self.coarse_base
+                            state, measuring, hold_code = PARK, False, MID_SCALE
                         elif t == HOP_CYCLES:
                             measuring, timer, index = False, 0, index + 1
                 elif settled:
@@ -799,17 +973,13 @@ class Logic:
                             flags |= 1 << 3
                             state, hold_code = PARK, MID_SCALE
                         else:
-                            measuring, hold_code, self.coarse_base = True, dither_code, coarse
-                            self.first_up = dither_code < 256
-                            if index == 1:
-                                self.first_half = first_measured
-                    elif step_fail:
+                            measuring, hold_code = True, steps.dither_code
+                    elif steps.step_fail:
                         flags |= 1 << 3
                         state, hold_code = PARK, MID_SCALE
                     else:
                         self.step_done = True
-                        state, self.survey_step = SURVEY, 0
-                        self.surveyed_up = self.surveyed_down = self.survey_failed = False
+                        state = SURVEY
                 elif timer == RELOCK_CYCLES:
                     timer = 0
                     state, hold_code, flags = self._restart(state, hold_code, flags)
@@ -819,24 +989,29 @@ class Logic:
                 if fault:
                     state, timer = ACQUIRE, 0
                 elif handover:
-                    coarse = coarse + 1 if handover_up else coarse - 1
-                    self.hop_up = handover_up
-                    self.moved = wrap(integral16 + move_by, 18)
+                    coarse = coarse + 1 if tracking.handover_up else coarse - 1
             elif state == SURVEY:
-                if self.survey_step == 2 or not survey_moving:
-                    if self.surveyed_up:
+                if survey.leave:
+                    if survey.surveyed_up:
                         coarse -= 1
-                    elif self.surveyed_down:
+                    elif survey.surveyed_down:
                         coarse += 1
                     state, self.attempts = TRACK, 0
                 else:
-                    self.survey_step, self.home_integral = 2, integral16
-                    coarse = (coarse + (1 if survey_up else -1)) & 0x7F
-                    self.surveyed_up, self.surveyed_down = survey_up, survey_down
+                    coarse = (coarse + (1 if survey.survey_up else -1)) & 0x7F
                     self.surveying, state, index, timer, measuring = True, GAIN, 0, 0, False
-                    self.up_total = self.down_total = 0
             elif state != PARK:
                 state = IDLE
+
+        # sequencer parts' registers
+        band_search.edge(band_begin, band_read)
+        period.edge(period_clear, period_take)
+        gain.edge(acquired, gain_clear_totals, run and state_before == GAIN, measuring_before, saturated)
+        steps.edge(acquired or (gain_ends and not surveying), run and state_before == STEP, measuring_before,
+                   step_begin, coarse_before)
+        survey.edge(run and state_before == SURVEY, survey_restart, gain_ends and not surveying,
+                    gain_ends and surveying, survey_abort, fine_segment, integral_code)
+        tracking.edge(run, state_before == TRACK, state_before == ACQUIRE, fault)
 
         # filter registers
         if load:
@@ -861,20 +1036,18 @@ class Logic:
         self.period_inverse.edge(registers[TAPS_PER_PERIOD])
         for s, inverse in enumerate(self.gain_inverse):
             inverse.edge(registers[FINE_GAIN0 + s])
-        self.step_inverse.edge(survey_step_value)
-        self.first_scale, self.centre_scale = first_scale, centre_scale
 
         # measured values
         if taps_enable:
-            registers[TAPS_PER_PERIOD] = taps_result
+            registers[TAPS_PER_PERIOD] = period.taps_result
         if gains_enable:
             for s in range(4):
-                registers[FINE_GAIN0 + s] = gain_measured
+                registers[FINE_GAIN0 + s] = gains_result
         if segment_enable:
-            registers[FINE_GAIN0 + segment(self.fine)] = gain_measured
+            registers[FINE_GAIN0 + fine_segment] = gains_result
         if table_enable:
             for s in range(4):
-                registers[FINE_GAIN0 + s] = table_values[s]
+                registers[FINE_GAIN0 + s] = survey.table_values[s]
         if steps_enable:
             registers[STEP_UP], registers[STEP_DOWN] = step_up_result, step_down_result
 

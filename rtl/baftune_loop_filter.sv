@@ -27,14 +27,6 @@ module baftune_loop_filter (
   localparam logic signed [31:0] HALF_CODE    = 32'sh0000_8000;
   localparam logic [23:0]        GAIN_MAX     = 24'hFF_FFFF;
 
-  // SEGMENT OF THE FINE CODE
-  function automatic logic [1:0] segment_of(input logic [8:0] code);
-    if (code < 9'd160)      return 2'd0;
-    else if (code < 9'd256) return 2'd1;
-    else if (code < 9'd352) return 2'd2;
-    else                    return 2'd3;
-  endfunction
-
   // GAIN PRODUCTS
   // Each gain is the segment's codes per tap times the normalised gain. The products
   // are registered a cycle ahead, so the sample path holds a single multiply-add, and
@@ -117,7 +109,16 @@ module baftune_loop_filter (
   // A held integral keeps its base, which is within the integral's range.
   assign fine_next     = move ? moved_fine : hold ? held_fine : updated_fine;
   assign integral_next = move ? moved_integral : hold ? base[24:0] : updated_integral;
-  assign segment_next  = move ? segment_of(moved_fine) : hold ? segment_of(held_fine) : segment_of(updated_fine);
+  // SEGMENTS OF THE CODES
+  logic [1:0] load_segment, open_segment, moved_segment, held_segment, updated_segment;
+
+  baftune_segment #(.WIDTH(9)) load_segment_of    (.code(load_code),    .segment(load_segment));
+  baftune_segment #(.WIDTH(9)) open_segment_of    (.code(open_code),    .segment(open_segment));
+  baftune_segment #(.WIDTH(9)) moved_segment_of   (.code(moved_fine),   .segment(moved_segment));
+  baftune_segment #(.WIDTH(9)) held_segment_of    (.code(held_fine),    .segment(held_segment));
+  baftune_segment #(.WIDTH(9)) updated_segment_of (.code(updated_fine), .segment(updated_segment));
+
+  assign segment_next  = move ? moved_segment : hold ? held_segment : updated_segment;
 
   // CODE REGISTERS
   // The segment is registered beside the fine code and always equals its segment, so
@@ -126,14 +127,14 @@ module baftune_loop_filter (
     if (!rst_n) begin
       fine     <= 9'd256;
       integral <= {9'd256, 16'd0};
-      segment  <= segment_of(9'd256);
+      segment  <= 2'd2;                 // of mid-scale
     end else if (load) begin
       fine     <= load_code;
       integral <= {load_code, 16'd0};
-      segment  <= segment_of(load_code);
+      segment  <= load_segment;
     end else if (open_loop) begin
       fine     <= open_code;
-      segment  <= segment_of(open_code);
+      segment  <= open_segment;
     end else if (update || move) begin
       fine     <= fine_next;
       integral <= integral_next;
