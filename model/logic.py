@@ -591,6 +591,7 @@ class Logic:
         self.attempts = 0
         self.rail_run = 0
         self.surveying = False
+        self.table_measured = False   # the gain table holds a measurement since the run began
         self.tdc_mode = 0
         self.counting = False
         self.flag_bits = 0
@@ -684,6 +685,7 @@ class Logic:
         if self.attempts == ATTEMPTS - 1:
             return PARK, MID_SCALE, flags | 1 << 5
         self.attempts += 1
+        self.gain_done = self.step_done = False   # a restart calibrates again
         return START, hold_code, flags
 
     # ONE CKR EDGE
@@ -783,7 +785,7 @@ class Logic:
         elif state == PERIOD:
             load = True
             taps_enable = period_take and period.intervals_done
-            gains_enable = taps_enable
+            gains_enable = taps_enable and not self.table_measured
         elif state == ACQUIRE:
             if rail_hop:
                 load, load_code = True, MID_SCALE
@@ -870,7 +872,7 @@ class Logic:
                     state = TRACK if track_start else ACQUIRE
                 else:
                     coarse = 64
-                    self.gain_done = self.step_done = False
+                    self.gain_done = self.step_done = self.table_measured = False
                     self.attempts = 0
                     state = START
             elif state == START:
@@ -944,7 +946,7 @@ class Logic:
                     elif self.surveying:
                         self.surveying, state = False, SURVEY
                     else:
-                        self.gain_done = True
+                        self.gain_done = self.table_measured = True
                         state, index = STEP, 0
                 elif timer == RELOCK_CYCLES:
                     timer = 0

@@ -105,6 +105,7 @@ module baftune_sequencer (
   logic [1:0]         attempts;       // starts since the last lock
   logic [3:0]         rail_run;       // acquire cycles with the fine code at a rail
   logic               surveying;      // fine-gain pairs in a neighbouring band
+  logic               table_measured; // the gain table holds a measurement since the run began
 
   // DERIVED VALUES
   logic [9:0]  target;
@@ -355,8 +356,10 @@ module baftune_sequencer (
         load = 1'b1;
       STATE_PERIOD: begin
         load        = 1'b1;
+        // The default gain stands in only while the table holds no measurement, so a
+        // restart acquires on the measured table and then measures it again.
         taps_enable  = period_take && intervals_done;
-        gains_enable = taps_enable;
+        gains_enable = taps_enable && !table_measured;
       end
       STATE_ACQUIRE:
         if (rail_hop) begin
@@ -421,6 +424,7 @@ module baftune_sequencer (
       attempts    <= '0;
       rail_run    <= '0;
       surveying   <= 1'b0;
+      table_measured <= 1'b0;
       tdc_mode    <= 1'b0;
       counting    <= 1'b0;
       flags       <= '0;
@@ -454,6 +458,7 @@ module baftune_sequencer (
             coarse    <= 7'd64;
             gain_done <= 1'b0;
             step_done <= 1'b0;
+            table_measured <= 1'b0;
             attempts  <= '0;
             timer     <= '0;
             state     <= STATE_START;
@@ -548,8 +553,10 @@ module baftune_sequencer (
               state               <= STATE_PARK;
               hold_code           <= MID_SCALE;
             end else begin
-              attempts <= attempts + 2'd1;
-              state    <= STATE_START;
+              attempts  <= attempts + 2'd1;
+              state     <= STATE_START;
+              gain_done <= 1'b0;   // a restart calibrates again
+              step_done <= 1'b0;
             end
           end else begin
             timer <= timer + 9'd1;
@@ -591,8 +598,9 @@ module baftune_sequencer (
               surveying <= 1'b0;
               state     <= STATE_SURVEY;
             end else begin
-              gain_done <= 1'b1;
-              state     <= STATE_STEP;
+              gain_done      <= 1'b1;
+              table_measured <= 1'b1;
+              state          <= STATE_STEP;
               index     <= '0;
             end
           end else if (timer == RELOCK_CYCLES) begin
@@ -602,8 +610,10 @@ module baftune_sequencer (
               state               <= STATE_PARK;
               hold_code           <= MID_SCALE;
             end else begin
-              attempts <= attempts + 2'd1;
-              state    <= STATE_START;
+              attempts  <= attempts + 2'd1;
+              state     <= STATE_START;
+              gain_done <= 1'b0;   // a restart calibrates again
+              step_done <= 1'b0;
             end
           end else begin
             timer <= timer + 9'd1;
@@ -662,8 +672,10 @@ module baftune_sequencer (
               state               <= STATE_PARK;
               hold_code           <= MID_SCALE;
             end else begin
-              attempts <= attempts + 2'd1;
-              state    <= STATE_START;
+              attempts  <= attempts + 2'd1;
+              state     <= STATE_START;
+              gain_done <= 1'b0;   // a restart calibrates again
+              step_done <= 1'b0;
             end
           end else begin
             timer <= timer + 9'd1;

@@ -304,6 +304,49 @@ async def fine_gain_falling_1_7_times(dut):
     assert not misses, "; ".join(misses)
 
 
+# R18: A RESTART CALIBRATES AGAIN
+# The default gain is 1e-4 of f a code, 0.0512 of f over the range, so a range of 0.082 is 1.6 times it.
+# The survey's table is a line through two measurements, the survey's of two pairs only, so it is held to the
+# 8 % that tests/test_logic_twin.py holds the line to; a table left at the default is 37 % off.
+GAIN_TOLERANCE = 0.08
+
+
+@cocotb.test()
+async def restart_after_acquire_timeout_recalibrates(dut):
+    """R18: a fine gain 1.6 times the default and an acquisition time-out; the segment gains after the relock
+    are measured ones, the RTL's equal to the twin's and each within the survey's 8 % of the plant's."""
+    import model.logic as twin
+    tables = synthetic(20, fine_range=0.082, step_share=0.22)   # a band step of 1.8 % of f, 113 codes
+    loop = await begin(dut, tables, 20)
+    await lock_and_hold(loop)
+    before = loop.twin.fine_gains()
+
+    # 80 ps of phase walk a cycle: lock drops, and the acquire gear times out into a restart
+    start = state_code("start")
+    loop.plant.jitter_s = 80e-12
+    restarted = await loop.run(FAIL_LIMIT, until=lambda record: record.state == start)
+    assert restarted is not None, f"no restart after the acquire gear lost the loop ({trace(loop)})"
+    loop.plant.jitter_s = 0.0
+    first = len(loop.history)
+    await lock_and_hold(loop, what="relock after a restart")
+    gain, step = state_code("gain"), state_code("step")
+    again = {record.state for record in loop.history[first:]}
+    assert gain in again and step in again, f"the restart did not calibrate again ({trace(loop)})"
+
+    measured = loop.twin.fine_gains()
+    default = twin.default_fine_gain(loop.twin.registers[twin.TAPS_PER_PERIOD]) / 65536
+    rtl = [await loop.peek(twin.FINE_GAIN0 + s) for s in range(4)]
+    assert rtl == [loop.twin.registers[twin.FINE_GAIN0 + s] for s in range(4)], \
+        f"RTL gains {rtl} against the twin's {[loop.twin.registers[twin.FINE_GAIN0 + s] for s in range(4)]}"
+    truth = segment_gains(tables, loop.history[-1].coarse, 20)
+    misses = [f"segment {index} gain {value:.4f} against {true:.4f} (default {default:.4f}, before {old:.4f})"
+              for index, (value, true, old) in enumerate(zip(measured, truth, before))
+              if abs(value / true - 1) > GAIN_TOLERANCE]
+    dut._log.info("gains before %s, after %s, plant %s", [f"{v:.4f}" for v in before],
+                  [f"{v:.4f}" for v in measured], [f"{v:.4f}" for v in truth])
+    assert not misses, "; ".join(misses)
+
+
 # CALIBRATION FAILURES
 async def calibration_fails(dut, tables, ratio, flag, jitter_s=0.0):
     loop = await begin(dut, tables, ratio, jitter_s=jitter_s)
