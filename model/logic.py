@@ -433,6 +433,7 @@ class StepCalibration:
         self.step_down_measured = step_codes(self.down_total, per_tap)
         self.step_fail = not all(step_share_within(measured, segment_gain, taps, ratio20)
                                  for measured in (self.step_up_measured, self.step_down_measured))
+        self.shares = (self.step_up_measured * segment_gain, self.step_down_measured * segment_gain)
         self._timer, self._index, self._tap_error = timer, index, tap_error
 
     def edge(self, clear, active, measuring, begin_group, coarse):
@@ -521,40 +522,91 @@ class Survey:
 
 
 class Tracker:
-    """rtl/baftune_tracker.sv: hands the lock over to the next band near either end of the fine range."""
+    """rtl/baftune_tracker.sv: hands the lock over to the next band near either end of the fine range.
+
+    Each direction's band step is a frequency (2^-20 tap a cycle), turned into codes through the segment gains
+    along the path from the hop's starting code by a pipeline of three registered stages (R19). A residual,
+    times the landing segment's gain, corrects both directions by half (R13)."""
+
+    BOUNDS = (0, 2560, 4096, 5632, 8192)   # segment bounds in 1/16 code
 
     def __init__(self):
+        self.frequency_up = self.frequency_down = 0
         self.hop_up = False
         self.moved = 0           # integral after a handover, 1/16 code
         self.residual_wait = 0   # track-gear cycles left until a handover's residual is taken
+        self.residual_frequency = 0
+        self.path_up = True
+        self.room = [0] * 4
+        self.room_frequency = [0] * 4
+        self.convert_up, self.convert_left, self.convert_segment, self.convert_distance = True, 0, 0, 0
+        self.delta_up, self.delta = True, 0
 
-    def evaluate(self, run, tracking, tracker, fault, integral, integral16, coarse, step_up, step_down):
+    def evaluate(self, run, tracking, tracker, fault, integral, integral16, coarse, table):
         integral_top = integral >> 16
-        handover_down = integral_top >= HANDOVER_HIGH and coarse != 0
-        self.handover_up = integral_top <= HANDOVER_LOW and coarse != 127
+        handover_down = integral_top >= HANDOVER_HIGH and coarse != 0 and not self.delta_up
+        self.handover_up = integral_top <= HANDOVER_LOW and coarse != 127 and self.delta_up
         self.handover = tracker and self.residual_wait == 0 and not fault and (handover_down or self.handover_up)
-        self.move_by = step_up if self.handover_up else -step_down
-        residual = wrap(integral16 - self.moved, 18)
-        half = residual >> 1
-        correction = half if self.hop_up else -half
-        self.step_up_result = clamp(step_up + correction, 0, 0xFFFF)
-        self.step_down_result = clamp(step_down + correction, 0, 0xFFFF)
-        self.steps_enable = run and tracking and not self.handover and self.residual_wait == 1 and not fault
-        self._integral16 = integral16
+        self.move_by = self.delta if self.handover_up else -self.delta
+        self._integral16, self._table = integral16, table
 
-    def edge(self, run, tracking, acquiring, fault):
+    def edge(self, run, tracking, acquiring, fault, segment_now, per_tap, load_measured, measured, load_preset,
+             step_up, step_down):
+        integral16, table = self._integral16, self._table
+        # stage 3: the codes
+        codes = ((self.convert_left * per_tap[self.convert_segment]) >> 24) + self.convert_distance
+        delta_up, delta = self.convert_up, min(codes, 0xFFFF)
+        # stage 2: the segment where the step runs out
+        order = range(4) if self.path_up else range(3, -1, -1)
+        wanted = self.frequency_up if self.path_up else self.frequency_down
+        ahead = distance = 0
+        for place, s in enumerate(order):
+            if place == 3 or wanted <= ahead + self.room_frequency[s]:
+                convert = (self.path_up, wanted - ahead, s, distance)
+                break
+            ahead += self.room_frequency[s]
+            distance += self.room[s]
+        # stage 1: the room in each segment on the path
+        path_up = integral16 < 4096
+        room = []
+        for s in range(4):
+            low, high = self.BOUNDS[s], self.BOUNDS[s + 1]
+            if path_up:
+                low = max(low, integral16)
+            else:
+                high = min(high, integral16)
+            room.append(high - low if high > low else 0)
+        self.room_frequency = [r * table[s] for s, r in enumerate(room)]
+        self.room, self.path_up = room, path_up
+        self.convert_up, self.convert_left, self.convert_segment, self.convert_distance = convert
+        self.delta_up, self.delta = delta_up, delta
+
+        residual = wrap(integral16 - self.moved, 18)
+        half = self.residual_frequency >> 1
+        correction = half if self.hop_up else -half
+        self.residual_frequency = residual * table[segment_now]
         if not run:
             self.residual_wait = 0
             return
-        if tracking and self.handover:
+        handover = self.handover
+        residual_due = tracking and not handover and self.residual_wait == 1 and not fault
+        if tracking and handover:
             self.residual_wait = RESIDUAL_CYCLES
         elif tracking and not fault and self.residual_wait:
             self.residual_wait -= 1
         elif not tracking and not acquiring:
             self.residual_wait = 0
-        if tracking and not fault and self.handover:
+        if tracking and not fault and handover:
             self.hop_up = self.handover_up
-            self.moved = wrap(self._integral16 + self.move_by, 18)
+            self.moved = wrap(integral16 + self.move_by, 18)
+        if load_preset:
+            self.frequency_up = step_up * table[segment_now]
+            self.frequency_down = step_down * table[segment_now]
+        elif load_measured:
+            self.frequency_up, self.frequency_down = measured
+        elif residual_due:
+            self.frequency_up = clamp(self.frequency_up + correction, 0, 0xFFFFFFFF)
+            self.frequency_down = clamp(self.frequency_down + correction, 0, 0xFFFFFFFF)
 
 
 class Logic:
@@ -750,7 +802,7 @@ class Logic:
         survey = self.survey
         survey.evaluate(run and state == SURVEY, coarse, integral_code, integral16, step_up, step_down, table)
         tracking = self.tracker
-        tracking.evaluate(run, state == TRACK, tracker, fault, self.integral, integral16, coarse, step_up, step_down)
+        tracking.evaluate(run, state == TRACK, tracker, fault, self.integral, integral16, coarse, table)
 
         walk = gain.walk
         rail_hop = (state == ACQUIRE and run and not preset_start and not settled and self.rail_run == RAIL_CYCLES - 1 and
@@ -769,10 +821,7 @@ class Logic:
         load_code = open_code = self.hold_code
         taps_enable = gains_enable = segment_enable = table_enable = steps_enable = False
         gains_result = period.gain_default if state == PERIOD else gain.gain_measured
-        if state == TRACK:
-            step_up_result, step_down_result = tracking.step_up_result, tracking.step_down_result
-        else:
-            step_up_result, step_down_result = steps.step_up_measured, steps.step_down_measured
+        step_up_result, step_down_result = steps.step_up_measured, steps.step_down_measured
         if state == IDLE:
             if run and preset_start:
                 start = update = True
@@ -818,7 +867,6 @@ class Logic:
                 move = True
             else:
                 update = run
-                steps_enable = tracking.steps_enable
 
         # filter
         base = load_code << 16 if start else self.integral
@@ -1013,7 +1061,9 @@ class Logic:
                    step_begin, coarse_before)
         survey.edge(run and state_before == SURVEY, survey_restart, gain_ends and not surveying,
                     gain_ends and surveying, survey_abort, fine_segment, integral_code)
-        tracking.edge(run, state_before == TRACK, state_before == ACQUIRE, fault)
+        tracking.edge(run, state_before == TRACK, state_before == ACQUIRE, fault, fine_segment,
+                      [inverse.value for inverse in self.gain_inverse], state_before == STEP and steps_enable,
+                      steps.shares, run and state_before == IDLE and preset_start, step_up, step_down)
 
         # filter registers
         if load:

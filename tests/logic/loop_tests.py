@@ -192,6 +192,54 @@ async def fine_near_80_percent_and_handover(dut):
     await handover(dut, 0.8, heating=False)
 
 
+# R19: HOPS FROM EITHER END OF THE FINE RANGE WITH UNEQUAL SEGMENT GAINS
+# The gain falls 1.7 times from code 64 to code 448, so a band step takes about 1.5 times as many codes
+# down from the top (about 461) as up from the bottom (about 51).
+KICK_HZ = 1e6            # largest frequency error after a hop (R13, R14)
+
+
+async def hop_from_range_end(dut, heating, gain_ratio=1.5):
+    """A ramp walks the fine code to one end of the range and the tracker hops; the frequency error that the
+    hop leaves stays under 1 MHz and the lock holds."""
+    tables = synthetic(20, gain_ratio=gain_ratio)
+    loop = await begin(dut, tables, 20)
+    await lock_and_hold(loop)
+    dut._log.info("table %s, plant %s, F %s", [f"{v:.4f}" for v in loop.twin.fine_gains()],
+                  [f"{v:.4f}" for v in segment_gains(tables, loop.history[-1].coarse, 20)],
+                  (loop.twin.tracker.frequency_up, loop.twin.tracker.frequency_down))
+    rate = RAMP_C if heating else -RAMP_C
+    coarse = loop.history[-1].coarse
+    handed = await ramp(loop, rate, lambda record: record.coarse != coarse, 12000, "handover")
+    assert handed.coarse == coarse + (1 if heating else -1), \
+        f"coarse went from {coarse} to {handed.coarse} (heating {heating})"
+    start = loop.history[-2].fine
+    hop = len(loop.history)
+    for _ in range(128):
+        loop.plant.temperature = loop.plant.temperature + rate
+        await loop.step()
+    target = 50e6 * 20
+    kick = max(abs(record.frequency_hz - target) for record in loop.history[hop:hop + 32])
+    worst = max(abs(record.error_s) for record in loop.history[hop:])
+    dut._log.info("hop %s from fine %d to %d: kick %.2f MHz, phase error %.0f ps", "up" if heating else "down",
+                  start, loop.history[hop].fine, kick / 1e6, worst * 1e12)
+    dropped = [record.cycle for record in loop.history[hop:] if not record.lock]
+    assert not dropped, f"lock dropped at cycle {dropped[0]} after the hop ({trace(loop)})"
+    assert kick < KICK_HZ, f"the hop from fine {start} kicked {kick / 1e6:.2f} MHz"
+    assert worst < LOSS_ERROR * period_s(loop), f"phase error reached {worst * 1e12:.0f} ps after the hop"
+
+
+@cocotb.test()
+async def hop_up_from_bottom_unequal_gains(dut):
+    """R19: heating walks the fine code down to about 51 and the band goes up."""
+    await hop_from_range_end(dut, heating=True)
+
+
+@cocotb.test()
+async def hop_down_from_top_unequal_gains(dut):
+    """R19: cooling walks the fine code up to about 461 and the band goes down."""
+    await hop_from_range_end(dut, heating=False)
+
+
 # REVIEW CASES
 @cocotb.test()
 async def start_9ns_early_n20(dut):
