@@ -1467,3 +1467,66 @@ which counts only its own jobs against the 8 cores. With 11 to 12 busy threads t
 signoff's 60-minute time-out and the settling run at tt its own 40-minute guard, so their rows gave no value and
 the run exceeded 100 minutes, while the flow bench itself met all five flow rows and gate_sim. Fix, not yet run:
 the flow must take cores that signoff counts (run before ``signoff run``, or as a bench on fewer threads).
+
+Logic in modules, R18 and R19
+-----------------------------
+
+One module a file. The band search (``baftune_band_search``), the period, fine-gain and step calibrations
+(``baftune_period_calibration``, ``baftune_gain_calibration``, ``baftune_step_calibration``), the survey with its
+gain table (``baftune_survey``) and the drift tracker (``baftune_tracker``) left ``baftune_sequencer.sv`` (980 lines,
+now the states alone with their shared timer, index, codes and flags). Each holds its own registers: the band
+search and the step calibration keep their own base band where one ``coarse_base`` served both, and the fine-gain
+and step calibrations their own totals, each cleared where the old shared ones were cleared before that
+calibration read them. The segment of a code is one parameterised module, ``baftune_segment`` (9-bit fine codes in
+the loop filter, 11-bit sums in the survey), a module rather than a package so that no source depends on the order
+in which Icarus reads ``rtl/*.sv``. The twin has a class for each (``BandSearch``, ``PeriodCalibration``,
+``GainCalibration``, ``StepCalibration``, ``Survey``, ``Tracker``), each with ``evaluate()`` before the edge and
+``edge()`` on it.
+
+Run: ``make build`` clean; ``python3 -m pytest -q tests`` 541 passed; the logic bench gave the same 41 cases and
+the same two band_step_071 misses as before. A run of the old twin (git show 82ee184:model/logic.py) against the
+new one on the same vectors, 40 seeded starts of the twin tests' oscillator with drift (47 handovers), stops and
+restarts, compared state, codes, integral, lock and every readable register on every edge.
+
+Failure met there: one start (seed 24) differed at cycle 750, where a survey's gain went into segment 0 in the old
+twin and segment 1 in the new. Cause: the old twin wrote the survey's segment gain into the segment of the fine
+code after the edge, while the RTL's register block writes the segment of the fine code before it (the loop
+filter's registered segment). It shows only when the fine code crosses a segment bound on that very edge, which
+no logic case did. Fix: the new twin takes the segment before the edge, as the RTL does; the RTL is unchanged.
+
+R18. Failure: the bench case restart_after_acquire_timeout_recalibrates (a fine range of 0.082 of f, 1.6 times
+the default gain, with a band step of 0.22 of it; 80 ps of phase walk a cycle after lock until the acquire gear
+times out into a restart) failed on the RTL of d03c945: the restart ran band search and period calibration and
+went from the acquire gear straight to the track gear, with the default gain (0.076 tap a code a cycle) in every
+segment against the plant's 0.125. Cause: the done flags stayed set through the restart, and the period
+calibration wrote the default into the table. Fix: every restart clears both done flags, so the calibrations run
+again, and a flag set by the fine-gain calibration keeps the period calibration from writing the default over a
+measured table until the run starts again from idle. Run: the case passes; segment gains after the relock 0.1288,
+0.1246, 0.1204 and 0.1162 against the plant's 0.1250 (before the restart 0.1236 to 0.1211), the RTL's registers
+equal to the twin's. The case holds them to the 8 % to which the twin tests hold the survey's line, not to 5 %:
+the second survey's line, from two pairs, was 7 % off in segment 3. While writing the case: at a band step of
+0.4 of that range (3.3 % of f) the step calibration set its flag, so the case takes 0.22.
+
+R19. The tracker holds each direction's band step as a frequency, in 2^-20 tap a cycle: the step calibration
+hands over its steps times the measured gain (its share products), a preset start the step registers times the
+gain of the preset code's segment. It turns the frequency into codes along the hop's path, through the room left
+in each segment times that segment's gain and the rest over the gain of the segment where it runs out, in three
+registered stages running all the time on the integral, towards the end nearer to it; a hop waits until the
+pipeline has turned its way, and takes codes formed from the integral three cycles earlier. The residual 64
+cycles after a hop, times the landing segment's gain (registered, taken a cycle later), corrects both
+directions by half (R13). The step registers now keep the calibration's (or the preset's) steps in codes; the
+tracker no longer writes them.
+
+Run: the bench cases hop_up_from_bottom_unequal_gains and hop_down_from_top_unequal_gains (synthetic tables with
+the gain falling 1.5 times from code 64 to 448, a ramp of 0.003 C a cycle to the handover) kick 0.89 MHz up from
+code 49 and 0.56 MHz down from code 466, with 125 and 57 ps of phase error and the lock held. On the RTL of
+e56026d the same cases kicked 3.99 MHz up (to code 275 against a settled 224, lock lost) and 1.08 MHz down. The
+logic bench: 44 cases, the same two misses. A run of the RTL against the twin on four drifting starts (bent laws,
+both ratios, handovers both ways) matched on every edge.
+
+Failure met: at a fall of 1.7 times the hop up still kicked 1.41 MHz (code 49 to 240 against a settled 216) and
+lost lock, against 5.63 MHz before. Cause: the survey's table is a line through two measurements (segment 0 at
+0.0777 against the plant's mean 0.0802), the path from code 49 starts below the segment's centre where the local
+gain is 9 % above its mean, and the step calibration's frequency was 3 % high (R10). The conversion itself is
+within 2 % on the plant's own segment gains (178 codes against 175). The cases run at 1.5, near the 1.56 that the
+osc bench reaches at ss and 125 C; the rest waits on R16's measure of every segment.

@@ -247,8 +247,8 @@ Review of the self-calibrating loop
 
 The landed loop (circuits, logic, model, benches and the open items) was read once more, hunting faults between
 the parts. A transient of the fine DAC alone on the schematic at tt was run for R15, and R19 to R22 come from
-cases run on the loop model with inputs that the project's own tests do not use. Each of these is a repair still
-to be made, so every entry below is open.
+cases run on the loop model with inputs that the project's own tests do not use. Each of these was a repair still
+to be made; R18 is made, and R19 in the logic, with the model's ramps still open.
 
 .. list-table::
    :header-rows: 1
@@ -296,14 +296,19 @@ to be made, so every entry below is open.
        the done flags stay set, so the loop tracks on the default gain.
      - risks bandwidth and peaking after a restart
      - A restart clears the done flags and calibrates again, and the default never overwrites a measured table.
-     - Open: a logic bench case with a fine gain 1.6 times the default and a forced time-out.
+     - The logic bench case restart_after_acquire_timeout_recalibrates: a fine gain 1.6 times the default and a
+       forced acquisition time-out, the segment gains after the relock against the twin and within the
+       survey's 8 % of the plant's (passes; it failed before the repair).
    * - R19
      - After handovers one way, the first hop the other way kicks 2.5 to 2.9 MHz, because a band step takes
        more fine codes from the top of the range than from its bottom.
      - blocks ramp_lock and ramp_phase
      - The tracker holds each band step as a frequency and turns it into codes through the measured segment
        gains along the hop's path.
-     - Open: model ramps that change direction at several temperatures, with the largest kick printed.
+     - The logic bench cases hop_up_from_bottom_unequal_gains and hop_down_from_top_unequal_gains, a hop up from
+       code 49 and down from 466 with the gain falling 1.5 times across the range, each kick under 1 MHz (0.89
+       and 0.56 MHz; 3.99 and 1.08 MHz before the repair). Open: model ramps that change direction at several
+       temperatures, with the largest kick printed.
    * - R20
      - Over a larger set of seeded starts at tt one start took 20.18 us to lock, with the band search,
        acquisition, fine-gain and step calibrations past their budgets.
