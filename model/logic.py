@@ -525,27 +525,29 @@ class Tracker:
     """rtl/baftune_tracker.sv: hands the lock over to the next band near either end of the fine range.
 
     Each direction's band step is a frequency (2^-20 tap a cycle), turned into codes through the segment gains
-    along the path from the hop's starting code by a pipeline of three registered stages (R19). A residual,
-    times the landing segment's gain, corrects both directions by half (R13)."""
+    along the path from the hop's starting code, one segment a cycle (R19). A residual, times the landing
+    segment's gain, corrects both directions by half (R13). One registered product serves the residual and,
+    over the two cycles after a preset start, the step registers times the preset code's gain."""
 
     BOUNDS = (0, 2560, 4096, 5632, 8192)   # segment bounds in 1/16 code
 
     def __init__(self):
         self.frequency_up = self.frequency_down = 0
+        self.measured = (0, 0)   # the step calibration's steps, a cycle late
         self.hop_up = False
         self.moved = 0           # integral after a handover, 1/16 code
         self.residual_wait = 0   # track-gear cycles left until a handover's residual is taken
-        self.residual_frequency = 0
-        self.path_up = True
-        self.room = [0] * 4
-        self.room_frequency = [0] * 4
-        self.convert_up, self.convert_left, self.convert_segment, self.convert_distance = True, 0, 0, 0
+        self.preset_phase = 0
+        self.product = 0
+        self.place = 0
+        self.walk_up, self.walk_start, self.walk_left, self.walk_distance = True, 0, 0, 0
+        self.fresh = False
         self.delta_up, self.delta = True, 0
 
     def evaluate(self, run, tracking, tracker, fault, integral, integral16, coarse, table):
         integral_top = integral >> 16
-        handover_down = integral_top >= HANDOVER_HIGH and coarse != 0 and not self.delta_up
-        self.handover_up = integral_top <= HANDOVER_LOW and coarse != 127 and self.delta_up
+        handover_down = integral_top >= HANDOVER_HIGH and coarse != 0 and self.fresh and not self.delta_up
+        self.handover_up = integral_top <= HANDOVER_LOW and coarse != 127 and self.fresh and self.delta_up
         self.handover = tracker and self.residual_wait == 0 and not fault and (handover_down or self.handover_up)
         self.move_by = self.delta if self.handover_up else -self.delta
         self._integral16, self._table = integral16, table
@@ -553,43 +555,48 @@ class Tracker:
     def edge(self, run, tracking, acquiring, fault, segment_now, per_tap, load_measured, measured, load_preset,
              step_up, step_down):
         integral16, table = self._integral16, self._table
-        # stage 3: the codes
-        codes = ((self.convert_left * per_tap[self.convert_segment]) >> 24) + self.convert_distance
-        delta_up, delta = self.convert_up, min(codes, 0xFFFF)
-        # stage 2: the segment where the step runs out
-        order = range(4) if self.path_up else range(3, -1, -1)
-        wanted = self.frequency_up if self.path_up else self.frequency_down
-        ahead = distance = 0
-        for place, s in enumerate(order):
-            if place == 3 or wanted <= ahead + self.room_frequency[s]:
-                convert = (self.path_up, wanted - ahead, s, distance)
-                break
-            ahead += self.room_frequency[s]
-            distance += self.room[s]
-        # stage 1: the room in each segment on the path
-        path_up = integral16 < 4096
-        room = []
-        for s in range(4):
-            low, high = self.BOUNDS[s], self.BOUNDS[s + 1]
-            if path_up:
-                low = max(low, integral16)
-            else:
-                high = min(high, integral16)
-            room.append(high - low if high > low else 0)
-        self.room_frequency = [r * table[s] for s, r in enumerate(room)]
-        self.room, self.path_up = room, path_up
-        self.convert_up, self.convert_left, self.convert_segment, self.convert_distance = convert
-        self.delta_up, self.delta = delta_up, delta
+        # conversion, one segment of the path a cycle
+        if self.place == 0:
+            path_up, start = integral16 < 4096, integral16
+            left = self.frequency_up if path_up else self.frequency_down
+            distance = 0
+        else:
+            path_up, start, left, distance = self.walk_up, self.walk_start, self.walk_left, self.walk_distance
+        s = self.place if path_up else 3 - self.place
+        low, high = self.BOUNDS[s], self.BOUNDS[s + 1]
+        if path_up:
+            low = max(low, start)
+        else:
+            high = min(high, start)
+        room = high - low if high > low else 0
+        room_frequency = room * table[s]
+        last = self.place == 3 or left <= room_frequency
+        codes = ((left * per_tap[s]) >> 24) + distance
 
         residual = wrap(integral16 - self.moved, 18)
-        half = self.residual_frequency >> 1
+        half = self.product >> 1
         correction = half if self.hop_up else -half
-        self.residual_frequency = residual * table[segment_now]
+        residual_due = tracking and not self.handover and self.residual_wait == 1 and not fault
+        steps_change = run and (load_preset or self.preset_phase in (2, 3) or load_measured or residual_due)
+        if steps_change:
+            self.place, self.fresh = 0, False
+        elif last:
+            self.place, self.fresh = 0, True
+            self.delta_up, self.delta = path_up, min(codes, 0xFFFF)
+        else:
+            self.place += 1
+            self.walk_up, self.walk_start = path_up, start
+            self.walk_left, self.walk_distance = left - room_frequency, distance + room
+
+        factor = step_up if self.preset_phase == 1 else step_down if self.preset_phase == 2 else residual
+        product, self.product = self.product, factor * table[segment_now]
+        measured_before, self.measured = self.measured, measured
         if not run:
-            self.residual_wait = 0
+            self.residual_wait = self.preset_phase = 0
             return
+        preset_phase = self.preset_phase
+        self.preset_phase = 1 if load_preset else (preset_phase + 1) & 3 if preset_phase else 0
         handover = self.handover
-        residual_due = tracking and not handover and self.residual_wait == 1 and not fault
         if tracking and handover:
             self.residual_wait = RESIDUAL_CYCLES
         elif tracking and not fault and self.residual_wait:
@@ -599,11 +606,12 @@ class Tracker:
         if tracking and not fault and handover:
             self.hop_up = self.handover_up
             self.moved = wrap(integral16 + self.move_by, 18)
-        if load_preset:
-            self.frequency_up = step_up * table[segment_now]
-            self.frequency_down = step_down * table[segment_now]
+        if preset_phase == 2:
+            self.frequency_up = product & 0xFFFFFFFF
+        elif preset_phase == 3:
+            self.frequency_down = product & 0xFFFFFFFF
         elif load_measured:
-            self.frequency_up, self.frequency_down = measured
+            self.frequency_up, self.frequency_down = measured_before
         elif residual_due:
             self.frequency_up = clamp(self.frequency_up + correction, 0, 0xFFFFFFFF)
             self.frequency_down = clamp(self.frequency_down + correction, 0, 0xFFFFFFFF)

@@ -12,14 +12,16 @@
 // segment gains along the path from the hop's starting code: through the room left
 // in each segment in turn, and the rest at the gain of the segment where it runs out.
 //
-// The conversion runs all the time as a pipeline of three registered stages on the
-// integral, towards the end of the range nearer to it, so no path holds more than one
-// product; a hop takes the codes formed from the integral three cycles earlier, which
-// moves less than a code in that time. A hop waits until the pipeline has turned the
-// way it goes.
+// The conversion walks the path one segment a cycle, all the time, from the integral
+// towards the end of the range nearer to it, with one product for the segment's room
+// and one for the codes where the step runs out, side by side; a hop takes the codes
+// formed from the integral up to eight cycles earlier, which moves less than a code in
+// that time. A hop waits for a conversion of the steps as they stand, the way it goes.
 //
 // A residual read 64 track-gear cycles after the hop, times the gain where the hop
-// landed, corrects both directions by half (R13), which keeps their difference.
+// landed, corrects both directions by half (R13), which keeps their difference. One
+// registered product serves the residual and, over the two cycles after a preset
+// start, the step registers times the preset code's gain.
 module baftune_tracker (
   input  logic               ckr,
   input  logic               rst_n,
@@ -34,7 +36,7 @@ module baftune_tracker (
   input  logic [15:0]        gain_table [4], // 2^-16 tap a code a cycle
   input  logic [14:0]        code_per_tap [4], // their reciprocals, 2^-8 code a tap
   input  logic               load_measured,  // the step calibration writes its steps on this edge
-  input  logic [31:0]        up_measured,    // its steps as frequencies, 2^-20 tap a cycle
+  input  logic [31:0]        up_measured,    // its steps as frequencies, 2^-20 tap a cycle, taken a cycle late
   input  logic [31:0]        down_measured,
   input  logic               load_preset,    // a preset start: the steps from the registers
   input  logic [15:0]        step_up,        // register, 1/16 code
@@ -51,142 +53,140 @@ module baftune_tracker (
 
   logic [31:0]        frequency_up;    // band steps, 2^-20 tap a cycle
   logic [31:0]        frequency_down;
+  logic [31:0]        measured_up;     // the step calibration's steps, a cycle late
+  logic [31:0]        measured_down;
   logic               hop_up;
   logic signed [17:0] moved;           // integral after a handover, 1/16 code
   logic [6:0]         residual_wait;   // track-gear cycles left until a handover's residual is taken
-  logic signed [34:0] residual_frequency;  // residual times the landing segment's gain, 2^-20 tap a cycle
+  logic [1:0]         preset_phase;    // cycles since a preset start, to 3
+  logic signed [34:0] product;         // the shared product, 2^-20 tap a cycle
 
-  // STAGE 1: THE ROOM IN EACH SEGMENT ON THE PATH, AND ITS FREQUENCY
-  logic        path_up;               // towards the top of the range, from the lower half
-  logic [13:0] room [4];              // 1/16 code
-  logic [29:0] room_frequency [4];    // 2^-20 tap a cycle
+  // CONVERSION
+  logic [1:0]  place;                  // on the path, from its start
+  logic        walk_up;
+  logic [12:0] walk_start;             // integral at the path's start, 1/16 code
+  logic [31:0] walk_left;              // frequency left at this place
+  logic [13:0] walk_distance;          // codes of the path before this place, 1/16 code
+  logic        fresh;                  // delta is a conversion of the steps as they stand
+  logic        delta_up;
+  logic [15:0] delta;                  // 1/16 code
 
-  for (genvar s = 0; s < 4; s++) begin : path_room
-    // Segment bounds in 1/16 code: 0, 160, 256, 352 and 512 codes
-    localparam logic [13:0] LOWER = (s == 0) ? 14'd0 : (s == 1) ? 14'd2560 : (s == 2) ? 14'd4096 : 14'd5632;
-    localparam logic [13:0] UPPER = (s == 0) ? 14'd2560 : (s == 1) ? 14'd4096 : (s == 2) ? 14'd5632 : 14'd8192;
-
-    logic [13:0] low, high;
-
-    assign low  = !integral[12] ? ((14'(integral) > LOWER) ? 14'(integral) : LOWER) : LOWER;
-    assign high = !integral[12] ? UPPER : ((14'(integral) < UPPER) ? 14'(integral) : UPPER);
-
-    always_ff @(posedge ckr or negedge rst_n)
-      if (!rst_n) begin
-        room[s]           <= '0;
-        room_frequency[s] <= '0;
-      end else begin
-        room[s]           <= (high > low) ? high - low : 14'd0;
-        room_frequency[s] <= 30'((high > low) ? high - low : 14'd0) * 30'(gain_table[s]);
-      end
-  end
-
-  always_ff @(posedge ckr or negedge rst_n)
-    if (!rst_n) path_up <= 1'b1;
-    else        path_up <= !integral[12];
-
-  // STAGE 2: THE SEGMENT WHERE THE STEP RUNS OUT, AND WHAT IS LEFT OF IT THERE
-  // Along the path the segments come in the order 0 to 3 up and 3 to 0 down.
-  logic [1:0]  order [4];
-  logic [31:0] ahead [4];             // frequency of the path ahead of each place on it
-  logic [13:0] distance [4];          // codes of the path before each place on it
-  logic [31:0] wanted;
-  logic [1:0]  place;
-
-  for (genvar k = 0; k < 4; k++) begin : path_order
-    assign order[k] = path_up ? 2'(k) : 2'(3 - k);
-  end
-
-  assign ahead[0]   = '0;
-  assign distance[0] = '0;
-  for (genvar k = 1; k < 4; k++) begin : path_sums
-    assign ahead[k]   = ahead[k - 1] + 32'(room_frequency[order[k - 1]]);
-    assign distance[k] = distance[k - 1] + room[order[k - 1]];
-  end
-
-  assign wanted = path_up ? frequency_up : frequency_down;
-  assign place  = (wanted <= ahead[1]) ? 2'd0 : (wanted <= ahead[2]) ? 2'd1 : (wanted <= ahead[3]) ? 2'd2 : 2'd3;
-
-  logic        convert_up;
-  logic [31:0] convert_left;          // 2^-20 tap a cycle
-  logic [1:0]  convert_segment;
-  logic [13:0] convert_distance;      // 1/16 code
-
-  always_ff @(posedge ckr or negedge rst_n)
-    if (!rst_n) begin
-      convert_up       <= 1'b1;
-      convert_left     <= '0;
-      convert_segment  <= '0;
-      convert_distance <= '0;
-    end else begin
-      convert_up       <= path_up;
-      convert_left     <= wanted - ahead[place];
-      convert_segment  <= order[place];
-      convert_distance <= distance[place];
-    end
-
-  // STAGE 3: THE CODES
-  // What is left, over the gain of the segment where it runs out, 2^-20 tap a cycle
-  // times 2^-8 code a tap over 2^-4 code: a shift of 24.
+  logic        path_up;
+  logic [12:0] path_start;
+  logic [31:0] left;
+  logic [13:0] distance;
+  logic [1:0]  segment_now;
+  logic [13:0] lower, upper, low, high, room;
+  logic [29:0] room_frequency;
+  logic        last;
   logic [46:0] left_codes;
   logic [23:0] codes_sum;
-  logic        delta_up;
-  logic [15:0] delta;                 // 1/16 code
 
-  assign left_codes = 47'(convert_left) * 47'(code_per_tap[convert_segment]);
-  assign codes_sum  = 24'(left_codes >> 24) + {10'd0, convert_distance};
+  assign path_up     = (place == 2'd0) ? !integral[12] : walk_up;
+  assign path_start  = (place == 2'd0) ? integral : walk_start;
+  assign left        = (place == 2'd0) ? (path_up ? frequency_up : frequency_down) : walk_left;
+  assign distance    = (place == 2'd0) ? 14'd0 : walk_distance;
+  assign segment_now = path_up ? place : 2'd3 - place;
 
-  always_ff @(posedge ckr or negedge rst_n)
-    if (!rst_n) begin
-      delta_up <= 1'b1;
-      delta    <= '0;
-    end else begin
-      delta_up <= convert_up;
-      delta    <= (codes_sum > 24'd65535) ? 16'hFFFF : codes_sum[15:0];
-    end
+  // Segment bounds in 1/16 code: 0, 160, 256, 352 and 512 codes
+  always_comb
+    case (segment_now)
+      2'd0:    begin lower = 14'd0;    upper = 14'd2560; end
+      2'd1:    begin lower = 14'd2560; upper = 14'd4096; end
+      2'd2:    begin lower = 14'd4096; upper = 14'd5632; end
+      default: begin lower = 14'd5632; upper = 14'd8192; end
+    endcase
+
+  assign low            = (path_up && 14'(path_start) > lower) ? 14'(path_start) : lower;
+  assign high           = (!path_up && 14'(path_start) < upper) ? 14'(path_start) : upper;
+  assign room           = (high > low) ? high - low : 14'd0;
+  assign room_frequency = 30'(room) * 30'(gain_table[segment_now]);
+  assign last           = place == 2'd3 || left <= 32'(room_frequency);
+
+  // What is left, over the gain of the segment where it runs out, 2^-20 tap a cycle
+  // times 2^-8 code a tap over 2^-4 code: a shift of 24.
+  assign left_codes = 47'(left) * 47'(code_per_tap[segment_now]);
+  assign codes_sum  = 24'(left_codes >> 24) + {10'd0, distance};
 
   // HANDOVER
   logic handover_down;
 
-  assign handover_down = integral[12:4] >= HANDOVER_HIGH && coarse != 7'd0 && !delta_up;
-  assign handover_up   = integral[12:4] <= HANDOVER_LOW && coarse != 7'd127 && delta_up;
+  assign handover_down = integral[12:4] >= HANDOVER_HIGH && coarse != 7'd0 && fresh && !delta_up;
+  assign handover_up   = integral[12:4] <= HANDOVER_LOW && coarse != 7'd127 && fresh && delta_up;
   assign handover      = tracker && residual_wait == 7'd0 && !fault && (handover_down || handover_up);
   assign move_by       = handover_up ? signed'({1'b0, delta}) : -signed'({1'b0, delta});
 
   // STEPS
-  // The residual's frequency is registered every cycle and taken the cycle after.
   logic signed [17:0] residual;
+  logic signed [17:0] factor;
   logic signed [35:0] correction;
   logic signed [35:0] corrected_up, corrected_down;
-  logic [31:0]        preset_up, preset_down;
+  logic               residual_due;
+  logic               steps_change;
 
   assign residual       = signed'({5'd0, integral}) - moved;
-  assign correction     = hop_up ? 36'(residual_frequency >>> 1) : -36'(residual_frequency >>> 1);
+  assign factor         = (preset_phase == 2'd1) ? signed'({2'b00, step_up}) :
+                          (preset_phase == 2'd2) ? signed'({2'b00, step_down}) : residual;
+  assign correction     = hop_up ? 36'(product >>> 1) : -36'(product >>> 1);
   assign corrected_up   = signed'({4'd0, frequency_up}) + correction;
   assign corrected_down = signed'({4'd0, frequency_down}) + correction;
-  assign preset_up      = 32'(step_up) * 32'(gain_table[segment]);
-  assign preset_down    = 32'(step_down) * 32'(gain_table[segment]);
+  assign residual_due   = tracking && !handover && residual_wait == 7'd1 && !fault;
+  assign steps_change   = run && (load_preset || preset_phase == 2'd2 || preset_phase == 2'd3 ||
+                                  load_measured || residual_due);
 
   function automatic logic [31:0] clamp_frequency(input logic signed [35:0] value);
     if (value < 0) return 32'd0;
     return (value > 36'sh0_FFFF_FFFF) ? 32'hFFFF_FFFF : value[31:0];
   endfunction
 
+  always_ff @(posedge ckr or negedge rst_n)
+    if (!rst_n) begin
+      place         <= '0;
+      walk_up       <= 1'b1;
+      walk_start    <= '0;
+      walk_left     <= '0;
+      walk_distance <= '0;
+      fresh         <= 1'b0;
+      delta_up      <= 1'b1;
+      delta         <= '0;
+    end else if (steps_change) begin
+      place <= '0;
+      fresh <= 1'b0;
+    end else if (last) begin
+      place    <= '0;
+      fresh    <= 1'b1;
+      delta_up <= path_up;
+      delta    <= (codes_sum > 24'd65535) ? 16'hFFFF : codes_sum[15:0];
+    end else begin
+      place         <= place + 2'd1;
+      walk_up       <= path_up;
+      walk_start    <= path_start;
+      walk_left     <= left - 32'(room_frequency);
+      walk_distance <= distance + room;
+    end
+
   // The residual wait runs in the track gear only and holds through a
   // re-acquisition, so a handover that lost lock still corrects the steps.
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
-      frequency_up       <= '0;
-      frequency_down     <= '0;
-      hop_up             <= 1'b0;
-      moved              <= '0;
-      residual_wait      <= '0;
-      residual_frequency <= '0;
+      frequency_up   <= '0;
+      frequency_down <= '0;
+      measured_up    <= '0;
+      measured_down  <= '0;
+      hop_up         <= 1'b0;
+      moved          <= '0;
+      residual_wait  <= '0;
+      preset_phase   <= '0;
+      product        <= '0;
     end else begin
-      residual_frequency <= 35'(residual) * signed'({19'd0, gain_table[segment]});
+      product       <= 35'(factor) * signed'({19'd0, gain_table[segment]});
+      measured_up   <= up_measured;
+      measured_down <= down_measured;
       if (!run) begin
         residual_wait <= '0;
+        preset_phase  <= '0;
       end else begin
+        preset_phase <= load_preset ? 2'd1 : (preset_phase != 2'd0) ? preset_phase + 2'd1 : 2'd0;
         if (tracking && handover)
           residual_wait <= RESIDUAL_CYCLES;
         else if (tracking && !fault && residual_wait != 7'd0)
@@ -197,13 +197,14 @@ module baftune_tracker (
           hop_up <= handover_up;
           moved  <= signed'({5'd0, integral}) + 18'(move_by);
         end
-        if (load_preset) begin
-          frequency_up   <= preset_up;
-          frequency_down <= preset_down;
+        if (preset_phase == 2'd2) begin
+          frequency_up <= product[31:0];
+        end else if (preset_phase == 2'd3) begin
+          frequency_down <= product[31:0];
         end else if (load_measured) begin
-          frequency_up   <= up_measured;
-          frequency_down <= down_measured;
-        end else if (tracking && !handover && residual_wait == 7'd1 && !fault) begin
+          frequency_up   <= measured_up;
+          frequency_down <= measured_down;
+        end else if (residual_due) begin
           frequency_up   <= clamp_frequency(corrected_up);
           frequency_down <= clamp_frequency(corrected_down);
         end
