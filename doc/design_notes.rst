@@ -1508,14 +1508,15 @@ the second survey's line, from two pairs, was 7 % off in segment 3. While writin
 0.4 of that range (3.3 % of f) the step calibration set its flag, so the case takes 0.22.
 
 R19. The tracker holds each direction's band step as a frequency, in 2^-20 tap a cycle: the step calibration
-hands over its steps times the measured gain (its share products), a preset start the step registers times the
-gain of the preset code's segment. It turns the frequency into codes along the hop's path, through the room left
-in each segment times that segment's gain and the rest over the gain of the segment where it runs out, in three
-registered stages running all the time on the integral, towards the end nearer to it; a hop waits until the
-pipeline has turned its way, and takes codes formed from the integral three cycles earlier. The residual 64
-cycles after a hop, times the landing segment's gain (registered, taken a cycle later), corrects both
-directions by half (R13). The step registers now keep the calibration's (or the preset's) steps in codes; the
-tracker no longer writes them.
+hands over its steps times the measured gain (its share products, taken a cycle late), a preset start the step
+registers times the gain of the preset code's segment (over the two cycles after the start). It turns the
+frequency into codes along the hop's path, through the room left in each segment times that segment's gain and
+the rest over the gain of the segment where it runs out. The conversion walks the path one segment a cycle, all
+the time, from the integral towards the end nearer to it, with the room's product and the codes' product side by
+side; a hop waits for a conversion of the steps as they stand, the way it goes, and takes codes formed from the
+integral up to eight cycles earlier. The residual 64 cycles after a hop, times the landing segment's gain
+(registered, taken a cycle later), corrects both directions by half (R13). The step registers now keep the
+calibration's (or the preset's) steps in codes; the tracker no longer writes them.
 
 Run: the bench cases hop_up_from_bottom_unequal_gains and hop_down_from_top_unequal_gains (synthetic tables with
 the gain falling 1.5 times from code 64 to 448, a ramp of 0.003 C a cycle to the handover) kick 0.89 MHz up from

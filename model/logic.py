@@ -534,6 +534,7 @@ class Tracker:
     def __init__(self):
         self.frequency_up = self.frequency_down = 0
         self.measured = (0, 0)   # the step calibration's steps, a cycle late
+        self.measured_load = False
         self.hop_up = False
         self.moved = 0           # integral after a handover, 1/16 code
         self.residual_wait = 0   # track-gear cycles left until a handover's residual is taken
@@ -577,7 +578,8 @@ class Tracker:
         half = self.product >> 1
         correction = half if self.hop_up else -half
         residual_due = tracking and not self.handover and self.residual_wait == 1 and not fault
-        steps_change = run and (load_preset or self.preset_phase in (2, 3) or load_measured or residual_due)
+        measured_load = self.measured_load
+        steps_change = run and (load_preset or self.preset_phase in (2, 3) or measured_load or residual_due)
         if steps_change:
             self.place, self.fresh = 0, False
         elif last:
@@ -591,6 +593,7 @@ class Tracker:
         factor = step_up if self.preset_phase == 1 else step_down if self.preset_phase == 2 else residual
         product, self.product = self.product, factor * table[segment_now]
         measured_before, self.measured = self.measured, measured
+        self.measured_load = load_measured
         if not run:
             self.residual_wait = self.preset_phase = 0
             return
@@ -610,7 +613,7 @@ class Tracker:
             self.frequency_up = product & 0xFFFFFFFF
         elif preset_phase == 3:
             self.frequency_down = product & 0xFFFFFFFF
-        elif load_measured:
+        elif measured_load:
             self.frequency_up, self.frequency_down = measured_before
         elif residual_due:
             self.frequency_up = clamp(self.frequency_up + correction, 0, 0xFFFFFFFF)

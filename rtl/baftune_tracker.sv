@@ -36,7 +36,7 @@ module baftune_tracker (
   input  logic [15:0]        gain_table [4], // 2^-16 tap a code a cycle
   input  logic [14:0]        code_per_tap [4], // their reciprocals, 2^-8 code a tap
   input  logic               load_measured,  // the step calibration writes its steps on this edge
-  input  logic [31:0]        up_measured,    // its steps as frequencies, 2^-20 tap a cycle, taken a cycle late
+  input  logic [31:0]        up_measured,    // its steps as frequencies, 2^-20 tap a cycle; both taken a cycle late
   input  logic [31:0]        down_measured,
   input  logic               load_preset,    // a preset start: the steps from the registers
   input  logic [15:0]        step_up,        // register, 1/16 code
@@ -53,7 +53,8 @@ module baftune_tracker (
 
   logic [31:0]        frequency_up;    // band steps, 2^-20 tap a cycle
   logic [31:0]        frequency_down;
-  logic [31:0]        measured_up;     // the step calibration's steps, a cycle late
+  logic               measured_load;   // the step calibration wrote its steps on the edge before
+  logic [31:0]        measured_up;     // its steps, a cycle late
   logic [31:0]        measured_down;
   logic               hop_up;
   logic signed [17:0] moved;           // integral after a handover, 1/16 code
@@ -132,7 +133,7 @@ module baftune_tracker (
   assign corrected_down = signed'({4'd0, frequency_down}) + correction;
   assign residual_due   = tracking && !handover && residual_wait == 7'd1 && !fault;
   assign steps_change   = run && (load_preset || preset_phase == 2'd2 || preset_phase == 2'd3 ||
-                                  load_measured || residual_due);
+                                  measured_load || residual_due);
 
   function automatic logic [31:0] clamp_frequency(input logic signed [35:0] value);
     if (value < 0) return 32'd0;
@@ -171,6 +172,7 @@ module baftune_tracker (
     if (!rst_n) begin
       frequency_up   <= '0;
       frequency_down <= '0;
+      measured_load  <= 1'b0;
       measured_up    <= '0;
       measured_down  <= '0;
       hop_up         <= 1'b0;
@@ -180,6 +182,7 @@ module baftune_tracker (
       product        <= '0;
     end else begin
       product       <= 35'(factor) * signed'({19'd0, gain_table[segment]});
+      measured_load <= load_measured;
       measured_up   <= up_measured;
       measured_down <= down_measured;
       if (!run) begin
@@ -201,7 +204,7 @@ module baftune_tracker (
           frequency_up <= product[31:0];
         end else if (preset_phase == 2'd3) begin
           frequency_down <= product[31:0];
-        end else if (load_measured) begin
+        end else if (measured_load) begin
           frequency_up   <= measured_up;
           frequency_down <= measured_down;
         end else if (residual_due) begin
