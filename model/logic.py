@@ -433,7 +433,6 @@ class StepCalibration:
         self.step_down_measured = step_codes(self.down_total, per_tap)
         self.step_fail = not all(step_share_within(measured, segment_gain, taps, ratio20)
                                  for measured in (self.step_up_measured, self.step_down_measured))
-        self.shares = (self.step_up_measured * segment_gain, self.step_down_measured * segment_gain)
         self._timer, self._index, self._tap_error = timer, index, tap_error
 
     def edge(self, clear, active, measuring, begin_group, coarse):
@@ -527,14 +526,13 @@ class Tracker:
     Each direction's band step is a frequency (2^-20 tap a cycle), turned into codes through the segment gains
     along the path from the hop's starting code, one segment a cycle (R19). A residual, times the landing
     segment's gain, corrects both directions by half (R13). One registered product serves the residual and,
-    over the two cycles after a preset start, the step registers times the preset code's gain."""
+    over the two cycles after the step calibration writes the step registers or a preset start, those registers
+    times the gain of the fine code's segment."""
 
     BOUNDS = (0, 2560, 4096, 5632, 8192)   # segment bounds in 1/16 code
 
     def __init__(self):
         self.frequency_up = self.frequency_down = 0
-        self.measured = (0, 0)   # the step calibration's steps, a cycle late
-        self.measured_load = False
         self.hop_up = False
         self.moved = 0           # integral after a handover, 1/16 code
         self.residual_wait = 0   # track-gear cycles left until a handover's residual is taken
@@ -553,8 +551,7 @@ class Tracker:
         self.move_by = self.delta if self.handover_up else -self.delta
         self._integral16, self._table = integral16, table
 
-    def edge(self, run, tracking, acquiring, fault, segment_now, per_tap, load_measured, measured, load_preset,
-             step_up, step_down):
+    def edge(self, run, tracking, acquiring, fault, segment_now, per_tap, load_steps, step_up, step_down):
         integral16, table = self._integral16, self._table
         # conversion, one segment of the path a cycle
         if self.place == 0:
@@ -578,8 +575,7 @@ class Tracker:
         half = self.product >> 1
         correction = half if self.hop_up else -half
         residual_due = tracking and not self.handover and self.residual_wait == 1 and not fault
-        measured_load = self.measured_load
-        steps_change = run and (load_preset or self.preset_phase in (2, 3) or measured_load or residual_due)
+        steps_change = run and (self.preset_phase != 0 or residual_due)
         if steps_change:
             self.place, self.fresh = 0, False
         elif last:
@@ -592,13 +588,11 @@ class Tracker:
 
         factor = step_up if self.preset_phase == 1 else step_down if self.preset_phase == 2 else residual
         product, self.product = self.product, factor * table[segment_now]
-        measured_before, self.measured = self.measured, measured
-        self.measured_load = load_measured
         if not run:
             self.residual_wait = self.preset_phase = 0
             return
         preset_phase = self.preset_phase
-        self.preset_phase = 1 if load_preset else (preset_phase + 1) & 3 if preset_phase else 0
+        self.preset_phase = 1 if load_steps else (preset_phase + 1) & 3 if preset_phase else 0
         handover = self.handover
         if tracking and handover:
             self.residual_wait = RESIDUAL_CYCLES
@@ -613,8 +607,6 @@ class Tracker:
             self.frequency_up = product & 0xFFFFFFFF
         elif preset_phase == 3:
             self.frequency_down = product & 0xFFFFFFFF
-        elif measured_load:
-            self.frequency_up, self.frequency_down = measured_before
         elif residual_due:
             self.frequency_up = clamp(self.frequency_up + correction, 0, 0xFFFFFFFF)
             self.frequency_down = clamp(self.frequency_down + correction, 0, 0xFFFFFFFF)
@@ -1073,8 +1065,9 @@ class Logic:
         survey.edge(run and state_before == SURVEY, survey_restart, gain_ends and not surveying,
                     gain_ends and surveying, survey_abort, fine_segment, integral_code)
         tracking.edge(run, state_before == TRACK, state_before == ACQUIRE, fault, fine_segment,
-                      [inverse.value for inverse in self.gain_inverse], state_before == STEP and steps_enable,
-                      steps.shares, run and state_before == IDLE and preset_start, step_up, step_down)
+                      [inverse.value for inverse in self.gain_inverse],
+                      (state_before == STEP and steps_enable) or (run and state_before == IDLE and preset_start),
+                      step_up, step_down)
 
         # filter registers
         if load:

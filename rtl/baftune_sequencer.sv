@@ -216,7 +216,6 @@ module baftune_sequencer (
   logic        null_large;
   logic [8:0]  null_code;
   logic [15:0] step_up_measured, step_down_measured;
-  logic [31:0] step_up_share, step_down_share;
   logic        step_fail;
 
   assign step_begin = run && state == STATE_STEP && !measuring && settled && index != HOP_GROUPS &&
@@ -251,8 +250,6 @@ module baftune_sequencer (
     .null_code          (null_code),
     .step_up_measured   (step_up_measured),
     .step_down_measured (step_down_measured),
-    .step_up_share      (step_up_share),
-    .step_down_share    (step_down_share),
     .step_fail          (step_fail)
   );
 
@@ -301,10 +298,7 @@ module baftune_sequencer (
     .segment       (segment),
     .gain_table    (gain_table),
     .code_per_tap  (code_per_tap_table),
-    .load_measured (state == STATE_STEP && steps_enable),
-    .up_measured   (step_up_share),
-    .down_measured (step_down_share),
-    .load_preset   (run && state == STATE_IDLE && preset_start),
+    .load_steps    ((state == STATE_STEP && steps_enable) || (run && state == STATE_IDLE && preset_start)),
     .step_up       (step_up),
     .step_down     (step_down),
     .handover      (handover),

@@ -33,8 +33,6 @@ module baftune_step_calibration (
   output logic [8:0]  null_code,
   output logic [15:0] step_up_measured,
   output logic [15:0] step_down_measured,
-  output logic [31:0] step_up_share,   // the steps times the segment's gain: frequencies, 2^-20 tap a cycle
-  output logic [31:0] step_down_share,
   output logic        step_fail
 );
 
@@ -111,6 +109,7 @@ module baftune_step_calibration (
   // steps near 0.8 and 1.0 GHz are 0.9 to 2.4 % of f at every corner and temperature end).
   logic [17:0] gain_now_default;   // default gain for the taps_per_period register as it stands
   logic [15:0] segment_gain;
+  logic [31:0] step_up_share, step_down_share;   // 1/16 code times 2^-16 tap a code a cycle
   logic [31:0] share_low, share_high;
 
   assign gain_now_default = ratio20 ? 18'(({6'd0, taps_per_period} * 18'd33) >> 2) :

@@ -20,8 +20,9 @@
 //
 // A residual read 64 track-gear cycles after the hop, times the gain where the hop
 // landed, corrects both directions by half (R13), which keeps their difference. One
-// registered product serves the residual and, over the two cycles after a preset
-// start, the step registers times the preset code's gain.
+// registered product serves the residual and, over the two cycles after the step
+// calibration writes the step registers or a preset start, those registers times the
+// gain of the fine code's segment: a frequency.
 module baftune_tracker (
   input  logic               ckr,
   input  logic               rst_n,
@@ -35,10 +36,7 @@ module baftune_tracker (
   input  logic [1:0]         segment,        // of the fine code
   input  logic [15:0]        gain_table [4], // 2^-16 tap a code a cycle
   input  logic [14:0]        code_per_tap [4], // their reciprocals, 2^-8 code a tap
-  input  logic               load_measured,  // the step calibration writes its steps on this edge
-  input  logic [31:0]        up_measured,    // its steps as frequencies, 2^-20 tap a cycle; both taken a cycle late
-  input  logic [31:0]        down_measured,
-  input  logic               load_preset,    // a preset start: the steps from the registers
+  input  logic               load_steps,     // the step registers are written on this edge, or a preset start
   input  logic [15:0]        step_up,        // register, 1/16 code
   input  logic [15:0]        step_down,      // register, 1/16 code
   output logic               handover,       // the coarse code moves one band on this edge
@@ -53,13 +51,10 @@ module baftune_tracker (
 
   logic [31:0]        frequency_up;    // band steps, 2^-20 tap a cycle
   logic [31:0]        frequency_down;
-  logic               measured_load;   // the step calibration wrote its steps on the edge before
-  logic [31:0]        measured_up;     // its steps, a cycle late
-  logic [31:0]        measured_down;
   logic               hop_up;
   logic signed [17:0] moved;           // integral after a handover, 1/16 code
   logic [6:0]         residual_wait;   // track-gear cycles left until a handover's residual is taken
-  logic [1:0]         preset_phase;    // cycles since a preset start, to 3
+  logic [1:0]         preset_phase;    // cycles since the step registers were loaded, to 3
   logic signed [34:0] product;         // the shared product, 2^-20 tap a cycle
 
   // CONVERSION
@@ -132,8 +127,7 @@ module baftune_tracker (
   assign corrected_up   = signed'({4'd0, frequency_up}) + correction;
   assign corrected_down = signed'({4'd0, frequency_down}) + correction;
   assign residual_due   = tracking && !handover && residual_wait == 7'd1 && !fault;
-  assign steps_change   = run && (load_preset || preset_phase == 2'd2 || preset_phase == 2'd3 ||
-                                  measured_load || residual_due);
+  assign steps_change   = run && (preset_phase != 2'd0 || residual_due);
 
   function automatic logic [31:0] clamp_frequency(input logic signed [35:0] value);
     if (value < 0) return 32'd0;
@@ -172,9 +166,6 @@ module baftune_tracker (
     if (!rst_n) begin
       frequency_up   <= '0;
       frequency_down <= '0;
-      measured_load  <= 1'b0;
-      measured_up    <= '0;
-      measured_down  <= '0;
       hop_up         <= 1'b0;
       moved          <= '0;
       residual_wait  <= '0;
@@ -182,14 +173,11 @@ module baftune_tracker (
       product        <= '0;
     end else begin
       product       <= 35'(factor) * signed'({19'd0, gain_table[segment]});
-      measured_load <= load_measured;
-      measured_up   <= up_measured;
-      measured_down <= down_measured;
       if (!run) begin
         residual_wait <= '0;
         preset_phase  <= '0;
       end else begin
-        preset_phase <= load_preset ? 2'd1 : (preset_phase != 2'd0) ? preset_phase + 2'd1 : 2'd0;
+        preset_phase <= load_steps ? 2'd1 : (preset_phase != 2'd0) ? preset_phase + 2'd1 : 2'd0;
         if (tracking && handover)
           residual_wait <= RESIDUAL_CYCLES;
         else if (tracking && !fault && residual_wait != 7'd0)
@@ -204,9 +192,6 @@ module baftune_tracker (
           frequency_up <= product[31:0];
         end else if (preset_phase == 2'd3) begin
           frequency_down <= product[31:0];
-        end else if (measured_load) begin
-          frequency_up   <= measured_up;
-          frequency_down <= measured_down;
         end else if (residual_due) begin
           frequency_up   <= clamp_frequency(corrected_up);
           frequency_down <= clamp_frequency(corrected_down);
