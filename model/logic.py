@@ -527,7 +527,7 @@ class Tracker:
     along the path from the hop's starting code, one segment a cycle (R19). A residual, times the landing
     segment's gain, corrects both directions by half (R13). One registered product serves the residual and,
     over the two cycles after the step calibration writes the step registers or a preset start, those registers
-    times the gain of the fine code's segment."""
+    times the gain of the integral's segment; the gains are taken a cycle late."""
 
     BOUNDS = (0, 2560, 4096, 5632, 8192)   # segment bounds in 1/16 code
 
@@ -538,6 +538,7 @@ class Tracker:
         self.residual_wait = 0   # track-gear cycles left until a handover's residual is taken
         self.preset_phase = 0
         self.product = 0
+        self.gain = [5120] * 4    # the gain table a cycle late
         self.place = 0
         self.walk_up, self.walk_start, self.walk_left, self.walk_distance = True, 0, 0, 0
         self.fresh = False
@@ -551,8 +552,8 @@ class Tracker:
         self.move_by = self.delta if self.handover_up else -self.delta
         self._integral16, self._table = integral16, table
 
-    def edge(self, run, tracking, acquiring, fault, segment_now, per_tap, load_steps, step_up, step_down):
-        integral16, table = self._integral16, self._table
+    def edge(self, run, tracking, acquiring, fault, per_tap, load_steps, step_up, step_down):
+        integral16, table = self._integral16, self.gain
         # conversion, one segment of the path a cycle
         if self.place == 0:
             path_up, start = integral16 < 4096, integral16
@@ -575,7 +576,7 @@ class Tracker:
         half = self.product >> 1
         correction = half if self.hop_up else -half
         residual_due = tracking and not self.handover and self.residual_wait == 1 and not fault
-        steps_change = run and (self.preset_phase != 0 or residual_due)
+        steps_change = run and (self.preset_phase != 0 or (tracking and self.residual_wait == 1))
         if steps_change:
             self.place, self.fresh = 0, False
         elif last:
@@ -587,7 +588,8 @@ class Tracker:
             self.walk_left, self.walk_distance = left - room_frequency, distance + room
 
         factor = step_up if self.preset_phase == 1 else step_down if self.preset_phase == 2 else residual
-        product, self.product = self.product, factor * table[segment_now]
+        product, self.product = self.product, factor * table[segment(integral16 >> 4)]
+        self.gain = list(self._table)
         if not run:
             self.residual_wait = self.preset_phase = 0
             return
@@ -1064,7 +1066,7 @@ class Logic:
                    step_begin, coarse_before)
         survey.edge(run and state_before == SURVEY, survey_restart, gain_ends and not surveying,
                     gain_ends and surveying, survey_abort, fine_segment, integral_code)
-        tracking.edge(run, state_before == TRACK, state_before == ACQUIRE, fault, fine_segment,
+        tracking.edge(run, state_before == TRACK, state_before == ACQUIRE, fault,
                       [inverse.value for inverse in self.gain_inverse],
                       (state_before == STEP and steps_enable) or (run and state_before == IDLE and preset_start),
                       step_up, step_down)

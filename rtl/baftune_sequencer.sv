@@ -295,7 +295,6 @@ module baftune_sequencer (
     .fault         (fault),
     .integral      (integral),
     .coarse        (coarse),
-    .segment       (segment),
     .gain_table    (gain_table),
     .code_per_tap  (code_per_tap_table),
     .load_steps    ((state == STATE_STEP && steps_enable) || (run && state == STATE_IDLE && preset_start)),

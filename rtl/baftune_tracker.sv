@@ -22,7 +22,7 @@
 // landed, corrects both directions by half (R13), which keeps their difference. One
 // registered product serves the residual and, over the two cycles after the step
 // calibration writes the step registers or a preset start, those registers times the
-// gain of the fine code's segment: a frequency.
+// gain of the integral's segment: a frequency.
 module baftune_tracker (
   input  logic               ckr,
   input  logic               rst_n,
@@ -33,7 +33,6 @@ module baftune_tracker (
   input  logic               fault,
   input  logic [12:0]        integral,       // 1/16 code
   input  logic [6:0]         coarse,
-  input  logic [1:0]         segment,        // of the fine code
   input  logic [15:0]        gain_table [4], // 2^-16 tap a code a cycle
   input  logic [14:0]        code_per_tap [4], // their reciprocals, 2^-8 code a tap
   input  logic               load_steps,     // the step registers are written on this edge, or a preset start
@@ -56,6 +55,27 @@ module baftune_tracker (
   logic [6:0]         residual_wait;   // track-gear cycles left until a handover's residual is taken
   logic [1:0]         preset_phase;    // cycles since the step registers were loaded, to 3
   logic signed [34:0] product;         // the shared product, 2^-20 tap a cycle
+  logic [15:0]        gain [4];        // the gain table a cycle late, which loads its registers once only
+
+  // The tracker takes the gains a cycle late and the segment of its own integral, so it
+  // adds no load to the gain table or the fine code's segment, which lie on the step
+  // check's long path, and the lock detector's fault only enables what it did before.
+  logic [1:0] integral_segment;
+
+  baftune_segment #(.WIDTH(9)) integral_segment_of (.code(integral[12:4]), .segment(integral_segment));
+
+  always_ff @(posedge ckr or negedge rst_n)
+    if (!rst_n) begin
+      gain[0] <= 16'd5120;
+      gain[1] <= 16'd5120;
+      gain[2] <= 16'd5120;
+      gain[3] <= 16'd5120;
+    end else begin
+      gain[0] <= gain_table[0];
+      gain[1] <= gain_table[1];
+      gain[2] <= gain_table[2];
+      gain[3] <= gain_table[3];
+    end
 
   // CONVERSION
   logic [1:0]  place;                  // on the path, from its start
@@ -96,7 +116,7 @@ module baftune_tracker (
   assign low            = (path_up && 14'(path_start) > lower) ? 14'(path_start) : lower;
   assign high           = (!path_up && 14'(path_start) < upper) ? 14'(path_start) : upper;
   assign room           = (high > low) ? high - low : 14'd0;
-  assign room_frequency = 30'(room) * 30'(gain_table[segment_now]);
+  assign room_frequency = 30'(room) * 30'(gain[segment_now]);
   assign last           = place == 2'd3 || left <= 32'(room_frequency);
 
   // What is left, over the gain of the segment where it runs out, 2^-20 tap a cycle
@@ -127,7 +147,7 @@ module baftune_tracker (
   assign corrected_up   = signed'({4'd0, frequency_up}) + correction;
   assign corrected_down = signed'({4'd0, frequency_down}) + correction;
   assign residual_due   = tracking && !handover && residual_wait == 7'd1 && !fault;
-  assign steps_change   = run && (preset_phase != 2'd0 || residual_due);
+  assign steps_change   = run && (preset_phase != 2'd0 || (tracking && residual_wait == 7'd1));
 
   function automatic logic [31:0] clamp_frequency(input logic signed [35:0] value);
     if (value < 0) return 32'd0;
@@ -172,7 +192,7 @@ module baftune_tracker (
       preset_phase   <= '0;
       product        <= '0;
     end else begin
-      product       <= 35'(factor) * signed'({19'd0, gain_table[segment]});
+      product       <= 35'(factor) * signed'({19'd0, gain[integral_segment]});
       if (!run) begin
         residual_wait <= '0;
         preset_phase  <= '0;
