@@ -1507,27 +1507,39 @@ equal to the twin's. The case holds them to the 8 % to which the twin tests hold
 the second survey's line, from two pairs, was 7 % off in segment 3. While writing the case: at a band step of
 0.4 of that range (3.3 % of f) the step calibration set its flag, so the case takes 0.22.
 
-R19. The tracker holds each direction's band step as a frequency, in 2^-20 tap a cycle: the step calibration
-hands over its steps times the measured gain (its share products, taken a cycle late), a preset start the step
-registers times the gain of the preset code's segment (over the two cycles after the start). It turns the
-frequency into codes along the hop's path, through the room left in each segment times that segment's gain and
-the rest over the gain of the segment where it runs out. The conversion walks the path one segment a cycle, all
-the time, from the integral towards the end nearer to it, with the room's product and the codes' product side by
-side; a hop waits for a conversion of the steps as they stand, the way it goes, and takes codes formed from the
-integral up to eight cycles earlier. The residual 64 cycles after a hop, times the landing segment's gain
-(registered, taken a cycle later), corrects both directions by half (R13). The step registers now keep the
-calibration's (or the preset's) steps in codes; the tracker no longer writes them.
+R19. A tracker that holds each direction's band step as a frequency, in 2^-20 tap a cycle (a 1/16 code times a
+gain register), was built and run (commit 599db98), but it is not on the branch. Over the two cycles after the
+step calibration writes the step registers, or after a preset start, its one registered product turns them into
+frequencies at the gain of its integral's segment. It turns a frequency back into codes along the hop's path,
+through the room left in each segment times that segment's gain and the rest over the gain of the segment where
+it runs out, walking the path one segment a cycle all the time from the integral towards the nearer end; a hop
+waits for a conversion of the steps as they stand. The residual 64 cycles after a hop, times the landing
+segment's gain, corrects both directions by half (R13).
 
-Run: the bench cases hop_up_from_bottom_unequal_gains and hop_down_from_top_unequal_gains (synthetic tables with
-the gain falling 1.5 times from code 64 to 448, a ramp of 0.003 C a cycle to the handover) kick 0.89 MHz up from
-code 49 and 0.56 MHz down from code 466, with 125 and 57 ps of phase error and the lock held. On the RTL of
-e56026d the same cases kicked 3.99 MHz up (to code 275 against a settled 224, lock lost) and 1.08 MHz down. The
-logic bench: 44 cases, the same two misses. A run of the RTL against the twin on four drifting starts (bent laws,
-both ratios, handovers both ways) matched on every edge.
+Run on 599db98: the bench cases hop_up_from_bottom_unequal_gains and hop_down_from_top_unequal_gains (synthetic
+tables with the gain falling 1.5 times from code 64 to 448, a ramp of 0.003 C a cycle to the handover) kicked
+0.89 MHz up from code 49 and 0.56 MHz down from code 466, with 125 and 57 ps of phase error and the lock held;
+the logic bench gave 44 cases and the two band_step_071 misses, and the RTL matched the twin on every edge of four
+drifting starts (bent laws, both ratios, handovers both ways). On the branch's tracker the same cases kick 3.99
+MHz up (to code 275 against a settled 224, lock lost) and 1.08 MHz down, and they stay as listed misses.
 
-Failure met: at a fall of 1.7 times the hop up still kicked 1.41 MHz (code 49 to 240 against a settled 216) and
-lost lock, against 5.63 MHz before. Cause: the survey's table is a line through two measurements (segment 0 at
-0.0777 against the plant's mean 0.0802), the path from code 49 starts below the segment's centre where the local
-gain is 9 % above its mean, and the step calibration's frequency was 3 % high (R10). The conversion itself is
-within 2 % on the plant's own segment gains (178 codes against 175). The cases run at 1.5, near the 1.56 that the
-osc bench reaches at ss and 125 C; the rest waits on R16's measure of every segment.
+Failure met: at a fall of 1.7 times the new tracker's hop up still kicked 1.41 MHz (code 49 to 240 against a
+settled 216) and lost lock, against 5.63 MHz before. Cause: the survey's table is a line through two measurements
+(segment 0 at 0.0777 against the plant's mean 0.0802), the path from code 49 starts below the segment's centre
+where the local gain is 9 % above its mean, and the step calibration's frequency was 3 % high (R10). On the
+plant's own segment gains the conversion lands within 2 % (178 codes against 175). The cases run at 1.5, near the
+1.56 that the osc bench reaches at ss and 125 C.
+
+Failure met, and the reason the tracker is withheld: synthesis and floorplan of the flow alone (make floorplan
+into build/flowsyn, one core). The unchanged RTL of 82ee184 gave 39,726 cells and a worst ckr setup slack of
++0.56 ns; the modules and R18 gave 40,155 cells and +0.67 ns. Every version of the new tracker gave 78,500 to
+93,940 cells and -4.3 to -7.0 ns, with 22,000 to 27,000 more buf_1 and thousands of buf_4 to buf_16 cells after
+almost every gate. Its first version (three registered stages with four products, loading the step check's
+products) gave -6.98 ns into its step registers; a walker with two products side by side, one shared product
+for the residual and the presets, no load on the gain table, the fine code's segment or the walker's reset from
+the fault still gave -4.32 ns, now on existing paths (q_sample to the fine-gain registers, the step check into
+the step registers). The tracker alone, mapped by the same ABC script, has 8,300 cells and no path over 10.8 ns.
+Cause, not isolated: ABC's area script (buffer, upsize and dnsize against -D 20000) buffers the whole logic once
+its own estimate of some path passes the 20 ns period, and the added tracker tips it over; the unchanged design
+sits within 0.6 ns of it. Fix not made: a tracker that adds no such load, or a flow that maps the long paths
+first; the branch keeps the tracker that corrects both directions' steps in codes.

@@ -248,7 +248,7 @@ Review of the self-calibrating loop
 The landed loop (circuits, logic, model, benches and the open items) was read once more, hunting faults between
 the parts. A transient of the fine DAC alone on the schematic at tt was run for R15, and R19 to R22 come from
 cases run on the loop model with inputs that the project's own tests do not use. Each of these was a repair still
-to be made; R18 is made, and R19 in the logic, with the model's ramps still open.
+to be made; R18 is made.
 
 .. list-table::
    :header-rows: 1
@@ -305,10 +305,10 @@ to be made; R18 is made, and R19 in the logic, with the model's ramps still open
      - blocks ramp_lock and ramp_phase
      - The tracker holds each band step as a frequency and turns it into codes through the measured segment
        gains along the hop's path.
-     - The logic bench cases hop_up_from_bottom_unequal_gains and hop_down_from_top_unequal_gains, a hop up from
-       code 49 and down from 466 with the gain falling 1.5 times across the range, each kick under 1 MHz (0.89
-       and 0.56 MHz; 3.99 and 1.08 MHz before the repair). Open: model ramps that change direction at several
-       temperatures, with the largest kick printed.
+     - Open: the logic bench cases hop_up_from_bottom_unequal_gains and hop_down_from_top_unequal_gains, a hop up
+       from code 49 and down from 466 with the gain falling 1.5 times across the range, each kick under 1 MHz
+       (listed misses at 3.99 and 1.08 MHz; a frequency-step tracker met them at 0.89 and 0.56 MHz but doubled
+       the synthesised logic), and model ramps that change direction, with the largest kick printed.
    * - R20
      - Over a larger set of seeded starts at tt one start took 20.18 us to lock, with the band search,
        acquisition, fine-gain and step calibrations past their budgets.

@@ -521,97 +521,40 @@ class Survey:
 
 
 class Tracker:
-    """rtl/baftune_tracker.sv: hands the lock over to the next band near either end of the fine range.
-
-    Each direction's band step is a frequency (2^-20 tap a cycle), turned into codes through the segment gains
-    along the path from the hop's starting code, one segment a cycle (R19). A residual, times the landing
-    segment's gain, corrects both directions by half (R13). One registered product serves the residual and,
-    over the two cycles after the step calibration writes the step registers or a preset start, those registers
-    times the gain of the integral's segment; the gains are taken a cycle late."""
-
-    BOUNDS = (0, 2560, 4096, 5632, 8192)   # segment bounds in 1/16 code
+    """rtl/baftune_tracker.sv: hands the lock over to the next band near either end of the fine range."""
 
     def __init__(self):
-        self.frequency_up = self.frequency_down = 0
         self.hop_up = False
         self.moved = 0           # integral after a handover, 1/16 code
         self.residual_wait = 0   # track-gear cycles left until a handover's residual is taken
-        self.preset_phase = 0
-        self.product = 0
-        self.gain = [5120] * 4    # the gain table a cycle late
-        self.place = 0
-        self.walk_up, self.walk_start, self.walk_left, self.walk_distance = True, 0, 0, 0
-        self.fresh = False
-        self.delta_up, self.delta = True, 0
 
-    def evaluate(self, run, tracking, tracker, fault, integral, integral16, coarse, table):
+    def evaluate(self, run, tracking, tracker, fault, integral, integral16, coarse, step_up, step_down):
         integral_top = integral >> 16
-        handover_down = integral_top >= HANDOVER_HIGH and coarse != 0 and self.fresh and not self.delta_up
-        self.handover_up = integral_top <= HANDOVER_LOW and coarse != 127 and self.fresh and self.delta_up
+        handover_down = integral_top >= HANDOVER_HIGH and coarse != 0
+        self.handover_up = integral_top <= HANDOVER_LOW and coarse != 127
         self.handover = tracker and self.residual_wait == 0 and not fault and (handover_down or self.handover_up)
-        self.move_by = self.delta if self.handover_up else -self.delta
-        self._integral16, self._table = integral16, table
-
-    def edge(self, run, tracking, acquiring, fault, per_tap, load_steps, step_up, step_down):
-        integral16, table = self._integral16, self.gain
-        # conversion, one segment of the path a cycle
-        if self.place == 0:
-            path_up, start = integral16 < 4096, integral16
-            left = self.frequency_up if path_up else self.frequency_down
-            distance = 0
-        else:
-            path_up, start, left, distance = self.walk_up, self.walk_start, self.walk_left, self.walk_distance
-        s = self.place if path_up else 3 - self.place
-        low, high = self.BOUNDS[s], self.BOUNDS[s + 1]
-        if path_up:
-            low = max(low, start)
-        else:
-            high = min(high, start)
-        room = high - low if high > low else 0
-        room_frequency = room * table[s]
-        last = self.place == 3 or left <= room_frequency
-        codes = ((left * per_tap[s]) >> 24) + distance
-
+        self.move_by = step_up if self.handover_up else -step_down
         residual = wrap(integral16 - self.moved, 18)
-        half = self.product >> 1
+        half = residual >> 1
         correction = half if self.hop_up else -half
-        residual_due = tracking and not self.handover and self.residual_wait == 1 and not fault
-        steps_change = run and (self.preset_phase != 0 or (tracking and self.residual_wait == 1))
-        if steps_change:
-            self.place, self.fresh = 0, False
-        elif last:
-            self.place, self.fresh = 0, True
-            self.delta_up, self.delta = path_up, min(codes, 0xFFFF)
-        else:
-            self.place += 1
-            self.walk_up, self.walk_start = path_up, start
-            self.walk_left, self.walk_distance = left - room_frequency, distance + room
+        self.step_up_result = clamp(step_up + correction, 0, 0xFFFF)
+        self.step_down_result = clamp(step_down + correction, 0, 0xFFFF)
+        self.steps_enable = run and tracking and not self.handover and self.residual_wait == 1 and not fault
+        self._integral16 = integral16
 
-        factor = step_up if self.preset_phase == 1 else step_down if self.preset_phase == 2 else residual
-        product, self.product = self.product, factor * table[segment(integral16 >> 4)]
-        self.gain = list(self._table)
+    def edge(self, run, tracking, acquiring, fault):
         if not run:
-            self.residual_wait = self.preset_phase = 0
+            self.residual_wait = 0
             return
-        preset_phase = self.preset_phase
-        self.preset_phase = 1 if load_steps else (preset_phase + 1) & 3 if preset_phase else 0
-        handover = self.handover
-        if tracking and handover:
+        if tracking and self.handover:
             self.residual_wait = RESIDUAL_CYCLES
         elif tracking and not fault and self.residual_wait:
             self.residual_wait -= 1
         elif not tracking and not acquiring:
             self.residual_wait = 0
-        if tracking and not fault and handover:
+        if tracking and not fault and self.handover:
             self.hop_up = self.handover_up
-            self.moved = wrap(integral16 + self.move_by, 18)
-        if preset_phase == 2:
-            self.frequency_up = product & 0xFFFFFFFF
-        elif preset_phase == 3:
-            self.frequency_down = product & 0xFFFFFFFF
-        elif residual_due:
-            self.frequency_up = clamp(self.frequency_up + correction, 0, 0xFFFFFFFF)
-            self.frequency_down = clamp(self.frequency_down + correction, 0, 0xFFFFFFFF)
+            self.moved = wrap(self._integral16 + self.move_by, 18)
 
 
 class Logic:
@@ -807,7 +750,7 @@ class Logic:
         survey = self.survey
         survey.evaluate(run and state == SURVEY, coarse, integral_code, integral16, step_up, step_down, table)
         tracking = self.tracker
-        tracking.evaluate(run, state == TRACK, tracker, fault, self.integral, integral16, coarse, table)
+        tracking.evaluate(run, state == TRACK, tracker, fault, self.integral, integral16, coarse, step_up, step_down)
 
         walk = gain.walk
         rail_hop = (state == ACQUIRE and run and not preset_start and not settled and self.rail_run == RAIL_CYCLES - 1 and
@@ -826,7 +769,10 @@ class Logic:
         load_code = open_code = self.hold_code
         taps_enable = gains_enable = segment_enable = table_enable = steps_enable = False
         gains_result = period.gain_default if state == PERIOD else gain.gain_measured
-        step_up_result, step_down_result = steps.step_up_measured, steps.step_down_measured
+        if state == TRACK:
+            step_up_result, step_down_result = tracking.step_up_result, tracking.step_down_result
+        else:
+            step_up_result, step_down_result = steps.step_up_measured, steps.step_down_measured
         if state == IDLE:
             if run and preset_start:
                 start = update = True
@@ -872,6 +818,7 @@ class Logic:
                 move = True
             else:
                 update = run
+                steps_enable = tracking.steps_enable
 
         # filter
         base = load_code << 16 if start else self.integral
@@ -1066,10 +1013,7 @@ class Logic:
                    step_begin, coarse_before)
         survey.edge(run and state_before == SURVEY, survey_restart, gain_ends and not surveying,
                     gain_ends and surveying, survey_abort, fine_segment, integral_code)
-        tracking.edge(run, state_before == TRACK, state_before == ACQUIRE, fault,
-                      [inverse.value for inverse in self.gain_inverse],
-                      (state_before == STEP and steps_enable) or (run and state_before == IDLE and preset_start),
-                      step_up, step_down)
+        tracking.edge(run, state_before == TRACK, state_before == ACQUIRE, fault)
 
         # filter registers
         if load:

@@ -257,7 +257,6 @@ module baftune_logic (
     .taps_per_period  (taps_per_period),
     .integral         (integral[24:12]),
     .code_per_tap     (code_per_tap[segment]),
-    .code_per_tap_table (code_per_tap),
     .segment          (segment),
     .gain_table       (fine_gain),
     .state            (state),

@@ -29,7 +29,6 @@ module baftune_sequencer (
   input  logic [11:0]        taps_per_period,    // 1/16 tap
   input  logic [12:0]        integral,           // 1/16 code
   input  logic [14:0]        code_per_tap,       // segment of the fine code, 2^-8 code per tap
-  input  logic [14:0]        code_per_tap_table [4],  // every segment's
   input  logic [1:0]         segment,            // of the fine code
   input  logic [15:0]        gain_table [4],     // fine_gain0 to 3
   output logic [3:0]         state,
@@ -284,25 +283,27 @@ module baftune_sequencer (
   // TRACKER
   logic               handover, handover_up;
   logic signed [16:0] hop_move;
+  logic               track_steps_enable;
+  logic [15:0]        track_step_up, track_step_down;
 
   baftune_tracker drift_tracker (
-    .ckr           (ckr),
-    .rst_n         (rst_n),
-    .run           (run),
-    .tracking      (state == STATE_TRACK),
-    .acquiring     (state == STATE_ACQUIRE),
-    .tracker       (tracker),
-    .fault         (fault),
-    .integral      (integral),
-    .coarse        (coarse),
-    .gain_table    (gain_table),
-    .code_per_tap  (code_per_tap_table),
-    .load_steps    ((state == STATE_STEP && steps_enable) || (run && state == STATE_IDLE && preset_start)),
-    .step_up       (step_up),
-    .step_down     (step_down),
-    .handover      (handover),
-    .handover_up   (handover_up),
-    .move_by       (hop_move)
+    .ckr              (ckr),
+    .rst_n            (rst_n),
+    .run              (run),
+    .tracking         (state == STATE_TRACK),
+    .acquiring        (state == STATE_ACQUIRE),
+    .tracker          (tracker),
+    .fault            (fault),
+    .integral         (integral),
+    .coarse           (coarse),
+    .step_up          (step_up),
+    .step_down        (step_down),
+    .handover         (handover),
+    .handover_up      (handover_up),
+    .move_by          (hop_move),
+    .steps_enable     (track_steps_enable),
+    .step_up_result   (track_step_up),
+    .step_down_result (track_step_down)
   );
 
   assign move_by = (state == STATE_SURVEY) ? survey_move : hop_move;
@@ -316,8 +317,8 @@ module baftune_sequencer (
 
   // RESULTS
   assign gains_result     = (state == STATE_PERIOD) ? gain_default : gain_measured;
-  assign step_up_result   = step_up_measured;
-  assign step_down_result = step_down_measured;
+  assign step_up_result   = (state == STATE_TRACK) ? track_step_up : step_up_measured;
+  assign step_down_result = (state == STATE_TRACK) ? track_step_down : step_down_measured;
 
   // CONTROL DECODE
   // run acts on the edge after it is written, and the first update of a preset
@@ -397,7 +398,8 @@ module baftune_sequencer (
         if (run && handover) begin
           move = 1'b1;
         end else begin
-          update = run;
+          update       = run;
+          steps_enable = track_steps_enable;
         end
       STATE_SURVEY: begin
         move         = survey_moving;

@@ -204,9 +204,8 @@ async def hop_from_range_end(dut, heating, gain_ratio=1.5):
     tables = synthetic(20, gain_ratio=gain_ratio)
     loop = await begin(dut, tables, 20)
     await lock_and_hold(loop)
-    dut._log.info("table %s, plant %s, F %s", [f"{v:.4f}" for v in loop.twin.fine_gains()],
-                  [f"{v:.4f}" for v in segment_gains(tables, loop.history[-1].coarse, 20)],
-                  (loop.twin.tracker.frequency_up, loop.twin.tracker.frequency_down))
+    dut._log.info("gain table %s, plant %s", [f"{v:.4f}" for v in loop.twin.fine_gains()],
+                  [f"{v:.4f}" for v in segment_gains(tables, loop.history[-1].coarse, 20)])
     rate = RAMP_C if heating else -RAMP_C
     coarse = loop.history[-1].coarse
     handed = await ramp(loop, rate, lambda record: record.coarse != coarse, 12000, "handover")
