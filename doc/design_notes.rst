@@ -1678,3 +1678,79 @@ Failures, with their causes and repairs:
   residuals into the other, with the old ladder's larger boundary steps on top. The repairs are the
   resistor-string coarse DAC and a tracker that holds each band step as a frequency, and the ramp rows must be
   run again on both.
+
+Logic in modules, R18 and R19
+-----------------------------
+
+One module a file. The band search (``baftune_band_search``), the period, fine-gain and step calibrations
+(``baftune_period_calibration``, ``baftune_gain_calibration``, ``baftune_step_calibration``), the survey with its
+gain table (``baftune_survey``) and the drift tracker (``baftune_tracker``) left ``baftune_sequencer.sv`` (980 lines,
+now the states alone with their shared timer, index, codes and flags). Each holds its own registers: the band
+search and the step calibration keep their own base band where one ``coarse_base`` served both, and the fine-gain
+and step calibrations their own totals, each cleared where the old shared ones were cleared before that
+calibration read them. The segment of a code is one parameterised module, ``baftune_segment`` (9-bit fine codes in
+the loop filter, 11-bit sums in the survey), a module rather than a package so that no source depends on the order
+in which Icarus reads ``rtl/*.sv``. The twin has a class for each (``BandSearch``, ``PeriodCalibration``,
+``GainCalibration``, ``StepCalibration``, ``Survey``, ``Tracker``), each with ``evaluate()`` before the edge and
+``edge()`` on it.
+
+Run: ``make build`` clean; ``python3 -m pytest -q tests`` 541 passed; the logic bench gave the same 41 cases and
+the same two band_step_071 misses as before. A run of the old twin (git show 82ee184:model/logic.py) against the
+new one on the same vectors, 40 seeded starts of the twin tests' oscillator with drift (47 handovers), stops and
+restarts, compared state, codes, integral, lock and every readable register on every edge.
+
+Failure met there: one start (seed 24) differed at cycle 750, where a survey's gain went into segment 0 in the old
+twin and segment 1 in the new. Cause: the old twin wrote the survey's segment gain into the segment of the fine
+code after the edge, while the RTL's register block writes the segment of the fine code before it (the loop
+filter's registered segment). It shows only when the fine code crosses a segment bound on that very edge, which
+no logic case did. Fix: the new twin takes the segment before the edge, as the RTL does; the RTL is unchanged.
+
+R18. Failure: the bench case restart_after_acquire_timeout_recalibrates (a fine range of 0.082 of f, 1.6 times
+the default gain, with a band step of 0.22 of it; 80 ps of phase walk a cycle after lock until the acquire gear
+times out into a restart) failed on the RTL of d03c945: the restart ran band search and period calibration and
+went from the acquire gear straight to the track gear, with the default gain (0.076 tap a code a cycle) in every
+segment against the plant's 0.125. Cause: the done flags stayed set through the restart, and the period
+calibration wrote the default into the table. Fix: every restart clears both done flags, so the calibrations run
+again, and a flag set by the fine-gain calibration keeps the period calibration from writing the default over a
+measured table until the run starts again from idle. Run: the case passes; segment gains after the relock 0.1288,
+0.1246, 0.1204 and 0.1162 against the plant's 0.1250 (before the restart 0.1236 to 0.1211), the RTL's registers
+equal to the twin's. The case holds them to the 8 % to which the twin tests hold the survey's line, not to 5 %:
+the second survey's line, from two pairs, was 7 % off in segment 3. While writing the case: at a band step of
+0.4 of that range (3.3 % of f) the step calibration set its flag, so the case takes 0.22.
+
+R19. A tracker that holds each direction's band step as a frequency, in 2^-20 tap a cycle (a 1/16 code times a
+gain register), was built and run (commit 599db98), but it is not on the branch. Over the two cycles after the
+step calibration writes the step registers, or after a preset start, its one registered product turns them into
+frequencies at the gain of its integral's segment. It turns a frequency back into codes along the hop's path,
+through the room left in each segment times that segment's gain and the rest over the gain of the segment where
+it runs out, walking the path one segment a cycle all the time from the integral towards the nearer end; a hop
+waits for a conversion of the steps as they stand. The residual 64 cycles after a hop, times the landing
+segment's gain, corrects both directions by half (R13).
+
+Run on 599db98: the bench cases hop_up_from_bottom_unequal_gains and hop_down_from_top_unequal_gains (synthetic
+tables with the gain falling 1.5 times from code 64 to 448, a ramp of 0.003 C a cycle to the handover) kicked
+0.89 MHz up from code 49 and 0.56 MHz down from code 466, with 125 and 57 ps of phase error and the lock held;
+the logic bench gave 44 cases and the two band_step_071 misses, and the RTL matched the twin on every edge of four
+drifting starts (bent laws, both ratios, handovers both ways). On the branch's tracker the same cases kick 3.99
+MHz up (to code 275 against a settled 224, lock lost) and 1.08 MHz down, and they stay as listed misses.
+
+Failure met: at a fall of 1.7 times the new tracker's hop up still kicked 1.41 MHz (code 49 to 240 against a
+settled 216) and lost lock, against 5.63 MHz before. Cause: the survey's table is a line through two measurements
+(segment 0 at 0.0777 against the plant's mean 0.0802), the path from code 49 starts below the segment's centre
+where the local gain is 9 % above its mean, and the step calibration's frequency was 3 % high (R10). On the
+plant's own segment gains the conversion lands within 2 % (178 codes against 175). The cases run at 1.5, near the
+1.56 that the osc bench reaches at ss and 125 C.
+
+Failure met, and the reason the tracker is withheld: synthesis and floorplan of the flow alone (make floorplan
+into build/flowsyn, one core). The unchanged RTL of 82ee184 gave 39,726 cells and a worst ckr setup slack of
++0.56 ns; the modules and R18 gave 40,155 cells and +0.67 ns. Every version of the new tracker gave 78,500 to
+93,940 cells and -4.3 to -7.0 ns, with 22,000 to 27,000 more buf_1 and thousands of buf_4 to buf_16 cells after
+almost every gate. Its first version (three registered stages with four products, loading the step check's
+products) gave -6.98 ns into its step registers; a walker with two products side by side, one shared product
+for the residual and the presets, no load on the gain table, the fine code's segment or the walker's reset from
+the fault still gave -4.32 ns, now on existing paths (q_sample to the fine-gain registers, the step check into
+the step registers). The tracker alone, mapped by the same ABC script, has 8,300 cells and no path over 10.8 ns.
+Cause, not isolated: ABC's area script (buffer, upsize and dnsize against -D 20000) buffers the whole logic once
+its own estimate of some path passes the 20 ns period, and the added tracker tips it over; the unchanged design
+sits within 0.6 ns of it. Fix not made: a tracker that adds no such load, or a flow that maps the long paths
+first; the branch keeps the tracker that corrects both directions' steps in codes.

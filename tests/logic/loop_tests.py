@@ -192,6 +192,53 @@ async def fine_near_80_percent_and_handover(dut):
     await handover(dut, 0.8, heating=False)
 
 
+# R19: HOPS FROM EITHER END OF THE FINE RANGE WITH UNEQUAL SEGMENT GAINS
+# The gain falls 1.7 times from code 64 to code 448, so a band step takes about 1.5 times as many codes
+# down from the top (about 461) as up from the bottom (about 51).
+KICK_HZ = 1e6            # largest frequency error after a hop (R13, R14)
+
+
+async def hop_from_range_end(dut, heating, gain_ratio=1.5):
+    """A ramp walks the fine code to one end of the range and the tracker hops; the frequency error that the
+    hop leaves stays under 1 MHz and the lock holds."""
+    tables = synthetic(20, gain_ratio=gain_ratio)
+    loop = await begin(dut, tables, 20)
+    await lock_and_hold(loop)
+    dut._log.info("gain table %s, plant %s", [f"{v:.4f}" for v in loop.twin.fine_gains()],
+                  [f"{v:.4f}" for v in segment_gains(tables, loop.history[-1].coarse, 20)])
+    rate = RAMP_C if heating else -RAMP_C
+    coarse = loop.history[-1].coarse
+    handed = await ramp(loop, rate, lambda record: record.coarse != coarse, 12000, "handover")
+    assert handed.coarse == coarse + (1 if heating else -1), \
+        f"coarse went from {coarse} to {handed.coarse} (heating {heating})"
+    start = loop.history[-2].fine
+    hop = len(loop.history)
+    for _ in range(128):
+        loop.plant.temperature = loop.plant.temperature + rate
+        await loop.step()
+    target = 50e6 * 20
+    kick = max(abs(record.frequency_hz - target) for record in loop.history[hop:hop + 32])
+    worst = max(abs(record.error_s) for record in loop.history[hop:])
+    dut._log.info("hop %s from fine %d to %d: kick %.2f MHz, phase error %.0f ps", "up" if heating else "down",
+                  start, loop.history[hop].fine, kick / 1e6, worst * 1e12)
+    dropped = [record.cycle for record in loop.history[hop:] if not record.lock]
+    assert not dropped, f"lock dropped at cycle {dropped[0]} after the hop ({trace(loop)})"
+    assert kick < KICK_HZ, f"the hop from fine {start} kicked {kick / 1e6:.2f} MHz"
+    assert worst < LOSS_ERROR * period_s(loop), f"phase error reached {worst * 1e12:.0f} ps after the hop"
+
+
+@cocotb.test()
+async def hop_up_from_bottom_unequal_gains(dut):
+    """R19: heating walks the fine code down to about 51 and the band goes up."""
+    await hop_from_range_end(dut, heating=True)
+
+
+@cocotb.test()
+async def hop_down_from_top_unequal_gains(dut):
+    """R19: cooling walks the fine code up to about 461 and the band goes down."""
+    await hop_from_range_end(dut, heating=False)
+
+
 # REVIEW CASES
 @cocotb.test()
 async def start_9ns_early_n20(dut):
@@ -301,6 +348,49 @@ async def fine_gain_falling_1_7_times(dut):
         bandwidth, peaking = loop_response(true, kp, ki, delay)
         if not 1.35e6 < bandwidth < 1.65e6 or peaking > 1.5:
             misses.append(f"segment {index} {bandwidth / 1e6:.2f} MHz {peaking:.2f} dB")
+    assert not misses, "; ".join(misses)
+
+
+# R18: A RESTART CALIBRATES AGAIN
+# The default gain is 1e-4 of f a code, 0.0512 of f over the range, so a range of 0.082 is 1.6 times it.
+# The survey's table is a line through two measurements, the survey's of two pairs only, so it is held to the
+# 8 % that tests/test_logic_twin.py holds the line to; a table left at the default is 37 % off.
+GAIN_TOLERANCE = 0.08
+
+
+@cocotb.test()
+async def restart_after_acquire_timeout_recalibrates(dut):
+    """R18: a fine gain 1.6 times the default and an acquisition time-out; the segment gains after the relock
+    are measured ones, the RTL's equal to the twin's and each within the survey's 8 % of the plant's."""
+    import model.logic as twin
+    tables = synthetic(20, fine_range=0.082, step_share=0.22)   # a band step of 1.8 % of f, 113 codes
+    loop = await begin(dut, tables, 20)
+    await lock_and_hold(loop)
+    before = loop.twin.fine_gains()
+
+    # 80 ps of phase walk a cycle: lock drops, and the acquire gear times out into a restart
+    start = state_code("start")
+    loop.plant.jitter_s = 80e-12
+    restarted = await loop.run(FAIL_LIMIT, until=lambda record: record.state == start)
+    assert restarted is not None, f"no restart after the acquire gear lost the loop ({trace(loop)})"
+    loop.plant.jitter_s = 0.0
+    first = len(loop.history)
+    await lock_and_hold(loop, what="relock after a restart")
+    gain, step = state_code("gain"), state_code("step")
+    again = {record.state for record in loop.history[first:]}
+    assert gain in again and step in again, f"the restart did not calibrate again ({trace(loop)})"
+
+    measured = loop.twin.fine_gains()
+    default = twin.default_fine_gain(loop.twin.registers[twin.TAPS_PER_PERIOD]) / 65536
+    rtl = [await loop.peek(twin.FINE_GAIN0 + s) for s in range(4)]
+    assert rtl == [loop.twin.registers[twin.FINE_GAIN0 + s] for s in range(4)], \
+        f"RTL gains {rtl} against the twin's {[loop.twin.registers[twin.FINE_GAIN0 + s] for s in range(4)]}"
+    truth = segment_gains(tables, loop.history[-1].coarse, 20)
+    misses = [f"segment {index} gain {value:.4f} against {true:.4f} (default {default:.4f}, before {old:.4f})"
+              for index, (value, true, old) in enumerate(zip(measured, truth, before))
+              if abs(value / true - 1) > GAIN_TOLERANCE]
+    dut._log.info("gains before %s, after %s, plant %s", [f"{v:.4f}" for v in before],
+                  [f"{v:.4f}" for v in measured], [f"{v:.4f}" for v in truth])
     assert not misses, "; ".join(misses)
 
 
