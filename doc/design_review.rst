@@ -248,7 +248,7 @@ Review of the self-calibrating loop
 The landed loop (circuits, logic, model, benches and the open items) was read once more, hunting faults between
 the parts. A transient of the fine DAC alone on the schematic at tt was run for R15, and R19 to R22 come from
 cases run on the loop model with inputs that the project's own tests do not use. Each of these was a repair still
-to be made; R18 is made.
+to be made; R14 and R18 are made.
 
 .. list-table::
    :header-rows: 1
@@ -266,8 +266,10 @@ to be made; R18 is made.
      - blocks ramp_lock and ramp_phase
      - One string of 128 equal rppd units, each tap reaching vc through switches that carry no DC current, so
        that every step is one resistor.
-     - Open: the coarse DAC block bench with the worst step against its neighbours at every corner and
-       temperature end (within 3 %), and the model's ramp rows with the largest kick under 1 MHz.
+     - The rows coarse_vc_step and coarse_band_step (oscillator bench, every corner at both temperature ends,
+       within 3 %) and the coarse DAC block bench; the ladder fault, one unit at ten times its value, through
+       band_lock. Open: coarse_band_step at ss and -40 C, where the ring is flat in vc, and the model's ramp
+       rows with the largest kick under 1 MHz.
    * - R15
      - A one-LSB step of the fine DAC moves vt by +41 to -83 times its size before it settles, and a 314 to 327
        move first dips to -1.73 times its step, because each cell breaks before it makes. The model scales one
@@ -314,7 +316,8 @@ to be made; R18 is made.
        acquisition, fine-gain and step calibrations past their budgets.
      - breaks lock_time on some parts
      - Bring each step back within its budget (13 us in all).
-     - Open: lock_time over at least 64 starts a ratio at every corner, each step's worst cycles printed.
+     - lock_time over 64 seeded starts a ratio at every corner, with each step's worst cycles printed by the
+       model bench. Open: the steps' budgets (listed as budget_lock_steps).
    * - R21
      - The bandwidth figure leaves out the fine DAC's lag that the plant applies, so it prints 4 to 11 % low.
      - hides bandwidth misses
