@@ -140,7 +140,7 @@ def ten_cycles(corner, folder, found, report):
     deck = characterise.template("cycles.sp", waves="ten_cycles.dat", save="",
                                  fref_source=characterise.fref_source(start, CYCLES + 1, PERIOD_NS * 1e-9, vdd),
                                  tran=f".tran 1p {stop_ns:.3f}n 0 {MAX_STEP_PS}p", **fields)
-    spice.run(deck, folder, "ten_cycles", minutes=40)
+    spice.run(deck, folder, "ten_cycles", minutes=52)
     report(f"ten-cycle run CPU {characterise.cpu_seconds() - before:.0f} s")
 
     # MEASUREMENT

@@ -126,7 +126,7 @@ def oscillator_deck(corner, coarse, fine_codes, wave_file, window, step, settle=
 # MEASUREMENT
 
 def measure_coarse(corner, folder):
-    spice.run(coarse_deck(corner), folder, "coarse_sweep", minutes=5)
+    spice.run(coarse_deck(corner), folder, "coarse_sweep", minutes=10)
     data = spice.read_wrdata(Path(folder) / "coarse_sweep.txt", ["vc"])
     if not np.allclose(data["time"], np.arange(128)):
         raise MeasurementError(f"coarse sweep gave {data['time'].size} points, wanted codes 0 to 127")
