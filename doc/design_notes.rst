@@ -537,7 +537,11 @@ Design failures
   the next steps.
 - **DC sweep tolerance.** At ngspice's default reltol the coarse sweep of the osc bench put single codes up to 8 %
   of a step off. The osc bench now sweeps at reltol 1e-6, as the block and bands benches already did. The sweep of
-  the new DAC takes about 2 minutes (18 s before), within the 5-minute guards.
+  the new DAC takes about 2 minutes (18 s before), because 108 of its 128 points need dynamic gmin stepping: the
+  unselected branches of the switch tree float at DC. Sweeps of the model bench's deck at tt with rshunt=1e12,
+  itl2=1000 or gmin of 1e-10 and 1e-9 took 1.5 to 4 minutes each, with gmin stepping at 59 to 106 points and vc
+  within 1.3 uV of the plain sweep, so none of them is kept. The three sweeps of the model bench's tables add
+  about 9 CPU minutes a corner (1472 s against 924 s at tt), and the sweep guards are now 10 minutes.
 - **Band step figure on a flat top.** ``osc --corner ss`` on 0f4bf09 stopped at -40 C, because the band centres
   at codes 0 to 3 do not rise (the ring's frequency is flat in vc near 0.71 V there, 0.2694 GHz at code 0 and
   0.2700 GHz at code 8), so the first step had no neighbours running one way. The range rows lost their value at
