@@ -443,7 +443,7 @@ across a segment boundary is the string current through two switch resistances p
 segment, a MOS resistance that moves with corner, node voltage and temperature, so no sizing holds it. The model's
 temperature ramps dropped lock at those handovers (design review, R14).
 
-Fix: the DAC is now one string of 128 equal rppd units (20/0.53 um, about 10 ohm) between two end resistors of the
+Attempt, kept on the branch dac and not in the design: one string of 128 equal rppd units (20/0.53 um, about 10 ohm) between two end resistors of the
 same width (70.1 and 15.2 um), at 0.5 mA as before. Code k is tap k, code 0 at 0.75 V and code 127 at 0.10 V (tt).
 No switch carries DC current, because vc drives only gates, so every step is one unit and no boundary exists.
 
@@ -558,6 +558,20 @@ Design failures
 - The bands bench now rejects a table whose vc step lies more than 50 % off its neighbours, or whose vc does not
   fall with the code, and counts every start as a miss. The step calibration sees only the band steps next to the
   preset band, so a broken unit elsewhere reached no row.
+
+Why it is not merged
+^^^^^^^^^^^^^^^^^^^^
+
+The fresh-clone CI run of b1d5353, which held this DAC, gave lock_us = 40 us at tt with 5 of 64 starts at
+N = 16 parked on the step flag (70 to 90 C, coarse 67 to 69), against 18.52 us and no miss on the two-level
+ladder's tables with the same logic. The DAC's DC taps are even (5.12 mV a step at 27 C), but in the model
+bench's anchor transients, with the ring running, vc reads up to 3.4 mV (0.66 of a step) off its DC value at
+the same code (code 67: 0.4029 V against 0.4063 V; code 73: 0.3787 V against 0.3756 V), and the model's band table,
+which joins the anchors by their DC codes, then steps 0.5 to 2.2 % of the frequency between coarse 60 and 70
+against 1.4 to 1.7 % on the old tables. The step calibration judges those steps and parks. The same run
+printed ramp kicks of 7.6 to 9.6 MHz at tt. Whether the offset is the ring's ripple rectified in the switch tree
+and its tied wells (then real, and the band steps in the loop are uneven) or a settling artefact of the anchor
+runs is the first thing to settle before the DAC comes back.
 
 Open items
 ^^^^^^^^^^
