@@ -74,8 +74,14 @@ the TDC sample to the codes were shortened in the RTL, with the same value on ev
 logic bench stand unchanged, a run on four cores (55 minutes, on the RTL of 98e7bfb) routed the logic with no
 violation and met setup and hold at the slow and fast Liberty corners with the 5 % derate (worst hold +0.042 ns
 at the fast corner, worst setup +0.369 ns at the slow one); the routed netlist passes the reset test and a
-start-up to lock at both ratios in Icarus. The crossings of the ranges are recorded in `doc/crossings.rst`,
-and the datasheet is `doc/datasheet.rst`.
+start-up to lock at both ratios in Icarus. At 45 % utilisation and a place density of 0.55 the flow's detailed
+routing takes half the CPU time (design notes, logic through the stock flow).
+
+The fresh-clone run of `.ci/run` on commit b1d5353, which held a one-string coarse DAC, was stopped after 64
+minutes, once the model bench at tt had printed lock_us = 40 us (5 of 64 starts at N = 16 parked on the step
+flag) and the analog runs were on course for more than 100 minutes. The DAC has left the design for its branch
+(design notes, coarse DAC as one string). The crossings of the ranges are recorded in `doc/crossings.rst`, and
+the datasheet is `doc/datasheet.rst`.
 
 ![Bands of the extracted dco at every corner and temperature end](doc/tuning_curves.png)
 
@@ -134,6 +140,7 @@ outside CI, recording each figure and each failed run in build/crossings (result
 
     make crossings
 
-Take the logic through the kit's stock OpenROAD flow into build/flow (about 55 minutes on 4 cores):
+Take the logic through the kit's stock OpenROAD flow into build/flow (about 40 minutes on 4 cores; CI runs it at the
+lowest priority on every core beside signoff, so that it takes only the cores that the analog runs leave idle):
 
     make flow
