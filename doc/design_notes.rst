@@ -573,6 +573,12 @@ printed ramp kicks of 7.6 to 9.6 MHz at tt. Whether the offset is the ring's rip
 and its tied wells (then real, and the band steps in the loop are uneven) or a settling artefact of the anchor
 runs is the first thing to settle before the DAC comes back.
 
+The DAC also made CI too long. In the same run the oscillator bench took 10.8 to 14.9 minutes a point (5.6 to 7.0
+before) and the model bench's tables 1433 to 1935 CPU seconds a corner (924 to 999 before), mostly in the DC
+sweeps, and the model bench at tt took 55 minutes, so that the cycles run at ff, which waits for a model run to
+free its slot, would have ended the analog runs past 100 minutes. A transient staircase through the 128 codes
+is the next way to read the taps, since the DAC carries no DC current and settles in nanoseconds.
+
 Open items
 ^^^^^^^^^^
 
