@@ -554,7 +554,8 @@ Design failures
   steps left out) against a vc step of 0.001 %, with f_low 0.2546 GHz (0.2548 in CI), f_high 1.6247 GHz
   (1.6234), overlap 194.8 % (114.9), step to range 0.340 (0.465), fine_lsb 108.3 kHz (105.3), fine_spread 1.236
   (1.193) and power 1.732 mW (1.731). The steps there grow quickly from code to code because the ring's law
-  bends, not the DAC, so the coarse_band_step row is missed at that point and stays open.
+  bends, not the DAC, so a band-step row of 3 % would be missed at that point. Neither step row stands while
+  the two-level ladder is the design, and the oscillator bench prints both figures.
 - The bands bench now rejects a table whose vc step lies more than 50 % off its neighbours, or whose vc does not
   fall with the code, and counts every start as a miss. The step calibration sees only the band steps next to the
   preset band, so a broken unit elsewhere reached no row.
