@@ -128,6 +128,20 @@ The held start of the oscillator sweeps changed the model's tables: on them the 
 and 309 ps, and at ff 16 drops and 559 ps (model). The next attempt is in the tracker, which knows from the coarse
 code when a handover crosses a ladder boundary.
 
+5. Coarse DAC as one string of 128 equal units (branch ``dac``, not on main), with the turning ramp added to the
+   rows. At DC every step lies within 0.31 % of its neighbours (osc and block benches at tt and ss, schematic
+   DAC), but the fresh-clone CI run of b1d5353 gave, at tt, 81 drops, 1677 ps and kicks up to 9.6 MHz over the
+   four ramps, and 5 of 64 starts parked: the DAC's vc in the running ring lies up to 0.66 of a step off its DC
+   value, which bends the model's band table (design notes, coarse DAC as one string).
+6. Frequency-step tracker (R19, branch ``logic`` at 599db98, not on main): it meets the logic bench's hop cases
+   (0.89 and 0.56 MHz kicks with lock held, against 3.99 MHz with lock lost on the present tracker), but synthesis
+   then maps about 80,000 cells against 40,155 and the floorplan's ckr setup slack falls to -4.3 ns, so it is not
+   in the design and was not run in the model's ramps.
+
+On the present design over the four ramps (heating, cooling, reversing and turning, both ratios; model bench at
+each corner on a fresh clone of 9e9ba8c) the rows give 37, 88 and 37 drops and 455, 778 and 518 ps at tt, ss
+and ff (model).
+
 Model agreement (settle.agreement_pct)
 ---------------------------------------
 
