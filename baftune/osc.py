@@ -134,16 +134,20 @@ def fine_spread(codes, frequencies, low=64, high=448, least=5):
     return float(gains.max() / gains.min())
 
 
+def _steps(values):
+    steps = np.diff(values)
+    if steps.size < 3:
+        raise MeasurementError("a step against its neighbours needs four values or more")
+    return steps
+
+
 def step_deviations(values):
     """Each step of values against the mean of its two neighbouring steps, in percent.
 
     Step k runs from values[k] to values[k + 1], so steps 1 to len(values) - 3 are judged. The steps may
     run either way, but every mean of two neighbours must run the way of the whole sequence."""
     values = _checked(values)[0]
-    steps = np.diff(values)
-    if steps.size < 3:
-        raise MeasurementError("a step against its neighbours needs four values or more")
-    steps = steps * np.sign(values[-1] - values[0])
+    steps = _steps(values) * np.sign(values[-1] - values[0])
     neighbours = 0.5 * (steps[:-2] + steps[2:])
     if np.any(neighbours <= 0):
         raise MeasurementError(f"the steps beside step {int(np.argmin(neighbours)) + 1} do not run one way")
@@ -185,13 +189,10 @@ def worst_rising_step(values):
     Where the oscillator's frequency is flat in vc (the top of vc at ss and -40 C) the band centres need not
     rise, and a step there has no meaningful ratio to its neighbours. Those steps are left out, as band_figures
     leaves out the pairs that do not rise."""
-    values = _checked(values)[0]
-    steps = np.diff(values)
-    if steps.size < 3:
-        raise MeasurementError("a step against its neighbours needs four values or more")
-    judged = (steps[:-2] > 0) & (steps[1:-1] > 0) & (steps[2:] > 0)
-    if not np.any(judged):
+    steps = _steps(_checked(values)[0])
+    judged = np.flatnonzero((steps[:-2] > 0) & (steps[1:-1] > 0) & (steps[2:] > 0))
+    if judged.size == 0:
         raise MeasurementError("no step rises with both its neighbours")
-    deviations = np.where(judged, 100 * (steps[1:-1] / np.where(judged, 0.5 * (steps[:-2] + steps[2:]), 1) - 1), 0)
-    index = int(np.argmax(np.abs(deviations)))
-    return float(deviations[index]), index + 1, int(np.count_nonzero(~judged))
+    deviations = 100 * (steps[judged + 1] / (0.5 * (steps[judged] + steps[judged + 2])) - 1)
+    worst = int(np.argmax(np.abs(deviations)))
+    return float(deviations[worst]), int(judged[worst]) + 1, steps.size - 2 - judged.size
