@@ -143,11 +143,21 @@ def flow_inputs():
 
 
 def flow_cores():
-    """Threads for the flow: FLOW_CORES, or four. CI gives it every core at the lowest priority, so that it
-    takes only what the analog benches leave idle."""
+    """Threads for the flow: FLOW_CORES, or four. CI gives it every core, and lowers the routing's priority
+    (FLOW_ROUTE_NICE) so that it takes mostly what the analog benches leave idle."""
     text = os.environ.get("FLOW_CORES", "4")
     if not text.isdigit() or int(text) < 1:
         raise BenchError(f"FLOW_CORES must be a whole number of threads, not {text!r}")
+    return int(text)
+
+
+def route_niceness():
+    """Niceness of the routing and the stages after it: FLOW_ROUTE_NICE (0 to 19), or 0. Synthesis,
+    placement and the clock tree run at the caller's priority, since they are mostly one thread and
+    everything after them waits on them."""
+    text = os.environ.get("FLOW_ROUTE_NICE", "0")
+    if not text.isdigit() or int(text) > 19:
+        raise BenchError(f"FLOW_ROUTE_NICE must be a niceness from 0 to 19, not {text!r}")
     return int(text)
 
 
@@ -163,11 +173,13 @@ def run_flow(work):
             return False
         stamp.unlink(missing_ok=True)
         command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
-                   f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", f"NUM_CORES={flow_cores()}", "finish"]
+                   f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"WORK_HOME={work}", f"NUM_CORES={flow_cores()}"]
+        niceness = route_niceness()
         with open(work / "flow.log", "w") as log:
-            status = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT).returncode
-        if status:
-            raise BenchError(f"the flow failed (exit {status}), see {work / 'flow.log'}")
+            for stages in (command + ["cts"], ["nice", "-n", str(niceness)] + command + ["finish"]):
+                status = subprocess.run(stages, cwd=work, stdout=log, stderr=subprocess.STDOUT).returncode
+                if status:
+                    raise BenchError(f"the flow failed (exit {status}), see {work / 'flow.log'}")
         stamp.write_text(inputs + "\n")
         return True
 

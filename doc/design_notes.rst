@@ -1640,6 +1640,19 @@ the flow run alone before signoff adds about 55 minutes. Fix: CI starts the flow
 tail after the model and closed-loop runs. The detailed router's three full passes are 160 CPU minutes of the
 flow's 185.
 
+CI past 100 minutes with the flow at the lowest priority
+--------------------------------------------------------
+
+Failure: the whole CI run of 1de7dcb passed but took 6125 s, 102 minutes, against 100. With the whole flow at
+``nice -n 19`` beside signoff's runs, the kit's synthesis (about 3 minutes of one thread) and the placement and
+clock tree after it got almost no CPU while the analog runs filled the cores, so the flow's routing began only
+when those runs ended; the run without the flow (f1c8031) took 75 minutes, about 27 fewer. Fix: ``make flow``
+runs to the clock tree at normal priority and then routes and finishes at ``FLOW_ROUTE_NICE`` (10 in CI), which
+gives the eight routing threads about a tenth of the machine while signoff's eight runs fill it, and every idle
+core after; ``.ci/run`` no longer builds the layout twice. The flow's stage times come from its own logs on the
+RTL of 82ee184: synthesis 195 s of CPU, placement and clock tree about 7 minutes, global routing 9.5 and
+detailed routing 80 CPU minutes.
+
 The planted integral-sign fault
 -------------------------------
 

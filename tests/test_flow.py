@@ -97,10 +97,10 @@ def test_a_finished_run_of_the_same_inputs_is_taken_and_a_changed_input_runs_aga
     work = tmp_path / "build" / "flow"
     assert flow.run_flow(work) is True
     assert flow.run_flow(work) is False
-    assert len(runs) == 1
+    assert [command[-1] for command in runs] == ["cts", "finish"]
     (rtl / "top.sv").write_text("module top; wire a; endmodule\n")
     assert flow.run_flow(work) is True
-    assert len(runs) == 2
+    assert [command[-1] for command in runs] == ["cts", "finish", "cts", "finish"]
 
 
 def test_a_failed_flow_leaves_no_digest_and_fails(tmp_path, monkeypatch):
@@ -128,3 +128,32 @@ def test_bad_flow_threads_fail(monkeypatch, text):
     monkeypatch.setenv("FLOW_CORES", text)
     with pytest.raises(BenchError):
         flow.flow_cores()
+
+
+def test_only_the_routing_runs_at_the_lower_priority(tmp_path, monkeypatch):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "flow").mkdir()
+    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    monkeypatch.setattr(flow, "FLOW", tmp_path / "flow")
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "orfs"))
+    monkeypatch.setenv("FLOW_ROUTE_NICE", "10")
+    runs = []
+    monkeypatch.setattr(flow.subprocess, "run",
+                        lambda command, **options: runs.append(command) or type("Done", (), {"returncode": 0})())
+    flow.run_flow(tmp_path / "build" / "flow")
+    assert runs[0][0] == "make" and runs[0][-1] == "cts"
+    assert runs[1][:3] == ["nice", "-n", "10"] and runs[1][-1] == "finish"
+
+
+def test_route_niceness_default_and_set(monkeypatch):
+    monkeypatch.delenv("FLOW_ROUTE_NICE", raising=False)
+    assert flow.route_niceness() == 0
+    monkeypatch.setenv("FLOW_ROUTE_NICE", "19")
+    assert flow.route_niceness() == 19
+
+
+@pytest.mark.parametrize("text", ["20", "", "low", "-5", "1.5"])
+def test_bad_route_niceness_fails(monkeypatch, text):
+    monkeypatch.setenv("FLOW_ROUTE_NICE", text)
+    with pytest.raises(BenchError):
+        flow.route_niceness()

@@ -140,7 +140,8 @@ outside CI, recording each figure and each failed run in build/crossings (result
 
     make crossings
 
-Take the logic through the kit's stock OpenROAD flow into build/flow (about 40 minutes on 4 cores; CI runs it at the
-lowest priority on every core beside signoff, so that it takes only the cores that the analog runs leave idle):
+Take the logic through the kit's stock OpenROAD flow into build/flow (about 40 minutes on 4 cores; CI runs it on every core
+beside signoff, its synthesis, placement and clock tree at normal priority and its routing with `FLOW_ROUTE_NICE=10`, so
+that the routing takes mostly the cores that the analog runs leave idle):
 
     make flow
