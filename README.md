@@ -22,14 +22,13 @@ latch in each cell, which gives a low fine gain.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit f1c8031 (75 minutes, signoff runs
-of 72 minutes on 8 cores), at the corners of the limits file (tt: 1.20 V, 27 C; ss: 1.14 V, 125 C, wcs passives; ff:
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 22f4068 (98 minutes on 8 cores,
+with two to three threads of other work on the machine beside it), at the corners of the limits file (tt: 1.20 V, 27 C; ss: 1.14 V, 125 C, wcs passives; ff:
 1.26 V, -40 C, bcs passives). The oscillator block `dco` (ring and fine DAC) is simulated from its drawn layout,
 extracted with capacitance only; every other block is the schematic with estimated wire loads. Model figures come
 from the loop model on block tables that the model bench measures at the same corner, and jitter is an estimate
-from the ISF and .noise. That run's verdict was SIGNOFF FAIL for the macro, because the planted ladder fault was
-not counted as caught (below), and SIGNOFF PASS for the drawn block. Every failed row of the macro was on the
-pending list.
+from the ISF and .noise. That run's verdict was SIGNOFF OPEN for the macro, with every failed row on the pending
+list and all three planted faults caught, and SIGNOFF PASS for the drawn block.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -42,17 +41,17 @@ pending list.
 | Ten cycles on transistors: count error / sign | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | cycles, extracted dco |
 | Ten cycles: starting error (ps) | within 40 | +30.2 | +29.6 | +30.0 | cycles, extracted dco |
 | Power at 1.00 GHz (mW) | at most 30 at tt | 3.95 | 3.73 | 4.26 | cycles, extracted dco |
-| Lock time (us) | at most 20 | 18.06 | 19.76 | 17.86 | model |
+| Lock time (us), worst of 64 starts a ratio | at most 20 | 18.52 | 19.76 | 17.88 | model |
 | Band search and calibration misses | 0 | 0 | 0 | 0 | bands, model |
 | Bandwidth after start-up, worst (MHz) | 1.2 to 1.8 | 1.84 | 2.62 | 2.07 | model |
 | Peaking (dB) | at most 1.5 | 1.20 | 1.20 | 1.07 | model |
-| Ramp: lock drops / peak error (ps) | 0 / 200 | 15 / 321 | 42 / 762 | 12 / 518 | model |
+| Ramps (heating, cooling, reversing, turning): lock drops / peak error (ps) | 0 / 200 | 37 / 455 | 88 / 778 | 37 / 518 | model |
 | Reference spur (dBc) | at most -35 | -176.5 | -154.7 | -165.4 | model |
 | Integrated jitter (ps) | at most 13 | 12.4 | 13.5 | 13.8 | model, estimate |
 | Model against the settling run (%) | at most 20 | 87.2 | 65.1 | 25.8 | settle and model |
-| Logic bench failures / unknowns after reset | 0 / 0 | 2 / 0 | | | logic |
-| Logic routed: violations / gate-level failures | 0 / 0 | 0 / 0 (one run) | | | flow, make flow and Icarus |
-| Logic setup / hold slack (ns), slow and fast Liberty, 5 % derate | at least 0 | slow +0.369 / +0.265, fast +1.242 / +0.042 (one run) | | | flow, routed |
+| Logic bench failures / unknowns after reset | 0 / 0 | 4 / 0 | | | logic |
+| Logic routed: violations / gate-level failures | 0 / 0 | 0 / 0 | | | flow, make flow and Icarus |
+| Logic setup / hold slack (ns), slow and fast Liberty, 5 % derate | at least 0 | slow +0.321 / +0.256, fast +1.318 / +0.047 | | | flow, routed |
 
 The drawn block is 24010 um2 with 2620 fF of wiring, and its six ring outputs carry 20.65 to 21.27 fF each
 (3.0 % apart). Its top band is 0.83 to 0.87 of the schematic's with estimated wire loads.
@@ -75,7 +74,10 @@ logic bench stand unchanged, a run on four cores (55 minutes, on the RTL of 98e7
 violation and met setup and hold at the slow and fast Liberty corners with the 5 % derate (worst hold +0.042 ns
 at the fast corner, worst setup +0.369 ns at the slow one); the routed netlist passes the reset test and a
 start-up to lock at both ratios in Icarus. At 45 % utilisation and a place density of 0.55 the flow's detailed
-routing takes half the CPU time (design notes, logic through the stock flow).
+routing takes half the CPU time (design notes, logic through the stock flow). In the run of the table the routed logic holds 34,114 cells on
+369,913 um2 (38.8 % of the core); the flow's power figure is a vectorless estimate and is not one to design from
+(pending list). CI starts the flow at once beside signoff's runs, its routing at a lower priority, and prints each
+bench's time; the whole run of the table took 98 minutes against the 100 allowed, so the margin is small.
 
 The fresh-clone run of `.ci/run` on commit b1d5353, which held a one-string coarse DAC, was stopped after 64
 minutes, once the model bench at tt had printed lock_us = 40 us (5 of 64 starts at N = 16 parked on the step
