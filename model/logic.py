@@ -521,40 +521,147 @@ class Survey:
 
 
 class Tracker:
-    """rtl/baftune_tracker.sv: hands the lock over to the next band near either end of the fine range."""
+    """rtl/baftune_tracker.sv: hands the lock over to the next band near either end of the fine range.
+
+    Each direction's band step is a frequency (2^-20 tap a cycle), turned into codes along the hop's path through
+    the segment gains (R19). The engine works one bit a cycle: shift-and-add products and a restoring division."""
+
+    LOWER = (0, 2560, 4096, 5632)      # segment bounds, 1/16 code
+    UPPER = (2560, 4096, 5632, 8192)
+    IDLE, MULTIPLY, DIVIDE, APPLY = range(4)
+    LOAD_UP, LOAD_DOWN, RESIDUAL, ROOM, QUOTIENT = range(5)
 
     def __init__(self):
+        self.frequency_up = self.frequency_down = 0
+        self.fresh, self.delta_up, self.delta = False, True, 0
         self.hop_up = False
         self.moved = 0           # integral after a handover, 1/16 code
         self.residual_wait = 0   # track-gear cycles left until a handover's residual is taken
+        self.integral_late = 0
+        self.load_pending = self.residual_pending = False
+        self.residual, self.residual_segment = 0, 0
+        self.phase, self.job, self.count = self.IDLE, self.LOAD_UP, 0
+        self.upper, self.lower, self.operand, self.overflow = 0, 0, 0, False
+        self.walk_up, self.walk_segment, self.room, self.codes, self.left = True, 0, 0, 0, 0
 
-    def evaluate(self, run, tracking, tracker, fault, integral, integral16, coarse, step_up, step_down):
+    def evaluate(self, run, tracking, tracker, fault, integral, integral16, coarse):
         integral_top = integral >> 16
-        handover_down = integral_top >= HANDOVER_HIGH and coarse != 0
-        self.handover_up = integral_top <= HANDOVER_LOW and coarse != 127
+        handover_down = integral_top >= HANDOVER_HIGH and coarse != 0 and self.fresh and not self.delta_up
+        self.handover_up = integral_top <= HANDOVER_LOW and coarse != 127 and self.fresh and self.delta_up
         self.handover = tracker and self.residual_wait == 0 and not fault and (handover_down or self.handover_up)
-        self.move_by = step_up if self.handover_up else -step_down
-        residual = wrap(integral16 - self.moved, 18)
-        half = residual >> 1
-        correction = half if self.hop_up else -half
-        self.step_up_result = clamp(step_up + correction, 0, 0xFFFF)
-        self.step_down_result = clamp(step_down + correction, 0, 0xFFFF)
-        self.steps_enable = run and tracking and not self.handover and self.residual_wait == 1 and not fault
+        self.move_by = self.delta if self.handover_up else -self.delta
         self._integral16 = integral16
 
-    def edge(self, run, tracking, acquiring, fault):
+    def _first_room(self):
+        start = self.integral_late
+        s = segment(start >> 4)
+        return self.UPPER[s] - start if start < 4096 else start - self.LOWER[s]
+
+    def edge(self, run, tracking, acquiring, fault, table, load_steps, step_up, step_down):
+        residual_take = tracking and self.residual_wait == 1
+        residual_due = run and residual_take and not fault
+        self._wait_edge(run, tracking, acquiring, fault)
+        self._engine_edge(table, step_up, step_down)
+
+        integral_segment = segment(self.integral_late >> 4)
+        if residual_take:
+            self.residual = wrap(self.integral_late - self.moved_before, 18)
+            self.residual_segment = integral_segment
+        idle = self.phase_before == self.IDLE
+        self.residual_pending = residual_due or (self.residual_pending and (not idle or self.load_pending))
+        self.load_pending = load_steps or (self.load_pending and not idle)
+        if residual_due or load_steps:
+            self.fresh = False
+        elif self.fresh_due:
+            self.fresh = True
+        self.integral_late = self._integral16
+
+    def _wait_edge(self, run, tracking, acquiring, fault):
+        self.moved_before = self.moved
         if not run:
             self.residual_wait = 0
             return
-        if tracking and self.handover:
+        handover = self.handover
+        if tracking and handover:
             self.residual_wait = RESIDUAL_CYCLES
         elif tracking and not fault and self.residual_wait:
             self.residual_wait -= 1
         elif not tracking and not acquiring:
             self.residual_wait = 0
-        if tracking and not fault and self.handover:
+        if tracking and not fault and handover:
             self.hop_up = self.handover_up
             self.moved = wrap(self._integral16 + self.move_by, 18)
+
+    def _engine_edge(self, table, step_up, step_down):
+        phase, job = self.phase, self.job
+        self.phase_before = phase
+        pending = self.load_pending or self.residual_pending
+        self.fresh_due = phase == self.APPLY and job == self.QUOTIENT and not pending
+        if phase != self.IDLE and job in (self.ROOM, self.QUOTIENT) and pending:
+            self.phase = self.IDLE
+            return
+        integral_segment = segment(self.integral_late >> 4)
+        if phase == self.IDLE:
+            self.phase, self.count, self.upper = self.MULTIPLY, 17, 0
+            if self.load_pending:
+                self.job, self.lower, self.operand = self.LOAD_UP, step_up, table[integral_segment]
+            elif self.residual_pending:
+                self.job, self.lower, self.operand = self.RESIDUAL, abs(self.residual), table[self.residual_segment]
+            else:
+                room = self._first_room()
+                self.job, self.lower, self.operand = self.ROOM, room, table[integral_segment]
+                self.walk_up = self.integral_late < 4096
+                self.walk_segment, self.room, self.codes = integral_segment, room, 0
+                self.left = self.frequency_up if self.walk_up else self.frequency_down
+        elif phase == self.MULTIPLY:
+            total = self.upper + (self.operand if self.lower & 1 else 0)
+            self.upper, self.lower = total >> 1, ((total & 1) << 17) | (self.lower >> 1)
+            self.count -= 1
+            if self.count < 0:
+                self.count, self.phase = 31, self.APPLY
+        elif phase == self.DIVIDE:
+            trial = ((self.upper << 1) | (self.lower >> 15 & 1)) - self.operand
+            bit = int(trial >= 0)
+            self.upper = trial & 0xFFFF if bit else ((self.upper << 1) & 0xFFFF) | (self.lower >> 15 & 1)
+            self.lower = ((self.lower << 1) & 0xFFFF) | bit
+            self.count -= 1
+            if self.count < 0:
+                self.count, self.phase, self.job = 31, self.APPLY, self.QUOTIENT
+        else:
+            product = (self.upper << 18) | self.lower
+            if job == self.LOAD_UP:
+                self.frequency_up = product & 0xFFFFFFFF
+                self.job, self.phase, self.count, self.upper, self.lower = self.LOAD_DOWN, self.MULTIPLY, 17, 0, step_down
+            elif job == self.LOAD_DOWN:
+                self.frequency_down = product & 0xFFFFFFFF
+                self.phase = self.IDLE
+            elif job == self.RESIDUAL:
+                half = product >> 1
+                if self.hop_up != (self.residual < 0):
+                    self.frequency_up = min(self.frequency_up + half, 0xFFFFFFFF)
+                    self.frequency_down = min(self.frequency_down + half, 0xFFFFFFFF)
+                else:
+                    self.frequency_up = max(self.frequency_up - half, 0)
+                    self.frequency_down = max(self.frequency_down - half, 0)
+                self.phase = self.IDLE
+            elif job == self.ROOM:
+                end = self.walk_segment == (3 if self.walk_up else 0)
+                if end or self.left <= product:
+                    self.phase, self.count = self.DIVIDE, 15
+                    self.overflow = self.left >> 16 >= self.operand
+                    self.upper, self.lower = self.left >> 16, self.left & 0xFFFF
+                else:
+                    following = (self.walk_segment + (1 if self.walk_up else -1)) & 3
+                    room = 2560 if following in (0, 3) else 1536
+                    self.left -= product
+                    self.codes += self.room
+                    self.walk_segment, self.room = following, room
+                    self.phase, self.count, self.upper, self.lower = self.MULTIPLY, 17, 0, room
+                    self.operand = table[following]
+            else:
+                total = self.codes + (self.lower & 0xFFFF)
+                self.delta = 0xFFFF if self.overflow or total > 0xFFFF else total
+                self.delta_up, self.phase = self.walk_up, self.IDLE
 
 
 class Logic:
@@ -750,7 +857,7 @@ class Logic:
         survey = self.survey
         survey.evaluate(run and state == SURVEY, coarse, integral_code, integral16, step_up, step_down, table)
         tracking = self.tracker
-        tracking.evaluate(run, state == TRACK, tracker, fault, self.integral, integral16, coarse, step_up, step_down)
+        tracking.evaluate(run, state == TRACK, tracker, fault, self.integral, integral16, coarse)
 
         walk = gain.walk
         rail_hop = (state == ACQUIRE and run and not preset_start and not settled and self.rail_run == RAIL_CYCLES - 1 and
@@ -769,10 +876,7 @@ class Logic:
         load_code = open_code = self.hold_code
         taps_enable = gains_enable = segment_enable = table_enable = steps_enable = False
         gains_result = period.gain_default if state == PERIOD else gain.gain_measured
-        if state == TRACK:
-            step_up_result, step_down_result = tracking.step_up_result, tracking.step_down_result
-        else:
-            step_up_result, step_down_result = steps.step_up_measured, steps.step_down_measured
+        step_up_result, step_down_result = steps.step_up_measured, steps.step_down_measured
         if state == IDLE:
             if run and preset_start:
                 start = update = True
@@ -818,7 +922,6 @@ class Logic:
                 move = True
             else:
                 update = run
-                steps_enable = tracking.steps_enable
 
         # filter
         base = load_code << 16 if start else self.integral
@@ -1013,7 +1116,9 @@ class Logic:
                    step_begin, coarse_before)
         survey.edge(run and state_before == SURVEY, survey_restart, gain_ends and not surveying,
                     gain_ends and surveying, survey_abort, fine_segment, integral_code)
-        tracking.edge(run, state_before == TRACK, state_before == ACQUIRE, fault)
+        tracking.edge(run, state_before == TRACK, state_before == ACQUIRE, fault, table,
+                      (state_before == STEP and steps_enable) or (run and state_before == IDLE and preset_start),
+                      step_up, step_down)
 
         # filter registers
         if load:

@@ -283,8 +283,6 @@ module baftune_sequencer (
   // TRACKER
   logic               handover, handover_up;
   logic signed [16:0] hop_move;
-  logic               track_steps_enable;
-  logic [15:0]        track_step_up, track_step_down;
 
   baftune_tracker drift_tracker (
     .ckr              (ckr),
@@ -296,14 +294,13 @@ module baftune_sequencer (
     .fault            (fault),
     .integral         (integral),
     .coarse           (coarse),
+    .gain_table       (gain_table),
+    .load_steps       ((state == STATE_STEP && steps_enable) || (run && state == STATE_IDLE && preset_start)),
     .step_up          (step_up),
     .step_down        (step_down),
     .handover         (handover),
     .handover_up      (handover_up),
-    .move_by          (hop_move),
-    .steps_enable     (track_steps_enable),
-    .step_up_result   (track_step_up),
-    .step_down_result (track_step_down)
+    .move_by          (hop_move)
   );
 
   assign move_by = (state == STATE_SURVEY) ? survey_move : hop_move;
@@ -317,8 +314,8 @@ module baftune_sequencer (
 
   // RESULTS
   assign gains_result     = (state == STATE_PERIOD) ? gain_default : gain_measured;
-  assign step_up_result   = (state == STATE_TRACK) ? track_step_up : step_up_measured;
-  assign step_down_result = (state == STATE_TRACK) ? track_step_down : step_down_measured;
+  assign step_up_result   = step_up_measured;
+  assign step_down_result = step_down_measured;
 
   // CONTROL DECODE
   // run acts on the edge after it is written, and the first update of a preset
@@ -398,8 +395,7 @@ module baftune_sequencer (
         if (run && handover) begin
           move = 1'b1;
         end else begin
-          update       = run;
-          steps_enable = track_steps_enable;
+          update = run;
         end
       STATE_SURVEY: begin
         move         = survey_moving;
