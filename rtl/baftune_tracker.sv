@@ -1,11 +1,9 @@
 // Drift tracker: hands the lock over to the next coarse band near either end of the fine range.
 `timescale 1ns/1ps
 
-// Each direction's band step is held as a frequency (2^-20 tap a cycle, a 1/16 code times a
-// gain register) and turned into codes along the hop's path through the segment gains (R19).
-// All arithmetic runs one bit a cycle in a background engine, so that no product lies on a
-// path into the loop filter, the step check or the gain table. A hop takes the codes of the
-// last finished conversion and waits for one after every change of the steps.
+// Each band step is held as a frequency and turned into codes along the hop's path through the
+// segment gains (R19). The arithmetic runs one bit a cycle between hops, to keep products off the
+// long paths into the loop filter, the step check and the gain table.
 module baftune_tracker (
   input  logic               ckr,
   input  logic               rst_n,
