@@ -307,10 +307,11 @@ to be made; R18 is made.
      - blocks ramp_lock and ramp_phase
      - The tracker holds each band step as a frequency and turns it into codes through the measured segment
        gains along the hop's path.
-     - Open: the logic bench cases hop_up_from_bottom_unequal_gains and hop_down_from_top_unequal_gains, a hop up
+     - The logic bench cases hop_up_from_bottom_unequal_gains and hop_down_from_top_unequal_gains, a hop up
        from code 49 and down from 466 with the gain falling 1.5 times across the range, each kick under 1 MHz
-       (listed misses at 3.99 and 1.08 MHz; a frequency-step tracker met them at 0.89 and 0.56 MHz but doubled
-       the synthesised logic), and model ramps that change direction, with the largest kick printed.
+       with the lock held (pass at 0.89 and 0.64 MHz with the serial tracker; listed misses at 3.99 and
+       1.08 MHz before it). Open: model ramps that change direction, with the largest kick printed, not yet
+       run on this tracker.
    * - R20
      - Over a larger set of seeded starts at tt one start took 20.18 us to lock, with the band search,
        acquisition, fine-gain and step calibrations past their budgets.

@@ -53,7 +53,7 @@ Register map
 ------------
 
 Every register is 16 bits wide. Unused bits read as zero, writes to read-only addresses are ignored, and
-unmapped addresses read as zero. Registers 3 to 9 are also written by the calibrations and the tracker, so
+unmapped addresses read as zero. Registers 3 to 9 are also written by the calibrations, so
 reading them gives the values in use. A host write wins over a result on the same edge.
 
 =======  ====================  ======  ========  =====================================================
@@ -281,13 +281,21 @@ Tracking and drift
 ------------------
 
 In the track gear, with the tracker bit set, the integral is watched. When its code reaches 461 (90% of the fine
-range) and a lower band exists, the coarse code steps down and the integral moves down by step_down on the same
-edge. At 51 (10%) the coarse code steps up and the integral moves up by step_up. The sample of that edge moves
-no code otherwise. After 64 more cycles in the track gear the integral's change since the move is the residual of
-the estimate. Half of it is added to both step estimates (subtracted after a step down), which keeps their
-difference, and no handover is made in between. The count holds while a handover that lost lock is re-acquired,
-so its residual still corrects the estimates. Because the difference is kept, a fine law whose gain changes
-much across the window leaves the first handover in each direction with a kick.
+range) and a lower band exists, the coarse code steps down and the integral moves down on the same edge. At 51
+(10%) the coarse code steps up and the integral moves up. The sample of that edge moves no code otherwise.
+
+The tracker holds each band step as a frequency: the step register times the fine gain of the integral's
+segment, taken when the step calibration writes step_up and step_down, or at a preset start. The integral moves
+by that frequency turned into codes along its path towards the nearer end of the range. Each segment's room
+times its fine_gain register is taken off until the rest fits in one segment, and the rest is divided by that
+segment's gain. The conversion runs over and over in the background, 56 to 94 cycles each, and a handover moves
+by the last one. After the steps change, no handover is made until a conversion of the new steps has finished.
+
+After 64 more cycles in the track gear the integral's change since the move, times the gain of its segment, is
+the residual of the estimate. Half of it is added to both frequencies (subtracted after a step down), which
+keeps their difference, and no handover is made in between. The count holds while a handover that lost lock is
+re-acquired, so its residual still corrects the estimates. step_up and step_down keep the step calibration's
+codes and are not written in the track gear.
 
 Lock detector
 -------------
