@@ -1795,3 +1795,49 @@ Cause, not isolated: ABC's area script (buffer, upsize and dnsize against -D 200
 its own estimate of some path passes the 20 ns period, and the added tracker tips it over; the unchanged design
 sits within 0.6 ns of it. Fix not made: a tracker that adds no such load, or a flow that maps the long paths
 first; the branch keeps the tracker that corrects both directions' steps in codes.
+
+Frequency-step tracker in one serial engine (R19)
+-------------------------------------------------
+
+The drift tracker (``baftune_tracker``) holds each direction's band step as a frequency, in 2^-20 tap a cycle (a
+1/16 code times a gain register), and moves the integral on a hop by that frequency turned into codes along the
+path from the integral towards the nearer end of the range. The handover thresholds (codes 51 and 461), the wait
+of 64 track-gear cycles for the residual and the correction of both directions by half of it (R13) are those of
+the tracker before it. Every product and quotient is formed one bit a cycle by one engine that runs between
+hops, and the hop takes the codes from a register. The engine's jobs, in order of priority:
+
+==========  ====================================================================  ========
+Job         What it forms                                                         Cycles
+==========  ====================================================================  ========
+load        step_up and step_down times the gain of the integral's segment,       38
+            after the step calibration writes them or at a preset start
+residual    the integral's offset 64 cycles after a hop from where the hop        19
+            moved it, times the gain of its segment, halved and added to both
+            frequencies
+conversion  the room to each segment's end times its gain, taken off the          56 to 94
+            frequency until the rest fits, and the rest divided by that
+            segment's gain
+==========  ====================================================================  ========
+
+The conversion runs over and over when nothing else is due. A load or a residual drops a conversion under way
+and holds off the next hop until a conversion of the new frequencies has finished. The integral walks about
+0.06 codes a cycle on the bench's ramp, so that wait of at most 132 cycles is 8 codes, well inside the 51 codes
+between a threshold and the rail.
+
+The products are 18 steps of a 17-bit add into the upper half of a 34-bit register pair, the quotient 16 steps
+of a restoring division with a 17-bit subtract, and the widest logic is the 32-bit compare and subtract of a
+conversion step, all between the engine's own registers. Only the handover check and the move read the
+integral, the fault and the delta register combinationally, as before. The fault and the step calibration's
+write strobe each enter two flip-flops, and the gain table enters one 4-to-1 multiplexer. The tracker no
+longer writes step_up and step_down in the track gear, so those registers keep the step calibration's codes and
+the step check's path into them loses the multiplexer that the track gear's corrections took. The sequencer
+passes the gain table and the load strobe in place of those writes, and the twin's ``Tracker`` follows the
+engine bit for bit.
+
+Run, branch tracker2, twin and RTL: ``signoff sim signoff/baftune.toml logic --corner tt`` gave 44 cases with
+logic.failures = 2, the two band_step_071 cases as before. hop_up_from_bottom_unequal_gains hopped up from code 49
+to 240 with a kick of 0.89 MHz and 133 ps of phase error, and hop_down_from_top_unequal_gains down from 466 to
+241 with 0.64 MHz and 55 ps, with the lock held in both. The RTL matched the twin on every edge of every case.
+``python3 -m pytest -q tests`` gave 599 passed, with the twin tests of the engine (a load, conversions with flat
+and falling gains against exact fractions, residuals of both signs after hops both ways, a zero gain, a hop held
+off after a load). ``make build`` gave 32,666 cells against 30,149 for main at 22f4068 (+8.3 %).
