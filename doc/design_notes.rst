@@ -1841,3 +1841,11 @@ to 240 with a kick of 0.89 MHz and 133 ps of phase error, and hop_down_from_top_
 ``python3 -m pytest -q tests`` gave 599 passed, with the twin tests of the engine (a load, conversions with flat
 and falling gains against exact fractions, residuals of both signs after hops both ways, a zero gain, a hop held
 off after a load). ``make build`` gave 32,666 cells against 30,149 for main at 22f4068 (+8.3 %).
+
+Run, synthesis and floorplan of the flow alone on c1210c4 (``make -f $FLOW_HOME/Makefile ... floorplan`` into a
+work folder of its own, one core, 11 minutes): 43,489 cells against 40,155 for the modules and R18 (+8.3 %),
+with 6,064 buf_1 against 4,978 on 82ee184, so ABC's area script did not buffer the whole logic. The worst ckr
+setup slack is +0.67 ns, as before, on the q_sample input. The asynchronous group reads -16.68 ns (-12.56 ns on
+82ee184), the recovery of the band counter's flip-flops from the reset synchroniser, whose net is not yet
+buffered at the floorplan and now drives the tracker's 300 more flip-flops as well. The full flow was not run on
+this tracker, nor were the model's ramps.
