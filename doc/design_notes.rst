@@ -1847,5 +1847,5 @@ work folder of its own, one core, 11 minutes): 43,489 cells against 40,155 for t
 with 6,064 buf_1 against 4,978 on 82ee184, so ABC's area script did not buffer the whole logic. The worst ckr
 setup slack is +0.67 ns, as before, on the q_sample input. The asynchronous group reads -16.68 ns (-12.56 ns on
 82ee184), the recovery of the band counter's flip-flops from the reset synchroniser, whose net is not yet
-buffered at the floorplan and now drives the tracker's 300 more flip-flops as well. The full flow was not run on
+buffered at the floorplan and now drives 1,333 flip-flops against 1,058. The full flow was not run on
 this tracker, nor were the model's ramps.
