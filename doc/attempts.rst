@@ -137,6 +137,11 @@ code when a handover crosses a ladder boundary.
    (0.89 and 0.56 MHz kicks with lock held, against 3.99 MHz with lock lost on the present tracker), but synthesis
    then maps about 80,000 cells against 40,155 and the floorplan's ckr setup slack falls to -4.3 ns, so it is not
    in the design and was not run in the model's ramps.
+7. Serial frequency-step tracker (R19, in the design): the same conversion of each direction's step from a
+   frequency into codes, done one bit a cycle between hops. The logic bench's hop cases kick 0.89 and 0.64 MHz
+   with the lock held, synthesis maps 32,666 cells against 30,149 and the floorplan keeps +0.67 ns of ckr setup
+   slack (design notes, the serial frequency-step tracker). Its ramp figures come from the model bench of the
+   next whole CI run.
 
 On the present design over the four ramps (heating, cooling, reversing and turning, both ratios; model bench at
 each corner on a fresh clone of 9e9ba8c) the rows give 37, 88 and 37 drops and 455, 778 and 518 ps at tt, ss
