@@ -1685,25 +1685,25 @@ noiseless. The whole model bench at ss on commit bc05ffa (``signoff sim signoff/
 figures. Each step's budget in cycles comes from the plan's sequence (band search 5.0 us, acquire 1.5 us,
 fine gain 1.6 us, step 1.0 us, 13 us in all).
 
-========================================  ======  ======  ======  ======
-Figure                                    tt      ss      ff      budget
-========================================  ======  ======  ======  ======
-lock_us, worst of 128 starts              18.52   19.76   17.88   13
-lock_misses                               0       0       0       0
-band search, worst cycles                 297     297     297     250
-acquire, worst cycles                     153     136     176     75
-fine gain, worst cycles                   342     346     270     80
-step, worst cycles                        179     205     183     50
-period calibration, worst cycles          28      20      50      75
-track to lock, worst cycles               19      51      11
-ramp drops, N = 16 (turning alone)        15 (9)  35 (18) 16 (9)  0
-ramp drops, N = 20 (turning alone)        22 (13) 53 (28) 21 (16) 0
-peak phase error (ps), N = 16             455     778     518     200
-peak phase error (ps), N = 20             391     526     517     200
-largest kick (MHz), N = 16                2.97    5.38    2.87    1
-largest kick (MHz), N = 20                2.99    4.31    4.35    1
-largest first kick after a turn (MHz)     2.99    4.31    4.35    1
-========================================  ======  ======  ======  ======
+========================================  ========  ========  ========  ========
+Figure                                    tt        ss        ff        budget
+========================================  ========  ========  ========  ========
+lock_us, worst of 128 starts              18.52     19.76     17.88     13
+lock_misses                               0         0         0         0
+band search, worst cycles                 297       297       297       250
+acquire, worst cycles                     153       136       176       75
+fine gain, worst cycles                   342       346       270       80
+step, worst cycles                        179       205       183       50
+period calibration, worst cycles          28        20        50        75
+track to lock, worst cycles               19        51        11
+ramp drops, N = 16 (turning alone)        15 (9)    35 (18)   16 (9)    0
+ramp drops, N = 20 (turning alone)        22 (13)   53 (28)   21 (16)   0
+peak phase error (ps), N = 16             455       778       518       200
+peak phase error (ps), N = 20             391       526       517       200
+largest kick (MHz), N = 16                2.97      5.38      2.87      1
+largest kick (MHz), N = 20                2.99      4.31      4.35      1
+largest first kick after a turn (MHz)     2.99      4.31      4.35      1
+========================================  ========  ========  ========  ========
 
 Failures, with their causes and repairs:
 
