@@ -577,6 +577,15 @@ printed ramp kicks of 7.6 to 9.6 MHz at tt. Whether the offset is the ring's rip
 and its tied wells (then real, and the band steps in the loop are uneven) or a settling artefact of the anchor
 runs is the first thing to settle before the DAC comes back.
 
+It is the anchor runs. The sweep reads each segment from 3 ns after the codes change, while vc with the ring as its
+load settles with a time constant of about 2.6 ns, so the first segment after a hop of 6 to 8 codes still holds
+part of the tail. A deck that holds the code with the ring running (tt, extracted dco) reads vc -3.46, -0.16 and
+-0.01 mV off DC over successive segments at code 67, and +3.37, +0.14 and +0.04 mV at code 73. On branch dac2 the
+table takes each point along the coarse law from the vc it read to its code's DC value, the taps are read from
+one operating point, and the model bench at tt locks all 128 starts (lock_us 18.16 us) on a table whose steps lie
+within 0.32 % of their neighbours. That branch still misses the settling budget (215 of 254 one-code moves over
+5 ns, up to 16.2 ns, block bench by hand at tt), and its osc bench costs 12 to 13.5 CPU minutes a point.
+
 The DAC also made CI too long. In the same run the oscillator bench took 10.8 to 14.9 minutes a point (5.6 to 7.0
 before) and the model bench's tables 1433 to 1935 CPU seconds a corner (924 to 999 before), mostly in the DC
 sweeps, and the model bench at tt took 55 minutes, so that the cycles run at ff, which waits for a model run to
