@@ -150,8 +150,8 @@ def settling_run(corner, folder, found, tables, presets, report):
     stop_ns = start * 1e9 + cycles_run * PERIOD_NS + 6
     deck = characterise.template("settle.sp", waves="settling.dat", tdc=tdc_block,
                                  tran=f".tran 1p {stop_ns:.3f}n 0 {MAX_STEP_PS}p", **fields)
-    # A guard against a hung run, under the bench's own hour: the transient took up to 40 minutes beside
-    # seven other runs and the flow.
+    # A guard against a hung run, under the bench's own hour: the transient takes about 30 minutes beside
+    # seven other runs with the one-string coarse DAC.
     spice.run(deck, folder, "settling", minutes=52)
     report(f"settling run CPU {characterise.cpu_seconds() - before:.0f} s")
 

@@ -443,7 +443,7 @@ across a segment boundary is the string current through two switch resistances p
 segment, a MOS resistance that moves with corner, node voltage and temperature, so no sizing holds it. The model's
 temperature ramps dropped lock at those handovers (design review, R14).
 
-Attempt, kept on the branch dac and not in the design: one string of 128 equal rppd units (20/0.53 um, about 10 ohm) between two end resistors of the
+Fix: the DAC is now one string of 128 equal rppd units (20/0.53 um, about 10 ohm) between two end resistors of the
 same width (70.1 and 15.2 um), at 0.5 mA as before. Code k is tap k, code 0 at 0.75 V and code 127 at 0.10 V (tt).
 No switch carries DC current, because vc drives only gates, so every step is one unit and no boundary exists.
 

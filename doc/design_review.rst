@@ -248,7 +248,7 @@ Review of the self-calibrating loop
 The landed loop (circuits, logic, model, benches and the open items) was read once more, hunting faults between
 the parts. A transient of the fine DAC alone on the schematic at tt was run for R15, and R19 to R22 come from
 cases run on the loop model with inputs that the project's own tests do not use. Each of these was a repair still
-to be made; R18 is made.
+to be made; R14 and R18 are made.
 
 .. list-table::
    :header-rows: 1
@@ -266,10 +266,10 @@ to be made; R18 is made.
      - blocks ramp_lock and ramp_phase
      - One string of 128 equal rppd units, each tap reaching vc through switches that carry no DC current, so
        that every step is one resistor.
-     - Open: the coarse DAC block bench with the worst step against its neighbours at every corner and
-       temperature end (within 3 %), and the model's ramp rows with the largest kick under 1 MHz. A one-string
-       DAC met the step at DC (0.31 % at worst, tt and ss) but moved the model's band table, so it is not in
-       the design yet (design notes, coarse DAC as one string).
+     - The rows coarse_vc_step and coarse_band_step (oscillator bench, every corner at both temperature ends,
+       within 3 %) and the coarse DAC block bench; the ladder fault, one unit at ten times its value, through
+       band_lock. Open: coarse_band_step at ss and -40 C, where the ring is flat in vc, and the model's ramp
+       rows with the largest kick under 1 MHz.
    * - R15
      - A one-LSB step of the fine DAC moves vt by +41 to -83 times its size before it settles, and a 314 to 327
        move first dips to -1.73 times its step, because each cell breaks before it makes. The model scales one

@@ -50,6 +50,8 @@ def at_temperature(corner, temperature, folder):
 def coarse_vc(corner, folder, name):
     """vc of every coarse code at DC, from the coarse DAC alone."""
     deck = template("coarse_dc.sp", preamble=spice.preamble(corner), waves=f"{name}.dat")
+    # The one-string DAC's sweep takes about 2 minutes: most codes need gmin stepping, since the unselected
+    # branches of its switch tree float at DC.
     spice.run(deck, folder, name, minutes=10)
     data = spice.read_wrdata(Path(folder) / f"{name}.dat", ["vc"])
     if not np.allclose(data["time"], np.arange(COARSE_CODES)):

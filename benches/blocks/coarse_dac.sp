@@ -1,13 +1,30 @@
-Coarse DAC: transfer over all codes, output resistance, settling and glitch
+Coarse DAC: transfer over all codes, step uniformity, output resistance, settling and glitch
 
 * SUPPLY
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * CODE SOURCE
-* Vcode carries the code as a voltage, 0 to 127, swept at DC and stepped in the transient. Each bit
-* is decoded from it and reaches the DAC through a kit buffer, as from the logic's flip-flops.
-Vcode code 0 dc 63 pwl(0 63 2n 63 2.001n 64 12n 64 12.001n 65 22n 65 22.001n 0 32n 0 32.001n 127 42n 127 42.001n 15 52n 15 52.001n 16 62n 16 62.001n 111 72n 111 72.001n 112 82n 112)
+* Vcode carries the code as a voltage, swept at DC and stepped in the transient. Each bit is decoded
+* from it and reaches the DAC through a kit buffer, as from the logic's flip-flops. The transient moves
+* across every group boundary and inside group 3, one move every 6 ns.
+Vcode code 0 dc 0 pwl(
++ 0 0 4n 0 4.001n 7 10n 7 10.001n 8 16n 8 16.001n 7 22n 7
++ 22.001n 15 28n 15 28.001n 16 34n 16 34.001n 15 40n 15 40.001n 23 46n 23
++ 46.001n 24 52n 24 52.001n 23 58n 23 58.001n 31 64n 31 64.001n 32 70n 32
++ 70.001n 31 76n 31 76.001n 39 82n 39 82.001n 40 88n 40 88.001n 39 94n 39
++ 94.001n 47 100n 47 100.001n 48 106n 48 106.001n 47 112n 47 112.001n 55 118n 55
++ 118.001n 56 124n 56 124.001n 55 130n 55 130.001n 63 136n 63 136.001n 64 142n 64
++ 142.001n 63 148n 63 148.001n 71 154n 71 154.001n 72 160n 72 160.001n 71 166n 71
++ 166.001n 79 172n 79 172.001n 80 178n 80 178.001n 79 184n 79 184.001n 87 190n 87
++ 190.001n 88 196n 88 196.001n 87 202n 87 202.001n 95 208n 95 208.001n 96 214n 96
++ 214.001n 95 220n 95 220.001n 103 226n 103 226.001n 104 232n 104 232.001n 103 238n 103
++ 238.001n 111 244n 111 244.001n 112 250n 112 250.001n 111 256n 111 256.001n 119 262n 119
++ 262.001n 120 268n 120 268.001n 119 274n 119 274.001n 24 280n 24 280.001n 25 286n 25
++ 286.001n 26 292n 26 292.001n 27 298n 27 298.001n 28 304n 28 304.001n 29 310n 29
++ 310.001n 30 316n 30 316.001n 31 322n 31 322.001n 30 328n 30 328.001n 29 334n 29
++ 334.001n 28 340n 28 340.001n 27 346n 27 346.001n 26 352n 26 352.001n 25 358n 25
++ 358.001n 24 364n 24 364.001n 0 370n 0 370.001n 127 376n 127 376.001n 0)
 Bb6 b6 0 v = {vdd}*(floor((v(code)+0.5)/64) - 2*floor((v(code)+0.5)/128))
 Bb5 b5 0 v = {vdd}*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
 Bb4 b4 0 v = {vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
@@ -48,7 +65,7 @@ Iprobe vss vc dc 0
 set noaskquit
 
 * The default reltol leaves DC sweep points up to 0.3 mV apart depending on the sweep direction,
-* which is more than the 1 % settling band. Tighten it for the sweeps only.
+* which is more than the 1 % settling band. Tighten it for the sweeps.
 option reltol=1e-6
 
 * TRANSFER
@@ -78,6 +95,20 @@ let rout_code64_ohm = dc2.rout[64]
 let rout_max_ohm = vecmax(dc2.rout)
 let supply_max_ua = vecmax(supply)*1e6
 let power_max_mw = vecmax(supply*v(vdd))*1000
+
+* STEP AGAINST ITS NEIGHBOURS
+* Step k runs from code k to k+1. Each step from 1 to 125 is held against the mean of steps k-1 and k+1.
+let deviation = 100*(step[1,125]/(0.5*(step[0,124] + step[2,126])) - 1)
+let step_vs_neighbours_pct = vecmax(abs(deviation))
+let k = 0
+let step_vs_neighbours_at = -1
+while k < 125
+  if abs(deviation[$&k]) = step_vs_neighbours_pct
+    let step_vs_neighbours_at = k + 1
+  end
+  let k = k + 1
+end
+let step_vs_neighbours_signed_pct = deviation[$&step_vs_neighbours_at - 1]
 echo "vc_code0_v = $&vc_code0_v"
 echo "vc_code64_v = $&vc_code64_v"
 echo "vc_code127_v = $&vc_code127_v"
@@ -86,63 +117,77 @@ echo "step_max_mv = $&step_max_mv"
 echo "dnl_min_lsb = $&dnl_min_lsb"
 echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "monotonic = $&monotonic"
+echo "step_vs_neighbours_pct = $&step_vs_neighbours_pct"
+echo "step_vs_neighbours_signed_pct = $&step_vs_neighbours_signed_pct"
+echo "step_vs_neighbours_at = $&step_vs_neighbours_at"
 echo "rout_code64_ohm = $&rout_code64_ohm"
 echo "rout_max_ohm = $&rout_max_ohm"
 echo "supply_max_ua = $&supply_max_ua"
 echo "power_max_mw = $&power_max_mw"
-let v63 = vout[63]
-let v64 = vout[64]
-let v65 = vout[65]
-let v0 = vout[0]
-let v127 = vout[127]
-let v15 = vout[15]
-let v16 = vout[16]
-let v111 = vout[111]
-let v112 = vout[112]
 
-* STEPS
+* MOVES
+* Every move across a group boundary, both ways, every move inside group 3 (codes 24 to 31), where the
+* output resistance peaks, both ways, and both full-scale moves, one every 6 ns from 4 ns. A move
+* of more than one code only sets up the next one and is not judged, and a move still outside the
+* band at the end of its hold reads the whole hold, 6 ns.
 option reltol=1e-3
-tran 5p 82n
-let window = (time gt 2n) * (time lt 12n)
-let band = 0.01*abs(dc1.v63 - dc1.v64)
-let late = window * (abs(v(vc) - dc1.v64) gt band)
-let settle_lsb_boundary_ns = (vecmax(late*time) - 2n)*1e9
-let window = (time gt 12n) * (time lt 22n)
-let band = 0.01*abs(dc1.v64 - dc1.v65)
-let late = window * (abs(v(vc) - dc1.v65) gt band)
-let settle_lsb_ns = (vecmax(late*time) - 12n)*1e9
-let window = (time gt 22n) * (time lt 32n)
-let band = 0.01*abs(dc1.v65 - dc1.v0)
-let late = window * (abs(v(vc) - dc1.v0) gt band)
-let settle_full_up_ns = (vecmax(late*time) - 22n)*1e9
-let window = (time gt 32n) * (time lt 42n)
-let band = 0.01*abs(dc1.v0 - dc1.v127)
-let late = window * (abs(v(vc) - dc1.v127) gt band)
-let settle_full_down_ns = (vecmax(late*time) - 32n)*1e9
-let window = (time gt 52n) * (time lt 62n)
-let band = 0.01*abs(dc1.v15 - dc1.v16)
-let late = window * (abs(v(vc) - dc1.v16) gt band)
-let settle_lsb_boundary_high_ns = (vecmax(late*time) - 52n)*1e9
-let window = (time gt 72n) * (time lt 82n)
-let band = 0.01*abs(dc1.v111 - dc1.v112)
-let late = window * (abs(v(vc) - dc1.v112) gt band)
-let settle_lsb_boundary_low_ns = (vecmax(late*time) - 72n)*1e9
-
-* GLITCH AT THE SEGMENT BOUNDARY
-* Excursion of vc beyond the span between codes 63 and 64, while it moves between them.
-let window = (time gt 2n) * (time lt 12n)
-let above = vecmax(window*(v(vc) - dc1.v63))
-let below = vecmax(window*(dc1.v64 - v(vc)))
-echo "settle_lsb_boundary_ns = $&settle_lsb_boundary_ns"
-echo "settle_lsb_ns = $&settle_lsb_ns"
+tran 5p 382n
+compose codes values 0 7 8 7 15 16 15 23 24 23 31 32 31 39 40 39 47 48 47 55 56 55 63 64 63 71 72 71 79 80 79 87 88 87 95 96 95 103 104 103 111 112 111 119 120 119 24 25 26 27 28 29 30 31 30 29 28 27 26 25 24 0 127 0
+let settle_code_ns = 0
+let settle_code_from = -1
+let settle_code_to = -1
+let glitch_code_mv = 0
+let settle_full_up_ns = -1
+let settle_full_down_ns = -1
+let n = 1
+while n < length(codes)
+  let previous = codes[n - 1]
+  let next = codes[n]
+  let start = 4n + (n - 1)*6n
+  let window = (time gt start) * (time lt start + 6n)
+  let target = dc1.vout[$&next]
+  let origin = dc1.vout[$&previous]
+  let band = 0.01*abs(origin - target)
+  let late = window * (abs(v(vc) - target) gt band)
+  let settle = 0
+  if vecmax(late) > 0
+    let settle = (vecmax(late*time) - start)*1e9
+  end
+  let high = target
+  let low = origin
+  if origin > target
+    let high = origin
+    let low = target
+  end
+  let glitch = 1000*vecmax(window*(v(vc) - high))
+  let under = 1000*vecmax(window*(low - v(vc)))
+  if under > glitch
+    let glitch = under
+  end
+  if abs(next - previous) = 1
+    if settle > settle_code_ns
+      let settle_code_ns = settle
+      let settle_code_from = previous
+      let settle_code_to = next
+    end
+    if glitch > glitch_code_mv
+      let glitch_code_mv = glitch
+    end
+  end
+  if abs(next - previous) = 127
+    if next = 127
+      let settle_full_up_ns = settle
+    else
+      let settle_full_down_ns = settle
+    end
+  end
+  let n = n + 1
+end
+echo "settle_code_ns = $&settle_code_ns"
+echo "settle_code_from = $&settle_code_from"
+echo "settle_code_to = $&settle_code_to"
 echo "settle_full_up_ns = $&settle_full_up_ns"
 echo "settle_full_down_ns = $&settle_full_down_ns"
-echo "settle_lsb_boundary_high_ns = $&settle_lsb_boundary_high_ns"
-echo "settle_lsb_boundary_low_ns = $&settle_lsb_boundary_low_ns"
-let glitch_above_mv = 1000*above
-let glitch_below_mv = 1000*below
-echo "glitch_above_mv = $&glitch_above_mv"
-echo "glitch_below_mv = $&glitch_below_mv"
-wrdata coarse_dac_steps.txt v(vc) v(c3) v(c0)
+echo "glitch_code_mv = $&glitch_code_mv"
 .endc
 .end
