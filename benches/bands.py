@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from baftune import spice
+from baftune import osc, spice
 from baftune.edges import BandTableError, MeasurementError
 from model import calibrate, characterise, run
 from model.calibrate import CalibrationError
@@ -15,6 +15,7 @@ STARTS = 8
 CYCLES = int(run.LOCK_LIMIT_S / PERIOD)
 REGION = 6                 # bands either side of the target band
 IDEAL_STEP = (np.array([0.0, 1e-12]), np.array([0.0, 1.0]))
+COARSE_STEP_LIMIT_PCT = 50  # a broken unit or switch, far beyond the spread of a working string
 
 
 def cpu_seconds():
@@ -22,10 +23,25 @@ def cpu_seconds():
     return sum(usage.ru_utime + usage.ru_stime for usage in used)
 
 
+def coarse_check(vc, report):
+    """Reject a coarse DAC whose vc does not fall with the code or that has a step far off its neighbours.
+    The step calibration measures the band steps next to the preset band alone, so a broken step elsewhere
+    would otherwise reach the loop only when the tracker hands over across it."""
+    vc = np.asarray(vc, float)
+    if vc.size and np.all(np.isfinite(vc)) and np.any(np.diff(vc) >= 0):
+        raise BandTableError(f"vc does not fall from coarse {int(np.argmax(np.diff(vc) >= 0))} to the next code")
+    deviation, at = osc.worst_step(vc)
+    report(f"worst vc step against its neighbours {deviation:+.2f} % (codes {at} to {at + 1})")
+    if abs(deviation) > COARSE_STEP_LIMIT_PCT:
+        raise BandTableError(f"the vc step from coarse {at} to {at + 1} is {deviation:+.0f} % against its "
+                             f"neighbours, beyond {COARSE_STEP_LIMIT_PCT} %")
+
+
 def measure(corner, folder, report):
     """Tables at the corner's own temperature: every band from the coarse DAC at DC and the oscillator
     around the target. Both DACs are taken as settled at once, which the lock time hardly feels."""
     vc = characterise.coarse_vc(corner, folder, "coarse_dc")
+    coarse_check(vc, report)
     vt = np.array(characterise.loop_runs.fine_dac_dc(corner, folder, list(range(512))))
     anchors = characterise.sweep(corner, folder, "anchors", [(c, 256) for c in characterise.ANCHORS],
                                  characterise.ANCHOR_NS)

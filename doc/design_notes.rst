@@ -556,11 +556,8 @@ Design failures
   (1.193) and power 1.732 mW (1.731). The steps there grow quickly from code to code because the ring's law
   bends, not the DAC, so a band-step row of 3 % would be missed at that point. Neither step row stands while
   the two-level ladder is the design, and the oscillator bench prints both figures.
-- With the one-string DAC the bands bench rejected a table whose vc step lies more than 50 % off its neighbours,
-  or whose vc does not fall with the code, and counted every start as a miss. That check left with the DAC: on the
-  two-level ladder at ss and 125 C the step from code 15 to 16 is 93 % larger than its neighbours, so the check
-  rejected the ss table (``bands --corner ss`` on 9e9ba8c), a boundary step that the ladder's pending row now
-  carries. The step calibration sees only the band steps next to the
+- The bands bench now rejects a table whose vc step lies more than 50 % off its neighbours, or whose vc does not
+  fall with the code, and counts every start as a miss. The step calibration sees only the band steps next to the
   preset band, so a broken unit elsewhere reached no row.
 
 Why it is not merged

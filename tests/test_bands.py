@@ -149,3 +149,57 @@ def test_figures_take_the_slowest_start(times):
 def test_a_miss_counts_as_the_lock_limit():
     assert bands.CYCLES * PERIOD == pytest.approx(20e-6)
     assert bands.figures([3e-6, None, 1e-6]) == {"lock_misses": 1, "preset_lock_us": pytest.approx(20.0)}
+
+
+# COARSE DAC CHECK
+
+def string_vc(steps):
+    return 0.75 - 0.005 * np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def test_even_string_passes_and_is_reported():
+    lines = []
+    bands.coarse_check(string_vc(np.ones(127)), lines.append)
+    assert "+0.00 %" in lines[0]
+
+
+def test_ten_times_unit_breaks_the_table():
+    steps = np.ones(127)
+    steps[79] = 10.0
+    with pytest.raises(BandTableError, match="coarse 79 to 80 is \\+900 %"):
+        bands.coarse_check(string_vc(steps), lambda text: None)
+
+
+@pytest.mark.parametrize("order, where", [((1.4, 1.6), "coarse 90 to 91 is \\+60 %"),
+                                          ((1.6, 1.4), "coarse 20 to 21 is \\+60 %")])
+def test_coarse_check_judges_the_worst_step_in_both_orders(order, where):
+    steps = np.ones(127)
+    steps[20], steps[90] = order
+    with pytest.raises(BandTableError, match=where):
+        bands.coarse_check(string_vc(steps), lambda text: None)
+
+
+def test_forty_percent_step_passes():
+    steps = np.ones(127)
+    steps[20] = 1.4
+    bands.coarse_check(string_vc(steps), lambda text: None)
+
+
+def test_vc_rising_with_the_code_breaks_the_table():
+    steps = np.ones(127)
+    steps[30] = -1.0
+    with pytest.raises(BandTableError, match="does not fall from coarse 30"):
+        bands.coarse_check(string_vc(steps), lambda text: None)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "empty"])
+def test_garbled_vc_fails(garble):
+    vc = list(string_vc(np.ones(127)))
+    if garble == "nan":
+        vc[10] = float("nan")
+    elif garble == "short":
+        vc = vc[:3]
+    else:
+        vc = []
+    with pytest.raises(MeasurementError):
+        bands.coarse_check(vc, lambda text: None)
