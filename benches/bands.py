@@ -23,25 +23,35 @@ def cpu_seconds():
     return sum(usage.ru_utime + usage.ru_stime for usage in used)
 
 
-def coarse_check(vc, report):
+def coarse_check(vc, report, found):
     """Reject a coarse DAC whose vc does not fall with the code or that has a step far off its neighbours.
     The step calibration measures the band steps next to the preset band alone, so a broken step elsewhere
     would otherwise reach the loop only when the tracker hands over across it."""
     vc = np.asarray(vc, float)
-    if vc.size and np.all(np.isfinite(vc)) and np.any(np.diff(vc) >= 0):
-        raise BandTableError(f"vc does not fall from coarse {int(np.argmax(np.diff(vc) >= 0))} to the next code")
-    deviation, at = osc.worst_step(vc)
+    try:
+        deviation, at = osc.worst_step(vc)
+    except MeasurementError:
+        if vc.size < 4 or not np.all(np.isfinite(vc)):
+            raise
+        # Steps that run both ways have no mean of neighbours, so each is held against the mean step.
+        steps = -np.diff(vc)
+        ratios = steps / ((vc[0] - vc[-1]) / steps.size) - 1
+        at = int(np.argmax(np.abs(ratios)))
+        deviation = 100 * ratios[at]
+    found["coarse_step_pct"] = abs(deviation)
     report(f"worst vc step against its neighbours {deviation:+.2f} % (codes {at} to {at + 1})")
+    if np.any(np.diff(vc) >= 0):
+        raise BandTableError(f"vc does not fall from coarse {int(np.argmax(np.diff(vc) >= 0))} to the next code")
     if abs(deviation) > COARSE_STEP_LIMIT_PCT:
         raise BandTableError(f"the vc step from coarse {at} to {at + 1} is {deviation:+.0f} % against its "
                              f"neighbours, beyond {COARSE_STEP_LIMIT_PCT} %")
 
 
-def measure(corner, folder, report):
+def measure(corner, folder, report, found):
     """Tables at the corner's own temperature: every band from the coarse DAC at DC and the oscillator
     around the target. Both DACs are taken as settled at once, which the lock time hardly feels."""
     vc = characterise.coarse_vc(corner, folder, "coarse_dc")
-    coarse_check(vc, report)
+    coarse_check(vc, report, found)
     vt = np.array(characterise.loop_runs.fine_dac_dc(corner, folder, list(range(512))))
     anchors = characterise.sweep(corner, folder, "anchors", [(c, 256) for c in characterise.ANCHORS],
                                  characterise.ANCHOR_NS)
@@ -112,8 +122,10 @@ def main():
 
     report(f"corner {corner['corner']}, {corner['temp']} C, N = {RATIO}, model calibrated on the tables and started "
            "from its presets")
-    times = outcomes(lambda: measure(corner, folder, report), corner["temp"], report)
+    checked = {}
+    times = outcomes(lambda: measure(corner, folder, report, checked), corner["temp"], report)
     found = figures(times)
+    print(f"coarse_step_pct = {checked['coarse_step_pct']:.3f}")
     print(f"lock_misses = {found['lock_misses']}")
     print(f"preset_lock_us = {found['preset_lock_us']:.3f}")
     print(f"cpu_minutes = {cpu_seconds() / 60:.1f}")

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from baftune import osc, spice
+from baftune import coarse, osc, spice
 from baftune.edges import MeasurementError
 
 COARSE_MEASURED = [int(round(code)) for code in np.linspace(0, 127, 16)]
@@ -68,22 +68,18 @@ def fine_sources(vdd, codes, window, settle=SETTLE):
 # DECKS
 
 def coarse_deck(corner):
-    vdd = corner["vdd"]
-    lines = ["* osc: coarse DAC output at every code", spice.preamble(corner), f"Vsupply vdd 0 {vdd}", "Vcode code 0 0"]
-    for k in range(7):
-        weight = 2 ** k
-        lines += [f"Bc{k} drive_c{k} 0 v={vdd}*(floor(v(code)/{weight}+0.001)-2*floor(v(code)/{2 * weight}+0.001))",
-                  f"Rc{k} drive_c{k} c{k} {SOURCE_OHMS}"]
-    lines += ["Xcoarse vdd 0 c6 c5 c4 c3 c2 c1 c0 vc coarse_dac",
-              ".dc Vcode 0 127 1",
-              ".control",
-              "* The default reltol moves single codes by up to 8 % of a step, which the step figures would read.",
-              "option reltol=1e-6",
-              "run",
-              "set wr_singlescale",
-              "wrdata coarse_sweep.txt v(vc)",
-              ".endc",
-              ".end"]
+    codes = list(range(128))
+    lines = ["* osc: coarse DAC output at every code, one hold a code", spice.preamble(corner),
+             f"Vsupply vdd 0 {corner['vdd']}", coarse.code_sources(codes, corner["vdd"]),
+             "Xcoarse vdd 0 c6 c5 c4 c3 c2 c1 c0 vc coarse_dac",
+             coarse.transient(codes),
+             ".control",
+             f"option reltol={coarse.RELTOL:g}",
+             "run",
+             "set wr_singlescale",
+             "wrdata coarse_sweep.txt v(vc)",
+             ".endc",
+             ".end"]
     return "\n".join(lines)
 
 
@@ -128,9 +124,7 @@ def oscillator_deck(corner, coarse, fine_codes, wave_file, window, step, settle=
 def measure_coarse(corner, folder):
     spice.run(coarse_deck(corner), folder, "coarse_sweep", minutes=10)
     data = spice.read_wrdata(Path(folder) / "coarse_sweep.txt", ["vc"])
-    if not np.allclose(data["time"], np.arange(128)):
-        raise MeasurementError(f"coarse sweep gave {data['time'].size} points, wanted codes 0 to 127")
-    return data["vc"]
+    return coarse.hold_levels(data["time"], data["vc"], 128)
 
 
 # The first segment after the release is left out, because the AC-coupled buffers
@@ -160,7 +154,7 @@ def main():
     note(f"corner {corner['corner']}, {corner['vdd']} V, {corner['temp']} C, dco {spice.dco_view(corner['netlist'])}, "
          "power of the dco with its fine DAC")
     all_vc = measure_coarse(corner, folder)
-    note("code  vc_V (coarse DAC alone, DC)")
+    note("code  vc_V (coarse DAC alone, end of each hold of a staircase)")
     for code, value in enumerate(all_vc):
         note(f"{code:4d}  {value:.4f}")
 
@@ -193,7 +187,7 @@ def main():
     vc_step, vc_at = osc.worst_step(all_vc)
     centres = osc.band_centres(vc_measured, fast, slow, all_vc)
     band_step, band_at, left_out = osc.worst_rising_step(centres)
-    note(f"worst vc step against its neighbours {vc_step:+.3f} % (codes {vc_at} to {vc_at + 1}, DC sweep)")
+    note(f"worst vc step against its neighbours {vc_step:+.3f} % (codes {vc_at} to {vc_at + 1}, staircase)")
     note(f"worst band step against its neighbours {band_step:+.3f} % (codes {band_at} to {band_at + 1}, band centres"
          " on a cubic spline of the measured centres against each code's vc;"
          f" {left_out} steps that do not rise with both neighbours left out)")

@@ -208,6 +208,14 @@ Xx1n vdd vss x1n c1n c1 c3 c3n coarse_dac_xor
 Xx0 vdd vss x0 c0 c0n c3 c3n coarse_dac_xor
 Xx0n vdd vss x0n c0n c0 c3 c3n coarse_dac_xor
 
+* Odd super lines take their groups in reverse in the same way, so a move across a super line boundary
+* keeps the row and changes only the top switch. With rows in plain order the move from 31 to 32 swung
+* every super line across three groups, and the string took over 15 ns to give that charge back.
+Xy4 vdd vss y4 c4 c4n c5 c5n coarse_dac_xor
+Xy4n vdd vss y4n c4n c4 c5 c5n coarse_dac_xor
+Xy3 vdd vss y3 c3 c3n c5 c5n coarse_dac_xor
+Xy3n vdd vss y3n c3n c3 c5 c5n coarse_dac_xor
+
 * COLUMN SELECT
 Xcol0 vdd vss col0 colb0 x2n x1n x0n coarse_dac_nand3
 Xcol1 vdd vss col1 colb1 x2n x1n x0 coarse_dac_nand3
@@ -218,11 +226,11 @@ Xcol5 vdd vss col5 colb5 x2 x1n x0 coarse_dac_nand3
 Xcol6 vdd vss col6 colb6 x2 x1 x0n coarse_dac_nand3
 Xcol7 vdd vss col7 colb7 x2 x1 x0 coarse_dac_nand3
 
-* ROW SELECT (c4 c3) AND TOP SELECT (c6 c5)
-Xrow0 vdd vss row0 rowb0 c4 c3 coarse_dac_nor2
-Xrow1 vdd vss row1 rowb1 c4 c3n coarse_dac_nor2
-Xrow2 vdd vss row2 rowb2 c4n c3 coarse_dac_nor2
-Xrow3 vdd vss row3 rowb3 c4n c3n coarse_dac_nor2
+* ROW SELECT (y4 y3) AND TOP SELECT (c6 c5)
+Xrow0 vdd vss row0 rowb0 y4 y3 coarse_dac_nor2
+Xrow1 vdd vss row1 rowb1 y4 y3n coarse_dac_nor2
+Xrow2 vdd vss row2 rowb2 y4n y3 coarse_dac_nor2
+Xrow3 vdd vss row3 rowb3 y4n y3n coarse_dac_nor2
 Xtop0 vdd vss top0 topb0 c6 c5 coarse_dac_nor2
 Xtop1 vdd vss top1 topb1 c6 c5n coarse_dac_nor2
 Xtop2 vdd vss top2 topb2 c6n c5 coarse_dac_nor2
@@ -361,23 +369,23 @@ Xleaf126 vdd vss t126 g15 col1 coarse_dac_npass wn=4u ngn=1
 Xleaf127 vdd vss t127 g15 col0 coarse_dac_npass wn=4u ngn=1
 
 * ROW SWITCHES
-* Group line g reaches super line g/4 when row g%4 is selected.
+* Group line g reaches super line g/4 through row g%4, or row 3 - g%4 on an odd super line.
 Xrowsw0 vdd vss g0 s0 row0 rowb0 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
 Xrowsw1 vdd vss g1 s0 row1 rowb1 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
 Xrowsw2 vdd vss g2 s0 row2 rowb2 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
 Xrowsw3 vdd vss g3 s0 row3 rowb3 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
-Xrowsw4 vdd vss g4 s1 row0 rowb0 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
-Xrowsw5 vdd vss g5 s1 row1 rowb1 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
-Xrowsw6 vdd vss g6 s1 row2 rowb2 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
-Xrowsw7 vdd vss g7 s1 row3 rowb3 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
+Xrowsw4 vdd vss g4 s1 row3 rowb3 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
+Xrowsw5 vdd vss g5 s1 row2 rowb2 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
+Xrowsw6 vdd vss g6 s1 row1 rowb1 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
+Xrowsw7 vdd vss g7 s1 row0 rowb0 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
 Xrowsw8 vdd vss g8 s2 row0 rowb0 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
 Xrowsw9 vdd vss g9 s2 row1 coarse_dac_npass wn=8u ngn=2
 Xrowsw10 vdd vss g10 s2 row2 coarse_dac_npass wn=8u ngn=2
 Xrowsw11 vdd vss g11 s2 row3 coarse_dac_npass wn=8u ngn=2
-Xrowsw12 vdd vss g12 s3 row0 coarse_dac_npass wn=8u ngn=2
-Xrowsw13 vdd vss g13 s3 row1 coarse_dac_npass wn=8u ngn=2
-Xrowsw14 vdd vss g14 s3 row2 coarse_dac_npass wn=8u ngn=2
-Xrowsw15 vdd vss g15 s3 row3 coarse_dac_npass wn=8u ngn=2
+Xrowsw12 vdd vss g12 s3 row3 coarse_dac_npass wn=8u ngn=2
+Xrowsw13 vdd vss g13 s3 row2 coarse_dac_npass wn=8u ngn=2
+Xrowsw14 vdd vss g14 s3 row1 coarse_dac_npass wn=8u ngn=2
+Xrowsw15 vdd vss g15 s3 row0 coarse_dac_npass wn=8u ngn=2
 
 * TOP SWITCHES
 Xtopsw0 vdd vss vc s0 top0 topb0 coarse_dac_wpass wn=48u wp=96u ngn=4 ngp=4   $ well on s0, which never lies below vc
@@ -580,4 +588,8 @@ Cx1 x1 vss 6f
 Cx1n x1n vss 6f
 Cx0 x0 vss 6f
 Cx0n x0n vss 6f
+Cy4 y4 vss 6f   $ row literals, 40 um each
+Cy4n y4n vss 6f
+Cy3 y3 vss 6f
+Cy3n y3n vss 6f
 .ends

@@ -47,16 +47,52 @@ def at_temperature(corner, temperature, folder):
 
 
 # COARSE DAC AT DC
+TAP_CHECK_CODES = (21, 64, 106)
+TAP_CHECK_STEPS = 1e-3     # of a mean step
+
+
+def tap_steps(codes, vdd):
+    steps = []
+    for code in codes:
+        steps += [f"alter vc{bit} = {((code >> bit) & 1) * vdd}" for bit in range(6, -1, -1)]
+        steps += ["op", f"echo coarse_out {code} $&v(vc)"]
+        steps += [f"echo coarse_tap {code} {tap} $&v(xcoarse.t{tap})" for tap in range(COARSE_CODES)]
+    return "\n".join(steps)
+
+
+def taps_from_log(log, codes):
+    """vc at every code from the taps, checked against the output at a few codes.
+
+    No switch of the tree carries DC current, so vc at code k is tap k, and one operating point gives every
+    code. Each check code must put its own tap on vc, and the taps must not move with the code."""
+    taps = {}
+    for code, tap, value in re.findall(r"(?m)^coarse_tap (\d+) (\d+) ([-+0-9.eE]+)$", log):
+        taps.setdefault(int(code), {})[int(tap)] = float(value)
+    outputs = {int(code): float(value) for code, value in re.findall(r"(?m)^coarse_out (\d+) ([-+0-9.eE]+)$", log)}
+    for code in codes:
+        if code not in outputs or sorted(taps.get(code, {})) != list(range(COARSE_CODES)):
+            raise MeasurementError(f"coarse DAC at code {code}: output or taps missing from the log")
+    first = np.array([taps[codes[0]][tap] for tap in range(COARSE_CODES)])
+    if not np.all(np.isfinite(first)):
+        raise MeasurementError("coarse DAC taps are not finite")
+    limit = TAP_CHECK_STEPS * abs(first[0] - first[-1]) / (COARSE_CODES - 1)
+    for code in codes:
+        values = np.array([taps[code][tap] for tap in range(COARSE_CODES)])
+        if np.max(np.abs(values - first)) > limit:
+            raise MeasurementError(f"coarse DAC taps move with the code (code {code})")
+        if abs(outputs[code] - values[code]) > limit:
+            raise MeasurementError(f"coarse DAC at code {code} puts {outputs[code]:.6f} V on vc, "
+                                   f"against its tap at {values[code]:.6f} V")
+    return first
+
+
 def coarse_vc(corner, folder, name):
     """vc of every coarse code at DC, from the coarse DAC alone."""
-    deck = template("coarse_dc.sp", preamble=spice.preamble(corner), waves=f"{name}.dat")
-    # The one-string DAC's sweep takes about 2 minutes: most codes need gmin stepping, since the unselected
-    # branches of its switch tree float at DC.
-    spice.run(deck, folder, name, minutes=10)
-    data = spice.read_wrdata(Path(folder) / f"{name}.dat", ["vc"])
-    if not np.allclose(data["time"], np.arange(COARSE_CODES)):
-        raise MeasurementError(f"{name}: {data['time'].size} points, wanted codes 0 to 127")
-    return data["vc"]
+    bits = "\n".join(f"vc{bit} c{bit} 0 0" for bit in range(6, -1, -1))
+    deck = template("coarse_dc.sp", preamble=spice.preamble(corner), bits=bits,
+                    steps=tap_steps(TAP_CHECK_CODES, corner["vdd"]))
+    log = spice.run(deck, folder, name, minutes=5)
+    return taps_from_log(log, TAP_CHECK_CODES)
 
 
 # OSCILLATOR GRID
@@ -112,15 +148,47 @@ def one_law(vt_values, vts, shape):
     return np.where(vt_values < vts[0], below, np.where(vt_values > vts[-1], above, inside))
 
 
+def coarse_slope(points):
+    """d(log f)/d(vc) at any vc, from the secants between the bands read at fine code 256."""
+    read = sorted((p["vc"], np.log(p["f"])) for p in points if p["fine"] == 256)
+    merged = []
+    for value, level in read:
+        if merged and value - merged[-1][0][-1] < 1e-6:
+            merged[-1][0].append(value)
+            merged[-1][1].append(level)
+        else:
+            merged.append(([value], [level]))
+    vcs = np.array([np.mean(values) for values, _ in merged])
+    levels = np.array([np.mean(found) for _, found in merged])
+    if vcs.size < 2:
+        raise MeasurementError("fewer than two bands read at fine code 256")
+    secants = np.diff(levels) / np.diff(vcs)
+    middles = 0.5 * (vcs[1:] + vcs[:-1])
+    return lambda value: np.interp(value, middles, secants)
+
+
+def at_code_vc(points, vc):
+    """Each point moved along the coarse law from the vc read in its window to its code's vc at DC.
+
+    The window opens 3 ns after a coarse hop, while vc loaded by the ring still settles with a time
+    constant of about 2.6 ns, so a hop of six to eight codes reads up to 0.7 of a step off. Held longer,
+    the running ring's vc lies within 0.05 mV of the DC tap, so the DC vc is where the band runs."""
+    slope = coarse_slope(points)
+    moved = []
+    for p in points:
+        target = float(vc[int(p["coarse"])])
+        shift = float(slope(p["vc"])) * (target - p["vc"])
+        moved.append(p | {"vc": target, "f": float(p["f"] * np.exp(shift))})
+    return moved
+
+
 def band_grid(points, vc, vt):
     """ckv for every coarse and fine code at one temperature.
 
-    Bands are placed at their DC vc, so that the ring's own pull on vc, which the model does not carry
-    separately, stays inside the measured frequency.
     The frequency at fine code 256 is interpolated on vc through every measured band, and each band's fine
     law (frequency against vt) is interpolated on vc between the bands scanned over the fine range."""
     vc = np.asarray(vc, float)
-    points = [p | {"vc": float(vc[int(p["coarse"])])} for p in points]
+    points = at_code_vc(points, vc)
 
     # FINE LAWS
     # Each law is log f against vt, taken as zero at the DC vt of fine code 256.

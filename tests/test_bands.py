@@ -159,15 +159,19 @@ def string_vc(steps):
 
 def test_even_string_passes_and_is_reported():
     lines = []
-    bands.coarse_check(string_vc(np.ones(127)), lines.append)
+    found = {}
+    bands.coarse_check(string_vc(np.ones(127)), lines.append, found)
     assert "+0.00 %" in lines[0]
+    assert found["coarse_step_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_ten_times_unit_breaks_the_table():
     steps = np.ones(127)
     steps[79] = 10.0
+    found = {}
     with pytest.raises(BandTableError, match="coarse 79 to 80 is \\+900 %"):
-        bands.coarse_check(string_vc(steps), lambda text: None)
+        bands.coarse_check(string_vc(steps), lambda text: None, found)
+    assert found["coarse_step_pct"] == pytest.approx(900)
 
 
 @pytest.mark.parametrize("order, where", [((1.4, 1.6), "coarse 90 to 91 is \\+60 %"),
@@ -176,20 +180,22 @@ def test_coarse_check_judges_the_worst_step_in_both_orders(order, where):
     steps = np.ones(127)
     steps[20], steps[90] = order
     with pytest.raises(BandTableError, match=where):
-        bands.coarse_check(string_vc(steps), lambda text: None)
+        bands.coarse_check(string_vc(steps), lambda text: None, {})
 
 
 def test_forty_percent_step_passes():
     steps = np.ones(127)
     steps[20] = 1.4
-    bands.coarse_check(string_vc(steps), lambda text: None)
+    bands.coarse_check(string_vc(steps), lambda text: None, {})
 
 
 def test_vc_rising_with_the_code_breaks_the_table():
     steps = np.ones(127)
     steps[30] = -1.0
+    found = {}
     with pytest.raises(BandTableError, match="does not fall from coarse 30"):
-        bands.coarse_check(string_vc(steps), lambda text: None)
+        bands.coarse_check(string_vc(steps), lambda text: None, found)
+    assert found["coarse_step_pct"] == pytest.approx(200, rel=0.05)
 
 
 @pytest.mark.parametrize("garble", ["nan", "short", "empty"])
@@ -202,4 +208,4 @@ def test_garbled_vc_fails(garble):
     else:
         vc = []
     with pytest.raises(MeasurementError):
-        bands.coarse_check(vc, lambda text: None)
+        bands.coarse_check(vc, lambda text: None, {})

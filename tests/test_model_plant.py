@@ -248,6 +248,45 @@ def test_band_grid_sees_an_uneven_ladder():
     assert steps[64:70].min() > 5 * np.median(steps)
 
 
+def read_off(points, vc, offsets, vt):
+    """Points read at vc off their code's DC vc, with the frequency the ring gives at the vc read."""
+    moved = []
+    for p in points:
+        read = vc[p["coarse"]] + offsets.get((p["coarse"], p["fine"]), 0.0)
+        moved.append(p | {"vc": read, "f": known_band(read, p["vt"])})
+    return moved
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_band_grid_takes_bands_read_off_their_vc_back_to_it(sign):
+    from model.characterise import band_grid
+    vc, vt = np.linspace(0.75, 0.10, 128), np.linspace(0.53, 0.65, 512)
+    offsets = {(64, 256): sign * 3.4e-3, (68, 256): -sign * 3.1e-3, (60, 0): sign * 4.4e-3}
+    grid = band_grid(read_off(measured_points(vc, vt), vc, offsets, vt), vc, vt)
+    error = np.abs(grid / known_band(vc[:, None], vt[None, :]) - 1)
+    assert error[58:75].max() < 1e-3
+    steps = np.diff(np.log(grid[56:78, 256]))
+    neighbours = 0.5 * (steps[:-2] + steps[2:])
+    assert np.abs(steps[1:-1] / neighbours - 1).max() < 0.03
+
+
+def test_coarse_slope_follows_the_bands():
+    from model.characterise import coarse_slope
+    points = [dict(fine=256, vc=v, f=np.exp(2.0 * v)) for v in (0.3, 0.4, 0.5)]
+    points += [dict(fine=0, vc=0.45, f=1.0)]
+    slope = coarse_slope(points)
+    assert slope(0.42) == pytest.approx(2.0)
+    rising = [dict(fine=256, vc=v, f=np.exp(-3.0 * v)) for v in (0.5, 0.3)]
+    assert coarse_slope(rising)(0.4) == pytest.approx(-3.0)
+
+
+def test_coarse_slope_wants_two_bands():
+    from model.characterise import coarse_slope
+    from baftune.edges import MeasurementError
+    with pytest.raises(MeasurementError):
+        coarse_slope([dict(fine=256, vc=0.4, f=1e9), dict(fine=256, vc=0.4, f=1.001e9), dict(fine=0, vc=0.3, f=1e9)])
+
+
 @pytest.mark.parametrize("change", ["fine_rises", "two_bands", "no_scan", "same_band"])
 def test_band_grid_rejects_garbled_points(change):
     from model.characterise import band_grid
