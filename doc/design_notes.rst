@@ -220,8 +220,11 @@ Coarse DAC and output buffer
 Coarse DAC
 ~~~~~~~~~~
 
-The coarse DAC is a two-level resistor string. A ladder of 16 equal rppd segments (101 ohm, 50.4 mV
-each at 1.2 V) sits between two end resistors that set the span. The upper four code bits pick one
+The coarse DAC is now one string of 128 equal units, described under "Coarse DAC as one string" below.
+This section and the two after it keep the two-level ladder that came before it, with its figures.
+
+The two-level ladder was a resistor string of two levels. A ladder of 16 equal rppd segments (101 ohm, 50.4 mV
+each at 1.2 V) sat between two end resistors that set the span. The upper four code bits pick one
 segment, and a fine string of seven 400 ohm units is switched across it. The lower three bits pick
 one of the eight fine taps onto vc. Code 0 is the top node of the ladder (0.90 V) and code 127 is one
 step above its bottom node (0.10 V), so vc falls as the code rises.
@@ -453,12 +456,16 @@ No switch carries DC current, because vc drives only gates, so every step is one
 - Odd groups take their taps in reverse (snake order). The column literals are c2..c0 exclusive-or c3, made by two
   pass-gate muxes each. A group boundary then keeps the column, and a move inside a group moves the even and odd
   group lines one step in opposite directions.
+- Odd super lines take their groups in reverse in the same way. The row literals are c4 and c3 exclusive-or c5,
+  and the row switches of super lines 1 and 3 are wired in reverse. A super line boundary (31 to 32, 63 to 64,
+  95 to 96) then keeps the row and the column and changes only the top switch, and every line of the tree moves
+  by one step on any one-code move.
 - Transmission gates serve taps 0 to 71 (down to 0.38 V), groups 0 to 8 and super lines 0 to 2. NMOS alone serves
   the rest. Leaf gates are 12/24 um, row gates 24/48 um and top gates 48/96 um, NMOS-only switches 4, 8 and 16 um.
 - The PMOS wells of the leaf and row gates sit on their group or super line, and the well of the top gate of
   super line 0 on that line, which never lies below vc. Their junctions see at most 0.17 V forward.
-- 381 transistors and 130 rppd resistors (511 devices), against 258 and 25 before. The analog top of the
-  ten-cycle deck grows from 1379 to about 1607 devices.
+- 397 transistors and 130 rppd resistors (527 devices), against 258 and 25 before. The analog top of the
+  ten-cycle deck grows from 1379 to about 1623 devices.
 
 Results
 ^^^^^^^

@@ -48,7 +48,7 @@ def at_temperature(corner, temperature, folder):
 
 # COARSE DAC AT DC
 TAP_CHECK_CODES = (21, 64, 106)
-TAP_CHECK_STEPS = 1e-3     # of a mean step
+TAP_CHECK_STEPS = 0.02     # of a mean step; leakage of the off switches at 125 C moves vc 0.24 % of a step at tt
 
 
 def tap_steps(codes, vdd):
