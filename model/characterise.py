@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
+from scipy.interpolate import CubicSpline, PchipInterpolator
 
 from baftune import spice
 from baftune.edges import BandTableError, MeasurementError
@@ -148,12 +148,18 @@ def one_law(vt_values, vts, shape):
     return np.where(vt_values < vts[0], below, np.where(vt_values > vts[-1], above, inside))
 
 
+SLOPE_SPACING_V = 0.012    # about two steps
+
+
 def coarse_slope(points):
-    """d(log f)/d(vc) at any vc, from the secants between the bands read at fine code 256."""
+    """d(log f)/d(vc) at any vc, from the secants between the bands read at fine code 256.
+
+    Bands read within SLOPE_SPACING_V of each other are averaged first, because a band read right after a
+    hop carries an error that a secant across one step would magnify into the slope that corrects it."""
     read = sorted((p["vc"], np.log(p["f"])) for p in points if p["fine"] == 256)
     merged = []
     for value, level in read:
-        if merged and value - merged[-1][0][-1] < 1e-6:
+        if merged and value - merged[-1][0][0] < SLOPE_SPACING_V:
             merged[-1][0].append(value)
             merged[-1][1].append(level)
         else:
@@ -229,16 +235,25 @@ def band_grid(points, vc, vt):
     for coarse, found in repeats.items():
         if np.ptp(found) > 2e-3:
             raise BandTableError(f"two runs of band {coarse:.0f} differ by {100 * np.ptp(found):.2f} %")
-    middle = sorted((float(vc[int(coarse)]), float(np.mean(found))) for coarse, found in repeats.items())
+    middle = []
+    for value, level in sorted((float(vc[int(coarse)]), float(np.mean(found))) for coarse, found in repeats.items()):
+        # Bands within two steps are joined into one, whose error a spline then cannot magnify into a kink.
+        if middle and value - middle[-1][0][0] < SLOPE_SPACING_V:
+            middle[-1][0].append(value)
+            middle[-1][1].append(level)
+        else:
+            middle.append(([value], [level]))
+    middle = [(float(np.mean(values)), float(np.mean(levels))) for values, levels in middle]
     if len(middle) < 3:
         raise MeasurementError("fewer than three bands measured at fine code 256")
     vcs = np.array([v for v, _ in middle])
     if np.any(np.diff(vcs) <= 0):
         raise BandTableError("the coarse DAC gives two measured bands one vc")
     log_middle = np.array([f for _, f in middle])
-    coarse_curve = PchipInterpolator(vcs, log_middle, extrapolate=False)
-    low_slope = (log_middle[1] - log_middle[0]) / (vcs[1] - vcs[0])
-    high_slope = (log_middle[-1] - log_middle[-2]) / (vcs[-1] - vcs[-2])
+    # A natural spline ends with no curvature, so the straight lines beyond the bands join it smoothly and no
+    # band step kinks at a measured band, as the monotone cubic's steps did by up to 12 % at the bands.
+    coarse_curve = CubicSpline(vcs, log_middle, bc_type="natural", extrapolate=False)
+    low_slope, high_slope = coarse_curve(vcs[0], 1), coarse_curve(vcs[-1], 1)
 
     def coarse_law(value):
         inside = coarse_curve(value)

@@ -270,6 +270,28 @@ def test_band_grid_takes_bands_read_off_their_vc_back_to_it(sign):
     assert np.abs(steps[1:-1] / neighbours - 1).max() < 0.03
 
 
+def curved_band(vc, vt):
+    return 1e9 * np.exp(-2.0 * (vc - 0.42) + 1.5 * (vc - 0.42) ** 2 - 3.0 * (vt - 0.597))
+
+
+def step_kinks(column):
+    steps = np.diff(np.log(column))
+    return 100 * np.abs(steps[1:-1] / (0.5 * (steps[:-2] + steps[2:])) - 1)
+
+
+@pytest.mark.parametrize("error", [7e-4, -7e-4])
+def test_close_bands_leave_no_kink(error):
+    from model.characterise import band_grid
+    vc, vt = np.linspace(0.75, 0.10, 128), np.linspace(0.53, 0.65, 512)
+    points = [dict(coarse=c, fine=256, vc=vc[c], vt=vt[256], f=curved_band(vc[c], vt[256])) for c in
+              (16, 40, 54, 61, 67, 68, 73, 75, 79, 97, 127)]
+    points += [dict(coarse=68, fine=x, vc=vc[68], vt=vt[x], f=curved_band(vc[68], vt[x])) for x in (0, 128, 384, 511)]
+    points = [p | {"f": p["f"] * (1 + error)} if (p["coarse"], p["fine"]) == (67, 256) else p for p in points]
+    grid = band_grid(points, vc, vt)
+    assert step_kinks(grid[:, 256]).max() < 3
+    assert np.abs(grid[16:, 256] / curved_band(vc[16:], vt[256]) - 1).max() < 5e-3
+
+
 def test_coarse_slope_follows_the_bands():
     from model.characterise import coarse_slope
     points = [dict(fine=256, vc=v, f=np.exp(2.0 * v)) for v in (0.3, 0.4, 0.5)]
