@@ -567,36 +567,127 @@ Design failures
   fall with the code, and counts every start as a miss. The step calibration sees only the band steps next to the
   preset band, so a broken unit elsewhere reached no row.
 
-Why it is not merged
-^^^^^^^^^^^^^^^^^^^^
+vc off its tap in the anchor runs
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The fresh-clone CI run of b1d5353, which held this DAC, gave lock_us = 40 us at tt with 5 of 64 starts at
-N = 16 parked on the step flag (70 to 90 C, coarse 67 to 69), against 18.52 us and no miss on the two-level
-ladder's tables with the same logic. The DAC's DC taps are even (5.12 mV a step at 27 C), but in the model
-bench's anchor transients, with the ring running, vc reads up to 3.4 mV (0.66 of a step) off its DC value at
-the same code (code 67: 0.4029 V against 0.4063 V; code 73: 0.3787 V against 0.3756 V), and the model's band table,
-which joins the anchors by their DC codes, then steps 0.5 to 2.2 % of the frequency between coarse 60 and 70
-against 1.4 to 1.7 % on the old tables. The step calibration judges those steps and parks. The same run
-printed ramp kicks of 7.6 to 9.6 MHz at tt. Whether the offset is the ring's ripple rectified in the switch tree
-and its tied wells (then real, and the band steps in the loop are uneven) or a settling artefact of the anchor
-runs is the first thing to settle before the DAC comes back.
+Cause: a settling artefact of the model bench's sweeps, not the ring. The sweep reads each segment from 3 ns after
+its codes change, and vc, loaded by the ring, settles from a hop of six to eight codes with a time constant of
+about 2.6 ns, so the first window after a hop reads the mean of a tail. Held at one code, the running ring's vc
+comes within 0.05 mV of its DC tap, so no ripple is rectified in the switch tree or its wells. The fine scans of
+the fresh-clone run of b1d5353 show it already: at coarse 68 and 85 the first segment after the hop reads
+-4.4 and +1.6 mV, and the four segments held after it within 0.05 mV of DC, at all three temperatures. A deck of
+our own (the model's oscillator sweep at tt, 27 C, extracted dco, codes 75, 67 and 73 each held over 8 ns
+segments) gave 0.40281 V at code 67 in the first window against 0.40627 V at DC, then 0.40611, 0.40626 and
+0.40627 V, and at code 73 +3.37, +0.14, +0.04 and +0.02 mV. The ring's ripple was not removed and the wells
+were not changed in a deck of their own, since the held reads leave no offset to explain.
 
-The DAC also made CI too long. In the same run the oscillator bench took 10.8 to 14.9 minutes a point (5.6 to 7.0
-before) and the model bench's tables 1433 to 1935 CPU seconds a corner (924 to 999 before), mostly in the DC
-sweeps, and the model bench at tt took 55 minutes, so that the cycles run at ff, which waits for a model run to
-free its slot, would have ended the analog runs past 100 minutes. A transient staircase through the 128 codes
-is the next way to read the taps, since the DAC carries no DC current and settles in nanoseconds.
+The frequency of the first window is off by more than its mean vc explains (1.15 % against 0.98 % at code
+67), because the ring's swing and buffers also settle after a hop. Placed at the DC vc of its code, such a point
+put kinks of up to 60 % of a band step into the model's table.
+
+Fix, in two parts.
+
+- The model's band grid now moves every point along the coarse law, from the vc read in its window to its
+  code's DC vc. The slope comes from the secants between the bands read at fine code 256. Applied by hand to
+  the points of the b1d5353 run, the worst band step against its neighbours near coarse 51 to 90 fell from
+  47 to 60 % to 6 to 18 %, the rest being the frequency error above.
+- Odd super lines now take their groups in reverse, so that a hop's charge kick is smaller (next failure). With
+  both parts, the first window after the hops to 67, 73 and 79 lands within 0.013 % of the held frequency, under
+  1 % of a band step (same deck on the new DAC).
+
+The first model run with both parts still stepped 12 % off its neighbours at coarse 67 (27 C), because bands
+read one or two codes apart (67 and 68, 73 and 75) turn a small error into a kink, and the monotone cubic through
+the bands and its straight ends kinked by up to 7 % at the outer bands. The coarse law is now a natural spline
+through the bands, with bands closer than two steps joined into one, and the slope of the first part is taken
+between bands at least two steps apart.
+
+Run: ``signoff sim signoff/baftune.toml model --corner tt`` on this branch (model, extracted dco). The band table
+steps within 0.10, 0.32 and 0.09 % of its neighbours at -40, 27 and 125 C, and 1.42 to 1.58 % of the frequency
+between coarse 60 and 70 at 27 C, against 0.5 to 2.2 % in the run of b1d5353. The lock time, ramp and jitter rows of that run had not finished when this note was written.
+
+Bench time
+^^^^^^^^^^
+
+Cause: the DC sweeps at reltol 1e-6 need dynamic gmin stepping at most codes and take about 100 s each
+(18 s on the two-level ladder), and the DAC's 527 devices cost time in every transient that holds it, whether
+they switch or not (a 93 ns oscillator sweep at tt took 76 s with the one-string DAC against 54 s with the
+two-level ladder). At reltol 1e-5 and 1e-4 the sweep needs no gmin stepping but takes 184 s.
+
+Fix:
+
+- The model, bands and settle benches read vc at DC from one operating point of the DAC, which gives every tap.
+  No switch carries DC current, so vc at code k is tap k. The deck checks at codes 21, 64 and 106 that vc lies
+  on its own tap and that the taps do not move with the code, both within 2 % of a step, because leakage of
+  the off switches at 125 C moves vc by up to 0.24 % of a step (tt). The read takes 2.7 s and agrees with the
+  reltol 1e-6 sweep within 0.017 % of a step at 27 C.
+- The oscillator bench and the block bench read a staircase transient, 20 ns a code at reltol 1e-4 and a
+  largest step of 4 ns, and take the mean of the last nanosecond of each hold. Against the DC sweep it is
+  within 0.05 % of a step and takes 59 s. At reltol 1e-3 it is 0.5 to 2.8 % off, and 16 ns holds leave the
+  slowest codes 0.5 % off.
+
+Run: the model bench's tables took 1420 CPU seconds at tt beside the end of a CI run, and 1086 s in an earlier
+run of the same decks alone (1113 s on the two-level ladder in the CI run of main, 1433 s on b1d5353). The oscillator bench was started at tt with the staircase and had not finished either.
+
+Settling of one-code moves
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Cause: every line of the switch tree moves by a step on every one-code move, and the charge of their junctions
+and wells comes out of the taps, which give it back with the string's own time constant of about 2.6 ns. With
+rows in plain order the move from 31 to 32 also swung every super line across three groups, 4 steps off at 2 ns
+and 0.2 of a step still at 10 ns (staircase deck of the DAC alone by hand, tt). Halving the units (40 um wide,
+1 mA) halved the time constant but left 10 % of a step at 5 ns after the move from 55 to 56, for twice the
+power and area, and was not kept.
+
+Fix, in part: odd super lines take their groups in reverse, which brought the move from 31 to 32 to 0.48 of a
+step at 2 ns and 6 % at 8 ns. The tail of every move remains, so settling is still missed (below).
+
+Run: the block bench at tt (by hand, the bench's script with signoff's tt header, 9.5 CPU minutes) reads every
+one of the 254 one-code moves. 215 of them take over 5 ns, the median 9.6 ns and the worst 15.2 ns (55 to 56,
+glitch 27 mV), and a move down in code (vc rising) takes about 12.6 ns with no glitch at all. The model carries the measured
+waveform (3.58 ns to 1 % in its settling deck, which judges a move near the target band).
+
+Block bench
+^^^^^^^^^^^
+
+The block bench is now a script (``benches/coarse_dac.py``) around the deck ``benches/blocks/coarse_dac.sp``.
+It runs a staircase up through every code, down again and both full-scale moves, 20 ns a code, at the corner's
+temperature and at -40 and 125 C, and one more staircase with 1 uA drawn from vc for the output resistance. It
+prints each temperature's worst vc step against its neighbours (``vc_step_pct_m40``, ``vc_step_pct_125``), its
+slowest one-code move (``settle_code_ns_*``) and the gap between the two directions (``hysteresis_pct_*``). The
+bench takes about 10 CPU minutes a corner.
+
+From the block bench at tt (by hand, as above; schematic, 60 fF on vc, code bits from kit buffers behind 1 kohm):
+
+====================================  ======  ======  ======  =====
+Figure                                -40 C   27 C    125 C   limit
+====================================  ======  ======  ======  =====
+vc at code 0 (V)                      0.7553  0.7493  0.7400
+vc at code 127 (V)                    0.0979  0.0991  0.1010
+Step, least (mV)                      5.173   5.117   5.018
+Step, most (mV)                       5.180   5.123   5.037
+Step against its neighbours (%)       0.112   0.097   0.289   3
+Up against down (% of a step)         0.065   0.053   0.072
+Settling, slowest one-code move (ns)  16.23   15.20   15.86   5
+Output resistance, worst (ohm)                1162            2000
+Output resistance, code 64 (ohm)              806
+Settling, 0 to 127 (ns)                       1.82            5
+Settling, 127 to 0 (ns)                       7.07            5
+Glitch, worst one-code move (mV)              70
+Power, worst (mW)                             0.60
+====================================  ======  ======  ======  =====
 
 Open items
 ^^^^^^^^^^
 
-- osc and the block bench were run at tt alone. The osc rows at ss and ff, and the block bench at every corner and
-  crossing, are still to run.
-- Settling is not within 5 ns: the move from code 16 to 15 had not settled 6 ns after the code changed (tt,
-  block bench deck by hand on 0f4bf09). The full-scale rise took 2.5 ns and the full-scale fall over 6 ns.
-- The block bench judges every group-boundary move both ways, every move inside group 3 (codes 24 to 31, where
-  the output resistance peaks) and both full-scale moves, 6 ns each. A move not settled within its hold reads
-  6 ns. Every one of the 254 one-code moves would take about 35 minutes a corner, against the bench's 20.
+- Settling to 1 % of a step takes up to 16 ns against 5 ns. A lower string resistance alone does not reach it,
+  so the charge that the tree's lines draw from the taps must fall, for example with narrower leaf gates and
+  wells off the group lines, which costs output resistance at the cold slow crossing.
+- The block bench ran at tt alone here. ss, ff and the crossings are still to run.
+- The planted ladder fault (the unit from code 79 to 80 at ten times its value) is caught by the bands bench at
+  tt: the taps read a step 867 % off its neighbours, and all 8 starts count as misses (``signoff sim
+  signoff/baftune.toml bands --corner tt`` on a patched copy of this branch).
+- The osc rows at ss and ff are still to run on this DAC.
+- The ten-cycle deck holds about 1623 devices against the plan's 1600.
 - Junction areas are computed by the kit model from w (pre_layout=1), and the PMOS wells tied to group and super
   lines add well capacitance that the schematic does not carry.
 

@@ -267,9 +267,12 @@ to be made; R14 and R18 are made.
      - One string of 128 equal rppd units, each tap reaching vc through switches that carry no DC current, so
        that every step is one resistor.
      - The rows coarse_vc_step and coarse_band_step (oscillator bench, every corner at both temperature ends,
-       within 3 %) and the coarse DAC block bench; the ladder fault, one unit at ten times its value, through
-       band_lock. Open: coarse_band_step at ss and -40 C, where the ring is flat in vc, and the model's ramp
-       rows with the largest kick under 1 MHz.
+       within 3 %), the block bench block_coarse_dac (vc step against its neighbours and the slowest one-code
+       move at -40 and 125 C), the tests test_coarse.py and test_close_bands_leave_no_kink, and the ladder fault,
+       one unit at ten times its value, through band_lock. Run on the one-string DAC: block_coarse_dac at tt
+       (0.112, 0.097 and 0.289 % at -40, 27 and 125 C) and model at tt (band table steps within 0.32 % of their neighbours). Open: coarse_band_step at ss
+       and -40 C, where the ring is flat in vc, settling within 5 ns, and the model's ramp rows with the largest
+       kick under 1 MHz.
    * - R15
      - A one-LSB step of the fine DAC moves vt by +41 to -83 times its size before it settles, and a 314 to 327
        move first dips to -1.73 times its step, because each cell breaks before it makes. The model scales one
