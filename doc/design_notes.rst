@@ -684,8 +684,8 @@ Open items
   wells off the group lines, which costs output resistance at the cold slow crossing.
 - The block bench ran at tt alone here. ss, ff and the crossings are still to run.
 - The planted ladder fault (the unit from code 79 to 80 at ten times its value) is caught by the bands bench at
-  tt: the taps read a step 867 % off its neighbours, and all 8 starts count as misses (``signoff sim
-  signoff/baftune.toml bands --corner tt`` on a patched copy of this branch).
+  every corner: the taps read a step 867, 927 and 814 % off its neighbours at tt, ss and ff, and all 8 starts
+  count as misses (``signoff sim signoff/baftune.toml bands --corner CORNER`` on a patched copy of this branch).
 - The osc rows at ss and ff are still to run on this DAC.
 - The ten-cycle deck holds about 1623 devices against the plan's 1600.
 - Junction areas are computed by the kit model from w (pre_layout=1), and the PMOS wells tied to group and super
