@@ -603,7 +603,11 @@ between bands at least two steps apart.
 
 Run: ``signoff sim signoff/baftune.toml model --corner tt`` on this branch (model, extracted dco). The band table
 steps within 0.10, 0.32 and 0.09 % of its neighbours at -40, 27 and 125 C, and 1.42 to 1.58 % of the frequency
-between coarse 60 and 70 at 27 C, against 0.5 to 2.2 % in the run of b1d5353. The lock time, ramp and jitter rows of that run had not finished when this note was written.
+between coarse 60 and 70 at 27 C, against 0.5 to 2.2 % in the run of b1d5353. Over the 64 seeded starts a ratio every start
+locked, the slowest in 18.16 us, and none parked on the step flag (model log of the same run; 40 us with 5 of
+64 parked on b1d5353). The heating, reversing, cooling and turning ramps at N = 16 dropped lock 2, 2, 0
+and 12 times with kicks up to 2.54 MHz, so the ramp rows stay open. The run's printed figures, the rest
+of its ramps and its jitter had not finished when this note was written.
 
 Bench time
 ^^^^^^^^^^

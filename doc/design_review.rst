@@ -270,7 +270,7 @@ to be made; R14 and R18 are made.
        within 3 %), the block bench block_coarse_dac (vc step against its neighbours and the slowest one-code
        move at -40 and 125 C), the tests test_coarse.py and test_close_bands_leave_no_kink, and the ladder fault,
        one unit at ten times its value, through band_lock. Run on the one-string DAC: block_coarse_dac at tt
-       (0.112, 0.097 and 0.289 % at -40, 27 and 125 C) and model at tt (band table steps within 0.32 % of their neighbours). Open: coarse_band_step at ss
+       (0.112, 0.097 and 0.289 % at -40, 27 and 125 C) and model at tt (band table steps within 0.32 % of their neighbours, 128 starts locked, none parked). Open: coarse_band_step at ss
        and -40 C, where the ring is flat in vc, settling within 5 ns, and the model's ramp rows with the largest
        kick under 1 MHz.
    * - R15
