@@ -606,8 +606,8 @@ steps within 0.10, 0.32 and 0.09 % of its neighbours at -40, 27 and 125 C, and 1
 between coarse 60 and 70 at 27 C, against 0.5 to 2.2 % in the run of b1d5353. Over the 64 seeded starts a ratio every start
 locked, the slowest in 18.16 us, and none parked on the step flag (model log of the same run; 40 us with 5 of
 64 parked on b1d5353). The heating, reversing, cooling and turning ramps at N = 16 dropped lock 2, 2, 0
-and 12 times with kicks up to 2.54 MHz, so the ramp rows stay open. The run's printed figures, the rest
-of its ramps and its jitter had not finished when this note was written.
+and 12 times with kicks up to 2.54 MHz, so the ramp rows stay open. The run printed lock_us = 18.16 (no miss at
+either ratio), jitter 11.56 ps, peaking 1.06 dB, bandwidth 2.00 MHz, ramp_lock 39 and ramp_phase 438 ps.
 
 Bench time
 ^^^^^^^^^^
@@ -630,7 +630,10 @@ Fix:
   slowest codes 0.5 % off.
 
 Run: the model bench's tables took 1420 CPU seconds at tt beside the end of a CI run, and 1086 s in an earlier
-run of the same decks alone (1113 s on the two-level ladder in the CI run of main, 1433 s on b1d5353). The oscillator bench was started at tt with the staircase and had not finished either.
+run of the same decks alone (1113 s on the two-level ladder in the CI run of main, 1433 s on b1d5353). ``signoff sim signoff/baftune.toml osc --corner tt``
+(schematic DAC, extracted dco) took 810 and 719 CPU seconds at -40 and 125 C beside other runs (10.8 to 14.9
+minutes on b1d5353, 5.6 to 7.0 on the two-level ladder), and printed vc_step_pct 0.113 and 0.291 and
+band_step_pct 0.158 and 0.297, with f_low 0.3545 GHz and f_high 1.4104 GHz.
 
 Settling of one-code moves
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
