@@ -48,14 +48,13 @@ test: build
 signoff: build
 	signoff run $(CONFIG)
 
-# The drawn block's run is verbose, because only then does its figures line
-# carry dco.wiring_fF beside the area.
+# Both runs are verbose, so that the logs carry the rows that pass with their
+# figures, and the drawn block's figures line carries dco.wiring_fF.
 check: test layout
 	@set -o pipefail; start=$$(date +%s); status=0; verdicts=(); \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  verbose=$$([ $$name = dco ] && echo -v); \
-	  signoff run $$verbose $$config 2>&1 | tee build/$$name.signoff.log || status=1; \
+	  signoff run -v $$config 2>&1 | tee build/$$name.signoff.log || status=1; \
 	  verdicts+=("$$name: $$(tail -n 1 build/$$name.signoff.log)"); \
 	done; \
 	echo; echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; \
