@@ -196,3 +196,14 @@ def worst_rising_step(values):
     deviations = 100 * (steps[judged + 1] / (0.5 * (steps[judged] + steps[judged + 2])) - 1)
     worst = int(np.argmax(np.abs(deviations)))
     return float(deviations[worst]), int(judged[worst]) + 1, steps.size - 2 - judged.size
+
+
+def codes_around(step, measured, below=2, above=3, count=128):
+    """Codes from step - below to step + above, inside the code range, that measured does not hold yet.
+
+    Step k runs from code k to k + 1 and is judged against steps k - 1 and k + 1, so the default reach
+    measures every code of those three steps and one more on each side."""
+    if isinstance(step, bool) or not isinstance(step, (int, np.integer)) or not 0 <= step < count - 1:
+        raise MeasurementError(f"step {step!r} is not a step between two of {count} codes")
+    have = {int(code) for code in measured}
+    return [code for code in range(max(step - below, 0), min(step + above, count - 1) + 1) if code not in have]

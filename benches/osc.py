@@ -8,6 +8,10 @@ from baftune import coarse, osc, spice
 from baftune.edges import MeasurementError
 
 COARSE_MEASURED = [int(round(code)) for code in np.linspace(0, 127, 16)]
+# The worst band step on the spline is measured again on every code around it, twice at most, because the
+# spline's steps through bands eight codes apart are not the ring's where its law bends (the top of vc at ss).
+REFINE_ROUNDS = 2
+REFINE_REACH = (2, 3)                                 # codes below and above the worst step's first code
 FINE_ENDS = [0, 511]
 FINE_GRID = [0, 64, 128, 192, 256, 320, 384, 448, 511]
 LAW_WINDOW = (64, 448)
@@ -28,15 +32,11 @@ STEPS_PER_PERIOD = 50
 MARGIN = 1.15
 
 
-def bits(code, width):
-    return [(code >> k) & 1 for k in range(width - 1, -1, -1)]
-
-
 def coarse_sources(vdd, code):
     lines = []
-    for name, level in zip([f"c{k}" for k in range(6, -1, -1)], bits(code, 7)):
-        lines += [f"V{name} drive_{name} 0 {level * vdd}", f"R{name} drive_{name} {name} {SOURCE_OHMS}"]
-    return lines
+    for bit in range(6, -1, -1):
+        lines += [f"Vc{bit} drive_c{bit} 0 {((code >> bit) & 1) * vdd}", f"Rc{bit} drive_c{bit} c{bit} {SOURCE_OHMS}"]
+    return lines + ["Xcoarse vdd 0 c6 c5 c4 c3 c2 c1 c0 vc coarse_dac"]
 
 
 def timing_after(fast, slow):
@@ -83,20 +83,21 @@ def coarse_deck(corner):
     return "\n".join(lines)
 
 
-def oscillator_deck(corner, coarse, fine_codes, wave_file, window, step, settle=SETTLE):
+def oscillator_deck(corner, code, fine_codes, wave_file, window, step, held, settle=SETTLE):
     vdd = corner["vdd"]
     fine_lines, windows, stop = fine_sources(vdd, fine_codes, window, settle)
     netlist = corner["netlist"]
     ring = " ".join(f"v({spice.dco_node(netlist, 'xcore.' + node)})={level}"
                     for node, level in zip(RING, (0.6, 0.6, 1.0, 0.1, 1.0, 0.1)))
-    lines = [f"* osc: oscillator at coarse code {coarse}", spice.preamble(corner, stdcells=True),
+    lines = [f"* osc: oscillator at coarse code {code}" + ("" if held is None else ", vc from the DAC's operating point"), spice.preamble(corner, stdcells=True),
              f"Vcore vdd_core 0 {vdd}", f"Vsupply vdd 0 {vdd}"]
-    lines += coarse_sources(vdd, coarse) + fine_lines
+    # held None puts the transistor DAC in, for a check of the stand-in against it
+    lines += fine_lines + [""]
+    lines += coarse_sources(vdd, code) if held is None else coarse.held_lines(held, [(0.0, code)], ground="0")[0]
     lines += [
         "",
         "* BLOCKS",
         "Xbias vdd 0 ibias bias",
-        "Xcoarse vdd 0 c6 c5 c4 c3 c2 c1 c0 vc coarse_dac",
         "Xdco vdd_core 0 vc ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 ckv ckvb dco",
         "",
     ]
@@ -129,9 +130,9 @@ def measure_coarse(corner, folder):
 
 # The first segment after the release is left out, because the AC-coupled buffers
 # are still settling from the .ic state and bias its frequency by about 2 %.
-def measure_band(corner, folder, coarse, fine_codes, name, window, step, warm_up=WARM_UP, settle=SETTLE):
+def measure_band(corner, folder, code, fine_codes, name, window, step, held, warm_up=WARM_UP, settle=SETTLE):
     wave_file = f"{name}.txt"
-    deck, windows = oscillator_deck(corner, coarse, [warm_up] + fine_codes, wave_file, window, step, settle)
+    deck, windows = oscillator_deck(corner, code, [warm_up] + fine_codes, wave_file, window, step, held, settle)
     spice.run(deck, folder, name, minutes=10)
     data = spice.read_wrdata(Path(folder) / wave_file, ["ckv", "current", "vc", "vt"])
     windows = windows[1:]
@@ -140,6 +141,25 @@ def measure_band(corner, folder, coarse, fine_codes, name, window, step, warm_up
     vc = [osc.window_mean(data["time"], data["vc"], *window) for window in windows]
     vt = [osc.window_mean(data["time"], data["vt"], *window) for window in windows]
     return dict(zip(fine_codes, frequencies)), dict(zip(fine_codes, powers)), float(np.mean(vc)), dict(zip(fine_codes, vt))
+
+
+def band_centres(bands, all_vc):
+    measured = sorted(bands)
+    return osc.band_centres([all_vc[code] for code in measured], [bands[code][0][0] for code in measured],
+                            [bands[code][0][511] for code in measured], all_vc)
+
+
+def note_band(note, code, band):
+    frequency, power, vc, vt = band
+    note(f"{code:6d}  {vc:.4f}  {frequency[0] / 1e9:.4f}  {frequency[511] / 1e9:.4f}"
+         f"  {vt[0]:.4f}  {vt[511]:.4f}  {power[0] * 1e3:.3f}")
+
+
+def note_held(note, held):
+    note("coarse  vc_V  r_inner_ohm  c_inner_fF  r_outer_ohm  c_outer_fF  misfit (DAC operating point and fit)")
+    for code, out in sorted(held.items()):
+        note(f"{code:6d}  {out['vc']:.5f}  {out['r_inner']:.0f}  {out['c_inner'] * 1e15:.0f}  {out['r_outer']:.0f}"
+             f"  {out['c_outer'] * 1e15:.0f}  {out['misfit']:.2f}")
 
 
 def main():
@@ -158,19 +178,42 @@ def main():
     for code, value in enumerate(all_vc):
         note(f"{code:4d}  {value:.4f}")
 
+    # STAND-IN FOR THE DAC
+    held = coarse.held_outputs(corner, folder, COARSE_MEASURED, "coarse_held", spice.preamble(corner))
+    note("vc in every oscillator run comes from the coarse DAC's operating point: the DAC's own output at the run's"
+         " code, behind two RC sections fitted to its output impedance (1 MHz to 10 GHz)")
+    note_held(note, held)
+
     # MEASURED BANDS
-    fast, slow, middle, vc_measured = [], [], [], []
+    bands = {}
     note("coarse  vc_V  f_fine0_GHz  f_fine511_GHz  vt_fine0_V  vt_fine511_V  power_fine0_mW (measured)")
     window, step = FIRST_WINDOW, FIRST_STEP
-    for coarse in COARSE_MEASURED:
-        frequency, power, vc, vt = measure_band(corner, folder, coarse, FINE_ENDS, f"band_{coarse}", window, step)
-        window, step = timing_after(frequency[0], frequency[511])
-        fast.append(frequency[0])
-        middle.append(0.5 * (frequency[0] + frequency[511]))
-        slow.append(frequency[511])
-        vc_measured.append(all_vc[coarse])
-        note(f"{coarse:6d}  {vc:.4f}  {frequency[0] / 1e9:.4f}  {frequency[511] / 1e9:.4f}"
-             f"  {vt[0]:.4f}  {vt[511]:.4f}  {power[0] * 1e3:.3f}")
+    for code in COARSE_MEASURED:
+        bands[code] = measure_band(corner, folder, code, FINE_ENDS, f"band_{code}", window, step, held)
+        note_band(note, code, bands[code])
+        window, step = timing_after(bands[code][0][0], bands[code][0][511])
+
+    # BANDS AROUND THE WORST STEP
+    for round_index in range(REFINE_ROUNDS):
+        centres = band_centres(bands, all_vc)
+        band_step, band_at, _ = osc.worst_rising_step(centres)
+        extra = osc.codes_around(band_at, sorted(bands), *REFINE_REACH)
+        if not extra:
+            break
+        note(f"worst band step on the spline {band_step:+.3f} % at codes {band_at} to {band_at + 1}, so codes"
+             f" {', '.join(map(str, extra))} are measured as well")
+        held |= coarse.held_outputs(corner, folder, extra, f"coarse_held_{round_index + 1}", spice.preamble(corner))
+        note_held(note, {code: held[code] for code in extra})
+        for code in extra:
+            below = bands[max(known for known in bands if known < code)][0]
+            window, step = timing_after(below[0], below[511])
+            bands[code] = measure_band(corner, folder, code, FINE_ENDS, f"band_{code}", window, step, held)
+            note_band(note, code, bands[code])
+    measured = sorted(bands)
+    fast = [bands[code][0][0] for code in measured]
+    slow = [bands[code][0][511] for code in measured]
+    middle = [0.5 * (bands[code][0][0] + bands[code][0][511]) for code in COARSE_MEASURED]
+    vc_measured = [all_vc[code] for code in measured]
 
     # BAND TABLE
     table_fast, table_slow = osc.band_table(vc_measured, fast, slow, all_vc)
@@ -185,12 +228,14 @@ def main():
 
     # STEP UNIFORMITY
     vc_step, vc_at = osc.worst_step(all_vc)
-    centres = osc.band_centres(vc_measured, fast, slow, all_vc)
+    centres = band_centres(bands, all_vc)
     band_step, band_at, left_out = osc.worst_rising_step(centres)
+    judged = all(code in bands for code in range(band_at - 1, band_at + 3))
     note(f"worst vc step against its neighbours {vc_step:+.3f} % (codes {vc_at} to {vc_at + 1}, staircase)")
     note(f"worst band step against its neighbours {band_step:+.3f} % (codes {band_at} to {band_at + 1}, band centres"
-         " on a cubic spline of the measured centres against each code's vc;"
-         f" {left_out} steps that do not rise with both neighbours left out)")
+         f" on a cubic spline through the {len(bands)} measured bands against each code's vc, "
+         + ("every code of the step and its neighbours measured" if judged else "read on the spline between bands")
+         + f"; {left_out} steps that do not rise with both neighbours left out)")
 
     # FINE GAIN NEAR 1 GHZ
     index = int(np.argmin(np.abs(np.array(middle) - 1e9)))
@@ -198,7 +243,7 @@ def main():
     window, step = timing_after(fast[index] / MARGIN, slow[index])
     # vt creeps for some ns after a code step, and a 1.5 ns wait misreads a 64-code step by 10 % or more,
     # so the grid starts settled at its first code and waits 6 ns before each window.
-    frequency, power, vc, vt = measure_band(corner, folder, nearest, FINE_GRID, "fine_grid", window, step,
+    frequency, power, vc, vt = measure_band(corner, folder, nearest, FINE_GRID, "fine_grid", window, step, held,
                                             warm_up=FINE_GRID[0], settle=LAW_SETTLE)
     note(f"fine grid at coarse {nearest} (measured): code f_GHz vt_V")
     for code in FINE_GRID:

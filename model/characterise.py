@@ -7,6 +7,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline, PchipInterpolator
 
 from baftune import spice
+from baftune.coarse import held_outputs
 from baftune.edges import BandTableError, MeasurementError
 from model.plant import COARSE_CODES, FINE_CODES, Tables
 
@@ -97,25 +98,27 @@ def coarse_vc(corner, folder, name):
 
 # OSCILLATOR GRID
 def sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS, settle_hops=True):
-    """Frequency, vt and vc of each (coarse, fine) segment.
+    """Frequency, vt and vc of each (coarse, fine) segment, vc from the DAC's stand-in at each held code.
 
-    A segment after a long coarse hop is run twice and only the second one kept, because such a hop takes
-    longer than the sweep's 3 ns to settle (a 32-band hop read 0.3 % slow at tt, an 8-band hop 0.05 %), and
-    the first segment after the release reads about 2 % off. Anchors far from the target may skip the repeat."""
+    A segment after a long coarse hop is run twice and only the second one kept, because the ring's swing and
+    buffers take longer than the sweep's 3 ns to settle after such a hop, and the first segment after the
+    release reads about 2 % off. Anchors far from the target may skip the repeat."""
     played, kept = [], []
     for index, segment in enumerate(segments):
         if index == 0 or settle_hops and abs(segment[0] - segments[index - 1][0]) > LONG_HOP:
             played.append(segment)
         kept.append(len(played))
         played.append(segment)
-    found = oscillator(corner, folder, name, played, segment_ns)
+    held = held_outputs(corner, folder, [c for c, _ in played], f"{name}_dac", spice.preamble(corner))
+    found = oscillator(corner, folder, name, played, segment_ns, held)
     return [{key: float(value) for key, value in found[index].items()} for index in kept]
 
 
-def oscillator(corner, folder, name, segments, segment_ns):
+def oscillator(corner, folder, name, segments, segment_ns, held=None):
     """Frequency and the mean vt and vc over the last part of each segment of one transient. The first
     segment is played twice by the sweep, so it needs no lead-in, and three edges a segment are wanted."""
-    found, _ = loop_runs.oscillator_sweep(corner, folder, name, segments, segment_ns, lead_ns=0.0, least_edges=3)
+    found, _ = loop_runs.oscillator_sweep(corner, folder, name, segments, segment_ns, lead_ns=0.0, least_edges=3,
+                                          held=held)
     return found
 
 
@@ -176,9 +179,10 @@ def coarse_slope(points):
 def at_code_vc(points, vc):
     """Each point moved along the coarse law from the vc read in its window to its code's vc at DC.
 
-    The window opens 3 ns after a coarse hop, while vc loaded by the ring still settles with a time
-    constant of about 2.6 ns, so a hop of six to eight codes reads up to 0.7 of a step off. Held longer,
-    the running ring's vc lies within 0.05 mV of the DC tap, so the DC vc is where the band runs."""
+    On the transistor DAC the window opens 3 ns after a coarse hop, while vc loaded by the ring still settles
+    with a time constant of about 2.6 ns, so a hop of six to eight codes reads up to 0.7 of a step off. The
+    sweeps now hold each code's DC output on a stand-in that steps at once, so the move is a few uV at most,
+    and it stays for reads whose vc is off its tap."""
     slope = coarse_slope(points)
     moved = []
     for p in points:

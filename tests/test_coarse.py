@@ -142,3 +142,90 @@ def test_a_missing_tap_or_output_fails(cut):
         log = ""
     with pytest.raises(MeasurementError):
         characterise.taps_from_log(log, (21,))
+
+
+# STAND-IN FOR HELD CODES
+LADDER = {"r_inner": 630.0, "c_inner": 2.1e-12, "r_outer": 200.0, "c_outer": 0.35e-12}
+FREQUENCIES = np.logspace(6, 10, 17)
+
+
+def test_fit_ladder_recovers_a_known_ladder():
+    found = coarse.fit_ladder(FREQUENCIES, coarse.ladder_impedance(FREQUENCIES, **LADDER))
+    for name, value in LADDER.items():
+        assert found[name] == pytest.approx(value, rel=0.01)
+    assert found["misfit"] < 1e-3
+
+
+def test_ladder_impedance_is_its_resistance_at_low_frequency_and_falls():
+    impedance = coarse.ladder_impedance(FREQUENCIES, **LADDER)
+    assert impedance[0].real == pytest.approx(830.0, rel=1e-3)
+    assert abs(impedance[-1]) < 100 and impedance[-1].imag < 0
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "backwards", "negative", "inductive"])
+def test_fit_ladder_rejects_a_garbled_impedance(garble):
+    frequency, impedance = FREQUENCIES.copy(), coarse.ladder_impedance(FREQUENCIES, **LADDER)
+    if garble == "nan":
+        impedance[4] = np.nan
+    elif garble == "short":
+        frequency, impedance = frequency[:4], impedance[:4]
+    elif garble == "backwards":
+        frequency = frequency[::-1]
+    elif garble == "negative":
+        impedance = -impedance
+    else:
+        impedance = 500 + 2j * np.pi * frequency * 1e-8
+    with pytest.raises(MeasurementError):
+        coarse.fit_ladder(frequency, impedance)
+
+
+def write_outputs(folder, codes, columns=3):
+    impedance = coarse.ladder_impedance(FREQUENCIES, **LADDER)
+    for code in codes:
+        data = np.column_stack([FREQUENCIES, impedance.real, impedance.imag])[:, :columns]
+        np.savetxt(folder / f"held_{code}.txt", data)
+    return "\n".join(f"coarse_vc {code} {0.75 - 0.005 * code}" for code in codes)
+
+
+def test_read_outputs_pairs_each_code_with_its_file(tmp_path):
+    log = write_outputs(tmp_path, [0, 64])
+    found = coarse.read_outputs(log, tmp_path, [0, 64], "held")
+    assert found[64][0] == pytest.approx(0.43)
+    assert found[0][2][0].real == pytest.approx(830.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["no echo", "no file", "columns"])
+def test_read_outputs_rejects_a_missing_or_garbled_read(tmp_path, garble):
+    log = write_outputs(tmp_path, [0, 64], columns=2 if garble == "columns" else 3)
+    if garble == "no echo":
+        log = log.split("\n")[0]
+    elif garble == "no file":
+        (tmp_path / "held_64.txt").unlink()
+    with pytest.raises(MeasurementError):
+        coarse.read_outputs(log, tmp_path, [0, 64], "held")
+
+
+def held(codes):
+    return {code: LADDER | {"vc": 0.75 - 0.005 * code, "misfit": 0.1} for code in codes}
+
+
+def test_one_held_code_drives_vc_through_its_ladder():
+    lines, initial = coarse.held_lines(held([64]), [(0.0, 64)])
+    assert "Rcoarse_outer64 coarse_middle64 vc 200" in lines
+    assert "Vcoarse_tap64 coarse_tap64 vss 0.43" in lines
+    assert not any(line.startswith("S") for line in lines)
+
+
+def test_a_hop_switches_one_ladder_off_and_the_next_on():
+    lines, initial = coarse.held_lines(held([64, 70]), [(0.0, 64), (8e-9, 70), (16e-9, 64)])
+    switches = {line.split()[0] for line in lines if line.startswith("S")}
+    assert switches == {"Scoarse64", "Scoarse70"}
+    control = next(line for line in lines if line.startswith("Vcoarse_on70"))
+    assert control.endswith("pwl(0 0 8.02500e-09 0 8.05000e-09 1 1.60250e-08 1 1.60500e-08 0)")
+    assert ".ic v(coarse_middle70)=0.4 v(coarse_out70)=0.4" in initial
+
+
+@pytest.mark.parametrize("schedule", [[], [(1e-9, 64)], [(0.0, 64), (0.0, 70)], [(0.0, 64), (8e-9, 71)]])
+def test_held_lines_reject_a_bad_schedule(schedule):
+    with pytest.raises(MeasurementError):
+        coarse.held_lines(held([64, 70]), schedule)

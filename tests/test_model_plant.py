@@ -367,16 +367,24 @@ def test_tap_over_temperature_moves_the_code():
 
 def test_sweep_repeats_a_long_hop_and_keeps_the_second(monkeypatch):
     from model import characterise
-    played = []
+    played, outputs = [], []
 
-    def fake(corner, folder, name, segments, segment_ns):
+    def fake(corner, folder, name, segments, segment_ns, held):
+        assert held == "stand-in"
         played.extend(segments)
         return [{"coarse": c, "fine": f, "f": 1e9 + index, "vt": 0.6, "vc": 0.4}
                 for index, (c, f) in enumerate(segments)]
 
+    def held(corner, folder, codes, name, preamble):
+        outputs.extend(codes)
+        return "stand-in"
+
     monkeypatch.setattr(characterise, "oscillator", fake)
+    monkeypatch.setattr(characterise, "held_outputs", held)
+    monkeypatch.setattr(characterise.spice, "preamble", lambda corner: "")
     found = characterise.sweep({}, ".", "test", [(0, 256), (64, 256), (66, 256), (66, 0), (20, 256)])
     assert played == [(0, 256), (0, 256), (64, 256), (64, 256), (66, 256), (66, 0), (20, 256), (20, 256)]
+    assert sorted(set(outputs)) == [0, 20, 64, 66]
     assert [p["f"] - 1e9 for p in found] == [1, 3, 4, 5, 7]
 
 
@@ -393,7 +401,7 @@ def test_tables_from_simulations_end_to_end(monkeypatch, tmp_path):
     header.write_text(".temp 27\n")
     vc, vt = np.linspace(0.75, 0.10, 128), np.linspace(0.53, 0.65, 512)
 
-    def oscillator(corner, folder, name, segments, segment_ns):
+    def oscillator(corner, folder, name, segments, segment_ns, held):
         shift = 1 - 0.002 * (corner["temp"] - 27)
         return [{"coarse": c, "fine": f, "f": known_band(vc[c], vt[f]) * shift, "vt": vt[f], "vc": vc[c]}
                 for c, f in segments]
@@ -405,6 +413,8 @@ def test_tables_from_simulations_end_to_end(monkeypatch, tmp_path):
     monkeypatch.setattr(characterise, "coarse_vc", lambda corner, folder, name: vc)
     monkeypatch.setattr(characterise.loop_runs, "fine_dac_dc", lambda corner, folder, codes: list(vt[codes]))
     monkeypatch.setattr(characterise, "oscillator", oscillator)
+    monkeypatch.setattr(characterise, "held_outputs", lambda corner, folder, codes, name, preamble: {})
+    monkeypatch.setattr(characterise.spice, "preamble", lambda corner, **options: "")
     monkeypatch.setattr(characterise, "settling", step)
     monkeypatch.setattr(characterise, "tdc", lambda corner, folder, report: dict(
         tap=26e-12, zero=9e-12, ckr_delay=5.5e-9, sign_taps=-1.0))

@@ -328,3 +328,20 @@ def test_rising_step_garbled_input_fails(garble):
         values = values[::-1]
     with pytest.raises(MeasurementError):
         osc.worst_rising_step(values)
+
+
+# BANDS AROUND THE WORST STEP
+def test_codes_around_cover_a_step_and_its_neighbours():
+    assert osc.codes_around(4, [0, 8, 17]) == [2, 3, 4, 5, 6, 7]
+
+
+def test_codes_around_stay_inside_the_range_and_skip_measured_codes():
+    assert osc.codes_around(0, [0, 1, 8]) == [2, 3]
+    assert osc.codes_around(126, [119, 127]) == [124, 125, 126]
+    assert osc.codes_around(40, range(36, 45)) == []
+
+
+@pytest.mark.parametrize("step", [-1, 127, 4.5, "4", None, True])
+def test_codes_around_reject_a_step_off_the_range(step):
+    with pytest.raises(MeasurementError):
+        osc.codes_around(step, [0, 8])

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from baftune import edges, loop, spice
+from baftune.coarse import held_lines
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
@@ -59,10 +60,11 @@ def code_sources(prefix, width, codes, segment_ns, start_ns, vdd, edge_ps=50, re
 
 
 def oscillator_sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS, tail_ns=0.0, lead_ns=RING_START_NS,
-                     least_edges=2):
+                     least_edges=2, held=None):
     """Frequency, vt and vc for each (coarse, fine) segment of one transient of the oscillator and its loads.
     With a tail the last code is held on, and the ckv-to-fdiv and ckv-to-ck4 delays and the fdiv edge time
-    are measured there."""
+    are measured there. held (from coarse.held_outputs at every coarse code of the segments) puts the DAC's
+    stand-in in place of the transistor DAC, which decks that move the code keep."""
     vdd = corner["vdd"]
     start = START_NS + lead_ns
     stop = start + len(segments) * segment_ns + tail_ns
@@ -73,9 +75,20 @@ def oscillator_sweep(corner, folder, name, segments, segment_ns=SEGMENT_NS, tail
     waves = f"{name}.dat"
     # The extracted ring at ss stays at its balance for tens of ns, and at ff the extracted deck has no
     # operating point, so the sweep starts under uic from held tuning nodes with the ring pushed.
-    initial = pushed_start(corner, Path(folder) / f"{name}_op", *segments[0])
+    if held is None:
+        dac = "Xcoarse vdd vss c6 c5 c4 c3 c2 c1 c0 vc coarse_dac"
+        initial = pushed_start(corner, Path(folder) / f"{name}_op", *segments[0])
+    else:
+        schedule = [(0.0 if index == 0 else (start + index * segment_ns) * 1e-9, code)
+                    for index, (code, _) in enumerate(segments)
+                    if index == 0 or code != segments[index - 1][0]]
+        lines, ladder_ic = held_lines(held, schedule)
+        dac = "\n".join(lines)
+        point = tuning_point(corner, Path(folder) / f"{name}_op", *segments[0])
+        point = {node: value for node, value in point.items() if not node.startswith("xcoarse.")}
+        initial = "\n".join([pushed_start(corner, folder, *segments[0], point=point)] + ladder_ic)
     deck = template("oscillator.sp", preamble=spice.preamble(corner, stdcells=True), codes=codes, waves=waves,
-                    vt=vt_node(corner), initial=initial, tran=f".tran 1p {stop}n 0 {STEP_PS}p uic")
+                    vt=vt_node(corner), initial=initial, coarse=dac, tran=f".tran 1p {stop}n 0 {STEP_PS}p uic")
     spice.run(deck, folder, name)
     data = spice.read_wrdata(Path(folder) / waves, ["ckv", "fdiv", "ck4", "vt", "vc", "idd"])
     time, half = data["time"], vdd / 2

@@ -8,7 +8,7 @@ vss vss 0 0
 
 * OSCILLATOR AND TUNING
 Xbias vdd vss ibias bias
-Xcoarse vdd vss c6 c5 c4 c3 c2 c1 c0 vc coarse_dac
+$coarse
 Xdco vdd vss vc ibias f8 f7 f6 f5 f4 f3 f2 f1 f0 ckv ckvb dco
 Cibias ibias vss 4.5f
 Cvc vc vss 9f
