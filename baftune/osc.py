@@ -183,19 +183,26 @@ def band_centres(measured_vc, measured_fast, measured_slow, all_vc):
     return np.exp(CubicSpline(vc, np.log(centre))(all_vc))
 
 
-def worst_rising_step(values):
+def worst_rising_step(values, skip=()):
     """worst_step over the steps that rise with both their neighbours, and how many steps were left out.
 
     Where the oscillator's frequency is flat in vc (the top of vc at ss and -40 C) the band centres need not
     rise, and a step there has no meaningful ratio to its neighbours. Those steps are left out, as band_figures
-    leaves out the pairs that do not rise."""
+    leaves out the pairs that do not rise. Steps listed in skip (step k runs from values[k] to values[k + 1])
+    are judged elsewhere and neither judged nor counted here."""
     steps = _steps(_checked(values)[0])
-    judged = np.flatnonzero((steps[:-2] > 0) & (steps[1:-1] > 0) & (steps[2:] > 0))
+    skipped = np.zeros(steps.size, bool)
+    for step in skip:
+        if not 0 <= step < steps.size:
+            raise MeasurementError(f"step {step} to skip is not one of the {steps.size} steps")
+        skipped[step] = True
+    rising = (steps[:-2] > 0) & (steps[1:-1] > 0) & (steps[2:] > 0)
+    judged = np.flatnonzero(rising & ~skipped[1:-1])
     if judged.size == 0:
         raise MeasurementError("no step rises with both its neighbours")
     deviations = 100 * (steps[judged + 1] / (0.5 * (steps[judged] + steps[judged + 2])) - 1)
     worst = int(np.argmax(np.abs(deviations)))
-    return float(deviations[worst]), int(judged[worst]) + 1, steps.size - 2 - judged.size
+    return float(deviations[worst]), int(judged[worst]) + 1, int(np.count_nonzero(~rising & ~skipped[1:-1]))
 
 
 def codes_around(step, measured, below=2, above=3, count=128):

@@ -8,10 +8,15 @@ from baftune import coarse, osc, spice
 from baftune.edges import MeasurementError
 
 COARSE_MEASURED = [int(round(code)) for code in np.linspace(0, 127, 16)]
-# The worst band step on the spline is measured again on every code around it, twice at most, because the
-# spline's steps through bands eight codes apart are not the ring's where its law bends (the top of vc at ss).
-REFINE_ROUNDS = 2
+# Where the worst band step on the spline lies beyond REFINE_ABOVE_PCT the codes around it are measured one by
+# one, because a spline through bands eight codes apart need not follow the ring's law where it bends (the top
+# of vc at ss and -40 C). Each fine end is held through one run over those codes, so that vt never moves and
+# every code is read with the same window and time step.
+REFINE_ABOVE_PCT = 1.0
 REFINE_REACH = (2, 3)                                 # codes below and above the worst step's first code
+STRETCH_SETTLE = 10e-9
+STRETCH_PERIODS = 10
+STRETCH_STEPS_PER_PERIOD = 100
 FINE_ENDS = [0, 511]
 FINE_GRID = [0, 64, 128, 192, 256, 320, 384, 448, 511]
 LAW_WINDOW = (64, 448)
@@ -89,11 +94,16 @@ def oscillator_deck(corner, code, fine_codes, wave_file, window, step, held, set
     netlist = corner["netlist"]
     ring = " ".join(f"v({spice.dco_node(netlist, 'xcore.' + node)})={level}"
                     for node, level in zip(RING, (0.6, 0.6, 1.0, 0.1, 1.0, 0.1)))
-    lines = [f"* osc: oscillator at coarse code {code}" + ("" if held is None else ", vc from the DAC's operating point"), spice.preamble(corner, stdcells=True),
-             f"Vcore vdd_core 0 {vdd}", f"Vsupply vdd 0 {vdd}"]
-    # held None puts the transistor DAC in, for a check of the stand-in against it
+    codes = f"codes {code[0][1]} to {code[-1][1]}" if isinstance(code, list) else f"code {code}"
+    title = f"* osc: oscillator at coarse {codes}" + ("" if held is None else ", vc from the DAC's operating point")
+    lines = [title, spice.preamble(corner, stdcells=True), f"Vcore vdd_core 0 {vdd}", f"Vsupply vdd 0 {vdd}"]
+    # held None puts the transistor DAC in, for a check of the stand-in against it, and a list of (start_s, code)
+    # for code steps the stand-in through its codes
     lines += fine_lines + [""]
-    lines += coarse_sources(vdd, code) if held is None else coarse.held_lines(held, [(0.0, code)], ground="0")[0]
+    if held is None:
+        lines += coarse_sources(vdd, code)
+    else:
+        lines += coarse.held_lines(held, code if isinstance(code, list) else [(0.0, code)], ground="0")[0]
     lines += [
         "",
         "* BLOCKS",
@@ -143,10 +153,40 @@ def measure_band(corner, folder, code, fine_codes, name, window, step, held, war
     return dict(zip(fine_codes, frequencies)), dict(zip(fine_codes, powers)), float(np.mean(vc)), dict(zip(fine_codes, vt))
 
 
-def band_centres(bands, all_vc):
-    measured = sorted(bands)
-    return osc.band_centres([all_vc[code] for code in measured], [bands[code][0][0] for code in measured],
-                            [bands[code][0][511] for code in measured], all_vc)
+def held_codes(corner, folder, held, codes, note):
+    extra = [code for code in codes if code not in held]
+    if extra:
+        found = coarse.held_outputs(corner, folder, extra, "coarse_held_stretch", spice.preamble(corner))
+        note_held(note, found)
+        held = held | found
+    return held
+
+
+def measure_stretch(corner, folder, held, stretch, bands, note):
+    """Band centres at consecutive codes, from one run for each fine end that holds its fine code and steps the
+    coarse code on the DAC's stand-in. Window and time step come from the measured bands on either side."""
+    below = max([code for code in bands if code <= stretch[0]], default=min(bands))
+    above = min([code for code in bands if code >= stretch[-1]], default=max(bands))
+    slowest = min(bands[code][0][511] for code in (below, above))
+    fastest = max(bands[code][0][0] for code in (below, above))
+    window = STRETCH_PERIODS / slowest
+    step = 1 / (STRETCH_STEPS_PER_PERIOD * MARGIN * fastest)
+    hold = STRETCH_SETTLE + window
+    played = [stretch[0]] + stretch
+    schedule = [(0.0 if index == 0 else START + index * hold, code) for index, code in enumerate(played)]
+    ends = {}
+    for fine in FINE_ENDS:
+        name = f"stretch_{fine}"
+        deck, windows = oscillator_deck(corner, schedule, [fine] * len(played), f"{name}.txt", window, step, held,
+                                        settle=STRETCH_SETTLE)
+        spice.run(deck, folder, name, minutes=10)
+        data = spice.read_wrdata(Path(folder) / f"{name}.txt", ["ckv", "current", "vc", "vt"])
+        ends[fine] = osc.segment_frequencies(data["time"], data["ckv"], windows[1:], corner["vdd"] / 2)
+    note(f"coarse  f_fine0_GHz  f_fine511_GHz (measured, each fine end held through one run over codes"
+         f" {stretch[0]} to {stretch[-1]}, {window * 1e9:.1f} ns a code after {STRETCH_SETTLE * 1e9:g} ns)")
+    for index, code in enumerate(stretch):
+        note(f"{code:6d}  {ends[0][index] / 1e9:.6f}  {ends[511][index] / 1e9:.6f}")
+    return 0.5 * (ends[0] + ends[511])
 
 
 def note_band(note, code, band):
@@ -193,26 +233,10 @@ def main():
         note_band(note, code, bands[code])
         window, step = timing_after(bands[code][0][0], bands[code][0][511])
 
-    # BANDS AROUND THE WORST STEP
-    for round_index in range(REFINE_ROUNDS):
-        centres = band_centres(bands, all_vc)
-        band_step, band_at, _ = osc.worst_rising_step(centres)
-        extra = osc.codes_around(band_at, sorted(bands), *REFINE_REACH)
-        if not extra:
-            break
-        note(f"worst band step on the spline {band_step:+.3f} % at codes {band_at} to {band_at + 1}, so codes"
-             f" {', '.join(map(str, extra))} are measured as well")
-        held |= coarse.held_outputs(corner, folder, extra, f"coarse_held_{round_index + 1}", spice.preamble(corner))
-        note_held(note, {code: held[code] for code in extra})
-        for code in extra:
-            below = bands[max(known for known in bands if known < code)][0]
-            window, step = timing_after(below[0], below[511])
-            bands[code] = measure_band(corner, folder, code, FINE_ENDS, f"band_{code}", window, step, held)
-            note_band(note, code, bands[code])
     measured = sorted(bands)
     fast = [bands[code][0][0] for code in measured]
     slow = [bands[code][0][511] for code in measured]
-    middle = [0.5 * (bands[code][0][0] + bands[code][0][511]) for code in COARSE_MEASURED]
+    middle = [0.5 * (bands[code][0][0] + bands[code][0][511]) for code in measured]
     vc_measured = [all_vc[code] for code in measured]
 
     # BAND TABLE
@@ -228,14 +252,23 @@ def main():
 
     # STEP UNIFORMITY
     vc_step, vc_at = osc.worst_step(all_vc)
-    centres = band_centres(bands, all_vc)
-    band_step, band_at, left_out = osc.worst_rising_step(centres)
-    judged = all(code in bands for code in range(band_at - 1, band_at + 3))
     note(f"worst vc step against its neighbours {vc_step:+.3f} % (codes {vc_at} to {vc_at + 1}, staircase)")
-    note(f"worst band step against its neighbours {band_step:+.3f} % (codes {band_at} to {band_at + 1}, band centres"
-         f" on a cubic spline through the {len(bands)} measured bands against each code's vc, "
-         + ("every code of the step and its neighbours measured" if judged else "read on the spline between bands")
-         + f"; {left_out} steps that do not rise with both neighbours left out)")
+    centres = osc.band_centres(vc_measured, fast, slow, all_vc)
+    band_step, band_at, left_out = osc.worst_rising_step(centres)
+    note(f"worst band step against its neighbours on the spline {band_step:+.3f} % (codes {band_at} to {band_at + 1},"
+         f" band centres on a cubic spline of the {len(bands)} measured centres against each code's vc;"
+         f" {left_out} steps that do not rise with both neighbours left out)")
+    if abs(band_step) > REFINE_ABOVE_PCT:
+        stretch = osc.codes_around(band_at, [], *REFINE_REACH)
+        centre_run = measure_stretch(corner, folder, held_codes(corner, folder, held, stretch, note), stretch, bands, note)
+        measured_step, measured_at, measured_out = osc.worst_rising_step(centre_run)
+        judged = range(stretch[0] + 1, stretch[-1] - 1)
+        outside, outside_at, _ = osc.worst_rising_step(centres, skip=judged)
+        note(f"worst band step against its neighbours on the codes {stretch[0]} to {stretch[-1]} as measured"
+             f" {measured_step:+.3f} % (codes {stretch[0] + measured_at} to {stretch[0] + measured_at + 1};"
+             f" {measured_out} steps that do not rise with both neighbours left out), and elsewhere on the spline"
+             f" {outside:+.3f} % (codes {outside_at} to {outside_at + 1})")
+        band_step = max(measured_step, outside, key=abs)
 
     # FINE GAIN NEAR 1 GHZ
     index = int(np.argmin(np.abs(np.array(middle) - 1e9)))

@@ -345,3 +345,18 @@ def test_codes_around_stay_inside_the_range_and_skip_measured_codes():
 def test_codes_around_reject_a_step_off_the_range(step):
     with pytest.raises(MeasurementError):
         osc.codes_around(step, [0, 8])
+
+
+def test_rising_step_skips_steps_judged_elsewhere():
+    steps = np.ones(12)
+    steps[3], steps[8] = 1.05, 0.9
+    values = np.concatenate([[0], np.cumsum(steps)])
+    deviation, at, left_out = osc.worst_rising_step(values, skip=range(7, 10))
+    assert (at, left_out) == (3, 0)
+    assert deviation == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("skip", [[-1], [12]])
+def test_rising_step_skip_off_the_steps_fails(skip):
+    with pytest.raises(MeasurementError):
+        osc.worst_rising_step(np.arange(13.0), skip=skip)
