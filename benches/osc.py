@@ -291,6 +291,8 @@ def main():
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     note(f"cpu seconds {sum(usage.ru_utime + usage.ru_stime for usage in used):.1f} (bench and ngspice)")
 
+    print("vc in every oscillator run from the coarse DAC's operating point at its code, behind its fitted output"
+          " impedance")
     print(f"f_low_ghz = {min(slow) / 1e9:.4f}")
     print(f"f_high_ghz = {max(fast) / 1e9:.4f}")
     print(f"overlap_pct = {figures['overlap_pct']:.1f}")

@@ -640,6 +640,98 @@ run of the same decks alone (1113 s on the two-level ladder in the CI run of mai
 minutes on b1d5353, 5.6 to 7.0 on the two-level ladder), and printed vc_step_pct 0.113 and 0.291 and
 band_step_pct 0.158 and 0.297, with f_low 0.3545 GHz and f_high 1.4104 GHz.
 
+Stand-in for the coarse DAC in held runs
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Every oscillator run that holds its coarse code (the osc bench's bands, its fine grid and its runs over
+consecutive codes, and the model and bands benches' sweeps) now drives vc from a stand-in in place of the
+transistor DAC. The fine DAC, the bias and the ring stay transistors. The settling and ten-cycle decks
+(settle and cycles benches) move the coarse code and keep the transistor DAC.
+
+- One deck of the DAC alone, at the run's corner and temperature, gives each held code's output at its
+  operating point and its output impedance from 1 MHz to 10 GHz (1 A of AC into vc). Nothing is taken from
+  constants, so the stand-in follows the circuit as it is drawn.
+- For each code a source at that output drives vc through two RC sections fitted to that impedance (source,
+  r_inner, c_inner, r_outer, c_outer at vc). Their resistances add to the DC output resistance. A fit that
+  misses the impedance by more than half of it anywhere fails the run.
+- A run over several codes keeps one ladder for each code at its own output and joins it to vc through a
+  switch (1 ohm) while the code is held, so a hop moves vc at once.
+
+The output impedance is not a resistor and a capacitor. At code 64 (tt, -40 C) it is 837 ohm at DC, 1.96 pF
+seen from vc at low frequency, and 198 ohm at -48 degrees at 1 GHz, the string's taps behind the switch tree.
+A resistor alone read the band 0.10 % slow at fine code 0 and 1.96 pF behind it 0.05 % fast, so both sections
+are kept. The fit misses the impedance by 0.06 to 0.29 of its magnitude at worst, at the ends of the sweep.
+
+Check: ``scripts/coarse_stand_in.py`` with the environment of ``signoff sim signoff/baftune.toml osc --corner tt
+--at temp=-40`` (schematic coarse DAC, extracted dco) runs the osc bench's band deck once on each, 12 ns windows
+and an 8 ps step:
+
+======  ====  ============  ============  ==========
+Coarse  Fine  DAC (GHz)     Stand-in      Difference
+======  ====  ============  ============  ==========
+0       0     0.391822      0.391819      -0.0007 %
+0       256   0.371344      0.371342      -0.0005 %
+0       511   0.353555      0.353556      +0.0003 %
+64      0     0.933566      0.933515      -0.0054 %
+64      256   0.906706      0.906686      -0.0022 %
+64      511   0.883024      0.883012      -0.0013 %
+127     0     2.047088      2.047087      -0.0001 %
+127     256   2.000806      2.000806      -0.0000 %
+127     511   1.955477      1.955478      +0.0000 %
+======  ====  ============  ============  ==========
+
+Each deck took 104 to 125 CPU seconds on the DAC and 21 to 26 s on the stand-in. Other corners and
+temperatures were not compared.
+
+In the model's sweeps the stand-in steps vc at a hop, so the window after a hop no longer reads the DAC's
+settling tail. The ring's own kick into the ladder after a hop remains, and the first window after a hop reads
+vc -0.25 to +0.39 mV off its DC tap (0.08 of a step at most), against up to 0.7 of a step on the transistor DAC.
+Held segments read within 0.09 mV (model bench at tt, all three temperatures). The move of each point along the
+coarse law from the vc read in its window to its code's DC vc (``at_code_vc``) therefore stays, and it is now
+that small. A segment after a hop of more than 8 bands is still played twice, because the ring's swing and
+buffers settle as well.
+
+Band steps at the top of vc
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The osc bench's band step of 9.572 % at ss and -40 C (codes 4 to 5) was read on a cubic spline through 16 bands
+eight codes apart, at the top of vc, where the ring barely tunes. We measured codes 0 to 11 one by one with
+``scripts/band_law.py`` (environment of ``signoff sim signoff/baftune.toml osc --corner ss --at temp=-40``,
+schematic coarse DAC on its stand-in, extracted dco). Each fine end is held through one run over the codes, so
+vt never moves, and each code is read over the last 35 ns of a 50 ns hold at 200 steps a period.
+
+==========  ==========  =============  ==================
+Codes       Step (kHz)  Step (% of f)  Against neighbours
+==========  ==========  =============  ==================
+0 to 1      11.8        0.004
+1 to 2      36.8        0.014          -17.6 %
+2 to 3      77.4        0.029          -1.6 %
+3 to 4      120.6       0.045          -4.7 %
+4 to 5      175.6       0.066          -4.0 %
+5 to 6      245.3       0.091          -3.5 %
+6 to 7      332.8       0.124          -0.9 %
+7 to 8      426.1       0.159          -2.7 %
+10 to 11    803.8       0.297
+==========  ==========  =============  ==================
+
+The steps are real and depart from their neighbours by more than 3 %. The band centre is nearly stationary just
+above code 0, and from there each step is some 30 % larger than the one before, so every step lies a few
+percent below the mean of its neighbours. At fine code 511 alone the frequency falls from code 0 to code 5 and
+rises after it. The vc steps there lie within 0.2 % of their neighbours. The spline's figure was not the
+ring's: it ran through the band at code 0, whose fine-511 read after the 1.5 ns settle of the bench's band deck
+is 1.4 % fast (0.8 % for the other bands there), and through bands eight codes apart. These steps are 0.004 to
+0.3 % of the frequency, far below the 0.85 % that the calibration needs of a band step, so the loop cannot use
+these bands.
+
+Fix in the bench: where the worst step on the spline lies beyond 1 %, the osc bench now measures the six codes
+around it one by one in the same way (10 periods of the slowest band after 10 ns, 100 steps a period) and judges
+those steps as measured, the rest on the spline. The 3 % limit stands.
+
+Run: ``signoff sim signoff/baftune.toml osc --corner ss --at temp=-40`` on this branch (schematic coarse DAC on
+its stand-in, extracted dco) measured codes 2 to 7 and printed band_step_pct 5.611 (codes 3 to 4 as measured,
+-3.063 % at codes 6 to 7 on the spline), so the row is missed at ss and -40 C. At tt and -40 C the spline's worst
+step is 0.158 % and nothing more is measured.
+
 Settling of one-code moves
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 
