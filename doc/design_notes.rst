@@ -640,6 +640,34 @@ run of the same decks alone (1113 s on the two-level ladder in the CI run of mai
 minutes on b1d5353, 5.6 to 7.0 on the two-level ladder), and printed vc_step_pct 0.113 and 0.291 and
 band_step_pct 0.158 and 0.297, with f_low 0.3545 GHz and f_high 1.4104 GHz.
 
+Those runs still carried the DAC's 527 devices in every oscillator transient. The held runs now take vc from
+the DAC's stand-in (next section), which costs one deck of the DAC alone, about 1 s a code, and leaves the
+ring, the fine DAC and the bias as the only devices in the transients.
+
+Run, branch os_cost (schematic coarse DAC on its stand-in, extracted dco, beside other workers' runs):
+
+===================================  ==================  ==================  ===================
+Bench                                Before (CPU s)      Stand-in (CPU s)    Two-level ladder
+===================================  ==================  ==================  ===================
+osc, tt, -40 C                       593                 269                 336 to 420
+osc, tt, 125 C                       719 (earlier run)   239                 336 to 420
+osc, ss, -40 C, with codes 2 to 7                        361
+model, tables at tt                  1420                749                 1113
+===================================  ==================  ==================  ===================
+
+"Before" at tt and -40 C is ``signoff sim signoff/baftune.toml osc --corner tt --at temp=-40`` on b2d3c2a, the
+rest ``signoff sim signoff/baftune.toml osc --corner CORNER --at temp=T`` and ``signoff sim
+signoff/baftune.toml model --corner tt`` on this branch. At tt the osc figures moved by 0.7 % at most
+(fine_lsb 118.7 against 119.5 kHz at -40 C). f_low, f_high, step_to_range and vc_step_pct are unchanged to the
+printed digits, and band_step_pct reads 0.158 and 0.296 % (0.158 and 0.297 % before). The bands bench, whose
+sweeps take the stand-in as well, gave lock_misses = 0 and a preset lock of 3.2 us at tt in 5.2 CPU minutes
+(``signoff sim signoff/baftune.toml bands --corner tt``, not timed before the change).
+
+With the planted ladder fault (the unit from code 79 to 80 at ten times its value) on a patched copy of this
+branch, ``signoff sim signoff/baftune.toml bands --corner tt`` read the taps first, printed coarse_step_pct
+866.96, rejected the table before any oscillator run and counted all 8 starts as misses (lock_misses = 8,
+preset_lock_us = 20), in 0.1 CPU minutes.
+
 Stand-in for the coarse DAC in held runs
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
@@ -659,8 +687,9 @@ transistor DAC. The fine DAC, the bias and the ring stay transistors. The settli
 
 The output impedance is not a resistor and a capacitor. At code 64 (tt, -40 C) it is 837 ohm at DC, 1.96 pF
 seen from vc at low frequency, and 198 ohm at -48 degrees at 1 GHz, the string's taps behind the switch tree.
-A resistor alone read the band 0.10 % slow at fine code 0 and 1.96 pF behind it 0.05 % fast, so both sections
-are kept. The fit misses the impedance by 0.06 to 0.29 of its magnitude at worst, at the ends of the sweep.
+837 ohm alone read the band 0.10 % slow at fine code 0 and 837 ohm with 1.96 pF on vc 0.05 % fast, so both
+sections are kept. Over the osc bench's codes at tt and -40 C the fit misses the impedance by 0.06 to 0.29 of
+its magnitude at worst.
 
 Check: ``scripts/coarse_stand_in.py`` with the environment of ``signoff sim signoff/baftune.toml osc --corner tt
 --at temp=-40`` (schematic coarse DAC, extracted dco) runs the osc bench's band deck once on each, 12 ns windows
@@ -711,17 +740,19 @@ Codes       Step (kHz)  Step (% of f)  Against neighbours
 5 to 6      245.3       0.091          -3.5 %
 6 to 7      332.8       0.124          -0.9 %
 7 to 8      426.1       0.159          -2.7 %
+8 to 9      543.5       0.202          -0.7 %
+9 to 10     667.9       0.248          -0.9 %
 10 to 11    803.8       0.297
 ==========  ==========  =============  ==================
 
-The steps are real and depart from their neighbours by more than 3 %. The band centre is nearly stationary just
+The steps are real, and four of the nine judged depart from their neighbours by more than 3 %. The band centre is nearly stationary just
 above code 0, and from there each step is some 30 % larger than the one before, so every step lies a few
 percent below the mean of its neighbours. At fine code 511 alone the frequency falls from code 0 to code 5 and
 rises after it. The vc steps there lie within 0.2 % of their neighbours. The spline's figure was not the
 ring's: it ran through the band at code 0, whose fine-511 read after the 1.5 ns settle of the bench's band deck
-is 1.4 % fast (0.8 % for the other bands there), and through bands eight codes apart. These steps are 0.004 to
-0.3 % of the frequency, far below the 0.85 % that the calibration needs of a band step, so the loop cannot use
-these bands.
+is 1.4 % fast (0.6 to 0.8 % at codes 1 to 8), and through bands eight codes apart. These steps are 0.004 to
+0.3 % of the frequency, far below the 0.85 % that the calibration needs of a band step, so a preset band there
+would fail the calibration.
 
 Fix in the bench: where the worst step on the spline lies beyond 1 %, the osc bench now measures the six codes
 around it one by one in the same way (10 periods of the slowest band after 10 ns, 100 steps a period) and judges
