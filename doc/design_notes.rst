@@ -720,6 +720,14 @@ coarse law from the vc read in its window to its code's DC vc (``at_code_vc``) t
 that small. A segment after a hop of more than 8 bands is still played twice, because the ring's swing and
 buffers settle as well.
 
+Run: ``signoff sim signoff/baftune.toml model --corner tt`` on this branch (model on tables from the stand-in's
+sweeps, extracted dco) printed lock_us = 18.22 with no miss at either ratio, jitter 11.51 ps, peaking 1.10 dB,
+bandwidth 2.12 MHz, ramp_lock 7 (all at N = 20, kicks up to 1.47 MHz) and ramp_phase 187 ps. At fine code 256
+the band table steps within 0.11, 0.09 and 0.14 % of its neighbours at -40, 27 and 125 C (0.10, 0.32 and 0.09 %
+in the run above), and 1.46 to 1.59 % of the frequency between coarse 60 and 70 at 27 C. The tables took 749 CPU
+seconds and the whole bench 47.3 CPU minutes, 1548 s of it in the phase noise decks, which still hold the
+transistor DAC and were not changed.
+
 Band steps at the top of vc
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
