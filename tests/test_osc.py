@@ -328,3 +328,35 @@ def test_rising_step_garbled_input_fails(garble):
         values = values[::-1]
     with pytest.raises(MeasurementError):
         osc.worst_rising_step(values)
+
+
+# BANDS AROUND THE WORST STEP
+def test_codes_around_cover_a_step_and_its_neighbours():
+    assert osc.codes_around(4, [0, 8, 17]) == [2, 3, 4, 5, 6, 7]
+
+
+def test_codes_around_stay_inside_the_range_and_skip_measured_codes():
+    assert osc.codes_around(0, [0, 1, 8]) == [2, 3]
+    assert osc.codes_around(126, [119, 127]) == [124, 125, 126]
+    assert osc.codes_around(40, range(36, 45)) == []
+
+
+@pytest.mark.parametrize("step", [-1, 127, 4.5, "4", None, True])
+def test_codes_around_reject_a_step_off_the_range(step):
+    with pytest.raises(MeasurementError):
+        osc.codes_around(step, [0, 8])
+
+
+def test_rising_step_skips_steps_judged_elsewhere():
+    steps = np.ones(12)
+    steps[3], steps[8] = 1.05, 0.9
+    values = np.concatenate([[0], np.cumsum(steps)])
+    deviation, at, left_out = osc.worst_rising_step(values, skip=range(7, 10))
+    assert (at, left_out) == (3, 0)
+    assert deviation == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("skip", [[-1], [12]])
+def test_rising_step_skip_off_the_steps_fails(skip):
+    with pytest.raises(MeasurementError):
+        osc.worst_rising_step(np.arange(13.0), skip=skip)
