@@ -24,13 +24,15 @@ XMn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
 XMp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1   $ twice the NMOS for even edges
 .ends
 
-* Active-high select from the complements of its two literals, and its active-low copy
+* Active-high select from the complements of its two literals, and its active-low copy. The copy must
+* follow within an inverter delay: with a 1/2 um inverter the PMOS gates of the top switches lagged the
+* NMOS gates by 0.4 ns at ss, and the charge of that skew kicked vc by 7 steps.
 .subckt coarse_dac_nor2 vdd vss select deselect a b
-XMn1 select a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMn2 select b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMp1 x a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1   $ two in series, twice the inverter's PMOS
-XMp2 select b x vdd sg13_lv_pmos w=4u l=0.13u ng=1
-Xinvert vdd vss deselect select coarse_dac_inv wn=1u wp=2u   $ PMOS gates of up to four switches
+XMn1 select a vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMn2 select b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMp1 x a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2   $ two in series, twice the inverter's PMOS
+XMp2 select b x vdd sg13_lv_pmos w=8u l=0.13u ng=2
+Xinvert vdd vss deselect select coarse_dac_inv wn=4u wp=8u   $ PMOS gates of up to four switches
 .ends
 
 * Active-low select from its three literals, and its active-high copy
@@ -55,140 +57,145 @@ XMp2 a s y vdd sg13_lv_pmos w=2u l=0.13u ng=1
 .subckt coarse_dac vdd vss c6 c5 c4 c3 c2 c1 c0 vc
 
 * STRING
-* 128 equal units of about 10 ohm carry 0.5 mA, so one unit is one band step (5.1 mV at 1.2 V) and the
-* string's own source resistance stays below 0.6 kohm. Tap k is code k. The end resistors set the span
-* (code 0 at 0.75 V, code 127 at 0.10 V), and their width is the units' so that heads and sheet track.
-XRtop vdd t0 vss rppd w=20u l=70.1u b=0   $ upper end, 88 units
-XRu0 t0 t1 vss rppd w=20u l=0.53u b=0   $ unit
-XRu1 t1 t2 vss rppd w=20u l=0.53u b=0   $ unit
-XRu2 t2 t3 vss rppd w=20u l=0.53u b=0   $ unit
-XRu3 t3 t4 vss rppd w=20u l=0.53u b=0   $ unit
-XRu4 t4 t5 vss rppd w=20u l=0.53u b=0   $ unit
-XRu5 t5 t6 vss rppd w=20u l=0.53u b=0   $ unit
-XRu6 t6 t7 vss rppd w=20u l=0.53u b=0   $ unit
-XRu7 t7 t8 vss rppd w=20u l=0.53u b=0   $ unit
-XRu8 t8 t9 vss rppd w=20u l=0.53u b=0   $ unit
-XRu9 t9 t10 vss rppd w=20u l=0.53u b=0   $ unit
-XRu10 t10 t11 vss rppd w=20u l=0.53u b=0   $ unit
-XRu11 t11 t12 vss rppd w=20u l=0.53u b=0   $ unit
-XRu12 t12 t13 vss rppd w=20u l=0.53u b=0   $ unit
-XRu13 t13 t14 vss rppd w=20u l=0.53u b=0   $ unit
-XRu14 t14 t15 vss rppd w=20u l=0.53u b=0   $ unit
-XRu15 t15 t16 vss rppd w=20u l=0.53u b=0   $ unit
-XRu16 t16 t17 vss rppd w=20u l=0.53u b=0   $ unit
-XRu17 t17 t18 vss rppd w=20u l=0.53u b=0   $ unit
-XRu18 t18 t19 vss rppd w=20u l=0.53u b=0   $ unit
-XRu19 t19 t20 vss rppd w=20u l=0.53u b=0   $ unit
-XRu20 t20 t21 vss rppd w=20u l=0.53u b=0   $ unit
-XRu21 t21 t22 vss rppd w=20u l=0.53u b=0   $ unit
-XRu22 t22 t23 vss rppd w=20u l=0.53u b=0   $ unit
-XRu23 t23 t24 vss rppd w=20u l=0.53u b=0   $ unit
-XRu24 t24 t25 vss rppd w=20u l=0.53u b=0   $ unit
-XRu25 t25 t26 vss rppd w=20u l=0.53u b=0   $ unit
-XRu26 t26 t27 vss rppd w=20u l=0.53u b=0   $ unit
-XRu27 t27 t28 vss rppd w=20u l=0.53u b=0   $ unit
-XRu28 t28 t29 vss rppd w=20u l=0.53u b=0   $ unit
-XRu29 t29 t30 vss rppd w=20u l=0.53u b=0   $ unit
-XRu30 t30 t31 vss rppd w=20u l=0.53u b=0   $ unit
-XRu31 t31 t32 vss rppd w=20u l=0.53u b=0   $ unit
-XRu32 t32 t33 vss rppd w=20u l=0.53u b=0   $ unit
-XRu33 t33 t34 vss rppd w=20u l=0.53u b=0   $ unit
-XRu34 t34 t35 vss rppd w=20u l=0.53u b=0   $ unit
-XRu35 t35 t36 vss rppd w=20u l=0.53u b=0   $ unit
-XRu36 t36 t37 vss rppd w=20u l=0.53u b=0   $ unit
-XRu37 t37 t38 vss rppd w=20u l=0.53u b=0   $ unit
-XRu38 t38 t39 vss rppd w=20u l=0.53u b=0   $ unit
-XRu39 t39 t40 vss rppd w=20u l=0.53u b=0   $ unit
-XRu40 t40 t41 vss rppd w=20u l=0.53u b=0   $ unit
-XRu41 t41 t42 vss rppd w=20u l=0.53u b=0   $ unit
-XRu42 t42 t43 vss rppd w=20u l=0.53u b=0   $ unit
-XRu43 t43 t44 vss rppd w=20u l=0.53u b=0   $ unit
-XRu44 t44 t45 vss rppd w=20u l=0.53u b=0   $ unit
-XRu45 t45 t46 vss rppd w=20u l=0.53u b=0   $ unit
-XRu46 t46 t47 vss rppd w=20u l=0.53u b=0   $ unit
-XRu47 t47 t48 vss rppd w=20u l=0.53u b=0   $ unit
-XRu48 t48 t49 vss rppd w=20u l=0.53u b=0   $ unit
-XRu49 t49 t50 vss rppd w=20u l=0.53u b=0   $ unit
-XRu50 t50 t51 vss rppd w=20u l=0.53u b=0   $ unit
-XRu51 t51 t52 vss rppd w=20u l=0.53u b=0   $ unit
-XRu52 t52 t53 vss rppd w=20u l=0.53u b=0   $ unit
-XRu53 t53 t54 vss rppd w=20u l=0.53u b=0   $ unit
-XRu54 t54 t55 vss rppd w=20u l=0.53u b=0   $ unit
-XRu55 t55 t56 vss rppd w=20u l=0.53u b=0   $ unit
-XRu56 t56 t57 vss rppd w=20u l=0.53u b=0   $ unit
-XRu57 t57 t58 vss rppd w=20u l=0.53u b=0   $ unit
-XRu58 t58 t59 vss rppd w=20u l=0.53u b=0   $ unit
-XRu59 t59 t60 vss rppd w=20u l=0.53u b=0   $ unit
-XRu60 t60 t61 vss rppd w=20u l=0.53u b=0   $ unit
-XRu61 t61 t62 vss rppd w=20u l=0.53u b=0   $ unit
-XRu62 t62 t63 vss rppd w=20u l=0.53u b=0   $ unit
-XRu63 t63 t64 vss rppd w=20u l=0.53u b=0   $ unit
-XRu64 t64 t65 vss rppd w=20u l=0.53u b=0   $ unit
-XRu65 t65 t66 vss rppd w=20u l=0.53u b=0   $ unit
-XRu66 t66 t67 vss rppd w=20u l=0.53u b=0   $ unit
-XRu67 t67 t68 vss rppd w=20u l=0.53u b=0   $ unit
-XRu68 t68 t69 vss rppd w=20u l=0.53u b=0   $ unit
-XRu69 t69 t70 vss rppd w=20u l=0.53u b=0   $ unit
-XRu70 t70 t71 vss rppd w=20u l=0.53u b=0   $ unit
-XRu71 t71 t72 vss rppd w=20u l=0.53u b=0   $ unit
-XRu72 t72 t73 vss rppd w=20u l=0.53u b=0   $ unit
-XRu73 t73 t74 vss rppd w=20u l=0.53u b=0   $ unit
-XRu74 t74 t75 vss rppd w=20u l=0.53u b=0   $ unit
-XRu75 t75 t76 vss rppd w=20u l=0.53u b=0   $ unit
-XRu76 t76 t77 vss rppd w=20u l=0.53u b=0   $ unit
-XRu77 t77 t78 vss rppd w=20u l=0.53u b=0   $ unit
-XRu78 t78 t79 vss rppd w=20u l=0.53u b=0   $ unit
-XRu79 t79 t80 vss rppd w=20u l=0.53u b=0   $ unit
-XRu80 t80 t81 vss rppd w=20u l=0.53u b=0   $ unit
-XRu81 t81 t82 vss rppd w=20u l=0.53u b=0   $ unit
-XRu82 t82 t83 vss rppd w=20u l=0.53u b=0   $ unit
-XRu83 t83 t84 vss rppd w=20u l=0.53u b=0   $ unit
-XRu84 t84 t85 vss rppd w=20u l=0.53u b=0   $ unit
-XRu85 t85 t86 vss rppd w=20u l=0.53u b=0   $ unit
-XRu86 t86 t87 vss rppd w=20u l=0.53u b=0   $ unit
-XRu87 t87 t88 vss rppd w=20u l=0.53u b=0   $ unit
-XRu88 t88 t89 vss rppd w=20u l=0.53u b=0   $ unit
-XRu89 t89 t90 vss rppd w=20u l=0.53u b=0   $ unit
-XRu90 t90 t91 vss rppd w=20u l=0.53u b=0   $ unit
-XRu91 t91 t92 vss rppd w=20u l=0.53u b=0   $ unit
-XRu92 t92 t93 vss rppd w=20u l=0.53u b=0   $ unit
-XRu93 t93 t94 vss rppd w=20u l=0.53u b=0   $ unit
-XRu94 t94 t95 vss rppd w=20u l=0.53u b=0   $ unit
-XRu95 t95 t96 vss rppd w=20u l=0.53u b=0   $ unit
-XRu96 t96 t97 vss rppd w=20u l=0.53u b=0   $ unit
-XRu97 t97 t98 vss rppd w=20u l=0.53u b=0   $ unit
-XRu98 t98 t99 vss rppd w=20u l=0.53u b=0   $ unit
-XRu99 t99 t100 vss rppd w=20u l=0.53u b=0   $ unit
-XRu100 t100 t101 vss rppd w=20u l=0.53u b=0   $ unit
-XRu101 t101 t102 vss rppd w=20u l=0.53u b=0   $ unit
-XRu102 t102 t103 vss rppd w=20u l=0.53u b=0   $ unit
-XRu103 t103 t104 vss rppd w=20u l=0.53u b=0   $ unit
-XRu104 t104 t105 vss rppd w=20u l=0.53u b=0   $ unit
-XRu105 t105 t106 vss rppd w=20u l=0.53u b=0   $ unit
-XRu106 t106 t107 vss rppd w=20u l=0.53u b=0   $ unit
-XRu107 t107 t108 vss rppd w=20u l=0.53u b=0   $ unit
-XRu108 t108 t109 vss rppd w=20u l=0.53u b=0   $ unit
-XRu109 t109 t110 vss rppd w=20u l=0.53u b=0   $ unit
-XRu110 t110 t111 vss rppd w=20u l=0.53u b=0   $ unit
-XRu111 t111 t112 vss rppd w=20u l=0.53u b=0   $ unit
-XRu112 t112 t113 vss rppd w=20u l=0.53u b=0   $ unit
-XRu113 t113 t114 vss rppd w=20u l=0.53u b=0   $ unit
-XRu114 t114 t115 vss rppd w=20u l=0.53u b=0   $ unit
-XRu115 t115 t116 vss rppd w=20u l=0.53u b=0   $ unit
-XRu116 t116 t117 vss rppd w=20u l=0.53u b=0   $ unit
-XRu117 t117 t118 vss rppd w=20u l=0.53u b=0   $ unit
-XRu118 t118 t119 vss rppd w=20u l=0.53u b=0   $ unit
-XRu119 t119 t120 vss rppd w=20u l=0.53u b=0   $ unit
-XRu120 t120 t121 vss rppd w=20u l=0.53u b=0   $ unit
-XRu121 t121 t122 vss rppd w=20u l=0.53u b=0   $ unit
-XRu122 t122 t123 vss rppd w=20u l=0.53u b=0   $ unit
-XRu123 t123 t124 vss rppd w=20u l=0.53u b=0   $ unit
-XRu124 t124 t125 vss rppd w=20u l=0.53u b=0   $ unit
-XRu125 t125 t126 vss rppd w=20u l=0.53u b=0   $ unit
-XRu126 t126 t127 vss rppd w=20u l=0.53u b=0   $ unit
-XRbottom t127 vss vss rppd w=20u l=15.2u b=0   $ lower end, 19.5 units
+* 128 equal units of 0.87 ohm carry 6 mA, so one unit is one band step (5.1 mV at 1.2 V). Tap k is code k.
+* The end resistors set the span (code 0 at 0.75 V, code 127 at 0.10 V).
+* The string's source resistance, about 45 ohm at mid-scale, sets how fast the taps give back the charge
+* that the switch tree moves on a code change. At 0.5 mA (20 um units, 0.56 kohm) that tail lasted 16 ns.
+* The end resistors are narrower than the units to keep their capacitance off the string.
+XRtop vdd t0 vss rppd w=24u l=6.76u b=0   $ upper end, 88 units, 24 um wide for 6 mA
+XRu0 t0 t1 vss rppd w=240u l=0.53u b=0   $ unit
+XRu1 t1 t2 vss rppd w=240u l=0.53u b=0   $ unit
+XRu2 t2 t3 vss rppd w=240u l=0.53u b=0   $ unit
+XRu3 t3 t4 vss rppd w=240u l=0.53u b=0   $ unit
+XRu4 t4 t5 vss rppd w=240u l=0.53u b=0   $ unit
+XRu5 t5 t6 vss rppd w=240u l=0.53u b=0   $ unit
+XRu6 t6 t7 vss rppd w=240u l=0.53u b=0   $ unit
+XRu7 t7 t8 vss rppd w=240u l=0.53u b=0   $ unit
+XRu8 t8 t9 vss rppd w=240u l=0.53u b=0   $ unit
+XRu9 t9 t10 vss rppd w=240u l=0.53u b=0   $ unit
+XRu10 t10 t11 vss rppd w=240u l=0.53u b=0   $ unit
+XRu11 t11 t12 vss rppd w=240u l=0.53u b=0   $ unit
+XRu12 t12 t13 vss rppd w=240u l=0.53u b=0   $ unit
+XRu13 t13 t14 vss rppd w=240u l=0.53u b=0   $ unit
+XRu14 t14 t15 vss rppd w=240u l=0.53u b=0   $ unit
+XRu15 t15 t16 vss rppd w=240u l=0.53u b=0   $ unit
+XRu16 t16 t17 vss rppd w=240u l=0.53u b=0   $ unit
+XRu17 t17 t18 vss rppd w=240u l=0.53u b=0   $ unit
+XRu18 t18 t19 vss rppd w=240u l=0.53u b=0   $ unit
+XRu19 t19 t20 vss rppd w=240u l=0.53u b=0   $ unit
+XRu20 t20 t21 vss rppd w=240u l=0.53u b=0   $ unit
+XRu21 t21 t22 vss rppd w=240u l=0.53u b=0   $ unit
+XRu22 t22 t23 vss rppd w=240u l=0.53u b=0   $ unit
+XRu23 t23 t24 vss rppd w=240u l=0.53u b=0   $ unit
+XRu24 t24 t25 vss rppd w=240u l=0.53u b=0   $ unit
+XRu25 t25 t26 vss rppd w=240u l=0.53u b=0   $ unit
+XRu26 t26 t27 vss rppd w=240u l=0.53u b=0   $ unit
+XRu27 t27 t28 vss rppd w=240u l=0.53u b=0   $ unit
+XRu28 t28 t29 vss rppd w=240u l=0.53u b=0   $ unit
+XRu29 t29 t30 vss rppd w=240u l=0.53u b=0   $ unit
+XRu30 t30 t31 vss rppd w=240u l=0.53u b=0   $ unit
+XRu31 t31 t32 vss rppd w=240u l=0.53u b=0   $ unit
+XRu32 t32 t33 vss rppd w=240u l=0.53u b=0   $ unit
+XRu33 t33 t34 vss rppd w=240u l=0.53u b=0   $ unit
+XRu34 t34 t35 vss rppd w=240u l=0.53u b=0   $ unit
+XRu35 t35 t36 vss rppd w=240u l=0.53u b=0   $ unit
+XRu36 t36 t37 vss rppd w=240u l=0.53u b=0   $ unit
+XRu37 t37 t38 vss rppd w=240u l=0.53u b=0   $ unit
+XRu38 t38 t39 vss rppd w=240u l=0.53u b=0   $ unit
+XRu39 t39 t40 vss rppd w=240u l=0.53u b=0   $ unit
+XRu40 t40 t41 vss rppd w=240u l=0.53u b=0   $ unit
+XRu41 t41 t42 vss rppd w=240u l=0.53u b=0   $ unit
+XRu42 t42 t43 vss rppd w=240u l=0.53u b=0   $ unit
+XRu43 t43 t44 vss rppd w=240u l=0.53u b=0   $ unit
+XRu44 t44 t45 vss rppd w=240u l=0.53u b=0   $ unit
+XRu45 t45 t46 vss rppd w=240u l=0.53u b=0   $ unit
+XRu46 t46 t47 vss rppd w=240u l=0.53u b=0   $ unit
+XRu47 t47 t48 vss rppd w=240u l=0.53u b=0   $ unit
+XRu48 t48 t49 vss rppd w=240u l=0.53u b=0   $ unit
+XRu49 t49 t50 vss rppd w=240u l=0.53u b=0   $ unit
+XRu50 t50 t51 vss rppd w=240u l=0.53u b=0   $ unit
+XRu51 t51 t52 vss rppd w=240u l=0.53u b=0   $ unit
+XRu52 t52 t53 vss rppd w=240u l=0.53u b=0   $ unit
+XRu53 t53 t54 vss rppd w=240u l=0.53u b=0   $ unit
+XRu54 t54 t55 vss rppd w=240u l=0.53u b=0   $ unit
+XRu55 t55 t56 vss rppd w=240u l=0.53u b=0   $ unit
+XRu56 t56 t57 vss rppd w=240u l=0.53u b=0   $ unit
+XRu57 t57 t58 vss rppd w=240u l=0.53u b=0   $ unit
+XRu58 t58 t59 vss rppd w=240u l=0.53u b=0   $ unit
+XRu59 t59 t60 vss rppd w=240u l=0.53u b=0   $ unit
+XRu60 t60 t61 vss rppd w=240u l=0.53u b=0   $ unit
+XRu61 t61 t62 vss rppd w=240u l=0.53u b=0   $ unit
+XRu62 t62 t63 vss rppd w=240u l=0.53u b=0   $ unit
+XRu63 t63 t64 vss rppd w=240u l=0.53u b=0   $ unit
+XRu64 t64 t65 vss rppd w=240u l=0.53u b=0   $ unit
+XRu65 t65 t66 vss rppd w=240u l=0.53u b=0   $ unit
+XRu66 t66 t67 vss rppd w=240u l=0.53u b=0   $ unit
+XRu67 t67 t68 vss rppd w=240u l=0.53u b=0   $ unit
+XRu68 t68 t69 vss rppd w=240u l=0.53u b=0   $ unit
+XRu69 t69 t70 vss rppd w=240u l=0.53u b=0   $ unit
+XRu70 t70 t71 vss rppd w=240u l=0.53u b=0   $ unit
+XRu71 t71 t72 vss rppd w=240u l=0.53u b=0   $ unit
+XRu72 t72 t73 vss rppd w=240u l=0.53u b=0   $ unit
+XRu73 t73 t74 vss rppd w=240u l=0.53u b=0   $ unit
+XRu74 t74 t75 vss rppd w=240u l=0.53u b=0   $ unit
+XRu75 t75 t76 vss rppd w=240u l=0.53u b=0   $ unit
+XRu76 t76 t77 vss rppd w=240u l=0.53u b=0   $ unit
+XRu77 t77 t78 vss rppd w=240u l=0.53u b=0   $ unit
+XRu78 t78 t79 vss rppd w=240u l=0.53u b=0   $ unit
+XRu79 t79 t80 vss rppd w=240u l=0.53u b=0   $ unit
+XRu80 t80 t81 vss rppd w=240u l=0.53u b=0   $ unit
+XRu81 t81 t82 vss rppd w=240u l=0.53u b=0   $ unit
+XRu82 t82 t83 vss rppd w=240u l=0.53u b=0   $ unit
+XRu83 t83 t84 vss rppd w=240u l=0.53u b=0   $ unit
+XRu84 t84 t85 vss rppd w=240u l=0.53u b=0   $ unit
+XRu85 t85 t86 vss rppd w=240u l=0.53u b=0   $ unit
+XRu86 t86 t87 vss rppd w=240u l=0.53u b=0   $ unit
+XRu87 t87 t88 vss rppd w=240u l=0.53u b=0   $ unit
+XRu88 t88 t89 vss rppd w=240u l=0.53u b=0   $ unit
+XRu89 t89 t90 vss rppd w=240u l=0.53u b=0   $ unit
+XRu90 t90 t91 vss rppd w=240u l=0.53u b=0   $ unit
+XRu91 t91 t92 vss rppd w=240u l=0.53u b=0   $ unit
+XRu92 t92 t93 vss rppd w=240u l=0.53u b=0   $ unit
+XRu93 t93 t94 vss rppd w=240u l=0.53u b=0   $ unit
+XRu94 t94 t95 vss rppd w=240u l=0.53u b=0   $ unit
+XRu95 t95 t96 vss rppd w=240u l=0.53u b=0   $ unit
+XRu96 t96 t97 vss rppd w=240u l=0.53u b=0   $ unit
+XRu97 t97 t98 vss rppd w=240u l=0.53u b=0   $ unit
+XRu98 t98 t99 vss rppd w=240u l=0.53u b=0   $ unit
+XRu99 t99 t100 vss rppd w=240u l=0.53u b=0   $ unit
+XRu100 t100 t101 vss rppd w=240u l=0.53u b=0   $ unit
+XRu101 t101 t102 vss rppd w=240u l=0.53u b=0   $ unit
+XRu102 t102 t103 vss rppd w=240u l=0.53u b=0   $ unit
+XRu103 t103 t104 vss rppd w=240u l=0.53u b=0   $ unit
+XRu104 t104 t105 vss rppd w=240u l=0.53u b=0   $ unit
+XRu105 t105 t106 vss rppd w=240u l=0.53u b=0   $ unit
+XRu106 t106 t107 vss rppd w=240u l=0.53u b=0   $ unit
+XRu107 t107 t108 vss rppd w=240u l=0.53u b=0   $ unit
+XRu108 t108 t109 vss rppd w=240u l=0.53u b=0   $ unit
+XRu109 t109 t110 vss rppd w=240u l=0.53u b=0   $ unit
+XRu110 t110 t111 vss rppd w=240u l=0.53u b=0   $ unit
+XRu111 t111 t112 vss rppd w=240u l=0.53u b=0   $ unit
+XRu112 t112 t113 vss rppd w=240u l=0.53u b=0   $ unit
+XRu113 t113 t114 vss rppd w=240u l=0.53u b=0   $ unit
+XRu114 t114 t115 vss rppd w=240u l=0.53u b=0   $ unit
+XRu115 t115 t116 vss rppd w=240u l=0.53u b=0   $ unit
+XRu116 t116 t117 vss rppd w=240u l=0.53u b=0   $ unit
+XRu117 t117 t118 vss rppd w=240u l=0.53u b=0   $ unit
+XRu118 t118 t119 vss rppd w=240u l=0.53u b=0   $ unit
+XRu119 t119 t120 vss rppd w=240u l=0.53u b=0   $ unit
+XRu120 t120 t121 vss rppd w=240u l=0.53u b=0   $ unit
+XRu121 t121 t122 vss rppd w=240u l=0.53u b=0   $ unit
+XRu122 t122 t123 vss rppd w=240u l=0.53u b=0   $ unit
+XRu123 t123 t124 vss rppd w=240u l=0.53u b=0   $ unit
+XRu124 t124 t125 vss rppd w=240u l=0.53u b=0   $ unit
+XRu125 t125 t126 vss rppd w=240u l=0.53u b=0   $ unit
+XRu126 t126 t127 vss rppd w=240u l=0.53u b=0   $ unit
+XRbottom t127 vss vss rppd w=24u l=1.28u b=0   $ lower end, 19.35 units
 
-* CODE INVERTERS
+* CODE BUFFERS
+* The decoder takes both literals of every bit from its own inverters. Driven straight from the code
+* wires, the snake order's exclusive-or glitched for 0.4 ns at group boundaries, where c3 rises slower
+* than c2..c0 fall, and the glitch on the column PMOS gates kicked the whole string by 18 mV.
 Xi6 vdd vss c6n c6 coarse_dac_inv
 Xi5 vdd vss c5n c5 coarse_dac_inv
 Xi4 vdd vss c4n c4 coarse_dac_inv
@@ -196,25 +203,32 @@ Xi3 vdd vss c3n c3 coarse_dac_inv
 Xi2 vdd vss c2n c2 coarse_dac_inv
 Xi1 vdd vss c1n c1 coarse_dac_inv
 Xi0 vdd vss c0n c0 coarse_dac_inv
+Xb6 vdd vss c6p c6n coarse_dac_inv
+Xb5 vdd vss c5p c5n coarse_dac_inv
+Xb4 vdd vss c4p c4n coarse_dac_inv
+Xb3 vdd vss c3p c3n coarse_dac_inv
+Xb2 vdd vss c2p c2n coarse_dac_inv
+Xb1 vdd vss c1p c1n coarse_dac_inv
+Xb0 vdd vss c0p c0n coarse_dac_inv
 
 * SNAKE ORDER
 * Odd groups take their taps in reverse, so the column holds across a group boundary and a move inside
 * a group moves even and odd group lines by one step each in opposite directions. The string then carries
 * no common-mode charge on a one-code move.
-Xx2 vdd vss x2 c2 c2n c3 c3n coarse_dac_xor
-Xx2n vdd vss x2n c2n c2 c3 c3n coarse_dac_xor
-Xx1 vdd vss x1 c1 c1n c3 c3n coarse_dac_xor
-Xx1n vdd vss x1n c1n c1 c3 c3n coarse_dac_xor
-Xx0 vdd vss x0 c0 c0n c3 c3n coarse_dac_xor
-Xx0n vdd vss x0n c0n c0 c3 c3n coarse_dac_xor
+Xx2 vdd vss x2 c2p c2n c3p c3n coarse_dac_xor
+Xx2n vdd vss x2n c2n c2p c3p c3n coarse_dac_xor
+Xx1 vdd vss x1 c1p c1n c3p c3n coarse_dac_xor
+Xx1n vdd vss x1n c1n c1p c3p c3n coarse_dac_xor
+Xx0 vdd vss x0 c0p c0n c3p c3n coarse_dac_xor
+Xx0n vdd vss x0n c0n c0p c3p c3n coarse_dac_xor
 
 * Odd super lines take their groups in reverse in the same way, so a move across a super line boundary
 * keeps the row and changes only the top switch. With rows in plain order the move from 31 to 32 swung
 * every super line across three groups, and the string took over 15 ns to give that charge back.
-Xy4 vdd vss y4 c4 c4n c5 c5n coarse_dac_xor
-Xy4n vdd vss y4n c4n c4 c5 c5n coarse_dac_xor
-Xy3 vdd vss y3 c3 c3n c5 c5n coarse_dac_xor
-Xy3n vdd vss y3n c3n c3 c5 c5n coarse_dac_xor
+Xy4 vdd vss y4 c4p c4n c5p c5n coarse_dac_xor
+Xy4n vdd vss y4n c4n c4p c5p c5n coarse_dac_xor
+Xy3 vdd vss y3 c3p c3n c5p c5n coarse_dac_xor
+Xy3n vdd vss y3n c3n c3p c5p c5n coarse_dac_xor
 
 * COLUMN SELECT
 Xcol0 vdd vss col0 colb0 x2n x1n x0n coarse_dac_nand3
@@ -226,19 +240,19 @@ Xcol5 vdd vss col5 colb5 x2 x1n x0 coarse_dac_nand3
 Xcol6 vdd vss col6 colb6 x2 x1 x0n coarse_dac_nand3
 Xcol7 vdd vss col7 colb7 x2 x1 x0 coarse_dac_nand3
 
-* ROW SELECT (y4 y3) AND TOP SELECT (c6 c5)
+* ROW SELECT (y4 y3) AND TOP SELECT (c6p c5p)
 Xrow0 vdd vss row0 rowb0 y4 y3 coarse_dac_nor2
 Xrow1 vdd vss row1 rowb1 y4 y3n coarse_dac_nor2
 Xrow2 vdd vss row2 rowb2 y4n y3 coarse_dac_nor2
 Xrow3 vdd vss row3 rowb3 y4n y3n coarse_dac_nor2
-Xtop0 vdd vss top0 topb0 c6 c5 coarse_dac_nor2
-Xtop1 vdd vss top1 topb1 c6 c5n coarse_dac_nor2
-Xtop2 vdd vss top2 topb2 c6n c5 coarse_dac_nor2
+Xtop0 vdd vss top0 topb0 c6p c5p coarse_dac_nor2
+Xtop1 vdd vss top1 topb1 c6p c5n coarse_dac_nor2
+Xtop2 vdd vss top2 topb2 c6n c5p coarse_dac_nor2
 Xtop3 vdd vss top3 topb3 c6n c5n coarse_dac_nor2
 
 * TAP SWITCHES
 * Tap 8g+i reaches group line g through column i, or 7-i in an odd group. Transmission gates serve taps 0 to 71
-* (0.75 to 0.39 V), NMOS alone the rest.
+* (0.75 to 0.39 V), NMOS alone the rest, at 8 um so that the path through g9 is not the slowest at ss.
 Xleaf0 vdd vss t0 g0 col0 colb0 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf1 vdd vss t1 g0 col1 colb1 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf2 vdd vss t2 g0 col2 colb2 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
@@ -311,74 +325,75 @@ Xleaf68 vdd vss t68 g8 col4 colb4 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf69 vdd vss t69 g8 col5 colb5 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf70 vdd vss t70 g8 col6 colb6 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf71 vdd vss t71 g8 col7 colb7 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
-Xleaf72 vdd vss t72 g9 col7 coarse_dac_npass wn=4u ngn=1
-Xleaf73 vdd vss t73 g9 col6 coarse_dac_npass wn=4u ngn=1
-Xleaf74 vdd vss t74 g9 col5 coarse_dac_npass wn=4u ngn=1
-Xleaf75 vdd vss t75 g9 col4 coarse_dac_npass wn=4u ngn=1
-Xleaf76 vdd vss t76 g9 col3 coarse_dac_npass wn=4u ngn=1
-Xleaf77 vdd vss t77 g9 col2 coarse_dac_npass wn=4u ngn=1
-Xleaf78 vdd vss t78 g9 col1 coarse_dac_npass wn=4u ngn=1
-Xleaf79 vdd vss t79 g9 col0 coarse_dac_npass wn=4u ngn=1
-Xleaf80 vdd vss t80 g10 col0 coarse_dac_npass wn=4u ngn=1
-Xleaf81 vdd vss t81 g10 col1 coarse_dac_npass wn=4u ngn=1
-Xleaf82 vdd vss t82 g10 col2 coarse_dac_npass wn=4u ngn=1
-Xleaf83 vdd vss t83 g10 col3 coarse_dac_npass wn=4u ngn=1
-Xleaf84 vdd vss t84 g10 col4 coarse_dac_npass wn=4u ngn=1
-Xleaf85 vdd vss t85 g10 col5 coarse_dac_npass wn=4u ngn=1
-Xleaf86 vdd vss t86 g10 col6 coarse_dac_npass wn=4u ngn=1
-Xleaf87 vdd vss t87 g10 col7 coarse_dac_npass wn=4u ngn=1
-Xleaf88 vdd vss t88 g11 col7 coarse_dac_npass wn=4u ngn=1
-Xleaf89 vdd vss t89 g11 col6 coarse_dac_npass wn=4u ngn=1
-Xleaf90 vdd vss t90 g11 col5 coarse_dac_npass wn=4u ngn=1
-Xleaf91 vdd vss t91 g11 col4 coarse_dac_npass wn=4u ngn=1
-Xleaf92 vdd vss t92 g11 col3 coarse_dac_npass wn=4u ngn=1
-Xleaf93 vdd vss t93 g11 col2 coarse_dac_npass wn=4u ngn=1
-Xleaf94 vdd vss t94 g11 col1 coarse_dac_npass wn=4u ngn=1
-Xleaf95 vdd vss t95 g11 col0 coarse_dac_npass wn=4u ngn=1
-Xleaf96 vdd vss t96 g12 col0 coarse_dac_npass wn=4u ngn=1
-Xleaf97 vdd vss t97 g12 col1 coarse_dac_npass wn=4u ngn=1
-Xleaf98 vdd vss t98 g12 col2 coarse_dac_npass wn=4u ngn=1
-Xleaf99 vdd vss t99 g12 col3 coarse_dac_npass wn=4u ngn=1
-Xleaf100 vdd vss t100 g12 col4 coarse_dac_npass wn=4u ngn=1
-Xleaf101 vdd vss t101 g12 col5 coarse_dac_npass wn=4u ngn=1
-Xleaf102 vdd vss t102 g12 col6 coarse_dac_npass wn=4u ngn=1
-Xleaf103 vdd vss t103 g12 col7 coarse_dac_npass wn=4u ngn=1
-Xleaf104 vdd vss t104 g13 col7 coarse_dac_npass wn=4u ngn=1
-Xleaf105 vdd vss t105 g13 col6 coarse_dac_npass wn=4u ngn=1
-Xleaf106 vdd vss t106 g13 col5 coarse_dac_npass wn=4u ngn=1
-Xleaf107 vdd vss t107 g13 col4 coarse_dac_npass wn=4u ngn=1
-Xleaf108 vdd vss t108 g13 col3 coarse_dac_npass wn=4u ngn=1
-Xleaf109 vdd vss t109 g13 col2 coarse_dac_npass wn=4u ngn=1
-Xleaf110 vdd vss t110 g13 col1 coarse_dac_npass wn=4u ngn=1
-Xleaf111 vdd vss t111 g13 col0 coarse_dac_npass wn=4u ngn=1
-Xleaf112 vdd vss t112 g14 col0 coarse_dac_npass wn=4u ngn=1
-Xleaf113 vdd vss t113 g14 col1 coarse_dac_npass wn=4u ngn=1
-Xleaf114 vdd vss t114 g14 col2 coarse_dac_npass wn=4u ngn=1
-Xleaf115 vdd vss t115 g14 col3 coarse_dac_npass wn=4u ngn=1
-Xleaf116 vdd vss t116 g14 col4 coarse_dac_npass wn=4u ngn=1
-Xleaf117 vdd vss t117 g14 col5 coarse_dac_npass wn=4u ngn=1
-Xleaf118 vdd vss t118 g14 col6 coarse_dac_npass wn=4u ngn=1
-Xleaf119 vdd vss t119 g14 col7 coarse_dac_npass wn=4u ngn=1
-Xleaf120 vdd vss t120 g15 col7 coarse_dac_npass wn=4u ngn=1
-Xleaf121 vdd vss t121 g15 col6 coarse_dac_npass wn=4u ngn=1
-Xleaf122 vdd vss t122 g15 col5 coarse_dac_npass wn=4u ngn=1
-Xleaf123 vdd vss t123 g15 col4 coarse_dac_npass wn=4u ngn=1
-Xleaf124 vdd vss t124 g15 col3 coarse_dac_npass wn=4u ngn=1
-Xleaf125 vdd vss t125 g15 col2 coarse_dac_npass wn=4u ngn=1
-Xleaf126 vdd vss t126 g15 col1 coarse_dac_npass wn=4u ngn=1
-Xleaf127 vdd vss t127 g15 col0 coarse_dac_npass wn=4u ngn=1
+Xleaf72 vdd vss t72 g9 col7 coarse_dac_npass wn=8u ngn=2
+Xleaf73 vdd vss t73 g9 col6 coarse_dac_npass wn=8u ngn=2
+Xleaf74 vdd vss t74 g9 col5 coarse_dac_npass wn=8u ngn=2
+Xleaf75 vdd vss t75 g9 col4 coarse_dac_npass wn=8u ngn=2
+Xleaf76 vdd vss t76 g9 col3 coarse_dac_npass wn=8u ngn=2
+Xleaf77 vdd vss t77 g9 col2 coarse_dac_npass wn=8u ngn=2
+Xleaf78 vdd vss t78 g9 col1 coarse_dac_npass wn=8u ngn=2
+Xleaf79 vdd vss t79 g9 col0 coarse_dac_npass wn=8u ngn=2
+Xleaf80 vdd vss t80 g10 col0 coarse_dac_npass wn=8u ngn=2
+Xleaf81 vdd vss t81 g10 col1 coarse_dac_npass wn=8u ngn=2
+Xleaf82 vdd vss t82 g10 col2 coarse_dac_npass wn=8u ngn=2
+Xleaf83 vdd vss t83 g10 col3 coarse_dac_npass wn=8u ngn=2
+Xleaf84 vdd vss t84 g10 col4 coarse_dac_npass wn=8u ngn=2
+Xleaf85 vdd vss t85 g10 col5 coarse_dac_npass wn=8u ngn=2
+Xleaf86 vdd vss t86 g10 col6 coarse_dac_npass wn=8u ngn=2
+Xleaf87 vdd vss t87 g10 col7 coarse_dac_npass wn=8u ngn=2
+Xleaf88 vdd vss t88 g11 col7 coarse_dac_npass wn=8u ngn=2
+Xleaf89 vdd vss t89 g11 col6 coarse_dac_npass wn=8u ngn=2
+Xleaf90 vdd vss t90 g11 col5 coarse_dac_npass wn=8u ngn=2
+Xleaf91 vdd vss t91 g11 col4 coarse_dac_npass wn=8u ngn=2
+Xleaf92 vdd vss t92 g11 col3 coarse_dac_npass wn=8u ngn=2
+Xleaf93 vdd vss t93 g11 col2 coarse_dac_npass wn=8u ngn=2
+Xleaf94 vdd vss t94 g11 col1 coarse_dac_npass wn=8u ngn=2
+Xleaf95 vdd vss t95 g11 col0 coarse_dac_npass wn=8u ngn=2
+Xleaf96 vdd vss t96 g12 col0 coarse_dac_npass wn=8u ngn=2
+Xleaf97 vdd vss t97 g12 col1 coarse_dac_npass wn=8u ngn=2
+Xleaf98 vdd vss t98 g12 col2 coarse_dac_npass wn=8u ngn=2
+Xleaf99 vdd vss t99 g12 col3 coarse_dac_npass wn=8u ngn=2
+Xleaf100 vdd vss t100 g12 col4 coarse_dac_npass wn=8u ngn=2
+Xleaf101 vdd vss t101 g12 col5 coarse_dac_npass wn=8u ngn=2
+Xleaf102 vdd vss t102 g12 col6 coarse_dac_npass wn=8u ngn=2
+Xleaf103 vdd vss t103 g12 col7 coarse_dac_npass wn=8u ngn=2
+Xleaf104 vdd vss t104 g13 col7 coarse_dac_npass wn=8u ngn=2
+Xleaf105 vdd vss t105 g13 col6 coarse_dac_npass wn=8u ngn=2
+Xleaf106 vdd vss t106 g13 col5 coarse_dac_npass wn=8u ngn=2
+Xleaf107 vdd vss t107 g13 col4 coarse_dac_npass wn=8u ngn=2
+Xleaf108 vdd vss t108 g13 col3 coarse_dac_npass wn=8u ngn=2
+Xleaf109 vdd vss t109 g13 col2 coarse_dac_npass wn=8u ngn=2
+Xleaf110 vdd vss t110 g13 col1 coarse_dac_npass wn=8u ngn=2
+Xleaf111 vdd vss t111 g13 col0 coarse_dac_npass wn=8u ngn=2
+Xleaf112 vdd vss t112 g14 col0 coarse_dac_npass wn=8u ngn=2
+Xleaf113 vdd vss t113 g14 col1 coarse_dac_npass wn=8u ngn=2
+Xleaf114 vdd vss t114 g14 col2 coarse_dac_npass wn=8u ngn=2
+Xleaf115 vdd vss t115 g14 col3 coarse_dac_npass wn=8u ngn=2
+Xleaf116 vdd vss t116 g14 col4 coarse_dac_npass wn=8u ngn=2
+Xleaf117 vdd vss t117 g14 col5 coarse_dac_npass wn=8u ngn=2
+Xleaf118 vdd vss t118 g14 col6 coarse_dac_npass wn=8u ngn=2
+Xleaf119 vdd vss t119 g14 col7 coarse_dac_npass wn=8u ngn=2
+Xleaf120 vdd vss t120 g15 col7 coarse_dac_npass wn=8u ngn=2
+Xleaf121 vdd vss t121 g15 col6 coarse_dac_npass wn=8u ngn=2
+Xleaf122 vdd vss t122 g15 col5 coarse_dac_npass wn=8u ngn=2
+Xleaf123 vdd vss t123 g15 col4 coarse_dac_npass wn=8u ngn=2
+Xleaf124 vdd vss t124 g15 col3 coarse_dac_npass wn=8u ngn=2
+Xleaf125 vdd vss t125 g15 col2 coarse_dac_npass wn=8u ngn=2
+Xleaf126 vdd vss t126 g15 col1 coarse_dac_npass wn=8u ngn=2
+Xleaf127 vdd vss t127 g15 col0 coarse_dac_npass wn=8u ngn=2
 
 * ROW SWITCHES
-* Group line g reaches super line g/4 through row g%4, or row 3 - g%4 on an odd super line.
-Xrowsw0 vdd vss g0 s0 row0 rowb0 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
-Xrowsw1 vdd vss g1 s0 row1 rowb1 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
-Xrowsw2 vdd vss g2 s0 row2 rowb2 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
-Xrowsw3 vdd vss g3 s0 row3 rowb3 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
-Xrowsw4 vdd vss g4 s1 row3 rowb3 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
-Xrowsw5 vdd vss g5 s1 row2 rowb2 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
-Xrowsw6 vdd vss g6 s1 row1 rowb1 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
-Xrowsw7 vdd vss g7 s1 row0 rowb0 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
-Xrowsw8 vdd vss g8 s2 row0 rowb0 coarse_dac_wpass wn=24u wp=48u ngn=4 ngp=4
+* Group line g reaches super line g/4 through row g%4, or row 3 - g%4 on an odd super line. The gates are
+* 12/24 um, because on a group boundary their gate charge costs more settling than their resistance does.
+Xrowsw0 vdd vss g0 s0 row0 rowb0 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=2
+Xrowsw1 vdd vss g1 s0 row1 rowb1 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=2
+Xrowsw2 vdd vss g2 s0 row2 rowb2 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=2
+Xrowsw3 vdd vss g3 s0 row3 rowb3 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=2
+Xrowsw4 vdd vss g4 s1 row3 rowb3 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=2
+Xrowsw5 vdd vss g5 s1 row2 rowb2 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=2
+Xrowsw6 vdd vss g6 s1 row1 rowb1 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=2
+Xrowsw7 vdd vss g7 s1 row0 rowb0 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=2
+Xrowsw8 vdd vss g8 s2 row0 rowb0 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=2
 Xrowsw9 vdd vss g9 s2 row1 coarse_dac_npass wn=8u ngn=2
 Xrowsw10 vdd vss g10 s2 row2 coarse_dac_npass wn=8u ngn=2
 Xrowsw11 vdd vss g11 s2 row3 coarse_dac_npass wn=8u ngn=2
@@ -388,10 +403,12 @@ Xrowsw14 vdd vss g14 s3 row1 coarse_dac_npass wn=8u ngn=2
 Xrowsw15 vdd vss g15 s3 row0 coarse_dac_npass wn=8u ngn=2
 
 * TOP SWITCHES
-Xtopsw0 vdd vss vc s0 top0 topb0 coarse_dac_wpass wn=48u wp=96u ngn=4 ngp=4   $ well on s0, which never lies below vc
-Xtopsw1 vdd vss s1 vc top1 topb1 coarse_dac_pass wn=48u wp=96u ngn=4 ngp=4
-Xtopsw2 vdd vss s2 vc top2 topb2 coarse_dac_pass wn=48u wp=96u ngn=4 ngp=4
-Xtopsw3 vdd vss s3 vc top3 coarse_dac_npass wn=16u ngn=4
+* 24/48 um, because their junctions and gate charge land on vc itself. 48/96 um gates settled the cold
+* mid-scale moves 2 to 3 ns later.
+Xtopsw0 vdd vss vc s0 top0 topb0 coarse_dac_wpass wn=24u wp=48u ngn=2 ngp=4   $ well on s0, which never lies below vc
+Xtopsw1 vdd vss s1 vc top1 topb1 coarse_dac_pass wn=24u wp=48u ngn=2 ngp=4
+Xtopsw2 vdd vss s2 vc top2 topb2 coarse_dac_pass wn=24u wp=48u ngn=2 ngp=4
+Xtopsw3 vdd vss s3 vc top3 coarse_dac_npass wn=8u ngn=2
 
 * WIRE LOAD
 Ct0 t0 vss 1.5f   $ taps, 10 um each

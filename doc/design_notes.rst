@@ -461,11 +461,13 @@ No switch carries DC current, because vc drives only gates, so every step is one
   95 to 96) then keeps the row and the column and changes only the top switch, and every line of the tree moves
   by one step on any one-code move.
 - Transmission gates serve taps 0 to 71 (down to 0.38 V), groups 0 to 8 and super lines 0 to 2. NMOS alone serves
-  the rest. Leaf gates are 12/24 um, row gates 24/48 um and top gates 48/96 um, NMOS-only switches 4, 8 and 16 um.
+  the rest. Leaf gates are 12/24 um, row gates 12/24 um and top gates 24/48 um, NMOS-only switches 8 um at every
+  level (sizes of the settling fix below; 24/48 and 48/96 um before, NMOS-only 4, 8 and 16 um).
 - The PMOS wells of the leaf and row gates sit on their group or super line, and the well of the top gate of
   super line 0 on that line, which never lies below vc. Their junctions see at most 0.17 V forward.
-- 397 transistors and 130 rppd resistors (527 devices), against 258 and 25 before. The analog top of the
-  ten-cycle deck grows from 1379 to about 1623 devices.
+- 412 transistors and 129 rppd resistors (541 devices) with the settling fix, against 258 and 25 on the
+  two-level ladder. The analog top of the ten-cycle deck grows from 1379 to about 1637 devices (1623 before the
+  fix's seven code buffers).
 
 Results
 ^^^^^^^
@@ -643,20 +645,52 @@ band_step_pct 0.158 and 0.297, with f_low 0.3545 GHz and f_high 1.4104 GHz.
 Settling of one-code moves
 ^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-Cause: every line of the switch tree moves by a step on every one-code move, and the charge of their junctions
-and wells comes out of the taps, which give it back with the string's own time constant of about 2.6 ns. With
-rows in plain order the move from 31 to 32 also swung every super line across three groups, 4 steps off at 2 ns
-and 0.2 of a step still at 10 ns (staircase deck of the DAC alone by hand, tt). Halving the units (40 um wide,
-1 mA) halved the time constant but left 10 % of a step at 5 ns after the move from 55 to 56, for twice the
-power and area, and was not kept.
+The first one-string DAC took up to 16.2 ns to settle to 1 % of a step at tt (215 of its 254 one-code moves over
+5 ns). Decks of the DAC alone with a few moves each (55 to 56, 31 to 32, 63 to 64, 71 to 72, 16 to 15, 100 to 101
+and back, tt and ss, 15 s a run) showed three causes.
 
-Fix, in part: odd super lines take their groups in reverse, which brought the move from 31 to 32 to 0.48 of a
-step at 2 ns and 6 % at 8 ns. The tail of every move remains, so settling is still missed (below).
+- String source resistance. The taps carry about 6 pF, mostly the leaf junctions on the taps and on the group
+  lines, which always hang on a tap. Any charge that reaches the string leaves through the end resistors,
+  about 0.5 kohm, with a time constant of 2.5 ns, and every tap from 0 to 127 moves with it. The end resistors
+  hold only 0.16 pF of it: narrow end resistors alone gave 6.44 ns against 6.47 ns at 2 mA.
+- A hazard of the snake order. At a group boundary c3 and c2..c0 change together, so the column literal
+  c2..c0 exclusive-or c3 glitches. Driven from the code wires, where the heavily loaded c3 rose 0.3 ns slower
+  than c2..c0 fell, the PMOS gates of column 7 rose 0.39 V for 0.4 ns at the move from 55 to 56. That charge
+  lifted every tap by up to 18 mV, and after the string had drained part of it the taps were 6 mV low at 2 ns.
+- Skew of the complementary select lines. The active-low row and top selects came from a 1/2 um inverter on
+  up to 96 um of PMOS gate, so at ss the top switch's PMOS gates followed its NMOS gates 0.4 ns late and the
+  move from 32 to 31 kicked vc by 35 mV.
 
-Run: the block bench at tt (by hand, the bench's script with signoff's tt header, 9.5 CPU minutes) reads every
-one of the 254 one-code moves. 215 of them take over 5 ns, the median 9.6 ns and the worst 15.2 ns (55 to 56,
-glitch 27 mV), and a move down in code (vc rising) takes about 12.6 ns with no glitch at all. The model carries the measured
-waveform (3.58 ns to 1 % in its settling deck, which judges a move near the target band).
+Fix:
+
+- The string runs at 6 mA. Units are 240/0.53 um (0.87 ohm), and the end resistors are 24 um wide (6.76 and
+  1.28 um long), narrower than the units so that they add almost no capacitance. The source resistance at
+  mid-scale is about 45 ohm. Power is 7.1 mW at tt, within the analog budget's spare.
+- Every code bit passes two inverters of the DAC's own, and the decoder takes both literals from them, so the
+  exclusive-or sees edges of one strength.
+- The row and top select gates are 2/8 um with a 4/8 um copy inverter.
+- Row gates are halved to 12/24 um and top gates to 24/48 um, because their gate charge on vc and the super
+  lines mattered more than their resistance once the string was at 45 ohm. The NMOS-only leaves are 8 um (4 um
+  before), so the path through group 9 is not the slowest at ss.
+
+Steps on the way, from the same decks (worst of the chosen moves, tt / ss 125 C): 4 times the current 6.5 ns
+at tt, 8 times 4.7 ns at tt, with the code buffers 5.7 / 6.4 ns, then 12 times the current with halved row gates
+and 8 um NMOS leaves 4.3 / 4.95 ns, and with the select drive and halved top gates 3.25 / 4.56 ns. Transmission
+gates in place of the NMOS-only row switches and top switch made it worse (6.2 / 8.2 ns at 8 times the current).
+
+Run: block bench, every one of the 254 one-code moves at each temperature (schematic, 60 fF on vc, code bits
+from kit buffers behind 1 kohm). tt and ff are ``signoff sim signoff/baftune.toml block_coarse_dac --corner tt``
+and ``--corner ff``. ss is the bench's script by hand with a header written as signoff writes it (ss devices,
+wcs resistors, 1.14 V), because two signoff runs of one bench share a folder.
+
+The figures are in the table under "Block bench" below.
+
+tt meets 5 ns at every temperature, and so does ff. ss misses, at mid-scale: 5.03 ns from 34 to 35 at 125 C and
+8.45 ns from 32 to 31 at -40 C (1.14 V). Between 0.55 and 0.65 V both devices of every transmission gate are near
+threshold, so the output path is slowest there. At ss, -40 C the output resistance reaches 2.6 kohm at code 33
+(staircase with 1 uA on vc, DAC alone), and vc returns from the column lines' kick with about 1 ns, against
+0.55 ns at 125 C. Leaf PMOS gates of 36 um or leaf gates of 16/32 um moved single cold moves by up to 2 ns
+either way but left the slowest near 8 ns, and full-size top gates made them 2 to 3 ns slower. The model carries the measured waveform.
 
 Block bench
 ^^^^^^^^^^^
@@ -668,40 +702,55 @@ prints each temperature's worst vc step against its neighbours (``vc_step_pct_m4
 slowest one-code move (``settle_code_ns_*``) and the gap between the two directions (``hysteresis_pct_*``). The
 bench takes about 10 CPU minutes a corner.
 
-From the block bench at tt (by hand, as above; schematic, 60 fF on vc, code bits from kit buffers behind 1 kohm):
+Block bench on the design with the settling fix (runs as under "Settling of one-code moves"; schematic, 60 fF on
+vc, code bits from kit buffers behind 1 kohm). The output resistance is read at the corner's own temperature.
 
-====================================  ======  ======  ======  =====
-Figure                                -40 C   27 C    125 C   limit
-====================================  ======  ======  ======  =====
-vc at code 0 (V)                      0.7553  0.7493  0.7400
-vc at code 127 (V)                    0.0979  0.0991  0.1010
-Step, least (mV)                      5.173   5.117   5.018
-Step, most (mV)                       5.180   5.123   5.037
-Step against its neighbours (%)       0.112   0.097   0.289   3
-Up against down (% of a step)         0.065   0.053   0.072
-Settling, slowest one-code move (ns)  16.23   15.20   15.86   5
-Output resistance, worst (ohm)                1162            2000
-Output resistance, code 64 (ohm)              806
-Settling, 0 to 127 (ns)                       1.82            5
-Settling, 127 to 0 (ns)                       7.07            5
-Glitch, worst one-code move (mV)              70
-Power, worst (mW)                             0.60
-====================================  ======  ======  ======  =====
+=============================================  =======  =======  =======  =====
+Figure                                         tt       ss       ff       limit
+=============================================  =======  =======  =======  =====
+vc at code 0 (V)                               0.7497   0.6974   0.8024
+vc at code 64 (V)                              0.4219   0.3938   0.4502
+vc at code 127 (V)                             0.0992   0.0950   0.1035
+Step, least (mV)                               5.121    4.741    5.502
+Step, most (mV)                                5.123    4.745    5.505
+Step against its neighbours, -40 C (%)         0.033    0.038    0.037    3
+Step against its neighbours, 27 C (%)          0.028                      3
+Step against its neighbours, 125 C (%)         0.048    0.060    0.041    3
+Up against down, worst (% of a step)           0.023    0.045    0.043
+Settling, slowest one-code move, -40 C (ns)    3.99     8.45     3.32     5
+Settling, slowest one-code move, 27 C (ns)     3.97                       5
+Settling, slowest one-code move, 125 C (ns)    4.01     5.03     3.68     5
+Output resistance, worst (ohm)                 645      932      411      2000
+Output resistance, code 64 (ohm)               403      552      304
+Settling, 0 to 127 (ns)                        0.88     1.20     0.68
+Settling, 127 to 0 (ns)                        1.52     2.38     1.15
+Glitch, worst one-code move (mV)               84       73       99
+Power, worst (mW)                              7.11     5.95     8.45
+CPU (s)                                        1049     997
+=============================================  =======  =======  =======  =====
+
+Before the fix the same bench at tt gave 16.23, 15.20 and 15.86 ns at -40, 27 and 125 C, steps within 0.289 %,
+1162 ohm at worst and 0.60 mW.
 
 Open items
 ^^^^^^^^^^
 
-- Settling to 1 % of a step takes up to 16 ns against 5 ns. A lower string resistance alone does not reach it,
-  so the charge that the tree's lines draw from the taps must fall, for example with narrower leaf gates and
-  wells off the group lines, which costs output resistance at the cold slow crossing.
-- The block bench ran at tt alone here. ss, ff and the crossings are still to run.
-- The planted ladder fault (the unit from code 79 to 80 at ten times its value) is caught by the bands bench at
-  every corner: the taps read a step 867, 927 and 814 % off its neighbours at tt, ss and ff, and all 8 starts
-  count as misses (``signoff sim signoff/baftune.toml bands --corner CORNER`` on a patched copy of this branch).
+- Settling at ss misses 5 ns at mid-scale: 5.03 ns at 125 C and 8.45 ns at -40 C. Wider switches there add the
+  kick they were meant to shorten, so the cold mid-scale path wants another structure.
+- The output resistance at ss, 1.14 V, -40 C is 2.6 kohm at code 33, against 2.5 kohm before the fix and the
+  2 kohm budget.
+- The planted ladder fault (the unit from code 79 to 80 at ten times its value) was caught by the bands bench at
+  every corner on the 20 um string: the taps read a step 867, 927 and 814 % off its neighbours at tt, ss and ff,
+  and all 8 starts counted as misses (``signoff sim signoff/baftune.toml bands --corner CORNER`` on a patched copy).
+  The patch now draws that unit 7.72 um long at 240 um. A staircase of the DAC alone with it (tt) read 49.3 mV
+  from 79 to 80 against 4.93 mV for its neighbours, far past the bands bench's 50 % check. The bands bench has
+  not been rerun on the new string.
 - The osc rows at ss and ff are still to run on this DAC.
-- The ten-cycle deck holds about 1623 devices against the plan's 1600.
+- The ten-cycle deck holds about 1637 devices against the plan's 1600.
 - Junction areas are computed by the kit model from w (pre_layout=1), and the PMOS wells tied to group and super
   lines add well capacitance that the schematic does not carry.
+- The wire loads are still the estimates for the 20 um string. The 240 um units make the string wider and its
+  column lines longer, and have not been estimated again.
 
 Divider
 -------
