@@ -649,7 +649,7 @@ The first one-string DAC took up to 16.2 ns to settle to 1 % of a step at tt (21
 5 ns). Decks of the DAC alone with a few moves each (55 to 56, 31 to 32, 63 to 64, 71 to 72, 16 to 15, 100 to 101
 and back, tt and ss, 15 s a run) showed three causes.
 
-- String source resistance. The taps carry about 6 pF, mostly the leaf junctions on the taps and on the group
+- String source resistance. The taps carry some 6 pF (from the time constant below), mostly the leaf junctions on the taps and on the group
   lines, which always hang on a tap. Any charge that reaches the string leaves through the end resistors,
   about 0.5 kohm, with a time constant of 2.5 ns, and every tap from 0 to 127 moves with it. The end resistors
   hold only 0.16 pF of it: narrow end resistors alone gave 6.44 ns against 6.47 ns at 2 mA.
@@ -679,9 +679,9 @@ and 8 um NMOS leaves 4.3 / 4.95 ns, and with the select drive and halved top gat
 gates in place of the NMOS-only row switches and top switch made it worse (6.2 / 8.2 ns at 8 times the current).
 
 Run: block bench, every one of the 254 one-code moves at each temperature (schematic, 60 fF on vc, code bits
-from kit buffers behind 1 kohm). tt and ff are ``signoff sim signoff/baftune.toml block_coarse_dac --corner tt``
-and ``--corner ff``. ss is the bench's script by hand with a header written as signoff writes it (ss devices,
-wcs resistors, 1.14 V), because two signoff runs of one bench share a folder.
+from kit buffers behind 1 kohm), from ``signoff sim signoff/baftune.toml block_coarse_dac --corner CORNER`` at
+tt, ss and ff. A run of the bench's script by hand with an ss header written as signoff writes it gave the
+same ss figures to the last digit.
 
 The figures are in the table under "Block bench" below.
 
@@ -690,7 +690,11 @@ tt meets 5 ns at every temperature, and so does ff. ss misses, at mid-scale: 5.0
 threshold, so the output path is slowest there. At ss, -40 C the output resistance reaches 2.6 kohm at code 33
 (staircase with 1 uA on vc, DAC alone), and vc returns from the column lines' kick with about 1 ns, against
 0.55 ns at 125 C. Leaf PMOS gates of 36 um or leaf gates of 16/32 um moved single cold moves by up to 2 ns
-either way but left the slowest near 8 ns, and full-size top gates made them 2 to 3 ns slower. The model carries the measured waveform.
+either way but left the slowest near 8 ns, and full-size top gates made them 2 to 3 ns slower. PMOS-only leaves
+on taps 0 to 39 made them up to 4.5 ns slower, because the leaf's NMOS balances the charge of its PMOS gate.
+Leaf gates of 24/24 um, balanced the other way, brought the worst chosen cold move from 8.1 to 7.2 ns but the
+worst tt and ss 125 C moves from 3.25 to 4.0 ns and 4.5 to 5.0 ns, so they were not kept. The model carries
+the measured waveform.
 
 Block bench
 ^^^^^^^^^^^
@@ -726,7 +730,7 @@ Settling, 0 to 127 (ns)                        0.88     1.20     0.68
 Settling, 127 to 0 (ns)                        1.52     2.38     1.15
 Glitch, worst one-code move (mV)               84       73       99
 Power, worst (mW)                              7.11     5.95     8.45
-CPU (s)                                        1049     997
+CPU (s)                                        1049     977      836
 =============================================  =======  =======  =======  =====
 
 Before the fix the same bench at tt gave 16.23, 15.20 and 15.86 ns at -40, 27 and 125 C, steps within 0.289 %,
