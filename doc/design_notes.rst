@@ -449,6 +449,7 @@ temperature ramps dropped lock at those handovers (design review, R14).
 Fix: the DAC is now one string of 128 equal rppd units (20/0.53 um, about 10 ohm) between two end resistors of the
 same width (70.1 and 15.2 um), at 0.5 mA as before. Code k is tap k, code 0 at 0.75 V and code 127 at 0.10 V (tt).
 No switch carries DC current, because vc drives only gates, so every step is one unit and no boundary exists.
+The settling fix (below) later widened the units to 240 um and the string current to 6 mA.
 
 - Selection has three levels. Column lines (c2 c1 c0) join one tap of each group of eight to its group line, row
   lines (c4 c3) join one group line of each four to a super line, and top lines (c6 c5) join one super line to vc.
