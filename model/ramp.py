@@ -45,6 +45,7 @@ class Record:
         self.turns = []            # [temperature where the ramp turned, kick of the first handover after it]
         self.trace = []
         self.points = []
+        self.events = []           # every handover and lock drop, in order
 
     def figures(self):
         largest = max((abs(k) for k in self.kicks_hz), default=0.0)
@@ -54,16 +55,20 @@ class Record:
                     turns=len(self.turns), turn_kick_mhz=max(map(abs, after_turns), default=0.0) / 1e6)
 
 
-def drive(loop, temperatures, record, trace_every=TRACE_EVERY, fresh=True):
+def drive(loop, temperatures, record, trace_every=TRACE_EVERY, fresh=True, watch=None):
     """Run the loop while the plant follows the temperature list, one value a reference cycle. A fresh start
-    must be in lock, while a continued one carries on from wherever the previous drive left it."""
+    must be in lock, while a continued one carries on from wherever the previous drive left it.
+
+    watch(logic), where given, is called after the edge that decides a handover, and what it returns is kept
+    with that handover's event."""
     logic, plant = loop.logic, loop.plant
     if fresh and not logic.lock:
         raise FigureError(f"{record.name}: the loop is not in lock at the start")
     locked = bool(logic.lock)
-    applied, frequency = None, None
+    applied, frequency, fine = None, None, None
     extreme = 0.0
     previous, rising = None, None
+    decided, seen, hop = logic.coarse, None, None
     for index, temperature in enumerate(temperatures):
         if previous is not None and temperature != previous:
             if rising is not None and (temperature > previous) != rising:
@@ -71,23 +76,39 @@ def drive(loop, temperatures, record, trace_every=TRACE_EVERY, fresh=True):
             rising = temperature > previous
         previous = temperature
         plant.temperature = temperature
-        coarse = loop.held[0]
+        coarse, fine_now = loop.held[0], loop.held[1]
         result = loop.step()
         error = result["error_s"]
         if not np.isfinite(error):
             raise FigureError(f"{record.name}: the plant gives no phase error at cycle {index}")
         record.peak_s = max(record.peak_s, abs(error))
+        if watch is not None and logic.coarse != decided:
+            seen = watch(logic)
+        decided = logic.coarse
 
         # handover kick in the first period on the new band
         if applied is not None and coarse != applied:
             record.hops[1 if coarse > applied else -1] += 1
             record.kicks_hz.append(result["frequency_hz"] - frequency)
-            if record.turns and record.turns[-1][1] is None:
+            after_turn = bool(record.turns) and record.turns[-1][1] is None
+            if after_turn:
                 record.turns[-1][1] = record.kicks_hz[-1]
-        applied, frequency = coarse, result["frequency_hz"]
+            hop = dict(kind="handover", cycle=record.cycles, temperature=temperature, coarse_from=applied,
+                       coarse_to=coarse, fine_from=fine, fine_to=fine_now, kick_hz=record.kicks_hz[-1],
+                       after_turn=after_turn, peak_s=0.0, peak_cycle=record.cycles, drops=0, logic=seen)
+            record.events.append(hop)
+            seen = None
+        applied, frequency, fine = coarse, result["frequency_hz"], fine_now
+        if hop is not None and abs(error) > abs(hop["peak_s"]):
+            hop["peak_s"], hop["peak_cycle"] = error, record.cycles
 
         if locked and not logic.lock:
             record.drops += 1
+            if hop is not None:
+                hop["drops"] += 1
+            since = None if hop is None else record.cycles - hop["cycle"]
+            record.events.append(dict(kind="drop", cycle=record.cycles, temperature=temperature, coarse=coarse,
+                                      fine=fine_now, since_handover=since))
         locked = bool(logic.lock)
         # Each trace row keeps the largest error of its window, so the plot shows every peak.
         if abs(error) >= abs(extreme):
@@ -119,22 +140,41 @@ def ramped_points(tables, loop, temperature, record, log=print):
         f"peaking up to {max(peakings):.2f} dB")
 
 
-def ramps(tables, ratio, start=None, cycles=RAMP_CYCLES, log=print):
-    """Heating from cold, cooling from hot, the heated loop cooled back (reversing), and a ramp from cold that
-    changes direction at every waypoint of TURNS (turning)."""
-    records = []
-    loop = analysis.started(tables, ratio, COLD, start)
-    records.append(drive(loop, profile(COLD, HOT, cycles), Record(f"N = {ratio} heating")))
-    ramped_points(tables, loop, HOT, records[-1], log)
-    records.append(drive(loop, profile(HOT, COLD, cycles), Record(f"N = {ratio} reversing"),
-                         fresh=False))
-    ramped_points(tables, loop, COLD, records[-1], log)
-    loop = analysis.started(tables, ratio, HOT, start)
-    records.append(drive(loop, profile(HOT, COLD, cycles), Record(f"N = {ratio} cooling")))
-    ramped_points(tables, loop, COLD, records[-1], log)
+GROUPS = ("heating", "cooling", "turning")   # each from its own lock; reversing carries on from heating
+
+
+def group(tables, ratio, kind, start=None, cycles=RAMP_CYCLES, log=print, watch=None, trace_every=TRACE_EVERY):
+    """Records of one start: heating from cold and the heated loop cooled back (reversing), cooling from hot,
+    or a ramp from cold that changes direction at every waypoint of TURNS (turning)."""
+    if kind not in GROUPS:
+        raise FigureError(f"no ramp group {kind!r}")
+    if kind == "heating":
+        loop = analysis.started(tables, ratio, COLD, start)
+        heating = drive(loop, profile(COLD, HOT, cycles), Record(f"N = {ratio} heating"), trace_every, watch=watch)
+        ramped_points(tables, loop, HOT, heating, log)
+        reversing = drive(loop, profile(HOT, COLD, cycles), Record(f"N = {ratio} reversing"), trace_every,
+                          fresh=False, watch=watch)
+        ramped_points(tables, loop, COLD, reversing, log)
+        return [heating, reversing]
+    if kind == "cooling":
+        loop = analysis.started(tables, ratio, HOT, start)
+        cooling = drive(loop, profile(HOT, COLD, cycles), Record(f"N = {ratio} cooling"), trace_every, watch=watch)
+        ramped_points(tables, loop, COLD, cooling, log)
+        return [cooling]
     loop = analysis.started(tables, ratio, TURNS[0], start)
-    records.append(drive(loop, turning(TURNS, cycles), Record(f"N = {ratio} turning")))
-    ramped_points(tables, loop, TURNS[-1], records[-1], log)
+    turned = drive(loop, turning(TURNS, cycles), Record(f"N = {ratio} turning"), trace_every, watch=watch)
+    ramped_points(tables, loop, TURNS[-1], turned, log)
+    return [turned]
+
+
+def ramps(tables, ratio, start=None, cycles=RAMP_CYCLES, log=print):
+    """Heating, reversing, cooling and turning records of one ratio, in that order."""
+    records = [record for kind in GROUPS for record in group(tables, ratio, kind, start, cycles, log)]
+    report(records, log)
+    return records
+
+
+def report(records, log=print):
     for record in records:
         found = record.figures()
         log(f"{record.name}: {found['drops']} drops, peak {found['peak_ps']:.1f} ps, {found['handovers']} handovers "
@@ -142,7 +182,6 @@ def ramps(tables, ratio, start=None, cycles=RAMP_CYCLES, log=print):
         if record.turns:
             log(f"{record.name}, first handover after each turn: " + ", ".join(
                 f"{where:g} C " + ("none" if kick is None else f"{kick / 1e6:+.3f} MHz") for where, kick in record.turns))
-    return records
 
 
 def summary(records):
@@ -161,9 +200,15 @@ def figures(tables, start=None, cycles=RAMP_CYCLES, folder=None, log=print):
 
     With tables, also the bandwidth and peaking at the end of every ramp, printed beside the rows, which are
     judged at the operating point that the calibrations leave (model.analysis)."""
+    by_ratio = {ratio: ramps(tables, ratio, start, cycles, log) for ratio in analysis.RATIOS}
+    return collect(tables, by_ratio, folder, log)
+
+
+def collect(tables, by_ratio, folder=None, log=print):
+    """The figures of every ratio's records, each list in the order that ramps() gives."""
     result, everything, ramped = {}, [], {}
     for ratio in analysis.RATIOS:
-        records = ramps(tables, ratio, start, cycles, log)
+        records = by_ratio[ratio]
         ramped[ratio] = [point for record in records for point in record.points]
         for record in records:
             kind = record.name.split()[-1]

@@ -275,3 +275,13 @@ def test_loop_that_never_relocks_after_a_ramp_fails():
     record = ramp.Record("lost")
     with pytest.raises(analysis.FigureError, match="no lock"):
         ramp.ramped_points(tables, loop, ramp.HOT, record, log=lambda _: None)
+
+
+def test_events_tie_each_drop_to_the_handover_before_it():
+    locks = [1, 1, 1, 1, 1, 0, 1, 1]
+    _, record = run(locks, [64, 64, 65, 65, 65, 65, 65, 65], [0.0, 0.0, 0.0, 0.0, -90e-12, 0.0, 0.0, 0.0])
+    hop, drop = record.events
+    assert hop["kind"] == "handover" and (hop["coarse_from"], hop["coarse_to"]) == (64, 65)
+    assert hop["kick_hz"] == pytest.approx(0.3e6) and hop["drops"] == 1
+    assert hop["peak_s"] == pytest.approx(-90e-12) and hop["peak_cycle"] == 4
+    assert drop["kind"] == "drop" and drop["cycle"] == 5 and drop["since_handover"] == 5 - hop["cycle"]
