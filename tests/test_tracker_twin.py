@@ -115,3 +115,48 @@ def test_hop_waits_for_a_conversion_of_the_loaded_steps():
     assert not tracker.handover
     (delta, up), _ = converted(tracker, 800, FLAT, (3000, 2400))
     assert (delta, up) == (3000, True)
+
+
+@pytest.mark.parametrize("start, move, fine_move", [(800, 3200, 4000), (7400, -2400, -3000)])
+def test_first_fine_code_of_a_hop_goes_a_quarter_further(start, move, fine_move):
+    tracker = loaded((3200, 2400), 4100, FLAT)
+    converted(tracker, start, FLAT, (3200, 2400))
+    tracker.evaluate(True, True, True, False, start << 12, start, 64)
+    assert tracker.handover
+    assert (tracker.move_by, tracker.fine_move_by) == (move, fine_move)
+
+
+def hop_and_settle(tracker, hop_up, residual):
+    start = 800 if hop_up else 7400
+    (delta, _), _ = converted(tracker, start, FLAT, (3200, 2400))
+    tracker.evaluate(True, True, True, False, start << 12, start, 64)
+    assert tracker.handover and tracker.handover_up == hop_up
+    tracker.edge(True, True, False, False, FLAT, False, 3200, 2400)
+    landed = start + (delta if hop_up else -delta) + residual
+    for _ in range(200):
+        cycle(tracker, landed, FLAT, steps=(3200, 2400), tracking=True)
+    return delta
+
+
+def test_hops_the_same_way_learn_a_trend_that_the_next_hops_take():
+    tracker = loaded((3200, 2400), 4100, FLAT)
+    half, quarter = 40 * 5120 // 2, 40 * 5120 // 4
+    hop_and_settle(tracker, True, 40)
+    assert tracker.trend == quarter
+    assert hop_and_settle(tracker, True, 40) == 3200 + 20 + 10
+    assert tracker.trend == 2 * quarter
+    assert tracker.frequency_up == 3200 * 5120 + 2 * half + quarter
+    assert tracker.frequency_down == 2400 * 5120 + 2 * half + quarter
+
+    # The first hop back expects the steps a band colder, and a down-hop that needs more codes lowers the trend.
+    assert hop_and_settle(tracker, False, -40) == 2400 + 50 - 20
+    assert tracker.trend == quarter
+
+
+def test_a_load_clears_the_trend():
+    tracker = loaded((3200, 2400), 4100, FLAT)
+    hop_and_settle(tracker, True, 40)
+    assert tracker.trend != 0
+    cycle(tracker, 4100, FLAT, load=True, steps=(3200, 2400))
+    converted(tracker, 4100, FLAT, (3200, 2400))
+    assert tracker.trend == 0 and tracker.frequency_up == 3200 * 5120
