@@ -78,8 +78,6 @@ HANDOVER_LOW = 51
 SURVEY_HIGH = 479
 SURVEY_LOW = 32
 RESIDUAL_CYCLES = 64
-TREND_MAX = (1 << 31) - 1
-TAIL_SHIFT = 2                    # the hop's first fine code goes a quarter further, for the fine DAC's lag
 TABLE_CENTRES = (112, 208, 304, 400)
 MID_SCALE = 256
 MASK64 = (1 << 64) - 1
@@ -535,9 +533,7 @@ class Tracker:
 
     def __init__(self):
         self.frequency_up = self.frequency_down = 0
-        self.trend = 0           # change of the steps from one hop to the next up, 2^-20 tap a cycle
         self.fresh, self.delta_up, self.delta = False, True, 0
-        self.delta_fine = 0      # delta and a quarter of it, 1/16 code
         self.hop_up = False
         self.moved = 0           # integral after a handover, 1/16 code
         self.residual_wait = 0   # track-gear cycles left until a handover's residual is taken
@@ -554,7 +550,6 @@ class Tracker:
         self.handover_up = integral_top <= HANDOVER_LOW and coarse != 127 and self.fresh and self.delta_up
         self.handover = tracker and self.residual_wait == 0 and not fault and (handover_down or self.handover_up)
         self.move_by = self.delta if self.handover_up else -self.delta
-        self.fine_move_by = self.delta_fine if self.handover_up else -self.delta_fine
         self._integral16 = integral16
 
     def _first_room(self):
@@ -617,8 +612,7 @@ class Tracker:
                 self.job, self.lower, self.operand = self.ROOM, room, table[integral_segment]
                 self.walk_up = self.integral_late < 4096
                 self.walk_segment, self.room, self.codes = integral_segment, room, 0
-                ahead = self.frequency_up + self.trend if self.walk_up else self.frequency_down - self.trend
-                self.left = clamp(ahead, 0, 0xFFFFFFFF)
+                self.left = self.frequency_up if self.walk_up else self.frequency_down
         elif phase == self.MULTIPLY:
             total = self.upper + (self.operand if self.lower & 1 else 0)
             self.upper, self.lower = total >> 1, ((total & 1) << 17) | (self.lower >> 1)
@@ -640,16 +634,15 @@ class Tracker:
                 self.job, self.phase, self.count, self.upper, self.lower = self.LOAD_DOWN, self.MULTIPLY, 17, 0, step_down
             elif job == self.LOAD_DOWN:
                 self.frequency_down = product & 0xFFFFFFFF
-                self.trend = 0
                 self.phase = self.IDLE
             elif job == self.RESIDUAL:
-                half, quarter = product >> 1, product >> 2
-                raise_steps = self.hop_up != (self.residual < 0)
-                change = (half if raise_steps else -half) + (self.trend if self.hop_up else -self.trend)
-                self.frequency_up = clamp(self.frequency_up + change, 0, 0xFFFFFFFF)
-                self.frequency_down = clamp(self.frequency_down + change, 0, 0xFFFFFFFF)
-                learnt = quarter if raise_steps == self.hop_up else -quarter
-                self.trend = clamp(self.trend + learnt, -TREND_MAX - 1, TREND_MAX)
+                half = product >> 1
+                if self.hop_up != (self.residual < 0):
+                    self.frequency_up = min(self.frequency_up + half, 0xFFFFFFFF)
+                    self.frequency_down = min(self.frequency_down + half, 0xFFFFFFFF)
+                else:
+                    self.frequency_up = max(self.frequency_up - half, 0)
+                    self.frequency_down = max(self.frequency_down - half, 0)
                 self.phase = self.IDLE
             elif job == self.ROOM:
                 end = self.walk_segment == (3 if self.walk_up else 0)
@@ -668,7 +661,6 @@ class Tracker:
             else:
                 total = self.codes + (self.lower & 0xFFFF)
                 self.delta = 0xFFFF if self.overflow or total > 0xFFFF else total
-                self.delta_fine = self.delta + (self.delta >> TAIL_SHIFT)
                 self.delta_up, self.phase = self.walk_up, self.IDLE
 
 
@@ -872,7 +864,6 @@ class Logic:
                     ((self.fine == 0 and coarse != 127) or (self.fine == 511 and coarse != 0)))
         handover = tracking.handover
         move_by = survey.move_by if state == SURVEY else tracking.move_by
-        fine_move_by = survey.move_by if state == SURVEY else tracking.fine_move_by
         period_take = run and state == PERIOD and not self.tail and timer >= SNAPSHOT_FIRST
         acquired = run and state == ACQUIRE and settled
         gain_ends = (run and state == GAIN and not self.measuring and relocked and index == gain.pairs_last and
@@ -936,7 +927,7 @@ class Logic:
         base = load_code << 16 if start else self.integral
         if move:
             integral_sum = base + (move_by << 12)
-            fine_sum = base + (fine_move_by << 12) + (1 << 15)
+            fine_sum = integral_sum + (1 << 15)
         else:
             integral_sum = base if hold else base + tap_error * self.integral_gain
             fine_sum = integral_sum + tap_error * self.proportional_gain + (1 << 15)

@@ -225,7 +225,6 @@ module baftune_logic (
   logic               hold;
   logic               move;
   logic signed [16:0] move_by;
-  logic signed [17:0] fine_move_by;
   logic               settled;
   logic               steady;
   logic               fault;
@@ -271,7 +270,6 @@ module baftune_logic (
     .hold             (hold),
     .move             (move),
     .move_by          (move_by),
-    .fine_move_by     (fine_move_by),
     .coarse           (coarse),
     .tdc_mode         (tdc_mode),
     .counting         (counting),
@@ -306,7 +304,6 @@ module baftune_logic (
     .hold          (hold),
     .move          (move),
     .move_by       (move_by),
-    .fine_move_by  (fine_move_by),
     .fine          (fine),
     .integral      (integral),
     .segment       (segment)

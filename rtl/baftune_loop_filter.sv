@@ -18,7 +18,6 @@ module baftune_loop_filter (
   input  logic               hold,              // integral held, proportional path only
   input  logic               move,              // integral moved by move_by, proportional term dropped
   input  logic signed [16:0] move_by,           // 1/16 code
-  input  logic signed [17:0] fine_move_by,      // 1/16 code, the fine code of a move
   output logic [8:0]         fine,
   output logic [24:0]        integral,          // 2^-16 code
   output logic [1:0]         segment
@@ -83,7 +82,6 @@ module baftune_loop_filter (
 
   logic signed [31:0] base;
   logic signed [31:0] moved_sum;
-  logic signed [31:0] moved_fine_sum;
   logic signed [31:0] integral_sum;
   logic signed [31:0] held_fine_sum;
   logic signed [31:0] fine_sum;
@@ -92,14 +90,13 @@ module baftune_loop_filter (
 
   // The sequencer sets start only with the fine preset as its load code, and that
   // register comes early, while the load code waits on the lock detector.
-  assign base           = signed'({7'd0, start ? {start_code, 16'd0} : integral});
-  assign moved_sum      = base + (32'(move_by) <<< 12);
-  assign moved_fine_sum = base + (32'(fine_move_by) <<< 12) + HALF_CODE;
-  assign integral_sum   = base + 32'(tap_error) * signed'({8'd0, integral_product});
-  assign held_fine_sum  = base + 32'(tap_error) * signed'({8'd0, proportional_gain}) + HALF_CODE;
-  assign fine_sum       = base + 32'(tap_error) * signed'({7'd0, both_gains}) + HALF_CODE;
+  assign base          = signed'({7'd0, start ? {start_code, 16'd0} : integral});
+  assign moved_sum     = base + (32'(move_by) <<< 12);
+  assign integral_sum  = base + 32'(tap_error) * signed'({8'd0, integral_product});
+  assign held_fine_sum = base + 32'(tap_error) * signed'({8'd0, proportional_gain}) + HALF_CODE;
+  assign fine_sum      = base + 32'(tap_error) * signed'({7'd0, both_gains}) + HALF_CODE;
 
-  assign moved_fine       = fine_clamp(moved_fine_sum);
+  assign moved_fine       = fine_clamp(moved_sum + HALF_CODE);
   assign held_fine        = fine_clamp(held_fine_sum);
   assign updated_fine     = fine_clamp(fine_sum);
   assign moved_integral   = integral_clamp(moved_sum);

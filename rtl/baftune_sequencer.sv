@@ -42,7 +42,6 @@ module baftune_sequencer (
   output logic               hold,               // integral held, proportional path only
   output logic               move,               // integral moved by move_by
   output logic signed [16:0] move_by,            // 1/16 code
-  output logic signed [17:0] fine_move_by,       // 1/16 code, the moved fine code's own
   output logic [6:0]         coarse,
   output logic               tdc_mode,
   output logic               counting,           // band-search window open in the coming cycle
@@ -284,7 +283,6 @@ module baftune_sequencer (
   // TRACKER
   logic               handover, handover_up;
   logic signed [16:0] hop_move;
-  logic signed [17:0] hop_fine_move;
 
   baftune_tracker drift_tracker (
     .ckr              (ckr),
@@ -302,12 +300,10 @@ module baftune_sequencer (
     .step_down        (step_down),
     .handover         (handover),
     .handover_up      (handover_up),
-    .move_by          (hop_move),
-    .fine_move_by     (hop_fine_move)
+    .move_by          (hop_move)
   );
 
-  assign move_by      = (state == STATE_SURVEY) ? survey_move : hop_move;
-  assign fine_move_by = (state == STATE_SURVEY) ? 18'(survey_move) : hop_fine_move;
+  assign move_by = (state == STATE_SURVEY) ? survey_move : hop_move;
 
   // A band that leaves the fine code at a rail through 16 cycles of acquisition
   // is left for the next one, with the fine code back at mid-scale.

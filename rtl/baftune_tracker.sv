@@ -20,14 +20,12 @@ module baftune_tracker (
   input  logic [15:0]        step_down,        // register, 1/16 code
   output logic               handover,         // the coarse code moves one band on this edge
   output logic               handover_up,      // up, else down
-  output logic signed [16:0] move_by,          // integral, 1/16 code
-  output logic signed [17:0] fine_move_by      // the hop's first fine code, 1/16 code
+  output logic signed [16:0] move_by           // 1/16 code
 );
 
   localparam logic [8:0] HANDOVER_HIGH   = 9'd461;  // 90 % of the fine range
   localparam logic [8:0] HANDOVER_LOW    = 9'd51;   // 10 %
   localparam logic [6:0] RESIDUAL_CYCLES = 7'd64;   // track-gear cycles from a handover to its residual
-  localparam int         TAIL_SHIFT      = 2;       // the first fine code goes a quarter further
 
   // ENGINE PHASES AND JOBS
   localparam logic [1:0] PHASE_IDLE     = 2'd0;
@@ -44,11 +42,9 @@ module baftune_tracker (
   // REGISTERS
   logic [31:0]        frequency_up;      // band steps, 2^-20 tap a cycle
   logic [31:0]        frequency_down;
-  logic signed [31:0] trend;             // change of the steps from one hop to the next up
   logic               fresh;             // delta converts the steps as they stand
   logic               delta_up;
   logic [15:0]        delta;             // 1/16 code
-  logic [16:0]        delta_fine;        // delta and a quarter of it, 1/16 code
   logic               hop_up;
   logic signed [17:0] moved;             // integral after a handover, 1/16 code
   logic [6:0]         residual_wait;     // track-gear cycles left until a handover's residual is taken
@@ -79,7 +75,6 @@ module baftune_tracker (
   assign handover_up   = integral[12:4] <= HANDOVER_LOW && coarse != 7'd127 && fresh && delta_up;
   assign handover      = tracker && residual_wait == 7'd0 && !fault && (handover_down || handover_up);
   assign move_by       = handover_up ? signed'({1'b0, delta}) : -signed'({1'b0, delta});
-  assign fine_move_by  = handover_up ? signed'({1'b0, delta_fine}) : -signed'({1'b0, delta_fine});
 
   // RESIDUAL STROBE
   logic residual_due;
@@ -140,55 +135,29 @@ module baftune_tracker (
   logic signed [17:0] divide_trial;
   logic [33:0]        product;
   logic [32:0]        half;
-  logic [31:0]        quarter;
-  logic signed [34:0] change;
-  logic signed [32:0] learnt;
-  logic [31:0]        ahead;
   logic               raise;
   logic               last;
   logic [16:0]        quotient_sum;
   logic [17:0]        residual_size;
-  logic [15:0]        delta_next;
 
   assign multiply_sum  = {1'b0, upper} + (lower[0] ? {1'b0, operand} : 17'd0);
   assign divide_trial  = signed'({1'b0, upper, lower[15]}) - signed'({2'b00, operand});
   assign product       = {upper, lower};
   assign half          = product[33:1];
-  assign quarter       = product[33:2];
   assign raise         = hop_up ^ residual[17];
   assign last          = (walk_up ? walk_segment == 2'd3 : walk_segment == 2'd0) || left <= product[31:0];
   assign quotient_sum  = {3'b000, codes} + {1'b0, lower[15:0]};
   assign residual_size = residual[17] ? 18'(-residual) : 18'(residual);
-  assign delta_next    = (overflow || quotient_sum[16]) ? 16'hFFFF : quotient_sum[15:0];
 
-  // Half of each residual goes to both directions (R13), and both move on by the
-  // trend that the hop had taken
-  assign change = (raise ? 35'(signed'({1'b0, half})) : -35'(signed'({1'b0, half}))) +
-                  (hop_up ? 35'(trend) : -35'(trend));
-  assign learnt = (raise == hop_up) ? 33'(signed'({1'b0, quarter})) : -33'(signed'({1'b0, quarter}));
-
-  function automatic logic [31:0] corrected(input logic [31:0] frequency, input logic signed [34:0] by);
-    logic signed [35:0] sum;
-    sum = signed'({4'd0, frequency}) + 36'(by);
-    if (sum < 0)
-      return 32'd0;
-    return sum[35:32] != 4'd0 ? 32'hFFFF_FFFF : sum[31:0];
+  function automatic logic [31:0] corrected(input logic [31:0] frequency, input logic [32:0] change,
+                                            input logic up);
+    logic [33:0] sum;
+    if (up) begin
+      sum = {2'b00, frequency} + {1'b0, change};
+      return sum[33:32] != 2'b00 ? 32'hFFFF_FFFF : sum[31:0];
+    end
+    return {1'b0, change} > {2'b00, frequency} ? 32'd0 : frequency - change[31:0];
   endfunction
-
-  function automatic logic signed [31:0] trend_clamp(input logic signed [33:0] sum);
-    if (sum > 34'sh0_7FFF_FFFF)
-      return 32'sh7FFF_FFFF;
-    if (sum < -34'sh0_8000_0000)
-      return 32'sh8000_0000;
-    return sum[31:0];
-  endfunction
-
-  // The next hop takes the steps where the trend will have moved them
-  logic signed [33:0] ahead_sum;
-
-  assign ahead_sum = !integral_late[12] ? signed'({2'b00, frequency_up}) + 34'(trend) :
-                                          signed'({2'b00, frequency_down}) - 34'(trend);
-  assign ahead     = ahead_sum < 0 ? 32'd0 : ahead_sum[32] ? 32'hFFFF_FFFF : ahead_sum[31:0];
 
   // STEP STATE
   always_ff @(posedge ckr or negedge rst_n)
@@ -220,10 +189,8 @@ module baftune_tracker (
     if (!rst_n) begin
       frequency_up   <= '0;
       frequency_down <= '0;
-      trend          <= '0;
       delta_up       <= 1'b1;
       delta          <= '0;
-      delta_fine     <= '0;
       phase          <= PHASE_IDLE;
       job            <= JOB_LOAD_UP;
       count          <= '0;
@@ -261,7 +228,7 @@ module baftune_tracker (
             walk_segment <= integral_segment;
             room         <= first_room;
             codes        <= '0;
-            left         <= ahead;
+            left         <= !integral_late[12] ? frequency_up : frequency_down;
           end
         end
 
@@ -296,14 +263,13 @@ module baftune_tracker (
 
             JOB_LOAD_DOWN: begin
               frequency_down <= product[31:0];
-              trend          <= '0;
               phase          <= PHASE_IDLE;
             end
 
+            // Half of each residual goes to both directions (R13)
             JOB_RESIDUAL: begin
-              frequency_up   <= corrected(frequency_up, change);
-              frequency_down <= corrected(frequency_down, change);
-              trend          <= trend_clamp(34'(trend) + 34'(learnt));
+              frequency_up   <= corrected(frequency_up, half, raise);
+              frequency_down <= corrected(frequency_down, half, raise);
               phase          <= PHASE_IDLE;
             end
 
@@ -327,10 +293,9 @@ module baftune_tracker (
               end
 
             default: begin
-              delta      <= delta_next;
-              delta_fine <= {1'b0, delta_next} + 17'(delta_next >> TAIL_SHIFT);
-              delta_up   <= walk_up;
-              phase      <= PHASE_IDLE;
+              delta    <= (overflow || quotient_sum[16]) ? 16'hFFFF : quotient_sum[15:0];
+              delta_up <= walk_up;
+              phase    <= PHASE_IDLE;
             end
           endcase
       endcase
