@@ -147,6 +147,56 @@ On the present design over the four ramps (heating, cooling, reversing and turni
 each corner on a fresh clone of 9e9ba8c) the rows give 37, 88 and 37 drops and 455, 778 and 518 ps at tt, ss
 and ff (model).
 
+8. One-string coarse DAC and serial frequency-step tracker together, first run in the ramps. Model bench on
+   branch os_ramps at b2d3c2a, one run a corner (``signoff sim signoff/baftune.toml model --corner CORNER``,
+   extracted dco, schematic coarse DAC), model figures:
+
+   ==========================================  ===========  ===========  ===========
+   Figure                                      tt           ss           ff
+   ==========================================  ===========  ===========  ===========
+   ramp_drops (N = 16, N = 20)                 1 (1, 0)     51 (18, 33)  9 (2, 7)
+   ramp_phase_ps                               196.3        274.8        271.8
+   largest kick (MHz), N = 16                  0.90         1.46         1.41
+   largest kick (MHz), N = 20                  1.08         1.88         1.70
+   largest first kick after a turn (MHz)       1.00         1.78         1.70
+   lock_us over 64 starts a ratio              18.16        18.78        18.58
+   lock_misses                                 0            0            0
+   bandwidth_mhz                               2.00         2.27         1.95
+   peaking_db                                  1.06         1.15         1.05
+   jitter_ps (estimate)                        11.56        13.27        12.88
+   spur_dbc                                    -171.1       -159.6       -165.2
+   ==========================================  ===========  ===========  ===========
+
+   The ramp rerun on the same tables (design notes, ramps on the one-string DAC with the serial tracker) gave the same figures and split
+   every handover. At tt the one drop follows the first down-hop of the reversing ramp (N = 16, 101.9 C, -0.90 MHz,
+   -196 ps 15 cycles later), where the segment gains held from the cold start are 17 to 27 % above the band's. At
+   ss the drops are of two kinds. On the monotonic ramps every hop kicks -1.0 to -1.5 MHz and the kick does not
+   shrink from hop to hop, because the step in the tracker's units drifts by about 0.55 MHz a hop (N = 20 heating:
+   gain of segment 0 held 7 % high at -27 C and 25 % low at 124 C) and half of each residual leaves twice that
+   behind. The first hop after a turn then takes the other direction's step, which the residuals of this direction
+   have set, and kicks up to 1.8 MHz. On top, every hop leaves 95 to 155 ps of phase at ss (37 to 69 ps at tt and
+   ff) from the fine DAC's lag (8.6 ns at ss) against the coarse DAC's (-0.5 ns), negative on hops down, where it
+   adds to the negative kicks, so the worst peaks are down-hops (-275 ps at 102.8 C, N = 16 reversing). At N = 20
+   a peak of 140 to 160 ps held for four cycles already drops lock (0.15 of a period).
+9. The hop's first fine code goes a quarter of the move further for one cycle, 5 ns of the band step against the
+   fine DAC's lag (RTL and twin, commit 7396c4e together with attempt 10). Ramp rerun at ss alone: 36 drops and
+   273.4 ps. The first period on the new band now holds that step by design, so the printed kick reads 4.8 MHz.
+10. A trend of the band step from hop to hop, learnt from a quarter of each residual and signed by the hop's
+    direction, added to the next hop up and taken off the next hop down, with attempt 9 (commit 7396c4e). Ramp
+    rerun on the model bench's tables: 2, 14 and 11 drops and 218.7, 308.8 and 263.7 ps at tt, ss and ff; at ss
+    the trend alone gave 16 drops and 314.6 ps with kicks up to 2.13 MHz. The monotonic ramps at ss no longer drop
+    lock (0 from 12 on the heating ramps), but the trend learnt on one leg is the other direction's wrong trend
+    after a turn, the first hops after a turn kick more, the tt peak passes 200 ps, and the logic bench missed 5
+    cases against 2 (both hop cases and fine_near_20_percent_and_handover, where the synthetic plant's fine DAC
+    is faster than its coarse DAC, so the quarter overshoots). Both changes were taken back out (062cfd4).
+
+The design keeps the tracker of attempt 8, so the rows stand at 1, 51 and 9 drops and 196.3, 274.8 and 271.8 ps
+(model). By the ramps they are out of reach on this tracker while the segment gains keep their start-up values:
+the two directions' paths cross different segments, whose held gains drift apart by up to 20 % over the ramp,
+and no correction from the residuals of one direction can set the other's step. The next attempt is the fine
+gain measured in lock (R16), and the fine DAC's lag against the coarse DAC's measured on the chip or matched in
+the circuit, since a fixed feed-forward suits only some corners.
+
 Model agreement (settle.agreement_pct)
 ---------------------------------------
 

@@ -519,8 +519,10 @@ Every plot names its run on the figure.
    Phase error over the temperature ramps at both ratios, model, noiseless. Left, the ramps from -40 to 125 C in
    10 ms (heating, cooling and reversing). Right, a ramp at the same rate that turns at -10, 40 and 100 C after
    heating and at -40, 0 and 60 C after cooling, against time, with its temperature dashed. The spikes are the
-   handovers, which kick at the coarse ladder's segment boundaries and at the first hop after every turn (88 lock
-   drops and 778 ps at ss, missed rows). Model bench at ss on commit bc05ffa, drawn by ``scripts/plot_ramp.py``.
+   handovers. Each leaves the fine DAC's lag against the coarse DAC's as a step of about 100 ps, and a kick of
+   about -1 MHz that the segment gains held from the start leave (51 lock drops and 274.8 ps at ss, missed rows).
+   Model bench at ss on commit b2d3c2a (one-string coarse DAC, serial frequency-step tracker, extracted dco),
+   drawn by ``scripts/plot_ramp.py``.
 
 .. figure:: spur.png
 

@@ -1956,3 +1956,57 @@ setup slack is +0.67 ns, as before, on the q_sample input. The asynchronous grou
 82ee184), the recovery of the band counter's flip-flops from the reset synchroniser, whose net is not yet
 buffered at the floorplan and now drives 1,333 flip-flops against 1,058. The full flow was not run on
 this tracker, nor were the model's ramps.
+
+Ramps on the one-string DAC with the serial tracker
+---------------------------------------------------
+
+The two repairs for the ramp rows, the one-string coarse DAC (R14) and the serial frequency-step tracker (R19),
+were first run together in the model bench of os_ramps at b2d3c2a (``signoff sim signoff/baftune.toml model
+--corner CORNER``, extracted dco, schematic coarse DAC). Its figures are in the attempts under the ramp rows.
+
+The ramps can now be run alone on a bench's saved tables, with the same starts (``run.locked`` from reset, seed 0)
+and the same figures as the bench:
+
+``python3 -m model.ramp_rerun build/signoff/.../tables.npz --out FOLDER -j 2``
+
+It runs the three fresh starts of each ratio (heating then reversing, cooling, turning) as six jobs, prints the
+bench's ramp lines and figures, writes the traces that ``scripts/plot_ramp.py`` draws and a list of every
+handover (``handovers.json``), and prints the worst handovers. Each handover is split into where its kick comes
+from. The tracker's band step is read from its registers on the edge that decides the hop and compared with the
+band's own step at the starting code (step estimate error), and the frequency that its codes move on the new band
+is compared with the tracker's step (conversion error, from the segment gains). The phase that the DACs' settling
+leaves is the band step times the difference of their lag integrals (settling tail), and the segment gains are
+compared with the band's local gain at the table's centres. ``--around RATIO RAMP CYCLE`` prints every cycle around
+one cycle of one ramp. On the bench's tables at ss it gave the bench's figures exactly (51 drops, 274.798 ps,
+1.88393 MHz) in 8.8 CPU minutes, and about 5 minutes of wall time with ``-j 2``.
+
+Every cycle around the worst handover at ss (``--around 16 reversing 67272``, N = 16, 102.8 C, baseline tracker):
+the fine code sits at 461 to 464 with +14 to +20 ps of error, the hop takes coarse 94 to 93 and the fine code to
+338 (126 codes), and the next sample reads -98.5 ps, which is the fine DAC's lag against the band step. The error
+then grows by about 35 ps a cycle, the -1.4 MHz of the kick, to -200 ps at the fourth cycle, where lock drops, and
+to -274.8 ps at the eleventh, while the loop takes the fine code to 304 and back to about 312. The band wanted
+147 codes.
+
+Failures found in the ramps, with their causes and what was tried:
+
+- Kicks of -1.0 to -1.5 MHz at every handover of the monotonic ramps at ss, which do not shrink from one hop to
+  the next (N = 20 heating, 7 drops). Cause: the segment gains keep their start-up values, so the band step that a
+  hop needs, in the tracker's units, drifts by about 0.55 MHz a hop at ss (the gain of segment 0 at N = 20 is held
+  7 % high at -27 C and 25 % low at 124 C), and a correction by half of each residual leaves twice that drift
+  behind. Fix tried: a trend learnt from a quarter of each residual, signed by the hop's direction, which moves
+  both steps on at every residual and is added to the next hop up or taken off the next hop down (commit
+  7396c4e). Run: ramp rerun at ss, no drops on the heating ramps (12 before), but 2, 14 and 11 drops in all at
+  tt, ss and ff and 218.7 ps at tt, because the trend of one leg is wrong for the other direction after a turn.
+  Taken back out (062cfd4).
+- A phase step of 37 to 157 ps at every handover even with an exact step, positive on hops up and negative on
+  hops down. Cause: the fine DAC lags its code by 5.1, 8.6 and 3.9 ns at tt, ss and ff against 1.2, -0.5 and
+  0.4 ns for the coarse DAC (lag integrals of the model's settling waveforms), so for that time the two moves do
+  not cancel. Fix tried: the hop's first fine code goes a quarter of the move further for one cycle, 5 ns of the
+  band step (7396c4e). Run: ramp rerun at ss, 36 drops against 51; with the trend, the logic bench missed
+  hop_up_from_bottom_unequal_gains, hop_down_from_top_unequal_gains and fine_near_20_percent_and_handover, whose
+  synthetic fine DAC is faster than its coarse DAC, so a fixed overshoot suits only some plants. Taken back out.
+- The first hop after a turn, and the first hop down after the heating ramp, kicks by up to 1.9 MHz at ss and
+  1.7 MHz at ff. Cause: the two directions' paths cross different segments (codes 51 up through segments 0 and 1,
+  codes 461 down through segments 3 and 2), whose held gains drift apart by up to 20 % over the ramp, while the
+  residuals of one direction set both steps. Not fixed: it needs the segment gains measured in lock
+  (segment_gain_refine, R16).

@@ -130,7 +130,7 @@ def diagnose(tables, ratio, event):
     band_step = float(tables.frequency(target, fine, temperature)) - before
     landed = float(tables.frequency(target, event["fine_to"], temperature)) - before
     to_taps = ratio / before ** 2 / tables.tap_at(temperature)
-    found = dict(temperature=temperature, coarse_from=start, coarse_to=target, fine_from=fine,
+    found = dict(cycle=event["cycle"], temperature=temperature, coarse_from=start, coarse_to=target, fine_from=fine,
                  fine_to=event["fine_to"], up=target > start, after_turn=event["after_turn"],
                  kick_mhz=event["kick_hz"] / 1e6, static_kick_mhz=landed / 1e6, band_step_mhz=band_step / 1e6,
                  peak_ps=event["peak_s"] * 1e12, peak_after=event["peak_cycle"] - event["cycle"],
