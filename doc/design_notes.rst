@@ -1961,7 +1961,7 @@ Ramps on the one-string DAC with the serial tracker
 ---------------------------------------------------
 
 The two repairs for the ramp rows, the one-string coarse DAC (R14) and the serial frequency-step tracker (R19),
-were first run together in the model bench of os_ramps at b2d3c2a (``signoff sim signoff/baftune.toml model
+were first run together in the model bench on branch os_ramps at b2d3c2a (``signoff sim signoff/baftune.toml model
 --corner CORNER``, extracted dco, schematic coarse DAC). Its figures are in the attempts under the ramp rows.
 
 The ramps can now be run alone on a bench's saved tables, with the same starts (``run.locked`` from reset, seed 0)
@@ -1977,10 +1977,10 @@ band's own step at the starting code (step estimate error), and the frequency th
 is compared with the tracker's step (conversion error, from the segment gains). The phase that the DACs' settling
 leaves is the band step times the difference of their lag integrals (settling tail), and the segment gains are
 compared with the band's local gain at the table's centres. ``--around RATIO RAMP CYCLE`` prints every cycle around
-one cycle of one ramp. On the bench's tables at ss it gave the bench's figures exactly (51 drops, 274.798 ps,
-1.88393 MHz) in 8.8 CPU minutes, and about 5 minutes of wall time with ``-j 2``.
+one cycle of one ramp. On the bench's tables it gave the bench's ramp figures exactly at every corner (at ss 51
+drops, 274.798 ps and 1.88393 MHz) in 8.5 to 8.9 CPU minutes a corner, about 5 minutes of wall time with ``-j 2``.
 
-Every cycle around the worst handover at ss (``--around 16 reversing 67272``, N = 16, 102.8 C, baseline tracker):
+Every cycle around the worst handover at ss (``--around 16 reversing 67272``, N = 16, 102.8 C, tracker of b2d3c2a):
 the fine code sits at 461 to 464 with +14 to +20 ps of error, the hop takes coarse 94 to 93 and the fine code to
 338 (126 codes), and the next sample reads -98.5 ps, which is the fine DAC's lag against the band step. The error
 then grows by about 35 ps a cycle, the -1.4 MHz of the kick, to -200 ps at the fourth cycle, where lock drops, and
