@@ -179,16 +179,18 @@ and ff (model).
    adds to the negative kicks, so the worst peaks are down-hops (-275 ps at 102.8 C, N = 16 reversing). At N = 20
    a peak of 140 to 160 ps held for four cycles already drops lock (0.15 of a period).
 9. The hop's first fine code goes a quarter of the move further for one cycle, 5 ns of the band step against the
-   fine DAC's lag (RTL and twin, commit 7396c4e together with attempt 10). Ramp rerun at ss alone: 36 drops and
-   273.4 ps. The first period on the new band now holds that step by design, so the printed kick reads 4.8 MHz.
+   fine DAC's lag (RTL and twin, commit 7396c4e together with attempt 10). Ramp rerun at ss, with the tracker of
+   attempt 8 otherwise (tt and ff were not run on this change alone): 36 drops and 273.4 ps. The first period on
+   the new band now holds that step by design, so the printed kick reads 4.8 MHz.
 10. A trend of the band step from hop to hop, learnt from a quarter of each residual and signed by the hop's
     direction, added to the next hop up and taken off the next hop down, with attempt 9 (commit 7396c4e). Ramp
     rerun on the model bench's tables: 2, 14 and 11 drops and 218.7, 308.8 and 263.7 ps at tt, ss and ff; at ss
-    the trend alone gave 16 drops and 314.6 ps with kicks up to 2.13 MHz. The monotonic ramps at ss no longer drop
-    lock (0 from 12 on the heating ramps), but the trend learnt on one leg is the other direction's wrong trend
-    after a turn, the first hops after a turn kick more, the tt peak passes 200 ps, and the logic bench missed 5
-    cases against 2 (both hop cases and fine_near_20_percent_and_handover, where the synthetic plant's fine DAC
-    is faster than its coarse DAC, so the quarter overshoots). Both changes were taken back out (062cfd4).
+    the trend alone gave 16 drops and 314.6 ps with kicks up to 2.13 MHz. At ss the heating ramps no longer drop
+    lock (0 from 12) and the cooling ramps drop once (from 6). The trend learnt on one leg does not fit the other
+    direction after a turn, so the first hops after a turn kick more, the tt peak passes 200 ps, and the logic
+    bench missed 5 cases against 2 (both hop cases and fine_near_20_percent_and_handover, where the synthetic
+    plant's fine DAC is faster than its coarse DAC, so the quarter overshoots). Both changes were taken back out
+    (062cfd4).
 
 The design keeps the tracker of attempt 8, so the rows stand at 1, 51 and 9 drops and 196.3, 274.8 and 271.8 ps
 (model). By the ramps they are out of reach on this tracker while the segment gains keep their start-up values:
