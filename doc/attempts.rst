@@ -192,12 +192,13 @@ and ff (model).
     plant's fine DAC is faster than its coarse DAC, so the quarter overshoots). Both changes were taken back out
     (062cfd4).
 
-The design keeps the tracker of attempt 8, so the rows stand at 1, 51 and 9 drops and 196.3, 274.8 and 271.8 ps
-(model). By the ramps they are out of reach on this tracker while the segment gains keep their start-up values:
-the two directions' paths cross different segments, whose held gains drift apart by up to 20 % over the ramp,
-and no correction from the residuals of one direction can set the other's step. The next attempt is the fine
-gain measured in lock (R16), and the fine DAC's lag against the coarse DAC's measured on the chip or matched in
-the circuit, since a fixed feed-forward suits only some corners.
+The design keeps the tracker of attempt 8 (the RTL and twin of b2d3c2a, on which the logic bench again misses only
+the two band_step_071 cases and ``python3 -m pytest -q tests`` passes 642 tests), so the rows stand at 1, 51 and 9
+drops and 196.3, 274.8 and 271.8 ps (model). By the ramps they are out of reach on this tracker while the segment
+gains keep their start-up values: the two directions' paths cross different segments, whose held gains drift apart
+by up to 20 % over the ramp, and no correction from the residuals of one direction can set the other's step. The
+next attempt is the fine gain measured in lock (R16), and the fine DAC's lag against the coarse DAC's measured on
+the chip or matched in the circuit, since a fixed feed-forward suits only some corners.
 
 Model agreement (settle.agreement_pct)
 ---------------------------------------
