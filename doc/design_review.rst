@@ -269,10 +269,12 @@ to be made; R14 and R18 are made.
      - The rows coarse_vc_step and coarse_band_step (oscillator bench, every corner at both temperature ends,
        within 3 %), the block bench block_coarse_dac (vc step against its neighbours and the slowest one-code
        move at -40 and 125 C), the tests test_coarse.py and test_close_bands_leave_no_kink, and the ladder fault,
-       one unit at ten times its value, through band_lock. Run on the one-string DAC: block_coarse_dac at tt
-       (0.112, 0.097 and 0.289 % at -40, 27 and 125 C) and model at tt (band table steps within 0.32 % of their neighbours, 128 starts locked, none parked). Open: coarse_band_step at ss
-       and -40 C, where the ring is flat in vc, settling within 5 ns, and the model's ramp rows with the largest
-       kick under 1 MHz.
+       one unit at ten times its value, through band_lock. Runs on the 6 mA string (signoff sim at each corner,
+       schematic DAC, extracted dco): block_coarse_dac gives 0.033 to 0.060 % at tt, ss and ff; coarse_vc_step is
+       met at every corner (0.043 to 0.084 %); coarse_band_step is met at tt and ff and missed at ss and -40 C
+       (5.8 %), where the ring's band centre barely moves near code 0 while the vc steps stay within 0.1 %. Open:
+       that step, settling within 5 ns at ss (5.0 and 8.5 ns), and the model's ramp rows (1, 51 and 9 drops at tt,
+       ss and ff on the one-string DAC, attempts 8 to 10).
    * - R15
      - A one-LSB step of the fine DAC moves vt by +41 to -83 times its size before it settles, and a 314 to 327
        move first dips to -1.73 times its step, because each cell breaks before it makes. The model scales one
