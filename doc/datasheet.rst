@@ -9,7 +9,7 @@ The oscillator is a three-stage differential multiloop ring after Liu et al., "A
 Multiloop Ring Oscillator With Coarse and Fine Frequency Tuning" (Section II). Each cell has an NMOS primary pair
 driven by the stage before it and a PMOS secondary pair driven from two stages back, which starts the rising edge
 early. The PMOS loads are shunted by triode PMOS so that the ring keeps running at both ends of its range. Coarse
-tuning moves the gate voltage of the loads (vc) over 128 bands from a 7-bit rppd ladder. Fine tuning sets the tail
+tuning moves the gate voltage of the loads (vc) over 128 bands from a 7-bit rppd string. Fine tuning sets the tail
 current of a small cross-coupled NMOS latch in each cell from a 9-bit current DAC. The latch trims the cell's
 delay only a little, so a fine code moves the frequency by about 0.01 % (105 kHz at 1.00 GHz at tt) and a band
 step takes a quarter to a half of the fine range (Section III-A of the same paper treats both tuning paths). This
@@ -431,20 +431,24 @@ TDC power (uW)                                    446         388         531   
 Divider delay, ckv to fdiv at 1 GHz (ps)          617         870         448         block_divider
 Divider power at 1 GHz (mW)                       0.093       0.083       0.105       block_divider
 vc at coarse code 0 / 127 (V)                     0.75/0.10   0.70/0.10   0.80/0.10   block_coarse_dac
-Coarse DAC output resistance, worst (ohm)         1472        1758        1227        block_coarse_dac
-Coarse DAC power (mW)                             0.60        0.49        0.72        block_coarse_dac
+Coarse DAC output resistance, worst (ohm)         645         932         411         block_coarse_dac
+Coarse DAC power (mW)                             7.11        5.95        8.45        block_coarse_dac
+Coarse step against its neighbours, worst (%)     0.048       0.060       0.041       block_coarse_dac
+Coarse one-code settling to 1 %, worst (ns)       4.01        8.45        3.68        block_coarse_dac
 Output buffer duty cycle at 1 GHz (%)             50.2        49.8        49.9        block_out_buffer
 Output buffer power (mW)                          0.45        0.39        0.50        block_out_buffer
 ================================================  ==========  ==========  ==========  ====================
 
 The osc and tdc figures come from ``signoff sim signoff/baftune.toml osc`` and ``tdc`` runs at each corner after
 the fine law was repaired (the tdc bench with ``--samples 0``, the nominal sample), the osc figures being the
-worst of the two temperature ends. The block_* figures come from the first sign-off run of the schematic. Since
+worst of the two temperature ends. The block_* figures come from the first sign-off run of the schematic, except the coarse DAC's, which come from
+``signoff sim signoff/baftune.toml block_coarse_dac`` at each corner on the one-string DAC at 6 mA. Since
 then the oscillator has been drawn and the bias core made of sixteen units, so the osc figures no longer hold
 for the macro. On the extracted dco the ten-cycle run at tt on commit 89449b7 gives a fine step of 105.1 kHz at
 1.00 GHz and a band step of 125 codes. The area of dco is 24010 um2, from LVS, with 2620 fF of wiring.
 
-The analog top holds 1379 kit devices, counted by the same run, of which the TDC holds 878.
+The analog top held 1379 kit devices in the same run, of which the TDC held 878. The one-string coarse DAC adds
+258 (541 against 283), for about 1637.
 
 Power by block
 --------------

@@ -14,7 +14,7 @@ latch in each cell, which gives a low fine gain.
  ÷2 ÷2 ÷4/5       │                 coarse[6:0]│      fine[8:0]│
   ▲               │                            ▼               │
   │               │                       coarse_dac           │
-  │               │                      (rppd ladder)         │
+  │               │                      (rppd string)         │
   │               │                            │ vc            ▼
   └── ckv ◄───────┴─── dco (drawn): ring of 3 multiloop cells and the fine DAC ◄── ibias ◄── bias
                   └──► out_buffer ──► ckout (serializer input)
@@ -79,10 +79,14 @@ routing takes half the CPU time (design notes, logic through the stock flow). In
 (pending list). CI starts the flow at once beside signoff's runs, its routing at a lower priority, and prints each
 bench's time; the whole run of the table took 98 minutes against the 100 allowed, so the margin is small.
 
-The fresh-clone run of `.ci/run` on commit b1d5353, which held a one-string coarse DAC, was stopped after 64
-minutes, once the model bench at tt had printed lock_us = 40 us (5 of 64 starts at N = 16 parked on the step
-flag) and the analog runs were on course for more than 100 minutes. The DAC has left the design for its branch
-(design notes, coarse DAC as one string). The crossings of the ranges are recorded in `doc/crossings.rst`, and
+The table above comes from the two-level coarse ladder. The coarse DAC is now one string of 128 equal units at
+6 mA, whose steps lie within 0.06 % of their neighbours at tt, ss and ff and whose one-code moves settle in 4.0,
+8.5 and 3.7 ns (block_coarse_dac, `signoff sim` at each corner, schematic), and the tracker is the serial
+frequency-step tracker. On the two together the model's ramps drop lock 1, 51 and 9 times with peaks of 196, 275
+and 272 ps at tt, ss and ff (model bench on the one-string DAC before its string was widened; attempts 8 to 10 in
+`doc/attempts.rst`), so the ramp rows stay open. The oscillator, model and bands benches hold vc on a stand-in
+for the coarse DAC, an RC ladder fitted to its own operating point and impedance at each code, while the
+settling and ten-cycle runs keep its transistors (design notes, stand-in for the coarse DAC in held runs). The crossings of the ranges are recorded in `doc/crossings.rst`, and
 the datasheet is `doc/datasheet.rst`.
 
 ![Bands of the extracted dco at every corner and temperature end](doc/tuning_curves.png)
