@@ -879,14 +879,34 @@ Open items
   every corner on the 20 um string: the taps read a step 867, 927 and 814 % off its neighbours at tt, ss and ff,
   and all 8 starts counted as misses (``signoff sim signoff/baftune.toml bands --corner CORNER`` on a patched copy).
   The patch now draws that unit 7.72 um long at 240 um. A staircase of the DAC alone with it (tt) read 49.3 mV
-  from 79 to 80 against 4.93 mV for its neighbours, far past the bands bench's 50 % check. The bands bench has
-  not been rerun on the new string.
-- The osc rows at ss and ff are still to run on this DAC.
+  from 79 to 80 against 4.93 mV for its neighbours, far past the bands bench's 50 % check. In the fresh-clone CI
+  run of e4e5dae the fault gave 8 misses at tt, ss and ff, and the clean design 0.
+- The osc rows ran on the 6 mA string at ss and ff (``signoff sim signoff/baftune.toml osc`` at each corner,
+  stand-in from the DAC's operating point, extracted dco). Range, overlap and coarse_vc_step (0.043 to 0.084 %)
+  are met, and coarse_band_step is met at ff (0.075 %) and missed at ss and -40 C (5.755 %, near code 0, see
+  "Band steps at the top of vc").
+- The power row rises with the string, to 11.98 mW at ff against 4.26 mW on the two-level ladder
+  (``signoff sim signoff/baftune.toml cycles --corner ff``, extracted dco), within the 30 mW limit.
 - The ten-cycle deck holds about 1637 devices against the plan's 1600.
 - Junction areas are computed by the kit model from w (pre_layout=1), and the PMOS wells tied to group and super
   lines add well capacitance that the schematic does not carry.
 - The wire loads are still the estimates for the 20 um string. The 240 um units make the string wider and its
   column lines longer, and have not been estimated again.
+
+Settling run at ss on the 0.5 mA string
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Cause: not isolated. On the one-string DAC at 0.5 mA (merge of the one-string DAC with the serial tracker, before
+the settling fix) the settling run at ss set lock only at cycle 47 of its 50, so ``locked`` read 0, and its
+agreement with the model was 106 %, with the model setting lock at cycle 20 (``signoff sim
+signoff/baftune.toml settle --corner ss``). The same bench on the 6 mA string set lock at cycle 20 and held it
+through cycle 38, where the run was stopped to free the machine for CI, and at tt and ff it set lock at cycles 37
+and 24 and held it to the end of the run (same bench on the present design, read from each run's cycle log). The
+coarse code does not move in that run, so the slow string's effect on vc through the running ring is the likely
+path, which was not checked in a deck of its own.
+
+Fix: the 6 mA string of the settling fix. In the fresh-clone CI run of e4e5dae the settling run set lock at
+cycles 37, 20 and 24 at tt, ss and ff and held it to the end, with final errors of -21.8, -11.5 and -3.9 ps.
 
 Divider
 -------
