@@ -550,12 +550,12 @@ Open items
 These rows are missed, and each stands in ``signoff/pending`` with its best figure and reason:
 
 - bandwidth after start-up, and the loop's gain after the temperature ramps, which nothing measures in lock
-- lock drops and peak phase error over the temperature ramps, from the handovers at the coarse ladder's segment
-  boundaries
-- integrated jitter at ss and ff (estimate), and the stretch goal at every corner
+- lock drops and peak phase error over the temperature ramps, from handovers whose band step drifts with the
+  segment gains that keep their start-up values
+- integrated jitter at ss (estimate), and the stretch goal at every corner
 - the model's agreement with the settling run
+- the band step against its neighbours at ss and -40 C near coarse code 0, where the ring barely tunes
 - two cases of the logic bench (a band step of 0.71 of the fine range)
-- the five flow rows, which wait for the logic's flow run (the logic's power comes from the same run)
 
 The divider ratio and TDC rows were met in the fresh-clone run of f1c8031, but their figures were not kept, so
 the table gives no figure for them.
