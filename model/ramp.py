@@ -143,28 +143,30 @@ def ramped_points(tables, loop, temperature, record, log=print):
 GROUPS = ("heating", "cooling", "turning")   # each from its own lock; reversing carries on from heating
 
 
+def legs(kind, cycles=RAMP_CYCLES):
+    """(temperature of the start, [(ramp, temperatures, end temperature)]) of one group, every leg after the
+    first carrying on from the one before."""
+    if kind == "heating":
+        return COLD, [("heating", profile(COLD, HOT, cycles), HOT), ("reversing", profile(HOT, COLD, cycles), COLD)]
+    if kind == "cooling":
+        return HOT, [("cooling", profile(HOT, COLD, cycles), COLD)]
+    if kind == "turning":
+        return TURNS[0], [("turning", turning(TURNS, cycles), TURNS[-1])]
+    raise FigureError(f"no ramp group {kind!r}")
+
+
 def group(tables, ratio, kind, start=None, cycles=RAMP_CYCLES, log=print, watch=None, trace_every=TRACE_EVERY):
     """Records of one start: heating from cold and the heated loop cooled back (reversing), cooling from hot,
     or a ramp from cold that changes direction at every waypoint of TURNS (turning)."""
-    if kind not in GROUPS:
-        raise FigureError(f"no ramp group {kind!r}")
-    if kind == "heating":
-        loop = analysis.started(tables, ratio, COLD, start)
-        heating = drive(loop, profile(COLD, HOT, cycles), Record(f"N = {ratio} heating"), trace_every, watch=watch)
-        ramped_points(tables, loop, HOT, heating, log)
-        reversing = drive(loop, profile(HOT, COLD, cycles), Record(f"N = {ratio} reversing"), trace_every,
-                          fresh=False, watch=watch)
-        ramped_points(tables, loop, COLD, reversing, log)
-        return [heating, reversing]
-    if kind == "cooling":
-        loop = analysis.started(tables, ratio, HOT, start)
-        cooling = drive(loop, profile(HOT, COLD, cycles), Record(f"N = {ratio} cooling"), trace_every, watch=watch)
-        ramped_points(tables, loop, COLD, cooling, log)
-        return [cooling]
-    loop = analysis.started(tables, ratio, TURNS[0], start)
-    turned = drive(loop, turning(TURNS, cycles), Record(f"N = {ratio} turning"), trace_every, watch=watch)
-    ramped_points(tables, loop, TURNS[-1], turned, log)
-    return [turned]
+    first, planned = legs(kind, cycles)
+    loop = analysis.started(tables, ratio, first, start)
+    records = []
+    for index, (name, temperatures, end) in enumerate(planned):
+        record = drive(loop, temperatures, Record(f"N = {ratio} {name}"), trace_every, fresh=index == 0,
+                       watch=watch)
+        ramped_points(tables, loop, end, record, log)
+        records.append(record)
+    return records
 
 
 def ramps(tables, ratio, start=None, cycles=RAMP_CYCLES, log=print):

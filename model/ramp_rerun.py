@@ -66,29 +66,16 @@ def rerun(path, ratios=analysis.RATIOS, kinds=ramp.GROUPS, cycles=ramp.RAMP_CYCL
     return by_ratio
 
 
-def temperatures(kind, cycles=ramp.RAMP_CYCLES):
-    """(start temperature, [(record kind, temperature list)]) of one group, as ramp.group drives them."""
-    if kind == "heating":
-        return ramp.COLD, [("heating", ramp.profile(ramp.COLD, ramp.HOT, cycles)),
-                           ("reversing", ramp.profile(ramp.HOT, ramp.COLD, cycles))]
-    if kind == "cooling":
-        return ramp.HOT, [("cooling", ramp.profile(ramp.HOT, ramp.COLD, cycles))]
-    if kind == "turning":
-        return ramp.TURNS[0], [("turning", ramp.turning(ramp.TURNS, cycles))]
-    raise RerunError(f"no ramp group {kind!r}; the groups are {', '.join(ramp.GROUPS)}")
-
-
 def around(path, ratio, kind, cycle, before=100, after=400, cycles=ramp.RAMP_CYCLES):
     """Every cycle of one ramp (heating, reversing, cooling or turning) from cycle - before to cycle + after:
     rows of cycle, temperature, phase error (s), coarse, fine, lock."""
     group = "heating" if kind == "reversing" else kind
-    first, legs = temperatures(group, cycles)
-    names = [name for name, _ in legs]
-    if kind not in names:
+    if group not in ramp.GROUPS:
         raise RerunError(f"no ramp {kind!r}")
+    first, legs = ramp.legs(group, cycles)
     tables = Tables.load(path)
     loop = analysis.started(tables, ratio, first)
-    for name, profile in legs:
+    for name, profile, _ in legs:
         if name != kind:
             ramp.drive(loop, profile, ramp.Record(name), fresh=False)
             continue
