@@ -253,6 +253,9 @@ Xtop3 vdd vss top3 topb3 c6n c5n coarse_dac_nor2
 * TAP SWITCHES
 * Tap 8g+i reaches group line g through column i, or 7-i in an odd group. Transmission gates serve taps 0 to 71
 * (0.75 to 0.39 V), NMOS alone the rest, at 8 um so that the path through g9 is not the slowest at ss.
+* The gates are 12/24 um because they set most of the output resistance near mid-supply at the cold slow
+* corner, while wider leaves load the column lines. Balanced 24/24 um leaves slowed tt and ss at 125 C by
+* 0.5 to 0.75 ns.
 Xleaf0 vdd vss t0 g0 col0 colb0 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf1 vdd vss t1 g0 col1 colb1 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
 Xleaf2 vdd vss t2 g0 col2 colb2 coarse_dac_wpass wn=12u wp=24u ngn=2 ngp=4
