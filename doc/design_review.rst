@@ -315,15 +315,16 @@ to be made; R14 and R18 are made.
      - The logic bench cases hop_up_from_bottom_unequal_gains and hop_down_from_top_unequal_gains, a hop up
        from code 49 and down from 466 with the gain falling 1.5 times across the range, each kick under 1 MHz
        with the lock held (pass at 0.89 and 0.64 MHz with the serial tracker; listed misses at 3.99 and
-       1.08 MHz before it). Open: model ramps that change direction, with the largest kick printed, not yet
-       run on this tracker.
+       1.08 MHz before it). The model's turning ramps print the first kick after each turn: 1.14, 2.18 and
+       1.44 MHz at tt, ss and ff (fresh-clone CI run of e4e5dae, model), so the ramps stay open (R16).
    * - R20
      - Over a larger set of seeded starts at tt one start took 20.18 us to lock, with the band search,
        acquisition, fine-gain and step calibrations past their budgets.
      - breaks lock_time on some parts
      - Bring each step back within its budget (13 us in all).
      - lock_time over 64 seeded starts a ratio at every corner, with each step's worst cycles printed by the
-       model bench. Open: the steps' budgets (listed as budget_lock_steps).
+       model bench: 18.64, 19.52 and 18.12 us at tt, ss and ff (fresh-clone CI run of e4e5dae, model). Open: the
+       steps' budgets (listed as budget_lock_steps).
    * - R21
      - The bandwidth figure leaves out the fine DAC's lag that the plant applies, so it prints 4 to 11 % low.
      - hides bandwidth misses
