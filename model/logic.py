@@ -398,7 +398,12 @@ class GainCalibration:
 
 
 class StepCalibration:
-    """rtl/baftune_step_calibration.sv: groups of one-cycle hops to the bands either side, read in the phase."""
+    """rtl/baftune_step_calibration.sv: groups of one-cycle hops to the bands either side, read in the phase.
+
+    The walks become band steps in codes on the shared engine: the first group's up walk before the second group
+    is placed, both walks after the last group, and the band-step window while the survey runs."""
+
+    FIRST, UP, DOWN, WINDOW, SHARE_UP, SHARE_DOWN = range(6)
 
     def __init__(self):
         self.up_total = 0
@@ -407,19 +412,29 @@ class StepCalibration:
         self.first_up = False
         self.first_half = 0
         self.base = 0          # band hopped from
+        self.first_pending = self.codes_pending = self.check_pending = False
+        self.running = False
+        self.job = self.FIRST
+        self.check_segment = 0
+        self.share_low = 0
+        self.step_up_measured = self.step_down_measured = 0
+        self.step_fail = False
+        self.request = {}
 
-    def evaluate(self, timer, index, hold_code, integral_code, tap_error, per_tap, segment_gain, taps, step_up,
-                 ratio20):
+    @property
+    def busy(self):
+        return self.running or self.first_pending or self.codes_pending or self.check_pending
+
+    def evaluate(self, timer, index, hold_code, integral_code, tap_error, per_tap, step_up):
         if index & 1:
             self.dither_code = 0 if integral_code < 2 else integral_code - 2
         else:
             self.dither_code = 511 if integral_code >= 510 else integral_code + 2
         dither_code = self.dither_code
-        self._first_measured = min((max(self.up_total, 0) * per_tap) >> 11, 511)
         if index == 0:
             half_step = 511 if step_up >> 14 else (step_up >> 5) & 0x1FF
         else:
-            half_step = self._first_measured if index == 1 else self.first_half
+            half_step = self.first_half
         position_sum = dither_code - half_step if dither_code >= 256 else dither_code + half_step
         self.position_code = (0 if dither_code >= 256 else 511) if not 0 <= position_sum < 512 else position_sum
         self._hop_rising = bool(timer & 2) == self.first_up
@@ -429,14 +444,13 @@ class StepCalibration:
         null_walk = tap_error - self.last_phase
         self.null_large = abs(null_walk) >= 4
         self.null_code = clamp(hold_code + ((null_walk * per_tap + 1024) >> 11), 0, 511)
-        self.step_up_measured = step_codes(self.up_total, per_tap)
-        self.step_down_measured = step_codes(self.down_total, per_tap)
-        self.step_fail = not all(step_share_within(measured, segment_gain, taps, ratio20)
-                                 for measured in (self.step_up_measured, self.step_down_measured))
         self._timer, self._index, self._tap_error = timer, index, tap_error
 
-    def edge(self, clear, active, measuring, begin_group, coarse):
+    def edge(self, clear, active, measuring, begin_group, coarse, check, grant, engine, per_tap, fine_segment,
+             table, taps, ratio20):
         t, tap_error = self._timer, self._tap_error
+        self._job_edge(clear, active and measuring and self.read and t == HOP_CYCLES, check, grant, engine,
+                       per_tap, fine_segment, table, taps, ratio20)
         if clear:
             self.up_total = self.down_total = 0
         elif active and measuring and self.read:
@@ -452,13 +466,64 @@ class StepCalibration:
         elif begin_group:
             self.base = coarse
             self.first_up = self.dither_code < 256
-            if self._index == 1:
-                self.first_half = self._first_measured
+
+    def _job_edge(self, clear, group_end, check, grant, engine, per_tap, fine_segment, table, taps, ratio20):
+        applying = self.running and engine.done
+        starting = not self.running and grant and (self.first_pending or self.codes_pending or self.check_pending)
+        product = engine.product
+        self.request = {}
+        if starting:
+            if self.first_pending or self.codes_pending:
+                self.request = dict(start=True, operand=per_tap, argument=max(self.up_total, 0))
+            else:
+                self.request = dict(start=True, operand=default_fine_gain(taps, ratio20), argument=STEP_LOW)
+        elif applying:
+            if self.job == self.UP:
+                self.request = dict(start=True, operand=per_tap, argument=max(self.down_total, 0))
+            elif self.job == self.WINDOW:
+                self.request = dict(start=True, operand=table[self.check_segment], argument=self.step_up_measured)
+            elif self.job == self.SHARE_UP:
+                self.request = dict(start=True, operand=table[self.check_segment],
+                                    argument=self.step_down_measured)
+        if clear:
+            self.first_pending = self.codes_pending = self.check_pending = self.running = self.step_fail = False
+            return
+        if group_end and self._index == 0:
+            self.first_pending = True
+        if group_end and self._index == HOP_GROUPS - 1:
+            self.codes_pending = True
+        if check:
+            self.check_pending, self.check_segment = True, fine_segment
+        share = product & 0xFFFFFFFF
+        outside = share < self.share_low or share > 4 * self.share_low
+        if starting:
+            self.running = True
+            if self.first_pending:
+                self.first_pending, self.job = False, self.FIRST
+            elif self.codes_pending:
+                self.codes_pending, self.job = False, self.UP
+            else:
+                self.check_pending, self.step_fail, self.job = False, False, self.WINDOW
+        elif applying:
+            if self.job == self.FIRST:
+                self.first_half, self.running = min(product >> 11, 511), False
+            elif self.job == self.UP:
+                self.step_up_measured, self.job = min(product >> 8, 0xFFFF), self.DOWN
+            elif self.job == self.DOWN:
+                self.step_down_measured, self.running = min(product >> 8, 0xFFFF), False
+            elif self.job == self.WINDOW:
+                self.share_low, self.job = product & ((1 << 28) - 1), self.SHARE_UP
+            elif self.job == self.SHARE_UP:
+                self.step_fail, self.job = outside, self.SHARE_DOWN
+            else:
+                self.step_fail, self.running = self.step_fail or outside, False
 
 
 class Survey:
     """rtl/baftune_survey.sv: the fine gain measured in a neighbouring band, and the gain table on the line
-    through both measurements."""
+    through both measurements, worked out on the shared engine and written a segment at a time."""
+
+    INVERSE, SCALE, TABLE = range(3)
 
     def __init__(self):
         self.back = False          # the surveyed band is measured, the way back is next
@@ -467,9 +532,19 @@ class Survey:
         self.main_code = 0
         self.survey_failed = False
         self.home_integral = 0
-        self.step_inverse = Reciprocal(20, 256, 2720)
-        self.first_scale = 0    # registered: the step's reciprocal times the first centre's offset
-        self.centre_scale = 0   # registered: the step's reciprocal times the 96 codes between centres
+        self.scales_pending = self.table_pending = self.running = False
+        self.job = self.INVERSE
+        self.step_inverse = 0
+        self.scale = 0
+        self.segment_index = 0
+        self.table_change = 0
+        self.table_main = 0
+        self.table_write = None    # (segment, value) of the edge just taken
+        self.request = {}
+
+    @property
+    def busy(self):
+        return self.running or self.scales_pending or self.table_pending
 
     def evaluate(self, active, coarse, integral_code, integral16, step_up, step_down, table):
         survey_above = integral_code + ((step_up >> 4) & 0x3FF)
@@ -483,28 +558,23 @@ class Survey:
         self._survey_down = survey_down_ok and not self.survey_up
         if not self.back:
             self.move_by = wrap(step_up if self.survey_up else -step_down, 17)
-            any_way = self.survey_up or self._survey_down
+            self._any_way = self.survey_up or self._survey_down
         else:
             self.move_by = wrap(self.home_integral - integral16, 17)
-            any_way = self.surveyed_up or self.surveyed_down
-        self.moving = active and any_way
-        self.leave = self.back or not any_way
-        self.table_enable = active and self.back and (self.surveyed_up or self.surveyed_down) and \
-            not self.survey_failed
-        # gain table on the line through both measurements at their codes
-        main_gain = table[self.main_segment]
-        change = table[self.survey_segment] - main_gain
-        self.table_values = []
-        for s in range(4):
-            shifted = (change * self.first_scale + s * change * self.centre_scale) >> 16
-            value = main_gain + (shifted if self.surveyed_up else -shifted)
-            self.table_values.append(clamp(value, main_gain >> 1, min(main_gain << 1, 0xFFFF)))
+            self._any_way = self.surveyed_up or self.surveyed_down
+        self.leave = self.back or not self._any_way
+        self.activate(active)
         self._step_value = (step_up if self.surveyed_up else step_down) & 0x3FFF
         self._integral16 = integral16
 
-    def edge(self, active, restart, main_done, survey_done, survey_abort, segment_now, integral_code):
-        first_scale = self.step_inverse.value * (TABLE_CENTRES[0] - self.main_code)
-        centre_scale = self.step_inverse.value * (TABLE_CENTRES[1] - TABLE_CENTRES[0])
+    def activate(self, active):
+        self._active = active
+        self.moving = active and self._any_way
+
+    def edge(self, run, restart, main_done, survey_done, survey_abort, segment_now, integral_code, grant, engine,
+             table):
+        active = self._active
+        self._job_edge(run, active, grant, engine, table)
         if restart:
             self.back = self.surveyed_up = self.surveyed_down = self.survey_failed = False
         elif active and not self.leave:
@@ -516,22 +586,126 @@ class Survey:
             self.survey_segment = segment_now
         if survey_abort:
             self.survey_failed = True
-        self.step_inverse.edge(self._step_value)
-        self.first_scale, self.centre_scale = first_scale, centre_scale
+
+    def _job_edge(self, run, active, grant, engine, table):
+        applying = self.running and engine.done
+        starting = not self.running and grant and (self.scales_pending or self.table_pending)
+        change = table[self.survey_segment] - table[self.main_segment]
+        centre_scale = self.step_inverse * (TABLE_CENTRES[1] - TABLE_CENTRES[0])
+        next_scale = wrap(self.scale + centre_scale, 24)
+        self.request, self.table_write = {}, None
+        if starting:
+            if self.scales_pending:
+                self.request = dict(start=True, divide=True, operand=max(self._step_value, 256), argument=1 << 20)
+            else:
+                self.request = dict(start=True, operand=abs(self.scale), argument=abs(change))
+        elif applying:
+            if self.job == self.INVERSE:
+                self.request = dict(start=True, operand=engine.quotient,
+                                    argument=abs(TABLE_CENTRES[0] - self.main_code))
+            elif self.job == self.TABLE and self.segment_index != 3:
+                self.request = dict(start=True, operand=abs(next_scale), argument=abs(self.table_change))
+        if applying and self.job == self.TABLE:
+            product = engine.product
+            if (self.table_change < 0) != (self.scale < 0):
+                product = -product
+            shifted = product >> 16
+            value = self.table_main + (shifted if self.surveyed_up else -shifted)
+            self.table_write = (self.segment_index,
+                                clamp(value, self.table_main >> 1, min(self.table_main << 1, 0xFFFF)))
+        if not run:
+            self.scales_pending = self.table_pending = self.running = False
+            return
+        if active and not self.leave:
+            self.scales_pending = True
+        if active and self.back and (self.surveyed_up or self.surveyed_down) and not self.survey_failed:
+            self.table_pending = True
+        if starting:
+            self.running = True
+            if self.scales_pending:
+                self.scales_pending, self.job = False, self.INVERSE
+            else:
+                self.table_pending, self.job, self.segment_index = False, self.TABLE, 0
+                self.table_change, self.table_main = change, table[self.main_segment]
+        elif applying:
+            if self.job == self.INVERSE:
+                self.step_inverse, self.job = engine.quotient & 0x1FFF, self.SCALE
+            elif self.job == self.SCALE:
+                size = engine.product & 0xFFFFFF
+                self.scale = -size if self.main_code > TABLE_CENTRES[0] else size
+                self.running = False
+            elif self.segment_index != 3:
+                self.scale, self.segment_index = next_scale, self.segment_index + 1
+            else:
+                self.running = False
+
+
+class Engine:
+    """rtl/baftune_engine.sv: shift-add products, one multiplier bit a cycle up to its highest one and a cycle that
+    shifts the product into place, and restoring quotients of 16 cycles.
+
+    edge() takes the one request of the edge; product, quotient and held are read before it."""
+
+    def __init__(self):
+        self.busy = self.done = self.dividing = False
+        self.count = 0
+        self.upper = 0      # product's upper bits, or the remainder
+        self.lower = 0      # multiplier and product's lower bits, or dividend and quotient
+        self.held = 0       # operand of the job under way
+
+    @property
+    def product(self):
+        return (self.upper << 18) | self.lower
+
+    @property
+    def quotient(self):
+        return self.lower & 0xFFFF
+
+    def edge(self, start=False, divide=False, abort=False, operand=0, argument=0):
+        if start:
+            self.busy, self.done, self.dividing, self.held = True, False, bool(divide), operand & 0xFFFFFF
+            if divide:
+                self.count, self.upper, self.lower = 15, (argument >> 16) & 0xFFFF, argument & 0xFFFF
+            else:
+                self.count, self.upper, self.lower = 17, 0, argument & 0x3FFFF
+        elif abort:
+            self.busy = self.done = False
+        elif self.busy:
+            if self.dividing:
+                shifted = (self.upper << 1) | (self.lower >> 15 & 1)
+                trial = shifted - self.held
+                self.upper = (shifted if trial < 0 else trial) & 0xFFFFFF
+                self.lower = ((self.lower << 1) & 0xFFFF) | int(trial >= 0)
+            elif not self.lower & ((2 << self.count) - 1):
+                # the multiplier bits still to come are zero: the rest is one shift
+                aligned = self.product >> (self.count + 1)
+                self.upper, self.lower = aligned >> 18, aligned & 0x3FFFF
+                self.busy, self.done = False, True
+                return
+            else:
+                total = self.upper + (self.held if self.lower & 1 else 0)
+                self.upper, self.lower = total >> 1, ((total & 1) << 17) | (self.lower >> 1)
+            if self.count == 0:
+                self.busy, self.done = False, True
+            self.count = (self.count - 1) & 0x1F
+        else:
+            self.done = False
 
 
 class Tracker:
     """rtl/baftune_tracker.sv: hands the lock over to the next band near either end of the fine range.
 
     Each direction's band step is a frequency (2^-20 tap a cycle), turned into codes along the hop's path through
-    the segment gains (R19). The engine works one bit a cycle: shift-and-add products and a restoring division."""
+    the segment gains (R19). The products and the quotient come from the shared engine; a tracker of its own
+    (engine=None) drives a private one, as the tests do."""
 
     LOWER = (0, 2560, 4096, 5632)      # segment bounds, 1/16 code
     UPPER = (2560, 4096, 5632, 8192)
-    IDLE, MULTIPLY, DIVIDE, APPLY = range(4)
     LOAD_UP, LOAD_DOWN, RESIDUAL, ROOM, QUOTIENT = range(5)
 
-    def __init__(self):
+    def __init__(self, engine=None):
+        self.own_engine = engine is None
+        self.engine = Engine() if engine is None else engine
         self.frequency_up = self.frequency_down = 0
         self.fresh, self.delta_up, self.delta = False, True, 0
         self.hop_up = False
@@ -540,9 +714,9 @@ class Tracker:
         self.integral_late = 0
         self.load_pending = self.residual_pending = False
         self.residual, self.residual_segment = 0, 0
-        self.phase, self.job, self.count = self.IDLE, self.LOAD_UP, 0
-        self.upper, self.lower, self.operand, self.overflow = 0, 0, 0, False
+        self.running, self.job, self.overflow = False, self.LOAD_UP, False
         self.walk_up, self.walk_segment, self.room, self.codes, self.left = True, 0, 0, 0, 0
+        self.request = {}
 
     def evaluate(self, run, tracking, tracker, fault, integral, integral16, coarse):
         integral_top = integral >> 16
@@ -557,24 +731,26 @@ class Tracker:
         s = segment(start >> 4)
         return self.UPPER[s] - start if start < 4096 else start - self.LOWER[s]
 
-    def edge(self, run, tracking, acquiring, fault, table, load_steps, step_up, step_down):
+    def edge(self, run, tracking, acquiring, fault, table, load_steps, step_up, step_down, yield_engine=False):
         residual_take = tracking and self.residual_wait == 1
         residual_due = run and residual_take and not fault
         self._wait_edge(run, tracking, acquiring, fault)
-        self._engine_edge(table, step_up, step_down)
+        starting = not self.running and not yield_engine
+        self._engine_edge(table, step_up, step_down, yield_engine)
 
         integral_segment = segment(self.integral_late >> 4)
         if residual_take:
             self.residual = wrap(self.integral_late - self.moved_before, 18)
             self.residual_segment = integral_segment
-        idle = self.phase_before == self.IDLE
-        self.residual_pending = residual_due or (self.residual_pending and (not idle or self.load_pending))
-        self.load_pending = load_steps or (self.load_pending and not idle)
+        self.residual_pending = residual_due or (self.residual_pending and (not starting or self.load_pending))
+        self.load_pending = load_steps or (self.load_pending and not starting)
         if residual_due or load_steps:
             self.fresh = False
         elif self.fresh_due:
             self.fresh = True
         self.integral_late = self._integral16
+        if self.own_engine:
+            self.engine.edge(**self.request)
 
     def _wait_edge(self, run, tracking, acquiring, fault):
         self.moved_before = self.moved
@@ -592,49 +768,42 @@ class Tracker:
             self.hop_up = self.handover_up
             self.moved = wrap(self._integral16 + self.move_by, 18)
 
-    def _engine_edge(self, table, step_up, step_down):
-        phase, job = self.phase, self.job
-        self.phase_before = phase
+    def _engine_edge(self, table, step_up, step_down, yield_engine):
+        engine, job = self.engine, self.job
         pending = self.load_pending or self.residual_pending
-        self.fresh_due = phase == self.APPLY and job == self.QUOTIENT and not pending
-        if phase != self.IDLE and job in (self.ROOM, self.QUOTIENT) and pending:
-            self.phase = self.IDLE
-            return
+        applying = self.running and engine.done
+        self.fresh_due = applying and job == self.QUOTIENT and not pending
+        dropped = self.running and job in (self.ROOM, self.QUOTIENT) and (pending or yield_engine)
+        starting = not self.running and not yield_engine
         integral_segment = segment(self.integral_late >> 4)
-        if phase == self.IDLE:
-            self.phase, self.count, self.upper = self.MULTIPLY, 17, 0
+        self.request = {}
+        if dropped:
+            self.request = dict(abort=True)
+            self.running = False
+        elif starting:
+            self.running = True
             if self.load_pending:
-                self.job, self.lower, self.operand = self.LOAD_UP, step_up, table[integral_segment]
+                self.job = self.LOAD_UP
+                self.request = dict(start=True, operand=table[integral_segment], argument=step_up)
             elif self.residual_pending:
-                self.job, self.lower, self.operand = self.RESIDUAL, abs(self.residual), table[self.residual_segment]
+                self.job = self.RESIDUAL
+                self.request = dict(start=True, operand=table[self.residual_segment], argument=abs(self.residual))
             else:
                 room = self._first_room()
-                self.job, self.lower, self.operand = self.ROOM, room, table[integral_segment]
+                self.job = self.ROOM
+                self.request = dict(start=True, operand=table[integral_segment], argument=room)
                 self.walk_up = self.integral_late < 4096
                 self.walk_segment, self.room, self.codes = integral_segment, room, 0
                 self.left = self.frequency_up if self.walk_up else self.frequency_down
-        elif phase == self.MULTIPLY:
-            total = self.upper + (self.operand if self.lower & 1 else 0)
-            self.upper, self.lower = total >> 1, ((total & 1) << 17) | (self.lower >> 1)
-            self.count -= 1
-            if self.count < 0:
-                self.count, self.phase = 31, self.APPLY
-        elif phase == self.DIVIDE:
-            trial = ((self.upper << 1) | (self.lower >> 15 & 1)) - self.operand
-            bit = int(trial >= 0)
-            self.upper = trial & 0xFFFF if bit else ((self.upper << 1) & 0xFFFF) | (self.lower >> 15 & 1)
-            self.lower = ((self.lower << 1) & 0xFFFF) | bit
-            self.count -= 1
-            if self.count < 0:
-                self.count, self.phase, self.job = 31, self.APPLY, self.QUOTIENT
-        else:
-            product = (self.upper << 18) | self.lower
+        elif applying:
+            product = engine.product & ((1 << 34) - 1)
             if job == self.LOAD_UP:
                 self.frequency_up = product & 0xFFFFFFFF
-                self.job, self.phase, self.count, self.upper, self.lower = self.LOAD_DOWN, self.MULTIPLY, 17, 0, step_down
+                self.job = self.LOAD_DOWN
+                self.request = dict(start=True, operand=engine.held, argument=step_down)
             elif job == self.LOAD_DOWN:
                 self.frequency_down = product & 0xFFFFFFFF
-                self.phase = self.IDLE
+                self.running = False
             elif job == self.RESIDUAL:
                 half = product >> 1
                 if self.hop_up != (self.residual < 0):
@@ -643,25 +812,24 @@ class Tracker:
                 else:
                     self.frequency_up = max(self.frequency_up - half, 0)
                     self.frequency_down = max(self.frequency_down - half, 0)
-                self.phase = self.IDLE
+                self.running = False
             elif job == self.ROOM:
                 end = self.walk_segment == (3 if self.walk_up else 0)
-                if end or self.left <= product:
-                    self.phase, self.count = self.DIVIDE, 15
-                    self.overflow = self.left >> 16 >= self.operand
-                    self.upper, self.lower = self.left >> 16, self.left & 0xFFFF
+                if end or self.left <= product & 0xFFFFFFFF:
+                    self.job = self.QUOTIENT
+                    self.overflow = self.left >> 16 >= engine.held & 0xFFFF
+                    self.request = dict(start=True, divide=True, operand=engine.held, argument=self.left)
                 else:
                     following = (self.walk_segment + (1 if self.walk_up else -1)) & 3
                     room = 2560 if following in (0, 3) else 1536
-                    self.left -= product
+                    self.left = (self.left - product) & 0xFFFFFFFF
                     self.codes += self.room
                     self.walk_segment, self.room = following, room
-                    self.phase, self.count, self.upper, self.lower = self.MULTIPLY, 17, 0, room
-                    self.operand = table[following]
+                    self.request = dict(start=True, operand=table[following], argument=room)
             else:
-                total = self.codes + (self.lower & 0xFFFF)
+                total = self.codes + engine.quotient
                 self.delta = 0xFFFF if self.overflow or total > 0xFFFF else total
-                self.delta_up, self.phase = self.walk_up, self.IDLE
+                self.delta_up, self.running = self.walk_up, False
 
 
 class Logic:
@@ -708,7 +876,8 @@ class Logic:
         self.gain_calibration = GainCalibration()
         self.step_calibration = StepCalibration()
         self.survey = Survey()
-        self.tracker = Tracker()
+        self.engine = Engine()
+        self.tracker = Tracker(self.engine)
 
         # The first edge after reset evaluates the reset sample (zero error).
         self._edge((1 << 32) - 1, 0, 0, 0)
@@ -852,12 +1021,19 @@ class Logic:
         gain.evaluate(self.measuring, self.surveying, timer, index, self.hold_code, integral_code, tap_error, taps,
                       ratio20)
         steps = self.step_calibration
-        steps.evaluate(timer, index, self.hold_code, integral_code, tap_error, per_tap, table[fine_segment], taps,
-                       step_up, ratio20)
+        steps.evaluate(timer, index, self.hold_code, integral_code, tap_error, per_tap, step_up)
+        step_ready = not steps.busy
         survey = self.survey
         survey.evaluate(run and state == SURVEY, coarse, integral_code, integral16, step_up, step_down, table)
+        survey_hold = survey.leave and steps.busy
+        survey.activate(run and state == SURVEY and not survey_hold)
         tracking = self.tracker
         tracking.evaluate(run, state == TRACK, tracker, fault, self.integral, integral16, coarse)
+
+        # engine grants, from the clients' registers before the edge
+        step_grant = not steps.running and not tracking.running and not survey.running
+        survey_grant = not survey.running and not tracking.running and not steps.running and not steps.busy
+        yield_engine = steps.busy or survey.busy
 
         walk = gain.walk
         rail_hop = (state == ACQUIRE and run and not preset_start and not settled and self.rail_run == RAIL_CYCLES - 1 and
@@ -874,9 +1050,10 @@ class Logic:
         track = self.track
         load = open_loop = start = update = hold = move = False
         load_code = open_code = self.hold_code
-        taps_enable = gains_enable = segment_enable = table_enable = steps_enable = False
+        taps_enable = gains_enable = segment_enable = steps_enable = False
         gains_result = period.gain_default if state == PERIOD else gain.gain_measured
         step_up_result, step_down_result = steps.step_up_measured, steps.step_down_measured
+        step_check = run and state == STEP and not self.measuring and settled and step_ready and index == HOP_GROUPS
         if state == IDLE:
             if run and preset_start:
                 start = update = True
@@ -906,17 +1083,19 @@ class Logic:
                 gains_enable = run and relocked and not gain.gain_fail and not self.surveying
                 segment_enable = run and relocked and not gain.gain_fail and self.surveying
         elif state == SURVEY:
-            move = survey.moving
-            table_enable = survey.table_enable
+            if survey_hold:
+                update = run
+            else:
+                move = survey.moving
         elif state == STEP:
             if self.measuring:
                 open_loop = True
-            elif settled and index != HOP_GROUPS:
+            elif settled and step_ready and index != HOP_GROUPS:
                 open_loop, open_code = True, steps.position_code
             else:
                 update = run
                 hold = index != 0 and timer < HOLD_CYCLES
-                steps_enable = run and settled and not steps.step_fail
+                steps_enable = step_check
         elif state == TRACK:
             if run and handover:
                 move = True
@@ -945,10 +1124,8 @@ class Logic:
         band_read = run and state == BAND and timer == WINDOW_READ
         period_clear = band_read and not band_search.again and not band_search.fail and not band_search.above
         gain_clear_totals = run and state == SURVEY and not survey.leave
-        step_begin = (run and state == STEP and not measuring and settled and index != HOP_GROUPS and
-                      coarse not in (0, 127))
-        survey_restart = run and state == STEP and not measuring and settled and index == HOP_GROUPS and \
-            not steps.step_fail
+        step_begin = (run and state == STEP and not measuring and settled and step_ready and index != HOP_GROUPS
+                      and coarse not in (0, 127))
         survey_abort = run and state == GAIN and measuring and gain.read and saturated and surveying
 
         # sequencer registers
@@ -1071,7 +1248,7 @@ class Logic:
                             state, measuring, hold_code = PARK, False, MID_SCALE
                         elif t == HOP_CYCLES:
                             measuring, timer, index = False, 0, index + 1
-                elif settled:
+                elif settled and step_ready:
                     timer = 0
                     if index != HOP_GROUPS:
                         if coarse in (0, 127):
@@ -1079,9 +1256,6 @@ class Logic:
                             state, hold_code = PARK, MID_SCALE
                         else:
                             measuring, hold_code = True, steps.dither_code
-                    elif steps.step_fail:
-                        flags |= 1 << 3
-                        state, hold_code = PARK, MID_SCALE
                     else:
                         self.step_done = True
                         state = SURVEY
@@ -1096,7 +1270,12 @@ class Logic:
                 elif handover:
                     coarse = coarse + 1 if tracking.handover_up else coarse - 1
             elif state == SURVEY:
-                if survey.leave:
+                if survey_hold:
+                    pass
+                elif survey.leave and steps.step_fail:
+                    flags |= 1 << 3
+                    state, hold_code = PARK, MID_SCALE
+                elif survey.leave:
                     if survey.surveyed_up:
                         coarse -= 1
                     elif survey.surveyed_down:
@@ -1113,12 +1292,15 @@ class Logic:
         period.edge(period_clear, period_take)
         gain.edge(acquired, gain_clear_totals, run and state_before == GAIN, measuring_before, saturated)
         steps.edge(acquired or (gain_ends and not surveying), run and state_before == STEP, measuring_before,
-                   step_begin, coarse_before)
-        survey.edge(run and state_before == SURVEY, survey_restart, gain_ends and not surveying,
-                    gain_ends and surveying, survey_abort, fine_segment, integral_code)
+                   step_begin, coarse_before, step_check, step_grant, self.engine, per_tap, fine_segment, table,
+                   taps, ratio20)
+        survey.edge(run, step_check, gain_ends and not surveying, gain_ends and surveying, survey_abort,
+                    fine_segment, integral_code, survey_grant, self.engine, table)
         tracking.edge(run, state_before == TRACK, state_before == ACQUIRE, fault, table,
                       (state_before == STEP and steps_enable) or (run and state_before == IDLE and preset_start),
-                      step_up, step_down)
+                      step_up, step_down, yield_engine)
+        request = steps.request or survey.request or tracking.request
+        self.engine.edge(**request)
 
         # filter registers
         if load:
@@ -1152,9 +1334,9 @@ class Logic:
                 registers[FINE_GAIN0 + s] = gains_result
         if segment_enable:
             registers[FINE_GAIN0 + fine_segment] = gains_result
-        if table_enable:
-            for s in range(4):
-                registers[FINE_GAIN0 + s] = survey.table_values[s]
+        if survey.table_write is not None:
+            table_segment, table_value = survey.table_write
+            registers[FINE_GAIN0 + table_segment] = table_value
         if steps_enable:
             registers[STEP_UP], registers[STEP_DOWN] = step_up_result, step_down_result
 

@@ -11,6 +11,7 @@ module baftune_lock_detector (
   input  logic               saturated,       // TDC saturated or fine at a rail with no band left
   input  logic [7:0]         lock_threshold,  // 1/256 period
   input  logic [7:0]         loss_threshold,  // 1/256 period
+  output logic [18:0]        magnitude,       // |phase error|, 2^-16 period
   output logic               settled,         // error within the lock threshold for SETTLE_CYCLES
   output logic               steady,          // the same for STEADY_CYCLES
   output logic               fault,           // error beyond the loss threshold or saturated too long
@@ -28,7 +29,6 @@ module baftune_lock_detector (
   // 2^-16 period. It is taken from the tap error's own magnitude, which is quicker than
   // the product's, and equals it exactly: 32 taps times 8191 stays below 2^18.
   logic [5:0]  taps;
-  logic [18:0] magnitude;
   logic        within_lock;
   logic        beyond_loss;
 

@@ -80,7 +80,8 @@ module baftune_logic (
   logic               gains_enable;
   logic               segment_enable;
   logic               table_enable;
-  logic [15:0]        table_values [4];
+  logic [1:0]         table_segment;
+  logic [15:0]        table_value;
   logic [1:0]         segment;          // of the fine code
   logic [15:0]        gains_result;
   logic               steps_enable;
@@ -100,7 +101,8 @@ module baftune_logic (
     .segment_enable       (segment_enable),
     .segment_index        (segment),
     .table_enable         (table_enable),
-    .table_values         (table_values),
+    .table_segment        (table_segment),
+    .table_value          (table_value),
     .gains_result         (gains_result),
     .steps_enable         (steps_enable),
     .step_up_result       (step_up_result),
@@ -144,6 +146,7 @@ module baftune_logic (
   logic               saturated;
   logic [12:0]        period_reciprocal;
   logic signed [18:0] phase_error;
+  logic [18:0]        phase_magnitude;
 
   baftune_tdc_decoder decoder (
     .q         (q_sample),
@@ -165,12 +168,6 @@ module baftune_logic (
     .rst_n      (rst_n_sync),
     .value      (taps_per_period),
     .reciprocal (period_reciprocal)
-  );
-
-  baftune_phase_normaliser normaliser (
-    .tap_error   (tap_error),
-    .reciprocal  (period_reciprocal),
-    .phase_error (phase_error)
   );
 
   // CODES PER TAP OF EACH SEGMENT
@@ -279,7 +276,8 @@ module baftune_logic (
     .gains_enable     (gains_enable),
     .segment_enable   (segment_enable),
     .table_enable     (table_enable),
-    .table_values     (table_values),
+    .table_segment    (table_segment),
+    .table_value      (table_value),
     .gains_result     (gains_result),
     .steps_enable     (steps_enable),
     .step_up_result   (step_up_result),
@@ -324,6 +322,7 @@ module baftune_logic (
     .saturated      (saturated || rail_end),
     .lock_threshold (lock_threshold),
     .loss_threshold (loss_threshold),
+    .magnitude      (phase_magnitude),
     .settled        (settled),
     .steady         (steady),
     .fault          (fault),
@@ -331,6 +330,9 @@ module baftune_logic (
   );
 
   // STATUS OF THE LAST SAMPLE
+  // The signed error in periods is the lock detector's magnitude with the tap error's sign.
+  assign phase_error = tap_error[6] ? -signed'(phase_magnitude) : signed'(phase_magnitude);
+
   always_ff @(posedge ckr or negedge rst_n_sync)
     if (!rst_n_sync) begin
       saturated_status   <= 1'b0;

@@ -30,8 +30,7 @@ module baftune_loop_filter (
   // GAIN PRODUCTS
   // Each gain is the segment's codes per tap times the normalised gain. The products
   // are registered a cycle ahead, so the sample path holds a single multiply-add, and
-  // they follow a change of segment or gear one edge late. The fine code's gain, the
-  // sum of both, is registered as well, so that no sum waits on another.
+  // they follow a change of segment or gear one edge late.
   function automatic logic [23:0] scaled(input logic [14:0] per_tap, input logic [12:0] word);
     logic [22:0] product;
     logic [30:0] shifted;
@@ -40,24 +39,16 @@ module baftune_loop_filter (
     return (shifted > 31'(GAIN_MAX)) ? GAIN_MAX : shifted[23:0];
   endfunction
 
-  logic [23:0] proportional_next;
-  logic [23:0] integral_word_next;
   logic [23:0] proportional_gain;  // 2^-16 code per tap
   logic [23:0] integral_product;   // 2^-16 code per tap
-  logic [24:0] both_gains;         // 2^-16 code per tap, the two added
-
-  assign proportional_next  = scaled(code_per_tap[segment], proportional);
-  assign integral_word_next = scaled(code_per_tap[segment], integral_word);
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
       proportional_gain <= '0;
       integral_product  <= '0;
-      both_gains        <= '0;
     end else begin
-      proportional_gain <= proportional_next;
-      integral_product  <= integral_word_next;
-      both_gains        <= {1'b0, proportional_next} + {1'b0, integral_word_next};
+      proportional_gain <= scaled(code_per_tap[segment], proportional);
+      integral_product  <= scaled(code_per_tap[segment], integral_word);
     end
 
   // SAMPLE PATH
@@ -81,6 +72,8 @@ module baftune_loop_filter (
   endfunction
 
   logic signed [31:0] base;
+  logic signed [31:0] proportional_term;
+  logic signed [31:0] integral_term;
   logic signed [31:0] moved_sum;
   logic signed [31:0] integral_sum;
   logic signed [31:0] held_fine_sum;
@@ -90,11 +83,13 @@ module baftune_loop_filter (
 
   // The sequencer sets start only with the fine preset as its load code, and that
   // register comes early, while the load code waits on the lock detector.
-  assign base          = signed'({7'd0, start ? {start_code, 16'd0} : integral});
-  assign moved_sum     = base + (32'(move_by) <<< 12);
-  assign integral_sum  = base + 32'(tap_error) * signed'({8'd0, integral_product});
-  assign held_fine_sum = base + 32'(tap_error) * signed'({8'd0, proportional_gain}) + HALF_CODE;
-  assign fine_sum      = base + 32'(tap_error) * signed'({7'd0, both_gains}) + HALF_CODE;
+  assign base              = signed'({7'd0, start ? {start_code, 16'd0} : integral});
+  assign proportional_term = 32'(tap_error) * signed'({8'd0, proportional_gain});
+  assign integral_term     = 32'(tap_error) * signed'({8'd0, integral_product});
+  assign moved_sum         = base + (32'(move_by) <<< 12);
+  assign integral_sum      = base + integral_term;
+  assign held_fine_sum     = base + proportional_term + HALF_CODE;
+  assign fine_sum          = integral_sum + proportional_term + HALF_CODE;
 
   assign moved_fine       = fine_clamp(moved_sum + HALF_CODE);
   assign held_fine        = fine_clamp(held_fine_sum);

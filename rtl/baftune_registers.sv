@@ -14,8 +14,9 @@ module baftune_registers (
   input  logic [11:0]        taps_result,
   input  logic               gains_enable,     // all four segments
   input  logic               segment_enable,   // one segment
-  input  logic               table_enable,     // every segment its own value
-  input  logic [15:0]        table_values [4],
+  input  logic               table_enable,     // one segment of the survey's table
+  input  logic [1:0]         table_segment,
+  input  logic [15:0]        table_value,
   input  logic [1:0]         segment_index,
   input  logic [15:0]        gains_result,
   input  logic               steps_enable,
@@ -149,7 +150,8 @@ module baftune_registers (
     always_ff @(posedge ckr or negedge rst_n)
       if (!rst_n)              fine_gain[s] <= FINE_GAIN_RESET;
       else if (host_gain[s])   fine_gain[s] <= write_data;
-      else if (table_enable)   fine_gain[s] <= table_values[s];
+      else if (table_enable && table_segment == 2'(s))
+                               fine_gain[s] <= table_value;
       else if (gains_enable || (segment_enable && segment_index == 2'(s)))
                                fine_gain[s] <= gains_result;
   end

@@ -50,8 +50,9 @@ module baftune_sequencer (
   output logic [11:0]        taps_result,
   output logic               gains_enable,       // all four segments
   output logic               segment_enable,     // the segment of the fine code only
-  output logic               table_enable,       // every segment from table_values
-  output logic [15:0]        table_values [4],
+  output logic               table_enable,       // one segment of the survey's table
+  output logic [1:0]         table_segment,
+  output logic [15:0]        table_value,
   output logic [15:0]        gains_result,
   output logic               steps_enable,
   output logic [15:0]        step_up_result,
@@ -106,6 +107,21 @@ module baftune_sequencer (
   logic [3:0]         rail_run;       // acquire cycles with the fine code at a rail
   logic               surveying;      // fine-gain pairs in a neighbouring band
   logic               table_measured; // the gain table holds a measurement since the run began
+
+  // SHARED ENGINE AND ITS CLIENTS
+  logic        engine_busy, engine_done;
+  logic [41:0] engine_product;
+  logic [15:0] engine_quotient;
+  logic [23:0] engine_operand;
+  logic        step_start, step_running, step_busy;
+  logic [23:0] step_operand;
+  logic [31:0] step_argument;
+  logic        survey_start, survey_divide, survey_running, survey_busy;
+  logic [23:0] survey_operand;
+  logic [31:0] survey_argument;
+  logic        tracker_start, tracker_divide, tracker_abort, tracker_running;
+  logic [23:0] tracker_operand;
+  logic [31:0] tracker_argument;
 
   // DERIVED VALUES
   logic [9:0]  target;
@@ -217,8 +233,15 @@ module baftune_sequencer (
   logic [15:0] step_up_measured, step_down_measured;
   logic        step_fail;
 
-  assign step_begin = run && state == STATE_STEP && !measuring && settled && index != HOP_GROUPS &&
+  // The engine's conversions of the walks can outlast the relock, so the next group and
+  // the end of the calibration also wait for them.
+  logic step_ready;
+  logic step_check;
+
+  assign step_ready = !step_busy;
+  assign step_begin = run && state == STATE_STEP && !measuring && settled && step_ready && index != HOP_GROUPS &&
                       coarse != 7'd0 && coarse != 7'd127;
+  assign step_check = run && state == STATE_STEP && !measuring && settled && step_ready && index == HOP_GROUPS;
 
   baftune_step_calibration step_calibration (
     .ckr                (ckr),
@@ -239,6 +262,15 @@ module baftune_sequencer (
     .gain_table         (gain_table),
     .taps_per_period    (taps_per_period),
     .step_up            (step_up),
+    .check              (step_check),
+    .grant              (!step_running && !tracker_running && !survey_running),
+    .engine_done        (engine_done),
+    .engine_product     (engine_product),
+    .engine_start       (step_start),
+    .operand            (step_operand),
+    .argument           (step_argument),
+    .running            (step_running),
+    .busy               (step_busy),
     .dither_code        (dither_code),
     .position_code      (position_code),
     .read               (step_read),
@@ -253,13 +285,17 @@ module baftune_sequencer (
   );
 
   // SURVEY OF A NEIGHBOURING BAND
-  logic survey_table_enable;
+  // The way back waits until the band-step window has been checked.
+  logic        survey_hold;
+
+  assign survey_hold = survey_leave && step_busy;
 
   baftune_survey survey (
     .ckr           (ckr),
     .rst_n         (rst_n),
-    .active        (run && state == STATE_SURVEY),
-    .restart       (run && state == STATE_STEP && !measuring && settled && index == HOP_GROUPS && !step_fail),
+    .run           (run),
+    .active        (run && state == STATE_SURVEY && !survey_hold),
+    .restart       (step_check),
     .main_done     (gain_ends && !surveying),
     .survey_done   (gain_ends && surveying),
     .survey_abort  (run && state == STATE_GAIN && measuring && gain_read && saturated && surveying),
@@ -270,14 +306,25 @@ module baftune_sequencer (
     .step_up       (step_up),
     .step_down     (step_down),
     .gain_table    (gain_table),
+    .grant         (!survey_running && !tracker_running && !step_running && !step_busy),
+    .engine_done   (engine_done),
+    .engine_product (engine_product),
+    .engine_quotient (engine_quotient),
+    .engine_start  (survey_start),
+    .engine_divide (survey_divide),
+    .operand       (survey_operand),
+    .argument      (survey_argument),
+    .running       (survey_running),
+    .busy          (survey_busy),
     .leave         (survey_leave),
     .survey_up     (survey_up),
     .surveyed_up   (surveyed_up),
     .surveyed_down (surveyed_down),
     .moving        (survey_moving),
     .move_by       (survey_move),
-    .table_enable  (survey_table_enable),
-    .table_values  (table_values)
+    .table_enable  (table_enable),
+    .table_segment (table_segment),
+    .table_value   (table_value)
   );
 
   // TRACKER
@@ -298,9 +345,38 @@ module baftune_sequencer (
     .load_steps       ((state == STATE_STEP && steps_enable) || (run && state == STATE_IDLE && preset_start)),
     .step_up          (step_up),
     .step_down        (step_down),
+    .yield_engine     (step_busy || survey_busy),
+    .engine_done      (engine_done),
+    .engine_product   (engine_product),
+    .engine_quotient  (engine_quotient),
+    .engine_operand   (engine_operand),
+    .engine_start     (tracker_start),
+    .engine_divide    (tracker_divide),
+    .engine_abort     (tracker_abort),
+    .operand          (tracker_operand),
+    .argument         (tracker_argument),
+    .running          (tracker_running),
     .handover         (handover),
     .handover_up      (handover_up),
     .move_by          (hop_move)
+  );
+
+  // ENGINE
+  // Only the owner of a job starts on its done edge, and the tracker leaves the engine
+  // to a calibration that waits, so at most one start is raised on an edge.
+  baftune_engine engine (
+    .ckr      (ckr),
+    .rst_n    (rst_n),
+    .start    (step_start || survey_start || tracker_start),
+    .divide   (survey_start ? survey_divide : tracker_start && tracker_divide),
+    .abort    (tracker_abort),
+    .operand  (step_start ? step_operand : survey_start ? survey_operand : tracker_operand),
+    .argument (step_start ? step_argument : survey_start ? survey_argument : tracker_argument),
+    .busy     (engine_busy),
+    .done     (engine_done),
+    .held     (engine_operand),
+    .product  (engine_product),
+    .quotient (engine_quotient)
   );
 
   assign move_by = (state == STATE_SURVEY) ? survey_move : hop_move;
@@ -337,7 +413,6 @@ module baftune_sequencer (
     taps_enable  = 1'b0;
     gains_enable = 1'b0;
     segment_enable = 1'b0;
-    table_enable   = 1'b0;
     steps_enable = 1'b0;
     case (state)
       STATE_IDLE:
@@ -380,7 +455,7 @@ module baftune_sequencer (
       STATE_STEP:
         if (measuring) begin
           open_loop = 1'b1;
-        end else if (settled && index != HOP_GROUPS) begin
+        end else if (settled && step_ready && index != HOP_GROUPS) begin
           open_loop = 1'b1;
           open_code = position_code;
         end else begin
@@ -389,7 +464,7 @@ module baftune_sequencer (
           // settles without the slow integral tail that the phase step would otherwise cause.
           update       = run;
           hold         = index != 4'd0 && timer < HOLD_CYCLES;
-          steps_enable = run && settled && !step_fail;
+          steps_enable = step_check;
         end
       STATE_TRACK:
         if (run && handover) begin
@@ -397,10 +472,9 @@ module baftune_sequencer (
         end else begin
           update = run;
         end
-      STATE_SURVEY: begin
-        move         = survey_moving;
-        table_enable = survey_table_enable;
-      end
+      STATE_SURVEY:
+        if (survey_hold) update = run;
+        else             move   = survey_moving;
       default: ;
     endcase
   end
@@ -642,7 +716,7 @@ module baftune_sequencer (
                 index     <= index + 4'd1;
               end
             end
-          end else if (settled) begin
+          end else if (settled && step_ready) begin
             timer <= '0;
             if (index != HOP_GROUPS) begin
               if (coarse == 7'd0 || coarse == 7'd127) begin
@@ -653,10 +727,6 @@ module baftune_sequencer (
                 measuring <= 1'b1;
                 hold_code <= dither_code;
               end
-            end else if (step_fail) begin
-              flags[FLAG_STEP] <= 1'b1;
-              state            <= STATE_PARK;
-              hold_code        <= MID_SCALE;
             end else begin
               step_done <= 1'b1;
               state     <= STATE_SURVEY;
@@ -688,7 +758,12 @@ module baftune_sequencer (
 
         // SURVEY
         STATE_SURVEY:
-          if (survey_leave) begin
+          if (survey_hold) begin
+          end else if (survey_leave && step_fail) begin
+            flags[FLAG_STEP] <= 1'b1;
+            state            <= STATE_PARK;
+            hold_code        <= MID_SCALE;
+          end else if (survey_leave) begin
             if (surveyed_up)        coarse <= coarse - 7'd1;
             else if (surveyed_down) coarse <= coarse + 7'd1;
             attempts <= '0;

@@ -5,10 +5,13 @@
 // handover moves it, up from a code in the lower half of the range and down from
 // one in the upper half, so that the two measurements span most of the window.
 // Nothing is surveyed when neither side has a band and a lock code in range. The
-// sequencer runs the fine-gain calibration in that band and moves back.
+// sequencer runs the fine-gain calibration in that band and moves back. The line's
+// scales are worked out on the shared engine while the survey measures, and the
+// table is written a segment at a time once the loop is back in its own band.
 module baftune_survey (
   input  logic               ckr,
   input  logic               rst_n,
+  input  logic               run,
   input  logic               active,         // the sequencer is in the survey state
   input  logic               restart,        // the step calibration is done: a survey is due
   input  logic               main_done,      // the fine-gain calibration in the band found is done
@@ -21,14 +24,25 @@ module baftune_survey (
   input  logic [15:0]        step_up,        // 1/16 code
   input  logic [15:0]        step_down,      // 1/16 code
   input  logic [15:0]        gain_table [4],
+  input  logic               grant,          // the engine is free for a first job
+  input  logic               engine_done,
+  input  logic [41:0]        engine_product,
+  input  logic [15:0]        engine_quotient,
+  output logic               engine_start,
+  output logic               engine_divide,
+  output logic [23:0]        operand,
+  output logic [31:0]        argument,
+  output logic               running,        // a job of the survey is in the engine
+  output logic               busy,           // a job is waiting or under way
   output logic               leave,          // the survey ends on this edge
   output logic               survey_up,      // it moves one band up on this edge, else down
   output logic               surveyed_up,
   output logic               surveyed_down,
   output logic               moving,         // the integral moves by move_by on this edge
   output logic signed [16:0] move_by,        // 1/16 code
-  output logic               table_enable,
-  output logic [15:0]        table_values [4]
+  output logic               table_enable,   // one segment of the table is written on this edge
+  output logic [1:0]         table_segment,
+  output logic [15:0]        table_value
 );
 
   localparam logic [9:0] SURVEY_HIGH = 10'd479;  // highest lock code a survey band may need
@@ -73,69 +87,150 @@ module baftune_survey (
   // GAIN TABLE
   // Every segment takes the gain at its centre code on the line through both
   // measurements, placed at their codes. The codes lie a band step apart, so the
-  // slope divides by the step register of the survey's direction. Its reciprocal
-  // is ready 22 cycles after the move, well before the three survey pairs end.
-  // Placing the measurements at their segment indices instead left the far
-  // segments up to 40 % off at tt.
-  logic [13:0]        survey_step_value;
+  // slope divides by the step register of the survey's direction. Placing the
+  // measurements at their segment indices instead left the far segments up to 40 %
+  // off at tt. A segment's scale is the step's reciprocal times its centre's offset
+  // from the main measurement, at most 8191 times 400 in magnitude.
+  localparam logic [1:0] JOB_INVERSE = 2'd0;  // 2^20 over the survey's step
+  localparam logic [1:0] JOB_SCALE   = 2'd1;  // the reciprocal times the first centre's offset
+  localparam logic [1:0] JOB_TABLE   = 2'd2;  // the gain change times a segment's scale
+
+  logic               scales_pending, table_pending;
+  logic [1:0]         job;
   logic [12:0]        step_inverse;       // 2^20 / survey step in 1/16 code
+  logic signed [23:0] scale;              // of the segment in hand
+  logic [1:0]         segment_index;
+  logic signed [16:0] table_change;       // survey gain less main gain, taken as the table starts
+  logic [15:0]        table_main;         // main gain, taken as the table starts
+  logic               applying, starting;
+
+  assign applying = running && engine_done;
+  assign starting = !running && grant && (scales_pending || table_pending);
+  assign busy     = running || scales_pending || table_pending;
+
+  logic [13:0]        survey_step_value;
+  logic [9:0]         first_offset;       // 112 less the main code, magnitude
+  logic signed [23:0] first_scale;
+  logic signed [23:0] centre_scale;       // 96 codes between centres
+  logic signed [23:0] next_scale;
   logic signed [16:0] gain_change;
-  logic [15:0]        gain_main;
-  logic [15:0]        gain_floor, gain_ceiling;
 
   assign survey_step_value = surveyed_up ? step_up[13:0] : step_down[13:0];
+  assign first_offset      = (main_code > 9'd112) ? {1'b0, main_code} - 10'd112 : 10'd112 - {1'b0, main_code};
+  assign first_scale       = (main_code > 9'd112) ? -signed'(engine_product[23:0]) : signed'(engine_product[23:0]);
+  assign centre_scale      = signed'({5'd0, step_inverse, 6'd0}) + signed'({6'd0, step_inverse, 5'd0});
+  assign next_scale        = scale + centre_scale;
+  assign gain_change       = signed'({1'b0, gain_table[survey_segment]}) - signed'({1'b0, gain_table[main_segment]});
 
-  baftune_reciprocal #(
-    .DIVISOR_BITS(14), .QUOTIENT_BITS(13), .DIVIDEND_LOG2(20), .DIVISOR_MIN(256), .DIVISOR_RESET(2720)
-  ) survey_inverse (
-    .ckr(ckr), .rst_n(rst_n), .value(survey_step_value), .reciprocal(step_inverse)
-  );
+  logic [23:0] scale_size, next_scale_size;
+  logic [15:0] change_size, table_change_size;
 
-  assign gain_main    = gain_table[main_segment];
-  assign gain_change  = signed'({1'b0, gain_table[survey_segment]}) - signed'({1'b0, gain_main});
-  assign gain_floor   = {1'b0, gain_main[15:1]};
-  assign gain_ceiling = gain_main[15] ? 16'hFFFF : {gain_main[14:0], 1'b0};
+  assign scale_size        = scale[23] ? 24'(-scale) : scale;
+  assign next_scale_size   = next_scale[23] ? 24'(-next_scale) : next_scale;
+  assign change_size       = gain_change[16] ? 16'(-gain_change) : gain_change[15:0];
+  assign table_change_size = table_change[16] ? 16'(-table_change) : table_change[15:0];
 
-  // The first centre's scale, the step's reciprocal times its offset from the main
-  // measurement, and the scale of the 96 codes between centres are registered, so that
-  // the table takes two products of the gain change side by side instead of two in a
-  // row. Both factors stand still long before the table is taken: main_code is set
-  // ahead of the step calibration and step_inverse 22 cycles after the survey's move,
-  // so the registered scales equal the present ones there.
-  logic signed [23:0] first_scale;    // at most 8191 times 511, within 2^23
-  logic signed [20:0] centre_scale;   // 96 times at most 8191, within 2^20
-  logic signed [41:0] first_product;
-  logic signed [41:0] centre_step;
+  // The product takes the sign of the change times the scale and is shifted down with
+  // its floor. The survey's direction sets which way the line runs from the main gain.
+  logic               product_negative;
+  logic signed [41:0] signed_product;
+  logic signed [25:0] shifted;
+  logic signed [25:0] value;
+  logic [15:0]        gain_floor, gain_ceiling;
+
+  assign product_negative = table_change[16] ^ scale[23];
+  assign signed_product   = product_negative ? -signed'(engine_product) : signed'(engine_product);
+  assign shifted          = 26'(signed_product >>> 16);
+  assign value            = signed'({10'd0, table_main}) + (surveyed_up ? shifted : -shifted);
+  assign gain_floor       = {1'b0, table_main[15:1]};
+  assign gain_ceiling     = table_main[15] ? 16'hFFFF : {table_main[14:0], 1'b0};
+  assign table_value      = (value < signed'({10'd0, gain_floor})) ? gain_floor :
+                            (value > signed'({10'd0, gain_ceiling})) ? gain_ceiling : value[15:0];
+  assign table_segment    = segment_index;
+  assign table_enable     = applying && job == JOB_TABLE;
+
+  always_comb begin
+    engine_start  = 1'b0;
+    engine_divide = 1'b0;
+    operand       = scale_size;
+    argument      = {16'd0, table_change_size};
+    if (starting) begin
+      engine_start = 1'b1;
+      if (scales_pending) begin
+        engine_divide = 1'b1;
+        operand       = (survey_step_value < 14'd256) ? 24'd256 : {10'd0, survey_step_value};
+        argument      = 32'h0010_0000;
+      end else begin
+        argument = {16'd0, change_size};
+      end
+    end else if (applying)
+      case (job)
+        JOB_INVERSE: begin
+          engine_start = 1'b1;
+          operand      = {8'd0, engine_quotient};
+          argument     = {22'd0, first_offset};
+        end
+        JOB_TABLE:
+          if (segment_index != 2'd3) begin
+            engine_start = 1'b1;
+            operand      = next_scale_size;
+          end
+        default: ;
+      endcase
+  end
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
-      first_scale  <= '0;
-      centre_scale <= '0;
+      scales_pending <= 1'b0;
+      table_pending  <= 1'b0;
+      running        <= 1'b0;
+      job            <= JOB_INVERSE;
+      step_inverse   <= '0;
+      scale          <= '0;
+      segment_index  <= '0;
+      table_change   <= '0;
+      table_main     <= '0;
+    end else if (!run) begin
+      scales_pending <= 1'b0;
+      table_pending  <= 1'b0;
+      running        <= 1'b0;
     end else begin
-      first_scale  <= 24'(signed'({11'd0, step_inverse}) * (24'sd112 - signed'({15'd0, main_code})));
-      centre_scale <= 21'(signed'({8'd0, step_inverse}) * 21'sd96);
+      if (active && !leave && any_way)
+        scales_pending <= 1'b1;
+      if (active && back && (surveyed_up || surveyed_down) && !survey_failed)
+        table_pending <= 1'b1;
+
+      if (starting) begin
+        running <= 1'b1;
+        if (scales_pending) begin
+          scales_pending <= 1'b0;
+          job            <= JOB_INVERSE;
+        end else begin
+          table_pending <= 1'b0;
+          job           <= JOB_TABLE;
+          segment_index <= '0;
+          table_change  <= gain_change;
+          table_main    <= gain_table[main_segment];
+        end
+      end else if (applying)
+        case (job)
+          JOB_INVERSE: begin
+            step_inverse <= engine_quotient[12:0];
+            job          <= JOB_SCALE;
+          end
+          JOB_SCALE: begin
+            scale   <= first_scale;
+            running <= 1'b0;
+          end
+          default:
+            if (segment_index != 2'd3) begin
+              scale         <= next_scale;
+              segment_index <= segment_index + 2'd1;
+            end else begin
+              running <= 1'b0;
+            end
+        endcase
     end
-
-  // gain_change times a scale is below 2^16 times 2^23
-  assign first_product = 42'(gain_change) * 42'(first_scale);
-  assign centre_step   = 42'(gain_change) * 42'(centre_scale);
-
-  for (genvar s = 0; s < 4; s++) begin : table_line
-    logic signed [41:0] product;
-    logic signed [23:0] shifted;
-    logic signed [23:0] value;
-
-    if (s == 0)      assign product = first_product;
-    else if (s == 1) assign product = first_product + centre_step;
-    else if (s == 2) assign product = first_product + (centre_step <<< 1);
-    else             assign product = first_product + centre_step + (centre_step <<< 1);
-    assign shifted = 24'(product >>> 16);
-    assign value   = signed'({8'd0, gain_main}) + (surveyed_up ? shifted : -shifted);
-    assign table_values[s] = (value < signed'({8'd0, gain_floor})) ? gain_floor :
-                             (value > signed'({8'd0, gain_ceiling})) ? gain_ceiling : value[15:0];
-  end
-
-  assign table_enable = active && back && (surveyed_up || surveyed_down) && !survey_failed;
 
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin

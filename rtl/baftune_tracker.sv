@@ -2,8 +2,8 @@
 `timescale 1ns/1ps
 
 // Each band step is held as a frequency and turned into codes along the hop's path through the
-// segment gains (R19). The arithmetic runs one bit a cycle between hops, to keep products off the
-// long paths into the loop filter, the step check and the gain table.
+// segment gains (R19). The products and the quotient come from the shared engine between hops. A
+// calibration that waits for the engine takes it from a conversion, which starts again afterwards.
 module baftune_tracker (
   input  logic               ckr,
   input  logic               rst_n,
@@ -18,6 +18,17 @@ module baftune_tracker (
   input  logic               load_steps,       // the step registers are written on this edge, or a preset start
   input  logic [15:0]        step_up,          // register, 1/16 code
   input  logic [15:0]        step_down,        // register, 1/16 code
+  input  logic               yield_engine,     // a calibration waits for the engine
+  input  logic               engine_done,
+  input  logic [41:0]        engine_product,
+  input  logic [15:0]        engine_quotient,
+  input  logic [23:0]        engine_operand,   // multiplicand or divisor of the job under way
+  output logic               engine_start,
+  output logic               engine_divide,
+  output logic               engine_abort,
+  output logic [23:0]        operand,
+  output logic [31:0]        argument,
+  output logic               running,          // a job of the tracker is in the engine
   output logic               handover,         // the coarse code moves one band on this edge
   output logic               handover_up,      // up, else down
   output logic signed [16:0] move_by           // 1/16 code
@@ -27,12 +38,7 @@ module baftune_tracker (
   localparam logic [8:0] HANDOVER_LOW    = 9'd51;   // 10 %
   localparam logic [6:0] RESIDUAL_CYCLES = 7'd64;   // track-gear cycles from a handover to its residual
 
-  // ENGINE PHASES AND JOBS
-  localparam logic [1:0] PHASE_IDLE     = 2'd0;
-  localparam logic [1:0] PHASE_MULTIPLY = 2'd1;
-  localparam logic [1:0] PHASE_DIVIDE   = 2'd2;
-  localparam logic [1:0] PHASE_APPLY    = 2'd3;
-
+  // JOBS
   localparam logic [2:0] JOB_LOAD_UP   = 3'd0;
   localparam logic [2:0] JOB_LOAD_DOWN = 3'd1;
   localparam logic [2:0] JOB_RESIDUAL  = 3'd2;
@@ -54,13 +60,11 @@ module baftune_tracker (
   logic signed [17:0] residual;          // 1/16 code
   logic [1:0]         residual_segment;
 
-  logic [1:0]         phase;
   logic [2:0]         job;
-  logic [4:0]         count;
-  logic [15:0]        upper;             // product's upper bits, or the remainder
-  logic [17:0]        lower;             // multiplier and product's lower bits, or dividend and quotient
-  logic [15:0]        operand;           // gain, multiplicand or divisor
   logic               overflow;          // the quotient would pass 16 bits
+  logic               applying;          // the engine's result of this job is ready
+  logic               dropped;
+  logic               starting;
 
   logic               walk_up;
   logic [1:0]         walk_segment;
@@ -131,8 +135,6 @@ module baftune_tracker (
   assign next_room    = (next_segment == 2'd0 || next_segment == 2'd3) ? 14'd2560 : 14'd1536;
 
   // ARITHMETIC
-  logic [16:0]        multiply_sum;
-  logic signed [17:0] divide_trial;
   logic [33:0]        product;
   logic [32:0]        half;
   logic               raise;
@@ -140,13 +142,11 @@ module baftune_tracker (
   logic [16:0]        quotient_sum;
   logic [17:0]        residual_size;
 
-  assign multiply_sum  = {1'b0, upper} + (lower[0] ? {1'b0, operand} : 17'd0);
-  assign divide_trial  = signed'({1'b0, upper, lower[15]}) - signed'({2'b00, operand});
-  assign product       = {upper, lower};
+  assign product       = engine_product[33:0];
   assign half          = product[33:1];
   assign raise         = hop_up ^ residual[17];
   assign last          = (walk_up ? walk_segment == 2'd3 : walk_segment == 2'd0) || left <= product[31:0];
-  assign quotient_sum  = {3'b000, codes} + {1'b0, lower[15:0]};
+  assign quotient_sum  = {3'b000, codes} + {1'b0, engine_quotient};
   assign residual_size = residual[17] ? 18'(-residual) : 18'(residual);
 
   function automatic logic [31:0] corrected(input logic [31:0] frequency, input logic [32:0] change,
@@ -174,130 +174,128 @@ module baftune_tracker (
         residual         <= signed'({5'd0, integral_late}) - moved;
         residual_segment <= integral_segment;
       end
-      load_pending     <= load_steps || (load_pending && phase != PHASE_IDLE);
-      residual_pending <= residual_due || (residual_pending && (phase != PHASE_IDLE || load_pending));
+      load_pending     <= load_steps || (load_pending && !starting);
+      residual_pending <= residual_due || (residual_pending && (!starting || load_pending));
       if (residual_due || load_steps)
         fresh <= 1'b0;
-      else if (phase == PHASE_APPLY && job == JOB_QUOTIENT && !load_pending && !residual_pending)
+      else if (applying && job == JOB_QUOTIENT && !load_pending && !residual_pending)
         fresh <= 1'b1;
     end
 
-  // ENGINE
+  // ENGINE JOBS
   // A conversion under way is dropped when the steps are about to change, because its
-  // codes would belong to the old steps.
+  // codes would belong to the old steps, or when a calibration waits for the engine.
+  assign applying = running && engine_done;
+  assign dropped  = running && (job == JOB_ROOM || job == JOB_QUOTIENT) &&
+                    (load_pending || residual_pending || yield_engine);
+  assign starting = !running && !yield_engine;
+
+  assign engine_abort = dropped;
+
+  always_comb begin
+    engine_start  = 1'b0;
+    engine_divide = 1'b0;
+    operand       = engine_operand;
+    argument      = '0;
+    if (dropped) begin
+    end else if (starting) begin
+      engine_start = 1'b1;
+      if (load_pending) begin
+        argument = {16'd0, step_up};
+        operand  = {8'd0, gain_table[integral_segment]};
+      end else if (residual_pending) begin
+        argument = {14'd0, residual_size};
+        operand  = {8'd0, gain_table[residual_segment]};
+      end else begin
+        argument = {18'd0, first_room};
+        operand  = {8'd0, gain_table[integral_segment]};
+      end
+    end else if (applying) begin
+      case (job)
+        JOB_LOAD_UP: begin
+          engine_start = 1'b1;
+          argument     = {16'd0, step_down};
+        end
+        JOB_ROOM:
+          if (last) begin
+            engine_start  = 1'b1;
+            engine_divide = 1'b1;
+            argument      = left;
+          end else begin
+            engine_start = 1'b1;
+            argument     = {18'd0, next_room};
+            operand      = {8'd0, gain_table[next_segment]};
+          end
+        default: ;
+      endcase
+    end
+  end
+
   always_ff @(posedge ckr or negedge rst_n)
     if (!rst_n) begin
       frequency_up   <= '0;
       frequency_down <= '0;
       delta_up       <= 1'b1;
       delta          <= '0;
-      phase          <= PHASE_IDLE;
+      running        <= 1'b0;
       job            <= JOB_LOAD_UP;
-      count          <= '0;
-      upper          <= '0;
-      lower          <= '0;
-      operand        <= '0;
       overflow       <= 1'b0;
       walk_up        <= 1'b1;
       walk_segment   <= '0;
       room           <= '0;
       codes          <= '0;
       left           <= '0;
-    end else if (phase != PHASE_IDLE && (job == JOB_ROOM || job == JOB_QUOTIENT) &&
-                 (load_pending || residual_pending)) begin
-      phase <= PHASE_IDLE;
-    end else
-      case (phase)
-        PHASE_IDLE: begin
-          phase <= PHASE_MULTIPLY;
-          count <= 5'd17;
-          upper <= '0;
-          if (load_pending) begin
-            job     <= JOB_LOAD_UP;
-            lower   <= {2'b00, step_up};
-            operand <= gain_table[integral_segment];
-          end else if (residual_pending) begin
-            job     <= JOB_RESIDUAL;
-            lower   <= residual_size;
-            operand <= gain_table[residual_segment];
+    end else if (dropped) begin
+      running <= 1'b0;
+    end else if (starting) begin
+      running <= 1'b1;
+      if (load_pending) begin
+        job <= JOB_LOAD_UP;
+      end else if (residual_pending) begin
+        job <= JOB_RESIDUAL;
+      end else begin
+        job          <= JOB_ROOM;
+        walk_up      <= !integral_late[12];
+        walk_segment <= integral_segment;
+        room         <= first_room;
+        codes        <= '0;
+        left         <= !integral_late[12] ? frequency_up : frequency_down;
+      end
+    end else if (applying)
+      case (job)
+        JOB_LOAD_UP: begin
+          frequency_up <= product[31:0];
+          job          <= JOB_LOAD_DOWN;
+        end
+
+        JOB_LOAD_DOWN: begin
+          frequency_down <= product[31:0];
+          running        <= 1'b0;
+        end
+
+        // Half of each residual goes to both directions (R13)
+        JOB_RESIDUAL: begin
+          frequency_up   <= corrected(frequency_up, half, raise);
+          frequency_down <= corrected(frequency_down, half, raise);
+          running        <= 1'b0;
+        end
+
+        JOB_ROOM:
+          if (last) begin
+            job      <= JOB_QUOTIENT;
+            overflow <= left[31:16] >= engine_operand[15:0];
           end else begin
-            job          <= JOB_ROOM;
-            lower        <= {4'd0, first_room};
-            operand      <= gain_table[integral_segment];
-            walk_up      <= !integral_late[12];
-            walk_segment <= integral_segment;
-            room         <= first_room;
-            codes        <= '0;
-            left         <= !integral_late[12] ? frequency_up : frequency_down;
+            left         <= left - product[31:0];
+            codes        <= codes + room;
+            walk_segment <= next_segment;
+            room         <= next_room;
           end
+
+        default: begin
+          delta    <= (overflow || quotient_sum[16]) ? 16'hFFFF : quotient_sum[15:0];
+          delta_up <= walk_up;
+          running  <= 1'b0;
         end
-
-        PHASE_MULTIPLY: begin
-          upper <= multiply_sum[16:1];
-          lower <= {multiply_sum[0], lower[17:1]};
-          count <= count - 5'd1;
-          if (count == 5'd0)
-            phase <= PHASE_APPLY;
-        end
-
-        PHASE_DIVIDE: begin
-          upper <= divide_trial[17] ? {upper[14:0], lower[15]} : divide_trial[15:0];
-          lower <= {2'b00, lower[14:0], !divide_trial[17]};
-          count <= count - 5'd1;
-          if (count == 5'd0) begin
-            phase <= PHASE_APPLY;
-            job   <= JOB_QUOTIENT;
-          end
-        end
-
-        default:
-          case (job)
-            JOB_LOAD_UP: begin
-              frequency_up <= product[31:0];
-              job          <= JOB_LOAD_DOWN;
-              phase        <= PHASE_MULTIPLY;
-              count        <= 5'd17;
-              upper        <= '0;
-              lower        <= {2'b00, step_down};
-            end
-
-            JOB_LOAD_DOWN: begin
-              frequency_down <= product[31:0];
-              phase          <= PHASE_IDLE;
-            end
-
-            // Half of each residual goes to both directions (R13)
-            JOB_RESIDUAL: begin
-              frequency_up   <= corrected(frequency_up, half, raise);
-              frequency_down <= corrected(frequency_down, half, raise);
-              phase          <= PHASE_IDLE;
-            end
-
-            JOB_ROOM:
-              if (last) begin
-                phase    <= PHASE_DIVIDE;
-                count    <= 5'd15;
-                overflow <= left[31:16] >= operand;
-                upper    <= left[31:16];
-                lower    <= {2'b00, left[15:0]};
-              end else begin
-                left         <= left - product[31:0];
-                codes        <= codes + room;
-                walk_segment <= next_segment;
-                room         <= next_room;
-                phase        <= PHASE_MULTIPLY;
-                count        <= 5'd17;
-                upper        <= '0;
-                lower        <= {4'd0, next_room};
-                operand      <= gain_table[next_segment];
-              end
-
-            default: begin
-              delta    <= (overflow || quotient_sum[16]) ? 16'hFFFF : quotient_sum[15:0];
-              delta_up <= walk_up;
-              phase    <= PHASE_IDLE;
-            end
-          endcase
       endcase
 
 endmodule

@@ -401,7 +401,8 @@ def calibrated(seed, ratio20, tap, **plant):
         q, up, dn, edges = oscillator.cycle(*held[0])
         twin.step(q, up, dn, edges)
         held = [held[1], (twin.coarse, twin.fine, twin.tdc_mode)]
-        if twin.state in (logic.TRACK, logic.PARK):
+        # the survey's table is written a few cycles into the track gear
+        if twin.state == logic.PARK or (twin.state == logic.TRACK and not twin.survey.busy):
             break
     return twin, oscillator
 
