@@ -27,7 +27,7 @@ STEP_PS = -150.0          # fref - fdiv against the TDC's zero, so fdiv starts l
 SHELL_NAMES = {"coarse_preset": "COARSE", "fine_preset": "FINE", "taps_per_period": "TAPS", "step_up": "STEP_UP",
                "step_down": "STEP_DOWN"}
 MAX_STEP_PS = 200
-SETUP_CYCLES = 40
+SETUP_CYCLES = 104
 ANCHOR_NS = 30
 PERIOD_NS = 20.0
 

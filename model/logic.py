@@ -80,6 +80,7 @@ SURVEY_LOW = 32
 RESIDUAL_CYCLES = 64
 TABLE_CENTRES = (112, 208, 304, 400)
 MID_SCALE = 256
+PRESET_CYCLES = 104               # register writes before the run write of a preset start
 MASK64 = (1 << 64) - 1
 
 # RESET VALUES
@@ -122,13 +123,14 @@ def preset_writes(presets, ratio20=True, track_start=False, tracker=True):
     """Register writes of a preset start, the run write last; the step after it makes the first update.
 
     presets holds raw register values by name, fine_gain as a list of four. Names left out keep their value.
-    The gain reciprocals need 26 steps after the fine-gain writes, so those are written first."""
+    The reciprocals of four different gains and the period take five divisions of 18 cycles on the engine after
+    the writes, so the writes that carry them go first and the run write waits PRESET_CYCLES."""
     writes = [(FINE_GAIN0 + s, value) for s, value in enumerate(presets.get("fine_gain", []))]
     writes += [(address, presets[name]) for name, address in PRESET_NAMES.items() if name in presets]
     control = PRESET_START | (RATIO20 if ratio20 else 0) | (TRACKER if tracker else 0) | \
         (TRACK_START if track_start else 0)
     writes.append((CTRL, control))
-    writes += [(CTRL, control)] * (30 - len(writes))
+    writes += [(CTRL, control)] * (PRESET_CYCLES - len(writes))
     writes.append((CTRL, control | RUN))
     return writes
 
@@ -170,27 +172,53 @@ def wrap(value, bits):
     return value - (1 << bits) if value >> (bits - 1) else value
 
 
-class Reciprocal:
-    """Serial divider: 2^log2 / max(value, minimum), DIVIDEND_LOG2 + 2 edges after a change."""
+class Reciprocals:
+    """rtl/baftune_reciprocals.sv: 2^20 / taps per period and 2^24 / each fine gain on the shared engine.
 
-    def __init__(self, log2, minimum, reset):
-        self.log2 = log2
-        self.minimum = minimum
-        self.divisor = reset
-        self.busy = False
-        self.index = 0
-        self.value = (1 << log2) // reset
+    A written register is stale until a quotient of its new value is in: the period first, then the lowest stale
+    segment together with every stale segment of the same gain."""
 
-    def edge(self, value):
-        target = max(value, self.minimum)
-        if not self.busy:
-            if target != self.divisor:
-                self.divisor, self.index, self.busy = target, self.log2, True
-        elif self.index == 0:
-            self.busy = False
-            self.value = (1 << self.log2) // self.divisor
-        else:
-            self.index -= 1
+    def __init__(self):
+        self.period_stale, self.gain_stale = False, [False] * 4
+        self.period_job, self.covered, self.running = False, [False] * 4, False
+        self.period_reciprocal = (1 << 20) // 640
+        self.code_per_tap = [(1 << 24) // 5120] * 4
+        self.request = {}
+
+    @property
+    def busy(self):
+        return self.running or self.period_stale or any(self.gain_stale)
+
+    def written(self, taps=False, gains=(False,) * 4):
+        """Registers written on the edge just taken, by the host."""
+        self.period_stale = self.period_stale or taps
+        self.gain_stale = [old or new for old, new in zip(self.gain_stale, gains)]
+
+    def edge(self, taps, table, taps_written, gain_written, grant, engine):
+        starting = not self.running and grant and (self.period_stale or any(self.gain_stale))
+        first = next((k for k in range(4) if self.gain_stale[k]), 3)
+        same = [self.gain_stale[k] and table[k] == table[first] for k in range(4)]
+        self.request = {}
+        if starting:
+            if self.period_stale:
+                self.request = dict(start=True, divide=True, operand=max(taps, 256), argument=1 << 20)
+            else:
+                self.request = dict(start=True, divide=True, operand=max(table[first], 1024), argument=1 << 24)
+        applying = self.running and engine.done
+        cover_now = same if starting and not self.period_stale else [False] * 4
+        period_now = starting and self.period_stale
+        if starting:
+            self.running, self.period_job = True, self.period_stale
+            self.covered = [False] * 4 if self.period_stale else same
+        elif applying:
+            self.running = False
+            if self.period_job:
+                self.period_reciprocal = engine.quotient & 0x1FFF
+            for k in range(4):
+                if self.covered[k]:
+                    self.code_per_tap[k] = engine.quotient & 0x7FFF
+        self.period_stale = taps_written or (self.period_stale and not period_now)
+        self.gain_stale = [gain_written[k] or (self.gain_stale[k] and not cover_now[k]) for k in range(4)]
 
 
 def lowest(bits):
@@ -837,8 +865,7 @@ class Logic:
         self.registers = dict(RESET)
         if not ratio20:
             self.registers[CTRL] &= ~RATIO20
-        self.period_inverse = Reciprocal(20, 256, 640)
-        self.gain_inverse = [Reciprocal(24, 1024, 5120) for _ in range(4)]
+        self.reciprocals = Reciprocals()
 
         # filter and lock detector
         self.fine = 256
@@ -887,6 +914,8 @@ class Logic:
         if address in self.registers:
             width = WIDTHS.get(address, 16)
             self.registers[address] = value & ((1 << width) - 1)
+            self.reciprocals.written(taps=address == TAPS_PER_PERIOD,
+                                     gains=[address == FINE_GAIN0 + k for k in range(4)])
 
     def read(self, address):
         if address in self.registers:
@@ -940,8 +969,8 @@ class Logic:
     def gains(self):
         """Per segment (kp, ki) in fine codes per tap of the gear in use, as the hardware realises them."""
         proportional, integral = self._gear_words()
-        return [(scaled(inverse.value, proportional) / 65536, scaled(inverse.value, integral) / 65536)
-                for inverse in self.gain_inverse]
+        return [(scaled(per_tap, proportional) / 65536, scaled(per_tap, integral) / 65536)
+                for per_tap in self.reciprocals.code_per_tap]
 
     def fine_gains(self):
         """Per segment fine gain in taps per code per cycle."""
@@ -992,9 +1021,9 @@ class Logic:
 
         # decode and normalise
         count, tap_error, saturated = decode(q, up, dn)
-        phase_error = tap_error * self.period_inverse.value
+        phase_error = tap_error * self.reciprocals.period_reciprocal
         fine_segment = segment(self.fine)
-        per_tap = self.gain_inverse[fine_segment].value
+        per_tap = self.reciprocals.code_per_tap[fine_segment]
         integral16 = self.integral >> 12
         integral_code = min((self.integral >> 16) + ((self.integral >> 15) & 1), 511)
 
@@ -1031,9 +1060,12 @@ class Logic:
         tracking.evaluate(run, state == TRACK, tracker, fault, self.integral, integral16, coarse)
 
         # engine grants, from the clients' registers before the edge
-        step_grant = not steps.running and not tracking.running and not survey.running
-        survey_grant = not survey.running and not tracking.running and not steps.running and not steps.busy
-        yield_engine = steps.busy or survey.busy
+        reciprocals = self.reciprocals
+        engine_free = not (reciprocals.running or steps.running or survey.running or tracking.running)
+        reciprocal_grant = engine_free
+        step_grant = engine_free and not reciprocals.busy
+        survey_grant = engine_free and not reciprocals.busy and not steps.busy
+        yield_engine = reciprocals.busy or steps.busy or survey.busy
 
         walk = gain.walk
         rail_hop = (state == ACQUIRE and run and not preset_start and not settled and self.rail_run == RAIL_CYCLES - 1 and
@@ -1299,7 +1331,10 @@ class Logic:
         tracking.edge(run, state_before == TRACK, state_before == ACQUIRE, fault, table,
                       (state_before == STEP and steps_enable) or (run and state_before == IDLE and preset_start),
                       step_up, step_down, yield_engine)
-        request = steps.request or survey.request or tracking.request
+        written = [gains_enable or (segment_enable and fine_segment == k) or
+                   (survey.table_write is not None and survey.table_write[0] == k) for k in range(4)]
+        reciprocals.edge(taps, table, taps_enable, written, reciprocal_grant, self.engine)
+        request = reciprocals.request or steps.request or survey.request or tracking.request
         self.engine.edge(**request)
 
         # filter registers
@@ -1322,9 +1357,6 @@ class Logic:
             self.lock = False
 
         self.proportional_gain, self.integral_gain = proportional_gain, integral_gain
-        self.period_inverse.edge(registers[TAPS_PER_PERIOD])
-        for s, inverse in enumerate(self.gain_inverse):
-            inverse.edge(registers[FINE_GAIN0 + s])
 
         # measured values
         if taps_enable:

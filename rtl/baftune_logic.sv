@@ -85,6 +85,10 @@ module baftune_logic (
   logic [1:0]         segment;          // of the fine code
   logic [15:0]        gains_result;
   logic               steps_enable;
+  logic               taps_written;
+  logic [3:0]         gain_written;
+  logic [12:0]        period_reciprocal;  // 2^20 / taps_per_period
+  logic [14:0]        code_per_tap [4];   // 1 / fine gain of each segment, 2^-8 code per tap
   logic [15:0]        step_up_result;
   logic [15:0]        step_down_result;
 
@@ -107,6 +111,8 @@ module baftune_logic (
     .steps_enable         (steps_enable),
     .step_up_result       (step_up_result),
     .step_down_result     (step_down_result),
+    .taps_written         (taps_written),
+    .gain_written         (gain_written),
     .run                  (run),
     .ratio20              (ratio20),
     .preset_start         (preset_start),
@@ -144,7 +150,6 @@ module baftune_logic (
   logic [6:0]         count;
   logic signed [6:0]  tap_error;
   logic               saturated;
-  logic [12:0]        period_reciprocal;
   logic signed [18:0] phase_error;
   logic [18:0]        phase_magnitude;
 
@@ -156,37 +161,6 @@ module baftune_logic (
     .tap_error (tap_error),
     .saturated (saturated)
   );
-
-  baftune_reciprocal #(
-    .DIVISOR_BITS  (12),
-    .QUOTIENT_BITS (13),
-    .DIVIDEND_LOG2 (20),
-    .DIVISOR_MIN   (256),
-    .DIVISOR_RESET (640)
-  ) period_inverse (
-    .ckr        (ckr),
-    .rst_n      (rst_n_sync),
-    .value      (taps_per_period),
-    .reciprocal (period_reciprocal)
-  );
-
-  // CODES PER TAP OF EACH SEGMENT
-  logic [14:0] code_per_tap [4];
-
-  for (genvar s = 0; s < 4; s++) begin : gain_inverse
-    baftune_reciprocal #(
-      .DIVISOR_BITS  (16),
-      .QUOTIENT_BITS (15),
-      .DIVIDEND_LOG2 (24),
-      .DIVISOR_MIN   (1024),
-      .DIVISOR_RESET (5120)
-    ) inverse (
-      .ckr        (ckr),
-      .rst_n      (rst_n_sync),
-      .value      (fine_gain[s]),
-      .reciprocal (code_per_tap[s])
-    );
-  end
 
   // PERIOD-MODE INTERVALS
   logic       high_valid;
@@ -253,7 +227,10 @@ module baftune_logic (
     .fine             (fine),
     .taps_per_period  (taps_per_period),
     .integral         (integral[24:12]),
-    .code_per_tap     (code_per_tap[segment]),
+    .fine_gain_written (gain_written),
+    .taps_written     (taps_written),
+    .period_reciprocal (period_reciprocal),
+    .code_per_tap     (code_per_tap),
     .segment          (segment),
     .gain_table       (fine_gain),
     .state            (state),

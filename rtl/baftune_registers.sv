@@ -22,6 +22,8 @@ module baftune_registers (
   input  logic               steps_enable,
   input  logic [15:0]        step_up_result,
   input  logic [15:0]        step_down_result,
+  output logic               taps_written,     // the register takes a new value on this edge
+  output logic [3:0]         gain_written,
 
   // CONTROL
   output logic               run,
@@ -146,7 +148,12 @@ module baftune_registers (
       else if (steps_enable)   step_down <= step_down_result;
     end
 
+  assign taps_written = host_taps || taps_enable;
+
   for (genvar s = 0; s < 4; s++) begin : gain_register
+    assign gain_written[s] = host_gain[s] || (table_enable && table_segment == 2'(s)) || gains_enable ||
+                             (segment_enable && segment_index == 2'(s));
+
     always_ff @(posedge ckr or negedge rst_n)
       if (!rst_n)              fine_gain[s] <= FINE_GAIN_RESET;
       else if (host_gain[s])   fine_gain[s] <= write_data;

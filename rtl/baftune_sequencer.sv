@@ -28,7 +28,10 @@ module baftune_sequencer (
   input  logic [8:0]         fine,
   input  logic [11:0]        taps_per_period,    // 1/16 tap
   input  logic [12:0]        integral,           // 1/16 code
-  input  logic [14:0]        code_per_tap,       // segment of the fine code, 2^-8 code per tap
+  input  logic [3:0]         fine_gain_written,
+  input  logic               taps_written,
+  output logic [12:0]        period_reciprocal,  // 2^20 / taps_per_period
+  output logic [14:0]        code_per_tap [4],   // 1 / fine gain, 2^-8 code per tap
   input  logic [1:0]         segment,            // of the fine code
   input  logic [15:0]        gain_table [4],     // fine_gain0 to 3
   output logic [3:0]         state,
@@ -122,6 +125,9 @@ module baftune_sequencer (
   logic        tracker_start, tracker_divide, tracker_abort, tracker_running;
   logic [23:0] tracker_operand;
   logic [31:0] tracker_argument;
+  logic        reciprocal_start, reciprocal_running, reciprocal_busy;
+  logic [23:0] reciprocal_operand;
+  logic [31:0] reciprocal_argument;
 
   // DERIVED VALUES
   logic [9:0]  target;
@@ -257,13 +263,14 @@ module baftune_sequencer (
     .hold_code          (hold_code),
     .integral_code      (integral_code),
     .tap_error          (tap_error),
-    .code_per_tap       (code_per_tap),
+    .code_per_tap       (code_per_tap[segment]),
     .segment            (segment),
     .gain_table         (gain_table),
     .taps_per_period    (taps_per_period),
     .step_up            (step_up),
     .check              (step_check),
-    .grant              (!step_running && !tracker_running && !survey_running),
+    .grant              (!step_running && !tracker_running && !survey_running && !reciprocal_running &&
+                         !reciprocal_busy),
     .engine_done        (engine_done),
     .engine_product     (engine_product),
     .engine_start       (step_start),
@@ -306,7 +313,8 @@ module baftune_sequencer (
     .step_up       (step_up),
     .step_down     (step_down),
     .gain_table    (gain_table),
-    .grant         (!survey_running && !tracker_running && !step_running && !step_busy),
+    .grant         (!survey_running && !tracker_running && !step_running && !reciprocal_running && !step_busy &&
+                    !reciprocal_busy),
     .engine_done   (engine_done),
     .engine_product (engine_product),
     .engine_quotient (engine_quotient),
@@ -345,7 +353,7 @@ module baftune_sequencer (
     .load_steps       ((state == STATE_STEP && steps_enable) || (run && state == STATE_IDLE && preset_start)),
     .step_up          (step_up),
     .step_down        (step_down),
-    .yield_engine     (step_busy || survey_busy),
+    .yield_engine     (reciprocal_busy || step_busy || survey_busy),
     .engine_done      (engine_done),
     .engine_product   (engine_product),
     .engine_quotient  (engine_quotient),
@@ -361,17 +369,39 @@ module baftune_sequencer (
     .move_by          (hop_move)
   );
 
+  // RECIPROCALS
+  baftune_reciprocals reciprocals (
+    .ckr               (ckr),
+    .rst_n             (rst_n),
+    .taps_per_period   (taps_per_period),
+    .fine_gain         (gain_table),
+    .taps_written      (taps_written),
+    .gain_written      (fine_gain_written),
+    .grant             (!reciprocal_running && !step_running && !survey_running && !tracker_running),
+    .engine_done       (engine_done),
+    .engine_quotient   (engine_quotient),
+    .engine_start      (reciprocal_start),
+    .operand           (reciprocal_operand),
+    .argument          (reciprocal_argument),
+    .running           (reciprocal_running),
+    .busy              (reciprocal_busy),
+    .period_reciprocal (period_reciprocal),
+    .code_per_tap      (code_per_tap)
+  );
+
   // ENGINE
   // Only the owner of a job starts on its done edge, and the tracker leaves the engine
   // to a calibration that waits, so at most one start is raised on an edge.
   baftune_engine engine (
     .ckr      (ckr),
     .rst_n    (rst_n),
-    .start    (step_start || survey_start || tracker_start),
-    .divide   (survey_start ? survey_divide : tracker_start && tracker_divide),
+    .start    (reciprocal_start || step_start || survey_start || tracker_start),
+    .divide   (reciprocal_start || (survey_start ? survey_divide : tracker_start && tracker_divide)),
     .abort    (tracker_abort),
-    .operand  (step_start ? step_operand : survey_start ? survey_operand : tracker_operand),
-    .argument (step_start ? step_argument : survey_start ? survey_argument : tracker_argument),
+    .operand  (reciprocal_start ? reciprocal_operand : step_start ? step_operand :
+               survey_start ? survey_operand : tracker_operand),
+    .argument (reciprocal_start ? reciprocal_argument : step_start ? step_argument :
+               survey_start ? survey_argument : tracker_argument),
     .busy     (engine_busy),
     .done     (engine_done),
     .held     (engine_operand),

@@ -298,18 +298,34 @@ def test_decoder_counts_only_a_rising_edge():
     assert logic.decode((1 << 64) - 1, 1, 1)[1:] == (32, True)
 
 
-def test_reciprocal_timing():
-    inverse = logic.Reciprocal(24, 1024, 5120)
-    assert inverse.value == 3276
-    for _ in range(25):
-        inverse.edge(4096)
-        assert inverse.value == 3276
-    inverse.edge(4096)
-    assert inverse.value == 4096
-    inverse.edge(100)
-    for _ in range(26):
-        inverse.edge(100)
-    assert inverse.value == 16384
+def test_reciprocals_share_one_division_for_equal_gains():
+    engine = logic.Engine()
+    reciprocals = logic.Reciprocals()
+    assert reciprocals.code_per_tap == [3276] * 4 and reciprocals.period_reciprocal == 1638
+    table = [4096, 4096, 100, 4096]
+    reciprocals.written(gains=(True, True, True, False))
+    edges = 0
+    while reciprocals.busy:
+        reciprocals.edge(640, table, False, [False] * 4, not engine.busy, engine)
+        engine.edge(**reciprocals.request)
+        edges += 1
+        assert edges < 60
+    # the two equal segments take one quotient, the third its own, and the unwritten one keeps its value
+    assert reciprocals.code_per_tap == [4096, 4096, 16384, 3276]
+    assert edges == 2 * 18
+
+
+def test_period_reciprocal_goes_first():
+    engine = logic.Engine()
+    reciprocals = logic.Reciprocals()
+    reciprocals.written(taps=True, gains=(True, False, False, False))
+    seen = []
+    for _ in range(40):
+        reciprocals.edge(1000, [2048] * 4, False, [False] * 4, True, engine)
+        engine.edge(**reciprocals.request)
+        seen.append((reciprocals.period_reciprocal, reciprocals.code_per_tap[0]))
+    assert seen[17] == ((1 << 20) // 1000, 3276)
+    assert seen[35] == ((1 << 20) // 1000, 8192)
 
 
 def reset_word(name):

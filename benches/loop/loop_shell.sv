@@ -15,7 +15,7 @@ module loop_shell #(
     parameter int TRACKER = 1,
     parameter int START_TRACK = 0,            // 1 starts in the track gear, else in the acquire gear
     parameter int RATIO20 = 1,
-    parameter int SETUP_CYCLES = 40,         // setup clock cycles before the logic moves to ckr
+    parameter int SETUP_CYCLES = 104,        // setup clock cycles before the logic moves to ckr
     parameter int LOG_CYCLES = 200
 ) (
     input  logic        rst_n,
@@ -68,11 +68,11 @@ module loop_shell #(
     assign fine = released ? logic_fine : 9'(FINE);
 
     // PRESET WRITES
-    // Writes change on the falling edge, so they are stable at the logic's rising edge. The fine gains go
-    // first because each takes 26 cycles to reach the filter as codes per tap.
+    // Writes change on the falling edge, so they are stable at the logic's rising edge. The fine gains and
+    // the taps go first, because their reciprocals take five divisions of 18 cycles on the logic's engine.
     int step = 0;
 
-    initial if (SETUP_CYCLES < 36) $fatal(1, "loop_shell: SETUP_CYCLES %0d leaves the gain reciprocals unfinished",
+    initial if (SETUP_CYCLES < 104) $fatal(1, "loop_shell: SETUP_CYCLES %0d leaves the gain reciprocals unfinished",
                                          SETUP_CYCLES);
 
     always @(negedge setup_clock) if (rst_n === 1'b1 && !on_ckr) begin
