@@ -12,7 +12,7 @@ TEMPERATURES = (-40.0, 125.0)
 SEGMENTS = ((64, 160), (160, 256), (256, 352), (352, 448))
 BANDWIDTH_WINDOW = (1.2e6, 1.8e6)
 SLOPE_SPAN = 8            # fine codes either side of a point for its local gain
-GAIN_SETTLE_CYCLES = 48   # the gain reciprocals follow a table write 26 to 52 edges later
+GAIN_SETTLE_CYCLES = 400  # cycles after lock within which the table and its reciprocals must land
 HALF_POWER_DB = 10 * math.log10(0.5)
 
 
@@ -183,13 +183,15 @@ def started(tables, ratio, temperature, start=None):
 
 
 def settled(loop, name):
-    """The loop run on in lock until the gain reciprocals have taken the table that the survey wrote, which
-    can be after the lock flag rises."""
+    """The loop run on in lock until the engine has written the survey's table and its reciprocals, which can
+    be up to about 150 cycles after the lock flag rises."""
     for cycle in range(GAIN_SETTLE_CYCLES):
+        if not loop.logic.calibrating:
+            return loop
         loop.step()
         if not loop.logic.lock:
             raise FigureError(f"{name}: lock dropped {cycle + 1} cycles after it was first seen")
-    return loop
+    raise FigureError(f"{name}: the calibrations' arithmetic still runs {GAIN_SETTLE_CYCLES} cycles after lock")
 
 
 def ckr_fraction(tables, reference_hz=REFERENCE_HZ):

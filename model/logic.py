@@ -954,6 +954,12 @@ class Logic:
         return {name: bool(self.flag_bits >> k & 1) for k, name in enumerate(FLAG_NAMES)}
 
     @property
+    def calibrating(self):
+        """The calibrations' arithmetic is still under way on the engine: a table or its reciprocals can land
+        after the lock flag rises."""
+        return self.reciprocals.busy or self.step_calibration.busy or self.survey.busy
+
+    @property
     def surveyed_up(self):
         return self.survey.surveyed_up
 

@@ -35,6 +35,8 @@ class FixedLogic:
         self.flags = flags or {"band": False}
         self._gains = gains
 
+    calibrating = False
+
     def gains(self):
         return self._gains
 
@@ -50,6 +52,10 @@ class SettlingLogic(FixedLogic):
         super().__init__(early)
         self.late, self.after, self.drop_at = late, after, drop_at
         self.steps = 0
+
+    @property
+    def calibrating(self):
+        return self.steps < self.after
 
     def step(self, q, up, dn, ck4_count):
         self.steps += 1
@@ -169,9 +175,17 @@ def test_gains_are_read_once_the_table_has_settled():
     assert analysis.figures(tables, start, log=lambda _: None)["bandwidth_mhz"] < 0.8
 
 
+def test_a_table_that_never_lands_fails():
+    gains = [(50, 1)] * 4
+    start = lambda tables, ratio, temperature: (SettlingLogic(gains, gains, analysis.GAIN_SETTLE_CYCLES + 1),
+                                                IdlePlant())
+    with pytest.raises(analysis.FigureError, match="still runs"):
+        analysis.figures(LinearTables(), start, log=lambda _: None)
+
+
 def test_lock_lost_while_the_table_settles_fails():
     gains = [(50, 1)] * 4
-    start = lambda tables, ratio, temperature: (SettlingLogic(gains, gains, 1, drop_at=5), IdlePlant())
+    start = lambda tables, ratio, temperature: (SettlingLogic(gains, gains, 10, drop_at=5), IdlePlant())
     with pytest.raises(analysis.FigureError, match="dropped"):
         analysis.figures(LinearTables(), start, log=lambda _: None)
 

@@ -336,6 +336,9 @@ async def fine_gain_falling_1_7_times(dut):
     tables = synthetic(20, gain_ratio=1.7)
     loop = await begin(dut, tables, 20)
     await lock_and_hold(loop)
+    # the survey's table and its reciprocals land on the engine up to some 150 cycles after lock
+    await loop.run(400, until=lambda record: not loop.twin.calibrating)
+    assert not loop.twin.calibrating, "the calibrations' arithmetic still runs 400 cycles after lock"
     coarse = loop.history[-1].coarse
     truth = segment_gains(tables, coarse, 20)
     measured = loop.twin.fine_gains()
