@@ -1,4 +1,5 @@
 import io
+import json
 import subprocess
 from pathlib import Path
 
@@ -152,3 +153,188 @@ def test_unreset_flop_fails_every_case(tmp_path, netlist):
     report = io.StringIO()
     assert gates.gate_failures(netlist, tmp_path / "run", report) == 3
     assert f"gate miss {CASES[0]}: unknown after reset" in report.getvalue()
+
+
+# POWER WINDOWS
+WINDOWS = {"period_ps": 20000, "lock_cycle": 813, "track_cycles": 2000,
+           "startup": [100200, 16360240], "track": [16360240, 56360240]}
+
+
+def windows_file(tmp_path, **changes):
+    path = tmp_path / "logic.windows.json"
+    path.write_text(json.dumps({**WINDOWS, **changes}))
+    return path
+
+
+def test_windows_known_answer(tmp_path):
+    windows = gates.read_windows(windows_file(tmp_path))
+    assert windows["startup"] == (100200, 16360240)
+    assert windows["track"] == (16360240, 56360240)
+    assert windows["lock_cycle"] == 813
+
+
+@pytest.mark.parametrize("changes", [
+    {"track": [16360240, 56340240]},                              # 1,999 cycles of track
+    {"track_cycles": 1000, "track": [16360240, 36360240]},        # not the bench's 2,000
+    {"startup": [16360240, 100200]},                              # start-up window reversed
+    {"startup": [100200, 16340240]},                              # a gap between the windows
+    {"lock_cycle": 400},                                          # start-up longer than its cycles
+    {"track": [16360240]},
+    {"period_ps": "20 ns"},
+])
+def test_inconsistent_windows_fail(tmp_path, changes):
+    with pytest.raises(BenchError):
+        gates.read_windows(windows_file(tmp_path, **changes))
+
+
+def test_missing_or_garbled_windows_fail(tmp_path):
+    with pytest.raises(BenchError):
+        gates.read_windows(tmp_path / "absent.json")
+    path = tmp_path / "cut.json"
+    path.write_text(json.dumps(WINDOWS)[:40])
+    with pytest.raises(BenchError):
+        gates.read_windows(path)
+
+
+# A dump of two variables: a toggles at 20, 30, 40 and 60 ns, v changes at 30 and 50 ns
+DUMP = """$date today $end
+$timescale 1ps $end
+$scope module baftune_logic $end
+$var wire 1 ! a $end
+$var wire 2 " v [1:0] $end
+$upscope $end
+$enddefinitions $end
+$comment Show the parameter values. $end
+$dumpall
+$end
+#0
+$dumpvars
+0!
+b00 "
+$end
+#20000
+1!
+#30000
+0!
+b01 "
+#40000
+1!
+#50000
+b11 "
+#60000
+0!
+#70000
+1!
+"""
+HEADER = DUMP[:DUMP.index("$comment")]
+
+
+def test_split_known_answer(tmp_path):
+    """Start-up from 10 to 40 ns takes three changes of a and one of v; track from 40 to 60 ns one of each."""
+    source = tmp_path / "logic.vcd"
+    source.write_text(DUMP)
+    files = gates.split_vcd(source, {"startup": (10000, 40000), "track": (40000, 60000)}, tmp_path)
+    assert files == {"startup": tmp_path / "startup.vcd", "track": tmp_path / "track.vcd"}
+    assert files["startup"].read_text() == HEADER + (
+        "#10000\n$dumpvars\n0!\nb00 \"\n$end\n#20000\n1!\n#30000\n0!\nb01 \"\n#40000\n1!\n")
+    assert files["track"].read_text() == HEADER + "#40000\n$dumpvars\n1!\nb01 \"\n$end\n#50000\nb11 \"\n#60000\n0!\n"
+
+
+def test_split_closes_a_window_between_changes(tmp_path):
+    """A window that ends between two changes gets its end as its last time."""
+    source = tmp_path / "logic.vcd"
+    source.write_text(DUMP)
+    files = gates.split_vcd(source, {"track": (41000, 45000)}, tmp_path)
+    assert files["track"].read_text() == HEADER + "#41000\n$dumpvars\n1!\nb01 \"\n$end\n#45000\n"
+
+
+def test_split_counts_ticks_of_the_dump(tmp_path):
+    """The same dump in ns: the windows stay in ps."""
+    source = tmp_path / "logic.vcd"
+    text = DUMP.replace("1ps", "1ns")
+    for time in (20000, 30000, 40000, 50000, 60000, 70000):
+        text = text.replace(f"#{time}\n", f"#{time // 1000}\n")
+    source.write_text(text)
+    files = gates.split_vcd(source, {"track": (40000, 60000)}, tmp_path)
+    assert files["track"].read_text().endswith("#40\n$dumpvars\n1!\nb01 \"\n$end\n#50\nb11 \"\n#60\n0!\n")
+    with pytest.raises(BenchError):
+        gates.split_vcd(source, {"track": (40500, 60000)}, tmp_path)
+
+
+@pytest.mark.parametrize("windows", [
+    {"track": (40000, 70000)},      # the dump ends at the window's end
+    {"track": (40000, 90000)},      # past the dump
+    {"track": (60000, 40000)},      # reversed
+    {"track": (-10000, 40000)},     # before the dump
+])
+def test_windows_outside_the_dump_fail(tmp_path, windows):
+    source = tmp_path / "logic.vcd"
+    source.write_text(DUMP)
+    with pytest.raises(BenchError):
+        gates.split_vcd(source, windows, tmp_path)
+
+
+@pytest.mark.parametrize("garble", [
+    ("#50000\n", "#10000\n"),               # time runs back
+    ("b11 \"\n", "b11 ?\n"),                # change of no variable
+    ("$enddefinitions $end\n", ""),         # no end of the header
+    ("$timescale 1ps $end\n", ""),          # no timescale
+    ("0!\n#70000", "!0\n#70000"),           # unread token
+    ("#30000\n", "#3e4\n"),                 # unread time
+])
+def test_garbled_dump_fails(tmp_path, garble):
+    source = tmp_path / "logic.vcd"
+    source.write_text(DUMP.replace(*garble))
+    with pytest.raises(BenchError):
+        gates.split_vcd(source, {"track": (40000, 60000)}, tmp_path)
+
+
+def test_missing_dump_fails(tmp_path):
+    with pytest.raises(BenchError, match="no VCD"):
+        gates.split_vcd(tmp_path / "logic.vcd", {"track": (40000, 60000)}, tmp_path)
+
+
+def fake_power_run(monkeypatch, message=None, dump=DUMP, windows=None):
+    """Stands in for run.py's power run: leaves its results, VCD and record of windows."""
+    commands = []
+
+    def run(command, **options):
+        commands.append(command)
+        folder = Path(command[2])
+        (folder / "results.xml").write_text(results((gates.POWER_CASE, message)))
+        if dump is not None:
+            Path(command[command.index("--vcd") + 1]).write_text(dump)
+        record = windows or {**WINDOWS, "period_ps": 10000, "lock_cycle": 1, "track_cycles": 2,
+                             "startup": [10000, 30000], "track": [30000, 50000]}
+        (folder / "logic.windows.json").write_text(json.dumps(record))
+    monkeypatch.setattr(gates.subprocess, "run", run)
+    return commands
+
+
+def test_power_run_cuts_its_windows(tmp_path, monkeypatch, netlist):
+    monkeypatch.setattr(gates, "TRACK_CYCLES", 2)
+    commands = fake_power_run(monkeypatch)
+    files, windows = gates.power_windows(netlist, tmp_path / "power")
+    assert commands[0][3:6] == [gates.POWER_CASE, "--vcd", str(tmp_path / "power" / "logic.vcd")]
+    assert windows["startup"] == (10000, 30000) and windows["track"] == (30000, 50000)
+    assert files["startup"].read_text().endswith("#10000\n$dumpvars\n0!\nb00 \"\n$end\n#20000\n1!\n#30000\n0!\nb01 \"\n")
+    assert files["track"].read_text().endswith("#30000\n$dumpvars\n0!\nb01 \"\n$end\n#40000\n1!\n#50000\nb11 \"\n")
+
+
+def test_power_run_with_a_failed_case_fails(tmp_path, monkeypatch, netlist):
+    monkeypatch.setattr(gates, "TRACK_CYCLES", 2)
+    fake_power_run(monkeypatch, message="lock dropped at cycle 900 of the track window")
+    with pytest.raises(BenchError, match="lock dropped"):
+        gates.power_windows(netlist, tmp_path / "power")
+
+
+def test_power_run_without_its_vcd_fails(tmp_path, monkeypatch, netlist):
+    monkeypatch.setattr(gates, "TRACK_CYCLES", 2)
+    fake_power_run(monkeypatch, dump=None)
+    with pytest.raises(BenchError, match="no VCD"):
+        gates.power_windows(netlist, tmp_path / "power")
+
+
+def test_real_power_run_of_an_unreset_flop_fails(tmp_path, netlist):
+    with pytest.raises(BenchError, match="power run's case failed"):
+        gates.power_windows(netlist, tmp_path / "power")
