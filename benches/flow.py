@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from benches.gates import gate_failures
+from benches.gates import POWER_WINDOWS, gate_failures, power_windows
 from benches.logic import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +23,10 @@ CORNERS = {
     "typ": KIT_LIBS / "sg13g2_stdcell_typ_1p20V_25C.lib",
 }
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# OpenSTA's origins of a pin's activity, as report_activity_annotation names them
+ORIGINS = ("global", "input", "user", "vcd", "saif", "propagated", "clock", "constant", "defaulted", "unknown",
+           "unannotated")
+LEAST_ANNOTATED = 0.9  # share of the pins whose activity the VCD must set
 
 
 def read_text(path):
@@ -132,6 +136,94 @@ def read_design_size(path):
     return size
 
 
+# LOGIC POWER
+def read_power_report(path, window):
+    """Pins annotated from the VCD, pins in all and total power (W) of one window's OpenSTA session, which
+    must be the named window's. A report without its window, annotation or total, or whose VCD set the
+    activity of fewer than LEAST_ANNOTATED of the pins, raises BenchError."""
+    text = read_text(path)
+    sections = {}
+    name = None
+    found = None
+    for line in text.splitlines():
+        match = re.fullmatch(r"window (\w+)", line.strip())
+        if match:
+            if found is not None:
+                raise BenchError(f"two windows in {path}")
+            found = match.group(1)
+        elif line.strip() in ("annotation", "power"):
+            name = line.strip()
+            if name in sections:
+                raise BenchError(f"section {name} twice in {path}")
+            sections[name] = []
+        elif name:
+            sections[name].append(line)
+    missing = [name for name in ("annotation", "power") if name not in sections]
+    if found is None or missing:
+        raise BenchError(f"{path} lacks {', '.join(missing) or 'its window'}")
+    if found != window:
+        raise BenchError(f"{path} is for window {found}, not {window}")
+    if re.search(r"clock ckr .*(vcd period|no vcd transitions)", text):
+        raise BenchError(f"the VCD's reference clock disagrees with the SDC's in {path}")
+
+    counts = {}
+    for line in sections["annotation"]:
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or fields[0] not in ORIGINS or not fields[1].isdigit() or fields[0] in counts:
+            raise BenchError(f"unread annotation line in {path}: {line.strip()}")
+        counts[fields[0]] = int(fields[1])
+    pins = sum(counts.values())
+    annotated = counts.get("vcd", 0)
+    if not pins or annotated < LEAST_ANNOTATED * pins:
+        raise BenchError(f"the VCD annotated {annotated} of {pins} pins in {path}")
+
+    power = None
+    for line in sections["power"]:
+        fields = line.split()
+        if fields and fields[0] == "Total" and len(fields) >= 5:
+            if power is not None or not all(re.fullmatch(NUMBER, field) for field in fields[1:5]):
+                raise BenchError(f"unread power line in {path}: {line.strip()}")
+            power = float(fields[4])
+    if power is None:
+        raise BenchError(f"no total power in {path}")
+    return {"window": found, "annotated": annotated, "pins": pins, "power": power}
+
+
+def run_power(work, design, window, vcd):
+    """One window's power: OpenSTA reads the design (environment of flow/power_sta.tcl), the SDC, the typical
+    Liberty and the window's VCD."""
+    if not Path(vcd).is_file():
+        raise BenchError(f"no VCD for window {window}: {vcd}")
+    report = work / f"power_{window}.rpt"
+    environment = dict(os.environ, POWER_WINDOW=window, POWER_VCD=str(vcd), POWER_LIBERTY=str(CORNERS["typ"]),
+                       BAFTUNE_SDC=str(FLOW / "constraints.sdc"), **design)
+    with open(report, "w") as output:
+        status = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(FLOW / "power_sta.tcl")],
+                                cwd=work, env=environment, stdout=output, stderr=subprocess.STDOUT).returncode
+    if status:
+        raise BenchError(f"OpenSTA failed on window {window} (exit {status}), see {report}")
+    return read_power_report(report, window)
+
+
+def logic_power(work, design, vcds):
+    """Each window's power, {window: read_power_report's figures}, from {window: VCD}."""
+    missing = [window for window in POWER_WINDOWS if window not in vcds]
+    if missing:
+        raise BenchError(f"no VCD for window {', '.join(missing)}")
+    return {window: run_power(work, design, window, vcds[window]) for window in POWER_WINDOWS}
+
+
+def print_power(power, windows, report=sys.stdout):
+    """The figures of the power run: track, then start-up (mW), the least annotated share and the lock cycle."""
+    print(f"logic_power_mw = {1e3 * power['track']['power']:.3f}", file=report)
+    print(f"logic_power_startup_mw = {1e3 * power['startup']['power']:.3f}", file=report)
+    share = min(found["annotated"] / found["pins"] for found in power.values())
+    print(f"logic_power_annotated_pct = {100 * share:.1f}", file=report)
+    print(f"logic_power_lock_cycle = {windows['lock_cycle']}", file=report)
+
+
 # RUNS
 def flow_inputs():
     """A digest of what the flow reads from the project: the RTL, flow/ and the flow's own folder."""
@@ -220,7 +312,7 @@ def main(arguments=None):
     logs = work / "logs" / stem
     violations = route_drc_count(reports / "5_route_drc.rpt") + antenna_count(logs / "5_2_route.log")
     size = read_design_size(logs / "6_report.json")
-    timing = {corner: run_corner(work, results, corner, liberty) for corner, liberty in CORNERS.items()}
+    timing = {corner: run_corner(work, results, corner, CORNERS[corner]) for corner in ("slow", "fast")}
 
     print(f"route_violations = {violations}")
     for corner in ("slow", "fast"):
@@ -229,7 +321,6 @@ def main(arguments=None):
     print(f"cells = {size['cells']}")
     print(f"area_um2 = {size['area']:.0f}")
     print(f"utilisation_pct = {100 * size['utilisation']:.1f}")
-    print(f"power_mw = {1e3 * timing['typ']['power']:.3f}")
     sys.stdout.flush()
 
     # The routed netlist in Icarus with the kit's cell models: the reset test and a start-up at each ratio
@@ -237,6 +328,15 @@ def main(arguments=None):
     gate_start = time.monotonic()
     gate_failures(netlist, work / "gates", sys.stdout)
     print(f"gate-level run of {netlist.name} took {time.monotonic() - gate_start:.0f} s", file=sys.stderr)
+    sys.stdout.flush()
+
+    # The logic's power from its own switching: the routed netlist's VCD of a start-up and 2,000 cycles of
+    # track at N = 20, each window read by OpenSTA with the routed parasitics at the typical Liberty
+    power_start = time.monotonic()
+    vcds, windows = power_windows(netlist, work / "power")
+    design = {"FINAL_ODB": str(results / "6_final.odb"), "FINAL_SPEF": str(results / "6_final.spef")}
+    print_power(logic_power(work / "power", design, vcds), windows)
+    print(f"power run took {time.monotonic() - power_start:.0f} s", file=sys.stderr)
     print(f"flow bench took {time.monotonic() - start:.0f} s", file=sys.stderr)
 
 

@@ -321,6 +321,8 @@ def main(arguments=None):
     parser.add_argument("--folder", type=Path, help="build folder (default $SIGNOFF_DIR/gates or build/gates)")
     parser.add_argument("--synthesise", action="store_true", help="map the RTL with Yosys and run that")
     parser.add_argument("--all", action="store_true", help="every case of the logic bench")
+    parser.add_argument("--power", action="store_true",
+                        help="also the power run and OpenSTA's power of each window, without parasitics")
     options = parser.parse_args(arguments)
     start = time.monotonic()
     folder = options.folder or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build") / "gates"
@@ -333,6 +335,22 @@ def main(arguments=None):
         parser.error("give a netlist or --synthesise")
     gate_failures(netlist, folder, sys.stdout, cases=None if options.all else CASES)
     print(f"gate-level run took {time.monotonic() - start:.0f} s", file=sys.stderr)
+    if options.power:
+        if len(netlist) != 1:
+            parser.error("--power takes one netlist")
+        hand_power(netlist[0], folder / "power")
+        print(f"gate-level and power runs took {time.monotonic() - start:.0f} s", file=sys.stderr)
+
+
+def hand_power(netlist, folder, kit=None):
+    """The power run on a netlist before routing: OpenSTA reads it with the kit's LEF and no parasitics, so
+    its clock is the ideal one and its wires carry no load."""
+    from benches.flow import logic_power, print_power
+    lef = Path(kit or kit_root()) / "libs.ref" / "sg13g2_stdcell" / "lef"
+    design = {"POWER_NETLIST": str(Path(netlist).resolve()), "TECH_LEF": str(lef / "sg13g2_tech.lef"),
+              "CELL_LEF": str(lef / "sg13g2_stdcell.lef")}
+    vcds, windows = power_windows(netlist, folder, kit)
+    print_power(logic_power(Path(folder).resolve(), design, vcds), windows)
 
 
 if __name__ == "__main__":

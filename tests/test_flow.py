@@ -1,3 +1,6 @@
+import io
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -75,6 +78,83 @@ def test_design_size_known_answer():
 def test_incomplete_metrics_fail(name):
     with pytest.raises(flow.BenchError):
         flow.read_design_size(CASES / name)
+
+
+# LOGIC POWER
+def test_power_report_known_answer():
+    track = flow.read_power_report(CASES / "power_track.rpt", "track")
+    assert track == {"window": "track", "annotated": 95210, "pins": 100000, "power": pytest.approx(3.206e-3)}
+    startup = flow.read_power_report(CASES / "power_startup.rpt", "startup")
+    assert startup == {"window": "startup", "annotated": 100000, "pins": 100012, "power": pytest.approx(4.498e-3)}
+
+
+@pytest.mark.parametrize("name, window", [("power_track.rpt", "startup"), ("power_startup.rpt", "track")])
+def test_power_report_of_the_other_window_fails(name, window):
+    with pytest.raises(flow.BenchError, match="is for window"):
+        flow.read_power_report(CASES / name, window)
+
+
+@pytest.mark.parametrize("name", ["power_unannotated.rpt", "power_no_total.rpt", "power_garbled.rpt",
+                                  "power_garbled_total.rpt", "power_ckr_period.rpt", "power_no_power.rpt",
+                                  "absent.rpt"])
+def test_incomplete_power_report_fails(name):
+    with pytest.raises(flow.BenchError):
+        flow.read_power_report(CASES / name, "track")
+
+
+def fake_openstas(monkeypatch, answers):
+    """Stands in for OpenSTA: writes the case report answers[window] for the window it is asked for."""
+    windows = []
+
+    def run(command, env=None, stdout=None, **options):
+        windows.append(env["POWER_WINDOW"])
+        stdout.write((CASES / answers[env["POWER_WINDOW"]]).read_text())
+        return type("Done", (), {"returncode": 0})()
+    monkeypatch.setattr(flow.subprocess, "run", run)
+    return windows
+
+
+@pytest.fixture
+def vcds(tmp_path):
+    files = {window: tmp_path / f"{window}.vcd" for window in ("startup", "track")}
+    for path in files.values():
+        path.write_text("$enddefinitions $end\n")
+    return files
+
+
+def test_each_window_takes_its_own_report(tmp_path, monkeypatch, vcds):
+    windows = fake_openstas(monkeypatch, {"track": "power_track.rpt", "startup": "power_startup.rpt"})
+    power = flow.logic_power(tmp_path, {}, vcds)
+    assert sorted(windows) == ["startup", "track"]
+    assert power["track"]["power"] == pytest.approx(3.206e-3)
+    assert power["startup"]["power"] == pytest.approx(4.498e-3)
+    report = io.StringIO()
+    flow.print_power(power, {"lock_cycle": 813}, report)
+    assert report.getvalue().splitlines() == [
+        "logic_power_mw = 3.206", "logic_power_startup_mw = 4.498", "logic_power_annotated_pct = 95.2",
+        "logic_power_lock_cycle = 813"]
+
+
+def test_swapped_reports_fail(tmp_path, monkeypatch, vcds):
+    fake_openstas(monkeypatch, {"track": "power_startup.rpt", "startup": "power_track.rpt"})
+    with pytest.raises(flow.BenchError, match="is for window"):
+        flow.logic_power(tmp_path, {}, vcds)
+
+
+def test_missing_vcd_fails_before_opensta(tmp_path, monkeypatch, vcds):
+    windows = fake_openstas(monkeypatch, {"track": "power_track.rpt", "startup": "power_startup.rpt"})
+    vcds["startup"].unlink()
+    with pytest.raises(flow.BenchError, match="no VCD"):
+        flow.logic_power(tmp_path, {}, vcds)
+    with pytest.raises(flow.BenchError, match="no VCD"):
+        flow.logic_power(tmp_path, {}, {"track": vcds["track"]})
+    assert "startup" not in windows
+
+
+def test_failed_opensta_fails(tmp_path, monkeypatch, vcds):
+    monkeypatch.setattr(flow.subprocess, "run", lambda command, **options: type("Done", (), {"returncode": 1})())
+    with pytest.raises(flow.BenchError, match="OpenSTA failed"):
+        flow.logic_power(tmp_path, {}, vcds)
 
 
 # FLOW RUNS
@@ -157,3 +237,86 @@ def test_bad_route_niceness_fails(monkeypatch, text):
     monkeypatch.setenv("FLOW_ROUTE_NICE", text)
     with pytest.raises(BenchError):
         flow.route_niceness()
+
+
+# REAL OPENSTA SESSION
+# One toggle flop on ckr with the logic's ports, so that the project's SDC applies as it stands
+TOGGLE = """module baftune_logic (ckr, rst_n, ck4, tdc_q, tdc_up, tdc_dn, reg_we, reg_addr, reg_wdata, reg_rdata,
+  coarse, fine, tdc_mode, sel5, lock);
+  input ckr, rst_n, ck4, tdc_up, tdc_dn, reg_we;
+  input [63:0] tdc_q;
+  input [4:0] reg_addr;
+  input [15:0] reg_wdata;
+  output [15:0] reg_rdata;
+  output [6:0] coarse;
+  output [8:0] fine;
+  output tdc_mode, sel5, lock;
+  wire high, held, next;
+  sg13g2_tiehi tie (.L_HI(high));
+  sg13g2_inv_1 flip (.A(held), .Y(next));
+  sg13g2_dfrbpq_1 flop (.CLK(ckr), .D(next), .RESET_B(high), .Q(held));
+{}endmodule
+"""
+# Ports other than ckr with their widths, each held at 0 in the VCD; the outputs follow the flop
+QUIET = {"rst_n": 1, "ck4": 1, "tdc_up": 1, "tdc_dn": 1, "reg_we": 1, "tdc_q": 64, "reg_addr": 5, "reg_wdata": 16}
+FOLLOWERS = {"reg_rdata": 16, "coarse": 7, "fine": 9, "tdc_mode": 1, "sel5": 1, "lock": 1}
+# OpenSTA's reader takes no replication, so each output bit has its own assignment
+TOGGLE = TOGGLE.format("".join(f"  assign {name}[{bit}] = held;\n" if width > 1 else f"  assign {name} = held;\n"
+                               for name, width in FOLLOWERS.items() for bit in range(width)))
+
+
+def toggle_vcd(period_ps, cycles):
+    """A VCD of the toggle flop: ckr at period_ps, Q toggling on every rising edge."""
+    lines = ["$timescale 1ps $end", "$scope module baftune_logic $end", "$var wire 1 ! ckr $end",
+             "$var wire 1 q held $end", "$var wire 1 n next $end", "$var wire 1 h high $end"]
+    codes = {}
+    for index, (name, width) in enumerate({**QUIET, **FOLLOWERS}.items()):
+        codes[name] = f"p{index}"
+        bits = f" [{width - 1}:0]" if width > 1 else ""
+        lines.append(f"$var wire {width} {codes[name]} {name}{bits} $end")
+    lines += ["$scope module flop $end", "$var wire 1 ! CLK $end", "$var wire 1 n D $end",
+              "$var wire 1 h RESET_B $end", "$var wire 1 q Q $end", "$upscope $end",
+              "$scope module flip $end", "$var wire 1 q A $end", "$var wire 1 n Y $end", "$upscope $end",
+              "$scope module tie $end", "$var wire 1 h L_HI $end", "$upscope $end",
+              "$upscope $end", "$enddefinitions $end", "#0", "$dumpvars", "0!", "0q", "1n", "1h"]
+    lines += [f"b0 {codes[name]}" for name in {**QUIET, **FOLLOWERS}]
+    lines.append("$end")
+    for cycle in range(cycles):
+        held = (cycle + 1) % 2
+        lines += [f"#{cycle * period_ps + period_ps // 2}", "1!", f"{held}q", f"{1 - held}n"]
+        lines += [f"b{str(held) * width} {codes[name]}" for name, width in FOLLOWERS.items()]
+        lines += [f"#{(cycle + 1) * period_ps}", "0!"]
+    return "\n".join(lines) + "\n"
+
+
+def toggle_design(tmp_path):
+    netlist = tmp_path / "toggle.v"
+    netlist.write_text(TOGGLE)
+    lef = flow.KIT_LIBS.parent / "lef"
+    return {"POWER_NETLIST": str(netlist), "TECH_LEF": str(lef / "sg13g2_tech.lef"),
+            "CELL_LEF": str(lef / "sg13g2_stdcell.lef")}
+
+
+def test_real_session_reads_the_window_at_the_reference_clock(tmp_path):
+    """The flop's output toggles on every edge of ckr at 50 MHz and drives the 35 output bits, each loaded with
+    the SDC's 10 fF: 0.5 C V^2 a transition gives 12.6 uW, which the total must hold, with the cells' own
+    energy (a third of that or so) on top. The track window is 200 cycles, the start-up 100 cycles at the same
+    rate, so their power agrees within a percent."""
+    design = toggle_design(tmp_path)
+    vcds = {"track": tmp_path / "track.vcd", "startup": tmp_path / "startup.vcd"}
+    vcds["track"].write_text(toggle_vcd(20000, 200))
+    vcds["startup"].write_text(toggle_vcd(20000, 100))
+    power = flow.logic_power(tmp_path, design, vcds)
+    assert power["track"]["annotated"] == power["track"]["pins"]
+    loads = 0.5 * 35 * 10e-15 * 1.2**2 * 50e6
+    assert loads < power["track"]["power"] < 1.6 * loads
+    assert power["startup"]["power"] == pytest.approx(power["track"]["power"], rel=0.01)
+
+
+def test_real_session_at_half_the_reference_rate_fails(tmp_path):
+    """A VCD whose ckr runs at 40 ns, as a time base off by two would give, against the SDC's 20 ns."""
+    design = toggle_design(tmp_path)
+    vcd = tmp_path / "track.vcd"
+    vcd.write_text(toggle_vcd(40000, 100))
+    with pytest.raises(flow.BenchError, match="reference clock"):
+        flow.run_power(tmp_path, design, "track", vcd)
