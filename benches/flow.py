@@ -23,6 +23,7 @@ CORNERS = {
     "typ": KIT_LIBS / "sg13g2_stdcell_typ_1p20V_25C.lib",
 }
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ROUTE_LOGS = ("5_1_grt.log", "5_2_route.log")
 # OpenSTA's origins of a pin's activity, as report_activity_annotation names them
 ORIGINS = ("global", "input", "user", "vcd", "saif", "propagated", "clock", "constant", "defaulted", "unknown",
            "unannotated")
@@ -134,6 +135,29 @@ def read_design_size(path):
             raise BenchError(f"no {key} in {path}")
         size[name] = value
     return size
+
+
+# ROUTING TIME
+def step_minutes(path):
+    """Elapsed and CPU minutes of one flow step, from the time line that the flow writes at the end of its log:
+    Elapsed time: [H:]M:SS.ss[h:]min:sec. CPU time: user U sys S (P%). ..."""
+    text = read_text(path)
+    lines = [line for line in text.splitlines() if line.startswith("Elapsed time:")]
+    if len(lines) != 1:
+        raise BenchError(f"{len(lines)} time lines in {path}, not one")
+    match = re.match(r"Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\. "
+                     r"CPU time: user (\d+(?:\.\d+)?) sys (\d+(?:\.\d+)?) ", lines[0])
+    if not match:
+        raise BenchError(f"unread time line in {path}: {lines[0]}")
+    hours, minutes, seconds, user, system = match.groups()
+    elapsed = 60 * int(hours or 0) + int(minutes) + float(seconds) / 60
+    return elapsed, (float(user) + float(system)) / 60
+
+
+def route_minutes(logs):
+    """Elapsed and CPU minutes of global and detailed routing together."""
+    steps = [step_minutes(Path(logs) / name) for name in ROUTE_LOGS]
+    return sum(step[0] for step in steps), sum(step[1] for step in steps)
 
 
 # LOGIC POWER
@@ -312,6 +336,7 @@ def main(arguments=None):
     logs = work / "logs" / stem
     violations = route_drc_count(reports / "5_route_drc.rpt") + antenna_count(logs / "5_2_route.log")
     size = read_design_size(logs / "6_report.json")
+    routing = route_minutes(logs)
     timing = {corner: run_corner(work, results, corner, CORNERS[corner]) for corner in ("slow", "fast")}
 
     print(f"route_violations = {violations}")
@@ -321,6 +346,8 @@ def main(arguments=None):
     print(f"cells = {size['cells']}")
     print(f"area_um2 = {size['area']:.0f}")
     print(f"utilisation_pct = {100 * size['utilisation']:.1f}")
+    print(f"route_minutes = {routing[0]:.1f}")
+    print(f"route_cpu_minutes = {routing[1]:.1f}")
     sys.stdout.flush()
 
     # The routed netlist in Icarus with the kit's cell models: the reset test and a start-up at each ratio

@@ -80,6 +80,28 @@ def test_incomplete_metrics_fail(name):
         flow.read_design_size(CASES / name)
 
 
+# ROUTING TIME
+def test_route_minutes_known_answer(tmp_path):
+    """9.5 elapsed and CPU minutes of global routing, 67.5 elapsed and 160 CPU minutes of detailed routing."""
+    assert flow.step_minutes(CASES / "route_logs" / "5_1_grt.log") == (pytest.approx(9.5), pytest.approx(9.5))
+    assert flow.step_minutes(CASES / "route_logs" / "5_2_route.log") == (pytest.approx(67.5), pytest.approx(160.0))
+    elapsed, cpu = flow.route_minutes(CASES / "route_logs")
+    assert elapsed == pytest.approx(77.0)
+    assert cpu == pytest.approx(169.5)
+
+
+@pytest.mark.parametrize("name", ["route_no_time.log", "route_garbled_time.log", "route_two_times.log", "absent.log"])
+def test_unread_step_time_fails(name):
+    with pytest.raises(flow.BenchError):
+        flow.step_minutes(CASES / name)
+
+
+def test_route_minutes_need_both_logs(tmp_path):
+    shutil.copy(CASES / "route_logs" / "5_1_grt.log", tmp_path)
+    with pytest.raises(flow.BenchError):
+        flow.route_minutes(tmp_path)
+
+
 # LOGIC POWER
 def test_power_report_known_answer():
     track = flow.read_power_report(CASES / "power_track.rpt", "track")
