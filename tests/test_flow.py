@@ -342,3 +342,51 @@ def test_real_session_at_half_the_reference_rate_fails(tmp_path):
     vcd.write_text(toggle_vcd(40000, 100))
     with pytest.raises(flow.BenchError, match="reference clock"):
         flow.run_power(tmp_path, design, "track", vcd)
+
+
+# 100 fF on the net from the inverter to the flop's D, which toggles on every edge of ckr
+TOGGLE_SPEF = """*SPEF "IEEE 1481-1998"
+*DESIGN "baftune_logic"
+*DATE "none"
+*VENDOR "none"
+*PROGRAM "none"
+*VERSION "none"
+*DESIGN_FLOW "NETLIST_TYPE_VERILOG"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET next 100
+*CONN
+*I flip:Y O
+*I flop:D I
+*CAP
+1 flip:Y 50
+2 flop:D 50
+*RES
+1 flip:Y flop:D 10
+*END
+"""
+
+
+def test_real_session_on_a_database_takes_the_parasitics(tmp_path):
+    """The flow's path: the design from an OpenROAD database, then its SPEF. The SPEF's 100 fF switched at
+    50 MHz adds 0.5 C V^2 f = 3.6 uW, within 5 % (the cells' own energy moves a little with the load)."""
+    design = toggle_design(tmp_path)
+    database = tmp_path / "toggle.odb"
+    script = tmp_path / "database.tcl"
+    script.write_text(f"read_lef {design['TECH_LEF']}\nread_lef {design['CELL_LEF']}\n"
+                      f"read_verilog {design['POWER_NETLIST']}\nlink_design baftune_logic\nwrite_db {database}\n")
+    subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], cwd=tmp_path, check=True,
+                   stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    spef = tmp_path / "toggle.spef"
+    spef.write_text(TOGGLE_SPEF)
+    vcd = tmp_path / "track.vcd"
+    vcd.write_text(toggle_vcd(20000, 200))
+    bare = flow.run_power(tmp_path, {"FINAL_ODB": str(database)}, "track", vcd)
+    routed = flow.run_power(tmp_path, {"FINAL_ODB": str(database), "FINAL_SPEF": str(spef)}, "track", vcd)
+    assert routed["power"] - bare["power"] == pytest.approx(0.5 * 100e-15 * 1.2**2 * 50e6, rel=0.05)
