@@ -15,7 +15,7 @@ TRACK_CYCLES = 2000
 # START-UP AND TRACK AT N = 20
 # The power run of the gates bench, outside the logic bench: its VCD is cut into the start-up window, from the
 # first cycle after reset to the cycle that first reads lock, and the track window, the 2,000 cycles after it.
-# Each window's bounds are taken at the same point of a cycle, just after the reads that follow an edge.
+# Each bound is taken just after an edge of ckr, so that each window holds whole reference cycles.
 @cocotb.test()
 async def power_windows_n20(dut):
     loop = await begin(dut, synthetic(20), 20)
