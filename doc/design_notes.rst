@@ -2215,3 +2215,59 @@ Failures found in the ramps, with their causes and what was tried:
   codes 461 down through segments 3 and 2), whose held gains drift apart by up to 20 % over the ramp, while the
   residuals of one direction set both steps. Not fixed: it needs the segment gains measured in lock
   (segment_gain_refine, R16).
+
+Logic power from its own switching (R25)
+----------------------------------------
+
+The flow's power figure had been OpenSTA's vectorless estimate at its default activity (579 mW on the routed
+logic of 98e7bfb), which says nothing of how the logic switches. The flow bench now measures the logic's power
+from the routed netlist's own switching, in two windows of one run at N = 20, and prints it as
+``logic_power_mw`` (track) and ``logic_power_startup_mw`` (start-up), with the share of pins that the VCD
+annotated and the lock cycle. The row logic_power bounds the track figure at 4 mW, the logic's budget in the
+architecture's Budgets table. Its figures are "routed netlist in Icarus, OpenSTA at the typical Liberty".
+
+How it is measured:
+
+- The power run of the gates bench (``power_windows``) simulates the routed netlist, 6_final.v, with the kit's
+  Verilog cell models around the model plant, as the gate-level cases do: one start-up from reset at N = 20 on
+  synthetic tables, until lock first reads 1, and then 2,000 reference cycles in which lock must hold on every
+  cycle, with every output compared with the logic's twin on every cycle. A failed case fails the bench; no
+  figure comes from it.
+- A second root module beside the logic dumps every net, cell pins included, into one VCD. cocotb's runner passes
+  vvp ``-none`` when it writes no waves of its own, which silences every dump, so the power run replaces it by
+  ``-vcd``. The case records the bounds of both windows in ps: the start-up window runs from the first cycle
+  after reset (the reset's three cycles and the synchroniser's two are left out) to the cycle that first reads
+  lock, and the track window over the 2,000 cycles after it, each bound taken just after an edge of ckr.
+- The installed OpenSTA's ``read_vcd`` takes only a scope and a mode, no time window, and takes a file's span from
+  its first and last times. The gates bench therefore cuts the VCD into one file a window: the header, the state
+  at the window's start as ``$dumpvars``, every change after the start up to and including the end, and the end
+  as the last time, so that each file holds its window's transitions over its window's length.
+- The flow bench runs ``flow/power_sta.tcl`` once a window: the routed database (6_final.odb) and its SPEF, the
+  SDC with propagated clocks, the typical Liberty (1.20 V, 25 C), ``read_vcd -scope baftune_logic``, then
+  ``report_activity_annotation`` and ``report_power``, whose total holds the clock tree. The reader fails on a
+  report of the other window, one in which the VCD set the activity of fewer than 90 % of the pins, a warning
+  that ckr's period in the VCD differs from the SDC's 20 ns (a time base off by any factor), or a missing or
+  garbled total. A warning on ck4 alone does not fail it, since the band search runs the oscillator away from
+  1.00 GHz during start-up; none came in the hand run below.
+
+What it leaves out: the cell models have zero delay (Icarus skips their specify blocks), so glitches are not
+counted, and the figure is a lower bound on that account. The bench reads the status and flags registers on
+every cycle, which a host would not, so the register read path switches more than it would in use. The figure is
+at the typical Liberty alone.
+
+Hand run before routing (``python3 benches/gates.py NETLIST --power``, which reads the netlist with the kit's LEF
+and no parasitics, its clock ideal): on the RTL of 429dcf1 mapped by Yosys to the typical Liberty (29,252 cells,
+1,333 flops), the three gate-level cases passed, lock came at cycle 813, the VCD annotated all 100,436 pins in
+both windows, and the logic took 4.196 mW in track and 4.441 mW in start-up (77 s for the cases and the power run
+together, VCD 37 MB). That is not a figure to design from: 95 % of the track figure is the flops' internal power,
+because without a clock tree ckr reaches the 1,333 clock pins through the SDC's buf_4 with 3.6 to 4.2 ns edges,
+beyond the Liberty's 2.5 ns tables, where one flop takes 2.68 uW against some 1.6 uW at a sharp edge (0.011 and
+0.021 pJ a rise and fall of its clock at 50 MHz). The routed figure adds the clock tree and the wiring and takes
+the flops' edges from the tree. No routed run has printed it yet: the RTL is being reduced to one serial engine
+(R26), and the flow was not run on the RTL of today, so the row has no figure and the pending list keeps
+flow_power_vectorless.
+
+The flow bench no longer prints the vectorless ``power_mw`` nor runs the typical corner's timing session, which
+only served it. Beside ``cells`` and ``area_um2`` it prints ``route_minutes`` and ``route_cpu_minutes``, global
+and detailed routing together, from the time lines that the flow writes at the end of 5_1_grt.log and
+5_2_route.log.

@@ -70,8 +70,10 @@ bench cases are still missed. Every open item, with its reason, is in `signoff/p
 attempt at a row is in `doc/attempts.rst`.
 
 The logic goes through the kit's stock OpenROAD flow (`make flow`, and the flow bench in CI); in the run of the
-table the routed logic holds 37,312 cells on 410,671 um2 (39.4 % of the core). The flow's power figure is a
-vectorless estimate and is not one to design from (pending list). CI starts the flow at once beside signoff's runs,
+table the routed logic holds 37,312 cells on 410,671 um2 (39.4 % of the core). That run's flow power figure was a
+vectorless estimate, not one to design from. The flow bench now measures the logic's power from the routed
+netlist's own switching in start-up and track (row logic_power; design notes, "Logic power from its own
+switching"), which no routed run has printed yet (pending list). CI starts the flow at once beside signoff's runs,
 its routing at a lower priority, and prints each bench's time. The settling run at ff took 59.1 of its 60 minutes
 and the whole run 97 of the 100 allowed, so the margins are small. The crossings of the ranges are recorded in
 `doc/crossings.rst` (on the two-level ladder), and the datasheet is `doc/datasheet.rst`.
