@@ -2257,15 +2257,19 @@ at the typical Liberty alone.
 
 Hand run before routing (``python3 benches/gates.py NETLIST --power``, which reads the netlist with the kit's LEF
 and no parasitics, its clock ideal): on the RTL of 429dcf1 mapped by Yosys to the typical Liberty (29,252 cells,
-1,333 flops), the three gate-level cases passed, lock came at cycle 813, the VCD annotated all 100,436 pins in
-both windows, and the logic took 4.196 mW in track and 4.441 mW in start-up (77 s for the cases and the power run
-together, VCD 37 MB). That is not a figure to design from: 95 % of the track figure is the flops' internal power,
-because without a clock tree ckr reaches the 1,333 clock pins through the SDC's buf_4 with 3.6 to 4.2 ns edges,
-beyond the Liberty's 2.5 ns tables, where one flop takes 2.68 uW against some 1.6 uW at a sharp edge (0.011 and
-0.021 pJ a rise and fall of its clock at 50 MHz). The routed figure adds the clock tree and the wiring and takes
-the flops' edges from the tree. No routed run has printed it yet: the RTL is being reduced to one serial engine
-(R26), and the flow was not run on the RTL of today, so the row has no figure and the pending list keeps
-flow_power_vectorless.
+1,333 flops), the three gate-level cases passed, lock came at cycle 813, the VCD annotated all 100,436 pins in both
+windows, and the logic took 4.196 mW in track and 4.441 mW in start-up (77 s for the cases and the power run
+together, VCD 37 MB). That is not a figure to design from: it has no clock tree and no wiring, and its clocks are
+ideal, so the flops' clock pins see sharp edges. 95 % of the track figure is the flops' internal power, about
+2.7 uW a flop at 50 MHz (2.72 uW for one flop with its clock alone switching), so the 1,333 flops take some 3.6 mW
+before any tree, wire or gate. The same netlist and windows read from a database, whose session propagates the
+clocks as the routed one does, gave 7.525 mW in track and 7.630 mW in start-up: without a tree, ckr reaches the
+clock pins through the SDC's buf_4 with 3.6 to 4.2 ns edges, beyond the Liberty's 2.5 ns tables. The routed figure
+takes its edges from the clock tree and adds the tree's buffers and the wiring. Estimate from these runs: at 2.7 uW
+a flop, 4 mW holds fewer than about 1,480 flops with nothing else, so with today's 1,333 flops the routed figure is
+likely near the limit or over it, and the flop count of the serial engine sets it. No routed run has printed it
+yet: the RTL is being reduced to one serial engine (R26), and the flow was not run on the RTL of today, so the row
+has no figure and the pending list keeps flow_power_vectorless.
 
 The flow bench no longer prints the vectorless ``power_mw`` nor runs the typical corner's timing session, which
 only served it. Beside ``cells`` and ``area_um2`` it prints ``route_minutes`` and ``route_cpu_minutes``, global
