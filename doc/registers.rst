@@ -16,11 +16,18 @@ Module                      Contents
 baftune_logic               Top level, TDC sample flops, status flops
 baftune_reset_sync          Two-flop reset synchroniser
 baftune_tdc_decoder         Popcount and the rising-edge rule
-baftune_reciprocal          Serial divider for a power of two over a register value
-baftune_phase_normaliser    Tap error times the period reciprocal, in 2^-16 of a period
 baftune_loop_filter         Segment gains, integral, fine code register
-baftune_lock_detector       Run-length counters and the lock flag
-baftune_sequencer           States, band search, calibrations, drift tracker, coarse code
+baftune_lock_detector       Run-length counters, the lock flag and the phase error's magnitude
+baftune_sequencer           States, coarse code, the engine's grants
+baftune_engine              Serial shift-add multiplier and restoring divider shared by all below
+baftune_reciprocals         Period and segment reciprocals, divided on the engine
+baftune_band_search         Binary search on the ck4 count
+baftune_period_calibration  Taps per period from period-mode snapshots
+baftune_gain_calibration    Fine-gain jumps and their walks
+baftune_step_calibration    Band-step hops, their conversion to codes and the window check
+baftune_survey              Second gain measurement and the gain table
+baftune_tracker             Handovers and the band steps held as frequencies
+baftune_segment             Segment of a fine code
 baftune_band_counter        ck4 counter behind a two-flop synchroniser
 baftune_period_analyser     First whole high and low interval of a period-mode snapshot
 baftune_registers           Register file and read multiplexer
@@ -129,9 +136,10 @@ The model copies these steps bit for bit. Shifts of signed values are arithmetic
 2. A sample counts only when it holds a rising edge of fdiv, that is ``tdc_q[0]`` = 1 and ``tdc_q[63]`` = 0.
    The tap error is then *t* = *c* - 32. Any other sample is saturated. It reads *t* = +32 with ``tdc_dn`` alone
    and -32 with ``tdc_up`` alone. With both or neither, ``tdc_q[63]`` decides (1 gives +32).
-3. The period reciprocal is *R* = 2^20 / max(taps_per_period, 256), computed serially, and the phase error is
-   *e* = *t* × *R* in 2^-16 of a period.
-4. Each segment has its codes per tap *r* = 2^24 / max(fine_gain, 1024) in 2^-8 code per tap, computed serially.
+3. The period reciprocal is *R* = 2^20 / max(taps_per_period, 256), divided on the engine, and the phase error
+   is *e* = *t* × *R* in 2^-16 of a period.
+4. Each segment has its codes per tap *r* = 2^24 / max(fine_gain, 1024) in 2^-8 code per tap, divided on the
+   engine.
 5. A gain word with mantissa *m* and shift *s* gives (*r* × *m* × 2^8) >> *s* in 2^-16 code per tap, limited
    to 2^24 - 1. The proportional gain *Gp* and the integral gain *Gi* are formed this way from the segment of
    the present fine code and the gear in use, and are registered, so a change of segment or gear acts one edge
@@ -144,9 +152,11 @@ A count above 32 (fdiv early, oscillator fast) gives a positive error, which rai
 frequency. The fine sum takes the integral before its limit, so a limited integral and the proportional term,
 which then has the same sign, end on the same rail.
 
-The reciprocal of a fine gain reaches the filter 26 edges after a write and that of taps_per_period 22 edges
-after one. Until then the previous values are used, so a preset start must write the gains at least 27 edges
-before the run write.
+A written taps_per_period or fine-gain register is stale until the engine has divided its new value, 18 edges
+for each division when the engine is free. Stale segments that hold the same gain share one division, so the
+four equal writes of a calibration cost one. Until then the previous values are used, so a preset start that
+writes four different gains and the taps must write them at least 100 edges before the run write
+(``model.logic.preset_writes`` waits 104).
 
 Loop gains
 ----------
@@ -233,9 +243,11 @@ placed at its own code:
 
 with *g*\ :sub:`m` and *c*\ :sub:`m` the first measurement and the integral code it ended on, *g*\ :sub:`v` the
 survey's, and *Q* = 2^20 / max(step, 256) for the step register of the survey's direction (the two codes lie one
-band step apart). The sign is + after a survey up. Each value is limited to half to twice *g*\ :sub:`m`. *Q* comes
-from a third serial divider, 22 edges after the survey's move, long before its pairs end. Then the lock point
-moves back with the integral restored to the value it had settled on before the survey. A move back by the step
+band step apart). The sign is + after a survey up. Each value is limited to half to twice *g*\ :sub:`m`. *Q* and
+the first centre's scale are worked out on the engine while the survey measures. Then the lock point moves back
+with the integral restored to the value it had settled on before the survey, and in the track gear that follows
+the engine works out one segment's value at a time and writes it as it lands, so the table and its reciprocals
+are complete some 80 to 150 cycles after the survey ends, which can be after the lock flag rises. A move back by the step
 estimate would miss by the change of fine gain between the two lock codes, up to 8 codes at ff. A survey read that
 saturates leaves the single gain in all segments, and nothing is surveyed when neither side qualifies.
 
@@ -264,8 +276,10 @@ cycles after it, so the ckr delay and the DAC settling do not split it. The grou
 off with the frequency unchanged, so for the first 4 cycles of the relock that follows the integral is held and
 only the proportional path acts. This avoids the slow integral tail that a phase step leaves in the acquire gear.
 Four groups give 16 hops each way. Each total, corrected by the null walk where it was not used to correct the held
-code, gives the step as total × *r* / 256 in 1/16 code with the codes per tap *r* of the present segment. No room
-in the fine range is needed.
+code, gives the step as total × *r* / 256 in 1/16 code with the codes per tap *r* of the segment in use when the
+last group ends. The engine converts the first group's up walk before the second group is placed and both walks
+after the last group, and the calibration waits for it where the relock is shorter. No room in the fine range is
+needed.
 
 The step flag is set when a read saturates, the coarse code has no band on one side, or either step lies outside
 0.5 to 2 times its default as a share of the frequency. The default is the reset value of step_up and step_down,
@@ -275,7 +289,9 @@ register (0.85 to 3.4 % of the frequency). In codes the window then follows the 
 -40 C, where the gain near 0.8 GHz is 1.6e-4 of the frequency a code, a step of 56 codes (0.9 %) passes. The
 bands of the schematic near 0.8 and 1.0 GHz step by 0.9 to 2.4 % at every corner and temperature end
 (model bench tables of the schematic at tt, ss and ff), and the 0.71 of a 4.5 % fine range that the first cut
-showed at ss is 3.2 %.
+showed at ss is 3.2 %. The check runs on the engine while the survey measures, with the gain of the segment in use
+when the steps were written, and a step outside the window parks the loop where the survey would return to the
+track gear.
 
 Tracking and drift
 ------------------
@@ -339,8 +355,37 @@ Timing
 ------
 
 The sample path, from the TDC flops through the popcount and one multiply-add to the fine code, settles within
-one ckr cycle, because the gain products are registered a cycle ahead. The synthesis of ``make build`` (Yosys)
-maps the logic to about 26,400 generic cells. Timing on the Liberty models is checked in the flow.
+one ckr cycle, because the gain products are registered a cycle ahead. The sample path and the gain products are
+the only parallel products. Timing on the Liberty models and the cell count are checked in the flow.
+
+Arithmetic engine
+-----------------
+
+Every product and quotient outside the sample path is worked out on one serial engine. A product takes one cycle
+for each multiplier bit up to the highest one that is set, one cycle that shifts it into place and the cycle in
+which it is read; a quotient takes 16 cycles and the one in which it is read. A client that owns the result may
+start its next job on that cycle. Otherwise a client starts only when no job is under way, in this order of
+priority, and the tracker drops a conversion as soon as a calibration waits.
+
+=====================  ================================================  =============================================
+Client                 Jobs                                              When
+=====================  ================================================  =============================================
+Reciprocals            2^20 / taps_per_period, 2^24 / fine_gain          after each write of those registers
+Step calibration       first group's up walk × *r*                       after the first group, before the second is
+                                                                         placed
+                       up walk × *r*, down walk × *r*                    after the last group, before the steps are
+                                                                         written
+                       default gain × 1360, each step × segment's gain   while the survey measures, checked where it
+                                                                         returns
+Survey                 2^20 / step, *Q* × (112 - *c*\ :sub:`m`)           after its move, while it measures
+                       gain change × each segment's scale                after it returns, one segment a job
+Tracker                steps × gain, residual × gain, path conversion    at every other time, conversions repeated
+=====================  ================================================  =============================================
+
+Over the 64 seeded starts a ratio, on the tables that the model bench measured at tt, ss and ff on the extracted
+dco (``signoff sim`` at each corner, model), the step calibration takes 8 to 9 cycles more at its worst than with
+parallel products (187, 185 and 191 cycles against 178, 177 and 183 at tt, ss and ff), and a survey with nothing
+to survey up to 3 more.
 
 Verification
 ------------

@@ -160,6 +160,7 @@ def lock_figures(tables, count=STARTS, cycles=RUN_CYCLES, log=print):
         result[f"lock_misses_n{ratio}"] = misses
         worst.append(longest)
     result["lock_us"] = max(worst) * 1e6
+    result["lock_margin_us"] = (LOCK_LIMIT_S - max(worst)) * 1e6
     result["lock_misses"] = result["lock_misses_n16"] + result["lock_misses_n20"]
     for name, count in worst_cycles(steps).items():
         result[f"state_{name}_us"] = count * PERIOD * 1e6

@@ -7,6 +7,8 @@ from model import analysis, ramp
 class ScriptedLogic:
     """Lock and coarse code follow a script, one entry a step."""
 
+    calibrating = False
+
     def __init__(self, locks, coarses):
         self.locks, self.coarses = list(locks), list(coarses)
         self.lock, self.coarse = True, self.coarses[0]

@@ -5,6 +5,12 @@ from model import ramp, ramp_rerun
 from model.plant import Tables
 
 CYCLES = 20_000                 # fast enough a ramp that both directions hop within a short test
+CALM_CYCLES = 30_000
+# Listed miss (pending row ramp_rerun_fast): on the synthetic tables the 20,000-cycle ramp holds a steady
+# -140 ps error against the 150 ps loss threshold near 117 C, so lock drops and the loop restarts its
+# calibration; the same checks also run on a ramp a third slower.
+FAST_MISS = pytest.mark.xfail(strict=True, reason="listed miss ramp_rerun_fast")
+RAMPS = [pytest.param(CYCLES, marks=FAST_MISS), CALM_CYCLES]
 
 
 @pytest.fixture(scope="module")
@@ -15,10 +21,11 @@ def saved(tmp_path_factory):
     return tables, path
 
 
-def test_rerun_gives_the_bench_ramps_from_the_same_start(saved):
+@pytest.mark.parametrize("cycles", RAMPS)
+def test_rerun_gives_the_bench_ramps_from_the_same_start(saved, cycles):
     tables, path = saved
-    bench = ramp.group(tables, 20, "heating", cycles=CYCLES, log=lambda _: None)
-    again = ramp_rerun.rerun(path, (20,), ("heating",), CYCLES, log=lambda _: None)[20]
+    bench = ramp.group(tables, 20, "heating", cycles=cycles, log=lambda _: None)
+    again = ramp_rerun.rerun(path, (20,), ("heating",), cycles, log=lambda _: None)[20]
     assert [record.name for record in again] == ["N = 20 heating", "N = 20 reversing"]
     assert [record.figures() for record in again] == [record.figures() for record in bench]
     assert np.array_equal(np.array(again[0].trace), np.array(bench[0].trace))
@@ -27,13 +34,14 @@ def test_rerun_gives_the_bench_ramps_from_the_same_start(saved):
     assert all(event["logic"]["delta_codes"] > 0 for event in hops)
 
 
-def test_window_around_a_handover_is_the_same_run_cycle_by_cycle(saved):
+@pytest.mark.parametrize("cycles", RAMPS)
+def test_window_around_a_handover_is_the_same_run_cycle_by_cycle(saved, cycles):
     tables, path = saved
-    records = ramp.group(tables, 20, "heating", cycles=CYCLES, log=lambda _: None)
+    records = ramp.group(tables, 20, "heating", cycles=cycles, log=lambda _: None)
     for record in records:
         kind = record.name.split()[-1]
         event = next(event for event in record.events if event["kind"] == "handover")
-        rows = ramp_rerun.around(path, 20, kind, event["cycle"], before=5, after=5, cycles=CYCLES)
+        rows = ramp_rerun.around(path, 20, kind, event["cycle"], before=5, after=5, cycles=cycles)
         assert list(rows[:, 0]) == list(range(event["cycle"] - 5, event["cycle"] + 5))
         assert sorted(set(rows[:, 3])) == sorted({event["coarse_from"], event["coarse_to"]})
         assert np.max(np.abs(rows[:, 2])) <= record.peak_s

@@ -120,6 +120,7 @@ def test_lock_figures_take_the_worst_start_and_count_misses(monkeypatch):
     limits[20] = [100, 200, 50]
     found = run.lock_figures(exact(), count=3, cycles=1000, log=lambda text: None)
     assert found["lock_us"] == pytest.approx(500 * PERIOD * 1e6) and found["lock_misses"] == 0
+    assert found["lock_margin_us"] == pytest.approx(20 - 500 * PERIOD * 1e6)
     assert found["state_idle_cycles"] == 500
     assert len(made) == 12
 
