@@ -8,6 +8,9 @@ export DESIGN_NICKNAME = baftune_logic
 export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
+# The RTL's clock gates become the kit's integrated gate (sg13g2_lgcp_1) through
+# the platform's OPENROAD_CLKGATE, which also needs its own define.
+export VERILOG_DEFINES = -D BAFTUNE_KIT_GATE -D OPENROAD_CLKGATE
 export SDC_FILE = $(FLOW_FOLDER)constraints.sdc
 export BAFTUNE_SDC = $(SDC_FILE)
 

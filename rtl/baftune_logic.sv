@@ -92,8 +92,17 @@ module baftune_logic (
   logic [15:0]        step_up_result;
   logic [15:0]        step_down_result;
 
+  // The register file holds still between writes.
+  logic register_clock;
+
+  baftune_clock_gate register_gate (
+    .clock  (ckr),
+    .enable (reg_we || taps_enable || gains_enable || segment_enable || table_enable || steps_enable),
+    .gated  (register_clock)
+  );
+
   baftune_registers registers (
-    .ckr                  (ckr),
+    .ckr                  (register_clock),
     .rst_n                (rst_n_sync),
     .write_enable         (reg_we),
     .address              (reg_addr),

@@ -129,6 +129,24 @@ module baftune_sequencer (
   logic [23:0] reciprocal_operand;
   logic [31:0] reciprocal_argument;
 
+  // CLOCK GATES
+  // The start-up blocks hold still in the track gear and in park once the engine has
+  // nothing of theirs, and the reciprocals between register writes.
+  logic startup_clock;
+  logic reciprocal_clock;
+
+  baftune_clock_gate startup_gate (
+    .clock  (ckr),
+    .enable ((state != STATE_TRACK && state != STATE_PARK) || step_busy || survey_busy),
+    .gated  (startup_clock)
+  );
+
+  baftune_clock_gate reciprocal_gate (
+    .clock  (ckr),
+    .enable (reciprocal_busy || taps_written || fine_gain_written != 4'd0),
+    .gated  (reciprocal_clock)
+  );
+
   // DERIVED VALUES
   logic [9:0]  target;
   logic [9:0]  rounded;
@@ -144,7 +162,7 @@ module baftune_sequencer (
   logic [8:0] detune_code;
 
   baftune_band_search band_search (
-    .ckr          (ckr),
+    .ckr          (startup_clock),
     .rst_n        (rst_n),
     .target       (target),
     .band_count   (band_count),
@@ -167,7 +185,7 @@ module baftune_sequencer (
   assign period_take = run && state == STATE_PERIOD && !tail && timer >= SNAPSHOT_FIRST;
 
   baftune_period_calibration period_calibration (
-    .ckr            (ckr),
+    .ckr            (startup_clock),
     .rst_n          (rst_n),
     .ratio20        (ratio20),
     .clear          (run && state == STATE_BAND && timer == WINDOW_READ && !band_again && !band_fail && !band_above),
@@ -199,7 +217,7 @@ module baftune_sequencer (
   assign gain_ends = run && state == STATE_GAIN && !measuring && relocked && index == pairs_last && !gain_fail;
 
   baftune_gain_calibration gain_calibration (
-    .ckr             (ckr),
+    .ckr             (startup_clock),
     .rst_n           (rst_n),
     .ratio20         (ratio20),
     .taps_per_period (taps_per_period),
@@ -250,7 +268,7 @@ module baftune_sequencer (
   assign step_check = run && state == STATE_STEP && !measuring && settled && step_ready && index == HOP_GROUPS;
 
   baftune_step_calibration step_calibration (
-    .ckr                (ckr),
+    .ckr                (startup_clock),
     .rst_n              (rst_n),
     .ratio20            (ratio20),
     .clear              (acquired || (gain_ends && !surveying)),
@@ -298,7 +316,7 @@ module baftune_sequencer (
   assign survey_hold = survey_leave && step_busy;
 
   baftune_survey survey (
-    .ckr           (ckr),
+    .ckr           (startup_clock),
     .rst_n         (rst_n),
     .run           (run),
     .active        (run && state == STATE_SURVEY && !survey_hold),
@@ -371,7 +389,7 @@ module baftune_sequencer (
 
   // RECIPROCALS
   baftune_reciprocals reciprocals (
-    .ckr               (ckr),
+    .ckr               (reciprocal_clock),
     .rst_n             (rst_n),
     .taps_per_period   (taps_per_period),
     .fine_gain         (gain_table),
