@@ -79,40 +79,54 @@ def worst_group_slack(lines, path):
     return min(slacks)
 
 
-def read_corner_report(path):
-    """Corner name, worst setup and hold slack (ns) and total power (W) of one corner's session."""
+def report_sections(path, label, names):
+    """The report's text, the value of its one label line ("corner NAME" or "window NAME") and the lines of each
+    named section. A report without its label or a section, or with either twice, raises BenchError."""
     text = read_text(path)
     sections = {}
     name = None
-    corner = None
+    found = None
     for line in text.splitlines():
-        match = re.fullmatch(r"corner (\w+)", line.strip())
+        match = re.fullmatch(rf"{label} (\w+)", line.strip())
         if match:
-            corner = match.group(1)
-        elif line.strip() in ("setup", "hold", "power"):
+            if found is not None:
+                raise BenchError(f"two {label}s in {path}")
+            found = match.group(1)
+        elif line.strip() in names:
             name = line.strip()
             if name in sections:
                 raise BenchError(f"section {name} twice in {path}")
             sections[name] = []
         elif name:
             sections[name].append(line)
-    missing = [name for name in ("setup", "hold", "power") if name not in sections]
-    if corner is None or missing:
-        raise BenchError(f"{path} lacks {', '.join(missing) or 'its corner'}")
+    missing = [name for name in names if name not in sections]
+    if found is None or missing:
+        raise BenchError(f"{path} lacks {', '.join(missing) or 'its ' + label}")
+    return text, found, sections
+
+
+def total_power(lines, path):
+    """Total power (W) from the one Total line of a report_power section."""
     power = None
-    for line in sections["power"]:
+    for line in lines:
         fields = line.split()
         if fields and fields[0] == "Total" and len(fields) >= 5:
-            if not all(re.fullmatch(NUMBER, field) for field in fields[1:5]):
+            if power is not None or not all(re.fullmatch(NUMBER, field) for field in fields[1:5]):
                 raise BenchError(f"unread power line in {path}: {line.strip()}")
             power = float(fields[4])
     if power is None:
         raise BenchError(f"no total power in {path}")
+    return power
+
+
+def read_corner_report(path):
+    """Corner name, worst setup and hold slack (ns) and total power (W) of one corner's session."""
+    _, corner, sections = report_sections(path, "corner", ("setup", "hold", "power"))
     return {
         "corner": corner,
         "setup": worst_group_slack(sections["setup"], path),
         "hold": worst_group_slack(sections["hold"], path),
-        "power": power,
+        "power": total_power(sections["power"], path),
     }
 
 
@@ -165,26 +179,7 @@ def read_power_report(path, window):
     """Pins annotated from the VCD, pins in all and total power (W) of one window's OpenSTA session, which
     must be the named window's. A report without its window, annotation or total, or whose VCD set the
     activity of fewer than LEAST_ANNOTATED of the pins, raises BenchError."""
-    text = read_text(path)
-    sections = {}
-    name = None
-    found = None
-    for line in text.splitlines():
-        match = re.fullmatch(r"window (\w+)", line.strip())
-        if match:
-            if found is not None:
-                raise BenchError(f"two windows in {path}")
-            found = match.group(1)
-        elif line.strip() in ("annotation", "power"):
-            name = line.strip()
-            if name in sections:
-                raise BenchError(f"section {name} twice in {path}")
-            sections[name] = []
-        elif name:
-            sections[name].append(line)
-    missing = [name for name in ("annotation", "power") if name not in sections]
-    if found is None or missing:
-        raise BenchError(f"{path} lacks {', '.join(missing) or 'its window'}")
+    text, found, sections = report_sections(path, "window", ("annotation", "power"))
     if found != window:
         raise BenchError(f"{path} is for window {found}, not {window}")
     if re.search(r"clock ckr .*(vcd period|no vcd transitions)", text):
@@ -203,16 +198,7 @@ def read_power_report(path, window):
     if not pins or annotated < LEAST_ANNOTATED * pins:
         raise BenchError(f"the VCD annotated {annotated} of {pins} pins in {path}")
 
-    power = None
-    for line in sections["power"]:
-        fields = line.split()
-        if fields and fields[0] == "Total" and len(fields) >= 5:
-            if power is not None or not all(re.fullmatch(NUMBER, field) for field in fields[1:5]):
-                raise BenchError(f"unread power line in {path}: {line.strip()}")
-            power = float(fields[4])
-    if power is None:
-        raise BenchError(f"no total power in {path}")
-    return {"window": found, "annotated": annotated, "pins": pins, "power": power}
+    return {"window": found, "annotated": annotated, "pins": pins, "power": total_power(sections["power"], path)}
 
 
 def run_power(work, design, window, vcd):
