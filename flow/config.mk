@@ -38,6 +38,10 @@ export MAKE_TRACKS = $(FLOW_FOLDER)tracks.tcl
 # CLOCK TREE AND REPAIR
 # Liberty's fanout limit of 8 binds the clock tree as well.
 export CTS_CLUSTER_SIZE = 8
+# The tree is built of buf_4: left to itself CTS took buf_16 throughout, whose
+# internal power made the tree half of the logic's power (4.17 of 8.12 mW in
+# track against 1.56 of 5.48 mW with buf_4, both routed, slack still positive).
+export CTS_BUF_LIST = sg13g2_buf_4
 export CTS_BUF_DISTANCE = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_FOLDER)post_cts.tcl
