@@ -16,7 +16,8 @@ module loop_shell #(
     parameter int START_TRACK = 0,            // 1 starts in the track gear, else in the acquire gear
     parameter int RATIO20 = 1,
     parameter int SETUP_CYCLES = 40,         // setup clock cycles before the logic moves to ckr
-    parameter int LOG_CYCLES = 200
+    parameter int LOG_CYCLES = 200,
+    parameter int DONE_CYCLES = 0             // logged cycles of lock in a row that raise done, 0 never
 ) (
     input  logic        rst_n,
     input  logic        setup_clock,
@@ -30,7 +31,8 @@ module loop_shell #(
     output logic [8:0]  fine,
     output logic        tdc_mode,
     output logic        sel5,
-    output logic        lock
+    output logic        lock,
+    output logic        done
 );
 
     // No statement here waits on a delay. d_cosim cannot step Icarus back when ngspice rejects a time step,
@@ -106,9 +108,11 @@ module loop_shell #(
     int log_file;
     int cycle = 0;
     int ones;
+    int held = 0;
     logic up_sample, dn_sample;
 
     initial log_file = $fopen("loop_cycles.log", "w");
+    initial done = 1'b0;
 
     always @(posedge ckr) if (on_ckr) begin
         ones = $countones(tdc_q);
@@ -124,6 +128,11 @@ module loop_shell #(
             $fflush(log_file);
         end
         cycle = cycle + 1;
+
+        // done rises with the cycle's own log line already written, so a deck that stops on it keeps
+        // every logged cycle
+        held = lock === 1'b1 ? held + 1 : 0;
+        if (DONE_CYCLES > 0 && held >= DONE_CYCLES) done = 1'b1;
     end
 
 endmodule

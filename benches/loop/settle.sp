@@ -15,9 +15,10 @@ vreset reset_drive 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 1n 0 1.1n {vdd})
 vsetup setup_drive 0 pulse(0 {vdd} 2n 40p 40p 210p 500p $setup_pulses)
 asetup [reset_drive setup_drive] [rst_n setup_clock] clock_in
 alogic [rst_n setup_clock ckr_d ck4_d $q_d up_d dn_d]
-+ [c6_d c5_d c4_d c3_d c2_d c1_d c0_d f8_d f7_d f6_d f5_d f4_d f3_d f2_d f1_d f0_d mode_d sel5_d lock_d]
++ [c6_d c5_d c4_d c3_d c2_d c1_d c0_d f8_d f7_d f6_d f5_d f4_d f3_d f2_d f1_d f0_d mode_d sel5_d lock_d done_d]
 + shell
 .model shell d_cosim simulation="ivlng" sim_args=["shell.vvp"] delay=1p
+adone_out [done_d] [done] logic_out
 atdc_out [$q up dn ckr] [$q_d up_d dn_d ckr_d] clock_in
 
 * CODES
@@ -56,7 +57,8 @@ $tdc
 $tran
 .control
 set wr_singlescale
+stop when v(done) > $half
 run
-wrdata $waves v(fref) v(fdiv) v(vt) v(vc) v(ckr)
+wrdata $waves v(fref) v(fdiv) v(vt) v(vc) v(ckr) v(done)
 .endc
 .end
