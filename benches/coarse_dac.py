@@ -94,6 +94,7 @@ def main():
             print(f"{key}_{label(temperature)} = {found[temperature][key]:.3f}")
     print(f"vc_step_pct = {max(f['vc_step_pct'] for f in found.values()):.3f}")
     print(f"settle_code_ns = {max(f['settle_code_ns'] for f in found.values()):.3f}")
+    print(f"cpu_minutes = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.1f}")
 
 
 if __name__ == "__main__":

@@ -218,6 +218,7 @@ def main():
             print(f"cap_{ring}_ff = {totals[ring] * 1e15:.3f}")
         print(f"cap_spread_pct = {spread:.2f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_minutes = {cpu / 60:.1f}")
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ import sys
 import time
 from pathlib import Path
 
+from baftune import cpu
 from benches.gates import gate_failures
 from benches.logic import BenchError
 
@@ -212,6 +213,7 @@ def main(arguments=None):
     print(f"flow {'took' if ran else 'of these sources already finished, waited'} {time.monotonic() - start:.0f} s",
           file=sys.stderr)
     if options.flow_only:
+        print(cpu.minutes_line())
         return
 
     stem = Path(PLATFORM) / DESIGN / "base"
@@ -237,6 +239,8 @@ def main(arguments=None):
     gate_start = time.monotonic()
     gate_failures(netlist, work / "gates", sys.stdout)
     print(f"gate-level run of {netlist.name} took {time.monotonic() - gate_start:.0f} s", file=sys.stderr)
+    # A flow that another process ran, which this bench only waited for, is not in its own CPU time
+    print(cpu.minutes_line())
     print(f"flow bench took {time.monotonic() - start:.0f} s", file=sys.stderr)
 
 

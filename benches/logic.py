@@ -7,6 +7,8 @@ import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from baftune import cpu
+
 ROOT = Path(__file__).resolve().parent.parent
 TESTS = ROOT / "tests" / "logic"
 MODULES = ("logic_tests", "loop_tests")
@@ -132,6 +134,7 @@ def main():
     print(f"misses = {len(failed)}")
     for name, cause in failed:
         print(f"miss {name}: {cause}")
+    print(cpu.minutes_line())
     print(f"logic bench took {time.monotonic() - start:.0f} s", file=sys.stderr)
 
 

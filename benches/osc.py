@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from baftune import coarse, osc, spice
+from baftune import coarse, cpu, osc, spice
 from baftune.edges import MeasurementError
 
 COARSE_MEASURED = [int(round(code)) for code in np.linspace(0, 127, 16)]
@@ -303,6 +303,7 @@ def main():
     print(f"falling_steps = {figures['falling_steps']}")
     print(f"vc_step_pct = {abs(vc_step):.3f}")
     print(f"band_step_pct = {abs(band_step):.3f}")
+    print(cpu.minutes_line())
 
 
 if __name__ == "__main__":

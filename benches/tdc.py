@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from baftune import spice, tdc
+from baftune import cpu, spice, tdc
 from baftune.edges import MeasurementError, counts_between, crossings
 from model import logic
 
@@ -277,7 +277,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        status = main()
     except (spice.SimulationError, MeasurementError) as error:
         print(f"tdc bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    print(cpu.minutes_line())
+    sys.exit(status)

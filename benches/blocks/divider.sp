@@ -102,5 +102,8 @@ foreach run $runs
 
   let k = k + 1
 end
+
+* CPU TIME
+shell sh $ROOT/scripts/deck_cpu.sh
 .endc
 .end

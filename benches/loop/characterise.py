@@ -1,14 +1,13 @@
 """Short transistor runs that the closed-loop benches take their codes and their behavioural fits from."""
 
 import re
-import resource
 import string
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from baftune import edges, loop, spice
+from baftune import cpu, edges, loop, spice
 from baftune.coarse import held_lines
 
 HERE = Path(__file__).resolve().parent
@@ -354,9 +353,8 @@ def code_resistors(names):
 
 
 def cpu_seconds():
-    """CPU time of the simulations run so far by this bench."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    """CPU time of this bench and of the simulations that it has run so far."""
+    return cpu.seconds()
 
 
 # SHARED START OF THE CLOSED-LOOP BENCHES
