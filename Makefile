@@ -2,7 +2,9 @@ SHELL := bash
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/baftune.toml
-CONFIGS := signoff/baftune.toml signoff/dco.toml
+DRAWN := signoff/dco.toml
+CONFIGS := $(CONFIG) $(DRAWN)
+DRAWN_CORES ?= 2
 RTL := $(wildcard rtl/*.sv)
 
 .PHONY: all build rtl gds layout flow test signoff check loop-tt crossings clean
@@ -49,21 +51,25 @@ signoff: build
 	signoff run $(CONFIG)
 
 # Both runs are verbose, so that the logs carry the rows that pass with their
-# figures, and the drawn block's figures line carries dco.wiring_fF.
+# figures, and the drawn block's figures line carries dco.wiring_fF. The drawn
+# block's run is short, so it runs beside the macro's on DRAWN_CORES cores of
+# its own and ends well before the macro's longest benches do.
 check: test layout
-	@set -o pipefail; start=$$(date +%s); status=0; verdicts=(); \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run -v $$config 2>&1 | tee build/$$name.signoff.log || status=1; \
-	  verdicts+=("$$name: $$(tail -n 1 build/$$name.signoff.log)"); \
-	done; \
+	@set -o pipefail; start=$$(date +%s); status=0; \
+	signoff run -v -j $(DRAWN_CORES) $(DRAWN) > build/dco.signoff.log 2>&1 & drawn=$$!; \
+	signoff run -v $(CONFIG) 2>&1 | tee build/baftune.signoff.log || status=1; \
+	wait $$drawn || status=1; \
+	echo; echo "DRAWN BLOCK ($(DRAWN))"; cat build/dco.signoff.log; \
 	echo; echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; \
 	echo; echo "BENCH TIMES"; \
 	for config in $(CONFIGS); do \
 	  $(PYTHON) scripts/bench_times.py build/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
 	echo "signoff runs took $$(( ($$(date +%s) - start) / 60 )) minutes"; \
-	echo; echo "VERDICTS"; printf '%s\n' "$${verdicts[@]}"; \
+	echo; echo "VERDICTS"; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "$$name: $$(tail -n 1 build/$$name.signoff.log)"; \
+	done; \
 	exit $$status
 
 # TYPICAL-CORNER CLOSED LOOP
