@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -159,7 +160,8 @@ def test_figures_and_listed_misses_printed(tmp_path, monkeypatch, capsys):
     bench.main()
     lines = capsys.readouterr().out.splitlines()
     assert lines[:5] == ["failures = 3", "unit_failures = 3", "reset_unknowns = 2", "cases = 4", "misses = 3"]
-    assert lines[5:] == ["miss beta: assert 1 == 2", "miss gamma: crash", "miss delta: never reported"]
+    assert lines[5:8] == ["miss beta: assert 1 == 2", "miss gamma: crash", "miss delta: never reported"]
+    assert len(lines) == 9 and re.fullmatch(r"cpu_minutes = \d+\.\d", lines[8])
 
 
 def test_unit_failures_counted_apart():
