@@ -91,11 +91,11 @@ def model_lock_cycle(tables, presets, step, report):
 def cycles_run(stopped, logged, lock_flags):
     """Reference cycles that the settling run ran. A run stopped by the shell's done ends on the logged cycle
     that raised it, which must close HELD_CYCLES + AFTER_CYCLES cycles of lock in a row. A run that was not
-    stopped ran MAX_CYCLES."""
-    if not stopped:
+    stopped, or stopped only in the cycle after the last one measured, ran MAX_CYCLES."""
+    if not stopped or logged > MAX_CYCLES:
         return MAX_CYCLES
     count = HELD_CYCLES + AFTER_CYCLES
-    if logged > MAX_CYCLES or logged < count or not np.all(np.asarray(lock_flags[logged - count:logged]) == 1):
+    if logged < count or not np.all(np.asarray(lock_flags[logged - count:logged]) == 1):
         raise loop.LoopError(f"the run stopped after {logged} logged cycles, which do not end in {count} cycles "
                              f"of lock within {MAX_CYCLES}")
     return logged

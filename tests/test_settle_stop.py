@@ -35,8 +35,11 @@ def test_a_stop_without_the_lock_held_fails():
         settle.cycles_run(True, 30 + COUNT, flags(31, COUNT - 1))
 
 
-def test_a_stop_past_the_last_cycle_or_too_early_fails():
-    with pytest.raises(LoopError):
-        settle.cycles_run(True, settle.MAX_CYCLES + 1, flags(settle.MAX_CYCLES + 1 - COUNT, COUNT))
+def test_a_stop_after_the_last_measured_cycle_keeps_every_cycle():
+    late = flags(settle.MAX_CYCLES + 1 - COUNT, COUNT)
+    assert settle.cycles_run(True, late.size, late) == settle.MAX_CYCLES
+
+
+def test_a_stop_too_early_fails():
     with pytest.raises(LoopError):
         settle.cycles_run(True, COUNT - 1, flags(0, COUNT - 1))
