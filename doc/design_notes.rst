@@ -2215,3 +2215,106 @@ Failures found in the ramps, with their causes and what was tried:
   codes 461 down through segments 3 and 2), whose held gains drift apart by up to 20 % over the ramp, while the
   residuals of one direction set both steps. Not fixed: it needs the segment gains measured in lock
   (segment_gain_refine, R16).
+
+CI time and the settling run's stop
+-----------------------------------
+
+Failure: in the fresh-clone CI run of e4e5dae (97 minutes on 8 cores) the settling run at ff took 59.1 of its 60
+minutes. Cause: the run's length came from the model's lock cycle from the same start, plus 10 held and 20 spare
+cycles, up to 70. At ff the model sets lock only at cycle 58, while the transistor loop locked at cycle 24, so the
+run went to cycle 70 and spent over 40 cycles in lock, at 41 to 48 CPU seconds a cycle.
+
+Fix: the bench shell raises a done output once the logic's lock flag has been set for 15 logged cycles in a row (the
+10 held cycles and 5 more), and the settling deck stops on it with ``stop when v(done) > vdd/2`` in its control
+block. ngspice 45 honours the condition in batch mode, ends the transient with "run simulation interrupted" and
+writes the waveforms up to the stop. The shell writes the cycle's log line before done rises, so the last logged
+cycle is the last one measured, and the bench checks that the run ends on 15 cycles of lock. ``MAX_CYCLES`` (70)
+stays the bound for a loop that never holds lock, ``settle.cycles`` is the count that the run ran, and the model's
+lock cycle is only logged. The ten cycles that ``settled()`` judges start with the lock held five, and the model
+comparison covers every cycle run.
+
+Runs (``signoff sim signoff/baftune.toml settle --corner tt`` and ``--corner ff`` with ``-j 1``, behavioural
+oscillator and dividers with the extracted dco's fit, other blocks schematic; before on 429dcf1, after on 00cb2b6;
+ff before is the fresh-clone CI run of e4e5dae):
+
+==========  ======  ==========  ======  ==============  =========  =================  ===========
+Run         Cycles  Lock cycle  locked  final (ps)      agreement  settling run (s)   bench CPU
+==========  ======  ==========  ======  ==============  =========  =================  ===========
+tt before   51      37          1       -21.76          66.58 %    2423               51.4 min
+tt after    52      37          1       -23.85          67.42 %    2317               49.0 min
+ff before   70      24          1       (CI run)        98.6 %     (CI run)           59.1 wall min
+ff after    39      24          1       -16.28          81.43 %    1614               38.3 min
+==========  ======  ==========  ======  ==============  =========  =================  ===========
+
+The bench CPU of the run before counts its simulations alone, and that of the runs after the bench's own process
+as well (a few seconds).
+
+The cycle logs show both runs starting where they should: cycle 0 sits at the presets in the acquire gear (coarse
+80, fine 314 at tt, coarse 50, fine 250 at ff) with fdiv 152 and 150 ps late (TDC counts 28 and 24), the sequencer
+shifts to the track gear at cycles 12 and 16, and the error stays within 22 ps of the TDC's zero from cycle 8 on at
+tt and within 20 ps from cycle 9 on at ff. The TDC is inside its line throughout. The lock flag is set at cycles 37
+and 24 and holds to the end, and at ff the deck stopped on done at cycle 38 ("condition met: stop when v(done) >
+0.63" in its log). At tt the model's lock cycle (21) plus 30 gave 51 cycles, so the stop changes little there (the
+first 51 cycles of both runs agree to the last digit of the cycle table), because the transistor loop locks late
+while its TDC count sits one tap above the zero.
+
+``settle.agreement_pct`` compares every cycle that the run ran, so at ff its window is now 39 cycles instead of 70,
+and the figure depends on the window: the measured error settles near -15 ps while the model's settles near +17 to
++32 ps, and that tail fills the RMS. From the runs' cycle tables, the first 20, 30 and all cycles give 33.0, 47.9
+and 66.6 % at tt and 50.9, 68.7 and 81.4 % at ff. The row is missed at every window and stays on the pending list,
+and a fixed window has not been chosen.
+
+Bench times
+-----------
+
+Every bench in CI prints ``cpu_minutes``, the CPU time of its own process and of every child that it waited for. The
+divider deck prints the CPU time of its ngspice process through ``scripts/deck_cpu.sh``, and ``make flow`` prints
+the flow's own figure into its log. The flow bench in CI counts only what it runs itself, because the flow that it
+waits for belongs to ``make flow``. ``scripts/bench_times.py`` reads the figure of every bench run in a signoff
+folder (``spec/BENCH/RUN/command.log``, or ``run.log`` for a deck), prints it beside the wall minutes and fails on a
+run without one.
+
+CPU minutes a run at tt, each from a ``signoff sim ... --corner tt -j 1`` run on this branch beside other workers'
+runs (extracted dco):
+
+========================  ===========  ==================  ====  ==================================================
+Bench                     Runs in CI   CPU minutes at tt   Plan  Where it goes
+========================  ===========  ==================  ====  ==================================================
+osc                       6            5.0 and 4.3         5     one run at each temperature end, from its log
+tdc                       13           6.6                 4     the sweep deck (6 minutes); three corners and ten
+                                                                 mismatch samples at ss
+settle                    3            51.4                40    settling transient 2423 s for 51 cycles,
+                                                                 characterisation 409 s
+cycles                    3            35.9                25    ten-cycle transient 1381 s, characterisation 446 s,
+                                                                 warm-up and first pass 324 s
+model                     3            49.2                30    tables 841 s, phase-noise decks 1557 s (ISF
+                                                                 transients about 1050 s, held-ring noise 442 s),
+                                                                 ramps 515 s
+bands                     3 and 3      5.0                       fault runs of the ladder fault too
+logic                     1 and 1      0.9                 5
+block_divider             3 and 3      3.1                       fault runs of the divider fault too
+core (drawn block)        6            1.6 to 1.9          5     its whole configuration 10.6 CPU minutes with DRC,
+                                                                 LVS, pex and its fault (``-j 1``)
+========================  ===========  ==================  ====  ==================================================
+
+Outside signoff, ``make build`` took 53 s (Yosys synthesis), the 670 tests 60 s on one thread
+(``test_model_jitter``, ``test_model_ramp_rerun`` and ``test_logic_twin`` take about two thirds) and ``make layout``
+4 s.
+
+The stop saves about 21 CPU minutes at ff (an estimated 59 for 70 cycles at the after run's 41 s a cycle, against
+38.3) and none at tt. With it the macro's runs hold about 530 CPU minutes (osc 29, tdc 86, settle about 130 with ss
+estimated from its lock at cycle 20 in the CI run, cycles 108, model 148, bands 15, the divider 9, logic and the
+flow bench a few) and the planted faults about 25 more, so they need about 70 minutes on 8 cores even when packed
+without a gap. No single run is longer than about 50 minutes (settle at tt, the model bench), so CI is bound by its
+CPU minutes rather than by one chain: the estimate is 70 to 75 minutes on 8 cores with ``make build``, the tests and
+the layout, before the flow's own routing, which runs at nice 10 beside it. The plan's 60 minutes need about 90 more
+CPU minutes out of the model, tdc and closed-loop benches. We found no cut that keeps their figures: the ISF
+transients already run at 10 ps, half the steps a cycle that jitter wants, the held-ring noise takes its time in its
+120 operating points (two frequencies in place of six took 3.6 minutes against 3.7 in a hand run of the tt deck),
+the tdc sweep is known to be integrated too coarsely already, and the closed-loop transients hold the blocks that
+their rows name. Benches share no results, so the characterisation that settle and cycles both run (about 7 minutes
+each a corner) stays repeated.
+
+The drawn block's configuration now runs beside the macro's in ``make check`` on two cores of its own
+(``DRAWN_CORES``), which takes its 10.7 minutes on one core out of the serial path. Concurrent ``signoff`` runs of
+one project were used throughout these measurements without a clash.

@@ -72,8 +72,10 @@ attempt at a row is in `doc/attempts.rst`.
 The logic goes through the kit's stock OpenROAD flow (`make flow`, and the flow bench in CI); in the run of the
 table the routed logic holds 37,312 cells on 410,671 um2 (39.4 % of the core). The flow's power figure is a
 vectorless estimate and is not one to design from (pending list). CI starts the flow at once beside signoff's runs,
-its routing at a lower priority, and prints each bench's time. The settling run at ff took 59.1 of its 60 minutes
-and the whole run 97 of the 100 allowed, so the margins are small. The crossings of the ranges are recorded in
+its routing at a lower priority, and prints the CPU and wall minutes of each bench. The settling run at ff took 59.1
+of its 60 minutes and the whole run 97 of the 100 allowed, so the margins are small. The settling run now stops five
+cycles after the transistor loop's lock has held ten, which at ff took 39 cycles and 38.3 CPU minutes in place of 70
+cycles (`signoff sim` of 00cb2b6). The crossings of the ranges are recorded in
 `doc/crossings.rst` (on the two-level ladder), and the datasheet is `doc/datasheet.rst`.
 
 ![Bands of the extracted dco at every corner and temperature end](doc/tuning_curves.png)
