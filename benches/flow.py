@@ -9,6 +9,7 @@ import sys
 import time
 from pathlib import Path
 
+from baftune import cpu
 from benches.gates import POWER_WINDOWS, gate_failures, power_windows
 from benches.logic import BenchError
 
@@ -314,6 +315,7 @@ def main(arguments=None):
     print(f"flow {'took' if ran else 'of these sources already finished, waited'} {time.monotonic() - start:.0f} s",
           file=sys.stderr)
     if options.flow_only:
+        print(cpu.minutes_line())
         return
 
     stem = Path(PLATFORM) / DESIGN / "base"
@@ -350,6 +352,9 @@ def main(arguments=None):
     design = {"FINAL_ODB": str(results / "6_final.odb"), "FINAL_SPEF": str(results / "6_final.spef")}
     print_power(logic_power(work / "power", design, vcds), windows)
     print(f"power run took {time.monotonic() - power_start:.0f} s", file=sys.stderr)
+
+    # A flow that another process ran, which this bench only waited for, is not in its own CPU time
+    print(cpu.minutes_line())
     print(f"flow bench took {time.monotonic() - start:.0f} s", file=sys.stderr)
 
 
