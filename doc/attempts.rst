@@ -252,3 +252,16 @@ Setup slack at the slow Liberty (flow_setup_slow, 0 ns)
    +0.369 ns and hold +0.265 ns at the slow corner, setup +1.242 ns and hold +0.042 ns at the fast corner, 0
    detailed-routing and antenna violations, 33,608 cells, 365,043 um2 at 55.1 % utilisation. Met; CI's own run
    of the flow bench gives the figures that the README's table holds.
+
+Logic cells (logic_cells, 15,000)
+---------------------------------
+
+1. One serial engine (a shift-add multiplier and a restoring divider, one bit a cycle) for the step calibration's
+   conversions and window check, the survey's gain table, the five reciprocals and the tracker, which already had
+   its own; the loop filter's third sample product and the phase normaliser's product removed, both replaced by
+   sums of the same value; then clock gates and a buf_4 clock tree for the power row. ``make flow`` and the flow
+   bench on that RTL (routed, 3 threads): 23,386 cells on 255,219 um2, against 37,312 cells on 410,671 um2 in the
+   fresh-clone CI run of e4e5dae. Yosys's own mapping of the RTL onto the slow Liberty, module by module, puts
+   about 4,300 cells in the loop filter (two sample products, two gain products and their shifts), 2,800 in the
+   tracker, 2,200 in the step calibration, 1,800 in the survey, 1,000 in the engine and 1,100 each in the
+   sequencer, the period analyser and the register file; the flow adds some 1,500 buffers. The row stays open.

@@ -2319,9 +2319,32 @@ clocks as the routed one does, gave 7.525 mW in track and 7.630 mW in start-up: 
 clock pins through the SDC's buf_4 with 3.6 to 4.2 ns edges, beyond the Liberty's 2.5 ns tables. The routed figure
 takes its edges from the clock tree and adds the tree's buffers and the wiring. Estimate from these runs: at 2.7 uW
 a flop, 4 mW holds fewer than about 1,480 flops with nothing else, so with today's 1,333 flops the routed figure is
-likely near the limit or over it, and the flop count of the serial engine sets it. No routed run has printed it
-yet: the RTL is being reduced to one serial engine (R26), and the flow was not run on the RTL of today, so the row
-has no figure and the pending list keeps flow_power_vectorless.
+likely near the limit or over it.
+
+Routed runs (``make flow`` and then the flow bench in a clone of its own, 3 or 4 threads beside other runs, routed
+netlist in Icarus, OpenSTA at the typical Liberty):
+
+=========================================================  ========  ========  ==========  ==========  ========
+Logic                                                      Cells     Track     Start-up    Clock tree  Flops
+                                                                     (mW)      (mW)        (mW)        (mW)
+=========================================================  ========  ========  ==========  ==========  ========
+Serial engine, CTS left to pick its buffer (buf_16)        23,139    8.116     8.256       4.174       3.384
+Same RTL, clock tree of buf_4                              23,265    5.478     5.633       1.558       3.362
+Clock gates on the start-up blocks, reciprocals, registers 23,386    3.125     4.633       0.863       1.716
+=========================================================  ========  ========  ==========  ==========  ========
+
+Failure: the first routed figure was 8.1 mW against the 4 mW budget. Cause: left to itself, CTS built the tree of
+359 buf_16 cells, whose internal power made the tree 51 % of the total, and all 1,138 flops saw every ckr edge
+although some 600 of them change only during start-up or on a register write. Fix: the tree is built of buf_4
+(``CTS_BUF_LIST`` in flow/config.mk), and three clock gates (``baftune_clock_gate``, the kit's sg13g2_lgcp_1
+through the platform's OPENROAD_CLKGATE in the flow, a latch and an AND in simulation) stop the clock of the band
+search, the period, fine-gain and step calibrations and the survey in the track gear and in park once the engine
+has nothing of theirs, of the reciprocals between writes, and of the register file between writes. Every register
+behind a gate keeps its own enable, so a gate that stayed open would change nothing but power; the twin tests and
+the logic bench give the same results with and without the gates. The routed run of the last row meets every flow
+row (no violations, setup +0.269 and +1.174 ns, hold +0.244 and +0.062 ns at the slow and fast Liberty) and its
+three gate-level cases. In track 55 % of the 3.125 mW is still the flops that run every cycle (the TDC sample,
+the loop filter, the tracker and the engine, whose conversions repeat in the background), and 28 % the tree.
 
 The flow bench no longer prints the vectorless ``power_mw`` nor runs the typical corner's timing session, which
 only served it. Beside ``cells`` and ``area_um2`` it prints ``route_minutes`` and ``route_cpu_minutes``, global

@@ -337,3 +337,66 @@ to be made; R14 and R18 are made.
      - A band table is monotonic in both codes, and a point against the trend is measured again and fails the
        bench if it stays.
      - Open: the model bench's table check, with a test on a table with one bad point.
+
+Review of the handovers and the one-string DAC
+----------------------------------------------
+
+The loop was read again after the one-string coarse DAC and the serial frequency-step tracker landed, with the
+open items and the attempts on the ramp rows. R23, R24 and R28 to R29 are repairs still to be made and stand in
+the pending list; R25 and R26 are made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - A handover moves both codes on one edge, but vt lags its code by 8.6 ns at ss and vc does not, so for
+       about 9 ns the frequency is a band step off, which alone leaves about 100 to 155 ps.
+     - blocks ramp_lock and ramp_phase at ss
+     - Phase-neutral hops: the DACs' lags matched, or a one-cycle fine offset a direction learned in lock.
+     - Open (pending row review_hop_lag).
+   * - R24
+     - A hop's residual is read 64 cycles after it, when the integral holds about 0.75 of the kick, and the
+       segment gains keep their start-up values, so the steady kick at ss is about 1.5 MHz.
+     - blocks ramp_lock and ramp_phase
+     - The local fine gain estimated in lock, and the residual scaled by the settled fraction.
+     - Open (pending row segment_gain_refine).
+   * - R25
+     - The power row covered the analog blocks alone. The logic's only figure was OpenSTA's vectorless 579 mW.
+     - the power row cannot be called met for the macro
+     - The logic's power from the routed netlist's own switching, track and start-up windows of a gate-level
+       run at N = 20, read by OpenSTA at the typical Liberty with the routed parasitics, a row of our own at
+       4 mW; clock gates and a buf_4 clock tree to meet it.
+     - The row logic_power (flow bench). ``make flow`` and the flow bench on the gated RTL: 3.125 mW in track
+       and 4.633 mW in start-up (routed netlist in Icarus, OpenSTA at the typical Liberty), against 8.116 mW
+       before the gates and the buf_4 tree.
+   * - R26
+     - Two thirds of the logic's arithmetic was parallel products used only at start-up, 37,312 routed cells on
+       410,671 um2, and the routing was CI's longest step.
+     - costs area, power, CI time and timing margin
+     - The start-up arithmetic, the reciprocals and the tracker share one serial engine; the sample path keeps
+       only the loop filter's products. Budget 15,000 cells.
+     - The row logic_cells (flow bench): 23,386 cells on 255,219 um2 in ``make flow`` of the gated RTL, so the
+       row stays open (attempt 1); lock_time over 64 starts a ratio 18.74, 19.60 and 18.42 us on the model
+       bench's tables of tt, ss and ff (model); the twin tests and the logic bench on the engine.
+   * - R27
+     - The one-string DAC draws 5.9 mA, 68 % of the analog power, and its step uniformity rests on a schematic.
+     - costs margin; uniformity unproven
+     - Draw and extract the string, or lower its current with a held vc.
+     - Open (pending row coarse_string_drawn).
+   * - R28
+     - The bandwidth row is judged after start-ups at -40 and 125 C, while a start-up at 27 C gives 1.92 MHz at
+       tt and 2.17 MHz at ss.
+     - hides bandwidth misses
+     - Bandwidth and peaking after start-ups at -40, 27 and 125 C and after every ramp.
+     - Open (pending row review_bandwidth_27c).
+   * - R29
+     - A survey whose neighbouring read saturates keeps one gain in every segment and raises no flag.
+     - a calibration fails silently
+     - Retry with a smaller jump; a sticky flag when the survey still fails.
+     - Open (pending row review_survey_flag).

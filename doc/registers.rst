@@ -28,6 +28,7 @@ baftune_step_calibration    Band-step hops, their conversion to codes and the wi
 baftune_survey              Second gain measurement and the gain table
 baftune_tracker             Handovers and the band steps held as frequencies
 baftune_segment             Segment of a fine code
+baftune_clock_gate          Clock gate: the kit's integrated gate in the flow, a latch in simulation
 baftune_band_counter        ck4 counter behind a two-flop synchroniser
 baftune_period_analyser     First whole high and low interval of a period-mode snapshot
 baftune_registers           Register file and read multiplexer
@@ -357,6 +358,11 @@ Timing
 The sample path, from the TDC flops through the popcount and one multiply-add to the fine code, settles within
 one ckr cycle, because the gain products are registered a cycle ahead. The sample path and the gain products are
 the only parallel products. Timing on the Liberty models and the cell count are checked in the flow.
+
+Three clock gates (``baftune_clock_gate``) stop ckr where nothing changes: at the band search, the period,
+fine-gain and step calibrations and the survey in the track gear and in park once the engine holds no job of
+theirs, at the reciprocals between writes of their registers, and at the register file between writes. Every
+register behind a gate keeps its own enable, so the gates change power alone.
 
 Arithmetic engine
 -----------------
