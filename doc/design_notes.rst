@@ -2268,6 +2268,18 @@ cycles from -40 to 125 C) holds a steady -140 ps error against the 150 ps loss t
 logic, and with the engine the lock drops there once and the loop restarts its calibration, so the rerun
 checks also run on a ramp a third slower, where both pass.
 
+Regression of the model's loop rows: in the fresh-clone CI run of 849a5ec (model, extracted dco) the bandwidth
+after start-up is 2.20, 1.89 and 2.01 MHz at tt, ss and ff against 1.92, 1.89 and 1.87 MHz in that of e4e5dae,
+and the ramps drop lock 12, 45 and 9 times with peaks of 276, 467 and 282 ps against 4, 26 and 3 times and 190,
+321 and 309 ps, so ramp_phase at tt, met before, is missed again. Both rows were open at every corner and stay
+so. Cause, as far as it was run down: on the tt tables of one model bench run the N = 16 start at 125 C ends with
+segment 3 at 0.0412 tap a code a cycle against 0.0454 with parallel products, because the survey's two-pair
+measurement, taken a few cycles later, reads 2 % lower and the line through both measurements carries that 9 % to
+the far segment; a ramp rerun on one set of ss tables shows the same in the hops' conversions (segments 0 and 1
+at -13 and -8 % against -8 and -7 %). The ramps now start from the loop once its table and reciprocals have
+landed (``model.run.locked``), which changed the ss rerun by one drop. The repair is the fine gain measured in
+lock, which the handover work brings.
+
 Logic power from its own switching (R25)
 ----------------------------------------
 
