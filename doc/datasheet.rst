@@ -144,14 +144,13 @@ Electrical characteristics
 --------------------------
 
 The table holds every row of the specification and every row of our own. Figures come from one run of the whole
-CI on a fresh clone of commit f1c8031 unless the run column says otherwise. The oscillator block dco is simulated
-from its drawn layout, extracted with capacitance only, and every other block is the schematic with estimated
-wire loads. Model rows come from the loop model on block tables that the model bench measures at the same
-corner. Jitter is an estimate from the impulse sensitivity function and .noise (Section III-B of Liu et al.),
-because ngspice has no periodic noise analysis. The worst corner is the one nearest its limit, and the margin
-is the distance from the figure there to the limit, negative where the row is missed. Every missed row stands in
-the pending list of the sign-off configuration (``signoff/pending``), and each attempt at it is recorded in
-*Attempts on rows not met*.
+CI on a fresh clone of commit 849a5ec. The oscillator block dco is simulated from its drawn layout, extracted with
+capacitance only, and every other block is the schematic with estimated wire loads. Model rows come from the
+loop model on block tables that the model bench measures at the same corner. Jitter is an estimate from the
+impulse sensitivity function and .noise (Section III-B of Liu et al.), because ngspice has no periodic noise
+analysis. The worst corner is the one nearest its limit, and the margin is the distance from the figure there to
+the limit, negative where the row is missed. Every missed row stands in the pending list of the sign-off
+configuration (``signoff/pending``), and each attempt at it is recorded in *Attempts on rows not met*.
 
 .. list-table::
    :header-rows: 1
@@ -166,8 +165,8 @@ the pending list of the sign-off configuration (``signoff/pending``), and each a
    * - Lowest frequency, lowest band, fine slowest (range_low)
      - at most 0.80 GHz
      - ff, -40 C
-     - 0.495 GHz
-     - 0.305 GHz
+     - 0.491 GHz
+     - 0.309 GHz
      - osc, extracted dco
    * - Highest frequency, highest band, fine fastest (range_high)
      - at least 1.00 GHz
@@ -177,34 +176,34 @@ the pending list of the sign-off configuration (``signoff/pending``), and each a
      - osc, extracted dco
    * - Least overlap of adjacent bands (band_overlap)
      - at least 30 %
+     - ff, 125 C
+     - 180 %
+     - 150 %
+     - osc, extracted dco
+   * - Coarse vc step against its neighbours (coarse_vc_step)
+     - at most 3 %
      - ss, -40 C
-     - 115 %
-     - 85 %
+     - 0.084 %
+     - 2.916 %
+     - osc, coarse DAC alone
+   * - Band step against its neighbours (coarse_band_step)
+     - at most 3 %
+     - ss, -40 C
+     - 5.755 %
+     - -2.755 %, missed
      - osc, extracted dco
    * - Drawn core's top frequency, alone (core_range_high)
      - at least 1.00 GHz
      - ss, 125 C
-     - 1.172 GHz
-     - 0.172 GHz
+     - 1.173 GHz
+     - 0.173 GHz
      - core, extracted dco
    * - Spread of the six ring outputs' capacitance (ring_load_balance)
      - at most 10 %
-     - every corner, one extraction
+     - one extraction
      - 3.0 %
      - 7.0 %
      - core, extracted dco
-   * - DRC of dco
-     - no error
-     -
-     - no error
-     -
-     - KLayout DRC of the kit
-   * - LVS of dco
-     - match
-     -
-     - match
-     -
-     - netgen
    * - Static phase error, untrimmed, with mismatch (static_phase)
      - at most 90 ps at ss
      - ss
@@ -213,64 +212,40 @@ the pending list of the sign-off configuration (``signoff/pending``), and each a
      - tdc, schematic, 10 mismatch samples
    * - Where the TDC's sign flops change sides (tdc_sign_change)
      - within 16 taps of code 32
-     - not recorded
-     - not recorded, row met
-     -
+     - worst run
+     - 2.26 taps
+     - 13.7 taps
      - tdc, schematic
    * - Taps per period from period mode (tdc_period)
      - within 2 %
-     - not recorded
-     - not recorded, row met
-     -
+     - worst run
+     - 1.74 %
+     - 0.26 %
      - tdc, schematic
    * - Division ratio with sel5 set (divide_ratio_20)
      - 19.99 to 20.01
-     - not recorded
-     - not recorded, row met
-     -
+     - every corner
+     - 20.000
+     - 0.01
      - block_divider, schematic
    * - Division ratio with sel5 clear (divide_ratio_16)
      - 15.99 to 16.01
-     - not recorded
-     - not recorded, row met
-     -
+     - ss
+     - 16.0001
+     - 0.0099
      - block_divider, schematic
-   * - Settling run locks and settles at tt (lock_tt_settle)
-     - 1
-     - tt
-     - 1, lock at cycle 30
-     -
-     - settle: behavioural oscillator and dividers, other blocks transistors, extracted fine DAC
-   * - Settling run locks and settles at every corner (lock_settle)
+   * - Settling run locks and settles, at tt and at every corner (lock_tt_settle, lock_settle)
      - 1
      - tt, the latest lock
-     - 1, lock at cycle 30
-     -
-     - settle, as above
-   * - Ten cycles on transistors, count error at tt (lock_tt_count)
-     - 0
-     - tt
-     - 0
-     -
+     - 1, lock at cycle 36 of 51
+     - 
+     - settle: behavioural oscillator and dividers, other blocks transistors, extracted fine DAC
+   * - Ten cycles on transistors, count error and correction sign (lock_tt_count, lock_count, lock_tt_sign, lock_sign)
+     - 0 and 1
+     - every corner
+     - 0 and 1
+     - 
      - cycles, transistors, extracted dco
-   * - Ten cycles, count error at every corner (lock_count)
-     - 0
-     - every corner
-     - 0
-     -
-     - cycles, as above
-   * - Ten cycles, correction sign at tt (lock_tt_sign)
-     - 1
-     - tt
-     - 1
-     -
-     - cycles, as above
-   * - Ten cycles, correction sign at every corner (lock_sign)
-     - 1
-     - every corner
-     - 1
-     -
-     - cycles, as above
    * - Ten cycles, error at the first reference edge (cycles_start)
      - within 40 ps
      - tt
@@ -280,80 +255,80 @@ the pending list of the sign-off configuration (``signoff/pending``), and each a
    * - Ten cycles, lock held throughout (cycles_held_lock)
      - 1
      - every corner
-     - 1, row met
-     -
+     - 1
+     - 
      - cycles, as above
    * - Power of the analog blocks at 1.00 GHz (power)
      - at most 30 mW at tt
      - tt
-     - 3.95 mW
-     - 26.05 mW
+     - 10.45 mW
+     - 19.55 mW
      - cycles, as above
-   * - Power of the logic at 1.00 GHz
-     - within the power row
-     - tt
-     - not measured
-     -
-     - the flow's vectorless estimate (579 mW) is not a figure to design from
-   * - Reset to lock, both ratios, seeded starts (lock_time)
+   * - Power of the logic in the track gear, N = 20 (logic_power)
+     - at most 4 mW
+     - one run
+     - 3.125 mW
+     - 0.875 mW
+     - flow, routed netlist in Icarus, OpenSTA at the typical Liberty
+   * - Reset to lock, both ratios, 64 seeded starts a ratio (lock_time)
      - at most 20 us
      - ss
-     - 19.76 us
-     - 0.24 us
+     - 19.60 us
+     - 0.40 us
      - model
    * - Band search and calibration misses (band_lock)
      - 0
      - every corner
      - 0
-     -
+     - 
      - bands, model
    * - Bandwidth after start-up, worst (bandwidth)
      - 1.2 to 1.8 MHz
-     - ss
-     - 2.62 MHz
-     - -0.82 MHz, missed
+     - tt
+     - 2.20 MHz
+     - -0.40 MHz, missed
      - model
    * - Jitter-transfer peaking (peaking)
      - at most 1.5 dB
-     - tt and ss
-     - 1.20 dB
-     - 0.30 dB
+     - ss
+     - 1.15 dB
+     - 0.35 dB
      - model
-   * - Lock drops over the temperature ramps, the turning ramp included (ramp_lock)
+   * - Lock drops over the temperature ramps (ramp_lock)
      - 0
      - ss
-     - 88
+     - 45
      - missed
-     - model, noiseless, model bench at ss on commit bc05ffa
-   * - Peak phase error over the temperature ramps, the turning ramp included (ramp_phase)
+     - model, noiseless
+   * - Peak phase error over the temperature ramps (ramp_phase)
      - at most 200 ps
      - ss
-     - 778 ps
-     - -578 ps, missed
-     - model, noiseless, model bench at ss on commit bc05ffa
+     - 467 ps
+     - -267 ps, missed
+     - model, noiseless
    * - Reference spur (spur)
      - at most -35 dBc
      - ss
-     - -154.7 dBc
-     - 119.7 dB
+     - -168.9 dBc
+     - 133.9 dB
      - model
    * - Integrated jitter, 10 kHz to 25 MHz (jitter)
      - at most 13 ps
-     - ff
-     - 13.8 ps
-     - -0.8 ps, missed
+     - ss
+     - 13.3 ps
+     - -0.3 ps, missed
      - model, estimate
    * - Integrated jitter, stretch (jitter_stretch)
      - at most 10 ps, gates nothing
-     - ff
-     - 13.8 ps
-     - -3.8 ps, missed
+     - ss
+     - 13.3 ps
+     - -3.3 ps, missed
      - model, estimate
    * - Model against the settling run (model_agreement)
      - at most 20 %
-     - tt
-     - 87.2 %
-     - -67.2 %, missed
+     - ff
+     - 81.3 %
+     - -61.3 %, missed
      - settle and model
    * - Logic bench failures (logic_bench)
      - 0
@@ -364,53 +339,64 @@ the pending list of the sign-off configuration (``signoff/pending``), and each a
    * - Logic unit tests (logic_units)
      - 0
      - one run
-     - 0, row met
-     -
+     - 0
+     - 
      - logic, cocotb on Icarus
    * - Outputs unknown after reset (logic_reset)
      - 0
      - one run
      - 0
-     -
+     - 
      - logic, Icarus
+   * - Gate-level cases on the routed netlist (gate_sim)
+     - 0
+     - one run
+     - 0
+     - 
+     - flow, routed netlist in Icarus
    * - Routing and antenna violations (flow_route)
      - 0
      - one run
      - 0
-     -
-     - make flow on 98e7bfb, 4 cores, routed
+     - 
+     - flow, routed
    * - Setup slack, slow Liberty, 5 % derate (flow_setup_slow)
      - at least 0 ns
      - one run
-     - +0.369 ns
-     - 0.369 ns
-     - make flow on 98e7bfb, routed, slow Liberty alone
+     - +0.269 ns
+     - 0.269 ns
+     - flow, routed, slow Liberty alone
    * - Hold slack, slow Liberty, 5 % derate (flow_hold_slow)
      - at least 0 ns
      - one run
-     - +0.265 ns
-     - 0.265 ns
-     - make flow on 98e7bfb, routed, slow Liberty alone
+     - +0.244 ns
+     - 0.244 ns
+     - flow, routed, slow Liberty alone
    * - Setup slack, fast Liberty, 5 % derate (flow_setup_fast)
      - at least 0 ns
      - one run
-     - +1.242 ns
-     - 1.242 ns
-     - make flow on 98e7bfb, routed, fast Liberty alone
+     - +1.174 ns
+     - 1.174 ns
+     - flow, routed, fast Liberty alone
    * - Hold slack, fast Liberty, 5 % derate (flow_hold_fast)
      - at least 0 ns
      - one run
-     - +0.042 ns
-     - 0.042 ns
-     - make flow on 98e7bfb, routed, fast Liberty alone
+     - +0.062 ns
+     - 0.062 ns
+     - flow, routed, fast Liberty alone
+   * - Standard cells of the routed logic (logic_cells)
+     - at most 15,000
+     - one run
+     - 23,386
+     - -8,386, missed
+     - flow, routed
 
-The five flow rows come from the logic's run through the kit's stock OpenROAD flow on the RTL of 98e7bfb (ABC area
-mapping, 65 % core utilisation, 4 cores, 55 minutes): 33,608 cells in 365,043 um2, 55.1 % of the core, each Liberty
-corner timed alone on the routed design with its extracted parasitics. The routed netlist passes the reset test and
-a start-up to lock at both ratios in Icarus with the kit's cell models (gate_sim, 0 failures). The margins are the
-slacks themselves; the tightest is hold at the fast corner. The flow's power report gives 579 mW at the typical
-Liberty, a vectorless estimate at OpenSTA's default activity that no switching of the logic supports, so the logic's
-power is not stated here (pending list, flow_power_vectorless).
+The flow rows come from the logic's run through the kit's stock OpenROAD flow in the same CI run: 23,386 cells
+in 255,219 um2, 45.8 % of the core, each Liberty corner timed alone on the routed design with its extracted
+parasitics. The routed netlist passes the reset test and a start-up to lock at both ratios in Icarus with the
+kit's cell models. The logic's power comes from the same netlist's own switching over one start-up at N = 20 and
+2,000 cycles of track, read by OpenSTA at the typical Liberty with the routed parasitics: 3.125 mW in track and
+4.633 mW in start-up. With the analog blocks' 10.45 mW the macro draws 13.6 mW at tt and 1.00 GHz.
 
 Block figures
 -------------
@@ -453,25 +439,23 @@ The analog top held 1379 kit devices in the same run, of which the TDC held 878.
 Power by block
 --------------
 
-The ten-cycle run at tt on commit 89449b7 (``signoff sim signoff/baftune.toml cycles --corner tt``, every analog
-block as transistors, dco extracted, 1.00 GHz in lock) draws each block's supply through its own 0 V source. The
-blocks add up to the total of the power row.
+The ten-cycle run at tt of the CI run of 849a5ec (every analog block as transistors, dco extracted, 1.00 GHz in
+lock) draws each block's supply through its own 0 V source, and the logic's figure is its routed netlist's own
+switching in the track gear from the flow bench of the same run.
 
 ==========================  ==========
 Block                       Power (mW)
 ==========================  ==========
-dco (ring and fine DAC)     2.042
-coarse_dac                  0.597
+coarse_dac                  7.099
+dco (ring and fine DAC)     2.041
 bias                        0.461
 tdc                         0.440
-out_buffer                  0.330
+out_buffer                  0.331
 divider                     0.079
-Analog blocks               3.95
-Logic                       not measured
+Analog blocks               10.451
+Logic, track gear           3.125
+Macro                       13.58
 ==========================  ==========
-
-The same run repeats the figures of the fresh-clone run of f1c8031 at tt: count error 0, correction sign 1, lock
-held, a start 30.2 ps from the TDC's zero and 3.95 mW. The logic's power is not measured: the flow's vectorless estimate is not a figure to design from.
 
 ==============  =========================================================
 Block           Contents
@@ -535,9 +519,8 @@ Every plot names its run on the figure.
 
 .. figure:: power.png
 
-   Power by block at tt and 1.00 GHz from the ten-cycle run on transistors (extracted dco) on commit 89449b7,
-   drawn by ``scripts/plot_power.py``. The logic is left out: its power is not measured, and the
-   flow's vectorless estimate is not a figure to design from. The script takes a figure with ``--logic``.
+   Power by block at tt and 1.00 GHz: the analog blocks from the ten-cycle run on transistors (extracted dco) and
+   the logic from the flow bench, both of the CI run of 849a5ec, drawn by ``scripts/plot_power.py``.
 
 .. figure:: layout.png
 

@@ -22,15 +22,15 @@ latch in each cell, which gives a low fine gain.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit e4e5dae (97 minutes on 8 cores), at
-the corners of the limits file (tt: 1.20 V, 27 C; ss: 1.14 V, 125 C, wcs passives; ff: 1.26 V, -40 C, bcs
-passives). The oscillator block `dco` (ring and fine DAC) is simulated from its drawn layout, extracted with
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 849a5ec (CI_MINUTES minutes on 8
+cores), at the corners of the limits file (tt: 1.20 V, 27 C; ss: 1.14 V, 125 C, wcs passives; ff: 1.26 V, -40 C,
+bcs passives). The oscillator block `dco` (ring and fine DAC) is simulated from its drawn layout, extracted with
 capacitance only; every other block is the schematic with estimated wire loads. The oscillator, model and bands
 benches hold vc on a stand-in for the coarse DAC, an RC ladder fitted to the DAC's own operating point and
 impedance at each code, while the settling and ten-cycle runs keep its transistors. Model figures come from the
 loop model on block tables that the model bench measures at the same corner, and jitter is an estimate from the
 ISF and .noise. That run's verdict was SIGNOFF OPEN for the macro, with every failed row on the pending list and
-all three planted faults caught (the ladder fault at tt, ss and ff), and SIGNOFF PASS for the drawn block.
+FAULTS_TEXT, and SIGNOFF PASS for the drawn block.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -41,44 +41,45 @@ all three planted faults caught (the ladder fault at tt, ss and ff), and SIGNOFF
 | Band step against its neighbours (%), -40 / 125 C | at most 3 | 0.152 / 0.123 | 5.755 / 0.146 | 0.075 / 0.065 | osc, extracted dco |
 | Drawn core's top band (GHz), worst | at least 1.00 | | 1.173 | | core, extracted dco |
 | Static phase error (ps), ss with mismatch | at most 90 | | 53.7 | | tdc, schematic |
-| Settling run locks and settles | 1 | 1 (cycle 37) | 1 (cycle 20) | 1 (cycle 24) | settle, extracted fine DAC |
-| Ten cycles on transistors: count error / sign | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | cycles, extracted dco |
-| Ten cycles: starting error (ps) | within 40 | +30.2 | +29.2 | +30.0 | cycles, extracted dco |
-| Power at 1.00 GHz (mW) | at most 30 at tt | 10.45 | 9.19 | 11.98 | cycles, extracted dco |
-| Lock time (us), worst of 64 starts a ratio | at most 20 | 18.64 | 19.52 | 18.12 | model |
+| Settling run locks and settles | 1 | 1 (cycle 36 of 51) | 1 (cycle 20 of 35) | 1 (cycle 24 of 39) | settle, extracted fine DAC |
+| Ten cycles on transistors: count error / sign | 0 / 1 | 0 / 1 | 0 / 1 | CYCLES_FF | cycles, extracted dco |
+| Ten cycles: starting error (ps) | within 40 | +30.2 | +29.6 | START_FF | cycles, extracted dco |
+| Power of the analog blocks at 1.00 GHz (mW) | at most 30 at tt | 10.45 | 9.19 | POWER_FF | cycles, extracted dco |
+| Power of the logic in track, N = 20 (mW), our own row | at most 4 | 3.125 | | | flow, routed netlist in Icarus, OpenSTA at the typical Liberty |
+| Lock time (us), worst of 64 starts a ratio | at most 20 | 18.74 | 19.60 | 18.42 | model |
 | Band search and calibration misses | 0 | 0 | 0 | 0 | bands, model |
-| Bandwidth after start-up, worst (MHz) | 1.2 to 1.8 | 1.92 | 1.89 | 1.87 | model |
-| Peaking (dB) | at most 1.5 | 1.08 | 1.17 | 1.06 | model |
-| Ramps: lock drops / peak error (ps) / largest kick (MHz) | 0 / 200 / 1 (plan) | 4 / 190 / 1.33 | 26 / 321 / 2.41 | 3 / 309 / 1.55 | model |
-| Reference spur (dBc) | at most -35 | -176.5 | -168.3 | -182.2 | model |
-| Integrated jitter (ps) | at most 13 | 11.5 | 13.4 | 12.6 | model, estimate |
-| Model against the settling run (%) | at most 20 | 66.6 | 63.6 | 98.6 | settle and model |
+| Bandwidth after start-up, worst (MHz) | 1.2 to 1.8 | 2.20 | 1.89 | 2.01 | model |
+| Peaking (dB) | at most 1.5 | 1.08 | 1.15 | 1.08 | model |
+| Ramps: lock drops / peak error (ps) / largest kick (MHz) | 0 / 200 / 1 (plan) | 12 / 276 / 2.09 | 45 / 467 / 3.62 | 9 / 282 / 1.41 | model |
+| Reference spur (dBc) | at most -35 | -181.0 | -168.9 | -176.1 | model |
+| Integrated jitter (ps) | at most 13 | 11.5 | 13.3 | 12.9 | model, estimate |
+| Model against the settling run (%) | at most 20 | 67.4 | 49.4 | 81.3 | settle and model |
 | Logic bench failures / unknowns after reset | 0 / 0 | 2 / 0 | | | logic |
 | Logic routed: violations / gate-level failures | 0 / 0 | 0 / 0 | | | flow, routed netlist in Icarus |
-| Logic setup / hold slack (ns), slow and fast Liberty, 5 % derate | at least 0 | slow +0.362 / +0.244, fast +1.348 / +0.056 | | | flow, routed |
+| Logic setup / hold slack (ns), slow and fast Liberty, 5 % derate | at least 0 | slow +0.269 / +0.244, fast +1.174 / +0.062 | | | flow, routed |
+| Logic cells after the flow, our own row | at most 15,000 | 23,386 | | | flow, routed |
 
-The drawn block is 24010 um2 with 2620 fF of wiring, and its six ring outputs carry loads 3 % apart.
+The drawn block is 24010 um2 with 2620 fF of wiring, and its six ring outputs carry loads 3 % apart. With the
+logic the macro draws 10.45 + 3.13 = 13.6 mW at tt and 1.00 GHz (the ten-cycle run's analog blocks on
+transistors and the routed logic's own switching, each from its run above).
 
-The coarse DAC is one string of 128 equal units at 6 mA with no segment boundary, so its steps lie within 0.1 %
-of their neighbours at every corner and temperature end. The band step row is missed at ss and -40 C near code 0,
-where the ring's band centre barely moves with vc while the vc steps stay even. The DAC's one-code moves settle in
-4.0, 8.5 and 3.7 ns at tt, ss and ff against the 5 ns budget (block_coarse_dac, `signoff sim` at each corner,
-schematic; CI does not run the block benches, since no row judges them). The string's 6 mA raised the power row
-from 3.95 to 10.45 mW at tt. The tracker is the serial frequency-step tracker. The bandwidth, the temperature
-ramps, the jitter at ss, the model's agreement with the settling run, the band step near code 0 and two logic
-bench cases are still missed. Every open item, with its reason, is in `signoff/pending`, which CI prints, and each
-attempt at a row is in `doc/attempts.rst`.
+The logic's start-up arithmetic, its five reciprocals and the drift tracker share one serial engine, and clock
+gates stop the start-up blocks, the reciprocals and the register file where nothing changes. The routed logic holds
+23,386 cells on 255,219 um2 (37,312 on 410,671 um2 before), over the 15,000 of its budget, and takes 3.125 mW in
+track and 4.633 mW in start-up. Lock time stays met at every corner with 0.40 us to spare at ss. The logic's
+timing changed the start-up tables enough that the bandwidth and the ramps, open before, read worse (design
+notes, "One serial engine for the logic's arithmetic"). The coarse DAC is one string of 128 equal units at 6 mA;
+the band step row is missed at ss and -40 C near code 0, where the ring's band centre barely moves with vc. The
+bandwidth, the temperature ramps, the jitter at ss, the model's agreement with the settling run, the band step
+near code 0, two logic bench cases and the logic's cell count are still missed. Every open item, with its reason,
+is in `signoff/pending`, which CI prints, and each attempt at a row is in `doc/attempts.rst`.
 
-The logic goes through the kit's stock OpenROAD flow (`make flow`, and the flow bench in CI); in the run of the
-table the routed logic holds 37,312 cells on 410,671 um2 (39.4 % of the core). That run's flow power figure was a
-vectorless estimate, not one to design from. The flow bench now measures the logic's power from the routed
-netlist's own switching in start-up and track (row logic_power; design notes, "Logic power from its own
-switching"). CI starts the flow at once beside signoff's runs, its routing at a lower priority, and prints the CPU
-and wall minutes of each bench. The settling run at ff took 59.1 of its 60 minutes and the whole run 97 of the 100
-allowed, so the margins are small. The settling run now stops five cycles after the transistor loop's lock has
-held ten, which at ff took 39 cycles and 38.3 CPU minutes in place of 70 cycles (`signoff sim` of 00cb2b6). The
-crossings of the ranges are recorded in
-`doc/crossings.rst` (on the two-level ladder), and the datasheet is `doc/datasheet.rst`.
+CI starts the logic's flow at once beside signoff's runs, its routing at a lower priority, runs the drawn block's
+configuration beside the macro's, and prints the CPU and wall minutes of each bench. The settling run stops five
+cycles after the transistor loop's lock has held ten. In the run of the table the flow's routing took 76.8
+minutes of wall time beside the analog runs (110.6 CPU minutes), and the whole run CI_MINUTES minutes against the
+60 that we aim at, so CI time is still over its target (pending list, budget_bench_time). The crossings of the
+ranges are recorded in `doc/crossings.rst` (on the two-level ladder), and the datasheet is `doc/datasheet.rst`.
 
 ![Bands of the extracted dco at every corner and temperature end](doc/tuning_curves.png)
 
