@@ -22,7 +22,7 @@ latch in each cell, which gives a low fine gain.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 849a5ec (CI_MINUTES minutes on 8
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 849a5ec (103 minutes on 8
 cores), at the corners of the limits file (tt: 1.20 V, 27 C; ss: 1.14 V, 125 C, wcs passives; ff: 1.26 V, -40 C,
 bcs passives). The oscillator block `dco` (ring and fine DAC) is simulated from its drawn layout, extracted with
 capacitance only; every other block is the schematic with estimated wire loads. The oscillator, model and bands
@@ -30,7 +30,7 @@ benches hold vc on a stand-in for the coarse DAC, an RC ladder fitted to the DAC
 impedance at each code, while the settling and ten-cycle runs keep its transistors. Model figures come from the
 loop model on block tables that the model bench measures at the same corner, and jitter is an estimate from the
 ISF and .noise. That run's verdict was SIGNOFF OPEN for the macro, with every failed row on the pending list and
-FAULTS_TEXT, and SIGNOFF PASS for the drawn block.
+all three planted faults caught (the ladder fault at tt, ss and ff), and SIGNOFF PASS for the drawn block.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -42,9 +42,9 @@ FAULTS_TEXT, and SIGNOFF PASS for the drawn block.
 | Drawn core's top band (GHz), worst | at least 1.00 | | 1.173 | | core, extracted dco |
 | Static phase error (ps), ss with mismatch | at most 90 | | 53.7 | | tdc, schematic |
 | Settling run locks and settles | 1 | 1 (cycle 36 of 51) | 1 (cycle 20 of 35) | 1 (cycle 24 of 39) | settle, extracted fine DAC |
-| Ten cycles on transistors: count error / sign | 0 / 1 | 0 / 1 | 0 / 1 | CYCLES_FF | cycles, extracted dco |
-| Ten cycles: starting error (ps) | within 40 | +30.2 | +29.6 | START_FF | cycles, extracted dco |
-| Power of the analog blocks at 1.00 GHz (mW) | at most 30 at tt | 10.45 | 9.19 | POWER_FF | cycles, extracted dco |
+| Ten cycles on transistors: count error / sign | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | cycles, extracted dco |
+| Ten cycles: starting error (ps) | within 40 | +30.2 | +29.6 | +30.2 | cycles, extracted dco |
+| Power of the analog blocks at 1.00 GHz (mW) | at most 30 at tt | 10.45 | 9.19 | 11.98 | cycles, extracted dco |
 | Power of the logic in track, N = 20 (mW), our own row | at most 4 | 3.125 | | | flow, routed netlist in Icarus, OpenSTA at the typical Liberty |
 | Lock time (us), worst of 64 starts a ratio | at most 20 | 18.74 | 19.60 | 18.42 | model |
 | Band search and calibration misses | 0 | 0 | 0 | 0 | bands, model |
@@ -77,8 +77,9 @@ is in `signoff/pending`, which CI prints, and each attempt at a row is in `doc/a
 CI starts the logic's flow at once beside signoff's runs, its routing at a lower priority, runs the drawn block's
 configuration beside the macro's, and prints the CPU and wall minutes of each bench. The settling run stops five
 cycles after the transistor loop's lock has held ten. In the run of the table the flow's routing took 76.8
-minutes of wall time beside the analog runs (110.6 CPU minutes), and the whole run CI_MINUTES minutes against the
-60 that we aim at, so CI time is still over its target (pending list, budget_bench_time). The crossings of the
+minutes of wall time beside the analog runs (110.6 CPU minutes), the signoff runs 101 minutes for 523 CPU
+minutes of benches, and the whole run 103 minutes against the 60 that we aim at, so CI time is still over its
+target (pending list, budget_bench_time). The crossings of the
 ranges are recorded in `doc/crossings.rst` (on the two-level ladder), and the datasheet is `doc/datasheet.rst`.
 
 ![Bands of the extracted dco at every corner and temperature end](doc/tuning_curves.png)
