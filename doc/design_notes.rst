@@ -2277,7 +2277,7 @@ segment 3 at 0.0412 tap a code a cycle against 0.0454 with parallel products, be
 measurement, taken a few cycles later, reads 2 % lower and the line through both measurements carries that 9 % to
 the far segment; a ramp rerun on one set of ss tables shows the same in the hops' conversions (segments 0 and 1
 at -13 and -8 % against -8 and -7 %). The ramps now start from the loop once its table and reciprocals have
-landed (``model.run.locked``), which changed the ss rerun by one drop. The repair is the fine gain measured in
+landed (``model.ramp.calibrated_start``), which changed the ss rerun by one drop. The repair is the fine gain measured in
 lock, which the handover work brings.
 
 Logic power from its own switching (R25)

@@ -155,11 +155,17 @@ def legs(kind, cycles=RAMP_CYCLES):
     raise FigureError(f"no ramp group {kind!r}")
 
 
+def calibrated_start(tables, ratio, temperature, start=None):
+    """A loop in lock at temperature once the survey's table and its reciprocals have landed, so that a ramp
+    starts from the calibrated loop."""
+    return analysis.settled(analysis.started(tables, ratio, temperature, start), f"N = {ratio} at {temperature:g} C")
+
+
 def group(tables, ratio, kind, start=None, cycles=RAMP_CYCLES, log=print, watch=None, trace_every=TRACE_EVERY):
     """Records of one start: heating from cold and the heated loop cooled back (reversing), cooling from hot,
     or a ramp from cold that changes direction at every waypoint of TURNS (turning)."""
     first, planned = legs(kind, cycles)
-    loop = analysis.started(tables, ratio, first, start)
+    loop = calibrated_start(tables, ratio, first, start)
     records = []
     for index, (name, temperatures, end) in enumerate(planned):
         record = drive(loop, temperatures, Record(f"N = {ratio} {name}"), trace_every, fresh=index == 0,

@@ -74,7 +74,7 @@ def around(path, ratio, kind, cycle, before=100, after=400, cycles=ramp.RAMP_CYC
         raise RerunError(f"no ramp {kind!r}")
     first, legs = ramp.legs(group, cycles)
     tables = Tables.load(path)
-    loop = analysis.started(tables, ratio, first)
+    loop = ramp.calibrated_start(tables, ratio, first)
     for name, profile, _ in legs:
         if name != kind:
             ramp.drive(loop, profile, ramp.Record(name), fresh=False)

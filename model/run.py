@@ -8,7 +8,6 @@ RATIOS = (16, 20)
 TARGETS = {16: 0.8e9, 20: 1.0e9}
 LOCK_LIMIT_S = 20e-6
 RUN_CYCLES = 2000                 # twice the lock limit, so a slow start still shows its time
-CALIBRATED_CYCLES = 400           # after lock, within which the survey's table and its reciprocals must land
 STARTS = 64                       # a ratio, so that a rare slow start shows in lock_us
 BAND_SPREAD = 0.02                # band-table offset of a start, as a share of every frequency
 TEMPERATURE_RANGE = (-40.0, 125.0)
@@ -112,16 +111,7 @@ def locked(tables, ratio, temperature, seed=0):
         flags = [name for name, value in loop.logic.flags.items() if value]
         raise RunError(f"N = {ratio} at {temperature:g} C: no lock in {RUN_CYCLES} cycles (state {loop.logic.state}, "
                        f"flags {flags or 'none'})")
-    # The survey's table and its reciprocals land on the engine after the lock flag rises, and a run that
-    # starts from this loop must start from the calibrated one.
-    for _ in range(CALIBRATED_CYCLES):
-        if not getattr(loop.logic, "calibrating", False):
-            return loop
-        loop.step()
-        if not loop.logic.lock:
-            raise RunError(f"N = {ratio} at {temperature:g} C: lock dropped while the calibrations' arithmetic ran")
-    raise RunError(f"N = {ratio} at {temperature:g} C: the calibrations' arithmetic still runs {CALIBRATED_CYCLES} "
-                   f"cycles after lock")
+    return loop
 
 
 # LOCK TIME

@@ -128,6 +128,9 @@ module baftune_sequencer (
   logic        reciprocal_start, reciprocal_running, reciprocal_busy;
   logic [23:0] reciprocal_operand;
   logic [31:0] reciprocal_argument;
+  logic        engine_free;    // no client's job is in the engine
+
+  assign engine_free = !(reciprocal_running || step_running || survey_running || tracker_running);
 
   // CLOCK GATES
   // The start-up blocks hold still in the track gear and in park once the engine has
@@ -287,8 +290,7 @@ module baftune_sequencer (
     .taps_per_period    (taps_per_period),
     .step_up            (step_up),
     .check              (step_check),
-    .grant              (!step_running && !tracker_running && !survey_running && !reciprocal_running &&
-                         !reciprocal_busy),
+    .grant              (engine_free && !reciprocal_busy),
     .engine_done        (engine_done),
     .engine_product     (engine_product),
     .engine_start       (step_start),
@@ -331,8 +333,7 @@ module baftune_sequencer (
     .step_up       (step_up),
     .step_down     (step_down),
     .gain_table    (gain_table),
-    .grant         (!survey_running && !tracker_running && !step_running && !reciprocal_running && !step_busy &&
-                    !reciprocal_busy),
+    .grant         (engine_free && !reciprocal_busy && !step_busy),
     .engine_done   (engine_done),
     .engine_product (engine_product),
     .engine_quotient (engine_quotient),
@@ -395,7 +396,7 @@ module baftune_sequencer (
     .fine_gain         (gain_table),
     .taps_written      (taps_written),
     .gain_written      (fine_gain_written),
-    .grant             (!reciprocal_running && !step_running && !survey_running && !tracker_running),
+    .grant             (engine_free),
     .engine_done       (engine_done),
     .engine_quotient   (engine_quotient),
     .engine_start      (reciprocal_start),

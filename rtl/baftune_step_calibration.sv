@@ -149,9 +149,7 @@ module baftune_step_calibration (
     argument     = '0;
     if (starting) begin
       engine_start = 1'b1;
-      if (first_pending) begin
-        argument = walk_argument(up_total);
-      end else if (codes_pending) begin
+      if (first_pending || codes_pending) begin
         argument = walk_argument(up_total);
       end else begin
         operand  = {8'd0, gain_now_default};

@@ -195,7 +195,7 @@ module baftune_survey (
       table_pending  <= 1'b0;
       running        <= 1'b0;
     end else begin
-      if (active && !leave && any_way)
+      if (active && !leave)
         scales_pending <= 1'b1;
       if (active && back && (surveyed_up || surveyed_down) && !survey_failed)
         table_pending <= 1'b1;
