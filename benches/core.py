@@ -12,8 +12,10 @@ RING_NETS = ["r1p", "r1n", "r2p", "r2n", "r3p", "r3n"]
 CORE_INSTANCE = "xcore"
 SOURCE_OHMS = 1000
 
-# The ring takes up to 10 ns to leave its .ic state in the top band at ss, and the
-# AC-coupled buffers settle for a few ns more, so timing starts at 15 ns.
+# The ring takes up to 10 ns to leave its .ic state in the top band at ss, so timing
+# starts at 15 ns. The AC-coupled output chain is still settling then: at ss and -40 C
+# ckv loses its swing in the top band some tens of ns later, which this window does
+# not see (Crossings of the corners, section "Oscillator core (extracted)").
 WINDOW = (15e-9, 25e-9)
 STEP = 4e-12                                         # 50 steps a period at 5 GHz
 

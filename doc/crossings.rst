@@ -69,33 +69,33 @@ Oscillator core (extracted)
 
 The core bench sets coarse code 127 and fine code 0 and times the ring and ckv between 15 and 25 ns.
 
-===================  ==============  =============  ======  ===============
-Corner               Top band (GHz)  ckv swing (V)  vc (V)  Load spread (%)
-===================  ==============  =============  ======  ===============
-ss 1.26 V -40 C bcs  1.9768          0.980          0.1031  3.0
-ff 1.14 V 125 C wcs  1.4932          1.154          0.0950  3.0
-ss 1.14 V -40 C bcs  1.6076          0.735          0.0936  3.0
-ss 1.26 V 125 C bcs  1.3660          1.283          0.1044  3.0
-ss 1.14 V 125 C bcs  1.1620          1.164          0.0948  3.0
-ff 1.26 V 125 C wcs  1.6982          1.271          0.1047  3.0
-ff 1.14 V -40 C wcs  2.1568          1.159          0.0939  3.0
-ff 1.26 V -40 C wcs  2.5231          1.283          0.1036  3.0
-tt (sign-off) -40 C  2.0463          1.200          0.0986  3.0
-tt (sign-off) 125 C  1.4217          1.220          0.0997  3.0
-ss (sign-off) -40 C  1.6200          1.030          0.0942  3.0
-ss (sign-off) 125 C  1.1722          1.165          0.0951  3.0
-ff (sign-off) -40 C  2.5212          1.282          0.1030  3.0
-ff (sign-off) 125 C  1.6686          1.274          0.1043  3.0
-===================  ==============  =============  ======  ===============
+===================  ==============  ===========================  ======  ===============
+Corner               Top band (GHz)  ckv swing, 15 to 25 ns (V)   vc (V)  Load spread (%)
+===================  ==============  ===========================  ======  ===============
+ss 1.26 V -40 C bcs  1.9768          0.980                        0.1031  3.0
+ff 1.14 V 125 C wcs  1.4932          1.154                        0.0950  3.0
+ss 1.14 V -40 C bcs  1.6076          0.735                        0.0936  3.0
+ss 1.26 V 125 C bcs  1.3660          1.283                        0.1044  3.0
+ss 1.14 V 125 C bcs  1.1620          1.164                        0.0948  3.0
+ff 1.26 V 125 C wcs  1.6982          1.271                        0.1047  3.0
+ff 1.14 V -40 C wcs  2.1568          1.159                        0.0939  3.0
+ff 1.26 V -40 C wcs  2.5231          1.283                        0.1036  3.0
+tt (sign-off) -40 C  2.0463          1.200                        0.0986  3.0
+tt (sign-off) 125 C  1.4217          1.220                        0.0997  3.0
+ss (sign-off) -40 C  1.6200          1.030                        0.0942  3.0
+ss (sign-off) 125 C  1.1722          1.165                        0.0951  3.0
+ff (sign-off) -40 C  2.5212          1.282                        0.1030  3.0
+ff (sign-off) 125 C  1.6686          1.274                        0.1043  3.0
+===================  ==============  ===========================  ======  ===============
 
 - core_range_high (at least 1.00 GHz) holds at every crossing, and with it the top end that range_high asks of
   the osc bench. The lowest top band is 1.162 GHz
   at ss, 1.14 V, 125 C, beside 1.172 GHz at the ss sign-off corner.
 - ring_load_balance (at most 10 %) holds. The spread is a property of the extraction and is 3 % everywhere.
-- At ss, 1.14 V and -40 C ckv swings from 0 to only 0.72 V in the top band, 0.15 V above half the supply, while
-  the ring runs at 1.61 GHz. The output chain's PMOS is at its weakest there. The band is still counted,
-  because ckv crosses half the supply on every cycle, but this is the least margin of any corner (1.03 V at the ss sign-off corner at -40 C, which differs
-  only in its worst-case passives). The cause is not isolated yet.
+- At ss, 1.14 V and -40 C, with either set of passives, ckv stops crossing half the supply in the top bands
+  once the output chain has settled, some tens of ns after the ring reaches them, so those bands give no clock
+  there. The chain's second stage and keeper lose their swing at that rate. The core bench's window ends before
+  that happens. The bands that reach 0.80 and 1.00 GHz lie well below the top bands.
 
 DCO block (extracted core)
 --------------------------
@@ -240,8 +240,8 @@ ss (sign-off)        49.78     204         0.394
 ff (sign-off)        49.92     110         0.504
 ===================  ========  ==========  ==========
 
-- The duty cycle stays within 49.6 and 50.2 % and the power under 0.53 mW, inside the 45 to 55 % and 2 mW
-  design budgets.
+- Driven by a 50 % clock, the buffer's output duty cycle stays within 49.6 and 50.2 % and the power under
+  0.53 mW, inside the 45 to 55 % and 2 mW design budgets.
 
 Not run
 -------

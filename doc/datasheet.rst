@@ -70,7 +70,9 @@ reg_we           1       in         Register write strobe
 reg_addr         5       in         Register address
 reg_wdata        16      in         Register write data
 reg_rdata        16      out        Register read data, combinational from reg_addr
-ckout            1       out        Serializer clock, 1.00 or 0.80 GHz
+ckout            1       out        Serializer clock, 1.00 or 0.80 GHz. ckout carries the duty cycle
+                                    of the oscillator's output chain, which the output buffer does not
+                                    correct, so it is not 50 %.
 lock             1       out        Lock flag
 ===============  ======  =========  ==================================================================
 
@@ -404,26 +406,26 @@ Block figures
 These figures describe the blocks and bind nothing. They come from the schematic with estimated wire loads, in
 runs made before the oscillator was drawn, and are kept until the benches print them again.
 
-================================================  ==========  ==========  ==========  ====================
-Figure                                            tt          ss          ff          Bench
-================================================  ==========  ==========  ==========  ====================
-Fine step near 1.00 GHz (kHz), worst of -40/125   140.7       119.5       172.8       osc
-Band step over fine range, worst                  0.354       0.473       0.338       osc
-DCO and buffers power at the 1 GHz band (mW)      1.33        1.22        1.60        osc
-TDC tap delay (ps)                                26.9        37.0        19.9        tdc
-TDC line span (ns)                                1.72        2.37        1.28        tdc
-ckr after fref (ns)                               5.48        6.89        4.33        tdc
-TDC power (uW)                                    446         388         531         tdc
-Divider delay, ckv to fdiv at 1 GHz (ps)          617         870         448         block_divider
-Divider power at 1 GHz (mW)                       0.093       0.083       0.105       block_divider
-vc at coarse code 0 / 127 (V)                     0.75/0.10   0.70/0.10   0.80/0.10   block_coarse_dac
-Coarse DAC output resistance, worst (ohm)         645         932         411         block_coarse_dac
-Coarse DAC power (mW)                             7.11        5.95        8.45        block_coarse_dac
-Coarse step against its neighbours, worst (%)     0.048       0.060       0.041       block_coarse_dac
-Coarse one-code settling to 1 %, worst (ns)       4.01        8.45        3.68        block_coarse_dac
-Output buffer duty cycle at 1 GHz (%)             50.2        49.8        49.9        block_out_buffer
-Output buffer power (mW)                          0.45        0.39        0.50        block_out_buffer
-================================================  ==========  ==========  ==========  ====================
+=============================================================  ==========  ==========  ==========  ====================
+Figure                                                         tt          ss          ff          Bench
+=============================================================  ==========  ==========  ==========  ====================
+Fine step near 1.00 GHz (kHz), worst of -40/125                140.7       119.5       172.8       osc
+Band step over fine range, worst                               0.354       0.473       0.338       osc
+DCO and buffers power at the 1 GHz band (mW)                   1.33        1.22        1.60        osc
+TDC tap delay (ps)                                             26.9        37.0        19.9        tdc
+TDC line span (ns)                                             1.72        2.37        1.28        tdc
+ckr after fref (ns)                                            5.48        6.89        4.33        tdc
+TDC power (uW)                                                 446         388         531         tdc
+Divider delay, ckv to fdiv at 1 GHz (ps)                       617         870         448         block_divider
+Divider power at 1 GHz (mW)                                    0.093       0.083       0.105       block_divider
+vc at coarse code 0 / 127 (V)                                  0.75/0.10   0.70/0.10   0.80/0.10   block_coarse_dac
+Coarse DAC output resistance, worst (ohm)                      645         932         411         block_coarse_dac
+Coarse DAC power (mW)                                          7.11        5.95        8.45        block_coarse_dac
+Coarse step against its neighbours, worst (%)                  0.048       0.060       0.041       block_coarse_dac
+Coarse one-code settling to 1 %, worst (ns)                    4.01        8.45        3.68        block_coarse_dac
+Output buffer duty cycle at 1 GHz, driven by a 50 % clock (%)  50.2        49.8        49.9        block_out_buffer
+Output buffer power (mW)                                       0.45        0.39        0.50        block_out_buffer
+=============================================================  ==========  ==========  ==========  ====================
 
 The osc and tdc figures come from ``signoff sim signoff/baftune.toml osc`` and ``tdc`` runs at each corner after
 the fine law was repaired (the tdc bench with ``--samples 0``, the nominal sample), the osc figures being the

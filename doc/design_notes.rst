@@ -298,7 +298,7 @@ input and 150 fF of wire with edges near 60 ps. The PMOS to NMOS ratio of both s
 duty cycle.
 
 From ``signoff sim signoff/baftune.toml block_out_buffer --corner CORNER`` on the schematic, with a
-1.00 GHz input of 40 ps edges behind 300 ohm:
+1.00 GHz input of 50 % duty cycle and 40 ps edges behind 300 ohm:
 
 =====================  ======  ======  ======  ==========
 Figure                 tt      ss      ff      limit
@@ -1643,7 +1643,9 @@ Failures
 - ckv stopped switching at tt and ss at -40 C on the extracted core. The first buffer stage's input node carries
   15 fF of extracted wiring, so its output swung only 0.35 V and the keeper held the second stage. The first stage
   is now 2/1 um instead of 1/0.5 um (also in the benches' schematic), and ckv swings at least 1.03 V at every
-  corner. The loaded schematic's top band at ss and 125 C dropped by 1.5 % (1.427 to 1.406 GHz).
+  sign-off corner in the core bench's window, 15 to 25 ns after the ring's release; at ss and -40 C the top bands
+  lose that swing later (Crossings, below). The loaded schematic's top band at ss and 125 C dropped by 1.5 %
+  (1.427 to 1.406 GHz).
 - LVS reported vc with six PMOS gates missing, and DRC flagged Pin.f on Metal3. The vc and vt labels stayed at
   the old end of the tracks after these were shortened. Every port box is now taken from its drawn track.
 - DRC pSD.b (364 markers) in the DAC array: each PCell draws its own pSD 0.18 um past its active, which leaves
@@ -1932,8 +1934,10 @@ of the specification fails at a crossing. The findings, each in the pending list
 - The coarse DAC at ss, 1.14 V and -40 C steps 24.7 mV at codes 23 to 24 (+4.03 LSB) and its output reaches
   3.1 kohm against 2 kohm, because the segment switches lose drive near 0.6 V. The block bench had never run at ss
   and -40 C, though the osc and model benches use the ladder there. Wider segment switches are the repair.
-- At ss, 1.14 V and -40 C with bcs passives ckv swings only 0 to 0.72 V in the top band, against 1.03 V with wcs
-  passives. The cause is not isolated yet.
+- At ss, 1.14 V and -40 C, with either set of passives, the top bands give no clock. Cause: at that rate the
+  output chain's second stage and keeper lose their swing once the chain has settled, some tens of ns after the
+  ring reaches the band, and the core bench's window ends before that. Not repaired: no row needs those bands,
+  since the bands that reach 0.80 and 1.00 GHz lie well below them.
 - The sixteen-unit bias core slowed vt: it still moves 8.8 to 24.1 % between 50 and 70 ns at ss and at 125 C, and
   is within 1 % by 77 to 85 ns, inside the 0.2 us start step.
 - The DCO block bench itself stopped at ss, 1.14 V and -40 C, where four periods at fine code 511 ran past the end
